@@ -1,0 +1,42 @@
+# siblingphase: set-up and the project's jobs. The sign-off command `signoff` must be on PATH.
+#   make loop CORNER=tt N=16   the whole transistor loop at one corner (through signoff sim)
+#   make blocks CORNER=tt      every block on transistors at one corner
+#   make test                  unit tests, the logic bench, then signoff run (minutes: start it
+#                              in the background)
+CORNER ?= tt
+N      ?= 16
+PY     ?= python3
+CONFIG := signoff/siblingphase.toml
+STAMP  := build/.deps
+
+.PHONY: deps loop blocks test pytest logic signoff isf model bringup wireload datasheet clean
+
+$(STAMP): requirements.txt
+	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+deps: $(STAMP)
+
+loop: $(STAMP)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at ratio=$(N)
+
+blocks: $(STAMP)
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+pytest: $(STAMP)
+	$(PY) -m pytest -q tests
+
+logic: $(STAMP)
+	$(PY) tests/logic/run_logic.py
+
+signoff: $(STAMP)
+	signoff run $(CONFIG)
+
+test: pytest logic signoff
+
+# Targets of the specification that are not built yet; each stands in signoff/pending.
+isf model bringup wireload datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 2
+
+clean:
+	rm -rf build

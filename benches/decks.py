@@ -1,0 +1,120 @@
+"""Deck bodies of the siblingphase benches: the analog top with static codes (free-running
+ring), the whole loop with the SystemVerilog controller in d_cosim, and the strobe delay.
+
+A body is what benches/ngrun.py wraps with the corner header and the leaf netlist; every
+body ends its .control section with `rusage` and `RESULT done = 1`.
+"""
+
+T_REF = 4e-9          # 250 MHz reference
+REF_EDGE = 20e-12     # reference rise and fall time (0 to 100%)
+PHY_LOAD = "8f"       # the PHY's load on each output (a load, not a wire: not cap_scaled)
+RING_NODES = [f"p{k}" for k in range(8)] + ["vring"]
+
+# sib_ctrl's output vector, most significant bit first (rtl/sib_cosim.sv)
+CTRL_OUT = (["bias_en", "inj_en", "sync", "cnt_en", "cnt_clr"]
+            + [f"r{i}" for i in (4, 3, 2, 1, 0)] + [f"b{i}" for i in (3, 2, 1, 0)]
+            + [f"t{i}" for i in (5, 4, 3, 2, 1, 0)] + [f"d{i}" for i in range(9, -1, -1)])
+
+TOP_PORTS = ("vdd 0 ref bias_en inj_en sync cnt_en cnt_clr r0 r1 r2 r3 r4 b0 b1 b2 b3 "
+             "t0 t1 t2 t3 t4 t5 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 early div "
+             + " ".join(f"q{i}" for i in range(10)) + " "
+             + " ".join(f"f{i}" for i in range(8)) + " " + " ".join(f"g{i}" for i in range(8)) + " "
+             + " ".join(f"ck{i}" for i in range(8)))
+
+
+def bits(value, n):
+    return [(value >> i) & 1 for i in range(n)]
+
+
+def top_instance():
+    lines = [f"xtop {TOP_PORTS} sib_ilcm"]
+    lines += [f"Cphy{k} ck{k} 0 {PHY_LOAD}" for k in range(8)]
+    return lines
+
+
+def static_codes(vdd, band, dac, ratio, strobe, bias_en=1, inj_en=0, sync=0, cnt_en=0, cnt_clr=1):
+    """Voltage sources holding every logic-to-analog bit (no controller)."""
+    v = {"bias_en": bias_en, "inj_en": inj_en, "sync": sync, "cnt_en": cnt_en, "cnt_clr": cnt_clr}
+    v.update({f"r{i}": b for i, b in enumerate(bits(ratio, 5))})
+    v.update({f"b{i}": b for i, b in enumerate(bits(band, 4))})
+    v.update({f"t{i}": b for i, b in enumerate(bits(strobe, 6))})
+    v.update({f"d{i}": b for i, b in enumerate(bits(dac, 10))})
+    return [f"Vc_{n} {n} 0 {vdd if b else 0}" for n, b in v.items()]
+
+
+def kick_ic(vr=0.5):
+    """A start for a ring from rest: p0/p4 at their crossing, p1-p3 low, p5-p7 high."""
+    vals = {"p0": vr / 2, "p4": vr / 2, "p1": 0, "p2": 0, "p3": 0, "p5": vr, "p6": vr, "p7": vr}
+    return ".ic " + " ".join(f"v(xtop.{n})={v:.4f}" for n, v in vals.items())
+
+
+def osc_body(vdd, band, dac, ratio, tstop=6e-9, tmax=2e-12, ic=None):
+    """Free-running ring in the analog top (injection off), codes held by sources."""
+    L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
+    L += top_instance()
+    L += static_codes(vdd, band, dac, ratio, 32)
+    L.append(ic if ic else kick_ic(0.55 * vdd / 0.7))
+    L.append(f".tran 1p {tstop:.4g} 0 {tmax:.4g}")
+    L += [".control", "set filetype=binary",
+          "save " + " ".join(f"v(xtop.{n})" for n in RING_NODES) + " i(vdd)",
+          "run", "write osc.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def ref_pwl(vdd, t_edges):
+    """A reference source rising at each time in t_edges (50% points) and falling half a
+    reference period later, 20 ps edges."""
+    pts = [(0.0, 0.0)]
+    h = REF_EDGE / 2
+    for tr in t_edges:
+        tf = tr + T_REF / 2
+        pts += [(tr - h, 0.0), (tr + h, vdd), (tf - h, vdd), (tf + h, 0.0)]
+    return "Vref ref 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+def loop_body(vdd, t_edges, tstop, plusargs, ic_line, save, tmax=1.25e-12, inj_override=None,
+              raw="loop.raw"):
+    """The whole loop: analog top on transistors, sib_ctrl in d_cosim (Icarus).
+
+    t_edges: rising reference edges; plusargs: the controller's presets; ic_line: the ring's
+    starting state; save: vectors to write; inj_override: 0 holds injection off whatever the
+    controller says (calibration runs)."""
+    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, t_edges)]
+    L += top_instance()
+    vth = vdd / 2
+    L += ["aadc [ref early] [g_ref g_early] sib_a2d",
+          f".model sib_a2d adc_bridge in_low={vth:.4f} in_high={vth:.4f} rise_delay=10p fall_delay=10p"]
+    outs = [f"g_{n}" for n in CTRL_OUT]
+    args = " ".join(f'"+{k}={v}"' for k, v in plusargs.items())
+    L += [f"actl [g_ref g_early] [{' '.join(outs)}] sib_ctl",
+          f'.model sib_ctl d_cosim simulation="ivlng" sim_args=["./sib_cosim.vvp" {args}] delay=1e-12']
+    ana = list(CTRL_OUT)
+    if inj_override is not None:
+        ana = [n if n != "inj_en" else "inj_en_ctl" for n in ana]
+        L.append(f"Vc_inj_en inj_en 0 {vdd if inj_override else 0}")
+    L += [f"adac [{' '.join(outs)}] [{' '.join(ana)}] sib_d2a",
+          f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p"]
+    L.append(ic_line)
+    L.append(f".tran 1p {tstop:.6e} 0 {tmax:.4g}")
+    L += [".control", "set filetype=binary", "save " + " ".join(save), "run", f"write {raw}",
+          "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def strobe_body(vdd, code):
+    """The pulse generator alone: strobe delay after the reference at one trim code."""
+    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, [1e-9, 1e-9 + T_REF]),
+         "xpg vdd 0 ref win en t0 t1 t2 t3 t4 t5 inj injb strobe sib_pulsegen",
+         f"Vwin win 0 {vdd}", f"Ven en 0 {vdd}",
+         "Cinj inj 0 4f", "Cinjb injb 0 4f", "Cstb strobe 0 3f"]
+    L += [f"Vt{i} t{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(code, 6))]
+    L.append(f".tran 1p {1e-9 + T_REF + 1e-9:.4e} 0 1p")
+    half = vdd / 2
+    L += [".control", "run",
+          f"meas tran dstb trig v(ref) val={half} rise=2 targ v(strobe) val={half} rise=2",
+          f"meas tran dinj trig v(ref) val={half} rise=2 targ v(inj) val={half} rise=2",
+          f"meas tran winj trig v(inj) val={half} rise=2 targ v(inj) val={half} fall=2",
+          'echo "RESULT strobe_delay = $&dstb"', 'echo "RESULT inj_delay = $&dinj"',
+          'echo "RESULT inj_width = $&winj"',
+          "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"

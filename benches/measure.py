@@ -1,0 +1,119 @@
+"""Waveform measurements of the loop bench, as the plan's measurement definitions state them.
+
+All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
+between simulated points (the loop runs at 1.25 ps steps, trap integration).
+"""
+
+import numpy as np
+
+
+def read_raw(path):
+    """ngspice binary raw file (real transient data) -> dict name -> numpy array."""
+    with open(path, "rb") as fh:
+        data = fh.read()
+    marker = b"Binary:\n"
+    pos = data.find(marker)
+    if pos < 0:
+        raise ValueError(f"{path}: no binary section (was the run cut short?)")
+    header = data[:pos].decode("latin-1").splitlines()
+    nvars = npoints = None
+    names = []
+    i = 0
+    while i < len(header):
+        line = header[i]
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npoints = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise ValueError(f"{path}: complex data is not a transient")
+        elif line.startswith("Variables:"):
+            for j in range(nvars):
+                names.append(header[i + 1 + j].split()[1].lower())
+            i += nvars
+        i += 1
+    if nvars is None or npoints is None or len(names) != nvars:
+        raise ValueError(f"{path}: unreadable raw header")
+    body = np.frombuffer(data[pos + len(marker):], dtype="<f8")
+    if body.size < nvars * npoints:
+        npoints = body.size // nvars  # a run cut short still gives its points
+    arr = body[: nvars * npoints].reshape(npoints, nvars)
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def crossings(t, v, level=0.0, rising=True):
+    """Times where v crosses level in the given direction (linear interpolation)."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def phase_errors(edge_times, ref_times, zp, period):
+    """e[k]: the ring crossing nearest ref_k + zp, within ±period/2 (NaN where none is).
+
+    edge_times: rising crossings of p0 - p4; ref_times: rising reference edges (50%);
+    zp: the zero-pull point's delay after the reference edge; period: ring period."""
+    edge_times = np.asarray(edge_times)
+    out = np.full(len(ref_times), np.nan)
+    if edge_times.size == 0:
+        return out
+    for k, tr in enumerate(ref_times):
+        target = tr + zp
+        j = np.searchsorted(edge_times, target)
+        cand = [edge_times[i] for i in (j - 1, j) if 0 <= i < edge_times.size]
+        best = min(cand, key=lambda x: abs(x - target))
+        if abs(best - target) <= period / 2:
+            out[k] = best - target
+    return out
+
+
+def lock_cycles(e, tol):
+    """First k after which |e| < tol to the end; len(e) when the last one misses; NaN in e
+    counts as a miss."""
+    bad = ~(np.abs(e) < tol)
+    if not bad.any():
+        return 0
+    return int(np.nonzero(bad)[0][-1] + 1)
+
+
+def tie_pp(edge_times, t_from, t_to, period):
+    """Peak-to-peak time-interval error of the edges in [t_from, t_to] against an ideal grid
+    of the given period whose offset is the edges' mean (the grid is the ideal one: only its
+    phase is free)."""
+    e = np.asarray(edge_times)
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < 3:
+        raise ValueError("fewer than three edges in the window")
+    n = np.round((e - e[0]) / period)
+    resid = e - n * period
+    resid -= resid.mean()
+    return float(resid.max() - resid.min())
+
+
+def fit_first_order(e):
+    """Fit e[k+1] = a·e[k] + b (least squares); returns beta = 1 - a and e_ss = b / (1 - a)."""
+    e = np.asarray(e, float)
+    e = e[~np.isnan(e)]
+    if e.size < 4:
+        raise ValueError("too few cycles to fit")
+    x, y = e[:-1], e[1:]
+    A = np.vstack([x, np.ones_like(x)]).T
+    (a, b), *_ = np.linalg.lstsq(A, y, rcond=None)
+    return 1.0 - a, b / (1.0 - a)
+
+
+def sample_at(t, v, times):
+    """Values of v at the given times (linear interpolation)."""
+    return np.interp(times, t, v)
+
+
+def bits_to_code(t, bit_waves, times, vth):
+    """Integer code at each time from bit waveforms given LSB first."""
+    code = np.zeros(len(times), dtype=int)
+    for i, w in enumerate(bit_waves):
+        code += (sample_at(t, w, times) > vth).astype(int) << i
+    return code

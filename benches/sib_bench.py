@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""siblingphase's command benches `blocks` and `loop`: one script, run by signoff once per corner.
+
+    python3 benches/sib_bench.py blocks    every block on transistors at the corner
+    python3 benches/sib_bench.py loop      what the loop needs, then the whole transistor loop
+
+Under signoff the corner arrives as SIGNOFF_* variables with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; by hand the corner header is written from the locked limits file
+(`SIGNOFF_CORNER=ss python3 benches/sib_bench.py loop`).  Figures are printed as
+`name = number`; a simulation that fails ends the script with a non-zero exit.
+"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+ROOT = ngrun.ROOT
+TOP = [ROOT / "spice" / "sib_ilcm.sp"]
+RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_track.sv"]
+JOBS = max(1, int(os.environ.get("SIB_JOBS", "2")))
+
+# The loop run (the plan's measurement definitions and design review R10, R11)
+PREROLL = 12          # reference cycles before the step: sync at edge 0, injection from edge 1
+AFTER = 40            # reference cycles after the step (e[0] .. e[40])
+GAIN_PRE = 256        # pre-roll gear: 1/4 DAC LSB a cycle
+GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
+GEAR_CYCLES = 8
+LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
+FIG = {}
+
+
+def fig(name, value, fmt="{:.6g}"):
+    FIG[name] = value
+    print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def corner():
+    return ngrun.corner_name()
+
+
+def vdd():
+    return ngrun.corner_value("vdd")
+
+
+def ratio():
+    r = os.environ.get("SIGNOFF_RATIO") or os.environ.get("SIB_RATIO") or "16"
+    return int(float(r))
+
+
+def pmap(fn, items, jobs=JOBS):
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(fn, items))
+
+
+# ---------------------------------------------------------------- free-running ring
+
+def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
+    """Free-running frequency of the ring in the analog top at one code, injection off.
+    Returns (f, snapshot) where snapshot holds the ring's node voltages at its last p0-p4
+    rising crossing (a starting state for the loop runs)."""
+    name = f"osc_b{band}_d{dac}{tag}"
+    body = decks.osc_body(vdd(), band, dac, ratio(), tstop=tstop, tmax=tmax)
+    _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
+    w = measure.read_raw(info["folder"] / "osc.raw")
+    t = w["time"]
+    d = w["v(xtop.p0)"] - w["v(xtop.p4)"]
+    tc = measure.crossings(t, d)
+    tc = tc[tc > settle]
+    if tc.size < 6:
+        raise BenchError(f"{name}: the ring did not oscillate ({tc.size} crossings after {settle*1e9:.1f} ns)")
+    f = (tc.size - 1) / (tc[-1] - tc[0])
+    snap = {n: float(np.interp(tc[-1], t, w[f"v(xtop.{n})"])) for n in decks.RING_NODES}
+    i_vdd = -w["i(vdd)"][t > settle].mean()
+    return f, snap, i_vdd
+
+
+def start_code(n):
+    """The band and fine-DAC code whose free-running frequency is n·f_ref, on transistors with
+    the loop's own loads: every band at mid-code, the nearer of the two bands around the
+    target, then the DAC by two secant steps.  Returns a dict."""
+    target = n / decks.T_REF
+    mid = pmap(lambda b: osc(b, 512)[0], range(16))
+    for b, f in enumerate(mid):
+        note(f"band {b:2d} at d=512: {f/1e9:.4f} GHz")
+    below = [b for b in range(16) if mid[b] <= target]
+    k = max(below) if below else 0
+    cands = [b for b in (k, k + 1) if b < 16]
+    band = min(cands, key=lambda b: abs(mid[b] - target))
+    (f0, _, _), (f1, _, _) = pmap(lambda d: osc(band, d), [0, 1023])
+    note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023")
+    if not (f0 <= target <= f1):
+        raise BenchError(f"{n} x f_ref = {target/1e9:.3f} GHz is outside band {band}'s DAC range "
+                         f"{f0/1e9:.4f}..{f1/1e9:.4f} GHz")
+    pts = [(0, f0), (1023, f1)]
+    for _ in range(2):
+        (da, fa), (db, fb) = sorted(pts, key=lambda p: abs(p[1] - target))[:2]
+        d = int(round(da + (target - fa) * (db - da) / (fb - fa)))
+        d = min(1023, max(0, d))
+        if d in (p[0] for p in pts):
+            d = min(1023, d + 1)
+        f, snap, _ = osc(band, d, tstop=8e-9, settle=2e-9, tmax=1.25e-12, tag="_fine")
+        pts.append((d, f))
+        note(f"band {band} d={d}: {f/1e9:.5f} GHz")
+    (da, fa), (db, fb) = sorted(pts[-2:])
+    kf = (fb - fa) / (db - da)                     # Hz per LSB, local
+    d_star = da + (target - fa) / kf
+    d_int = int(round(d_star))
+    f_int = fa + (d_int - da) * kf
+    return {"band": band, "d_star": d_star, "dac": d_int, "f_dac": f_int, "hz_per_lsb": kf,
+            "snap": snap, "mid": mid, "f0": f0, "f1": f1}
+
+
+# ---------------------------------------------------------------- loop runs
+
+def compile_rtl(folder):
+    out = Path(folder) / "sib_cosim.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(out)] + [str(ROOT / p) for p in RTL]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError("iverilog failed: " + r.stderr.strip())
+    return out
+
+
+def ic_line(snap):
+    return ".ic " + " ".join(f"v(xtop.{n})={v:.5f}" for n, v in snap.items())
+
+
+def ref_edges(t_ring, zp, e_init, ncycles, step_at=None, step=0.0):
+    """Reference rising edges such that the ring, started at its p0-p4 rising crossing at
+    t = 0, has its crossing e_init after ref_1 + zp; edges from step_at on are delayed."""
+    first = decks.T_REF + zp + e_init + 1.2e-9
+    m = math.ceil(first / t_ring)
+    t0 = m * t_ring - zp - e_init - decks.T_REF
+    edges = [t0 + k * decks.T_REF for k in range(ncycles)]
+    if step_at is not None:
+        edges = [t + (step if k >= step_at else 0.0) for k, t in enumerate(edges)]
+    return edges
+
+
+LOOP_SAVE = (["v(xtop.p0)", "v(xtop.p4)", "v(xtop.inj)", "v(ref)", "v(early)", "v(inj_en)", "v(sync)",
+              "i(vdd)"] + [f"v(ck{k})" for k in range(8)] + [f"v(d{i})" for i in range(10)])
+
+
+def loop_run(name, sc, vvp, edges, tstop, strobe, gains=(GAIN_PRE, GAIN_TRK), inj_override=None,
+             save=LOOP_SAVE):
+    folder_name = name
+    plus = {"band": sc["band"], "dac": sc["dac"], "strobe": strobe, "ratio": ratio(),
+            "gain_pre": gains[0], "gain_trk": gains[1], "gear_cycles": GEAR_CYCLES, "sync_cycles": 1}
+    body = decks.loop_body(vdd(), edges, tstop, plus, ic_line(sc["snap"]), save,
+                           inj_override=inj_override)
+    # the controller's compiled image goes beside the deck (d_cosim runs it from there)
+    figs, info = ngrun.run(folder_name, body, extra_includes=TOP, quiet=False,
+                           prepare=lambda d: shutil.copy(vvp, d / "sib_cosim.vvp"))
+    w = measure.read_raw(info["folder"] / "loop.raw")
+    return w, info
+
+
+def edge_errors(w, edges, zp, t_ring):
+    t = w["time"]
+    rise = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
+    return measure.phase_errors(rise, np.array(edges), zp, t_ring)
+
+
+def dac_codes(w, times):
+    t = w["time"]
+    return measure.bits_to_code(t, [w[f"v(d{i})"] for i in range(10)], times, vdd() / 2)
+
+
+def strobe_delays(codes):
+    def one(c):
+        figs, _ = ngrun.run(f"strobe_t{c}", decks.strobe_body(vdd(), c),
+                            want=("strobe_delay", "inj_delay", "inj_width"), quiet=True)
+        return figs
+    return dict(zip(codes, pmap(one, codes)))
+
+
+def calibrate(sc, vvp, n):
+    """Zero-pull point, injection strength and the strobe code, on transistors.
+
+    INJ: injection on, tracking off: the edge settles where injection balances the known
+    residual drift D of the preset code, e_ss = zp - D/beta; the first-order fit of the
+    settling gives beta and e_ss.  PRE: injection and tracking on with strobe code 32: tracking
+    holds the edge on the detector's threshold, so its settled position is the threshold.
+    The strobe code then moves the threshold onto the zero-pull point."""
+    t_ring = 1.0 / sc["f_dac"]
+    sd = strobe_delays([16, 32, 48])
+    zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
+    drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
+    ncal = 16
+    e_inj, e_pre = 14e-12, 0.0
+    jobs = [("cal_inj", ref_edges(t_ring, zp0, e_inj, ncal), (0, 0)),
+            ("cal_pre", ref_edges(t_ring, zp0, e_pre, ncal + 4), (GAIN_PRE, GAIN_PRE))]
+
+    def go(j):
+        name, edges, gains = j
+        w, info = loop_run(name, sc, vvp, edges, edges[-1] + 1e-9, 32, gains=gains)
+        return measure.phase_errors(measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"]),
+                                    np.array(edges), 0.0, t_ring), info
+    (e_a, _), (e_b, _) = pmap(go, jobs)
+    note("cal_inj e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_a))
+    note("cal_pre e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_b))
+    beta, e_ss = measure.fit_first_order(e_a[1:])
+    zp = e_ss + drift / beta
+    thr = float(np.nanmean(e_b[-8:]))
+    step = (sd[48]["strobe_delay"] - sd[16]["strobe_delay"]) / 32
+    if not step > 0:
+        raise BenchError(f"strobe delay does not rise with the code (step {step*1e12:.3f} ps)")
+    code = int(round(32 + (zp - thr) / step))
+    if not 0 <= code <= 63:
+        raise BenchError(f"the strobe trim cannot reach the zero-pull point: code {code} "
+                         f"(threshold {thr*1e12:.2f} ps, zero-pull {zp*1e12:.2f} ps)")
+    return {"zp": zp, "beta": beta, "thr32": thr, "strobe_step": step, "strobe": code,
+            "drift": drift, "e_inj": e_a, "e_pre": e_b}
+
+
+def loop_metrics(w, edges, k_step, zp, t_ring):
+    """The plan's figures over the 40 cycles after the step."""
+    e_all = edge_errors(w, edges, zp, t_ring)
+    e = e_all[k_step:k_step + AFTER + 1]
+    t = w["time"]
+    r16, r40 = edges[k_step + 16], edges[k_step + AFTER]
+    dj = 0.0
+    per = decks.T_REF / ratio()
+    for k in range(8):
+        v = w[f"v(ck{k})"]
+        for rising in (True, False):
+            dj = max(dj, measure.tie_pp(measure.crossings(t, v, vdd() / 2, rising), r16, r40, per))
+    sel = (t >= r16) & (t <= r40)
+    p = vdd() * np.trapz(-w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return e_all, e, dj, p
+
+
+def first_pulse_cycles(w, edges):
+    """Reference cycles from injection enable to the first injection pulse (design review R1)."""
+    t = w["time"]
+    v = vdd() / 2
+    en = measure.crossings(t, w["v(inj_en)"], v)
+    pulses = measure.crossings(t, w["v(xtop.inj)"], v)
+    if en.size == 0:
+        raise BenchError("inj_en never rose")
+    after = pulses[pulses > en[0]]
+    if after.size == 0:
+        return float("inf")
+    return float(math.ceil((after[0] - en[0]) / decks.T_REF))
+
+
+def bench_loop():
+    n = ratio()
+    c = corner()
+    note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V")
+    t_start = time.time()
+    sc = start_code(n)
+    fig("start_band", sc["band"])
+    fig("start_dac", sc["d_star"], "{:.2f}")
+    fig("dac_lsb_ppm", sc["hz_per_lsb"] / (n / decks.T_REF) * 1e6, "{:.1f}")
+    work = ngrun.run_folder("rtl")
+    vvp = compile_rtl(work)
+    cal = calibrate(sc, vvp, n)
+    fig("beta", cal["beta"], "{:.3f}")
+    fig("zero_pull_ps", cal["zp"] * 1e12, "{:.2f}")
+    fig("strobe_code", cal["strobe"])
+    fig("strobe_step_ps", cal["strobe_step"] * 1e12, "{:.3f}")
+    t_ring = 1.0 / sc["f_dac"]
+    zp = cal["zp"]
+    step = decks.T_REF / n / 12.0                 # 30 degrees of the output period
+    ncyc = PREROLL + AFTER + 2
+    runs = [("loop_main", ref_edges(t_ring, zp, 0.0, ncyc, PREROLL, step), PREROLL)]
+    if c == "tt":
+        runs.append(("loop_zero", ref_edges(t_ring, zp, 0.0, PREROLL + 30 + 2), PREROLL))
+        for i, ph in enumerate((0.0, 0.25, 0.5, 0.75)):
+            e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring          # starting ring phase against ref_1 + zp
+            runs.append((f"loop_r1_{i}", ref_edges(t_ring, zp, e0, 4), None))
+
+    def go(r):
+        name, edges, k = r
+        w, info = loop_run(name, sc, vvp, edges, edges[-1] + 1e-9, cal["strobe"])
+        return name, edges, k, w, info
+    results = pmap(go, runs, jobs=min(len(runs), max(JOBS, 2)))
+    for name, edges, k, w, info in results:
+        if name == "loop_main":
+            e_all, e, dj, p = loop_metrics(w, edges, k, zp, t_ring)
+            note("e[k] after the step (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
+            note("pre-roll e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_all[:k]))
+            codes = dac_codes(w, np.array(edges[:k + AFTER]) + 3e-9)
+            note("DAC codes: " + " ".join(str(x) for x in codes))
+            pre = codes[1:k]
+            fig("preroll_dac_reversals", int(np.sum(np.diff(np.sign(np.diff(pre[pre > 0]))) != 0))
+                if pre.size > 2 else 0)
+            fig("lock_cycles", measure.lock_cycles(e, LOCK_TOL))
+            fig("phase_err_ps", float(np.nanmax(np.abs(e[16:AFTER + 1]))) * 1e12
+                if not np.isnan(e[16:]).any() else float("nan"), "{:.3f}")
+            fig("dj_pp_ps", dj * 1e12, "{:.3f}")
+            fig("power_mw", p * 1e3, "{:.3f}")
+            fig("loop_transistors", info["transistors"])
+            fig("loop_timepoints", info["timepoints"])
+            fig("loop_cpu_s", info["cpu_s"], "{:.0f}")
+            np.savez(ngrun.run_folder("loop_result") / "loop_main.npz", t=w["time"][::4],
+                     p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
+                     edges=np.array(edges), k_step=k, zp=zp)
+        elif name == "loop_zero":
+            e_all = edge_errors(w, edges, zp, t_ring)
+            e = e_all[k:k + 31]
+            note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
+            fig("zero_step_err_ps", float(np.nanmax(np.abs(e))) * 1e12 if not np.isnan(e).any()
+                else float("nan"), "{:.3f}")
+        else:
+            fc = first_pulse_cycles(w, edges)
+            FIG.setdefault("_r1", []).append(fc)
+    if "_r1" in FIG:
+        fig("first_pulse_cycles_worst", max(FIG["_r1"]))
+    note(f"loop bench wall time {time.time() - t_start:.0f} s")
+
+
+# ---------------------------------------------------------------- blocks
+
+BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac"]
+
+
+def bench_blocks():
+    c = corner()
+    note(f"blocks bench at {c}, vdd = {vdd()} V")
+    codes = [(b, d) for b in range(16) for d in (0, 1023)]
+    res = dict(zip(codes, pmap(lambda bd: osc(*bd)[0], codes)))
+    lo = [res[(b, 0)] for b in range(16)]
+    hi = [res[(b, 1023)] for b in range(16)]
+    for b in range(16):
+        note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
+    fig("fmin_ghz", lo[0] / 1e9, "{:.4f}")
+    fig("fmax_ghz", hi[15] / 1e9, "{:.4f}")
+    ov = [(hi[b] - lo[b + 1]) / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1]) * 100 for b in range(15)]
+    fig("overlap_pct", min(ov), "{:.2f}")
+    steps = [(lo[b + 1] / lo[b] - 1) * 100 for b in range(15)]
+    fig("band_step_max_pct", max(steps), "{:.2f}")
+    fig("band_step_min_pct", min(steps), "{:.2f}")
+    fig("dac_span_min_pct", min((hi[b] / lo[b] - 1) * 100 for b in range(16)), "{:.2f}")
+    fig("ratio_top_band_lo", hi[15] / lo[15], "{:.3f}")
+    for body in BLOCK_BODIES:
+        p = ROOT / "benches" / f"{body}.cir"
+        if not p.exists():
+            raise BenchError(f"benches/{body}.cir is missing")
+    outs = pmap(lambda b: ngrun.run(b, (ROOT / "benches" / f"{b}.cir").read_text(), quiet=True),
+                BLOCK_BODIES)
+    for b, (figs, info) in zip(BLOCK_BODIES, outs):
+        for k, v in figs.items():
+            fig(f"{b}_{k}", v)
+        note(f"{b}: {info['transistors']} transistors, {info['timepoints']} time points, "
+             f"{info['cpu_s']:.1f} s CPU")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "loop"):
+        print(__doc__)
+        return 2
+    try:
+        bench_blocks() if sys.argv[1] == "blocks" else bench_loop()
+    except (BenchError, ValueError, OSError) as exc:
+        print(f"# FAILED: {exc}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
