@@ -1,0 +1,24 @@
+# siblingphase — review table
+
+Each finding of the design review of the plan (R1-R11) and of its second review (S1-S3, the
+cases entered in `doc/design_review.rst`), the test or run that covers it, and its state.
+States: **met** (the test ran and passed), **open** (the test ran and misses, or runs only in
+part; listed in `signoff/pending`), **not built** (the part or its test does not exist yet;
+listed in `signoff/pending`).
+
+| finding | test or run | state |
+|---|---|---|
+| R1 window and `sync` | loop bench at tt: four runs from starting ring phases 0, ¼, ½, ¾ of a period, figure `first_pulse_cycles_worst` (first injection pulse within 2 cycles of enabling); divider bench `benches/divider.cir` with the ref-to-clk skew swept over a period. Twelve phases × three residuals and the model's window: not built | @R1@ |
+| R2 `early` captured by its own launching edge | logic bench `tests/logic/tb_track_early.sv` (run by `tests/logic/run_logic.py`, in `make test`): `early` arriving 0 to 400 ps after the reference edge, integrator steps exactly ±g, no X; rails and start sequence. Gate-level run and flow constraints: not built (no flow yet) | @R2@ |
+| R3 hold-in after a 16-cycle count | blocks bench: injection response P(e), β and P_max on transistors (`ring_inj_*` figures); fractional count in `sib_counter` (`benches/counter.cir`). P(e) at N = 13 and 19, and the model's 200-phase cold start and relock: not built | @R3@ |
+| R4 tracking gain and hand-off | model `cold_start_us`, `relock_us` over corners and ratios: not built (model) | not built |
+| R5 bandwidth over corners | model bandwidth with σ_e ×0.5 and ×2: not built (model) | not built |
+| R6 edge held at the strobe threshold | loop bench calibrates the strobe code onto the zero-pull point measured on transistors (`zero_pull_ps`, `strobe_code`), then `hold_tt`. Strobe offset over corners and seeds, the 2 ps mistrim recovery and `sib_strobecal`: not built | @R6@ |
+| R7 DAC headroom and rails | logic bench: integrator saturates at both rails with a flag, no wrap. Temperature ramps (model), targets across every band interval, `early` stuck 2^16 cycles, GAIN clamp: not built | @R7@ |
+| R8 loss of reference | reference watchdog and its logic bench: not built | not built |
+| R9 bank over the capacitor spread | blocks bench at each corner: `fmin_ghz` (ff), `fmax_ghz` (ss), every band's step, overlap, top-band ratio | @R9@ |
+| R10 loop start and e[k] | loop bench: bias on from the operating point, pre-roll with injection and tracking, 20.8 ps reference delay, e[k] against the measured zero-pull point; zero-step run at tt `zero_step_err_ps` < 1 ps | @R10@ |
+| R11 simulation budgets | every bench run prints transistors, time points and CPU time (`benches/ngrun.py`); loop at tt within 15 minutes of one core (`loop_cpu_s`) | @R11@ |
+| S1 start-up outside the window | rule written into the pending row `sib_seq`; cold start over a whole period of starting phases: not built (sequencer, model) | not built |
+| S2 strobe calibration decisions | rule written into the pending row `sib_strobecal`: not built | not built |
+| S3 count and capture disagree | counter bench with the reference swept across a ring period (`worst_frac_err`) | @S3@ |
