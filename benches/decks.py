@@ -10,6 +10,13 @@ REF_EDGE = 20e-12     # reference rise and fall time (0 to 100%)
 PHY_LOAD = "8f"       # the PHY's load on each output (a load, not a wire: not cap_scaled)
 RING_NODES = [f"p{k}" for k in range(8)] + ["vring"]
 
+# Dynamic (TSPC) nodes float at the operating point with the clocks at DC and the models then
+# return NaN, and the whole top's operating point did not converge with 10 GOhm or 1 GOhm
+# shunts (gmin and source stepping both failed at tt). A 100 MOhm shunt on every node
+# converges; it leaks 7 nA at 0.7 V: 0.04% of the bias current, 1% of a DAC LSB, about 4 mV
+# on a 0.2 fF dynamic node over a 4 GHz half period.
+OPTIONS = ".options rshunt=1e8"
+
 # sib_ctrl's output vector, most significant bit first (rtl/sib_cosim.sv)
 CTRL_OUT = (["bias_en", "inj_en", "sync", "cnt_en", "cnt_clr"]
             + [f"r{i}" for i in (4, 3, 2, 1, 0)] + [f"b{i}" for i in (3, 2, 1, 0)]
@@ -42,18 +49,40 @@ def static_codes(vdd, band, dac, ratio, strobe, bias_en=1, inj_en=0, sync=0, cnt
     return [f"Vc_{n} {n} 0 {vdd if b else 0}" for n, b in v.items()]
 
 
-def kick_ic(vr=0.5):
+def kick(vr):
     """A start for a ring from rest: p0/p4 at their crossing, p1-p3 low, p5-p7 high."""
     vals = {"p0": vr / 2, "p4": vr / 2, "p1": 0, "p2": 0, "p3": 0, "p5": vr, "p6": vr, "p7": vr}
-    return ".ic " + " ".join(f"v(xtop.{n})={v:.4f}" for n, v in vals.items())
+    return {f"xtop.{n}": v for n, v in vals.items()}
 
 
-def osc_body(vdd, band, dac, ratio, tstop=6e-9, tmax=2e-12, ic=None):
-    """Free-running ring in the analog top (injection off), codes held by sources."""
+def op_body(vdd, band, dac, ratio, strobe):
+    """The analog top's operating point at static codes (injection off, counter cleared),
+    written to op.raw: the state every transient starts from."""
+    L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
+    L += top_instance()
+    L += static_codes(vdd, band, dac, ratio, strobe)
+    L += [OPTIONS, ".op", ".control", "set filetype=binary", "run", "write op.raw",
+          "rusage time", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def ic_lines(state):
+    """.ic cards for a node-voltage dict (several cards, short lines)."""
+    items = [f"v({n})={v:.6f}" for n, v in state.items()]
+    return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def osc_body(vdd, band, dac, ratio, state, tstop=6e-9, tmax=2e-12):
+    """Free-running ring in the analog top (injection off), codes held by sources, started
+    from `state` (the operating point's node voltages, with the ring nodes set to a running
+    ring's state or to a kick) given as .ic: the operating point is solved with those nodes
+    held and every other node starting from its own operating-point value. (`uic` is not
+    used: with it the BSIM-CMG devices' internal nodes start at zero and the bias is lost.)"""
     L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
     L += top_instance()
     L += static_codes(vdd, band, dac, ratio, 32)
-    L.append(ic if ic else kick_ic(0.55 * vdd / 0.7))
+    L.append(ic_lines(state))
+    L.append(OPTIONS)
     L.append(f".tran 1p {tstop:.4g} 0 {tmax:.4g}")
     L += [".control", "set filetype=binary",
           "save " + " ".join(f"v(xtop.{n})" for n in RING_NODES) + " i(vdd)",
@@ -72,13 +101,14 @@ def ref_pwl(vdd, t_edges):
     return "Vref ref 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
 
 
-def loop_body(vdd, t_edges, tstop, plusargs, ic_line, save, tmax=1.25e-12, inj_override=None,
+def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_override=None,
               raw="loop.raw"):
     """The whole loop: analog top on transistors, sib_ctrl in d_cosim (Icarus).
 
     t_edges: rising reference edges; plusargs: the controller's presets; ic_line: the ring's
-    starting state; save: vectors to write; inj_override: 0 holds injection off whatever the
-    controller says (calibration runs)."""
+    state: node voltages given as .ic (the operating point at the preset codes, ring nodes
+    from a running ring); save: vectors to write; inj_override: 0 holds injection
+    off whatever the controller says (calibration runs)."""
     L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, t_edges)]
     L += top_instance()
     vth = vdd / 2
@@ -94,7 +124,8 @@ def loop_body(vdd, t_edges, tstop, plusargs, ic_line, save, tmax=1.25e-12, inj_o
         L.append(f"Vc_inj_en inj_en 0 {vdd if inj_override else 0}")
     L += [f"adac [{' '.join(outs)}] [{' '.join(ana)}] sib_d2a",
           f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p"]
-    L.append(ic_line)
+    L.append(ic_lines(state))
+    L.append(OPTIONS)
     L.append(f".tran 1p {tstop:.6e} 0 {tmax:.4g}")
     L += [".control", "set filetype=binary", "save " + " ".join(save), "run", f"write {raw}",
           "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
@@ -108,6 +139,7 @@ def strobe_body(vdd, code):
          f"Vwin win 0 {vdd}", f"Ven en 0 {vdd}",
          "Cinj inj 0 4f", "Cinjb injb 0 4f", "Cstb strobe 0 3f"]
     L += [f"Vt{i} t{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(code, 6))]
+    L.append(OPTIONS)
     L.append(f".tran 1p {1e-9 + T_REF + 1e-9:.4e} 0 1p")
     half = vdd / 2
     L += [".control", "run",

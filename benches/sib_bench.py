@@ -71,12 +71,28 @@ def pmap(fn, items, jobs=JOBS):
 
 # ---------------------------------------------------------------- free-running ring
 
+def op_state(band, dac, strobe=32):
+    """Node voltages of the analog top's operating point at these codes (every transient of
+    the benches starts from it with `uic`: the bias is on from the operating point)."""
+    name = f"op_b{band}_d{dac}_t{strobe}"
+    _, info = ngrun.run(name, decks.op_body(vdd(), band, dac, ratio(), strobe),
+                        extra_includes=TOP, quiet=True)
+    w = measure.read_raw(info["folder"] / "op.raw")
+    st = {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+    if not st or any(np.isnan(v) for v in st.values()):
+        raise BenchError(f"{name}: no operating point")
+    return st
+
+
 def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
     """Free-running frequency of the ring in the analog top at one code, injection off.
-    Returns (f, snapshot) where snapshot holds the ring's node voltages at its last p0-p4
-    rising crossing (a starting state for the loop runs)."""
+    Returns (f, snapshot, supply current) where snapshot is the whole top's state at the
+    ring's last p0-p4 rising crossing (the starting state of the loop runs)."""
     name = f"osc_b{band}_d{dac}{tag}"
-    body = decks.osc_body(vdd(), band, dac, ratio(), tstop=tstop, tmax=tmax)
+    st = op_state(band, dac)
+    vr = st["xtop.vring"]
+    st.update(decks.kick(vr))
+    body = decks.osc_body(vdd(), band, dac, ratio(), st, tstop=tstop, tmax=tmax)
     _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
     w = measure.read_raw(info["folder"] / "osc.raw")
     t = w["time"]
@@ -86,7 +102,8 @@ def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
     if tc.size < 6:
         raise BenchError(f"{name}: the ring did not oscillate ({tc.size} crossings after {settle*1e9:.1f} ns)")
     f = (tc.size - 1) / (tc[-1] - tc[0])
-    snap = {n: float(np.interp(tc[-1], t, w[f"v(xtop.{n})"])) for n in decks.RING_NODES}
+    snap = dict(st)
+    snap.update({f"xtop.{n}": float(np.interp(tc[-1], t, w[f"v(xtop.{n})"])) for n in decks.RING_NODES})
     i_vdd = -w["i(vdd)"][t > settle].mean()
     return f, snap, i_vdd
 
@@ -138,10 +155,6 @@ def compile_rtl(folder):
     return out
 
 
-def ic_line(snap):
-    return ".ic " + " ".join(f"v(xtop.{n})={v:.5f}" for n, v in snap.items())
-
-
 def ref_edges(t_ring, zp, e_init, ncycles, step_at=None, step=0.0):
     """Reference rising edges such that the ring, started at its p0-p4 rising crossing at
     t = 0, has its crossing e_init after ref_1 + zp; edges from step_at on are delayed."""
@@ -163,7 +176,7 @@ def loop_run(name, sc, vvp, edges, tstop, strobe, gains=(GAIN_PRE, GAIN_TRK), in
     folder_name = name
     plus = {"band": sc["band"], "dac": sc["dac"], "strobe": strobe, "ratio": ratio(),
             "gain_pre": gains[0], "gain_trk": gains[1], "gear_cycles": GEAR_CYCLES, "sync_cycles": 1}
-    body = decks.loop_body(vdd(), edges, tstop, plus, ic_line(sc["snap"]), save,
+    body = decks.loop_body(vdd(), edges, tstop, plus, sc["snap"], save,
                            inj_override=inj_override)
     # the controller's compiled image goes beside the deck (d_cosim runs it from there)
     figs, info = ngrun.run(folder_name, body, extra_includes=TOP, quiet=False,

@@ -21,9 +21,10 @@
 // Start sequence (after rst_n): bias_en = 1, band/dac/strobe/ratio = presets (shown
 // directly until the first falling edge, then registered), integrator loaded with dac_pre
 // on every rising edge until tracking starts, cnt_en = 0, cnt_clr = 1, inj_en = 0,
-// sync = 1. sync stays high through sync_cycles rising edges (0 acts as 1); on the falling
-// edge after the last of them sync falls and inj_en and tracking rise together, so the
-// first injection pulse can come at the next rising edge. Tracking steps by gain_pre for
+// sync = 1. sync stays high through sync_cycles rising edges (0 acts as 1) and falls just
+// after the last of them, while the reference is high (the divider needs that); on the
+// falling edge that follows, inj_en and tracking rise together, so the first injection
+// pulse can come at the next rising edge. Tracking steps by gain_pre for
 // gear_cycles rising edges, then by gain_trk.
 //
 // Reset: rst_n is asynchronous on assertion; its release is expected to be synchronous to
@@ -45,7 +46,7 @@ module sib_ctrl (
     // outputs launched on the falling reference edge (codes: presets until the first one)
     output logic        bias_en,
     output logic        inj_en,
-    output logic        sync,
+    output logic        sync,         // from a rising-edge register (see below)
     output logic        cnt_en,
     output logic        cnt_clr,
     output logic [4:0]  ratio,
@@ -66,6 +67,10 @@ module sib_ctrl (
 
   assign sync_next = {1'b0, sync_cnt} + 5'd1;
 
+  // sync is launched from the RISING edge: the divider restarts its count at the first clkb
+  // edge after a rising reference edge seen with sync high, and sync must fall while the
+  // reference is high (a fall while it is low would release the count at an arbitrary ring
+  // edge). So sync falls just after the last of its sync_cycles rising edges.
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
       sync_cnt  <= 4'd0;
@@ -75,6 +80,8 @@ module sib_ctrl (
       sync_done <= (sync_next >= {1'b0, sync_cycles});
     end
   end
+
+  assign sync = ~sync_done;
 
   assign gear_pre = (gear_cnt < gear_cycles);
   assign gain     = gear_pre ? gain_pre : gain_trk;
@@ -115,15 +122,13 @@ module sib_ctrl (
     if (!rst_n) begin
       early_n <= 1'b0;
       trk_en  <= 1'b0;
-      sync    <= 1'b1;
       inj_en  <= 1'b0;
       bias_en <= 1'b1;  // bias on from reset: the loop run starts at its operating point
       cnt_en  <= 1'b0;
       cnt_clr <= 1'b1;
     end else begin
       early_n <= early;
-      if (sync_done) begin  // "sync at injection enable": one falling edge for all three
-        sync   <= 1'b0;
+      if (sync_done) begin  // "sync at injection enable": the falling edge after sync fell
         inj_en <= 1'b1;
         trk_en <= 1'b1;
       end

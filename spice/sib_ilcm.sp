@@ -43,7 +43,15 @@ xcnt vdd vss tp4 tp4 tp5 tp6 tp7 tp0 tp1 tp2 tp3 ref cnt_en cnt_clr
 
 * bang-bang detector on p0/p4, sampling at the strobe
 xpd vdd vss strobe p0 p4 early sib_bbpd
-*@BBPD_DUMMIES@
+* dummies of one BBPD input device on the other six phases, so that every phase carries the
+* same load: the input device (pmos_lvt nfin=2 l=21n) with source and drain on the strobe,
+* which copies its gate capacitance in both strobe states and its kick at the strobe edge
+Ndum1 strobe p1 strobe vdd pmos_lvt nfin=2 l=21n
+Ndum2 strobe p2 strobe vdd pmos_lvt nfin=2 l=21n
+Ndum3 strobe p3 strobe vdd pmos_lvt nfin=2 l=21n
+Ndum5 strobe p5 strobe vdd pmos_lvt nfin=2 l=21n
+Ndum6 strobe p6 strobe vdd pmos_lvt nfin=2 l=21n
+Ndum7 strobe p7 strobe vdd pmos_lvt nfin=2 l=21n
 
 * wire loads between blocks (0.5 fF) and on ref (1 fF)
 Cw_ref ref vss {1f*wire_scale}

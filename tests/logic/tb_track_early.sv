@@ -2,8 +2,9 @@
 // tb_track_early - logic bench of sib_ctrl's loop run (design review R2).
 //
 // A 4 ns reference. Cases, one PASS/FAIL line each:
-//   start_syncS   reset state, sync high for exactly S rising edges, then sync low and
-//                 inj_en high on the same falling edge; integrator held at the loaded
+//   start_syncS   reset state, sync high for exactly S rising edges and falling just after
+//                 the last (ref high), then inj_en high on the next falling edge;
+//                 integrator held at the loaded
 //                 preset until the next rising edge, first step there.
 //   gear          gear_cycles steps of gain_pre, then gain_trk.
 //   arrival_DDDps `early` changes DDD ps after every rising edge (0..400 ps): every step of
@@ -187,9 +188,12 @@ module tb_track_early;
       #1;
       check_known();
       check_static();
-      if (refclk) begin  // rising edge: sync and inj_en only move on falling edges
-        if (sync !== sync_b || inj_en !== inj_b) fail("sync/inj_en moved on a rising edge");
-        if (sync === 1'b1) n_rise_sync++;
+      if (refclk) begin  // rising edge: only sync may move here (it falls once, from high)
+        if (inj_en !== inj_b) fail("inj_en moved on a rising edge");
+        if (sync_b === 1'b1) n_rise_sync++;
+        if (sync_b === 1'b0 && sync !== 1'b0) fail("sync rose again");
+        if (sync_b === 1'b1 && sync === 1'b0 && n_rise_sync != s_eff)
+          fail($sformatf("sync fell after %0d rising edges, want %0d", n_rise_sync, s_eff));
         if (dut.u_track.acc !== load_value(d_pre))
           fail($sformatf("accumulator %0d before tracking, load value %0d",
                          dut.u_track.acc, load_value(d_pre)));
@@ -197,9 +201,10 @@ module tb_track_early;
         seen_fall = 1'b1;
         check_presets();
         if (dac !== d_pre) fail($sformatf("dac %0d before tracking, preset %0d", dac, d_pre));
-        if (sync_b === 1'b1 && sync === 1'b0) begin
-          if (!(inj_b === 1'b0 && inj_en === 1'b1))
-            fail("sync fell without inj_en rising on the same falling edge");
+        if (sync !== sync_b) fail("sync moved on a falling edge");
+        if (sync_b === 1'b0 && inj_b === 1'b0) begin
+          if (inj_en !== 1'b1)
+            fail("inj_en did not rise on the falling edge after sync fell");
           if (n_rise_sync != s_eff)
             fail($sformatf("sync high for %0d rising edges, want %0d", n_rise_sync, s_eff));
           // the falling edge where tracking starts: first step due at the next rising edge
@@ -208,8 +213,8 @@ module tb_track_early;
           dac_last = dac;
           have_dec = 1'b1;
           done     = 1'b1;
-        end else if (inj_en !== 1'b0 || sync !== 1'b1) begin
-          fail("inj_en rose or sync fell on its own");
+        end else if (inj_en !== 1'b0) begin
+          fail("inj_en rose while sync was high");
         end
       end
     end

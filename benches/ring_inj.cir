@@ -1,0 +1,206 @@
+* sib_ring injection response P(e): one ideal pulse on inj (50 ps wide at half height,
+* 10 ps edges, 0..vdd; injb its complement) into the free-running ring near 4 GHz
+* (band 10, I_ring = 2.0 mA: d = 0), at offsets x from the p0 - p4 rising crossing.
+* x = t_cross - t_pulse50: the time from the pulse's 50% rising point to the crossing
+* the unperturbed ring makes. Each offset is its own run from the same start; the phase
+* shift is the mean shift of the three crossings 6 to 8 periods after the pulse against
+* the run without a pulse (same deck). P = -shift (P > 0 pulls a late edge earlier).
+* The zero-pull point x_zp is where P changes sign (zp_offset_ps = x_zp); beta = P'(0) is
+* the slope there; P_max the largest |P| over the points. A last run puts the pulse on
+* the falling crossing (x_zp - T/2): it must do (almost) nothing.
+* Loads on each phase: 1.5 fF device load plus the 0.5 fF wire between blocks.
+
+.param cload=1.5f
+* tp: the pulse's start (10 ps before its 50% rising point); 1 s = no pulse
+.param tp=1
+
+Vdd vdd 0 {vdd}
+Iring vdd vring dc 2.0m
+Vinj inj 0 PWL(0 0 {tp} 0 {tp+10p} {vdd} {tp+50p} {vdd} {tp+60p} 0)
+Vinjb injb 0 PWL(0 {vdd} {tp} {vdd} {tp+10p} 0 {tp+50p} 0 {tp+60p} {vdd})
+* band 10 = 1010
+Vb0 b0 0 0
+Vb1 b1 0 {vdd}
+Vb2 b2 0 0
+Vb3 b3 0 {vdd}
+
+Xring vdd 0 vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 sib_ring
+
+Cl0 p0 0 {cload}
+Cl1 p1 0 {cload}
+Cl2 p2 0 {cload}
+Cl3 p3 0 {cload}
+Cl4 p4 0 {cload}
+Cl5 p5 0 {cload}
+Cl6 p6 0 {cload}
+Cl7 p7 0 {cload}
+Cw0 p0 0 {0.5f*wire_scale}
+Cw1 p1 0 {0.5f*wire_scale}
+Cw2 p2 0 {0.5f*wire_scale}
+Cw3 p3 0 {0.5f*wire_scale}
+Cw4 p4 0 {0.5f*wire_scale}
+Cw5 p5 0 {0.5f*wire_scale}
+Cw6 p6 0 {0.5f*wire_scale}
+Cw7 p7 0 {0.5f*wire_scale}
+
+* start (uic): a consistent snapshot of the running ring, p0..p3 low, p4..p7 high
+.ic v(vring)=0.55 v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.55 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
+
+.options method=trap
+.control
+* offsets x (ps), 5 ps apart around the zero-pull point (about +35 ps)
+let nx = 14
+let xn = vector(nx)
+let xn[0] = -100
+let xn[1] = -75
+let xn[2] = -50
+let xn[3] = -25
+let xn[4] = 0
+let xn[5] = 15
+let xn[6] = 25
+let xn[7] = 30
+let xn[8] = 35
+let xn[9] = 40
+let xn[10] = 45
+let xn[11] = 55
+let xn[12] = 75
+let xn[13] = 100
+let xs = xn * 1e-12
+let pe = vector(nx)
+let ibad = 0
+* vectors that outlive the runs are made here, before the first plot
+let t1 = 0
+let t2 = 0
+let tper = 0
+let fr = 0
+let tc = 0
+let tw = 0
+let ra = 0
+let rb = 0
+let rc = 0
+let tref = 0
+let vr = 0
+let xzp = 0
+let beta = 0
+let pmax = 0
+let found = 0
+let pfall = 0
+* ---- the unperturbed run
+tran 1p 4.9n 0 1p uic
+let t1 = 0
+let t2 = 0
+meas tran t1 when v(p0)=v(p4) rise=1 td=1.5n
+meas tran t2 when v(p0)=v(p4) rise=5 td=1.5n
+let tper = (t2 - t1) / 4
+let fr = 1 / tper
+let tc = 0
+meas tran tc when v(p0)=v(p4) rise=1 td=2.4n
+* the three reference crossings 6-8 periods after tc, counted from half a period before
+let tw = tc + 5.5 * tper
+let ra = 0
+let rb = 0
+let rc = 0
+meas tran ra when v(p0)=v(p4) rise=1 td=$&tw
+meas tran rb when v(p0)=v(p4) rise=2 td=$&tw
+meas tran rc when v(p0)=v(p4) rise=3 td=$&tw
+if (t1 = 0) | (t2 = 0) | (tc = 0) | (ra = 0) | (rb = 0) | (rc = 0)
+  let ibad = ibad + 1
+end
+let tref = (ra + rb + rc) / 3
+let vr = 0
+meas tran vr avg v(vring) from=1.5n to=4.9n
+* ---- one run per offset
+let i = 0
+while i < nx
+  let tpv = tc - xs[i] - 5e-12
+  alterparam tp = $&tpv
+  reset
+  tran 1p 4.9n 0 1p uic
+  let sa = 0
+  let sb = 0
+  let sc = 0
+  meas tran sa when v(p0)=v(p4) rise=1 td=$&tw
+  meas tran sb when v(p0)=v(p4) rise=2 td=$&tw
+  meas tran sc when v(p0)=v(p4) rise=3 td=$&tw
+  if (sa = 0) | (sb = 0) | (sc = 0)
+    let ibad = ibad + 1
+  end
+  let sh = (sa + sb + sc) / 3 - tref
+  let pe[i] = -sh
+  destroy all
+  let i = i + 1
+end
+* ---- zero-pull point, beta, P_max
+let xzp = 0
+let beta = 0
+let pmax = 0
+let found = 0
+let i = 0
+while i < nx - 1
+  let pa = pe[i]
+  let pb = pe[i + 1]
+  let xa = xs[i]
+  let xb = xs[i + 1]
+  if (found = 0) & (pa < 0) & (pb >= 0)
+    let xzp = xa + (xb - xa) * (0 - pa) / (pb - pa)
+    let beta = (pb - pa) / (xb - xa)
+    let found = 1
+  end
+  let i = i + 1
+end
+if found = 0
+  let ibad = ibad + 1
+end
+let i = 0
+while i < nx
+  let pa = abs(pe[i])
+  if pa > pmax
+    let pmax = pa
+  end
+  let i = i + 1
+end
+* ---- a pulse on the falling crossing of p0 - p4
+let tpv = tc - (xzp - tper / 2) - 5e-12
+alterparam tp = $&tpv
+reset
+tran 1p 4.9n 0 1p uic
+let sa = 0
+let sb = 0
+let sc = 0
+meas tran sa when v(p0)=v(p4) rise=1 td=$&tw
+meas tran sb when v(p0)=v(p4) rise=2 td=$&tw
+meas tran sc when v(p0)=v(p4) rise=3 td=$&tw
+if (sa = 0) | (sb = 0) | (sc = 0)
+  let ibad = ibad + 1
+end
+let pfall = -((sa + sb + sc) / 3 - tref)
+* ---- figures
+let i = 0
+while i < nx
+  let xv = xn[i]
+  let pv = pe[i] * 1e12
+  if xv < 0
+    let xa = -xv
+    echo "RESULT p_xm{$&xa}_ps = $&pv"
+  else
+    echo "RESULT p_xp{$&xv}_ps = $&pv"
+  end
+  let i = i + 1
+end
+let fr = fr / 1e9
+let tper = tper * 1e12
+let xzp = xzp * 1e12
+let pmax = pmax * 1e12
+let pfall = pfall * 1e12
+let vr = vr * 1000
+echo "RESULT f_free_ghz = $&fr"
+echo "RESULT period_ps = $&tper"
+echo "RESULT vring_mv = $&vr"
+echo "RESULT zp_offset_ps = $&xzp"
+echo "RESULT beta = $&beta"
+echo "RESULT p_max_ps = $&pmax"
+echo "RESULT p_fall_ps = $&pfall"
+echo "RESULT failed_meas = $&ibad"
+rusage time accept
+echo "RESULT done = 1"
+.endc
