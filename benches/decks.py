@@ -55,12 +55,15 @@ def kick(vr):
     return {f"xtop.{n}": v for n, v in vals.items()}
 
 
-def op_body(vdd, band, dac, ratio, strobe):
+def op_body(vdd, band, dac, ratio, strobe, guess=None):
     """The analog top's operating point at static codes (injection off, counter cleared),
-    written to op.raw: the state every transient starts from."""
+    written to op.raw: the state every transient starts from. guess: node voltages of an
+    operating point at other codes, given as .nodeset (a starting guess, not a constraint)."""
     L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
     L += top_instance()
     L += static_codes(vdd, band, dac, ratio, strobe)
+    if guess:
+        L.append(ic_lines(guess).replace(".ic ", ".nodeset "))
     L += [OPTIONS, ".op", ".control", "set filetype=binary", "run", "write op.raw",
           "rusage time", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
@@ -72,10 +75,11 @@ def ic_lines(state):
     return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
-def osc_body(vdd, band, dac, ratio, state, tstop=6e-9, tmax=2e-12):
+def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
     """Free-running ring in the analog top (injection off), codes held by sources, started
     from `state` (the operating point's node voltages, with the ring nodes set to a running
-    ring's state or to a kick) given as .ic: the operating point is solved with those nodes
+    ring's state or to a kick) given as .ic; `ring` names the ring's nodes to save (its
+    state at the last crossing starts the loop runs): the operating point is solved with those nodes
     held and every other node starting from its own operating-point value. (`uic` is not
     used: with it the BSIM-CMG devices' internal nodes start at zero and the bias is lost.)"""
     L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
@@ -85,7 +89,7 @@ def osc_body(vdd, band, dac, ratio, state, tstop=6e-9, tmax=2e-12):
     L.append(OPTIONS)
     L.append(f".tran 1p {tstop:.4g} 0 {tmax:.4g}")
     L += [".control", "set filetype=binary",
-          "save " + " ".join(f"v(xtop.{n})" for n in RING_NODES) + " i(vdd)",
+          "save " + " ".join(f"v({n})" for n in ring) + " i(vdd)",
           "run", "write osc.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
 

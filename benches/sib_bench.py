@@ -71,17 +71,55 @@ def pmap(fn, items, jobs=JOBS):
 
 # ---------------------------------------------------------------- free-running ring
 
-def op_state(band, dac, strobe=32):
+_OP_CACHE = {}
+
+
+def op_state(dac, strobe=32, band=8, depth=0):
     """Node voltages of the analog top's operating point at these codes (every transient of
-    the benches starts from it with `uic`: the bias is on from the operating point)."""
+    the benches starts from it: the bias is on from the operating point). The band does not
+    move the DC solution (the bank is capacitors behind switches), so every band starts from
+    band 8's; the solves are cached by code.
+
+    The top's DC solution (a ring at its metastable point, a self-biased reference whose loop
+    closes through the DAC's diode) does not converge from ngspice's own start at every
+    code: gmin and source stepping fail at some. So a new code starts from the cached
+    solution of the nearest code as a .nodeset guess, and where that fails the code is
+    approached in halves (continuation in the DAC code). ngspice's pseudo-transient operating
+    point (optran) is not used: it converged at d = 1023 to a state whose bias had not
+    settled (the ring ran slower than at d = 512)."""
+    key = (dac, strobe, band)
+    if key in _OP_CACHE:
+        return dict(_OP_CACHE[key])
     name = f"op_b{band}_d{dac}_t{strobe}"
-    _, info = ngrun.run(name, decks.op_body(vdd(), band, dac, ratio(), strobe),
-                        extra_includes=TOP, quiet=True)
-    w = measure.read_raw(info["folder"] / "op.raw")
-    st = {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
-    if not st or any(np.isnan(v) for v in st.values()):
-        raise BenchError(f"{name}: no operating point")
-    return st
+    near = min(_OP_CACHE, key=lambda k: (abs(k[0] - dac), abs(k[1] - strobe)), default=None)
+    guess = _OP_CACHE[near] if near else None
+    try:
+        _, info = ngrun.run(name, decks.op_body(vdd(), band, dac, ratio(), strobe, guess),
+                            extra_includes=TOP, quiet=True)
+        w = measure.read_raw(info["folder"] / "op.raw")
+        st = {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+        if not st or any(np.isnan(v) for v in st.values()):
+            raise BenchError(f"{name}: no operating point")
+    except BenchError:
+        if near is None or depth >= 4 or abs(near[0] - dac) < 2:
+            raise
+        mid = (near[0] + dac) // 2
+        note(f"{name}: no convergence from d={near[0]}; approaching through d={mid}")
+        op_state(mid, strobe, band, depth + 1)
+        return op_state(dac, strobe, band, depth + 1)
+    _OP_CACHE[key] = st
+    return dict(st)
+
+
+def seed_op():
+    """The first operating point (mid-code), the guess of every later one; tried at a few
+    codes until one converges from ngspice's own start."""
+    for dac in (512, 600, 400, 700, 300):
+        try:
+            return op_state(dac)
+        except BenchError as exc:
+            note(f"operating point at d={dac} did not converge: {exc}")
+    raise BenchError("no operating point of the analog top converged")
 
 
 def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
@@ -89,10 +127,11 @@ def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
     Returns (f, snapshot, supply current) where snapshot is the whole top's state at the
     ring's last p0-p4 rising crossing (the starting state of the loop runs)."""
     name = f"osc_b{band}_d{dac}{tag}"
-    st = op_state(band, dac)
+    st = op_state(dac)
     vr = st["xtop.vring"]
     st.update(decks.kick(vr))
-    body = decks.osc_body(vdd(), band, dac, ratio(), st, tstop=tstop, tmax=tmax)
+    ring = [n for n in st if n.startswith("xtop.xring.")] + [f"xtop.{n}" for n in decks.RING_NODES]
+    body = decks.osc_body(vdd(), band, dac, ratio(), st, ring, tstop=tstop, tmax=tmax)
     _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
     w = measure.read_raw(info["folder"] / "osc.raw")
     t = w["time"]
@@ -103,7 +142,7 @@ def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
         raise BenchError(f"{name}: the ring did not oscillate ({tc.size} crossings after {settle*1e9:.1f} ns)")
     f = (tc.size - 1) / (tc[-1] - tc[0])
     snap = dict(st)
-    snap.update({f"xtop.{n}": float(np.interp(tc[-1], t, w[f"v(xtop.{n})"])) for n in decks.RING_NODES})
+    snap.update({n: float(np.interp(tc[-1], t, w[f"v({n})"])) for n in ring})
     i_vdd = -w["i(vdd)"][t > settle].mean()
     return f, snap, i_vdd
 
@@ -113,6 +152,7 @@ def start_code(n):
     the loop's own loads: every band at mid-code, the nearer of the two bands around the
     target, then the DAC by two secant steps.  Returns a dict."""
     target = n / decks.T_REF
+    seed_op()
     mid = pmap(lambda b: osc(b, 512)[0], range(16))
     for b, f in enumerate(mid):
         note(f"band {b:2d} at d=512: {f/1e9:.4f} GHz")
@@ -217,7 +257,9 @@ def calibrate(sc, vvp, n):
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
     ncal = 16
-    e_inj, e_pre = 14e-12, 0.0
+    # INJ starts with the edge on the pulse's centre, off the zero-pull point by the ring's own
+    # offset (some ps), so that its settling shows beta; PRE starts a little later.
+    e_inj, e_pre = 0.0, 12e-12
     jobs = [("cal_inj", ref_edges(t_ring, zp0, e_inj, ncal), (0, 0)),
             ("cal_pre", ref_edges(t_ring, zp0, e_pre, ncal + 4), (GAIN_PRE, GAIN_PRE))]
 
@@ -349,6 +391,7 @@ BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", 
 def bench_blocks():
     c = corner()
     note(f"blocks bench at {c}, vdd = {vdd()} V")
+    seed_op()
     codes = [(b, d) for b in range(16) for d in (0, 1023)]
     res = dict(zip(codes, pmap(lambda bd: osc(*bd)[0], codes)))
     lo = [res[(b, 0)] for b in range(16)]
