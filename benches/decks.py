@@ -78,8 +78,8 @@ def ic_lines(state):
 def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
     """Free-running ring in the analog top (injection off), codes held by sources, started
     from `state` (the operating point's node voltages, with the ring nodes set to a running
-    ring's state or to a kick) given as .ic; `ring` names the ring's nodes to save (its
-    state at the last crossing starts the loop runs): the operating point is solved with those nodes
+    ring's state or to a kick) given as .ic; `ring` names the ring's nodes to save (None:
+    every node): the operating point is solved with those nodes
     held and every other node starting from its own operating-point value. (`uic` is not
     used: with it the BSIM-CMG devices' internal nodes start at zero and the bias is lost.)"""
     L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
@@ -89,7 +89,7 @@ def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
     L.append(OPTIONS)
     L.append(f".tran 1p {tstop:.4g} 0 {tmax:.4g}")
     L += [".control", "set filetype=binary",
-          "save " + " ".join(f"v({n})" for n in ring) + " i(vdd)",
+          ("save all" if ring is None else "save " + " ".join(f"v({n})" for n in ring) + " i(vdd)"),
           "run", "write osc.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
 

@@ -124,11 +124,23 @@ def header_and_netlist(folder, body=""):
     return hdr, net
 
 
+def joined_lines(text):
+    """SPICE lines with their '+' continuation lines joined."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:]
+        else:
+            out.append(s)
+    return out
+
+
 def count_transistors(text_files, body):
     """Transistors that one deck simulates: N-devices, expanded through the subcircuits."""
     subckts, cur = {}, None
     for t in text_files:
-        for raw in t.splitlines():
+        for raw in joined_lines(t):
             line = raw.strip()
             low = line.lower()
             if low.startswith(".subckt"):
@@ -157,7 +169,7 @@ def count_transistors(text_files, body):
 
     top = []
     cur = False
-    for raw in body.splitlines():
+    for raw in joined_lines(body):
         line = raw.strip()
         low = line.lower()
         if low.startswith(".subckt"):

@@ -39,6 +39,9 @@ GAIN_PRE = 256        # pre-roll gear: 1/4 DAC LSB a cycle
 GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
+SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
+SETTLE_NEXT = 16e-9   # the second, from the first's end at a nearby code
+SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
 FIG = {}
 
 
@@ -122,66 +125,85 @@ def seed_op():
     raise BenchError("no operating point of the analog top converged")
 
 
-def osc(band, dac, tstop=4.5e-9, settle=1.5e-9, tmax=2e-12, tag=""):
-    """Free-running frequency of the ring in the analog top at one code, injection off.
-    Returns (f, snapshot, supply current) where snapshot is the whole top's state at the
-    ring's last p0-p4 rising crossing (the starting state of the loop runs)."""
+def osc(band, dac, state=None, tstop=4.5e-9, window=3e-9, tmax=2e-12, tag="", full=False):
+    """Free-running frequency of the ring in the analog top at one code, injection off,
+    measured over the last `window` of the run (and over the window before it, to show how
+    far it still moves).  The run starts from `state` (a whole top's state from an earlier
+    run) or from the operating point with a kick on the ring.  With full=True every node is
+    saved and the returned snapshot is the whole top at the last p0-p4 rising crossing (the
+    starting state of later runs); otherwise only the ring's nodes are taken there.
+    Returns a dict: f, f_before, snap, i_vdd."""
     name = f"osc_b{band}_d{dac}{tag}"
-    st = op_state(dac)
-    vr = st["xtop.vring"]
-    st.update(decks.kick(vr))
+    if state is None:
+        st = op_state(dac)
+        st.update(decks.kick(st["xtop.vring"]))
+    else:
+        st = {k: v for k, v in state.items() if k.startswith("xtop.")}   # the codes are this run's
     ring = [n for n in st if n.startswith("xtop.xring.")] + [f"xtop.{n}" for n in decks.RING_NODES]
-    body = decks.osc_body(vdd(), band, dac, ratio(), st, ring, tstop=tstop, tmax=tmax)
+    body = decks.osc_body(vdd(), band, dac, ratio(), st, None if full else ring, tstop=tstop,
+                          tmax=tmax)
     _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
     w = measure.read_raw(info["folder"] / "osc.raw")
     t = w["time"]
-    d = w["v(xtop.p0)"] - w["v(xtop.p4)"]
-    tc = measure.crossings(t, d)
-    tc = tc[tc > settle]
-    if tc.size < 6:
-        raise BenchError(f"{name}: the ring did not oscillate ({tc.size} crossings after {settle*1e9:.1f} ns)")
-    f = (tc.size - 1) / (tc[-1] - tc[0])
+    tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
+    last = tc[tc > tstop - window]
+    prev = tc[(tc > tstop - 2 * window) & (tc <= tstop - window)]
+    if last.size < 6:
+        raise BenchError(f"{name}: the ring did not oscillate ({last.size} crossings in the last "
+                         f"{window*1e9:.1f} ns)")
+    f = (last.size - 1) / (last[-1] - last[0])
+    f_before = (prev.size - 1) / (prev[-1] - prev[0]) if prev.size > 5 else float("nan")
+    keys = [k for k in w if k.startswith("v(") and "#" not in k] if full else [f"v({n})" for n in ring]
     snap = dict(st)
-    snap.update({n: float(np.interp(tc[-1], t, w[f"v({n})"])) for n in ring})
-    i_vdd = -w["i(vdd)"][t > settle].mean()
-    return f, snap, i_vdd
+    snap.update({k[2:-1]: float(np.interp(last[-1], t, w[k])) for k in keys})
+    i_vdd = -w["i(vdd)"][t > tstop - window].mean()
+    return {"f": f, "f_before": f_before, "snap": snap, "i_vdd": i_vdd}
 
 
 def start_code(n):
     """The band and fine-DAC code whose free-running frequency is n·f_ref, on transistors with
-    the loop's own loads: every band at mid-code, the nearer of the two bands around the
-    target, then the DAC by two secant steps.  Returns a dict."""
+    the loop's own loads.
+
+    Every band at mid-code and the chosen band at both ends of the DAC come from short runs
+    started at the operating point: they choose the band and the first code, but they read
+    a few % high, since the bias and the ring's supply move for tens of ns after the ring
+    starts. The code itself comes from two settled runs: the first, from the operating
+    point, long enough for the supply to settle; the second, at the secant code, started
+    from the first's end. The second's end is the loop runs' starting state."""
     target = n / decks.T_REF
     seed_op()
-    mid = pmap(lambda b: osc(b, 512)[0], range(16))
+    mid = [r["f"] for r in pmap(lambda b: osc(b, 512), range(16))]
     for b, f in enumerate(mid):
-        note(f"band {b:2d} at d=512: {f/1e9:.4f} GHz")
+        note(f"band {b:2d} at d=512: {f/1e9:.4f} GHz (short run)")
     below = [b for b in range(16) if mid[b] <= target]
     k = max(below) if below else 0
     cands = [b for b in (k, k + 1) if b < 16]
     band = min(cands, key=lambda b: abs(mid[b] - target))
-    (f0, _, _), (f1, _, _) = pmap(lambda d: osc(band, d), [0, 1023])
-    note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023")
-    if not (f0 <= target <= f1):
+    f0, f1 = [r["f"] for r in pmap(lambda d: osc(band, d), [0, 1023])]
+    note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023 (short runs)")
+    slope = (f1 - f0) / 1023
+    d1 = int(min(1023, max(0, round((target - f0) / slope))))
+    a = osc(band, d1, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+            full=True)
+    note(f"band {band} d={d1}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+    d2 = int(min(1023, max(0, round(d1 + (target - a["f"]) / slope))))
+    if d2 == d1:
+        d2 = d1 + (1 if d1 < 1023 else -1)
+    b = osc(band, d2, state=a["snap"], tstop=SETTLE_NEXT, window=SETTLE_WINDOW, tmax=1.25e-12,
+            tag="_settle2", full=True)
+    note(f"band {band} d={d2}: {b['f']/1e9:.5f} GHz settled ({b['f_before']/1e9:.5f} the window before)")
+    kf = (b["f"] - a["f"]) / (d2 - d1)                   # Hz per LSB, local
+    if not kf > 0:
+        raise BenchError(f"the frequency did not rise with the DAC code between d={d1} and d={d2}")
+    d_star = d2 + (target - b["f"]) / kf
+    if not 0 <= d_star <= 1023:
         raise BenchError(f"{n} x f_ref = {target/1e9:.3f} GHz is outside band {band}'s DAC range "
-                         f"{f0/1e9:.4f}..{f1/1e9:.4f} GHz")
-    pts = [(0, f0), (1023, f1)]
-    for _ in range(2):
-        (da, fa), (db, fb) = sorted(pts, key=lambda p: abs(p[1] - target))[:2]
-        d = int(round(da + (target - fa) * (db - da) / (fb - fa)))
-        d = min(1023, max(0, d))
-        if d in (p[0] for p in pts):
-            d = min(1023, d + 1)
-        f, snap, _ = osc(band, d, tstop=8e-9, settle=2e-9, tmax=1.25e-12, tag="_fine")
-        pts.append((d, f))
-        note(f"band {band} d={d}: {f/1e9:.5f} GHz")
-    (da, fa), (db, fb) = sorted(pts[-2:])
-    kf = (fb - fa) / (db - da)                     # Hz per LSB, local
-    d_star = da + (target - fa) / kf
+                         f"(code {d_star:.1f})")
     d_int = int(round(d_star))
-    f_int = fa + (d_int - da) * kf
+    f_int = b["f"] + (d_int - d2) * kf
     return {"band": band, "d_star": d_star, "dac": d_int, "f_dac": f_int, "hz_per_lsb": kf,
-            "snap": snap, "mid": mid, "f0": f0, "f1": f1}
+            "snap": b["snap"], "snap_dac": d2, "mid": mid, "f0": f0, "f1": f1,
+            "drift_ppm": (b["f"] / b["f_before"] - 1) * 1e6}
 
 
 # ---------------------------------------------------------------- loop runs
@@ -216,7 +238,8 @@ def loop_run(name, sc, vvp, edges, tstop, strobe, gains=(GAIN_PRE, GAIN_TRK), in
     folder_name = name
     plus = {"band": sc["band"], "dac": sc["dac"], "strobe": strobe, "ratio": ratio(),
             "gain_pre": gains[0], "gain_trk": gains[1], "gear_cycles": GEAR_CYCLES, "sync_cycles": 1}
-    body = decks.loop_body(vdd(), edges, tstop, plus, sc["snap"], save,
+    state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}  # codes: the controller's
+    body = decks.loop_body(vdd(), edges, tstop, plus, state, save,
                            inj_override=inj_override)
     # the controller's compiled image goes beside the deck (d_cosim runs it from there)
     figs, info = ngrun.run(folder_name, body, extra_includes=TOP, quiet=False,
@@ -325,6 +348,7 @@ def bench_loop():
     fig("start_band", sc["band"])
     fig("start_dac", sc["d_star"], "{:.2f}")
     fig("dac_lsb_ppm", sc["hz_per_lsb"] / (n / decks.T_REF) * 1e6, "{:.1f}")
+    fig("start_settle_ppm", sc["drift_ppm"], "{:.0f}")
     work = ngrun.run_folder("rtl")
     vvp = compile_rtl(work)
     cal = calibrate(sc, vvp, n)
@@ -391,9 +415,15 @@ BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", 
 def bench_blocks():
     c = corner()
     note(f"blocks bench at {c}, vdd = {vdd()} V")
+    # One settled run (the bias and the ring's supply move for tens of ns after the ring
+    # starts); every band and code then starts from its end.
     seed_op()
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+               full=True)
+    note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled ({base['f_before']/1e9:.5f} the window before)")
     codes = [(b, d) for b in range(16) for d in (0, 1023)]
-    res = dict(zip(codes, pmap(lambda bd: osc(*bd)[0], codes)))
+    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=6e-9, window=2.5e-9,
+                                              tmax=1.25e-12)["f"], codes)))
     lo = [res[(b, 0)] for b in range(16)]
     hi = [res[(b, 1023)] for b in range(16)]
     for b in range(16):

@@ -70,3 +70,20 @@ def test_bits_to_code():
     t = np.array([0.0, 1.0])
     waves = [np.array([0.7, 0.0]), np.array([0.0, 0.7]), np.array([0.7, 0.7])]
     assert list(measure.bits_to_code(t, waves, np.array([0.0, 1.0]), 0.35)) == [5, 6]
+
+
+def test_transistor_count_follows_continuation_lines():
+    import ngrun
+    cells = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_rvt nfin=1 l=21n
+Nn y a vss vss nmos_rvt nfin=1 l=21n
+.ends
+.subckt two a
++ y vdd vss
+x1 a m vdd vss
++ inv
+x2 m y vdd vss inv
+.ends
+"""
+    body = "xt a y vdd 0\n+ two\nNz q a 0 0 nmos_rvt nfin=1 l=21n\n.control\nx9 a b c d inv\n.endc\n"
+    assert ngrun.count_transistors([cells], body) == 5
