@@ -187,8 +187,11 @@ def run(name, body, want=(), timeout_s=3600, extra_includes=(), quiet=False, pre
     """Run one deck body in its own folder and return (figures, info).
 
     name: the run folder's name; body: the deck text after the includes; want: figure
-    names that must be printed.  Raises BenchError on any failure."""
+    names that must be printed; prepare: called with the run folder before the run (to put
+    files beside the deck).  Raises BenchError on any failure."""
     folder = run_folder(name)
+    if prepare:
+        prepare(folder)
     hdr, net = header_and_netlist(folder, body)
     inc = [hdr, net] + [Path(p) for p in extra_includes]
     deck = [f"* siblingphase bench {name}"] + [f".include {p}" for p in inc] + [body.rstrip(), ".end", ""]
@@ -206,8 +209,9 @@ def run(name, body, want=(), timeout_s=3600, extra_includes=(), quiet=False, pre
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
     errs = [l for l in log.splitlines()
-            if re.search(r"^\s*(Error|ERROR)\b|Simulation interrupted|Timestep too small|doAnalyses: TRAN",
-                         l) and "no such vector" not in l]
+            if re.search(r"^\s*(Error|ERROR)\b|Simulation interrupted|Timestep too small|doAnalyses: TRAN"
+                         r"|Unable to open|mismatched XSPICE|co-simulator", l)
+            and "no such vector" not in l]
     if proc.returncode != 0 or errs:
         raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "
                          + "; ".join(errs[:4]) + f" - see {folder / (name + '.log')}")
