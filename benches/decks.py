@@ -15,7 +15,9 @@ RING_NODES = [f"p{k}" for k in range(8)] + ["vring"]
 # shunts (gmin and source stepping both failed at tt). A 100 MOhm shunt on every node
 # converges; it leaks 7 nA at 0.7 V: 0.04% of the bias current, 1% of a DAC LSB, about 4 mV
 # on a 0.2 fF dynamic node over a 4 GHz half period.
-OPTIONS = ".options rshunt=1e8"
+# abstol 0.1 nA (default 1 pA): a 4-cycle loop run at tt stopped with "timestep too small" at a
+# reference edge (5.41 ns) with the default; 0.1 nA is 0.02% of a DAC LSB.
+OPTIONS = ".options rshunt=1e8 abstol=1e-10"
 
 # sib_ctrl's output vector, most significant bit first (rtl/sib_cosim.sv)
 CTRL_OUT = (["bias_en", "inj_en", "sync", "cnt_en", "cnt_clr"]
