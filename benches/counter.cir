@@ -1,28 +1,33 @@
 * counter - sib_counter driven by ideal eight-phase full-swing taps (PULSE, 10 ps edges, p_k
 * delayed k.T/8, clk = p0), a 20 ps-edge reference and logic-level en/clr. q, f, g carry the
-* 0.5 fF wire of the top; each case clears, opens the gate on one ref edge and closes it on another.
+* 0.5 fF wire of the top; rshunt as in the analog top (100 MOhm on every node), so every stored
+* state is checked against that leakage. Each case clears, opens the gate on one ref edge and
+* closes it on another; f is read inside the window (the opening phase) and after it (the
+* closing phase), as the logic reads it.
 *   case 0: ring 4.013 GHz (not a whole number of periods per window), ref 250 MHz, gate
-*           16 reference cycles; then 4 ns with the gate shut and the clocks running (idle power)
-*           and q, f, g read 4.5 ns after the closing edge.
-*   cases 1-12: the ref-to-p0 skew swept across the period, finely near the p0 edge and near the
-*           3T/4 point where the gate switches retiming path; gate 2 reference cycles of a 1 GHz
-*           reference (short runs; the gate logic does not depend on the ref rate).
-*   case 13: top speed, ring 9.5 GHz, gate 2 cycles of a 1 GHz reference.
-* Rule (spice/sib_counter.sp): periods = q + (mg - mf)/8 + f6.f4 - g6.g4, m = f0 ? s-1 : 7-s,
-* s = f0+f1+f2+f3. frac_err = that - exact periods (skew phi = ref 50% crossing - p0 50% crossing).
-* count_expected: p0 rising edges at which the gate is open by the same rule, from the exact phases.
-* Figures: count count_expected f_code g_code frac_err power_uw_count power_uw_idle
-*   worst_frac_err worst_count_err (sweep) count_top count_top_expected frac_err_top
+*           16 reference cycles; then 12 ns with the gate shut and the clocks running (idle
+*           power); q read 4.5 ns (count) and again 11.5 ns (count_late) after the closing edge.
+*   cases 1-12: the ref-to-p0 skew swept across the ring period (4.013 GHz); gate 2 cycles of a
+*           2 GHz reference (short runs; the gate logic does not depend on the ref rate).
+*   cases 13-14: top speed, ring 9.5 GHz, two skews, gate 2 cycles of a 2 GHz reference.
+* Rule (spice/sib_counter.sp): n = (q + 1) mod 1024 counted edges; periods in the window
+*   = n + (mg - mf)/8 + f5.f4 (opening) - f5.f4 (closing), m = f0 ? s-1 : 7-s, s = f0+f1+f2+f3.
+* frac_err = that - exact periods; a count that disagreed with the captured phase would show as an
+* error near 1. count_expected: the edges that rule counts, from the exact ring phases at the
+* capture instants (acc falling through vdd/2, measured in the run); used only where the capture
+* lies well inside a code step (case 0 and the top-speed case), since the cells' own write delay
+* moves the effective instant a few ps earlier than that crossing.
+* Figures: count count_late count_expected f_code g_code mf mg exact_periods frac_err
+*   capture_delay_ps capture_delay_close_ps power_uw_count power_uw_idle worst_frac_err
+*   count_top count_top_expected frac_err_top
 .param tper = {1/4.013g}
 .param rper = 4n
 .param tref = 0.5n
 .param ncyc = 16
-.param tpost = 4.5n
-.param tskew = 0
+.param tpost = 20n
 .param ten = {tref + rper*1.75}
 .param topen = {tref + 2*rper}
 .param tclose = {topen + ncyc*rper}
-.param tstop = {tclose + tpost}
 
 vdd vdd 0 {vdd}
 * the eight taps, p_k lagging p0 by k.T/8; p0 first rises at 100 ps
@@ -68,33 +73,28 @@ Cg5 g5 0 {0.5f*wire_scale}
 Cg6 g6 0 {0.5f*wire_scale}
 Cg7 g7 0 {0.5f*wire_scale}
 
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e8
 .control
-let ncases = 14
-* sweep skews (s, all positive: compose reads "a -b" as a subtraction): phi = ref crossing - p0
-* crossing, mod T; 243.19-248.69 ps are 6, 2 and 0.5 ps before a p0 edge (T = 249.19 ps)
-compose phis values 243.19e-12 247.19e-12 248.69e-12 0.5e-12 2e-12 6e-12 62e-12 124e-12 183e-12 186e-12 189e-12 192e-12
+let ncases = 15
+* skew fractions of the ring period (phi = ref crossing - p0 crossing, mod T)
+compose fr values 0.02 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95 0.98 0.3 0.8
 let worst = 0
-let worstc = 0
+let worstt = 0
 let c = 0
 while c lt ncases
   if c eq 0
     let tp = 1/4.013e9
     let rp = 4e-9
     let nc = 16
-    let phi = 40e-12
+    let phi = 0.16*tp
   else
-    if c lt 13
-      let tp = 1/4.013e9
-      let rp = 1e-9
-      let nc = 2
-      let phi = phis[c-1]
-    else
+    let rp = 0.5e-9
+    let nc = 2
+    let tp = 1/4.013e9
+    if c gt 12
       let tp = 1/9.5e9
-      let rp = 1e-9
-      let nc = 2
-      let phi = 30e-12
     end
+    let phi = fr[c-1]*tp
   end
   * the opening ref edge: crossing (tref + 2.rp + 10 ps) lands phi after a p0 crossing (100 ps + 5 ps + n.T)
   let nfix = floor((2*rp + 0.4e-9)/tp)
@@ -103,25 +103,20 @@ while c lt ncases
   alterparam rper = $&rp
   alterparam ncyc = $&nc
   alterparam tref = $&tr0
-  if c eq 0
-    alterparam tpost = 4.5e-9
-  else
-    alterparam tpost = 0.4e-9
-  end
   reset
   let to = tr0 + 2*rp
   let tcl = to + nc*rp
-  let tend = tcl + 4.5e-9
+  let tend = tcl + 12e-9
+  let tmx = 2e-12
   if c gt 0
     let tend = tcl + 0.4e-9
-  end
-  let tmx = 1e-12
-  if c eq 0
-    let tmx = 2e-12
+    let tmx = 1e-12
   end
   tran 1p $&tend 0 $&tmx
   meas tran vddv find v(vdd) at=1e-10
   let vh = vddv/2
+  * read f inside the window (opening phase) and after it (closing phase), q after it
+  let tfo = to + rp/2
   let tread = tend - 10e-12
   let q = 0
   let fc = 0
@@ -131,11 +126,12 @@ while c lt ncases
     let q = q + (bq gt vh)*2^$k
   end
   foreach k 0 1 2 3 4 5 6 7
-    meas tran bf find v(f$k) at=$&tread
+    meas tran bf find v(f$k) at=$&tfo
     meas tran bg find v(g$k) at=$&tread
     let fc = fc + (bf gt vh)*2^$k
     let gc = gc + (bg gt vh)*2^$k
   end
+  let n = q + 1 - 1024*floor((q + 1)/1024)
   * decode the Johnson codes
   let fb = vector(8)
   let gb = vector(8)
@@ -149,53 +145,71 @@ while c lt ncases
   let sg = gb[0] + gb[1] + gb[2] + gb[3]
   let mf = fb[0]*(sf - 1) + (1 - fb[0])*(7 - sf)
   let mg = gb[0]*(sg - 1) + (1 - gb[0])*(7 - sg)
-  let est = q + (mg - mf)/8 + fb[6]*fb[4] - gb[6]*gb[4]
+  let est = n + (mg - mf)/8 + fb[5]*fb[4] - gb[5]*gb[4]
   let exact = nc*rp/tp
   let err = est - exact
-  * expected count from the exact phases at the two edges (capture instant taken at the ref crossing)
-  let pho = phi/tp - floor(phi/tp)
-  let phc = (phi + nc*rp)/tp - floor((phi + nc*rp)/tp)
-  let qexp = exact - (phc - pho) - (pho ge 0.75) + (phc ge 0.75)
-  let qexp = floor(qexp + 0.5)
+  * capture instants: acc falling through vdd/2 after each gate edge
+  let tw1 = to - 0.1e-9
+  let tw2 = tcl - 0.1e-9
+  meas tran tco when v(x1.acc)=$&vh fall=1 from=$&tw1
+  meas tran tcc when v(x1.acc)=$&vh fall=1 from=$&tw2
+  * expected edges from the exact phases at those instants (p0 crossings at 105 ps + k.T)
+  let pho = (tco - 105e-12)/tp - floor((tco - 105e-12)/tp)
+  let phc = (tcc - 105e-12)/tp - floor((tcc - 105e-12)/tp)
+  let nexp = (tcc - tco)/tp - (phc - pho) - (pho ge 0.75) + (phc ge 0.75)
+  let nexp = floor(nexp + 0.5)
+  let dco = (tco - to - 10e-12)*1e12
+  let dcc = (tcc - tcl - 10e-12)*1e12
   if c eq 0
+    let t5 = tcl + 4.5e-9
+    let ql = 0
+    foreach k 0 1 2 3 4 5 6 7 8 9
+      meas tran bq find v(q$k) at=$&t5
+      let ql = ql + (bq gt vh)*2^$k
+    end
+    let nearly = ql + 1 - 1024*floor((ql + 1)/1024)
     let t1 = to + 2e-9
     let t2 = tcl - 1e-9
-    let t3 = tcl + 0.5e-9
-    let t4 = tcl + 4.4e-9
+    let t3 = tcl + 1e-9
+    let t4 = tcl + 11.5e-9
     meas tran pcnt avg i(vdd) from=$&t1 to=$&t2
     meas tran pidl avg i(vdd) from=$&t3 to=$&t4
     let pwc = -pcnt*vddv*1e6
     let pwi = -pidl*vddv*1e6
-    echo "RESULT count = $&q"
-    echo "RESULT count_expected = $&qexp"
+    echo "RESULT count = $&nearly"
+    echo "RESULT count_late = $&n"
+    echo "RESULT count_expected = $&nexp"
     echo "RESULT f_code = $&fc"
     echo "RESULT g_code = $&gc"
     echo "RESULT mf = $&mf"
     echo "RESULT mg = $&mg"
     echo "RESULT exact_periods = $&exact"
     echo "RESULT frac_err = $&err"
+    echo "RESULT capture_delay_ps = $&dco"
+    echo "RESULT capture_delay_close_ps = $&dcc"
     echo "RESULT power_uw_count = $&pwc"
     echo "RESULT power_uw_idle = $&pwi"
   else
+    let phps = phi*1e12
+    echo "case $&c tp_ps $&tp phi_ps $&phps n $&n nexp $&nexp f $&fc g $&gc mf $&mf mg $&mg err $&err cap_ps $&dco $&dcc"
     if c lt 13
-      let phps = phi*1e12
-      echo "sweep phi_ps $&phps q $&q qexp $&qexp f $&fc g $&gc mf $&mf mg $&mg err $&err"
       if abs(err) gt worst
         let worst = abs(err)
       end
-      if abs(q - qexp) gt worstc
-        let worstc = abs(q - qexp)
-      end
     else
-      echo "RESULT count_top = $&q"
-      echo "RESULT count_top_expected = $&qexp"
-      echo "RESULT frac_err_top = $&err"
+      if abs(err) gt worstt
+        let worstt = abs(err)
+      end
+      if c eq 13
+        echo "RESULT count_top = $&n"
+        echo "RESULT count_top_expected = $&nexp"
+      end
     end
   end
   let c = c + 1
 end
 echo "RESULT worst_frac_err = $&worst"
-echo "RESULT worst_count_err = $&worstc"
+echo "RESULT frac_err_top = $&worstt"
 rusage time accept
 echo "RESULT done = 1"
 .endc
