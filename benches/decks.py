@@ -115,15 +115,20 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     state: node voltages given as .ic (the operating point at the preset codes, ring nodes
     from a running ring); save: vectors to write; inj_override: 0 holds injection
     off whatever the controller says (calibration runs)."""
-    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, t_edges)]
+    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, t_edges).replace("Vref ref 0", "Vref refsrc 0"),
+         "Rref refsrc ref 50"]                      # the reference's driver, 50 ohm
     L += top_instance()
     vth = vdd / 2
+    # The input bridge has a little hysteresis and the controller's outputs 10 ps of delay: with
+    # a single threshold and 1 ps, a 4-cycle run at tt stopped with "timestep too small" on the
+    # output bridge's branch at a reference edge; either change alone let it through.
     L += ["aadc [ref early] [g_ref g_early] sib_a2d",
-          f".model sib_a2d adc_bridge in_low={vth:.4f} in_high={vth:.4f} rise_delay=10p fall_delay=10p"]
+          f".model sib_a2d adc_bridge in_low={0.43 * vdd:.4f} in_high={0.57 * vdd:.4f} "
+          "rise_delay=10p fall_delay=10p"]
     outs = [f"g_{n}" for n in CTRL_OUT]
     args = " ".join(f'"+{k}={v}"' for k, v in plusargs.items())
     L += [f"actl [g_ref g_early] [{' '.join(outs)}] sib_ctl",
-          f'.model sib_ctl d_cosim simulation="ivlng" sim_args=["./sib_cosim.vvp" {args}] delay=1e-12']
+          f'.model sib_ctl d_cosim simulation="ivlng" sim_args=["./sib_cosim.vvp" {args}] delay=1e-11']
     ana = list(CTRL_OUT)
     if inj_override is not None:
         ana = [n if n != "inj_en" else "inj_en_ctl" for n in ana]
