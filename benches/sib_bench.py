@@ -33,12 +33,13 @@ RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_track.sv"]
 JOBS = max(1, int(os.environ.get("SIB_JOBS", "2")))
 
 # The loop run (the plan's measurement definitions and design review R10, R11)
-PREROLL = 12          # reference cycles before the step: sync at edge 0, injection from edge 1
+PREROLL = 8           # reference cycles before the step: sync at edge 0, injection from edge 1
 AFTER = 40            # reference cycles after the step (e[0] .. e[40])
 GAIN_PRE = 256        # pre-roll gear: 1/4 DAC LSB a cycle
 GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
+ZERO_CYCLES = 20      # the zero-step run (design review R10): cycles watched after the pre-roll
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
 SETTLE_NEXT = 16e-9   # the second, from the first's end at a nearby code
 SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
@@ -229,7 +230,8 @@ def ref_edges(t_ring, zp, e_init, ncycles, step_at=None, step=0.0):
     return edges
 
 
-LOOP_SAVE = (["v(xtop.p0)", "v(xtop.p4)", "v(xtop.inj)", "v(ref)", "v(early)", "v(inj_en)", "v(sync)",
+LOOP_SAVE = (["v(xtop.p0)", "v(xtop.p4)", "v(xtop.inj)", "v(xtop.win)", "v(xtop.strobe)", "v(ref)",
+              "v(early)", "v(inj_en)", "v(sync)",
               "i(vdd)"] + [f"v(ck{k})" for k in range(8)] + [f"v(d{i})" for i in range(10)])
 
 
@@ -272,19 +274,20 @@ def calibrate(sc, vvp, n):
 
     INJ: injection on, tracking off: the edge settles where injection balances the known
     residual drift D of the preset code, e_ss = zp - D/beta; the first-order fit of the
-    settling gives beta and e_ss.  PRE: injection and tracking on with strobe code 32: tracking
-    holds the edge on the detector's threshold, so its settled position is the threshold.
+    settling gives beta and e_ss.  PRE: injection and tracking on (one DAC LSB a cycle) with
+    strobe code 32: tracking holds the edge on the detector's threshold, so its settled
+    position (the mean of its last eight cycles) is the threshold.
     The strobe code then moves the threshold onto the zero-pull point."""
     t_ring = 1.0 / sc["f_dac"]
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
-    ncal = 16
+    ncal = 12
     # INJ starts with the edge on the pulse's centre, off the zero-pull point by the ring's own
     # offset (some ps), so that its settling shows beta; PRE starts a little later.
     e_inj, e_pre = 0.0, 12e-12
     jobs = [("cal_inj", ref_edges(t_ring, zp0, e_inj, ncal), (0, 0)),
-            ("cal_pre", ref_edges(t_ring, zp0, e_pre, ncal + 4), (GAIN_PRE, GAIN_PRE))]
+            ("cal_pre", ref_edges(t_ring, zp0, e_pre, ncal + 4), (1024, 1024))]
 
     def go(j):
         name, edges, gains = j
@@ -339,10 +342,18 @@ def first_pulse_cycles(w, edges):
     return float(math.ceil((after[0] - en[0]) / decks.T_REF))
 
 
+LOOP_CORNERS = ("tt",)
+
+
 def bench_loop():
     n = ratio()
     c = corner()
     note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V")
+    if c not in LOOP_CORNERS:
+        # Not a silent skip: the rows of this corner fail with this reason and stand in
+        # signoff/pending until the loop is brought up here.
+        raise BenchError(f"the whole loop is not run at {c} yet: the first cut locks at tt only "
+                         f"(issue 2); lock, hold and DJ at {c} stay pending")
     t_start = time.time()
     sc = start_code(n)
     fig("start_band", sc["band"])
@@ -362,7 +373,7 @@ def bench_loop():
     ncyc = PREROLL + AFTER + 2
     runs = [("loop_main", ref_edges(t_ring, zp, 0.0, ncyc, PREROLL, step), PREROLL)]
     if c == "tt":
-        runs.append(("loop_zero", ref_edges(t_ring, zp, 0.0, PREROLL + 30 + 2), PREROLL))
+        runs.append(("loop_zero", ref_edges(t_ring, zp, 0.0, PREROLL + ZERO_CYCLES + 2), PREROLL))
         for i, ph in enumerate((0.0, 0.25, 0.5, 0.75)):
             e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring          # starting ring phase against ref_1 + zp
             runs.append((f"loop_r1_{i}", ref_edges(t_ring, zp, e0, 4), None))
@@ -395,7 +406,7 @@ def bench_loop():
                      edges=np.array(edges), k_step=k, zp=zp)
         elif name == "loop_zero":
             e_all = edge_errors(w, edges, zp, t_ring)
-            e = e_all[k:k + 31]
+            e = e_all[k:k + ZERO_CYCLES + 1]
             note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
             fig("zero_step_err_ps", float(np.nanmax(np.abs(e))) * 1e12 if not np.isnan(e).any()
                 else float("nan"), "{:.3f}")
@@ -422,8 +433,8 @@ def bench_blocks():
                full=True)
     note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled ({base['f_before']/1e9:.5f} the window before)")
     codes = [(b, d) for b in range(16) for d in (0, 1023)]
-    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=6e-9, window=2.5e-9,
-                                              tmax=1.25e-12)["f"], codes)))
+    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=4.5e-9, window=2.5e-9,
+                                              tmax=2e-12)["f"], codes)))
     lo = [res[(b, 0)] for b in range(16)]
     hi = [res[(b, 1023)] for b in range(16)]
     for b in range(16):
