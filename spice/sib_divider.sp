@@ -8,63 +8,85 @@
 *
 * Window: the first state that holds every bit of N (state AND N == N) is N itself, reached N-1
 * clk edges after the restart state. A precharged TSPC flop on clkb evaluates "state holds N"
-* in clkb's high half, where the state (launched on clk, a half period earlier) is quiet: ow
-* falls at the clkb edge T/2 before the due p0 edge and rises at the next clkb edge, so
-* win = not ow is high for one ring period, +/-T/2 around the due edge (plus the flop delay).
+* in clkb's high half, where the state (launched on clk, a half period earlier) is quiet; its
+* output stage is clocked by ck1 (clkb one slow gate later), when yw has already fallen in a
+* state that does not hold N, so ow does not dip. ow falls after the clkb edge T/2 before the
+* due p0 edge and rises after the next clkb edge, so win = not ow is high for one ring period
+* around the due edge, delayed by about 29 ps (opening) and 42 ps (closing) at tt: the closing
+* edge is made slower on purpose, so the window is a little more than a period wide.
 * While win is high the counter is put back to S0: cell 0 loads b0 = 1 on the due clk edge
 * (synchronous), cells 1..4 are forced to 0 during clk's high half only, so the state that
 * the window flop is evaluating does not move under it. The due edge is swallowed, so the
 * next window comes N edges later.
 *
-* Restart: a TSPC flop on clkb samples hold = sync AND NOT ref. While hold is high (sync high,
-* ref low) the window flop cannot discharge, so win stays high and the counter sits at S0;
-* hold falls at the first clkb edge after ref rises, T/2 after the p0 edge nearest the
-* reference, so that p0 edge is the restart edge and the window is due N edges after it.
-* While sync is high win is therefore also high through each ref-low time (a pulse on every
-* reference edge). sync must fall while ref is high (launched from the rising ref edge): a
-* fall while ref is low releases the count at an arbitrary clkb edge.
+* Restart: xr = not(sync and not ref) is a p-clocked (TSPC first) stage, transparent while ckd
+* is low; ckd is clkb delayed by a slow three-gate chain. win = nand(ow, xr): while xr is low
+* (sync high, ref low) win is high and the counter sits at S0 (the window flop meanwhile finds
+* S0, so ow is high). xr can rise only while ckd is low, and win then falls at once (one gate):
+* a release before the decision point (the clkb edge plus about 35 ps at tt, where ckd closes
+* the stage) lands in the clkb-high half that ends at the next p0 edge; a later one waits for
+* ckd to reopen after that edge. The restart edge is the last p0 edge that win saw high, and
+* the window is due N edges after it. The chain puts the decision point on the window's
+* centre (both are a few gate delays after clkb and track over corners), so the next reference
+* edge falls inside the window from either side of the decision point, by half the window's
+* excess width. The release does not go through the window flop, so even the latest one
+* leaves win low well before the next p0 edge. ckd's closing edge is kept sharp (the delay sits
+* in the first two gates) and a weak keeper pulls xr up once win falls: a half-risen xr (ref
+* right at the decision point) would otherwise droop win slowly and move the effective
+* decision point with the clock period.
+* Sequence (control logic): sync high from reset (win high while ref is low), the restart on
+* the first rising ref edge, sync falling 20-40 ps later while ref is still high. A sync fall
+* while ref is low would release the count at an arbitrary point.
 *
-* div = not ow as well (its own driver): one rising edge per N ring periods, 1/N duty.
+* div = not win (its own driver): low for one ring period in N, one rising edge per N ring
+* periods (at the window's close); it also drives cell 1's restart pmos.
+*
+* 91 transistors.
 *
 * Ports: vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
 .subckt sib_divider vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
 
-* ---- reference retime flop (clkb): holdb = not(sync and not ref), sampled on clkb ----
-Nrfin refb ref vss vss nmos_rvt nfin=1 l=21n    $ ref input inverter: one small gate load on ref
+* ---- reference retime stage: xr = not(sync and not ref), transparent while ckd is low ----
+Nck1n ck1 clk vss vss nmos_rvt nfin=1 l=42n     $ ck1 = not clk (clkb one slow gate later): clocks the window's output stage
+Nck1p ck1 clk vdd vdd pmos_rvt nfin=1 l=42n
+Nck2n ck2 ck1 ck2s vss nmos_rvt nfin=1 l=42n    $ ck2, ckd: the rest of the delay that puts the decision point on the window centre;
+Nck2m ck2s ck1 vss vss nmos_rvt nfin=1 l=42n    $ long, 1 fin, a series pair on ck2's fall: slow gates that track the window's
+Nck2p ck2 ck1 vdd vdd pmos_rvt nfin=1 l=42n     $ own gate delays, at the least transistor count
+Nck3n ckd ck2 vss vss nmos_rvt nfin=4 l=42n     $ 4 fins: gate load that slows ck2's fall (delay at no transistor cost)
+Nck3p ckd ck2 vdd vdd pmos_rvt nfin=1 l=21n     $ short single pmos: a sharp rising ckd closes the retime stage (a slow
+*                                                 closing edge leaves xr half-risen over a wide span of ref times)
+Nrfin refb ref vss vss nmos_slvt nfin=2 l=21n   $ ref input inverter, skewed: refb falls fast (it sets the setup); 3 fins on ref
 Nrfip refb ref vdd vdd pmos_rvt nfin=1 l=21n
-Nr1pa ra refb vdd vdd pmos_rvt nfin=1 l=21n     $ stage 1: xr = nand(refb, sync) while clkb is low
-Nr1pb ra sync vdd vdd pmos_rvt nfin=1 l=21n
-Nr1pc xr clkb ra vdd pmos_rvt nfin=1 l=21n      $ clock pmos: xr may not rise while clkb is high
+Nr1pa ra refb vdd vdd pmos_slvt nfin=5 l=21n    $ xr = nand(refb, sync); may rise only while ckd is low
+Nr1pb ra sync vdd vdd pmos_rvt nfin=1 l=21n     $ sync is slow (it falls while ref is high): 1 fin
+Nr1pc xr ckd ra vdd pmos_slvt nfin=5 l=21n      $ slvt, 5 fins: xr rises fast after refb (short setup) and the stage closes late in ckd's edge
 Nr1na xr refb nrb vss nmos_rvt nfin=1 l=21n
 Nr1nb nrb sync vss vss nmos_rvt nfin=1 l=21n
-Nr2p yr clkb vdd vdd pmos_rvt nfin=1 l=21n      $ stage 2: precharge, evaluate on clkb high
-Nr2n yr xr nr3 vss nmos_lvt nfin=2 l=21n     $ fast discharge keeps the dip of holdb at clkb edges small
-Nr2c nr3 clkb vss vss nmos_lvt nfin=2 l=21n
-Nr3p holdb yr vdd vdd pmos_rvt nfin=1 l=21n     $ stage 3: holdb = xr sampled, held while clkb is low
-Nr3c holdb clkb nr5 vss nmos_rvt nfin=1 l=21n
-Nr3n nr5 yr vss vss nmos_rvt nfin=1 l=21n
+Nxk xr win vdd vdd pmos_rvt nfin=1 l=42n        $ keeper: once win falls it pulls xr up, so a half-risen xr (ref at the
+*                                                 decision point) resolves to a release; weak, and off while win is high
 
-* ---- window flop (clkb): yw stays high when the state holds N (or while hold) ----
+* ---- window flop (clkb): yw stays high when the state holds N; win = nand(ow, xr) ----
 Nw1p yw clkb vdd vdd pmos_rvt nfin=1 l=21n      $ precharge while clkb is low
 Nwr0 yw r0 b0 vss nmos_lvt nfin=2 l=21n         $ branch k: r_k = 1 and b_k = 0 (o<k> high) discharges;
-Nwq0 b0 o0 fw vss nmos_lvt nfin=2 l=21n         $ static r_k on top keeps b<k> precharged (no charge sharing)
-Nwr1 yw r1 b1 vss nmos_lvt nfin=2 l=21n         $ lvt, 2 fins: the 4-high stack must discharge early in clkb high
-Nwq1 b1 o1 fw vss nmos_lvt nfin=2 l=21n
+Nwq0 b0 o0 fw2 vss nmos_lvt nfin=2 l=21n         $ static r_k on top keeps b<k> precharged (no charge sharing)
+Nwr1 yw r1 b1 vss nmos_lvt nfin=2 l=21n         $ lvt, 2 fins: the 3-high stack discharges yw early in clkb high
+Nwq1 b1 o1 fw2 vss nmos_lvt nfin=2 l=21n
 Nwr2 yw r2 b2 vss nmos_lvt nfin=2 l=21n
-Nwq2 b2 o2 fw vss nmos_lvt nfin=2 l=21n
+Nwq2 b2 o2 fw2 vss nmos_lvt nfin=2 l=21n
 Nwr3 yw r3 b3 vss nmos_lvt nfin=2 l=21n
-Nwq3 b3 o3 fw vss nmos_lvt nfin=2 l=21n
+Nwq3 b3 o3 fw2 vss nmos_lvt nfin=2 l=21n
 Nwr4 yw r4 b4 vss nmos_lvt nfin=2 l=21n
-Nwq4 b4 o4 fw vss nmos_lvt nfin=2 l=21n
-Nwh fw holdb fw2 vss nmos_lvt nfin=3 l=21n      $ hold cuts the foot: win held high during the restart
-Nwc fw2 clkb vss vss nmos_lvt nfin=3 l=21n      $ evaluation foot, shared by five branches
-Nw3p ow yw vdd vdd pmos_lvt nfin=2 l=21n        $ stage 3: ow = not yw while clkb is high
-Nw3c ow clkb nw5 vss nmos_lvt nfin=1 l=21n      $ 1-fin lvt pull-down: small dip of ow while yw discharges
+Nwq4 b4 o4 fw2 vss nmos_lvt nfin=2 l=21n
+Nwc fw2 clkb vss vss nmos_lvt nfin=4 l=21n      $ evaluation foot, shared by five branches; 4 fins: yw falls within ~10 ps
+Nw3p ow yw vdd vdd pmos_rvt nfin=1 l=21n        $ stage 3: ow = not yw; 1-fin rvt: ow rises (win closes) late, widening the window
+Nw3c ow ck1 nw5 vss nmos_lvt nfin=1 l=21n       $ clocked by ck1 (clkb one slow gate later): yw has fallen by then, so ow does not dip
 Nw3n nw5 yw vss vss nmos_lvt nfin=1 l=21n
-Nwin win ow vss vss nmos_lvt nfin=2 l=21n       $ win driver: 0.5 fF wire plus the pulse generator
-Nwip win ow vdd vdd pmos_lvt nfin=2 l=21n
-Ndvn div ow vss vss nmos_rvt nfin=1 l=21n       $ div driver: wire plus one logic input
-Ndvp div ow vdd vdd pmos_rvt nfin=1 l=21n
+Nwip win ow vdd vdd pmos_lvt nfin=2 l=21n       $ win = nand(ow, xr): the window, or the hold (xr low);
+Nwhp win xr vdd vdd pmos_rvt nfin=1 l=21n       $ the hold side is static (1 fin)
+Nwin win ow nwn vss nmos_rvt nfin=1 l=21n       $ pull-down stack, 1-fin rvt: slow fall widens the window
+Nwhn nwn xr vss vss nmos_lvt nfin=2 l=21n       $ xr next to ground: a release (ow already high) pulls win down at once
+Ndvn div win vss vss nmos_rvt nfin=1 l=21n      $ div = not win: low for one ring period per N; drives the wire,
+Ndvp div win vdd vdd pmos_rvt nfin=1 l=21n      $ one logic input and cell 1's restart pmos
 
 * ---- counter cell 0 (clk, full rate): toggles; loads b0 = 1 on a clk edge while win is high ----
 N01pa a0 o0 vdd vdd pmos_rvt nfin=2 l=21n       $ stage 1: x0 = nor(o0, win); 3-high pmos stack, 2 fins
@@ -89,7 +111,7 @@ N12c n13 o0 vss vss nmos_lvt nfin=1 l=21n
 N13p o1 y1 vdd vdd pmos_lvt nfin=1 l=21n
 N13c o1 o0 n15 vss nmos_lvt nfin=1 l=21n
 N13n n15 y1 vss vss nmos_lvt nfin=1 l=21n
-Nf1a f1 ow vdd vdd pmos_rvt nfin=1 l=21n        $ restart: o1 forced high while win and clk are high;
+Nf1a f1 div vdd vdd pmos_rvt nfin=1 l=21n       $ restart: o1 forced high while win and clk are high;
 Nf1b o1 clkb f1 vdd pmos_rvt nfin=1 l=21n       $ o0 is low then, so cell 1's stage 3 is off (no fight)
 
 * ---- counter cell 2 (clocked by o1) ----
@@ -132,24 +154,24 @@ Nf4a y4 win f4 vss nmos_rvt nfin=1 l=21n        $ restart, as cell 2
 Nf4b f4 clk vss vss nmos_rvt nfin=1 l=21n
 
 * ---- wire loads on every internal net ----
+Cw_ck1 ck1 vss {0.15f*wire_scale}
+Cw_ck2 ck2 vss {0.15f*wire_scale}
+Cw_ck2s ck2s vss {0.15f*wire_scale}
+Cw_ckd ckd vss {0.15f*wire_scale}
 Cw_refb refb vss {0.15f*wire_scale}
 Cw_ra ra vss {0.15f*wire_scale}
 Cw_xr xr vss {0.15f*wire_scale}
 Cw_nrb nrb vss {0.15f*wire_scale}
-Cw_yr yr vss {0.15f*wire_scale}
-Cw_nr3 nr3 vss {0.15f*wire_scale}
-Cw_holdb holdb vss {0.15f*wire_scale}
-Cw_nr5 nr5 vss {0.15f*wire_scale}
 Cw_yw yw vss {0.15f*wire_scale}
 Cw_b0 b0 vss {0.15f*wire_scale}
 Cw_b1 b1 vss {0.15f*wire_scale}
 Cw_b2 b2 vss {0.15f*wire_scale}
 Cw_b3 b3 vss {0.15f*wire_scale}
 Cw_b4 b4 vss {0.15f*wire_scale}
-Cw_fw fw vss {0.15f*wire_scale}
 Cw_fw2 fw2 vss {0.15f*wire_scale}
 Cw_ow ow vss {0.15f*wire_scale}
 Cw_nw5 nw5 vss {0.15f*wire_scale}
+Cw_nwn nwn vss {0.15f*wire_scale}
 Cw_a0 a0 vss {0.15f*wire_scale}
 Cw_a0b a0b vss {0.15f*wire_scale}
 Cw_x0 x0 vss {0.15f*wire_scale}
