@@ -1,5 +1,6 @@
 * bias: sib_bias with the fine DAC whose diode at ibias closes its loop (code 512, into
-* the stand-in ring load of 250 ohm and 500 fF).  en rises at 10 ns from off; Iref through the meter vmi.
+* the stand-in ring load of 250 ohm and 500 fF).  en rises at 10 ns from off; Iref through the meter vmi;
+* settle_ns for Iref and settle_iring_ns for the ring current (to 1%, against the 200 ns limit).
 .param ten = 10n
 vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
@@ -13,7 +14,7 @@ xd    vdd 0 ibias en lo lo lo lo lo lo lo lo lo hi vring sib_finedac
 vr    vring vload 0
 rload vload 0 {250*res_scale}
 cload vload 0 {500f*cap_scale}
-.options method=trap abstol=1e-10
+.options method=trap abstol=1e-10 rshunt=1e8
 .control
 op
 let vddv = v(vdd)
@@ -35,6 +36,13 @@ let thr = 0.01*ifin
 meas tran t1 when dev=thr cross=last from=10n to=300n
 let r = (t1 - 10e-9)*1e9
 echo "RESULT settle_ns = $&r"
+* the ring current too: it settles through the DAC's cascode bias (vcas and its decoupling)
+let iri = i(vr)
+let devr = abs(iri - iring)
+let thrr = 0.01*iring
+meas tran t2 when devr=thrr cross=last from=10n to=300n
+let r = (t2 - 10e-9)*1e9
+echo "RESULT settle_iring_ns = $&r"
 * supply: the bias's own branch (NP2) plus Iref, which flows from vdd through the DAC diode
 let r = (-ipb + ifin)*1e6
 echo "RESULT bias_supply_ua = $&r"

@@ -129,9 +129,12 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     args = " ".join(f'"+{k}={v}"' for k, v in plusargs.items())
     L += [f"actl [g_ref g_early] [{' '.join(outs)}] sib_ctl",
           f'.model sib_ctl d_cosim simulation="ivlng" sim_args=["./sib_cosim.vvp" {args}] delay=1e-11']
-    ana = list(CTRL_OUT)
+    # The bridges drive each bit through 1 kOhm, the output resistance of the logic's driver:
+    # driven straight from the ideal bridge outputs, a run stopped with "timestep too small"
+    # on the bridge's branch at a reference edge.
+    ana = [f"c_{n}" for n in CTRL_OUT]
+    L += [f"Rdrv_{n} c_{n} {n} 1k" for n in CTRL_OUT if not (inj_override is not None and n == "inj_en")]
     if inj_override is not None:
-        ana = [n if n != "inj_en" else "inj_en_ctl" for n in ana]
         L.append(f"Vc_inj_en inj_en 0 {vdd if inj_override else 0}")
     L += [f"adac [{' '.join(outs)}] [{' '.join(ana)}] sib_d2a",
           f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p"]

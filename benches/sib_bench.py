@@ -41,7 +41,7 @@ GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
 ZERO_CYCLES = 20      # the zero-step run (design review R10): cycles watched after the pre-roll
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
-SETTLE_NEXT = 16e-9   # the second, from the first's end at a nearby code
+SETTLE_NEXT = 24e-9   # the second, from the first's end at a nearby code
 SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
 FIG = {}
 
@@ -433,7 +433,7 @@ def bench_blocks():
                full=True)
     note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled ({base['f_before']/1e9:.5f} the window before)")
     codes = [(b, d) for b in range(16) for d in (0, 1023)]
-    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=4.5e-9, window=2.5e-9,
+    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=8e-9, window=3e-9,
                                               tmax=2e-12)["f"], codes)))
     lo = [res[(b, 0)] for b in range(16)]
     hi = [res[(b, 1023)] for b in range(16)]

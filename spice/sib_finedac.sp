@@ -1,53 +1,70 @@
 * sib_finedac: ring supply current I_ring = I_base + d*I_lsb into vring.
-* Unit device: pmos_rvt nfin=4 l=84n at about 0.625 uA (Iref/32), deep in weak inversion:
-* the output keeps its current down to 0.1 V across it, and l=84n lowers flicker.
-* NPD (32 units) is the diode at ibias that sib_bias sinks Iref from.
-* Subtractive: NPTOP sources (3200 + 1023 + 32) units into vring; the bit legs NPLk
-* (2^k units) flow through PMOS switches NPSk (on when d_k = 0) into x together with the
-* always-on leg NPJ0 (32 units); NNJ/NNS mirror that sum J 1:1 out of vring.  So
-*   I_ring = (4255 - 32 - sum (1-d_k) 2^k) units = 3200 + d units = 2.0 mA + d * 0.625 uA,
-* each bit is switched by one PMOS driven by d_k itself: no inverters.
-* RGk: gate line of each switch, 512 kohm / 2^k, so that every switch turns in the same ~25 ps
-* (equal RC) and the charges of a major carry cancel; without a gate resistance ngspice
-* cannot converge on the branch current of an ideal source driving 512 gates.
-* en low pulls ibias to vdd (NPEN): every PMOS leg and hence the NMOS sink turn off.
+* Subtractive: the cascoded PMOS source NPTOP/NPK gives (3200 + 1023) units into vring; ten
+* binary NMOS legs NNLk (2^k units) sink from vring through PMOS switches NPSk, on when
+* d_k = 0, so I_ring = 4223 - sum (1-d_k) 2^k = 3200 + d units = 2.0 mA + d * 0.625 uA
+* at vring = 0.42 V (the ring's tt point).  Each bit is switched by d_k itself: no inverters.
+* Step response (why the block looks like this):
+*  - NPK, a cascode with its gate on a quiet node vcas, keeps vring's step off NPTOP's drain;
+*    without it NPTOP's gate-drain capacitance carried every vring step into ibias, which the
+*    140:1 mirror turned into a wrong-way current that the bias loop removed with tau ~ 10 ns.
+*  - The legs hang on their own NMOS gate line gn (NPC/NNC), not on ibias: a leg whose drain
+*    moves disturbs only the legs' line, which is fast (80 uA diode) and pushes the right way.
+*  - Bits 4..9 steer: the NMOS dump NNDk (gate g_k, a source follower from vdd) takes the
+*    leg's current while its switch is off and holds the drain at vdd - Vgs ~ 0.45 V, near
+*    vring, so a carry neither recharges the large legs' drains from vring nor kicks gn.
+*    Bits 0..3 (15 units) switch plainly: the 36-transistor budget ends there.
+* Unit: nmos_rvt nfin=4 l=84n at 0.625 uA, weak inversion; l=84n for matching and flicker.
+* Switches and dumps: one fin per four units (per unit below bit 2): a smaller gate-to-drain
+* capacitance kicks the leg drains less when a bit flips (the carry's glitch charge halved).
+* RGk: gate line of each bit, 64 kohm / 2^k: all bits turn within ~10-20 ps, so that the
+* charges of a major carry cancel in time; the ideal bit sources need some resistance.
+* en: with en low sib_bias sinks no current, ibias rises to vdd and every current stops
+* (the cascode bias vcas alone keeps 39 uA).
 .subckt sib_finedac vdd vss ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring
-NPD   ibias ibias vdd vdd pmos_rvt nfin=4 m=32   l=84n $ diode, 32 units carry Iref
-NPEN  ibias en    vdd vdd pmos_rvt nfin=2 m=1    l=21n $ en low: ibias to vdd, DAC off
-NPTOP vring ibias vdd vdd pmos_rvt nfin=4 m=4460 l=84n $ 4255 units (3200 base, 1023 bits, 32 J0) + 205: its Vds is lower than NPD's
-NPJ0  x     ibias vdd vdd pmos_rvt nfin=4 m=32   l=84n $ J0 = Iref keeps the NMOS mirror awake at d=1023
-NPL0  y0    ibias vdd vdd pmos_rvt nfin=4 m=1    l=84n $ bit legs: 2^k units
-NPL1  y1    ibias vdd vdd pmos_rvt nfin=4 m=2    l=84n
-NPL2  y2    ibias vdd vdd pmos_rvt nfin=4 m=4    l=84n
-NPL3  y3    ibias vdd vdd pmos_rvt nfin=4 m=8    l=84n
-NPL4  y4    ibias vdd vdd pmos_rvt nfin=4 m=16   l=84n
-NPL5  y5    ibias vdd vdd pmos_rvt nfin=4 m=32   l=84n
-NPL6  y6    ibias vdd vdd pmos_rvt nfin=4 m=64   l=84n
-NPL7  y7    ibias vdd vdd pmos_rvt nfin=4 m=128  l=84n
-NPL8  y8    ibias vdd vdd pmos_rvt nfin=4 m=256  l=84n
-NPL9  y9    ibias vdd vdd pmos_rvt nfin=4 m=512  l=84n
-NPS0  x     g0    y0  vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at d_k = 0, 1 fin per unit
-NPS1  x     g1    y1  vdd pmos_slvt nfin=1 m=2   l=21n
-NPS2  x     g2    y2  vdd pmos_slvt nfin=1 m=4   l=21n
-NPS3  x     g3    y3  vdd pmos_slvt nfin=1 m=8   l=21n
-NPS4  x     g4    y4  vdd pmos_slvt nfin=1 m=16  l=21n
-NPS5  x     g5    y5  vdd pmos_slvt nfin=1 m=32  l=21n
-NPS6  x     g6    y6  vdd pmos_slvt nfin=1 m=64  l=21n
-NPS7  x     g7    y7  vdd pmos_slvt nfin=1 m=128 l=21n
-NPS8  x     g8    y8  vdd pmos_slvt nfin=1 m=256 l=21n
-NPS9  x     g9    y9  vdd pmos_slvt nfin=1 m=512 l=21n
-NNJ   x     x     vss vss nmos_rvt nfin=4 m=40   l=42n $ J diode: 20 to 660 uA
-NNS   vring x     vss vss nmos_rvt nfin=4 m=40   l=42n $ 1:1 sink of J out of vring
-RG0   d0    g0    {512k*res_scale}
-RG1   d1    g1    {256k*res_scale}
-RG2   d2    g2    {128k*res_scale}
-RG3   d3    g3    {64k*res_scale}
-RG4   d4    g4    {32k*res_scale}
-RG5   d5    g5    {16k*res_scale}
-RG6   d6    g6    {8k*res_scale}
-RG7   d7    g7    {4k*res_scale}
-RG8   d8    g8    {2k*res_scale}
-RG9   d9    g9    {1k*res_scale}
+NPD   ibias ibias vdd vdd pmos_rvt  nfin=4 m=32   l=84n $ diode, 32 units carry Iref: closes sib_bias's loop
+NPTOP k     ibias vdd vdd pmos_rvt  nfin=4 m=4930 l=84n $ 4223 units; its Vds is ~75 mV, so 17% more fins than units
+NPK   vring vcas  k   vdd pmos_slvt nfin=4 m=625  l=42n $ cascode, ~1 uA/fin: small gate-drain capacitance, gain ~40
+NPV   vcas  vcas  vdd vdd pmos_slvt nfin=12 m=1   l=42n $ 39 uA at ~3x NPK's density: NPTOP's Vds = 75 mV (~3 VT, tracks VT)
+RV    vcas  vss   {10k*res_scale}                       $ 39 uA: 1/gm ~ 0.7 kohm; its spread moves vcas by ~5 mV
+CVC   vcas  vdd   {3p*cap_scale}                        $ holds vcas against vring's steps through NPK's Cgd
+NPC   gn    ibias vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ 4 Iref to the legs' line (121: its Vds is higher than NPD's)
+NNC   gn    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ legs' diode, 128 units: line gain <= 8, tau ~ 0.2 ns
+NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units
+NNL1  y1    gn    vss vss nmos_rvt  nfin=4 m=2    l=84n
+NNL2  y2    gn    vss vss nmos_rvt  nfin=4 m=4    l=84n
+NNL3  y3    gn    vss vss nmos_rvt  nfin=4 m=8    l=84n
+NNL4  y4    gn    vss vss nmos_rvt  nfin=4 m=16   l=84n
+NNL5  y5    gn    vss vss nmos_rvt  nfin=4 m=32   l=84n
+NNL6  y6    gn    vss vss nmos_rvt  nfin=4 m=64   l=84n
+NNL7  y7    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNL8  y8    gn    vss vss nmos_rvt  nfin=4 m=256  l=84n
+NNL9  y9    gn    vss vss nmos_rvt  nfin=4 m=512  l=84n
+NPS0  y0    g0    vring vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at d_k = 0, Vsg = vring
+NPS1  y1    g1    vring vdd pmos_slvt nfin=1 m=1   l=21n
+NPS2  y2    g2    vring vdd pmos_slvt nfin=1 m=1   l=21n
+NPS3  y3    g3    vring vdd pmos_slvt nfin=1 m=2   l=21n
+NPS4  y4    g4    vring vdd pmos_slvt nfin=1 m=4   l=21n
+NPS5  y5    g5    vring vdd pmos_slvt nfin=1 m=8   l=21n
+NPS6  y6    g6    vring vdd pmos_slvt nfin=1 m=16  l=21n
+NPS7  y7    g7    vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPS8  y8    g8    vring vdd pmos_slvt nfin=1 m=64  l=21n
+NPS9  y9    g9    vring vdd pmos_slvt nfin=1 m=128 l=21n
+NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n $ dumps: on at d_k = 1, hold y_k at vdd - Vgs
+NND5  vdd   g5    y5    vss nmos_lvt  nfin=1 m=8   l=21n
+NND6  vdd   g6    y6    vss nmos_lvt  nfin=1 m=16  l=21n
+NND7  vdd   g7    y7    vss nmos_lvt  nfin=1 m=32  l=21n
+NND8  vdd   g8    y8    vss nmos_lvt  nfin=1 m=64  l=21n
+NND9  vdd   g9    y9    vss nmos_lvt  nfin=1 m=128 l=21n
+RG0   d0    g0    {64k*res_scale}
+RG1   d1    g1    {32k*res_scale}
+RG2   d2    g2    {16k*res_scale}
+RG3   d3    g3    {8k*res_scale}
+RG4   d4    g4    {4k*res_scale}
+RG5   d5    g5    {2k*res_scale}
+RG6   d6    g6    {1k*res_scale}
+RG7   d7    g7    {500*res_scale}
+RG8   d8    g8    {250*res_scale}
+RG9   d9    g9    {125*res_scale}
 Cg0   g0    vss {0.15f*wire_scale}
 Cg1   g1    vss {0.15f*wire_scale}
 Cg2   g2    vss {0.15f*wire_scale}
@@ -58,7 +75,6 @@ Cg6   g6    vss {0.15f*wire_scale}
 Cg7   g7    vss {0.15f*wire_scale}
 Cg8   g8    vss {0.15f*wire_scale}
 Cg9   g9    vss {0.15f*wire_scale}
-Cx    x     vss {0.15f*wire_scale}
 Cy0   y0    vss {0.15f*wire_scale}
 Cy1   y1    vss {0.15f*wire_scale}
 Cy2   y2    vss {0.15f*wire_scale}
@@ -69,4 +85,7 @@ Cy6   y6    vss {0.15f*wire_scale}
 Cy7   y7    vss {0.15f*wire_scale}
 Cy8   y8    vss {0.15f*wire_scale}
 Cy9   y9    vss {0.15f*wire_scale}
+Ck    k     vss {0.15f*wire_scale}
+Cvcas vcas  vss {0.15f*wire_scale}
+Cgn   gn    vss {0.15f*wire_scale}
 .ends
