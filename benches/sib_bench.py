@@ -272,43 +272,57 @@ def strobe_delays(codes):
 def calibrate(sc, vvp, n):
     """Zero-pull point, injection strength and the strobe code, on transistors.
 
-    INJ: injection on, tracking off: the edge settles where injection balances the known
+    INJ: injection on, tracking off, the edge starting 15 ps early (where the pull is strong
+    and nearly linear): it settles where injection balances the known
     residual drift D of the preset code, e_ss = zp - D/beta; the first-order fit of the
-    settling gives beta and e_ss.  PRE: injection and tracking on (one DAC LSB a cycle) with
-    strobe code 32: tracking holds the edge on the detector's threshold, so its settled
-    position (the mean of its last eight cycles) is the threshold.
-    The strobe code then moves the threshold onto the zero-pull point."""
+    settling gives beta and e_ss.  THR: injection and tracking off, the DAC a few LSB fast,
+    so the free-running edge walks earlier by about 2 ps a cycle across the detector's
+    threshold at strobe code 32: the threshold is the crossing time halfway between the last
+    cycle decided late and the first decided early.  The strobe code then moves the
+    threshold onto the zero-pull point by the strobe's step per code."""
     t_ring = 1.0 / sc["f_dac"]
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
+    lsb_ps = decks.T_REF * sc["hz_per_lsb"] / sc["f_dac"]      # edge walk per cycle per LSB
+    walk = 2e-12
+    d_thr = int(round(walk / lsb_ps))
     ncal = 12
-    # INJ starts with the edge on the pulse's centre, off the zero-pull point by the ring's own
-    # offset (some ps), so that its settling shows beta; PRE starts a little later.
-    e_inj, e_pre = 0.0, 12e-12
-    jobs = [("cal_inj", ref_edges(t_ring, zp0, e_inj, ncal), (0, 0)),
-            ("cal_pre", ref_edges(t_ring, zp0, e_pre, ncal + 4), (1024, 1024))]
+    nthr = 18
+    sc_thr = dict(sc)
+    sc_thr["dac"] = min(1023, sc["dac"] + d_thr)
+    jobs = [("cal_inj", sc, ref_edges(t_ring, zp0, -15e-12, ncal), None),
+            ("cal_thr", sc_thr, ref_edges(t_ring, zp0, 34e-12, nthr), 0)]
 
     def go(j):
-        name, edges, gains = j
-        w, info = loop_run(name, sc, vvp, edges, edges[-1] + 1e-9, 32, gains=gains)
-        return measure.phase_errors(measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"]),
-                                    np.array(edges), 0.0, t_ring), info
-    (e_a, _), (e_b, _) = pmap(go, jobs)
+        name, scx, edges, ovr = j
+        w, info = loop_run(name, scx, vvp, edges, edges[-1] + 1e-9, 32, gains=(0, 0),
+                           inj_override=ovr)
+        e = measure.phase_errors(measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"]),
+                                 np.array(edges), 0.0, t_ring)
+        early = measure.sample_at(w["time"], w["v(early)"], np.array(edges) + 1.5e-9) > vdd() / 2
+        return e, early
+    (e_a, _), (e_b, early_b) = pmap(go, jobs)
     note("cal_inj e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_a))
-    note("cal_pre e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_b))
+    note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_b))
+    note("cal_thr early:      " + " ".join(str(int(x)) for x in early_b))
     beta, e_ss = measure.fit_first_order(e_a[1:])
     zp = e_ss + drift / beta
-    thr = float(np.nanmean(e_b[-8:]))
+    flips = [k for k in range(1, nthr) if early_b[k] and not early_b[k - 1]]
+    if len(flips) != 1 or np.isnan(e_b[flips[0] - 1:flips[0] + 1]).any():
+        raise BenchError("the threshold sweep did not cross the detector's threshold once "
+                         f"(decisions {''.join(str(int(x)) for x in early_b)})")
+    k = flips[0]
+    thr = float((e_b[k - 1] + e_b[k]) / 2)
     step = (sd[48]["strobe_delay"] - sd[16]["strobe_delay"]) / 32
     if not step > 0:
         raise BenchError(f"strobe delay does not rise with the code (step {step*1e12:.3f} ps)")
     code = int(round(32 + (zp - thr) / step))
     if not 0 <= code <= 63:
         raise BenchError(f"the strobe trim cannot reach the zero-pull point: code {code} "
-                         f"(threshold {thr*1e12:.2f} ps, zero-pull {zp*1e12:.2f} ps)")
+                         f"(threshold {thr*1e12:.2f} ps at code 32, zero-pull {zp*1e12:.2f} ps)")
     return {"zp": zp, "beta": beta, "thr32": thr, "strobe_step": step, "strobe": code,
-            "drift": drift, "e_inj": e_a, "e_pre": e_b}
+            "drift": drift, "e_inj": e_a, "e_thr": e_b, "thr_res": abs(e_b[k - 1] - e_b[k])}
 
 
 def loop_metrics(w, edges, k_step, zp, t_ring):
@@ -367,6 +381,8 @@ def bench_loop():
     fig("zero_pull_ps", cal["zp"] * 1e12, "{:.2f}")
     fig("strobe_code", cal["strobe"])
     fig("strobe_step_ps", cal["strobe_step"] * 1e12, "{:.3f}")
+    fig("threshold_code32_ps", cal["thr32"] * 1e12, "{:.2f}")
+    fig("threshold_resolution_ps", cal["thr_res"] * 1e12, "{:.2f}")
     t_ring = 1.0 / sc["f_dac"]
     zp = cal["zp"]
     step = decks.T_REF / n / 12.0                 # 30 degrees of the output period

@@ -41,5 +41,14 @@ issue the loop bench calibrates the strobe code on transistors instead.
 
 Held against the plan, which did not say how the count gate and the capture agree on a p0 edge
 close to the reference edge; an error of one edge in a 16-cycle window at N = 16 is 0.39%,
-eight times the count's budget, enough for a cycle slip at hand-off. Where it stands: see the
-``sib_counter`` row of ``docs/review.md``.
+eight times the count's budget, enough for a cycle slip at hand-off.
+
+Where it stands: ``sib_counter`` makes them agree by construction. The count enable takes one
+of two retiming paths, the reference-timed gate or a copy retimed on the ring clock, and the
+choice is made by the capture cell ``f1`` itself, the same bit the logic reads; each path
+switches at least T/4 away from the edge it races. The rule for the logic is in the block's
+header: periods = n + (mg - mf)/8 + f5·f4 (opening) - f5·f4 (closing), with n = (q + 1) mod
+1024. The counter bench sweeps the reference across a ring period (12 skews, short gate):
+worst combined error 0.112 of a period at tt and 0.013 at ss, under the 1/8 resolution; a
+finer sweep near the code boundaries, which once read 0.138 on an earlier trim, is still
+open, as is the logic that uses the rule (band search, not built).

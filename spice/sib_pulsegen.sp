@@ -70,12 +70,8 @@ Nv2 t2 s1 t2 vdd pmos_rvt nfin=4 l=21n
 Nv3 t3 s1 t3 vdd pmos_rvt nfin=8 l=21n
 Nv4 t4 s1 t4 vdd pmos_rvt nfin=16 l=21n
 Nv5 t5 s1 t5 vdd pmos_rvt nfin=32 l=21n      $ MSB varactor, 32 fins
-Nsa_n sa s1 vss vss nmos_lvt nfin=3 l=21n  $ skewed low: strong lvt pull-down answers early on the slow s1 rise
-Nsa_p sa s1 vdd vdd pmos_rvt nfin=1 l=21n   $ 1 fin: the falling s1 edge is not timed; light load on s1
-Nsb_n sb sa vss vss nmos_rvt nfin=1 l=42n   $ long-channel pair: about 30 ps more strobe delay, so that code 32
-Nsb_p sb sa vdd vdd pmos_rvt nfin=1 l=42n   $ puts the BBPD's threshold (17 ps before its strobe) on the zero-pull point
-Ns2_n s2 sb vss vss nmos_rvt nfin=1 l=42n   $ second long-channel stage, restores the polarity
-Ns2_p s2 sb vdd vdd pmos_rvt nfin=2 l=42n
+Ns2_n s2 s1 vss vss nmos_lvt nfin=3 l=21n  $ skewed low: strong lvt pull-down answers early on the slow s1 rise
+Ns2_p s2 s1 vdd vdd pmos_rvt nfin=1 l=21n   $ 1 fin: the falling s1 edge is not timed; light load on s1
 Ns3_n strobe s2 vss vss nmos_rvt nfin=2 l=21n  $ 2 fins: strobe's falling edge is not timed
 Ns3_p strobe s2 vdd vdd pmos_slvt nfin=6 l=21n $ skewed high: 6 fins low-Vt, the StrongARM clock (3.5 fF)
 
@@ -93,7 +89,5 @@ Cw_x x vss {0.15f*wire_scale}
 Cw_nx1 nx1 vss {0.15f*wire_scale}
 Cw_nx2 nx2 vss {0.15f*wire_scale}
 Cw_s1 s1 vss {0.15f*wire_scale}
-Cw_sa sa vss {0.15f*wire_scale}
-Cw_sb sb vss {0.15f*wire_scale}
 Cw_s2 s2 vss {0.15f*wire_scale}
 .ends sib_pulsegen

@@ -13,15 +13,28 @@ with its row in `signoff/pending`). Newest last within each block.
   halves where that fails (d = 1023 from 512 through 767).
 - **`optran` gave a wrong operating point** at d = 1023: its ring ran slower than at d = 512.
   Cause: the pseudo-transient ended before the bias had settled. Fix: not used.
+- **A loop run stopped with "timestep too small"** at a reference edge, first on the reference
+  source's branch, then on the output bridge's. Fix: the bridges drive the bits through 1 kΩ
+  (the logic driver's output resistance), the input bridge has a little hysteresis and the
+  controller's outputs 10 ps of delay, the reference comes through 50 Ω.
 - **`uic` lost the bias**: started from the operating point's node voltages with `uic`, ibias
   began at 0.99 V instead of 0.40 V and vring collapsed. Cause: the BSIM-CMG devices' internal
   nodes start at zero. Fix: the state is given as `.ic` without `uic`, so the initial solve holds
   it and solves the internal nodes.
-- **The strobe trim could not reach the zero-pull point.** Cause: the BBPD decides on a crossing
-  17 ps (tt) before its strobe edge, and the ring's zero-pull point lies 37 ps after the pulse's
-  rising edge, while the strobe at code 32 sat on the pulse's centre. Fix: two long-channel
-  stages in the strobe path, +24 ps (code 32 at 87 ps after ref at tt, 72 to 102 ps over the
-  codes).
+- **The strobe path was lengthened the wrong way.** The BBPD's bench reported its decision
+  flipping "17 ps before the strobe"; read as the crossing 17 ps before the strobe edge, two
+  long-channel stages (+24 ps) were added to the strobe path. The loop's calibration run then
+  showed the detector deciding "early" for crossings up to 20 ps after the strobe: its
+  threshold lies 17 ps AFTER the strobe edge (the sense amplifier's aperture delay), and
+  tracking pulled the edge 34 ps past the zero-pull point, beyond the weak late side of the
+  injection response, until it slipped a cycle. Fix: the two stages removed (the block's
+  first cut); the strobe code that puts the threshold on the zero-pull point is then about 9
+  at tt, near the low end of the trim: recentring the trim (about 10 ps less fixed strobe
+  delay) is open, and at ss it may not reach (listed).
+- **The calibration run that measured the threshold with tracking on slipped a cycle.** Cause:
+  tracking at one LSB a cycle with the threshold far from the zero-pull point. Fix: the
+  threshold is measured with injection and tracking off, the edge walking across it by 2 ps a
+  cycle.
 - **The divider restarted at an arbitrary edge if `sync` fell while `ref` was low.** Cause:
   the controller launched `sync` from the falling edge, but the divider's hold is released at
   the first clkb edge after ref rises. Fix: `sync` falls just after its last rising edge
@@ -52,7 +65,14 @@ with its row in `signoff/pending`). Newest last within each block.
   stiffly. Fix: gate resistors 512 kΩ/2^k.
 - Every DAC step first moves 0.5 to 0.7 LSB the wrong way, recovering with τ ≈ 10 ns. Cause:
   switch drains couple through gate-drain capacitance into the shared gate at ibias, amplified
-  by the 140:1 top mirror. @DACTAIL@
+  by the 140:1 top mirror. Fix: a cascode on the top device (its gate on a quiet,
+  decoupled node), the legs moved to NMOS on their own gate line, the upper six bits steered
+  into dumps; a one-LSB step settles in 0.21 ns with no wrong-way excursion at tt. Still open:
+  a major carry leaves ~5 fC of glitch charge and settles in 3.6 ns (tt).
+- The free-running frequency read up to 6% high for tens of ns after the ring started from the
+  operating point (the bias and the ring's supply moving), so the first start codes were
+  wrong. Cause: the DAC's slow tail above. Fix: the DAC above; the benches also measure the
+  start code on runs long enough to settle (40 ns, then 24 ns from the first's end).
 
 ## sib_pulsegen
 
@@ -66,7 +86,11 @@ with its row in `signoff/pending`). Newest last within each block.
 - NaN at the operating point. Cause: floating dynamic nodes with the clocks at DC. Fix:
   `rshunt` in the bench (and in the top's decks).
 - The window sat 34 ps late. Cause: slow discharge through a 4-high stack. Fix: lvt devices
-  (25 ps). @DIVWIN@
+  (25 ps).
+- A reference edge within ~25 ps after the half-period point fell outside the window. Cause:
+  the window sat ~25 ps after the clkb edges while the retime flop decided at the clkb edge.
+  Fix: ref is sampled at the window's centre by a clocked stage behind a slow chain from clk;
+  the reference falls inside the window at every skew at tt, ss and ff (margin 4.7 ps at ss).
 - ÷8 gave ÷9 at 8 GHz. Cause: ripple too slow. Fix: lvt in stages 2-3 of each counter cell.
 
 ## sib_counter
@@ -74,7 +98,10 @@ with its row in `signoff/pending`). Newest last within each block.
 - No operating point (NaN). Cause: the toggle loops have no static solution. Fix: clr also
   holds the first stage's clock low; rshunt.
 - The 16-cycle count read 769 for 257. Cause: bit 9's toggle cell holds its state only
-  dynamically while its clock is low and leaked after ~64 ns. @CNTBIT9@
+  dynamically while its clock is low and leaked after ~64 ns. Fix: static 10-transistor
+  toggle cells for bits 1-9 and a keeper on bit 0; q holds as long as vdd is on.
+- Over budget (207 transistors). Fix, in part: one set of capture cells read before and after
+  the window, 166 transistors (budget 110: open).
 
 ## sib_bbpd and sib_outbuf
 
