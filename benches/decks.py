@@ -71,6 +71,25 @@ def op_body(vdd, band, dac, ratio, strobe, guess=None):
     return "\n".join(L) + "\n"
 
 
+def core_op_body(vdd, band, dac):
+    """The operating point of the bias, the fine DAC and the ring alone, wrapped so that their
+    nodes carry the analog top's names (xtop.ibias, xtop.xbias.gn, ...): its solution is the
+    starting guess of the whole top's first operating point, which does not converge from
+    ngspice's own start at every corner."""
+    L = [".subckt sib_core vdd vss bias_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9",
+         "xbias vdd vss bias_en ibias sib_bias",
+         "xdac vdd vss ibias bias_en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring sib_finedac",
+         "xring vdd vss vring vss vdd b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 sib_ring",
+         ".ends sib_core",
+         f"Vdd vdd 0 {vdd}",
+         "xtop vdd 0 bias_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 sib_core"]
+    L += [ln for ln in static_codes(vdd, band, dac, 16, 32)
+          if ln.split()[1] in ["bias_en"] + [f"b{i}" for i in range(4)] + [f"d{i}" for i in range(10)]]
+    L += [OPTIONS, ".op", ".control", "set filetype=binary", "run", "write op.raw",
+          "rusage time", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
 def ic_lines(state):
     """.ic cards for a node-voltage dict (several cards, short lines)."""
     items = [f"v({n})={v:.6f}" for n, v in state.items()]

@@ -86,9 +86,10 @@ def op_state(dac, strobe=32, band=8, depth=0):
 
     The top's DC solution (a ring at its metastable point, a self-biased reference whose loop
     closes through the DAC's diode) does not converge from ngspice's own start at every
-    code: gmin and source stepping fail at some. So a new code starts from the cached
-    solution of the nearest code as a .nodeset guess, and where that fails the code is
-    approached in halves (continuation in the DAC code). ngspice's pseudo-transient operating
+    code: gmin and source stepping fail at some. So the first solve starts from the
+    solution of the bias, DAC and ring alone as a .nodeset guess, every later code from the
+    cached solution of the nearest code, and where that fails the code is approached in
+    halves (continuation in the DAC code). ngspice's pseudo-transient operating
     point (optran) is not used: it converged at d = 1023 to a state whose bias had not
     settled (the ring ran slower than at d = 512)."""
     key = (dac, strobe, band)
@@ -96,7 +97,7 @@ def op_state(dac, strobe=32, band=8, depth=0):
         return dict(_OP_CACHE[key])
     name = f"op_b{band}_d{dac}_t{strobe}"
     near = min(_OP_CACHE, key=lambda k: (abs(k[0] - dac), abs(k[1] - strobe)), default=None)
-    guess = _OP_CACHE[near] if near else None
+    guess = _OP_CACHE[near] if near else core_state(band, dac)
     try:
         _, info = ngrun.run(name, decks.op_body(vdd(), band, dac, ratio(), strobe, guess),
                             extra_includes=TOP, quiet=True)
@@ -113,6 +114,13 @@ def op_state(dac, strobe=32, band=8, depth=0):
         return op_state(dac, strobe, band, depth + 1)
     _OP_CACHE[key] = st
     return dict(st)
+
+
+def core_state(band, dac):
+    """Node voltages of the bias, DAC and ring alone (decks.core_op_body): the first guess."""
+    _, info = ngrun.run(f"opcore_b{band}_d{dac}", decks.core_op_body(vdd(), band, dac), quiet=True)
+    w = measure.read_raw(info["folder"] / "op.raw")
+    return {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(xtop.") and "#" not in k}
 
 
 def seed_op():
