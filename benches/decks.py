@@ -103,7 +103,11 @@ def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
     every node): the operating point is solved with those nodes
     held and every other node starting from its own operating-point value. (`uic` is not
     used: with it the BSIM-CMG devices' internal nodes start at zero and the bias is lost.)"""
-    L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
+    # The reference runs (through its 50 ohm driver), as in the loop: the strobe, the BBPD,
+    # the divider and their kicks on the ring's nodes move its frequency by ~0.04% (2 LSB),
+    # which a start code measured with a quiet reference missed.
+    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, [0.5e-9 + k * T_REF for k in range(int(tstop / T_REF) + 1)])
+         .replace("Vref ref 0", "Vref refsrc 0"), "Rref refsrc ref 50"]
     L += top_instance()
     L += static_codes(vdd, band, dac, ratio, 32)
     L.append(ic_lines(state))

@@ -5,8 +5,8 @@
 * and the outputs. Wire loads: 0.5 fF on every net between blocks, 1 fF on ref
 * (docs/design.md). The PHY's 8 fF on each ck output is a load of the bench.
 *
-* Taps are inverters: tp_k = not p_k. The divider's clk is tp4 (timed like p0's rising edge),
-* clkb is tp0; the counter's phase input p_k is tp_{k+4}.
+* Taps are inverters: tp_k = not p_k. The divider's clk is tp0 (timed like p0's falling
+* edge), clkb is tp4; the counter's clk is tp4 and its phase input p_k is tp_{k+4}.
 .subckt sib_ilcm vdd vss ref bias_en inj_en sync cnt_en cnt_clr
 + r0 r1 r2 r3 r4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
@@ -34,8 +34,13 @@ xob5 vdd vss p5 ck5 tp5 sib_outbuf
 xob6 vdd vss p6 ck6 tp6 sib_outbuf
 xob7 vdd vss p7 ck7 tp7 sib_outbuf
 
-* divider on the taps: clk = tp4 (p0-timed), clkb = tp0
-xdiv vdd vss tp4 tp0 r0 r1 r2 r3 r4 ref sync win div sib_divider
+* divider on the taps: clk = tp0 (timed with p0's FALLING edge), clkb = tp4. The window
+* centres about 70 ps after the clk edge it counts (tap about 35 ps, divider about 36 ps at
+* tt), and the reference leads p0's rising edge by the zero-pull point (about 63 ps) when
+* locked; counting on p0's falling edge puts the window's centre within about 10 ps of the
+* reference edge. Counting on p0's rising edge (tp4, the first cut) put the reference at
+* the window's opening edge, where no pulse came (loop calibration run at tt).
+xdiv vdd vss tp0 tp4 r0 r1 r2 r3 r4 ref sync win div sib_divider
 
 * counter and eight-phase capture on the taps (p_k input = tp_{k+4})
 xcnt vdd vss tp4 tp4 tp5 tp6 tp7 tp0 tp1 tp2 tp3 ref cnt_en cnt_clr

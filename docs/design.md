@@ -42,8 +42,10 @@ wrong and tracking would run to a rail). Stages 1-3 carry identical dummies, so 
 sees the same load.
 
 The outputs `ck0..ck7` come from `sib_outbuf` (non-inverting). Each buffer's `tap` is an
-identical small inverter, so a tap is the inverted phase: the divider's `clk` is tap(p4)
-(a p0-timed edge), `clkb` is tap(p0), and the counter's `p_k` input is tap(p_{k+4}).
+identical small inverter, so a tap is the inverted phase: the divider's `clk` is tap(p0)
+(timed with p0's falling edge, so that its window, which centres ~70 ps after the counted
+edge, falls on the reference when p0's rising edge sits on the zero-pull point), `clkb` is
+tap(p4); the counter's clock is tap(p4) and its `p_k` input is tap(p_{k+4}).
 The BBPD samples `p0`/`p4` directly; the other six phases carry an identical dummy of its
 input pair.
 
