@@ -476,13 +476,25 @@ def bench_blocks():
         p = ROOT / "benches" / f"{body}.cir"
         if not p.exists():
             raise BenchError(f"benches/{body}.cir is missing")
-    outs = pmap(lambda b: ngrun.run(b, (ROOT / "benches" / f"{b}.cir").read_text(), quiet=True),
-                BLOCK_BODIES)
-    for b, (figs, info) in zip(BLOCK_BODIES, outs):
+    def one(b):
+        try:
+            return ngrun.run(b, (ROOT / "benches" / f"{b}.cir").read_text(), quiet=True)
+        except BenchError as exc:
+            return exc
+    outs = pmap(one, BLOCK_BODIES)
+    failed = []
+    for b, out in zip(BLOCK_BODIES, outs):
+        if isinstance(out, BenchError):
+            note(f"{b}: FAILED: {out}")
+            failed.append(b)
+            continue
+        figs, info = out
         for k, v in figs.items():
             fig(f"{b}_{k}", v)
         note(f"{b}: {info['transistors']} transistors, {info['timepoints']} time points, "
-             f"{info['cpu_s']:.1f} s CPU")
+             f"{info['cpu_s']:.1f} s CPU (the last analysis of its deck)")
+    if failed:
+        raise BenchError("block benches that failed at this corner: " + ", ".join(failed))
 
 
 def main():
