@@ -25,13 +25,37 @@ Conventions, phase names and the loop's timing are in `docs/design.md`.
 
 ## Results
 
-@RESULTS@
+First cut, every block on transistors. The blocks figures come from
+`SIGNOFF_CORNER=<corner> python3 benches/sib_bench.py blocks` at commit d730691; later
+commits touched the strobe path, which clocks the detector's dummies on the ring's nodes, the
+divider's clock wiring (tap loads) and the benches, and the band figures were not rerun after
+them, the loop figures from `SIGNOFF_CORNER=tt python3 benches/sib_bench.py
+loop` at the commit named in its row; this is the script that `signoff run
+signoff/siblingphase.toml` runs at each corner. Limits are the specification's.
+
+| row | limit | tt | ss | ff | state |
+|---|---|---|---|---|---|
+| range_bottom: lowest frequency (GHz) | ≤ 3.25 | 2.552 | 1.890 | 3.542 | unmet at ff |
+| range_top: highest frequency (GHz) | ≥ 4.75 | 6.050 | 4.575 | 7.784 | unmet at ss |
+| band_overlap: least adjacent overlap (%) | ≥ 10 | 68.19 | 66.45 | 70.06 | met in value; the ss bench run fails on its injection-response body |
+| lock_tt, hold_tt, power (whole loop at tt) | ≤ 16 cycles, < 3 ps, ≤ 11 mW | no figure yet | | | not yet seen met: the first whole-loop run found the divider's window about 130 ps after the reference (no pulse); the rerun with the divider counting p0's falling edge had not finished when this was written |
+| lock and hold at ss and ff, det_jitter (ss) | | | not run | not run | the whole loop runs at tt only in this first cut |
+| phase_spacing, random_jitter, tracking_bandwidth, cold_start, relock, model_agreement | | | | | not built (mismatch loop, noise, model) |
+| logic, flow and bring-up rows | | | | | not built (sequencer, band search, flow, driver) |
+
+Other measured figures at tt (same runs): start code band 8, d = 553.8 (DAC LSB 181 ppm of
+the frequency); β = 0.525, P_max = 23.7 ps on the early side and 5.6 ps on the late side
+(ring alone, `benches/ring_inj.cir`); strobe step 0.466 ps a code; divider: reference inside
+the window at every skew, margin 5.9 ps; counter: 16-cycle count exact, worst combined
+error over a ring period 0.112 period; bias 20.2 µA, settles in 56 ns. Transistors in the
+analog top: 486 (the ring 80, the counter 166, the divider 91, the eight buffers 48, the
+pulse generator 40, the DAC 32, the BBPD 19 and its six dummies, the bias 4).
+
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; the design
 review's findings and their tests are in `docs/review.md`; design failures and their fixes in
 `docs/failures.md`.
 
-![lock transient at tt](docs/lock_tt.png)
 
 ## Set-up and use
 
