@@ -52,6 +52,12 @@ analog top: 486 (the ring 80, the counter 166, the divider 91, the eight buffers
 pulse generator 40, the DAC 32, the BBPD 19 and its six dummies, the bias 4).
 
 
+![band curves at tt, ss and ff](docs/bands.png)
+
+`docs/bands.png`: made by `benches/plot_bands.py` from the three blocks bench logs named
+above (commit d730691). The ring reaches 4.575 GHz at ss and comes down only to 3.542 GHz at
+ff: the bank's own 2.4:1 span is enough, but it sits too low at ss and too high at ff.
+
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; the design
 review's findings and their tests are in `docs/review.md`; design failures and their fixes in
 `docs/failures.md`.
