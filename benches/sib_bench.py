@@ -284,8 +284,8 @@ def calibrate(sc, vvp, n):
     and nearly linear): it settles where injection balances the known
     residual drift D of the preset code, e_ss = zp - D/beta; the first-order fit of the
     settling gives beta and e_ss.  THR: injection and tracking off, the DAC a few LSB fast,
-    so the free-running edge walks earlier by about 2 ps a cycle across the detector's
-    threshold at strobe code 32: the threshold is the crossing time halfway between the last
+    so the free-running edge walks earlier by about 2 ps a cycle, from 20 ps after the pulse's
+    centre to 20 ps before it, across the detector's threshold at strobe code 32: the threshold is the crossing time halfway between the last
     cycle decided late and the first decided early.  The strobe code then moves the
     threshold onto the zero-pull point by the strobe's step per code."""
     t_ring = 1.0 / sc["f_dac"]
@@ -296,11 +296,11 @@ def calibrate(sc, vvp, n):
     walk = 2e-12
     d_thr = int(round(walk / lsb_ps))
     ncal = 12
-    nthr = 18
+    nthr = 20
     sc_thr = dict(sc)
     sc_thr["dac"] = min(1023, sc["dac"] + d_thr)
     jobs = [("cal_inj", sc, ref_edges(t_ring, zp0, -15e-12, ncal), None),
-            ("cal_thr", sc_thr, ref_edges(t_ring, zp0, 34e-12, nthr), 0)]
+            ("cal_thr", sc_thr, ref_edges(t_ring, zp0, 20e-12, nthr), 0)]
 
     def go(j):
         name, scx, edges, ovr = j
