@@ -31,6 +31,18 @@ with its row in `signoff/pending`). Newest last within each block.
   first cut); the strobe code that puts the threshold on the zero-pull point is then about 9
   at tt, near the low end of the trim: recentring the trim (about 10 ps less fixed strobe
   delay) is open, and at ss it may not reach (listed).
+- **The divider's window sat about 130 ps after the reference in lock**, so no pulse came
+  (calibration run at tt). Cause: the window centres on the counted clk edge plus ~70 ps of
+  tap and divider delay, while the reference leads p0's rising edge by the zero-pull point.
+  Fix: the divider counts p0's falling edge (clk = tap of p0): the window's centre falls
+  within ~10 ps of the reference.
+- **The start code was 2 LSB off in the loop.** Cause: measured with the reference held still;
+  in the loop the strobe, the detector and the divider kick the ring's nodes and move its
+  frequency ~0.04%. Fix: the free-running runs drive the reference.
+- **The threshold sweep ended before the threshold** (it walked from 101 to 71 ps after the
+  reference, all decisions "late"). Cause: started from a guess 34 ps after the pulse's
+  centre. Fix: the sweep runs from 20 ps after to 20 ps before the pulse's centre (not yet
+  seen run to its end).
 - **The calibration run that measured the threshold with tracking on slipped a cycle.** Cause:
   tracking at one LSB a cycle with the threshold far from the zero-pull point. Fix: the
   threshold is measured with injection and tracking off, the edge walking across it by 2 ps a
