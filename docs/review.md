@@ -13,7 +13,7 @@ listed in `signoff/pending`).
 | R3 hold-in after a 16-cycle count | blocks bench: injection response P(e), β and P_max on transistors (`ring_inj_*` figures); fractional count in `sib_counter` (`benches/counter.cir`). P(e) at N = 13 and 19, and the model's 200-phase cold start and relock: not built | open: β = 0.525 and P_max = 23.7 ps at tt, N = 16 on the ring alone (`blocks`, tt); the late side pulls at most 5.6 ps; N = 13/19 and the model: not built |
 | R4 tracking gain and hand-off | model `cold_start_us`, `relock_us` over corners and ratios: not built (model) | not built |
 | R5 bandwidth over corners | model bandwidth with σ_e ×0.5 and ×2: not built (model) | not built |
-| R6 edge held at the strobe threshold | loop bench calibrates the strobe code onto the zero-pull point measured on transistors (`zero_pull_ps`, `strobe_code`), then `hold_tt`. Strobe offset over corners and seeds, the 2 ps mistrim recovery and `sib_strobecal`: not built | open: the loop bench measures the zero-pull point with tracking off and the detector's threshold with the edge walking across it, and sets the strobe code from them; the strobe trim's range sits about 10 ps late for this, and the ss trim may not reach (listed); `sib_strobecal` not built |
+| R6 edge held at the strobe threshold | loop bench calibrates the strobe code onto the zero-pull point measured on transistors (`zero_pull_ps`, `strobe_code`), then `hold_tt`. Strobe offset over corners and seeds, the 2 ps mistrim recovery and `sib_strobecal`: not built | open: the loop bench measures the zero-pull point with tracking off (59.9 ps after the reference at tt, commit 46dc45f) and the detector's threshold with the edge walking across it, and sets the strobe code from them (the threshold sweep has not yet been seen to reach the threshold); the strobe trim's range sits about 10 ps late for this, and the ss trim may not reach (listed); `sib_strobecal` not built |
 | R7 DAC headroom and rails | logic bench: integrator saturates at both rails with a flag, no wrap. Temperature ramps (model), targets across every band interval, `early` stuck 2^16 cycles, GAIN clamp: not built | open: rails clamp with their flags in the logic bench; the rest not built |
 | R8 loss of reference | reference watchdog and its logic bench: not built | not built |
 | R9 bank over the capacitor spread | blocks bench at each corner: `fmin_ghz` (ff), `fmax_ghz` (ss), every band's step, overlap, top-band ratio | open: fmin 2.552/1.890/3.542 GHz and fmax 6.050/4.575/7.784 GHz at tt/ss/ff (blocks bench, commit d730691): fmin at ff and fmax at ss miss; steps at most 6.6/7.2/5.8%, overlap at least 68/66/70%, DAC span at least 17.0/16.0/16.5% |
