@@ -38,7 +38,7 @@ signoff/siblingphase.toml` runs at each corner. Limits are the specification's.
 | range_bottom: lowest frequency (GHz) | ≤ 3.25 | 2.552 | 1.890 | 3.542 | unmet at ff |
 | range_top: highest frequency (GHz) | ≥ 4.75 | 6.050 | 4.575 | 7.784 | unmet at ss |
 | band_overlap: least adjacent overlap (%) | ≥ 10 | 68.19 | 66.45 | 70.06 | met in value; the ss bench run fails on its injection-response body |
-| lock_tt, hold_tt, power (whole loop at tt) | ≤ 16 cycles, < 3 ps, ≤ 11 mW | no figure yet | | | not yet seen met. Loop bench at tt, commit 46dc45f: injection pulls and the edge settles 59.9 ps after the reference, but the detector's threshold sweep ended before reaching the threshold, so the bench stopped before the loop run. The sweep is widened at commit e14ad0b, not yet run to its end. The run at 4ad10d7 found the divider's window 130 ps late (fixed at 46dc45f) |
+| lock_tt, hold_tt, power (whole loop at tt) | ≤ 16 cycles, < 3 ps, ≤ 11 mW | no figure yet | | | not yet seen met. Loop bench at tt, commit 46dc45f: injection pulls and the edge settles 59.9 ps after the reference, but the detector's threshold sweep ended before reaching the threshold, so the bench stopped before the loop run. At e14ad0b the widened sweep completed the calibration (β 0.733, zero-pull point 60.54 ps, threshold at code 32 68.82 ps, strobe code 15); its loop run had not finished when this was written. The run at 4ad10d7 found the divider's window 130 ps late (fixed at 46dc45f) |
 | lock and hold at ss and ff, det_jitter (ss) | | | not run | not run | the whole loop runs at tt only in this first cut |
 | phase_spacing, random_jitter, tracking_bandwidth, cold_start, relock, model_agreement | | | | | not built (mismatch loop, noise, model) |
 | logic, flow and bring-up rows | | | | | not built (sequencer, band search, flow, driver) |
