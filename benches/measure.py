@@ -117,3 +117,15 @@ def bits_to_code(t, bit_waves, times, vth):
     for i, w in enumerate(bit_waves):
         code += (sample_at(t, w, times) > vth).astype(int) << i
     return code
+
+
+def mean_power(t, i_supply, vdd, t_from, t_to):
+    """Mean power drawn from a supply of vdd volts over [t_from, t_to]: vdd times the
+    time-average of the current out of the supply (trapezoidal rule on the simulated points).
+    i_supply is the current out of the supply's positive terminal (ngspice's i(vdd) is
+    into it, so pass its negative)."""
+    sel = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(sel) < 2:
+        raise ValueError("fewer than two points in the power window")
+    ts = t[sel]
+    return vdd * np.trapezoid(i_supply[sel], ts) / (ts[-1] - ts[0])

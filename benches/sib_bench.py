@@ -345,8 +345,7 @@ def loop_metrics(w, edges, k_step, zp, t_ring):
         v = w[f"v(ck{k})"]
         for rising in (True, False):
             dj = max(dj, measure.tie_pp(measure.crossings(t, v, vdd() / 2, rising), r16, r40, per))
-    sel = (t >= r16) & (t <= r40)
-    p = vdd() * np.trapz(-w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    p = measure.mean_power(t, -w["i(vdd)"], vdd(), r16, r40)
     return e_all, e, dj, p
 
 
@@ -374,8 +373,8 @@ def bench_loop():
     if c not in LOOP_CORNERS:
         # Not a silent skip: the rows of this corner fail with this reason and stand in
         # signoff/pending until the loop is brought up here.
-        raise BenchError(f"the whole loop is not run at {c} yet: the first cut locks at tt only "
-                         f"(issue 2); lock, hold and DJ at {c} stay pending")
+        raise BenchError(f"the whole loop is not run at {c} yet: the first cut locks at tt only; "
+                         f"lock, hold and DJ at {c} stay pending")
     t_start = time.time()
     sc = start_code(n)
     fig("start_band", sc["band"])

@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Three cases came from a second reading of the plan and the specification (nothing was
 simulated for them). Each entry says the case in short, whether it held against the plan,
 and where it now stands. The project's review table, with the test or run for every finding,
-is ``docs/review.md``.
+is ``doc/review.md``.
 
 1. Start-up can leave the reference outside the window
 ------------------------------------------------------

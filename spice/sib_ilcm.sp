@@ -3,7 +3,7 @@
 *
 * Logic-to-analog bits (from sib_ctrl through dac_bridge) come in as ports; so do the reference
 * and the outputs. Wire loads: 0.5 fF on every net between blocks, 1 fF on ref
-* (docs/design.md). The PHY's 8 fF on each ck output is a load of the bench.
+* (doc/design.md). The PHY's 8 fF on each ck output is a load of the bench.
 *
 * Taps are inverters: tp_k = not p_k. The divider's clk is tp0 (timed like p0's falling
 * edge), clkb is tp4; the counter's clk is tp4 and its phase input p_k is tp_{k+4}.

@@ -87,3 +87,17 @@ x2 m y vdd vss inv
 """
     body = "xt a y vdd 0\n+ two\nNz q a 0 0 nmos_rvt nfin=1 l=21n\n.control\nx9 a b c d inv\n.endc\n"
     assert ngrun.count_transistors([cells], body) == 5
+
+
+def test_mean_power_of_a_square_current():
+    # 1 mA for the first half of each 1 ns period, 0 for the second: 0.5 mA mean at 0.7 V
+    t = np.linspace(0, 10e-9, 100001)
+    i = np.where((t % 1e-9) < 0.5e-9, 1e-3, 0.0)
+    p = measure.mean_power(t, i, 0.7, 2e-9, 8e-9)
+    assert p == pytest.approx(0.35e-3, rel=2e-3)
+
+
+def test_mean_power_needs_points_in_its_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.mean_power(t, np.ones_like(t), 0.7, 2e-9, 3e-9)

@@ -21,7 +21,7 @@ Each reference edge that falls inside the divider's window makes one ≈ 50 ps p
 pulls the rising crossing of the ring's stage 0 toward the reference (the proportional path,
 β ≈ 0.5); the bang-bang detector samples the ring at a trimmed strobe and the tracking
 integrator moves the fine DAC until injection no longer pulls the edge (the integral path).
-Conventions, phase names and the loop's timing are in `docs/design.md`.
+Conventions, phase names and the loop's timing are in `doc/design.md`.
 
 ## Results
 
@@ -53,15 +53,15 @@ analog top: 486 (the ring 80, the counter 166, the divider 91, the eight buffers
 pulse generator 40, the DAC 32, the BBPD 19 and its six dummies, the bias 4).
 
 
-![band curves at tt, ss and ff](docs/bands.png)
+![band curves at tt, ss and ff](doc/bands.png)
 
-`docs/bands.png`: made by `benches/plot_bands.py` from the three blocks bench logs named
+`doc/bands.png`: made by `benches/plot_bands.py` from the three blocks bench logs named
 above (commit d730691). The ring reaches 4.575 GHz at ss and comes down only to 3.542 GHz at
 ff: the bank's own 2.4:1 span is enough, but it sits too low at ss and too high at ff.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; the design
-review's findings and their tests are in `docs/review.md`; design failures and their fixes in
-`docs/failures.md`.
+review's findings and their tests are in `doc/review.md`; design failures and their fixes in
+`doc/failures.md`.
 
 
 ## Set-up and use
@@ -87,4 +87,4 @@ Icarus Verilog 13, Verilator 5, Python 3.11 with numpy, and `$PDK_ROOT` holding 
 | `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`), deck writers and measurements |
 | `tests/` | unit tests of the measurements (pytest) and the logic bench (`tests/logic`) |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `docs/` | design notes, review table, failures, plots |
+| `doc/` | design notes, review table, failures, plots |
