@@ -1,25 +1,4 @@
-* counter - sib_counter driven by ideal eight-phase full-swing taps (PULSE, 10 ps edges, p_k
-* delayed k.T/8, clk = p0), a 20 ps-edge reference and logic-level en/clr. q, f, g carry the
-* 0.5 fF wire of the top; rshunt as in the analog top (100 MOhm on every node), so every stored
-* state is checked against that leakage. Each case clears, opens the gate on one ref edge and
-* closes it on another; f is read inside the window (the opening phase) and after it (the
-* closing phase), as the logic reads it.
-*   case 0: ring 4.013 GHz (not a whole number of periods per window), ref 250 MHz, gate
-*           16 reference cycles; then 12 ns with the gate shut and the clocks running (idle
-*           power); q read 4.5 ns (count) and again 11.5 ns (count_late) after the closing edge.
-*   cases 1-12: the ref-to-p0 skew swept across the ring period (4.013 GHz); gate 2 cycles of a
-*           2 GHz reference (short runs; the gate logic does not depend on the ref rate).
-*   cases 13-14: top speed, ring 9.5 GHz, two skews, gate 2 cycles of a 2 GHz reference.
-* Rule (spice/sib_counter.sp): n = (q + 1) mod 1024 counted edges; periods in the window
-*   = n + (mg - mf)/8 + f5.f4 (opening) - f5.f4 (closing), m = f0 ? s-1 : 7-s, s = f0+f1+f2+f3.
-* frac_err = that - exact periods; a count that disagreed with the captured phase would show as an
-* error near 1. count_expected: the edges that rule counts, from the exact ring phases at the
-* capture instants (acc falling through vdd/2, measured in the run); used only where the capture
-* lies well inside a code step (case 0 and the top-speed case), since the cells' own write delay
-* moves the effective instant a few ps earlier than that crossing.
-* Figures: count count_late count_expected f_code g_code mf mg exact_periods frac_err
-*   capture_delay_ps capture_delay_close_ps power_uw_count power_uw_idle worst_frac_err
-*   count_top count_top_expected frac_err_top
+* sib_counter bench: gated count and eight-phase capture against a swept reference skew
 .param tper = {1/4.013g}
 .param rper = 4n
 .param tref = 0.5n

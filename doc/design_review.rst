@@ -1,54 +1,200 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+==================
 
-Three cases came from a second reading of the plan and the specification (nothing was
-simulated for them). Each entry says the case in short, whether it held against the plan,
-and where it now stands. The project's review table, with the test or run for every finding,
-is ``doc/review.md``.
+Every finding of the three reviews: the plan's review (R1-R11), the project's second reading
+of the plan (S1-S3) and the review of the first loop (L1-L10). Each row gives the failing
+case, its severity, the fix (or the reason for none), the test or run that covers it, and its
+state. Severity: **high** loses lock or a binding row; **medium** costs margin on a row or
+hides a fault; **low** costs time or clarity. State: **met** (the test ran in full and
+passed), **open** (the test ran and misses, or runs only in part; listed in
+``signoff/pending``), **not built** (the part or its test does not exist yet; listed in
+``signoff/pending``). A figure names its run.
 
-1. Start-up can leave the reference outside the window
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
 
-Held. If the DAC is handed off several LSB off (six of ten bits set by the search), the ring
-drifts several ps per reference cycle between ``sync`` and the first pulses. A sync at
-e = +110 ps at N = 16 can then drift past +125 ps, out of the ±T/2 window, before injection
-has pulled it in; the detector then compares against the previous edge and tracking walks
-the ring a whole period away. The plan's loop rows start from settled codes at 30°, and its
-cold-start row names no starting phase, so neither would see it.
-
-Where it stands: the sequencer and band search are not built yet. Their rule is in the
-pending list (``sib_seq``): keep ``win`` open from ``sync`` until injection has settled, then
-restart the divider on the settled edge before gating starts; run cold start over starting
-phases across a whole ring period. In the built part, injection acts only on the rising
-crossing of ``p0 - p4`` (a qualifier on ``p6``), so the ring cannot lock inverted while the
-window is lost, and the loop bench starts four runs from phases across a period (R1).
-
-2. Strobe calibration gets too few decisions
---------------------------------------------
-
-Held. Skipping one pulse in 32 over a 64-cycle calibration gives two decisions; near the end a
-skipped pulse moves the edge by about β × 0.8 ps against ±3 ps of dither, so each decision is
-barely better than a coin. The tracker meanwhile balances around the untrimmed strobe and the
-lock detector sees balance: lock can be declared with 4 to 5 ps of injection error.
-
-Where it stands: strobe calibration is not built yet (``sib_strobecal`` in the pending list,
-with its rule: skip every second pulse at start-up, no dither on the compared samples, declare
-lock only once the trim has converged to 0.8 ps, and budget those cycles inside 3 µs). In this
-issue the loop bench calibrates the strobe code on transistors instead.
-
-3. The edge count and the captured phases can disagree by one period
---------------------------------------------------------------------
-
-Held against the plan, which did not say how the count gate and the capture agree on a p0 edge
-close to the reference edge; an error of one edge in a 16-cycle window at N = 16 is 0.39%,
-eight times the count's budget, enough for a cycle slip at hand-off.
-
-Where it stands: ``sib_counter`` makes them agree by construction. The count enable takes one
-of two retiming paths, the reference-timed gate or a copy retimed on the ring clock, and the
-choice is made by the capture cell ``f1`` itself, the same bit the logic reads; each path
-switches at least T/4 away from the edge it races. The rule for the logic is in the block's
-header: periods = n + (mg - mf)/8 + f5·f4 (opening) - f5·f4 (closing), with n = (q + 1) mod
-1024. The counter bench sweeps the reference across a ring period (12 skews, short gate):
-worst combined error 0.112 of a period at tt and 0.013 at ss, under the 1/8 resolution; a
-finer sweep near the code boundaries, which once read 0.138 on an earlier trim, is still
-open, as is the logic that uses the rule (band search, not built).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1 window placed by counting from a reference-timed restart
+     - tt, N = 16, ring 0.1 % slow, first counted p0 edge 180 ps after ``sync``: the next
+       reference edge falls outside the window for about 940 cycles
+     - high
+     - ``sync`` retimes the reference on p4 so the count restarts on the p0 edge nearest
+       the reference; ``win`` spans ±T/2 around the edge due; the model carries the window
+     - divider bench ``benches/divider.cir`` (ref-to-clk skew swept over a period); loop
+       bench four-phase runs at tt (``first_pulse_cycles_worst``); twelve phases × three
+       residuals as a make target outside CI
+     - open: divider bench met (reference inside the window at every skew, margin 5.9 ps tt,
+       4.7 ps ss, blocks bench commit d730691); the loop's four-phase runs and the twelve ×
+       three runs have not been seen to finish
+   * - R2 ``early`` captured by its own launching edge
+     - ss, ``early`` moving 60-150 ps after the reference, inside the routed clock's
+       insertion delay: some integrator bits take the new sign, some the old
+     - high
+     - capture ``early`` on the falling edge; launch codes from the falling edge; constrain
+       the ports in the flow; the model carries the latency
+     - logic bench (RTL): ``early``'s arrival swept 0 to 400 ps, DAC steps exactly ±g, no X;
+       gate-level run with the routed delays comes with the flow
+     - open: RTL bench passes (``tests/logic``, ``make test``); no gate-level run (no flow)
+   * - R3 hold-in after a 16-cycle count
+     - N = 19, β = 0.3: a 0.33 % count error drifts 13 ps a cycle against P_max ≈ 10 ps
+     - high
+     - fractional count (eight phases captured at the window's edges); hand-off budget
+       T_ref·|δ| ≤ ½·P_max(β_min); P(e) over the whole period; lock needs 64·N edges
+     - blocks bench P(e), P_max; model cold start and relock over ≥ 200 phases with the
+       worst residual: zero slips
+     - open: β and P_max measured at tt (ring alone); the model is not built
+   * - R4 tracking gain cannot slew out the hand-off error
+     - 8.7 LSB of hand-off error at 0.012 LSB a cycle: 710 cycles, cold start 3.9 µs
+     - high
+     - hand off within about 1 LSB (fractional count); gears ¼ → 1/16 → tracking gain
+     - model ``cold_start_us`` and ``relock_us`` at every corner, N = 13 to 19
+     - not built (model)
+   * - R5 bandwidth not held by DAC-gain scaling alone
+     - detector gain ∝ 1/σ_e and loop ∝ 1/β: 0.84 to 2.27 MHz over corners
+     - medium
+     - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
+       the counted DAC gain
+     - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
+     - not built (model)
+   * - R6 edge held at the strobe threshold, not the zero-pull point
+     - ss, strobe offset 2 ps and one LSB of dither: |e| reaches 3.8 ps
+     - high
+     - strobe trim in ≈ 0.5 ps steps calibrated after lock (skipped pulses); DAC LSB ≤ 0.025 %
+     - loop bench: zero-pull point and threshold on transistors set the strobe code, then
+       ``hold_*``; a run trimmed 2 ps wrong recovers (logic bench, model)
+     - open: at tt the calibration sets code 15 (zero-pull 60.54 ps, commit e14ad0b);
+       ``sib_strobecal`` not built
+   * - R7 no tracking headroom, no rail handling
+     - nearest band leaves 0.1 step of headroom: 10 °C of warming uses it; a wrapping
+       integrator steps 14 %
+     - high
+     - nearer of bands k and k+1; DAC span ≥ 1.3 × largest step + ±3 %; saturating
+       integrator with a rail flag that ends lock and starts a bounded relock; GAIN clamped
+     - logic bench: ``early`` stuck 2^16 cycles, GAIN at its extremes; model temperature
+       ramps at 0, 40, 105 °C
+     - open: the integrator saturates with flags (``tests/logic``); the rest not built
+   * - R8 loss of the reference freezes the controller
+     - reference stopped 10 µs while locked: STATUS keeps ``locked``, APB never answers
+     - high
+     - watchdog on ``div`` turns injection off, clears ``locked``, sets sticky ``lol`` and
+       ``ref_lost``; APB on its own ``pclk``; full relock on return
+     - logic bench: reference stopped 1 and 10 µs, restart at a random phase with a 100 ps
+       runt
+     - not built
+   * - R9 bank budget ignores the ±20 % capacitor spread
+     - bank sized to 2.0:1 reaches 3.40 GHz at ff with cap_scale 0.8
+     - high
+     - ratio budgeted per code; bank sized at ff with 0.8 and checked at ss with 1.2
+     - blocks bench ``fmin_ghz`` (ff), ``fmax_ghz`` (ss), steps, overlap at each corner
+     - open: fmax 4.575 GHz at ss, fmin 3.542 GHz at ff (blocks bench, commit d730691); see L2
+   * - R10 loop start and e[k] measure the model's error
+     - model's settled code 0.1 % off: e held at 5-13 ps through all 40 cycles
+     - high
+     - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
+       reference delay; e[k] against the measured zero-pull point
+     - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
+     - open: the zero-step run at tt gave |e| ≤ 0.68 ps (CI run at 3dc91b8, read from its raw
+       file); ss and ff not run
+   * - R11 simulation budgets do not add up
+     - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
+     - medium
+     - loop bench measures only what the loop needs; larger steps where checked; budgets
+       with the device count
+     - every run prints transistors, time points and CPU; README records CI's wall time
+     - open: CI took 5161 s at 3dc91b8 (over the 60-minute aim)
+   * - S1 start-up outside the window
+     - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
+       pulls it in; the detector then compares against the wrong edge
+     - high
+     - keep ``win`` open from ``sync`` until injection has settled, then restart the divider
+       on the settled edge; cold start run over a whole period of starting phases
+     - model ``cold_start_us`` over ≥ 200 phases; logic bench cold start
+     - not built (sequencer, model)
+   * - S2 strobe calibration gets too few decisions
+     - one skipped pulse in 32 over 64 cycles: two decisions, each barely better than a coin
+     - high
+     - at start-up skip every second pulse, no dither on the compared samples; lock only once
+       the trim has converged to 0.8 ps, inside 3 µs
+     - logic bench cold start; model cold start
+     - not built (``sib_strobecal``)
+   * - S3 count and captured phases disagree by one period
+     - a p0 edge close to the reference edge: the gate and the capture decide differently,
+       0.39 % at N = 16
+     - high
+     - the capture cell ``f1`` chooses the count path, so they agree by construction
+     - counter bench, reference swept over a ring period (``worst_frac_err``)
+     - open: worst 0.112 period at tt, 0.013 at ss over 12 skews (blocks bench, commit
+       d730691); a finer sweep near the code boundaries is still to run
+   * - L1 DJ from one edge
+     - tt, cycles 16-40: ck4 falling lands 6.4 ps early at each injection; dj_pp 8.33 ps
+     - high
+     - an injection that pulls both halves alike, or buffers that follow the pair's crossing;
+       DJ budget ≤ 3.8 ps at ss
+     - loop bench prints ``dj_pp_ps`` and names the worst edge at each corner
+     - open
+   * - L2 range misses at both ends
+     - fmax 4.574 GHz at ss, fmin 3.541 GHz at ff
+     - high
+     - cut the corner spread (bias tracking the capacitors) or widen the bank to about 3:1
+     - range rows at three corners (fmax ≥ 4.99 GHz at ss, fmin ≤ 3.10 GHz at ff) and at the
+       crossings
+     - open
+   * - L3 strobe trim at its low end
+     - tt needs code 15 of 63; ss unknown
+     - medium
+     - re-centre the strobe's fixed delay: code 24-40 at tt, ≥ 8 from either end at ss, ff
+     - loop bench prints ``strobe_code`` at each corner
+     - open
+   * - L4 threshold found to ±2 ps
+     - the sweep walks 2.1 ps a cycle: ±2 codes of strobe uncertainty
+     - medium
+     - finer walk near the threshold, or bisection
+     - ``threshold_resolution_ps`` ≤ 0.5 at each corner
+     - open
+   * - L5 benches tuned to tt
+     - ring_inj at ff reads β = 0.015; finedac finds no operating point at ff; loop refuses
+       ss and ff
+     - high
+     - every bench finds its own operating point at the corner; block benches driven by real
+       neighbours
+     - ``blocks`` and ``loop`` exit 0 at tt, ss and ff
+     - open
+   * - L6 loop bench does not fit CI at three corners
+     - 35 min wall at tt; 12 ngspice processes on 8 cores pass 120 min
+     - high
+     - lock and hold at a larger step checked against 1.25 ps; DJ from a short run at 1.25 ps;
+       band by bisection
+     - every bench prints its CPU; README records CI's wall time; one comparison run in
+       ``doc/``
+     - open
+   * - L7 loop figures lost to numpy 2
+     - the bench stopped on ``np.trapz`` after the loop run
+     - high
+     - ``measure.mean_power`` with ``np.trapezoid``; every measurement a bench calls has a
+       unit test
+     - ``tests/test_measure.py`` (pytest, ``make test``)
+     - met: ``mean_power`` tested on a known square current (commit 0efd7b0)
+   * - L8 DAC major carry not in the hold budget
+     - a carry leaves about 5 fC and settles in 3.6 ns; tracking crosses 511/512
+     - medium
+     - measure the kick on transistors and budget it in hold and DJ
+     - blocks bench prints the worst carry's phase kick at each corner
+     - open
+   * - L9 injection pulls a late edge four times less
+     - P_max 23.7 ps early, 5.6 ps late (ring alone, tt)
+     - high
+     - hand-off budget uses the late side
+     - model hand-off at −0.14 % and at the count's worst residual: no slip, each corner
+     - not built (model)
+   * - L10 house style and standing alone
+     - long block headers, two document folders, README citing shared files
+     - low
+     - reasons beside devices; rationale in ``doc/design.md``; one ``doc/`` folder
+     - none by script; read at the next review
+     - open

@@ -1,49 +1,3 @@
-* sib_counter - gated counter of ring periods with eight-phase capture at the gate's opening and
-* closing reference edges.
-*
-* clk: full swing, rising with the ring's p0.  p0..p7: full-swing taps, each rising with the ring
-* phase of its name (p_k+4 = not p_k); p4 also serves as clk's complement.  ref: 250 MHz
-* reference.  en, clr: levels from the logic (launched on the falling ref edge).
-*
-* Gate.  gr = en sampled at each rising ref edge (TSPC).  The gate opens at the first rising ref
-* edge after en rises and closes at the first after en falls.
-*
-* Capture (one set of cells for both edges).  Four cross-coupled cells hold f_k and f_k+4 = not f_k
-* (a consistent Johnson code, static).  They follow the taps while acc = en xor gr, i.e. from the
-* en change to the ref edge at which gr takes it, and freeze when gr moves (acc falls 27 ps after
-* the ref crossing at the opening edge and 31 ps at the closing one, tt; the cells' write delay
-* makes the two effective capture instants nearly equal).  So f holds the opening phase
-* from the opening edge until en falls, and the closing phase from the closing edge until en rises
-* again: the logic reads f inside the window (any reference edge after the opening one) for the
-* opening phase and after the closing edge for the closing phase.  g_k repeats f_k through a wire
-* resistor (the port is kept; there are no separate g cells any more).
-*
-* One decision per edge (the review's case 3).  x = f1 ? gr : y, where y is gr through a latch open
-* while clk is high.  f1 = 1 (capture from T/8 to 5T/8 after a p0 edge): x follows gr at once, at
-* least 3T/8 before the p0 edge that samples it.  f1 = 0 (capture in the 3T/8 before a p0 edge or
-* T/8 after it): a gr edge in clk's low half waits in the y latch for the next p0 edge, so x moves
-* inside a clk-high half, T/2 clear of the p0 edge that samples it.  z = x through a latch open
-* while clk is low; ck0 = clk and z and not clr.  q counts the p0 rising edges at which x is high.
-* The cell f1 that picks the path is the one the logic reads, so the count and the captured phase
-* agree.  The path switch sits at 5T/8 (the other boundary, T/8, gives the same x either way), so a
-* cell caught on that boundary has 3T/8 less the ~28 ps capture delay to resolve (f2, at 3T/4, left
-* too little: a metastable cell dropped one count at 4 GHz).
-*
-* Counter.  Bit 0: positive-edge TSPC toggle on ck0 with a weak keeper on q0 (static).  Bits 1-9:
-* static toggle cells (cross-coupled pair, passes onto the steering nodes a/b, clocked stacks),
-* each clocked by the pair q/qb of the bit below; they toggle when that q falls (up count).
-* clr (with the gate shut) sets every bit to 1: q = 1023, so after n counted edges q = n - 1.
-*
-* Rule for the logic (phi in eighths of a ring period, m = f0 ? s-1 : 7-s with s = f0+f1+f2+f3;
-* mf from f read in the window, mg from f read after the closing edge; likewise the products):
-*   n = (q + 1) mod 1024,  periods in the window = n + (mg - mf)/8 + f5.f4|open - f5.f4|close
-* (f5.f4 = 1: capture in the 3T/8 before a p0 edge, whose count starts one edge later).  Error:
-* the 1/8 quantization plus any difference of the two effective capture instants.
-*
-* Hold.  Every stored bit is static: q and f hold with the gate shut for as long as vdd is on,
-* with 100 MOhm to ground on every node (.options rshunt=1e8).  Only the gate path is dynamic
-* (gr for at most half a reference period, the y and z latches for half a ring period), and the
-* running clocks refresh it.  Operating point: clr high gives q = 1023, ck0 low, gr = 0.
 .subckt sib_counter vdd vss clk p0 p1 p2 p3 p4 p5 p6 p7 ref en clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 f0 f1 f2 f3 f4 f5 f6 f7 g0 g1 g2 g3 g4 g5 g6 g7
 * --- en inverter and the clear supply vcl (= not clr)
 Nie1 enb en vdd vdd pmos_rvt nfin=2 l=21n  $ 2 fins: enb discharges acc at the opening edge (same drive as en at the closing one)

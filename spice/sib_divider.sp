@@ -1,49 +1,3 @@
-* sib_divider: programmable TSPC divider /N (N = 8..31 on r4..r0) with the reference restart
-* and the injection window.
-*
-* Counter: a 5-bit ripple up-counter of TSPC toggle cells. Bit b_k is held inverted on node
-* o<k> (b_k = 1 when o<k> is low); cell 0 toggles on every clk (p0) rising edge, cell k on
-* every rising edge of o<k-1> (b_{k-1} falling), so the count goes up. Its restart state is
-* S0 = 1 (o0 low, o1..o4 high).
-*
-* Window: the first state that holds every bit of N (state AND N == N) is N itself, reached N-1
-* clk edges after the restart state. A precharged TSPC flop on clkb evaluates "state holds N"
-* in clkb's high half, where the state (launched on clk, a half period earlier) is quiet; its
-* output stage is clocked by ck1 (clkb one slow gate later), when yw has already fallen in a
-* state that does not hold N, so ow does not dip. ow falls after the clkb edge T/2 before the
-* due p0 edge and rises after the next clkb edge, so win = not ow is high for one ring period
-* around the due edge, delayed by about 29 ps (opening) and 42 ps (closing) at tt: the closing
-* edge is made slower on purpose, so the window is a little more than a period wide.
-* While win is high the counter is put back to S0: cell 0 loads b0 = 1 on the due clk edge
-* (synchronous), cells 1..4 are forced to 0 during clk's high half only, so the state that
-* the window flop is evaluating does not move under it. The due edge is swallowed, so the
-* next window comes N edges later.
-*
-* Restart: xr = not(sync and not ref) is a p-clocked (TSPC first) stage, transparent while ckd
-* is low; ckd is clkb delayed by a slow three-gate chain. win = nand(ow, xr): while xr is low
-* (sync high, ref low) win is high and the counter sits at S0 (the window flop meanwhile finds
-* S0, so ow is high). xr can rise only while ckd is low, and win then falls at once (one gate):
-* a release before the decision point (the clkb edge plus about 35 ps at tt, where ckd closes
-* the stage) lands in the clkb-high half that ends at the next p0 edge; a later one waits for
-* ckd to reopen after that edge. The restart edge is the last p0 edge that win saw high, and
-* the window is due N edges after it. The chain puts the decision point on the window's
-* centre (both are a few gate delays after clkb and track over corners), so the next reference
-* edge falls inside the window from either side of the decision point, by half the window's
-* excess width. The release does not go through the window flop, so even the latest one
-* leaves win low well before the next p0 edge. ckd's closing edge is kept sharp (the delay sits
-* in the first two gates) and a weak keeper pulls xr up once win falls: a half-risen xr (ref
-* right at the decision point) would otherwise droop win slowly and move the effective
-* decision point with the clock period.
-* Sequence (control logic): sync high from reset (win high while ref is low), the restart on
-* the first rising ref edge, sync falling 20-40 ps later while ref is still high. A sync fall
-* while ref is low would release the count at an arbitrary point.
-*
-* div = not win (its own driver): low for one ring period in N, one rising edge per N ring
-* periods (at the window's close); it also drives cell 1's restart pmos.
-*
-* 91 transistors.
-*
-* Ports: vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
 .subckt sib_divider vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
 
 * ---- reference retime stage: xr = not(sync and not ref), transparent while ckd is low ----

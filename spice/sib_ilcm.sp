@@ -1,12 +1,3 @@
-* sib_ilcm: siblingphase analog top. Instantiates the eight leaf blocks; never a listed cell
-* (a listed parent would hide its children), so decks .include it after the leaf netlist.
-*
-* Logic-to-analog bits (from sib_ctrl through dac_bridge) come in as ports; so do the reference
-* and the outputs. Wire loads: 0.5 fF on every net between blocks, 1 fF on ref
-* (doc/design.md). The PHY's 8 fF on each ck output is a load of the bench.
-*
-* Taps are inverters: tp_k = not p_k. The divider's clk is tp0 (timed like p0's falling
-* edge), clkb is tp4; the counter's clk is tp4 and its phase input p_k is tp_{k+4}.
 .subckt sib_ilcm vdd vss ref bias_en inj_en sync cnt_en cnt_clr
 + r0 r1 r2 r3 r4 b0 b1 b2 b3 t0 t1 t2 t3 t4 t5
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9

@@ -70,3 +70,170 @@ bypass=1` saves under 10%). At 1.25 ps steps, 40 reference cycles are 128,000 st
 every 100 transistors of the loop cost about 4.3 minutes. Block budgets (transistors) for the
 loop deck: ring 80, eight buffers with taps 48, DAC and bias 30, pulse generator 40, BBPD 20
 plus dummies, divider 60, counter 110: about 400.
+
+## Divider (`sib_divider`)
+
+sib_divider: programmable TSPC divider /N (N = 8..31 on r4..r0) with the reference restart
+and the injection window.
+
+Counter: a 5-bit ripple up-counter of TSPC toggle cells. Bit b_k is held inverted on node
+o<k> (b_k = 1 when o<k> is low); cell 0 toggles on every clk (p0) rising edge, cell k on
+every rising edge of o<k-1> (b_{k-1} falling), so the count goes up. Its restart state is
+S0 = 1 (o0 low, o1..o4 high).
+
+Window: the first state that holds every bit of N (state AND N == N) is N itself, reached N-1
+clk edges after the restart state. A precharged TSPC flop on clkb evaluates "state holds N"
+in clkb's high half, where the state (launched on clk, a half period earlier) is quiet; its
+output stage is clocked by ck1 (clkb one slow gate later), when yw has already fallen in a
+state that does not hold N, so ow does not dip. ow falls after the clkb edge T/2 before the
+due p0 edge and rises after the next clkb edge, so win = not ow is high for one ring period
+around the due edge, delayed by about 29 ps (opening) and 42 ps (closing) at tt: the closing
+edge is made slower on purpose, so the window is a little more than a period wide.
+While win is high the counter is put back to S0: cell 0 loads b0 = 1 on the due clk edge
+(synchronous), cells 1..4 are forced to 0 during clk's high half only, so the state that
+the window flop is evaluating does not move under it. The due edge is swallowed, so the
+next window comes N edges later.
+
+Restart: xr = not(sync and not ref) is a p-clocked (TSPC first) stage, transparent while ckd
+is low; ckd is clkb delayed by a slow three-gate chain. win = nand(ow, xr): while xr is low
+(sync high, ref low) win is high and the counter sits at S0 (the window flop meanwhile finds
+S0, so ow is high). xr can rise only while ckd is low, and win then falls at once (one gate):
+a release before the decision point (the clkb edge plus about 35 ps at tt, where ckd closes
+the stage) lands in the clkb-high half that ends at the next p0 edge; a later one waits for
+ckd to reopen after that edge. The restart edge is the last p0 edge that win saw high, and
+the window is due N edges after it. The chain puts the decision point on the window's
+centre (both are a few gate delays after clkb and track over corners), so the next reference
+edge falls inside the window from either side of the decision point, by half the window's
+excess width. The release does not go through the window flop, so even the latest one
+leaves win low well before the next p0 edge. ckd's closing edge is kept sharp (the delay sits
+in the first two gates) and a weak keeper pulls xr up once win falls: a half-risen xr (ref
+right at the decision point) would otherwise droop win slowly and move the effective
+decision point with the clock period.
+Sequence (control logic): sync high from reset (win high while ref is low), the restart on
+the first rising ref edge, sync falling 20-40 ps later while ref is still high. A sync fall
+while ref is low would release the count at an arbitrary point.
+
+div = not win (its own driver): low for one ring period in N, one rising edge per N ring
+periods (at the window's close); it also drives cell 1's restart pmos.
+
+91 transistors.
+
+Ports: vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
+
+## Counter and phase capture (`sib_counter`)
+
+sib_counter - gated counter of ring periods with eight-phase capture at the gate's opening and
+closing reference edges.
+
+clk: full swing, rising with the ring's p0.  p0..p7: full-swing taps, each rising with the ring
+phase of its name (p_k+4 = not p_k); p4 also serves as clk's complement.  ref: 250 MHz
+reference.  en, clr: levels from the logic (launched on the falling ref edge).
+
+Gate.  gr = en sampled at each rising ref edge (TSPC).  The gate opens at the first rising ref
+edge after en rises and closes at the first after en falls.
+
+Capture (one set of cells for both edges).  Four cross-coupled cells hold f_k and f_k+4 = not f_k
+(a consistent Johnson code, static).  They follow the taps while acc = en xor gr, i.e. from the
+en change to the ref edge at which gr takes it, and freeze when gr moves (acc falls 27 ps after
+the ref crossing at the opening edge and 31 ps at the closing one, tt; the cells' write delay
+makes the two effective capture instants nearly equal).  So f holds the opening phase
+from the opening edge until en falls, and the closing phase from the closing edge until en rises
+again: the logic reads f inside the window (any reference edge after the opening one) for the
+opening phase and after the closing edge for the closing phase.  g_k repeats f_k through a wire
+resistor (the port is kept; there are no separate g cells any more).
+
+One decision per edge (the review's case 3).  x = f1 ? gr : y, where y is gr through a latch open
+while clk is high.  f1 = 1 (capture from T/8 to 5T/8 after a p0 edge): x follows gr at once, at
+least 3T/8 before the p0 edge that samples it.  f1 = 0 (capture in the 3T/8 before a p0 edge or
+T/8 after it): a gr edge in clk's low half waits in the y latch for the next p0 edge, so x moves
+inside a clk-high half, T/2 clear of the p0 edge that samples it.  z = x through a latch open
+while clk is low; ck0 = clk and z and not clr.  q counts the p0 rising edges at which x is high.
+The cell f1 that picks the path is the one the logic reads, so the count and the captured phase
+agree.  The path switch sits at 5T/8 (the other boundary, T/8, gives the same x either way), so a
+cell caught on that boundary has 3T/8 less the ~28 ps capture delay to resolve (f2, at 3T/4, left
+too little: a metastable cell dropped one count at 4 GHz).
+
+Counter.  Bit 0: positive-edge TSPC toggle on ck0 with a weak keeper on q0 (static).  Bits 1-9:
+static toggle cells (cross-coupled pair, passes onto the steering nodes a/b, clocked stacks),
+each clocked by the pair q/qb of the bit below; they toggle when that q falls (up count).
+clr (with the gate shut) sets every bit to 1: q = 1023, so after n counted edges q = n - 1.
+
+Rule for the logic (phi in eighths of a ring period, m = f0 ? s-1 : 7-s with s = f0+f1+f2+f3;
+mf from f read in the window, mg from f read after the closing edge; likewise the products):
+n = (q + 1) mod 1024,  periods in the window = n + (mg - mf)/8 + f5.f4|open - f5.f4|close
+(f5.f4 = 1: capture in the 3T/8 before a p0 edge, whose count starts one edge later).  Error:
+the 1/8 quantization plus any difference of the two effective capture instants.
+
+Hold.  Every stored bit is static: q and f hold with the gate shut for as long as vdd is on,
+with 100 MOhm to ground on every node (.options rshunt=1e8).  Only the gate path is dynamic
+(gr for at most half a reference period, the y and z latches for half a ring period), and the
+running clocks refresh it.  Operating point: clr high gives q = 1023, ck0 low, gr = 0.
+
+## Analog top (`sib_ilcm`)
+
+sib_ilcm: siblingphase analog top. Instantiates the eight leaf blocks; never a listed cell
+(a listed parent would hide its children), so decks .include it after the leaf netlist.
+
+Logic-to-analog bits (from sib_ctrl through dac_bridge) come in as ports; so do the reference
+and the outputs. Wire loads: 0.5 fF on every net between blocks, 1 fF on ref
+(doc/design.md). The PHY's 8 fF on each ck output is a load of the bench.
+
+Taps are inverters: tp_k = not p_k. The divider's clk is tp0 (timed like p0's falling
+edge), clkb is tp4; the counter's clk is tp4 and its phase input p_k is tp_{k+4}.
+
+## Benches
+
+### Divider bench (`benches/divider.cir`)
+
+(design review R1), the division ratio, the top speed, the supply power.
+
+clk/clkb: ideal full-swing complementary clocks, 10 ps edges, clk rising (the p0-timed edge)
+at tc0 + k/fclk. ref: 250 MHz, 20 ps edges, first rising edge at 1 ns + skew. sync follows the
+control logic's sequence: high from reset, falling 30 ps after the first rising ref edge (while
+ref is high); the logic enables injection at the next falling edge, so the first pulse is due
+at the rising edge at 5 ns + skew, the window checked first, and the one at 9 ns + skew next.
+Skew is taken from the clk edge at 1 ns (tc0 = 250 ps at 4 GHz): the restart edge is the one
+nearest the reference up to the retime's decision point, which sits on the window's centre.
+Power is the divider's own supply (the clock inputs' gate charge is drawn from the clock
+sources, the ring's taps in the loop).
+
+Figures:
+win_margin_ps      worst distance from a reference edge to the nearer edge of its window,
+over the skew sweep plus a bisection onto the decision point (the worst
+skew); the window is one period plus its fall-rise skew wide, so this is
+about half that skew when the decision point sits on the window's centre
+ref_in_win         1 when every reference edge checked fell inside its window
+win_clean          1 when win stayed below 0.3 vdd from the restart to the window due (no runt)
+win_centre_err_ps  worst |window centre - due p0 edge| (the window's own delay)
+ref_to_win_centre_ps  worst |ref - window centre|
+div_ratio          spacing of div's edges in ring periods (N = 16)
+ratio_13_19_ok     N = 13 at 3.25 GHz and N = 19 at 4.75 GHz, the reference either side of the
+decision point: window around it and ratio right (their margins count above)
+fmax_ghz           highest clock frequency stepped (0.5 GHz steps) at which /8, /16 and /31 divide right
+power_uw           supply power at N = 16, 4 GHz
+release_slack_ps   worst time from win's fall after the restart to the next clk edge (parts 1
+and 2; the bisection's runs beside the decision point release latest)
+
+### Counter bench (`benches/counter.cir`)
+
+delayed k.T/8, clk = p0), a 20 ps-edge reference and logic-level en/clr. q, f, g carry the
+0.5 fF wire of the top; rshunt as in the analog top (100 MOhm on every node), so every stored
+state is checked against that leakage. Each case clears, opens the gate on one ref edge and
+closes it on another; f is read inside the window (the opening phase) and after it (the
+closing phase), as the logic reads it.
+case 0: ring 4.013 GHz (not a whole number of periods per window), ref 250 MHz, gate
+16 reference cycles; then 12 ns with the gate shut and the clocks running (idle
+power); q read 4.5 ns (count) and again 11.5 ns (count_late) after the closing edge.
+cases 1-12: the ref-to-p0 skew swept across the ring period (4.013 GHz); gate 2 cycles of a
+2 GHz reference (short runs; the gate logic does not depend on the ref rate).
+cases 13-14: top speed, ring 9.5 GHz, two skews, gate 2 cycles of a 2 GHz reference.
+Rule (spice/sib_counter.sp): n = (q + 1) mod 1024 counted edges; periods in the window
+= n + (mg - mf)/8 + f5.f4 (opening) - f5.f4 (closing), m = f0 ? s-1 : 7-s, s = f0+f1+f2+f3.
+frac_err = that - exact periods; a count that disagreed with the captured phase would show as an
+error near 1. count_expected: the edges that rule counts, from the exact ring phases at the
+capture instants (acc falling through vdd/2, measured in the run); used only where the capture
+lies well inside a code step (case 0 and the top-speed case), since the cells' own write delay
+moves the effective instant a few ps earlier than that crossing.
+Figures: count count_late count_expected f_code g_code mf mg exact_periods frac_err
+capture_delay_ps capture_delay_close_ps power_uw_count power_uw_idle worst_frac_err
+count_top count_top_expected frac_err_top
