@@ -216,6 +216,7 @@ and 2; the bisection's runs beside the decision point release latest)
 
 ### Counter bench (`benches/counter.cir`)
 
+The counter is driven by ideal eight-phase full-swing taps (PULSE, 10 ps edges, p_k
 delayed k.T/8, clk = p0), a 20 ps-edge reference and logic-level en/clr. q, f, g carry the
 0.5 fF wire of the top; rshunt as in the analog top (100 MOhm on every node), so every stored
 state is checked against that leakage. Each case clears, opens the gate on one ref edge and
