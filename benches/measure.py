@@ -1,8 +1,4 @@
-"""Waveform measurements of the loop bench, as the plan's measurement definitions state them.
-
-All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
-between simulated points (the loop runs at 1.25 ps steps, trap integration).
-"""
+"""Waveform measurements of the loop bench, as the plan's measurement definitions state them."""
 
 import numpy as np
 

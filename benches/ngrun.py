@@ -1,20 +1,4 @@
-"""Run one ngspice deck for a siblingphase bench and read back its figures.
-
-A bench body (benches/*.cir) is a plain ngspice deck without models and without the
-block subcircuits: it instantiates blocks by name and prints each figure from its .control
-section as a line `RESULT name = number`.  This module wraps a body with
-
-  * the corner header: $SIGNOFF_HEADER under signoff, or one written here from the locked
-    limits file's [[corner]] table when a designer runs a block bench by hand;
-  * the leaf netlist: $SIGNOFF_NETLIST under signoff, else spice/sib_*.sp but sib_ilcm.sp;
-  * spice/sib_ilcm.sp, the analog top, which is never a listed cell (a listed parent hides
-    its children);
-
-runs ngspice in the run folder with one thread, and fails loudly: a non-zero exit, a log
-without the end-of-run line, an ngspice error, or a figure that was asked for and not
-printed raises BenchError.  Every run reports its transistor count, accepted time points
-and CPU time (design review R11).
-"""
+"""Run one ngspice deck for a siblingphase bench and read back its figures."""
 
 import os
 import re

@@ -238,3 +238,23 @@ moves the effective instant a few ps earlier than that crossing.
 Figures: count count_late count_expected f_code g_code mf mg exact_periods frac_err
 capture_delay_ps capture_delay_close_ps power_uw_count power_uw_idle worst_frac_err
 count_top count_top_expected frac_err_top
+
+### Bench machinery
+
+Runner (`benches/ngrun.py`): A bench body (benches/*.cir) is a plain ngspice deck without models and without the
+block subcircuits: it instantiates blocks by name and prints each figure from its .control
+section as a line `RESULT name = number`.  This module wraps a body with
+
+  * the corner header: $SIGNOFF_HEADER under signoff, or one written here from the locked
+    limits file's [[corner]] table when a designer runs a block bench by hand;
+  * the leaf netlist: $SIGNOFF_NETLIST under signoff, else spice/sib_*.sp but sib_ilcm.sp;
+  * spice/sib_ilcm.sp, the analog top, which is never a listed cell (a listed parent hides
+    its children);
+
+runs ngspice in the run folder with one thread, and fails loudly: a non-zero exit, a log
+without the end-of-run line, an ngspice error, or a figure that was asked for and not
+printed raises BenchError.  Every run reports its transistor count, accepted time points
+and CPU time (design review R11).
+
+Measurements (`benches/measure.py`): All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
+between simulated points (the loop runs at 1.25 ps steps, trap integration).
