@@ -145,12 +145,15 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     # The input bridge has a little hysteresis and the controller's outputs 10 ps of delay: with
     # a single threshold and 1 ps, a 4-cycle run at tt stopped with "timestep too small" on the
     # output bridge's branch at a reference edge; either change alone let it through.
-    L += ["aadc [ref early] [g_ref g_early] sib_a2d",
+    # sib_cosim's input vector, most significant bit first: ref, early, div, q9..q0, f7..f0, g7..g0
+    ins = (["ref", "early", "div"] + [f"q{i}" for i in range(9, -1, -1)]
+           + [f"f{i}" for i in range(7, -1, -1)] + [f"g{i}" for i in range(7, -1, -1)])
+    L += [f"aadc [{' '.join(ins)}] [{' '.join('g_' + n for n in ins)}] sib_a2d",
           f".model sib_a2d adc_bridge in_low={0.43 * vdd:.4f} in_high={0.57 * vdd:.4f} "
           "rise_delay=10p fall_delay=10p"]
     outs = [f"g_{n}" for n in CTRL_OUT]
     args = " ".join(f'"+{k}={v}"' for k, v in plusargs.items())
-    L += [f"actl [g_ref g_early] [{' '.join(outs)}] sib_ctl",
+    L += [f"actl [{' '.join('g_' + n for n in ins)}] [{' '.join(outs)}] sib_ctl",
           f'.model sib_ctl d_cosim simulation="ivlng" sim_args=["./sib_cosim.vvp" {args}] delay=1e-11']
     # The bridges drive each bit through 1 kOhm, the output resistance of the logic's driver:
     # driven straight from the ideal bridge outputs, a run stopped with "timestep too small"

@@ -1,52 +1,25 @@
 `timescale 1ps/1ps
-// sib_ctrl - reference-clock control, loop-run cut.
-//
-// This cut holds only what the loop run needs: the start sequence from presets, the
-// tracking integrator with its gear shift, and the falling-edge output registers. The
-// sequencer, band search, strobe calibration, lock detection and registers come later and
-// will drive the same outputs.
-//
-// Clocking (design review R2). `early` comes from the BBPD about 50-200 ps after the rising
-// reference edge and is held to the next strobe. It is captured on the FALLING reference
-// edge (early_n), half a cycle clear of both its own arrival and the next rising edge, and
-// the integrator takes early_n at the following RISING edge. Every output register is
-// clocked on the falling edge, so DAC, band and trim bits move away from the strobe and the
-// injection pulse that follow the rising edge.
-//
-// Loop latency: a decision made just after rising edge k is captured at the falling edge of
-// cycle k, integrated at rising edge k+1 and launched to the DAC at the falling edge of
-// cycle k+1, i.e. the DAC moves k + 1.5 reference cycles after the decision's edge. The
-// phase-domain model carries this latency.
-//
-// Start sequence (after rst_n): bias_en = 1, band/dac/strobe/ratio = presets (shown
-// directly until the first falling edge, then registered), integrator loaded with dac_pre
-// on every rising edge until tracking starts, cnt_en = 0, cnt_clr = 1, inj_en = 0,
-// sync = 1. sync stays high through sync_cycles rising edges (0 acts as 1) and falls just
-// after the last of them, while the reference is high (the divider needs that); on the
-// falling edge that follows, inj_en and tracking rise together, so the first injection
-// pulse can come at the next rising edge. Tracking steps by gain_pre for
-// gear_cycles rising edges, then by gain_trk.
-//
-// Reset: rst_n is asynchronous on assertion; its release is expected to be synchronous to
-// the reference (made by the driver of rst_n), at least 100 ps clear of both edges.
-
+// Controller of the injection-locked multiplier: sequencer, band search, tracking, strobe calibration, lock, watchdog, registers.
 module sib_ctrl (
-    input  logic        refclk,       // the reference (`ref` is a SystemVerilog keyword)
-    input  logic        rst_n,        // asynchronous reset, active low
-    // presets, held static while rst_n is high
-    input  logic [3:0]  band_pre,
-    input  logic [9:0]  dac_pre,
-    input  logic [5:0]  strobe_pre,
-    input  logic [4:0]  ratio_pre,
-    input  logic [13:0] gain_pre,     // pre-roll gear, accumulator LSBs (1024 = one DAC LSB)
-    input  logic [13:0] gain_trk,     // tracking gain, accumulator LSBs
-    input  logic [7:0]  gear_cycles,  // rising edges at gain_pre before gain_trk
-    input  logic [3:0]  sync_cycles,  // rising edges with sync high (>= 1)
-    input  logic        early,        // BBPD decision: 1 = ring early, lower the DAC
-    // outputs launched on the falling reference edge (codes: presets until the first one)
+    input  logic        refclk,   // the reference (`ref` is a keyword)
+    input  logic        rst_n,    // asynchronous assert, release synchronised to refclk
+    input  logic        div,      // divider output: the watchdog's clock
+    input  logic        early,    // BBPD: 1 = ring early, lower the DAC
+    input  logic [9:0]  q,        // edge counter, read while cnt_en is low
+    input  logic [7:0]  f,        // phases at the window's opening edge
+    input  logic [7:0]  g,        // phases at the closing edge
+    input  logic        pclk,
+    input  logic        presetn,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    output logic        pready,
     output logic        bias_en,
     output logic        inj_en,
-    output logic        sync,         // from a rising-edge register (see below)
+    output logic        sync,
     output logic        cnt_en,
     output logic        cnt_clr,
     output logic [4:0]  ratio,
@@ -55,119 +28,150 @@ module sib_ctrl (
     output logic [9:0]  dac
 );
 
-  // ---------------------------------------------------------------- rising-edge state
-  logic [3:0]  sync_cnt;   // rising edges seen with sync high
-  logic        sync_done;  // the last sync edge has passed
-  logic [7:0]  gear_cnt;   // tracking steps taken at gain_pre
-  logic        gear_pre;   // still in the pre-roll gear
-  logic [13:0] gain;       // step of the current gear
-  logic [4:0]  sync_next;  // sync_cnt + 1, one bit wider for the compare
-  logic        early_n;    // falling edge: `early` captured (R2)
-  logic        trk_en;     // falling edge: tracking enabled, rises with inj_en
+  // reset: release on a rising then a falling edge
+  logic rst_ref_n;
 
-  assign sync_next = {1'b0, sync_cnt} + 5'd1;
+  sib_sync #(.W(1), .NEG(1'b1)) u_rst (.clk(refclk), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
 
-  // sync is launched from the RISING edge: the divider restarts its count at the first clkb
-  // edge after a rising reference edge seen with sync high, and sync must fall while the
-  // reference is high (a fall while it is low would release the count at an arbitrary ring
-  // edge). So sync falls just after the last of its sync_cycles rising edges.
-  always_ff @(posedge refclk or negedge rst_n) begin
-    if (!rst_n) begin
-      sync_cnt  <= 4'd0;
-      sync_done <= 1'b0;
-    end else if (!sync_done) begin
-      sync_cnt  <= sync_next[3:0];
-      sync_done <= (sync_next >= {1'b0, sync_cycles});
-    end
+  // early: captured on the falling edge, used on the rising (design review R2)
+  logic early_n;
+
+  always_ff @(negedge refclk or negedge rst_ref_n) begin
+    if (!rst_ref_n) early_n <= 1'b0;
+    else            early_n <= early;
   end
 
-  assign sync = ~sync_done;
+  // registers
+  logic        r_enable, r_autor, r_manual, r_dither, r_bg, r_start;
+  logic [4:0]  c_ratio;
+  logic [3:0]  c_band;
+  logic [9:0]  c_dac;
+  logic [5:0]  c_strobe;
+  logic [13:0] c_gain, c_gainpre;
+  logic [7:0]  c_gear;
+  logic [3:0]  c_sync, c_settle;
+  logic        locked, cal_done, cal_fail;
+  logic [3:0]  state;
+  logic [1:0]  lol_cnt;
+  logic [15:0] locktime;
+  logic        lost, lost_r;
+  logic        arm, ack;
 
-  assign gear_pre = (gear_cnt < gear_cycles);
-  assign gain     = gear_pre ? gain_pre : gain_trk;
-
-  always_ff @(posedge refclk or negedge rst_n) begin
-    if (!rst_n)                  gear_cnt <= 8'd0;
-    else if (trk_en && gear_pre) gear_cnt <= gear_cnt + 8'd1;
-  end
-
-  // ---------------------------------------------------------------- integrator
-  logic [9:0] trk_dac;
-  // Rail flags are for the lock detector (loss of lock at a rail), which comes later.
+  // blocks
+  logic        cs_start, c_busy, c_done, cnt_en_r, cnt_clr_r;
+  logic [12:0] p8;
+  logic        bs_start, bs_cstart, bs_done, bs_ok, bs_rail;
+  logic [3:0]  bs_band;
+  logic [9:0]  bs_dac;
+  logic [12:0] bs_kdac;
+  logic [15:0] bs_scale;
+  logic        sc_load, sc_cal, sc_bg, dith_on, sc_skip, sc_dec_cmp, sc_conv, sc_tmo;
+  logic [5:0]  sc_strobe, sc_trim;
+  logic        ld_run, ld_dec, ld_cstart, ld_wdone, ld_ok, ld_bad;
+  logic        trk_load, trk_act, trk_en, rail_lo, rail_hi;
+  logic [1:0]  gear;
+  logic [13:0] gain_k, gainpre_k;
+  logic [15:0] scale_k;
+  logic [9:0]  trk_dac;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic       rail_lo;
-  logic       rail_hi;
+  logic [13:0] trk_step;  // for benches
+  logic        sc_cmp;    // the plan's compared sample (sib_strobecal delays it itself)
+  logic        bs_busy;
   /* verilator lint_on UNUSEDSIGNAL */
+  logic        seq_sync, bias_r, inj_r, srch;
+  logic [4:0]  ratio_k;
+  logic [3:0]  band_k;
+  logic [9:0]  dac_k;
+  logic        inj_q;
 
-  // Loaded with dac_pre on every rising edge until tracking starts; steps from then on.
-  // trk_en and early_n are falling-edge registers: half a reference cycle to the rising edge.
-  sib_track #(
-      .DW(10),
-      .FW(10)
-  ) u_track (
-      .clk    (refclk),
-      .rst_n  (rst_n),
-      .load   (!trk_en),
-      .preset (dac_pre),
-      .en     (trk_en),
-      .early  (early_n),
-      .gain   (gain),
-      .dac    (trk_dac),
-      .rail_lo(rail_lo),
-      .rail_hi(rail_hi)
-  );
+  sib_regs u_regs (
+      .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
+      .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
+      .refclk(refclk), .rst_n(rst_n), .rst_ref_n(rst_ref_n),
+      .r_enable(r_enable), .r_autor(r_autor), .r_manual(r_manual), .r_dither(r_dither),
+      .r_bg(r_bg), .r_start(r_start),
+      .c_ratio(c_ratio), .c_band(c_band), .c_dac(c_dac), .c_strobe(c_strobe), .c_gain(c_gain),
+      .c_gainpre(c_gainpre), .c_gear(c_gear), .c_sync(c_sync), .c_settle(c_settle),
+      .st_locked(locked), .st_cal_done(cal_done), .st_cal_fail(cal_fail),
+      .st_rail(rail_lo | rail_hi), .st_state(state), .st_lol_cnt(lol_cnt), .st_band(band),
+      .st_trim(sc_trim), .st_dac(dac), .st_count(p8), .st_locktime(locktime),
+      .st_kdac(bs_kdac), .lost(lost));
 
-  // ---------------------------------------------------------------- falling-edge registers
-  always_ff @(negedge refclk or negedge rst_n) begin
-    if (!rst_n) begin
-      early_n <= 1'b0;
-      trk_en  <= 1'b0;
-      inj_en  <= 1'b0;
-      bias_en <= 1'b1;  // bias on from reset: the loop run starts at its operating point
+  sib_refwatch u_wd (
+      .refclk(refclk), .rst_ref_n(rst_ref_n), .rst_n(rst_n), .div(div), .arm(arm), .ack(ack),
+      .lost(lost));
+
+  sib_sync #(.W(1)) u_lost (.clk(refclk), .rst_n(rst_ref_n), .d(lost), .q(lost_r));
+
+  sib_seq u_seq (
+      .clk(refclk), .rst_n(rst_ref_n),
+      .r_enable(r_enable), .r_autor(r_autor), .r_manual(r_manual), .r_dither(r_dither),
+      .r_bg(r_bg), .r_start(r_start),
+      .c_ratio(c_ratio), .c_band(c_band), .c_dac(c_dac), .c_gain(c_gain),
+      .c_gainpre(c_gainpre), .c_gear(c_gear), .c_sync(c_sync), .c_settle(c_settle),
+      .bs_done(bs_done), .bs_ok(bs_ok), .bs_rail(bs_rail), .bs_band(bs_band), .bs_dac(bs_dac),
+      .bs_scale(bs_scale), .sc_converged(sc_conv), .sc_timeout(sc_tmo),
+      .sc_dec_cmp(sc_dec_cmp), .ld_wdone(ld_wdone), .ld_lock_ok(ld_ok), .ld_lol_bad(ld_bad),
+      .trk_rail(rail_lo | rail_hi), .lost_r(lost_r),
+      .sync(seq_sync), .bias_r(bias_r), .inj_r(inj_r), .srch(srch), .ratio_k(ratio_k),
+      .band_k(band_k), .dac_k(dac_k), .bs_start(bs_start), .sc_load(sc_load),
+      .sc_cal(sc_cal), .sc_bg(sc_bg), .dith_on(dith_on), .ld_run(ld_run), .ld_dec(ld_dec),
+      .trk_load(trk_load), .trk_act(trk_act), .trk_en(trk_en), .gear(gear),
+      .gain_k(gain_k), .gainpre_k(gainpre_k), .scale_k(scale_k), .arm(arm), .ack(ack),
+      .state(state), .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail),
+      .lol_cnt(lol_cnt), .locktime(locktime));
+
+  assign cs_start = bs_cstart | ld_cstart;
+
+  sib_count u_cnt (
+      .clk(refclk), .rst_n(rst_ref_n), .start(cs_start), .long_win(ld_run), .q(q), .f(f),
+      .g(g), .cnt_en(cnt_en_r), .cnt_clr(cnt_clr_r), .busy(c_busy), .done(c_done), .p8(p8));
+
+  sib_bandsearch u_bs (
+      .clk(refclk), .rst_n(rst_ref_n), .start(bs_start), .ratio(ratio_k), .cstart(bs_cstart),
+      .cbusy(c_busy), .cdone(c_done), .p8(p8), .band(bs_band), .dac(bs_dac), .busy(bs_busy),
+      .done(bs_done), .ok(bs_ok), .rail(bs_rail), .kdac(bs_kdac), .scale(bs_scale));
+
+  sib_strobecal u_sc (
+      .clk(refclk), .rst_n(rst_ref_n), .load(sc_load), .preset(c_strobe), .cal(sc_cal),
+      .bg(sc_bg), .dith_on(dith_on), .early_n(early_n), .skip(sc_skip), .cmp(sc_cmp),
+      .strobe(sc_strobe), .dec_cmp(sc_dec_cmp), .trim(sc_trim), .converged(sc_conv),
+      .timeout(sc_tmo));
+
+  sib_track #(.DW(10), .FW(10)) u_track (
+      .clk(refclk), .rst_n(rst_ref_n), .load(trk_load), .preset(dac_k), .en(trk_en),
+      .early(early_n), .gear(gear), .gain_pre(gainpre_k), .gain_trk(gain_k), .scale(scale_k),
+      .step(trk_step), .dac(trk_dac), .rail_lo(rail_lo), .rail_hi(rail_hi));
+
+  sib_lockdet u_ld (
+      .clk(refclk), .rst_n(rst_ref_n), .run(ld_run), .ratio(ratio_k), .dec_v(ld_dec),
+      .early_n(early_n), .cstart(ld_cstart), .cbusy(c_busy), .cdone(c_done), .p8(p8),
+      .wdone(ld_wdone), .lock_ok(ld_ok), .lol_bad(ld_bad));
+
+  // outputs: launched on the falling edge, away from the strobe and the pulse (R2)
+  always_ff @(negedge refclk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      bias_en <= 1'b0;
+      inj_q   <= 1'b0;
       cnt_en  <= 1'b0;
       cnt_clr <= 1'b1;
+      ratio   <= 5'd16;
+      band    <= 4'd8;
+      strobe  <= 6'd32;
+      dac     <= 10'd512;
     end else begin
-      early_n <= early;
-      if (sync_done) begin  // "sync at injection enable": the falling edge after sync fell
-        inj_en <= 1'b1;
-        trk_en <= 1'b1;
-      end
+      bias_en <= bias_r;
+      inj_q   <= inj_r && !sc_skip;
+      cnt_en  <= cnt_en_r;
+      cnt_clr <= cnt_clr_r;
+      ratio   <= ratio_k;
+      band    <= srch ? bs_band : band_k;
+      strobe  <= sc_strobe;
+      dac     <= srch ? bs_dac : (trk_act ? trk_dac : dac_k);
     end
   end
 
-  // Code outputs. Until the first falling edge after reset they show the presets
-  // themselves, so the analog blocks sit at the preset codes from the operating point on
-  // (the loop run starts there); from then on they come from falling-edge registers. The
-  // registers reset to constants (a reset that loaded the presets would make
-  // asynchronous-load flops, which the cell library cannot map); the first falling edge loads
-  // them with the presets while `started` rises, so the outputs do not move there. The DAC
-  // register takes the integrator from the edge tracking starts on; before that the
-  // integrator is still being loaded, so it takes the preset itself.
-  logic       started;
-  logic [3:0] band_q;
-  logic [5:0] strobe_q;
-  logic [4:0] ratio_q;
-  logic [9:0] dac_q;
-
-  always_ff @(negedge refclk or negedge rst_n) begin
-    if (!rst_n) begin
-      started  <= 1'b0;
-      band_q   <= 4'd8;
-      strobe_q <= 6'd32;
-      ratio_q  <= 5'd16;
-      dac_q    <= 10'd512;
-    end else begin
-      started  <= 1'b1;
-      band_q   <= band_pre;
-      strobe_q <= strobe_pre;
-      ratio_q  <= ratio_pre;
-      dac_q    <= trk_en ? trk_dac : dac_pre;
-    end
-  end
-
-  assign band   = started ? band_q : band_pre;
-  assign strobe = started ? strobe_q : strobe_pre;
-  assign ratio  = started ? ratio_q : ratio_pre;
-  assign dac    = started ? dac_q : dac_pre;
+  assign inj_en = inj_q && !lost;  // off at once on a lost reference, refclk or not
+  assign sync   = seq_sync;        // rising-edge register: falls while the reference is high
 
 endmodule
