@@ -56,6 +56,9 @@ module sib_regs #(
                          A_COUNT = 8'h20, A_LOCKTIME = 8'h24, A_GAINPRE = 8'h28,
                          A_TIMING = 8'h2c, A_DACNOW = 8'h30, A_KDAC = 8'h34;
   localparam int unsigned SW = 72;  // status snapshot bits
+  // the snapshot at reset: the reference domain's own reset values (band 8, trim 32, DAC 512)
+  localparam logic [SW-1:0] SNAP_RST = {4'b0000, 4'd0, 2'd0, 4'd8, 6'd32, 10'd512, 13'd0, 16'd0,
+                                        13'd0};
 
   assign pready = 1'b1;
 
@@ -192,7 +195,7 @@ module sib_regs #(
   always_ff @(posedge refclk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       sreq   <= 1'b0;
-      snap_r <= '0;
+      snap_r <= SNAP_RST;
     end else if (sreq == sack_r) begin
       snap_r <= {st_locked, st_cal_done, st_cal_fail, st_rail, st_state, st_lol_cnt, st_band,
                  st_trim, st_dac, st_count, st_locktime, st_kdac};
@@ -207,7 +210,7 @@ module sib_regs #(
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
       sseen  <= 1'b0;
-      snap_p <= '0;
+      snap_p <= SNAP_RST;
     end else if (sreq_p != sseen) begin
       snap_p <= snap_r;
       sseen  <= sreq_p;

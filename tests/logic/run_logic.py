@@ -3,9 +3,9 @@
 
 Cases:
   * every PASS/FAIL line of tests/logic/tb_track_early.sv (Icarus, iverilog -g2012, vvp);
-  * cosim_compile: rtl/sib_cosim.sv with sib_ctrl and sib_track compiles with no message;
-  * lint_<module>: verilator --lint-only -Wall on sib_track, sib_ctrl and sib_cosim with
-    no warning.
+  * cosim_compile: rtl/sib_cosim.sv with the whole controller compiles with no message;
+  * lint_<module>: verilator --lint-only -Wall on every module of rtl/ (each as the top, with
+    the modules it instantiates) with no warning.
 
 Everything is built in a temporary folder, never in the source tree. A check that cannot
 run fails: a missing tool, a compile error or warning, a crash, a time-out, a bench that
@@ -23,9 +23,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tests" / "logic" / "tb_track_early.sv"
-TRACK = RTL / "sib_track.sv"
-CTRL = RTL / "sib_ctrl.sv"
 COSIM = RTL / "sib_cosim.sv"
+# every synthesisable module, each with the modules it instantiates
+MODULES = {
+    "sib_sync": [], "sib_count": [], "sib_track": [], "sib_lockdet": [], "sib_strobecal": [],
+    "sib_bandsearch": [], "sib_seq": [], "sib_refwatch": ["sib_sync"],
+    "sib_regs": ["sib_sync"],
+    "sib_ctrl": ["sib_sync", "sib_count", "sib_track", "sib_lockdet", "sib_strobecal",
+                 "sib_bandsearch", "sib_seq", "sib_refwatch", "sib_regs"],
+}
+CTRL_FILES = [RTL / f"{m}.sv" for m in ["sib_ctrl"] + MODULES["sib_ctrl"]]
 
 RUN_TIMEOUT_S = 600
 TOOL_TIMEOUT_S = 120
@@ -73,8 +80,8 @@ def first_line(text):
 
 def bench(t, work):
     vvp_file = work / "tb_track_early.vvp"
-    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(BENCH),
-                        str(CTRL), str(TRACK)], work, TOOL_TIMEOUT_S)
+    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(BENCH)]
+                       + [str(f) for f in CTRL_FILES], work, TOOL_TIMEOUT_S)
     msg = (out + err).strip()
     if rc != 0 or msg:
         t.broke(f"bench compile: {first_line(msg) or f'exit {rc}'}")
@@ -113,7 +120,7 @@ def bench(t, work):
 
 def cosim_compile(t, work):
     rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(work / "sib_cosim.vvp"),
-                        str(COSIM), str(CTRL), str(TRACK)], work, TOOL_TIMEOUT_S)
+                        str(COSIM)] + [str(f) for f in CTRL_FILES], work, TOOL_TIMEOUT_S)
     msg = (out + err).strip()
     if rc is None:
         t.broke(f"cosim_compile: {err}")
@@ -126,9 +133,9 @@ def lint(t, work):
     if shutil.which("verilator") is None:
         t.broke("lint: verilator not found")
     # sib_cosim's power-on reset uses delays: lint it with --timing
-    for top, opts, files in (("sib_track", [], [TRACK]),
-                             ("sib_ctrl", [], [CTRL, TRACK]),
-                             ("sib_cosim", ["--timing"], [COSIM, CTRL, TRACK])):
+    tops = [(m, [], [RTL / f"{x}.sv" for x in [m] + deps]) for m, deps in MODULES.items()]
+    tops.append(("sib_cosim", ["--timing"], [COSIM] + CTRL_FILES))
+    for top, opts, files in tops:
         rc, out, err = run(["verilator", "--lint-only", "-Wall", *opts, "--top-module", top]
                            + [str(f) for f in files], work, TOOL_TIMEOUT_S)
         msgs = [ln for ln in (out + err).splitlines() if ln.startswith("%")]
@@ -146,7 +153,7 @@ def versions(work):
 
 def main():
     t = Tally()
-    for f in (BENCH, TRACK, CTRL, COSIM):
+    for f in [BENCH, COSIM] + CTRL_FILES:
         if not f.is_file():
             t.broke(f"missing {f.relative_to(ROOT)}")
     if not t.broken:

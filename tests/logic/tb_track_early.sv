@@ -1,11 +1,14 @@
 `timescale 1ps/1ps
-// tb_track_early - logic bench of sib_ctrl's loop run (design review R2).
+// Logic bench of sib_ctrl's manual path and its tracking integrator (design review R2).
 //
-// A 4 ns reference. Cases, one PASS/FAIL line each:
-//   start_syncS   reset state, sync high for exactly S rising edges and falling just after
-//                 the last (ref high), then inj_en high on the next falling edge;
-//                 integrator held at the loaded
-//                 preset until the next rising edge, first step there.
+// A 4 ns reference, an asynchronous 7.3 ns pclk, div at 4.01 ns. Each scenario resets the
+// controller, writes the presets over APB (manual, no dither, no bias wait) and starts it.
+// Cases, one PASS/FAIL line each:
+//   start_syncS   reset state, sync high for exactly S rising edges counted from the edge that
+//                 takes the start, falling just after the last (ref high), inj_en high on the
+//                 next falling edge, codes at the presets from that falling edge on; the
+//                 integrator loaded with the preset and its first step one edge after the
+//                 first injected edge.
 //   gear          gear_cycles steps of gain_pre, then gain_trk.
 //   arrival_DDDps `early` changes DDD ps after every rising edge (0..400 ps): every step of
 //                 the accumulator is exactly +-gain in the direction of `early` at the
@@ -13,6 +16,7 @@
 //                 the accumulator's top bits and steps by exactly +-1 (gain = one LSB).
 //   rail_lo/hi    early held with the largest gain: the code clamps at 0 / 1023, the rail
 //                 flag rises, nothing wraps.
+//   gain_clamp    GAIN and GAINPRE written above 4096 read back 4096.
 // X or Z on any output or on the accumulator is an error in every case.
 // The last line is `DONE cases=N`; a run that stops before it has failed.
 
@@ -25,6 +29,14 @@ module tb_track_early;
   // ------------------------------------------------------------------ DUT
   logic        refclk = 1'b0;
   logic        rst_n = 1'b1;
+  logic        div = 1'b0;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b1;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = 8'd0;
+  logic [15:0] pwdata = 16'd0;
+  logic [15:0] prdata;
+  logic        pready;
   logic [3:0]  band_pre = 4'd8;
   logic [9:0]  dac_pre = 10'd512;
   logic [5:0]  strobe_pre = 6'd32;
@@ -42,13 +54,34 @@ module tb_track_early;
   logic [9:0]  dac;
 
   sib_ctrl dut (
-      .refclk(refclk), .rst_n(rst_n),
-      .band_pre(band_pre), .dac_pre(dac_pre), .strobe_pre(strobe_pre), .ratio_pre(ratio_pre),
-      .gain_pre(gain_pre), .gain_trk(gain_trk), .gear_cycles(gear_cycles),
-      .sync_cycles(sync_cycles), .early(early),
+      .refclk(refclk), .rst_n(rst_n), .div(div), .early(early), .q(10'd0), .f(8'd0),
+      .g(8'd0), .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable),
+      .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
       .bias_en(bias_en), .inj_en(inj_en), .sync(sync), .cnt_en(cnt_en), .cnt_clr(cnt_clr),
       .ratio(ratio), .band(band), .strobe(strobe), .dac(dac)
   );
+
+  always #(3650) pclk = ~pclk;
+  always #(2005) div = ~div;
+
+  task automatic apb_wr(input logic [7:0] a, input logic [15:0] d);
+    @(posedge pclk);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+    @(posedge pclk);
+    penable = 1'b1;
+    @(posedge pclk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_rd(input logic [7:0] a, output logic [15:0] d);
+    @(posedge pclk);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
+    @(posedge pclk);
+    penable = 1'b1;
+    #1 d = prdata;
+    @(posedge pclk);
+    psel = 1'b0; penable = 1'b0;
+  endtask
 
   always #(THALF) refclk = ~refclk;  // rising edges at 2 ns + k * 4 ns
 
@@ -116,10 +149,8 @@ module tb_track_early;
     if ((^{dut.u_track.rail_lo, dut.u_track.rail_hi}) === 1'bx) fail("X/Z on a rail flag");
   endtask
 
-  task automatic check_static();  // outputs that do not move in the loop run
+  task automatic check_static();  // bias on through the manual path
     if (bias_en !== 1'b1) fail("bias_en not 1");
-    if (cnt_en !== 1'b0) fail("cnt_en not 0");
-    if (cnt_clr !== 1'b1) fail("cnt_clr not 1");
   endtask
 
   task automatic check_presets();
@@ -136,27 +167,31 @@ module tb_track_early;
   endtask
 
   // ------------------------------------------------------------------ reset + start
-  // Reset asserted mid-cycle, presets applied, released 1 ns after a rising edge (ref high,
-  // 1 ns clear of both edges). Then checks the start sequence as case start_sync<S>.
+  // Reset asserted mid-cycle, presets written over APB, reset released 1 ns after a rising
+  // edge, then CTRL written (enable, start, manual). Checks the start as case start_sync<S>.
   task automatic reset_and_start(input logic [3:0] s_cycles, input logic [7:0] g_cycles,
                                  input int g_pre, input int g_trk, input logic [9:0] d_pre,
                                  input logic [3:0] b_pre, input logic [5:0] t_pre,
                                  input logic [4:0] r_pre);
     int n_rise_sync;
     int s_eff;
-    logic sync_b, inj_b;
-    logic seen_fall;
+    int n_fall;
+    logic sync_b, inj_b, started, seen_start;
     logic done;
 
     case_begin($sformatf("start_sync%0d", s_cycles));
     @(posedge refclk);
     #(1000);
     rst_n = 1'b0;
+    presetn = 1'b0;
     #1;
     check_known();
-    check_static();
     if (sync !== 1'b1) fail("sync not 1 in reset");
     if (inj_en !== 1'b0) fail("inj_en not 0 in reset");
+    if (bias_en !== 1'b0) fail("bias_en not 0 in reset");
+    if (cnt_en !== 1'b0 || cnt_clr !== 1'b1) fail("counter not cleared in reset");
+    if (band !== 4'd8 || dac !== 10'd512 || strobe !== 6'd32 || ratio !== 5'd16)
+      fail("codes in reset are not the reset codes");
     if (dut.u_track.rail_lo !== 1'b0 || dut.u_track.rail_hi !== 1'b0)
       fail("rail flag in reset");
     sync_cycles = s_cycles;
@@ -170,56 +205,75 @@ module tb_track_early;
     early       = 1'b1;
     have_dec    = 1'b0;
     steps       = 0;
-    #1;
-    if (band !== b_pre || dac !== d_pre || strobe !== t_pre || ratio !== r_pre)
-      fail("codes in reset are not the presets (the operating point must see them)");
-    @(posedge refclk);  // one rising edge inside reset: nothing may move
+    #(20000);
+    presetn = 1'b1;
+    apb_wr(8'h08, {11'd0, r_pre});
+    apb_wr(8'h10, {12'd0, b_pre});
+    apb_wr(8'h14, {6'd0, d_pre});
+    apb_wr(8'h1c, {10'd0, t_pre});
+    apb_wr(8'h28, g_pre[15:0]);
+    apb_wr(8'h18, g_trk[15:0]);
+    apb_wr(8'h2c, {4'd0, s_cycles, g_cycles});
+    @(posedge refclk);
     #(1000);
     rst_n = 1'b1;
+    apb_wr(8'h04, 16'h000b);
 
     s_eff = (s_cycles == 0) ? 1 : int'(s_cycles);
     n_rise_sync = 0;
-    seen_fall = 1'b0;
+    n_fall = 0;
+    started = 1'b0;
     done = 1'b0;
-    for (int e = 0; e < 2 * 20 && !done; e++) begin
+    for (int e = 0; e < 2 * 40 && !done; e++) begin
       sync_b = sync;
       inj_b  = inj_en;
+      seen_start = dut.r_start && dut.r_enable;
       @(refclk);
       #1;
       check_known();
-      check_static();
       if (refclk) begin  // rising edge: only sync may move here (it falls once, from high)
         if (inj_en !== inj_b) fail("inj_en moved on a rising edge");
-        if (sync_b === 1'b1) n_rise_sync++;
+        if (seen_start) started = 1'b1;
+        if (started && sync_b === 1'b1) n_rise_sync++;
+        if (!started && sync !== 1'b1) fail("sync fell before the start");
         if (sync_b === 1'b0 && sync !== 1'b0) fail("sync rose again");
         if (sync_b === 1'b1 && sync === 1'b0 && n_rise_sync != s_eff)
           fail($sformatf("sync fell after %0d rising edges, want %0d", n_rise_sync, s_eff));
-        if (dut.u_track.acc !== load_value(d_pre))
-          fail($sformatf("accumulator %0d before tracking, load value %0d",
-                         dut.u_track.acc, load_value(d_pre)));
+        if (started && inj_en === 1'b1 && n_fall == 0) begin
+          // the edge of the first pulse: the integrator is loaded, no step yet
+          if (dut.u_track.acc !== load_value(d_pre))
+            fail($sformatf("accumulator %0d at the first pulse, load value %0d",
+                           dut.u_track.acc, load_value(d_pre)));
+        end
       end else begin     // falling edge
-        seen_fall = 1'b1;
-        check_presets();
-        if (dac !== d_pre) fail($sformatf("dac %0d before tracking, preset %0d", dac, d_pre));
         if (sync !== sync_b) fail("sync moved on a falling edge");
-        if (sync_b === 1'b0 && inj_b === 1'b0) begin
+        if (started) begin
+          check_static();
+          check_presets();
+          if (dac !== d_pre) fail($sformatf("dac %0d before tracking, preset %0d", dac, d_pre));
+        end
+        if (inj_b === 1'b1) begin
+          n_fall++;
+          if (n_fall == 1) begin
+            // the decision of the first injected edge: first step at the next rising edge
+            dec      = early;
+            acc_prev = dut.u_track.acc;
+            dac_last = dac;
+            have_dec = 1'b1;
+            done     = 1'b1;
+          end
+        end else if (sync_b === 1'b0) begin
           if (inj_en !== 1'b1)
             fail("inj_en did not rise on the falling edge after sync fell");
           if (n_rise_sync != s_eff)
             fail($sformatf("sync high for %0d rising edges, want %0d", n_rise_sync, s_eff));
-          // the falling edge where tracking starts: first step due at the next rising edge
-          dec      = early;
-          acc_prev = dut.u_track.acc;
-          dac_last = dac;
-          have_dec = 1'b1;
-          done     = 1'b1;
         end else if (inj_en !== 1'b0) begin
           fail("inj_en rose while sync was high");
         end
       end
     end
-    if (!done) fail("sync never fell");
-    if (!seen_fall) fail("no falling edge seen");
+    if (!started) fail("the start was never taken");
+    if (!done) fail("no injected edge");
     case_end();
   endtask
 
@@ -294,8 +348,8 @@ module tb_track_early;
 
   // ------------------------------------------------------------------ the run
   initial begin : watchdog
-    #(50_000_000);
-    $display("FAIL watchdog: bench did not finish in 50 us");
+    #(200_000_000);
+    $display("FAIL watchdog: bench did not finish in 200 us");
     $finish;
   end
 
@@ -322,13 +376,13 @@ module tb_track_early;
       case_end();
     end
 
-    // B: four sync edges, no gear, the largest gain (about 16 LSB), to both rails.
-    reset_and_start(4'd4, 8'd0, 16383, 16383, 10'd700, 4'd15, 6'd0, 5'd31);
+    // B: four sync edges, no gear, the largest gain (4 LSB, the GAIN clamp), to both rails.
+    reset_and_start(4'd4, 8'd0, 4096, 4096, 10'd700, 4'd15, 6'd0, 5'd31);
 
     case_begin("rail_lo");
     checks = 0;
     reached = 1'b0;
-    for (int c = 0; c < 60; c++) begin
+    for (int c = 0; c < 200; c++) begin
       run_cycles(150, 1, 2);
       a = dut.u_track.acc;
       if (a == '0) begin
@@ -340,13 +394,13 @@ module tb_track_early;
       end
     end
     if (!reached) fail("low rail never reached");
-    if (checks != 60) fail($sformatf("%0d steps checked, want 60", checks));
+    if (checks != 200) fail($sformatf("%0d steps checked, want 200", checks));
     case_end();
 
     case_begin("rail_hi");
     checks = 0;
     reached = 1'b0;
-    for (int c = 0; c < 80; c++) begin
+    for (int c = 0; c < 280; c++) begin
       run_cycles(150, 1, 3);
       a = dut.u_track.acc;
       if (a == ACC_MAX) begin
@@ -358,11 +412,28 @@ module tb_track_early;
       end
     end
     if (!reached) fail("high rail never reached");
-    if (checks != 80) fail($sformatf("%0d steps checked, want 80", checks));
+    if (checks != 280) fail($sformatf("%0d steps checked, want 280", checks));
     case_end();
 
     // C: the longest sync, a long gear.
     reset_and_start(4'd15, 8'd200, 64, 12, 10'd3, 4'd0, 6'd63, 5'd8);
+
+    case_begin("gain_clamp");
+    begin
+      logic [15:0] rd;
+      apb_wr(8'h18, 16'h3fff);
+      apb_rd(8'h18, rd);
+      if (rd !== 16'd4096) fail($sformatf("GAIN reads %0d after writing 16383, want 4096", rd));
+      apb_wr(8'h28, 16'h2001);
+      apb_rd(8'h28, rd);
+      if (rd !== 16'd4096) fail($sformatf("GAINPRE reads %0d after writing 8193, want 4096", rd));
+      apb_wr(8'h18, 16'd0);
+      apb_rd(8'h18, rd);
+      if (rd !== 16'd0) fail($sformatf("GAIN reads %0d after writing 0", rd));
+      apb_rd(8'h00, rd);
+      if (rd !== 16'h51b1) fail($sformatf("ID reads %h", rd));
+    end
+    case_end();
 
     $display("DONE cases=%0d passed=%0d", n_cases, n_pass);
     $finish;
