@@ -10,35 +10,30 @@ module sib_refwatch (
     output logic lost        // div domain: reference lost (held until acknowledged)
 );
 
-  // reference domain: 3-bit Gray count of reference edges
-  logic [2:0] gray;
+  // reference domain: a Gray code that moves on every reference edge, rising and falling
+  // (a: 2-bit Gray count of rising edges, b: toggles on falling edges; eight states)
+  logic [1:0] a;
+  logic       b;
 
   always_ff @(posedge refclk or negedge rst_ref_n) begin
-    if (!rst_ref_n) gray <= 3'b000;
-    else begin
-      case (gray)
-        3'b000:  gray <= 3'b001;
-        3'b001:  gray <= 3'b011;
-        3'b011:  gray <= 3'b010;
-        3'b010:  gray <= 3'b110;
-        3'b110:  gray <= 3'b111;
-        3'b111:  gray <= 3'b101;
-        3'b101:  gray <= 3'b100;
-        default: gray <= 3'b000;
-      endcase
-    end
+    if (!rst_ref_n) a <= 2'b00;
+    else            a <= {a[0], ~a[1]};  // 00 01 11 10
+  end
+
+  always_ff @(negedge refclk or negedge rst_ref_n) begin
+    if (!rst_ref_n) b <= 1'b0;
+    else            b <= ~b;
   end
 
   // div domain
   logic       rst_div_n;
-  logic [2:0] gs;       // synchronised Gray count
+  logic [2:0] gs;       // synchronised Gray code
   logic [2:0] gp;       // its value one div edge earlier
   logic       arm_s, ack_s;
-  logic       idle;     // one div edge without a reference edge
   logic       change;
 
   sib_sync #(.W(1)) u_rst (.clk(div), .rst_n(rst_n), .d(1'b1), .q(rst_div_n));
-  sib_sync #(.W(3)) u_gray (.clk(div), .rst_n(rst_div_n), .d(gray), .q(gs));
+  sib_sync #(.W(3)) u_gray (.clk(div), .rst_n(rst_div_n), .d({a, b}), .q(gs));
   sib_sync #(.W(2)) u_ctl (.clk(div), .rst_n(rst_div_n), .d({arm, ack}), .q({arm_s, ack_s}));
 
   assign change = (gs != gp);
@@ -46,13 +41,12 @@ module sib_refwatch (
   always_ff @(posedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       gp   <= 3'b000;
-      idle <= 1'b0;
       lost <= 1'b0;
     end else begin
-      gp   <= gs;
-      idle <= !change;
-      if (arm_s && !change && idle) lost <= 1'b1;  // two div edges without a reference edge
-      else if (ack_s && change)     lost <= 1'b0;  // the reference runs again and was seen lost
+      gp <= gs;
+      // a div period (about a reference period while injecting) holds two reference edges
+      if (arm_s && !change)     lost <= 1'b1;  // a div period without a reference edge
+      else if (ack_s && change) lost <= 1'b0;  // the reference runs again and was seen lost
     end
   end
 

@@ -459,7 +459,7 @@ module sib_seq #(
   assign cal_fail = (st == S_FAIL);
 
   always_comb begin
-    if (st == S_CAL)        gear = 2'd1;
+    if (st == S_CAL)        gear = 2'd0;  // the frequency error must follow the trim
     else if (gcnt < g1)     gear = 2'd0;
     else if (gcnt < g2)     gear = 2'd1;
     else                    gear = 2'd2;

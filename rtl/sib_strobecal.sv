@@ -29,7 +29,9 @@ module sib_strobecal #(
   logic        started;    // cal: a skip has been planned
   logic [4:0]  n32;        // background: edges since the last skip
   logic [4:0]  nblk;       // compared decisions in the block
-  logic [4:0]  nearly;     // early decisions in the block
+  logic [4:0]  nearly;     // early compared decisions in the block
+  logic [5:0]  ni;         // other decisions in the block (the integrator's)
+  logic [5:0]  nei;        // early ones among them
   logic [3:0]  blocks;
   logic        bal_prev;
   logic signed [3:0] vote;
@@ -67,9 +69,16 @@ module sib_strobecal #(
     else                    s_sum = {1'b0, trim_cur};
   end
 
+  // a block is balanced when the compared decisions (the trim's) and the others (the
+  // integrator's) both are: then the offset and the frequency error are both near zero
+  logic [5:0] ne_c;
+  logic [6:0] twice_i;
+
   assign blk_end = dec_cmp && cal && (nblk == 5'(BLK - 1));
-  assign bal     = ({1'b0, nearly} + {5'd0, early_n} >= 6'(BLK / 2 - BAL))
-                && ({1'b0, nearly} + {5'd0, early_n} <= 6'(BLK / 2 + BAL));
+  assign ne_c    = {1'b0, nearly} + {5'd0, early_n};
+  assign twice_i = {nei, 1'b0};
+  assign bal     = (ne_c >= 6'(BLK / 2 - BAL)) && (ne_c <= 6'(BLK / 2 + BAL))
+                && (twice_i + 7'(2 * BAL) >= {1'b0, ni}) && (twice_i <= {1'b0, ni} + 7'(2 * BAL));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -140,6 +149,8 @@ module sib_strobecal #(
       if (!cal) begin
         nblk      <= '0;
         nearly    <= '0;
+        ni        <= '0;
+        nei       <= '0;
         blocks    <= '0;
         bal_prev  <= 1'b0;
         converged <= 1'b0;
@@ -148,6 +159,8 @@ module sib_strobecal #(
         if (blk_end) begin
           nblk     <= '0;
           nearly   <= '0;
+          ni       <= '0;
+          nei      <= '0;
           bal_prev <= bal;
           if (bal && bal_prev) converged <= 1'b1;
           if (blocks == 4'(BLKMAX - 1)) timeout <= 1'b1;
@@ -156,6 +169,9 @@ module sib_strobecal #(
           nblk   <= nblk + 5'd1;
           nearly <= nearly + {4'd0, early_n};
         end
+      end else if (ni != 6'h3f) begin
+        ni  <= ni + 6'd1;
+        nei <= nei + {5'd0, early_n};
       end
     end
   end

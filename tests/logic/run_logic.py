@@ -2,7 +2,10 @@
 """Run siblingphase's logic bench and print `logic: N passed, M failed`.
 
 Cases:
-  * every PASS/FAIL line of tests/logic/tb_track_early.sv (Icarus, iverilog -g2012, vvp);
+  * every PASS/FAIL line of tests/logic/tb_track_early.sv (the manual path and the tracking
+    integrator, design review R2) and tests/logic/tb_ctrl_auto.sv (the automatic path around a
+    behavioural ring: cold start, relock, lost reference, unreachable ratio), each in Icarus
+    (iverilog -g2012, vvp);
   * cosim_compile: rtl/sib_cosim.sv with the whole controller compiles with no message;
   * lint_<module>: verilator --lint-only -Wall on every module of rtl/ (each as the top, with
     the modules it instantiates) with no warning.
@@ -22,7 +25,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RTL = ROOT / "rtl"
-BENCH = ROOT / "tests" / "logic" / "tb_track_early.sv"
+BENCHES = [ROOT / "tests" / "logic" / "tb_track_early.sv",
+           ROOT / "tests" / "logic" / "tb_ctrl_auto.sv"]
 COSIM = RTL / "sib_cosim.sv"
 # every synthesisable module, each with the modules it instantiates
 MODULES = {
@@ -78,19 +82,19 @@ def first_line(text):
     return ""
 
 
-def bench(t, work):
-    vvp_file = work / "tb_track_early.vvp"
-    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(BENCH)]
+def bench(t, work, tb):
+    vvp_file = work / (tb.stem + ".vvp")
+    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(tb)]
                        + [str(f) for f in CTRL_FILES], work, TOOL_TIMEOUT_S)
     msg = (out + err).strip()
     if rc != 0 or msg:
-        t.broke(f"bench compile: {first_line(msg) or f'exit {rc}'}")
+        t.broke(f"{tb.stem} compile: {first_line(msg) or f'exit {rc}'}")
         if msg:
             print(msg)
         return
     rc, out, err = run(["vvp", "-n", str(vvp_file)], work, RUN_TIMEOUT_S)
     if rc is None:
-        t.broke(f"bench run: {err}")
+        t.broke(f"{tb.stem} run: {err}")
         return
     seen = 0
     done = None
@@ -107,15 +111,15 @@ def bench(t, work):
         if m:
             done = int(m.group(1))
         elif line.startswith("  "):
-            print(line)  # the bench's error detail under a failing case
+            print(line)  # the bench's detail: figures and errors under a case
     if rc != 0:
-        t.broke(f"bench run: vvp exit {rc}: {first_line(err)}")
+        t.broke(f"{tb.stem} run: vvp exit {rc}: {first_line(err)}")
     if seen == 0:
-        t.broke("bench run: no case line seen")
+        t.broke(f"{tb.stem} run: no case line seen")
     if done is None:
-        t.broke("bench run: stopped before its DONE line")
+        t.broke(f"{tb.stem} run: stopped before its DONE line")
     elif done != seen:
-        t.broke(f"bench run: DONE says {done} cases, {seen} case lines seen")
+        t.broke(f"{tb.stem} run: DONE says {done} cases, {seen} case lines seen")
 
 
 def cosim_compile(t, work):
@@ -153,14 +157,15 @@ def versions(work):
 
 def main():
     t = Tally()
-    for f in [BENCH, COSIM] + CTRL_FILES:
+    for f in BENCHES + [COSIM] + CTRL_FILES:
         if not f.is_file():
             t.broke(f"missing {f.relative_to(ROOT)}")
     if not t.broken:
         with tempfile.TemporaryDirectory(prefix="sib_logic_") as tmp:
             work = Path(tmp)
             versions(work)
-            bench(t, work)
+            for tb in BENCHES:
+                bench(t, work, tb)
             cosim_compile(t, work)
             lint(t, work)
     print(f"logic: {t.passed} passed, {t.failed} failed")

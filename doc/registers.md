@@ -40,7 +40,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | 0x30 | DACNOW | 9:0 | dac_now | 512 | ro | fine-DAC code in use |
 | 0x34 | KDAC | 12:0 | kdac | 0 | ro | counted DAC gain of the last band search: counts per 256 LSB |
 
-GAIN, GAINPRE and the TIMING fields are scaled in the automatic path by the counted DAC gain:
+GAIN and GAINPRE are scaled in the automatic path by the counted DAC gain:
 the steps are multiplied by (95·N/16)/KDAC (95 counts per 256 LSB at N = 16 is the nominal
 gain), so the loop's bandwidth does not follow the DAC's gain over corners.
 
