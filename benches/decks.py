@@ -130,6 +130,19 @@ def ref_pwl(vdd, t_edges):
     return "Vref ref 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
 
 
+def cosim_start_levels(plusargs):
+    """Each controller output's level at the operating point (rtl/sib_cosim.sv): bias on, sync
+    high, counter cleared, injection off, and the preset codes (sib_cosim's defaults where a
+    plusarg is not given)."""
+    pre = {"band": 8, "dac": 512, "strobe": 32, "ratio": 16}
+    pre.update({k: int(v) for k, v in plusargs.items() if k in pre})
+    lv = {"bias_en": 1, "inj_en": 0, "sync": 1, "cnt_en": 0, "cnt_clr": 1}
+    for name, prefix, width in (("ratio", "r", 5), ("band", "b", 4), ("strobe", "t", 6),
+                                ("dac", "d", 10)):
+        lv.update({f"{prefix}{i}": (pre[name] >> i) & 1 for i in range(width)})
+    return lv
+
+
 def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_override=None,
               raw="loop.raw"):
     """The whole loop: analog top on transistors, sib_ctrl in d_cosim (Icarus).
@@ -162,8 +175,16 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     L += [f"Rdrv_{n} c_{n} {n} 1k" for n in CTRL_OUT if not (inj_override is not None and n == "inj_en")]
     if inj_override is not None:
         L.append(f"Vc_inj_en inj_en 0 {vdd if inj_override else 0}")
-    L += [f"adac [{' '.join(outs)}] [{' '.join(ana)}] sib_d2a",
-          f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p"]
+    # sib_cosim sends a bit inverted where its start level is 1 (d_cosim holds its outputs at 0
+    # at the operating point): those bits come back through an inverting bridge
+    inv = cosim_start_levels(plusargs)
+    for tag, model, bits in (("", "sib_d2a", [n for n in CTRL_OUT if not inv[n]]),
+                             ("i", "sib_d2ai", [n for n in CTRL_OUT if inv[n]])):
+        if bits:
+            L.append(f"adac{tag} [{' '.join('g_' + n for n in bits)}] "
+                     f"[{' '.join('c_' + n for n in bits)}] {model}")
+    L += [f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p",
+          f".model sib_d2ai dac_bridge out_low={vdd} out_high=0 out_undef={vth:.4f} t_rise=10p t_fall=10p"]
     L.append(ic_lines(state))
     L.append(OPTIONS)
     L.append(f".tran 1p {tstop:.6e} 0 {tmax:.4g}")

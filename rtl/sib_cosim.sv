@@ -2,8 +2,14 @@
 // Simulation-only d_cosim wrapper of sib_ctrl for ngspice (Icarus): the loop run's manual start from presets.
 module sib_cosim (
     input  wire [28:0] din,   // {ref, early, div, q[9:0], f[7:0], g[7:0]}
-    output wire [29:0] dout   // {bias_en, inj_en, sync, cnt_en, cnt_clr, ratio, band, strobe, dac}
+    output wire [29:0] dout   // the bits below, each inverted where its start level is 1
 );
+
+  // dout = {bias_en, inj_en, sync, cnt_en, cnt_clr, ratio, band, strobe, dac} ^ pre.
+  // d_cosim holds every output at 0 at the operating point and until its first event, so a
+  // bit whose start level is 1 goes out inverted and the deck's bridge inverts it back
+  // (benches/decks.py, loop_body): the analog bits show the start levels and the preset
+  // codes from the operating point on.
 
   // presets (plusargs, decimal)
   reg  [3:0]  band_pre;
@@ -64,8 +70,10 @@ module sib_cosim (
   wire [29:0] ctl = {bias_en, inj_en, sync, cnt_en, cnt_clr, ratio, band, strobe, dac};
   wire [29:0] pre = {1'b1, inj_en, sync, cnt_en, cnt_clr, ratio_pre, band_pre, strobe_pre,
                      dac_pre};
+  wire [29:0] pre_lvl = {1'b1, 1'b0, 1'b1, 1'b0, 1'b1, ratio_pre, band_pre, strobe_pre,
+                         dac_pre};  // start levels: bias on, sync high, counter cleared
 
-  assign dout = (hold && !gave_up) ? pre : ctl;
+  assign dout = ((hold && !gave_up) ? pre : ctl) ^ pre_lvl;
 
   always @(ctl) if (hold && ctl === pre) hold = 1'b0;
 

@@ -299,14 +299,20 @@ module tb_ctrl_auto;
     begin
       real t0;
       t0 = $realtime;
-      wait (inj_en == 1'b0 || $realtime - t0 > 100_000.0);
-      if (inj_en !== 1'b0) fail("inj_en still high 100 ns after the reference stopped");
+      fork
+        wait (dut.lost == 1'b1);  // the watchdog (a skipped pulse also lowers inj_en)
+        #(100_000);
+      join_any
+      disable fork;
+      #1;
+      if (dut.lost !== 1'b1 || inj_en !== 1'b0)
+        fail("inj_en still high 100 ns after the reference stopped");
       else begin
         // t0 is the falling edge after the last rising edge; the first missing edge is 6 ns on
         real late, dper;
-        late = $realtime - (t0 + TREF / 2.0);
+        late = $realtime - 1.0 - (t0 + TREF / 2.0);
         dper = real'(ratio) / fr;
-        $display("  inj_en fell %.2f ns after the first missing reference edge (%.2f div periods)",
+        $display("  inj_en off %.2f ns after the first missing reference edge (%.2f div periods)",
                  late * 1e-3, late / dper);
         if (late > 3.0 * dper) fail("injection off later than 3 div periods after the first missing edge");
       end

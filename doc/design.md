@@ -70,3 +70,63 @@ bypass=1` saves under 10%). At 1.25 ps steps, 40 reference cycles are 128,000 st
 every 100 transistors of the loop cost about 4.3 minutes. Block budgets (transistors) for the
 loop deck: ring 80, eight buffers with taps 48, DAC and bias 30, pulse generator 40, BBPD 20
 plus dummies, divider 60, counter 110: about 400.
+
+## Controller (`rtl/`)
+
+One module a file: `sib_ctrl` (top, the contract's ports), `sib_seq` (sequencer),
+`sib_bandsearch`, `sib_count` (counter window), `sib_track`, `sib_strobecal`, `sib_lockdet`,
+`sib_refwatch`, `sib_regs`, `sib_sync` (two-flop synchroniser); `sib_cosim` wraps `sib_ctrl`
+for d_cosim. Registers: `doc/registers.md`.
+
+- **Clocking.** All decisions on the rising reference edge; every analog output except
+  `sync` through one falling-edge register stage (R2). `early` is captured on the falling
+  edge. The plan made at rising edge k-1 is launched at falling edge k-1 and acts at edge k;
+  its decision is used at rising edge k+1, so the integrator, the trim and the lock detector
+  tag each decision with the plan of its edge (pulse, skipped pulse, compared sample).
+- **Reset and crossings.** `rst_n` releases through a rising-then-falling-edge synchroniser
+  (half a cycle to resolve): with no reference edge before the first one, this is the
+  shortest release, and the loop run's sync then falls after the second reference edge
+  (the first cut's: after the first). CTRL's levels and the start request cross the same
+  way from the raw reset; configuration is quasi-static, read only at a start. Status goes to
+  `pclk` as a request/acknowledge snapshot; the watchdog's flag has its own synchronisers.
+- **Counter window.** `en` rises at falling edge 0, the gate opens at rising edge 1 and
+  closes W edges later; f is read at edge 2 (inside the window), q and g one edge after the
+  close, and `clr` rises then: a 16-cycle count every 20 cycles (settling included), the
+  counter's rule `n + (mg - mf)/8 + f5.f4|open - f5.f4|close` in eighths.
+- **Band search.** Successive approximation of the band at d = 512 (highest band with a
+  count at or under 128·N), then the nearer of k and k+1 (the SAR leaves both counted except
+  at band 0), then the DAC by two secant steps: the count at 512 ± 256 gives the counted DAC
+  gain, the code is interpolated from the nearest counted point, counted once more and
+  interpolated again. Eight windows at most. A code clamped at 0 or 1023 with the count
+  still more than 3 eighths off is the unreachable-ratio case: cal_fail, injection off.
+- **Gain scale.** Steps are multiplied by (95·N/16)/KDAC, 8.8 fixed point: the counted DAC
+  gain in relative terms sets the loop gain, not the code. 95 counts per 256 LSB is the tt
+  gain at N = 16 (181 ppm a LSB, blocks bench at 46dc45f).
+- **Start-up (second review, case 1).** After the hand-off, injection starts with `sync`
+  still high: the divider's window is held open and the divider restarts on every pulled
+  edge; after TIMING.sync pulses (8) `sync` falls while the reference is high, so the count
+  restarts on the settled edge and gating begins there. Gears: GAINPRE (1/4 LSB) and
+  GAINPRE/4 for TIMING.gear steps each, then GAIN.
+- **Strobe calibration (second review, case 2).** Every second pulse is skipped; the
+  decision after a skipped pulse (no dither) moves the trim by one code, the decision of the
+  skipped edge (dithered) steps the integrator in the first gear. Both balance only when the
+  offset and the frequency error are zero. Converged after two blocks of 16 compared
+  decisions in a row with both streams within 8 ± 3; timeout after 8 blocks. In lock one
+  pulse in 32 is skipped and four net votes move the trim (background re-trim). Dither:
+  antithetic pairs ±m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
+- **Lock.** A 64-cycle count window with the decisions of the same cycles: lock when the
+  count is 512·N mod 8192 within 2 eighths, |early − late| ≤ 24, no run over 16 and at least
+  32 decisions; loss when the count is off, |early − late| > 48, a run of 48, a rail, or the
+  watchdog. Four failed lock windows, a calibration timeout or 4095 cycles end an attempt;
+  three attempts end in cal_fail.
+- **Watchdog.** The reference domain keeps a three-bit Gray code that moves on both of its
+  edges; the div domain samples it through two flops and flags the loss at the first div
+  edge that sees no change (a div period holds two reference edges while injecting). The
+  flag gates `inj_en` directly and reaches STATUS through its own synchroniser, so both act
+  with the reference stopped; the reference domain acknowledges it when the reference
+  returns and starts a full relock (search and calibration).
+- **Co-simulation.** d_cosim holds its outputs at 0 at the operating point and until its
+  first event (its INIT code); the first cut's bits were therefore all low at t = 0 and took
+  their values 10 to 23 ps later. `sib_cosim` now sends each bit inverted where its start
+  level is 1 and the loop deck inverts those bits back (`decks.cosim_start_levels`), so the
+  operating point sees bias on, sync high, the counter cleared and the preset codes.

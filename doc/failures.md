@@ -129,3 +129,22 @@ with its row in `signoff/pending`). Newest last within each block.
 - Resetting the code outputs to the presets made 25 asynchronous-load flops that the cell
   library cannot map. Fix: constant reset values, presets shown through a mux until the first
   falling edge (see the analog top above).
+
+## Controller
+
+- **The strobe trim settled 2 ps from the offset's zero** (behavioural bench, trim 32-34 for
+  a zero at 36.4). Cause: the calibration stepped the integrator in the second gear, so the
+  frequency error left by the tracking at the untrimmed strobe (about 4 LSB) was not removed
+  while the trim balanced against it, and convergence looked at the trim's decisions only.
+  Fix: the first gear during calibration and convergence on both decision streams.
+- **Relock 16 to 18 took 456 cycles (1.82 µs)** on the behavioural bench against the 1.5 µs
+  row. Cause: the DAC's top six bits by successive approximation (five windows), a verify
+  window and two 24-step divisions. Fix: the DAC by two secant steps from the counted DAC
+  gain, no verify window, the gain-scale division during the second DAC window: 345 cycles.
+- **Injection stayed on 3.8 div periods after the reference stopped.** Cause: the watchdog
+  needed two div edges without a reference edge after its two synchroniser flops. Fix: a Gray
+  code that moves on both reference edges, so one div edge without change is a loss: 2.8 div
+  periods.
+- **The loop run's codes were 0 at the operating point** (first cut and this one, tiny deck
+  with the bridges alone): d_cosim's INIT sets every output to 0 and the Verilog's values
+  arrive after its delay. Fix: bits with a start level of 1 cross inverted (above).
