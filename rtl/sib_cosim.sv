@@ -39,9 +39,21 @@ module sib_cosim (
   wire [5:0] strobe;
   wire [9:0] dac;
 
+  // The input bridge reports X while a node crosses between its two thresholds; Icarus takes
+  // 0->X and X->1 each as a clock edge, so X holds the last level here.
+  reg [28:0] dc;
+
+  /* verilator lint_off LATCH */
+  always @(din) begin : no_x  // holds the last level: a latch on purpose
+    integer i;
+    for (i = 0; i < 29; i = i + 1)
+      if (din[i] === 1'b0 || din[i] === 1'b1) dc[i] = din[i];
+  end
+  /* verilator lint_on LATCH */
+
   sib_ctrl u_ctrl (
-      .refclk(din[28]), .rst_n(rst_n), .div(din[26]), .early(din[27]), .q(din[25:16]),
-      .f(din[15:8]), .g(din[7:0]),
+      .refclk(dc[28]), .rst_n(rst_n), .div(dc[26]), .early(dc[27]), .q(dc[25:16]),
+      .f(dc[15:8]), .g(dc[7:0]),
       .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
       .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
       .bias_en(bias_en), .inj_en(inj_en), .sync(sync), .cnt_en(cnt_en), .cnt_clr(cnt_clr),
@@ -77,7 +89,7 @@ module sib_cosim (
 
   always @(ctl) if (hold && ctl === pre) hold = 1'b0;
 
-  always @(negedge din[28]) begin
+  always @(negedge dc[28]) begin
     if (hold && !gave_up) begin
       nfall <= nfall + 3'd1;
       if (nfall == 3'd3) begin
@@ -104,6 +116,7 @@ module sib_cosim (
     if ($value$plusargs("gain_trk=%d", v))    gain_trk    = v[13:0];
     if ($value$plusargs("gear_cycles=%d", v)) gear_cycles = v[7:0];
     if ($value$plusargs("sync_cycles=%d", v)) sync_cycles = v[3:0];
+    dc      = 29'd0;
     hold    = 1'b1;
     nfall   = 3'd0;
     gave_up = 1'b0;
