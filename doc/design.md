@@ -130,3 +130,6 @@ for d_cosim. Registers: `doc/registers.md`.
   their values 10 to 23 ps later. `sib_cosim` now sends each bit inverted where its start
   level is 1 and the loop deck inverts those bits back (`decks.cosim_start_levels`), so the
   operating point sees bias on, sync high, the counter cleared and the preset codes.
+  The input bridge reports X while a node lies between its two thresholds (0.43 and 0.57
+  vdd); `sib_cosim` holds the last level through an X, since Icarus takes 0→X and X→1 as
+  two clock edges.

@@ -148,3 +148,10 @@ with its row in `signoff/pending`). Newest last within each block.
 - **The loop run's codes were 0 at the operating point** (first cut and this one, tiny deck
   with the bridges alone): d_cosim's INIT sets every output to 0 and the Verilog's values
   arrive after its delay. Fix: bits with a start level of 1 cross inverted (above).
+- **A 4-cycle loop run at tt lost injection at the second pulse** (`inj_en` fell 9.52 ns into
+  the run). Cause: the deck's input bridge gives X between its thresholds, Icarus took 0→X and
+  X→1 as two rising edges, so every register of the controller was clocked twice at each
+  reference and div edge, and the watchdog saw a div edge without a reference edge. Fix:
+  `sib_cosim` holds the last level through an X. The first cut read the same bridge; a
+  bridge-only deck with its RTL stepped once a cycle (its fast edges jumped the X band), so
+  whether its transistor loop runs were clocked twice was not established.
