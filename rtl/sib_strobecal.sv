@@ -30,6 +30,7 @@ module sib_strobecal #(
   logic [4:0]  n32;        // background: edges since the last skip
   logic [4:0]  nblk;       // compared decisions in the block
   logic [4:0]  nearly;     // early compared decisions in the block
+  logic [9:0]  tsum;       // the trim summed over the block's compared decisions
   logic [5:0]  ni;         // other decisions in the block (the integrator's)
   logic [5:0]  nei;        // early ones among them
   logic [3:0]  blocks;
@@ -74,7 +75,14 @@ module sib_strobecal #(
   logic [5:0] ne_c;
   logic [6:0] twice_i;
 
-  assign blk_end = dec_cmp && cal && (nblk == 5'(BLK - 1));
+  logic [9:0] tsum_nx;
+  logic [5:0] tsum_mean;
+
+  assign blk_end   = dec_cmp && cal && (nblk == 5'(BLK - 1));
+  assign tsum_nx   = tsum + {4'd0, trim};
+  /* verilator lint_off WIDTHTRUNC */
+  assign tsum_mean = 6'((tsum_nx + 10'(BLK / 2)) / 10'(BLK));
+  /* verilator lint_on WIDTHTRUNC */
   assign ne_c    = {1'b0, nearly} + {5'd0, early_n};
   assign twice_i = {nei, 1'b0};
   assign bal     = (ne_c >= 6'(BLK / 2 - BAL)) && (ne_c <= 6'(BLK / 2 + BAL))
@@ -87,6 +95,7 @@ module sib_strobecal #(
       n32       <= '0;
       nblk      <= '0;
       nearly    <= '0;
+      tsum      <= '0;
       blocks    <= '0;
       bal_prev  <= 1'b0;
       vote      <= '0;
@@ -130,7 +139,9 @@ module sib_strobecal #(
       // trim
       if (load) begin
         trim <= preset;
-      end else if (dec_cmp && cal) begin
+      end else if (dec_cmp && cal && blk_end && bal && bal_prev && !converged) begin
+        trim <= tsum_mean;                                          // the block's mean
+      end else if (dec_cmp && cal && !converged) begin
         if (early_n) trim <= (trim == 6'd0) ? 6'd0 : trim - 6'd1;   // strobe earlier
         else         trim <= (trim == 6'd63) ? 6'd63 : trim + 6'd1; // strobe later
       end else if (dec_cmp && bg) begin
@@ -149,6 +160,7 @@ module sib_strobecal #(
       if (!cal) begin
         nblk      <= '0;
         nearly    <= '0;
+        tsum      <= '0;
         ni        <= '0;
         nei       <= '0;
         blocks    <= '0;
@@ -159,6 +171,7 @@ module sib_strobecal #(
         if (blk_end) begin
           nblk     <= '0;
           nearly   <= '0;
+          tsum     <= '0;
           ni       <= '0;
           nei      <= '0;
           bal_prev <= bal;
@@ -168,6 +181,7 @@ module sib_strobecal #(
         end else begin
           nblk   <= nblk + 5'd1;
           nearly <= nearly + {4'd0, early_n};
+          tsum   <= tsum_nx;
         end
       end else if (ni != 6'h3f) begin
         ni  <= ni + 6'd1;

@@ -10,6 +10,10 @@
 //                 offset's zero, |e| < 3 ps over 64 cycles after lock; cycles printed.
 //   relock_16_18  ratio 16 to 18 while locked: lock again; cycles printed.
 //   unreachable   N = 31, above the top band: cal_fail, no lock, injection off.
+//   phases_N16    cold starts from eight ring phases and detector offsets: every one locks;
+//                 the longest printed.
+//   stuck_early   `early` held at 1 while locked: the integrator reaches its rail, lock is
+//                 lost (lol), the relocks are bounded and end in cal_fail with injection off.
 //   ref_lost      reference stopped 1 us while locked: inj_en falls within 3 div periods,
 //                 STATUS reads locked 0 and ref_lost 1 with the reference stopped; after it
 //                 returns at another phase with a runt, lock again.
@@ -84,6 +88,8 @@ module tb_ctrl_auto;
   int     seed = 7;
   int     kcyc = 0;
   real    e_hist[$];
+  logic   stuck = 1'b0;    // detector stuck at early
+  real    eos0 = EOS0;
 
   function automatic real freq(input logic [3:0] b, input logic [9:0] d);
     return F0 * (RB ** b) * (1.0 + KD * (real'(d) - 512.0));
@@ -129,8 +135,8 @@ module tb_ctrl_auto;
     end
     e_hist.push_back(e);
     if (e_hist.size() > 64) void'(e_hist.pop_front());
-    eos = EOS0 - 0.5 * (real'(strobe) - 32.0);
-    early <= #150 ((e + eos + SIG * gauss()) < 0.0);
+    eos = eos0 - 0.5 * (real'(strobe) - 32.0);
+    early <= #150 (stuck || ((e + eos + SIG * gauss()) < 0.0));
     // counter
     if (cnt_clr && !gate) q <= 10'd1023;
     if (cnt_en && !gate) begin
@@ -272,8 +278,8 @@ module tb_ctrl_auto;
       apb_wr(8'h04, 16'h0037);                    // enable, start, autorelock, dither, bgtrim
       c0 = kcyc;
       check_lock($sformatf("N=%0d", n), c0);
-      trim0 = int'($floor(32.0 + EOS0 / 0.5 + 0.5));
-      if ($abs(int'(dut.u_sc.trim) - trim0) > 2)
+      trim0 = int'($floor(32.0 + eos0 / 0.5 + 0.5));
+      if (int'(dut.u_sc.trim) - trim0 > 2 || trim0 - int'(dut.u_sc.trim) > 2)
         fail($sformatf("trim %0d, the offset's zero at %0d", dut.u_sc.trim, trim0));
       case_end();
     end
@@ -343,6 +349,55 @@ module tb_ctrl_auto;
     if (inj_en !== 1'b0) fail("injection on after cal_fail");
     apb_rd(8'h0c, rd);
     if (rd[2] !== 1'b1 || rd[0] !== 1'b0) fail($sformatf("STATUS %h: cal_fail not set or locked", rd));
+    case_end();
+
+    case_begin("phases_N16");
+    begin
+      int worst;
+      worst = 0;
+      for (int p = 0; p < 8; p++) begin
+        apb_wr(8'h04, 16'h0000);
+        repeat (4) @(posedge refclk);
+        th = th + 0.125 * p + 0.0625;
+        eos0 = -3.0 + 0.8 * p;
+        apb_wr(8'h08, 16'd16);
+        apb_wr(8'h04, 16'h0037);
+        c0 = kcyc;
+        wait_state(8, 3000, c);
+        if (int'(dut.state) != 8) fail($sformatf("phase %0d: no lock (state %0d)", p, dut.state));
+        else begin
+          if (kcyc - c0 > worst) worst = kcyc - c0;
+          repeat (64) @(posedge refclk);
+          if (emax() > 3.0) fail($sformatf("phase %0d: |e| up to %.2f ps after lock", p, emax()));
+          trim0 = int'($floor(32.0 + eos0 / 0.5 + 0.5));
+          if (int'(dut.u_sc.trim) - trim0 > 2 || trim0 - int'(dut.u_sc.trim) > 2)
+            fail($sformatf("phase %0d: trim %0d, the offset's zero at %0d", p, dut.u_sc.trim, trim0));
+        end
+      end
+      $display("  longest cold start over the phases: %0d cycles (%.2f us)", worst, worst * TREF * 1e-6);
+      eos0 = EOS0;
+    end
+    case_end();
+
+    case_begin("stuck_early");
+    apb_wr(8'h04, 16'h0000);
+    repeat (4) @(posedge refclk);
+    apb_wr(8'h08, 16'd16);
+    apb_wr(8'h04, 16'h0037);
+    wait_state(8, 3000, c);
+    if (int'(dut.state) != 8) fail("no lock before the fault");
+    stuck = 1'b1;
+    c0 = kcyc;
+    wait_state(10, 20000, c);
+    if (int'(dut.state) != 10) fail($sformatf("no cal_fail %0d cycles after the fault (state %0d)", c, dut.state));
+    else $display("  cal_fail %0d cycles after the detector stuck (%0d relocks)", kcyc - c0,
+                  dut.u_seq.tries);
+    repeat (4) @(posedge refclk);
+    if (inj_en !== 1'b0) fail("injection on after cal_fail");
+    repeat (16) @(posedge refclk);  // the status snapshot reaches pclk
+    apb_rd(8'h0c, rd);
+    if (rd[3] !== 1'b1 || rd[2] !== 1'b1) fail($sformatf("STATUS %h: lol or cal_fail not set", rd));
+    stuck = 1'b0;
     case_end();
 
     $display("DONE cases=%0d passed=%0d", n_cases, n_pass);
