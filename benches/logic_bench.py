@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+
+import argparse
+import ast
+import json
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+CASES = ROOT / "tests" / "cases"
+TOP = "sib_ctrl"
+CORNERS = ("tt", "ss", "ff")
+NOT_CASES = {"harness", "apb", "run_case", "plant_stub"}  # modules of the harness
+
+
+def needed_files(stub):
+    files = [RTL / "sib_ctrl.sv", ROOT / "model" / "regs.py", ROOT / "model" / "ctrl.py",
+             CASES / "run_case.py", CASES / "harness.py", CASES / "apb.py"]
+    if stub:
+        files.append(CASES / "plant_stub.py")
+    else:
+        files += [ROOT / "model" / "plant.py", ROOT / "model" / "params.py"]
+        files += [ROOT / "model" / "params" / f"{c}.json" for c in CORNERS]
+    return files
+
+
+def discover():
+    """(module, function) of every `async def case_*` at the top of a tests/cases/ module."""
+    found = []
+    for path in sorted(CASES.glob("*.py")):
+        if path.stem in NOT_CASES or path.stem.startswith("_"):
+            continue
+        tree = ast.parse(path.read_text(), filename=str(path))
+        for node in tree.body:
+            if isinstance(node, ast.AsyncFunctionDef) and node.name.startswith("case_"):
+                found.append((path.stem, node.name))
+    return found
+
+
+def main():
+    ap = argparse.ArgumentParser(
+        description="sib_ctrl in Icarus around the phase-domain plant: one line a case, then "
+                    "`failures = N`; exit non-zero only when the bench cannot run",
+        epilog="-k and --stub-plant make partial or development runs, which exit non-zero")
+    ap.add_argument("-k", default="", help="run only the cases whose names hold this")
+    ap.add_argument("--stub-plant", action="store_true", help="development run on the stub plant")
+    ap.add_argument("--keep", default="", help="folder to keep the build and the logs in")
+    a = ap.parse_args()
+
+    broken = []
+    missing = [f for f in needed_files(a.stub_plant) if not f.is_file()]
+    for f in missing:
+        print(f"logic: missing {f.relative_to(ROOT)}")
+    sources = sorted(p for p in RTL.glob("*.sv") if p.name != "sib_cosim.sv")
+    cases = discover() if CASES.is_dir() else []
+    if not cases:
+        print("logic: no case in tests/cases/")
+    if missing or not cases:
+        print("failures = nan")
+        return 1
+
+    from cocotb_tools.runner import get_runner
+
+    for p in (str(ROOT), str(CASES)):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    work_ctx = tempfile.TemporaryDirectory(prefix="sib_logic_") if not a.keep else None
+    work = Path(a.keep) if a.keep else Path(work_ctx.name)
+    work.mkdir(parents=True, exist_ok=True)
+    build = work / "build"
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"],
+                     build_dir=build, always=True, log_file=work / "build.log")
+    except (SystemExit, Exception) as exc:
+        log = (work / "build.log").read_text() if (work / "build.log").is_file() else ""
+        print(f"logic: build failed ({type(exc).__name__}: {exc})")
+        print("\n".join(log.strip().splitlines()[-20:]))
+        print("failures = nan")
+        return 1
+
+    if a.stub_plant:
+        os.environ["SIB_PLANT"] = "stub"
+        print("logic: stub plant (tests/cases/plant_stub.py): a development run, not a result")
+    failures = []
+    t0 = time.monotonic()
+    for mod, func in cases:
+        name = func[len("case_"):]
+        if a.k and a.k not in name:
+            continue
+        case_dir = work / name
+        case_dir.mkdir(exist_ok=True)
+        result = case_dir / "result.json"
+        result.unlink(missing_ok=True)
+        os.environ["SIB_CASE"] = f"{mod}:{func}"
+        os.environ["SIB_RESULT"] = str(result)
+        tc = time.monotonic()
+        try:
+            runner.test(test_module="run_case", hdl_toplevel=TOP, build_dir=build,
+                        test_dir=case_dir, log_file=case_dir / "sim.log",
+                        results_xml=str(case_dir / "results.xml"))
+        except (SystemExit, Exception) as exc:
+            print(f"logic: {name}: simulator stopped ({type(exc).__name__}: {exc})")
+        dt = time.monotonic() - tc
+        if not result.is_file():
+            log = (case_dir / "sim.log")
+            tail = log.read_text().strip().splitlines()[-12:] if log.is_file() else []
+            print(f"case {name}: FAIL no result (the simulation crashed or timed out)")
+            print("\n".join("    " + ln for ln in tail))
+            failures.append(name)
+            broken.append(name)
+            continue
+        r = json.loads(result.read_text())
+        if r["verdict"] == "pass":
+            print(f"case {name}: pass{' (' + r['reason'] + ')' if r['reason'] else ''}"
+                  f" [{dt:.0f} s]", flush=True)
+        elif r["verdict"] == "fail":
+            print(f"case {name}: FAIL {r['reason']} [{dt:.0f} s]", flush=True)
+            failures.append(name)
+        else:
+            print(f"case {name}: FAIL error: {r['reason']} [{dt:.0f} s]", flush=True)
+            print("\n".join("    " + ln for ln in r.get("trace", "").strip().splitlines()[-8:]))
+            failures.append(name)
+            broken.append(name)
+    print(f"logic: {len(failures)} failed: {', '.join(failures) or 'none'}; "
+          f"{time.monotonic() - t0:.0f} s")
+    if broken:
+        print(f"logic: could not run: {', '.join(broken)}")
+    print(f"failures = {len(failures)}")
+    if work_ctx is not None:
+        work_ctx.cleanup()
+    return 1 if (broken or a.stub_plant or a.k) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
