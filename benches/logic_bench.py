@@ -102,7 +102,7 @@ def main():
         try:
             runner.test(test_module="run_case", hdl_toplevel=TOP, build_dir=build,
                         test_dir=case_dir, log_file=case_dir / "sim.log",
-                        results_xml=str(case_dir / "results.xml"))
+                        results_xml=str(case_dir / "results.xml"), seed=1)
         except (SystemExit, Exception) as exc:
             print(f"logic: {name}: simulator stopped ({type(exc).__name__}: {exc})")
         dt = time.monotonic() - tc

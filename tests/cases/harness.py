@@ -58,6 +58,7 @@ class Bench:
         self.apb = Apb(dut)
         self.plant = None
         self.t_early_ps = T_EARLY_PS
+        self.early_force = None    # 0 or 1: `early` held there instead of the plant's
         self.k = 0                 # rising reference edges since the loop started
         self.trace = []            # (k, out, res) per cycle while keep_trace
         self.keep_trace = False
@@ -67,6 +68,8 @@ class Bench:
         self.ref_running = False
         self._stop = None          # (dt_s, phase_s, runt_s) requested
         self._ref_back = Event()
+        self._stopped = Event()
+        self.t_lost_ps = None
         self._edge = Event()
         self.out = None
         self.res = None
@@ -98,7 +101,11 @@ class Bench:
         self.trace = []
         await self.wait_cycles(reset_cycles)
         d.presetn.value = 1
-        await FallingEdge(d.refclk)
+        # the same pclk phase at every release, so runs after a reset repeat cycle for cycle
+        for _ in range(2 * T_PCLK_PS // T_REF_PS + 2):
+            await FallingEdge(d.refclk)
+            if (cocotb.utils.get_sim_time("ps") - PCLK_START_PS) % T_PCLK_PS < T_REF_PS // 2:
+                break
         await Timer(1000, unit="ps")
         d.rst_n.value = 1
         await FallingEdge(d.pclk)
@@ -155,8 +162,11 @@ class Bench:
             t_e = self.t_early_ps
             if t_e > 0:
                 await Timer(t_e, unit="ps")
+            if self.early_force is not None:
+                d.early.value = self.early_force
             if res is not None:
-                d.early.value = int(res["early"])
+                if self.early_force is None:
+                    d.early.value = int(res["early"])
                 d.q.value = int(res["q"]) & 0x3FF
                 d.f.value = int(res["f"]) & 0xFF
                 d.g.value = int(res["g"]) & 0xFF
@@ -170,6 +180,8 @@ class Bench:
         dt_s, phase_s, runt_s = self._stop
         self._stop = None
         self.ref_running = False
+        self.t_lost_ps = cocotb.utils.get_sim_time("ps") + SAMPLE_PS  # the edge that does not come
+        self._stopped.set()
         dt_ps = round(dt_s * 1e12)
         await Timer(dt_ps, unit="ps")
         if self.plant is not None:
@@ -219,10 +231,13 @@ class Bench:
         return None
 
     async def stop_ref(self, dt_s, phase_s, runt_s=100e-12):
-        """Ask the reference to stop before its next rising edge; returns at once."""
+        """The reference stops before its next rising edge (returns then, t_lost_ps set) for
+        dt_s; returns the event set when it is back."""
+        self._stopped = Event()
         self._stop = (dt_s, phase_s, runt_s)
-        ev = self._ref_back
-        return ev
+        back = self._ref_back
+        await self._stopped.wait()
+        return back
 
     # ------------------------------------------------------------------ registers
     async def write(self, name, value):
