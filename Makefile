@@ -1,6 +1,8 @@
 # siblingphase: set-up and the project's jobs. The sign-off command `signoff` must be on PATH.
 #   make loop CORNER=tt N=16   the whole transistor loop at one corner (through signoff sim)
 #   make blocks CORNER=tt      every block on transistors at one corner
+#   make model [CORNER=ss]     fit the phase-domain model on transistors (tt, ss and ff when no
+#                              CORNER is given), write model/params/<corner>.json, compare a step
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -10,6 +12,8 @@ CONFIG := signoff/siblingphase.toml
 STAMP  := build/.deps
 
 .PHONY: deps loop blocks test pytest logic signoff isf model bringup wireload datasheet clean
+
+MODEL_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 
 $(STAMP): requirements.txt
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -26,6 +30,9 @@ blocks: $(STAMP)
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
+model: $(STAMP)
+	$(PY) model/fit.py $(MODEL_CORNERS)
+
 logic: $(STAMP)
 	$(PY) tests/logic/run_logic.py
 
@@ -35,7 +42,7 @@ signoff: $(STAMP)
 test: pytest logic signoff
 
 # Targets of the specification that are not built yet; each stands in signoff/pending.
-isf model bringup wireload datasheet:
+isf bringup wireload datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:

@@ -1,0 +1,205 @@
+"""The model's figures: cold_start_us, relock_us, track_bw_mhz, step_err_pct."""
+
+import copy
+import math
+
+import numpy as np
+
+from model import loop
+from model.plant import Plant, wrap
+
+RATIOS = tuple(range(13, 20))
+PHASES = 200                     # starting phases across a ring period (S1, R3)
+COLD_MAX_CYCLES = 1500           # 6 us: twice the cold-start row
+HOLD_CHECK = 64                  # cycles locked at the end of a run
+RELOCK_FROM, RELOCK_TO = 16, 18
+BW_SIGMAS = (0.5e-12, 1e-12, 2e-12, 3e-12)   # decision noise until the ISF estimate exists (W3)
+BW_FREQS = (0.25e6, 0.35e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6)
+BW_AMP_LSB = 2.0                 # modulation of the free-running frequency, in DAC LSB
+BW_PERIODS = 6                   # modulation periods a frequency
+BW_MIN_CYCLES = 1500
+
+
+def default_ctrl(ratio):
+    """The controller mirror (model/ctrl.py) started at a ratio: CTRL enable, start, auto-relock."""
+    from model import ctrl as ctrl_mod   # noqa: PLC0415 (the mirror lands from the logic bench)
+    from model import regs as regs_mod   # noqa: PLC0415
+    start = getattr(regs_mod, "start_regs", None)
+    writes = start(ratio) if start else {"RATIO": ratio, "CTRL": {"enable": 1, "start": 1, "auto_relock": 1}}
+    return ctrl_mod.Ctrl(writes)
+
+
+def slips(e_s, period, start):
+    """Cycle slips from cycle `start` on: the edge error jumping by more than half a period."""
+    e = np.asarray(e_s[start:], float)
+    e = e[~np.isnan(e)]
+    return int(np.sum(np.abs(np.diff(e)) > period / 2)) if e.size > 1 else 0
+
+
+def lock_time(tr, t_ref):
+    """Seconds from the run's start to the lock that holds to its end (None: no lock)."""
+    lk = np.asarray(tr["locked"])
+    if lk.size == 0 or not lk[-1]:
+        return None
+    k = int(np.nonzero(lk == 0)[0][-1] + 1) if (lk == 0).any() else 0
+    return (k + 1) * t_ref
+
+
+def first_pulse(tr):
+    p = np.nonzero(np.asarray(tr["pulse"]))[0]
+    return int(p[0]) if p.size else None
+
+
+def locked_for(n):
+    def until(tr, k):
+        lk = tr["locked"]
+        return len(lk) >= n and all(lk[-n:])
+    return until
+
+
+def cold_start(params, make_ctrl=default_ctrl, ratios=RATIOS, phases=PHASES, seed=1,
+               sigma_e=None, max_cycles=COLD_MAX_CYCLES):
+    """Cold start to lock over ratios and starting phases: worst time, slips and failures."""
+    t_ref = 1.0 / params["f_ref_hz"]
+    t_ring = 1.0 / (params["fit_f_hz"])
+    worst, per_ratio, bad = 0.0, {}, []
+    total_slips = 0
+    for n in ratios:
+        wn = 0.0
+        for i in range(phases):
+            ph = i / phases * t_ring * 16.0 / n
+            pl = Plant(params, seed=seed + i, phase0=ph, sigma_e=sigma_e)
+            tr = loop.run(make_ctrl(n), pl, max_cycles, until=locked_for(HOLD_CHECK))
+            t = lock_time(tr, t_ref)
+            k0 = first_pulse(tr)
+            ns = slips(tr["e_s"], 1.0 / max(tr["f_hz"][-1], 1.0), k0 if k0 is not None else len(tr["e_s"]))
+            total_slips += ns
+            if t is None or ns:
+                bad.append((n, i, "no lock" if t is None else f"{ns} slips"))
+                continue
+            wn = max(wn, t)
+        per_ratio[n] = wn
+        worst = max(worst, wn)
+    return {"worst_s": worst, "per_ratio_s": per_ratio, "slips": total_slips, "failures": bad}
+
+
+def cold_start_us(params, **kw):
+    r = cold_start(params, **kw)
+    return math.inf if r["failures"] else r["worst_s"] * 1e6
+
+
+def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,
+           write=lambda c, name, v: c.write(name, v)):
+    """Lock at RELOCK_FROM, write RATIO = RELOCK_TO, time to lock again (worst over phases)."""
+    t_ref = 1.0 / params["f_ref_hz"]
+    t_ring = 1.0 / params["fit_f_hz"]
+    worst, bad = 0.0, []
+    for i in range(phases):
+        pl = Plant(params, seed=seed + i, phase0=i / phases * t_ring, sigma_e=sigma_e)
+        c = make_ctrl(RELOCK_FROM)
+        tr = loop.run(c, pl, COLD_MAX_CYCLES, until=locked_for(HOLD_CHECK))
+        if lock_time(tr, t_ref) is None:
+            bad.append((i, "no first lock"))
+            continue
+        write(c, "RATIO", RELOCK_TO)
+        tr2 = loop.run(c, pl, COLD_MAX_CYCLES, last=tr["last"], until=locked_for(HOLD_CHECK))
+        lk = np.asarray(tr2["locked"])
+        if not (lk == 0).any():
+            bad.append((i, "lock never fell after the ratio change"))
+            continue
+        t = lock_time(tr2, t_ref)
+        ns = slips(tr2["e_s"], 1.0 / max(tr2["f_hz"][-1], 1.0), first_pulse(tr2) or 0)
+        if t is None or ns:
+            bad.append((i, "no relock" if t is None else f"{ns} slips"))
+            continue
+        worst = max(worst, t)
+    return {"worst_s": worst, "failures": bad}
+
+
+def relock_us(params, **kw):
+    r = relock(params, **kw)
+    return math.inf if r["failures"] else r["worst_s"] * 1e6
+
+
+# ---------------------------------------------------------------- tracking bandwidth
+
+def lockin(x, fm, t_ref):
+    """Complex amplitude of x[k] at fm (one sample a reference cycle), over whole periods."""
+    x = np.asarray(x, float)
+    k = np.arange(x.size)
+    per = 1.0 / (fm * t_ref)
+    n = int(math.floor(x.size / per) * per) if x.size >= per else x.size
+    k, x = k[:n], x[:n] - x[:n].mean()
+    return 2.0 * np.mean(x * np.exp(-2j * np.pi * fm * t_ref * k))
+
+
+def minus3db(freqs, mags):
+    """First frequency where |H| falls below 1/sqrt(2) (log interpolation); NaN when never."""
+    lim = 1.0 / math.sqrt(2.0)
+    for i in range(1, len(freqs)):
+        if mags[i - 1] >= lim > mags[i]:
+            a, b = math.log(freqs[i - 1]), math.log(freqs[i])
+            u = (mags[i - 1] - lim) / (mags[i - 1] - mags[i])
+            return math.exp(a + u * (b - a))
+    return float("nan")
+
+
+def bw_cycles(fm, t_ref):
+    return max(BW_MIN_CYCLES, int(BW_PERIODS / (fm * t_ref)))
+
+
+def dac_response(plant, ctrl, last, fm, amp_rel, t_ref, gain_hz):
+    """|H(fm)|: the DAC's frequency swing against a modulation of the free-running frequency."""
+    pl = copy.deepcopy(plant)
+    c = copy.deepcopy(ctrl)
+    t0 = pl.t
+    pl.fmod = lambda t: amp_rel * math.sin(2 * math.pi * fm * (t - t0))
+    n = bw_cycles(fm, t_ref)
+    tr = loop.run(c, pl, n, last=last)
+    dac_hz = np.asarray(tr["dac"], float) * gain_hz
+    mod_hz = amp_rel * np.asarray(tr["f_hz"]).mean()
+    return abs(lockin(dac_hz, fm, t_ref)) / mod_hz
+
+
+def track_bw(params, make_ctrl=default_ctrl, sigmas=BW_SIGMAS, freqs=BW_FREQS, ratio=16, seed=7):
+    """-3 dB point of the DAC's response in the final gear, for each decision noise."""
+    t_ref = 1.0 / params["f_ref_hz"]
+    out = {}
+    for s in sigmas:
+        pl = Plant(params, seed=seed, sigma_e=s)
+        c = make_ctrl(ratio)
+        tr = loop.run(c, pl, COLD_MAX_CYCLES, until=locked_for(HOLD_CHECK))
+        if lock_time(tr, t_ref) is None:
+            out[s] = float("nan")
+            continue
+        tr2 = loop.run(c, pl, 600, last=tr["last"])          # into the final gear
+        band = tr2["band"][-1]
+        gain = pl.dac_gain(band)
+        amp = BW_AMP_LSB * gain / tr2["f_hz"][-1]
+        mags = [dac_response(pl, c, tr2["last"], fm, amp, t_ref, gain) for fm in freqs]
+        out[s] = minus3db(freqs, mags)
+    return out
+
+
+def track_bw_mhz(params, **kw):
+    """The worst over the decision noise: the bandwidth farthest (in ratio) from the row's
+    geometric centre, sqrt(2) MHz; NaN when any has none."""
+    bws = track_bw(params, **kw)
+    vals = [v / 1e6 for v in bws.values()]
+    if any(math.isnan(v) for v in vals):
+        return float("nan")
+    return max(vals, key=lambda v: abs(math.log(v / math.sqrt(2.0))))
+
+
+# ---------------------------------------------------------------- the phase step
+
+def step_err_pct(params, e_tran, band, dac, n, k0=0):
+    """max_k |e_model - e_tran| / |e_tran[0]|, the model started from the transistor's e at the
+    step (e_tran[k0]), codes held, injection every cycle."""
+    et = np.asarray(e_tran[k0:], float)
+    pl = Plant(params, seed=1, sigma_e=0.0)
+    em = pl.free_settle(et[0], band, dac, n, len(et) - 1)
+    return float(np.max(np.abs(em - et)) / abs(et[0]) * 100), em, et
+
+
+__all__ = ["cold_start_us", "relock_us", "track_bw_mhz", "step_err_pct", "wrap"]

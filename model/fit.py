@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Fit the phase-domain model's parameters to transistor runs of the analog top at one corner."""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import decks  # noqa: E402
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+import sib_bench as sb  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+from model import plant as plant_mod  # noqa: E402
+
+N_FIT = 16                 # the ratio of the fit: 4 GHz
+BAND_RUN = dict(tstop=8e-9, window=3e-9, tmax=2e-12)   # the blocks bench's band runs
+SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=1.25e-12)
+TMAX = 1.25e-12            # walk and step runs: the settled code's own step
+WALK_GAP = 5               # ring periods between walk edges
+WALK_ON = (64, 1.0 / 16)   # edges, walk a step (ring periods): must beat the late side's pull
+WALK_OFF = (50, 1.0 / 48)  # no pull: one lap and a little more
+REF_HIGH = 0.25e-9         # walk reference pulse width
+HARMONICS = 8              # Fourier terms of P over the ring period
+STEP_PRE = 6               # step run: cycles of injection before the step
+STEP_AFTER = 12            # cycles watched after the step
+STROBE_CODES = (0, 16, 32, 48, 63)
+TEMP_COEFF = -0.0008       # ring frequency per degree C: design review R7's estimate, not measured here
+
+# Tolerances of the blocks bench's fresh fit against the committed parameters (one place)
+TOL = {"band_hz_rel": 0.005, "strobe_step_rel": 0.10, "bias_settle_rel": 0.25}
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def git_commit():
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        return out + ("-dirty" if dirty else "")
+    except OSError:
+        return "unknown"
+
+
+# ---------------------------------------------------------------- transistor runs
+
+def band_curves(base):
+    """Every band at d = 0 and 1023 from the settled base state (as the blocks bench runs them)."""
+    codes = [(b, d) for b in range(16) for d in (0, 1023)]
+    f = sb.pmap(lambda bd: sb.osc(*bd, state=base["snap"], **BAND_RUN)["f"], codes)
+    res = dict(zip(codes, f))
+    return [res[(b, 0)] for b in range(16)], [res[(b, 1023)] for b in range(16)]
+
+
+def walk_edges(t_ring, x0, n_edges, step):
+    """Reference edges every WALK_GAP ring periods less `step` periods: the ring edge after each
+    edge walks `step` of a period later against it (x grows), starting near x0 after the first."""
+    t_first = 2 * t_ring - x0 + 0.6e-9
+    s = (WALK_GAP - step) * t_ring
+    return [t_first + j * s for j in range(n_edges)]
+
+
+def walk_pwl(vdd, edges):
+    h = decks.REF_EDGE / 2
+    pts = [(0.0, 0.0)]
+    for tr in edges:
+        pts += [(tr - h, 0.0), (tr + h, vdd), (tr + REF_HIGH - h, vdd), (tr + REF_HIGH + h, 0.0)]
+    return "Vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+def walk_body(vdd, band, dac, state, edges, inj_en):
+    """The analog top, static codes, sync held high (every reference edge is inside the window):
+    each reference edge injects when inj_en."""
+    L = [f"Vdd vdd 0 {vdd}", walk_pwl(vdd, edges), "Rref refsrc ref 50"]
+    L += decks.top_instance()
+    L += decks.static_codes(vdd, band, dac, N_FIT, 32, inj_en=inj_en, sync=1)
+    L.append(decks.ic_lines(state))
+    L.append(decks.OPTIONS)
+    tstop = edges[-1] + 1.2e-9
+    L.append(f".tran 1p {tstop:.6e} 0 {TMAX:.4g}")
+    L += [".control", "set filetype=binary", "save v(xtop.p0) v(xtop.p4) v(early) v(ref)", "run",
+          "write walk.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def walk(sc, name, edges, inj_en):
+    state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}
+    body = walk_body(sb.vdd(), sc["band"], sc["dac"], state, edges, inj_en)
+    _, info = ngrun.run(name, body, extra_includes=sb.TOP, quiet=False)
+    w = measure.read_raw(info["folder"] / "walk.raw")
+    return w, info
+
+
+def walk_shifts(w, edges, t_ring, x_c):
+    """Per reference edge: x (the free-running edge nearest ref + x_c, against the reference,
+    from the settled crossings before it) and the phase shift it caused (s, positive earlier),
+    from the settled crossings between edges on a common period."""
+    t = w["time"]
+    tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
+    edges = np.asarray(edges)
+    gaps = []
+    for j in range(len(edges)):
+        lo = edges[j] + x_c + 1.6 * t_ring
+        hi = (edges[j + 1] if j + 1 < len(edges) else t[-1]) + x_c - 0.6 * t_ring
+        gaps.append(tc[(tc > lo) & (tc < hi)])
+    d = np.concatenate([np.diff(g) for g in gaps if g.size > 1])
+    if d.size < 10:
+        raise BenchError("walk: too few settled crossings between reference edges")
+    period = float(np.median(d))
+    off = [float(np.mean(g - np.round((g - g[0]) / period) * period)) if g.size else np.nan for g in gaps]
+    lo0 = edges[0] + x_c - 2.5 * t_ring
+    g0 = tc[(tc > edges[0] - 6 * t_ring) & (tc < lo0 + 2 * t_ring)]
+    off0 = float(np.mean(g0 - np.round((g0 - g0[0]) / period) * period))
+    prev = [off0] + off[:-1]
+    x, s = [], []
+    for j, tr in enumerate(edges):
+        a, b = prev[j], off[j]
+        if np.isnan(a) or np.isnan(b):
+            continue
+        n = np.round((tr + x_c - a) / period)
+        x.append(a + n * period - tr)
+        dd = (a - b) / period
+        s.append((dd - np.round(dd)) * period)
+    return np.array(x), np.array(s), period
+
+
+def fourier_fit(x, y, period, h=HARMONICS):
+    """Least-squares periodic fit y(x) = a0 + sum a_k cos + b_k sin; returns coefficients."""
+    w = 2 * np.pi * np.asarray(x) / period
+    cols = [np.ones_like(w)]
+    for k in range(1, h + 1):
+        cols += [np.cos(k * w), np.sin(k * w)]
+    A = np.vstack(cols).T
+    c, *_ = np.linalg.lstsq(A, np.asarray(y), rcond=None)
+    return c
+
+
+def fourier_eval(c, x, period, deriv=False):
+    w = 2 * np.pi * np.asarray(x, float) / period
+    h = (len(c) - 1) // 2
+    out = np.zeros_like(w) if deriv else np.full_like(w, c[0])
+    for k in range(1, h + 1):
+        a, b = c[2 * k - 1], c[2 * k]
+        if deriv:
+            out += (2 * np.pi * k / period) * (-a * np.sin(k * w) + b * np.cos(k * w))
+        else:
+            out += a * np.cos(k * w) + b * np.sin(k * w)
+    return out
+
+
+def strobe_table():
+    out = sb.strobe_delays(list(STROBE_CODES))
+    return [out[c]["strobe_delay"] for c in STROBE_CODES], out[32]
+
+
+def bias_settle():
+    figs, _ = ngrun.run("model_bias", (ROOT / "benches" / "bias.cir").read_text(),
+                        want=("settle_ns", "settle_iring_ns"), quiet=True)
+    return max(figs["settle_ns"], figs["settle_iring_ns"]) * 1e-9
+
+
+def step_body(vdd, sc, state, edges, k_step):
+    """Injection settling after a delay step of the reference; codes held (tracking frozen), sync
+    high over the first reference edge and falling 30 ps after it while the reference is high."""
+    L = [f"Vdd vdd 0 {vdd}", decks.ref_pwl(vdd, edges).replace("Vref ref 0", "Vref refsrc 0"),
+         "Rref refsrc ref 50"]
+    L += decks.top_instance()
+    L += [ln for ln in decks.static_codes(vdd, sc["band"], sc["dac"], N_FIT, 32, inj_en=1, sync=0)
+          if not ln.startswith("Vc_sync ")]
+    ts = edges[0] + 30e-12
+    L.append(f"Vc_sync sync 0 PWL(0 {vdd} {ts:.6e} {vdd} {ts + 10e-12:.6e} 0)")
+    L.append(decks.ic_lines(state))
+    L.append(decks.OPTIONS)
+    L.append(f".tran 1p {edges[-1] + 0.6e-9:.6e} 0 {TMAX:.4g}")
+    L += [".control", "set filetype=binary", "save v(xtop.p0) v(xtop.p4) v(xtop.inj) v(ref)", "run",
+          "write step.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def step_run(sc, zp, t_ring):
+    """The transistor phase step: e[k] from the step edge on (e_tran[0] is the first edge after it)."""
+    n = STEP_PRE + STEP_AFTER + 1
+    step = decks.T_REF / N_FIT / 12.0
+    edges = sb.ref_edges(t_ring, zp, 0.0, n, STEP_PRE, step)
+    state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}
+    _, info = ngrun.run("model_step", step_body(sb.vdd(), sc, state, edges, STEP_PRE),
+                        extra_includes=sb.TOP, quiet=False)
+    w = measure.read_raw(info["folder"] / "step.raw")
+    tc = measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"])
+    e = measure.phase_errors(tc, np.array(edges), zp, t_ring)
+    pulses = measure.crossings(w["time"], w["v(xtop.inj)"], sb.vdd() / 2)
+    return e, edges, pulses.size, info
+
+
+# ---------------------------------------------------------------- the fit
+
+def settled_code(lo, hi, base):
+    """Band and code nearest N_FIT x f_ref (nearer of the bands that bracket it), then one
+    settled run there from the base state."""
+    target = N_FIT / decks.T_REF
+    ok = [b for b in range(16) if lo[b] <= target <= hi[b]]
+    if not ok:
+        raise BenchError(f"no band reaches {target/1e9:.3f} GHz")
+    band = min(ok, key=lambda b: abs((target - lo[b]) / (hi[b] - lo[b]) - 0.5))
+    slope = (hi[band] - lo[band]) / 1023
+    d = int(round((target - lo[band]) / slope))
+    a = sb.osc(band, d, state=base["snap"], tag="_model_settle", full=True, **SETTLE_RUN)
+    note(f"band {band} d={d}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+    return {"band": band, "dac": d, "f": a["f"], "f_before": a["f_before"], "snap": a["snap"],
+            "f_short": lo[band] + slope * d}
+
+
+def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
+    """P(e) over the whole period: the shift with injection less the mean shift of a reference
+    edge without it (the free-running frequency is measured with the reference running, so it
+    already holds that mean)."""
+    c_on = fourier_fit(x_on, s_on, period)
+    c_off = fourier_fit(x_off, s_off, period, h=min(HARMONICS, max(1, len(x_off) // 6)))
+    mean_off = c_off[0]
+    grid = x_c + period * (np.arange(721) / 720 - 0.5)
+    p = fourier_eval(c_on, grid, period) - mean_off
+    dp = fourier_eval(c_on, grid, period, deriv=True)
+    roots = [i for i in range(720) if p[i] <= 0 < p[i + 1] and dp[i] > 0]
+    if not roots:
+        raise BenchError("the injection's phase response has no stable zero over the period")
+    i = min(roots, key=lambda i: abs(grid[i] - x_c))
+    zp = float(grid[i] - p[i] * (grid[i + 1] - grid[i]) / (p[i + 1] - p[i]))
+    beta = float(fourier_eval(c_on, [zp], period, deriv=True)[0])
+    e = period * (np.arange(64) / 64 - 0.5)
+    pe = fourier_eval(c_on, zp + e, period) - mean_off
+    res = np.asarray(s_on) - fourier_eval(c_on, x_on, period)
+    return {"zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off),
+            "rms_resid": float(np.sqrt(np.mean(res ** 2)))}
+
+
+def measure_corner(corner, with_step=True):
+    os.environ["SIGNOFF_CORNER"] = corner
+    t0 = time.time()
+    cpu = {}
+
+    def add(tag, info):
+        cpu[tag] = cpu.get(tag, 0.0) + info["cpu_s"]
+    note(f"model fit at {corner}, vdd = {sb.vdd()} V")
+    sb.seed_op()
+    base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
+                  tag="_settle", full=True)
+    note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled")
+    lo, hi = band_curves(base)
+    for b in range(16):
+        note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
+    sc = settled_code(lo, hi, base)
+    sdel, s32 = strobe_table()
+    x_c = s32["inj_delay"] + s32["inj_width"] / 2             # the pulse's centre
+    t_ring = 1.0 / sc["f"]
+    on_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_ON[0], WALK_ON[1])
+    off_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_OFF[0], WALK_OFF[1])
+    (w_on, i_on), (w_off, i_off) = sb.pmap(lambda a: walk(sc, *a),
+                                           [("model_walk_on", on_edges, 1), ("model_walk_off", off_edges, 0)])
+    x_on, s_on, per_on = walk_shifts(w_on, on_edges, t_ring, x_c)
+    x_off, s_off, per_off = walk_shifts(w_off, off_edges, t_ring, x_c)
+    early = measure.sample_at(w_off["time"], w_off["v(early)"],
+                              np.array(off_edges[1:] + [off_edges[-1] + 1e-9]) - 0.05e-9) > sb.vdd() / 2
+    note(f"walk: {len(x_on)} edges with injection, {len(x_off)} without; period {per_on*1e12:.2f} / "
+         f"{per_off*1e12:.2f} ps")
+    meas = {"corner": corner, "lo": lo, "hi": hi, "base_f": base["f"], "sc": sc,
+            "strobe_codes": list(STROBE_CODES), "strobe_delays": sdel, "x_c": x_c,
+            "walk_on": (x_on.tolist(), s_on.tolist()), "walk_off": (x_off.tolist(), s_off.tolist()),
+            "early_off": early[: len(x_off)].astype(int).tolist(), "period_walk": per_on,
+            "bias_settle": bias_settle()}
+    meas["fit"] = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
+    if with_step:
+        e, edges, npulse, info = step_run(sc, meas["fit"]["zp"], t_ring)
+        meas["step_e"] = e.tolist()
+        meas["step_pulses"] = npulse
+    meas["wall_s"] = time.time() - t0
+    return meas
+
+
+def threshold(x_off, early, x_c, period):
+    """The detector's threshold: x where decisions go from early (edge before it) to late,
+    nearest the pulse's centre; halfway between the two walk points around it."""
+    xs = np.asarray(x_off)
+    ea = np.asarray(early)
+    order = np.argsort(xs)
+    xs, ea = xs[order], ea[order]
+    cands = [(xs[i] + xs[i + 1]) / 2 for i in range(len(xs) - 1) if ea[i] == 1 and ea[i + 1] == 0]
+    if not cands:
+        raise BenchError("the detector's decisions never change from early to late across the walk")
+    thr = min(cands, key=lambda v: abs(v - x_c))
+    res = float(np.max(np.diff(xs))) if len(xs) > 1 else period
+    return float(thr), res
+
+
+def params_from(meas, command):
+    fit = meas["fit"]
+    sc = meas["sc"]
+    k = sc["f"] / sc["f_short"]                 # settled against short-run frequency at the code
+    thr, thr_res = threshold(meas["walk_off"][0], meas["early_off"], meas["x_c"], meas["period_walk"])
+    return {
+        "generated": "model/fit.py: do not edit by hand",
+        "command": command,
+        "commit": git_commit(),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "runs": ("analog top sib_ilcm on transistors at this corner: settled band 8 d=512 (40 ns); every "
+                 "band at d=0 and 1023 (8 ns from it); a settled run at the 4 GHz code (24 ns); reference "
+                 "edges walked across the ring period with sync high, injection on and off; strobe delay "
+                 "of sib_pulsegen alone at codes 0, 16, 32, 48, 63; benches/bias.cir"),
+        "corner": meas["corner"],
+        "f_ref_hz": 1.0 / decks.T_REF,
+        "band_lo_hz": meas["lo"], "band_hi_hz": meas["hi"],
+        "settle_gain": k,
+        "dac_codes": [0, 1023],
+        "fit_band": sc["band"], "fit_dac": sc["dac"], "fit_f_hz": sc["f"],
+        "p_period_s": meas["period_walk"],
+        "p_e_s": [float(v) for v in fit["e"]], "p_s": [float(v) for v in fit["p"]],
+        "zero_pull_s": fit["zp"], "beta": fit["beta"],
+        "p_max_early_s": float(-min(fit["p"])), "p_max_late_s": float(max(fit["p"])),
+        "p_fit_rms_s": fit["rms_resid"], "p_ref_mean_off_s": fit["mean_off"],
+        "strobe_codes": meas["strobe_codes"], "strobe_delay_s": meas["strobe_delays"],
+        "threshold_code32_s": thr, "threshold_resolution_s": thr_res,
+        "sigma_e_s": 1.0e-12,
+        "bias_settle_s": meas["bias_settle"],
+        "temp_coeff_per_c": TEMP_COEFF,
+        "tolerances": TOL,
+    }
+
+
+def compare_step(params, e_tran):
+    """step_err_pct: the model started from the transistor's e at the step, codes held."""
+    e_tran = np.asarray(e_tran)
+    k0 = STEP_PRE
+    et = e_tran[k0:]
+    pl = plant_mod.Plant(params, seed=1, sigma_e=0.0)
+    em = pl.free_settle(et[0], params["fit_band"], params["fit_dac"], N_FIT, len(et) - 1)
+    err = float(np.max(np.abs(em - et)) / abs(et[0]) * 100)
+    return err, em, et
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    a = ap.parse_args()
+    rc = 0
+    for c in a.corners:
+        try:
+            meas = measure_corner(c)
+            p = params_from(meas, f"make model CORNER={c}")
+            dst = ROOT / "model" / "params" / f"{c}.json"
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            (ROOT / "build").mkdir(exist_ok=True)
+            (ROOT / "build" / f"model_meas_{c}.json").write_text(json.dumps(meas, indent=1, default=float))
+            dst.write_text(json.dumps(p, indent=1) + "\n")
+            print(f"wrote model/params/{c}.json")
+            print(f"beta = {p['beta']:.3f}")
+            print(f"zero_pull_ps = {p['zero_pull_s']*1e12:.2f}")
+            print(f"p_max_early_ps = {p['p_max_early_s']*1e12:.2f}")
+            print(f"p_max_late_ps = {p['p_max_late_s']*1e12:.2f}")
+            print(f"threshold_code32_ps = {p['threshold_code32_s']*1e12:.2f}")
+            err, em, et = compare_step(p, meas["step_e"])
+            note("e_tran (ps): " + " ".join(f"{v*1e12:.2f}" for v in et))
+            note("e_model (ps): " + " ".join(f"{v*1e12:.2f}" for v in em))
+            print(f"step_err_pct = {err:.2f}")
+            print(f"model_fit_wall_s = {meas['wall_s']:.0f}")
+        except (BenchError, ValueError, OSError) as exc:
+            print(f"# FAILED at {c}: {exc}", flush=True)
+            rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())
