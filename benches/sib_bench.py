@@ -492,8 +492,17 @@ def bench_blocks():
             fig(f"{b}_{k}", v)
         note(f"{b}: {info['transistors']} transistors, {info['timepoints']} time points, "
              f"{info['cpu_s']:.1f} s CPU (the last analysis of its deck)")
+    model_figures(base, lo, hi)
     if failed:
         raise BenchError("block benches that failed at this corner: " + ", ".join(failed))
+
+
+def model_figures(base, lo, hi):
+    """The phase-domain model: this run's fresh fit against model/params/<corner>.json (fails
+    beyond model/fit.py's TOL), then the model's figures with the committed parameters."""
+    sys.path.insert(0, str(ROOT))
+    from model import check  # noqa: PLC0415
+    check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"))
 
 
 def main():

@@ -67,7 +67,7 @@ def cold_start(params, make_ctrl=default_ctrl, ratios=RATIOS, phases=PHASES, see
     for n in ratios:
         wn = 0.0
         for i in range(phases):
-            ph = i / phases * t_ring * 16.0 / n
+            ph = i / phases * t_ring
             pl = Plant(params, seed=seed + i, phase0=ph, sigma_e=sigma_e)
             tr = loop.run(make_ctrl(n), pl, max_cycles, until=locked_for(HOLD_CHECK))
             t = lock_time(tr, t_ref)
@@ -184,7 +184,10 @@ def track_bw(params, make_ctrl=default_ctrl, sigmas=BW_SIGMAS, freqs=BW_FREQS, r
 def track_bw_mhz(params, **kw):
     """The worst over the decision noise: the bandwidth farthest (in ratio) from the row's
     geometric centre, sqrt(2) MHz; NaN when any has none."""
-    bws = track_bw(params, **kw)
+    return track_bw_mhz_of(track_bw(params, **kw))
+
+
+def track_bw_mhz_of(bws):
     vals = [v / 1e6 for v in bws.values()]
     if any(math.isnan(v) for v in vals):
         return float("nan")

@@ -22,24 +22,26 @@ import ngrun  # noqa: E402
 import sib_bench as sb  # noqa: E402
 from ngrun import BenchError  # noqa: E402
 
-from model import plant as plant_mod  # noqa: E402
+from model import figures  # noqa: E402
 
 N_FIT = 16                 # the ratio of the fit: 4 GHz
 BAND_RUN = dict(tstop=8e-9, window=3e-9, tmax=2e-12)   # the blocks bench's band runs
-SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=1.25e-12)
-TMAX = 1.25e-12            # walk and step runs: the settled code's own step
+SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=2e-12)
+TMAX = 2e-12               # walk and step runs: the settled code's own step (a code holds at its step)
 WALK_GAP = 5               # ring periods between walk edges
-WALK_ON = (64, 1.0 / 16)   # edges, walk a step (ring periods): must beat the late side's pull
-WALK_OFF = (50, 1.0 / 48)  # no pull: one lap and a little more
+WALK_ON = (48, 1.0 / 8)    # edges, walk a step (ring periods): must beat the late side's pull
+WALK_OFF = (33, 1.0 / 32)  # no pull: one lap
 REF_HIGH = 0.25e-9         # walk reference pulse width
 HARMONICS = 8              # Fourier terms of P over the ring period
-STEP_PRE = 6               # step run: cycles of injection before the step
-STEP_AFTER = 12            # cycles watched after the step
+RIDGE = 1e-5              # smoothness weight of the Fourier fit (per point, times k^4)
+BETA_EDGES = 10           # injection settling from 15 ps early at band 8, d = 512 (the blocks bench's check)
+STEP_PRE = 4               # step run: cycles of injection before the step
+STEP_AFTER = 10            # cycles watched after the step
 STROBE_CODES = (0, 16, 32, 48, 63)
 TEMP_COEFF = -0.0008       # ring frequency per degree C: design review R7's estimate, not measured here
 
 # Tolerances of the blocks bench's fresh fit against the committed parameters (one place)
-TOL = {"band_hz_rel": 0.005, "strobe_step_rel": 0.10, "bias_settle_rel": 0.25}
+TOL = {"band_hz_rel": 0.005, "beta_rel": 0.10, "strobe_step_rel": 0.10, "bias_settle_rel": 0.25}
 
 
 def note(text):
@@ -70,7 +72,7 @@ def band_curves(base):
 def walk_edges(t_ring, x0, n_edges, step):
     """Reference edges every WALK_GAP ring periods less `step` periods: the ring edge after each
     edge walks `step` of a period later against it (x grows), starting near x0 after the first."""
-    t_first = 2 * t_ring - x0 + 0.6e-9
+    t_first = (math.ceil(0.6e-9 / t_ring) + 2) * t_ring - x0
     s = (WALK_GAP - step) * t_ring
     return [t_first + j * s for j in range(n_edges)]
 
@@ -139,6 +141,17 @@ def walk_shifts(w, edges, t_ring, x_c):
     return np.array(x), np.array(s), period
 
 
+def beta_check(base, x_c):
+    """Injection settling from the settled band 8, d = 512 state: edges every WALK_GAP ring
+    periods, the first 15 ps before the pulse's centre; beta from a first-order fit of x."""
+    t_ring = 1.0 / base["f"]
+    edges = walk_edges(t_ring, x_c - 15e-12, BETA_EDGES, 0.0)
+    w, info = walk({"band": 8, "dac": 512, "snap": base["snap"]}, "model_beta", edges, 1)
+    x, _, _ = walk_shifts(w, edges, t_ring, x_c)
+    beta, x_ss = measure.fit_first_order(x)
+    return float(beta), float(x_ss), info
+
+
 def fourier_fit(x, y, period, h=HARMONICS):
     """Least-squares periodic fit y(x) = a0 + sum a_k cos + b_k sin; returns coefficients."""
     w = 2 * np.pi * np.asarray(x) / period
@@ -146,7 +159,10 @@ def fourier_fit(x, y, period, h=HARMONICS):
     for k in range(1, h + 1):
         cols += [np.cos(k * w), np.sin(k * w)]
     A = np.vstack(cols).T
-    c, *_ = np.linalg.lstsq(A, np.asarray(y), rcond=None)
+    # a light smoothness penalty on the higher harmonics keeps the fit tame where the walk
+    # left gaps (the early side, which the pull crosses fast)
+    pen = np.concatenate([[0.0], np.repeat([k ** 4 for k in range(1, h + 1)], 2)]) * RIDGE * len(w)
+    c = np.linalg.solve(A.T @ A + np.diag(pen), A.T @ np.asarray(y))
     return c
 
 
@@ -161,6 +177,12 @@ def fourier_eval(c, x, period, deriv=False):
         else:
             out += a * np.cos(k * w) + b * np.sin(k * w)
     return out
+
+
+def pulse_centre():
+    figs, _ = ngrun.run("model_strobe_t32", decks.strobe_body(sb.vdd(), 32),
+                        want=("strobe_delay", "inj_delay", "inj_width"), quiet=True)
+    return figs["inj_delay"] + figs["inj_width"] / 2
 
 
 def strobe_table():
@@ -229,6 +251,11 @@ def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
     """P(e) over the whole period: the shift with injection less the mean shift of a reference
     edge without it (the free-running frequency is measured with the reference running, so it
     already holds that mean)."""
+    xs = np.sort(np.mod(np.asarray(x_on) - x_c, period))
+    gap = float(np.max(np.diff(np.concatenate([xs, [xs[0] + period]]))))
+    if gap > period / 6:
+        raise BenchError(f"the injection walk left a gap of {gap/period:.2f} of the period (it stalled "
+                         "where the pull matches the walk's step)")
     c_on = fourier_fit(x_on, s_on, period)
     c_off = fourier_fit(x_off, s_off, period, h=min(HARMONICS, max(1, len(x_off) // 6)))
     mean_off = c_off[0]
@@ -244,7 +271,7 @@ def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
     e = period * (np.arange(64) / 64 - 0.5)
     pe = fourier_eval(c_on, zp + e, period) - mean_off
     res = np.asarray(s_on) - fourier_eval(c_on, x_on, period)
-    return {"zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off),
+    return {"zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off), "gap": gap / period,
             "rms_resid": float(np.sqrt(np.mean(res ** 2)))}
 
 
@@ -261,6 +288,9 @@ def measure_corner(corner, with_step=True):
                   tag="_settle", full=True)
     note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled")
     lo, hi = band_curves(base)
+    x_c0 = pulse_centre()
+    bchk, x_ss, _ = beta_check(base, x_c0)
+    note(f"beta check at band 8, d=512: {bchk:.3f} (settles {x_ss*1e12:.2f} ps after the reference)")
     for b in range(16):
         note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
     sc = settled_code(lo, hi, base)
@@ -281,7 +311,7 @@ def measure_corner(corner, with_step=True):
             "strobe_codes": list(STROBE_CODES), "strobe_delays": sdel, "x_c": x_c,
             "walk_on": (x_on.tolist(), s_on.tolist()), "walk_off": (x_off.tolist(), s_off.tolist()),
             "early_off": early[: len(x_off)].astype(int).tolist(), "period_walk": per_on,
-            "bias_settle": bias_settle()}
+            "bias_settle": bias_settle(), "beta_check": bchk, "beta_check_xc": x_c0}
     meas["fit"] = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
     if with_step:
         e, edges, npulse, info = step_run(sc, meas["fit"]["zp"], t_ring)
@@ -335,35 +365,40 @@ def params_from(meas, command):
         "threshold_code32_s": thr, "threshold_resolution_s": thr_res,
         "sigma_e_s": 1.0e-12,
         "bias_settle_s": meas["bias_settle"],
+        "beta_check": meas["beta_check"], "beta_check_xc_s": meas["beta_check_xc"],
         "temp_coeff_per_c": TEMP_COEFF,
         "tolerances": TOL,
     }
 
 
-def compare_step(params, e_tran):
-    """step_err_pct: the model started from the transistor's e at the step, codes held."""
-    e_tran = np.asarray(e_tran)
-    k0 = STEP_PRE
-    et = e_tran[k0:]
-    pl = plant_mod.Plant(params, seed=1, sigma_e=0.0)
-    em = pl.free_settle(et[0], params["fit_band"], params["fit_dac"], N_FIT, len(et) - 1)
-    err = float(np.max(np.abs(em - et)) / abs(et[0]) * 100)
-    return err, em, et
+def to_json(x):
+    if isinstance(x, np.ndarray):
+        return x.tolist()
+    if isinstance(x, (np.floating, np.integer, np.bool_)):
+        return x.item()
+    raise TypeError(type(x))
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    ap.add_argument("--refit", action="store_true",
+                    help="fit again from build/model_meas_<corner>.json (the last runs) without simulating")
     a = ap.parse_args()
     rc = 0
     for c in a.corners:
         try:
-            meas = measure_corner(c)
+            saved = ROOT / "build" / f"model_meas_{c}.json"
+            if a.refit:
+                meas = json.loads(saved.read_text())
+                meas["fit"] = fit_walk(*meas["walk_on"], *meas["walk_off"], meas["period_walk"], meas["x_c"])
+            else:
+                meas = measure_corner(c)
+                saved.parent.mkdir(parents=True, exist_ok=True)
+                saved.write_text(json.dumps(meas, indent=1, default=to_json))
             p = params_from(meas, f"make model CORNER={c}")
             dst = ROOT / "model" / "params" / f"{c}.json"
             dst.parent.mkdir(parents=True, exist_ok=True)
-            (ROOT / "build").mkdir(exist_ok=True)
-            (ROOT / "build" / f"model_meas_{c}.json").write_text(json.dumps(meas, indent=1, default=float))
             dst.write_text(json.dumps(p, indent=1) + "\n")
             print(f"wrote model/params/{c}.json")
             print(f"beta = {p['beta']:.3f}")
@@ -371,7 +406,7 @@ def main():
             print(f"p_max_early_ps = {p['p_max_early_s']*1e12:.2f}")
             print(f"p_max_late_ps = {p['p_max_late_s']*1e12:.2f}")
             print(f"threshold_code32_ps = {p['threshold_code32_s']*1e12:.2f}")
-            err, em, et = compare_step(p, meas["step_e"])
+            err, em, et = figures.step_err_pct(p, meas["step_e"], p["fit_band"], p["fit_dac"], N_FIT, STEP_PRE)
             note("e_tran (ps): " + " ".join(f"{v*1e12:.2f}" for v in et))
             note("e_model (ps): " + " ".join(f"{v*1e12:.2f}" for v in em))
             print(f"step_err_pct = {err:.2f}")

@@ -56,7 +56,12 @@ class Plant:
         self.p_period = float(p["p_period_s"])
         self.p_e = np.asarray(p["p_e_s"], float)
         self.p_v = np.asarray(p["p_s"], float)
+        self.p_de = float(self.p_e[1] - self.p_e[0])
+        if not np.allclose(np.diff(self.p_e), self.p_de) or abs(len(self.p_e) * self.p_de - self.p_period) > 1e-3 * self.p_de:
+            raise ValueError("p_e_s must be a uniform grid over one period")
+        self.p_ext = np.concatenate([self.p_v, [self.p_v[0]]]).tolist()
         self.zp = float(p["zero_pull_s"])
+        self._thr = {}
         self.codes = np.asarray(p["strobe_codes"], float)
         self.delays = np.asarray(p["strobe_delay_s"], float)
         self.thr32 = float(p["threshold_code32_s"])
@@ -69,8 +74,8 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.t = 0.0
         self.t_bias = None                            # when bias_en rose
-        f0 = self.band_freq(8, 512)
-        self.phi = -phase0 * f0                        # edge phase0 after the first zero-pull point
+        f0 = float(p.get("fit_f_hz", self.band_freq(8, 512)))
+        self.phi = -phase0 * f0                        # phase0: seconds of a ring period at the fit's code
         self.due = None                                # ring edge (integer phase) the window is due on
         self.gate = 0                                  # counter gate (cnt_en at the last edge)
         self.n_edges = 0
@@ -105,15 +110,17 @@ class Plant:
         (the same response in phase)."""
         T = 1.0 / f
         r = T / self.p_period
-        x = wrap(e / r, self.p_period)
-        xp = np.concatenate([self.p_e, [self.p_e[0] + self.p_period]])
-        vp = np.concatenate([self.p_v, [self.p_v[0]]])
-        return float(np.interp(x, xp, vp, period=self.p_period)) * r
+        u = ((e / r - self.p_e[0]) % self.p_period) / self.p_de   # grid index, linear between points
+        i = min(int(u), len(self.p_v) - 1)
+        w = u - i
+        return ((1.0 - w) * self.p_ext[i] + w * self.p_ext[i + 1]) * r
 
     def e_thr(self, code):
         """The detector's threshold against the zero-pull point at a strobe code."""
-        d = np.interp(code, self.codes, self.delays) - np.interp(32, self.codes, self.delays)
-        return self.thr32 + d - self.zp
+        if code not in self._thr:
+            d = np.interp(code, self.codes, self.delays) - np.interp(32, self.codes, self.delays)
+            self._thr[code] = float(self.thr32 + d - self.zp)
+        return self._thr[code]
 
     def error(self, f):
         return (round(self.phi) - self.phi) / f if f > 0 else float("nan")

@@ -1,0 +1,73 @@
+"""The blocks bench's part of the model: a fresh fit against the committed parameters, then the figures."""
+
+import time
+
+from ngrun import BenchError
+
+from model import figures, fit, params
+
+
+def compare(committed, fresh):
+    """Differences of a fresh fit from the committed parameters, each against fit.TOL:
+    a list of (name, relative difference, tolerance)."""
+    rows = []
+    for key in ("band_lo_hz", "band_hi_hz"):
+        for b, (a, f) in enumerate(zip(committed[key], fresh[key])):
+            rows.append((f"{key[:7]}_{b}", abs(f / a - 1), fit.TOL["band_hz_rel"]))
+    if "beta_check" in fresh:
+        rows.append(("beta_check", abs(fresh["beta_check"] / committed["beta_check"] - 1),
+                     fit.TOL["beta_rel"]))
+    if "strobe_step_s" in fresh:
+        d = committed["strobe_delay_s"]
+        step = (d[-1] - d[0]) / (committed["strobe_codes"][-1] - committed["strobe_codes"][0])
+        rows.append(("strobe_step", abs(fresh["strobe_step_s"] / step - 1), fit.TOL["strobe_step_rel"]))
+    if "bias_settle_s" in fresh:
+        rows.append(("bias_settle", abs(fresh["bias_settle_s"] / committed["bias_settle_s"] - 1),
+                     fit.TOL["bias_settle_rel"]))
+    return rows
+
+
+def blocks(base, lo, hi, figs, out):
+    """base: the settled band 8, d = 512 run; lo, hi: every band at d = 0 and 1023 (8 ns runs from
+    it); figs: the blocks bench's figures so far; out(name, value) prints a figure."""
+    corner = fit.ngrun.corner_name()
+    committed = params.load(corner)
+    fresh = {"band_lo_hz": lo, "band_hi_hz": hi}
+    beta, _, info = fit.beta_check(base, committed["beta_check_xc_s"])
+    fresh["beta_check"] = beta
+    if "pulsegen_strobe_step_ps" in figs:
+        fresh["strobe_step_s"] = figs["pulsegen_strobe_step_ps"] * 1e-12
+    if "bias_settle_ns" in figs and "bias_settle_iring_ns" in figs:
+        fresh["bias_settle_s"] = max(figs["bias_settle_ns"], figs["bias_settle_iring_ns"]) * 1e-9
+    rows = compare(committed, fresh)
+    worst = max(rows, key=lambda r: r[1] / r[2])
+    out("model_fit_worst_ratio", worst[1] / worst[2])
+    out("model_beta_check", beta)
+    bad = [r for r in rows if r[1] > r[2]]
+    for name, d, tol in bad:
+        print(f"# model: {name} differs from model/params/{corner}.json by {d*100:.2f}% "
+              f"(tolerance {tol*100:.1f}%)", flush=True)
+    t0 = time.process_time()
+    try:
+        cs = figures.cold_start(committed)
+        rl = figures.relock(committed)
+        bw = figures.track_bw(committed)
+    except ImportError as exc:
+        raise BenchError(f"the model's figures need the controller mirror model/ctrl.py: {exc}") from exc
+    for f in cs["failures"][:10]:
+        print(f"# model cold start: ratio {f[0]} phase {f[1]}: {f[2]}", flush=True)
+    for f in rl["failures"][:10]:
+        print(f"# model relock: phase {f[0]}: {f[1]}", flush=True)
+    out("cold_start_us", float("inf") if cs["failures"] else cs["worst_s"] * 1e6)
+    out("cold_start_slips", cs["slips"])
+    out("relock_us", float("inf") if rl["failures"] else rl["worst_s"] * 1e6)
+    for s, v in bw.items():
+        print(f"# model track_bw at sigma_e {s*1e12:.1f} ps: {v/1e6:.3f} MHz", flush=True)
+    vals = [v / 1e6 for v in bw.values()]
+    out("track_bw_min_mhz", min(vals))
+    out("track_bw_max_mhz", max(vals))
+    out("track_bw_mhz", figures.track_bw_mhz_of(bw))
+    out("model_cpu_s", time.process_time() - t0 + info["cpu_s"])
+    if bad:
+        raise BenchError(f"the fresh fit differs from model/params/{corner}.json beyond its tolerance "
+                         f"({', '.join(r[0] for r in bad)}): run `make model CORNER={corner}` and commit")
