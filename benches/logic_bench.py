@@ -14,16 +14,16 @@ RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 TOP = "sib_ctrl"
 CORNERS = ("tt", "ss", "ff")
-NOT_CASES = {"harness", "apb", "run_case", "plant_stub"}  # modules of the harness
+NOT_CASES = {"harness", "apb", "run_case"}  # modules of the harness
 
 
-def needed_files(stub):
+def needed_files(synthetic):
     files = [RTL / "sib_ctrl.sv", ROOT / "model" / "regs.py", ROOT / "model" / "ctrl.py",
              CASES / "run_case.py", CASES / "harness.py", CASES / "apb.py"]
-    if stub:
-        files.append(CASES / "plant_stub.py")
+    files += [ROOT / "model" / "plant.py", ROOT / "model" / "params.py"]
+    if synthetic:
+        files.append(ROOT / "tests" / "standin_ctrl.py")
     else:
-        files += [ROOT / "model" / "plant.py", ROOT / "model" / "params.py"]
         files += [ROOT / "model" / "params" / f"{c}.json" for c in CORNERS]
     return files
 
@@ -45,14 +45,15 @@ def main():
     ap = argparse.ArgumentParser(
         description="sib_ctrl in Icarus around the phase-domain plant: one line a case, then "
                     "`failures = N`; exit non-zero only when the bench cannot run",
-        epilog="-k and --stub-plant make partial or development runs, which exit non-zero")
+        epilog="-k and --synthetic-params make partial or development runs, which exit non-zero")
     ap.add_argument("-k", default="", help="run only the cases whose names hold this")
-    ap.add_argument("--stub-plant", action="store_true", help="development run on the stub plant")
+    ap.add_argument("--synthetic-params", action="store_true",
+                    help="development run: the model's synthetic parameters (tests/standin_ctrl.py)")
     ap.add_argument("--keep", default="", help="folder to keep the build and the logs in")
     a = ap.parse_args()
 
     broken = []
-    missing = [f for f in needed_files(a.stub_plant) if not f.is_file()]
+    missing = [f for f in needed_files(a.synthetic_params) if not f.is_file()]
     for f in missing:
         print(f"logic: missing {f.relative_to(ROOT)}")
     sources = sorted(p for p in RTL.glob("*.sv") if p.name != "sib_cosim.sv")
@@ -83,9 +84,9 @@ def main():
         print("failures = nan")
         return 1
 
-    if a.stub_plant:
-        os.environ["SIB_PLANT"] = "stub"
-        print("logic: stub plant (tests/cases/plant_stub.py): a development run, not a result")
+    if a.synthetic_params:
+        os.environ["SIB_PARAMS"] = "synthetic"
+        print("logic: synthetic parameters (tests/standin_ctrl.py): a development run, not a result")
     failures = []
     t0 = time.monotonic()
     for mod, func in cases:
@@ -133,7 +134,7 @@ def main():
     print(f"failures = {len(failures)}")
     if work_ctx is not None:
         work_ctx.cleanup()
-    return 1 if (broken or a.stub_plant or a.k) else 0
+    return 1 if (broken or a.synthetic_params or a.k) else 0
 
 
 if __name__ == "__main__":

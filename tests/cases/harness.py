@@ -36,11 +36,13 @@ def check(cond, why):
 
 
 def load_plant(corner, **kw):
-    """The phase-domain plant with a corner's committed parameters (model/params/<corner>.json)."""
-    if os.environ.get("SIB_PLANT") == "stub":
-        import plant_stub
-        return plant_stub.Plant(plant_stub.stub_params(corner), **kw)
+    """The phase-domain plant with a corner's committed parameters (model/params/<corner>.json);
+    with SIB_PARAMS=synthetic, the model tests' synthetic parameters instead (development)."""
     from model import params, plant
+    if os.environ.get("SIB_PARAMS") == "synthetic":
+        sys.path.insert(0, str(ROOT / "tests"))
+        from standin_ctrl import synthetic_params
+        return plant.Plant(synthetic_params(), **kw)
     return plant.Plant(params.load(corner), **kw)
 
 
