@@ -1,11 +1,33 @@
-"""Cycle-exact Python mirror of rtl/sib_ctrl.sv: one method a module, names as in the RTL."""
+"""Cycle-exact Python mirror of rtl/sib_ctrl.sv: one class a module, names as in the RTL."""
+
+# Each module has comb() for its always_comb/assign signals and posedge() (or negedge()) that
+# computes every flop's next value from the current ones and then commits them all, as the
+# RTL's non-blocking assignments do. Ctrl.cycle() runs one rising and one falling reference
+# edge. The watchdog (sib_refwatch, clocked by `div`) is not mirrored: the mirror's reference
+# never stops, so `lost` is 0. The status snapshot into pclk is not mirrored either: `status`
+# shows the reference domain's values directly.
+
+IDLE_IN = {"early": 0, "q": 1023, "f": 0, "g": 0}
+
+S_IDLE, S_BIAS, S_MSYNC, S_SEARCH, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK, S_LOCKED, S_HALT, \
+    S_FAIL, S_REFLOST = range(12)
+STATES = ("IDLE", "BIAS", "MSYNC", "SEARCH", "OPEN", "GEAR", "CAL", "LOCKCHK", "LOCKED", "HALT",
+          "FAIL", "REFLOST")
+B_IDLE, B_GO, B_WAIT, B_DIV = range(4)
+P_BAND, P_NEAR, P_DAC, P_VER = range(4)
+
+GAINMAX = 4096
+
+
+def phase8(x):
+    """sib_count's phase8: x = f3..f0, m = f0 ? s-1 : 7-s (3 bits)."""
+    s = (x & 1) + (x >> 1 & 1) + (x >> 2 & 1) + (x >> 3 & 1)
+    return (s - 1) & 7 if x & 1 else (7 - s) & 7
 
 
 def m_of(code):
-    """Phase in eighths of a ring period from a captured code f[7:0]: m = f0 ? s-1 : 7-s."""
-    f = [(code >> i) & 1 for i in range(8)]
-    s = f[0] + f[1] + f[2] + f[3]
-    return s - 1 if f[0] else 7 - s
+    """Phase in eighths of a ring period from a captured code f[7:0]."""
+    return phase8(code & 15)
 
 
 def late_of(code):
@@ -14,32 +36,306 @@ def late_of(code):
 
 
 def periods_x8(q, f_open, f_close):
-    """Ring periods in the window, in eighths (spice/sib_counter.sp's rule):
+    """Ring periods in the window in eighths, unwrapped (spice/sib_counter.sp's rule):
     n = (q + 1) mod 1024,  periods = n + (mg - mf)/8 + f5.f4|open - f5.f4|close."""
     n = (q + 1) % 1024
     return 8 * n + m_of(f_close) - m_of(f_open) + 8 * (late_of(f_open) - late_of(f_close))
 
 
+def sat_inc(x, top):
+    return x if x == top else x + 1
+
+
+class Sync:
+    """sib_sync: two flops; with NEG the second takes the falling edge."""
+
+    def __init__(self, neg=False):
+        self.neg = neg
+        self.s1 = 0
+        self.q = 0
+
+    def reset(self):
+        self.s1 = 0
+        self.q = 0
+
+
+class Count:
+    """sib_count: the counter window (16 or 64 cycles) and the p8 read-out."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.t, self.w, self.busy, self.done = 0, 16, 0, 0
+        self.cnt_en, self.cnt_clr = 0, 1
+        self.mf, self.of, self.qn, self.mg, self.cg, self.p8 = 0, 0, 0, 0, 0, 0
+
+    def posedge(self, start, long_win, q, f, g):
+        p8_nx = ((self.qn << 3) + self.mg - self.mf + (self.of << 3) - (self.cg << 3)) & 0x1FFF
+        t, w = self.t, self.w
+        nx = {"done": 0}
+        if not self.busy:
+            if start:
+                nx.update(busy=1, t=1, w=64 if long_win else 16, cnt_clr=0, cnt_en=1)
+        else:
+            nx["t"] = (t + 1) & 0x7F
+            if t == 2:
+                nx.update(mf=phase8(f & 15), of=(f >> 5) & (f >> 4) & 1)
+            if t == w:
+                nx["cnt_en"] = 0
+            if t == ((w + 2) & 0x7F):
+                nx.update(qn=(q + 1) & 0x3FF, mg=phase8(g & 15), cg=(g >> 5) & (g >> 4) & 1,
+                          cnt_clr=1)
+            if t == ((w + 3) & 0x7F):
+                nx.update(p8=p8_nx, done=1, busy=0)
+        self.__dict__.update(nx)
+
+
+class BandSearch:
+    """sib_bandsearch: band SAR, nearer of k and k+1, DAC SAR, hand-off division, gain scale."""
+
+    KNOM = 95
+    VTOL = 3
+    KSC = 95 * 16
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.bst, self.ph, self.bitn, self.bsar, self.lo_v = B_IDLE, P_BAND, 0, 0, 0
+        self.c_lo, self.c_hi, self.c512, self.dsar, self.dn = 0, 0x1FFF, 0, 0, 512
+        self.cerr, self.up, self.kd, self.clamped = 0x1FFF, 0, 0, 0
+        self.band, self.dac, self.done, self.ok, self.rail = 8, 512, 0, 0, 0
+        self.scale, self.dsel, self.di, self.dvd, self.rem = 256, 0, 0, 0, 0
+
+    def comb(self, ratio, cbusy):
+        """cstart, busy and kdac: the outputs other blocks read."""
+        self.cstart = int(self.bst == B_GO and not cbusy)
+        self.busy = int(self.bst != B_IDLE)
+        self.kdac = self.kd & 0x1FFF
+
+    def posedge(self, start, ratio, cbusy, cdone, p8):
+        M13, M14 = 0x1FFF, 0x3FFF
+        t8 = (ratio & 31) << 7
+        pass_ = int(p8 <= t8)
+        dst = (t8 - p8) & M13 if pass_ else (p8 - t8) & M13
+        rsh = ((self.rem & M14) << 1 | (self.dvd >> 23 & 1)) & 0x7FFF
+
+        pk_k = 0 if self.ph == P_NEAR else (self.band if pass_ else self.bsar)
+        pk_lo = p8 if (self.ph == P_NEAR or pass_) else self.c_lo
+        pk_hi = self.c_hi if (self.ph == P_NEAR or pass_) else p8
+        if pk_k == 15 or pk_lo > t8 or ((t8 - pk_lo) & M13) <= ((pk_hi - t8) & M13):
+            pk_band = pk_k
+        else:
+            pk_band = (pk_k + 1) & 15
+        pk_c512 = pk_lo if pk_band == pk_k else pk_hi
+        pk_up = int(pk_c512 <= t8)
+        pk_cerr = (t8 - pk_c512) & M13 if pk_up else (pk_c512 - t8) & M13
+
+        if self.dac > 512:
+            kd_meas = (p8 - self.c512) & M14
+        else:
+            kd_meas = (self.c512 - p8) & M14
+        kd_half = (self.kd >> 1) & M13
+        if self.bitn == 8:
+            kd_bad = (kd_meas >> 13 & 1) or kd_meas == 0
+        else:
+            kd_bad = (self.kd >> 13 & 1) or self.kd == 0
+        cerr_min = dst if dst < self.cerr else self.cerr
+        dvd = self.dvd
+        dv_hi10 = int((dvd >> 10) != 0)
+        dv_lo10 = dvd & 0x3FF
+        dv_hi16 = int((dvd >> 16) != 0)
+        dv_lo16 = dvd & 0xFFFF
+        dv_sh1 = ((dvd << 1) | 1) & 0xFFFFFF
+        dv_sh0 = (dvd << 1) & 0xFFFFFF
+        d_up = self.dn + (1023 if dv_hi10 else dv_lo10)
+        d_dn = 0x7FF if (dv_hi10 or dv_lo10 > self.dn) else self.dn - dv_lo10
+        d_f = d_up if self.up else d_dn
+        d_f_lo = d_f & 0x3FF
+
+        nx = {"done": 0}
+        pk_go = False
+        bst = self.bst
+        if bst == B_IDLE:
+            if start:
+                nx.update(ph=P_BAND, bitn=3, bsar=0, lo_v=0, c_lo=0, c_hi=M13, clamped=0, ok=0,
+                          rail=0, band=8, dac=512, bst=B_GO)
+        elif bst == B_GO:
+            if not cbusy:
+                nx["bst"] = B_WAIT
+        elif bst == B_WAIT:
+            if cdone:
+                ph = self.ph
+                if ph == P_BAND:
+                    if pass_:
+                        nx.update(bsar=self.band, c_lo=p8, lo_v=1)
+                    else:
+                        nx["c_hi"] = p8
+                    if self.bitn == 0:
+                        if not pass_ and self.bsar == 0 and not self.lo_v:
+                            nx.update(band=0, ph=P_NEAR, bst=B_GO)
+                        else:
+                            pk_go = True
+                    else:
+                        nx["bitn"] = self.bitn - 1
+                        nx["band"] = ((self.band if pass_ else self.bsar)
+                                      | (1 << (self.bitn - 1))) & 15
+                        nx["bst"] = B_GO
+                elif ph == P_NEAR:
+                    pk_go = True
+                elif ph == P_DAC:
+                    if self.bitn == 8:
+                        nx["kd"] = kd_meas
+                    if pass_:
+                        nx["dsar"] = self.dac
+                    if dst < self.cerr:
+                        nx.update(dn=self.dac, cerr=dst, up=pass_)
+                    if self.bitn == 4:
+                        nx.update(dsel=0, di=24, rem=0, bst=B_DIV,
+                                  dvd=((cerr_min << 8) + kd_half) & 0xFFFFFF)
+                        if kd_bad:
+                            nx.update(ok=0, rail=0, done=1, bst=B_IDLE)
+                    else:
+                        nx["bitn"] = self.bitn - 1
+                        nx["dac"] = ((self.dac if pass_ else self.dsar)
+                                     | (1 << (self.bitn - 1))) & 0x3FF
+                        nx["bst"] = B_GO
+                else:  # P_VER
+                    nx.update(ok=int(dst <= self.VTOL), rail=int(dst > self.VTOL and self.clamped),
+                              done=1, bst=B_IDLE)
+                if pk_go:
+                    nx.update(band=pk_band, c512=pk_c512, dsar=512 if pk_up else 0, dn=512,
+                              cerr=pk_cerr, up=pk_up, dac=(512 if pk_up else 0) | 256, bitn=8,
+                              ph=P_DAC, bst=B_GO)
+        else:  # B_DIV
+            kd = self.kd
+            if self.di != 0:
+                if rsh >= kd:
+                    nx.update(rem=(rsh - kd) & 0x7FFF, dvd=dv_sh1)
+                else:
+                    nx.update(rem=rsh, dvd=dv_sh0)
+                nx["di"] = self.di - 1
+            elif not self.dsel:
+                if d_f == 0x7FF:
+                    nx.update(dac=0, clamped=1)
+                elif d_f > 1023:
+                    nx.update(dac=1023, clamped=1)
+                else:
+                    nx.update(dac=d_f_lo, clamped=int(d_f == 0 or d_f == 1023))
+                nx.update(dsel=1, di=24, rem=0,
+                          dvd=(self.KSC * (ratio & 31) + kd_half) & 0xFFFFFF)
+            else:
+                nx.update(scale=0xFFFF if dv_hi16 else dv_lo16, ph=P_VER, bst=B_GO)
+        self.__dict__.update(nx)
+
+
+class StrobeCal:
+    """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
+
+    BLK, BAL, BLKMAX, VOTE = 16, 3, 8, 4
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
+        self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
+        self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
+        self.dec_cmp, self.trim, self.converged, self.timeout = 0, 32, 0, 0
+
+    @staticmethod
+    def lfsr_next(x):
+        """x^16 + x^14 + x^13 + x^11 + 1, shifting left: the new bit is x15 ^ x13 ^ x12 ^ x10."""
+        return ((x << 1) & 0xFFFF) | ((x >> 15 ^ x >> 13 ^ x >> 12 ^ x >> 10) & 1)
+
+    def posedge(self, load, preset, cal, bg, dith_on, early_n):
+        s4 = lambda v: ((v + 8) & 15) - 8  # noqa: E731  4-bit signed
+        vote_nx = s4(self.vote - 1 if early_n else self.vote + 1)
+        skip_nx = cmp_nx = 0
+        if cal:
+            skip_nx = 1 - self.ph
+            cmp_nx = self.ph & self.started
+        elif bg:
+            skip_nx = int(self.n32 == 31)
+            cmp_nx = int(self.n32 == 0 and self.started)
+        trim_cur = preset if load else self.trim
+        if dith_on and not cmp_nx:
+            s_sum = (trim_cur - self.mag if self.dsign else trim_cur + self.mag) & 0x7F
+        else:
+            s_sum = trim_cur
+        blk_end = self.dec_cmp and cal and self.nblk == self.BLK - 1
+        ne = self.nearly + early_n
+        bal = int(self.BLK // 2 - self.BAL <= ne <= self.BLK // 2 + self.BAL)
+
+        nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp,
+              "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
+        if dith_on and not cmp_nx:
+            nx["dsign"] = 1 - self.dsign
+            if self.dsign:
+                nx["lfsr"] = self.lfsr_next(self.lfsr)
+                nx["mag"] = 3 if (self.lfsr & 7) == 7 else self.lfsr & 7
+        if cal:
+            nx["ph"] = 1 - self.ph
+            if not self.ph:
+                nx["started"] = 1
+        elif bg:
+            nx["n32"] = (self.n32 + 1) & 31
+            if self.n32 == 31:
+                nx["started"] = 1
+        else:
+            nx.update(ph=0, n32=0, started=0)
+        if load:
+            nx["trim"] = preset
+        elif self.dec_cmp and cal:
+            nx["trim"] = max(self.trim - 1, 0) if early_n else min(self.trim + 1, 63)
+        elif self.dec_cmp and bg:
+            if vote_nx == -self.VOTE:
+                nx.update(vote=0, trim=max(self.trim - 1, 0))
+            elif vote_nx == self.VOTE:
+                nx.update(vote=0, trim=min(self.trim + 1, 63))
+            else:
+                nx["vote"] = vote_nx
+        if not cal:
+            nx.update(nblk=0, nearly=0, blocks=0, bal_prev=0, converged=0, timeout=0)
+        elif self.dec_cmp:
+            if blk_end:
+                nx.update(nblk=0, nearly=0, bal_prev=bal)
+                if bal and self.bal_prev:
+                    nx["converged"] = 1
+                if self.blocks == self.BLKMAX - 1:
+                    nx["timeout"] = 1
+                else:
+                    nx["blocks"] = (self.blocks + 1) & 15
+            else:
+                nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31)
+        self.__dict__.update(nx)
+
+
 class Track:
-    """sib_track: the saturating integrator whose top DW bits are the DAC code."""
+    """sib_track: gears, gain scale, the saturating integrator whose top DW bits are the DAC."""
 
     def __init__(self, DW=10, FW=10):
         self.DW, self.FW = DW, FW
         self.AW = DW + FW
+        self.GW = FW + 4
         self.full = (1 << self.AW) - 1
-        self.acc = 1 << (self.AW - 1)  # reset: mid-scale
+        self.reset()
 
     def reset(self):
         self.acc = 1 << (self.AW - 1)
 
-    def posedge(self, load, preset, en, early, gain):
+    def step(self, gear, gain_pre, gain_trk, scale):
+        g_sel = gain_pre if gear == 0 else (gain_pre >> 2 if gear == 1 else gain_trk)
+        prod = g_sel * scale
+        GW = self.GW
+        return (1 << GW) - 1 if prod >> (GW + 8) else (prod >> 8) & ((1 << GW) - 1)
+
+    def posedge(self, load, preset, en, early, step):
         if load:
             self.acc = (preset << self.FW) | (1 << (self.FW - 1))
         elif en:
-            if early:
-                self.acc = max(self.acc - gain, 0)
-            else:
-                self.acc = min(self.acc + gain, self.full)
+            self.acc = max(self.acc - step, 0) if early else min(self.acc + step, self.full)
 
     @property
     def dac(self):
@@ -52,3 +348,372 @@ class Track:
     @property
     def rail_hi(self):
         return int(self.acc == self.full)
+
+
+class LockDet:
+    """sib_lockdet: decisions, runs and a 64-cycle count in each window."""
+
+    BAL_LOCK, RUN_LOCK, BAL_LOL, RUN_LOL, CTOL, NDMIN = 12, 16, 24, 48, 2, 32
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.act, self.nd, self.ne, self.rl, self.rmax, self.last = 0, 0, 0, 0, 0, 0
+        self.wdone, self.lock_ok, self.lol_bad = 0, 0, 0
+
+    def comb(self, run, cbusy):
+        self.cstart = int(run and not self.act and not cbusy)
+
+    def posedge(self, run, ratio, dec_v, early_n, cbusy, cdone, p8):
+        cdiff = (p8 - ((ratio & 15) << 9)) & 0x1FFF
+        cnt_ok = cdiff <= self.CTOL or cdiff >= 8192 - self.CTOL
+        imb = abs(2 * self.ne - self.nd)
+        rl_nx = (self.rl + 1) & 0xFF if (self.nd != 0 and early_n == self.last) else 1
+        nx = {"wdone": 0}
+        if self.cstart:
+            nx.update(act=1, nd=0, ne=0, rl=0, rmax=0)
+        elif self.act:
+            if dec_v and self.nd != 0xFF:
+                nx.update(nd=self.nd + 1, ne=(self.ne + early_n) & 0xFF, last=early_n, rl=rl_nx)
+                if rl_nx > self.rmax:
+                    nx["rmax"] = rl_nx
+            if cdone:
+                nx.update(act=0, wdone=1,
+                          lock_ok=int(cnt_ok and imb <= 2 * self.BAL_LOCK
+                                      and self.rmax <= self.RUN_LOCK and self.nd >= self.NDMIN),
+                          lol_bad=int(not cnt_ok or imb > 2 * self.BAL_LOL
+                                      or self.rmax >= self.RUN_LOL))
+        self.__dict__.update(nx)
+
+
+class Seq:
+    """sib_seq: the start-up and relock sequencer."""
+
+    MAXTRY, LOCKTRIES, TMO, HOLDOK = 3, 4, 4095, 4095
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.st, self.sync, self.bias_r, self.inj_r, self.manual_k = S_IDLE, 1, 0, 0, 0
+        self.gear_k, self.sync_k, self.settle_k, self.ratio_k, self.band_k = 32, 8, 8, 16, 8
+        self.dac_k, self.gain_k, self.gainpre_k, self.scale_k = 512, 12, 256, 256
+        self.trim_ok, self.bias_ok, self.cyc, self.gcnt, self.tries = 0, 0, 0, 0, 0
+        self.lchk, self.atime, self.hold, self.cal_done, self.bs_start = 0, 0, 0, 0, 0
+        self.ack, self.lol_cnt, self.locktime, self.act_d, self.trk_act = 0, 0, 0, 0, 0
+
+    # outputs that depend on the state only
+    @property
+    def tracking(self):
+        return int(self.st in (S_OPEN, S_GEAR, S_CAL, S_LOCKCHK, S_LOCKED))
+
+    @property
+    def g1(self):
+        return self.gear_k
+
+    @property
+    def g2(self):
+        return self.gear_k if self.manual_k else (self.gear_k << 1) & 0x1FF
+
+    @property
+    def gear(self):
+        if self.st == S_CAL:
+            return 1
+        if self.gcnt < self.g1:
+            return 0
+        if self.gcnt < self.g2:
+            return 1
+        return 2
+
+    def outputs(self, r, sc_dec_cmp):
+        """sib_seq's assigns, given the reference-domain control levels r."""
+        tracking = self.tracking
+        return {
+            "srch": int(self.st == S_SEARCH),
+            "sc_cal": int(self.st == S_CAL),
+            "sc_bg": int(self.st == S_LOCKED and r["bg"] and not self.manual_k),
+            "dith_on": int(r["dither"] and tracking),
+            "ld_run": int(self.st in (S_LOCKCHK, S_LOCKED)),
+            "ld_dec": int(self.act_d and not sc_dec_cmp),
+            "trk_load": int(not self.trk_act),
+            "trk_en": int(self.trk_act and tracking and self.act_d and not sc_dec_cmp),
+            "arm": int(tracking and not self.ack),
+            "gear": self.gear,
+        }
+
+    def comb(self, r, c, bs, sc, ld, trk_rail, lost_r, trk_en):
+        """always_comb: every *_nx (returned as a dict) and sc_load."""
+        st = self.st
+        M = self.MAXTRY - 1
+        nx = dict(st=st, sync=self.sync, bias_r=self.bias_r, inj_r=self.inj_r,
+                  manual_k=self.manual_k, gear_k=self.gear_k, sync_k=self.sync_k,
+                  settle_k=self.settle_k, ratio_k=self.ratio_k, band_k=self.band_k,
+                  dac_k=self.dac_k, gain_k=self.gain_k, gainpre_k=self.gainpre_k,
+                  scale_k=self.scale_k, trim_ok=self.trim_ok, bias_ok=self.bias_ok,
+                  cyc=sat_inc(self.cyc, 0xFF),
+                  gcnt=self.gcnt + 1 if (trk_en and self.gcnt != 0x1FF) else self.gcnt,
+                  tries=self.tries, lchk=self.lchk, atime=sat_inc(self.atime, 0xFFF),
+                  hold=self.hold, cal_done=self.cal_done, bs_start=0, ack=self.ack,
+                  lol_cnt=self.lol_cnt,
+                  locktime=self.locktime + 1 if (st != S_LOCKED and self.locktime != 0xFFFF)
+                  else self.locktime)
+        sc_load = 0
+        sync_need = 1 if self.sync_k == 0 else self.sync_k
+
+        if st == S_IDLE:
+            nx.update(sync=1, bias_r=0, inj_r=0)
+        elif st == S_BIAS:
+            if self.cyc >= (((self.settle_k << 3) - 1) & 0xFF):
+                nx.update(bias_ok=1, cyc=0)
+                if self.manual_k:
+                    nx["st"] = S_MSYNC
+                else:
+                    nx.update(st=S_SEARCH, bs_start=1, atime=0)
+        elif st == S_MSYNC:
+            if ((self.cyc + 1) & 0xFF) >= sync_need:
+                nx.update(sync=0, inj_r=1, gcnt=0, st=S_GEAR)
+        elif st == S_SEARCH:
+            if bs.done:
+                if bs.ok:
+                    nx.update(band_k=bs.band, dac_k=bs.dac, scale_k=bs.scale, inj_r=1, cyc=0,
+                              gcnt=0, st=S_OPEN)
+                elif bs.rail or self.tries == M:
+                    nx["st"] = S_FAIL
+                else:
+                    nx.update(tries=self.tries + 1, bs_start=1, atime=0)
+        elif st == S_OPEN:
+            if ((self.cyc + 1) & 0xFF) >= sync_need:
+                nx.update(sync=0, st=S_GEAR)
+        elif st == S_GEAR:
+            if self.gcnt >= self.g2:
+                nx["cyc"] = 0
+                nx["st"] = S_LOCKCHK if (self.manual_k or self.trim_ok) else S_CAL
+                nx["lchk"] = 0
+        elif st == S_CAL:
+            if sc.converged:
+                nx.update(trim_ok=1, lchk=0, st=S_LOCKCHK)
+            elif sc.timeout:
+                nx["st"] = S_FAIL
+        elif st == S_LOCKCHK:
+            if ld.wdone:
+                if ld.lock_ok:
+                    nx.update(st=S_LOCKED, cal_done=int(not self.manual_k), hold=0)
+                elif self.lchk == self.LOCKTRIES - 1:
+                    nx["lchk"] = 0
+                    if not self.manual_k:
+                        nx["st"] = S_FAIL
+                else:
+                    nx["lchk"] = self.lchk + 1
+        elif st == S_LOCKED:
+            nx["hold"] = sat_inc(self.hold, 0xFFF)
+            if self.hold == self.HOLDOK:
+                nx["tries"] = 0
+            if (ld.wdone and ld.lol_bad) or trk_rail:
+                nx["lol_cnt"] = (self.lol_cnt + 1) & 3
+                nx["lchk"] = 0
+                if self.manual_k:
+                    nx["st"] = S_LOCKCHK
+                elif r["autor"]:
+                    nx["st"] = S_FAIL
+                else:
+                    nx.update(st=S_HALT, inj_r=0, sync=1)
+        elif st in (S_HALT, S_FAIL):
+            nx.update(inj_r=0, sync=1)
+        elif st == S_REFLOST:
+            nx.update(inj_r=0, sync=1, ack=1)
+            if self.ack and not lost_r:
+                nx.update(ack=0, trim_ok=0, cyc=0, tries=0)
+                if self.manual_k:
+                    nx["st"] = S_MSYNC
+                else:
+                    nx.update(st=S_SEARCH, bs_start=1, atime=0)
+        else:
+            nx.update(st=S_IDLE, inj_r=0, sync=1)
+
+        if (nx["st"] == S_FAIL and st != S_FAIL and not (st == S_SEARCH and bs.rail)
+                and self.tries != M):
+            nx.update(tries=self.tries + 1, st=S_SEARCH, bs_start=1, atime=0, inj_r=0, sync=1,
+                      cal_done=0)
+        if nx["st"] in (S_FAIL, S_SEARCH):
+            nx.update(inj_r=0, sync=1)
+        if (not self.manual_k and self.atime == self.TMO
+                and st in (S_SEARCH, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK)):
+            nx.update(inj_r=0, sync=1)
+            if self.tries == M:
+                nx["st"] = S_FAIL
+            else:
+                nx.update(tries=self.tries + 1, st=S_SEARCH, bs_start=1, atime=0)
+        if lost_r and st not in (S_IDLE, S_REFLOST):
+            nx.update(st=S_REFLOST, inj_r=0)
+            if st == S_LOCKED:
+                nx["lol_cnt"] = (self.lol_cnt + 1) & 3
+        if r["enable"] and r["start"]:
+            nx.update(manual_k=r["manual"], ratio_k=c["ratio"], band_k=c["band"],
+                      dac_k=c["dac"], gain_k=c["gain"], gainpre_k=c["gainpre"],
+                      gear_k=c["gear"], sync_k=c["sync"], settle_k=c["settle"], scale_k=256,
+                      tries=0, cal_done=0, locktime=0, ack=0, bias_r=1, inj_r=0, sync=1,
+                      cyc=0, gcnt=0, atime=0)
+            if r["manual"] or not self.trim_ok:
+                sc_load = 1
+            if r["manual"]:
+                nx["trim_ok"] = 0
+            if not (self.bias_ok or c["settle"] == 0):
+                nx["st"] = S_BIAS
+            elif not r["manual"]:
+                nx.update(bias_ok=1, st=S_SEARCH, bs_start=1)
+            else:
+                nx["bias_ok"] = 1
+                if c["sync"] <= 1:
+                    nx.update(sync=0, inj_r=1, st=S_GEAR)
+                else:
+                    nx.update(cyc=1, st=S_MSYNC)
+        if not r["enable"]:
+            nx.update(st=S_IDLE, bias_r=0, inj_r=0, sync=1, bias_ok=0, trim_ok=0, ack=0)
+        return nx, sc_load
+
+    def posedge(self, nx):
+        act_d, trk_act = self.inj_r, self.tracking
+        self.__dict__.update(nx)
+        self.act_d, self.trk_act = act_d, trk_act
+
+
+class Ctrl:
+    """sib_ctrl: the controller, one reference cycle a call (the contract's mirror)."""
+
+    PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "start_req": 0,
+                  "ratio": 16, "band": 8, "dac": 512, "strobe": 32, "gain": 12,
+                  "gainpre": 256, "gear": 32, "sync": 8, "settle": 8}
+    OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
+                 "strobe": 32, "dac": 512}
+
+    def __init__(self, regs: dict | None = None):
+        """regs: register writes before the first reference edge after reset, {NAME: word}
+        in model/regs.py's names (CTRL, RATIO, GAIN, ...), applied in order; a CTRL word
+        with start set requests the start as the RTL's register block does."""
+        self.p = dict(self.PCLK_RESET)       # sib_regs' pclk-domain registers
+        self.rst_ref_n = 0
+        self.u_rst = Sync(neg=True)
+        self.u_ctl = Sync(neg=True)          # {enable, autor, manual, dither, bg, start_req}
+        self.start_ack = 0
+        self.early_n = 0
+        self.o = dict(self.OUT_RESET)        # falling-edge output registers
+        self.seq, self.cnt, self.bs = Seq(), Count(), BandSearch()
+        self.sc, self.trk, self.ld = StrobeCal(), Track(), LockDet()
+        self.inp = dict(IDLE_IN)             # inputs held since the last falling edge
+        self.lost = 0
+        self.lol_seen = 0
+        self.lol_sticky = 0
+        for name, value in (regs or {}).items():
+            self.write(name, value)
+
+    # ------------------------------------------------------------------ registers (pclk)
+    def write(self, name, v):
+        """An APB write as sib_regs takes it (clamps included)."""
+        p = self.p
+        if name == "CTRL":
+            p.update(enable=v & 1, autor=v >> 2 & 1, manual=v >> 3 & 1, dither=v >> 4 & 1,
+                     bg=v >> 5 & 1)
+            if v >> 1 & 1 and not p["start_req"]:
+                p["start_req"] = 1
+        elif name == "RATIO":
+            p["ratio"] = max(v & 31, 8)
+        elif name == "BAND":
+            p["band"] = v & 15
+        elif name == "DAC":
+            p["dac"] = v & 0x3FF
+        elif name == "GAIN":
+            p["gain"] = min(v & 0x3FFF, GAINMAX)
+        elif name == "GAINPRE":
+            p["gainpre"] = min(v & 0x3FFF, GAINMAX)
+        elif name == "STROBE":
+            p["strobe"] = v & 63
+        elif name == "TIMING":
+            p.update(gear=v & 0xFF, sync=v >> 8 & 15, settle=v >> 12 & 15)
+        elif name == "STATUS":
+            if v >> 3 & 1:
+                self.lol_sticky = 0
+
+    # ------------------------------------------------------------------ the reference domain
+    def r(self):
+        q = self.u_ctl.q
+        return {"enable": q >> 5 & 1, "autor": q >> 4 & 1, "manual": q >> 3 & 1,
+                "dither": q >> 2 & 1, "bg": q >> 1 & 1,
+                "start": int((q & 1) and not self.start_ack)}
+
+    def posedge(self, inp):
+        p = self.p
+        ctl_d = (p["enable"] << 5 | p["autor"] << 4 | p["manual"] << 3 | p["dither"] << 2
+                 | p["bg"] << 1 | p["start_req"])
+        u_rst_s1, u_ctl_s1 = 1, ctl_d
+        if self.rst_ref_n:
+            seq, cnt, bs, sc, trk, ld = self.seq, self.cnt, self.bs, self.sc, self.trk, self.ld
+            r = self.r()
+            so = seq.outputs(r, sc.dec_cmp)
+            step = trk.step(so["gear"], seq.gainpre_k, seq.gain_k, seq.scale_k)
+            trk_rail = trk.rail_lo | trk.rail_hi
+            bs.comb(seq.ratio_k, cnt.busy)
+            ld.comb(so["ld_run"], cnt.busy)
+            cs_start = bs.cstart | ld.cstart
+            lost_r = 0
+            nx, sc_load = seq.comb(r, self.p, bs, sc, ld, trk_rail, lost_r, so["trk_en"])
+            start_s = self.u_ctl.q & 1
+            # every flop of the rising edge, from the values before it
+            cnt_args = (cs_start, so["ld_run"], inp["q"], inp["f"], inp["g"])
+            bs_args = (seq.bs_start, seq.ratio_k, cnt.busy, cnt.done, cnt.p8)
+            ld_args = (so["ld_run"], seq.ratio_k, so["ld_dec"], self.early_n, cnt.busy,
+                       cnt.done, cnt.p8)
+            sc_args = (sc_load, self.p["strobe"], so["sc_cal"], so["sc_bg"], so["dith_on"],
+                       self.early_n)
+            trk_args = (so["trk_load"], seq.dac_k, so["trk_en"], self.early_n, step)
+            cnt.posedge(*cnt_args)
+            bs.posedge(*bs_args)
+            ld.posedge(*ld_args)
+            sc.posedge(*sc_args)
+            trk.posedge(*trk_args)
+            seq.posedge(nx)
+            self.start_ack = start_s
+            if self.start_ack and self.p["start_req"]:
+                self.p["start_req"] = 0  # the request handshake has completed
+            if seq.lol_cnt != self.lol_seen:
+                self.lol_sticky = 1
+            self.lol_seen = seq.lol_cnt
+        self.u_rst.s1, self.u_ctl.s1 = u_rst_s1, u_ctl_s1
+
+    def negedge(self, inp):
+        if self.rst_ref_n:
+            seq, cnt, bs, sc, trk = self.seq, self.cnt, self.bs, self.sc, self.trk
+            srch = seq.st == S_SEARCH
+            self.o = {"bias_en": seq.bias_r, "inj_q": int(seq.inj_r and not sc.skip),
+                      "cnt_en": cnt.cnt_en, "cnt_clr": cnt.cnt_clr, "ratio": seq.ratio_k,
+                      "band": bs.band if srch else seq.band_k, "strobe": sc.strobe,
+                      "dac": bs.dac if srch else (trk.dac if seq.trk_act else seq.dac_k)}
+            self.early_n = inp["early"]
+        self.u_ctl.q = self.u_ctl.s1
+        self.rst_ref_n, self.u_rst.q = self.u_rst.s1, self.u_rst.s1
+
+    @property
+    def out(self):
+        """The outputs now (what the plant holds through the next cycle)."""
+        o = self.o
+        return {"bias_en": o["bias_en"], "inj_en": int(o["inj_q"] and not self.lost),
+                "sync": self.seq.sync, "cnt_en": o["cnt_en"], "cnt_clr": o["cnt_clr"],
+                "ratio": o["ratio"], "band": o["band"], "strobe": o["strobe"], "dac": o["dac"]}
+
+    def cycle(self, inp: dict) -> dict:
+        """One reference cycle: the rising edge (inputs held since the last falling edge),
+        then the falling edge with `inp`, the plant's outputs of the cycle just run.
+        Returns the outputs the plant holds through the next cycle."""
+        inp = {k: int(inp.get(k, IDLE_IN[k])) for k in IDLE_IN}
+        self.posedge(self.inp)
+        self.negedge(inp)
+        self.inp = inp
+        return self.out
+
+    @property
+    def status(self) -> dict:
+        s = self.seq
+        return {"locked": int(s.st == S_LOCKED and not self.lost), "cal_done": s.cal_done,
+                "cal_fail": int(s.st == S_FAIL), "lol": self.lol_sticky, "ref_lost": 0,
+                "rail": self.trk.rail_lo | self.trk.rail_hi, "state": s.st,
+                "locktime": s.locktime}
