@@ -1,6 +1,7 @@
 """APB master for the logic bench: one transfer at a time on pclk."""
 
 from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.utils import get_sim_time
 
 WAIT_MAX = 16  # pclk cycles a transfer may wait for pready
 
@@ -13,9 +14,11 @@ class Apb:
     """Drives psel/penable/pwrite/paddr/pwdata on pclk's falling edge; pready and prdata are
     read on the falling edge, so the rising edge between sees the same values (no race)."""
 
-    def __init__(self, dut):
+    def __init__(self, dut, half_ps):
         self.dut = dut
-        self.log = []  # (op, addr, data)
+        self.half_ps = half_ps  # half a pclk period
+        self.log = []  # (op, addr, data, time of the pclk edge that completed it, ps)
+        self.on_write = None  # callback(addr, data, t_commit_ps)
 
     def idle(self):
         d = self.dut
@@ -50,12 +53,15 @@ class Apb:
             raise ApbError(f"no pready in {WAIT_MAX} pclk cycles at 0x{addr:02x}")
         d.psel.value = 0
         d.penable.value = 0
+        t_commit = get_sim_time("ps") - self.half_ps  # the rising pclk edge that took it
         if write:
-            self.log.append(("w", addr, data))
+            self.log.append(("w", addr, data, t_commit))
+            if self.on_write is not None:
+                self.on_write(addr, data, t_commit)
             return None
         if not rdata.is_resolvable:
             raise ApbError(f"prdata is {rdata} at 0x{addr:02x}")
-        self.log.append(("r", addr, int(rdata)))
+        self.log.append(("r", addr, int(rdata), t_commit))
         return int(rdata)
 
     async def write(self, addr, data):

@@ -57,7 +57,7 @@ class Bench:
     def __init__(self, dut, seed=1):
         self.dut = dut
         self.seed = seed
-        self.apb = Apb(dut)
+        self.apb = Apb(dut, T_PCLK_PS // 2)
         self.plant = None
         self.t_early_ps = T_EARLY_PS
         self.early_force = None    # 0 or 1: `early` held there instead of the plant's
@@ -75,6 +75,8 @@ class Bench:
         self._edge = Event()
         self.out = None
         self.res = None
+        self.k_release = None
+        self.t_edge_ps = None
         self._started = False
 
     # ------------------------------------------------------------------ set-up
@@ -83,6 +85,7 @@ class Bench:
         (rst_n 1000 ps after a falling reference edge, clear of both edges)."""
         d = self.dut
         self.plant = plant
+        self.k_release = None
         d.rst_n.value = 0
         d.presetn.value = 0
         d.early.value = 0
@@ -110,6 +113,7 @@ class Bench:
                 break
         await Timer(1000, unit="ps")
         d.rst_n.value = 1
+        self.k_release = self.k  # the last rising edge before the release
         await FallingEdge(d.pclk)
 
     # ------------------------------------------------------------------ outputs
@@ -138,9 +142,10 @@ class Bench:
                 await self._pause()
             out = self.sample()
             res = None
-            if self.plant is not None:
+            used = self.plant
+            if used is not None:
                 try:
-                    res = self.plant.cycle(out)
+                    res = used.cycle(out)
                 except Exception as exc:  # the plant could not take this cycle
                     if self.fault is None:
                         self.fault = f"plant: {type(exc).__name__}: {exc}"
@@ -148,6 +153,7 @@ class Bench:
             await Timer(SAMPLE_PS, unit="ps")
             d.refclk.value = 1
             self.k += 1
+            self.t_edge_ps = cocotb.utils.get_sim_time("ps")
             self.out, self.res = out, res
             if res is not None:
                 p = res.get("div_period_s")
@@ -157,7 +163,7 @@ class Bench:
                     self.div_period_ps = None
             if self.keep_trace:
                 self.trace.append((self.k, out, res))
-            if self.on_cycle is not None:
+            if self.on_cycle is not None and used is self.plant and res is not None:
                 self.on_cycle(self.k, out, res)
             self._edge.set()
             self._edge = Event()
@@ -250,12 +256,19 @@ class Bench:
 
     async def status(self):
         """STATUS read over APB, decoded into its fields."""
-        return regs.decode("STATUS", await self.read("STATUS"))
+        return decode("STATUS", await self.read("STATUS"))
 
     async def start(self, ratio, **ctrl):
-        """RATIO, then CTRL with enable and start (and any other CTRL fields given)."""
+        """RATIO, then CTRL with enable and start (other CTRL fields at their reset values
+        unless given)."""
         await self.write("RATIO", ratio)
-        await self.write("CTRL", regs.encode("CTRL", enable=1, start=1, **ctrl))
+        fields = {f: v[2] for f, v in regs.REGS["CTRL"][1].items()}
+        fields.update(enable=1, start=1, **ctrl)
+        await self.write("CTRL", regs.word("CTRL", **fields))
+
+
+def decode(name, value):
+    return {f: regs.field(name, f, value) for f in regs.REGS[name][1]}
 
 
 def case_seed(name, base=1):

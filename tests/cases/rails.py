@@ -64,13 +64,16 @@ async def case_early_stuck_low(b):
 
 
 async def case_gain_extremes(b):
+    """GAIN and GAINPRE: writes above GAIN_MAX read GAIN_MAX (doc/registers.md), whatever
+    bits above the field's 14 are set."""
     await b.power_on(load_plant("tt", seed=45))
-    g_min, g_max = regs.GAIN_MIN, regs.GAIN_MAX
+    g_max = regs.GAIN_MAX
     misses = []
-    for wrote, want in ((0, g_min), (0xFFFF, g_max), (g_min, g_min), (g_max, g_max),
-                        ((g_min + g_max) // 2, (g_min + g_max) // 2)):
-        await b.write("GAIN", wrote)
-        got = await b.read("GAIN")
-        if got != want:
-            misses.append(f"GAIN wrote 0x{wrote:04x} read 0x{got:04x}, want 0x{want:04x}")
+    for name in ("GAIN", "GAINPRE"):
+        for wrote in (0, 1, g_max, g_max + 1, 0x3FFF, 0x4000, 0x5000, 0xFFFF):
+            want = min(wrote, g_max)
+            await b.write(name, wrote)
+            got = regs.field(name, name.lower(), await b.read(name))
+            if got != want:
+                misses.append(f"{name} wrote 0x{wrote:04x} read 0x{got:04x}, want 0x{want:04x}")
     check(not misses, "; ".join(misses))

@@ -14,7 +14,7 @@ DIV_PERIODS = 3   # injection off within this many div periods of the lost edge
 async def ref_stop(b, stop_us, seed):
     rng = random.Random(seed)
     await b.power_on(load_plant("tt", seed=seed, phase0=1.1e-9))
-    await b.start(16, auto_relock=1)
+    await b.start(16, autorelock=1)
     k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))
     check(k is not None, f"no lock before the stop ({st})")
     await b.wait_cycles(100)

@@ -29,7 +29,7 @@ async def case_reset_no_x(b):
     await b.start(16)
     k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))
     await b.wait_cycles(100)
-    for name in regs.names():
+    for name in regs.REGS:
         await b.read(name)
     # asynchronous reset between edges: the outputs go to their reset values at once
     await Timer(1300, unit="ps")

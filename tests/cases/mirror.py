@@ -1,0 +1,61 @@
+"""The RTL and model/ctrl.py side by side on the same plant and seed: every output, every cycle."""
+
+from harness import OUTS, T_REF_PS, check, load_plant
+from model import ctrl, regs
+
+CYCLES = 6000       # from reset: start, search, gears, calibration, lock, and hold
+RUNS = ((16, "tt", 61), (13, "ss", 62), (19, "ff", 63), (8, "tt", 64))
+
+
+async def side_by_side(b, ratio, corner, seed):
+    """The RTL on b's plant and the mirror on its own, same parameters and seed, in lockstep.
+    Returns the first difference (text) or None."""
+    mirror = ctrl.Ctrl()
+    m_plant = load_plant(corner, seed=seed, phase0=0.8e-9)
+    names = {regs.addr(n): n for n in regs.REGS}
+    writes = []      # (t_commit_ps, name, word) not yet given to the mirror
+    s = {"res": None, "diff": None, "k0": None}
+
+    def step(k, out, res):
+        if s["diff"] is not None:
+            return
+        if s["k0"] is None:
+            s["k0"] = k
+        if b.k_release is None or k <= b.k_release + 1:
+            # in reset, or released with no rising edge since: the mirror holds its reset
+            if s["res"] is not None:
+                mirror.inp = {x: int(s["res"][x]) for x in ctrl.IDLE_IN}
+            m_out = mirror.out
+        else:
+            # the mirror's cycle covers rising edge k-1 and the falling edge after it; a
+            # register write reaches the rising edge that follows its pclk edge
+            t_rise = b.t_edge_ps - T_REF_PS
+            for w in [w for w in writes if w[0] < t_rise]:
+                mirror.write(w[1], w[2])
+                writes.remove(w)
+            m_out = mirror.cycle(s["res"])
+        s["res"] = m_plant.cycle(m_out)
+        bad = [x for x in OUTS if m_out[x] != out[x]]
+        if bad:
+            s["diff"] = (f"cycle {k - s['k0']}: "
+                         + ", ".join(f"{x} rtl {out[x]} mirror {m_out[x]}" for x in bad)
+                         + f" (mirror state {ctrl.STATES[mirror.seq.st]})")
+
+    b.apb.on_write = lambda addr, data, t: writes.append((t, names[addr], data))
+    b.on_cycle = step
+    await b.power_on(load_plant(corner, seed=seed, phase0=0.8e-9))
+    await b.start(ratio)
+    await b.wait_cycles(CYCLES)
+    b.on_cycle = None
+    b.apb.on_write = None
+    return s["diff"]
+
+
+async def case_mirror_side_by_side(b):
+    misses = []
+    for ratio, corner, seed in RUNS:
+        diff = await side_by_side(b, ratio, corner, seed)
+        if diff:
+            misses.append(f"N={ratio} {corner}: {diff}")
+    check(not misses, "; ".join(misses))
+    return f"{len(RUNS)} runs of {CYCLES} cycles, outputs equal every cycle"
