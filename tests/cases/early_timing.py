@@ -1,4 +1,5 @@
-"""R2: `early` arriving 0 to 400 ps after the rising reference edge changes nothing."""
+"""R2: `early` arriving 0 to 400 ps after the rising reference edge: the same outputs at every
+arrival time, the DAC stepping by exactly +-g on the decisions, no X."""
 
 import numpy as np
 
@@ -6,28 +7,37 @@ import cocotb
 from cocotb.triggers import Edge
 
 from harness import check, load_plant
-from lock import COLD_START_US, until_locked
-from harness import T_REF_PS
+from model import regs
 
 ARRIVALS_PS = range(0, 401, 50)
-TRACK_CYCLES = 400   # cycles in lock whose DAC steps are checked
+RUN_CYCLES = 1600    # from the start write: cold start (about 560 cycles) and tracking in lock
+TAIL = 400           # the last cycles, in lock, whose DAC steps are checked
 
 
-def steps_fit(dacs, earlys, lat, fw=10, gmax=1 << 14):
-    """Gains g (accumulator LSBs) for which an accumulator stepping -g when early, +g when
-    late, `lat` samples later, has the sampled DAC codes as its top bits every cycle."""
+def steps_fit(dacs, steps, lat=2, fw=10, gmax=1 << 14):
+    """Gains g (accumulator LSBs) for which an accumulator moving steps[j]*g for decision j
+    (-1 early, +1 late, 0 not integrated), seen `lat` samples later, has the sampled DAC
+    codes as its top bits at every sample."""
     g = np.arange(1, gmax, dtype=np.int64)
     lo = np.full(g.shape, dacs[0] << fw, dtype=np.int64)
     hi = lo + (1 << fw) - 1
     for i in range(1, len(dacs)):
         j = i - lat
-        if j >= 0:
-            step = np.where(earlys[j], -g, g)
-            lo = lo + step
-            hi = hi + step
+        if j >= 0 and steps[j]:
+            lo = lo + steps[j] * g
+            hi = hi + steps[j] * g
         lo = np.maximum(lo, dacs[i] << fw)
         hi = np.minimum(hi, (dacs[i] << fw) + (1 << fw) - 1)
     return g[lo <= hi]
+
+
+async def tracking_step(b, ratio):
+    """g from the registers (doc/registers.md): GAIN x (95 N / 16) / KDAC, in accumulator LSBs."""
+    gain = regs.field("GAIN", "gain", await b.read("GAIN"))
+    kd = regs.field("KDAC", "kdac", await b.read("KDAC"))
+    scale = min((95 * 16 * ratio + kd // 2) // kd, 0xFFFF) if kd else 0xFFFF
+    prod = gain * scale
+    return (1 << 14) - 1 if prod >> 22 else prod >> 8
 
 
 async def watch_x(d, seen):
@@ -43,33 +53,43 @@ async def case_early_arrival_sweep(b):
     cocotb.start_soon(watch_x(d, xs))
     runs = {}
     misses = []
+    gains = set()
     for t in ARRIVALS_PS:
         b.t_early_ps = t
         await b.power_on(load_plant("tt", seed=31, phase0=0.9e-9))
+        b.trace = []
         b.keep_trace = True
         await b.start(16)
-        k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))
-        if k is None:
-            misses.append(f"{t} ps: no lock ({st})")
-            b.keep_trace = False
-            continue
-        k_lock = b.k
-        await b.wait_cycles(TRACK_CYCLES)
+        await b.wait_cycles(RUN_CYCLES)
         b.keep_trace = False
-        runs[t] = [(kk, out) for kk, out, _ in b.trace]
-        tail = [(out["dac"], res["early"]) for kk, out, res in b.trace if kk > k_lock and res]
-        dacs = [x[0] for x in tail]
-        earlys = np.array([x[1] for x in tail], dtype=bool)
-        # a decision at cycle k reaches the DAC sampled before edge k + 2 (R2's latency)
-        if len(steps_fit(dacs, earlys, lat=2)) == 0:
+        st = await b.status()
+        tr = [(kk - b.k_release, out, res["early"]) for kk, out, res in b.trace if res]
+        runs[t] = tr[:RUN_CYCLES]
+        if not st["locked"]:
+            misses.append(f"{t} ps: not locked after {RUN_CYCLES} cycles ({st})")
+            continue
+        tail = tr[-TAIL:]
+        dacs = [out["dac"] for _, out, _ in tail]
+        # a decision is not integrated when it follows a cycle without a pulse (the
+        # strobe calibration's compared decision)
+        steps = [0 if i and not tail[i - 1][1]["inj_en"] else (-1 if e else 1)
+                 for i, (_, _, e) in enumerate(tail)]
+        fit = steps_fit(dacs, steps)
+        g = await tracking_step(b, 16)
+        if len(fit) == 0:
             misses.append(f"{t} ps: the DAC does not step by a fixed +-g on the decisions")
+        elif g not in fit:
+            misses.append(f"{t} ps: the DAC's steps fit g in {int(fit.min())}..{int(fit.max())}, "
+                          f"not the register's {g}")
+        else:
+            gains.add(g)
     base = runs.get(ARRIVALS_PS[0])
     for t, tr in runs.items():
-        if base is not None and tr != base:
-            first = next((a for a, c in zip(tr, base) if a != c), None)
-            misses.append(f"{t} ps: outputs differ from the 0 ps run at cycle {first}")
+        if tr != base:
+            first = next((a[0] for a, c in zip(tr, base) if a != c), min(len(tr), len(base)))
+            misses.append(f"{t} ps: outputs differ from the 0 ps run from cycle {first} after reset")
             break
     if xs:
         misses.append("X: " + xs[0])
     check(not misses, "; ".join(misses))
-    return f"{len(runs)} arrival times, identical outputs"
+    return f"{len(runs)} arrival times, identical outputs, steps of g = {sorted(gains)}"

@@ -68,18 +68,30 @@ async def case_cold_start_ff(b):
     return await cold_start(b, "ff")
 
 
+async def until_unlocked(b, max_cycles):
+    """Cycles until STATUS shows `locked` low (its snapshot lags a few cycles), or None."""
+    k0 = b.k
+    while b.k - k0 < max_cycles:
+        if not (await b.status())["locked"]:
+            return b.k - k0
+    return None
+
+
 async def case_relock_16_18(b):
     await b.power_on(load_plant("tt", seed=7, phase0=1.3e-9))
     await b.start(16)
     k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))
     check(k is not None, f"no lock at N=16 ({st})")
     await b.wait_cycles(200)
-    await b.write("RATIO", 18)
-    k, st = await until_locked(b, round(RELOCK_US * 1e6 / T_REF_PS) + 50)
-    check(k is not None and k * T_REF_PS / 1e6 <= RELOCK_US,
-          f"no relock at N=18 within {RELOCK_US} us ({k} cycles, {st})")
+    k0 = b.k
+    await b.start(18)  # RATIO, then CTRL.start: the configuration is read at the start
+    check(await until_unlocked(b, 64) is not None, "STATUS still locked 64 cycles after the start")
+    k, st = await until_locked(b, round(RELOCK_US * 1e6 / T_REF_PS) + 100)
+    t_us = (b.k - k0) * T_REF_PS / 1e6
+    check(k is not None and t_us <= RELOCK_US,
+          f"no relock at N=18 within {RELOCK_US} us ({t_us:.2f} us, {st})")
     check(b.out["ratio"] == 18, f"ratio output {b.out['ratio']} after the relock")
     e, lost = await hold(b, HOLD_CYCLES)
     check(lost is None, f"lost lock after the relock ({lost})")
     check(e < HOLD_PS, f"|e| {e:.2f} ps after the relock")
-    return f"relock {k * T_REF_PS / 1e6:.2f} us"
+    return f"relock {t_us:.2f} us"

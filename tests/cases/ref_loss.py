@@ -7,6 +7,7 @@ from cocotb.triggers import FallingEdge, First, Timer
 
 from harness import T_REF_PS, check, load_plant
 from lock import COLD_START_US, RELOCK_US, until_locked
+from model import regs
 
 DIV_PERIODS = 3   # injection off within this many div periods of the lost edge
 
@@ -15,8 +16,8 @@ async def ref_stop(b, stop_us, seed):
     rng = random.Random(seed)
     await b.power_on(load_plant("tt", seed=seed, phase0=1.1e-9))
     await b.start(16, autorelock=1)
-    k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))
-    check(k is not None, f"no lock before the stop ({st})")
+    k, st = await until_locked(b, round(2 * COLD_START_US * 1e6 / T_REF_PS))
+    check(k is not None, f"no lock in {2 * COLD_START_US} us before the stop ({st})")
     await b.wait_cycles(100)
     d = b.dut
     phase_s = rng.uniform(0.0, T_REF_PS * 1e-12)
@@ -39,11 +40,26 @@ async def ref_stop(b, stop_us, seed):
     if st["locked"] or not st["ref_lost"] or not st["lol"]:
         misses.append(f"STATUS while stopped: {st}")
     await back.wait()
-    k, st = await until_locked(b, round(RELOCK_US * 1e6 / T_REF_PS) + 200)
-    if k is None or k * T_REF_PS / 1e6 > RELOCK_US:
-        misses.append(f"no relock within {RELOCK_US} us of the return ({k} cycles, {st})")
-    check(not misses, "; ".join(misses))
-    return f"inj off {(t_off - t_lost) / div_p:.2f} div periods, relock {k * T_REF_PS / 1e6:.2f} us"
+    k0 = b.k
+    # a relock: STATUS passes through the search before `locked` counts again
+    relocking = {c for c, x in regs.STATES.items() if x in ("SEARCH", "OPEN", "GEAR", "CAL", "LOCKCHK")}
+    seen, glitch, t_us = False, None, None
+    while b.k - k0 < round(2 * RELOCK_US * 1e6 / T_REF_PS):
+        st = await b.status()
+        seen |= st["state"] in relocking
+        if st["locked"]:
+            if seen:
+                t_us = (b.k - k0) * T_REF_PS / 1e6
+                break
+            if glitch is None:
+                glitch = b.k - k0
+    if glitch is not None:
+        misses.append(f"STATUS read locked {glitch} cycles after the return, before any relock")
+    if t_us is None or t_us > RELOCK_US:
+        misses.append(f"no relock within {RELOCK_US} us of the return ({t_us} us, {st})")
+    off = f"{(t_off - t_lost) / div_p:.2f}" if t_off is not None else "never"
+    check(not misses, "; ".join(misses) + f" [inj_en off after {off} div periods]")
+    return f"inj_en off {off} div periods after the lost edge, relock {t_us:.2f} us"
 
 
 async def case_ref_stop_1us(b):
