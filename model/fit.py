@@ -6,6 +6,7 @@ import datetime
 import json
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -38,6 +39,7 @@ BETA_EDGES = 10           # injection settling from 15 ps early at band 8, d = 5
 STEP_PRE = 4               # step run: cycles of injection before the step
 STEP_AFTER = 10            # cycles watched after the step
 STROBE_CODES = (0, 16, 32, 48, 63)
+THR_FINE = (21, 0.5)       # the detector's threshold again: edges, ps a step, around the coarse one
 TEMP_COEFF = -0.0008       # ring frequency per degree C: design review R7's estimate, not measured here
 
 # Tolerances of the blocks bench's fresh fit against the committed parameters (one place)
@@ -111,7 +113,7 @@ def walk(sc, name, edges, inj_en):
 def walk_shifts(w, edges, t_ring, x_c):
     """Per reference edge: x (the free-running edge nearest ref + x_c, against the reference,
     from the settled crossings before it) and the phase shift it caused (s, positive earlier),
-    from the settled crossings between edges on a common period."""
+    from the settled crossings between edges on a common period; NaN where a gap had none."""
     t = w["time"]
     tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
     edges = np.asarray(edges)
@@ -133,6 +135,8 @@ def walk_shifts(w, edges, t_ring, x_c):
     for j, tr in enumerate(edges):
         a, b = prev[j], off[j]
         if np.isnan(a) or np.isnan(b):
+            x.append(np.nan)
+            s.append(np.nan)
             continue
         n = np.round((tr + x_c - a) / period)
         x.append(a + n * period - tr)
@@ -278,24 +282,20 @@ def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
 def measure_corner(corner, with_step=True):
     os.environ["SIGNOFF_CORNER"] = corner
     t0 = time.time()
-    cpu = {}
-
-    def add(tag, info):
-        cpu[tag] = cpu.get(tag, 0.0) + info["cpu_s"]
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     note(f"model fit at {corner}, vdd = {sb.vdd()} V")
     sb.seed_op()
     base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
                   tag="_settle", full=True)
     note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled")
     lo, hi = band_curves(base)
-    x_c0 = pulse_centre()
-    bchk, x_ss, _ = beta_check(base, x_c0)
-    note(f"beta check at band 8, d=512: {bchk:.3f} (settles {x_ss*1e12:.2f} ps after the reference)")
     for b in range(16):
         note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
-    sc = settled_code(lo, hi, base)
     sdel, s32 = strobe_table()
     x_c = s32["inj_delay"] + s32["inj_width"] / 2             # the pulse's centre
+    sc, (bchk, x_ss, _) = sb.pmap(lambda j: j(), [lambda: settled_code(lo, hi, base),
+                                                  lambda: beta_check(base, x_c)])
+    note(f"beta check at band 8, d=512: {bchk:.3f} (settles {x_ss*1e12:.2f} ps after the reference)")
     t_ring = 1.0 / sc["f"]
     on_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_ON[0], WALK_ON[1])
     off_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_OFF[0], WALK_OFF[1])
@@ -303,22 +303,46 @@ def measure_corner(corner, with_step=True):
                                            [("model_walk_on", on_edges, 1), ("model_walk_off", off_edges, 0)])
     x_on, s_on, per_on = walk_shifts(w_on, on_edges, t_ring, x_c)
     x_off, s_off, per_off = walk_shifts(w_off, off_edges, t_ring, x_c)
-    early = measure.sample_at(w_off["time"], w_off["v(early)"],
-                              np.array(off_edges[1:] + [off_edges[-1] + 1e-9]) - 0.05e-9) > sb.vdd() / 2
+    early = decisions(w_off, off_edges)
+    ok = ~np.isnan(x_off)
+    x_off, s_off, early = x_off[ok], s_off[ok], early[ok]
+    ok = ~np.isnan(x_on)
+    x_on, s_on = x_on[ok], s_on[ok]
     note(f"walk: {len(x_on)} edges with injection, {len(x_off)} without; period {per_on*1e12:.2f} / "
          f"{per_off*1e12:.2f} ps")
+    fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
+    thr_c, _ = threshold(x_off, early, x_c, per_on)
+    note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}, coarse threshold {thr_c*1e12:.2f} ps")
+    fine_edges = walk_edges(t_ring, thr_c - THR_FINE[0] * THR_FINE[1] * 1e-12 / 2, THR_FINE[0],
+                            THR_FINE[1] * 1e-12 / t_ring)
+    jobs = [lambda: walk(sc, "model_thr_fine", fine_edges, 0)]
+    if with_step:
+        jobs.append(lambda: step_run(sc, fitw["zp"], t_ring))
+    outs = sb.pmap(lambda j: j(), jobs)
+    w_thr, _ = outs[0]
+    x_thr, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
+    early_thr = decisions(w_thr, fine_edges)
+    ok = ~np.isnan(x_thr)
+    x_thr, early_thr = x_thr[ok], early_thr[ok]
     meas = {"corner": corner, "lo": lo, "hi": hi, "base_f": base["f"], "sc": sc,
             "strobe_codes": list(STROBE_CODES), "strobe_delays": sdel, "x_c": x_c,
             "walk_on": (x_on.tolist(), s_on.tolist()), "walk_off": (x_off.tolist(), s_off.tolist()),
-            "early_off": early[: len(x_off)].astype(int).tolist(), "period_walk": per_on,
-            "bias_settle": bias_settle(), "beta_check": bchk, "beta_check_xc": x_c0}
-    meas["fit"] = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
+            "early_off": early.tolist(), "period_walk": per_on,
+            "thr_fine": (x_thr.tolist(), early_thr.tolist()),
+            "bias_settle": bias_settle(), "beta_check": bchk, "beta_check_xc": x_c, "fit": fitw}
     if with_step:
-        e, edges, npulse, info = step_run(sc, meas["fit"]["zp"], t_ring)
+        e, edges, npulse, info = outs[1]
         meas["step_e"] = e.tolist()
         meas["step_pulses"] = npulse
     meas["wall_s"] = time.time() - t0
+    meas["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     return meas
+
+
+def decisions(w, edges):
+    """The detector's output held before each next reference edge (it holds to the next strobe)."""
+    t_read = np.array(list(edges[1:]) + [edges[-1] + 1.0e-9]) - 0.05e-9
+    return (measure.sample_at(w["time"], w["v(early)"], t_read) > sb.vdd() / 2).astype(int)
 
 
 def threshold(x_off, early, x_c, period):
@@ -341,6 +365,8 @@ def params_from(meas, command):
     sc = meas["sc"]
     k = sc["f"] / sc["f_short"]                 # settled against short-run frequency at the code
     thr, thr_res = threshold(meas["walk_off"][0], meas["early_off"], meas["x_c"], meas["period_walk"])
+    if "thr_fine" in meas:
+        thr, thr_res = threshold(*meas["thr_fine"], thr, meas["period_walk"])
     return {
         "generated": "model/fit.py: do not edit by hand",
         "command": command,
@@ -411,6 +437,7 @@ def main():
             note("e_model (ps): " + " ".join(f"{v*1e12:.2f}" for v in em))
             print(f"step_err_pct = {err:.2f}")
             print(f"model_fit_wall_s = {meas['wall_s']:.0f}")
+            print(f"model_fit_cpu_s = {meas.get('cpu_s', float('nan')):.0f}")
         except (BenchError, ValueError, OSError) as exc:
             print(f"# FAILED at {c}: {exc}", flush=True)
             rc = 1
