@@ -14,7 +14,8 @@ S_IDLE, S_BIAS, S_MSYNC, S_SEARCH, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK, S_LOCKED, S
 STATES = ("IDLE", "BIAS", "MSYNC", "SEARCH", "OPEN", "GEAR", "CAL", "LOCKCHK", "LOCKED", "HALT",
           "FAIL", "REFLOST")
 B_IDLE, B_GO, B_WAIT, B_DIV = range(4)
-P_BAND, P_NEAR, P_DAC, P_VER = range(4)
+P_BAND, P_NEAR, P_DAC1, P_DAC2 = range(4)
+Q_D1, Q_SCALE, Q_D2 = range(3)
 
 GAINMAX = 4096
 
@@ -92,7 +93,8 @@ class Count:
 
 
 class BandSearch:
-    """sib_bandsearch: band SAR, nearer of k and k+1, DAC SAR, hand-off division, gain scale."""
+    """sib_bandsearch: band SAR, nearer of k and k+1, two secant DAC steps from the counted
+    DAC gain, and the gain scale (divided during the second DAC window)."""
 
     KNOM = 95
     VTOL = 3
@@ -102,11 +104,12 @@ class BandSearch:
         self.reset()
 
     def reset(self):
-        self.bst, self.ph, self.bitn, self.bsar, self.lo_v = B_IDLE, P_BAND, 0, 0, 0
-        self.c_lo, self.c_hi, self.c512, self.dsar, self.dn = 0, 0x1FFF, 0, 0, 512
-        self.cerr, self.up, self.kd, self.clamped = 0x1FFF, 0, 0, 0
-        self.band, self.dac, self.done, self.ok, self.rail = 8, 512, 0, 0, 0
-        self.scale, self.dsel, self.di, self.dvd, self.rem = 256, 0, 0, 0, 0
+        self.bst, self.ph, self.q_sel, self.bitn, self.bsar, self.lo_v = B_IDLE, P_BAND, Q_D1, 0, 0, 0
+        self.c_lo, self.c_hi, self.c512, self.dn, self.cerr, self.up = 0, 0x1FFF, 0, 512, 0x1FFF, 0
+        self.kd, self.band, self.dac, self.done, self.ok, self.rail = 0, 8, 512, 0, 0, 0
+        self.scale = 256
+        # the divider
+        self.q_busy, self.q_done, self.q_rem, self.q_q, self.q_i = 0, 0, 0, 0, 0
 
     def comb(self, ratio, cbusy):
         """cstart, busy and kdac: the outputs other blocks read."""
@@ -115,11 +118,13 @@ class BandSearch:
         self.kdac = self.kd & 0x1FFF
 
     def posedge(self, start, ratio, cbusy, cdone, p8):
-        M13, M14 = 0x1FFF, 0x3FFF
+        M13, M14, M24 = 0x1FFF, 0x3FFF, 0xFFFFFF
+        kd_half = (self.kd >> 1) & M13
         t8 = (ratio & 31) << 7
         pass_ = int(p8 <= t8)
         dst = (t8 - p8) & M13 if pass_ else (p8 - t8) & M13
-        rsh = ((self.rem & M14) << 1 | (self.dvd >> 23 & 1)) & 0x7FFF
+        nearer = dst < self.cerr
+        cstart = self.bst == B_GO and not cbusy
 
         pk_k = 0 if self.ph == P_NEAR else (self.band if pass_ else self.bsar)
         pk_lo = p8 if (self.ph == P_NEAR or pass_) else self.c_lo
@@ -129,105 +134,110 @@ class BandSearch:
         else:
             pk_band = (pk_k + 1) & 15
         pk_c512 = pk_lo if pk_band == pk_k else pk_hi
-        pk_up = int(pk_c512 <= t8)
-        pk_cerr = (t8 - pk_c512) & M13 if pk_up else (pk_c512 - t8) & M13
 
         if self.dac > 512:
             kd_meas = (p8 - self.c512) & M14
         else:
             kd_meas = (self.c512 - p8) & M14
-        kd_half = (self.kd >> 1) & M13
-        if self.bitn == 8:
-            kd_bad = (kd_meas >> 13 & 1) or kd_meas == 0
+        kd_bad = (kd_meas >> 13 & 1) or kd_meas == 0
+        q_off = 0x7FF if self.q_q >> 11 else self.q_q & 0x7FF
+        d_up = self.dn + q_off
+        d_neg = q_off > self.dn
+        d_dn_lo = (self.dn - (q_off & 0x3FF)) & 0x3FF
+        kdm_half = (kd_meas >> 1) & M13
+        d_clamp = 0
+        if self.up:
+            d_new = d_up & 0x3FF
+            if d_up > 1023:
+                d_new, d_clamp = 1023, 1
         else:
-            kd_bad = (self.kd >> 13 & 1) or self.kd == 0
-        cerr_min = dst if dst < self.cerr else self.cerr
-        dvd = self.dvd
-        dv_hi10 = int((dvd >> 10) != 0)
-        dv_lo10 = dvd & 0x3FF
-        dv_hi16 = int((dvd >> 16) != 0)
-        dv_lo16 = dvd & 0xFFFF
-        dv_sh1 = ((dvd << 1) | 1) & 0xFFFFFF
-        dv_sh0 = (dvd << 1) & 0xFFFFFF
-        d_up = self.dn + (1023 if dv_hi10 else dv_lo10)
-        d_dn = 0x7FF if (dv_hi10 or dv_lo10 > self.dn) else self.dn - dv_lo10
-        d_f = d_up if self.up else d_dn
-        d_f_lo = d_f & 0x3FF
+            d_new = d_dn_lo
+            if d_neg:
+                d_new, d_clamp = 0, 1
 
-        nx = {"done": 0}
-        pk_go = False
+        # the divider's start
+        q_go = False
+        q_sel_nx = self.q_sel
+        q_dvd_in = ((self.cerr << 8) + kd_half) & M24
+        q_nb_in = 11
+        if self.bst == B_WAIT and cdone and self.ph == P_DAC1 and not kd_bad:
+            q_go, q_sel_nx = True, Q_D1
+            q_dvd_in = (((dst if nearer else self.cerr) << 8) + kdm_half) & M24
+        elif self.bst == B_GO and self.ph == P_DAC2 and cstart:
+            q_go, q_sel_nx = True, Q_SCALE
+            q_dvd_in = (self.KSC * (ratio & 31) + kd_half) & M24
+            q_nb_in = 16
+        elif self.bst == B_WAIT and cdone and self.ph == P_DAC2:
+            q_go, q_sel_nx = True, Q_D2
+            q_dvd_in = (((dst if nearer else self.cerr) << 8) + kd_half) & M24
+
+        nx = {"done": 0, "q_sel": q_sel_nx}
+        if self.q_done and self.q_sel == Q_SCALE:
+            nx["scale"] = self.q_q
         bst = self.bst
         if bst == B_IDLE:
             if start:
-                nx.update(ph=P_BAND, bitn=3, bsar=0, lo_v=0, c_lo=0, c_hi=M13, clamped=0, ok=0,
-                          rail=0, band=8, dac=512, bst=B_GO)
+                nx.update(ph=P_BAND, bitn=3, bsar=0, lo_v=0, c_lo=0, c_hi=M13, ok=0, rail=0,
+                          band=8, dac=512, bst=B_GO)
         elif bst == B_GO:
             if not cbusy:
                 nx["bst"] = B_WAIT
         elif bst == B_WAIT:
             if cdone:
+                if nearer:
+                    nx.update(dn=self.dac, cerr=dst, up=pass_)
                 ph = self.ph
-                if ph == P_BAND:
-                    if pass_:
-                        nx.update(bsar=self.band, c_lo=p8, lo_v=1)
-                    else:
-                        nx["c_hi"] = p8
-                    if self.bitn == 0:
-                        if not pass_ and self.bsar == 0 and not self.lo_v:
-                            nx.update(band=0, ph=P_NEAR, bst=B_GO)
+                if ph in (P_BAND, P_NEAR):
+                    if ph == P_BAND:
+                        if pass_:
+                            nx.update(bsar=self.band, c_lo=p8, lo_v=1)
                         else:
-                            pk_go = True
-                    else:
+                            nx["c_hi"] = p8
+                    if ph == P_BAND and self.bitn != 0:
                         nx["bitn"] = self.bitn - 1
                         nx["band"] = ((self.band if pass_ else self.bsar)
                                       | (1 << (self.bitn - 1))) & 15
                         nx["bst"] = B_GO
-                elif ph == P_NEAR:
-                    pk_go = True
-                elif ph == P_DAC:
-                    if self.bitn == 8:
-                        nx["kd"] = kd_meas
-                    if pass_:
-                        nx["dsar"] = self.dac
-                    if dst < self.cerr:
-                        nx.update(dn=self.dac, cerr=dst, up=pass_)
-                    if self.bitn == 4:
-                        nx.update(dsel=0, di=24, rem=0, bst=B_DIV,
-                                  dvd=((cerr_min << 8) + kd_half) & 0xFFFFFF)
-                        if kd_bad:
-                            nx.update(ok=0, rail=0, done=1, bst=B_IDLE)
+                    elif ph == P_BAND and not pass_ and self.bsar == 0 and not self.lo_v:
+                        nx.update(band=0, ph=P_NEAR, bst=B_GO)
                     else:
-                        nx["bitn"] = self.bitn - 1
-                        nx["dac"] = ((self.dac if pass_ else self.dsar)
-                                     | (1 << (self.bitn - 1))) & 0x3FF
-                        nx["bst"] = B_GO
-                else:  # P_VER
-                    nx.update(ok=int(dst <= self.VTOL), rail=int(dst > self.VTOL and self.clamped),
-                              done=1, bst=B_IDLE)
-                if pk_go:
-                    nx.update(band=pk_band, c512=pk_c512, dsar=512 if pk_up else 0, dn=512,
-                              cerr=pk_cerr, up=pk_up, dac=(512 if pk_up else 0) | 256, bitn=8,
-                              ph=P_DAC, bst=B_GO)
-        else:  # B_DIV
-            kd = self.kd
-            if self.di != 0:
-                if rsh >= kd:
-                    nx.update(rem=(rsh - kd) & 0x7FFF, dvd=dv_sh1)
+                        up = int(pk_c512 <= t8)
+                        nx.update(band=pk_band, c512=pk_c512, dn=512,
+                                  cerr=(t8 - pk_c512) & M13 if up else (pk_c512 - t8) & M13,
+                                  up=up, dac=768 if up else 256, ph=P_DAC1, bst=B_GO)
+                elif ph == P_DAC1:
+                    nx["kd"] = kd_meas
+                    if kd_bad:
+                        nx.update(ok=0, rail=0, done=1, bst=B_IDLE)
+                    else:
+                        nx["bst"] = B_DIV
+                else:  # P_DAC2
+                    nx["bst"] = B_DIV
+        else:  # B_DIV: the secant step
+            if self.q_done and self.q_sel != Q_SCALE:
+                nx["dac"] = d_new
+                if self.ph == P_DAC1:
+                    nx.update(ph=P_DAC2, bst=B_GO)
                 else:
-                    nx.update(rem=rsh, dvd=dv_sh0)
-                nx["di"] = self.di - 1
-            elif not self.dsel:
-                if d_f == 0x7FF:
-                    nx.update(dac=0, clamped=1)
-                elif d_f > 1023:
-                    nx.update(dac=1023, clamped=1)
-                else:
-                    nx.update(dac=d_f_lo, clamped=int(d_f == 0 or d_f == 1023))
-                nx.update(dsel=1, di=24, rem=0,
-                          dvd=(self.KSC * (ratio & 31) + kd_half) & 0xFFFFFF)
+                    bad = bool(d_clamp and self.cerr > self.VTOL)
+                    nx.update(ok=int(not bad), rail=int(bad), done=1, bst=B_IDLE)
+
+        # the divider: restoring, one quotient bit a cycle, saturating
+        q = {"q_done": 0}
+        if q_go:
+            q.update(q_busy=1, q_rem=q_dvd_in, q_i=(q_nb_in - 1) & 31,
+                     q_q=0xFFFF if q_dvd_in >= (self.kd << q_nb_in) else 0)
+        elif self.q_busy:
+            q_sub = self.kd << self.q_i
+            if self.q_q != 0xFFFF and self.q_rem >= q_sub:
+                q["q_rem"] = (self.q_rem - (q_sub & M24)) & M24
+                q["q_q"] = self.q_q | (1 << (self.q_i & 15))
+            if self.q_i == 0:
+                q.update(q_busy=0, q_done=1)
             else:
-                nx.update(scale=0xFFFF if dv_hi16 else dv_lo16, ph=P_VER, bst=B_GO)
+                q["q_i"] = self.q_i - 1
         self.__dict__.update(nx)
+        self.__dict__.update(q)
 
 
 class StrobeCal:
@@ -240,6 +250,7 @@ class StrobeCal:
 
     def reset(self):
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
+        self.ni, self.nei = 0, 0
         self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
         self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.dec_cmp, self.trim, self.converged, self.timeout = 0, 32, 0, 0
@@ -265,8 +276,12 @@ class StrobeCal:
         else:
             s_sum = trim_cur
         blk_end = self.dec_cmp and cal and self.nblk == self.BLK - 1
-        ne = self.nearly + early_n
-        bal = int(self.BLK // 2 - self.BAL <= ne <= self.BLK // 2 + self.BAL)
+        # balanced: the compared decisions (the trim's) and the others (the integrator's)
+        ne_c = self.nearly + early_n
+        twice_i = self.nei << 1
+        bal = int(self.BLK // 2 - self.BAL <= ne_c <= self.BLK // 2 + self.BAL
+                  and ((twice_i + 2 * self.BAL) & 0x7F) >= self.ni
+                  and twice_i <= ((self.ni + 2 * self.BAL) & 0x7F))
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp,
               "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
@@ -297,10 +312,11 @@ class StrobeCal:
             else:
                 nx["vote"] = vote_nx
         if not cal:
-            nx.update(nblk=0, nearly=0, blocks=0, bal_prev=0, converged=0, timeout=0)
+            nx.update(nblk=0, nearly=0, ni=0, nei=0, blocks=0, bal_prev=0, converged=0,
+                      timeout=0)
         elif self.dec_cmp:
             if blk_end:
-                nx.update(nblk=0, nearly=0, bal_prev=bal)
+                nx.update(nblk=0, nearly=0, ni=0, nei=0, bal_prev=bal)
                 if bal and self.bal_prev:
                     nx["converged"] = 1
                 if self.blocks == self.BLKMAX - 1:
@@ -309,6 +325,8 @@ class StrobeCal:
                     nx["blocks"] = (self.blocks + 1) & 15
             else:
                 nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31)
+        elif self.ni != 0x3F:
+            nx.update(ni=self.ni + 1, nei=(self.nei + early_n) & 0x3F)
         self.__dict__.update(nx)
 
 
@@ -419,7 +437,7 @@ class Seq:
     @property
     def gear(self):
         if self.st == S_CAL:
-            return 1
+            return 0  # the frequency error must follow the trim
         if self.gcnt < self.g1:
             return 0
         if self.gcnt < self.g2:
