@@ -44,20 +44,20 @@ class Apb:
             await ReadOnly()
             ready = d.pready.value
             rdata = d.prdata.value
-            await FallingEdge(d.pclk)
+            t_commit = get_sim_time("ps") + self.half_ps  # the rising pclk edge that takes it
             if not ready.is_resolvable:
                 raise ApbError(f"pready is {ready} at 0x{addr:02x}")
+            if int(ready) and write and self.on_write is not None:
+                self.on_write(addr, data, t_commit)  # before that edge
+            await FallingEdge(d.pclk)
             if int(ready):
                 break
         else:
             raise ApbError(f"no pready in {WAIT_MAX} pclk cycles at 0x{addr:02x}")
         d.psel.value = 0
         d.penable.value = 0
-        t_commit = get_sim_time("ps") - self.half_ps  # the rising pclk edge that took it
         if write:
             self.log.append(("w", addr, data, t_commit))
-            if self.on_write is not None:
-                self.on_write(addr, data, t_commit)
             return None
         if not rdata.is_resolvable:
             raise ApbError(f"prdata is {rdata} at 0x{addr:02x}")

@@ -4,10 +4,11 @@ from harness import OUTS, T_REF_PS, check, load_plant
 from model import ctrl, regs
 
 CYCLES = 6000       # from reset: start, search, gears, calibration, lock, and hold
-RUNS = ((16, "tt", 61), (13, "ss", 62), (19, "ff", 63), (8, "tt", 64))
+RUNS = ((16, "tt", 61, None), (13, "ss", 62, None), (19, "ff", 63, None), (8, "tt", 64, None),
+        (16, "tt", 65, 18))   # the last: a restart at N = 18 halfway (relock)
 
 
-async def side_by_side(b, ratio, corner, seed):
+async def side_by_side(b, ratio, corner, seed, relock_to=None):
     """The RTL on b's plant and the mirror on its own, same parameters and seed, in lockstep.
     Returns the first difference (text) or None."""
     mirror = ctrl.Ctrl()
@@ -45,7 +46,12 @@ async def side_by_side(b, ratio, corner, seed):
     b.on_cycle = step
     await b.power_on(load_plant(corner, seed=seed, phase0=0.8e-9))
     await b.start(ratio)
-    await b.wait_cycles(CYCLES)
+    if relock_to is None:
+        await b.wait_cycles(CYCLES)
+    else:
+        await b.wait_cycles(CYCLES // 2)
+        await b.start(relock_to)
+        await b.wait_cycles(CYCLES // 2)
     b.on_cycle = None
     b.apb.on_write = None
     return s["diff"]
@@ -53,9 +59,10 @@ async def side_by_side(b, ratio, corner, seed):
 
 async def case_mirror_side_by_side(b):
     misses = []
-    for ratio, corner, seed in RUNS:
-        diff = await side_by_side(b, ratio, corner, seed)
+    for ratio, corner, seed, relock_to in RUNS:
+        diff = await side_by_side(b, ratio, corner, seed, relock_to)
         if diff:
-            misses.append(f"N={ratio} {corner}: {diff}")
+            name = f"N={ratio}" + (f" to {relock_to}" if relock_to else "")
+            misses.append(f"{name} {corner}: {diff}")
     check(not misses, "; ".join(misses))
-    return f"{len(RUNS)} runs of {CYCLES} cycles, outputs equal every cycle"
+    return f"{len(RUNS)} runs of {CYCLES} cycles (one with a relock), outputs equal every cycle"
