@@ -250,7 +250,7 @@ class StrobeCal:
 
     def reset(self):
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
-        self.ni, self.nei = 0, 0
+        self.ni, self.nei, self.tsum = 0, 0, 0
         self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
         self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.dec_cmp, self.trim, self.converged, self.timeout = 0, 32, 0, 0
@@ -276,6 +276,8 @@ class StrobeCal:
         else:
             s_sum = trim_cur
         blk_end = self.dec_cmp and cal and self.nblk == self.BLK - 1
+        tsum_nx = (self.tsum + self.trim) & 0x3FF
+        tsum_mean = (((tsum_nx + self.BLK // 2) & 0x3FF) // self.BLK) & 63
         # balanced: the compared decisions (the trim's) and the others (the integrator's)
         ne_c = self.nearly + early_n
         twice_i = self.nei << 1
@@ -302,7 +304,9 @@ class StrobeCal:
             nx.update(ph=0, n32=0, started=0)
         if load:
             nx["trim"] = preset
-        elif self.dec_cmp and cal:
+        elif self.dec_cmp and cal and blk_end and bal and self.bal_prev and not self.converged:
+            nx["trim"] = tsum_mean  # the block's mean
+        elif self.dec_cmp and cal and not self.converged:
             nx["trim"] = max(self.trim - 1, 0) if early_n else min(self.trim + 1, 63)
         elif self.dec_cmp and bg:
             if vote_nx == -self.VOTE:
@@ -312,11 +316,11 @@ class StrobeCal:
             else:
                 nx["vote"] = vote_nx
         if not cal:
-            nx.update(nblk=0, nearly=0, ni=0, nei=0, blocks=0, bal_prev=0, converged=0,
+            nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, blocks=0, bal_prev=0, converged=0,
                       timeout=0)
         elif self.dec_cmp:
             if blk_end:
-                nx.update(nblk=0, nearly=0, ni=0, nei=0, bal_prev=bal)
+                nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, bal_prev=bal)
                 if bal and self.bal_prev:
                     nx["converged"] = 1
                 if self.blocks == self.BLKMAX - 1:
@@ -324,7 +328,8 @@ class StrobeCal:
                 else:
                     nx["blocks"] = (self.blocks + 1) & 15
             else:
-                nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31)
+                nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31,
+                          tsum=tsum_nx)
         elif self.ni != 0x3F:
             nx.update(ni=self.ni + 1, nei=(self.nei + early_n) & 0x3F)
         self.__dict__.update(nx)
