@@ -646,9 +646,9 @@ class Ctrl:
         elif name == "DAC":
             p["dac"] = v & 0x3FF
         elif name == "GAIN":
-            p["gain"] = min(v & 0x3FFF, GAINMAX)
+            p["gain"] = min(v & 0xFFFF, GAINMAX)
         elif name == "GAINPRE":
-            p["gainpre"] = min(v & 0x3FFF, GAINMAX)
+            p["gainpre"] = min(v & 0xFFFF, GAINMAX)
         elif name == "STROBE":
             p["strobe"] = v & 63
         elif name == "TIMING":

@@ -71,7 +71,7 @@ module sib_regs #(
   logic [13:0] wclamp;
 
   assign wr     = psel && penable && pwrite;
-  assign wclamp = (pwdata[13:0] > 14'(GAINMAX)) ? 14'(GAINMAX) : pwdata[13:0];
+  assign wclamp = (pwdata > 16'(GAINMAX)) ? 14'(GAINMAX) : pwdata[13:0];  // all 16 bits compared
 
   // status snapshot in pclk
   logic [SW-1:0] snap_p;

@@ -37,3 +37,11 @@ def test_ratio_outside_the_bands_fails_calibration():
 def test_ratio_writes_clamp_as_the_register_block():
     c = ctrl.Ctrl({"RATIO": 3, "GAIN": 0x3FFF})
     assert c.p["ratio"] == 8 and c.p["gain"] == ctrl.GAINMAX
+
+
+def test_gain_writes_clamp_on_all_sixteen_bits():
+    for word in (0x4000, 0x5000, 0xFFFF):
+        c = ctrl.Ctrl({"GAIN": word, "GAINPRE": word})
+        assert c.p["gain"] == ctrl.GAINMAX and c.p["gainpre"] == ctrl.GAINMAX
+    c = ctrl.Ctrl({"GAIN": 0x1001})
+    assert c.p["gain"] == ctrl.GAINMAX

@@ -35,6 +35,7 @@ module tb_track_early;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [7:0]  paddr = 8'd0;
   logic [15:0] pwdata = 16'd0;
+  localparam logic [63:0] GAIN_HI = {16'h4000, 16'h5000, 16'h8000, 16'hffff};  // gain_clamp: writes above bit 13
   logic [15:0] prdata;
   logic        pready;
   logic [3:0]  band_pre = 4'd8;
@@ -427,6 +428,14 @@ module tb_track_early;
       apb_wr(8'h28, 16'h2001);
       apb_rd(8'h28, rd);
       if (rd !== 16'd4096) fail($sformatf("GAINPRE reads %0d after writing 8193, want 4096", rd));
+      for (int i = 0; i < 4; i++) begin  // bits above the field's 14 count too
+        apb_wr(8'h18, GAIN_HI[16*i +: 16]);
+        apb_rd(8'h18, rd);
+        if (rd !== 16'd4096) fail($sformatf("GAIN reads %0d after writing %h, want 4096", rd, GAIN_HI[16*i +: 16]));
+        apb_wr(8'h28, GAIN_HI[16*i +: 16]);
+        apb_rd(8'h28, rd);
+        if (rd !== 16'd4096) fail($sformatf("GAINPRE reads %0d after writing %h, want 4096", rd, GAIN_HI[16*i +: 16]));
+      end
       apb_wr(8'h18, 16'd0);
       apb_rd(8'h18, rd);
       if (rd !== 16'd0) fail($sformatf("GAIN reads %0d after writing 0", rd));
