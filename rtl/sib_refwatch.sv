@@ -28,12 +28,15 @@ module sib_refwatch (
   // div domain
   logic       rst_div_n;
   logic [2:0] gs;       // synchronised Gray code
-  logic [2:0] gp;       // its value one div edge earlier
+  logic [2:0] gp;       // its value one rising div edge earlier
   logic       arm_s, ack_s;
   logic       change;
 
   sib_sync #(.W(1)) u_rst (.clk(div), .rst_n(rst_n), .d(1'b1), .q(rst_div_n));
-  sib_sync #(.W(3)) u_gray (.clk(div), .rst_n(rst_div_n), .d({a, b}), .q(gs));
+  // the Gray code's second flop on the falling div edge: div is high for N-1 of its N ring
+  // periods, so the first flop still has most of a period to resolve, and a lost reference
+  // is flagged a rising edge sooner (within 2.5 div periods of the first missing edge)
+  sib_sync #(.W(3), .NEG(1'b1)) u_gray (.clk(div), .rst_n(rst_div_n), .d({a, b}), .q(gs));
   sib_sync #(.W(2)) u_ctl (.clk(div), .rst_n(rst_div_n), .d({arm, ack}), .q({arm_s, ack_s}));
 
   assign change = (gs != gp);

@@ -3,8 +3,9 @@
 
 Cases:
   * every PASS/FAIL line of tests/logic/tb_track_early.sv (the manual path and the tracking
-    integrator, design review R2) and tests/logic/tb_ctrl_auto.sv (the automatic path around a
-    behavioural ring: cold start, relock, lost reference, unreachable ratio), each in Icarus
+    integrator, design review R2), tests/logic/tb_ctrl_auto.sv (the automatic path around a
+    behavioural ring: cold start, relock, lost reference, unreachable ratio) and
+    tests/logic/tb_refwatch.sv (the watchdog alone over div phases and periods), each in Icarus
     (iverilog -g2012, vvp);
   * cosim_compile: rtl/sib_cosim.sv with the whole controller compiles with no message;
   * lint_<module>: verilator --lint-only -Wall on every module of rtl/ (each as the top, with
@@ -26,7 +27,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 RTL = ROOT / "rtl"
 BENCHES = [ROOT / "tests" / "logic" / "tb_track_early.sv",
-           ROOT / "tests" / "logic" / "tb_ctrl_auto.sv"]
+           ROOT / "tests" / "logic" / "tb_ctrl_auto.sv",
+           ROOT / "tests" / "logic" / "tb_refwatch.sv"]
 COSIM = RTL / "sib_cosim.sv"
 # every synthesisable module, each with the modules it instantiates
 MODULES = {
