@@ -84,6 +84,7 @@ module sib_regs #(
   logic [15:0]   s_locktime;
   logic [1:0]    lol_seen;
   logic          lost_p, lost_pd;
+  logic          lk_hold;  // a lost reference was seen: `locked` stays 0 until it has been 0
 
   assign {s_locked, s_cal_done, s_cal_fail, s_rail, s_state, s_lol_cnt, s_band, s_trim, s_dac,
           s_count, s_locktime, s_kdac} = snap_p;
@@ -109,6 +110,7 @@ module sib_regs #(
       rlost_st  <= 1'b0;
       lol_seen  <= 2'd0;
       lost_pd   <= 1'b0;
+      lk_hold   <= 1'b0;
     end else begin
       if (start_ack_p) start_req <= 1'b0;
       if (wr) begin
@@ -142,6 +144,11 @@ module sib_regs #(
       if (wr && paddr == A_STATUS && pwdata[4]) rlost_st <= 1'b0;
       if (s_lol_cnt != lol_seen || (lost_p && !lost_pd)) lol_st <= 1'b1;
       if (lost_p && !lost_pd) rlost_st <= 1'b1;
+      // snapshots taken before the reference domain left LOCKED (before the stop, or on
+      // the edges after the return) still show locked: hidden until one with locked 0
+      // arrives after the watchdog has released
+      if (lost_p)                 lk_hold <= 1'b1;
+      else if (!s_locked)         lk_hold <= 1'b0;
     end
   end
 
@@ -152,7 +159,7 @@ module sib_regs #(
       A_CTRL:     prdata = {10'd0, bg, dither, manual, autor, start_req | start_ack_p, enable};
       A_RATIO:    prdata = {11'd0, c_ratio};
       A_STATUS:   prdata = {4'd0, s_state, 1'b0, lost_p, s_rail, rlost_st, lol_st, s_cal_fail,
-                            s_cal_done, s_locked && !lost_p};
+                            s_cal_done, s_locked && !lost_p && !lk_hold};
       A_BAND:     prdata = {4'd0, s_band, 4'd0, c_band};
       A_DAC:      prdata = {6'd0, c_dac};
       A_GAIN:     prdata = {2'd0, c_gain};

@@ -16,7 +16,7 @@
 //                 lost (lol), the relocks are bounded and end in cal_fail with injection off.
 //   ref_lost      reference stopped 1 us while locked: inj_en falls within 3 div periods,
 //                 STATUS reads locked 0 and ref_lost 1 with the reference stopped; after it
-//                 returns at another phase with a runt, lock again.
+//                 returns at another phase with a runt, locked reads 0 until it locks again.
 // The last line is `DONE cases=N`.
 
 module tb_ctrl_auto;
@@ -330,6 +330,11 @@ module tb_ctrl_auto;
     wait (stop_ps == 0.0);
     wait (int'(dut.state) != 8);
     c0 = kcyc;
+    repeat (12) begin  // the snapshots after the return: locked stays 0 until the relock
+      apb_rd(8'h0c, rd);
+      if (rd[0] !== 1'b0)
+        fail($sformatf("STATUS %h reads locked %0d cycles after the return, before any relock", rd, kcyc - c0));
+    end
     check_lock("after the reference's return", c0);
     apb_wr(8'h0c, 16'h0018);                      // clear the sticky flags
     repeat (20) @(posedge refclk);

@@ -17,7 +17,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) on the samples not compared |
 | | | 5 | bgtrim | 1 | rw | background strobe re-trim in lock (one pulse in 32 skipped) |
 | 0x08 | RATIO | 4:0 | ratio | 16 | rw | N; writes below 8 read 8 |
-| 0x0C | STATUS | 0 | locked | 0 | ro | in lock; 0 at once when the watchdog sees the reference lost |
+| 0x0C | STATUS | 0 | locked | 0 | ro | in lock; 0 at once when the watchdog sees the reference lost, and 0 from then until a relock |
 | | | 1 | cal_done | 0 | ro | the last automatic start reached lock |
 | | | 2 | cal_fail | 0 | ro | calibration failed (a ratio no band reaches, attempts or time used up) |
 | | | 3 | lol | 0 | w1c | loss of lock seen (imbalance, long run, count, rail, lost reference) |
@@ -54,3 +54,6 @@ and the start request pass through two-flop synchronisers (rising then falling r
 edge); the status reaches `pclk` as a snapshot through a request/acknowledge handshake, about
 every six reference cycles, so a read can be that old. The watchdog's flag reaches STATUS
 through its own synchroniser, so `locked` and `ref_lost` answer with the reference stopped.
+After a lost reference, `locked` reads 0 until a snapshot with `locked` 0 has arrived after
+the watchdog released: the snapshot frozen at the stop, and those taken on the reference's
+first edges back (before the sequencer has seen the loss), still hold the old `locked`.
