@@ -546,7 +546,7 @@ class Seq:
         elif st == S_REFLOST:
             nx.update(inj_r=0, sync=1, ack=1)
             if self.ack and not lost_r:
-                nx.update(ack=0, trim_ok=0, cyc=0, tries=0)
+                nx.update(ack=0, cyc=0, tries=0)  # trim kept
                 if self.manual_k:
                     nx["st"] = S_MSYNC
                 else:

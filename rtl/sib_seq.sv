@@ -269,8 +269,7 @@ module sib_seq #(
         sync_nx = 1'b1;
         ack_nx  = 1'b1;
         if (ack && !lost_r) begin  // the reference is back and the watchdog released
-          ack_nx     = 1'b0;
-          trim_ok_nx = 1'b0;
+          ack_nx     = 1'b0;  // trim kept (re-trimmed in the background), as after a new ratio
           cyc_nx     = '0;
           tries_nx   = '0;
           if (manual_k) st_nx = S_MSYNC;

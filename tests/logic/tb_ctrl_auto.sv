@@ -259,6 +259,7 @@ module tb_ctrl_auto;
     int c, c0, trim0;
     logic [15:0] rd;
     real t_stop;
+    if ($value$plusargs("seed=%d", seed)) $display("  detector noise seed %0d", seed);
 
     #(1);
     presetn = 1'b0;
@@ -298,10 +299,10 @@ module tb_ctrl_auto;
     case_end();
 
     case_begin("ref_lost");
+    @(negedge refclk);  // the stop is asked in the low half: the next rising edge goes missing
     t_stop = $realtime;
     phase_ps = 1234.0;
     stop_ps = 1_000_000.0;
-    @(negedge refclk);
     begin
       real t0;
       t0 = $realtime;
@@ -321,6 +322,7 @@ module tb_ctrl_auto;
         $display("  inj_en off %.2f ns after the first missing reference edge (%.2f div periods)",
                  late * 1e-3, late / dper);
         if (late > 3.0 * dper) fail("injection off later than 3 div periods after the first missing edge");
+        if (late <= 0.0) fail("injection off before the first missing edge");
       end
     end
     #(200_000);
