@@ -310,11 +310,18 @@ for d_cosim. Registers: `doc/registers.md`.
   watchdog. Four failed lock windows, a calibration timeout or 4095 cycles end an attempt;
   three attempts end in cal_fail.
 - **Watchdog.** The reference domain keeps a three-bit Gray code that moves on both of its
-  edges; the div domain samples it through two flops and flags the loss at the first div
-  edge that sees no change (a div period holds two reference edges while injecting). The
-  flag gates `inj_en` directly and reaches STATUS through its own synchroniser, so both act
-  with the reference stopped; the reference domain acknowledges it when the reference
-  returns and starts a full relock (search and calibration).
+  edges; the div domain samples it on the rising div edge, moves it through a second flop on
+  the falling div edge (div is high N-1 of its N ring periods, so the first flop keeps most
+  of a period to resolve), and flags the loss at the first rising div edge that sees no
+  change over a div period (a div period holds two reference edges while injecting). The
+  flag comes 1.5 to 3 - T_ref/(2·P_div) div periods after the first missing edge, whatever
+  the div phase (2.54 at P_div = 1.1 T_ref). It gates `inj_en` directly and reaches STATUS
+  through its own synchroniser, so both act with the reference stopped; `locked` then reads
+  0 until a snapshot taken after the loss shows it 0 (the snapshots of the stop and of the
+  first edges back still hold LOCKED). The reference domain acknowledges the flag when the
+  reference returns and starts a relock: band search, sync, gears and lock check, the strobe
+  trim kept and re-trimmed in the background as after a new ratio (the whole calibration
+  again took the relock to 1.55-2.10 µs against 1.5).
 - **Co-simulation.** d_cosim holds its outputs at 0 at the operating point and until its
   first event (its INIT code); the first cut's bits were therefore all low at t = 0 and took
   their values 10 to 23 ps later. `sib_cosim` now sends each bit inverted where its start

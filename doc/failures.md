@@ -155,3 +155,30 @@ with its row in `signoff/pending`). Newest last within each block.
   `sib_cosim` holds the last level through an X. The first cut read the same bridge; a
   bridge-only deck with its RTL stepped once a cycle (its fast edges jumped the X band), so
   whether its transistor loop runs were clocked twice was not established.
+- **GAIN and GAINPRE writes with bit 14 or 15 set wrapped** (0x4000 read 0; logic bench
+  gain_extremes). Cause: the clamp compared only pwdata[13:0] with 4096. Fix: all 16 bits
+  compared; tb_track_early writes 0x4000, 0x5000, 0x8000 and 0xFFFF.
+- **Injection went off 3.02-3.12 div periods after the first missing reference edge**
+  (logic bench ref_stop, the row is 3). Cause: the Gray code's two synchroniser flops and the
+  compare flop all on the rising div edge: the flag came 2.5 to 3.5 div periods after the
+  first missing edge, by div phase. Fix: the second synchroniser flop on the falling div edge
+  (div is high N-1 ring periods of N, so the first flop keeps most of a period to resolve):
+  1.5 to 3 - T_ref/(2·P_div) div periods; 2.02-2.06 on the logic bench, worst 2.54 over 32
+  div phases, P_div 0.9 to 1.1 T_ref and both stop levels (tb_refwatch).
+- **STATUS read `locked` 13-14 cycles after the reference's return, before any relock.**
+  Cause: the snapshot taken on the reference's first edges back (the sequencer still in
+  LOCKED until the watchdog's flag had crossed) reached `pclk` after `ref_lost_now` had
+  fallen. Fix: `sib_regs` holds `locked` at 0 from a lost reference until a snapshot with
+  `locked` 0 arrives after the flag has fallen.
+- **Relock after the reference's return took 1.55-2.10 µs** (row 1.5). Cause: the return
+  cleared the strobe trim and ran the whole calibration again. Fix: the trim is kept and
+  re-trimmed in the background, as after a new ratio: 1.28-1.29 µs.
+- **Open: the strobe calibration ends 2-4 codes (1-2 ps) from the offset's zero** on 15 of 40
+  noise seeds of tb_ctrl_auto (phases_N16, cold_N13/N19), before and after the changes above;
+  after the trim was kept through a reference return, the hold after the relock reached
+  3.17-3.50 ps on 7 of 40 seeds (0 of 40 when the return recalibrated from the kept trim).
+  Cause (traced at the default seed): in calibration the trim walks in a limit cycle of about
+  ±4 codes and 8-10 compared decisions (the first gear's integrator and the trim pull on the
+  same phase); the mean of one 16-decision block keeps up to 2-3 codes of it, and the
+  balance test (8 ± 3 of 16 on both streams) passes inside the cycle. Not yet fixed; a mean
+  over more blocks or a smaller integrator step during calibration are the candidates.
