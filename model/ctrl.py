@@ -243,7 +243,7 @@ class BandSearch:
 class StrobeCal:
     """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
 
-    BLK, BAL, BLKMAX, VOTE = 16, 3, 8, 4
+    BLK, BAL, BLKMAX, VOTE, MINBLK = 16, 3, 8, 4, 4
 
     def __init__(self):
         self.reset()
@@ -252,6 +252,7 @@ class StrobeCal:
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
         self.ni, self.nei, self.tsum = 0, 0, 0
         self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
+        self.tmean_prev = 0
         self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.dec_cmp, self.trim, self.converged, self.timeout = 0, 32, 0, 0
 
@@ -284,6 +285,8 @@ class StrobeCal:
         bal = int(self.BLK // 2 - self.BAL <= ne_c <= self.BLK // 2 + self.BAL
                   and ((twice_i + 2 * self.BAL) & 0x7F) >= self.ni
                   and twice_i <= ((self.ni + 2 * self.BAL) & 0x7F))
+        tmean_two = tsum_mean + self.tmean_prev
+        conv_nx = int(blk_end and bal and self.bal_prev and self.blocks >= self.MINBLK - 1)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp,
               "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
@@ -304,8 +307,8 @@ class StrobeCal:
             nx.update(ph=0, n32=0, started=0)
         if load:
             nx["trim"] = preset
-        elif self.dec_cmp and cal and blk_end and bal and self.bal_prev and not self.converged:
-            nx["trim"] = tsum_mean  # the block's mean
+        elif self.dec_cmp and cal and conv_nx and not self.converged:
+            nx["trim"] = ((tmean_two + 1) >> 1) & 63  # two blocks' mean
         elif self.dec_cmp and cal and not self.converged:
             nx["trim"] = max(self.trim - 1, 0) if early_n else min(self.trim + 1, 63)
         elif self.dec_cmp and bg:
@@ -317,11 +320,12 @@ class StrobeCal:
                 nx["vote"] = vote_nx
         if not cal:
             nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, blocks=0, bal_prev=0, converged=0,
-                      timeout=0)
+                      timeout=0, tmean_prev=0)
         elif self.dec_cmp:
             if blk_end:
-                nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, bal_prev=bal)
-                if bal and self.bal_prev:
+                nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, bal_prev=bal,
+                          tmean_prev=tsum_mean)
+                if conv_nx:
                     nx["converged"] = 1
                 if self.blocks == self.BLKMAX - 1:
                     nx["timeout"] = 1

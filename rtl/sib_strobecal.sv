@@ -4,7 +4,8 @@ module sib_strobecal #(
     parameter int unsigned BLK    = 16,  // compared decisions in a convergence block
     parameter int unsigned BAL    = 3,   // a block is balanced within BLK/2 +- BAL early decisions
     parameter int unsigned BLKMAX = 8,   // blocks before the calibration times out
-    parameter int unsigned VOTE   = 4    // background: net votes for one trim step
+    parameter int unsigned VOTE   = 4,   // background: net votes for one trim step
+    parameter int unsigned MINBLK = 4    // blocks before convergence: the trim walks from its preset
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,7 +22,7 @@ module sib_strobecal #(
     // the decision now in early_n
     output logic       dec_cmp,
     output logic [5:0] trim,
-    output logic       converged,  // cal: two balanced blocks in a row
+    output logic       converged,  // cal: two balanced blocks in a row, MINBLK blocks at least
     output logic       timeout
 );
 
@@ -77,12 +78,17 @@ module sib_strobecal #(
 
   logic [9:0] tsum_nx;
   logic [5:0] tsum_mean;
+  logic [5:0] tmean_prev;  // the last block's mean trim
+  logic [6:0] tmean_two;   // the means of this block and the last summed
+  logic       conv_nx;
 
   assign blk_end   = dec_cmp && cal && (nblk == 5'(BLK - 1));
   assign tsum_nx   = tsum + {4'd0, trim};
   /* verilator lint_off WIDTHTRUNC */
   assign tsum_mean = 6'((tsum_nx + 10'(BLK / 2)) / 10'(BLK));
   /* verilator lint_on WIDTHTRUNC */
+  assign tmean_two = {1'b0, tsum_mean} + {1'b0, tmean_prev};
+  assign conv_nx   = blk_end && bal && bal_prev && (blocks >= 4'(MINBLK - 1));
   assign ne_c    = {1'b0, nearly} + {5'd0, early_n};
   assign twice_i = {nei, 1'b0};
   assign bal     = (ne_c >= 6'(BLK / 2 - BAL)) && (ne_c <= 6'(BLK / 2 + BAL))
@@ -98,6 +104,7 @@ module sib_strobecal #(
       tsum      <= '0;
       blocks    <= '0;
       bal_prev  <= 1'b0;
+      tmean_prev <= '0;
       vote      <= '0;
       lfsr      <= 16'hace1;
       dsign     <= 1'b0;
@@ -139,8 +146,8 @@ module sib_strobecal #(
       // trim
       if (load) begin
         trim <= preset;
-      end else if (dec_cmp && cal && blk_end && bal && bal_prev && !converged) begin
-        trim <= tsum_mean;                                          // the block's mean
+      end else if (dec_cmp && cal && conv_nx && !converged) begin
+        trim <= 6'((tmean_two + 7'd1) >> 1);                        // two blocks' mean
       end else if (dec_cmp && cal && !converged) begin
         if (early_n) trim <= (trim == 6'd0) ? 6'd0 : trim - 6'd1;   // strobe earlier
         else         trim <= (trim == 6'd63) ? 6'd63 : trim + 6'd1; // strobe later
@@ -165,6 +172,7 @@ module sib_strobecal #(
         nei       <= '0;
         blocks    <= '0;
         bal_prev  <= 1'b0;
+        tmean_prev <= '0;
         converged <= 1'b0;
         timeout   <= 1'b0;
       end else if (dec_cmp) begin
@@ -174,8 +182,9 @@ module sib_strobecal #(
           tsum     <= '0;
           ni       <= '0;
           nei      <= '0;
-          bal_prev <= bal;
-          if (bal && bal_prev) converged <= 1'b1;
+          bal_prev   <= bal;
+          tmean_prev <= tsum_mean;
+          if (conv_nx) converged <= 1'b1;
           if (blocks == 4'(BLKMAX - 1)) timeout <= 1'b1;
           else                          blocks  <= blocks + 4'd1;
         end else begin

@@ -299,9 +299,12 @@ for d_cosim. Registers: `doc/registers.md`.
   decision after a skipped pulse (no dither) moves the trim by one code, the decision of the
   skipped edge (dithered) steps the integrator in the first gear. Both balance only when the
   offset and the frequency error are zero. Converged after two blocks of 16 compared
-  decisions in a row with both streams within 8 ± 3; the trim is then set to the mean of the
-  last block's codes (the bang-bang trim dithers ±1 code around the balance); timeout after
-  8 blocks. In lock one
+  decisions in a row with both streams within 8 ± 3, and not before the fourth block (the
+  trim walks from its preset over the first two or three, in a limit cycle of about ±4
+  codes with the first gear's integrator); the trim is then set to the mean of the last two
+  blocks' codes; timeout after 8 blocks. Ending on the first two balanced blocks and one
+  block's mean left the trim 3 codes from the offset's zero on about half of tb_ctrl_auto's
+  noise seeds; now on 2 runs of 60, for 32 cycles more of cold start. In lock one
   pulse in 32 is skipped and four net votes move the trim (background re-trim). Dither:
   antithetic pairs ±m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
 - **Lock.** A 64-cycle count window with the decisions of the same cycles: lock when the

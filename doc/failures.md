@@ -173,12 +173,13 @@ with its row in `signoff/pending`). Newest last within each block.
 - **Relock after the reference's return took 1.55-2.10 µs** (row 1.5). Cause: the return
   cleared the strobe trim and ran the whole calibration again. Fix: the trim is kept and
   re-trimmed in the background, as after a new ratio: 1.28-1.29 µs.
-- **Open: the strobe calibration ends 2-4 codes (1-2 ps) from the offset's zero** on 15 of 40
-  noise seeds of tb_ctrl_auto (phases_N16, cold_N13/N19), before and after the changes above;
-  after the trim was kept through a reference return, the hold after the relock reached
-  3.17-3.50 ps on 7 of 40 seeds (0 of 40 when the return recalibrated from the kept trim).
-  Cause (traced at the default seed): in calibration the trim walks in a limit cycle of about
-  ±4 codes and 8-10 compared decisions (the first gear's integrator and the trim pull on the
-  same phase); the mean of one 16-decision block keeps up to 2-3 codes of it, and the
-  balance test (8 ± 3 of 16 on both streams) passes inside the cycle. Not yet fixed; a mean
-  over more blocks or a smaller integrator step during calibration are the candidates.
+- **The strobe calibration ended 2-4 codes (1-2 ps) from the offset's zero** on 15 of 40
+  noise seeds of tb_ctrl_auto (phases_N16, cold_N13/N19); once the trim was kept through a
+  reference return, the hold after that relock reached 3.17-3.50 ps on 7 of 40 seeds.
+  Cause: in calibration the trim walks from its preset in a limit cycle of about ±4 codes
+  (the first gear's integrator and the trim pull on the same phase); the balance test
+  (8 ± 3 of 16 on both streams) passes inside the cycle, so two balanced blocks came while
+  the trim was still walking, and one block's mean kept the cycle. Fix: no convergence
+  before the fourth block, the trim set to the mean of the last two blocks: a trim 3 codes
+  off on 2 of 60 seeds and a hold of 3.17 ps after the return on 1 (the default seed, a
+  kept trim 2 codes off), for 32 cycles more of cold start (485 against 453 cycles).
