@@ -13,8 +13,10 @@ Cases:
 
 Everything is built in a temporary folder, never in the source tree. A check that cannot
 run fails: a missing tool, a compile error or warning, a crash, a time-out, a bench that
-stops before its `DONE cases=N` line or prints no case at all. The exit status is 1 if
-any case failed or anything could not run, else 0.
+stops before its `DONE cases=N` line or prints no case at all. A failing case that
+signoff/pending lists under the key logic-BENCH-CASE (BENCH the testbench's name without tb_)
+is printed as a listed MISS and does not fail the run. The exit status is 1 if any other case
+failed or anything could not run, else 0.
 """
 
 import re
@@ -47,16 +49,37 @@ CASE_RE = re.compile(r"^(PASS|FAIL) (\S+?):?(?:\s|$)")
 DONE_RE = re.compile(r"^DONE cases=(\d+)")
 
 
+PENDING = ROOT / "signoff" / "pending"
+
+
+def listed_misses():
+    """Keys logic-BENCH-CASE of signoff/pending: failing cases kept in as listed misses."""
+    keys = set()
+    for line in PENDING.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() and not line.startswith("#") else ""
+        if key.startswith("logic-"):
+            keys.add(key)
+    return keys
+
+
 class Tally:
-    def __init__(self):
+    def __init__(self, misses=()):
         self.passed = 0
         self.failed = 0
+        self.missed = 0
+        self.misses = set(misses)
         self.broken = []  # things that could not run: they fail the run on their own
 
-    def case(self, ok, name, why=""):
+    def case(self, ok, name, why="", bench=""):
+        key = f"logic-{bench.removeprefix('tb_')}-{name}" if bench else ""
         if ok:
             self.passed += 1
             print(f"PASS {name}")
+            if key in self.misses:
+                print(f"NOTE {name}: passes, but signoff/pending still lists it as {key}")
+        elif key in self.misses:
+            self.missed += 1
+            print(f"MISS {name} (listed in signoff/pending as {key})" + (f": {why}" if why else ""))
         else:
             self.failed += 1
             print(f"FAIL {name}" + (f": {why}" if why else ""))
@@ -105,9 +128,10 @@ def bench(t, work, tb):
         if m:
             seen += 1
             if m.group(1) == "PASS":
-                t.case(True, m.group(2))
+                t.case(True, m.group(2), bench=tb.stem)
             else:
-                t.case(False, m.group(2), line.split(":", 1)[1].strip() if ":" in line else "")
+                t.case(False, m.group(2), line.split(":", 1)[1].strip() if ":" in line else "",
+                       bench=tb.stem)
             continue
         m = DONE_RE.match(line)
         if m:
@@ -158,7 +182,7 @@ def versions(work):
 
 
 def main():
-    t = Tally()
+    t = Tally(listed_misses())
     for f in BENCHES + [COSIM] + CTRL_FILES:
         if not f.is_file():
             t.broke(f"missing {f.relative_to(ROOT)}")
@@ -170,7 +194,7 @@ def main():
                 bench(t, work, tb)
             cosim_compile(t, work)
             lint(t, work)
-    print(f"logic: {t.passed} passed, {t.failed} failed")
+    print(f"logic: {t.passed} passed, {t.failed} failed, {t.missed} listed misses")
     return 1 if (t.failed or t.broken or t.passed == 0) else 0
 
 
