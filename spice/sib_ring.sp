@@ -1,26 +1,3 @@
-* sib_ring - four-stage pseudo-differential ring oscillator, current-fed from vring.
-*
-* Stage s (s = 0..3) drives (p_s, p_(s+4)); p_k lags p0 by k*45 deg, p_(k+4) is the
-* complement of p_k. Main inverters: p_(s+3) -> p_s and p_(s+7) -> p_(s+4); the loop
-* crosses once (stage 0 takes p3/p7). A weaker cross-coupled inverter pair per stage
-* holds p_s and p_(s+4) in antiphase. All ring inverters draw from vring, which the
-* fine DAC feeds with I_ring = 2.0 .. 2.64 mA; the frequency then goes as
-* I / (8 * vring * C_node), so vring is set by the devices' strength at that current
-* (about 0.4 V at tt, 0.45-0.48 V at ss: headroom for the DAC's source at 0.665 V).
-*
-* Band bank (every node identical): four NMOS switches, each to an ideal capacitor,
-* ON when its bit is 0 (band 0 = all on = lowest frequency). Weights are graded so that
-* the worst step of each bit is the same share of the node capacitance (about 6%):
-* w_i = (r*F + sum of the lower weights) / (1 - r), r = 0.06, F = the fixed node
-* capacitance, giving 1 : 2.06 : 4.26 : 8.79 (near-geometric under the code).
-*
-* Injection on stage 0: an NMOS pulse switch (gate inj) in series with an NMOS
-* qualifier (gate p6, high for T/4 either side of p0's rising crossing) shorts p0 to
-* p4, so only the rising crossing of p0 - p4 is pulled. Stages 1-3 carry the same
-* branch with the pulse gate on vss (qualifier p_(s+6)), so all four stage pairs see
-* the same diffusion load. The qualifier gates land on p6, p7, p0, p1; p2..p5 carry
-* an equal ideal load instead of a second, never-on branch (transistor budget).
-* injb is not used inside the ring (the pulse switch is a single NMOS).
 .subckt sib_ring vdd vss vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7
 
 * ---- ring core. slvt so that the ring carries 2.0-2.64 mA at a low vring (DAC
@@ -88,15 +65,17 @@ Cqm3 p3 vss {1.5f*cap_scale}
 Cqm4 p4 vss {1.5f*cap_scale}
 Cqm5 p5 vss {1.5f*cap_scale}
 
-* ---- fixed node capacitance: sets the top band with the devices' own load
-Cf0 p0 vss {53f*cap_scale}
-Cf1 p1 vss {53f*cap_scale}
-Cf2 p2 vss {53f*cap_scale}
-Cf3 p3 vss {53f*cap_scale}
-Cf4 p4 vss {53f*cap_scale}
-Cf5 p5 vss {53f*cap_scale}
-Cf6 p6 vss {53f*cap_scale}
-Cf7 p7 vss {53f*cap_scale}
+* ---- fixed node capacitance: sets the top band with the devices' own load. Gate
+* capacitance, not ideal capacitors: it follows the devices (about -20% at ss, +30% at ff),
+* which cancels their speed and the bias current's spread; ideal capacitors added theirs.
+Nmf0 vdd p0 vdd vdd pmos_slvt nfin=4 m=126 l=42n  $ 53 fF at tt: PMOS gate, inverted over the whole swing
+Nmf1 vdd p1 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf2 vdd p2 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf3 vdd p3 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf4 vdd p4 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf5 vdd p5 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf6 vdd p6 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+Nmf7 vdd p7 vdd vdd pmos_slvt nfin=4 m=126 l=42n
 
 * ---- bit inverters (vdd): bb_i high turns bank element i on when b_i = 0; minimum
 * size, they only charge 32 switch gates at a band change
@@ -113,17 +92,18 @@ Cbb1 bb1 vss {0.15f*wire_scale}
 Cbb2 bb2 vss {0.15f*wire_scale}
 Cbb3 bb3 vss {0.15f*wire_scale}
 
-* ---- band bank: switch k-i on node p_k for bit i; slvt switch with its gate at vdd
-* passes the node's whole swing (0..vring); fins scale with the weight so every
-* element has the same switch RC (a few ps against a 30 ps stage delay)
+* ---- band bank: switch k-i on node p_k for bit i into a PMOS gate capacitor (as the
+* fixed capacitance); weights graded 1 : 2.06 : 4.26 : 8.79 so that each bit's worst
+* step is about 6% of the node; slvt switch with its gate at vdd passes the node's whole
+* swing (0..vring); fins scale with the weight: the same switch RC in every element
 Ns00 p0 bb0 x00 vss nmos_slvt nfin=3 l=21n
 Ns01 p0 bb1 x01 vss nmos_slvt nfin=6 l=21n
 Ns02 p0 bb2 x02 vss nmos_slvt nfin=13 l=21n
 Ns03 p0 bb3 x03 vss nmos_slvt nfin=27 l=21n
-Cs00 x00 vss {7.2f*cap_scale}
-Cs01 x01 vss {14.9f*cap_scale}
-Cs02 x02 vss {30.6f*cap_scale}
-Cs03 x03 vss {63.2f*cap_scale}
+Nmb00 vdd x00 vdd vdd pmos_slvt nfin=4 m=17 l=42n  $ 7.2 fF at tt
+Nmb01 vdd x01 vdd vdd pmos_slvt nfin=4 m=35 l=42n  $ 14.9 fF at tt
+Nmb02 vdd x02 vdd vdd pmos_slvt nfin=4 m=73 l=42n  $ 30.6 fF at tt
+Nmb03 vdd x03 vdd vdd pmos_slvt nfin=4 m=150 l=42n  $ 63.2 fF at tt
 Cx00 x00 vss {0.15f*wire_scale}
 Cx01 x01 vss {0.15f*wire_scale}
 Cx02 x02 vss {0.15f*wire_scale}
@@ -132,10 +112,10 @@ Ns10 p1 bb0 x10 vss nmos_slvt nfin=3 l=21n
 Ns11 p1 bb1 x11 vss nmos_slvt nfin=6 l=21n
 Ns12 p1 bb2 x12 vss nmos_slvt nfin=13 l=21n
 Ns13 p1 bb3 x13 vss nmos_slvt nfin=27 l=21n
-Cs10 x10 vss {7.2f*cap_scale}
-Cs11 x11 vss {14.9f*cap_scale}
-Cs12 x12 vss {30.6f*cap_scale}
-Cs13 x13 vss {63.2f*cap_scale}
+Nmb10 vdd x10 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb11 vdd x11 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb12 vdd x12 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb13 vdd x13 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx10 x10 vss {0.15f*wire_scale}
 Cx11 x11 vss {0.15f*wire_scale}
 Cx12 x12 vss {0.15f*wire_scale}
@@ -144,10 +124,10 @@ Ns20 p2 bb0 x20 vss nmos_slvt nfin=3 l=21n
 Ns21 p2 bb1 x21 vss nmos_slvt nfin=6 l=21n
 Ns22 p2 bb2 x22 vss nmos_slvt nfin=13 l=21n
 Ns23 p2 bb3 x23 vss nmos_slvt nfin=27 l=21n
-Cs20 x20 vss {7.2f*cap_scale}
-Cs21 x21 vss {14.9f*cap_scale}
-Cs22 x22 vss {30.6f*cap_scale}
-Cs23 x23 vss {63.2f*cap_scale}
+Nmb20 vdd x20 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb21 vdd x21 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb22 vdd x22 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb23 vdd x23 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx20 x20 vss {0.15f*wire_scale}
 Cx21 x21 vss {0.15f*wire_scale}
 Cx22 x22 vss {0.15f*wire_scale}
@@ -156,10 +136,10 @@ Ns30 p3 bb0 x30 vss nmos_slvt nfin=3 l=21n
 Ns31 p3 bb1 x31 vss nmos_slvt nfin=6 l=21n
 Ns32 p3 bb2 x32 vss nmos_slvt nfin=13 l=21n
 Ns33 p3 bb3 x33 vss nmos_slvt nfin=27 l=21n
-Cs30 x30 vss {7.2f*cap_scale}
-Cs31 x31 vss {14.9f*cap_scale}
-Cs32 x32 vss {30.6f*cap_scale}
-Cs33 x33 vss {63.2f*cap_scale}
+Nmb30 vdd x30 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb31 vdd x31 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb32 vdd x32 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb33 vdd x33 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx30 x30 vss {0.15f*wire_scale}
 Cx31 x31 vss {0.15f*wire_scale}
 Cx32 x32 vss {0.15f*wire_scale}
@@ -168,10 +148,10 @@ Ns40 p4 bb0 x40 vss nmos_slvt nfin=3 l=21n
 Ns41 p4 bb1 x41 vss nmos_slvt nfin=6 l=21n
 Ns42 p4 bb2 x42 vss nmos_slvt nfin=13 l=21n
 Ns43 p4 bb3 x43 vss nmos_slvt nfin=27 l=21n
-Cs40 x40 vss {7.2f*cap_scale}
-Cs41 x41 vss {14.9f*cap_scale}
-Cs42 x42 vss {30.6f*cap_scale}
-Cs43 x43 vss {63.2f*cap_scale}
+Nmb40 vdd x40 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb41 vdd x41 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb42 vdd x42 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb43 vdd x43 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx40 x40 vss {0.15f*wire_scale}
 Cx41 x41 vss {0.15f*wire_scale}
 Cx42 x42 vss {0.15f*wire_scale}
@@ -180,10 +160,10 @@ Ns50 p5 bb0 x50 vss nmos_slvt nfin=3 l=21n
 Ns51 p5 bb1 x51 vss nmos_slvt nfin=6 l=21n
 Ns52 p5 bb2 x52 vss nmos_slvt nfin=13 l=21n
 Ns53 p5 bb3 x53 vss nmos_slvt nfin=27 l=21n
-Cs50 x50 vss {7.2f*cap_scale}
-Cs51 x51 vss {14.9f*cap_scale}
-Cs52 x52 vss {30.6f*cap_scale}
-Cs53 x53 vss {63.2f*cap_scale}
+Nmb50 vdd x50 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb51 vdd x51 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb52 vdd x52 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb53 vdd x53 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx50 x50 vss {0.15f*wire_scale}
 Cx51 x51 vss {0.15f*wire_scale}
 Cx52 x52 vss {0.15f*wire_scale}
@@ -192,10 +172,10 @@ Ns60 p6 bb0 x60 vss nmos_slvt nfin=3 l=21n
 Ns61 p6 bb1 x61 vss nmos_slvt nfin=6 l=21n
 Ns62 p6 bb2 x62 vss nmos_slvt nfin=13 l=21n
 Ns63 p6 bb3 x63 vss nmos_slvt nfin=27 l=21n
-Cs60 x60 vss {7.2f*cap_scale}
-Cs61 x61 vss {14.9f*cap_scale}
-Cs62 x62 vss {30.6f*cap_scale}
-Cs63 x63 vss {63.2f*cap_scale}
+Nmb60 vdd x60 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb61 vdd x61 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb62 vdd x62 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb63 vdd x63 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx60 x60 vss {0.15f*wire_scale}
 Cx61 x61 vss {0.15f*wire_scale}
 Cx62 x62 vss {0.15f*wire_scale}
@@ -204,10 +184,10 @@ Ns70 p7 bb0 x70 vss nmos_slvt nfin=3 l=21n
 Ns71 p7 bb1 x71 vss nmos_slvt nfin=6 l=21n
 Ns72 p7 bb2 x72 vss nmos_slvt nfin=13 l=21n
 Ns73 p7 bb3 x73 vss nmos_slvt nfin=27 l=21n
-Cs70 x70 vss {7.2f*cap_scale}
-Cs71 x71 vss {14.9f*cap_scale}
-Cs72 x72 vss {30.6f*cap_scale}
-Cs73 x73 vss {63.2f*cap_scale}
+Nmb70 vdd x70 vdd vdd pmos_slvt nfin=4 m=17 l=42n
+Nmb71 vdd x71 vdd vdd pmos_slvt nfin=4 m=35 l=42n
+Nmb72 vdd x72 vdd vdd pmos_slvt nfin=4 m=73 l=42n
+Nmb73 vdd x73 vdd vdd pmos_slvt nfin=4 m=150 l=42n
 Cx70 x70 vss {0.15f*wire_scale}
 Cx71 x71 vss {0.15f*wire_scale}
 Cx72 x72 vss {0.15f*wire_scale}
