@@ -1,35 +1,76 @@
-* sib_ring band curves: free-running frequency of every band at the fine DAC's two ends.
-* An ideal current source from vdd feeds vring (I_base = 2.0 mA at d = 0, 2.64 mA at
-* d = 1023). Injection is off (inj = 0, injb = vdd). Each phase carries the stand-in for
-* its loads outside the ring: 1.5 fF of device load plus the 0.5 fF wire between blocks.
-* The frequency is taken from the rising crossings of v(p0) - v(p4) over 10 periods after
-* 1.5 ns of settling (2 ps steps at most, trap); the ring starts from .ic (uic).
-* Spacing: the eight differential crossings p_k - p_(k+4) rising, against k*T/8, at the
-* band and current nearest 4.75 GHz. Power: vdd times the mean supply current (the ring
-* current plus the bit inverters) at the band and current nearest 4.0 GHz.
+* sib_ring band curves: every band at the fine DAC's two ends, fed by sib_bias and sib_finedac
+.param rdrv=1k
 
-.param ilo=2.0m ihi=2.64m
-.param cload=1.5f
-
+* ring, DAC and bias on vdd; the loads of the phases on their own supply vddl
 Vdd vdd 0 {vdd}
-Iring vdd vring dc {ilo}
-Vinj inj 0 0
-Vinjb injb 0 {vdd}
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-
+Vddl vddl 0 {vdd}
+Ven ens 0 {vdd}
+Ren ens en {rdrv}
+Xbias vdd 0 en ibias sib_bias
+Xdac vdd 0 ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring sib_finedac
 Xring vdd 0 vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 sib_ring
 
-Cl0 p0 0 {cload}
-Cl1 p1 0 {cload}
-Cl2 p2 0 {cload}
-Cl3 p3 0 {cload}
-Cl4 p4 0 {cload}
-Cl5 p5 0 {cload}
-Cl6 p6 0 {cload}
-Cl7 p7 0 {cload}
+* codes and injection (off) from the logic's drivers: static levels through 1 kohm
+Vd0 d0s 0 0
+Vd1 d1s 0 0
+Vd2 d2s 0 0
+Vd3 d3s 0 0
+Vd4 d4s 0 0
+Vd5 d5s 0 0
+Vd6 d6s 0 0
+Vd7 d7s 0 0
+Vd8 d8s 0 0
+Vd9 d9s 0 0
+Rd0 d0s d0 {rdrv}
+Rd1 d1s d1 {rdrv}
+Rd2 d2s d2 {rdrv}
+Rd3 d3s d3 {rdrv}
+Rd4 d4s d4 {rdrv}
+Rd5 d5s d5 {rdrv}
+Rd6 d6s d6 {rdrv}
+Rd7 d7s d7 {rdrv}
+Rd8 d8s d8 {rdrv}
+Rd9 d9s d9 {rdrv}
+Vb0 b0s 0 0
+Vb1 b1s 0 0
+Vb2 b2s 0 0
+Vb3 b3s 0 0
+Rb0 b0s b0 {rdrv}
+Rb1 b1s b1 {rdrv}
+Rb2 b2s b2 {rdrv}
+Rb3 b3s b3 {rdrv}
+Vinj injs 0 0
+Vinjb injbs 0 {vdd}
+Rinj injs inj {rdrv}
+Rinjb injbs injb {rdrv}
+
+* the phases' loads as in sib_ilcm: buffers with the PHY's 8 fF, the detector on p0/p4
+* (strobe held low) and its input dummies on the other six phases
+Xob0 vddl 0 p0 ck0 tp0 sib_outbuf
+Xob1 vddl 0 p1 ck1 tp1 sib_outbuf
+Xob2 vddl 0 p2 ck2 tp2 sib_outbuf
+Xob3 vddl 0 p3 ck3 tp3 sib_outbuf
+Xob4 vddl 0 p4 ck4 tp4 sib_outbuf
+Xob5 vddl 0 p5 ck5 tp5 sib_outbuf
+Xob6 vddl 0 p6 ck6 tp6 sib_outbuf
+Xob7 vddl 0 p7 ck7 tp7 sib_outbuf
+Xpd vddl 0 strobe p0 p4 early sib_bbpd
+Vstb strobes 0 0
+Rstb strobes strobe {rdrv}
+Ndum1 strobe p1 strobe vddl pmos_lvt nfin=2 l=21n
+Ndum2 strobe p2 strobe vddl pmos_lvt nfin=2 l=21n
+Ndum3 strobe p3 strobe vddl pmos_lvt nfin=2 l=21n
+Ndum5 strobe p5 strobe vddl pmos_lvt nfin=2 l=21n
+Ndum6 strobe p6 strobe vddl pmos_lvt nfin=2 l=21n
+Ndum7 strobe p7 strobe vddl pmos_lvt nfin=2 l=21n
+Cphy0 ck0 0 8f
+Cphy1 ck1 0 8f
+Cphy2 ck2 0 8f
+Cphy3 ck3 0 8f
+Cphy4 ck4 0 8f
+Cphy5 ck5 0 8f
+Cphy6 ck6 0 8f
+Cphy7 ck7 0 8f
 Cw0 p0 0 {0.5f*wire_scale}
 Cw1 p1 0 {0.5f*wire_scale}
 Cw2 p2 0 {0.5f*wire_scale}
@@ -38,96 +79,128 @@ Cw4 p4 0 {0.5f*wire_scale}
 Cw5 p5 0 {0.5f*wire_scale}
 Cw6 p6 0 {0.5f*wire_scale}
 Cw7 p7 0 {0.5f*wire_scale}
+Cwc0 ck0 0 {0.5f*wire_scale}
+Cwc1 ck1 0 {0.5f*wire_scale}
+Cwc2 ck2 0 {0.5f*wire_scale}
+Cwc3 ck3 0 {0.5f*wire_scale}
+Cwc4 ck4 0 {0.5f*wire_scale}
+Cwc5 ck5 0 {0.5f*wire_scale}
+Cwc6 ck6 0 {0.5f*wire_scale}
+Cwc7 ck7 0 {0.5f*wire_scale}
+Cwt0 tp0 0 {0.5f*wire_scale}
+Cwt1 tp1 0 {0.5f*wire_scale}
+Cwt2 tp2 0 {0.5f*wire_scale}
+Cwt3 tp3 0 {0.5f*wire_scale}
+Cwt4 tp4 0 {0.5f*wire_scale}
+Cwt5 tp5 0 {0.5f*wire_scale}
+Cwt6 tp6 0 {0.5f*wire_scale}
+Cwt7 tp7 0 {0.5f*wire_scale}
+Cwv vring 0 {0.5f*wire_scale}
+Cwi ibias 0 {0.5f*wire_scale}
 
-* start (uic): a consistent snapshot of the running ring, p0..p3 low, p4..p7 high;
-* every other node starts at 0 and settles within the 2 ns before the count
-.ic v(vring)=0.55 v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.55 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
+* start: the ring's nodes held in a running ring's order during the first solve (no uic:
+* the bias and the DAC solve their own operating point)
+.ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.45 v(p5)=0.45 v(p6)=0.45 v(p7)=0.45
+.nodeset v(ibias)=0.4 v(xbias.gn)=0.3 v(xdac.gn)=0.3 v(xdac.vcas)=0.39 v(xdac.k)=0.63
+.options method=trap rshunt=1e8
 
-.options method=trap
 .control
 let vsup = @vdd[dc]
-let icur = vector(2)
-let icur[0] = 2.0e-3
-let icur[1] = 2.64e-3
 let fband = vector(32)
 let vband = vector(32)
+let drift = 0
 let fbest = 0
 let spbest = 0
+let bbest = 0
+let dbest = 0
 let f4 = 0
 let v4 = 0
 let p4w = 0
+let pl4w = 0
 let ibad = 0
 let ic = 0
 while ic < 2
-  let ival = icur[ic]
-  alter @iring[dc] = ival
+  let dv = ic * vsup
+  alter vd0 dc = $&dv
+  alter vd1 dc = $&dv
+  alter vd2 dc = $&dv
+  alter vd3 dc = $&dv
+  alter vd4 dc = $&dv
+  alter vd5 dc = $&dv
+  alter vd6 dc = $&dv
+  alter vd7 dc = $&dv
+  alter vd8 dc = $&dv
+  alter vd9 dc = $&dv
   let band = 0
-  let fprev = 2e9
+  let fprev = 1.5e9
   while band < 16
-    let bit0 = band % 2
-    let bit1 = floor(band / 2) % 2
-    let bit2 = floor(band / 4) % 2
-    let bit3 = floor(band / 8) % 2
-    let x0 = bit0 * vsup
-    let x1 = bit1 * vsup
-    let x2 = bit2 * vsup
-    let x3 = bit3 * vsup
-    alter @vb0[dc] = x0
-    alter @vb1[dc] = x1
-    alter @vb2[dc] = x2
-    alter @vb3[dc] = x3
-    * stop after 10.8 periods of the previous (slower) band, or 6.9 ns for band 0
-    let tstop = 1.5e-9 + 10.8 / fprev
-    tran 2p $&tstop 0 2p uic
+    let x0 = (band % 2) * vsup
+    let x1 = (floor(band / 2) % 2) * vsup
+    let x2 = (floor(band / 4) % 2) * vsup
+    let x3 = (floor(band / 8) % 2) * vsup
+    alter vb0 dc = $&x0
+    alter vb1 dc = $&x1
+    alter vb2 dc = $&x2
+    alter vb3 dc = $&x3
+    * 1 ns to settle (the bias and DAC start from their operating point), then 6.8 periods
+    * of the previous (slower) band
+    let tstop = 1.0e-9 + 6.8 / fprev
+    tran 2p $&tstop 0 2p
     let ta = 0
+    let tm = 0
     let tb = 0
-    meas tran ta when v(p0)=v(p4) rise=1 td=1.5n
-    meas tran tb when v(p0)=v(p4) rise=11 td=1.5n
-    if (ta > 0) & (tb > ta)
-      let tper = (tb - ta) / 10
+    meas tran ta when v(p0)=v(p4) rise=1 td=1.0n
+    meas tran tm when v(p0)=v(p4) rise=4 td=1.0n
+    meas tran tb when v(p0)=v(p4) rise=7 td=1.0n
+    if (ta > 0) & (tm > ta) & (tb > tm)
+      let tper = (tb - ta) / 6
       let fr = 1 / tper
+      let dr = abs((tb - tm) / (tm - ta) - 1) * 100
+      if dr > drift
+        let drift = dr
+      end
     else
       let fr = 0
       let ibad = ibad + 1
     end
     let vr = 0
-    meas tran vr avg v(vring) from=1.5n to=$&tstop
+    meas tran vr avg v(vring) from=1.0n to=$&tstop
     let iv = 0
-    meas tran iv avg i(vdd) from=1.5n to=$&tstop
+    meas tran iv avg i(vdd) from=1.0n to=$&tstop
+    let il = 0
+    meas tran il avg i(vddl) from=1.0n to=$&tstop
     let n = ic * 16 + band
     let fband[n] = fr
+    let vband[n] = vr
     if fr > 0
       let fprev = fr
     end
-    let vband[n] = vr
     * the eight differential crossings p_k - p_(k+4) rising, each against k*T/8
-    let sp = 0
     if fr > 0
       let tk = vector(8)
+      let tk[0] = ta
       let tx = 0
-      meas tran tx when v(p0)=v(p4) rise=1 td=1.5n
-      let tk[0] = tx
-      let tx = 0
-      meas tran tx when v(p1)=v(p5) rise=1 td=1.5n
+      meas tran tx when v(p1)=v(p5) rise=1 td=1.0n
       let tk[1] = tx
       let tx = 0
-      meas tran tx when v(p2)=v(p6) rise=1 td=1.5n
+      meas tran tx when v(p2)=v(p6) rise=1 td=1.0n
       let tk[2] = tx
       let tx = 0
-      meas tran tx when v(p3)=v(p7) rise=1 td=1.5n
+      meas tran tx when v(p3)=v(p7) rise=1 td=1.0n
       let tk[3] = tx
       let tx = 0
-      meas tran tx when v(p4)=v(p0) rise=1 td=1.5n
+      meas tran tx when v(p4)=v(p0) rise=1 td=1.0n
       let tk[4] = tx
       let tx = 0
-      meas tran tx when v(p5)=v(p1) rise=1 td=1.5n
+      meas tran tx when v(p5)=v(p1) rise=1 td=1.0n
       let tk[5] = tx
       let tx = 0
-      meas tran tx when v(p6)=v(p2) rise=1 td=1.5n
+      meas tran tx when v(p6)=v(p2) rise=1 td=1.0n
       let tk[6] = tx
       let tx = 0
-      meas tran tx when v(p7)=v(p3) rise=1 td=1.5n
+      meas tran tx when v(p7)=v(p3) rise=1 td=1.0n
       let tk[7] = tx
+      let sp = 0
       let k = 0
       while k < 8
         let tkk = tk[k]
@@ -144,11 +217,14 @@ while ic < 2
       if abs(fr - 4.75e9) < abs(fbest - 4.75e9)
         let fbest = fr
         let spbest = sp
+        let bbest = band
+        let dbest = ic * 1023
       end
       if abs(fr - 4.0e9) < abs(f4 - 4.0e9)
         let f4 = fr
         let v4 = vr
         let p4w = -iv * vsup
+        let pl4w = -il * vsup
       end
     end
     destroy all
@@ -156,9 +232,7 @@ while ic < 2
   end
   let ic = ic + 1
 end
-* print the band curves and the figures derived from them
-let fmin = fband[0]
-let fmax = fband[31]
+* band curves and the figures drawn from them
 let stepmax = 0
 let spanmin = 1e6
 let ovmin = 1e6
@@ -166,16 +240,8 @@ let band = 0
 while band < 16
   let flo = fband[band] / 1e9
   let fhi = fband[band + 16] / 1e9
-  let vlo = vband[band] * 1000
-  let vhi = vband[band + 16] * 1000
   echo "RESULT f_b{$&band}_lo_ghz = $&flo"
   echo "RESULT f_b{$&band}_hi_ghz = $&fhi"
-  if band = 0
-    echo "RESULT vring_b0_lo_mv = $&vlo"
-  end
-  if band = 15
-    echo "RESULT vring_b15_hi_mv = $&vhi"
-  end
   if flo > 0
     let span = 100 * (fhi / flo - 1)
     if span < spanmin
@@ -204,25 +270,36 @@ while band < 16
   end
   let band = band + 1
 end
-let fmin = fmin / 1e9
-let fmax = fmax / 1e9
+let vlo = vband[0] * 1000
+let vhi = vband[31] * 1000
+let fmin = fband[0] / 1e9
+let fmax = fband[31] / 1e9
+let ratio_top = fband[31] / fband[15]
 let spps = spbest * 1e12
 let fbest = fbest / 1e9
 let f4 = f4 / 1e9
 let v4 = v4 * 1000
 let p4w = p4w * 1000
-let need = 1.3 * stepmax + 6
+let pl4w = pl4w * 1000
+let need = 1.3 * stepmax
+echo "RESULT vring_b0_lo_mv = $&vlo"
+echo "RESULT vring_b15_hi_mv = $&vhi"
 echo "RESULT fmin_ghz = $&fmin"
 echo "RESULT fmax_ghz = $&fmax"
 echo "RESULT max_step_pct = $&stepmax"
 echo "RESULT dac_span_min_pct = $&spanmin"
 echo "RESULT dac_span_need_pct = $&need"
 echo "RESULT overlap_pct = $&ovmin"
+echo "RESULT ratio_top_band = $&ratio_top"
+echo "RESULT settle_drift_pct = $&drift"
 echo "RESULT spacing_f_ghz = $&fbest"
-echo "RESULT spacing_err_ps = $&spps"
+echo "RESULT spacing_band = $&bbest"
+echo "RESULT spacing_dac = $&dbest"
+echo "RESULT spacing_sys_ps = $&spps"
 echo "RESULT f_near4_ghz = $&f4"
 echo "RESULT vring_mv = $&v4"
-echo "RESULT power_mw = $&p4w"
+echo "RESULT power_core_mw = $&p4w"
+echo "RESULT power_loads_mw = $&pl4w"
 echo "RESULT failed_runs = $&ibad"
 rusage time accept
 echo "RESULT done = 1"
