@@ -12,6 +12,7 @@ $SIGNOFF_NETLIST; by hand the corner header is written from the locked limits fi
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -444,54 +445,252 @@ def bench_loop():
 # ---------------------------------------------------------------- blocks
 
 BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac"]
+RING_DECK = ROOT / "benches" / "ring_band.cir"
+MISMATCH_CELLS = ("sib_ring", "sib_outbuf", "sib_bbpd")   # the ring and what loads its phases
+SPACING_F = 4.75e9
+CARRY_T1, CARRY_STOP = 5e-9, 17e-9                   # the carry at T1
+CARRY_SETTLE = 6e-9                                   # fit windows start this long after a carry
+
+
+def cell_text(name):
+    """One leaf cell's .subckt ... .ends text, from the netlist that the decks include."""
+    src = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if ngrun.under_signoff()
+           else (ROOT / "spice" / f"{name}.sp").read_text())
+    m = re.search(r"^\.subckt\s+" + name + r"\b.*?^\.ends\b[^\n]*", src, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"cell {name} is not in the netlist")
+    return m.group(0)
+
+
+def with_mismatch(line, rng, sigma1):
+    """A transistor line with delvtrand = sigma1/sqrt(nfin*m) times a normal draw."""
+    code, _, comment = line.partition("$")
+    tok = code.split()
+    kv = dict(x.split("=", 1) for x in tok if "=" in x)
+    fins = float(kv.get("nfin", 1)) * float(kv.get("m", 1))
+    dv = sigma1 / math.sqrt(fins) * rng.standard_normal()
+    return f"{code.rstrip()} delvtrand={dv:.6e}"
+
+
+def mismatched_cells(seed, sigma1, deck_lines):
+    """Per-instance copies of the ring's and its loads' cells, each device with its own draw
+    from numpy's generator seeded by `seed`; returns (cell texts, deck lines renamed)."""
+    rng = np.random.default_rng(seed)
+    cells, out = [], []
+    for ln in deck_lines:
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and tok[-1].lower() in MISMATCH_CELLS:
+            cell = tok[-1].lower()
+            copy = f"{cell}_s{seed}_{tok[0].lower()}"
+            body = []
+            for cl in cell_text(cell).splitlines():
+                if cl[:1] and cl[0] in "Nn":
+                    cl = with_mismatch(cl, rng, sigma1)
+                elif cl.lower().startswith((".subckt", ".ends")):
+                    cl = re.sub(r"\b" + cell + r"\b", copy, cl, flags=re.I)
+                body.append(cl)
+            cells.append("\n".join(body))
+            ln = " ".join(tok[:-1] + [copy])
+        elif tok and tok[0][:1] in "Nn":
+            ln = with_mismatch(ln, rng, sigma1)
+        out.append(ln)
+    return cells, out
+
+
+def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12):
+    """ring_band.cir's circuit (bias, DAC, ring and the phases' loads) at one band, the DAC's
+    bits driven by dac_src[i] (a source's value text), run for tstop; seed > 0 gives the ring
+    and its loads that seed's mismatch."""
+    lines = RING_DECK.read_text().split("\n.control")[0].splitlines()
+    out = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and re.fullmatch(r"Vd\d", tok[0]):
+            ln = f"{tok[0]} {tok[1]} 0 {dac_src[int(tok[0][2])]}"
+        elif tok and re.fullmatch(r"Vb\d", tok[0]):
+            ln = f"{tok[0]} {tok[1]} 0 {vdd() if (band >> int(tok[0][2])) & 1 else 0}"
+        out.append(ln)
+    cells = []
+    if seed:
+        cells, out = mismatched_cells(seed, ngrun.corner_value("vt_sigma"), out)
+    L = cells + out + [f".tran 1p {tstop:.6e} 0 {tmax:.4g}", ".control", "set filetype=binary",
+                       "save " + " ".join(save), "run", f"write {name}.raw",
+                       "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def static_bits(dac):
+    return [vdd() if b else 0 for b in decks.bits(dac, 10)]
+
+
+def ring_run(name, band, dac_src, tstop, save, seed=0):
+    _, info = ngrun.run(name, ring_body(name, band, dac_src, tstop, save, seed), quiet=True)
+    return measure.read_raw(info["folder"] / f"{name}.raw"), info
+
+
+def code_for(bands, f):
+    """The band and DAC code whose frequency is f, from the band curves {b: (f_lo, f_hi)}
+    (linear in the code between the ends): the band where f lies nearest mid-range."""
+    best = None
+    for b, (lo, hi) in bands.items():
+        if lo <= f <= hi:
+            x = (f - lo) / (hi - lo)
+            if best is None or abs(x - 0.5) < abs(best[2] - 0.5):
+                best = (b, int(round(1023 * x)), x)
+    if best is None:
+        raise BenchError(f"no band reaches {f/1e9:.3f} GHz")
+    return best[0], best[1]
+
+
+def spacing_one(band, dac, seed):
+    """Worst error of the eight differential crossings p_k - p_(k+4) (rising) against k*T/8,
+    averaged over the last eight periods of a 4 ns run; and the same for the eight outputs'
+    rising edges at vdd/2."""
+    save = [f"v(p{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)]
+    w, info = ring_run(f"spacing_s{seed}", band, static_bits(dac), 4e-9, save, seed)
+    t = w["time"]
+
+    def worst(edges):
+        ref = edges[0]
+        ref = ref[ref > t[-1] - 1.9e-9][:-1]
+        if ref.size < 6:
+            raise BenchError(f"spacing_s{seed}: the ring did not oscillate")
+        T = (ref[-1] - ref[0]) / (ref.size - 1)
+        err = 0.0
+        for k in range(8):
+            e = []
+            for r in ref:
+                d = edges[k] - r - k * T / 8
+                d = d - T * np.round(d / T)
+                e.append(d[np.argmin(np.abs(d))])
+            err = max(err, abs(np.mean(e)))
+        return err, 1 / T
+
+    diff = [measure.crossings(t, w[f"v(p{k})"] - w[f"v(p{(k + 4) % 8})"]) for k in range(8)]
+    outs = [measure.crossings(t, w[f"v(ck{k})"], vdd() / 2) for k in range(8)]
+    e_ring, f = worst(diff)
+    e_out, _ = worst(outs)
+    return e_ring, e_out, f, info
+
+
+def carry_run(band, d_from, d_to):
+    """The running ring at band with the DAC at d_from, switched to d_to at CARRY_T1 (the bits
+    driven through 1 kohm with 20 ps edges); p0 - p4 rising crossings."""
+    v, e = vdd(), 20e-12
+    src = []
+    for a, b in zip(decks.bits(d_from, 10), decks.bits(d_to, 10)):
+        va, vb = a * v, b * v
+        src.append(f"PWL(0 {va} {CARRY_T1:.4e} {va} {CARRY_T1 + e:.4e} {vb})" if a != b else f"{va}")
+    w, info = ring_run(f"carry_{d_from}_{d_to}", band, src, CARRY_STOP, ["v(p0)", "v(p4)"])
+    return measure.crossings(w["time"], w["v(p0)"] - w["v(p4)"]), info
+
+
+def carry_kick(band, d_from, d_to):
+    """Phase kick of one DAC carry on the running ring: the run with the carry at CARRY_T1
+    against the same run with the code held (identical before the carry, so the bias's and
+    supply's own settling cancel). Their edges' difference, after the carry has settled, is a
+    straight line (the new frequency) whose value at the carry's instant is the kick: the time
+    by which the carry moved the ring's edges beyond the frequency step (positive: later)."""
+    (ta, ia), (tb, ib) = pmap(lambda dd: carry_run(band, d_from, dd), [d_to, d_from])
+    n = min(ta.size, tb.size)
+    ta, tb = ta[:n], tb[:n]
+    sel = (tb >= CARRY_T1 + CARRY_SETTLE) & (tb <= CARRY_STOP - 0.3e-9)
+    pre = (tb > CARRY_T1 - 3e-9) & (tb < CARRY_T1)
+    if np.count_nonzero(sel) < 8 or np.count_nonzero(pre) < 4:
+        raise BenchError("carry: too few ring edges around the carry")
+    k = np.arange(n)
+    line = np.polyfit(k[sel], (ta - tb)[sel], 1)
+    k1 = np.interp(CARRY_T1, tb, k)
+    kick = float(np.polyval(line, k1))
+    period = float(np.mean(np.diff(tb[sel])))
+    return {"kick": kick, "before": float(np.max(np.abs((ta - tb)[pre]))),
+            "ppm": -line[0] / period * 1e6, "f": 1 / period,
+            "cpu": ia["cpu_s"] + ib["cpu_s"], "points": ia["timepoints"]}
 
 
 def bench_blocks():
     c = corner()
     note(f"blocks bench at {c}, vdd = {vdd()} V")
-    # One settled run (the bias and the ring's supply move for tens of ns after the ring
-    # starts); every band and code then starts from its end.
-    seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
-               full=True)
-    note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled ({base['f_before']/1e9:.5f} the window before)")
-    codes = [(b, d) for b in range(16) for d in (0, 1023)]
-    res = dict(zip(codes, pmap(lambda bd: osc(*bd, state=base["snap"], tstop=8e-9, window=3e-9,
-                                              tmax=2e-12)["f"], codes)))
-    lo = [res[(b, 0)] for b in range(16)]
-    hi = [res[(b, 1023)] for b in range(16)]
-    for b in range(16):
-        note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
-    fig("fmin_ghz", lo[0] / 1e9, "{:.4f}")
-    fig("fmax_ghz", hi[15] / 1e9, "{:.4f}")
-    ov = [(hi[b] - lo[b + 1]) / min(hi[b] - lo[b], hi[b + 1] - lo[b + 1]) * 100 for b in range(15)]
-    fig("overlap_pct", min(ov), "{:.2f}")
-    steps = [(lo[b + 1] / lo[b] - 1) * 100 for b in range(15)]
-    fig("band_step_max_pct", max(steps), "{:.2f}")
-    fig("band_step_min_pct", min(steps), "{:.2f}")
-    fig("dac_span_min_pct", min((hi[b] / lo[b] - 1) * 100 for b in range(16)), "{:.2f}")
-    fig("ratio_top_band_lo", hi[15] / lo[15], "{:.3f}")
-    for body in BLOCK_BODIES:
-        p = ROOT / "benches" / f"{body}.cir"
-        if not p.exists():
+    t_start = time.time()
+    for body in ["ring_band"] + BLOCK_BODIES:
+        if not (ROOT / "benches" / f"{body}.cir").exists():
             raise BenchError(f"benches/{body}.cir is missing")
+
     def one(b):
         try:
             return ngrun.run(b, (ROOT / "benches" / f"{b}.cir").read_text(), quiet=True)
         except BenchError as exc:
             return exc
-    outs = pmap(one, BLOCK_BODIES)
+    # the band curves first (the spacing and carry runs need them), the other blocks beside it
+    names = ["ring_band"] + BLOCK_BODIES
+    outs = dict(zip(names, pmap(one, names)))
+    cpu = 0.0
     failed = []
-    for b, out in zip(BLOCK_BODIES, outs):
+    for b in names:
+        out = outs[b]
         if isinstance(out, BenchError):
             note(f"{b}: FAILED: {out}")
             failed.append(b)
             continue
         figs, info = out
+        cpu += info["cpu_s"]
         for k, v in figs.items():
             fig(f"{b}_{k}", v)
         note(f"{b}: {info['transistors']} transistors, {info['timepoints']} time points, "
              f"{info['cpu_s']:.1f} s CPU (the last analysis of its deck)")
+    if "ring_band" in failed:
+        raise BenchError("the band bench failed: " + str(outs["ring_band"]))
+    rb = outs["ring_band"][0]
+    bands = {b: (rb[f"f_b{b}_lo_ghz"] * 1e9, rb[f"f_b{b}_hi_ghz"] * 1e9) for b in range(16)}
+    for b in range(16):
+        note(f"band {b:2d}: {bands[b][0]/1e9:.4f} .. {bands[b][1]/1e9:.4f} GHz")
+    lo = [bands[b][0] for b in range(16)]
+    hi = [bands[b][1] for b in range(16)]
+    if min(lo + hi) <= 0:
+        raise BenchError("a band did not oscillate in the band bench")
+    fig("fmin_ghz", lo[0] / 1e9, "{:.4f}")
+    fig("fmax_ghz", hi[15] / 1e9, "{:.4f}")
+    ov = [(hi[b] - lo[b + 1]) / max(hi[b] - lo[b], hi[b + 1] - lo[b + 1]) * 100 for b in range(15)]
+    fig("overlap_pct", min(ov), "{:.2f}")
+    steps = [max(lo[b + 1] / lo[b], hi[b + 1] / hi[b]) * 100 - 100 for b in range(15)]
+    fig("band_step_max_pct", max(steps), "{:.2f}")
+    fig("band_step_min_pct", min(steps), "{:.2f}")
+    span = min((hi[b] / lo[b] - 1) * 100 for b in range(16))
+    fig("dac_span_min_pct", span, "{:.2f}")
+    fig("dac_span_over_step", span / max(steps), "{:.3f}")
+    fig("ratio_top_band_lo", hi[15] / lo[15], "{:.3f}")
+
+    # phase spacing at 4.75 GHz under mismatch, seeds 1..N (seed 0: no mismatch)
+    band, dac = code_for(bands, SPACING_F)
+    nseeds = int(ngrun.corner_value("mismatch_seeds"))
+    res = pmap(lambda s: spacing_one(band, dac, s), range(0, nseeds + 1))
+    for s, r in enumerate(res):
+        cpu += r[3]["cpu_s"]
+    e_sys, e_sys_out, f_sp = res[0][0], res[0][1], res[0][2]
+    worst = max(range(1, nseeds + 1), key=lambda s: res[s][0])
+    note(f"spacing at band {band} d={dac} ({f_sp/1e9:.4f} GHz): no mismatch {e_sys*1e12:.3f} ps, "
+         f"worst seed {worst}: {res[worst][0]*1e12:.3f} ps; {res[0][3]['transistors']} transistors a run")
+    fig("spacing_f_ghz", f_sp / 1e9, "{:.4f}")
+    fig("spacing_sys_ps", e_sys * 1e12, "{:.3f}")
+    fig("spacing_err_ps", max(r[0] for r in res[1:]) * 1e12, "{:.3f}")
+    fig("spacing_seed_worst", worst, "{:d}")
+    fig("spacing_out_sys_ps", e_sys_out * 1e12, "{:.3f}")
+    fig("spacing_out_err_ps", max(r[1] for r in res[1:]) * 1e12, "{:.3f}")
+
+    # the DAC's major carry on the running ring, both ways, at the band nearest 4 GHz
+    cband, _ = code_for(bands, 4.0e9)
+    kicks = {}
+    for a, b in ((511, 512), (512, 511)):
+        ck = carry_kick(cband, a, b)
+        cpu += ck["cpu"]
+        kicks[(a, b)] = ck["kick"]
+        note(f"carry {a} -> {b} at band {cband} ({ck['f']/1e9:.4f} GHz): kick {ck['kick']*1e12:+.3f} ps, "
+             f"step {ck['ppm']:+.1f} ppm, runs identical before it to {ck['before']*1e15:.1f} fs "
+             f"({ck['points']} time points a run)")
+        fig(f"carry_kick_{a}_{b}_ps", ck["kick"] * 1e12, "{:.3f}")
+        fig(f"carry_step_{a}_{b}_ppm", ck["ppm"], "{:.1f}")
+    fig("carry_kick_ps", max(abs(v) for v in kicks.values()) * 1e12, "{:.3f}")
+    note(f"blocks: {cpu/60:.1f} CPU minutes in the simulations, {(time.time()-t_start)/60:.1f} min wall")
     if failed:
         raise BenchError("block benches that failed at this corner: " + ", ".join(failed))
 
