@@ -1,326 +1,234 @@
-* finedac: sib_bias + sib_finedac.  Static: ring current against the code at vring =
-* 0.55 V, 0.45 V and vdd - 0.1 V (the first cut's figures, unchanged), then at the ring's own
-* range: 0.42 V (its tt point; base and LSB are set there, figures _v042) and the compliance
-* 0.35 -> 0.50 V (comp_*_pct: the drop over that range against the 0.42 V value; rout_d512_kohm).
-* Transient: the major carry 511 -> 512 at 2 ns, then one LSB 512 -> 513 at 22 ns, into two
-* stand-in ring loads, each with its own bias: (a) 500 fF and 250 ohm to ground (the first
-* cut's load), (r) 1 pF, the ring's decoupling on vring, and 200 ohm.
-* Step figures (suffix _a, _r) are taken on the resistor's current, the ring's current, in
-* LSB (0.42 V static LSB) against the level 18-20 ns after the edge: settle01 = last time it is
-* more than 0.1 LSB off, err1ns = its error 1 ns after the edge (positive: overshoot),
-* wrongway = its largest excursion beyond the level before the edge, against the step.
-.param tsw1 = 2n
-.param tsw2 = 22n
-vdd   vdd   0 {vdd}
-ven   en    0 {vdd}
-xb    vdd 0 en ibias sib_bias
-* static DAC: bits from DC sources set by the .control loop
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vd6 d6 0 0
-vd7 d7 0 0
-vd8 d8 0 0
-vd9 d9 0 0
-xd    vdd 0 ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring sib_finedac
-vr    vring 0 0.55
-* transient copies with their own bias: code 511 -> 512 (major carry) at tsw1, then
-* 512 -> 513 (one LSB) at tsw2
-vtl  tl 0 pwl(0 {vdd} {tsw1} {vdd} {tsw1+20p} 0)
-vth  th 0 pwl(0 0 {tsw1} 0 {tsw1+20p} {vdd})
-vt0  t0 0 pwl(0 {vdd} {tsw1} {vdd} {tsw1+20p} 0 {tsw2} 0 {tsw2+20p} {vdd})
-xbt   vdd 0 en ibt sib_bias
-xdt   vdd 0 ibt en t0 tl tl tl tl tl tl tl tl th vrt sib_finedac
-vmt   vrt vload 0
-rload vload 0 {250*res_scale}
-cload vload 0 {500f*cap_scale}
-xbr   vdd 0 en ibr sib_bias
-xdr   vdd 0 ibr en t0 tl tl tl tl tl tl tl tl th vrr sib_finedac
-vmr   vrr vlr 0
-rlr   vlr 0 {200*res_scale}
-clr   vlr 0 {1p*cap_scale}
+* finedac: sib_bias + sib_finedac, static over the ring's supply range, then stepping into the running ring
+.param rdrv=1k
+.param t1=22n t2=37n
+
+Vdd vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* static: one bias and DAC a code, outputs through meters onto vring, swept by vr
+.subckt dacb vdd vss en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 out
+xb vdd vss en ibias sib_bias
+xd vdd vss ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 out sib_finedac
+Cwi ibias vss {0.5f*wire_scale}
+.ends dacb
+* codes 0 1 2 127 128 255 256 511 512 767 768 1022 1023, bits d0..d9
+Xs0  vdd 0 hi lo lo lo lo lo lo lo lo lo lo o0  dacb
+Xs1  vdd 0 hi hi lo lo lo lo lo lo lo lo lo o1  dacb
+Xs2  vdd 0 hi lo hi lo lo lo lo lo lo lo lo o2  dacb
+Xs3  vdd 0 hi hi hi hi hi hi hi hi lo lo lo o3  dacb
+Xs4  vdd 0 hi lo lo lo lo lo lo lo hi lo lo o4  dacb
+Xs5  vdd 0 hi hi hi hi hi hi hi hi hi lo lo o5  dacb
+Xs6  vdd 0 hi lo lo lo lo lo lo lo lo hi lo o6  dacb
+Xs7  vdd 0 hi hi hi hi hi hi hi hi hi hi lo o7  dacb
+Xs8  vdd 0 hi lo lo lo lo lo lo lo lo lo hi o8  dacb
+Xs9  vdd 0 hi hi hi hi hi hi hi hi hi lo hi o9  dacb
+Xs10 vdd 0 hi lo lo lo lo lo lo lo lo hi hi o10 dacb
+Xs11 vdd 0 hi lo hi hi hi hi hi hi hi hi hi o11 dacb
+Xs12 vdd 0 hi hi hi hi hi hi hi hi hi hi hi o12 dacb
+Vm0  o0  vs 0
+Vm1  o1  vs 0
+Vm2  o2  vs 0
+Vm3  o3  vs 0
+Vm4  o4  vs 0
+Vm5  o5  vs 0
+Vm6  o6  vs 0
+Vm7  o7  vs 0
+Vm8  o8  vs 0
+Vm9  o9  vs 0
+Vm10 o10 vs 0
+Vm11 o11 vs 0
+Vm12 o12 vs 0
+Vr   vs 0 0.42
+* each copy starts its solve near the working point: the self-biased loops fail from zero at ff
+.nodeset v(xs0.ibias)=0.4 v(xs0.xb.gn)=0.3 v(xs0.xd.gn)=0.3 v(xs0.xd.vcas)=0.39 v(xs0.xd.k)=0.63
+.nodeset v(xs1.ibias)=0.4 v(xs1.xb.gn)=0.3 v(xs1.xd.gn)=0.3 v(xs1.xd.vcas)=0.39 v(xs1.xd.k)=0.63
+.nodeset v(xs2.ibias)=0.4 v(xs2.xb.gn)=0.3 v(xs2.xd.gn)=0.3 v(xs2.xd.vcas)=0.39 v(xs2.xd.k)=0.63
+.nodeset v(xs3.ibias)=0.4 v(xs3.xb.gn)=0.3 v(xs3.xd.gn)=0.3 v(xs3.xd.vcas)=0.39 v(xs3.xd.k)=0.63
+.nodeset v(xs4.ibias)=0.4 v(xs4.xb.gn)=0.3 v(xs4.xd.gn)=0.3 v(xs4.xd.vcas)=0.39 v(xs4.xd.k)=0.63
+.nodeset v(xs5.ibias)=0.4 v(xs5.xb.gn)=0.3 v(xs5.xd.gn)=0.3 v(xs5.xd.vcas)=0.39 v(xs5.xd.k)=0.63
+.nodeset v(xs6.ibias)=0.4 v(xs6.xb.gn)=0.3 v(xs6.xd.gn)=0.3 v(xs6.xd.vcas)=0.39 v(xs6.xd.k)=0.63
+.nodeset v(xs7.ibias)=0.4 v(xs7.xb.gn)=0.3 v(xs7.xd.gn)=0.3 v(xs7.xd.vcas)=0.39 v(xs7.xd.k)=0.63
+.nodeset v(xs8.ibias)=0.4 v(xs8.xb.gn)=0.3 v(xs8.xd.gn)=0.3 v(xs8.xd.vcas)=0.39 v(xs8.xd.k)=0.63
+.nodeset v(xs9.ibias)=0.4 v(xs9.xb.gn)=0.3 v(xs9.xd.gn)=0.3 v(xs9.xd.vcas)=0.39 v(xs9.xd.k)=0.63
+.nodeset v(xs10.ibias)=0.4 v(xs10.xb.gn)=0.3 v(xs10.xd.gn)=0.3 v(xs10.xd.vcas)=0.39 v(xs10.xd.k)=0.63
+.nodeset v(xs11.ibias)=0.4 v(xs11.xb.gn)=0.3 v(xs11.xd.gn)=0.3 v(xs11.xd.vcas)=0.39 v(xs11.xd.k)=0.63
+.nodeset v(xs12.ibias)=0.4 v(xs12.xb.gn)=0.3 v(xs12.xd.gn)=0.3 v(xs12.xd.vcas)=0.39 v(xs12.xd.k)=0.63
+
+* transient: the bias and DAC feed the ring (band 8, running, injection off); code 511 ->
+* 512 (the major carry) at t1, 512 -> 513 (one LSB) at t2, bits through 1 kohm, 20 ps edges;
+* t1 after 22 ns: started from the operating point, the DAC's current settles by 14 LSB with
+* a time constant of about 4 ns (0.25 LSB left at 18 ns, tt)
+Xbt vdd 0 hi ibt sib_bias
+Xdt vdd 0 ibt hi t0 t1b t1b t1b t1b t1b t1b t1b t1b t9 dout sib_finedac
+Vmt dout vring 0
+Xring vdd 0 vring inj injb lo lo lo hi p0 p1 p2 p3 p4 p5 p6 p7 sib_ring
+Vt0 t0s 0 pwl(0 {vdd} {t1} {vdd} {t1+20p} 0 {t2} 0 {t2+20p} {vdd})
+Vt1 t1s 0 pwl(0 {vdd} {t1} {vdd} {t1+20p} 0)
+Vt9 t9s 0 pwl(0 0 {t1} 0 {t1+20p} {vdd})
+Rt0 t0s t0 {rdrv}
+Rt1 t1s t1b {rdrv}
+Rt9 t9s t9 {rdrv}
+Rinj lo inj {rdrv}
+Rinjb hi injb {rdrv}
+Cwt ibt 0 {0.5f*wire_scale}
+Cwv vring 0 {0.5f*wire_scale}
+Cw0 p0 0 {0.5f*wire_scale}
+Cw1 p1 0 {0.5f*wire_scale}
+Cw2 p2 0 {0.5f*wire_scale}
+Cw3 p3 0 {0.5f*wire_scale}
+Cw4 p4 0 {0.5f*wire_scale}
+Cw5 p5 0 {0.5f*wire_scale}
+Cw6 p6 0 {0.5f*wire_scale}
+Cw7 p7 0 {0.5f*wire_scale}
+.ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.45 v(p5)=0.45 v(p6)=0.45 v(p7)=0.45
+
+.nodeset v(ibt)=0.4 v(xbt.gn)=0.3 v(xdt.gn)=0.3 v(xdt.vcas)=0.39 v(xdt.k)=0.63
 .options method=trap rshunt=1e8
-* the transient copies start near their working point: from zero, ngspice's gmin and source
-* stepping fail now and then on these loops
-.nodeset v(ibt)=0.4 v(ibr)=0.4 v(xbt.gn)=0.3 v(xbr.gn)=0.3
-.nodeset v(xdt.vcas)=0.39 v(xdr.vcas)=0.39 v(xdt.gn)=0.3 v(xdr.gn)=0.3 v(xdt.k)=0.63 v(xdr.k)=0.63
 .control
-* ---- static: codes at the ring voltages ----
-op
-let vhi = v(vdd) - 0.1
-let vddv = v(vdd)
-set vhi = "$&vhi"
-set vddv = "$&vddv"
-set codes = ( 0 1 2 127 128 255 256 511 512 767 768 1022 1023 )
-* 0.50 before 0.35: a smaller jump from one operating point to the next (ff fails 0.35 -> 0.50)
-foreach vrv 0.55 0.45 $vhi 0.42 0.50 0.35
-  alter vr dc = $vrv
-  foreach c $codes
-    let cc = $c
-    let k = 0
-    while k < 10
-      let bv = (floor(cc/2^k) - 2*floor(cc/2^(k+1))) * $vddv
-      set kk = "$&k"
-      alter vd$kk dc = $&bv
-      let k = k + 1
-    end
-    op
-    let ir = i(vr)
-    set i$c = "$&ir"
-  end
-  let lsb = ($i1023 - $i0)/1023
-  let dnl = vector(6)
-  let dnl[0] = ($i128 - $i127)/lsb - 1
-  let dnl[1] = ($i256 - $i255)/lsb - 1
-  let dnl[2] = ($i512 - $i511)/lsb - 1
-  let dnl[3] = ($i768 - $i767)/lsb - 1
-  let dnl[4] = ($i1 - $i0)/lsb - 1
-  let dnl[5] = ($i1023 - $i1022)/lsb - 1
-  let wdnl = vecmax(abs(dnl))
-  let mono = vecmin(dnl) + 1
-  if $vrv = 0.55
-    let r = $i0*1e3
-    echo "RESULT iring_d0_ma = $&r"
-    let r = $i1*1e3
-    echo "RESULT iring_d1_ma = $&r"
-    let r = $i255*1e3
-    echo "RESULT iring_d255_ma = $&r"
-    let r = $i256*1e3
-    echo "RESULT iring_d256_ma = $&r"
-    let r = $i511*1e3
-    echo "RESULT iring_d511_ma = $&r"
-    let r = $i512*1e3
-    echo "RESULT iring_d512_ma = $&r"
-    let r = $i1023*1e3
-    echo "RESULT iring_d1023_ma = $&r"
-    let r = lsb*1e9
-    echo "RESULT lsb_na = $&r"
-    let r = 100*lsb/$i512
-    echo "RESULT lsb_pct_mid = $&r"
-    let r = ($i1023 - $i0)*1e6
-    echo "RESULT span_ua = $&r"
-    let r = 100*($i1023 - $i0)/$i0
-    echo "RESULT span_pct = $&r"
-    let r = dnl[0]
-    echo "RESULT dnl_c128_lsb = $&r"
-    let r = dnl[1]
-    echo "RESULT dnl_c256_lsb = $&r"
-    let r = dnl[2]
-    echo "RESULT dnl_c512_lsb = $&r"
-    let r = dnl[3]
-    echo "RESULT dnl_c768_lsb = $&r"
-    echo "RESULT dnl_worst_lsb = $&wdnl"
-    echo "RESULT minstep_lsb_v055 = $&mono"
-    set a0 = $i0
-    set a512 = $i512
-    set a1023 = $i1023
-  end
-  if $vrv = 0.45
-    set l0 = $i0
-    set l512 = $i512
-    set l1023 = $i1023
-    echo "RESULT minstep_lsb_v045 = $&mono"
-    echo "RESULT dnl_worst_lsb_v045 = $&wdnl"
-  end
-  if $vrv = $vhi
-    echo "RESULT minstep_lsb_vhi = $&mono"
-    echo "RESULT dnl_worst_lsb_vhi = $&wdnl"
-    let r = 100*($l0 - $i0)/$a0
-    echo "RESULT dvring_d0_pct = $&r"
-    let r = 100*($l512 - $i512)/$a512
-    echo "RESULT dvring_d512_pct = $&r"
-    let r = 100*($l1023 - $i1023)/$a1023
-    echo "RESULT dvring_d1023_pct = $&r"
-  end
-  if $vrv = 0.42
-    set lsbv = "$&lsb"
-    set m0 = $i0
-    set m512 = $i512
-    set m1023 = $i1023
-    let r = $i0*1e3
-    echo "RESULT iring_d0_ma_v042 = $&r"
-    let r = $i512*1e3
-    echo "RESULT iring_d512_ma_v042 = $&r"
-    let r = $i1023*1e3
-    echo "RESULT iring_d1023_ma_v042 = $&r"
-    let r = lsb*1e9
-    echo "RESULT lsb_na_v042 = $&r"
-    let r = 100*lsb/$i512
-    echo "RESULT lsb_pct_mid_v042 = $&r"
-    let r = 100*($i1023 - $i0)/$i0
-    echo "RESULT span_pct_v042 = $&r"
-    echo "RESULT minstep_lsb_v042 = $&mono"
-    echo "RESULT dnl_worst_lsb_v042 = $&wdnl"
-  end
-  if $vrv = 0.50
-    set n0 = $i0
-    set n512 = $i512
-    set n1023 = $i1023
-    echo "RESULT minstep_lsb_v050 = $&mono"
-  end
-  if $vrv = 0.35
-    echo "RESULT minstep_lsb_v035 = $&mono"
-    let r = 100*($i0 - $n0)/$m0
-    echo "RESULT comp_d0_pct = $&r"
-    let r = 100*($i512 - $n512)/$m512
-    echo "RESULT comp_d512_pct = $&r"
-    let r = 100*($i1023 - $n1023)/$m1023
-    echo "RESULT comp_d1023_pct = $&r"
-    let r = 1e-3*0.15/(($i512 - $n512))
-    echo "RESULT rout_d512_kohm = $&r"
-  end
+let vddv = @vdd[dc]
+let vtop = floor((vddv - 0.1) / 0.005 + 0.5) * 0.005
+* ---- static: every code over vring = 0.35 V .. vdd - 0.1 V (continuation from one solve) ----
+dc vr 0.35 $&vtop 0.005
+let vr = v(vs)
+let lsb = (i(vm12) - i(vm0)) / 1023
+let d1 = (i(vm1) - i(vm0)) / lsb
+let d2 = (i(vm4) - i(vm3)) / lsb
+let d3 = (i(vm6) - i(vm5)) / lsb
+let d4 = (i(vm8) - i(vm7)) / lsb
+let d5 = (i(vm10) - i(vm9)) / lsb
+let d6 = (i(vm12) - i(vm11)) / lsb
+let r = vecmax(abs(d1 - 1))
+let dnl = r
+let r = vecmax(abs(d2 - 1))
+if r > dnl
+  let dnl = r
 end
-* ---- transient: major carry, then one LSB, into the two stand-in loads ----
-alter vr dc = 0.42
-tran 1p 42n 0 2p
-let rla = @rload[resistance]
-let rlr = @rlr[resistance]
+let r = vecmax(abs(d3 - 1))
+if r > dnl
+  let dnl = r
+end
+let r = vecmax(abs(d4 - 1))
+if r > dnl
+  let dnl = r
+end
+let r = vecmax(abs(d5 - 1))
+if r > dnl
+  let dnl = r
+end
+let r = vecmax(abs(d6 - 1))
+if r > dnl
+  let dnl = r
+end
+let mstep = vecmin(d1)
+let r = vecmin(d2)
+if r < mstep
+  let mstep = r
+end
+let r = vecmin(d3)
+if r < mstep
+  let mstep = r
+end
+let r = vecmin(d4)
+if r < mstep
+  let mstep = r
+end
+let r = vecmin(d5)
+if r < mstep
+  let mstep = r
+end
+let r = vecmin(d6)
+if r < mstep
+  let mstep = r
+end
+echo "RESULT dnl_worst_lsb = $&dnl"
+echo "RESULT minstep_lsb = $&mstep"
+let iv0 = i(vm0)
+let iv8 = i(vm8)
+let iv12 = i(vm12)
+meas dc a0 find iv0 at=0.42
+meas dc a8 find iv8 at=0.42
+meas dc a12 find iv12 at=0.42
+meas dc b0 find iv0 at=0.35
+meas dc b8 find iv8 at=0.35
+meas dc b12 find iv12 at=0.35
+meas dc c0 find iv0 at=0.50
+meas dc c8 find iv8 at=0.50
+meas dc c12 find iv12 at=0.50
+let r = a0 * 1e3
+echo "RESULT iring_d0_ma = $&r"
+let r = a8 * 1e3
+echo "RESULT iring_d512_ma = $&r"
+let r = a12 * 1e3
+echo "RESULT iring_d1023_ma = $&r"
+let lsb42 = (a12 - a0) / 1023
+set lsbv = "$&lsb42"
+let r = lsb42 * 1e9
+echo "RESULT lsb_na = $&r"
+let r = 100 * lsb42 / a8
+echo "RESULT lsb_pct_mid = $&r"
+let r = 100 * (a12 / a0 - 1)
+echo "RESULT span_pct = $&r"
+* compliance: the drop from 0.35 to 0.50 V against the 0.42 V value
+let r = 100 * (b0 - c0) / a0
+echo "RESULT comp_d0_pct = $&r"
+let r = 100 * (b8 - c8) / a8
+echo "RESULT comp_d512_pct = $&r"
+let r = 100 * (b12 - c12) / a12
+echo "RESULT comp_d1023_pct = $&r"
+let r = 0.15 / (b8 - c8) / 1e3
+echo "RESULT rout_d512_kohm = $&r"
+let r = 100 * (iv8[length(iv8) - 1] - a8) / a8
+echo "RESULT dvring_top_d512_pct = $&r"
+destroy all
+* ---- transient: carry and LSB into the running ring ----
+tran 1p 52n 0 2p
+* the ring's period, from its settled stretch before the carry
+meas tran pa when v(p0)=v(p4) rise=1 td=18n
+meas tran pb when v(p0)=v(p4) rise=9 td=18n
+let tper = (pb - pa) / 8
+let fring = 1e-9 / tper
+echo "RESULT fring_ghz = $&fring"
 let io = i(vmt)
-meas tran ia avg io from=1.5n to=2n
-meas tran ib avg io from=20n to=22n
-meas tran ic avg io from=40n to=42n
-let r = (ib - ia)/$lsbv
+* levels: whole periods before t1, before t2 and at the end
+let tw = 12 * tper
+let a1 = 22e-9 - tw
+let a2 = 37e-9 - tw
+let a3 = 52e-9 - tw
+meas tran lv0 avg io from=$&a1 to=22n
+meas tran lv1 avg io from=$&a2 to=37n
+meas tran lv2 avg io from=$&a3 to=52n
+let r = (lv1 - lv0) / $lsbv
 echo "RESULT carry_step_lsb = $&r"
-let r = (ic - ib)/$lsbv
+let r = (lv2 - lv1) / $lsbv
 echo "RESULT lsb_step_lsb = $&r"
-* settling: last time the output is more than 0.5 LSB from its final value
-let thr = 0.5*$lsbv
-let dev1 = abs(io - ib)
-let dev2 = abs(io - ic)
-meas tran p1 max dev1 from=2n to=22n
-meas tran p2 max dev2 from=22n to=42n
-if p1 > thr
-  meas tran t1 when dev1=thr cross=last from=2n to=22n
-else
-  let t1 = 2e-9
+* error of the one-period mean 0.5, 1, 2 and 4 ns after each step, in LSB of the final level
+foreach dt 500 1000 2000 4000
+  let f1 = 22e-9 + $dt * 1e-12
+  let g1 = f1 + tper
+  let f2 = 37e-9 + $dt * 1e-12
+  let g2 = f2 + tper
+  meas tran e1 avg io from=$&f1 to=$&g1
+  meas tran e2 avg io from=$&f2 to=$&g2
+  let r = (e1 - lv1) / $lsbv
+  echo "RESULT carry_err_{$dt}ps_lsb = $&r"
+  let r = (e2 - lv2) / $lsbv
+  echo "RESULT lsb_err_{$dt}ps_lsb = $&r"
 end
-if p2 > thr
-  meas tran t2 when dev2=thr cross=last from=22n to=42n
-else
-  let t2 = 22e-9
-end
-let r = (t1 - 2e-9)*1e9
-echo "RESULT settle_carry_ns = $&r"
-let r = (t2 - 22e-9)*1e9
-echo "RESULT settle_lsb_ns = $&r"
-* glitch: charge of the error against the final value; tail: error 2 ns after the edge
-let e1 = io - ib
-let e2 = io - ic
-meas tran q1 integ e1 from=2n to=22n
-meas tran q2 integ e2 from=22n to=42n
-meas tran w1 find e1 at=4n
-meas tran w2 find e2 at=24n
-let r = q1*1e15
+* glitch charge: the current against its final level over whole periods from the last
+* p0 rising crossing before the step to 14 periods later
+let w1 = 22e-9 - tper
+let w2 = 37e-9 - tper
+meas tran s1 when v(p0)=v(p4) rise=1 td=$&w1
+meas tran s2 when v(p0)=v(p4) rise=1 td=$&w2
+let u1 = s1 + 14 * tper
+let u2 = s2 + 14 * tper
+meas tran q1 integ io from=$&s1 to=$&u1
+meas tran q2 integ io from=$&s2 to=$&u2
+let r = (q1 - lv1 * (u1 - s1)) * 1e15
 echo "RESULT glitch_carry_fc = $&r"
-let r = q2*1e15
+let r = (q2 - lv2 * (u2 - s2)) * 1e15
 echo "RESULT glitch_lsb_fc = $&r"
-let r = p1*1e6
-echo "RESULT glitch_peak_carry_ua = $&r"
-let r = p2*1e6
-echo "RESULT glitch_peak_lsb_ua = $&r"
-let r = w1/$lsbv
-echo "RESULT tail_carry_2ns_lsb = $&r"
-let r = w2/$lsbv
-echo "RESULT tail_lsb_2ns_lsb = $&r"
-* carry into load a: resistor current v(vload)/rla
-let is = v(vload)/rla
-meas tran s0 avg is from=1.5n to=2n
-meas tran s1 avg is from=20n to=22n
-let ee = (is - s1)/$lsbv
-let dd = abs(ee)
-meas tran pk max dd from=2n to=22n
-if pk > 0.1
-  meas tran ts when dd=0.1 cross=last from=2n to=22n
-else
-  let ts = 2e-9
-end
-let r = (ts - 2e-9)*1e9
-echo "RESULT settle01_carry_a_ns = $&r"
-meas tran e1n find ee at=3n
-echo "RESULT err1ns_carry_a_lsb = $&e1n"
-let ww = (s0 - is)/$lsbv
-meas tran wm max ww from=2n to=22n
-echo "RESULT wrongway_carry_a_lsb = $&wm"
-meas tran qq integ is from=2n to=22n
-let r = (qq - s1*20e-9)*1e15
-echo "RESULT q_carry_a_fc = $&r"
-let r = (s1 - s0)/$lsbv
-echo "RESULT step_carry_a_lsb = $&r"
-* lsb into load a: resistor current v(vload)/rla
-let is = v(vload)/rla
-meas tran s0 avg is from=21.5n to=22n
-meas tran s1 avg is from=40n to=42n
-let ee = (is - s1)/$lsbv
-let dd = abs(ee)
-meas tran pk max dd from=22n to=42n
-if pk > 0.1
-  meas tran ts when dd=0.1 cross=last from=22n to=42n
-else
-  let ts = 22e-9
-end
-let r = (ts - 22e-9)*1e9
-echo "RESULT settle01_lsb_a_ns = $&r"
-meas tran e1n find ee at=23n
-echo "RESULT err1ns_lsb_a_lsb = $&e1n"
-let ww = (s0 - is)/$lsbv
-meas tran wm max ww from=22n to=42n
-echo "RESULT wrongway_lsb_a_lsb = $&wm"
-meas tran qq integ is from=22n to=42n
-let r = (qq - s1*20e-9)*1e15
-echo "RESULT q_lsb_a_fc = $&r"
-let r = (s1 - s0)/$lsbv
-echo "RESULT step_lsb_a_lsb = $&r"
-* carry into load r: resistor current v(vlr)/rlr
-let is = v(vlr)/rlr
-meas tran s0 avg is from=1.5n to=2n
-meas tran s1 avg is from=20n to=22n
-let ee = (is - s1)/$lsbv
-let dd = abs(ee)
-meas tran pk max dd from=2n to=22n
-if pk > 0.1
-  meas tran ts when dd=0.1 cross=last from=2n to=22n
-else
-  let ts = 2e-9
-end
-let r = (ts - 2e-9)*1e9
-echo "RESULT settle01_carry_r_ns = $&r"
-meas tran e1n find ee at=3n
-echo "RESULT err1ns_carry_r_lsb = $&e1n"
-let ww = (s0 - is)/$lsbv
-meas tran wm max ww from=2n to=22n
-echo "RESULT wrongway_carry_r_lsb = $&wm"
-meas tran qq integ is from=2n to=22n
-let r = (qq - s1*20e-9)*1e15
-echo "RESULT q_carry_r_fc = $&r"
-let r = (s1 - s0)/$lsbv
-echo "RESULT step_carry_r_lsb = $&r"
-* lsb into load r: resistor current v(vlr)/rlr
-let is = v(vlr)/rlr
-meas tran s0 avg is from=21.5n to=22n
-meas tran s1 avg is from=40n to=42n
-let ee = (is - s1)/$lsbv
-let dd = abs(ee)
-meas tran pk max dd from=22n to=42n
-if pk > 0.1
-  meas tran ts when dd=0.1 cross=last from=22n to=42n
-else
-  let ts = 22e-9
-end
-let r = (ts - 22e-9)*1e9
-echo "RESULT settle01_lsb_r_ns = $&r"
-meas tran e1n find ee at=23n
-echo "RESULT err1ns_lsb_r_lsb = $&e1n"
-let ww = (s0 - is)/$lsbv
-meas tran wm max ww from=22n to=42n
-echo "RESULT wrongway_lsb_r_lsb = $&wm"
-meas tran qq integ is from=22n to=42n
-let r = (qq - s1*20e-9)*1e15
-echo "RESULT q_lsb_r_fc = $&r"
-let r = (s1 - s0)/$lsbv
-echo "RESULT step_lsb_r_lsb = $&r"
 rusage time accept
 echo "RESULT done = 1"
 .endc
