@@ -1,25 +1,3 @@
-* sib_finedac: ring supply current I_ring = I_base + d*I_lsb into vring.
-* Subtractive: the cascoded PMOS source NPTOP/NPK gives (3200 + 1023) units into vring; ten
-* binary NMOS legs NNLk (2^k units) sink from vring through PMOS switches NPSk, on when
-* d_k = 0, so I_ring = 4223 - sum (1-d_k) 2^k = 3200 + d units = 2.0 mA + d * 0.625 uA
-* at vring = 0.42 V (the ring's tt point).  Each bit is switched by d_k itself: no inverters.
-* Step response (why the block looks like this):
-*  - NPK, a cascode with its gate on a quiet node vcas, keeps vring's step off NPTOP's drain;
-*    without it NPTOP's gate-drain capacitance carried every vring step into ibias, which the
-*    140:1 mirror turned into a wrong-way current that the bias loop removed with tau ~ 10 ns.
-*  - The legs hang on their own NMOS gate line gn (NPC/NNC), not on ibias: a leg whose drain
-*    moves disturbs only the legs' line, which is fast (80 uA diode) and pushes the right way.
-*  - Bits 4..9 steer: the NMOS dump NNDk (gate g_k, a source follower from vdd) takes the
-*    leg's current while its switch is off and holds the drain at vdd - Vgs ~ 0.45 V, near
-*    vring, so a carry neither recharges the large legs' drains from vring nor kicks gn.
-*    Bits 0..3 (15 units) switch plainly: the 36-transistor budget ends there.
-* Unit: nmos_rvt nfin=4 l=84n at 0.625 uA, weak inversion; l=84n for matching and flicker.
-* Switches and dumps: one fin per four units (per unit below bit 2): a smaller gate-to-drain
-* capacitance kicks the leg drains less when a bit flips (the carry's glitch charge halved).
-* RGk: gate line of each bit, 64 kohm / 2^k: all bits turn within ~10-20 ps, so that the
-* charges of a major carry cancel in time; the ideal bit sources need some resistance.
-* en: with en low sib_bias sinks no current, ibias rises to vdd and every current stops
-* (the cascode bias vcas alone keeps 39 uA).
 .subckt sib_finedac vdd vss ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring
 NPD   ibias ibias vdd vdd pmos_rvt  nfin=4 m=32   l=84n $ diode, 32 units carry Iref: closes sib_bias's loop
 NPTOP k     ibias vdd vdd pmos_rvt  nfin=4 m=4930 l=84n $ 4223 units; its Vds is ~75 mV, so 17% more fins than units
@@ -29,7 +7,7 @@ RV    vcas  vss   {10k*res_scale}                       $ 39 uA: 1/gm ~ 0.7 kohm
 CVC   vcas  vdd   {3p*cap_scale}                        $ holds vcas against vring's steps through NPK's Cgd
 NPC   gn    ibias vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ 4 Iref to the legs' line (121: its Vds is higher than NPD's)
 NNC   gn    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ legs' diode, 128 units: line gain <= 8, tau ~ 0.2 ns
-NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units
+NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
 NNL1  y1    gn    vss vss nmos_rvt  nfin=4 m=2    l=84n
 NNL2  y2    gn    vss vss nmos_rvt  nfin=4 m=4    l=84n
 NNL3  y3    gn    vss vss nmos_rvt  nfin=4 m=8    l=84n
@@ -39,7 +17,7 @@ NNL6  y6    gn    vss vss nmos_rvt  nfin=4 m=64   l=84n
 NNL7  y7    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
 NNL8  y8    gn    vss vss nmos_rvt  nfin=4 m=256  l=84n
 NNL9  y9    gn    vss vss nmos_rvt  nfin=4 m=512  l=84n
-NPS0  y0    g0    vring vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at d_k = 0, Vsg = vring
+NPS0  y0    g0    vring vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at d_k = 0 (subtractive: I = 3200 + d units); a fin per 4 units, small Cgd
 NPS1  y1    g1    vring vdd pmos_slvt nfin=1 m=1   l=21n
 NPS2  y2    g2    vring vdd pmos_slvt nfin=1 m=1   l=21n
 NPS3  y3    g3    vring vdd pmos_slvt nfin=1 m=2   l=21n
@@ -49,13 +27,13 @@ NPS6  y6    g6    vring vdd pmos_slvt nfin=1 m=16  l=21n
 NPS7  y7    g7    vring vdd pmos_slvt nfin=1 m=32  l=21n
 NPS8  y8    g8    vring vdd pmos_slvt nfin=1 m=64  l=21n
 NPS9  y9    g9    vring vdd pmos_slvt nfin=1 m=128 l=21n
-NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n $ dumps: on at d_k = 1, hold y_k at vdd - Vgs
+NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n $ dumps: on at d_k = 1, hold y_k near vring: a carry does not recharge the drains
 NND5  vdd   g5    y5    vss nmos_lvt  nfin=1 m=8   l=21n
 NND6  vdd   g6    y6    vss nmos_lvt  nfin=1 m=16  l=21n
 NND7  vdd   g7    y7    vss nmos_lvt  nfin=1 m=32  l=21n
 NND8  vdd   g8    y8    vss nmos_lvt  nfin=1 m=64  l=21n
 NND9  vdd   g9    y9    vss nmos_lvt  nfin=1 m=128 l=21n
-RG0   d0    g0    {64k*res_scale}
+RG0   d0    g0    {64k*res_scale}                       $ 64 kohm / 2^k: every bit turns in 10-20 ps, a carry's charges cancel
 RG1   d1    g1    {32k*res_scale}
 RG2   d2    g2    {16k*res_scale}
 RG3   d3    g3    {8k*res_scale}
