@@ -50,6 +50,13 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
+def circuits_commit():
+    """The last commit that changed the circuits or the decks the fit runs."""
+    out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "spice", "benches/decks.py"],
+                         cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return out or "unknown"
+
+
 def git_commit():
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -113,7 +120,9 @@ def walk(sc, name, edges, inj_en):
 def walk_shifts(w, edges, t_ring, x_c):
     """Per reference edge: x (the free-running edge nearest ref + x_c, against the reference,
     from the settled crossings before it) and the phase shift it caused (s, positive earlier),
-    from the settled crossings between edges on a common period; NaN where a gap had none."""
+    from the settled crossings between edges on a common period; NaN where a gap had none.
+    Also the crossing itself as a waveform shows it (nearest the free-running one), against the
+    reference: a pulse moves it before the ring's phase has taken the shift."""
     t = w["time"]
     tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
     edges = np.asarray(edges)
@@ -131,18 +140,20 @@ def walk_shifts(w, edges, t_ring, x_c):
     g0 = tc[(tc > edges[0] - 6 * t_ring) & (tc < lo0 + 2 * t_ring)]
     off0 = float(np.mean(g0 - np.round((g0 - g0[0]) / period) * period))
     prev = [off0] + off[:-1]
-    x, s = [], []
+    x, s, obs = [], [], []
     for j, tr in enumerate(edges):
         a, b = prev[j], off[j]
         if np.isnan(a) or np.isnan(b):
             x.append(np.nan)
             s.append(np.nan)
+            obs.append(np.nan)
             continue
         n = np.round((tr + x_c - a) / period)
         x.append(a + n * period - tr)
         dd = (a - b) / period
         s.append((dd - np.round(dd)) * period)
-    return np.array(x), np.array(s), period
+        obs.append(tc[np.argmin(np.abs(tc - (tr + x[-1])))] - tr)
+    return np.array(x), np.array(s), period, np.array(obs)
 
 
 def beta_check(base, x_c):
@@ -151,7 +162,7 @@ def beta_check(base, x_c):
     t_ring = 1.0 / base["f"]
     edges = walk_edges(t_ring, x_c - 15e-12, BETA_EDGES, 0.0)
     w, info = walk({"band": 8, "dac": 512, "snap": base["snap"]}, "model_beta", edges, 1)
-    x, _, _ = walk_shifts(w, edges, t_ring, x_c)
+    x, _, _, _ = walk_shifts(w, edges, t_ring, x_c)
     beta, x_ss = measure.fit_first_order(x)
     return float(beta), float(x_ss), info
 
@@ -251,7 +262,7 @@ def settled_code(lo, hi, base):
             "f_short": lo[band] + slope * d}
 
 
-def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
+def fit_walk(x_on, s_on, x_off, s_off, period, x_c, obs=None):
     """P(e) over the whole period: the shift with injection less the mean shift of a reference
     edge without it (the free-running frequency is measured with the reference running, so it
     already holds that mean)."""
@@ -275,7 +286,13 @@ def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
     e = period * (np.arange(64) / 64 - 0.5)
     pe = fourier_eval(c_on, zp + e, period) - mean_off
     res = np.asarray(s_on) - fourier_eval(c_on, x_on, period)
-    return {"zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off), "gap": gap / period,
+    if obs is not None:
+        # the crossing seen at the pulse against the free-running one, as a function of e
+        c_obs = fourier_fit(x_on, np.asarray(obs) - np.asarray(x_on), period)
+        cv = fourier_eval(c_obs, zp + e, period)
+    else:
+        cv = np.zeros_like(e)
+    return {"c": cv, "zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off), "gap": gap / period,
             "rms_resid": float(np.sqrt(np.mean(res ** 2)))}
 
 
@@ -301,16 +318,16 @@ def measure_corner(corner, with_step=True):
     off_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_OFF[0], WALK_OFF[1])
     (w_on, i_on), (w_off, i_off) = sb.pmap(lambda a: walk(sc, *a),
                                            [("model_walk_on", on_edges, 1), ("model_walk_off", off_edges, 0)])
-    x_on, s_on, per_on = walk_shifts(w_on, on_edges, t_ring, x_c)
-    x_off, s_off, per_off = walk_shifts(w_off, off_edges, t_ring, x_c)
+    x_on, s_on, per_on, o_on = walk_shifts(w_on, on_edges, t_ring, x_c)
+    x_off, s_off, per_off, _ = walk_shifts(w_off, off_edges, t_ring, x_c)
     early = decisions(w_off, off_edges)
     ok = ~np.isnan(x_off)
     x_off, s_off, early = x_off[ok], s_off[ok], early[ok]
     ok = ~np.isnan(x_on)
-    x_on, s_on = x_on[ok], s_on[ok]
+    x_on, s_on, o_on = x_on[ok], s_on[ok], o_on[ok]
     note(f"walk: {len(x_on)} edges with injection, {len(x_off)} without; period {per_on*1e12:.2f} / "
          f"{per_off*1e12:.2f} ps")
-    fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
+    fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c, o_on)
     thr_c, _ = threshold(x_off, early, x_c, per_on)
     note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}, coarse threshold {thr_c*1e12:.2f} ps")
     fine_edges = walk_edges(t_ring, thr_c - THR_FINE[0] * THR_FINE[1] * 1e-12 / 2, THR_FINE[0],
@@ -320,13 +337,13 @@ def measure_corner(corner, with_step=True):
         jobs.append(lambda: step_run(sc, fitw["zp"], t_ring))
     outs = sb.pmap(lambda j: j(), jobs)
     w_thr, _ = outs[0]
-    x_thr, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
+    x_thr, _, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
     early_thr = decisions(w_thr, fine_edges)
     ok = ~np.isnan(x_thr)
     x_thr, early_thr = x_thr[ok], early_thr[ok]
     meas = {"corner": corner, "lo": lo, "hi": hi, "base_f": base["f"], "sc": sc,
             "strobe_codes": list(STROBE_CODES), "strobe_delays": sdel, "x_c": x_c,
-            "walk_on": (x_on.tolist(), s_on.tolist()), "walk_off": (x_off.tolist(), s_off.tolist()),
+            "walk_on": (x_on.tolist(), s_on.tolist()), "walk_obs": o_on.tolist(), "walk_off": (x_off.tolist(), s_off.tolist()),
             "early_off": early.tolist(), "period_walk": per_on,
             "thr_fine": (x_thr.tolist(), early_thr.tolist()),
             "bias_settle": bias_settle(), "beta_check": bchk, "beta_check_xc": x_c, "fit": fitw}
@@ -335,6 +352,8 @@ def measure_corner(corner, with_step=True):
         meas["step_e"] = e.tolist()
         meas["step_pulses"] = npulse
     meas["wall_s"] = time.time() - t0
+    meas["commit"] = git_commit()
+    meas["circuits_commit"] = circuits_commit()
     meas["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     return meas
 
@@ -360,7 +379,7 @@ def threshold(x_off, early, x_c, period):
     return float(thr), res
 
 
-def params_from(meas, command):
+def params_from(meas, command, note_text=None):
     fit = meas["fit"]
     sc = meas["sc"]
     k = sc["f"] / sc["f_short"]                 # settled against short-run frequency at the code
@@ -371,6 +390,8 @@ def params_from(meas, command):
         "generated": "model/fit.py: do not edit by hand",
         "command": command,
         "commit": git_commit(),
+        "runs_commit": meas.get("commit", "not recorded"),
+        "circuits_commit": meas.get("circuits_commit", circuits_commit()),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "runs": ("analog top sib_ilcm on transistors at this corner: settled band 8 d=512 (40 ns); every "
                  "band at d=0 and 1023 (8 ns from it); a settled run at the 4 GHz code (24 ns); reference "
@@ -384,6 +405,7 @@ def params_from(meas, command):
         "fit_band": sc["band"], "fit_dac": sc["dac"], "fit_f_hz": sc["f"],
         "p_period_s": meas["period_walk"],
         "p_e_s": [float(v) for v in fit["e"]], "p_s": [float(v) for v in fit["p"]],
+        "c_s": [float(v) for v in fit["c"]],
         "zero_pull_s": fit["zp"], "beta": fit["beta"],
         "p_max_early_s": float(-min(fit["p"])), "p_max_late_s": float(max(fit["p"])),
         "p_fit_rms_s": fit["rms_resid"], "p_ref_mean_off_s": fit["mean_off"],
@@ -394,6 +416,7 @@ def params_from(meas, command):
         "beta_check": meas["beta_check"], "beta_check_xc_s": meas["beta_check_xc"],
         "temp_coeff_per_c": TEMP_COEFF,
         "tolerances": TOL,
+        **({"note": note_text} if note_text else {}),
     }
 
 
@@ -408,6 +431,7 @@ def to_json(x):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    ap.add_argument("--note", help="a note kept in the parameter file")
     ap.add_argument("--refit", action="store_true",
                     help="fit again from build/model_meas_<corner>.json (the last runs) without simulating")
     a = ap.parse_args()
@@ -417,12 +441,14 @@ def main():
             saved = ROOT / "build" / f"model_meas_{c}.json"
             if a.refit:
                 meas = json.loads(saved.read_text())
-                meas["fit"] = fit_walk(*meas["walk_on"], *meas["walk_off"], meas["period_walk"], meas["x_c"])
+                meas["fit"] = fit_walk(*meas["walk_on"], *meas["walk_off"], meas["period_walk"], meas["x_c"],
+                                       meas.get("walk_obs"))
             else:
                 meas = measure_corner(c)
                 saved.parent.mkdir(parents=True, exist_ok=True)
                 saved.write_text(json.dumps(meas, indent=1, default=to_json))
-            p = params_from(meas, f"make model CORNER={c}")
+            cmd = f"python3 model/fit.py {c} --refit" if a.refit else f"make model CORNER={c}"
+            p = params_from(meas, cmd, a.note)
             dst = ROOT / "model" / "params" / f"{c}.json"
             dst.parent.mkdir(parents=True, exist_ok=True)
             dst.write_text(json.dumps(p, indent=1) + "\n")

@@ -60,6 +60,8 @@ class Plant:
         if not np.allclose(np.diff(self.p_e), self.p_de) or abs(len(self.p_e) * self.p_de - self.p_period) > 1e-3 * self.p_de:
             raise ValueError("p_e_s must be a uniform grid over one period")
         self.p_ext = np.concatenate([self.p_v, [self.p_v[0]]]).tolist()
+        c = np.asarray(p.get("c_s", np.zeros(len(self.p_v))), float)
+        self.c_ext = np.concatenate([c, [c[0]]]).tolist()
         self.zp = float(p["zero_pull_s"])
         self._thr = {}
         self.codes = np.asarray(p["strobe_codes"], float)
@@ -105,15 +107,23 @@ class Plant:
         f = self.band_freq(out["band"], out["dac"]) * s * (1.0 + self.temp_coeff * self.ramp * self.t)
         return f * (1.0 + self.fmod(self.t)) if self.fmod else f
 
-    def pull(self, e, f):
-        """P(e) at a ring period 1/f: the measured response, scaled in time with the period
-        (the same response in phase)."""
-        T = 1.0 / f
-        r = T / self.p_period
-        u = ((e / r - self.p_e[0]) % self.p_period) / self.p_de   # grid index, linear between points
+    def _table(self, tab, e, f):
+        """A periodic table over the fit's ring period, scaled in time with the period 1/f
+        (the same response in phase); linear between points."""
+        r = 1.0 / (f * self.p_period)
+        u = ((e / r - self.p_e[0]) % self.p_period) / self.p_de
         i = min(int(u), len(self.p_v) - 1)
         w = u - i
-        return ((1.0 - w) * self.p_ext[i] + w * self.p_ext[i + 1]) * r
+        return ((1.0 - w) * tab[i] + w * tab[i + 1]) * r
+
+    def pull(self, e, f):
+        """P(e): the phase shift a pulse gives an edge e after the zero-pull point."""
+        return self._table(self.p_ext, e, f)
+
+    def seen(self, e, f):
+        """The crossing as the waveform shows it at a pulse (the detector and the loop bench's
+        e[k] see this one), less the free-running edge e."""
+        return self._table(self.c_ext, e, f)
 
     def e_thr(self, code):
         """The detector's threshold against the zero-pull point at a strobe code."""
@@ -154,12 +164,14 @@ class Plant:
             # counter: capture at this edge when en changed; count edges while the gate is open
             theta = self.phi - self.zp * f                     # ring phase at the reference edge
             self._counter(out, theta)
+            e_s = self.error(f)
             if pulse:
+                e_s += self.seen(e_s, f)
                 self.phi += self.pull(self.error(f), f) * f
                 self.pulled += 1
         else:
             self._counter(out, self.phi)
-        e_s = self.error(f)
+            e_s = float("nan")
         if f > 0:
             x = wrap(e_s - self.e_thr(out["strobe"]) + self.sigma_e * self.rng.standard_normal(), 1.0 / f)
             early = int(x < 0)
@@ -206,11 +218,15 @@ class Plant:
 
     # ---- the step comparison
     def free_settle(self, e0, band, dac, n, cycles):
-        """e[k] with injection every cycle and codes held, from e0: e - P(e) - T_ref (f - N f_ref)/f."""
+        """The crossings seen with injection every cycle and codes held, from a seen crossing e0:
+        e[k+1] = e[k] - P(e[k]) - T_ref (f - N f_ref)/f on the free-running edge."""
         f = self.band_freq(band, dac)
         drift = self.t_ref * (f - n / self.t_ref) / f
-        e = [float(e0)]
-        for _ in range(cycles):
-            x = e[-1] - self.pull(e[-1], f) - drift
-            e.append(wrap(x, 1.0 / f))
-        return np.array(e)
+        e = float(e0)
+        for _ in range(60):                               # the free-running edge behind e0
+            e = e0 - self.seen(e, f)
+        out = []
+        for _ in range(cycles + 1):
+            out.append(e + self.seen(e, f))
+            e = wrap(e - self.pull(e, f) - drift, 1.0 / f)
+        return np.array(out)

@@ -49,14 +49,14 @@ def synthetic_walk(edges, inj):
 def test_walk_recovers_the_phase_response():
     edges = fit.walk_edges(T, ZP - 0.45 * T, *fit.WALK_ON)
     w, truth = synthetic_walk(edges, True)
-    x, s, per = fit.walk_shifts(w, edges, T, ZP)
+    x, s, per, _ = fit.walk_shifts(w, edges, T, ZP)
     assert abs(per - T) < 0.01e-12
     for (xt, st), xm, sm in zip(truth, x, s):
         dx = (xm - xt + T / 2) % T - T / 2          # x is defined modulo a period
         assert abs(dx) < 0.2e-12 and abs(sm - st) < 0.2e-12
     off_edges = fit.walk_edges(T, ZP - 0.45 * T, *fit.WALK_OFF)
     w2, _ = synthetic_walk(off_edges, False)
-    x2, s2, _ = fit.walk_shifts(w2, off_edges, T, ZP)
+    x2, s2, _, _ = fit.walk_shifts(w2, off_edges, T, ZP)
     r = fit.fit_walk(x, s, x2, s2, per, ZP)
     # P_model = p_true - MEAN_OFF: its zero and slope
     assert abs(r["mean_off"] - MEAN_OFF) < 0.05e-12

@@ -95,7 +95,7 @@ def test_settling_is_one_minus_beta_to_the_k():
         r = pl.cycle(dict(c, inj_en=1))
         assert r["pulse"]
         e.append(r["e_s"])
-    want = [e0 * (1 - beta) ** (k + 1) for k in range(12)]
+    want = [e0 * (1 - beta) ** k for k in range(12)]      # e_s: the edge each pulse finds
     assert np.allclose(e, want, rtol=1e-6, atol=1e-18)
     assert abs(e0 - 30e-12) < 0.5e-12                # phase0: the edge 30 ps after the zero-pull point
 
