@@ -327,9 +327,18 @@ def measure_corner(corner, with_step=True):
     x_on, s_on, o_on = x_on[ok], s_on[ok], o_on[ok]
     note(f"walk: {len(x_on)} edges with injection, {len(x_off)} without; period {per_on*1e12:.2f} / "
          f"{per_off*1e12:.2f} ps")
-    fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c, o_on)
-    thr_c, _ = threshold(x_off, early, x_c, per_on)
-    note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}, coarse threshold {thr_c*1e12:.2f} ps")
+    try:                       # a failed fit still keeps the runs (main saves them; --refit)
+        fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c, o_on)
+        note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}")
+    except BenchError as exc:
+        note(f"FAILED: {exc}")
+        fitw = {"zp": x_c, "failed": str(exc)}
+    try:
+        thr_c, _ = threshold(x_off, early, x_c, per_on)
+        note(f"coarse threshold {thr_c*1e12:.2f} ps")
+    except BenchError as exc:
+        note(f"FAILED: {exc}")
+        thr_c = x_c
     fine_edges = walk_edges(t_ring, thr_c - THR_FINE[0] * THR_FINE[1] * 1e-12 / 2, THR_FINE[0],
                             THR_FINE[1] * 1e-12 / t_ring)
     jobs = [lambda: walk(sc, "model_thr_fine", fine_edges, 0)]
@@ -448,6 +457,8 @@ def main():
                 saved.parent.mkdir(parents=True, exist_ok=True)
                 saved.write_text(json.dumps(meas, indent=1, default=to_json))
             cmd = f"python3 model/fit.py {c} --refit" if a.refit else f"make model CORNER={c}"
+            if "failed" in meas["fit"]:
+                raise BenchError(meas["fit"]["failed"])
             p = params_from(meas, cmd, a.note)
             dst = ROOT / "model" / "params" / f"{c}.json"
             dst.parent.mkdir(parents=True, exist_ok=True)
