@@ -2,10 +2,13 @@
 """Run siblingphase's logic bench and print `logic: N passed, M failed`.
 
 Cases:
-  * every PASS/FAIL line of tests/logic/tb_track_early.sv (Icarus, iverilog -g2012, vvp);
-  * cosim_compile: rtl/sib_cosim.sv with sib_ctrl and sib_track compiles with no message;
-  * lint_<module>: verilator --lint-only -Wall on sib_track, sib_ctrl and sib_cosim with
-    no warning.
+  * every PASS/FAIL line of tests/logic/tb_track_early.sv (the manual path and the tracking
+    integrator, design review R2) and tests/logic/tb_ctrl_auto.sv (the automatic path around a
+    behavioural ring: cold start, relock, lost reference, unreachable ratio), each in Icarus
+    (iverilog -g2012, vvp);
+  * cosim_compile: rtl/sib_cosim.sv with the whole controller compiles with no message;
+  * lint_<module>: verilator --lint-only -Wall on every module of rtl/ (each as the top, with
+    the modules it instantiates) with no warning.
 
 Everything is built in a temporary folder, never in the source tree. A check that cannot
 run fails: a missing tool, a compile error or warning, a crash, a time-out, a bench that
@@ -22,10 +25,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 RTL = ROOT / "rtl"
-BENCH = ROOT / "tests" / "logic" / "tb_track_early.sv"
-TRACK = RTL / "sib_track.sv"
-CTRL = RTL / "sib_ctrl.sv"
+BENCHES = [ROOT / "tests" / "logic" / "tb_track_early.sv",
+           ROOT / "tests" / "logic" / "tb_ctrl_auto.sv"]
 COSIM = RTL / "sib_cosim.sv"
+# every synthesisable module, each with the modules it instantiates
+MODULES = {
+    "sib_sync": [], "sib_count": [], "sib_track": [], "sib_lockdet": [], "sib_strobecal": [],
+    "sib_bandsearch": [], "sib_seq": [], "sib_refwatch": ["sib_sync"],
+    "sib_regs": ["sib_sync"],
+    "sib_ctrl": ["sib_sync", "sib_count", "sib_track", "sib_lockdet", "sib_strobecal",
+                 "sib_bandsearch", "sib_seq", "sib_refwatch", "sib_regs"],
+}
+CTRL_FILES = [RTL / f"{m}.sv" for m in ["sib_ctrl"] + MODULES["sib_ctrl"]]
 
 RUN_TIMEOUT_S = 600
 TOOL_TIMEOUT_S = 120
@@ -71,19 +82,19 @@ def first_line(text):
     return ""
 
 
-def bench(t, work):
-    vvp_file = work / "tb_track_early.vvp"
-    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(BENCH),
-                        str(CTRL), str(TRACK)], work, TOOL_TIMEOUT_S)
+def bench(t, work, tb):
+    vvp_file = work / (tb.stem + ".vvp")
+    rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(vvp_file), str(tb)]
+                       + [str(f) for f in CTRL_FILES], work, TOOL_TIMEOUT_S)
     msg = (out + err).strip()
     if rc != 0 or msg:
-        t.broke(f"bench compile: {first_line(msg) or f'exit {rc}'}")
+        t.broke(f"{tb.stem} compile: {first_line(msg) or f'exit {rc}'}")
         if msg:
             print(msg)
         return
     rc, out, err = run(["vvp", "-n", str(vvp_file)], work, RUN_TIMEOUT_S)
     if rc is None:
-        t.broke(f"bench run: {err}")
+        t.broke(f"{tb.stem} run: {err}")
         return
     seen = 0
     done = None
@@ -100,20 +111,20 @@ def bench(t, work):
         if m:
             done = int(m.group(1))
         elif line.startswith("  "):
-            print(line)  # the bench's error detail under a failing case
+            print(line)  # the bench's detail: figures and errors under a case
     if rc != 0:
-        t.broke(f"bench run: vvp exit {rc}: {first_line(err)}")
+        t.broke(f"{tb.stem} run: vvp exit {rc}: {first_line(err)}")
     if seen == 0:
-        t.broke("bench run: no case line seen")
+        t.broke(f"{tb.stem} run: no case line seen")
     if done is None:
-        t.broke("bench run: stopped before its DONE line")
+        t.broke(f"{tb.stem} run: stopped before its DONE line")
     elif done != seen:
-        t.broke(f"bench run: DONE says {done} cases, {seen} case lines seen")
+        t.broke(f"{tb.stem} run: DONE says {done} cases, {seen} case lines seen")
 
 
 def cosim_compile(t, work):
     rc, out, err = run(["iverilog", "-g2012", "-Wall", "-o", str(work / "sib_cosim.vvp"),
-                        str(COSIM), str(CTRL), str(TRACK)], work, TOOL_TIMEOUT_S)
+                        str(COSIM)] + [str(f) for f in CTRL_FILES], work, TOOL_TIMEOUT_S)
     msg = (out + err).strip()
     if rc is None:
         t.broke(f"cosim_compile: {err}")
@@ -126,9 +137,9 @@ def lint(t, work):
     if shutil.which("verilator") is None:
         t.broke("lint: verilator not found")
     # sib_cosim's power-on reset uses delays: lint it with --timing
-    for top, opts, files in (("sib_track", [], [TRACK]),
-                             ("sib_ctrl", [], [CTRL, TRACK]),
-                             ("sib_cosim", ["--timing"], [COSIM, CTRL, TRACK])):
+    tops = [(m, [], [RTL / f"{x}.sv" for x in [m] + deps]) for m, deps in MODULES.items()]
+    tops.append(("sib_cosim", ["--timing"], [COSIM] + CTRL_FILES))
+    for top, opts, files in tops:
         rc, out, err = run(["verilator", "--lint-only", "-Wall", *opts, "--top-module", top]
                            + [str(f) for f in files], work, TOOL_TIMEOUT_S)
         msgs = [ln for ln in (out + err).splitlines() if ln.startswith("%")]
@@ -146,14 +157,15 @@ def versions(work):
 
 def main():
     t = Tally()
-    for f in (BENCH, TRACK, CTRL, COSIM):
+    for f in BENCHES + [COSIM] + CTRL_FILES:
         if not f.is_file():
             t.broke(f"missing {f.relative_to(ROOT)}")
     if not t.broken:
         with tempfile.TemporaryDirectory(prefix="sib_logic_") as tmp:
             work = Path(tmp)
             versions(work)
-            bench(t, work)
+            for tb in BENCHES:
+                bench(t, work, tb)
             cosim_compile(t, work)
             lint(t, work)
     print(f"logic: {t.passed} passed, {t.failed} failed")
