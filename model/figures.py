@@ -24,9 +24,8 @@ def default_ctrl(ratio):
     """The controller mirror (model/ctrl.py) started at a ratio: CTRL enable, start, auto-relock."""
     from model import ctrl as ctrl_mod   # noqa: PLC0415 (the mirror lands from the logic bench)
     from model import regs as regs_mod   # noqa: PLC0415
-    start = getattr(regs_mod, "start_regs", None)
-    writes = start(ratio) if start else {"RATIO": ratio, "CTRL": {"enable": 1, "start": 1, "auto_relock": 1}}
-    return ctrl_mod.Ctrl(writes)
+    ctl = regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1)
+    return ctrl_mod.Ctrl({"RATIO": ratio, "CTRL": ctl})
 
 
 def slips(e_s, period, start):

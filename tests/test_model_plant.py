@@ -137,3 +137,22 @@ def test_noise_is_seeded():
 def test_wrap():
     assert wrap(0.6, 1.0) == pytest.approx(-0.4)
     assert wrap(-0.5, 1.0) == pytest.approx(-0.5)
+
+
+def test_seen_crossing_offsets_the_detector_and_the_step():
+    """A constant seen-crossing offset c: pulsed cycles report e + c; the step from a seen e0
+    settles at c (no drift)."""
+    beta, c = 0.5, -8e-12
+    p = synthetic_params(beta=beta, lin=True, sigma_e=0.0)
+    p["c_s"] = [c] * len(p["p_s"])
+    pl = Plant(p)
+    f = 4e9
+    pl.lo[8] = pl.hi[8] = f
+    e = pl.free_settle(-30e-12, 8, 512, 16, 30)
+    assert e[0] == pytest.approx(-30e-12)
+    assert e[1] == pytest.approx(c + (-30e-12 - c) * (1 - beta))
+    assert e[-1] == pytest.approx(c, abs=1e-15)
+    pl.t_bias = -1.0
+    pl.phi = 0.0
+    r = pl.cycle(dict(CODES, sync=1, inj_en=1))
+    assert r["pulse"] and r["e_s"] == pytest.approx(c)
