@@ -195,10 +195,13 @@ def track_bw_mhz_of(bws):
 
 # ---------------------------------------------------------------- the phase step
 
-def step_err_pct(params, e_tran, band, dac, n, k0=0):
+def step_err_pct(params, e_tran, band, dac, n, k0=0, zp_tran=None):
     """max_k |e_model - e_tran| / |e_tran[0]|, the model started from the transistor's e at the
-    step (e_tran[k0]), codes held, injection every cycle."""
+    step (e_tran[k0]), codes held, injection every cycle. e_tran: the crossings nearest
+    ref_k + zp_tran (the loop bench's e[k]); zp_tran None: the model's own zero_pull_s."""
     et = np.asarray(e_tran[k0:], float)
+    if zp_tran is not None:
+        et = et + (zp_tran - params["zero_pull_s"])        # the same crossings against the model's zp
     pl = Plant(params, seed=1, sigma_e=0.0)
     em = pl.free_settle(et[0], band, dac, n, len(et) - 1)
     return float(np.max(np.abs(em - et)) / abs(et[0]) * 100), em, et
