@@ -49,6 +49,15 @@ def first_pulse(tr):
     return int(p[0]) if p.size else None
 
 
+def handoff(tr):
+    """The first pulse after the divider's last restart (sync): slips count from there."""
+    s = np.nonzero(np.asarray(tr["sync"]))[0]
+    p = np.nonzero(np.asarray(tr["pulse"]))[0]
+    if s.size:
+        p = p[p >= s[-1]]
+    return int(p[0]) if p.size else None
+
+
 def locked_for(n):
     def until(tr, k):
         lk = tr["locked"]
@@ -70,7 +79,7 @@ def cold_start(params, make_ctrl=default_ctrl, ratios=RATIOS, phases=PHASES, see
             pl = Plant(params, seed=seed + i, phase0=ph, sigma_e=sigma_e)
             tr = loop.run(make_ctrl(n), pl, max_cycles, until=locked_for(HOLD_CHECK))
             t = lock_time(tr, t_ref)
-            k0 = first_pulse(tr)
+            k0 = handoff(tr)
             ns = slips(tr["e_s"], 1.0 / max(tr["f_hz"][-1], 1.0), k0 if k0 is not None else len(tr["e_s"]))
             total_slips += ns
             if t is None or ns:
@@ -87,9 +96,17 @@ def cold_start_us(params, **kw):
     return math.inf if r["failures"] else r["worst_s"] * 1e6
 
 
+def ratio_change(ctrl, ratio):
+    """The driver's ratio change: RATIO, then CTRL with start (the mirror's registers)."""
+    from model import regs as regs_mod   # noqa: PLC0415
+    ctrl.write("RATIO", ratio)
+    ctrl.write("CTRL", regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1))
+
+
 def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,
-           write=lambda c, name, v: c.write(name, v)):
-    """Lock at RELOCK_FROM, write RATIO = RELOCK_TO, time to lock again (worst over phases)."""
+           write=lambda c, name, v: ratio_change(c, v)):
+    """Lock at RELOCK_FROM, change the ratio to RELOCK_TO, time from the writes to lock again
+    (worst over phases)."""
     t_ref = 1.0 / params["f_ref_hz"]
     t_ring = 1.0 / params["fit_f_hz"]
     worst, bad = 0.0, []
@@ -107,7 +124,8 @@ def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,
             bad.append((i, "lock never fell after the ratio change"))
             continue
         t = lock_time(tr2, t_ref)
-        ns = slips(tr2["e_s"], 1.0 / max(tr2["f_hz"][-1], 1.0), first_pulse(tr2) or 0)
+        k0 = handoff(tr2)
+        ns = slips(tr2["e_s"], 1.0 / max(tr2["f_hz"][-1], 1.0), k0 if k0 is not None else len(tr2["e_s"]))
         if t is None or ns:
             bad.append((i, "no relock" if t is None else f"{ns} slips"))
             continue

@@ -49,6 +49,8 @@ class StandinCtrl:
         self.k = 0
 
     def write(self, name, value):
+        if name == "CTRL":
+            return                                        # the RATIO write restarted already
         if name != "RATIO":
             raise KeyError(name)
         self.ratio = int(value)
