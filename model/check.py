@@ -67,6 +67,9 @@ def blocks(base, lo, hi, figs, out):
     out("track_bw_min_mhz", min(vals))
     out("track_bw_max_mhz", max(vals))
     out("track_bw_mhz", figures.track_bw_mhz_of(bw))
+    ho = figures.handoff_slips(committed)
+    out("handoff_slips", ho["slips"])
+    out("handoff_margin_ps", ho["margin_s"] * 1e12)
     out("model_cpu_s", time.process_time() - t0 + info["cpu_s"])
     if bad:
         raise BenchError(f"the fresh fit differs from model/params/{corner}.json beyond its tolerance "

@@ -226,3 +226,35 @@ def step_err_pct(params, e_tran, band, dac, n, k0=0, zp_tran=None):
 
 
 __all__ = ["cold_start_us", "relock_us", "track_bw_mhz", "step_err_pct", "wrap"]
+
+
+# ---------------------------------------------------------------- hand-off (R3, L9)
+
+def handoff_slips(params, ratios=RATIOS, phases=32, cycles=200):
+    """Codes frozen at the count's worst residual (1/(128 N)) plus one DAC LSB, both signs,
+    injection every cycle from phases across the middle half of the period (|e| <= T/4): slips,
+    and the least margin P_max - drift of the side the drift pushes against (seconds)."""
+    pl = Plant(params, sigma_e=0.0)
+    t_ref = pl.t_ref
+    lsb = max(pl.dac_gain(b) / pl.band_freq(b, 512) for b in range(16))
+    total, margin = 0, math.inf
+    for n in ratios:
+        f0 = n / t_ref
+        T = 1.0 / f0
+        grid = np.linspace(-T / 2, T / 2, 721)
+        pv = np.array([pl.pull(x, f0) for x in grid])
+        for sign in (-1, 1):
+            d = sign * (1.0 / (128 * n) + lsb)
+            f = f0 * (1 + d)
+            drift = t_ref * (f - f0) / f
+            margin = min(margin, (pv.max() if drift < 0 else -pv.min()) - abs(drift))
+            for i in range(phases):
+                e = (i / (phases - 1) - 0.5) * T / 2
+                prev = e
+                for _ in range(cycles):
+                    e = wrap(e - pl.pull(e, f) - drift, 1.0 / f)
+                    if abs(e - prev) > T / 2:
+                        total += 1
+                        break
+                    prev = e
+    return {"slips": total, "margin_s": margin}

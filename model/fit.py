@@ -473,6 +473,9 @@ def main():
             note("e_tran (ps): " + " ".join(f"{v*1e12:.2f}" for v in et))
             note("e_model (ps): " + " ".join(f"{v*1e12:.2f}" for v in em))
             print(f"step_err_pct = {err:.2f}")
+            ho = figures.handoff_slips(p)
+            print(f"handoff_slips = {ho['slips']}")
+            print(f"handoff_margin_ps = {ho['margin_s']*1e12:.2f}")
             print(f"model_fit_wall_s = {meas['wall_s']:.0f}")
             print(f"model_fit_cpu_s = {meas.get('cpu_s', float('nan')):.0f}")
         except (BenchError, ValueError, OSError) as exc:
