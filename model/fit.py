@@ -28,6 +28,7 @@ from model import figures  # noqa: E402
 N_FIT = 16                 # the ratio of the fit: 4 GHz
 BAND_RUN = dict(tstop=8e-9, window=3e-9, tmax=2e-12)   # the blocks bench's band runs
 SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=2e-12)
+SETTLE2_NS = 16            # the second settled run, from the first's end at the corrected code
 TMAX = 2e-12               # walk and step runs: the settled code's own step (a code holds at its step)
 WALK_GAP = 5               # ring periods between walk edges
 WALK_ON = (48, 1.0 / 8)    # edges, walk a step (ring periods): must beat the late side's pull
@@ -258,6 +259,13 @@ def settled_code(lo, hi, base):
     d = int(round((target - lo[band]) / slope))
     a = sb.osc(band, d, state=base["snap"], tag="_model_settle", full=True, **SETTLE_RUN)
     note(f"band {band} d={d}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+    k = a["f"] / (lo[band] + slope * d)
+    d2 = int(min(1023, max(0, round((target / k - lo[band]) / slope))))
+    if d2 != d:                # the short runs' curve, scaled onto the settled point: one more step
+        a = sb.osc(band, d2, state=a["snap"], tag="_model_settle2", full=True,
+                   **dict(SETTLE_RUN, tstop=SETTLE2_NS * 1e-9))
+        note(f"band {band} d={d2}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+        d = d2
     return {"band": band, "dac": d, "f": a["f"], "f_before": a["f_before"], "snap": a["snap"],
             "f_short": lo[band] + slope * d}
 
