@@ -40,7 +40,7 @@ BETA_EDGES = 10           # injection settling from 15 ps early at band 8, d = 5
 STEP_PRE = 4               # step run: cycles of injection before the step
 STEP_AFTER = 10            # cycles watched after the step
 STROBE_CODES = (0, 16, 32, 48, 63)
-THR_FINE = (21, 0.5)       # the detector's threshold again: edges, ps a step, around the coarse one
+THR_FINE = (0, 0.5)        # the detector's threshold again, 0.5 ps a step across the coarse bracket
 TEMP_COEFF = -0.0008       # ring frequency per degree C: design review R7's estimate, not measured here
 
 # Tolerances of the blocks bench's fresh fit against the committed parameters (one place)
@@ -347,8 +347,7 @@ def measure_corner(corner, with_step=True):
     except BenchError as exc:
         note(f"FAILED: {exc}")
         thr_c = x_c
-    fine_edges = walk_edges(t_ring, thr_c - THR_FINE[0] * THR_FINE[1] * 1e-12 / 2, THR_FINE[0],
-                            THR_FINE[1] * 1e-12 / t_ring)
+    fine_edges = fine_edges_for(x_off, early, thr_c, t_ring, WALK_OFF[1])
     jobs = [lambda: walk(sc, "model_thr_fine", fine_edges, 0)]
     if with_step:
         jobs.append(lambda: step_run(sc, fitw["zp"], t_ring))
@@ -383,17 +382,30 @@ def decisions(w, edges):
 
 def threshold(x_off, early, x_c, period):
     """The detector's threshold: x where decisions go from early (edge before it) to late,
-    nearest the pulse's centre; halfway between the two walk points around it."""
+    nearest the pulse's centre; halfway between the two walk points around it, whose distance
+    is the resolution."""
     xs = np.asarray(x_off)
     ea = np.asarray(early)
     order = np.argsort(xs)
     xs, ea = xs[order], ea[order]
-    cands = [(xs[i] + xs[i + 1]) / 2 for i in range(len(xs) - 1) if ea[i] == 1 and ea[i + 1] == 0]
+    cands = [(xs[i], xs[i + 1]) for i in range(len(xs) - 1) if ea[i] == 1 and ea[i + 1] == 0]
     if not cands:
         raise BenchError("the detector's decisions never change from early to late across the walk")
-    thr = min(cands, key=lambda v: abs(v - x_c))
-    res = float(np.max(np.diff(xs))) if len(xs) > 1 else period
-    return float(thr), res
+    a, b = min(cands, key=lambda v: abs((v[0] + v[1]) / 2 - x_c))
+    return float((a + b) / 2), float(b - a)
+
+
+def fine_edges_for(x_off, early, thr_c, t_ring, step_walk):
+    """Edges of the fine threshold walk: from the last early point before the coarse threshold
+    to the first late one after it, THR_FINE[1] ps a step; the reference edge's own kick on the
+    ring (the coarse walk's spacing short of its step) is added to the step."""
+    xs = np.sort(np.asarray(x_off))
+    kick = step_walk * t_ring - float(np.median(np.diff(xs)))
+    lo = max([v for v in xs if v < thr_c], default=thr_c - 4e-12) - 1e-12
+    hi = min([v for v in xs if v > thr_c], default=thr_c + 4e-12) + 1e-12
+    step = THR_FINE[1] * 1e-12
+    n = int(math.ceil((hi - lo) / step)) + 1
+    return walk_edges(t_ring, lo, n, (step + kick) / t_ring)
 
 
 def params_from(meas, command, note_text=None):
@@ -401,8 +413,10 @@ def params_from(meas, command, note_text=None):
     sc = meas["sc"]
     k = sc["f"] / sc["f_short"]                 # settled against short-run frequency at the code
     thr, thr_res = threshold(meas["walk_off"][0], meas["early_off"], meas["x_c"], meas["period_walk"])
-    if "thr_fine" in meas:
-        thr, thr_res = threshold(*meas["thr_fine"], thr, meas["period_walk"])
+    if "thr_fine" in meas:     # the fine walk's points with the coarse ones
+        thr, thr_res = threshold(list(meas["walk_off"][0]) + list(meas["thr_fine"][0]),
+                                 list(meas["early_off"]) + list(meas["thr_fine"][1]), thr,
+                                 meas["period_walk"])
     return {
         "generated": "model/fit.py: do not edit by hand",
         "command": command,
