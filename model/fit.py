@@ -52,8 +52,8 @@ def note(text):
 
 
 def circuits_commit():
-    """The last commit that changed the circuits or the decks the fit runs."""
-    out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "spice", "benches/decks.py"],
+    """The last commit that changed the circuits."""
+    out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "spice"],
                          cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return out or "unknown"
 
@@ -308,6 +308,7 @@ def measure_corner(corner, with_step=True):
     os.environ["SIGNOFF_CORNER"] = corner
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    commit, circuits = git_commit(), circuits_commit()      # the code and circuits the runs use
     note(f"model fit at {corner}, vdd = {sb.vdd()} V")
     sb.seed_op()
     base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
@@ -368,8 +369,8 @@ def measure_corner(corner, with_step=True):
         meas["step_e"] = e.tolist()
         meas["step_pulses"] = npulse
     meas["wall_s"] = time.time() - t0
-    meas["commit"] = git_commit()
-    meas["circuits_commit"] = circuits_commit()
+    meas["commit"] = commit
+    meas["circuits_commit"] = circuits
     meas["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     return meas
 
