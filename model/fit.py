@@ -26,7 +26,6 @@ from ngrun import BenchError  # noqa: E402
 from model import figures  # noqa: E402
 
 N_FIT = 16                 # the ratio of the fit: 4 GHz
-BAND_RUN = dict(tstop=8e-9, window=3e-9, tmax=2e-12)   # the blocks bench's band runs
 SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=2e-12)
 SETTLE2_NS = 16            # the second settled run, from the first's end at the corrected code
 TMAX = 2e-12               # walk and step runs: the settled code's own step (a code holds at its step)
@@ -71,12 +70,12 @@ def git_commit():
 
 # ---------------------------------------------------------------- transistor runs
 
-def band_curves(base):
-    """Every band at d = 0 and 1023 from the settled base state (as the blocks bench runs them)."""
-    codes = [(b, d) for b in range(16) for d in (0, 1023)]
-    f = sb.pmap(lambda bd: sb.osc(*bd, state=base["snap"], **BAND_RUN)["f"], codes)
-    res = dict(zip(codes, f))
-    return [res[(b, 0)] for b in range(16)], [res[(b, 1023)] for b in range(16)]
+def band_curves(base=None):
+    """Every band at d = 0 and 1023 from the band bench (benches/ring_band.cir), the run the
+    blocks bench makes."""
+    figs, _ = ngrun.run("ring_band", (ngrun.ROOT / "benches" / "ring_band.cir").read_text(), quiet=True)
+    return ([figs[f"f_b{b}_lo_ghz"] * 1e9 for b in range(16)],
+            [figs[f"f_b{b}_hi_ghz"] * 1e9 for b in range(16)])
 
 
 def walk_edges(t_ring, x0, n_edges, step):
