@@ -1,6 +1,7 @@
 # siblingphase: set-up and the project's jobs. The sign-off command `signoff` must be on PATH.
 #   make loop CORNER=tt N=16   the whole transistor loop at one corner (through signoff sim)
 #   make blocks CORNER=tt      every block on transistors at one corner
+#   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -9,7 +10,7 @@ PY     ?= python3
 CONFIG := signoff/siblingphase.toml
 STAMP  := build/.deps
 
-.PHONY: deps loop blocks test pytest logic signoff isf model bringup wireload datasheet clean
+.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet clean
 
 $(STAMP): requirements.txt
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -22,6 +23,9 @@ loop: $(STAMP)
 
 blocks: $(STAMP)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+r1: $(STAMP)
+	SIGNOFF_CORNER=$(CORNER) SIB_RATIO=$(N) SIB_JOBS=3 $(PY) benches/sib_bench.py r1
 
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests

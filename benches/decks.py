@@ -158,7 +158,10 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     ana = [f"c_{n}" for n in CTRL_OUT]
     L += [f"Rdrv_{n} c_{n} {n} 1k" for n in CTRL_OUT if not (inj_override is not None and n == "inj_en")]
     if inj_override is not None:
-        L.append(f"Vc_inj_en inj_en 0 {vdd if inj_override else 0}")
+        # held through the same 1 kOhm as the logic's bits: an ideal source straight on the
+        # net stopped an ss run with "timestep too small" on its branch
+        L += [f"Vc_inj_en c_inj_en_hold 0 {vdd if inj_override else 0}",
+              "Rdrv_inj_en c_inj_en_hold inj_en 1k"]
     L += [f"adac [{' '.join(outs)}] [{' '.join(ana)}] sib_d2a",
           f".model sib_d2a dac_bridge out_low=0 out_high={vdd} out_undef={vth:.4f} t_rise=10p t_fall=10p"]
     L.append(ic_lines(state))
@@ -174,7 +177,8 @@ def strobe_body(vdd, code):
     L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, [1e-9, 1e-9 + T_REF]),
          "xpg vdd 0 ref win en t0 t1 t2 t3 t4 t5 inj injb strobe sib_pulsegen",
          f"Vwin win 0 {vdd}", f"Ven en 0 {vdd}",
-         "Cinj inj 0 4f", "Cinjb injb 0 4f", "Cstb strobe 0 3f"]
+         "Vmid mid 0 0.2", "Ng_inj mid inj mid 0 nmos_slvt nfin=72 l=21n",  # the ring's pulse switch
+         "Cinj inj 0 0.5f", "Cinjb injb 0 0.5f", "Cstb strobe 0 3f"]
     L += [f"Vt{i} t{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(code, 6))]
     L.append(OPTIONS)
     L.append(f".tran 1p {1e-9 + T_REF + 1e-9:.4e} 0 1p")

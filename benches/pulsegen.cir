@@ -13,8 +13,9 @@
 *   without a pulse, power over e0..e1 (two pulsing cycles).
 * Part 2, one edge per run: strobe delay at all 64 codes (mean, least and largest step).
 * Part 3, one edge per run at code 32: strobe delay and pulse centre at vdd +-10 mV.
-* Loads: inj and injb each 4 fF (stand-in for the ring's injection gates; a gate, so no
-* cap_scale) plus 0.5 fF wire; strobe 3 fF (StrongARM clock stand-in) plus 0.5 fF wire.
+* Loads: inj drives the ring's pulse switch (a 72-fin nmos_slvt gate, channel near vring/2)
+* plus 0.5 fF wire; injb only its 0.5 fF wire (the ring does not use it); strobe 3 fF
+* (StrongARM clock stand-in) plus 0.5 fF wire.
 
 .param tp=4n t0e=100p
 Vdd vdd 0 {vdd}
@@ -40,9 +41,9 @@ Vt5 t5 0 {vdd}
 
 Xpg vdd 0 ref win en t0 t1 t2 t3 t4 t5 inj injb strobe sib_pulsegen
 
-Cg_inj inj 0 4f
+Vmid mid 0 0.2
+Ng_inj mid inj mid 0 nmos_slvt nfin=72 l=21n
 Cw_inj inj 0 {0.5f*wire_scale}
-Cg_injb injb 0 4f
 Cw_injb injb 0 {0.5f*wire_scale}
 Cg_strobe strobe 0 3f
 Cw_strobe strobe 0 {0.5f*wire_scale}

@@ -1,28 +1,20 @@
-* sib_ring injection response P(e): one ideal pulse on inj (50 ps wide at half height,
-* 10 ps edges, 0..vdd; injb its complement) into the free-running ring near 4 GHz
-* (band 10, I_ring = 2.0 mA: d = 0), at offsets x from the p0 - p4 rising crossing.
-* x = t_cross - t_pulse50: the time from the pulse's 50% rising point to the crossing
-* the unperturbed ring makes. Each offset is its own run from the same start; the phase
-* shift is the mean shift of the three crossings 6 to 8 periods after the pulse against
-* the run without a pulse (same deck). P = -shift (P > 0 pulls a late edge earlier).
-* The zero-pull point x_zp is where P changes sign (zp_offset_ps = x_zp); beta = P'(0) is
-* the slope there; P_max the largest |P| over the points. A last run puts the pulse on
-* the falling crossing (x_zp - T/2): it must do (almost) nothing.
-* Loads on each phase: 1.5 fF device load plus the 0.5 fF wire between blocks.
+* sib_ring injection response P(e): one ideal 27 ps pulse (the pulse generator's width at tt,
+* 10 ps edges) into the free-running ring, band chosen near 4 GHz at this corner.
+* x = t_cross - t_pulse50; P = -(phase shift 6-8 periods later); beta = P'(x_zp); P_max = max |P|.
 
 .param cload=1.5f
 * tp: the pulse's start (10 ps before its 50% rising point); 1 s = no pulse
 .param tp=1
 
 Vdd vdd 0 {vdd}
-Iring vdd vring dc 2.0m
-Vinj inj 0 PWL(0 0 {tp} 0 {tp+10p} {vdd} {tp+50p} {vdd} {tp+60p} 0)
-Vinjb injb 0 PWL(0 {vdd} {tp} {vdd} {tp+10p} 0 {tp+50p} 0 {tp+60p} {vdd})
-* band 10 = 1010
+Iring vdd vring dc 2.3m
+Vinj inj 0 PWL(0 0 {tp} 0 {tp+10p} {vdd} {tp+27p} {vdd} {tp+37p} 0)
+Vinjb injb 0 PWL(0 {vdd} {tp} {vdd} {tp+10p} 0 {tp+27p} 0 {tp+37p} {vdd})
+* band bits, set in .control to the band nearest 4 GHz
 Vb0 b0 0 0
-Vb1 b1 0 {vdd}
+Vb1 b1 0 0
 Vb2 b2 0 0
-Vb3 b3 0 {vdd}
+Vb3 b3 0 0
 
 Xring vdd 0 vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 sib_ring
 
@@ -47,6 +39,7 @@ Cw7 p7 0 {0.5f*wire_scale}
 .ic v(vring)=0.55 v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.55 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
 .options method=trap
+.csparam vdd_v = {vdd}
 .control
 * offsets x (ps), 5 ps apart around the zero-pull point (about +35 ps)
 let nx = 14
@@ -85,6 +78,43 @@ let beta = 0
 let pmax = 0
 let found = 0
 let pfall = 0
+* ---- the band nearest 4 GHz at 2.3 mA: a short free run per band
+let bbest = 0
+let fbest = 0
+let band = 0
+while band < 16
+  let v0 = (band - 2*floor(band/2))*vdd_v
+  let v1 = (floor(band/2) - 2*floor(band/4))*vdd_v
+  let v2 = (floor(band/4) - 2*floor(band/8))*vdd_v
+  let v3 = floor(band/8)*vdd_v
+  alter vb0 dc = $&v0
+  alter vb1 dc = $&v1
+  alter vb2 dc = $&v2
+  alter vb3 dc = $&v3
+  tran 2p 2.5n 0 2p uic
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(p0)=v(p4) rise=1 td=1.2n
+  meas tran tb when v(p0)=v(p4) rise=4 td=1.2n
+  if (ta > 0) & (tb > ta)
+    let fb = 3 / (tb - ta)
+    if abs(fb - 4e9) < abs(fbest - 4e9)
+      let fbest = fb
+      let bbest = band
+    end
+  end
+  destroy all
+  let band = band + 1
+end
+let v0 = (bbest - 2*floor(bbest/2))*vdd_v
+let v1 = (floor(bbest/2) - 2*floor(bbest/4))*vdd_v
+let v2 = (floor(bbest/4) - 2*floor(bbest/8))*vdd_v
+let v3 = floor(bbest/8)*vdd_v
+alter vb0 dc = $&v0
+alter vb1 dc = $&v1
+alter vb2 dc = $&v2
+alter vb3 dc = $&v3
+echo "RESULT band = $&bbest"
 * ---- the unperturbed run
 tran 1p 4.9n 0 1p uic
 let t1 = 0

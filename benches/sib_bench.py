@@ -3,6 +3,7 @@
 
     python3 benches/sib_bench.py blocks    every block on transistors at the corner
     python3 benches/sib_bench.py loop      what the loop needs, then the whole transistor loop
+    python3 benches/sib_bench.py r1        design review R1: 12 phases x 3 count residuals (make r1)
 
 Under signoff the corner arrives as SIGNOFF_* variables with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST; by hand the corner header is written from the locked limits file
@@ -15,6 +16,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,7 +41,7 @@ GAIN_PRE = 256        # pre-roll gear: 1/4 DAC LSB a cycle
 GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
-ZERO_CYCLES = 20      # the zero-step run (design review R10): cycles watched after the pre-roll
+ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
 SETTLE_NEXT = 24e-9   # the second, from the first's end at a nearby code
 SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
@@ -169,36 +171,61 @@ def osc(band, dac, state=None, tstop=4.5e-9, window=3e-9, tmax=2e-12, tag="", fu
     return {"f": f, "f_before": f_before, "snap": snap, "i_vdd": i_vdd}
 
 
-def start_code(n):
-    """The band and fine-DAC code whose free-running frequency is n·f_ref, on transistors with
-    the loop's own loads.
+def band_search(target):
+    """The band near target by bisection at the probe code (short runs from the operating
+    point): the highest band at or below target, then the nearer of it and the next.  Up to
+    three bands a round, so 16 bands take two rounds."""
+    d_probe = min(_OP_CACHE, key=lambda k: abs(k[0] - 512))[0]
+    f = {}
 
-    Every band at mid-code and the chosen band at both ends of the DAC come from short runs
-    started at the operating point: they choose the band and the first code, but they read
-    a few % high, since the bias and the ring's supply move for tens of ns after the ring
-    starts. The code itself comes from two settled runs: the first, from the operating
-    point, long enough for the supply to settle; the second, at the secant code, started
-    from the first's end. The second's end is the loop runs' starting state."""
+    def probe(bands):
+        bands = [b for b in sorted(set(bands)) if b not in f and 0 <= b < 16]
+        for b, r in zip(bands, pmap(lambda b: osc(b, d_probe)["f"], bands)):
+            f[b] = r
+            note(f"band {b:2d} at d={d_probe}: {r/1e9:.4f} GHz (short run)")
+    lo, hi = 0, 15
+    while hi > lo:
+        pts = sorted({lo + math.ceil((hi - lo) * i / 4) for i in (1, 2, 3)})
+        probe(pts)
+        below = [b for b in pts if f[b] <= target]
+        above = [b for b in pts if f[b] > target]
+        lo = max(below + [lo])
+        hi = min([b - 1 for b in above] + [hi])
+    probe([lo, lo + 1])
+    cands = [b for b in (lo, lo + 1) if b in f]
+    return min(cands, key=lambda b: abs(f[b] - target)), f
+
+
+def start_code(n, tmax):
+    """The band and fine-DAC code whose free-running frequency is n·f_ref, on transistors with
+    the loop's own loads, at the time step of the runs that use it (a run at 2.5 ps reads
+    slower than one at 1.25 ps: the code is measured at each step).
+
+    The band comes from short runs at the probe code (band_search), the first code from the
+    chosen band's ends; short runs from the operating point read a few % high, since the bias
+    and the ring's supply move for tens of ns. The code itself comes from two settled runs
+    at `tmax`: the first from the operating point, long enough for the supply to settle; the
+    second at the secant code, from the first's end. From the second's end two short runs
+    at the same code, at `tmax` and at FINE_TMAX, give the code at the fine step."""
     target = n / decks.T_REF
     seed_op()
-    mid = [r["f"] for r in pmap(lambda b: osc(b, 512), range(16))]
-    for b, f in enumerate(mid):
-        note(f"band {b:2d} at d=512: {f/1e9:.4f} GHz (short run)")
-    below = [b for b in range(16) if mid[b] <= target]
-    k = max(below) if below else 0
-    cands = [b for b in (k, k + 1) if b < 16]
-    band = min(cands, key=lambda b: abs(mid[b] - target))
+    band, mid = band_search(target)
+    # operating points used below, solved one at a time (parallel solves of one code would
+    # share a run folder)
+    for d in (0, 1023):
+        op_state(d)
     f0, f1 = [r["f"] for r in pmap(lambda d: osc(band, d), [0, 1023])]
     note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023 (short runs)")
     slope = (f1 - f0) / 1023
     d1 = int(min(1023, max(0, round((target - f0) / slope))))
-    a = osc(band, d1, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+    op_state(d1)
+    a = osc(band, d1, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=tmax, tag="_settle",
             full=True)
     note(f"band {band} d={d1}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
     d2 = int(min(1023, max(0, round(d1 + (target - a["f"]) / slope))))
     if d2 == d1:
         d2 = d1 + (1 if d1 < 1023 else -1)
-    b = osc(band, d2, state=a["snap"], tstop=SETTLE_NEXT, window=SETTLE_WINDOW, tmax=1.25e-12,
+    b = osc(band, d2, state=a["snap"], tstop=SETTLE_NEXT, window=SETTLE_WINDOW, tmax=tmax,
             tag="_settle2", full=True)
     note(f"band {band} d={d2}: {b['f']/1e9:.5f} GHz settled ({b['f_before']/1e9:.5f} the window before)")
     kf = (b["f"] - a["f"]) / (d2 - d1)                   # Hz per LSB, local
@@ -208,9 +235,15 @@ def start_code(n):
     if not 0 <= d_star <= 1023:
         raise BenchError(f"{n} x f_ref = {target/1e9:.3f} GHz is outside band {band}'s DAC range "
                          f"(code {d_star:.1f})")
+    fc, ff = pmap(lambda h: osc(band, d2, state=b["snap"], tstop=3.5e-9, window=1.5e-9, tmax=h,
+                                tag=f"_step{h*1e12:.2f}")["f"], [tmax, FINE_TMAX])
+    d_fine = d_star - (ff - fc) / kf
+    note(f"step offset at d={d2}: {fc/1e9:.5f} GHz at {tmax*1e12:.2f} ps, {ff/1e9:.5f} GHz at "
+         f"{FINE_TMAX*1e12:.2f} ps: code {d_fine:.2f} at the fine step")
     d_int = int(round(d_star))
     f_int = b["f"] + (d_int - d2) * kf
     return {"band": band, "d_star": d_star, "dac": d_int, "f_dac": f_int, "hz_per_lsb": kf,
+            "d_star_fine": d_fine, "dac_fine": int(round(min(1023, max(0, d_fine)))),
             "snap": b["snap"], "snap_dac": d2, "mid": mid, "f0": f0, "f1": f1,
             "drift_ppm": (b["f"] / b["f_before"] - 1) * 1e6}
 
@@ -238,22 +271,35 @@ def ref_edges(t_ring, zp, e_init, ncycles, step_at=None, step=0.0):
     return edges
 
 
+PROBE_LEAD = 1.25e-9   # the first probe edge at least this far into the run
+
+
+def probe_edges(t_ring, centre, offsets):
+    """Reference rising edges, one a reference period apart, each placed so that the
+    free-running ring (started at its p0-p4 rising crossing at t = 0) crosses offsets[k]
+    after ref_k + centre, counting ring periods alike in every probe run (so that edge k of
+    two runs meets the same ring crossing)."""
+    n = ratio()
+    m0 = math.ceil((PROBE_LEAD + centre + 40e-12) / t_ring)
+    return [(m0 + n * k) * t_ring - centre - x for k, x in enumerate(offsets)]
+
+
 LOOP_SAVE = (["v(xtop.p0)", "v(xtop.p4)", "v(xtop.inj)", "v(xtop.win)", "v(xtop.strobe)", "v(ref)",
               "v(early)", "v(inj_en)", "v(sync)",
               "i(vdd)"] + [f"v(ck{k})" for k in range(8)] + [f"v(d{i})" for i in range(10)])
 
 
 def loop_run(name, sc, vvp, edges, tstop, strobe, gains=(GAIN_PRE, GAIN_TRK), inj_override=None,
-             save=LOOP_SAVE):
-    folder_name = name
-    plus = {"band": sc["band"], "dac": sc["dac"], "strobe": strobe, "ratio": ratio(),
-            "gain_pre": gains[0], "gain_trk": gains[1], "gear_cycles": GEAR_CYCLES, "sync_cycles": 1}
+             save=LOOP_SAVE, tmax=None, dac=None):
+    plus = {"band": sc["band"], "dac": sc["dac"] if dac is None else dac, "strobe": strobe,
+            "ratio": ratio(), "gain_pre": gains[0], "gain_trk": gains[1],
+            "gear_cycles": GEAR_CYCLES, "sync_cycles": 1}
     state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}  # codes: the controller's
-    body = decks.loop_body(vdd(), edges, tstop, plus, state, save,
+    body = decks.loop_body(vdd(), edges, tstop, plus, state, save, tmax=tmax or LOOP_TMAX,
                            inj_override=inj_override)
     # the controller's compiled image goes beside the deck (d_cosim runs it from there)
-    figs, info = ngrun.run(folder_name, body, extra_includes=TOP, quiet=False,
-                           prepare=lambda d: shutil.copy(vvp, d / "sib_cosim.vvp"))
+    _, info = ngrun.run(name, body, extra_includes=TOP, quiet=False,
+                        prepare=lambda d: shutil.copy(vvp, d / "sib_cosim.vvp"))
     w = measure.read_raw(info["folder"] / "loop.raw")
     return w, info
 
@@ -277,51 +323,74 @@ def strobe_delays(codes):
     return dict(zip(codes, pmap(one, codes)))
 
 
+def decisions(w, edges, t_ring):
+    """Crossing time after each reference edge (p0-p4 rising, nearest) and the detector's
+    decision on it (early read 1.5 ns after the edge)."""
+    t = w["time"]
+    e = measure.phase_errors(measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"]),
+                             np.array(edges), 0.0, t_ring)
+    early = measure.sample_at(t, w["v(early)"], np.array(edges) + 1.5e-9) > vdd() / 2
+    return e, early
+
+
+def threshold(e, early):
+    """The detector's threshold from probes (crossing time, decision): halfway between the
+    latest crossing decided early and the earliest decided late; the gap is the resolution.
+    A probe decided against its order (a late crossing called early) fails the bench."""
+    ok = ~np.isnan(e)
+    e, early = e[ok], early[ok]
+    if not early.any() or early.all():
+        raise BenchError("the threshold probes did not straddle the detector's threshold "
+                         f"(crossings {np.round(e * 1e12, 2).tolist()} ps, decisions "
+                         f"{''.join(str(int(x)) for x in early)})")
+    e_early, e_late = e[early].max(), e[~early].min()
+    if not e_early < e_late:
+        raise BenchError(f"the detector's decisions are not ordered in time: a crossing at "
+                         f"{e_early*1e12:.2f} ps decided early, one at {e_late*1e12:.2f} ps late")
+    return float((e_early + e_late) / 2), float(e_late - e_early)
+
+
 def calibrate(sc, vvp, n):
     """Zero-pull point, injection strength and the strobe code, on transistors.
 
     INJ: injection on, tracking off, the edge starting 15 ps early (where the pull is strong
-    and nearly linear): it settles where injection balances the known
-    residual drift D of the preset code, e_ss = zp - D/beta; the first-order fit of the
-    settling gives beta and e_ss.  THR: injection and tracking off, the DAC a few LSB fast,
-    so the free-running edge walks earlier by about 2 ps a cycle, from 20 ps after the pulse's
-    centre to 20 ps before it, across the detector's threshold at strobe code 32: the threshold is the crossing time halfway between the last
-    cycle decided late and the first decided early.  The strobe code then moves the
-    threshold onto the zero-pull point by the strobe's step per code."""
+    and nearly linear): it settles where injection balances the known residual drift D of
+    the preset code, e_ss = zp - D/beta; the first-order fit of the settling gives beta and
+    e_ss.  THR: injection and tracking off, the ring free-running at the start code, each
+    reference edge placed so that the ring's crossing falls a chosen time after it: a coarse
+    sweep (4 ps steps from 24 ps after to 40 ps before the pulse's centre), then a fine one
+    (0.4 ps steps over 2 ps either side of the coarse threshold), at strobe code 32.  The strobe
+    code then moves the threshold onto the zero-pull point by the strobe's step per code."""
     t_ring = 1.0 / sc["f_dac"]
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
-    lsb_ps = decks.T_REF * sc["hz_per_lsb"] / sc["f_dac"]      # edge walk per cycle per LSB
-    walk = 2e-12
-    d_thr = int(round(walk / lsb_ps))
     ncal = 12
-    nthr = 20
-    sc_thr = dict(sc)
-    sc_thr["dac"] = min(1023, sc["dac"] + d_thr)
-    jobs = [("cal_inj", sc, ref_edges(t_ring, zp0, -15e-12, ncal), None),
-            ("cal_thr", sc_thr, ref_edges(t_ring, zp0, 20e-12, nthr), 0)]
+    coarse = np.arange(24, -40.1, -4) * 1e-12
 
     def go(j):
-        name, scx, edges, ovr = j
-        w, info = loop_run(name, scx, vvp, edges, edges[-1] + 1e-9, 32, gains=(0, 0),
-                           inj_override=ovr)
-        e = measure.phase_errors(measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"]),
-                                 np.array(edges), 0.0, t_ring)
-        early = measure.sample_at(w["time"], w["v(early)"], np.array(edges) + 1.5e-9) > vdd() / 2
-        return e, early
-    (e_a, _), (e_b, early_b) = pmap(go, jobs)
+        name, edges, ovr = j
+        w, _ = loop_run(name, sc, vvp, edges, edges[-1] + 1.6e-9, 32, gains=(0, 0),
+                        inj_override=ovr)
+        return decisions(w, edges, t_ring)
+    (e_a, _), (e_c, early_c) = pmap(go, [("cal_inj", ref_edges(t_ring, zp0, -15e-12, ncal), None),
+                                         ("cal_thr", probe_edges(t_ring, zp0, coarse), 0)])
     note("cal_inj e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_a))
-    note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_b))
-    note("cal_thr early:      " + " ".join(str(int(x)) for x in early_b))
+    note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
+    note("cal_thr early:      " + " ".join(str(int(x)) for x in early_c))
+    thr_c, res_c = threshold(e_c, early_c)
+    # The free-running ring's crossings stray from the plan (a start transient of ~15 ps over
+    # the first edges, then the start code's residual drift: tt run of the first cut of this
+    # sweep); the stray of each crossing is the same in every probe run from the same start,
+    # so the fine probes are placed against the coarse run's measured crossings.
+    stray = np.nan_to_num(e_c - (zp0 + coarse))
+    fine = thr_c - zp0 + np.linspace(2.0, -2.0, 11) * 1e-12 - stray[:11]
+    e_f, early_f = go(("cal_thr_fine", probe_edges(t_ring, zp0, fine), 0))
+    note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
+    note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
+    thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
     beta, e_ss = measure.fit_first_order(e_a[1:])
     zp = e_ss + drift / beta
-    flips = [k for k in range(1, nthr) if early_b[k] and not early_b[k - 1]]
-    if len(flips) != 1 or np.isnan(e_b[flips[0] - 1:flips[0] + 1]).any():
-        raise BenchError("the threshold sweep did not cross the detector's threshold once "
-                         f"(decisions {''.join(str(int(x)) for x in early_b)})")
-    k = flips[0]
-    thr = float((e_b[k - 1] + e_b[k]) / 2)
     step = (sd[48]["strobe_delay"] - sd[16]["strobe_delay"]) / 32
     if not step > 0:
         raise BenchError(f"strobe delay does not rise with the code (step {step*1e12:.3f} ps)")
@@ -330,23 +399,23 @@ def calibrate(sc, vvp, n):
         raise BenchError(f"the strobe trim cannot reach the zero-pull point: code {code} "
                          f"(threshold {thr*1e12:.2f} ps at code 32, zero-pull {zp*1e12:.2f} ps)")
     return {"zp": zp, "beta": beta, "thr32": thr, "strobe_step": step, "strobe": code,
-            "drift": drift, "e_inj": e_a, "e_thr": e_b, "thr_res": abs(e_b[k - 1] - e_b[k])}
+            "drift": drift, "e_inj": e_a, "thr_res": res, "thr_res_coarse": res_c,
+            "pulse_centre": zp0}
 
 
-def loop_metrics(w, edges, k_step, zp, t_ring):
-    """The plan's figures over the 40 cycles after the step."""
-    e_all = edge_errors(w, edges, zp, t_ring)
-    e = e_all[k_step:k_step + AFTER + 1]
+def dj_worst(w, t_from, t_to):
+    """Peak-to-peak time-interval error of each of the 16 output edges over [t_from, t_to]
+    against an ideal grid of the output period: the worst and its edge's name."""
     t = w["time"]
-    r16, r40 = edges[k_step + 16], edges[k_step + AFTER]
-    dj = 0.0
     per = decks.T_REF / ratio()
+    worst = (-1.0, "")
     for k in range(8):
-        v = w[f"v(ck{k})"]
         for rising in (True, False):
-            dj = max(dj, measure.tie_pp(measure.crossings(t, v, vdd() / 2, rising), r16, r40, per))
-    p = measure.mean_power(t, -w["i(vdd)"], vdd(), r16, r40)
-    return e_all, e, dj, p
+            pp = measure.tie_pp(measure.crossings(t, w[f"v(ck{k})"], vdd() / 2, rising),
+                                t_from, t_to, per)
+            if pp > worst[0]:
+                worst = (pp, f"ck{k} {'rising' if rising else 'falling'}")
+    return worst
 
 
 def first_pulse_cycles(w, edges):
@@ -363,29 +432,68 @@ def first_pulse_cycles(w, edges):
     return float(math.ceil((after[0] - en[0]) / decks.T_REF))
 
 
-LOOP_CORNERS = ("tt",)
+def r1_jobs(sc, t_ring, zp, phases, residuals):
+    """Design review R1: runs of four reference cycles from each starting ring phase (a share
+    of the ring period against ref_1 + zp) at each count residual (the ring's frequency off
+    by that share: the DAC code moved by residual·f/(Hz per LSB)); injection and tracking
+    as in the loop."""
+    jobs = []
+    for r in residuals:
+        dac = int(round(min(1023, max(0, sc["dac"] + r * sc["f_dac"] / sc["hz_per_lsb"]))))
+        for i, ph in enumerate(phases):
+            e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring
+            jobs.append((f"r1_{i:02d}_{'m' if r < 0 else 'p'}{abs(r)*1e4:.0f}", ph, r, dac,
+                         ref_edges(t_ring, zp, e0, 4), sc))
+    return jobs
+
+
+def r1_go(job):
+    """One R1 run: (phase, residual, cycles from injection enable to the first pulse)."""
+    name, ph, r, dac, edges, sc = job
+    w, _ = loop_run(name, sc, VVP[0], edges, edges[-1] + 1e-9, 32, dac=dac)
+    return ph, r, first_pulse_cycles(w, edges)
+
+
+VVP = [None]
+LOOP_TMAX = float(os.environ.get("SIB_LOOP_TMAX", "2.5e-12"))   # lock and hold runs
+FINE_TMAX = 1.25e-12                                            # DJ run and the comparison
+_CPU = {"s": 0.0}
+_CPU_LOCK = threading.Lock()
+_ngrun_run = ngrun.run
+
+
+def _counted_run(*args, **kwargs):
+    """ngrun.run, adding each run's CPU time to the bench's total (loop_cpu_s)."""
+    figs, info = _ngrun_run(*args, **kwargs)
+    with _CPU_LOCK:
+        _CPU["s"] += info["cpu_s"]
+    return figs, info
+
+
+ngrun.run = _counted_run
 
 
 def bench_loop():
+    """Start code, calibration, then the loop runs: the phase step at LOOP_TMAX (lock, hold,
+    power), the zero-step run at FINE_TMAX (zero-step error and DJ, in lock from its start),
+    and at tt the four-phase R1 runs. SIB_STEP_COMPARE=1 adds the phase-step run at
+    FINE_TMAX and prints how far its e[k] lies from the LOOP_TMAX run's (design review L6)."""
     n = ratio()
     c = corner()
-    note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V")
-    if c not in LOOP_CORNERS:
-        # Not a silent skip: the rows of this corner fail with this reason and stand in
-        # signoff/pending until the loop is brought up here.
-        raise BenchError(f"the whole loop is not run at {c} yet: the first cut locks at tt only; "
-                         f"lock, hold and DJ at {c} stay pending")
+    note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V, lock and hold at {LOOP_TMAX*1e12:.2f} ps, "
+         f"DJ at {FINE_TMAX*1e12:.2f} ps")
     t_start = time.time()
-    sc = start_code(n)
+    sc = start_code(n, LOOP_TMAX)
     fig("start_band", sc["band"])
     fig("start_dac", sc["d_star"], "{:.2f}")
+    fig("start_dac_fine", sc["d_star_fine"], "{:.2f}")
     fig("dac_lsb_ppm", sc["hz_per_lsb"] / (n / decks.T_REF) * 1e6, "{:.1f}")
     fig("start_settle_ppm", sc["drift_ppm"], "{:.0f}")
-    work = ngrun.run_folder("rtl")
-    vvp = compile_rtl(work)
-    cal = calibrate(sc, vvp, n)
+    VVP[0] = compile_rtl(ngrun.run_folder("rtl"))
+    cal = calibrate(sc, VVP[0], n)
     fig("beta", cal["beta"], "{:.3f}")
     fig("zero_pull_ps", cal["zp"] * 1e12, "{:.2f}")
+    fig("pulse_centre_ps", cal["pulse_centre"] * 1e12, "{:.2f}")
     fig("strobe_code", cal["strobe"])
     fig("strobe_step_ps", cal["strobe_step"] * 1e12, "{:.3f}")
     fig("threshold_code32_ps", cal["thr32"] * 1e12, "{:.2f}")
@@ -394,51 +502,102 @@ def bench_loop():
     zp = cal["zp"]
     step = decks.T_REF / n / 12.0                 # 30 degrees of the output period
     ncyc = PREROLL + AFTER + 2
-    runs = [("loop_main", ref_edges(t_ring, zp, 0.0, ncyc, PREROLL, step), PREROLL)]
-    if c == "tt":
-        runs.append(("loop_zero", ref_edges(t_ring, zp, 0.0, PREROLL + ZERO_CYCLES + 2), PREROLL))
-        for i, ph in enumerate((0.0, 0.25, 0.5, 0.75)):
-            e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring          # starting ring phase against ref_1 + zp
-            runs.append((f"loop_r1_{i}", ref_edges(t_ring, zp, e0, 4), None))
+    main_edges = ref_edges(t_ring, zp, 0.0, ncyc, PREROLL, step)
+    zero_edges = ref_edges(t_ring, zp, 0.0, PREROLL + ZERO_CYCLES + 2)
+    runs = [("loop_main", main_edges, LOOP_TMAX, sc["dac"]),
+            ("loop_zero", zero_edges, FINE_TMAX, sc["dac_fine"])]
+    if os.environ.get("SIB_STEP_COMPARE") == "1":
+        runs.append(("loop_main_fine", main_edges, FINE_TMAX, sc["dac_fine"]))
+
+    # the R1 four-phase runs (tt) share the pool with the long runs
+    r1 = r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
 
     def go(r):
-        name, edges, k = r
-        w, info = loop_run(name, sc, vvp, edges, edges[-1] + 1e-9, cal["strobe"])
-        return name, edges, k, w, info
-    results = pmap(go, runs, jobs=min(len(runs), max(JOBS, 2)))
-    for name, edges, k, w, info in results:
-        if name == "loop_main":
-            e_all, e, dj, p = loop_metrics(w, edges, k, zp, t_ring)
-            note("e[k] after the step (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
-            note("pre-roll e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_all[:k]))
-            codes = dac_codes(w, np.array(edges[:k + AFTER]) + 3e-9)
-            note("DAC codes: " + " ".join(str(x) for x in codes))
-            pre = codes[1:k]
-            fig("preroll_dac_reversals", int(np.sum(np.diff(np.sign(np.diff(pre[pre > 0]))) != 0))
-                if pre.size > 2 else 0)
-            fig("lock_cycles", measure.lock_cycles(e, LOCK_TOL))
-            fig("phase_err_ps", float(np.nanmax(np.abs(e[16:AFTER + 1]))) * 1e12
-                if not np.isnan(e[16:]).any() else float("nan"), "{:.3f}")
-            fig("dj_pp_ps", dj * 1e12, "{:.3f}")
-            fig("power_mw", p * 1e3, "{:.3f}")
-            fig("loop_transistors", info["transistors"])
-            fig("loop_timepoints", info["timepoints"])
-            fig("loop_cpu_s", info["cpu_s"], "{:.0f}")
-            np.savez(ngrun.run_folder("loop_result") / "loop_main.npz", t=w["time"][::4],
-                     p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
-                     edges=np.array(edges), k_step=k, zp=zp)
-        elif name == "loop_zero":
-            e_all = edge_errors(w, edges, zp, t_ring)
-            e = e_all[k:k + ZERO_CYCLES + 1]
-            note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
-            fig("zero_step_err_ps", float(np.nanmax(np.abs(e))) * 1e12 if not np.isnan(e).any()
-                else float("nan"), "{:.3f}")
-        else:
-            fc = first_pulse_cycles(w, edges)
-            FIG.setdefault("_r1", []).append(fc)
-    if "_r1" in FIG:
-        fig("first_pulse_cycles_worst", max(FIG["_r1"]))
-    note(f"loop bench wall time {time.time() - t_start:.0f} s")
+        if len(r) == 6:                       # an R1 job
+            return r[0], r1_go(r), None
+        name, edges, h, dac = r
+        w, info = loop_run(name, sc, VVP[0], edges, edges[-1] + 1e-9, cal["strobe"], tmax=h,
+                           dac=dac)
+        return name, w, info
+    out = pmap(go, runs + r1, jobs=max(JOBS, len(runs)))
+    res = {name: (w, info) for name, w, info in out if info is not None}
+    r1_res = [w for name, w, info in out if info is None]
+
+    w, info = res["loop_main"]
+    k = PREROLL
+    e_all = edge_errors(w, main_edges, zp, t_ring)
+    e = e_all[k:k + AFTER + 1]
+    note("e[k] after the step (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
+    note("pre-roll e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_all[:k]))
+    codes = dac_codes(w, np.array(main_edges[:k + AFTER]) + 3e-9)
+    note("DAC codes: " + " ".join(str(x) for x in codes))
+    pre = codes[1:k]
+    fig("preroll_dac_reversals", int(np.sum(np.diff(np.sign(np.diff(pre[pre > 0]))) != 0))
+        if pre.size > 2 else 0)
+    fig("lock_cycles", measure.lock_cycles(e, LOCK_TOL))
+    fig("phase_err_ps", float(np.nanmax(np.abs(e[16:AFTER + 1]))) * 1e12
+        if not np.isnan(e[16:]).any() else float("nan"), "{:.3f}")
+    r16, r40 = main_edges[k + 16], main_edges[k + AFTER]
+    dj_main, edge_main = dj_worst(w, r16, r40)
+    note(f"DJ of the phase-step run at {LOOP_TMAX*1e12:.2f} ps over cycles 16-40: "
+         f"{dj_main*1e12:.3f} ps ({edge_main})")
+    fig("power_mw", measure.mean_power(w["time"], -w["i(vdd)"], vdd(), r16, r40) * 1e3, "{:.3f}")
+    fig("loop_transistors", info["transistors"])
+    fig("loop_timepoints", info["timepoints"])
+    fig("loop_main_cpu_s", info["cpu_s"], "{:.0f}")
+    np.savez(ngrun.run_folder("loop_result") / "loop_main.npz", t=w["time"][::4],
+             p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
+             edges=np.array(main_edges), k_step=k, zp=zp)
+
+    w, info = res["loop_zero"]
+    ez = edge_errors(w, zero_edges, zp, t_ring)[k:k + ZERO_CYCLES + 1]
+    note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in ez))
+    fig("zero_step_err_ps", float(np.nanmax(np.abs(ez))) * 1e12 if not np.isnan(ez).any()
+        else float("nan"), "{:.3f}")
+    dj, edge = dj_worst(w, zero_edges[k], zero_edges[k + ZERO_CYCLES])
+    fig("dj_pp_ps", dj * 1e12, "{:.3f}")
+    note(f"dj_worst_edge: {edge} (zero-step run at {FINE_TMAX*1e12:.2f} ps, reference cycles "
+         f"{k}-{k + ZERO_CYCLES}, {ZERO_CYCLES * n} output cycles, in lock from its start)")
+
+    if "loop_main_fine" in res:
+        w, info = res["loop_main_fine"]
+        ef = edge_errors(w, main_edges, zp, t_ring)[k:k + AFTER + 1]
+        note("e[k] at the fine step (ps): " + " ".join(f"{x*1e12:.2f}" for x in ef))
+        fig("step_compare_max_ps", float(np.nanmax(np.abs(ef - e))) * 1e12, "{:.3f}")
+        fig("lock_cycles_fine", measure.lock_cycles(ef, LOCK_TOL))
+        fig("phase_err_fine_ps", float(np.nanmax(np.abs(ef[16:]))) * 1e12, "{:.3f}")
+        fig("loop_main_fine_cpu_s", info["cpu_s"], "{:.0f}")
+        r16f, r40f = main_edges[k + 16], main_edges[k + AFTER]
+        djf, edgef = dj_worst(w, r16f, r40f)
+        note(f"DJ of the phase-step run at {FINE_TMAX*1e12:.2f} ps over cycles 16-40: "
+             f"{djf*1e12:.3f} ps ({edgef})")
+
+    if r1_res:
+        fig("first_pulse_cycles_worst", max(x[2] for x in r1_res))
+    fig("loop_cpu_s", _CPU["s"], "{:.0f}")
+    fig("loop_wall_s", time.time() - t_start, "{:.0f}")
+
+
+def bench_r1():
+    """Design review R1 (make r1, outside CI): twelve starting phases x three count residuals
+    (-0.4 %, 0, +0.4 %); the first injection pulse must come within 2 reference cycles."""
+    n = ratio()
+    t_start = time.time()
+    sc = start_code(n, LOOP_TMAX)
+    VVP[0] = compile_rtl(ngrun.run_folder("rtl"))
+    sd = strobe_delays([32])
+    zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2
+    res = pmap(r1_go, r1_jobs(sc, 1.0 / sc["f_dac"], zp0, [i / 12 for i in range(12)],
+                              (-0.004, 0.0, 0.004)))
+    for ph, r, cyc in res:
+        note(f"phase {ph*360:5.1f} deg, residual {r*100:+.1f} %: first pulse after {cyc:g} cycles")
+    worst = max(x[2] for x in res)
+    fig("first_pulse_cycles_worst", worst)
+    fig("r1_runs", len(res))
+    fig("r1_cpu_s", _CPU["s"], "{:.0f}")
+    fig("r1_wall_s", time.time() - t_start, "{:.0f}")
+    if not worst <= 2:
+        raise BenchError(f"the first pulse came after {worst:g} cycles (limit 2)")
 
 
 # ---------------------------------------------------------------- blocks
@@ -497,11 +656,12 @@ def bench_blocks():
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "loop"):
+    modes = {"blocks": bench_blocks, "loop": bench_loop, "r1": bench_r1}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
         print(__doc__)
         return 2
     try:
-        bench_blocks() if sys.argv[1] == "blocks" else bench_loop()
+        modes[sys.argv[1]]()
     except (BenchError, ValueError, OSError) as exc:
         print(f"# FAILED: {exc}", flush=True)
         return 1

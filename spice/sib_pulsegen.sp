@@ -1,29 +1,16 @@
-* sib_pulsegen: injection pulse and BBPD strobe from each rising reference edge.
-*
-* inj/injb: one pulse (about 50 ps) on each rising ref edge when win and en were high at the edge.
-*   win.en is held by a latch that is transparent while ref is low and closes on the ref edge,
-*   so a win edge near the reference edge gives a full pulse or none, never a runt. The pulse is
-*   rd AND rddb AND q: rd = ref after two inverters, rddb = ref after three (a slow one among them).
-*   The pulse opens two stages after the latch closes, which leaves the keeper time to resolve.
-*   inj is the inverted NAND output; injb is the NAND output through an always-on pass gate, so
-*   both switch together (injb about 1.5 ps early) with no extra inverting stage between them.
-* strobe: a delayed copy of ref on every rising edge: rb -> s1 -> s2 -> strobe. Node s1 (rising
-*   on the strobe's edge) carries six binary-weighted pmos varactors (1..32 fins, gate on s1,
-*   source and drain on the code bit t_k): with t_k high the channel is inverted while s1 is
-*   below vdd-|Vtp|, so the bit adds its gate capacitance to the rising edge; with t_k low the
-*   channel never forms. Weights are exact fin counts on one net, so the code is monotonic; the
-*   one-fin driver gives about 0.5 ps a fin. The strobe's second and third stages are skewed
-*   (low-Vt device on the timed edge) to answer early on the slow s1 ramp, which puts code 32 on
-*   the pulse's centre at every corner.
-*
-* 40 transistors.
 .subckt sib_pulsegen vdd vss ref win en t0 t1 t2 t3 t4 t5 inj injb strobe
 
-* --- reference buffer, shared by the latch clock, the pulse and the strobe
-Nrb_n rb ref vss vss nmos_rvt nfin=3 l=21n   $ 3 fins: drives latch clock, rd, delay line, strobe driver; small load on ref
+* --- reference buffer, shared by the latch clock, the pulse path and the strobe
+Nrb_n rb ref vss vss nmos_rvt nfin=3 l=21n   $ 3 fins: latch clock, pulse delay, strobe driver; small load on ref
 Nrb_p rb ref vdd vdd pmos_rvt nfin=3 l=21n
-Nrd_n rd rb vss vss nmos_rvt nfin=4 l=21n    $ 4 fins: rd drives the NAND3 (20 fins of gate)
-Nrd_p rd rb vdd vdd pmos_rvt nfin=4 l=21n
+* --- pulse path delay: rb -> pa -> rp, about 21 ps at tt, puts the pulse's zero-pull point on
+*     the strobe's code 32 (the threshold at code 32 lay 8 ps after it with the 50 ps pulse)
+Npa_n pa rb vss vss nmos_rvt nfin=1 l=21n    $ 1 fin into rp's 20 fins of gate: the slow stage
+Npa_p pa rb vdd vdd pmos_rvt nfin=1 l=21n
+Nrp_n rp pa vss vss nmos_rvt nfin=10 l=21n   $ 10 fins: its gate sets pa's delay; drives rd and n2 sharply
+Nrp_p rp pa vdd vdd pmos_rvt nfin=10 l=21n
+Nrd_n rd rp vss vss nmos_rvt nfin=4 l=21n    $ 4 fins: rd drives the NAND3 (20 fins of gate)
+Nrd_p rd rp vdd vdd pmos_rvt nfin=4 l=21n
 
 * --- latch: clocked NAND(win, en), transparent while ref is low (pmos on ref, nmos on rb);
 *     clock devices next to xl so a late win edge cannot couple through a closed latch
@@ -38,14 +25,11 @@ Nq_p q xl vdd vdd pmos_rvt nfin=1 l=21n
 Nk_n xl q vss vss nmos_rvt nfin=1 l=42n      $ keeper, weak (long channel): regenerates xl after the latch closes
 Nk_p xl q vdd vdd pmos_rvt nfin=1 l=42n
 
-* --- pulse-width delay line: rb -> n2 -> rddb (ref inverted three times), about 50 ps after rd.
-*     The delay is a one-fin inverter into the 28-fin gate of the next: transistor capacitance, not
-*     an ideal capacitor, so the width follows the devices only (an ideal C adds the +-20% cap
-*     spread on top: ss/ff width ratio 2.9 against 1.75 with the gate load)
-Nd2_n n2 rb vss vss nmos_rvt nfin=1 l=21n    $ 1 fin: slow stage, sets most of the width
-Nd2_p n2 rb vdd vdd pmos_rvt nfin=1 l=21n
-Nd3_n rddb n2 vss vss nmos_rvt nfin=28 l=21n $ 28 fins: its gate is n2's delay load; drives rddb sharply
-Nd3_p rddb n2 vdd vdd pmos_rvt nfin=28 l=21n
+* --- pulse-width line: rp -> n2 -> rddb, about 26 ps after rd at tt (gate load, no ideal C)
+Nd2_n n2 rp vss vss nmos_rvt nfin=1 l=21n    $ 1 fin: slow stage, sets most of the width
+Nd2_p n2 rp vdd vdd pmos_rvt nfin=1 l=21n
+Nd3_n rddb n2 vss vss nmos_rvt nfin=12 l=21n $ 12 fins of gate on n2: pulse 37 ps at ss (50 ps at tt gave 8 ps of DJ)
+Nd3_p rddb n2 vdd vdd pmos_rvt nfin=12 l=21n
 
 * --- pulse gate: x = NAND(q, rd, rddb), low during the pulse; rd (the last to arrive) next to x
 Nx_pq x q vdd vdd pmos_rvt nfin=6 l=21n       $ 6 fins: x drives the inj driver and, through the pass gate, injb
@@ -77,6 +61,8 @@ Ns3_p strobe s2 vdd vdd pmos_slvt nfin=6 l=21n $ skewed high: 6 fins low-Vt, the
 
 * --- wire loads on the internal nets
 Cw_rb rb vss {0.15f*wire_scale}
+Cw_pa pa vss {0.15f*wire_scale}
+Cw_rp rp vss {0.15f*wire_scale}
 Cw_rd rd vss {0.15f*wire_scale}
 Cw_pu pu vss {0.15f*wire_scale}
 Cw_xl xl vss {0.15f*wire_scale}

@@ -14,13 +14,6 @@
 * w_i = (r*F + sum of the lower weights) / (1 - r), r = 0.06, F = the fixed node
 * capacitance, giving 1 : 2.06 : 4.26 : 8.79 (near-geometric under the code).
 *
-* Injection on stage 0: an NMOS pulse switch (gate inj) in series with an NMOS
-* qualifier (gate p6, high for T/4 either side of p0's rising crossing) shorts p0 to
-* p4, so only the rising crossing of p0 - p4 is pulled. Stages 1-3 carry the same
-* branch with the pulse gate on vss (qualifier p_(s+6)), so all four stage pairs see
-* the same diffusion load. The qualifier gates land on p6, p7, p0, p1; p2..p5 carry
-* an equal ideal load instead of a second, never-on branch (transistor budget).
-* injb is not used inside the ring (the pulse switch is a single NMOS).
 .subckt sib_ring vdd vss vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7
 
 * ---- ring core. slvt so that the ring carries 2.0-2.64 mA at a low vring (DAC
@@ -65,24 +58,21 @@ Nxn3 p3 p7 vss vss nmos_slvt nfin=64 l=42n
 Nxp7 p7 p3 vring vdd pmos_slvt nfin=64 l=42n
 Nxn7 p7 p3 vss vss nmos_slvt nfin=64 l=42n
 
-* ---- injection (stage 0) and identical dummies (stages 1-3): p_s -> pulse switch ->
-* mi_s -> qualifier (gate p_(s+6)) -> p_(s+4). Pulse switch: gate at vdd against a
-* source near vring/2; 72/144 fins give beta = 0.52 at tt, 4 GHz (48/96 gave ~0.3-0.4);
-* the qualifier's gate only reaches vring (~0.4 V), so it is twice the pulse switch.
-Nip0 p0 inj mi0 vss nmos_slvt nfin=72 l=21n
-Niq0 mi0 p6 p4 vss nmos_slvt nfin=144 l=21n
-Nip1 p1 vss mi1 vss nmos_slvt nfin=72 l=21n
-Niq1 mi1 p7 p5 vss nmos_slvt nfin=144 l=21n
-Nip2 p2 vss mi2 vss nmos_slvt nfin=72 l=21n
-Niq2 mi2 p0 p6 vss nmos_slvt nfin=144 l=21n
-Nip3 p3 vss mi3 vss nmos_slvt nfin=72 l=21n
-Niq3 mi3 p1 p7 vss nmos_slvt nfin=144 l=21n
+* ---- injection: p_s -> pulse switch -> mi_s -> qualifier (gate p_(s+6)) -> p_(s+4); the
+* qualifier passes only p0's rising crossing. Stages 1-3: the same branch, pulse gate on vss.
+Nip0 p0 inj mi0 vss nmos_slvt nfin=72 l=21n   $ pulse switch; 72 fins with the 27 ps pulse: beta 0.5-0.75
+Niq0 mi0 p6 p4 vss nmos_slvt nfin=144 l=21n   $ qualifier: gate only reaches vring, so twice the switch
+Nip1 p1 vss mi1 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0: equal diffusion load on p1
+Niq1 mi1 p7 p5 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
+Nip2 p2 vss mi2 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0
+Niq2 mi2 p0 p6 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
+Nip3 p3 vss mi3 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0
+Niq3 mi3 p1 p7 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
 Cmi0 mi0 vss {0.15f*wire_scale}
 Cmi1 mi1 vss {0.15f*wire_scale}
 Cmi2 mi2 vss {0.15f*wire_scale}
 Cmi3 mi3 vss {0.15f*wire_scale}
-* the qualifier gate seen by p6, p7, p0, p1, matched on p2..p5 (first estimate, not
-* yet fitted: the tt spacing error is 0.92 ps with it)
+* qualifier gates load p6, p7, p0, p1; p2..p5 get an equal stand-in (not yet fitted)
 Cqm2 p2 vss {1.5f*cap_scale}
 Cqm3 p3 vss {1.5f*cap_scale}
 Cqm4 p4 vss {1.5f*cap_scale}

@@ -54,7 +54,7 @@ input pair.
 | time after the rising `ref` edge | event |
 |---|---|
 | 0 | `ref` rises (20 ps edge, 1 fF wire) |
-| about 20-40 ps | `inj` pulse (≈ 50 ps) if `win` was high at the edge and `en`; its zero-pull point is measured, not assumed |
+| about 58 ps | `inj` pulse (≈ 29 ps at the ring, tt) if `win` was high at the edge and `en`; its zero-pull point is measured, not assumed |
 | D_s(t) | `strobe` rises, t chosen so that the BBPD's threshold sits on the zero-pull point |
 | strobe + ≤ 0.2 ns | `early` valid, held to the next strobe |
 | 2 ns (falling `ref`) | `early` captured; DAC, band and trim bits launched |
@@ -258,3 +258,44 @@ and CPU time (design review R11).
 
 Measurements (`benches/measure.py`): All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
 between simulated points (the loop runs at 1.25 ps steps, trap integration).
+
+## Injection and strobe (`sib_ring` injection branch, `sib_pulsegen`, `sib_bbpd`)
+
+- **Injection shape and DJ.** The pulse shorts p0 to p4 through the pulse switch and the
+  qualifier. Before the crossing the short speeds the pair's approach, after it holds the pair
+  back; at the zero-pull point the two cancel in phase, but the injected crossing itself lands
+  early, and a single-ended buffer that slices p4's fall high on its swing sees it whole: with
+  the first cut's 50 ps pulse ck4's falling edge came 6.4 to 8 ps early on each injected cycle
+  (design review L1). A complementary switch (a pmos on injb beside the nmos) left it at 7.5 ps
+  (the halves are already pulled alike); a second active branch on stage 1 made it worse. For a
+  weak short of width W and time constant τ the crossing moves by about W²/(8τ) while β ≈ W/τ,
+  so at a given β the shift goes as β·W/8: the pulse is narrowed instead (ring, eight buffers and
+  the pulse generator alone, tt, injection every 16 periods: 29 ps pulse, ck4 falling 2.6 ps pp,
+  against 8.0 ps with 50 ps). The switch sizes stay (72/144 fins), so the ring's loads and band
+  curves do not move.
+- **Pulse width over corners.** The width is a one-fin inverter into a gate (no ideal capacitor,
+  so it follows the devices only). It spreads about 1.7:1 from ff to ss, and DJ grows with it:
+  the slow corner, where the DJ row is judged, sets the width (12 fins: 37 ps at ss with the ring's
+  switch as load).
+- **Strobe centring.** The pulse path has its own two-stage delay from the reference buffer (rb ->
+  pa -> rp, about 21 ps at tt), so that the zero-pull point of the narrow pulse lies on the BBPD's
+  threshold near strobe code 32; the strobe path is unchanged (step 0.48 ps at tt, 0.57 at ss).
+  The pulse generator's bench loads inj with the ring's 72-fin pulse switch, injb with its wire
+  only (the ring does not use injb): a 4 fF stand-in on both made the narrow pulses read as runts.
+
+## The loop bench (`benches/sib_bench.py loop`)
+
+- **Time step.** Lock, hold and power come from the phase-step run at 2.5 ps; the start code is
+  measured at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt,
+  2.4 LSB). Two short free-running runs from the settled state at 2.5 and 1.25 ps give the code
+  at 1.25 ps. The zero-step run (design review R10) runs at 1.25 ps and, in lock from its start,
+  gives DJ over 12 reference cycles (192 output cycles), with the worst edge named.
+- **Band.** By bisection at mid-code, three bands a round (two rounds for 16 bands), then the
+  nearer of the band found and the next.
+- **Threshold.** Injection and tracking off, the ring free-running at the start code; each
+  reference edge is placed so that the ring's crossing falls a chosen time after it. A coarse
+  sweep (4 ps steps) brackets the detector's threshold, then a fine one (0.4 ps steps) places
+  its probes against the coarse run's measured crossings: the free-running ring strays from its
+  plan by a start transient (about 15 ps over the first edges at tt) and the code's residual
+  drift, and that stray is the same in every probe run from the same start.
+- **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time.
