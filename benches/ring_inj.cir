@@ -10,11 +10,12 @@ Vdd vdd 0 {vdd}
 Iring vdd vring dc 2.3m
 Vinj inj 0 PWL(0 0 {tp} 0 {tp+10p} {vdd} {tp+27p} {vdd} {tp+37p} 0)
 Vinjb injb 0 PWL(0 {vdd} {tp} {vdd} {tp+10p} 0 {tp+27p} 0 {tp+37p} {vdd})
-* band bits, set in .control to the band nearest 4 GHz
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
+* band bits, set in .control to the band nearest 4 GHz (alterparam: kept through reset)
+.param bv0=0 bv1=0 bv2=0 bv3=0
+Vb0 b0 0 {bv0*vdd}
+Vb1 b1 0 {bv1*vdd}
+Vb2 b2 0 {bv2*vdd}
+Vb3 b3 0 {bv3*vdd}
 
 Xring vdd 0 vring inj injb b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 sib_ring
 
@@ -39,7 +40,6 @@ Cw7 p7 0 {0.5f*wire_scale}
 .ic v(vring)=0.55 v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.55 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
 .options method=trap
-.csparam vdd_v = {vdd}
 .control
 * offsets x (ps), 5 ps apart around the zero-pull point (about +35 ps)
 let nx = 14
@@ -83,14 +83,15 @@ let bbest = 0
 let fbest = 0
 let band = 0
 while band < 16
-  let v0 = (band - 2*floor(band/2))*vdd_v
-  let v1 = (floor(band/2) - 2*floor(band/4))*vdd_v
-  let v2 = (floor(band/4) - 2*floor(band/8))*vdd_v
-  let v3 = floor(band/8)*vdd_v
-  alter vb0 dc = $&v0
-  alter vb1 dc = $&v1
-  alter vb2 dc = $&v2
-  alter vb3 dc = $&v3
+  let v0 = band - 2*floor(band/2)
+  let v1 = floor(band/2) - 2*floor(band/4)
+  let v2 = floor(band/4) - 2*floor(band/8)
+  let v3 = floor(band/8)
+  alterparam bv0 = $&v0
+  alterparam bv1 = $&v1
+  alterparam bv2 = $&v2
+  alterparam bv3 = $&v3
+  reset
   tran 2p 2.5n 0 2p uic
   let ta = 0
   let tb = 0
@@ -103,17 +104,17 @@ while band < 16
       let bbest = band
     end
   end
-  destroy all
   let band = band + 1
 end
-let v0 = (bbest - 2*floor(bbest/2))*vdd_v
-let v1 = (floor(bbest/2) - 2*floor(bbest/4))*vdd_v
-let v2 = (floor(bbest/4) - 2*floor(bbest/8))*vdd_v
-let v3 = floor(bbest/8)*vdd_v
-alter vb0 dc = $&v0
-alter vb1 dc = $&v1
-alter vb2 dc = $&v2
-alter vb3 dc = $&v3
+let v0 = bbest - 2*floor(bbest/2)
+let v1 = floor(bbest/2) - 2*floor(bbest/4)
+let v2 = floor(bbest/4) - 2*floor(bbest/8)
+let v3 = floor(bbest/8)
+alterparam bv0 = $&v0
+alterparam bv1 = $&v1
+alterparam bv2 = $&v2
+alterparam bv3 = $&v3
+reset
 echo "RESULT band = $&bbest"
 * ---- the unperturbed run
 tran 1p 4.9n 0 1p uic
