@@ -56,6 +56,23 @@ with its row in `signoff/pending`). Newest last within each block.
   the presets makes asynchronous-load flops that the cell library cannot map). Fix: the code
   outputs show the presets until the first falling edge, then the registers.
 
+- **The ss threshold run stopped at 5.39 ns with "timestep too small"** on the ideal source that
+  held inj_en off. Fix: that source drives inj_en through 1 kOhm, as the logic's bits do; the ss
+  probe runs then ran to their ends.
+- **The loop bench's band scan raced on one run folder at ss**: d = 512 did not converge, so the
+  scan's parallel runs each solved the same operating point in the same folder. Fix: every
+  operating point the start code needs is solved, one at a time, before the parallel runs.
+- **The threshold probes missed their range** (first cut of the probe sweep, tt): the coarse
+  sweep flipped only at its last probe and the fine probes all read "late". Cause: the ring,
+  restarted from its saved state with injection off, strays from its planned crossings by a
+  start transient of about 15 ps over the first edges plus the start code's residual drift.
+  Fix: a wider coarse sweep (24 ps after to 40 ps before the pulse's centre) and fine probes
+  placed against the coarse run's measured crossings (the stray repeats from the same start);
+  ss: resolution 0.38 ps.
+- **A 2.5 ps loop run needs its own start code**: at tt a run at 2.5 ps reads 0.044 % slower than
+  one at 1.25 ps (2.4 LSB), 0.05 % at ss. Fix: the start code is measured at 2.5 ps, and two short
+  runs from the settled state give the code for the 1.25 ps runs.
+
 ## sib_ring
 
 - vring reached 0.63 V at ss with 96-fin inverters, leaving the DAC 30 mV. Cause: devices too
@@ -92,6 +109,19 @@ with its row in `signoff/pending`). Newest last within each block.
   the NAND3 drives only the inj inverter and a pass gate (14-fin stack).
 - injb lagged inj 10 to 16 ps through a second inverter. Fix: a pass gate.
 - An ideal-capacitor delay line spread the pulse width 2.9:1 over corners. Fix: gate load.
+
+- **DJ of 8 ps on ck4's falling edge** (design review L1). Cause: the 50 ps short of p0 to p4
+  moves the injected crossing itself early by ~8 ps (pulled in before the crossing, held back
+  after it, net zero phase); ck4's buffer slices p4's fall high on its swing, before the
+  crossing, and sees the whole shift. A complementary switch (pmos on injb) gave 7.5 ps; a second
+  active branch on stage 1, 14 ps. Fix: a narrower pulse (the shift goes as beta times the pulse
+  width): 29 ps at tt gave 3.24 ps DJ in the tt loop.
+- **The narrow pulse read as a runt in its own bench.** Cause: 4 fF stand-ins on inj and on injb
+  (which the ring does not use) loaded x. Fix: the bench loads inj with the ring's 72-fin pulse
+  switch and injb with its wire only.
+- **The narrow pulse moved the zero-pull point ~16 ps earlier**, past the strobe trim's low end.
+  Fix: the pulse path takes its own two-stage delay from the reference buffer (about 21 ps at tt);
+  the strobe path is unchanged.
 
 ## sib_divider
 
