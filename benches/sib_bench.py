@@ -555,9 +555,18 @@ def bench_loop():
     fig("zero_step_err_ps", float(np.nanmax(np.abs(ez))) * 1e12 if not np.isnan(ez).any()
         else float("nan"), "{:.3f}")
     dj, edge = dj_worst(w, zero_edges[k], zero_edges[k + ZERO_CYCLES])
+    note(f"DJ of the zero-step run at {FINE_TMAX*1e12:.2f} ps, reference cycles {k}-{k + ZERO_CYCLES} "
+         f"({ZERO_CYCLES * n} output cycles, in lock from its start): {dj*1e12:.3f} ps ({edge})")
+    # The short in-lock run misses the slow wander of the edge while the DAC toggles between two
+    # codes (ss, commit d238bf4: 3.93 ps there against 5.18 ps over cycles 16-40 of the step
+    # run), so the figure is the larger of the two; the step run at 2.5 ps read within 0.05 ps
+    # of the same run at 1.25 ps at tt.
+    if dj_main > dj:
+        dj, edge = dj_main, edge_main + f" (phase-step run at {LOOP_TMAX*1e12:.2f} ps, cycles 16-40)"
+    else:
+        edge += f" (zero-step run at {FINE_TMAX*1e12:.2f} ps)"
     fig("dj_pp_ps", dj * 1e12, "{:.3f}")
-    note(f"dj_worst_edge: {edge} (zero-step run at {FINE_TMAX*1e12:.2f} ps, reference cycles "
-         f"{k}-{k + ZERO_CYCLES}, {ZERO_CYCLES * n} output cycles, in lock from its start)")
+    note(f"dj_worst_edge: {edge}")
 
     if "loop_main_fine" in res:
         w, info = res["loop_main_fine"]
