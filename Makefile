@@ -3,6 +3,7 @@
 #   make blocks CORNER=tt      every block on transistors at one corner
 #   make model [CORNER=ss]     fit the phase-domain model on transistors (tt, ss and ff when no
 #                              CORNER is given), write model/params/<corner>.json, compare a step
+#   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -11,7 +12,7 @@ PY     ?= python3
 CONFIG := signoff/siblingphase.toml
 STAMP  := build/.deps
 
-.PHONY: deps loop blocks test pytest logic signoff isf model bringup wireload datasheet clean
+.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet clean
 
 MODEL_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 
@@ -26,6 +27,9 @@ loop: $(STAMP)
 
 blocks: $(STAMP)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+r1: $(STAMP)
+	SIGNOFF_CORNER=$(CORNER) SIB_RATIO=$(N) SIB_JOBS=3 $(PY) benches/sib_bench.py r1
 
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests
