@@ -44,7 +44,7 @@ Nxn7 p7 p3 vss vss nmos_slvt nfin=64 l=42n
 
 * ---- injection: p_s -> pulse switch -> mi_s -> qualifier (gate p_(s+6)) -> p_(s+4); the
 * qualifier passes only p0's rising crossing. Stages 1-3: the same branch, pulse gate on vss.
-Nip0 p0 inj mi0 vss nmos_slvt nfin=72 l=21n   $ pulse switch; 72 fins with the 27 ps pulse: beta 0.5-0.75
+Nip0 p0 inj mi0 vss nmos_slvt nfin=72 l=21n   $ pulse switch; sets beta with the 27 ps pulse
 Niq0 mi0 p6 p4 vss nmos_slvt nfin=144 l=21n   $ qualifier: gate only reaches vring, so twice the switch
 Nip1 p1 vss mi1 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0: equal diffusion load on p1
 Niq1 mi1 p7 p5 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
