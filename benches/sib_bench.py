@@ -840,12 +840,15 @@ def bench_blocks():
     worst = max(range(1, nseeds + 1), key=lambda s: res[s][0])
     note(f"spacing at band {band} d={dac} ({f_sp/1e9:.4f} GHz): no mismatch {e_sys*1e12:.3f} ps, "
          f"worst seed {worst}: {res[worst][0]*1e12:.3f} ps; {res[0][3]['transistors']} transistors a run")
+    # the row judges the eight phases the PHY takes: the buffered outputs ck0..ck7
+    worst_out = max(range(1, nseeds + 1), key=lambda s: res[s][1])
     fig("spacing_f_ghz", f_sp / 1e9, "{:.4f}")
-    fig("spacing_sys_ps", e_sys * 1e12, "{:.3f}")
-    fig("spacing_err_ps", max(r[0] for r in res[1:]) * 1e12, "{:.3f}")
-    fig("spacing_seed_worst", worst, "{:d}")
-    fig("spacing_out_sys_ps", e_sys_out * 1e12, "{:.3f}")
-    fig("spacing_out_err_ps", max(r[1] for r in res[1:]) * 1e12, "{:.3f}")
+    fig("spacing_ring_sys_ps", e_sys * 1e12, "{:.3f}")
+    fig("spacing_ring_err_ps", max(r[0] for r in res[1:]) * 1e12, "{:.3f}")
+    fig("spacing_ring_seed_worst", worst, "{:d}")
+    fig("spacing_sys_ps", e_sys_out * 1e12, "{:.3f}")
+    fig("spacing_err_ps", max(r[1] for r in res[1:]) * 1e12, "{:.3f}")
+    fig("spacing_seed_worst", worst_out, "{:d}")
 
     # the DAC's major carry on the running ring, both ways, at the band nearest 4 GHz
     cband, _ = code_for(bands, 4.0e9)
