@@ -372,4 +372,17 @@ for d_cosim. Registers: `doc/registers.md`.
   its probes against the coarse run's measured crossings: the free-running ring strays from its
   plan by a start transient (about 15 ps over the first edges at tt) and the code's residual
   drift, and that stray is the same in every probe run from the same start.
-- **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time.
+- **DJ figure.** `dj_pp_ps` is the larger of the in-lock run's DJ and the phase-step run's over
+  cycles 16-40: the short in-lock run misses the edge's wander while the DAC toggles between two
+  codes (one LSB moves the hold point by LSB·T_ref/β, about 0.9 ps at ss).
+- **Step check (design review L6).** The phase-step run at 2.5 ps and the same run at 1.25 ps
+  (`SIB_STEP_COMPARE=1`, tt, pulse width line of 14 fins) agree within 0.27 ps on every e[k]
+  (lock 4 and 4 cycles, hold 1.87 and 1.76 ps, DJ over cycles 16-40 4.10 and 4.15 ps); at 5 ps the
+  first cut's run held 13 ps off (its start code came from 1.25 ps runs), so 2.5 ps is the step.
+- **Pre-roll.** The ring restarted from its saved state strays a few ps late over the first edges
+  (+5 ps at ff), which the pre-roll gear (1/4 LSB a cycle) reads as a slow ring: at ff it left the
+  DAC 2 LSB high and the edge held 2.9 ps early until the tracking gain walked it back.
+- **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time
+  (three jobs; the machine shared). ss: 2164 s CPU, 1400 s wall with two jobs; ff: 2308 s CPU,
+  1769 s wall with one job (two in the last phase); tt with the 1.25 ps comparison run: 3751 s
+  CPU, 1977 s wall.
