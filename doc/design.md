@@ -380,9 +380,11 @@ for d_cosim. Registers: `doc/registers.md`.
   (lock 4 and 4 cycles, hold 1.87 and 1.76 ps, DJ over cycles 16-40 4.10 and 4.15 ps); at 5 ps the
   first cut's run held 13 ps off (its start code came from 1.25 ps runs), so 2.5 ps is the step.
 - **Pre-roll.** The ring restarted from its saved state strays a few ps late over the first edges
-  (+5 ps at ff), which the pre-roll gear (1/4 LSB a cycle) reads as a slow ring: at ff it left the
-  DAC 2 LSB high and the edge held 2.9 ps early until the tracking gain walked it back.
+  (+3.4 ps at tt, +5 ps at ff), which the pre-roll gear (1/4 LSB a cycle) reads as a slow ring:
+  it left the DAC 2 LSB high and the edge held 2.0 ps (tt) and 2.9 ps (ff) early until the tracking
+  gain walked it back; the zero-step run reads 1.9 ps (tt) and 2.7 ps (ff) for it, against R10's
+  1 ps. Open: a smaller pre-roll gear, or the pre-roll started after the stray.
 - **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time
   (three jobs; the machine shared). ss: 2164 s CPU, 1400 s wall with two jobs; ff: 2308 s CPU,
   1769 s wall with one job (two in the last phase); tt with the 1.25 ps comparison run: 3751 s
-  CPU, 1977 s wall.
+  CPU, 1977 s wall; tt with one job (two in the last phase): 2447 s CPU, 1769 s wall.
