@@ -92,13 +92,13 @@ while band < 16
   alterparam bv2 = $&v2
   alterparam bv3 = $&v3
   reset
-  tran 2p 2.5n 0 2p uic
+  tran 2p 3.2n 0 2p uic
   let ta = 0
   let tb = 0
   meas tran ta when v(p0)=v(p4) rise=1 td=1.2n
-  meas tran tb when v(p0)=v(p4) rise=4 td=1.2n
+  meas tran tb when v(p0)=v(p4) rise=3 td=1.2n
   if (ta > 0) & (tb > ta)
-    let fb = 3 / (tb - ta)
+    let fb = 2 / (tb - ta)
     if abs(fb - 4e9) < abs(fbest - 4e9)
       let fbest = fb
       let bbest = band

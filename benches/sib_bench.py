@@ -476,6 +476,25 @@ def _counted_run(*args, **kwargs):
 ngrun.run = _counted_run
 
 
+def model_step(e, codes, sc, zp):
+    """model_agreement: the model with this corner's committed parameters, started from the
+    transistor e at the step, its ring frequency cycle by cycle from the run's DAC codes (the
+    frequency at the start code measured on transistors, the code's step from the start-code
+    runs), against the transistor e[k] after the step."""
+    sys.path.insert(0, str(ROOT))
+    from model import figures, params  # noqa: PLC0415
+    if np.isnan(e).any():
+        raise BenchError("the step run has cycles without a ring edge: no model comparison")
+    # the code in force over cycle j -> j+1 changes at cycle j's falling edge: half of each
+    dk = np.asarray(codes, float) - sc["dac"]
+    dk = np.concatenate([dk, np.full(max(0, len(e) - len(dk)), dk[-1])])
+    f_seq = sc["f_dac"] + sc["hz_per_lsb"] * 0.5 * (dk[:-1] + dk[1:])
+    pct, em, et = figures.step_err_pct(params.load(corner()), e, sc["band"], sc["dac"], ratio(),
+                                       zp_tran=zp, f_seq=f_seq[:len(e) - 1])
+    note("model e[k] after the step (ps): " + " ".join(f"{x*1e12:.2f}" for x in em))
+    fig("step_err_pct", pct, "{:.2f}")
+
+
 def bench_loop():
     """Start code, calibration, then the loop runs: the phase step at LOOP_TMAX (lock, hold,
     power), the zero-step run at FINE_TMAX (zero-step error and DJ, in lock from its start),
@@ -545,6 +564,7 @@ def bench_loop():
     note(f"DJ of the phase-step run at {LOOP_TMAX*1e12:.2f} ps over cycles 16-40: "
          f"{dj_main*1e12:.3f} ps ({edge_main})")
     fig("power_mw", measure.mean_power(w["time"], -w["i(vdd)"], vdd(), r16, r40) * 1e3, "{:.3f}")
+    model_step(e, codes[k:], sc, zp)
     fig("loop_transistors", info["transistors"])
     fig("loop_timepoints", info["timepoints"])
     fig("loop_main_cpu_s", info["cpu_s"], "{:.0f}")

@@ -213,15 +213,16 @@ def track_bw_mhz_of(bws):
 
 # ---------------------------------------------------------------- the phase step
 
-def step_err_pct(params, e_tran, band, dac, n, k0=0, zp_tran=None):
+def step_err_pct(params, e_tran, band, dac, n, k0=0, zp_tran=None, f_seq=None):
     """max_k |e_model - e_tran| / |e_tran[0]|, the model started from the transistor's e at the
-    step (e_tran[k0]), codes held, injection every cycle. e_tran: the crossings nearest
+    step (e_tran[k0]), injection every cycle, codes held (or the ring's frequency cycle by
+    cycle, f_seq, as the transistor run's DAC codes set it). e_tran: the crossings nearest
     ref_k + zp_tran (the loop bench's e[k]); zp_tran None: the model's own zero_pull_s."""
     et = np.asarray(e_tran[k0:], float)
     if zp_tran is not None:
         et = et + (zp_tran - params["zero_pull_s"])        # the same crossings against the model's zp
     pl = Plant(params, seed=1, sigma_e=0.0)
-    em = pl.free_settle(et[0], band, dac, n, len(et) - 1)
+    em = pl.free_settle(et[0], band, dac, n, len(et) - 1, f_seq=f_seq)
     return float(np.max(np.abs(em - et)) / abs(et[0]) * 100), em, et
 
 

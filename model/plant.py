@@ -217,16 +217,20 @@ class Plant:
             self.phi = round(self.phi) - phase_s * f
 
     # ---- the step comparison
-    def free_settle(self, e0, band, dac, n, cycles):
-        """The crossings seen with injection every cycle and codes held, from a seen crossing e0:
-        e[k+1] = e[k] - P(e[k]) - T_ref (f - N f_ref)/f on the free-running edge."""
-        f = self.band_freq(band, dac)
-        drift = self.t_ref * (f - n / self.t_ref) / f
+    def free_settle(self, e0, band, dac, n, cycles, f_seq=None):
+        """The crossings seen with injection every cycle, from a seen crossing e0:
+        e[k+1] = e[k] - P(e[k]) - T_ref (f_k - N f_ref)/f_k on the free-running edge, with
+        f_k = F(band, dac) (codes held) or f_seq[k] (frequencies given cycle by cycle)."""
+        fk = [self.band_freq(band, dac)] * cycles if f_seq is None else list(f_seq)
+        if len(fk) < cycles:
+            raise ValueError("f_seq is shorter than the run")
         e = float(e0)
         for _ in range(60):                               # the free-running edge behind e0
-            e = e0 - self.seen(e, f)
+            e = e0 - self.seen(e, fk[0])
         out = []
-        for _ in range(cycles + 1):
+        for k in range(cycles + 1):
+            f = fk[min(k, cycles - 1)]
             out.append(e + self.seen(e, f))
+            drift = self.t_ref * (f - n / self.t_ref) / f
             e = wrap(e - self.pull(e, f) - drift, 1.0 / f)
         return np.array(out)

@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Injection strength on transistors at one corner against the committed model parameters."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+import sib_bench as sb  # noqa: E402
+from model import fit, params  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+
+def main():
+    corner = sb.corner()
+    committed = params.load(corner)
+    sb.seed_op()
+    base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
+                  tag="_settle", full=True)
+    beta, x_ss, info = fit.beta_check(base, committed["beta_check_xc_s"])
+    ref = committed["beta_check"]
+    rel = abs(beta / ref - 1)
+    print(f"beta_check = {beta:.4f}")
+    print(f"beta_check_committed = {ref:.4f}")
+    print(f"beta_check_rel = {rel:.4f}")
+    if not rel <= fit.TOL["beta_rel"]:
+        print(f"FAIL: injection strength {beta:.3f} differs from model/params/{corner}.json "
+              f"({ref:.3f}) by {rel*100:.1f}% (tolerance {fit.TOL['beta_rel']*100:.0f}%)")
+        return 1
+    print("injection strength as fitted")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, KeyError) as exc:
+        print(f"FAIL: the check could not run: {exc}")
+        sys.exit(1)
