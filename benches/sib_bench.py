@@ -564,7 +564,12 @@ def bench_loop():
     note(f"DJ of the phase-step run at {LOOP_TMAX*1e12:.2f} ps over cycles 16-40: "
          f"{dj_main*1e12:.3f} ps ({edge_main})")
     fig("power_mw", measure.mean_power(w["time"], -w["i(vdd)"], vdd(), r16, r40) * 1e3, "{:.3f}")
-    model_step(e, codes[k:], sc, zp)
+    try:
+        model_step(e, codes[k:], sc, zp)
+    except (BenchError, ValueError, OSError, KeyError, ImportError) as exc:
+        # the comparison failed, not the loop run: its row fails on nan, the loop's rows stand
+        note(f"model comparison FAILED: {exc}")
+        fig("step_err_pct", float("nan"), "{:.2f}")
     fig("loop_transistors", info["transistors"])
     fig("loop_timepoints", info["timepoints"])
     fig("loop_main_cpu_s", info["cpu_s"], "{:.0f}")
