@@ -29,9 +29,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - divider bench ``benches/divider.cir`` (ref-to-clk skew swept over a period); loop
        bench four-phase runs at tt (``first_pulse_cycles_worst``); twelve phases × three
        residuals as a make target outside CI
-     - open: divider bench met (reference inside the window at every skew, margin 5.9 ps tt,
-       4.7 ps ss, blocks bench commit d730691); the loop's four-phase runs and the twelve ×
-       three runs have not been seen to finish
+     - open: divider bench met (reference inside the window at every skew, blocks bench); the loop bench's four-phase runs give the first pulse within 1 cycle at tt (commit c6255a4); ``make r1`` (twelve × three) is built and not run
    * - R2 ``early`` captured by its own launching edge
      - ss, ``early`` moving 60-150 ps after the reference, inside the routed clock's
        insertion delay: some integrator bits take the new sign, some the old
@@ -40,7 +38,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        the ports in the flow; the model carries the latency
      - logic bench (RTL): ``early``'s arrival swept 0 to 400 ps, DAC steps exactly ±g, no X;
        gate-level run with the routed delays comes with the flow
-     - open: RTL bench passes (``tests/logic``, ``make test``); no gate-level run (no flow)
+     - open: RTL met (``tests/logic/tb_track_early.sv`` and the logic bench's arrival sweep, identical outputs for arrivals 0-400 ps, commit 7f26caf); no gate-level run (no flow)
    * - R3 hold-in after a 16-cycle count
      - N = 19, β = 0.3: a 0.33 % count error drifts 13 ps a cycle against P_max ≈ 10 ps
      - high
@@ -48,28 +46,27 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        T_ref·|δ| ≤ ½·P_max(β_min); P(e) over the whole period; lock needs 64·N edges
      - blocks bench P(e), P_max; model cold start and relock over ≥ 200 phases with the
        worst residual: zero slips
-     - open: β and P_max measured at tt (ring alone); the model is not built
+     - open: P(e) over the whole period is fitted on transistors by ``make model`` with the real pulse generator; the model's hand-off check found 42-49 slips of 448 starts from more than about 40 ps late on the previous ring (L9); cold start over 200 phases has no passing value yet (see S2)
    * - R4 tracking gain cannot slew out the hand-off error
      - 8.7 LSB of hand-off error at 0.012 LSB a cycle: 710 cycles, cold start 3.9 µs
      - high
      - hand off within about 1 LSB (fractional count); gears ¼ → 1/16 → tracking gain
      - model ``cold_start_us`` and ``relock_us`` at every corner, N = 13 to 19
-     - not built (model)
+     - open: gears ¼ → 1/16 → tracking gain and fractional counts are in the RTL; ``cold_start_us`` and ``relock_us`` have no passing value yet (see S2)
    * - R5 bandwidth not held by DAC-gain scaling alone
      - detector gain ∝ 1/σ_e and loop ∝ 1/β: 0.84 to 2.27 MHz over corners
      - medium
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
      - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
-     - not built (model)
+     - open: dither and gain scaling by the counted DAC gain are in the RTL; ``track_bw_mhz`` has no passing value yet (see S2)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: |e| reaches 3.8 ps
      - high
      - strobe trim in ≈ 0.5 ps steps calibrated after lock (skipped pulses); DAC LSB ≤ 0.025 %
      - loop bench: zero-pull point and threshold on transistors set the strobe code, then
        ``hold_*``; a run trimmed 2 ps wrong recovers (logic bench, model)
-     - open: at tt the calibration sets code 15 (zero-pull 60.54 ps, commit e14ad0b);
-       ``sib_strobecal`` not built
+     - open: the loop bench sets the strobe code on transistors (code 31 at tt, threshold to 0.40 ps, commit c6255a4); ``sib_strobecal`` built, but its skipped-pulse rule does not converge on the measured plant (S2)
    * - R7 no tracking headroom, no rail handling
      - nearest band leaves 0.1 step of headroom: 10 °C of warming uses it; a wrapping
        integrator steps 14 %
@@ -78,7 +75,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        integrator with a rail flag that ends lock and starts a bounded relock; GAIN clamped
      - logic bench: ``early`` stuck 2^16 cycles, GAIN at its extremes; model temperature
        ramps at 0, 40, 105 °C
-     - open: the integrator saturates with flags (``tests/logic``); the rest not built
+     - open: logic bench (RTL): ``early`` stuck both ways (clamp, rail flag, no wrap, bounded relocks then cal_fail) and GAIN at its extremes pass on synthetic parameters (commit 7f26caf); temperature ramps in the model not run
    * - R8 loss of the reference freezes the controller
      - reference stopped 10 µs while locked: STATUS keeps ``locked``, APB never answers
      - high
@@ -86,28 +83,27 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        ``ref_lost``; APB on its own ``pclk``; full relock on return
      - logic bench: reference stopped 1 and 10 µs, restart at a random phase with a 100 ps
        runt
-     - not built
+     - open: watchdog on ``div`` built; injection off within 2.03-2.06 div periods, STATUS readable, relock 1.28-1.29 µs on the logic bench with synthetic parameters (commit 7f26caf); not yet with the committed parameters
    * - R9 bank budget ignores the ±20 % capacitor spread
      - bank sized to 2.0:1 reaches 3.40 GHz at ff with cap_scale 0.8
      - high
      - ratio budgeted per code; bank sized at ff with 0.8 and checked at ss with 1.2
      - blocks bench ``fmin_ghz`` (ff), ``fmax_ghz`` (ss), steps, overlap at each corner
-     - open: fmax 4.575 GHz at ss, fmin 3.542 GHz at ff (blocks bench, commit d730691); see L2
+     - met: the bank and fixed node capacitance are PMOS gate capacitance, whose corner spread cancels the devices' and the bias's: fmin 2.515 / 2.521 / 2.430 GHz, fmax 6.058 / 5.649 / 6.151 GHz at tt / ss / ff, largest step ≤ 7.15 %, overlap ≥ 62.7 % (blocks bench, commit be5a310)
    * - R10 loop start and e[k] measure the model's error
      - model's settled code 0.1 % off: e held at 5-13 ps through all 40 cycles
      - high
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: the zero-step run at tt gave |e| ≤ 0.68 ps (CI run at 3dc91b8, read from its raw
-       file); ss and ff not run
+     - open: zero-step |e| ≤ 0.983 ps at tt on this ring (commit c6255a4); 1.90 ps (tt) and 2.70 ps (ff) on the previous ring from the pre-roll's start stray (listed)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
      - loop bench measures only what the loop needs; larger steps where checked; budgets
        with the device count
      - every run prints transistors, time points and CPU; README records CI's wall time
-     - open: CI took 5161 s at 3dc91b8 (over the 60-minute aim)
+     - open: every run prints transistors, time points and CPU; the loop bench at tt took 2514 s of CPU (commit c6255a4), over the 40 core-minute budget on a loaded machine
    * - S1 start-up outside the window
      - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
        pulls it in; the detector then compares against the wrong edge
@@ -115,14 +111,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - keep ``win`` open from ``sync`` until injection has settled, then restart the divider
        on the settled edge; cold start run over a whole period of starting phases
      - model ``cold_start_us`` over ≥ 200 phases; logic bench cold start
-     - not built (sequencer, model)
+     - open: the sequencer keeps ``win`` open from ``sync`` while injection settles, then restarts the divider (``sib_seq``); the model's 200-phase cold start has no passing value yet (S2)
    * - S2 strobe calibration gets too few decisions
      - one skipped pulse in 32 over 64 cycles: two decisions, each barely better than a coin
      - high
      - at start-up skip every second pulse, no dither on the compared samples; lock only once
        the trim has converged to 0.8 ps, inside 3 µs
      - logic bench cold start; model cold start
-     - not built (``sib_strobecal``)
+     - open: built in ``sib_strobecal``; the model found that a pulse moves the crossing the detector sees by 6.6-9.7 ps, so skipped-pulse decisions cannot balance with the pulsed ones and the trim runs to a rail (model with the mirror, every corner); being reworked
    * - S3 count and captured phases disagree by one period
      - a p0 edge close to the reference edge: the gate and the capture decide differently,
        0.39 % at N = 16
@@ -137,26 +133,26 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - an injection that pulls both halves alike, or buffers that follow the pair's crossing;
        DJ budget ≤ 3.8 ps at ss
      - loop bench prints ``dj_pp_ps`` and names the worst edge at each corner
-     - open
+     - open: a narrow pulse (27 ps at tt) cut the injected edge's complement; DJ 4.51 ps at tt on this ring (commit c6255a4), 5.18 ps at ss on the previous ring (commit d238bf4); worst edge ck4 falling in every run
    * - L2 range misses at both ends
      - fmax 4.574 GHz at ss, fmin 3.541 GHz at ff
      - high
      - cut the corner spread (bias tracking the capacitors) or widen the bank to about 3:1
      - range rows at three corners (fmax ≥ 4.99 GHz at ss, fmin ≤ 3.10 GHz at ff) and at the
        crossings
-     - open
+     - met: see R9; the crossings cover 3.25-4.75 GHz with the 5 % margin everywhere (``doc/crossings.md``)
    * - L3 strobe trim at its low end
      - tt needs code 15 of 63; ss unknown
      - medium
      - re-centre the strobe's fixed delay: code 24-40 at tt, ≥ 8 from either end at ss, ff
      - loop bench prints ``strobe_code`` at each corner
-     - open
+     - met at tt: strobe code 31 (commit c6255a4); 28-30 at ss and ff on the previous ring (commit d238bf4); ss and ff on this ring come with the sign-off run
    * - L4 threshold found to ±2 ps
      - the sweep walks 2.1 ps a cycle: ±2 codes of strobe uncertainty
      - medium
      - finer walk near the threshold, or bisection
      - ``threshold_resolution_ps`` ≤ 0.5 at each corner
-     - open
+     - met at tt: threshold to 0.40 ps (commit c6255a4); 0.38-0.41 ps at ss and ff on the previous ring
    * - L5 benches tuned to tt
      - ring_inj at ff reads β = 0.015; finedac finds no operating point at ff; loop refuses
        ss and ff
@@ -164,7 +160,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - every bench finds its own operating point at the corner; block benches driven by real
        neighbours
      - ``blocks`` and ``loop`` exit 0 at tt, ss and ff
-     - open
+     - open: ``blocks`` and ``loop`` run at tt, ss and ff; ``benches/ring_inj.cir`` still uses an ideal current source and pulse, the divider and counter benches ideal clocks (listed)
    * - L6 loop bench does not fit CI at three corners
      - 35 min wall at tt; 12 ngspice processes on 8 cores pass 120 min
      - high
@@ -172,7 +168,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open
+     - open: lock and hold at 2.5 ps (e[k] within 0.27 ps of the 1.25 ps run, loop bench at tt, commit before d238bf4, recorded in ``doc/design.md``), DJ at 1.25 ps, band by bisection; the loop bench used 2514 s of CPU at tt on a loaded machine (budget 2400)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high
@@ -185,16 +181,16 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - measure the kick on transistors and budget it in hold and DJ
      - blocks bench prints the worst carry's phase kick at each corner
-     - open
+     - open: the blocks bench prints the worst carry kick, 1.68 / 1.85 / 1.31 ps at tt / ss / ff (commit be5a310); not yet in the hold and DJ budgets (listed)
    * - L9 injection pulls a late edge four times less
      - P_max 23.7 ps early, 5.6 ps late (ring alone, tt)
      - high
      - hand-off budget uses the late side
      - model hand-off at −0.14 % and at the count's worst residual: no slip, each corner
-     - not built (model)
+     - open: ``make model``'s hand-off check (codes frozen at the count's worst residual plus one LSB) found slips from starts more than about 40 ps late on the previous ring
    * - L10 house style and standing alone
      - long block headers, two document folders, README citing shared files
      - low
      - reasons beside devices; rationale in ``doc/design.md``; one ``doc/`` folder
      - none by script; read at the next review
-     - open
+     - open: SPICE blocks and benches keep no header block, reasons beside devices, rationale in ``doc/design.md``; one ``doc/`` folder; the README stands alone
