@@ -1,5 +1,5 @@
 Design review table
-==================
+===================
 
 Every finding of the three reviews: the plan's review (R1-R11), the project's second reading
 of the plan (S1-S3) and the review of the first loop (L1-L10). Each row gives the failing
