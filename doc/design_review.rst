@@ -43,7 +43,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - N = 19, β = 0.3: a 0.33 % count error drifts 13 ps a cycle against P_max ≈ 10 ps
      - high
      - fractional count (eight phases captured at the window's edges); hand-off budget
-       T_ref·|δ| ≤ ½·P_max(β_min); P(e) over the whole period; lock needs 64·N edges
+       T_ref·\|δ\| ≤ ½·P_max(β_min); P(e) over the whole period; lock needs 64·N edges
      - blocks bench P(e), P_max; model cold start and relock over ≥ 200 phases with the
        worst residual: zero slips
      - open: P(e) over the whole period is fitted on transistors by ``make model`` with the real pulse generator; the model's hand-off check found 42-49 slips of 448 starts from more than about 40 ps late on the previous ring (L9); cold start over 200 phases has no passing value yet (see S2)
@@ -61,7 +61,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
      - open: dither and gain scaling by the counted DAC gain are in the RTL; ``track_bw_mhz`` has no passing value yet (see S2)
    * - R6 edge held at the strobe threshold, not the zero-pull point
-     - ss, strobe offset 2 ps and one LSB of dither: |e| reaches 3.8 ps
+     - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high
      - strobe trim in ≈ 0.5 ps steps calibrated after lock (skipped pulses); DAC LSB ≤ 0.025 %
      - loop bench: zero-pull point and threshold on transistors set the strobe code, then
@@ -96,7 +96,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: zero-step |e| ≤ 0.983 ps at tt on this ring (commit c6255a4); 1.90 ps (tt) and 2.70 ps (ff) on the previous ring from the pre-roll's start stray (listed)
+     - open: zero-step \|e\| ≤ 0.983 ps at tt on this ring (commit c6255a4); 1.90 ps (tt) and 2.70 ps (ff) on the previous ring from the pre-roll's start stray (listed)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
