@@ -1,9 +1,9 @@
 """model/ctrl.py closed around the model's plant (synthetic parameters): what the sequencer must reach."""
 
 import sys
+from pathlib import Path
 
 import pytest
-from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
