@@ -213,3 +213,45 @@ with its row in `signoff/pending`). Newest last within each block.
   before the fourth block, the trim set to the mean of the last two blocks: a trim 3 codes
   off on 2 of 60 seeds and a hold of 3.17 ps after the return on 1 (the default seed, a
   kept trim 2 codes off), for 32 cycles more of cold start (485 against 453 cycles).
+
+## Range over corners
+
+- **The range missed at both ends** (fmax 4.575 GHz at ss, fmin 3.542 GHz at ff). Cause: the
+  bias current (−14 %/+21 % at ss/ff) and the ideal ±20 % capacitors spread in the same
+  direction, so the ring spread 1.7-1.9:1 at a code. Eight MOS-only bias variants were all
+  −14 % or worse at ss. Fix: the ring's fixed and bank capacitance is PMOS gate capacitance,
+  whose corner spread (−21 %/+32 %) runs the other way: fmin 2.43-2.52 GHz, fmax 5.65-6.15 GHz
+  over tt, ss, ff (blocks bench, commit be5a310). Cost: injection now pulls less (beta 0.287 at
+  tt with the same switch, listed as review-L1-beta).
+- **The fine DAC bench had no operating point at ff.** Cause: the self-biased loops do not
+  converge from a zero start. Fix: one DC sweep by continuation with start guesses. Still open
+  with R and C at 1.2 (listed).
+- **DAC step levels read up to 14 LSB wrong.** Cause: a run started from the operating point
+  drifts with a time constant near 4 ns. Fix: 22 ns of settling, and the carry kick measured
+  as a run with the carry against an identical run without it.
+- **The mismatch copies put delvtrand on blank lines.** Cause: `"" in "Nn"` is true in Python.
+  Fix: the device test checks the first character of a non-empty line.
+- **The injection bench's band scan failed at ff** with "measure out of interval". Cause: its
+  ideal 2.3 mA current source does not follow the corner, so the low bands ran too slowly for
+  four crossings in 1.3 ns. Fix: three crossings in 2 ns.
+
+## Model
+
+- **The pulse moves the crossing itself.** The p0/p4 crossing nearest the reference at a pulse
+  comes 6.6-9.7 ps earlier than the ring's settled phase; the loop bench's e[k] and the
+  detector both see it. Without it the model missed the transistor step by 22 % at tt. Fix:
+  the model carries the measured seen crossing beside P(e) (1.2 % on the previous ring).
+- **The skipped-pulse strobe calibration cannot converge on that plant.** Cause: a skipped
+  pulse shows the free-running crossing, a pulsed one the crossing shifted by c(0) ≈ −8 ps, and
+  the calibration balanced the two at one threshold: the trim ran to code 0 and every model
+  start ended in cal_fail. Open: a drift-nulling rule (the first pulsed decision after a skip
+  against the ordinary pulsed ones) moved the trim the right way in the model but broke the
+  behavioural bench's cases and did not yet converge fast enough; it is not on main
+  (cold_start, relock, tracking_bandwidth and logic_bench stay listed).
+- **A slow walk stalled.** A walk of 1/16 period a step stalls where the pull equals the step.
+  Fix: 1/8 period a step, a gap check, and a smoothed Fourier fit.
+- **The fine threshold walk missed the threshold at ss.** Cause: the reference edge's own kick
+  (about 0.24 ps) halved its 0.5 ps step. Fix: the walk spans the coarse bracket with the kick
+  added to its step.
+- **The model's band curves must come from the blocks bench's own run**, or the fresh-fit
+  check compares unlike runs. Fix: both take the band bench `benches/ring_band.cir`.
