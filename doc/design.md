@@ -388,3 +388,58 @@ for d_cosim. Registers: `doc/registers.md`.
   (three jobs; the machine shared). ss: 2164 s CPU, 1400 s wall with two jobs; ff: 2308 s CPU,
   1769 s wall with one job (two in the last phase); tt with the 1.25 ps comparison run: 3751 s
   CPU, 1977 s wall; tt with one job (two in the last phase): 2447 s CPU, 1769 s wall.
+
+## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
+
+The ring's frequency goes as I/(C·vring). The bias current spreads −14 %/+21 % at ss/ff
+(d = 512), and with ideal ±20 % capacitors spreading the same way the ring spread
+1.7-1.9:1 at a code, so neither end of 3.25-4.75 GHz was covered everywhere. Of the two
+remedies the plan allowed:
+
+- a 3:1 bank was rejected: a 4-bit graded bank would reach about 10 % steps at ss, over the
+  9 % the DAC span is sized for;
+- a switched-capacitor bias clocked by the reference was rejected: it has no DC operating
+  point, puts reference-rate ripple on vring (about 6 ps of phase per 1 % of current), stops
+  the ring when the reference is lost and needs a new port.
+
+Chosen instead: the ring's fixed node capacitance and its bank elements are PMOS gate
+capacitance (pmos_slvt nfin=4 l=42n, source, drain and bulk on vdd, inverted over the node's
+0..vring swing, 0.42 fF a unit at tt). The kit's gate capacitance moves −21 % at ss and +32 % at
+ff, against the devices' and the bias's speed, so the spread at a code falls to 0.97-1.09.
+Costs: 40 more transistors in the top (530), vdd couples into the ring's nodes through these
+capacitors, and the design relies on the models' gate-capacitance spread (checked at the
+crossings, `doc/crossings.md`). The bank's weights stay graded 1 : 2.06 : 4.26 : 8.79 so
+that each bit's worst step is about 6 % of the node.
+
+## Phase-domain model (`model/`)
+
+Per reference cycle the plant tracks the ring edge against the reference plus the zero-pull
+point: e[k+1] = e[k] − P(e[k]) − T_ref·(f_k − N·f_ref)/f_k, with f_k from the measured band
+curves and DAC gain, P the injection's phase response over the whole period and, beside it,
+the measured shift of the crossing that the detector and e[k] see at a pulse (6.6-9.7 ps).
+`make model` measures both by walking reference edges across the ring period in the analog
+top with `sync` held high (every edge injects) and once with injection off, 5 ring periods
+apart; P(e) is the shift with injection less the mean shift of a reference edge without it.
+The counter's q, f, g follow `sib_counter`'s encoding; the divider's window, the detector's
+threshold table over the strobe code, seeded decision noise, bias settling and a temperature
+ramp complete it. `model/ctrl.py` is the controller's cycle-exact mirror (checked against the
+RTL every cycle by the logic bench). The parameters are committed per corner with the command
+and commits that made them; the blocks bench fits the band curves and an injection check again
+and fails beyond `model/fit.py`'s tolerances (band frequencies 0.5 %, beta 10 %, strobe step
+10 %, bias settling 25 %). The loop bench's `step_err_pct` starts the model from the
+transistor e at the step and gives it the ring's frequency cycle by cycle from the run's DAC
+codes.
+
+## Hold and DJ budgets as measured
+
+| item | hold (ps) | DJ at ss (ps pp) | source |
+|---|---|---|---|
+| strobe offset after calibration (threshold to 0.4 ps, 0.48 ps a code) | 0.5 | 0.3 | loop bench, threshold_resolution_ps |
+| half-LSB drift over beta (184 ppm a code, beta 0.29 at tt) | 1.3 | | loop bench |
+| DAC major carry (511/512) | 1.9 | 1.9 | blocks bench, carry_kick_ps (worst, ss) |
+| dither ripple and injection shape | 0.7 | 2.6 | loop bench, DJ of the in-lock run |
+| sum | 4.4 (worst case, not yet met by margin: the carry is rare) | 4.8 | |
+
+The carry kick only comes when tracking crosses d = 511/512; with the 4 GHz codes at 608-621
+(tt), 439 (ff) and the ss code near the top of its band it is not crossed in the loop runs,
+but it is budgeted (design review L8).
