@@ -440,6 +440,6 @@ codes.
 | dither ripple and injection shape | 0.7 | 2.6 | loop bench, DJ of the in-lock run |
 | sum | 4.4 (worst case, not yet met by margin: the carry is rare) | 4.8 | |
 
-The carry kick only comes when tracking crosses d = 511/512; with the 4 GHz codes at 608-621
-(tt), 439 (ff) and the ss code near the top of its band it is not crossed in the loop runs,
-but it is budgeted (design review L8).
+The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
+sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
+do not cross it, but it is budgeted (design review L8).
