@@ -425,7 +425,7 @@ def params_from(meas, command, note_text=None):
         "circuits_commit": meas.get("circuits_commit", circuits_commit()),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "runs": ("analog top sib_ilcm on transistors at this corner: settled band 8 d=512 (40 ns); every "
-                 "band at d=0 and 1023 (8 ns from it); a settled run at the 4 GHz code (24 ns); reference "
+                 "band at d=0 and 1023 from the band bench benches/ring_band.cir; a settled run at the 4 GHz code (24 ns); reference "
                  "edges walked across the ring period with sync high, injection on and off; strobe delay "
                  "of sib_pulsegen alone at codes 0, 16, 32, 48, 63; benches/bias.cir"),
         "corner": meas["corner"],
