@@ -24,9 +24,8 @@ def default_ctrl(ratio):
     """The controller mirror (model/ctrl.py) started at a ratio: CTRL enable, start, auto-relock."""
     from model import ctrl as ctrl_mod   # noqa: PLC0415 (the mirror lands from the logic bench)
     from model import regs as regs_mod   # noqa: PLC0415
-    start = getattr(regs_mod, "start_regs", None)
-    writes = start(ratio) if start else {"RATIO": ratio, "CTRL": {"enable": 1, "start": 1, "auto_relock": 1}}
-    return ctrl_mod.Ctrl(writes)
+    ctl = regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1)
+    return ctrl_mod.Ctrl({"RATIO": ratio, "CTRL": ctl})
 
 
 def slips(e_s, period, start):
@@ -47,6 +46,15 @@ def lock_time(tr, t_ref):
 
 def first_pulse(tr):
     p = np.nonzero(np.asarray(tr["pulse"]))[0]
+    return int(p[0]) if p.size else None
+
+
+def handoff(tr):
+    """The first pulse after the divider's last restart (sync): slips count from there."""
+    s = np.nonzero(np.asarray(tr["sync"]))[0]
+    p = np.nonzero(np.asarray(tr["pulse"]))[0]
+    if s.size:
+        p = p[p >= s[-1]]
     return int(p[0]) if p.size else None
 
 
@@ -71,7 +79,7 @@ def cold_start(params, make_ctrl=default_ctrl, ratios=RATIOS, phases=PHASES, see
             pl = Plant(params, seed=seed + i, phase0=ph, sigma_e=sigma_e)
             tr = loop.run(make_ctrl(n), pl, max_cycles, until=locked_for(HOLD_CHECK))
             t = lock_time(tr, t_ref)
-            k0 = first_pulse(tr)
+            k0 = handoff(tr)
             ns = slips(tr["e_s"], 1.0 / max(tr["f_hz"][-1], 1.0), k0 if k0 is not None else len(tr["e_s"]))
             total_slips += ns
             if t is None or ns:
@@ -88,9 +96,17 @@ def cold_start_us(params, **kw):
     return math.inf if r["failures"] else r["worst_s"] * 1e6
 
 
+def ratio_change(ctrl, ratio):
+    """The driver's ratio change: RATIO, then CTRL with start (the mirror's registers)."""
+    from model import regs as regs_mod   # noqa: PLC0415
+    ctrl.write("RATIO", ratio)
+    ctrl.write("CTRL", regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1))
+
+
 def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,
-           write=lambda c, name, v: c.write(name, v)):
-    """Lock at RELOCK_FROM, write RATIO = RELOCK_TO, time to lock again (worst over phases)."""
+           write=lambda c, name, v: ratio_change(c, v)):
+    """Lock at RELOCK_FROM, change the ratio to RELOCK_TO, time from the writes to lock again
+    (worst over phases)."""
     t_ref = 1.0 / params["f_ref_hz"]
     t_ring = 1.0 / params["fit_f_hz"]
     worst, bad = 0.0, []
@@ -108,7 +124,8 @@ def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,
             bad.append((i, "lock never fell after the ratio change"))
             continue
         t = lock_time(tr2, t_ref)
-        ns = slips(tr2["e_s"], 1.0 / max(tr2["f_hz"][-1], 1.0), first_pulse(tr2) or 0)
+        k0 = handoff(tr2)
+        ns = slips(tr2["e_s"], 1.0 / max(tr2["f_hz"][-1], 1.0), k0 if k0 is not None else len(tr2["e_s"]))
         if t is None or ns:
             bad.append((i, "no relock" if t is None else f"{ns} slips"))
             continue
@@ -196,13 +213,48 @@ def track_bw_mhz_of(bws):
 
 # ---------------------------------------------------------------- the phase step
 
-def step_err_pct(params, e_tran, band, dac, n, k0=0):
+def step_err_pct(params, e_tran, band, dac, n, k0=0, zp_tran=None):
     """max_k |e_model - e_tran| / |e_tran[0]|, the model started from the transistor's e at the
-    step (e_tran[k0]), codes held, injection every cycle."""
+    step (e_tran[k0]), codes held, injection every cycle. e_tran: the crossings nearest
+    ref_k + zp_tran (the loop bench's e[k]); zp_tran None: the model's own zero_pull_s."""
     et = np.asarray(e_tran[k0:], float)
+    if zp_tran is not None:
+        et = et + (zp_tran - params["zero_pull_s"])        # the same crossings against the model's zp
     pl = Plant(params, seed=1, sigma_e=0.0)
     em = pl.free_settle(et[0], band, dac, n, len(et) - 1)
     return float(np.max(np.abs(em - et)) / abs(et[0]) * 100), em, et
 
 
 __all__ = ["cold_start_us", "relock_us", "track_bw_mhz", "step_err_pct", "wrap"]
+
+
+# ---------------------------------------------------------------- hand-off (R3, L9)
+
+def handoff_slips(params, ratios=RATIOS, phases=32, cycles=200):
+    """Codes frozen at the count's worst residual (1/(128 N)) plus one DAC LSB, both signs,
+    injection every cycle from phases across the middle half of the period (|e| <= T/4): slips,
+    and the least margin P_max - drift of the side the drift pushes against (seconds)."""
+    pl = Plant(params, sigma_e=0.0)
+    t_ref = pl.t_ref
+    lsb = max(pl.dac_gain(b) / pl.band_freq(b, 512) for b in range(16))
+    total, margin = 0, math.inf
+    for n in ratios:
+        f0 = n / t_ref
+        T = 1.0 / f0
+        grid = np.linspace(-T / 2, T / 2, 721)
+        pv = np.array([pl.pull(x, f0) for x in grid])
+        for sign in (-1, 1):
+            d = sign * (1.0 / (128 * n) + lsb)
+            f = f0 * (1 + d)
+            drift = t_ref * (f - f0) / f
+            margin = min(margin, (pv.max() if drift < 0 else -pv.min()) - abs(drift))
+            for i in range(phases):
+                e = (i / (phases - 1) - 0.5) * T / 2
+                prev = e
+                for _ in range(cycles):
+                    e = wrap(e - pl.pull(e, f) - drift, 1.0 / f)
+                    if abs(e - prev) > T / 2:
+                        total += 1
+                        break
+                    prev = e
+    return {"slips": total, "margin_s": margin}

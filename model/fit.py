@@ -28,6 +28,7 @@ from model import figures  # noqa: E402
 N_FIT = 16                 # the ratio of the fit: 4 GHz
 BAND_RUN = dict(tstop=8e-9, window=3e-9, tmax=2e-12)   # the blocks bench's band runs
 SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=2e-12)
+SETTLE2_NS = 16            # the second settled run, from the first's end at the corrected code
 TMAX = 2e-12               # walk and step runs: the settled code's own step (a code holds at its step)
 WALK_GAP = 5               # ring periods between walk edges
 WALK_ON = (48, 1.0 / 8)    # edges, walk a step (ring periods): must beat the late side's pull
@@ -39,7 +40,7 @@ BETA_EDGES = 10           # injection settling from 15 ps early at band 8, d = 5
 STEP_PRE = 4               # step run: cycles of injection before the step
 STEP_AFTER = 10            # cycles watched after the step
 STROBE_CODES = (0, 16, 32, 48, 63)
-THR_FINE = (21, 0.5)       # the detector's threshold again: edges, ps a step, around the coarse one
+THR_FINE = (0, 0.5)        # the detector's threshold again, 0.5 ps a step across the coarse bracket
 TEMP_COEFF = -0.0008       # ring frequency per degree C: design review R7's estimate, not measured here
 
 # Tolerances of the blocks bench's fresh fit against the committed parameters (one place)
@@ -48,6 +49,13 @@ TOL = {"band_hz_rel": 0.005, "beta_rel": 0.10, "strobe_step_rel": 0.10, "bias_se
 
 def note(text):
     print(f"# {text}", flush=True)
+
+
+def circuits_commit():
+    """The last commit that changed the circuits."""
+    out = subprocess.run(["git", "log", "-1", "--format=%h", "--", "spice"],
+                         cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return out or "unknown"
 
 
 def git_commit():
@@ -113,7 +121,9 @@ def walk(sc, name, edges, inj_en):
 def walk_shifts(w, edges, t_ring, x_c):
     """Per reference edge: x (the free-running edge nearest ref + x_c, against the reference,
     from the settled crossings before it) and the phase shift it caused (s, positive earlier),
-    from the settled crossings between edges on a common period; NaN where a gap had none."""
+    from the settled crossings between edges on a common period; NaN where a gap had none.
+    Also the crossing itself as a waveform shows it (nearest the free-running one), against the
+    reference: a pulse moves it before the ring's phase has taken the shift."""
     t = w["time"]
     tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
     edges = np.asarray(edges)
@@ -131,18 +141,20 @@ def walk_shifts(w, edges, t_ring, x_c):
     g0 = tc[(tc > edges[0] - 6 * t_ring) & (tc < lo0 + 2 * t_ring)]
     off0 = float(np.mean(g0 - np.round((g0 - g0[0]) / period) * period))
     prev = [off0] + off[:-1]
-    x, s = [], []
+    x, s, obs = [], [], []
     for j, tr in enumerate(edges):
         a, b = prev[j], off[j]
         if np.isnan(a) or np.isnan(b):
             x.append(np.nan)
             s.append(np.nan)
+            obs.append(np.nan)
             continue
         n = np.round((tr + x_c - a) / period)
         x.append(a + n * period - tr)
         dd = (a - b) / period
         s.append((dd - np.round(dd)) * period)
-    return np.array(x), np.array(s), period
+        obs.append(tc[np.argmin(np.abs(tc - (tr + x[-1])))] - tr)
+    return np.array(x), np.array(s), period, np.array(obs)
 
 
 def beta_check(base, x_c):
@@ -151,7 +163,7 @@ def beta_check(base, x_c):
     t_ring = 1.0 / base["f"]
     edges = walk_edges(t_ring, x_c - 15e-12, BETA_EDGES, 0.0)
     w, info = walk({"band": 8, "dac": 512, "snap": base["snap"]}, "model_beta", edges, 1)
-    x, _, _ = walk_shifts(w, edges, t_ring, x_c)
+    x, _, _, _ = walk_shifts(w, edges, t_ring, x_c)
     beta, x_ss = measure.fit_first_order(x)
     return float(beta), float(x_ss), info
 
@@ -247,11 +259,18 @@ def settled_code(lo, hi, base):
     d = int(round((target - lo[band]) / slope))
     a = sb.osc(band, d, state=base["snap"], tag="_model_settle", full=True, **SETTLE_RUN)
     note(f"band {band} d={d}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+    k = a["f"] / (lo[band] + slope * d)
+    d2 = int(min(1023, max(0, round((target / k - lo[band]) / slope))))
+    if d2 != d:                # the short runs' curve, scaled onto the settled point: one more step
+        a = sb.osc(band, d2, state=a["snap"], tag="_model_settle2", full=True,
+                   **dict(SETTLE_RUN, tstop=SETTLE2_NS * 1e-9))
+        note(f"band {band} d={d2}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
+        d = d2
     return {"band": band, "dac": d, "f": a["f"], "f_before": a["f_before"], "snap": a["snap"],
             "f_short": lo[band] + slope * d}
 
 
-def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
+def fit_walk(x_on, s_on, x_off, s_off, period, x_c, obs=None):
     """P(e) over the whole period: the shift with injection less the mean shift of a reference
     edge without it (the free-running frequency is measured with the reference running, so it
     already holds that mean)."""
@@ -275,7 +294,13 @@ def fit_walk(x_on, s_on, x_off, s_off, period, x_c):
     e = period * (np.arange(64) / 64 - 0.5)
     pe = fourier_eval(c_on, zp + e, period) - mean_off
     res = np.asarray(s_on) - fourier_eval(c_on, x_on, period)
-    return {"zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off), "gap": gap / period,
+    if obs is not None:
+        # the crossing seen at the pulse against the free-running one, as a function of e
+        c_obs = fourier_fit(x_on, np.asarray(obs) - np.asarray(x_on), period)
+        cv = fourier_eval(c_obs, zp + e, period)
+    else:
+        cv = np.zeros_like(e)
+    return {"c": cv, "zp": zp, "beta": beta, "e": e, "p": pe, "mean_off": float(mean_off), "gap": gap / period,
             "rms_resid": float(np.sqrt(np.mean(res ** 2)))}
 
 
@@ -283,6 +308,7 @@ def measure_corner(corner, with_step=True):
     os.environ["SIGNOFF_CORNER"] = corner
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    commit, circuits = git_commit(), circuits_commit()      # the code and circuits the runs use
     note(f"model fit at {corner}, vdd = {sb.vdd()} V")
     sb.seed_op()
     base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
@@ -301,32 +327,40 @@ def measure_corner(corner, with_step=True):
     off_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_OFF[0], WALK_OFF[1])
     (w_on, i_on), (w_off, i_off) = sb.pmap(lambda a: walk(sc, *a),
                                            [("model_walk_on", on_edges, 1), ("model_walk_off", off_edges, 0)])
-    x_on, s_on, per_on = walk_shifts(w_on, on_edges, t_ring, x_c)
-    x_off, s_off, per_off = walk_shifts(w_off, off_edges, t_ring, x_c)
+    x_on, s_on, per_on, o_on = walk_shifts(w_on, on_edges, t_ring, x_c)
+    x_off, s_off, per_off, _ = walk_shifts(w_off, off_edges, t_ring, x_c)
     early = decisions(w_off, off_edges)
     ok = ~np.isnan(x_off)
     x_off, s_off, early = x_off[ok], s_off[ok], early[ok]
     ok = ~np.isnan(x_on)
-    x_on, s_on = x_on[ok], s_on[ok]
+    x_on, s_on, o_on = x_on[ok], s_on[ok], o_on[ok]
     note(f"walk: {len(x_on)} edges with injection, {len(x_off)} without; period {per_on*1e12:.2f} / "
          f"{per_off*1e12:.2f} ps")
-    fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c)
-    thr_c, _ = threshold(x_off, early, x_c, per_on)
-    note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}, coarse threshold {thr_c*1e12:.2f} ps")
-    fine_edges = walk_edges(t_ring, thr_c - THR_FINE[0] * THR_FINE[1] * 1e-12 / 2, THR_FINE[0],
-                            THR_FINE[1] * 1e-12 / t_ring)
+    try:                       # a failed fit still keeps the runs (main saves them; --refit)
+        fitw = fit_walk(x_on, s_on, x_off, s_off, per_on, x_c, o_on)
+        note(f"zero-pull {fitw['zp']*1e12:.2f} ps, beta {fitw['beta']:.3f}")
+    except BenchError as exc:
+        note(f"FAILED: {exc}")
+        fitw = {"zp": x_c, "failed": str(exc)}
+    try:
+        thr_c, _ = threshold(x_off, early, x_c, per_on)
+        note(f"coarse threshold {thr_c*1e12:.2f} ps")
+    except BenchError as exc:
+        note(f"FAILED: {exc}")
+        thr_c = x_c
+    fine_edges = fine_edges_for(x_off, early, thr_c, t_ring, WALK_OFF[1])
     jobs = [lambda: walk(sc, "model_thr_fine", fine_edges, 0)]
     if with_step:
         jobs.append(lambda: step_run(sc, fitw["zp"], t_ring))
     outs = sb.pmap(lambda j: j(), jobs)
     w_thr, _ = outs[0]
-    x_thr, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
+    x_thr, _, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
     early_thr = decisions(w_thr, fine_edges)
     ok = ~np.isnan(x_thr)
     x_thr, early_thr = x_thr[ok], early_thr[ok]
     meas = {"corner": corner, "lo": lo, "hi": hi, "base_f": base["f"], "sc": sc,
             "strobe_codes": list(STROBE_CODES), "strobe_delays": sdel, "x_c": x_c,
-            "walk_on": (x_on.tolist(), s_on.tolist()), "walk_off": (x_off.tolist(), s_off.tolist()),
+            "walk_on": (x_on.tolist(), s_on.tolist()), "walk_obs": o_on.tolist(), "walk_off": (x_off.tolist(), s_off.tolist()),
             "early_off": early.tolist(), "period_walk": per_on,
             "thr_fine": (x_thr.tolist(), early_thr.tolist()),
             "bias_settle": bias_settle(), "beta_check": bchk, "beta_check_xc": x_c, "fit": fitw}
@@ -335,6 +369,8 @@ def measure_corner(corner, with_step=True):
         meas["step_e"] = e.tolist()
         meas["step_pulses"] = npulse
     meas["wall_s"] = time.time() - t0
+    meas["commit"] = commit
+    meas["circuits_commit"] = circuits
     meas["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - c0
     return meas
 
@@ -347,30 +383,47 @@ def decisions(w, edges):
 
 def threshold(x_off, early, x_c, period):
     """The detector's threshold: x where decisions go from early (edge before it) to late,
-    nearest the pulse's centre; halfway between the two walk points around it."""
+    nearest the pulse's centre; halfway between the two walk points around it, whose distance
+    is the resolution."""
     xs = np.asarray(x_off)
     ea = np.asarray(early)
     order = np.argsort(xs)
     xs, ea = xs[order], ea[order]
-    cands = [(xs[i] + xs[i + 1]) / 2 for i in range(len(xs) - 1) if ea[i] == 1 and ea[i + 1] == 0]
+    cands = [(xs[i], xs[i + 1]) for i in range(len(xs) - 1) if ea[i] == 1 and ea[i + 1] == 0]
     if not cands:
         raise BenchError("the detector's decisions never change from early to late across the walk")
-    thr = min(cands, key=lambda v: abs(v - x_c))
-    res = float(np.max(np.diff(xs))) if len(xs) > 1 else period
-    return float(thr), res
+    a, b = min(cands, key=lambda v: abs((v[0] + v[1]) / 2 - x_c))
+    return float((a + b) / 2), float(b - a)
 
 
-def params_from(meas, command):
+def fine_edges_for(x_off, early, thr_c, t_ring, step_walk):
+    """Edges of the fine threshold walk: from the last early point before the coarse threshold
+    to the first late one after it, THR_FINE[1] ps a step; the reference edge's own kick on the
+    ring (the coarse walk's spacing short of its step) is added to the step."""
+    xs = np.sort(np.asarray(x_off))
+    kick = step_walk * t_ring - float(np.median(np.diff(xs)))
+    lo = max([v for v in xs if v < thr_c], default=thr_c - 4e-12) - 1e-12
+    hi = min([v for v in xs if v > thr_c], default=thr_c + 4e-12) + 1e-12
+    step = THR_FINE[1] * 1e-12
+    n = int(math.ceil((hi - lo) / step)) + 1
+    return walk_edges(t_ring, lo, n, (step + kick) / t_ring)
+
+
+def params_from(meas, command, note_text=None):
     fit = meas["fit"]
     sc = meas["sc"]
     k = sc["f"] / sc["f_short"]                 # settled against short-run frequency at the code
     thr, thr_res = threshold(meas["walk_off"][0], meas["early_off"], meas["x_c"], meas["period_walk"])
-    if "thr_fine" in meas:
-        thr, thr_res = threshold(*meas["thr_fine"], thr, meas["period_walk"])
+    if "thr_fine" in meas:     # the fine walk's points with the coarse ones
+        thr, thr_res = threshold(list(meas["walk_off"][0]) + list(meas["thr_fine"][0]),
+                                 list(meas["early_off"]) + list(meas["thr_fine"][1]), thr,
+                                 meas["period_walk"])
     return {
         "generated": "model/fit.py: do not edit by hand",
         "command": command,
         "commit": git_commit(),
+        "runs_commit": meas.get("commit", "not recorded"),
+        "circuits_commit": meas.get("circuits_commit", circuits_commit()),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "runs": ("analog top sib_ilcm on transistors at this corner: settled band 8 d=512 (40 ns); every "
                  "band at d=0 and 1023 (8 ns from it); a settled run at the 4 GHz code (24 ns); reference "
@@ -384,6 +437,7 @@ def params_from(meas, command):
         "fit_band": sc["band"], "fit_dac": sc["dac"], "fit_f_hz": sc["f"],
         "p_period_s": meas["period_walk"],
         "p_e_s": [float(v) for v in fit["e"]], "p_s": [float(v) for v in fit["p"]],
+        "c_s": [float(v) for v in fit["c"]],
         "zero_pull_s": fit["zp"], "beta": fit["beta"],
         "p_max_early_s": float(-min(fit["p"])), "p_max_late_s": float(max(fit["p"])),
         "p_fit_rms_s": fit["rms_resid"], "p_ref_mean_off_s": fit["mean_off"],
@@ -394,6 +448,7 @@ def params_from(meas, command):
         "beta_check": meas["beta_check"], "beta_check_xc_s": meas["beta_check_xc"],
         "temp_coeff_per_c": TEMP_COEFF,
         "tolerances": TOL,
+        **({"note": note_text} if note_text else {}),
     }
 
 
@@ -408,6 +463,7 @@ def to_json(x):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    ap.add_argument("--note", help="a note kept in the parameter file")
     ap.add_argument("--refit", action="store_true",
                     help="fit again from build/model_meas_<corner>.json (the last runs) without simulating")
     a = ap.parse_args()
@@ -417,12 +473,16 @@ def main():
             saved = ROOT / "build" / f"model_meas_{c}.json"
             if a.refit:
                 meas = json.loads(saved.read_text())
-                meas["fit"] = fit_walk(*meas["walk_on"], *meas["walk_off"], meas["period_walk"], meas["x_c"])
+                meas["fit"] = fit_walk(*meas["walk_on"], *meas["walk_off"], meas["period_walk"], meas["x_c"],
+                                       meas.get("walk_obs"))
             else:
                 meas = measure_corner(c)
                 saved.parent.mkdir(parents=True, exist_ok=True)
                 saved.write_text(json.dumps(meas, indent=1, default=to_json))
-            p = params_from(meas, f"make model CORNER={c}")
+            cmd = f"python3 model/fit.py {c} --refit" if a.refit else f"make model CORNER={c}"
+            if "failed" in meas["fit"]:
+                raise BenchError(meas["fit"]["failed"])
+            p = params_from(meas, cmd, a.note)
             dst = ROOT / "model" / "params" / f"{c}.json"
             dst.parent.mkdir(parents=True, exist_ok=True)
             dst.write_text(json.dumps(p, indent=1) + "\n")
@@ -436,6 +496,9 @@ def main():
             note("e_tran (ps): " + " ".join(f"{v*1e12:.2f}" for v in et))
             note("e_model (ps): " + " ".join(f"{v*1e12:.2f}" for v in em))
             print(f"step_err_pct = {err:.2f}")
+            ho = figures.handoff_slips(p)
+            print(f"handoff_slips = {ho['slips']}")
+            print(f"handoff_margin_ps = {ho['margin_s']*1e12:.2f}")
             print(f"model_fit_wall_s = {meas['wall_s']:.0f}")
             print(f"model_fit_cpu_s = {meas.get('cpu_s', float('nan')):.0f}")
         except (BenchError, ValueError, OSError) as exc:
