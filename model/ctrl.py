@@ -243,7 +243,7 @@ class BandSearch:
 class StrobeCal:
     """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
 
-    BLK, BAL, BLKMAX, VOTE, MINBLK = 16, 3, 8, 4, 4
+    BLK, BAL, BLKMAX, VOTE, MINBLK = 16, 4, 8, 4, 3
 
     def __init__(self):
         self.reset()
@@ -254,7 +254,8 @@ class StrobeCal:
         self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
         self.tmean_prev = 0
         self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
-        self.dec_cmp, self.trim, self.converged, self.timeout = 0, 32, 0, 0
+        self.dec_cmp, self.dec_skip, self.trim, self.converged, self.timeout = 0, 0, 32, 0, 0
+        self.early_ord = 0
 
     @staticmethod
     def lfsr_next(x):
@@ -263,11 +264,11 @@ class StrobeCal:
 
     def posedge(self, load, preset, cal, bg, dith_on, early_n):
         s4 = lambda v: ((v + 8) & 15) - 8  # noqa: E731  4-bit signed
-        vote_nx = s4(self.vote - 1 if early_n else self.vote + 1)
+        vote_nx = s4(self.vote + 1 if early_n else self.vote - 1)
         skip_nx = cmp_nx = 0
         if cal:
-            skip_nx = 1 - self.ph
-            cmp_nx = self.ph & self.started
+            skip_nx = int(self.ph == 0)
+            cmp_nx = int(self.ph == 1 and self.started)
         elif bg:
             skip_nx = int(self.n32 == 31)
             cmp_nx = int(self.n32 == 0 and self.started)
@@ -279,7 +280,8 @@ class StrobeCal:
         blk_end = self.dec_cmp and cal and self.nblk == self.BLK - 1
         tsum_nx = (self.tsum + self.trim) & 0x3FF
         tsum_mean = (((tsum_nx + self.BLK // 2) & 0x3FF) // self.BLK) & 63
-        # balanced: the compared decisions (the trim's) and the others (the integrator's)
+        # balanced: the compared decisions (after a skip) and the ordinary pulsed ones (the
+        # integrator's)
         ne_c = self.nearly + early_n
         twice_i = self.nei << 1
         bal = int(self.BLK // 2 - self.BAL <= ne_c <= self.BLK // 2 + self.BAL
@@ -288,7 +290,7 @@ class StrobeCal:
         tmean_two = tsum_mean + self.tmean_prev
         conv_nx = int(blk_end and bal and self.bal_prev and self.blocks >= self.MINBLK - 1)
 
-        nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp,
+        nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,
               "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
         if dith_on and not cmp_nx:
             nx["dsign"] = 1 - self.dsign
@@ -296,8 +298,8 @@ class StrobeCal:
                 nx["lfsr"] = self.lfsr_next(self.lfsr)
                 nx["mag"] = 3 if (self.lfsr & 7) == 7 else self.lfsr & 7
         if cal:
-            nx["ph"] = 1 - self.ph
-            if not self.ph:
+            nx["ph"] = (self.ph + 1) & 3
+            if self.ph == 0:
                 nx["started"] = 1
         elif bg:
             nx["n32"] = (self.n32 + 1) & 31
@@ -310,7 +312,10 @@ class StrobeCal:
         elif self.dec_cmp and cal and conv_nx and not self.converged:
             nx["trim"] = ((tmean_two + 1) >> 1) & 63  # two blocks' mean
         elif self.dec_cmp and cal and not self.converged:
-            nx["trim"] = max(self.trim - 1, 0) if early_n else min(self.trim + 1, 63)
+            if early_n and not self.early_ord:
+                nx["trim"] = min(self.trim + 1, 63)                  # strobe later
+            elif self.early_ord and not early_n:
+                nx["trim"] = max(self.trim - 1, 0)                   # strobe earlier
         elif self.dec_cmp and bg:
             if vote_nx == -self.VOTE:
                 nx.update(vote=0, trim=max(self.trim - 1, 0))
@@ -334,8 +339,10 @@ class StrobeCal:
             else:
                 nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31,
                           tsum=tsum_nx)
-        elif self.ni != 0x3F:
+        elif not self.dec_skip and self.ni != 0x3F:
             nx.update(ni=self.ni + 1, nei=(self.nei + early_n) & 0x3F)
+        if not (self.dec_cmp or self.dec_skip):
+            nx["early_ord"] = early_n
         self.__dict__.update(nx)
 
 
@@ -609,7 +616,7 @@ class Ctrl:
     """sib_ctrl: the controller, one reference cycle a call (the contract's mirror)."""
 
     PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "start_req": 0,
-                  "ratio": 16, "band": 8, "dac": 512, "strobe": 32, "gain": 12,
+                  "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 12,
                   "gainpre": 256, "gear": 32, "sync": 8, "settle": 8}
     OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
                  "strobe": 32, "dac": 512}
@@ -676,7 +683,7 @@ class Ctrl:
         if self.rst_ref_n:
             seq, cnt, bs, sc, trk, ld = self.seq, self.cnt, self.bs, self.sc, self.trk, self.ld
             r = self.r()
-            so = seq.outputs(r, sc.dec_cmp)
+            so = seq.outputs(r, sc.dec_cmp | sc.dec_skip)
             step = trk.step(so["gear"], seq.gainpre_k, seq.gain_k, seq.scale_k)
             trk_rail = trk.rail_lo | trk.rail_hi
             bs.comb(seq.ratio_k, cnt.busy)

@@ -24,7 +24,7 @@ REGS = {
                         "band_now":    (8, 4, 8, "ro")}),
     "DAC":      (0x14, {"dac":         (0, 10, 512, "rw")}),
     "GAIN":     (0x18, {"gain":        (0, 14, 12, "rw")}),      # clamped to GAIN_MAX on write
-    "STROBE":   (0x1C, {"strobe":      (0, 6, 32, "rw"),
+    "STROBE":   (0x1C, {"strobe":      (0, 6, 16, "rw"),
                         "trim_now":    (8, 6, 32, "ro")}),
     "COUNT":    (0x20, {"count":       (0, 13, 0, "ro")}),
     "LOCKTIME": (0x24, {"locktime":    (0, 16, 0, "ro")}),

@@ -65,7 +65,7 @@ module sib_ctrl (
   logic [9:0]  bs_dac;
   logic [12:0] bs_kdac;
   logic [15:0] bs_scale;
-  logic        sc_load, sc_cal, sc_bg, dith_on, sc_skip, sc_dec_cmp, sc_conv, sc_tmo;
+  logic        sc_load, sc_cal, sc_bg, dith_on, sc_skip, sc_dec_cmp, sc_dec_skip, sc_conv, sc_tmo;
   logic [5:0]  sc_strobe, sc_trim;
   logic        ld_run, ld_dec, ld_cstart, ld_wdone, ld_ok, ld_bad;
   logic        trk_load, trk_act, trk_en, rail_lo, rail_hi;
@@ -111,7 +111,7 @@ module sib_ctrl (
       .c_gainpre(c_gainpre), .c_gear(c_gear), .c_sync(c_sync), .c_settle(c_settle),
       .bs_done(bs_done), .bs_ok(bs_ok), .bs_rail(bs_rail), .bs_band(bs_band), .bs_dac(bs_dac),
       .bs_scale(bs_scale), .sc_converged(sc_conv), .sc_timeout(sc_tmo),
-      .sc_dec_cmp(sc_dec_cmp), .ld_wdone(ld_wdone), .ld_lock_ok(ld_ok), .ld_lol_bad(ld_bad),
+      .sc_dec_cmp(sc_dec_cmp | sc_dec_skip), .ld_wdone(ld_wdone), .ld_lock_ok(ld_ok), .ld_lol_bad(ld_bad),
       .trk_rail(rail_lo | rail_hi), .lost_r(lost_r),
       .sync(seq_sync), .bias_r(bias_r), .inj_r(inj_r), .srch(srch), .ratio_k(ratio_k),
       .band_k(band_k), .dac_k(dac_k), .bs_start(bs_start), .sc_load(sc_load),
@@ -135,7 +135,7 @@ module sib_ctrl (
   sib_strobecal u_sc (
       .clk(refclk), .rst_n(rst_ref_n), .load(sc_load), .preset(c_strobe), .cal(sc_cal),
       .bg(sc_bg), .dith_on(dith_on), .early_n(early_n), .skip(sc_skip), .cmp(sc_cmp),
-      .strobe(sc_strobe), .dec_cmp(sc_dec_cmp), .trim(sc_trim), .converged(sc_conv),
+      .strobe(sc_strobe), .dec_cmp(sc_dec_cmp), .dec_skip(sc_dec_skip), .trim(sc_trim), .converged(sc_conv),
       .timeout(sc_tmo));
 
   sib_track #(.DW(10), .FW(10)) u_track (

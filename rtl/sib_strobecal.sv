@@ -1,17 +1,17 @@
 `timescale 1ps/1ps
-// Strobe calibration: offset trim read after skipped injection pulses, and a zero-mean LFSR dither.
+// Strobe calibration: trim that nulls the ring's free-running drift seen after a skipped pulse, and a zero-mean LFSR dither.
 module sib_strobecal #(
     parameter int unsigned BLK    = 16,  // compared decisions in a convergence block
-    parameter int unsigned BAL    = 3,   // a block is balanced within BLK/2 +- BAL early decisions
+    parameter int unsigned BAL    = 4,   // a block is balanced within BLK/2 +- BAL early decisions
     parameter int unsigned BLKMAX = 8,   // blocks before the calibration times out
     parameter int unsigned VOTE   = 4,   // background: net votes for one trim step
-    parameter int unsigned MINBLK = 4    // blocks before convergence: the trim walks from its preset
+    parameter int unsigned MINBLK = 3    // blocks before convergence: the trim walks from its preset
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,       // trim <= preset
     input  logic [5:0] preset,
-    input  logic       cal,        // start-up calibration: skip every second pulse
+    input  logic       cal,        // start-up calibration: skip one pulse in four
     input  logic       bg,         // background re-trim: skip one pulse in 32
     input  logic       dith_on,    // dither the samples that are not compared
     input  logic       early_n,    // decision captured on the falling edge
@@ -21,12 +21,13 @@ module sib_strobecal #(
     output logic [5:0] strobe,
     // the decision now in early_n
     output logic       dec_cmp,
+    output logic       dec_skip,   // its edge was a skipped pulse (no seen-crossing shift)
     output logic [5:0] trim,
     output logic       converged,  // cal: two balanced blocks in a row, MINBLK blocks at least
     output logic       timeout
 );
 
-  logic        ph;         // cal: 1 = the planned edge is skipped
+  logic [1:0]  ph;         // cal: 0 skipped, 1 compared, 2-3 ordinary pulses
   logic        started;    // cal: a skip has been planned
   logic [4:0]  n32;        // background: edges since the last skip
   logic [4:0]  nblk;       // compared decisions in the block
@@ -36,6 +37,7 @@ module sib_strobecal #(
   logic [5:0]  nei;        // early ones among them
   logic [3:0]  blocks;
   logic        bal_prev;
+  logic        early_ord;  // the last ordinary pulsed decision
   logic signed [3:0] vote;
   logic [15:0] lfsr;
   logic        dsign;      // sign of the next applied dither
@@ -45,15 +47,15 @@ module sib_strobecal #(
   logic        blk_end, bal;
   logic signed [3:0] vote_nx;
 
-  assign vote_nx = early_n ? vote - 4'sd1 : vote + 4'sd1;
+  assign vote_nx = early_n ? vote + 4'sd1 : vote - 4'sd1;
 
   // plan
   always_comb begin
     skip_nx = 1'b0;
     cmp_nx  = 1'b0;
     if (cal) begin
-      skip_nx = ~ph;
-      cmp_nx  = ph & started;
+      skip_nx = (ph == 2'd0);
+      cmp_nx  = (ph == 2'd1) && started;
     end else if (bg) begin
       skip_nx = (n32 == 5'd31);
       cmp_nx  = (n32 == 5'd0) && started;
@@ -71,8 +73,8 @@ module sib_strobecal #(
     else                    s_sum = {1'b0, trim_cur};
   end
 
-  // a block is balanced when the compared decisions (the trim's) and the others (the
-  // integrator's) both are: then the offset and the frequency error are both near zero
+  // a block is balanced when the compared decisions (after a skip) and the ordinary pulsed
+  // ones (the integrator's) both are: then the drift and the offset are both near zero
   logic [5:0] ne_c;
   logic [6:0] twice_i;
 
@@ -96,7 +98,7 @@ module sib_strobecal #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ph        <= 1'b0;
+      ph        <= '0;
       started   <= 1'b0;
       n32       <= '0;
       nblk      <= '0;
@@ -104,6 +106,7 @@ module sib_strobecal #(
       tsum      <= '0;
       blocks    <= '0;
       bal_prev  <= 1'b0;
+      early_ord <= 1'b0;
       tmean_prev <= '0;
       vote      <= '0;
       lfsr      <= 16'hace1;
@@ -113,6 +116,7 @@ module sib_strobecal #(
       cmp       <= 1'b0;
       strobe    <= 6'd32;
       dec_cmp   <= 1'b0;
+      dec_skip  <= 1'b0;
       trim      <= 6'd32;
       converged <= 1'b0;
       timeout   <= 1'b0;
@@ -120,6 +124,8 @@ module sib_strobecal #(
       skip    <= skip_nx;
       cmp     <= cmp_nx;
       dec_cmp <= cmp;
+      dec_skip <= skip;
+      if (!dec_cmp && !dec_skip) early_ord <= early_n;
       strobe  <= s_sum[6] ? (dsign ? 6'd0 : 6'd63) : s_sum[5:0];
 
       if (dith_on && !cmp_nx) begin
@@ -132,13 +138,13 @@ module sib_strobecal #(
 
       // edge counters of the plan
       if (cal) begin
-        ph <= ~ph;
-        if (!ph) started <= 1'b1;
+        ph <= ph + 2'd1;
+        if (ph == 2'd0) started <= 1'b1;
       end else if (bg) begin
         n32 <= n32 + 5'd1;
         if (n32 == 5'd31) started <= 1'b1;
       end else begin
-        ph      <= 1'b0;
+        ph      <= '0;
         n32     <= '0;
         started <= 1'b0;
       end
@@ -149,8 +155,8 @@ module sib_strobecal #(
       end else if (dec_cmp && cal && conv_nx && !converged) begin
         trim <= 6'((tmean_two + 7'd1) >> 1);                        // two blocks' mean
       end else if (dec_cmp && cal && !converged) begin
-        if (early_n) trim <= (trim == 6'd0) ? 6'd0 : trim - 6'd1;   // strobe earlier
-        else         trim <= (trim == 6'd63) ? 6'd63 : trim + 6'd1; // strobe later
+        if (early_n && !early_ord)      trim <= (trim == 6'd63) ? 6'd63 : trim + 6'd1; // strobe later
+        else if (!early_n && early_ord) trim <= (trim == 6'd0) ? 6'd0 : trim - 6'd1;   // strobe earlier
       end else if (dec_cmp && bg) begin
         if (vote_nx == -$signed(4'(VOTE))) begin
           vote <= '0;
@@ -192,7 +198,7 @@ module sib_strobecal #(
           nearly <= nearly + {4'd0, early_n};
           tsum   <= tsum_nx;
         end
-      end else if (ni != 6'h3f) begin
+      end else if (!dec_skip && ni != 6'h3f) begin
         ni  <= ni + 6'd1;
         nei <= nei + {5'd0, early_n};
       end
