@@ -295,18 +295,22 @@ for d_cosim. Registers: `doc/registers.md`.
   edge; after TIMING.sync pulses (8) `sync` falls while the reference is high, so the count
   restarts on the settled edge and gating begins there. Gears: GAINPRE (1/4 LSB) and
   GAINPRE/4 for TIMING.gear steps each, then GAIN.
-- **Strobe calibration (second review, case 2).** Every second pulse is skipped; the
-  decision after a skipped pulse (no dither) moves the trim by one code, the decision of the
-  skipped edge (dithered) steps the integrator in the first gear. Both balance only when the
-  offset and the frequency error are zero. Converged after two blocks of 16 compared
-  decisions in a row with both streams within 8 ± 3, and not before the fourth block (the
-  trim walks from its preset over the first two or three, in a limit cycle of about ±4
-  codes with the first gear's integrator); the trim is then set to the mean of the last two
-  blocks' codes; timeout after 8 blocks. Ending on the first two balanced blocks and one
-  block's mean left the trim 3 codes from the offset's zero on about half of tb_ctrl_auto's
-  noise seeds; now on 2 runs of 60, for 32 cycles more of cold start. In lock one
-  pulse in 32 is skipped and four net votes move the trim (background re-trim). Dither:
-  antithetic pairs ±m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
+- **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
+  sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
+  threshold and the right trim puts the threshold at zp + c(0). A skipped edge shows the
+  free-running crossing with no such shift, so a trim that balances the skipped edges'
+  decisions cannot converge (every start ended in cal_fail in the model). The trim nulls the
+  drift instead: one pulse in four is skipped, and the first pulsed edge after it (undithered)
+  arrives displaced by the drift, seen with the same shift as every pulse; its decision is
+  compared with the last ordinary pulsed decision and the trim moves one code when they
+  differ (early after the skip: strobe later). Skipped edges' decisions feed neither the
+  integrator nor the lock detector. Every second pulse skipped leaves no ordinary pulse to
+  compare with, so the plan is one in four. Blocks of 16 compared decisions, balanced within
+  8 +- 4 in both streams; converged after two balanced blocks in a row, not before the third;
+  the trim is then the mean of the last two blocks; timeout after 8. STROBE's preset is 16:
+  the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is skipped
+  and four net votes of the same comparison move the trim. Dither: antithetic pairs +-m, m
+  from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
 - **Lock.** A 64-cycle count window with the decisions of the same cycles: lock when the
   count is 512·N mod 8192 within 2 eighths, |early − late| ≤ 24, no run over 16 and at least
   32 decisions; loss when the count is off, |early − late| > 48, a run of 48, a rail, or the

@@ -183,3 +183,11 @@ with its row in `signoff/pending`). Newest last within each block.
   before the fourth block, the trim set to the mean of the last two blocks: a trim 3 codes
   off on 2 of 60 seeds and a hold of 3.17 ps after the return on 1 (the default seed, a
   kept trim 2 codes off), for 32 cycles more of cold start (485 against 453 cycles).
+
+- **Strobe calibration against the seen crossing.** Failed: in the model with the mirror every
+  cold start ended in cal_fail (30 of 30 at each corner), the trim running to code 0. Cause:
+  the calibration balanced the skipped edges' decisions (the free-running crossing) against
+  the pulsed ones (the crossing a pulse moves by c(0), about -8 ps) at one threshold. Fix:
+  compare the first pulsed decision after a skip with the ordinary pulsed ones (both carry the
+  shift; their difference grows with the drift), one skip in four; skipped decisions kept out
+  of the integrator. Still open: tb_ctrl_auto's cold, relock and phase cases fail with it.

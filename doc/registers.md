@@ -29,7 +29,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 11:8 | band_now | 8 | ro | band code in use |
 | 0x14 | DAC | 9:0 | dac | 512 | rw | manual fine-DAC code |
 | 0x18 | GAIN | 13:0 | gain | 12 | rw | tracking step, accumulator LSBs (1024 = one DAC LSB); writes above 4096 read 4096 |
-| 0x1C | STROBE | 5:0 | strobe | 32 | rw | manual strobe code; the automatic calibration's first code |
+| 0x1C | STROBE | 5:0 | strobe | 16 | rw | manual strobe code; the automatic calibration's first code |
 | | | 13:8 | trim_now | 32 | ro | strobe trim in use (without dither) |
 | 0x20 | COUNT | 12:0 | count | 0 | ro | last counter window: ring periods in eighths (16-cycle windows: target 128·N; 64-cycle: 512·N mod 8192) |
 | 0x24 | LOCKTIME | 15:0 | locktime | 0 | ro | reference cycles from the start to lock (saturates) |
