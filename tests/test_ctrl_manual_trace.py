@@ -1,0 +1,19 @@
+"""The manual path (the co-simulation's start) gives the same outputs every edge as at commit 7f26caf."""
+
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("manual_trace",
+                                               ROOT / "tests" / "logic" / "manual_trace.py")
+manual_trace = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(manual_trace)
+
+
+def test_manual_path_matches_7f26caf():
+    rec = [ln for ln in manual_trace.RECORD.read_text().splitlines() if not ln.startswith("#")]
+    now = manual_trace.trace(ROOT / "rtl")
+    assert len(rec) > 10000
+    for i, (a, b) in enumerate(zip(rec, now)):
+        assert a == b, f"line {i}: recorded '{a}', now '{b}'"
+    assert len(now) == len(rec)
