@@ -145,7 +145,9 @@ class Bench:
             used = self.plant
             if used is not None:
                 try:
+                    e_inj = used.error(used.freq(out))  # against the zero-pull point, before the pull
                     res = used.cycle(out)
+                    res = dict(res, e_inj_s=e_inj)
                 except Exception as exc:  # the plant could not take this cycle
                     if self.fault is None:
                         self.fault = f"plant: {type(exc).__name__}: {exc}"

@@ -22,9 +22,10 @@ async def until_locked(b, max_cycles):
 
 
 async def hold(b, cycles):
-    """Cycles in lock: the worst |e| (ps) of the last 64, and any STATUS that lost lock."""
+    """Cycles in lock: the worst |e| (ps) of the last 64, e the injection phase error against
+    the zero-pull point (the specification's hold), and any STATUS that lost lock."""
     errs = []
-    b.on_cycle = lambda k, out, res: errs.append(abs(res["e_s"]) * 1e12 if res else float("nan"))
+    b.on_cycle = lambda k, out, res: errs.append(abs(res["e_inj_s"]) * 1e12 if res else float("nan"))
     k0 = b.k
     lost = None
     while b.k - k0 < cycles:
