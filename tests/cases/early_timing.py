@@ -70,10 +70,11 @@ async def case_early_arrival_sweep(b):
             continue
         tail = tr[-TAIL:]
         dacs = [out["dac"] for _, out, _ in tail]
-        # a decision is not integrated when it follows a cycle without a pulse (the
-        # strobe calibration's compared decision)
-        steps = [0 if i and not tail[i - 1][1]["inj_en"] else (-1 if e else 1)
-                 for i, (_, _, e) in enumerate(tail)]
+        # a decision is not integrated when its cycle had no pulse (a skipped pulse) or
+        # follows a cycle without one (the strobe calibration's compared decision)
+        steps = [0 if not out["inj_en"] or (i and not tail[i - 1][1]["inj_en"])
+                 else (-1 if e else 1)
+                 for i, (_, out, e) in enumerate(tail)]
         fit = steps_fit(dacs, steps)
         g = await tracking_step(b, 16)
         if len(fit) == 0:
