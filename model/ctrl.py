@@ -243,19 +243,18 @@ class BandSearch:
 class StrobeCal:
     """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
 
-    BLK, BAL, BLKMAX, VOTE, MINBLK = 16, 4, 8, 4, 3
+    SUB, NUPD, VOTE = 6, 8, 4
+    NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
 
     def __init__(self):
         self.reset()
 
     def reset(self):
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
-        self.ni, self.nei, self.tsum = 0, 0, 0
-        self.blocks, self.bal_prev, self.vote, self.lfsr = 0, 0, 0, 0xACE1
-        self.tmean_prev = 0
+        self.ni, self.nei, self.nupd, self.tacc = 0, 0, 0, 32 << 3
+        self.vote, self.lfsr = 0, 0xACE1
         self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.dec_cmp, self.dec_skip, self.trim, self.converged, self.timeout = 0, 0, 32, 0, 0
-        self.early_ord = 0
 
     @staticmethod
     def lfsr_next(x):
@@ -265,40 +264,35 @@ class StrobeCal:
     def posedge(self, load, preset, cal, bg, dith_on, early_n):
         s4 = lambda v: ((v + 8) & 15) - 8  # noqa: E731  4-bit signed
         vote_nx = s4(self.vote + 1 if early_n else self.vote - 1)
+        dith = dith_on
         skip_nx = cmp_nx = 0
         if cal:
-            skip_nx = int(self.ph == 0)
-            cmp_nx = int(self.ph == 1 and self.started)
+            skip_nx = int(self.ph < self.NSKIP)
+            cmp_nx = int(self.ph == self.NSKIP and self.started)
         elif bg:
             skip_nx = int(self.n32 == 31)
             cmp_nx = int(self.n32 == 0 and self.started)
         trim_cur = preset if load else self.trim
-        if dith_on and not cmp_nx:
+        if dith and not cmp_nx:
             s_sum = (trim_cur - self.mag if self.dsign else trim_cur + self.mag) & 0x7F
         else:
             s_sum = trim_cur
-        blk_end = self.dec_cmp and cal and self.nblk == self.BLK - 1
-        tsum_nx = (self.tsum + self.trim) & 0x3FF
-        tsum_mean = (((tsum_nx + self.BLK // 2) & 0x3FF) // self.BLK) & 63
-        # balanced: the compared decisions (after a skip) and the ordinary pulsed ones (the
-        # integrator's)
-        ne_c = self.nearly + early_n
-        twice_i = self.nei << 1
-        bal = int(self.BLK // 2 - self.BAL <= ne_c <= self.BLK // 2 + self.BAL
-                  and ((twice_i + 2 * self.BAL) & 0x7F) >= self.ni
-                  and twice_i <= ((self.ni + 2 * self.BAL) & 0x7F))
-        tmean_two = tsum_mean + self.tmean_prev
-        conv_nx = int(blk_end and bal and self.bal_prev and self.blocks >= self.MINBLK - 1)
+        # update: the compared decisions' early count against the ordinary pulsed ones',
+        # weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8 code a count
+        upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
+        diff = (self.PER - self.NSKIP - 1) * (self.nearly + early_n) - self.nei
+        wsh = 3 - min(self.nupd >> 1, 3)
+        tacc_nx = min(max(self.tacc + (diff << wsh), 0), (63 << 3) + 3)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,
               "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
-        if dith_on and not cmp_nx:
+        if dith and not cmp_nx:
             nx["dsign"] = 1 - self.dsign
             if self.dsign:
                 nx["lfsr"] = self.lfsr_next(self.lfsr)
                 nx["mag"] = 3 if (self.lfsr & 7) == 7 else self.lfsr & 7
         if cal:
-            nx["ph"] = (self.ph + 1) & 3
+            nx["ph"] = 0 if self.ph == self.PER - 1 else self.ph + 1
             if self.ph == 0:
                 nx["started"] = 1
         elif bg:
@@ -308,14 +302,9 @@ class StrobeCal:
         else:
             nx.update(ph=0, n32=0, started=0)
         if load:
-            nx["trim"] = preset
-        elif self.dec_cmp and cal and conv_nx and not self.converged:
-            nx["trim"] = ((tmean_two + 1) >> 1) & 63  # two blocks' mean
-        elif self.dec_cmp and cal and not self.converged:
-            if early_n and not self.early_ord:
-                nx["trim"] = min(self.trim + 1, 63)                  # strobe later
-            elif self.early_ord and not early_n:
-                nx["trim"] = max(self.trim - 1, 0)                   # strobe earlier
+            nx.update(trim=preset, tacc=(preset << 3))
+        elif upd:
+            nx.update(tacc=tacc_nx, trim=(tacc_nx + 4) >> 3)
         elif self.dec_cmp and bg:
             if vote_nx == -self.VOTE:
                 nx.update(vote=0, trim=max(self.trim - 1, 0))
@@ -324,25 +313,17 @@ class StrobeCal:
             else:
                 nx["vote"] = vote_nx
         if not cal:
-            nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, blocks=0, bal_prev=0, converged=0,
-                      timeout=0, tmean_prev=0)
+            nx.update(nblk=0, nearly=0, ni=0, nei=0, nupd=0, converged=0, timeout=0,
+                      tacc=(nx.get("trim", self.trim) << 3))
         elif self.dec_cmp:
-            if blk_end:
-                nx.update(nblk=0, nearly=0, tsum=0, ni=0, nei=0, bal_prev=bal,
-                          tmean_prev=tsum_mean)
-                if conv_nx:
+            if upd:
+                nx.update(nblk=0, nearly=0, ni=0, nei=0, nupd=self.nupd + 1)
+                if self.nupd == self.NUPD - 1:
                     nx["converged"] = 1
-                if self.blocks == self.BLKMAX - 1:
-                    nx["timeout"] = 1
-                else:
-                    nx["blocks"] = (self.blocks + 1) & 15
             else:
-                nx.update(nblk=(self.nblk + 1) & 31, nearly=(self.nearly + early_n) & 31,
-                          tsum=tsum_nx)
+                nx.update(nblk=(self.nblk + 1) & 7, nearly=(self.nearly + early_n) & 7)
         elif not self.dec_skip and self.ni != 0x3F:
             nx.update(ni=self.ni + 1, nei=(self.nei + early_n) & 0x3F)
-        if not (self.dec_cmp or self.dec_skip):
-            nx["early_ord"] = early_n
         self.__dict__.update(nx)
 
 

@@ -19,9 +19,10 @@ def steps_fit(dacs, steps, lat=2, fw=10, gmax=1 << 14):
     (-1 early, +1 late, 0 not integrated), seen `lat` samples later, has the sampled DAC
     codes as its top bits at every sample."""
     g = np.arange(1, gmax, dtype=np.int64)
-    lo = np.full(g.shape, dacs[0] << fw, dtype=np.int64)
+    # sample lat-1 holds every decision before steps[0] (those before the tail too): the base
+    lo = np.full(g.shape, dacs[lat - 1] << fw, dtype=np.int64)
     hi = lo + (1 << fw) - 1
-    for i in range(1, len(dacs)):
+    for i in range(lat, len(dacs)):
         j = i - lat
         if j >= 0 and steps[j]:
             lo = lo + steps[j] * g
