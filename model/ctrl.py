@@ -278,10 +278,10 @@ class StrobeCal:
         else:
             s_sum = trim_cur
         # update: the compared decisions' early count against the ordinary pulsed ones',
-        # weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8 code a count
+        # weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
         upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
         diff = (self.PER - self.NSKIP - 1) * (self.nearly + early_n) - self.nei
-        wsh = 3 - min(self.nupd >> 1, 3)
+        wsh = (3, 3, 3, 2, 2, 1, 1, 0)[min(self.nupd, 7)]
         tacc_nx = min(max(self.tacc + (diff << wsh), 0), (63 << 3) + 3)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,

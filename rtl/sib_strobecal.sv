@@ -73,7 +73,7 @@ module sib_strobecal #(
   end
 
   // update: the compared decisions' early count against the ordinary ones' (two a plan),
-  // weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8 code a count
+  // weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
   logic              upd;
   logic signed [7:0] diff;
   logic signed [10:0] dsh, tsum;
@@ -82,8 +82,8 @@ module sib_strobecal #(
 
   assign upd  = dec_cmp && cal && (nblk == 3'(SUB - 1)) && !converged;
   assign diff = $signed({3'd0, nearly + {2'd0, early_n}, 1'b0}) - $signed({2'd0, nei});
-  assign dsh     = (nupd < 4'd2) ? 11'(diff) <<< 3 : (nupd < 4'd4) ? 11'(diff) <<< 2
-                 : (nupd < 4'd6) ? 11'(diff) <<< 1 : 11'(diff);
+  assign dsh     = (nupd < 4'd3) ? 11'(diff) <<< 3 : (nupd < 4'd5) ? 11'(diff) <<< 2
+                 : (nupd < 4'd7) ? 11'(diff) <<< 1 : 11'(diff);
   assign tsum    = $signed({2'd0, tacc}) + dsh;
   assign tacc_nx = (tsum < 11'sd0) ? 9'd0 : (tsum > 11'sd507) ? 9'd507 : tsum[8:0];  // 0 .. 63 + 3/8
 
