@@ -297,20 +297,22 @@ for d_cosim. Registers: `doc/registers.md`.
   GAINPRE/4 for TIMING.gear steps each, then GAIN.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
-  threshold and the right trim puts the threshold at zp + c(0). A skipped edge shows the
-  free-running crossing with no such shift, so a trim that balances the skipped edges'
-  decisions cannot converge (every start ended in cal_fail in the model). The trim nulls the
-  drift instead: one pulse in four is skipped, and the first pulsed edge after it (undithered)
-  arrives displaced by the drift, seen with the same shift as every pulse; its decision is
-  compared with the last ordinary pulsed decision and the trim moves one code when they
-  differ (early after the skip: strobe later). Skipped edges' decisions feed neither the
-  integrator nor the lock detector. Every second pulse skipped leaves no ordinary pulse to
-  compare with, so the plan is one in four. Blocks of 16 compared decisions, balanced within
-  8 +- 4 in both streams; converged after two balanced blocks in a row, not before the third;
-  the trim is then the mean of the last two blocks; timeout after 8. STROBE's preset is 16:
-  the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is skipped
-  and four net votes of the same comparison move the trim. Dither: antithetic pairs +-m, m
-  from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
+  threshold and the right trim puts the threshold at zp + c(0); a skipped edge shows the
+  free-running crossing with no such shift, so the trim cannot balance the skipped edges'
+  decisions. The trim nulls the drift instead: three pulses in six are skipped, and the
+  first pulsed edge after them (the compared edge, undithered) arrives displaced by four
+  cycles of drift, seen with the same shift as every pulse. Its early count over six plans
+  is set against the two ordinary pulsed edges' (one skip in four, the first cut, gave 0.55
+  counts a code against a spread of 3.3 an update; three skips give 1.1-1.4 against 3.5).
+  The trim has three fraction bits and moves by the difference, weighted 1, 1, 1, 1/2, 1/2,
+  1/4, 1/4, 1/8 code a count (it travels up to 28 codes from its preset, then averages);
+  calibration ends after the eighth update, 288 cycles, with no block test and no timeout
+  of its own (the attempt's timer and the lock check catch a bad trim). Skipped and compared
+  decisions feed neither the integrator nor the lock detector. A weight halved at each sign
+  reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
+  is 16: the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is
+  skipped and four net votes of the compared decisions move the trim. Dither: antithetic
+  pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
 - **Lock.** A 64-cycle count window with the decisions of the same cycles: lock when the
   count is 512·N mod 8192 within 2 eighths, |early − late| ≤ 24, no run over 16 and at least
   32 decisions; loss when the count is off, |early − late| > 48, a run of 48, a rail, or the

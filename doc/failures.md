@@ -191,3 +191,23 @@ with its row in `signoff/pending`). Newest last within each block.
   compare the first pulsed decision after a skip with the ordinary pulsed ones (both carry the
   shift; their difference grows with the drift), one skip in four; skipped decisions kept out
   of the integrator. Still open: tb_ctrl_auto's cold, relock and phase cases fail with it.
+- **Drift nulling with one skip in four.** Failed: tb_ctrl_auto's cold, relock and phase
+  cases ended with the trim 6 codes from the offset's zero (42 against 36) or no lock; the
+  model's trims spread over 8 codes (tt zero 11: 8-17) and lock checks failed. Cause: one
+  skipped pulse displaces the compared edge by one cycle of drift, about 0.25 ps a code,
+  and it was set against a single ordinary decision that carried the dither: 0.55 counts a
+  code against a spread of 3.3 an update of eight. Fix: three skips in six (1.1-1.4 counts a
+  code), the compared edge's early count against the two ordinary edges' over six plans, and
+  the trim moved by the difference with weights falling from 1 to 1/8 code a count: trims
+  within 2 codes of tb_ctrl_auto's zero on every case but one phase (4 codes), model tt
+  trims 11-16 against 11.
+- **The logic bench's hold measured the seen crossing.** Failed: cold_start_* reported |e|
+  4-11.6 ps in lock. Cause: the case took the plant's e_s, which carries the pulse's shift
+  c(e) (about -8 ps), while the specification's hold is the injection phase error against
+  the zero-pull point. Fix: the harness adds the plant's error before the pull (e_inj_s) and
+  the hold reads it.
+- **early_arrival_sweep's fit began one decision late.** Failed: "the DAC does not step by a
+  fixed +-g" once the tail's first DAC step came from a decision before the tail. Fix: the
+  fit starts from the sample that holds every decision before the tail, and a skipped
+  pulse's own decision counts as not integrated, as the controller does.
+
