@@ -3,7 +3,6 @@
 import sys
 from pathlib import Path
 
-import pytest
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
@@ -25,8 +24,6 @@ def test_reset_outputs_until_the_first_edges():
                      "ratio": 16, "band": 8, "strobe": 32, "dac": 512}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending: pytest-ctrl_loop-start_reaches_lock): "
-                   "the strobe calibration does not converge on the plant with the seen-crossing shift")
 def test_start_reaches_lock_and_holds():
     c, tr = run(16, 3000)
     assert c.status["locked"] and not c.status["lol"] and c.status["cal_done"]
