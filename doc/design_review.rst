@@ -118,7 +118,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - at start-up skip every second pulse, no dither on the compared samples; lock only once
        the trim has converged to 0.8 ps, inside 3 µs
      - logic bench cold start; model cold start
-     - open: built in ``sib_strobecal``; the model found that a pulse moves the crossing the detector sees by 6.6-9.7 ps, so skipped-pulse decisions cannot balance with the pulsed ones and the trim runs to a rail (model with the mirror, every corner); being reworked
+     - open: the model found that a pulse moves the crossing the detector sees by 6.6-9.7 ps, so the first rule (skipped against pulsed decisions) ran the trim to a rail; ``sib_strobecal`` now nulls the drift (three pulses in six skipped, the first pulsed decision after them against the ordinary ones): trim within about 2 codes on the RTL benches; the model's cold start still misses on 8-11 of 1400 starts a corner (listed)
    * - S3 count and captured phases disagree by one period
      - a p0 edge close to the reference edge: the gate and the capture decide differently,
        0.39 % at N = 16

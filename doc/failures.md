@@ -244,10 +244,10 @@ with its row in `signoff/pending`). Newest last within each block.
 - **The skipped-pulse strobe calibration cannot converge on that plant.** Cause: a skipped
   pulse shows the free-running crossing, a pulsed one the crossing shifted by c(0) ≈ −8 ps, and
   the calibration balanced the two at one threshold: the trim ran to code 0 and every model
-  start ended in cal_fail. Open: a drift-nulling rule (the first pulsed decision after a skip
-  against the ordinary pulsed ones) moved the trim the right way in the model but broke the
-  behavioural bench's cases and did not yet converge fast enough; it is not on main
-  (cold_start, relock, tracking_bandwidth and logic_bench stay listed).
+  start ended in cal_fail. Fix: a drift-nulling rule (three pulses in six skipped; the first
+  pulsed decision after them against the ordinary pulsed ones, weighted trim updates). The trim
+  now lands within about 2 codes; cold start, relock, tracking_bandwidth and logic_bench still
+  miss for other reasons and stay listed.
 - **A slow walk stalled.** A walk of 1/16 period a step stalls where the pull equals the step.
   Fix: 1/8 period a step, a gap check, and a smoothed Fourier fit.
 - **The fine threshold walk missed the threshold at ss.** Cause: the reference edge's own kick
