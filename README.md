@@ -36,6 +36,9 @@ controller in Icarus. Limits are the specification's. Runs:
 - blocks: `SIGNOFF_CORNER=<c> SIB_JOBS=1 python3 benches/sib_bench.py blocks`, commit be5a310
   (the ring, bias and DAC as on main now);
 - loop tt: `SIGNOFF_CORNER=tt SIB_JOBS=2 python3 benches/sib_bench.py loop`, commit c6255a4;
+- model: `make model` (runs at e171c34, fitted again with `python3 model/fit.py --refit`), and
+  `model/figures.py` cold_start, relock and track_bw with the committed parameters and the
+  controller at commit 682e240; logic bench: `python3 benches/logic_bench.py` at 682e240;
 - these are the scripts that `signoff run signoff/siblingphase.toml` runs at each corner.
 
 | row | limit | source | tt | ss | ff | state |
@@ -48,9 +51,11 @@ controller in Icarus. Limits are the specification's. Runs:
 | hold_tt/ss/ff: max \|e\| cycles 16-40 (ps) | < 3 | schematic | 0.851 | see pending | see pending | met at tt |
 | det_jitter (ss, ps pp) | ≤ 5 | schematic | 4.51 (tt, not judged) | see pending | | pending |
 | power (tt, mW) | ≤ 11 | schematic | 2.420 | | | met |
-| cold_start, relock, tracking_bandwidth | ≤ 3 µs, ≤ 1.5 µs, 1-2 MHz | model | see pending | | | pending |
-| model_agreement (%) | ≤ 20 | model vs schematic | see pending | | | pending |
-| logic_bench (failed cases) | 0 | RTL | see pending | | | pending |
+| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | inf (10 of 1400 no lock, 4 slips) | inf (11, 2 slips) | inf (8) | unmet |
+| relock 16 → 18 (µs) | ≤ 1.5 | model | 1.72 | 1.16 | 3.41 | unmet at tt, ff |
+| tracking_bandwidth (MHz) | 1-2 | model | nan | nan | nan | unmet (no lock at σ_e 3 ps) |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 0.80 | 1.07 | 3.70 | the fit's own step runs; the loop bench's figure is listed |
+| logic_bench (failed cases) | 0 | RTL + model | 4 | | | unmet |
 
 Other measured figures at tt (loop run above): zero-step run |e| ≤ 0.983 ps; β 0.287 (below
 the plan's 0.5-0.75: the gate-capacitance ring loads the injection more); strobe code 31 of 63,
