@@ -135,7 +135,10 @@ def seed_op():
         try:
             return op_state(dac)
         except BenchError as exc:
-            note(f"operating point at d={dac} did not converge: {exc}")
+            # an expected miss of the search: said plainly, without ngspice's own message
+            # (its log stays in the run folder), so that it does not read as a failed run
+            note(f"operating point at d={dac} did not converge from ngspice's own start "
+                 f"(run folder op_b8_d{dac}_t32); the next code is tried")
     raise BenchError("no operating point of the analog top converged")
 
 

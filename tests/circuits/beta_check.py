@@ -24,10 +24,10 @@ def main():
     print(f"beta_check_committed = {ref:.4f}")
     print(f"beta_check_rel = {rel:.4f}")
     if not rel <= fit.TOL["beta_rel"]:
-        print(f"FAIL: injection strength {beta:.3f} differs from model/params/{corner}.json "
+        print(f"FAIL: beta {beta:.3f} differs from model/params/{corner}.json "
               f"({ref:.3f}) by {rel*100:.1f}% (tolerance {fit.TOL['beta_rel']*100:.0f}%)")
         return 1
-    print("injection strength as fitted")
+    print("beta within the fit's tolerance")
     return 0
 
 
