@@ -31,39 +31,42 @@ and the rationale are in `doc/design.md`; the registers in `doc/registers.md`.
 
 Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the phase-domain
 model with the corner's committed parameters (`model/params/<corner>.json`); **RTL** = the
-controller in Icarus. Limits are the specification's. Runs:
-
-- blocks: `SIGNOFF_CORNER=<c> SIB_JOBS=1 python3 benches/sib_bench.py blocks`, commit be5a310
-  (the ring, bias and DAC as on main now);
-- loop tt: `SIGNOFF_CORNER=tt SIB_JOBS=2 python3 benches/sib_bench.py loop`, commit c6255a4;
-- model: `make model` (runs at e171c34, fitted again with `python3 model/fit.py --refit`), and
-  `model/figures.py` cold_start, relock and track_bw with the committed parameters and the
-  controller at commit 682e240; logic bench: `python3 benches/logic_bench.py` at 682e240;
-- these are the scripts that `signoff run signoff/siblingphase.toml` runs at each corner.
+controller in Icarus. Limits are the specification's. Unless a row says otherwise, every figure
+comes from one `signoff run signoff/siblingphase.toml` (through `.ci/run`) on a clean clone of
+commit 4b10127, whose circuits, benches and model parameters are main's; main's controller has
+since changed only its automatic path (strobe calibration), and its manual path, which the
+transistor loop runs, is checked edge for edge against the earlier one
+(`tests/test_ctrl_manual_trace.py`). The model's cold start, relock and bandwidth and the logic
+bench come from main's controller at commit 682e240 (`model/figures.py` with the committed
+parameters; `python3 benches/logic_bench.py`).
 
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
 | range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.515 | 2.521 | 2.430 | met |
 | range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.058 | 5.649 | 6.151 | met |
-| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.8 | 66.6 | 62.7 | met |
-| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 5.47 | 6.13 | 5.71 | unmet (the ring's own crossings: 1.39 / 1.22 / 1.45) |
-| lock_tt/ss/ff (cycles) | ≤ 16 | schematic | 3 | see pending | see pending | met at tt |
-| hold_tt/ss/ff: max \|e\| cycles 16-40 (ps) | < 3 | schematic | 0.851 | see pending | see pending | met at tt |
-| det_jitter (ss, ps pp) | ≤ 5 | schematic | 4.51 (tt, not judged) | see pending | | pending |
-| power (tt, mW) | ≤ 11 | schematic | 2.420 | | | met |
+| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.85 | 66.60 | 62.65 | met |
+| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 5.466 | 6.130 | 5.711 | unmet (the ring's own crossings: 1.385 / 1.224 / 1.454) |
+| lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 3 | 3 | met |
+| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.851 | 0.268 | 1.583 | met |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 4.513 | 5.794 | 3.000 | unmet at ss (worst edge ck4 falling) |
+| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.420 | 1.962 | 2.953 | met |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 4.25 | 4.56 | 3.46 | met |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | inf (10 of 1400 no lock, 4 slips) | inf (11, 2 slips) | inf (8) | unmet |
 | relock 16 → 18 (µs) | ≤ 1.5 | model | 1.72 | 1.16 | 3.41 | unmet at tt, ff |
 | tracking_bandwidth (MHz) | 1-2 | model | nan | nan | nan | unmet (no lock at σ_e 3 ps) |
-| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 0.80 | 1.07 | 3.70 | the fit's own step runs; the loop bench's figure is listed |
 | logic_bench (failed cases) | 0 | RTL + model | 4 | | | unmet |
+| random_jitter, flow, gate-level and bring-up rows | | | | | | not built |
 
-Other measured figures at tt (loop run above): zero-step run |e| ≤ 0.983 ps; β 0.287 (below
-the plan's 0.5-0.75: the gate-capacitance ring loads the injection more); strobe code 31 of 63,
-threshold found to 0.40 ps; first pulse within 1 cycle from four starting phases; the loop
-bench took 2514 s of CPU and 1546 s of wall on a loaded machine. Blocks at tt, ss, ff (run
-above): largest band step 6.70 / 6.24 / 7.15 %, DAC span over the largest step 2.65 / 2.61 /
-2.52, worst DAC major-carry kick 1.68 / 1.85 / 1.31 ps. The crossings (slow-cold, fast-hot at
-0.665 V, R and C against the transistors) are in `doc/crossings.md`.
+Other figures of the same run: strobe code 31 / 33 / 32 of 63 and the detector's threshold
+found to 0.40 / 0.40 / 0.38 ps at tt / ss / ff; zero-step run |e| ≤ 0.983 / 1.344 / 0.955 ps;
+first injection pulse within 1 cycle from four starting phases (tt); the DAC's LSB 181-190 ppm;
+largest band step 6.70 / 6.24 / 7.15 %, DAC span over the largest step 2.65 / 2.61 / 2.52;
+worst DAC major-carry kick 1.68 / 1.85 / 1.31 ps; injection beta 0.508 / 0.522 / 0.484 (the
+model's fit). Cost: the loop bench 3130 / 2657 / 2952 s of CPU and 1949 / 1898 / 1925 s of
+wall at tt / ss / ff, the blocks bench about 23 CPU minutes of simulation and 3 of model at
+each corner, all nine benches at once on 8 cores; the whole `.ci/run` took about 40 minutes of
+wall. The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are in
+`doc/crossings.md`.
 
 ![band curves at tt, ss and ff](doc/bands.png)
 
