@@ -96,14 +96,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: zero-step \|e\| ≤ 0.983 ps at tt on this ring (commit c6255a4); 1.90 ps (tt) and 2.70 ps (ff) on the previous ring from the pre-roll's start stray (listed)
+     - open: the 20.8 ps step locks in 3 cycles and holds within 0.851 / 0.268 / 1.583 ps at tt / ss / ff; the zero-step run holds 0.983 / 1.344 / 0.955 ps, over 1 ps at ss from the pre-roll's start stray (listed) (sign-off run on a clean clone of 4b10127)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
      - loop bench measures only what the loop needs; larger steps where checked; budgets
        with the device count
      - every run prints transistors, time points and CPU; README records CI's wall time
-     - open: every run prints transistors, time points and CPU; the loop bench at tt took 2514 s of CPU (commit c6255a4), over the 40 core-minute budget on a loaded machine
+     - open: every run prints transistors, time points and CPU; the loop bench took 3130 / 2657 / 2952 s of CPU at tt / ss / ff with nine benches sharing 8 cores (budget 2400 s), the blocks bench about 26 CPU minutes a corner; the whole CI about 40 minutes of wall (sign-off run on a clean clone of 4b10127)
    * - S1 start-up outside the window
      - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
        pulls it in; the detector then compares against the wrong edge
@@ -133,7 +133,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - an injection that pulls both halves alike, or buffers that follow the pair's crossing;
        DJ budget ≤ 3.8 ps at ss
      - loop bench prints ``dj_pp_ps`` and names the worst edge at each corner
-     - open: a narrow pulse (27 ps at tt) cut the injected edge's complement; DJ 4.51 ps at tt on this ring (commit c6255a4), 5.18 ps at ss on the previous ring (commit d238bf4); worst edge ck4 falling in every run
+     - open: a narrow pulse (27 ps at tt) cut the injected edge's complement from 8.3 ps; DJ 4.513 / 5.794 / 3.000 ps at tt / ss / ff, worst edge ck4 falling, over the row's 5 ps at ss (sign-off run on a clean clone of 4b10127; listed)
    * - L2 range misses at both ends
      - fmax 4.574 GHz at ss, fmin 3.541 GHz at ff
      - high
@@ -146,13 +146,13 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - re-centre the strobe's fixed delay: code 24-40 at tt, ≥ 8 from either end at ss, ff
      - loop bench prints ``strobe_code`` at each corner
-     - met at tt: strobe code 31 (commit c6255a4); 28-30 at ss and ff on the previous ring (commit d238bf4); ss and ff on this ring come with the sign-off run
+     - met: strobe code 31 / 33 / 32 of 63 at tt / ss / ff (sign-off run on a clean clone of 4b10127)
    * - L4 threshold found to ±2 ps
      - the sweep walks 2.1 ps a cycle: ±2 codes of strobe uncertainty
      - medium
      - finer walk near the threshold, or bisection
      - ``threshold_resolution_ps`` ≤ 0.5 at each corner
-     - met at tt: threshold to 0.40 ps (commit c6255a4); 0.38-0.41 ps at ss and ff on the previous ring
+     - met: threshold found to 0.40 / 0.40 / 0.38 ps at tt / ss / ff (sign-off run on a clean clone of 4b10127)
    * - L5 benches tuned to tt
      - ring_inj at ff reads β = 0.015; finedac finds no operating point at ff; loop refuses
        ss and ff
@@ -160,7 +160,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - every bench finds its own operating point at the corner; block benches driven by real
        neighbours
      - ``blocks`` and ``loop`` exit 0 at tt, ss and ff
-     - open: ``blocks`` and ``loop`` run at tt, ss and ff; ``benches/ring_inj.cir`` still uses an ideal current source and pulse, the divider and counter benches ideal clocks (listed)
+     - open: ``blocks`` and ``loop`` ran to their end at tt, ss and ff (sign-off run on a clean clone of 4b10127); ``benches/ring_inj.cir`` still uses an ideal current source and pulse, the divider and counter benches ideal clocks (listed)
    * - L6 loop bench does not fit CI at three corners
      - 35 min wall at tt; 12 ngspice processes on 8 cores pass 120 min
      - high
@@ -168,7 +168,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open: lock and hold at 2.5 ps (e[k] within 0.27 ps of the 1.25 ps run, loop bench at tt, commit before d238bf4, recorded in ``doc/design.md``), DJ at 1.25 ps, band by bisection; the loop bench used 2514 s of CPU at tt on a loaded machine (budget 2400)
+     - open: lock and hold at 2.5 ps (e[k] within 0.27 ps of the 1.25 ps run, recorded in ``doc/design.md``), DJ at 1.25 ps, band by bisection; the loop bench's CPU is over its 40 core-minute budget at every corner (see R11)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high
