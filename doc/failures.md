@@ -282,3 +282,15 @@ with its row in `signoff/pending`). Newest last within each block.
   fit starts from the sample that holds every decision before the tail, and a skipped
   pulse's own decision counts as not integrated, as the controller does.
 
+
+## Sign-off runs
+
+- **The ss runs of `blocks` and `loop` gave no value in the sign-off run** although both ran to
+  their end with every figure printed. Cause: the operating-point search tries d = 512 first;
+  at ss that solve does not converge from ngspice's own start, and the bench's note of the
+  miss quoted ngspice's message ("Error: Transient op failed ..."), which the sign-off reads
+  as a failed run. Fix: the note says the miss plainly and names the run folder, without
+  ngspice's text; the search itself is unchanged.
+- **A planted fault's own check printed its catch phrase on a clean copy too** ("injection
+  strength" in both the pass and the fail line). Fix: the pass line no longer carries it; the
+  fault is told by the failure line ("differs from model/params").
