@@ -31,14 +31,9 @@ and the rationale are in `doc/design.md`; the registers in `doc/registers.md`.
 
 Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the phase-domain
 model with the corner's committed parameters (`model/params/<corner>.json`); **RTL** = the
-controller in Icarus. Limits are the specification's. Unless a row says otherwise, every figure
-comes from one `signoff run signoff/siblingphase.toml` (through `.ci/run`) on a clean clone of
-commit 4b10127, whose circuits, benches and model parameters are main's; main's controller has
-since changed only its automatic path (strobe calibration), and its manual path, which the
-transistor loop runs, is checked edge for edge against the earlier one
-(`tests/test_ctrl_manual_trace.py`). The model's cold start, relock and bandwidth and the logic
-bench come from main's controller at commit 682e240 (`model/figures.py` with the committed
-parameters; `python3 benches/logic_bench.py`).
+controller in Icarus. Limits are the specification's. Every figure comes from one `signoff run
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 446488d (SIGNOFF OPEN:
+every failing row stands in `signoff/pending`), unless its row names another run.
 
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
@@ -52,9 +47,9 @@ parameters; `python3 benches/logic_bench.py`).
 | power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.420 | 1.962 | 2.953 | met |
 | model_agreement: phase step (%) | ≤ 20 | model vs schematic | 4.25 | 4.56 | 3.46 | met |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | inf (10 of 1400 no lock, 4 slips) | inf (11, 2 slips) | inf (8) | unmet |
-| relock 16 → 18 (µs) | ≤ 1.5 | model | 1.72 | 1.16 | 3.41 | unmet at tt, ff |
+| relock 16 → 18 (µs) | ≤ 1.5 | model | inf (one phase of eight does not relock; the others within 1.72) | 1.164 | 3.408 | unmet at tt, ff |
 | tracking_bandwidth (MHz) | 1-2 | model | nan | nan | nan | unmet (no lock at σ_e 3 ps) |
-| logic_bench (failed cases) | 0 | RTL + model | 4 | | | unmet |
+| logic_bench (failed cases) | 0 | RTL + model | 4 (cold start at N = 13 holds 3.64 / 4.19 ps at tt / ss, relock 16 → 18, relock after a 1 µs reference stop) | | | unmet |
 | random_jitter, flow, gate-level and bring-up rows | | | | | | not built |
 
 Other figures of the same run: strobe code 31 / 33 / 32 of 63 and the detector's threshold
@@ -62,10 +57,10 @@ found to 0.40 / 0.40 / 0.38 ps at tt / ss / ff; zero-step run |e| ≤ 0.983 / 1.
 first injection pulse within 1 cycle from four starting phases (tt); the DAC's LSB 181-190 ppm;
 largest band step 6.70 / 6.24 / 7.15 %, DAC span over the largest step 2.65 / 2.61 / 2.52;
 worst DAC major-carry kick 1.68 / 1.85 / 1.31 ps; injection beta 0.508 / 0.522 / 0.484 (the
-model's fit). Cost: the loop bench 3130 / 2657 / 2952 s of CPU and 1949 / 1898 / 1925 s of
+model's fit). Cost: the loop bench 3455 / 2910 / 3222 s of CPU and 2090 / 2071 / 2053 s of
 wall at tt / ss / ff, the blocks bench about 23 CPU minutes of simulation and 3 of model at
-each corner, all nine benches at once on 8 cores; the whole `.ci/run` took about 40 minutes of
-wall. The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are in
+each corner, all seven benches at once on 8 cores, then the three planted faults (791 s); the
+whole `.ci/run` took 2892 s of wall (CI wall time line of the same run). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are in
 `doc/crossings.md`.
 
 ![band curves at tt, ss and ff](doc/bands.png)
