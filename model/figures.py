@@ -16,8 +16,10 @@ RELOCK_FROM, RELOCK_TO = 16, 18
 BW_SIGMAS = (0.5e-12, 1e-12, 2e-12, 3e-12)   # decision noise until the ISF estimate exists (W3)
 BW_FREQS = (0.25e6, 0.35e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6)
 BW_AMP_LSB = 2.0                 # modulation of the free-running frequency, in DAC LSB
-BW_PERIODS = 6                   # modulation periods a frequency
-BW_MIN_CYCLES = 1500
+BW_HOLD = 600                    # cycles locked before the modulation
+BW_SETTLE = 400                  # cycles modulated before the lock-in reads (the loop's transient)
+BW_PERIODS = 16                  # modulation periods read, at least
+BW_MIN_CYCLES = 6000
 
 
 def default_ctrl(ratio):
@@ -141,18 +143,22 @@ def relock_us(params, **kw):
 # ---------------------------------------------------------------- tracking bandwidth
 
 def lockin(x, fm, t_ref):
-    """Complex amplitude of x[k] at fm (one sample a reference cycle), over whole periods."""
+    """Complex amplitude of x[k] at fm (one sample a reference cycle), over the whole periods
+    from the start of x."""
     x = np.asarray(x, float)
-    k = np.arange(x.size)
     per = 1.0 / (fm * t_ref)
     n = int(math.floor(x.size / per) * per) if x.size >= per else x.size
-    k, x = k[:n], x[:n] - x[:n].mean()
+    k, x = np.arange(n), x[:n] - x[:n].mean()
     return 2.0 * np.mean(x * np.exp(-2j * np.pi * fm * t_ref * k))
 
 
 def minus3db(freqs, mags):
-    """First frequency where |H| falls below 1/sqrt(2) (log interpolation); NaN when never."""
+    """First frequency where |H| falls below 1/sqrt(2) (log interpolation). NaN when it cannot
+    be told: a point missing (NaN), |H| already under the line at the lowest frequency, or
+    never under it."""
     lim = 1.0 / math.sqrt(2.0)
+    if any(math.isnan(m) for m in mags) or mags[0] < lim:
+        return float("nan")
     for i in range(1, len(freqs)):
         if mags[i - 1] >= lim > mags[i]:
             a, b = math.log(freqs[i - 1]), math.log(freqs[i])
@@ -162,40 +168,59 @@ def minus3db(freqs, mags):
 
 
 def bw_cycles(fm, t_ref):
-    return max(BW_MIN_CYCLES, int(BW_PERIODS / (fm * t_ref)))
+    """Cycles the lock-in reads at fm: BW_PERIODS periods, at least BW_MIN_CYCLES."""
+    return max(BW_MIN_CYCLES, int(math.ceil(BW_PERIODS / (fm * t_ref))))
 
 
 def dac_response(plant, ctrl, last, fm, amp_rel, t_ref, gain_hz):
-    """|H(fm)|: the DAC's frequency swing against a modulation of the free-running frequency."""
+    """|H(fm)|: the DAC's frequency swing against a modulation of the free-running frequency,
+    read after BW_SETTLE cycles of modulation (the loop's transient). NaN when the loop left
+    lock or slipped a cycle while modulated: that run's response is not the loop's."""
     pl = copy.deepcopy(plant)
     c = copy.deepcopy(ctrl)
     t0 = pl.t
     pl.fmod = lambda t: amp_rel * math.sin(2 * math.pi * fm * (t - t0))
-    n = bw_cycles(fm, t_ref)
-    tr = loop.run(c, pl, n, last=last)
-    dac_hz = np.asarray(tr["dac"], float) * gain_hz
-    mod_hz = amp_rel * np.asarray(tr["f_hz"]).mean()
+    tr = loop.run(c, pl, BW_SETTLE + bw_cycles(fm, t_ref), last=last)
+    f = np.asarray(tr["f_hz"], float)
+    if not all(tr["locked"]) or slips(tr["e_s"], 1.0 / f.mean(), 0):
+        return float("nan")
+    dac_hz = np.asarray(tr["dac"][BW_SETTLE:], float) * gain_hz
+    mod_hz = amp_rel * f.mean()
     return abs(lockin(dac_hz, fm, t_ref)) / mod_hz
 
 
-def track_bw(params, make_ctrl=default_ctrl, sigmas=BW_SIGMAS, freqs=BW_FREQS, ratio=16, seed=7):
-    """-3 dB point of the DAC's response in the final gear, for each decision noise."""
+def track_bw_at(params, sigma_e, make_ctrl=default_ctrl, freqs=BW_FREQS, ratio=16, seed=7,
+                amp_lsb=None):
+    """The -3 dB point of the DAC's response at one decision noise, in the locked state:
+    {'bw_hz': NaN when it cannot be told, 'mags': |H| a frequency, 'why': '' or the reason}."""
     t_ref = 1.0 / params["f_ref_hz"]
-    out = {}
-    for s in sigmas:
-        pl = Plant(params, seed=seed, sigma_e=s)
-        c = make_ctrl(ratio)
-        tr = loop.run(c, pl, COLD_MAX_CYCLES, until=locked_for(HOLD_CHECK))
-        if lock_time(tr, t_ref) is None:
-            out[s] = float("nan")
-            continue
-        tr2 = loop.run(c, pl, 600, last=tr["last"])          # into the final gear
-        band = tr2["band"][-1]
-        gain = pl.dac_gain(band)
-        amp = BW_AMP_LSB * gain / tr2["f_hz"][-1]
-        mags = [dac_response(pl, c, tr2["last"], fm, amp, t_ref, gain) for fm in freqs]
-        out[s] = minus3db(freqs, mags)
-    return out
+    pl = Plant(params, seed=seed, sigma_e=sigma_e)
+    c = make_ctrl(ratio)
+    tr = loop.run(c, pl, COLD_MAX_CYCLES, until=locked_for(HOLD_CHECK))
+    if lock_time(tr, t_ref) is None:
+        return {"bw_hz": float("nan"), "mags": [], "why": "no lock"}
+    tr2 = loop.run(c, pl, BW_HOLD, last=tr["last"])           # settled in the locked state
+    if not all(tr2["locked"]):
+        return {"bw_hz": float("nan"), "mags": [], "why": "lock lost before the modulation"}
+    gain = pl.dac_gain(tr2["band"][-1])
+    amp = (BW_AMP_LSB if amp_lsb is None else amp_lsb) * gain / tr2["f_hz"][-1]
+    mags = [dac_response(pl, c, tr2["last"], fm, amp, t_ref, gain) for fm in freqs]
+    bw = minus3db(freqs, mags)
+    why = ""
+    if any(math.isnan(m) for m in mags):
+        why = "lock lost under modulation at " + ", ".join(
+            f"{fm/1e6:g}" for fm, m in zip(freqs, mags) if math.isnan(m)) + " MHz"
+    elif math.isnan(bw):
+        why = "no -3 dB crossing in range"
+    return {"bw_hz": bw, "mags": mags, "why": why}
+
+
+def track_bw(params, make_ctrl=default_ctrl, sigmas=BW_SIGMAS, freqs=BW_FREQS, ratio=16, seed=7,
+             amp_lsb=None):
+    """-3 dB point of the DAC's response in the locked state, for each decision noise
+    (NaN where it cannot be told)."""
+    return {s: track_bw_at(params, s, make_ctrl, freqs, ratio, seed, amp_lsb)["bw_hz"]
+            for s in sigmas}
 
 
 def track_bw_mhz(params, **kw):
@@ -206,7 +231,7 @@ def track_bw_mhz(params, **kw):
 
 def track_bw_mhz_of(bws):
     vals = [v / 1e6 for v in bws.values()]
-    if any(math.isnan(v) for v in vals):
+    if not vals or any(math.isnan(v) for v in vals):
         return float("nan")
     return max(vals, key=lambda v: abs(math.log(v / math.sqrt(2.0))))
 
