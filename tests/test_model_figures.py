@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -92,7 +93,7 @@ class StickyStandin(StandinCtrl):
         return out
 
 
-def test_track_bw_with_the_standin_falls_with_noise():
+def test_track_bw_with_the_standin_falls_with_noise(short_reads):
     p = synthetic_params()
     mk = lambda n: StickyStandin({"RATIO": n}, p, gain=0.05)  # noqa: E731
     bws = figures.track_bw(p, make_ctrl=mk, sigmas=(0.5e-12, 3e-12),
@@ -137,7 +138,13 @@ def follower(params, g, **kw):
     return lambda n: Follower(params, n, g, **kw)
 
 
-def test_track_bw_reads_a_first_order_loop_of_known_bandwidth():
+@pytest.fixture
+def short_reads(monkeypatch):
+    """Shorter lock-in reads for the loops with little noise (the bench reads 24000 cycles)."""
+    monkeypatch.setattr(figures, "BW_MIN_CYCLES", 6000)
+
+
+def test_track_bw_reads_a_first_order_loop_of_known_bandwidth(short_reads):
     p = synthetic_params(sigma_e=0.0)
     for g in (0.022, 0.035, 0.05):                  # about 0.9, 1.4 and 2.1 MHz
         want = first_order_bw(g)
@@ -153,14 +160,14 @@ def test_track_bw_reads_a_first_order_loop_of_known_bandwidth():
         assert abs(r["bw_hz"] / want - 1) < 0.02, (g, r["bw_hz"], want)
 
 
-def test_track_bw_fails_when_the_loop_leaves_lock_under_modulation():
+def test_track_bw_fails_when_the_loop_leaves_lock_under_modulation(short_reads):
     p = synthetic_params(sigma_e=0.0)
     r = figures.track_bw_at(p, 1e-12, make_ctrl=follower(p, 0.035, unlock_at=70 + figures.BW_HOLD + 100),
                             amp_lsb=20.0)
     assert math.isnan(r["bw_hz"]) and r["why"].startswith("lock lost under modulation"), r
 
 
-def test_track_bw_fails_without_lock():
+def test_track_bw_fails_without_lock(short_reads):
     p = synthetic_params(sigma_e=0.0)
     r = figures.track_bw_at(p, 1e-12, make_ctrl=follower(p, 0.035, lock_at=10 ** 6))
     assert math.isnan(r["bw_hz"]) and r["why"] == "no lock", r
@@ -168,7 +175,7 @@ def test_track_bw_fails_without_lock():
     assert math.isnan(figures.track_bw_mhz_of(bws))
 
 
-def test_track_bw_fails_without_a_crossing_in_range():
+def test_track_bw_fails_without_a_crossing_in_range(short_reads):
     p = synthetic_params(sigma_e=0.0)
     slow = figures.track_bw_at(p, 1e-12, make_ctrl=follower(p, 0.002), amp_lsb=20.0)  # 80 kHz
     fast = figures.track_bw_at(p, 1e-12, make_ctrl=follower(p, 0.4), amp_lsb=20.0)    # 16 MHz
