@@ -241,12 +241,10 @@ class BandSearch:
 
 
 class StrobeCal:
-    """sib_strobecal: skip plan, compared decisions, trim, a zero-mean dither from the LFSR."""
+    """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
 
     SUB, NUPD, VOTE = 6, 8, 4
     NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
-    MAGS_ACQ = (0, 1, 2, 3, 4, 5, 6, 3)   # dither m from three LFSR bits: pairs +-m
-    MAGS = (0, 2, 3, 4, 7, 8, 8, 8)       # in lock: pairs +-(m + 1/2) +- 1/2
 
     def __init__(self):
         self.reset()
@@ -255,7 +253,7 @@ class StrobeCal:
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
         self.ni, self.nei, self.nupd, self.tacc = 0, 0, 0, 32 << 3
         self.vote, self.lfsr = 0, 0xACE1
-        self.dsign, self.half, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 0, 32
+        self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.dec_cmp, self.dec_skip, self.trim, self.converged, self.timeout = 0, 0, 32, 0, 0
 
     @staticmethod
@@ -275,11 +273,7 @@ class StrobeCal:
             skip_nx = int(self.n32 == 31)
             cmp_nx = int(self.n32 == 0 and self.started)
         trim_cur = preset if load else self.trim
-        if dith and not cmp_nx and bg:
-            # in lock: pairs (+(m+1), -m) and (+m, -(m+1)) in turn, mean zero over two pairs
-            off = -(self.mag + self.half) if self.dsign else self.mag + 1 - self.half
-            s_sum = (trim_cur + off) & 0x7F
-        elif dith and not cmp_nx:
+        if dith and not cmp_nx:
             s_sum = (trim_cur - self.mag if self.dsign else trim_cur + self.mag) & 0x7F
         else:
             s_sum = trim_cur
@@ -296,8 +290,7 @@ class StrobeCal:
             nx["dsign"] = 1 - self.dsign
             if self.dsign:
                 nx["lfsr"] = self.lfsr_next(self.lfsr)
-                nx["mag"] = (self.MAGS if bg else self.MAGS_ACQ)[self.lfsr & 7]
-                nx["half"] = 1 - self.half
+                nx["mag"] = 3 if (self.lfsr & 7) == 7 else self.lfsr & 7
         if cal:
             nx["ph"] = 0 if self.ph == self.PER - 1 else self.ph + 1
             if self.ph == 0:

@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Strobe calibration: trim that nulls the ring's free-running drift seen after skipped pulses, and a uniform zero-mean LFSR dither.
+// Strobe calibration: trim that nulls the ring's free-running drift seen after skipped pulses, and a zero-mean LFSR dither.
 module sib_strobecal #(
     parameter int unsigned NSKIP = 3,  // cal: pulses skipped in a row
     parameter int unsigned PER   = 6,  // cal: edges in the plan (skips, the compared edge, two ordinary)
@@ -39,8 +39,7 @@ module sib_strobecal #(
   logic signed [3:0] vote;
   logic [15:0] lfsr;
   logic        dsign;      // sign of the next applied dither
-  logic        half;       // pair kind: 0 (+(m+1), -m), 1 (+m, -(m+1))
-  logic [3:0]  mag;        // m of the current pair
+  logic [2:0]  mag;        // magnitude of the current pair
   logic        skip_nx, cmp_nx, dith;
   logic [6:0]  s_sum;      // trim +- dither before the clamp
   logic signed [3:0] vote_nx;
@@ -62,31 +61,14 @@ module sib_strobecal #(
     end
   end
 
-  // dither, a new m from three LFSR bits for each pair. Acquisition: pairs (+m, -m), m 0..6.
-  // In lock (bg): pairs (+(m+1), -m) and (+m, -(m+1)) in turn, mean zero over two pairs, m
-  // with few small values, so that the decisions' slope, and the tracking bandwidth with it,
-  // stays within 9 % over a detector noise of 0.5 to 3 ps rms (0.43-0.57 ps a code)
+  // dither: antithetic pairs (+m, -m), a new m for each pair, so the applied mean is zero
   logic [5:0] trim_cur;  // the trim this plan uses (the preset on a load)
-  logic [6:0] d_pos, d_neg;
-
-  function automatic logic [3:0] mag_of(input logic [2:0] x, input logic locked);
-    if (!locked) return (x == 3'd7) ? 4'd3 : {1'b0, x};
-    case (x)
-      3'd0:    return 4'd0;
-      3'd1:    return 4'd2;
-      3'd2:    return 4'd3;
-      3'd3:    return 4'd4;
-      3'd4:    return 4'd7;
-      default: return 4'd8;
-    endcase
-  endfunction
 
   assign trim_cur = load ? preset : trim;
-  assign d_pos    = {3'd0, mag} + {6'd0, bg & ~half};
-  assign d_neg    = {3'd0, mag} + {6'd0, bg & half};
 
   always_comb begin
-    if (dith && !cmp_nx) s_sum = dsign ? {1'b0, trim_cur} - d_neg : {1'b0, trim_cur} + d_pos;
+    if (dith && !cmp_nx) s_sum = dsign ? {1'b0, trim_cur} - {4'd0, mag}
+                                       : {1'b0, trim_cur} + {4'd0, mag};
     else                 s_sum = {1'b0, trim_cur};
   end
 
@@ -133,7 +115,6 @@ module sib_strobecal #(
       vote      <= '0;
       lfsr      <= 16'hace1;
       dsign     <= 1'b0;
-      half      <= 1'b0;
       mag       <= '0;
       skip      <= 1'b0;
       cmp       <= 1'b0;
@@ -152,10 +133,9 @@ module sib_strobecal #(
 
       if (dith && !cmp_nx) begin
         dsign <= ~dsign;
-        if (dsign) begin  // the pair is complete: draw the next magnitude, the other kind
+        if (dsign) begin  // the pair is complete: draw the next magnitude
           lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-          mag  <= mag_of(lfsr[2:0], bg);
-          half <= ~half;
+          mag  <= (lfsr[2:0] == 3'd7) ? 3'd3 : lfsr[2:0];
         end
       end
 

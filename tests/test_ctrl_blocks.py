@@ -98,26 +98,6 @@ def test_dither_is_zero_mean_in_pairs():
     assert set(pairs) == {0} and max(strobes) - 32 <= 6 and 32 - min(strobes) <= 6
 
 
-def test_dither_in_lock_is_zero_mean_over_two_pairs_with_its_magnitudes():
-    sc = ctrl.StrobeCal()
-    sc.started = 1
-    off = []
-    for k in range(32 * 1024):
-        cmp_next, trim = sc.n32 == 0, sc.trim        # the compared edge is planned undithered
-        # the compared decisions alternate, so the background votes leave the trim alone
-        sc.posedge(load=0, preset=32, cal=0, bg=1, dith_on=1, early_n=k // 32 % 2)
-        if not cmp_next:
-            off.append(sc.strobe - trim)
-    assert {sum(off[i:i + 4]) for i in range(0, len(off) - 3, 4)} == {0}
-    assert {off[i] + off[i + 1] for i in range(0, len(off) - 1, 2)} == {1, -1}
-    # each pair's m (the smaller magnitude) as often as the table gives it
-    m = [min(abs(off[i]), abs(off[i + 1])) for i in range(0, len(off) - 1, 2)]
-    for v in set(ctrl.StrobeCal.MAGS):
-        want = ctrl.StrobeCal.MAGS.count(v) / 8
-        assert abs(m.count(v) / len(m) - want) < 0.02, (v, m.count(v) / len(m), want)
-    assert max(map(abs, off)) == max(ctrl.StrobeCal.MAGS) + 1 and sc.trim == 32
-
-
 def test_count_window_reads_the_periods():
     # 16-cycle window of 16.25 periods a cycle: the counter's codes as the plant makes them
     c = ctrl.Count()
