@@ -312,8 +312,7 @@ for d_cosim. Registers: `doc/registers.md`.
   reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
   is 16: the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is
   skipped and four net votes of the compared decisions move the trim. Dither: antithetic
-  pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero; in lock with
-  the background re-trim, the tracking dither below.
+  pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
 - **Tracking bandwidth.** The integral path is a first-order loop of a = g·S·T_ref·κ·(1+c')/P'
   a cycle, bandwidth a·f_ref/2π: g the step in DAC LSB (GAIN·scale/2^18), S the slope of the
   mean decision (±1) per ps of edge, κ the DAC's relative LSB (181 ppm), P' and c' the slopes
@@ -321,26 +320,27 @@ for d_cosim. Registers: `doc/registers.md`.
   S is the dither's and the detector noise's: with the pairs ±m (0..6 codes, 0 twice as often)
   it is 0.37/0.32/0.40 per ps at σ_e = 0.5 ps (tt/ss/ff) and 0.23/0.22/0.24 at 3 ps. That 0.6,
   times the corners' 1.5 (the strobe's 0.43-0.57 ps a code and the pull), spans more than the
-  row's 2:1: with the pairs ±m in lock, GAIN 117 read 1.01-2.07 MHz over σ_e 0.5-3 ps and the
-  corners (model at ab4969d, seed 7, GAIN written). In lock the dither is therefore pairs
-  (+(m+1), -m) and (+m, -(m+1)) in turn, m from (0 2 3 4 7 8 8 8) by three LFSR bits: few small
-  offsets, so S stays within 9 % over a Gaussian σ_e of 0.5-3 ps (0.15-0.20 per ps); the
-  bandwidth follows the corners only. GAIN 190 (0.19 LSB a cycle at scale 1) reads 1.12-1.84
-  MHz (tt 1.44-1.51, ss 1.12-1.24, ff 1.67-1.84, seed 7, model at 610016b, GAIN written); GAIN
-  186 read 1.04-1.86 (at aded7e2; seeds 8-10 at σ_e 0.5 ps: ss 1.10-1.14, ff 1.75-1.82), so a
-  reading is good to about 4 %. GAIN's reset value, 12, reads under 0.25 MHz at every corner
-  (|H| 0.26-0.37 at 0.25 MHz), and a frequency wander of 2 LSB at 0.25-1.4 MHz unlocks the loop
-  at some σ_e (the decisions stay one-sided too long for the lock detector); the plan's 1.4 MHz
-  at GAIN 12 needs S of about 2 per ps, a detector without the dither. The model's figure uses the
-  reset value, so the row waits for GAIN's reset at 190. Acquisition keeps the pairs ±m: the
-  wider dither in every state upset the calibration and the lock check (cold start held 3.4-7.4
-  ps after lock and once did not lock at ff, logic bench at GAIN 12 and 186); with the wide
-  dither in lock only, the logic bench at GAIN 186 holds 3.64/3.88/3.45 ps at N = 13
-  (tt/ss/ff), and at GAIN 12 3.64 ps (tt) only. A uniform ±16-code dither was as flat in σ_e,
-  but the tracking's wander grows as 1/S: its worst |e| over 64 cycles in lock reached 5.2 ps
-  (ss, N = 13, GAIN 267), against at most 3.7 ps with the pairs ±m (GAIN 117). At N = 13 one
-  DAC LSB moves the hold point by 1.0-1.2 ps, so a wander of three LSB reaches the 3 ps hold,
-  at GAIN 12 as at 186 (model, ff, worst |e| over 64 cycles 2.5-3.7 ps at both).
+  row's 2:1: GAIN 117 reads 1.01-2.07 MHz over σ_e 0.5-3 ps and the corners (model at ab4969d,
+  seed 7, GAIN written). GAIN's reset value, 12, reads under 0.25 MHz at every corner (|H|
+  0.26-0.37 at 0.25 MHz), and a frequency wander of 2 LSB at 0.25-1.4 MHz unlocks the loop at
+  some σ_e (the decisions stay one-sided too long for the lock detector); the plan's 1.4 MHz at
+  GAIN 12 needs S of about 2 per ps, a detector without the dither. The model's figure uses the
+  reset value. An in-lock dither of pairs (+(m+1), -m) and (+m, -(m+1)) in turn, m from (0 2 3
+  4 7 8 8 8) by three LFSR bits (commit aded7e2, reverted at bb3ef6a), keeps S within 9 % over
+  a Gaussian σ_e of 0.5-3 ps (0.15-0.20 per ps), so the bandwidth follows the corners only:
+  GAIN 190 (0.19 LSB a cycle at scale 1) reads 1.12-1.84 MHz (tt 1.44-1.51, ss 1.12-1.24, ff
+  1.67-1.84, seed 7, model at 610016b, GAIN written); GAIN 186 read 1.04-1.86 (seeds 8-10 at
+  σ_e 0.5 ps: ss 1.10-1.14, ff 1.75-1.82), so a reading is good to about 4 %. Acquisition keeps
+  the pairs ±m: the wider dither in every state upset the calibration and the lock check (cold
+  start held 3.4-7.4 ps after lock and once did not lock at ff, logic bench at GAIN 12 and
+  186). The hold stands against the bandwidth: with the sequencer of 72c371f, the logic bench's
+  cold start holds 3.37-3.70 ps after lock at GAIN 190 with that dither and 3.67-3.86 ps with
+  the pairs ±m (limit 3; none over it at GAIN 12), and the in-lock dither at GAIN 12 alone
+  reached 3.45 ps in test_ctrl_loop. The tracking's wander grows as sqrt(a)/S, and one DAC LSB
+  moves the hold point by 1.0-1.5 ps (1.0-1.2 at N = 13), so a wander of three LSB reaches the
+  hold; a uniform ±16-code dither, as flat in σ_e, reached 5.2 ps over 64 cycles in lock (ss,
+  N = 13, GAIN 267). The row and the hold together want a finer hold-point step than one DAC LSB,
+  or S kept high by a gain scaled with the measured decision spread instead of a wide dither.
 - **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 3000 cycles (the
   background trim settled), the free-running frequency is modulated by 2 DAC LSB at 0.25 to
   5.6 MHz; a lock-in reads the DAC's swing over whole periods, at least 16 and 24000 cycles,
@@ -349,7 +349,7 @@ for d_cosim. Registers: `doc/registers.md`.
   0.25 MHz or never under it by 5.6 MHz, reads NaN, which fails. A first-order loop through
   the same path (tests/test_model_figures.py) reads within 1 % at 20 LSB, and within 4 % at
   2 LSB when noise spreads the DAC's rounding as the decisions do; without that noise the
-  rounding reads 11-14 % low. At 2 LSB the edge moves about 3 ps, inside the in-lock dither.
+  rounding reads 11-14 % low. At 2 LSB the edge moves 2-3 ps, about the dither's span.
   The first cut read the DAC from the first modulated cycle over 1500 cycles, went on when
   the loop unlocked (|H| up to 7.9) and passed a response already under the line at the
   lowest frequency.

@@ -14,7 +14,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 1 | start | 0 | w1 | start (or restart with a new ratio): configuration is read now |
 | | | 2 | autorelock | 1 | rw | a loss of lock starts a bounded relock; 0: injection off, state HALT |
 | | | 3 | manual | 0 | rw | BAND, DAC and STROBE used as given: sync, then injection and tracking; no search, no calibration |
-| | | 4 | dither | 1 | rw | strobe dither on the samples not compared, zero mean: ±6 codes, in lock with the background re-trim ±9 codes |
+| | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) on the samples not compared |
 | | | 5 | bgtrim | 1 | rw | background strobe re-trim in lock (one pulse in 32 skipped) |
 | 0x08 | RATIO | 4:0 | ratio | 16 | rw | N; writes below 8 read 8 |
 | 0x0C | STATUS | 0 | locked | 0 | ro | in lock; 0 at once when the watchdog sees the reference lost, and 0 from then until a relock |
