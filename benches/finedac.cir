@@ -41,19 +41,19 @@ Vm11 o11 vs 0
 Vm12 o12 vs 0
 Vr   vs 0 0.42
 * each copy starts its solve near the working point: the self-biased loops fail from zero at ff
-.nodeset v(xs0.ibias)=0.4 v(xs0.xb.gn)=0.3 v(xs0.xd.gn)=0.3 v(xs0.xd.vcas)=0.39 v(xs0.xd.k)=0.63
-.nodeset v(xs1.ibias)=0.4 v(xs1.xb.gn)=0.3 v(xs1.xd.gn)=0.3 v(xs1.xd.vcas)=0.39 v(xs1.xd.k)=0.63
-.nodeset v(xs2.ibias)=0.4 v(xs2.xb.gn)=0.3 v(xs2.xd.gn)=0.3 v(xs2.xd.vcas)=0.39 v(xs2.xd.k)=0.63
-.nodeset v(xs3.ibias)=0.4 v(xs3.xb.gn)=0.3 v(xs3.xd.gn)=0.3 v(xs3.xd.vcas)=0.39 v(xs3.xd.k)=0.63
-.nodeset v(xs4.ibias)=0.4 v(xs4.xb.gn)=0.3 v(xs4.xd.gn)=0.3 v(xs4.xd.vcas)=0.39 v(xs4.xd.k)=0.63
-.nodeset v(xs5.ibias)=0.4 v(xs5.xb.gn)=0.3 v(xs5.xd.gn)=0.3 v(xs5.xd.vcas)=0.39 v(xs5.xd.k)=0.63
-.nodeset v(xs6.ibias)=0.4 v(xs6.xb.gn)=0.3 v(xs6.xd.gn)=0.3 v(xs6.xd.vcas)=0.39 v(xs6.xd.k)=0.63
-.nodeset v(xs7.ibias)=0.4 v(xs7.xb.gn)=0.3 v(xs7.xd.gn)=0.3 v(xs7.xd.vcas)=0.39 v(xs7.xd.k)=0.63
-.nodeset v(xs8.ibias)=0.4 v(xs8.xb.gn)=0.3 v(xs8.xd.gn)=0.3 v(xs8.xd.vcas)=0.39 v(xs8.xd.k)=0.63
-.nodeset v(xs9.ibias)=0.4 v(xs9.xb.gn)=0.3 v(xs9.xd.gn)=0.3 v(xs9.xd.vcas)=0.39 v(xs9.xd.k)=0.63
-.nodeset v(xs10.ibias)=0.4 v(xs10.xb.gn)=0.3 v(xs10.xd.gn)=0.3 v(xs10.xd.vcas)=0.39 v(xs10.xd.k)=0.63
-.nodeset v(xs11.ibias)=0.4 v(xs11.xb.gn)=0.3 v(xs11.xd.gn)=0.3 v(xs11.xd.vcas)=0.39 v(xs11.xd.k)=0.63
-.nodeset v(xs12.ibias)=0.4 v(xs12.xb.gn)=0.3 v(xs12.xd.gn)=0.3 v(xs12.xd.vcas)=0.39 v(xs12.xd.k)=0.63
+.nodeset v(xs0.ibias)={vdd-0.3} v(xs0.xb.gn)=0.3 v(xs0.xd.gn)=0.3 v(xs0.xd.vcas)={vdd-0.31} v(xs0.xd.k)={vdd-0.07}
+.nodeset v(xs1.ibias)={vdd-0.3} v(xs1.xb.gn)=0.3 v(xs1.xd.gn)=0.3 v(xs1.xd.vcas)={vdd-0.31} v(xs1.xd.k)={vdd-0.07}
+.nodeset v(xs2.ibias)={vdd-0.3} v(xs2.xb.gn)=0.3 v(xs2.xd.gn)=0.3 v(xs2.xd.vcas)={vdd-0.31} v(xs2.xd.k)={vdd-0.07}
+.nodeset v(xs3.ibias)={vdd-0.3} v(xs3.xb.gn)=0.3 v(xs3.xd.gn)=0.3 v(xs3.xd.vcas)={vdd-0.31} v(xs3.xd.k)={vdd-0.07}
+.nodeset v(xs4.ibias)={vdd-0.3} v(xs4.xb.gn)=0.3 v(xs4.xd.gn)=0.3 v(xs4.xd.vcas)={vdd-0.31} v(xs4.xd.k)={vdd-0.07}
+.nodeset v(xs5.ibias)={vdd-0.3} v(xs5.xb.gn)=0.3 v(xs5.xd.gn)=0.3 v(xs5.xd.vcas)={vdd-0.31} v(xs5.xd.k)={vdd-0.07}
+.nodeset v(xs6.ibias)={vdd-0.3} v(xs6.xb.gn)=0.3 v(xs6.xd.gn)=0.3 v(xs6.xd.vcas)={vdd-0.31} v(xs6.xd.k)={vdd-0.07}
+.nodeset v(xs7.ibias)={vdd-0.3} v(xs7.xb.gn)=0.3 v(xs7.xd.gn)=0.3 v(xs7.xd.vcas)={vdd-0.31} v(xs7.xd.k)={vdd-0.07}
+.nodeset v(xs8.ibias)={vdd-0.3} v(xs8.xb.gn)=0.3 v(xs8.xd.gn)=0.3 v(xs8.xd.vcas)={vdd-0.31} v(xs8.xd.k)={vdd-0.07}
+.nodeset v(xs9.ibias)={vdd-0.3} v(xs9.xb.gn)=0.3 v(xs9.xd.gn)=0.3 v(xs9.xd.vcas)={vdd-0.31} v(xs9.xd.k)={vdd-0.07}
+.nodeset v(xs10.ibias)={vdd-0.3} v(xs10.xb.gn)=0.3 v(xs10.xd.gn)=0.3 v(xs10.xd.vcas)={vdd-0.31} v(xs10.xd.k)={vdd-0.07}
+.nodeset v(xs11.ibias)={vdd-0.3} v(xs11.xb.gn)=0.3 v(xs11.xd.gn)=0.3 v(xs11.xd.vcas)={vdd-0.31} v(xs11.xd.k)={vdd-0.07}
+.nodeset v(xs12.ibias)={vdd-0.3} v(xs12.xb.gn)=0.3 v(xs12.xd.gn)=0.3 v(xs12.xd.vcas)={vdd-0.31} v(xs12.xd.k)={vdd-0.07}
 
 * transient: the bias and DAC feed the ring (band 8, running, injection off); code 511 ->
 * 512 (the major carry) at t1, 512 -> 513 (one LSB) at t2, bits through 1 kohm, 20 ps edges;
@@ -83,7 +83,7 @@ Cw6 p6 0 {0.5f*wire_scale}
 Cw7 p7 0 {0.5f*wire_scale}
 .ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0.45 v(p5)=0.45 v(p6)=0.45 v(p7)=0.45
 
-.nodeset v(ibt)=0.4 v(xbt.gn)=0.3 v(xdt.gn)=0.3 v(xdt.vcas)=0.39 v(xdt.k)=0.63
+.nodeset v(ibt)={vdd-0.3} v(xbt.gn)=0.3 v(xdt.gn)=0.3 v(xdt.vcas)={vdd-0.31} v(xdt.k)={vdd-0.07}
 .options method=trap rshunt=1e8
 .control
 let vddv = @vdd[dc]
