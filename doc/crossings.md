@@ -46,13 +46,11 @@ frequency at a code does not follow it because its capacitance is gate capacitan
 | ss cold | 0.0267 | 0.32 | 3.26 | −4.6 | 0.30 |
 | ff hot, 0.665 V | 0.0278 | 0.19 | 6.31 | −4.5 | 0.32 |
 | ss, R and C 0.8 | 0.0255 | 0.27 | 6.82 | −3.1 | −1.14 |
-| ff, R and C 1.2 | no figure | | | | |
+| ff, R and C 1.2 | 0.0293 | 0.23 | 2.14 | −3.6 | 0.70 |
 
 At ss with R and C at 0.8 the carry's transient step read −1.14 LSB while the static sweep at
 the same crossing gives every step ≥ 0.73 LSB; the transient's levels still move 0.5 LSB 4 ns
 after the carry, so the step is not resolved by this bench (its levels are 12-period means
-from a run started at the operating point). Open. At ff with R and C at 1.2 the static sweep
-did not find its first point at 0.35 V ("trouble with node vdd"): the bench fails there. A sweep
-started at the top of the range (vdd − 0.1 V) failed at ff itself ("trouble with node
-xs0.xb.gn") and was not kept. Open: the self-biased loops' first solve needs a better start at
-that crossing (for example a first solve with en low, then en raised by a DC sweep).
+from a run started at the operating point). Open. At ff with R and C at 1.2 the static sweep first did not find its first point at 0.35 V ("trouble with node vdd"): the start guesses of the self-biased loops were fixed voltages set for 0.7 V. With the guesses written against vdd the sweep solves there (`SIB_CROSSINGS=ff_rc12 SIB_JOBS=1 python3 benches/crossings.py finedac`, commit c1a24d4), and
+the nominal ss and ff runs of `python3 benches/ngrun.py finedac` still solve (worst DNL 0.27 and
+0.23 LSB, smallest step 0.73 and 0.77 LSB, same commit).
