@@ -10,9 +10,9 @@
 IDLE_IN = {"early": 0, "q": 1023, "f": 0, "g": 0}
 
 S_IDLE, S_BIAS, S_MSYNC, S_SEARCH, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK, S_LOCKED, S_HALT, \
-    S_FAIL, S_REFLOST = range(12)
+    S_FAIL, S_REFLOST, S_PULL = range(13)
 STATES = ("IDLE", "BIAS", "MSYNC", "SEARCH", "OPEN", "GEAR", "CAL", "LOCKCHK", "LOCKED", "HALT",
-          "FAIL", "REFLOST")
+          "FAIL", "REFLOST", "PULL")
 B_IDLE, B_GO, B_WAIT, B_DIV = range(4)
 P_BAND, P_NEAR, P_DAC1, P_DAC2 = range(4)
 Q_D1, Q_SCALE, Q_D2 = range(3)
@@ -406,6 +406,7 @@ class Seq:
     """sib_seq: the start-up and relock sequencer."""
 
     MAXTRY, LOCKTRIES, TMO, HOLDOK = 3, 4, 4095, 4095
+    PULL, PULLOFF, PULLMAX = 64, 5, 63   # pull-in: cycles, offset = scale >> PULLOFF, its top
 
     def __init__(self):
         self.reset()
@@ -435,6 +436,10 @@ class Seq:
     def gear(self):
         if self.st == S_CAL:
             return 0  # the frequency error must follow the trim
+        if not self.manual_k and self.st == S_LOCKCHK:
+            return 1  # the DAC dithers between codes within a lock window
+        if not self.manual_k and self.st == S_LOCKED:
+            return 2
         if self.gcnt < self.g1:
             return 0
         if self.gcnt < self.g2:
@@ -453,7 +458,7 @@ class Seq:
             "ld_dec": int(self.act_d and not sc_dec_cmp),
             "trk_load": int(not self.trk_act),
             "trk_en": int(self.trk_act and tracking and self.act_d and not sc_dec_cmp),
-            "arm": int(tracking and not self.ack),
+            "arm": int((tracking or self.st == S_PULL) and not self.ack),
             "gear": self.gear,
         }
 
@@ -491,17 +496,21 @@ class Seq:
         elif st == S_SEARCH:
             if bs.done:
                 if bs.ok:
-                    nx.update(band_k=bs.band, dac_k=bs.dac, scale_k=bs.scale, inj_r=1, cyc=0,
-                              gcnt=0, st=S_OPEN)
+                    off = min(bs.scale >> self.PULLOFF, self.PULLMAX)
+                    nx.update(band_k=bs.band, dac_k=min(bs.dac + off, 1023), scale_k=bs.scale,
+                              inj_r=1, cyc=0, gcnt=0, st=S_PULL)
                 elif bs.rail or self.tries == M:
                     nx["st"] = S_FAIL
                 else:
                     nx.update(tries=self.tries + 1, bs_start=1, atime=0)
+        elif st == S_PULL:
+            if self.cyc + 1 >= self.PULL:
+                nx.update(dac_k=bs.dac, cyc=0, gcnt=0, st=S_OPEN)
         elif st == S_OPEN:
             if ((self.cyc + 1) & 0xFF) >= sync_need:
                 nx.update(sync=0, st=S_GEAR)
         elif st == S_GEAR:
-            if self.gcnt >= self.g2:
+            if self.gcnt >= self.g1:
                 nx["cyc"] = 0
                 nx["st"] = S_LOCKCHK if (self.manual_k or self.trim_ok) else S_CAL
                 nx["lchk"] = 0
@@ -553,7 +562,7 @@ class Seq:
         if nx["st"] in (S_FAIL, S_SEARCH):
             nx.update(inj_r=0, sync=1)
         if (not self.manual_k and self.atime == self.TMO
-                and st in (S_SEARCH, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK)):
+                and st in (S_SEARCH, S_PULL, S_OPEN, S_GEAR, S_CAL, S_LOCKCHK)):
             nx.update(inj_r=0, sync=1)
             if self.tries == M:
                 nx["st"] = S_FAIL

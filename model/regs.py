@@ -41,7 +41,7 @@ RATIO_MIN = 8
 
 # STATUS.state: the sequencer's state (rtl/sib_seq.sv)
 STATES = {0: "IDLE", 1: "BIAS", 2: "MSYNC", 3: "SEARCH", 4: "OPEN", 5: "GEAR", 6: "CAL",
-          7: "LOCKCHK", 8: "LOCKED", 9: "HALT", 10: "FAIL", 11: "REFLOST"}
+          7: "LOCKCHK", 8: "LOCKED", 9: "HALT", 10: "FAIL", 11: "REFLOST", 12: "PULL"}
 
 
 def addr(name):

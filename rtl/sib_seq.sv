@@ -1,10 +1,13 @@
 `timescale 1ps/1ps
-// Start-up and relock sequencer: bias, band search, hand-off, sync, injection and gears, strobe calibration, lock.
+// Start-up and relock sequencer: bias, band search, pull-in, sync, injection and gears, strobe calibration, lock.
 module sib_seq #(
     parameter int unsigned MAXTRY    = 3,     // calibration attempts before cal_fail
     parameter int unsigned LOCKTRIES = 4,     // lock windows in one attempt
     parameter int unsigned TMO       = 4095,  // cycles of one attempt before it is abandoned
-    parameter int unsigned HOLDOK    = 4095   // locked cycles that reset the attempt count
+    parameter int unsigned HOLDOK    = 4095,  // locked cycles that reset the attempt count
+    parameter int unsigned PULL      = 64,    // pull-in cycles: a full period swept at the slowest drift
+    parameter int unsigned PULLOFF   = 5,     // pull-in offset = scale >> PULLOFF: 8 LSB at unit scale
+    parameter int unsigned PULLMAX   = 63     // pull-in offset at most
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -85,7 +88,8 @@ module sib_seq #(
     S_LOCKED  = 4'd8,
     S_HALT    = 4'd9,
     S_FAIL    = 4'd10,
-    S_REFLOST = 4'd11
+    S_REFLOST = 4'd11,
+    S_PULL    = 4'd12
   } st_t;
 
   st_t         st, st_nx;
@@ -115,12 +119,20 @@ module sib_seq #(
 
   logic [3:0]  sync_need;            // rising edges with sync high (0 acts as 1)
   logic [8:0]  g1, g2;               // gear boundaries in steps
+  logic [15:0] poff_w;               // pull-in offset from the search's gain scale
+  logic [5:0]  poff;
+  logic [10:0] pdac;                 // hand-off code plus the offset
+  logic [9:0]  pdac_c;               // the same, clamped
 
   assign tracking = (st == S_OPEN) || (st == S_GEAR) || (st == S_CAL) || (st == S_LOCKCHK)
                  || (st == S_LOCKED);
   assign sync_need = (sync_k == 4'd0) ? 4'd1 : sync_k;
   assign g1 = {1'b0, gear_k};
   assign g2 = manual_k ? {1'b0, gear_k} : {gear_k, 1'b0};
+  assign poff_w = bs_scale >> PULLOFF;
+  assign poff   = (poff_w > 16'(PULLMAX)) ? 6'(PULLMAX) : poff_w[5:0];
+  assign pdac   = {1'b0, bs_dac} + {5'd0, poff};
+  assign pdac_c = pdac[10] ? 10'd1023 : pdac[9:0];
 
   always_comb begin
     st_nx       = st;
@@ -185,12 +197,12 @@ module sib_seq #(
         if (bs_done) begin
           if (bs_ok) begin
             band_nx  = bs_band;
-            dac_nx   = bs_dac;
+            dac_nx   = pdac_c;  // ring fast: the edge walks early into the pull
             scale_nx = bs_scale;
             inj_nx   = 1'b1;  // window held open by sync: every edge pulls
             cyc_nx   = '0;
             gcnt_nx  = '0;
-            st_nx    = S_OPEN;
+            st_nx    = S_PULL;
           end else if (bs_rail || tries == 2'(MAXTRY - 1)) begin
             st_nx = S_FAIL;
           end else begin
@@ -198,6 +210,16 @@ module sib_seq #(
             bs_start_nx = 1'b1;
             atime_nx    = '0;
           end
+        end
+      end
+
+      S_PULL: begin
+        // the edge, pulled early of the zero-pull point, is handed to the searched code
+        if (cyc + 8'd1 >= 8'(PULL)) begin
+          dac_nx  = bs_dac;
+          cyc_nx  = '0;
+          gcnt_nx = '0;
+          st_nx   = S_OPEN;
         end
       end
 
@@ -210,7 +232,7 @@ module sib_seq #(
       end
 
       S_GEAR: begin
-        if (gcnt >= g2) begin
+        if (gcnt >= g1) begin  // the fine gear runs in the lock check
           cyc_nx = '0;
           if (manual_k || trim_ok) st_nx = S_LOCKCHK;
           else                     st_nx = S_CAL;
@@ -304,8 +326,8 @@ module sib_seq #(
       sync_nx = 1'b1;
     end
     // an attempt that runs too long
-    if (!manual_k && atime == 12'(TMO) && (st == S_SEARCH || st == S_OPEN || st == S_GEAR
-        || st == S_CAL || st == S_LOCKCHK)) begin
+    if (!manual_k && atime == 12'(TMO) && (st == S_SEARCH || st == S_PULL || st == S_OPEN
+        || st == S_GEAR || st == S_CAL || st == S_LOCKCHK)) begin
       inj_nx  = 1'b0;
       sync_nx = 1'b1;
       if (tries == 2'(MAXTRY - 1)) st_nx = S_FAIL;
@@ -452,13 +474,15 @@ module sib_seq #(
   assign ld_dec   = act_d && !sc_dec_cmp;
   assign trk_load = !trk_act;
   assign trk_en   = trk_act && tracking && act_d && !sc_dec_cmp;
-  assign arm      = tracking && !ack;
+  assign arm      = (tracking || st == S_PULL) && !ack;
   assign state    = st;
   assign locked   = (st == S_LOCKED);
   assign cal_fail = (st == S_FAIL);
 
   always_comb begin
     if (st == S_CAL)        gear = 2'd0;  // the frequency error must follow the trim
+    else if (!manual_k && st == S_LOCKCHK) gear = 2'd1;  // the DAC dithers within a window
+    else if (!manual_k && st == S_LOCKED)  gear = 2'd2;
     else if (gcnt < g1)     gear = 2'd0;
     else if (gcnt < g2)     gear = 2'd1;
     else                    gear = 2'd2;

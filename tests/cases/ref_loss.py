@@ -42,7 +42,7 @@ async def ref_stop(b, stop_us, seed):
     await back.wait()
     k0 = b.k
     # a relock: STATUS passes through the search before `locked` counts again
-    relocking = {c for c, x in regs.STATES.items() if x in ("SEARCH", "OPEN", "GEAR", "CAL", "LOCKCHK")}
+    relocking = {c for c, x in regs.STATES.items() if x in ("SEARCH", "PULL", "OPEN", "GEAR", "CAL", "LOCKCHK")}
     seen, glitch, t_us = False, None, None
     while b.k - k0 < round(2 * RELOCK_US * 1e6 / T_REF_PS):
         st = await b.status()

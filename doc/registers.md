@@ -46,7 +46,8 @@ gain), so the loop's bandwidth does not follow the DAC's gain over corners.
 
 STATUS.state: 0 IDLE, 1 BIAS, 2 MSYNC (manual sync), 3 SEARCH, 4 OPEN (injection with the
 window held open), 5 GEAR, 6 CAL (strobe calibration), 7 LOCKCHK, 8 LOCKED, 9 HALT, 10 FAIL,
-11 REFLOST; 12-15 are not used and lead to IDLE.
+11 REFLOST, 12 PULL (injection with the window held open and the ring set fast, before
+OPEN); 13-15 are not used and lead to IDLE.
 
 Crossings: the configuration registers are read by the reference domain only on a start,
 at least two reference cycles after the write of CTRL.start; write them first. CTRL's levels
