@@ -437,7 +437,7 @@ class Seq:
         if self.st == S_CAL:
             return 0  # the frequency error must follow the trim
         if not self.manual_k and self.st == S_LOCKCHK:
-            return 1  # the DAC dithers between codes within a lock window
+            return 0 if self.gcnt < self.g1 else 1  # then the DAC dithers between codes
         if not self.manual_k and self.st == S_LOCKED:
             return 2
         if self.gcnt < self.g1:
@@ -509,6 +509,8 @@ class Seq:
         elif st == S_OPEN:
             if ((self.cyc + 1) & 0xFF) >= sync_need:
                 nx.update(sync=0, st=S_GEAR)
+                if self.trim_ok and not self.manual_k:  # a relock: the coarse gear in the lock check
+                    nx.update(st=S_LOCKCHK, lchk=0)
         elif st == S_GEAR:
             if self.gcnt >= self.g1:
                 nx["cyc"] = 0

@@ -228,6 +228,10 @@ module sib_seq #(
         if (cyc + 8'd1 >= {4'd0, sync_need}) begin
           sync_nx = 1'b0;
           st_nx   = S_GEAR;
+          if (trim_ok && !manual_k) begin  // a relock: the coarse gear runs in the lock check
+            st_nx   = S_LOCKCHK;
+            lchk_nx = '0;
+          end
         end
       end
 
@@ -481,7 +485,7 @@ module sib_seq #(
 
   always_comb begin
     if (st == S_CAL)        gear = 2'd0;  // the frequency error must follow the trim
-    else if (!manual_k && st == S_LOCKCHK) gear = 2'd1;  // the DAC dithers within a window
+    else if (!manual_k && st == S_LOCKCHK) gear = (gcnt < g1) ? 2'd0 : 2'd1;  // then it dithers
     else if (!manual_k && st == S_LOCKED)  gear = 2'd2;
     else if (gcnt < g1)     gear = 2'd0;
     else if (gcnt < g2)     gear = 2'd1;
