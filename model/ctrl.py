@@ -518,7 +518,7 @@ class Seq:
                 nx["lchk"] = 0
         elif st == S_CAL:
             if sc.converged:
-                nx.update(trim_ok=1, lchk=0, st=S_LOCKCHK)
+                nx.update(trim_ok=1, lchk=0, gcnt=0, st=S_LOCKCHK)
             elif sc.timeout:
                 nx["st"] = S_FAIL
         elif st == S_LOCKCHK:

@@ -248,6 +248,7 @@ module sib_seq #(
         if (sc_converged) begin
           trim_ok_nx = 1'b1;
           lchk_nx    = '0;
+          gcnt_nx    = '0;  // the lock check starts in the coarse gear
           st_nx      = S_LOCKCHK;
         end else if (sc_timeout) begin
           st_nx = S_FAIL;  // replaced by a retry below while tries remain

@@ -293,8 +293,30 @@ for d_cosim. Registers: `doc/registers.md`.
 - **Start-up (second review, case 1).** After the hand-off, injection starts with `sync`
   still high: the divider's window is held open and the divider restarts on every pulled
   edge; after TIMING.sync pulses (8) `sync` falls while the reference is high, so the count
-  restarts on the settled edge and gating begins there. Gears: GAINPRE (1/4 LSB) and
-  GAINPRE/4 for TIMING.gear steps each, then GAIN.
+  restarts on the settled edge and gating begins there.
+- **Pull-in (PULL, before OPEN).** P(e) pulls only about -90 to +42 ps of the 250 ps period
+  (tt, N = 16; beyond +42 ps a late edge is pushed later, and near ±T/2 nothing pulls), and
+  the search's code leaves up to ±1.5 ps of drift a cycle, so an edge handed off in that
+  dead zone stayed there; once `sync` fell it drifted past T/2, the window missed the
+  reference and the detector steered against the wrong edge (the retries and slips of the
+  first cold-start runs). The sequencer therefore sets the DAC 8 LSB fast at unit gain scale
+  (scale >> 5, at most 63: about 5.8 ps a cycle at every ratio) for 64 cycles with `sync`
+  high and every edge pulled: the edge walks early, enters the pull from its late side, where
+  the pull and the drift agree, and is held on the early side where -P(e) equals the drift
+  (about -13 ps; the offset and the residual stay under the early side's P_max, 9.3 ps at
+  N = 19 at ff). The search's code then returns for OPEN. A sweep of the plant alone
+  (every corner, N = 13, 16, 19, five residuals, 100 phases) needed 56 cycles at most to end
+  inside the pull of the searched code. Its cost is 64 cycles of every start and relock.
+- **Gears.** GAINPRE (1/4 LSB) for TIMING.gear steps, then GAINPRE/4, then GAIN. A cold start
+  runs the coarse gear in GEAR and through the calibration (which needs it). The lock check
+  starts again with TIMING.gear steps of the coarse gear, then the fine gear, so the DAC
+  follows the trim's last moves and then dithers between codes inside the lock window; GAIN
+  from LOCKED on. With GAIN in the lock check the DAC sat on one code for a whole window and
+  the imbalance failed the first window of 14 of 1400 model starts at tt; with the fine gear
+  alone 3, the imbalance reaching 27 (limit 24); with the coarse gear first the first
+  window's imbalance is at most 13 in 350 starts at tt and ss. A relock keeps the trim, so
+  OPEN goes straight to the lock check. The manual path keeps the coarse gear for
+  TIMING.gear steps, then GAIN.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
   threshold and the right trim puts the threshold at zp + c(0); a skipped edge shows the
@@ -317,7 +339,9 @@ for d_cosim. Registers: `doc/registers.md`.
   count is 512·N mod 8192 within 2 eighths, |early − late| ≤ 24, no run over 16 and at least
   32 decisions; loss when the count is off, |early − late| > 48, a run of 48, a rail, or the
   watchdog. Four failed lock windows, a calibration timeout or 4095 cycles end an attempt;
-  three attempts end in cal_fail.
+  three attempts end in cal_fail. A start while locked waits for the lock detector's window
+  in flight (`sib_count` has no abort): up to 67 cycles more of relock, 1.19 to 1.42 µs in
+  the model over the start's place in the window (16 to 18, eight phases).
 - **Watchdog.** The reference domain keeps a three-bit Gray code that moves on both of its
   edges; the div domain samples it on the rising div edge, moves it through a second flop on
   the falling div edge (div is high N-1 of its N ring periods, so the first flop keeps most
@@ -328,7 +352,7 @@ for d_cosim. Registers: `doc/registers.md`.
   through its own synchroniser, so both act with the reference stopped; `locked` then reads
   0 until a snapshot taken after the loss shows it 0 (the snapshots of the stop and of the
   first edges back still hold LOCKED). The reference domain acknowledges the flag when the
-  reference returns and starts a relock: band search, sync, gears and lock check, the strobe
+  reference returns and starts a relock: band search, pull-in, sync and lock check, the strobe
   trim kept and re-trimmed in the background as after a new ratio (the whole calibration
   again took the relock to 1.55-2.10 µs against 1.5).
 - **Co-simulation.** d_cosim holds its outputs at 0 at the operating point and until its

@@ -34,7 +34,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | 0x20 | COUNT | 12:0 | count | 0 | ro | last counter window: ring periods in eighths (16-cycle windows: target 128·N; 64-cycle: 512·N mod 8192) |
 | 0x24 | LOCKTIME | 15:0 | locktime | 0 | ro | reference cycles from the start to lock (saturates) |
 | 0x28 | GAINPRE | 13:0 | gainpre | 256 | rw | first gear's step (the second is a quarter of it); clamped as GAIN |
-| 0x2C | TIMING | 7:0 | gear | 32 | rw | integrator steps in each gear |
+| 0x2C | TIMING | 7:0 | gear | 32 | rw | integrator steps in the coarse gear before calibration and again at the start of the lock check (manual: before GAIN) |
 | | | 11:8 | sync | 8 | rw | manual: rising edges with sync high before injection; automatic: injected edges with the window held open (0 acts as 1) |
 | | | 15:12 | settle | 8 | rw | bias settling, in units of 8 reference cycles (0: none) |
 | 0x30 | DACNOW | 9:0 | dac_now | 512 | ro | fine-DAC code in use |
