@@ -317,6 +317,14 @@ for d_cosim. Registers: `doc/registers.md`.
   window's imbalance is at most 13 in 350 starts at tt and ss. A relock keeps the trim, so
   OPEN goes straight to the lock check. The manual path keeps the coarse gear for
   TIMING.gear steps, then GAIN.
+- **Start and relock times.** Cold start: bias 64 + search about 152 + pull-in 64 + OPEN 8 +
+  coarse gear about 29 + calibration 288 + lock check about 70 = 675 cycles, 2.70 µs, at
+  every ratio, phase and corner; relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
+  lock check about 70 = 297 cycles, 1.19 µs (model, `figures.cold_start` over N = 13-19 and
+  200 phases and `figures.relock` over eight phases, committed parameters at tt, ss and ff,
+  commit c835bd3; no failure, no slip; the same with decision noise 3 ps at ff and another
+  seed at tt). The calibration's 288 cycles are the largest item; the plan's 64 predate the
+  drift-nulling rule.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
   threshold and the right trim puts the threshold at zp + c(0); a skipped edge shows the
