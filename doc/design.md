@@ -305,8 +305,10 @@ for d_cosim. Registers: `doc/registers.md`.
   the pull and the drift agree, and is held on the early side where -P(e) equals the drift
   (about -13 ps; the offset and the residual stay under the early side's P_max, 9.3 ps at
   N = 19 at ff). The search's code then returns for OPEN. A sweep of the plant alone
-  (every corner, N = 13, 16, 19, five residuals, 100 phases) needed 56 cycles at most to end
-  inside the pull of the searched code. Its cost is 64 cycles of every start and relock.
+  (model/plant.py's P(e) at tt, ss and ff, N = 13, 16 and 19, residuals -1.5 to +1.5 ps,
+  100 phases: 4500 cases) ended every case inside the pull of the searched code after 56
+  cycles of offset; after 52 one case was still outside. Its cost is 64 cycles of every
+  start and relock.
 - **Gears.** GAINPRE (1/4 LSB) for TIMING.gear steps, then GAINPRE/4, then GAIN. A cold start
   runs the coarse gear in GEAR and through the calibration (which needs it). The lock check
   starts again with TIMING.gear steps of the coarse gear, then the fine gear, so the DAC
