@@ -509,7 +509,7 @@ class Seq:
         elif st == S_OPEN:
             if ((self.cyc + 1) & 0xFF) >= sync_need:
                 nx.update(sync=0, st=S_GEAR)
-                if self.trim_ok and not self.manual_k:  # a relock: the coarse gear in the lock check
+                if self.trim_ok and not self.manual_k:  # a relock: on to the lock check
                     nx.update(st=S_LOCKCHK, lchk=0)
         elif st == S_GEAR:
             if self.gcnt >= self.g1:

@@ -5,8 +5,8 @@ module sib_seq #(
     parameter int unsigned LOCKTRIES = 4,     // lock windows in one attempt
     parameter int unsigned TMO       = 4095,  // cycles of one attempt before it is abandoned
     parameter int unsigned HOLDOK    = 4095,  // locked cycles that reset the attempt count
-    parameter int unsigned PULL      = 64,    // pull-in cycles: a full period swept at the slowest drift
-    parameter int unsigned PULLOFF   = 5,     // pull-in offset = scale >> PULLOFF: 8 LSB at unit scale
+    parameter int unsigned PULL      = 64,    // pull-in cycles: a period at the slowest drift
+    parameter int unsigned PULLOFF   = 5,     // pull-in offset = scale >> PULLOFF: 8 LSB at scale 1
     parameter int unsigned PULLMAX   = 63     // pull-in offset at most
 ) (
     input  logic        clk,
