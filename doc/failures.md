@@ -213,6 +213,32 @@ with its row in `signoff/pending`). Newest last within each block.
   before the fourth block, the trim set to the mean of the last two blocks: a trim 3 codes
   off on 2 of 60 seeds and a hold of 3.17 ps after the return on 1 (the default seed, a
   kept trim 2 codes off), for 32 cycles more of cold start (485 against 453 cycles).
+- **Cold starts retried, slipped or did not lock** (model, 10 / 11 / 8 of 1400 starts at tt /
+  ss / ff, signoff run of 446488d). Cause: the band search handed off an edge where injection
+  does not pull (at tt, N = 16, the pull works from about -90 to +42 ps; a later edge is
+  pushed later, and near ±T/2 nothing pulls); the searched code leaves up to ±1.5 ps of drift
+  a cycle, so after `sync` fell the edge drifted past T/2, the window missed the reference and
+  the detector steered the ring the wrong way. Fix: a pull-in state (PULL) before the
+  hand-off: 64 cycles with `sync` high, every edge pulled and the DAC 8 LSB fast, so the edge
+  walks early and enters the pull from its late side; then the searched code returns. The
+  plant alone captured every edge of 4500 cases (three corners, N = 13/16/19, five residuals,
+  100 phases) after 56 cycles of offset.
+- **The first lock window failed by imbalance** (14 of 1400 starts at tt). Cause: the lock
+  check ran at the final tracking gain, which held one DAC code for a whole window. Fix: the
+  lock check's first TIMING.gear steps in the coarse gear, then the fine gear.
+- **Relock 16 -> 18 took 1.55 µs on the logic bench** after the pull-in came in. Cause: the
+  relock waited for the lock window already running plus the gear phase. Fix: a relock with
+  the trim kept goes from OPEN straight to the lock check (1.43 µs on the logic bench). Still
+  open: `sib_count` has no abort, so a start while locked waits up to 67 cycles for the lock
+  detector's running window.
+- **Icarus refused a constant bit-select of `pdac` inside always_comb.** Fix: a separate
+  assign.
+- **The calibration's end depends on the state it starts from** (tb_ctrl_auto phases_N16):
+  with 32 coarse steps before calibration the trim ends 3 codes off at two of eight phases
+  (5 errors of the case, against 1 with 32 coarse and 32 fine steps), while the model's
+  starts hold better with the shorter gear phase (hold > 3 ps in 17 / 19 of 350 starts at tt /
+  ss, against 76 / 67). The shorter phase is kept, since the rows come from the model; the
+  case stays a listed miss.
 
 ## Range over corners
 
