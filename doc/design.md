@@ -293,8 +293,40 @@ for d_cosim. Registers: `doc/registers.md`.
 - **Start-up (second review, case 1).** After the hand-off, injection starts with `sync`
   still high: the divider's window is held open and the divider restarts on every pulled
   edge; after TIMING.sync pulses (8) `sync` falls while the reference is high, so the count
-  restarts on the settled edge and gating begins there. Gears: GAINPRE (1/4 LSB) and
-  GAINPRE/4 for TIMING.gear steps each, then GAIN.
+  restarts on the settled edge and gating begins there.
+- **Pull-in (PULL, before OPEN).** P(e) pulls only about -90 to +42 ps of the 250 ps period
+  (tt, N = 16; beyond +42 ps a late edge is pushed later, and near ±T/2 nothing pulls), and
+  the search's code leaves up to ±1.5 ps of drift a cycle, so an edge handed off in that
+  dead zone stayed there; once `sync` fell it drifted past T/2, the window missed the
+  reference and the detector steered against the wrong edge (the retries and slips of the
+  first cold-start runs). The sequencer therefore sets the DAC 8 LSB fast at unit gain scale
+  (scale >> 5, at most 63: about 5.8 ps a cycle at every ratio) for 64 cycles with `sync`
+  high and every edge pulled: the edge walks early, enters the pull from its late side, where
+  the pull and the drift agree, and is held on the early side where -P(e) equals the drift
+  (about -13 ps; the offset and the residual stay under the early side's P_max, 9.3 ps at
+  N = 19 at ff). The search's code then returns for OPEN. A sweep of the plant alone
+  (model/plant.py's P(e) at tt, ss and ff, N = 13, 16 and 19, residuals -1.5 to +1.5 ps,
+  100 phases: 4500 cases) ended every case inside the pull of the searched code after 56
+  cycles of offset; after 52 one case was still outside. Its cost is 64 cycles of every
+  start and relock.
+- **Gears.** GAINPRE (1/4 LSB) for TIMING.gear steps, then GAINPRE/4, then GAIN. A cold start
+  runs the coarse gear in GEAR and through the calibration (which needs it). The lock check
+  starts again with TIMING.gear steps of the coarse gear, then the fine gear, so the DAC
+  follows the trim's last moves and then dithers between codes inside the lock window; GAIN
+  from LOCKED on. With GAIN in the lock check the DAC sat on one code for a whole window and
+  the imbalance failed the first window of 14 of 1400 model starts at tt; with the fine gear
+  alone 3, the imbalance reaching 27 (limit 24); with the coarse gear first the first
+  window's imbalance is at most 13 in 350 starts at tt and ss. A relock keeps the trim, so
+  OPEN goes straight to the lock check. The manual path keeps the coarse gear for
+  TIMING.gear steps, then GAIN.
+- **Start and relock times.** Cold start: bias 64 + search about 152 + pull-in 64 + OPEN 8 +
+  coarse gear about 29 + calibration 288 + lock check about 70 = 675 cycles, 2.70 µs, at
+  every ratio, phase and corner; relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
+  lock check about 70 = 297 cycles, 1.19 µs (model, `figures.cold_start` over N = 13-19 and
+  200 phases and `figures.relock` over eight phases, committed parameters at tt, ss and ff,
+  commit c835bd3; no failure, no slip; the same with decision noise 3 ps at ff and another
+  seed at tt). The calibration's 288 cycles are the largest item; the plan's 64 predate the
+  drift-nulling rule.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
   threshold and the right trim puts the threshold at zp + c(0); a skipped edge shows the
@@ -357,7 +389,9 @@ for d_cosim. Registers: `doc/registers.md`.
   count is 512·N mod 8192 within 2 eighths, |early − late| ≤ 24, no run over 16 and at least
   32 decisions; loss when the count is off, |early − late| > 48, a run of 48, a rail, or the
   watchdog. Four failed lock windows, a calibration timeout or 4095 cycles end an attempt;
-  three attempts end in cal_fail.
+  three attempts end in cal_fail. A start while locked waits for the lock detector's window
+  in flight (`sib_count` has no abort): up to 67 cycles more of relock, 1.19 to 1.42 µs in
+  the model over the start's place in the window (16 to 18, eight phases).
 - **Watchdog.** The reference domain keeps a three-bit Gray code that moves on both of its
   edges; the div domain samples it on the rising div edge, moves it through a second flop on
   the falling div edge (div is high N-1 of its N ring periods, so the first flop keeps most
@@ -368,7 +402,7 @@ for d_cosim. Registers: `doc/registers.md`.
   through its own synchroniser, so both act with the reference stopped; `locked` then reads
   0 until a snapshot taken after the loss shows it 0 (the snapshots of the stop and of the
   first edges back still hold LOCKED). The reference domain acknowledges the flag when the
-  reference returns and starts a relock: band search, sync, gears and lock check, the strobe
+  reference returns and starts a relock: band search, pull-in, sync and lock check, the strobe
   trim kept and re-trimmed in the background as after a new ratio (the whole calibration
   again took the relock to 1.55-2.10 µs against 1.5).
 - **Co-simulation.** d_cosim holds its outputs at 0 at the operating point and until its
