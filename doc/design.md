@@ -353,26 +353,31 @@ for d_cosim. Registers: `doc/registers.md`.
   it is 0.37/0.32/0.40 per ps at σ_e = 0.5 ps (tt/ss/ff) and 0.23/0.22/0.24 at 3 ps. That 0.6,
   times the corners' 1.5 (the strobe's 0.43-0.57 ps a code and the pull), spans more than the
   row's 2:1: GAIN 117 reads 1.01-2.07 MHz over σ_e 0.5-3 ps and the corners (model at ab4969d,
-  seed 7, GAIN written). GAIN's reset value, 12, reads under 0.25 MHz at every corner (|H|
-  0.26-0.37 at 0.25 MHz), and a frequency wander of 2 LSB at 0.25-1.4 MHz unlocks the loop at
-  some σ_e (the decisions stay one-sided too long for the lock detector); the plan's 1.4 MHz at
-  GAIN 12 needs S of about 2 per ps, a detector without the dither. The model's figure uses the
-  reset value. An in-lock dither of pairs (+(m+1), -m) and (+m, -(m+1)) in turn, m from (0 2 3
-  4 7 8 8 8) by three LFSR bits (commit aded7e2, reverted at bb3ef6a), keeps S within 9 % over
-  a Gaussian σ_e of 0.5-3 ps (0.15-0.20 per ps), so the bandwidth follows the corners only:
-  GAIN 190 (0.19 LSB a cycle at scale 1) reads 1.12-1.84 MHz (tt 1.44-1.51, ss 1.12-1.24, ff
-  1.67-1.84, seed 7, model at 610016b, GAIN written); GAIN 186 read 1.04-1.86 (seeds 8-10 at
-  σ_e 0.5 ps: ss 1.10-1.14, ff 1.75-1.82), so a reading is good to about 4 %. Acquisition keeps
-  the pairs ±m: the wider dither in every state upset the calibration and the lock check (cold
-  start held 3.4-7.4 ps after lock and once did not lock at ff, logic bench at GAIN 12 and
-  186). The hold stands against the bandwidth: with the sequencer of 72c371f, the logic bench's
-  cold start holds 3.37-3.70 ps after lock at GAIN 190 with that dither and 3.67-3.86 ps with
-  the pairs ±m (limit 3; none over it at GAIN 12), and the in-lock dither at GAIN 12 alone
-  reached 3.45 ps in test_ctrl_loop. The tracking's wander grows as sqrt(a)/S, and one DAC LSB
-  moves the hold point by 1.0-1.5 ps (1.0-1.2 at N = 13), so a wander of three LSB reaches the
-  hold; a uniform ±16-code dither, as flat in σ_e, reached 5.2 ps over 64 cycles in lock (ss,
-  N = 13, GAIN 267). The row and the hold together want a finer hold-point step than one DAC LSB,
-  or S kept high by a gain scaled with the measured decision spread instead of a wide dither.
+  seed 7, GAIN written) and 1.04-2.17 MHz with the sequencer of 72c371f (at 8edc856). GAIN's
+  reset value, 12, reads under 0.25 MHz at every corner (|H| 0.26-0.37 at 0.25 MHz), and a
+  frequency wander of 2 LSB at 0.25-1.4 MHz unlocks the loop at some σ_e (the decisions stay
+  one-sided too long for the lock detector); the plan's 1.4 MHz at GAIN 12 needs S of about 2
+  per ps, a detector without the dither. The model's figure uses the reset value. An in-lock
+  dither of pairs (+(m+1), -m) and (+m, -(m+1)) in turn, m from (0 2 3 4 7 8 8 8) by three LFSR
+  bits (commit aded7e2, reverted at bb3ef6a), keeps S within 9 % over a Gaussian σ_e of 0.5-3
+  ps (0.15-0.20 per ps), so the bandwidth follows the corners only: GAIN 190 (0.19 LSB a cycle
+  at scale 1) reads 1.12-1.84 MHz (tt 1.44-1.51, ss 1.12-1.24, ff 1.67-1.84, seed 7, model at
+  610016b, GAIN written); GAIN 186 read 1.04-1.86 (seeds 8-10 at σ_e 0.5 ps: ss 1.10-1.14, ff
+  1.75-1.82), so a reading is good to about 4 %. Acquisition keeps the pairs ±m: the wider
+  dither in every state upset the calibration and the lock check (cold start held 3.4-7.4 ps
+  after lock and once did not lock at ff, logic bench at GAIN 12 and 186). The hold stands
+  against the bandwidth: with the sequencer of 72c371f, the logic bench's cold start holds
+  3.37-3.70 ps after lock at GAIN 190 with that dither and 3.67-3.86 ps with the pairs ±m
+  (limit 3; none over it at GAIN 12; at GAIN 100 and 117 one, 3.7 ps at ff, N = 16), and the
+  in-lock dither at GAIN 12 alone reached 3.45 ps in test_ctrl_loop. The tracking's wander
+  grows as sqrt(a)/S, and one DAC LSB moves the hold point by 1.0-1.5 ps (1.0-1.2 at N = 13),
+  so a wander of three LSB reaches the hold; a uniform ±16-code dither, as flat in σ_e, reached
+  5.2 ps over 64 cycles in lock (ss, N = 13, GAIN 267). In lock at tt (σ_e 1 ps, N = 13-19,
+  model) the worst |e| over 64 cycles has a median of 2.7 ps at GAIN 12 and 2.9 ps at GAIN 117,
+  so the hold is thin at either gain; a first-order sigma-delta on the DAC's LSB did not help
+  (GAIN 190: 3.5 against 3.3 ps), the wander being the decisions' and not the code's step. The
+  row and the hold together want S kept high: a narrow dither with the gain scaled by the
+  measured decision spread.
 - **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 3000 cycles (the
   background trim settled), the free-running frequency is modulated by 2 DAC LSB at 0.25 to
   5.6 MHz; a lock-in reads the DAC's swing over whole periods, at least 16 and 24000 cycles,
