@@ -239,6 +239,20 @@ with its row in `signoff/pending`). Newest last within each block.
   starts hold better with the shorter gear phase (hold > 3 ps in 17 / 19 of 350 starts at tt /
   ss, against 76 / 67). The shorter phase is kept, since the rows come from the model; the
   case stays a listed miss.
+- **The tracking bandwidth read through lost locks** (old measurement): it kept reading when
+  the loop left lock under the 2 LSB modulation (|H| up to 7.9), read from the first modulated
+  cycle, and could not tell "no crossing" from "no lock"; the runs at sigma_e 3 ps had locked
+  but lay under the -3 dB line at every frequency. Fix: the measurement fails on a lost lock
+  or a slip under modulation, reads 3000 cycles after lock (the background trim settled) over
+  24000 cycles a frequency, and fails when the response lies under the line at 0.25 MHz or
+  never under it by 5.6 MHz; a first-order loop of known bandwidth checks it (within 1 %).
+- **No fixed GAIN meets the tracking bandwidth.** At the reset GAIN 12 the figure is under
+  0.25 MHz at every corner. Cause: the bang-bang detector's slope S (mean decision per ps)
+  falls about 0.6x from sigma_e 0.5 to 3 ps and the corners add about 1.5x, more than the
+  row's 2:1; the plan's 1.4 MHz at GAIN 12 assumed a detector without dither. GAIN 117 gives
+  1.16 / 1.04 / 2.17 MHz worst at tt / ss / ff. An in-lock dither that held S within 9 % with
+  GAIN 190 put every reading in 1.12-1.84 MHz but raised the hold after lock to 3.37-3.86 ps
+  in the logic bench's cold starts; reverted. Open (row tracking_bandwidth).
 
 ## Range over corners
 
