@@ -241,10 +241,12 @@ class BandSearch:
 
 
 class StrobeCal:
-    """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR."""
+    """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR: pairs +-m in
+    acquisition, quads +(m+1) -m +m -(m+1) in lock (narrow), whose extremes +-DM are tagged."""
 
     SUB, NUPD, VOTE = 6, 8, 4
     NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
+    DM = 8              # lock dither: m in 0..DM-1 (three LFSR bits), extremes +-DM
 
     def __init__(self):
         self.reset()
@@ -253,7 +255,8 @@ class StrobeCal:
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
         self.ni, self.nei, self.nupd, self.tacc = 0, 0, 0, 32 << 3
         self.vote, self.lfsr = 0, 0xACE1
-        self.dsign, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
+        self.dpos, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
+        self.ext, self.dec_ext = 0, 0
         self.dec_cmp, self.dec_skip, self.trim, self.converged, self.timeout = 0, 0, 32, 0, 0
 
     @staticmethod
@@ -261,10 +264,13 @@ class StrobeCal:
         """x^16 + x^14 + x^13 + x^11 + 1, shifting left: the new bit is x15 ^ x13 ^ x12 ^ x10."""
         return ((x << 1) & 0xFFFF) | ((x >> 15 ^ x >> 13 ^ x >> 12 ^ x >> 10) & 1)
 
-    def posedge(self, load, preset, cal, bg, dith_on, early_n):
+    def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
         s4 = lambda v: ((v + 8) & 15) - 8  # noqa: E731  4-bit signed
         vote_nx = s4(self.vote + 1 if early_n else self.vote - 1)
         dith = dith_on
+        neg = self.dpos & 1
+        # narrow: +(m+1) at position 0, -(m+1) at position 3
+        mag_x = self.mag + 1 if (narrow and self.dpos in (0, 3)) else self.mag
         skip_nx = cmp_nx = 0
         if cal:
             skip_nx = int(self.ph < self.NSKIP)
@@ -274,9 +280,11 @@ class StrobeCal:
             cmp_nx = int(self.n32 == 0 and self.started)
         trim_cur = preset if load else self.trim
         if dith and not cmp_nx:
-            s_sum = (trim_cur - self.mag if self.dsign else trim_cur + self.mag) & 0x7F
+            s_sum = (trim_cur - mag_x if neg else trim_cur + mag_x) & 0x7F
         else:
             s_sum = trim_cur
+        clip = s_sum >> 6 & 1
+        extr = dith and not cmp_nx and narrow and not clip and mag_x == self.DM
         # update: the compared decisions' early count against the ordinary pulsed ones',
         # weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
         upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
@@ -285,10 +293,14 @@ class StrobeCal:
         tacc_nx = min(max(self.tacc + (diff << wsh), 0), (63 << 3) + 3)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,
-              "strobe": (0 if self.dsign else 63) if s_sum >> 6 & 1 else s_sum & 63}
+              "strobe": (0 if neg else 63) if clip else s_sum & 63,
+              "ext": (-1 if neg else 1) if extr else 0, "dec_ext": self.ext}
         if dith and not cmp_nx:
-            nx["dsign"] = 1 - self.dsign
-            if self.dsign:
+            nx["dpos"] = (self.dpos + 1) & 3
+            if narrow and self.dpos == 3:  # a quad is complete: three new bits for the next
+                nx["lfsr"] = self.lfsr_next(self.lfsr_next(self.lfsr_next(self.lfsr)))
+                nx["mag"] = self.lfsr & (self.DM - 1)
+            elif neg and not narrow:       # a pair is complete
                 nx["lfsr"] = self.lfsr_next(self.lfsr)
                 nx["mag"] = 3 if (self.lfsr & 7) == 7 else self.lfsr & 7
         if cal:
@@ -327,6 +339,39 @@ class StrobeCal:
         self.__dict__.update(nx)
 
 
+class Slope:
+    """sib_slope: the decisions' slope at the narrow dither's extremes, as the gain's scale
+    G = 1/E[s] (s = +1 when an extreme's decision goes its way, -1 when not): a sign-LMS
+    G += 2^-k (1 - s G), k from K0 up one every NBLK updates to KMAX; G from 1 to GMAX; the
+    applied scale g (8.8) takes G at the end of every NBLK updates."""
+
+    FB = 16
+    ONE = 1 << FB
+    GMAX = 4 << FB
+    K0, KMAX, NBLK = 4, 9, 64
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.gacc, self.nupd, self.kg, self.g = self.ONE, 0, 0, 256
+
+    def posedge(self, clr, upd, ext, early_n):
+        if clr:
+            self.reset()
+            return
+        if not (upd and ext):
+            return
+        agree = (ext > 0) == bool(early_n)
+        d = self.ONE - self.gacc if agree else self.ONE + self.gacc
+        gacc = min(max(self.gacc + (d >> (self.K0 + self.kg)), self.ONE), self.GMAX)
+        if self.nupd == self.NBLK - 1:
+            self.g = gacc >> (self.FB - 8)
+            self.kg = min(self.kg + 1, self.KMAX - self.K0)
+        self.nupd = (self.nupd + 1) % self.NBLK
+        self.gacc = gacc
+
+
 class Track:
     """sib_track: gears, gain scale, the saturating integrator whose top DW bits are the DAC."""
 
@@ -340,10 +385,11 @@ class Track:
     def reset(self):
         self.acc = 1 << (self.AW - 1)
 
-    def step(self, gear, gain_pre, gain_trk, scale):
-        g_sel = gain_pre if gear == 0 else (gain_pre >> 2 if gear == 1 else gain_trk)
-        prod = g_sel * scale
+    def step(self, gear, gain_pre, gain_trk, scale, slope=256):
         GW = self.GW
+        trk_s = min((gain_trk * slope) >> 8, (1 << GW) - 1)
+        g_sel = gain_pre if gear == 0 else (gain_pre >> 2 if gear == 1 else trk_s)
+        prod = g_sel * scale
         return (1 << GW) - 1 if prod >> (GW + 8) else (prod >> 8) & ((1 << GW) - 1)
 
     def posedge(self, load, preset, en, early, step):
@@ -453,6 +499,7 @@ class Seq:
             "srch": int(self.st == S_SEARCH),
             "sc_cal": int(self.st == S_CAL),
             "sc_bg": int(self.st == S_LOCKED and r["bg"] and not self.manual_k),
+            "narrow": int(self.st == S_LOCKED and not self.manual_k and r["slope"]),
             "dith_on": int(r["dither"] and tracking),
             "ld_run": int(self.st in (S_LOCKCHK, S_LOCKED)),
             "ld_dec": int(self.act_d and not sc_dec_cmp),
@@ -607,7 +654,8 @@ class Seq:
 class Ctrl:
     """sib_ctrl: the controller, one reference cycle a call (the contract's mirror)."""
 
-    PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "start_req": 0,
+    PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "slope": 0,
+                  "start_req": 0,
                   "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 12,
                   "gainpre": 256, "gear": 32, "sync": 8, "settle": 8}
     OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
@@ -620,12 +668,12 @@ class Ctrl:
         self.p = dict(self.PCLK_RESET)       # sib_regs' pclk-domain registers
         self.rst_ref_n = 0
         self.u_rst = Sync(neg=True)
-        self.u_ctl = Sync(neg=True)          # {enable, autor, manual, dither, bg, start_req}
+        self.u_ctl = Sync(neg=True)          # {enable, autor, manual, dither, bg, slope, start_req}
         self.start_ack = 0
         self.early_n = 0
         self.o = dict(self.OUT_RESET)        # falling-edge output registers
         self.seq, self.cnt, self.bs = Seq(), Count(), BandSearch()
-        self.sc, self.trk, self.ld = StrobeCal(), Track(), LockDet()
+        self.sc, self.trk, self.ld, self.sl = StrobeCal(), Track(), LockDet(), Slope()
         self.inp = dict(IDLE_IN)             # inputs held since the last falling edge
         self.lost = 0
         self.lol_seen = 0
@@ -639,7 +687,7 @@ class Ctrl:
         p = self.p
         if name == "CTRL":
             p.update(enable=v & 1, autor=v >> 2 & 1, manual=v >> 3 & 1, dither=v >> 4 & 1,
-                     bg=v >> 5 & 1)
+                     bg=v >> 5 & 1, slope=v >> 6 & 1)
             if v >> 1 & 1 and not p["start_req"]:
                 p["start_req"] = 1
         elif name == "RATIO":
@@ -663,20 +711,22 @@ class Ctrl:
     # ------------------------------------------------------------------ the reference domain
     def r(self):
         q = self.u_ctl.q
-        return {"enable": q >> 5 & 1, "autor": q >> 4 & 1, "manual": q >> 3 & 1,
-                "dither": q >> 2 & 1, "bg": q >> 1 & 1,
+        return {"enable": q >> 6 & 1, "autor": q >> 5 & 1, "manual": q >> 4 & 1,
+                "dither": q >> 3 & 1, "bg": q >> 2 & 1, "slope": q >> 1 & 1,
                 "start": int((q & 1) and not self.start_ack)}
 
     def posedge(self, inp):
         p = self.p
-        ctl_d = (p["enable"] << 5 | p["autor"] << 4 | p["manual"] << 3 | p["dither"] << 2
-                 | p["bg"] << 1 | p["start_req"])
+        ctl_d = (p["enable"] << 6 | p["autor"] << 5 | p["manual"] << 4 | p["dither"] << 3
+                 | p["bg"] << 2 | p["slope"] << 1 | p["start_req"])
         u_rst_s1, u_ctl_s1 = 1, ctl_d
         if self.rst_ref_n:
             seq, cnt, bs, sc, trk, ld = self.seq, self.cnt, self.bs, self.sc, self.trk, self.ld
             r = self.r()
             so = seq.outputs(r, sc.dec_cmp | sc.dec_skip)
-            step = trk.step(so["gear"], seq.gainpre_k, seq.gain_k, seq.scale_k)
+            sl = self.sl
+            step = trk.step(so["gear"], seq.gainpre_k, seq.gain_k, seq.scale_k,
+                            sl.g if r["slope"] else 256)
             trk_rail = trk.rail_lo | trk.rail_hi
             bs.comb(seq.ratio_k, cnt.busy)
             ld.comb(so["ld_run"], cnt.busy)
@@ -690,13 +740,15 @@ class Ctrl:
             ld_args = (so["ld_run"], seq.ratio_k, so["ld_dec"], self.early_n, cnt.busy,
                        cnt.done, cnt.p8)
             sc_args = (sc_load, self.p["strobe"], so["sc_cal"], so["sc_bg"], so["dith_on"],
-                       self.early_n)
+                       self.early_n, so["narrow"])
+            sl_args = (sc_load, so["narrow"] and so["trk_en"], sc.dec_ext, self.early_n)
             trk_args = (so["trk_load"], seq.dac_k, so["trk_en"], self.early_n, step)
             cnt.posedge(*cnt_args)
             bs.posedge(*bs_args)
             ld.posedge(*ld_args)
             sc.posedge(*sc_args)
             trk.posedge(*trk_args)
+            sl.posedge(*sl_args)
             seq.posedge(nx)
             self.start_ack = start_s
             if self.start_ack and self.p["start_req"]:
@@ -742,4 +794,4 @@ class Ctrl:
         return {"locked": int(s.st == S_LOCKED and not self.lost), "cal_done": s.cal_done,
                 "cal_fail": int(s.st == S_FAIL), "lol": self.lol_sticky, "ref_lost": 0,
                 "rail": self.trk.rail_lo | self.trk.rail_hi, "state": s.st,
-                "locktime": s.locktime}
+                "locktime": s.locktime, "slope": self.sl.g}

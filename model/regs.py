@@ -10,7 +10,8 @@ REGS = {
                         "autorelock":  (2, 1, 1, "rw"),
                         "manual":      (3, 1, 0, "rw"),
                         "dither":      (4, 1, 1, "rw"),
-                        "bgtrim":      (5, 1, 1, "rw")}),
+                        "bgtrim":      (5, 1, 1, "rw"),
+                        "slope":       (6, 1, 0, "rw")}),
     "RATIO":    (0x08, {"ratio":       (0, 5, 16, "rw")}),       # writes below 8 read 8
     "STATUS":   (0x0C, {"locked":      (0, 1, 0, "ro"),
                         "cal_done":    (1, 1, 0, "ro"),
@@ -34,6 +35,7 @@ REGS = {
                         "settle":      (12, 4, 8, "rw")}),
     "DACNOW":   (0x30, {"dac_now":     (0, 10, 512, "ro")}),
     "KDAC":     (0x34, {"kdac":        (0, 13, 0, "ro")}),
+    "SLOPE":    (0x38, {"slope":       (0, 11, 256, "ro")}),     # 8.8: 256 / the measured E[s]
 }
 
 GAIN_MAX = 4096      # GAIN and GAINPRE: accumulator LSBs a step (1024 = one DAC LSB)

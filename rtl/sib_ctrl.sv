@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Controller of the injection-locked multiplier: sequencer, band search, tracking, strobe calibration, lock, watchdog, registers.
+// Controller of the injection-locked multiplier: sequencer, band search, tracking, strobe calibration, slope, lock, watchdog, registers.
 module sib_ctrl (
     input  logic        refclk,   // the reference (`ref` is a keyword)
     input  logic        rst_n,    // asynchronous assert, release synchronised to refclk
@@ -42,7 +42,7 @@ module sib_ctrl (
   end
 
   // registers
-  logic        r_enable, r_autor, r_manual, r_dither, r_bg, r_start;
+  logic        r_enable, r_autor, r_manual, r_dither, r_bg, r_slope, r_start;
   logic [4:0]  c_ratio;
   logic [3:0]  c_band;
   logic [9:0]  c_dac;
@@ -66,6 +66,8 @@ module sib_ctrl (
   logic [12:0] bs_kdac;
   logic [15:0] bs_scale;
   logic        sc_load, sc_cal, sc_bg, dith_on, sc_skip, sc_dec_cmp, sc_dec_skip, sc_conv, sc_tmo;
+  logic        narrow, sc_dec_xp, sc_dec_xn;
+  logic [10:0] sl_g, slope_k;
   logic [5:0]  sc_strobe, sc_trim;
   logic        ld_run, ld_dec, ld_cstart, ld_wdone, ld_ok, ld_bad;
   logic        trk_load, trk_act, trk_en, rail_lo, rail_hi;
@@ -89,13 +91,13 @@ module sib_ctrl (
       .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
       .refclk(refclk), .rst_n(rst_n), .rst_ref_n(rst_ref_n),
       .r_enable(r_enable), .r_autor(r_autor), .r_manual(r_manual), .r_dither(r_dither),
-      .r_bg(r_bg), .r_start(r_start),
+      .r_bg(r_bg), .r_slope(r_slope), .r_start(r_start),
       .c_ratio(c_ratio), .c_band(c_band), .c_dac(c_dac), .c_strobe(c_strobe), .c_gain(c_gain),
       .c_gainpre(c_gainpre), .c_gear(c_gear), .c_sync(c_sync), .c_settle(c_settle),
       .st_locked(locked), .st_cal_done(cal_done), .st_cal_fail(cal_fail),
       .st_rail(rail_lo | rail_hi), .st_state(state), .st_lol_cnt(lol_cnt), .st_band(band),
       .st_trim(sc_trim), .st_dac(dac), .st_count(p8), .st_locktime(locktime),
-      .st_kdac(bs_kdac), .lost(lost));
+      .st_kdac(bs_kdac), .st_slope(sl_g), .lost(lost));
 
   sib_refwatch u_wd (
       .refclk(refclk), .rst_ref_n(rst_ref_n), .rst_n(rst_n), .div(div), .arm(arm), .ack(ack),
@@ -106,7 +108,7 @@ module sib_ctrl (
   sib_seq u_seq (
       .clk(refclk), .rst_n(rst_ref_n),
       .r_enable(r_enable), .r_autor(r_autor), .r_manual(r_manual), .r_dither(r_dither),
-      .r_bg(r_bg), .r_start(r_start),
+      .r_bg(r_bg), .r_slope(r_slope), .r_start(r_start),
       .c_ratio(c_ratio), .c_band(c_band), .c_dac(c_dac), .c_gain(c_gain),
       .c_gainpre(c_gainpre), .c_gear(c_gear), .c_sync(c_sync), .c_settle(c_settle),
       .bs_done(bs_done), .bs_ok(bs_ok), .bs_rail(bs_rail), .bs_band(bs_band), .bs_dac(bs_dac),
@@ -115,7 +117,8 @@ module sib_ctrl (
       .trk_rail(rail_lo | rail_hi), .lost_r(lost_r),
       .sync(seq_sync), .bias_r(bias_r), .inj_r(inj_r), .srch(srch), .ratio_k(ratio_k),
       .band_k(band_k), .dac_k(dac_k), .bs_start(bs_start), .sc_load(sc_load),
-      .sc_cal(sc_cal), .sc_bg(sc_bg), .dith_on(dith_on), .ld_run(ld_run), .ld_dec(ld_dec),
+      .sc_cal(sc_cal), .sc_bg(sc_bg), .dith_on(dith_on), .narrow(narrow), .ld_run(ld_run),
+      .ld_dec(ld_dec),
       .trk_load(trk_load), .trk_act(trk_act), .trk_en(trk_en), .gear(gear),
       .gain_k(gain_k), .gainpre_k(gainpre_k), .scale_k(scale_k), .arm(arm), .ack(ack),
       .state(state), .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail),
@@ -134,13 +137,22 @@ module sib_ctrl (
 
   sib_strobecal u_sc (
       .clk(refclk), .rst_n(rst_ref_n), .load(sc_load), .preset(c_strobe), .cal(sc_cal),
-      .bg(sc_bg), .dith_on(dith_on), .early_n(early_n), .skip(sc_skip), .cmp(sc_cmp),
-      .strobe(sc_strobe), .dec_cmp(sc_dec_cmp), .dec_skip(sc_dec_skip), .trim(sc_trim), .converged(sc_conv),
+      .bg(sc_bg), .dith_on(dith_on), .narrow(narrow), .early_n(early_n), .skip(sc_skip),
+      .cmp(sc_cmp), .strobe(sc_strobe), .dec_cmp(sc_dec_cmp), .dec_skip(sc_dec_skip),
+      .dec_xp(sc_dec_xp), .dec_xn(sc_dec_xn), .trim(sc_trim), .converged(sc_conv),
       .timeout(sc_tmo));
+
+  // with CTRL.slope, the lock dither's decision slope scales GAIN in lock
+  sib_slope u_slope (
+      .clk(refclk), .rst_n(rst_ref_n), .clr(sc_load), .upd(narrow && trk_en), .xp(sc_dec_xp),
+      .xn(sc_dec_xn), .early_n(early_n), .g(sl_g));
+
+  assign slope_k = r_slope ? sl_g : 11'd256;
 
   sib_track #(.DW(10), .FW(10)) u_track (
       .clk(refclk), .rst_n(rst_ref_n), .load(trk_load), .preset(dac_k), .en(trk_en),
       .early(early_n), .gear(gear), .gain_pre(gainpre_k), .gain_trk(gain_k), .scale(scale_k),
+      .slope(slope_k),
       .step(trk_step), .dac(trk_dac), .rail_lo(rail_lo), .rail_hi(rail_hi));
 
   sib_lockdet u_ld (

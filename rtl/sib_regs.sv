@@ -23,6 +23,7 @@ module sib_regs #(
     output logic        r_manual,
     output logic        r_dither,
     output logic        r_bg,
+    output logic        r_slope,     // lock dither and GAIN scaled by the measured slope
     output logic        r_start,     // one reference cycle
     // configuration, quasi-static: the reference domain reads it at r_start
     output logic [4:0]  c_ratio,
@@ -47,6 +48,7 @@ module sib_regs #(
     input  logic [12:0] st_count,
     input  logic [15:0] st_locktime,
     input  logic [12:0] st_kdac,
+    input  logic [10:0] st_slope,
     // div domain
     input  logic        lost
 );
@@ -54,16 +56,18 @@ module sib_regs #(
   localparam logic [7:0] A_ID = 8'h00, A_CTRL = 8'h04, A_RATIO = 8'h08, A_STATUS = 8'h0c,
                          A_BAND = 8'h10, A_DAC = 8'h14, A_GAIN = 8'h18, A_STROBE = 8'h1c,
                          A_COUNT = 8'h20, A_LOCKTIME = 8'h24, A_GAINPRE = 8'h28,
-                         A_TIMING = 8'h2c, A_DACNOW = 8'h30, A_KDAC = 8'h34;
-  localparam int unsigned SW = 72;  // status snapshot bits
-  // the snapshot at reset: the reference domain's own reset values (band 8, trim 32, DAC 512)
+                         A_TIMING = 8'h2c, A_DACNOW = 8'h30, A_KDAC = 8'h34,
+                         A_SLOPE = 8'h38;
+  localparam int unsigned SW = 83;  // status snapshot bits
+  // the snapshot at reset: the reference domain's own reset values (band 8, trim 32, DAC 512,
+  // slope scale 1)
   localparam logic [SW-1:0] SNAP_RST = {4'b0000, 4'd0, 2'd0, 4'd8, 6'd32, 10'd512, 13'd0, 16'd0,
-                                        13'd0};
+                                        13'd0, 11'd256};
 
   assign pready = 1'b1;
 
   // ------------------------------------------------------------ pclk registers
-  logic        enable, autor, manual, dither, bg;
+  logic        enable, autor, manual, dither, bg, slope;
   logic        start_req;
   logic        start_ack_p;
   logic        lol_st, rlost_st;
@@ -81,13 +85,14 @@ module sib_regs #(
   logic [5:0]    s_trim;
   logic [9:0]    s_dac;
   logic [12:0]   s_count, s_kdac;
+  logic [10:0]   s_slope;
   logic [15:0]   s_locktime;
   logic [1:0]    lol_seen;
   logic          lost_p, lost_pd;
   logic          lk_hold;  // a lost reference was seen: `locked` stays 0 until it has been 0
 
   assign {s_locked, s_cal_done, s_cal_fail, s_rail, s_state, s_lol_cnt, s_band, s_trim, s_dac,
-          s_count, s_locktime, s_kdac} = snap_p;
+          s_count, s_locktime, s_kdac, s_slope} = snap_p;
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
@@ -96,6 +101,7 @@ module sib_regs #(
       manual    <= 1'b0;
       dither    <= 1'b1;
       bg        <= 1'b1;
+      slope     <= 1'b0;
       start_req <= 1'b0;
       c_ratio   <= 5'd16;
       c_band    <= 4'd8;
@@ -121,6 +127,7 @@ module sib_regs #(
             manual <= pwdata[3];
             dither <= pwdata[4];
             bg     <= pwdata[5];
+            slope  <= pwdata[6];
             if (pwdata[1] && !start_req && !start_ack_p) start_req <= 1'b1;
           end
           A_RATIO:   c_ratio   <= (pwdata[4:0] < 5'd8) ? 5'd8 : pwdata[4:0];
@@ -156,7 +163,8 @@ module sib_regs #(
     prdata = 16'd0;
     case (paddr)
       A_ID:       prdata = ID;
-      A_CTRL:     prdata = {10'd0, bg, dither, manual, autor, start_req | start_ack_p, enable};
+      A_CTRL:     prdata = {9'd0, slope, bg, dither, manual, autor, start_req | start_ack_p,
+                            enable};
       A_RATIO:    prdata = {11'd0, c_ratio};
       A_STATUS:   prdata = {4'd0, s_state, 1'b0, lost_p, s_rail, rlost_st, lol_st, s_cal_fail,
                             s_cal_done, s_locked && !lost_p && !lk_hold};
@@ -170,6 +178,7 @@ module sib_regs #(
       A_TIMING:   prdata = {c_settle, c_sync, c_gear};
       A_DACNOW:   prdata = {6'd0, s_dac};
       A_KDAC:     prdata = {3'd0, s_kdac};
+      A_SLOPE:    prdata = {5'd0, s_slope};
       default:    prdata = 16'd0;
     endcase
   end
@@ -179,10 +188,10 @@ module sib_regs #(
   // a setting written before the first reference edge is seen at the second rising edge
   logic start_s, start_ack;
 
-  sib_sync #(.W(6), .NEG(1'b1)) u_ctl (
+  sib_sync #(.W(7), .NEG(1'b1)) u_ctl (
       .clk(refclk), .rst_n(rst_n),
-      .d({enable, autor, manual, dither, bg, start_req}),
-      .q({r_enable, r_autor, r_manual, r_dither, r_bg, start_s}));
+      .d({enable, autor, manual, dither, bg, slope, start_req}),
+      .q({r_enable, r_autor, r_manual, r_dither, r_bg, r_slope, start_s}));
 
   always_ff @(posedge refclk or negedge rst_ref_n) begin
     if (!rst_ref_n) start_ack <= 1'b0;
@@ -205,7 +214,7 @@ module sib_regs #(
       snap_r <= SNAP_RST;
     end else if (sreq == sack_r) begin
       snap_r <= {st_locked, st_cal_done, st_cal_fail, st_rail, st_state, st_lol_cnt, st_band,
-                 st_trim, st_dac, st_count, st_locktime, st_kdac};
+                 st_trim, st_dac, st_count, st_locktime, st_kdac, st_slope};
       sreq   <= ~sreq;
     end
   end

@@ -17,6 +17,7 @@ module sib_seq #(
     input  logic        r_manual,
     input  logic        r_dither,
     input  logic        r_bg,
+    input  logic        r_slope,
     input  logic        r_start,
     input  logic [4:0]  c_ratio,
     input  logic [3:0]  c_band,
@@ -55,6 +56,7 @@ module sib_seq #(
     output logic        sc_cal,
     output logic        sc_bg,
     output logic        dith_on,
+    output logic        narrow,      // lock dither and slope measurement (automatic path, LOCKED, CTRL.slope)
     output logic        ld_run,
     output logic        ld_dec,      // the decision in early_n counts for the lock detector
     output logic        trk_load,
@@ -475,6 +477,7 @@ module sib_seq #(
   assign sc_cal   = (st == S_CAL);
   assign sc_bg    = (st == S_LOCKED) && r_bg && !manual_k;
   assign dith_on  = r_dither && tracking;
+  assign narrow   = (st == S_LOCKED) && !manual_k && r_slope;
   assign ld_run   = (st == S_LOCKCHK) || (st == S_LOCKED);
   assign ld_dec   = act_d && !sc_dec_cmp;
   assign trk_load = !trk_act;

@@ -5,7 +5,8 @@ module sib_strobecal #(
     parameter int unsigned PER   = 6,  // cal: edges in the plan (skips, the compared edge, two ordinary)
     parameter int unsigned SUB   = 6,  // compared decisions in an update
     parameter int unsigned NUPD  = 8,  // updates in a calibration
-    parameter int unsigned VOTE  = 4   // background: net votes for one trim step
+    parameter int unsigned VOTE  = 4,  // background: net votes for one trim step
+    parameter int unsigned DM    = 8   // lock dither's extremes +-DM: 2, 4 or 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,6 +15,7 @@ module sib_strobecal #(
     input  logic       cal,        // start-up calibration: skip NSKIP pulses in PER
     input  logic       bg,         // background re-trim: skip one pulse in 32
     input  logic       dith_on,    // dither the samples that are not compared (not in cal)
+    input  logic       narrow,     // lock dither: quads +(m+1) -m +m -(m+1), m in 0..DM-1
     input  logic       early_n,    // decision captured on the falling edge
     // plan for the edge after the next falling edge
     output logic       skip,       // no injection pulse at that edge
@@ -22,6 +24,8 @@ module sib_strobecal #(
     // the decision now in early_n
     output logic       dec_cmp,
     output logic       dec_skip,   // its edge was a skipped pulse (no seen-crossing shift)
+    output logic       dec_xp,     // its strobe was trim + DM (lock dither's extreme)
+    output logic       dec_xn,     // its strobe was trim - DM
     output logic [5:0] trim,
     output logic       converged,  // cal: NUPD updates done
     output logic       timeout     // unused: the calibration ends after NUPD updates
@@ -38,8 +42,10 @@ module sib_strobecal #(
   logic [8:0]  tacc;       // trim with three fraction bits
   logic signed [3:0] vote;
   logic [15:0] lfsr;
-  logic        dsign;      // sign of the next applied dither
-  logic [2:0]  mag;        // magnitude of the current pair
+  logic [1:0]  dpos;       // place in the pair (bit 0: the sign) or in the quad
+  logic [2:0]  mag;        // magnitude of the current pair or quad
+  logic        xp, xn;     // the plan's strobe is an extreme
+  logic        xp_nx, xn_nx;
   logic        skip_nx, cmp_nx, dith;
   logic [6:0]  s_sum;      // trim +- dither before the clamp
   logic signed [3:0] vote_nx;
@@ -61,16 +67,31 @@ module sib_strobecal #(
     end
   end
 
-  // dither: antithetic pairs (+m, -m), a new m for each pair, so the applied mean is zero
-  logic [5:0] trim_cur;  // the trim this plan uses (the preset on a load)
+  // dither: antithetic pairs (+m, -m), a new m for each pair, so the applied mean is zero; in
+  // lock quads +(m+1) -m +m -(m+1), m uniform in 0..DM-1 from three fresh LFSR bits a quad:
+  // a trapezoid over +-DM, whose decision slope is that at the extremes (sib_slope)
+  logic [5:0]  trim_cur;  // the trim this plan uses (the preset on a load)
+  logic        neg;
+  logic [3:0]  mag_x;     // magnitude applied
+  logic        clip;
+  logic [15:0] lfsr1, lfsr2, lfsr3;
 
   assign trim_cur = load ? preset : trim;
+  assign neg      = dpos[0];
+  assign mag_x    = (narrow && (dpos == 2'd0 || dpos == 2'd3)) ? {1'b0, mag} + 4'd1 : {1'b0, mag};
+  assign lfsr1    = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+  assign lfsr2    = {lfsr1[14:0], lfsr1[15] ^ lfsr1[13] ^ lfsr1[12] ^ lfsr1[10]};
+  assign lfsr3    = {lfsr2[14:0], lfsr2[15] ^ lfsr2[13] ^ lfsr2[12] ^ lfsr2[10]};
 
   always_comb begin
-    if (dith && !cmp_nx) s_sum = dsign ? {1'b0, trim_cur} - {4'd0, mag}
-                                       : {1'b0, trim_cur} + {4'd0, mag};
+    if (dith && !cmp_nx) s_sum = neg ? {1'b0, trim_cur} - {3'd0, mag_x}
+                                     : {1'b0, trim_cur} + {3'd0, mag_x};
     else                 s_sum = {1'b0, trim_cur};
   end
+
+  assign clip = s_sum[6];
+  assign xp_nx = dith && !cmp_nx && narrow && !clip && !neg && (mag_x == 4'(DM));
+  assign xn_nx = dith && !cmp_nx && narrow && !clip && neg && (mag_x == 4'(DM));
 
   // update: the compared decisions' early count against the ordinary ones' (two a plan),
   // weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
@@ -114,8 +135,12 @@ module sib_strobecal #(
       tacc      <= 9'd256;
       vote      <= '0;
       lfsr      <= 16'hace1;
-      dsign     <= 1'b0;
+      dpos      <= '0;
       mag       <= '0;
+      xp        <= 1'b0;
+      xn        <= 1'b0;
+      dec_xp    <= 1'b0;
+      dec_xn    <= 1'b0;
       skip      <= 1'b0;
       cmp       <= 1'b0;
       strobe    <= 6'd32;
@@ -128,13 +153,20 @@ module sib_strobecal #(
       cmp      <= cmp_nx;
       dec_cmp  <= cmp;
       dec_skip <= skip;
-      strobe   <= s_sum[6] ? (dsign ? 6'd0 : 6'd63) : s_sum[5:0];
+      xp       <= xp_nx;
+      xn       <= xn_nx;
+      dec_xp   <= xp;
+      dec_xn   <= xn;
+      strobe   <= clip ? (neg ? 6'd0 : 6'd63) : s_sum[5:0];
       trim     <= trim_nx;
 
       if (dith && !cmp_nx) begin
-        dsign <= ~dsign;
-        if (dsign) begin  // the pair is complete: draw the next magnitude
-          lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        dpos <= dpos + 2'd1;
+        if (narrow && dpos == 2'd3) begin  // the quad is complete
+          lfsr <= lfsr3;
+          mag  <= lfsr[2:0] & 3'(DM - 1);
+        end else if (!narrow && neg) begin  // the pair is complete
+          lfsr <= lfsr1;
           mag  <= (lfsr[2:0] == 3'd7) ? 3'd3 : lfsr[2:0];
         end
       end

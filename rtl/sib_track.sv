@@ -14,6 +14,7 @@ module sib_track #(
     input  logic [FW+3:0] gain_pre,  // accumulator LSBs (2^FW = one DAC LSB)
     input  logic [FW+3:0] gain_trk,
     input  logic [15:0]   scale,     // 8.8 fixed point, 256 = 1
+    input  logic [10:0]   slope,     // gain_trk's own scale, 8.8 (sib_slope)
     output logic [FW+3:0] step,
     output logic [DW-1:0] dac,
     output logic          rail_lo,
@@ -32,6 +33,13 @@ module sib_track #(
 
   // gear and scale
   logic [GW-1:0]    g_sel;
+  logic [GW-1:0]    trk_s;  // gain_trk x slope, saturated
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [GW+10:0]   tprod;  // the fraction bits are dropped
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign tprod = {11'd0, gain_trk} * {{GW{1'b0}}, slope};
+  assign trk_s = (|tprod[GW+10:GW+8]) ? {GW{1'b1}} : tprod[GW+7:8];
   /* verilator lint_off UNUSEDSIGNAL */
   logic [GW+15:0]   prod;  // the fraction bits below the step are dropped
   /* verilator lint_on UNUSEDSIGNAL */
@@ -40,7 +48,7 @@ module sib_track #(
     case (gear)
       2'd0:    g_sel = gain_pre;
       2'd1:    g_sel = gain_pre >> 2;
-      default: g_sel = gain_trk;
+      default: g_sel = trk_s;
     endcase
   end
 

@@ -12,6 +12,7 @@ TB = ROOT / "tests" / "logic" / "tb_manual_trace.sv"
 RECORD = ROOT / "tests" / "logic" / "manual_7f26caf.trace"
 MODULES = ["sync", "count", "track", "lockdet", "strobecal", "bandsearch", "seq", "refwatch",
            "regs", "ctrl"]
+LATER = ["slope"]   # modules added after 7f26caf: built when the folder has them
 TIMEOUT_S = 120
 
 
@@ -20,6 +21,7 @@ def trace(rtl: Path) -> list[str]:
     with tempfile.TemporaryDirectory() as tmp:
         vvp = Path(tmp) / "tb.vvp"
         src = [str(rtl / f"sib_{m}.sv") for m in MODULES]
+        src += [str(rtl / f"sib_{m}.sv") for m in LATER if (rtl / f"sib_{m}.sv").is_file()]
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(TB)] + src, check=True,
                        capture_output=True, text=True, timeout=TIMEOUT_S)
         out = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True,

@@ -35,10 +35,10 @@ COSIM = RTL / "sib_cosim.sv"
 # every synthesisable module, each with the modules it instantiates
 MODULES = {
     "sib_sync": [], "sib_count": [], "sib_track": [], "sib_lockdet": [], "sib_strobecal": [],
-    "sib_bandsearch": [], "sib_seq": [], "sib_refwatch": ["sib_sync"],
+    "sib_bandsearch": [], "sib_seq": [], "sib_slope": [], "sib_refwatch": ["sib_sync"],
     "sib_regs": ["sib_sync"],
     "sib_ctrl": ["sib_sync", "sib_count", "sib_track", "sib_lockdet", "sib_strobecal",
-                 "sib_bandsearch", "sib_seq", "sib_refwatch", "sib_regs"],
+                 "sib_bandsearch", "sib_seq", "sib_slope", "sib_refwatch", "sib_regs"],
 }
 CTRL_FILES = [RTL / f"{m}.sv" for m in ["sib_ctrl"] + MODULES["sib_ctrl"]]
 
