@@ -246,7 +246,7 @@ class StrobeCal:
 
     SUB, NUPD, VOTE = 6, 8, 4
     NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
-    DM = 8              # lock dither: m in 0..DM-1 (three LFSR bits), extremes +-DM
+    DM = 8              # lock dither: m in 0..DM-1 (LFSR bits), extremes +-DM
 
     def __init__(self):
         self.reset()
@@ -297,8 +297,8 @@ class StrobeCal:
               "ext": (-1 if neg else 1) if extr else 0, "dec_ext": self.ext}
         if dith and not cmp_nx:
             nx["dpos"] = (self.dpos + 1) & 3
-            if narrow and self.dpos == 3:  # a quad is complete: three new bits for the next
-                nx["lfsr"] = self.lfsr_next(self.lfsr_next(self.lfsr_next(self.lfsr)))
+            if narrow and self.dpos == 3:  # a quad is complete
+                nx["lfsr"] = self.lfsr_next(self.lfsr)
                 nx["mag"] = self.lfsr & (self.DM - 1)
             elif neg and not narrow:       # a pair is complete
                 nx["lfsr"] = self.lfsr_next(self.lfsr)

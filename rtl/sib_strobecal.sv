@@ -68,20 +68,18 @@ module sib_strobecal #(
   end
 
   // dither: antithetic pairs (+m, -m), a new m for each pair, so the applied mean is zero; in
-  // lock quads +(m+1) -m +m -(m+1), m uniform in 0..DM-1 from three fresh LFSR bits a quad:
+  // lock quads +(m+1) -m +m -(m+1), m uniform in 0..DM-1 from the LFSR (one shift a quad):
   // a trapezoid over +-DM, whose decision slope is that at the extremes (sib_slope)
   logic [5:0]  trim_cur;  // the trim this plan uses (the preset on a load)
   logic        neg;
   logic [3:0]  mag_x;     // magnitude applied
   logic        clip;
-  logic [15:0] lfsr1, lfsr2, lfsr3;
+  logic [15:0] lfsr1;
 
   assign trim_cur = load ? preset : trim;
   assign neg      = dpos[0];
   assign mag_x    = (narrow && (dpos == 2'd0 || dpos == 2'd3)) ? {1'b0, mag} + 4'd1 : {1'b0, mag};
   assign lfsr1    = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-  assign lfsr2    = {lfsr1[14:0], lfsr1[15] ^ lfsr1[13] ^ lfsr1[12] ^ lfsr1[10]};
-  assign lfsr3    = {lfsr2[14:0], lfsr2[15] ^ lfsr2[13] ^ lfsr2[12] ^ lfsr2[10]};
 
   always_comb begin
     if (dith && !cmp_nx) s_sum = neg ? {1'b0, trim_cur} - {3'd0, mag_x}
@@ -163,7 +161,7 @@ module sib_strobecal #(
       if (dith && !cmp_nx) begin
         dpos <= dpos + 2'd1;
         if (narrow && dpos == 2'd3) begin  // the quad is complete
-          lfsr <= lfsr3;
+          lfsr <= lfsr1;
           mag  <= lfsr[2:0] & 3'(DM - 1);
         end else if (!narrow && neg) begin  // the pair is complete
           lfsr <= lfsr1;

@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np  # noqa: E402
+
 from model import ctrl  # noqa: E402
 
 
@@ -72,6 +74,15 @@ def test_gears_and_scale_set_the_step():
     assert t.step(2, 0, 4096, 0xFFFF) == (1 << 14) - 1  # saturates, never wraps
 
 
+def test_slope_scales_only_the_tracking_gain():
+    t = ctrl.Track()
+    assert t.step(2, 256, 124, 256, 512) == 248          # slope 2.0
+    assert t.step(2, 256, 124, 512, 384) == 372          # slope 1.5, scale 2.0
+    assert t.step(0, 256, 124, 256, 1024) == 256         # the gears' gain is not scaled
+    assert t.step(1, 256, 124, 256, 1024) == 64
+    assert t.step(2, 0, 4096, 256, 1024) == (1 << 14) - 1  # saturates before the scale
+
+
 def test_lfsr_is_maximal_length():
     x0 = x = 0xACE1
     for n in range(1, 1 << 16):
@@ -96,6 +107,79 @@ def test_dither_is_zero_mean_in_pairs():
         strobes.append(sc.strobe)
     pairs = [strobes[i] + strobes[i + 1] - 64 for i in range(2, 398, 2)]
     assert set(pairs) == {0} and max(strobes) - 32 <= 6 and 32 - min(strobes) <= 6
+
+
+def lock_dither(n, trim=32):
+    """n plans of the lock dither: (strobe - trim, the tag its decision carries one edge later)."""
+    sc = ctrl.StrobeCal()
+    sc.posedge(load=1, preset=trim, cal=0, bg=0, dith_on=0, early_n=0)
+    out = []
+    for _ in range(n):
+        sc.posedge(load=0, preset=trim, cal=0, bg=0, dith_on=1, early_n=0, narrow=1)
+        v, x = sc.strobe - trim, sc.ext
+        sc.posedge(load=0, preset=trim, cal=0, bg=0, dith_on=0, early_n=0, narrow=1)
+        assert sc.dec_ext == x                              # the tag follows its decision
+        out.append((v, x))
+    return out
+
+
+def test_lock_dither_is_a_zero_mean_trapezoid_with_tagged_extremes():
+    # every other plan undithered (as a compared sample): the quads run on the dithered ones
+    d = lock_dither(4 * 4000)
+    vals = [v for v, _ in d][4:]                            # from the first whole quad
+    quads = [vals[i:i + 4] for i in range(0, len(vals) - 3, 4)]
+    assert all(sum(q) == 0 and q[0] == -q[3] and q[2] == -q[1] and q[0] == q[2] + 1
+               for q in quads)
+    m = [q[2] for q in quads]
+    assert set(m) == set(range(8))
+    counts = [m.count(k) for k in range(8)]
+    assert max(counts) / min(counts) < 1.25                 # uniform: the trapezoid's flat top
+    assert all(b >> 1 == a & 3 for a, b in zip(m, m[1:]))  # one LFSR shift a quad
+    assert all(x == (1 if v == 8 else -1 if v == -8 else 0) for v, x in d)
+
+
+def test_lock_dither_extremes_are_not_tagged_when_clipped():
+    d = lock_dither(400, trim=60)
+    assert all(v <= 3 for v, _ in d) and not any(x == 1 for _, x in d)
+    assert any(x == -1 for _, x in d)
+
+
+def slope_run(p_agree, n, seed=5):
+    """The slope block fed n extreme decisions agreeing with probability p_agree."""
+    rng = np.random.default_rng(seed)
+    sl = ctrl.Slope()
+    for k in range(n):
+        ext = 1 if k % 2 else -1
+        agree = rng.random() < p_agree
+        sl.posedge(clr=0, upd=1, ext=ext, early_n=int(agree == (ext > 0)))
+    return sl
+
+
+def test_slope_settles_at_the_inverse_of_the_agreement():
+    for e_s in (1.0, 0.8, 0.5, 0.3):                        # E[s] = 2 p_agree - 1
+        sl = slope_run((1 + e_s) / 2, 8192)
+        assert abs(sl.g / 256 * e_s - 1) < 0.08, (e_s, sl.g)
+        assert sl.g == sl.gacc >> 8 or sl.nupd != 0
+        assert sl.kg == ctrl.Slope.KMAX - ctrl.Slope.K0
+
+
+def test_slope_limits_clear_and_holds_without_extremes():
+    sl = slope_run(0.2, 4096)                               # disagreeing: E[s] < 0
+    assert sl.g == 1024 and sl.gacc == ctrl.Slope.GMAX
+    sl.posedge(clr=0, upd=1, ext=0, early_n=1)               # not an extreme: no update
+    sl.posedge(clr=0, upd=0, ext=1, early_n=0)               # not integrated: no update
+    assert sl.gacc == ctrl.Slope.GMAX
+    sl.posedge(clr=1, upd=1, ext=1, early_n=0)
+    assert (sl.g, sl.gacc, sl.kg, sl.nupd) == (256, ctrl.Slope.ONE, 0, 0)
+    sl = slope_run(1.0, 300)
+    assert sl.gacc == ctrl.Slope.ONE and sl.g == 256
+
+
+def test_slope_applies_at_block_ends():
+    sl = slope_run(0.75, ctrl.Slope.NBLK - 1)
+    assert sl.g == 256 and sl.gacc > ctrl.Slope.ONE
+    sl.posedge(clr=0, upd=1, ext=1, early_n=0)
+    assert sl.g == sl.gacc >> 8 and sl.kg == 1
 
 
 def test_count_window_reads_the_periods():

@@ -101,3 +101,20 @@ def test_relock_goes_to_the_lock_check_in_the_coarse_gear():
                          ctrl.S_LOCKED]
     chk = [g for s, g in gears if s == ctrl.S_LOCKCHK]
     assert chk[0] == 0 and chk[-1] == 1 and c.status["locked"]
+
+
+def test_slope_scale_follows_the_decision_noise():
+    # CTRL.slope: the lock dither's extremes (+-8 codes of 0.5 ps here) measure E[s] =
+    # 2 Phi(4 ps / sigma) - 1: 1.00 at 0.5 ps and 0.82 at 3 ps, so SLOPE about 256 and 313
+    start = regs.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1, slope=1)
+    got = {}
+    for sigma in (0.5e-12, 3e-12):
+        c = ctrl.Ctrl({"RATIO": 16, "GAIN": 124, "CTRL": start})
+        tr = loop.run(c, plant.Plant(synthetic_params(sigma_e=sigma), seed=3, phase0=1e-9), 12000)
+        assert c.status["locked"] and not c.status["lol"]
+        assert all(tr["locked"][-8000:])
+        got[sigma] = c.status["slope"]
+    assert 256 <= got[0.5e-12] < 270 and 295 < got[3e-12] < 345, got
+    c, tr = run(16, 3000)                                    # CTRL.slope 0: no lock dither
+    assert c.status["locked"] and c.status["slope"] == 256
+    assert max(abs(tr["strobe"][k] - tr["strobe"][k - 1]) for k in range(-400, 0)) <= 12

@@ -33,9 +33,12 @@ def steps_fit(dacs, steps, lat=2, fw=10, gmax=1 << 14):
 
 
 async def tracking_step(b, ratio):
-    """g from the registers (doc/registers.md): GAIN x (95 N / 16) / KDAC, in accumulator LSBs."""
+    """g from the registers (doc/registers.md): GAIN x SLOPE/256 (with CTRL.slope) x
+    (95 N / 16) / KDAC, in accumulator LSBs."""
     gain = regs.field("GAIN", "gain", await b.read("GAIN"))
     kd = regs.field("KDAC", "kdac", await b.read("KDAC"))
+    if regs.field("CTRL", "slope", await b.read("CTRL")):
+        gain = min(gain * regs.field("SLOPE", "slope", await b.read("SLOPE")) >> 8, (1 << 14) - 1)
     scale = min((95 * 16 * ratio + kd // 2) // kd, 0xFFFF) if kd else 0xFFFF
     prod = gain * scale
     return (1 << 14) - 1 if prod >> 22 else prod >> 8

@@ -5,10 +5,11 @@ from model import ctrl, regs
 
 CYCLES = 6000       # from reset: start, search, gears, calibration, lock, and hold
 RUNS = ((16, "tt", 61, None), (13, "ss", 62, None), (19, "ff", 63, None), (8, "tt", 64, None),
-        (16, "tt", 65, 18))   # the last: a restart at N = 18 halfway (relock)
+        (16, "tt", 65, 18),   # a restart at N = 18 halfway (relock)
+        (16, "ff", 66, 18, 132), (13, "ss", 67, None, 132))   # CTRL.slope with GAIN written
 
 
-async def side_by_side(b, ratio, corner, seed, relock_to=None):
+async def side_by_side(b, ratio, corner, seed, relock_to=None, slope_gain=None):
     """The RTL on b's plant and the mirror on its own, same parameters and seed, in lockstep.
     Returns the first difference (text) or None."""
     mirror = ctrl.Ctrl()
@@ -45,12 +46,15 @@ async def side_by_side(b, ratio, corner, seed, relock_to=None):
     b.apb.on_write = lambda addr, data, t: writes.append((t, names[addr], data))
     b.on_cycle = step
     await b.power_on(load_plant(corner, seed=seed, phase0=0.8e-9))
-    await b.start(ratio)
+    slope = {} if slope_gain is None else {"slope": 1}
+    if slope_gain is not None:
+        await b.write("GAIN", slope_gain)
+    await b.start(ratio, **slope)
     if relock_to is None:
         await b.wait_cycles(CYCLES)
     else:
         await b.wait_cycles(CYCLES // 2)
-        await b.start(relock_to)
+        await b.start(relock_to, **slope)
         await b.wait_cycles(CYCLES // 2)
     b.on_cycle = None
     b.apb.on_write = None
@@ -59,10 +63,12 @@ async def side_by_side(b, ratio, corner, seed, relock_to=None):
 
 async def case_mirror_side_by_side(b):
     misses = []
-    for ratio, corner, seed, relock_to in RUNS:
-        diff = await side_by_side(b, ratio, corner, seed, relock_to)
+    for ratio, corner, seed, relock_to, *slope_gain in RUNS:
+        diff = await side_by_side(b, ratio, corner, seed, relock_to, *slope_gain)
         if diff:
-            name = f"N={ratio}" + (f" to {relock_to}" if relock_to else "")
+            name = (f"N={ratio}" + (f" to {relock_to}" if relock_to else "")
+                    + (" slope" if slope_gain else ""))
             misses.append(f"{name} {corner}: {diff}")
     check(not misses, "; ".join(misses))
-    return f"{len(RUNS)} runs of {CYCLES} cycles (one with a relock), outputs equal every cycle"
+    return (f"{len(RUNS)} runs of {CYCLES} cycles (two with a relock, two with CTRL.slope), "
+            "outputs equal every cycle")
