@@ -16,7 +16,8 @@ RELOCK_FROM, RELOCK_TO = 16, 18
 BW_SIGMAS = (0.5e-12, 1e-12, 2e-12, 3e-12)   # decision noise until the ISF estimate exists (W3)
 BW_FREQS = (0.25e6, 0.35e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6)
 BW_AMP_LSB = 2.0                 # modulation of the free-running frequency, in DAC LSB
-BW_HOLD = 3000                   # cycles locked before the modulation (the background trim settles)
+BW_HOLD = 8000                   # cycles locked before the modulation: the background trim settles,
+                                 # and CTRL.slope's scale reaches its last gear (about 6200 cycles)
 BW_SETTLE = 400                  # cycles modulated before the lock-in reads (the loop's transient)
 BW_PERIODS = 16                  # modulation periods read, at least
 BW_MIN_CYCLES = 24000              # the lock-in reads the decisions' noise down to a few per cent

@@ -262,8 +262,8 @@ between simulated points (the loop runs at 1.25 ps steps, trap integration).
 ## Controller (`rtl/`)
 
 One module a file: `sib_ctrl` (top, the contract's ports), `sib_seq` (sequencer),
-`sib_bandsearch`, `sib_count` (counter window), `sib_track`, `sib_strobecal`, `sib_lockdet`,
-`sib_refwatch`, `sib_regs`, `sib_sync` (two-flop synchroniser); `sib_cosim` wraps `sib_ctrl`
+`sib_bandsearch`, `sib_count` (counter window), `sib_track`, `sib_strobecal`, `sib_slope`,
+`sib_lockdet`, `sib_refwatch`, `sib_regs`, `sib_sync` (two-flop synchroniser); `sib_cosim` wraps `sib_ctrl`
 for d_cosim. Registers: `doc/registers.md`.
 
 - **Clocking.** All decisions on the rising reference edge; every analog output except
@@ -378,8 +378,42 @@ for d_cosim. Registers: `doc/registers.md`.
   (GAIN 190: 3.5 against 3.3 ps), the wander being the decisions' and not the code's step. The
   row and the hold together want S kept high: a narrow dither with the gain scaled by the
   measured decision spread.
-- **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 3000 cycles (the
-  background trim settled), the free-running frequency is modulated by 2 DAC LSB at 0.25 to
+- **Slope-scaled gain (CTRL.slope, `sib_slope`).** In LOCKED the strobe dither runs in quads
+  +(m+1), −m, +m, −(m+1) about the trim, m 0-7 from the LFSR (one shift a quad, as the pairs):
+  a trapezoid over ±8 codes, zero mean over each quad. For a trapezoid the loop's mean-decision
+  slope is exactly the secant at its ends, S·q = E[s]/8 (q ps a code), E[s] the agreement of
+  the decisions at +8 and −8 with their offsets, and this holds with the edge's wander in it.
+  `sib_slope` runs G += 2^-k (1 − s·G) on those decisions (one in 16), which settles at 1/E[s]
+  without a divider; k from 4 to 9, one step every 64 updates (the last gear about 6200 cycles
+  after lock); G from 1 to 4; the applied scale takes G at each block's end; GAIN in lock is
+  multiplied by it. The loop gain is then GAIN·(1+c')/P'/q: the decision noise drops out and the
+  corners stay (the strobe's q, 0.43 ff to 0.57 ps ss a code, and the pull: ff reads 1.6-1.7
+  times ss). Set with GAIN 132 (`figures.track_bw_at` per σ_e, seed 7, N = 16, GAIN and
+  CTRL.slope written, the model as committed with this note): tt 1.43 / 1.52 / 1.54 / 1.53 MHz
+  at σ_e 0.5 / 1 / 2 / 3 ps, ss 1.11 / 1.13 / 1.19 / 1.22, ff 1.87 / 1.83 / 1.83 / 1.78; all
+  within 1-2 MHz, not within 1.2-1.8 (the corners' 1.65 spread). With BW_HOLD 3000 and GAIN 124,
+  ss 0.5 ps read 1.00-1.06 over seeds 8-10, and ff 3 ps 1.72-2.03 (the scale still in its third
+  gear), hence the 8000 cycles below. Choices
+  measured: ±4 codes (one shift a draw) lost lock under the 2-LSB modulation at 1-1.4 MHz at
+  σ_e 0.5-1 ps, ±6 at ff 1 ps (a 56:8 window and a slip), ±8 did not; three fresh LFSR bits a
+  quad read 10-15 % lower at σ_e 0.5-1 ps than one shift (the DAC's rounding less spread).
+  Cold start and relock are unchanged with it: 2.70 and 1.19 µs at tt, ss and ff, no failure,
+  no slip (`figures.cold_start` and `figures.relock`, GAIN 132 and CTRL.slope written). The
+  hold: the logic bench's cold starts (|e| over the last 64 of 256 cycles after lock, σ_e 1 ps)
+  over 140 random starts a corner (N = 13-19, model mirror) fail 10.0 / 12.9 / 15.7 % at tt /
+  ss / ff with GAIN 132 and CTRL.slope, against 11.4 / 7.9 / 10.0 % at GAIN 12 without it; the
+  failures come from the calibration's trim error at lock (−5 to +4 codes), which leaves both
+  DAC codes' hold points 1-2.5 ps to one side, and a skipped pulse adds a cycle of drift: with
+  the trim set to the model's zero at lock they fall to 0 / 0 / 1.2 % (84 starts a corner,
+  GAIN 124). 3000 cycles after lock, 0 / 7.1 / 0 % with CTRL.slope against 1.8 / 14.3 / 1.8 %
+  without (56 starts a corner). A VOTE of 1 for the first eight compared decisions in lock
+  raised them to 17-23 %. So CTRL.slope stays 0 at reset, and GAIN 12, until the trim's error
+  at lock is cut: with CTRL.slope at reset and GAIN 124 (three fresh LFSR bits a quad then) the
+  logic bench's cold start held 3.37 ps at ff, N = 15 (as GAIN 117 alone held 3.7 ps at
+  N = 16), and tb_ctrl_auto's cold start 3.17 ps at N = 13.
+- **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 8000 cycles (the
+  background trim settled and CTRL.slope's scale in its last gear; 3000 before), the
+  free-running frequency is modulated by 2 DAC LSB at 0.25 to
   5.6 MHz; a lock-in reads the DAC's swing over whole periods, at least 16 and 24000 cycles,
   after 400 cycles of transient, and the -3 dB point is interpolated in log frequency. A run
   that leaves lock or slips under the modulation, or a response already under the line at

@@ -14,8 +14,9 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 1 | start | 0 | w1 | start (or restart with a new ratio): configuration is read now |
 | | | 2 | autorelock | 1 | rw | a loss of lock starts a bounded relock; 0: injection off, state HALT |
 | | | 3 | manual | 0 | rw | BAND, DAC and STROBE used as given: sync, then injection and tracking; no search, no calibration |
-| | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) on the samples not compared |
+| | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) on the samples not compared; in lock with `slope`, ±8 codes in quads (below) |
 | | | 5 | bgtrim | 1 | rw | background strobe re-trim in lock (one pulse in 32 skipped) |
+| | | 6 | slope | 0 | rw | automatic path, in lock: the lock dither, and GAIN scaled by SLOPE/256 |
 | 0x08 | RATIO | 4:0 | ratio | 16 | rw | N; writes below 8 read 8 |
 | 0x0C | STATUS | 0 | locked | 0 | ro | in lock; 0 at once when the watchdog sees the reference lost, and 0 from then until a relock |
 | | | 1 | cal_done | 0 | ro | the last automatic start reached lock |
@@ -39,10 +40,21 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 15:12 | settle | 8 | rw | bias settling, in units of 8 reference cycles (0: none) |
 | 0x30 | DACNOW | 9:0 | dac_now | 512 | ro | fine-DAC code in use |
 | 0x34 | KDAC | 12:0 | kdac | 0 | ro | counted DAC gain of the last band search: counts per 256 LSB |
+| 0x38 | SLOPE | 10:0 | slope | 256 | ro | measured slope scale, 8.8: 256/E[s] at the lock dither's extremes (256 to 1024) |
 
 GAIN and GAINPRE are scaled in the automatic path by the counted DAC gain:
 the steps are multiplied by (95·N/16)/KDAC (95 counts per 256 LSB at N = 16 is the nominal
 gain), so the loop's bandwidth does not follow the DAC's gain over corners.
+
+With CTRL.slope (automatic path, in LOCKED), the strobe dither runs in quads +(m+1), −m, +m,
+−(m+1) about the trim, m 0 to 7 from the LFSR, a trapezoid over ±8 codes with zero mean; the
+decisions at +8 and −8 measure E[s], s = +1 when the decision goes the way of its offset (early
+at +8, late at −8), which is 8 times the decisions' slope per strobe code. SLOPE follows 256/E[s]
+(a sign-LMS, gears of 64 such decisions, from 2^-4 to 2^-9; it takes the estimate at the end of
+each 64), and GAIN in lock is multiplied by SLOPE/256, so the loop's gain does not follow the
+detector's noise. SLOPE is 256 after a start that loads the strobe preset (cold start, manual),
+is kept over a relock, and holds while CTRL.slope or the dither is off; with CTRL.slope 0 the
+step is GAIN as written. Set GAIN with CTRL.slope: 132 (doc/design.md, tracking bandwidth).
 
 STATUS.state: 0 IDLE, 1 BIAS, 2 MSYNC (manual sync), 3 SEARCH, 4 OPEN (injection with the
 window held open), 5 GEAR, 6 CAL (strobe calibration), 7 LOCKCHK, 8 LOCKED, 9 HALT, 10 FAIL,
