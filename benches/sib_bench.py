@@ -34,7 +34,7 @@ ROOT = ngrun.ROOT
 TOP = [ROOT / "spice" / "sib_ilcm.sp"]
 RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_regs.sv", "rtl/sib_refwatch.sv",
        "rtl/sib_seq.sv", "rtl/sib_count.sv", "rtl/sib_bandsearch.sv", "rtl/sib_strobecal.sv",
-       "rtl/sib_track.sv", "rtl/sib_lockdet.sv", "rtl/sib_sync.sv"]
+       "rtl/sib_track.sv", "rtl/sib_lockdet.sv", "rtl/sib_sync.sv", "rtl/sib_slope.sv"]
 JOBS = max(1, int(os.environ.get("SIB_JOBS", "2")))
 
 # The loop run (the plan's measurement definitions and design review R10, R11)
