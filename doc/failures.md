@@ -253,6 +253,17 @@ with its row in `signoff/pending`). Newest last within each block.
   1.16 / 1.04 / 2.17 MHz worst at tt / ss / ff. An in-lock dither that held S within 9 % with
   GAIN 190 put every reading in 1.12-1.84 MHz but raised the hold after lock to 3.37-3.86 ps
   in the logic bench's cold starts; reverted. Open (row tracking_bandwidth).
+- **A gain scaled by the measured decision slope meets the bandwidth but not the hold.** With
+  CTRL.slope set (the lock dither in groups of four over ±8 codes, sib_slope averaging the end
+  decisions, GAIN multiplied by the inverse slope) and GAIN 132, the model reads 1.11-1.87 MHz
+  over sigma_e 0.5-3 ps at tt, ss and ff. Set at reset, the logic bench's ff cold start at
+  N = 15 held 3.37 ps and tb_ctrl_auto's at N = 13 3.17 ps (limit 3). Cause: the strobe
+  calibration's trim is -5 to +4 codes off at lock (1-2.5 ps of hold offset); in 140 model
+  starts a corner the 256-cycle hold fails 10-16 % with the slope on and 8-11 % at the reset
+  GAIN 12, and 0-1.2 % with the trim set ideal. So CTRL.slope is 0 at reset and the row stays
+  open until the calibration's trim error is mended. Narrower lock dithers (±4, ±6 codes)
+  lost lock under the bandwidth run's modulation; independent random draws read 10-15 % low;
+  a faster background trim raised hold failures to 17-23 %.
 
 ## Range over corners
 
