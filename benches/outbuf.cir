@@ -6,6 +6,7 @@
 *   tpd_rise_ps tpd_fall_ps tr_ps tf_ps dcd_pct power_uw cin_ff tap_tpd_rise_ps tap_tpd_fall_ps  (4 GHz)
 *   tpd_rise_ps_475 tpd_fall_ps_475 tr_ps_475 tf_ps_475 dcd_pct_475 tap_tr_ps_475 tap_tf_ps_475   (4.75 GHz)
 *   dcd_pct_475_v045 dcd_pct_475_v065 (4.75 GHz at vring 0.45 / 0.65 V)
+*   dcd_pct_475_v042 (4.75 GHz, 0..0.42 V: the swing of the phases at 4.75 GHz at tt, ss and ff)
 *   istatic_ua (in held at vring) istatic_ua_in0 (in held at 0) istatic_ua_v045 (in held at 0.45 V)
 .param vring = {vdd < 0.68 ? 0.50 : 0.55}
 .param tr_in = 60p
@@ -43,6 +44,14 @@ Cl6 out6 0 8f
 Cw6 out6 0 {0.5f*wire_scale}
 Ct6 tap6 0 4f
 Cwt6 tap6 0 {0.5f*wire_scale}
+* 4.75 GHz at the phases' own swing
+vd8 vdd8 0 {vdd}
+vin8 in8 0 PULSE(0 0.42 20p {tr_in} {tr_in} {per475/2-tr_in} {per475})
+X8 vdd8 0 in8 out8 tap8 sib_outbuf
+Cl8 out8 0 8f
+Cw8 out8 0 {0.5f*wire_scale}
+Ct8 tap8 0 4f
+Cwt8 tap8 0 {0.5f*wire_scale}
 * static: in held at vring, at 0, at 0.45 V
 vd3 vdd3 0 {vdd}
 vin3 in3 0 {vring}
@@ -138,6 +147,13 @@ let dcd_pct_475_v065 = ((d_f - d_r)/(d_r2 - d_r) - 0.5)*100
 if (c_r2 - c_r < 200p) | (c_r2 - c_r > 221p) | (d_r2 - d_r < 200p) | (d_r2 - d_r > 221p)
   let fails = fails + 1
 end
+meas tran e_r when v(out8)=$&vh rise=1 td=1n
+meas tran e_f when v(out8)=$&vh fall=1 td=$&e_r
+meas tran e_r2 when v(out8)=$&vh rise=1 td=$&e_f
+let dcd_pct_475_v042 = ((e_f - e_r)/(e_r2 - e_r) - 0.5)*100
+if (e_r2 - e_r < 200p) | (e_r2 - e_r > 221p)
+  let fails = fails + 1
+end
 * full swing at out and tap (4.75 GHz, after 1 ns)
 meas tran o_max max v(out2) from=1n to=3.2n
 meas tran o_min min v(out2) from=1n to=3.2n
@@ -166,6 +182,7 @@ echo "RESULT tap_tr_ps_475 = $&tap_tr_ps_475"
 echo "RESULT tap_tf_ps_475 = $&tap_tf_ps_475"
 echo "RESULT dcd_pct_475_v045 = $&dcd_pct_475_v045"
 echo "RESULT dcd_pct_475_v065 = $&dcd_pct_475_v065"
+echo "RESULT dcd_pct_475_v042 = $&dcd_pct_475_v042"
 echo "RESULT swing_min_pct = $&swing_min_pct"
 echo "RESULT istatic_ua = $&istatic_ua"
 echo "RESULT istatic_ua_in0 = $&istatic_ua_in0"

@@ -56,23 +56,35 @@ Cmi0 mi0 vss {0.15f*wire_scale}
 Cmi1 mi1 vss {0.15f*wire_scale}
 Cmi2 mi2 vss {0.15f*wire_scale}
 Cmi3 mi3 vss {0.15f*wire_scale}
-* qualifier gates load p6, p7, p0, p1; p2..p5 get an equal stand-in (not yet fitted)
-Cqm2 p2 vss {1.5f*cap_scale}
-Cqm3 p3 vss {1.5f*cap_scale}
-Cqm4 p4 vss {1.5f*cap_scale}
-Cqm5 p5 vss {1.5f*cap_scale}
+* never-on mirror branch of each stage: p_(s+4) -> switch -> mi_(s+4) -> qualifier (gate p_(s+2))
+* -> p_s, the same devices turned by half a period, so every phase carries one switch diffusion,
+* one qualifier diffusion and one qualifier gate
+Nip4 p4 vss mi4 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0 on p4
+Niq4 mi4 p2 p0 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0: gate load on p2
+Nip5 p5 vss mi5 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0
+Niq5 mi5 p3 p1 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
+Nip6 p6 vss mi6 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0
+Niq6 mi6 p4 p2 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
+Nip7 p7 vss mi7 vss nmos_slvt nfin=72 l=21n   $ dummy of Nip0
+Niq7 mi7 p5 p3 vss nmos_slvt nfin=144 l=21n   $ dummy of Niq0
+Cmi4 mi4 vss {0.15f*wire_scale}
+Cmi5 mi5 vss {0.15f*wire_scale}
+Cmi6 mi6 vss {0.15f*wire_scale}
+Cmi7 mi7 vss {0.15f*wire_scale}
 
 * ---- fixed node capacitance: sets the top band with the devices' own load. Gate
 * capacitance, not ideal capacitors: it follows the devices (about -20% at ss, +30% at ff),
 * which cancels their speed and the bias current's spread; ideal capacitors added theirs.
-Nmf0 vdd p0 vdd vdd pmos_slvt nfin=4 m=126 l=42n  $ 53 fF at tt: PMOS gate, inverted over the whole swing
-Nmf1 vdd p1 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf2 vdd p2 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf3 vdd p3 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf4 vdd p4 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf5 vdd p5 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf6 vdd p6 vdd vdd pmos_slvt nfin=4 m=126 l=42n
-Nmf7 vdd p7 vdd vdd pmos_slvt nfin=4 m=126 l=42n
+* l=56n: spreads -22%/+35%, a little more than at 42n, so that the node's total keeps its
+* spread with the weaker-spreading qualifier and buffer gates beside it
+Nmf0 vdd p0 vdd vdd pmos_slvt nfin=4 m=89 l=56n  $ 47.6 fF at tt: PMOS gate, inverted over the whole swing
+Nmf1 vdd p1 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf2 vdd p2 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf3 vdd p3 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf4 vdd p4 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf5 vdd p5 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf6 vdd p6 vdd vdd pmos_slvt nfin=4 m=89 l=56n
+Nmf7 vdd p7 vdd vdd pmos_slvt nfin=4 m=89 l=56n
 
 * ---- bit inverters (vdd): bb_i high turns bank element i on when b_i = 0; minimum
 * size, they only charge 32 switch gates at a band change
