@@ -38,8 +38,20 @@ is high for T/4 either side of `p0`'s rising edge, `p2` for T/4 either side of i
 Injection pulls only the rising crossing of `p0 − p4` toward the reference: it corrects an
 early edge and a late edge alike within ±T/4 of the zero-pull point, and leaves the falling
 crossing alone, so the loop cannot lock with `p0` inverted (the BBPD's sign would then be
-wrong and tracking would run to a rail). Stages 1-3 carry identical dummies, so every phase
-sees the same load.
+wrong and tracking would run to a rail). Stages 1-3 carry identical dummies, and every stage
+carries a never-on mirror of its branch, the same switch and qualifier turned by half a period
+(`p_{s+4}` -> switch, gate on vss -> qualifier, gate `p_{s+2}` -> `p_s`), so every phase node
+sees one switch diffusion, one qualifier diffusion and one qualifier gate: the same load on all
+eight (88 transistors in the ring). The first cut had 1.5 fF ideal stand-ins on p2..p5 for the
+mirror; a qualifier's gate is about 5.6 fF at tt, and the difference left 0.8-0.9 ps of
+systematic spacing error at 4.75 GHz. With the mirrors the no-mismatch error is 0.01-0.02 ps.
+Blocks bench at 1264fdc (`SIGNOFF_CORNER=<corner> python3 benches/sib_bench.py blocks`), worst of
+seeds 1..30 at 4.75 GHz: ck0..ck7 0.891 / 0.825 / 0.909 ps at tt / ss / ff (first cut 5.47 /
+6.13 / 5.71), the ring's own crossings 0.471 / 0.387 / 0.482 ps, no mismatch 0.009-0.013 ps.
+Band ends within 0.17 / 0.27 / 0.15 % of the committed model parameters over all 16 bands,
+beta check 0.533 / 0.547 / 0.495. Open: with the mirrors, the finedac bench's DC operating point
+(bias, DAC and ring in one deck, swept from vr = 0.35 V) fails at ff, so the blocks bench fails
+there. It passed without them. With the fixed capacitance back at l=42n it still fails.
 
 The outputs `ck0..ck7` come from `sib_outbuf` (non-inverting). Each buffer's `tap` is an
 identical small inverter, so a tap is the inverted phase: the divider's `clk` is tap(p0)
@@ -48,6 +60,34 @@ edge, falls on the reference when p0's rising edge sits on the zero-pull point),
 tap(p4); the counter's clock is tap(p4) and its `p_k` input is tap(p_{k+4}).
 The BBPD samples `p0`/`p4` directly; the other six phases carry an identical dummy of its
 input pair.
+
+Buffer sizes. The phase-spacing row judges the outputs' rising edges. Each is timed first by
+the buffer's input NMOS pulling `a` down as the phase rises to about 0.41 V (the phases' swing
+at 4.75 GHz), then by the driver's PMOS. A threshold offset moves the edge by the offset over
+the phase's slope (about 12 mV/ps at tt) and, in a slow stage, by its change of drive. The
+first cut (input 2 rvt / 2 slvt fins, rvt driver 6/5) moved ck's rising edge by 1.4 ps for one
+sigma of mismatch (1.3 ps from the input NMOS, 0.4-0.6 ps from the driver PMOS), and the worst
+of 30 seeds was 5.5-6.1 ps. The input NMOS is now 36 slvt fins, the input PMOS 12 rvt fins
+(rvt: little leak with the phase at its top), a ratio that puts the threshold at 215 mV at ss
+against a crossing at 210 mV (233 mV at tt, 245 mV at ff). The driver is lvt, 16/12 fins: `a`'s
+fast fall switches it, so its threshold matters little. One sigma now moves ck's rising edge by
+0.21-0.23 ps at tt, ss and ff (input NMOS 0.19, driver 0.05-0.10, input PMOS 0.07-0.09). This
+comes from a sensitivity run: one buffer on the ring's own p0 waveform from the spacing run,
+each device's threshold moved by 10 mV. The delay from the input crossing to ck is 15-18 ps.
+Output edges (20-80 %, 8.5 fF) are 9 ps at tt, 13 ps at ss and 6.5-7.4 ps at ff (outbuf
+bench). Duty at the phases' own swing (0..0.42 V, 4.75 GHz) is -1.7 / +1.2 / -3.6 % at
+tt / ss / ff (outbuf bench, `dcd_pct_475_v042`). The first cut gave -8.0 % at tt and -9.9 % at
+ff there, and no output edge at ss. The bench's older cases drive 0..0.55 V (0.50 V at ss),
+above the present ring's swing; there the threshold, set for the ring, shows as +4.9 to +5.8 %.
+Input load with the tap is 3.3 fF at tt (0.57 fF before), taken out of the ring's fixed
+capacitance. Power is 37.7 against 28.6 uW a buffer at 4 GHz (outbuf bench, tt). In the band
+bench near 4 GHz at tt the phases' loads draw 0.254 against 0.174 mW: the first stage conducts
+through its threshold while the phase slews. The tap is unchanged.
+With the input NMOS at 40 or 44 fins, the input PMOS at 14, or an rvt 20/16 driver, ngspice's
+operating point of the spacing deck ended for one to three seeds (of 1..30 at tt, ss, ff) with a
+buffer's internal node near 1e16 V. ngspice reported it as converged after dynamic gmin
+stepping, and the run stopped with a time step too small. The sizes above start cleanly at
+every seed, at tt, ss and ff, with the DAC code moved by -2, 0 and +2.
 
 ## One reference cycle (N = 16, T_ref = 4 ns, T = 250 ps)
 
@@ -409,9 +449,14 @@ remedies the plan allowed:
   the ring when the reference is lost and needs a new port.
 
 Chosen instead: the ring's fixed node capacitance and its bank elements are PMOS gate
-capacitance (pmos_slvt nfin=4 l=42n, source, drain and bulk on vdd, inverted over the node's
-0..vring swing, 0.42 fF a unit at tt). The kit's gate capacitance moves −21 % at ss and +32 % at
-ff, against the devices' and the bias's speed, so the spread at a code falls to 0.97-1.09.
+capacitance (pmos_slvt, source, drain and bulk on vdd, inverted over the node's 0..vring
+swing; bank units nfin=4 l=42n, 0.42 fF at tt). The kit's gate capacitance moves −21 % at ss and
++32 % at ff, against the devices' and the bias's speed, so the spread at a code falls to
+0.97-1.09. The fixed part is 4×89 fins at l=56n, 47.6 fF at tt, spreading −22 %/+35 %. The
+qualifier mirrors and the larger buffer inputs took about 4 % of each node. They are NMOS gates
+and diffusions, spreading only about −12 %/+16 %. Taking it out of l=42n units left the band
+curves −0.6 % at ss and +0.5 % at ff against the committed model parameters. The longer unit
+spreads a little more and holds the node's total over corners.
 Costs: 40 more transistors in the top (530), vdd couples into the ring's nodes through these
 capacitors, and the design relies on the models' gate-capacitance spread (checked at the
 crossings, `doc/crossings.md`). The bank's weights stay graded 1 : 2.06 : 4.26 : 8.79 so
