@@ -28,8 +28,8 @@ Nk_p xl q vdd vdd pmos_rvt nfin=1 l=42n
 * --- pulse-width line: rp -> n2 -> rddb, about 26 ps after rd at tt (gate load, no ideal C)
 Nd2_n n2 rp vss vss nmos_rvt nfin=1 l=21n    $ 1 fin: slow stage, sets most of the width
 Nd2_p n2 rp vdd vdd pmos_rvt nfin=1 l=21n
-Nd3_n rddb n2 vss vss nmos_rvt nfin=12 l=21n $ 12 fins of gate on n2: pulse 37 ps at ss (50 ps at tt gave 8 ps of DJ)
-Nd3_p rddb n2 vdd vdd pmos_rvt nfin=12 l=21n
+Nd3_n rddb n2 vss vss nmos_rvt nfin=10 l=21n $ 10 fins of gate on n2: a narrower pulse moves the injected crossing less (12 fins: 5.8 ps DJ at ss)
+Nd3_p rddb n2 vdd vdd pmos_rvt nfin=10 l=21n
 
 * --- pulse gate: x = NAND(q, rd, rddb), low during the pulse; rd (the last to arrive) next to x
 Nx_pq x q vdd vdd pmos_rvt nfin=6 l=21n       $ 6 fins: x drives the inj driver and, through the pass gate, injb
