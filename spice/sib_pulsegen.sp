@@ -25,10 +25,10 @@ Nq_p q xl vdd vdd pmos_rvt nfin=1 l=21n
 Nk_n xl q vss vss nmos_rvt nfin=1 l=42n      $ keeper, weak (long channel): regenerates xl after the latch closes
 Nk_p xl q vdd vdd pmos_rvt nfin=1 l=42n
 
-* --- pulse-width line: rp -> n2 -> rddb, about 26 ps after rd at tt (gate load, no ideal C)
+* --- pulse-width line: rp -> n2 -> rddb, about 23 ps after rd at tt (gate load, no ideal C)
 Nd2_n n2 rp vss vss nmos_rvt nfin=1 l=21n    $ 1 fin: slow stage, sets most of the width
 Nd2_p n2 rp vdd vdd pmos_rvt nfin=1 l=21n
-Nd3_n rddb n2 vss vss nmos_rvt nfin=10 l=21n $ 10 fins of gate on n2: a narrower pulse moves the injected crossing less (12 fins: 5.8 ps DJ at ss)
+Nd3_n rddb n2 vss vss nmos_rvt nfin=10 l=21n $ 10 fins of gate on n2: pulse 32 ps at ss, 23 at tt, 18 at ff (12 fins, 37 ps at ss: 5.8 ps DJ)
 Nd3_p rddb n2 vdd vdd pmos_rvt nfin=10 l=21n
 
 * --- pulse gate: x = NAND(q, rd, rddb), low during the pulse; rd (the last to arrive) next to x
