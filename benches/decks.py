@@ -66,8 +66,13 @@ def op_body(vdd, band, dac, ratio, strobe, guess=None):
     L += static_codes(vdd, band, dac, ratio, strobe)
     if guess:
         L.append(ic_lines(guess).replace(".ic ", ".nodeset "))
-    L += [OPTIONS, ".op", ".control", "set filetype=binary", "run", "write op.raw",
-          "rusage time", 'echo "RESULT done = 1"', ".endc"]
+    # ngspice's last resort after gmin and source stepping, a transient operating point
+    # (optran), is switched off (step 0): at d = 1023 it converged to a state whose bias had
+    # not settled, and where the top has no DC solution (d = 512 at tt and ss) it ran 78 s of
+    # the ss loop bench before failing, 13 s without it; op_state approaches such a code by
+    # continuation instead.
+    L += [OPTIONS, ".op", ".control", "set filetype=binary", "optran 1 1 1 0 10u 0", "run",
+          "write op.raw", "rusage time", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
 
 

@@ -102,6 +102,13 @@ def fit_first_order(e):
     return 1.0 - a, b / (1.0 - a)
 
 
+def pulsed(t, v, edge_times, level, window):
+    """For each edge, whether v rises through level within [edge, edge + window) (a pulse
+    answering that edge)."""
+    up = crossings(t, v, level, True)
+    return np.array([bool(np.any((up >= te) & (up < te + window))) for te in edge_times])
+
+
 def sample_at(t, v, times):
     """Values of v at the given times (linear interpolation)."""
     return np.interp(times, t, v)

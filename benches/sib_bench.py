@@ -45,6 +45,7 @@ GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 M
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
 ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll
+RUN_TAIL = 0.5e-9     # a loop run ends this long after its last reference edge (its crossing, zp + T/2)
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
 SETTLE_NEXT = 24e-9   # the second, from the first's end at a nearby code
 SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
@@ -361,8 +362,12 @@ def calibrate(sc, vvp, n):
 
     INJ: injection on, tracking off, the edge starting 15 ps early (where the pull is strong
     and nearly linear): it settles where injection balances the known residual drift D of
-    the preset code, e_ss = zp - D/beta; the first-order fit of the settling gives beta and
-    e_ss.  THR: injection and tracking off, the ring free-running at the start code, each
+    the preset code, e_ss = zp - D/beta; the first-order fit of the settling, from the first
+    pulse on (the cycles before it are the free ring's), gives beta and e_ss. The crossing
+    that e[k] sees lies inside the pulse, which moves it: the ring's own phase is read one
+    ring period later, and their difference over the settled cycles, less D, is the
+    crossing's shift at a pulse (the loop runs start the free ring that far after zp, where
+    it sits in lock).  THR: injection and tracking off, the ring free-running at the start code, each
     reference edge placed so that the ring's crossing falls a chosen time after it: a coarse
     sweep (4 ps steps from 24 ps after to 40 ps before the pulse's centre), then a fine one
     (0.4 ps steps over 2 ps either side of the coarse threshold), at strobe code 32.  The strobe
@@ -378,10 +383,30 @@ def calibrate(sc, vvp, n):
         name, edges, ovr = j
         w, _ = loop_run(name, sc, vvp, edges, edges[-1] + 1.6e-9, 32, gains=(0, 0),
                         inj_override=ovr)
-        return decisions(w, edges, t_ring)
-    (e_a, _), (e_c, early_c) = pmap(go, [("cal_inj", ref_edges(t_ring, zp0, -15e-12, ncal), None),
-                                         ("cal_thr", probe_edges(t_ring, zp0, coarse), 0)])
+        e, early = decisions(w, edges, t_ring)
+        if ovr is not None:
+            return e, early
+        # which edges pulsed, and the next ring period's deviation from t_ring after each seen
+        # crossing (the pulse's shift of the seen crossing plus its pull)
+        t = w["time"]
+        pul = measure.pulsed(t, w["v(xtop.inj)"], edges, vdd() / 2, decks.T_REF / 2)
+        rise = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
+        nxt = measure.phase_errors(rise, np.array(edges) + e + t_ring, 0.0, t_ring)
+        nxt3 = measure.phase_errors(rise, np.array(edges) + e + 3 * t_ring, 0.0, t_ring)
+        note("cal_inj three periods - 3 t_ring (ps): " + " ".join(f"{x*1e12:.2f}" for x in nxt3))
+        return e, pul, nxt
+    (e_a, pul_a, nxt_a), (e_c, early_c) = pmap(
+        go, [("cal_inj", ref_edges(t_ring, zp0, -15e-12, ncal), None),
+             ("cal_thr", probe_edges(t_ring, zp0, coarse), 0)])
     note("cal_inj e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_a))
+    note("cal_inj pulsed:     " + " ".join(str(int(x)) for x in pul_a))
+    note("cal_inj next period - t_ring (ps): " + " ".join(f"{x*1e12:.2f}" for x in nxt_a))
+    if not pul_a.any():
+        raise BenchError("the injection run had no pulse")
+    i0 = int(np.argmax(pul_a))
+    if not pul_a[i0:].all() or ncal - i0 < 6:
+        raise BenchError(f"the injection run's pulses are not on every edge from edge {i0} on "
+                         f"({''.join(str(int(x)) for x in pul_a)})")
     note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
     note("cal_thr early:      " + " ".join(str(int(x)) for x in early_c))
     thr_c, res_c = threshold(e_c, early_c)
@@ -395,8 +420,9 @@ def calibrate(sc, vvp, n):
     note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
     note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
     thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
-    beta, e_ss = measure.fit_first_order(e_a[1:])
+    beta, e_ss = measure.fit_first_order(e_a[i0:])
     zp = e_ss + drift / beta
+    shift = float(np.mean(nxt_a[-4:])) - drift
     step = (sd[48]["strobe_delay"] - sd[16]["strobe_delay"]) / 32
     if not step > 0:
         raise BenchError(f"strobe delay does not rise with the code (step {step*1e12:.3f} ps)")
@@ -406,7 +432,7 @@ def calibrate(sc, vvp, n):
                          f"(threshold {thr*1e12:.2f} ps at code 32, zero-pull {zp*1e12:.2f} ps)")
     return {"zp": zp, "beta": beta, "thr32": thr, "strobe_step": step, "strobe": code,
             "drift": drift, "e_inj": e_a, "thr_res": res, "thr_res_coarse": res_c,
-            "pulse_centre": zp0}
+            "pulse_centre": zp0, "shift": shift, "first_pulse": i0}
 
 
 def dj_worst(w, t_from, t_to):
@@ -523,12 +549,16 @@ def bench_loop():
     fig("strobe_step_ps", cal["strobe_step"] * 1e12, "{:.3f}")
     fig("threshold_code32_ps", cal["thr32"] * 1e12, "{:.2f}")
     fig("threshold_resolution_ps", cal["thr_res"] * 1e12, "{:.2f}")
+    fig("crossing_shift_ps", cal["shift"] * 1e12, "{:.2f}")
     t_ring = 1.0 / sc["f_dac"]
     zp = cal["zp"]
     step = decks.T_REF / n / 12.0                 # 30 degrees of the output period
-    ncyc = PREROLL + AFTER + 2
-    main_edges = ref_edges(t_ring, zp, 0.0, ncyc, PREROLL, step)
-    zero_edges = ref_edges(t_ring, zp, 0.0, PREROLL + ZERO_CYCLES + 2)
+    # edges 0 .. PREROLL + AFTER (the last one is e[40]'s and closes the DJ window); the free
+    # ring starts where it sits in lock, its own phase the crossing's shift after zp (started
+    # at zp, its first pulsed crossing read the whole shift as an error and the pre-roll gear
+    # moved the DAC: design review R10)
+    main_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + AFTER + 1, PREROLL, step)
+    zero_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + ZERO_CYCLES + 1)
     runs = [("loop_main", main_edges, LOOP_TMAX, sc["dac"]),
             ("loop_zero", zero_edges, FINE_TMAX, sc["dac_fine"])]
     if os.environ.get("SIB_STEP_COMPARE") == "1":
@@ -541,7 +571,7 @@ def bench_loop():
         if len(r) == 6:                       # an R1 job
             return r[0], r1_go(r), None
         name, edges, h, dac = r
-        w, info = loop_run(name, sc, VVP[0], edges, edges[-1] + 1e-9, cal["strobe"], tmax=h,
+        w, info = loop_run(name, sc, VVP[0], edges, edges[-1] + RUN_TAIL, cal["strobe"], tmax=h,
                            dac=dac)
         return name, w, info
     out = pmap(go, runs + r1, jobs=max(JOBS, len(runs)))

@@ -66,6 +66,13 @@ def test_first_order_fit_returns_beta_and_settled_value():
     assert b == pytest.approx(beta, rel=1e-9) and s == pytest.approx(ess, rel=1e-9)
 
 
+def test_pulsed_sees_only_pulses_inside_each_edges_window():
+    t = np.arange(0.0, 10.0, 0.01)
+    v = np.where(((t > 1.2) & (t < 1.4)) | ((t > 5.5) & (t < 5.7)) | ((t > 8.9) & (t < 9.1)), 0.7, 0.0)
+    got = measure.pulsed(t, v, [1.0, 3.0, 5.0, 8.0, 9.0], 0.35, 1.0)
+    assert list(got) == [True, False, True, True, False]
+
+
 def test_bits_to_code():
     t = np.array([0.0, 1.0])
     waves = [np.array([0.7, 0.0]), np.array([0.0, 0.7]), np.array([0.7, 0.7])]
