@@ -54,7 +54,7 @@ input pair.
 | time after the rising `ref` edge | event |
 |---|---|
 | 0 | `ref` rises (20 ps edge, 1 fF wire) |
-| about 58 ps | `inj` pulse (≈ 29 ps at the ring, tt) if `win` was high at the edge and `en`; its zero-pull point is measured, not assumed |
+| about 50 ps | `inj` pulse (≈ 23 ps at the ring, tt) if `win` was high at the edge and `en`; its zero-pull point is measured, not assumed |
 | D_s(t) | `strobe` rises, t chosen so that the BBPD's threshold sits on the zero-pull point |
 | strobe + ≤ 0.2 ns | `early` valid, held to the next strobe |
 | 2 ns (falling `ref`) | `early` captured; DAC, band and trim bits launched |
@@ -354,9 +354,15 @@ for d_cosim. Registers: `doc/registers.md`.
   against 8.0 ps with 50 ps). The switch sizes stay (72/144 fins), so the ring's loads and band
   curves do not move.
 - **Pulse width over corners.** The width is a one-fin inverter into a gate (no ideal capacitor,
-  so it follows the devices only). It spreads about 1.7:1 from ff to ss, and DJ grows with it:
-  the slow corner, where the DJ row is judged, sets the width (12 fins: 37 ps at ss with the ring's
-  switch as load).
+  so it follows the devices only). It spreads about 1.8:1 from ff to ss, and DJ grows with it:
+  the slow corner, where the DJ row is judged, sets the width. The line's second stage has 10
+  fins of gate: 32.2 / 23.2 / 18.1 ps at ss / tt / ff with the ring's switch as load, peaking at
+  98 / 97 / 95 % of vdd, no runt, every gate case right (pulse generator bench,
+  `python3 benches/ngrun.py pulsegen --corner C`); with 12 fins it was 37.2 / 26.8 / 21.1 ps and
+  DJ at ss 5.79 ps (sign-off run of 446488d). At ff the pulse no longer flattens at vdd (98.7 %
+  with 12 fins), so a narrower line would cost ff's strength first. The narrower pulse lowers
+  the injection strength: beta_check 0.496 against 0.531 with 12 fins at tt (-6.6 %, inside the
+  fit's 10 %).
 - **Strobe centring.** The pulse path has its own two-stage delay from the reference buffer (rb ->
   pa -> rp, about 21 ps at tt), so that the zero-pull point of the narrow pulse lies on the BBPD's
   threshold near strobe code 32; the strobe path is unchanged (step 0.48 ps at tt, 0.57 at ss).
