@@ -40,7 +40,8 @@ JOBS = max(1, int(os.environ.get("SIB_JOBS", "2")))
 # The loop run (the plan's measurement definitions and design review R10, R11)
 PREROLL = 8           # reference cycles before the step: sync at edge 0, injection from edge 1
 AFTER = 40            # reference cycles after the step (e[0] .. e[40])
-GAIN_PRE = 256        # pre-roll gear: 1/4 DAC LSB a cycle
+GAIN_PRE = 64         # pre-roll gear: 1/16 DAC LSB a cycle, half an LSB over the pre-roll (1/4 LSB
+                      # outran the phase's answer, 1/beta = 2 cycles: 2 LSB off the start code at ss)
 GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
