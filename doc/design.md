@@ -352,7 +352,12 @@ for d_cosim. Registers: `doc/registers.md`.
   so at a given β the shift goes as β·W/8: the pulse is narrowed instead (ring, eight buffers and
   the pulse generator alone, tt, injection every 16 periods: 29 ps pulse, ck4 falling 2.6 ps pp,
   against 8.0 ps with 50 ps). The switch sizes stay (72/144 fins), so the ring's loads and band
-  curves do not move.
+  curves do not move. Loop bench (`signoff sim signoff/siblingphase.toml loop --corner C`) with
+  the 10-fin width line: `dj_pp_ps` 4.92 ps at ss and 4.12 at tt (commits cb72ff6 and e4e459e,
+  the same circuit; 3.77 and 2.49 over cycles 16-40 of the step run), against 5.79 and 4.51
+  with 12 fins (sign-off run of 446488d); with the loop bench's calibration fixed (the loop
+  bench's paragraphs), 4.01 at ss and 2.60 at ff (commit bd3be7a). Worst edge every time ck4
+  falling.
 - **Pulse width over corners.** The width is a one-fin inverter into a gate (no ideal capacitor,
   so it follows the devices only). It spreads about 1.8:1 from ff to ss, and DJ grows with it:
   the slow corner, where the DJ row is judged, sets the width. The line's second stage has 10
@@ -384,9 +389,21 @@ for d_cosim. Registers: `doc/registers.md`.
   its probes against the coarse run's measured crossings: the free-running ring strays from its
   plan by a start transient (about 15 ps over the first edges at tt) and the code's residual
   drift, and that stray is the same in every probe run from the same start.
+- **Injection fit and start phase.** The injection run's first-order fit starts at the first
+  pulse (edge 2): with the two free-running cycles before it in the fit, beta read 0.27 where
+  the injected cycles give 0.53 (tt) and the zero-pull point lay 1.8-1.9 ps late (ss, tt), and
+  the strobe code followed it, so the loop locked 1.6-2 LSB below the start code with the edge
+  held against the late threshold. The crossing that e[k] sees lies inside the pulse, which
+  moves it early; the ring's own phase is read one ring period later, and the difference over
+  the settled cycles, less the preset code's drift, is `crossing_shift_ps` (4.06 / 2.05 ps at
+  ss / ff, about 2.4 at tt, 10-fin pulse). The loop runs start the free ring that far after zp,
+  where it sits in lock: started at zp, its first pulsed crossing read the whole shift as an
+  error (-4.1 ps at ss) and the pre-roll gear moved the DAC on it.
 - **DJ figure.** `dj_pp_ps` is the larger of the in-lock run's DJ and the phase-step run's over
   cycles 16-40: the short in-lock run misses the edge's wander while the DAC toggles between two
-  codes (one LSB moves the hold point by LSB·T_ref/β, about 0.9 ps at ss).
+  codes (one LSB moves the hold point by LSB·T_ref/β, about 1.35 ps at ss with β 0.54). With the
+  10-fin pulse ck4's falling edge spreads 3.25 ps within a reference cycle at ss in lock (the
+  injection shape); the rest of `dj_pp_ps` is the edge's wander between cycles.
 - **Step check (design review L6).** The phase-step run at 2.5 ps and the same run at 1.25 ps
   (`SIB_STEP_COMPARE=1`, tt, pulse width line of 14 fins) agree within 0.27 ps on every e[k]
   (lock 4 and 4 cycles, hold 1.87 and 1.76 ps, DJ over cycles 16-40 4.10 and 4.15 ps); at 5 ps the
