@@ -1,10 +1,21 @@
 * sib_divider bench: the restart sequence and the window against a swept ref-to-p0 skew
 .param fclk=4e9 skew=0 tc0=250p
+.param vsw=0.41 tedge=40p ttap=20p
 .param rb0=0 rb1=0 rb2=0 rb3=0 rb4=1
 
 Vsup vdd 0 {vdd}
-Vclk clk 0 PULSE(0 {vdd} {tc0-5p} 10p 10p {0.5/fclk-10p} {1/fclk})
-Vclkb clkb 0 PULSE({vdd} 0 {tc0-5p} 10p 10p {0.5/fclk-10p} {1/fclk})
+* clk, clkb: the taps of two output buffers, as in the analog top, on trapezoids of the ring's swing
+* (0.41 V, 40 ps edges at tt); the taps rise early and fall late, so clk and clkb are both high for
+* about 30 ps at each edge, as in the loop. p0 falls ttap (about the tap's delay) before tc0 + k/fclk.
+Vp0 p0 0 PULSE({vsw} 0 {tc0-ttap-tedge/2} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vp4 p4 0 PULSE(0 {vsw} {tc0-ttap-tedge/2} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
+Vbuf vddb 0 {vdd}
+Xb0 vddb 0 p0 ck0 clk sib_outbuf
+Xb4 vddb 0 p4 ck4 clkb sib_outbuf
+Cck0 ck0 0 8f
+Cck4 ck4 0 8f
+Cwclk clk 0 {0.5f*wire_scale}
+Cwclkb clkb 0 {0.5f*wire_scale}
 Vref ref 0 PULSE(0 {vdd} {1n+skew-10p} 20p 20p {2n-20p} 4n)
 Vsync sync 0 PWL(0 {vdd} {1n+skew+25p} {vdd} {1n+skew+35p} 0)
 Vr0 r0 0 {vdd*rb0}
@@ -40,9 +51,9 @@ set tc0s = "$&tc0v"
 
 * ---------- part 1: N = 16 at 4 GHz; four skews over one ring period (two windows each), then
 * a bisection between the two neighbouring skews whose restart edges differ (first window only)
-set xs = ( -0.49 -0.25 0 0.25 )
-set xlo = -0.49
-set xhi = -0.25
+set xs = ( -0.4 0 -0.2 0.3 )
+set xlo = -0.4
+set xhi = 0
 set klo = 9
 set khi = 9
 let it = 0
@@ -61,21 +72,24 @@ while it < itmax
   alterparam skew = $&skv
   reset
   if it < 4
-    let tend = 9.4e-9 + skv
+    let tend = 10e-9 + skv
   else
-    let tend = 5.4e-9 + skv
+    let tend = 5.8e-9 + skv
   end
   tran 1p $&tend
   let vh = v(vdd)[0] / 2
   let tref1 = 5e-9 + skv
   let tref2 = 9e-9 + skv
   * the window nearest the first injection edge, and the restart edge it implies
-  * release: win's fall after the restart against the next clk edge (the counter must see it low)
+  * release: wr's fall after the restart against the next clk edge (the counter must see it low)
   let r0 = 1e-9 + skv
   let wrel = -1
-  meas tran wrel when v(win)=$&vh fall=1 from=$&r0
+  let ckn = -1
+  meas tran wrel when v(xdut.wr)=$&vh fall=1 from=$&r0
   if wrel > 0
-    let ckn = $tc0s + ceil((wrel - $tc0s) / tp) * tp
+    meas tran ckn when v(clk)=$&vh rise=1 from=$&wrel
+  end
+  if (wrel > 0) & (ckn > 0)
     let rs = ckn - wrel
     let rsm = $rslack
     if rs < rsm
@@ -83,22 +97,30 @@ while it < itmax
     end
     set rslack = "$&rsm"
     let rsp = rs * 1e12
-    echo "release: win falls $&rsp ps before the next clk edge"
+    echo "release: wr falls $&rsp ps before the next clk edge"
   end
   let f1 = tref1 - 2 * tp
   let wr1 = -1
   let wf1 = -1
+  let wra1 = -1
+  let wfa1 = -1
   meas tran wr1 when v(win)=$&vh rise=1 from=$&f1
   if wr1 > 0
     meas tran wf1 when v(win)=$&vh fall=1 from=$&wr1
   end
-  if (wr1 < 0) | (wf1 < 0)
+  * the restart edge from the counter's own window wr (one period around the due edge)
+  let f1r = tref1 - 1.5 * tp
+  meas tran wra1 when v(xdut.wr)=$&vh rise=1 from=$&f1r
+  if wra1 > 0
+    meas tran wfa1 when v(xdut.wr)=$&vh fall=1 from=$&wra1
+  end
+  if (wr1 < 0) | (wf1 < 0) | (wra1 < 0) | (wfa1 < 0)
     echo "skew $xsk T: first window missing"
     set inwin = 0
     set wmarg = -1
   else
     let c1 = (wr1 + wf1) / 2
-    let kr = floor((c1 - 1e-9) / tp + 0.5) - nn
+    let kr = floor(((wra1 + wfa1) / 2 - 1e-9) / tp + 0.5) - nn
     let due1 = 1e-9 + (kr + nn) * tp
     let m1 = tref1 - wr1
     if wf1 - tref1 < m1
@@ -195,7 +217,7 @@ while it < itmax
   end
   if it = 1
     if $klo = $khi
-      echo "skews -0.49 T and -0.25 T restart on the same edge: no bisection"
+      echo "skews -0.4 T and 0 T restart on the same edge: no bisection"
       let itmax = 4
     end
   end
@@ -244,17 +266,20 @@ foreach nsel 13 19
   let skv = ek - tp / 2 + cd - 1e-9
   alterparam skew = $&skv
   reset
-  let tend = 9.4e-9 + skv
+  let tend = 10e-9 + skv
   tran 1p $&tend
   let vh = v(vdd)[0] / 2
   let tref1 = 5e-9 + skv
   let tref2 = 9e-9 + skv
-  * release: win's fall after the restart against the next clk edge (the counter must see it low)
+  * release: wr's fall after the restart against the next clk edge (the counter must see it low)
   let r0 = 1e-9 + skv
   let wrel = -1
-  meas tran wrel when v(win)=$&vh fall=1 from=$&r0
+  let ckn = -1
+  meas tran wrel when v(xdut.wr)=$&vh fall=1 from=$&r0
   if wrel > 0
-    let ckn = $tc0s + ceil((wrel - $tc0s) / tp) * tp
+    meas tran ckn when v(clk)=$&vh rise=1 from=$&wrel
+  end
+  if (wrel > 0) & (ckn > 0)
     let rs = ckn - wrel
     let rsm = $rslack
     if rs < rsm
@@ -262,7 +287,7 @@ foreach nsel 13 19
     end
     set rslack = "$&rsm"
     let rsp = rs * 1e12
-    echo "release: win falls $&rsp ps before the next clk edge"
+    echo "release: wr falls $&rsp ps before the next clk edge"
   end
   let f1 = tref1 - 2 * tp
   let f2 = tref2 - 2 * tp
