@@ -54,16 +54,16 @@ Nen2 en1 wr vss vss nmos_rvt nfin=1 l=21n
 *      The head: win rises as the count reaches N, a period before the due edge; an increment's ripple
 *      only clears bits below the one it sets, so no state on the way to N holds N and the head has no
 *      runt. The tail: the first clkb fall after the next clk edge. ----
-Nu4r u4 r4 vdd vdd pmos_lvt nfin=2 l=21n        $ pull-up of h: five pairs in series, r_k or o<k> low;
-Nu4o u4 o4 vdd vdd pmos_lvt nfin=2 l=21n        $ lvt, 2 fins: the five-high stack sets the head's delay after the ripple;
-Nu3r u3 r3 u4 vdd pmos_lvt nfin=2 l=21n         $ bit 4 at vdd, bit 0 next to win: the bit an increment sets is above the
-Nu3o u3 o3 u4 vdd pmos_lvt nfin=2 l=21n         $ ones it clears, so it turns on above pairs already off (no charge
-Nu2r u2 r2 u3 vdd pmos_lvt nfin=2 l=21n         $ shared onto win)
-Nu2o u2 o2 u3 vdd pmos_lvt nfin=2 l=21n
-Nu1r u1 r1 u2 vdd pmos_lvt nfin=2 l=21n
-Nu1o u1 o1 u2 vdd pmos_lvt nfin=2 l=21n
-Nu0r win r0 u1 vdd pmos_lvt nfin=2 l=21n
-Nu0o win o0 u1 vdd pmos_lvt nfin=2 l=21n
+Nu3r u3 r3 vdd vdd pmos_lvt nfin=2 l=21n        $ pull-up of h: five pairs in series, r_k or o<k> low;
+Nu3o u3 o3 vdd vdd pmos_lvt nfin=2 l=21n        $ lvt, 2 fins: the five-high stack sets the head's delay after the ripple
+Nu2r u2 r2 u3 vdd pmos_lvt nfin=2 l=21n         $ order vdd, 3, 2, 1, 0, 4, win: below 16 (r4 = 0) bit 0 is nearest win,
+Nu2o u2 o2 u3 vdd pmos_lvt nfin=2 l=21n         $ and the bit an increment sets lies above the ones it clears, so it never
+Nu1r u1 r1 u2 vdd pmos_lvt nfin=2 l=21n         $ joins a charged inner node to win; at 16 and above bit 4 is next to win:
+Nu1o u1 o1 u2 vdd pmos_lvt nfin=2 l=21n         $ at N = 16 the inner nodes are already high when o4 falls (fast head),
+Nu0r u0 r0 u1 vdd pmos_lvt nfin=2 l=21n         $ and the 15-to-16 ripple shares one node onto win (bit 4 next to win
+Nu0o u0 o0 u1 vdd pmos_lvt nfin=2 l=21n         $ after bit 0..3 shared three: a 0.21 V runt at N = 19)
+Nu4r win r4 u0 vdd pmos_lvt nfin=2 l=21n
+Nu4o win o4 u0 vdd pmos_lvt nfin=2 l=21n
 Nop2 win wrb vdd vdd pmos_rvt nfin=1 l=21n      $ wr's window and the hold (inside the head and the tail)
 Nop3 win extb vdd vdd pmos_rvt nfin=1 l=21n     $ the tail
 Non1 win extb no1 vss nmos_rvt nfin=2 l=21n     $ pull-down: extb (the last to rise) next to win, then wrb; 2 fins:
@@ -172,10 +172,10 @@ Cw_h1 h1 vss {0.15f*wire_scale}
 Cw_h2 h2 vss {0.15f*wire_scale}
 Cw_h3 h3 vss {0.15f*wire_scale}
 Cw_h4 h4 vss {0.15f*wire_scale}
+Cw_u0 u0 vss {0.15f*wire_scale}
 Cw_u1 u1 vss {0.15f*wire_scale}
 Cw_u2 u2 vss {0.15f*wire_scale}
 Cw_u3 u3 vss {0.15f*wire_scale}
-Cw_u4 u4 vss {0.15f*wire_scale}
 Cw_e1 e1 vss {0.15f*wire_scale}
 Cw_extb extb vss {0.15f*wire_scale}
 Cw_en1 en1 vss {0.15f*wire_scale}
