@@ -49,25 +49,25 @@ Nep2 extb clkb e1 vdd pmos_rvt nfin=1 l=21n     $ clkb next to extb: rises at th
 Nen1 extb clk en1 vss nmos_rvt nfin=1 l=21n     $ falls while clk and wr are high; a pull-down while wr closes only repeats it
 Nen2 en1 wr vss vss nmos_rvt nfin=1 l=21n
 
-* ---- output window, one gate: win = h or wr or the tail, h = the state holds N (static: h = nor over k of
-*      r_k and o<k>), so win = not((r0.o0 + r1.o1 + r2.o2 + r3.o3 + r4.o4) . wrb . extb).
-*      The head: win rises as the count reaches N, a period before the due edge; an increment's ripple
+* ---- output window: wn = h or wr or the tail in one gate, then two inverters to win, h = the state holds N (static: h = nor over k of
+*      r_k and o<k>), so wn = not((r0.o0 + r1.o1 + r2.o2 + r3.o3 + r4.o4) . wrb . extb).
+*      The head: wn rises as the count reaches N, a period before the due edge; an increment's ripple
 *      only clears bits below the one it sets, so no state on the way to N holds N and the head has no
 *      runt. The tail: the first clkb fall after the next clk edge. ----
 Nu3r u3 r3 vdd vdd pmos_lvt nfin=2 l=21n        $ pull-up of h: five pairs in series, r_k or o<k> low;
 Nu3o u3 o3 vdd vdd pmos_lvt nfin=2 l=21n        $ lvt, 2 fins: the five-high stack sets the head's delay after the ripple
-Nu2r u2 r2 u3 vdd pmos_lvt nfin=2 l=21n         $ order vdd, 3, 2, 1, 0, 4, win: below 16 (r4 = 0) bit 0 is nearest win,
+Nu2r u2 r2 u3 vdd pmos_lvt nfin=2 l=21n         $ order vdd, 3, 2, 1, 0, 4, wn: below 16 (r4 = 0) bit 0 is nearest wn,
 Nu2o u2 o2 u3 vdd pmos_lvt nfin=2 l=21n         $ and the bit an increment sets lies above the ones it clears, so it never
-Nu1r u1 r1 u2 vdd pmos_lvt nfin=2 l=21n         $ joins a charged inner node to win; at 16 and above bit 4 is next to win:
+Nu1r u1 r1 u2 vdd pmos_lvt nfin=2 l=21n         $ joins a charged inner node to wn; at 16 and above bit 4 is next to wn:
 Nu1o u1 o1 u2 vdd pmos_lvt nfin=2 l=21n         $ at N = 16 the inner nodes are already high when o4 falls (fast head),
-Nu0r u0 r0 u1 vdd pmos_lvt nfin=2 l=21n         $ and the 15-to-16 ripple shares one node onto win (bit 4 next to win
+Nu0r u0 r0 u1 vdd pmos_lvt nfin=2 l=21n         $ and the 15-to-16 ripple shares one node onto wn (bit 4 next to wn
 Nu0o u0 o0 u1 vdd pmos_lvt nfin=2 l=21n         $ after bit 0..3 shared three: a 0.21 V runt at N = 19)
-Nu4r win r4 u0 vdd pmos_lvt nfin=2 l=21n
-Nu4o win o4 u0 vdd pmos_lvt nfin=2 l=21n
-Nop2 win wrb vdd vdd pmos_rvt nfin=1 l=21n      $ wr's window and the hold (inside the head and the tail)
-Nop3 win extb vdd vdd pmos_rvt nfin=1 l=21n     $ the tail
-Non1 win extb no1 vss nmos_rvt nfin=2 l=21n     $ pull-down: extb (the last to rise) next to win, then wrb; 2 fins:
-Non2 no1 wrb no2 vss nmos_rvt nfin=2 l=21n      $ holds win down when a ripple joins the stack's charged inner nodes to it
+Nu4r wn r4 u0 vdd pmos_lvt nfin=2 l=21n
+Nu4o wn o4 u0 vdd pmos_lvt nfin=2 l=21n
+Nop2 wn wrb vdd vdd pmos_rvt nfin=1 l=21n      $ wr's window and the hold (inside the head and the tail)
+Nop3 wn extb vdd vdd pmos_rvt nfin=1 l=21n     $ the tail
+Non1 wn extb no1 vss nmos_rvt nfin=2 l=21n     $ pull-down: extb (the last to rise) next to wn, then wrb; 2 fins:
+Non2 no1 wrb no2 vss nmos_rvt nfin=2 l=21n      $ holds wn down when a ripple joins the stack's charged inner nodes to it
 Nh0n no2 r0 h0 vss nmos_rvt nfin=2 l=21n        $ branch k: N needs bit k and the state lacks it (o<k> high); r_k: 2 fins
 Nh0m h0 o0 vss vss nmos_rvt nfin=1 l=21n        $ o<k>: 1 fin, light load on the ripple's nodes
 Nh1n no2 r1 h1 vss nmos_rvt nfin=2 l=21n
@@ -78,6 +78,10 @@ Nh3n no2 r3 h3 vss nmos_rvt nfin=2 l=21n
 Nh3m h3 o3 vss vss nmos_rvt nfin=1 l=21n
 Nh4n no2 r4 h4 vss nmos_rvt nfin=2 l=21n
 Nh4m h4 o4 vss vss nmos_rvt nfin=1 l=21n
+Nwdn wd wn vss vss nmos_slvt nfin=2 l=21n       $ wd = not wn, skewed low (slvt 2 fins against 1 rvt): answers early on the stack's slow rise;
+Nwdp wd wn vdd vdd pmos_rvt nfin=1 l=21n        $ win driven by the stack itself rose 0.02 to 0.55 V in 70 ps in the loop (no pulse)
+Nwon win wd vss vss nmos_rvt nfin=2 l=21n       $ win = not wd: drives the pulse generator's latch and the wire
+Nwop win wd vdd vdd pmos_lvt nfin=3 l=21n       $ 3 fins lvt: the head (rising win) sharp into the latch's 5 fins and wire
 Ndvn div win vss vss nmos_rvt nfin=1 l=21n      $ div = not win: one rising edge per N ring periods (at the tail);
 Ndvp div win vdd vdd pmos_rvt nfin=1 l=21n      $ drives the wire and one logic input
 
@@ -172,6 +176,8 @@ Cw_h1 h1 vss {0.15f*wire_scale}
 Cw_h2 h2 vss {0.15f*wire_scale}
 Cw_h3 h3 vss {0.15f*wire_scale}
 Cw_h4 h4 vss {0.15f*wire_scale}
+Cw_wn wn vss {0.15f*wire_scale}
+Cw_wd wd vss {0.15f*wire_scale}
 Cw_u0 u0 vss {0.15f*wire_scale}
 Cw_u1 u1 vss {0.15f*wire_scale}
 Cw_u2 u2 vss {0.15f*wire_scale}
