@@ -81,42 +81,91 @@ o<k> (b_k = 1 when o<k> is low); cell 0 toggles on every clk (p0) rising edge, c
 every rising edge of o<k-1> (b_{k-1} falling), so the count goes up. Its restart state is
 S0 = 1 (o0 low, o1..o4 high).
 
-Window: the first state that holds every bit of N (state AND N == N) is N itself, reached N-1
-clk edges after the restart state. A precharged TSPC flop on clkb evaluates "state holds N"
-in clkb's high half, where the state (launched on clk, a half period earlier) is quiet; its
-output stage is clocked by ck1 (clkb one slow gate later), when yw has already fallen in a
-state that does not hold N, so ow does not dip. ow falls after the clkb edge T/2 before the
-due p0 edge and rises after the next clkb edge, so win = not ow is high for one ring period
-around the due edge, delayed by about 29 ps (opening) and 42 ps (closing) at tt: the closing
-edge is made slower on purpose, so the window is a little more than a period wide.
-While win is high the counter is put back to S0: cell 0 loads b0 = 1 on the due clk edge
-(synchronous), cells 1..4 are forced to 0 during clk's high half only, so the state that
-the window flop is evaluating does not move under it. The due edge is swallowed, so the
-next window comes N edges later.
+Counter window wr: the first state that holds every bit of N (state AND N == N) is N itself,
+reached N-1 clk edges after the restart state. A precharged TSPC flop on clkb evaluates "state
+holds N" in clkb's high half, where the state (launched on clk, a half period earlier) is
+quiet; its output stage is clocked by ck1 (clkb one slow gate later), when yw has already
+fallen in a state that does not hold N, so ow does not dip. ow falls after the clkb edge T/2
+before the due p0 edge and rises after the next clkb edge, so wr = nand(ow, xr) is high for
+about one ring period around the due edge. While wr is high the counter is put back to S0:
+cell 0 loads b0 = 1 on the due clk edge (synchronous), cells 1..4 are forced to 0 during
+clk's high half only, so the state that the window flop is evaluating does not move under it.
+The due edge is swallowed, so the next window comes N edges later. wr is internal: it cannot
+be wider, since the counter would restart again on the edge after the due one.
+
+Output window win = h or wr or the tail: one complex gate onto an inner node wn, then two
+inverters (wd skewed to answer early on wn's slow rise, then a 3-fin driver): the stack driving
+win itself rose from 0.02 to 0.55 V in 70 ps into the loop's latch, which then took no pulse
+with the window 38 ps open.
+- Head: h = "the state holds N", static (the nor over k of r_k and o<k>): it rises when the
+  count reaches N, one clk edge before the due edge plus the increment's ripple. An increment's
+  ripple only clears bits below the one it sets, so no state on the way to N holds N and the
+  head has no runt. The pull-up is five pairs in series, ordered 3, 2, 1, 0, 4 from vdd: below
+  16 (r4 = 0) bit 0 is nearest wn, and the bit an increment sets lies above the ones it clears,
+  so it never joins a charged inner node to wn; from 16 up bit 4 is next to wn, so at N = 16
+  the inner nodes are already high when o4 falls (a fast head after the longest ripple), and
+  the 15-to-16 ripple shares one node onto wn (with bits 0..3 between, three nodes gave a
+  0.21 V runt at N = 19).
+- Tail: extb = not wr, set while clk and wr are high, cleared while clkb is low and wr is low:
+  win stays high to the first clkb fall after the clk edge that follows the due one.
+win is therefore wider than a period (1.78 T at N = 16 at tt). The reference has one
+rising edge a cycle and a window comes once per N periods, so the pulse generator sees one edge
+per window: one pulse per reference edge, never two.
+
+Why the window is that wide (design review R1, loop bench at tt, commit 36c0ec0). The restart
+chooses among clk edges T apart, so a reference at any phase lands anywhere in a span of T
+around the window due after one cycle, moved by the count residual (±0.4 % is ±16 ps over one
+4 ns cycle); the pulse generator's latch samples win about 22 ps before the reference's rising
+edge (a window opened 18 ps before it gave no pulse, one closed 27 ps before it still gave
+one). The window must cover T + 32 ps plus that offset and margins, placed on the decision
+point. The first cut's single window was nominally T + 13 ps wide with ideal complementary
+clocks, but the taps overlap: tp0 (clk) falls about 30 ps after tp4 (clkb) rises, and the
+opening was timed from ck1 = not clk, so in the loop the window was 215 ps at T = 251 ps
+(T - 36 ps): 3 of 36 R1 runs found no pulse (90 and 120 degrees at -0.4 %, 150 degrees at 0).
+The divider bench, driven by ideal clocks, did not see it; it now takes clk and clkb from two
+output-buffer taps on trapezoids of the ring's swing (0.41 V, 40 ps edges), and the first cut
+then reads win_margin_ps = -18.0 at tt and -9.5 at ss.
 
 Restart: xr = not(sync and not ref) is a p-clocked (TSPC first) stage, transparent while ckd
-is low; ckd is clkb delayed by a slow three-gate chain. win = nand(ow, xr): while xr is low
-(sync high, ref low) win is high and the counter sits at S0 (the window flop meanwhile finds
-S0, so ow is high). xr can rise only while ckd is low, and win then falls at once (one gate):
-a release before the decision point (the clkb edge plus about 35 ps at tt, where ckd closes
-the stage) lands in the clkb-high half that ends at the next p0 edge; a later one waits for
-ckd to reopen after that edge. The restart edge is the last p0 edge that win saw high, and
-the window is due N edges after it. The chain puts the decision point on the window's
-centre (both are a few gate delays after clkb and track over corners), so the next reference
-edge falls inside the window from either side of the decision point, by half the window's
-excess width. The release does not go through the window flop, so even the latest one
-leaves win low well before the next p0 edge. ckd's closing edge is kept sharp (the delay sits
-in the first two gates) and a weak keeper pulls xr up once win falls: a half-risen xr (ref
-right at the decision point) would otherwise droop win slowly and move the effective
-decision point with the clock period.
+is low; ckd is clk delayed by a slow three-gate chain. wr = nand(ow, xr): while xr is low
+(sync high, ref low) wr and win are high and the counter sits at S0 (the window flop meanwhile
+finds S0, so ow is high). xr can rise only while ckd is low, and wr then falls at once (one
+gate): a release before the decision point (where ckd closes the stage, about 80 ps before
+the next clk edge at tt) lands in the clkb-high half that ends at the next clk edge; a later
+one waits for ckd to reopen after that edge. The restart edge is the last clk edge that wr
+saw high, and the window is due N edges after it. The decision point is as late as the
+release allows (wr must fall before the next clk edge: release_slack_ps): a reference just
+after it is assigned the next clk edge and so arrives about 80 ps before the next window's
+due edge, which the head must precede by the latch's offset, the residual's drift and a
+margin; a reference just before it arrives about T - 80 ps after the due edge, inside the
+tail. ckd's closing edge is kept sharp (the delay sits in the first two gates) and a weak keeper
+pulls xr up once wr falls: a half-risen xr (ref right at the decision point) would otherwise
+droop wr slowly and move the effective decision point with the clock period.
 Sequence (control logic): sync high from reset (win high while ref is low), the restart on
 the first rising ref edge, sync falling 20-40 ps later while ref is still high. A sync fall
 while ref is low would release the count at an arbitrary point.
 
-div = not win (its own driver): low for one ring period in N, one rising edge per N ring
-periods (at the window's close); it also drives cell 1's restart pmos.
+div = not win (its own driver): one rising edge per N ring periods (at the window's tail),
+low for about 1.5 to 2 ring periods in N.
 
-91 transistors.
+125 transistors (the first cut: 91; the head gate and its two inverters, the tail latch, wr's inverter).
+
+Figures (`python3 benches/ngrun.py divider --corner C`, divider of commit 1555c5a, bench with
+the taps; no count residual in the bench): at N = 16, 4 GHz, win is 445 ps wide at tt (head
+139 ps before the due edge, tail 306 ps after it) and 422 ps at ss; the decision point lies
+about 80 ps before a clk edge at tt. The worst distance from a reference edge to the nearer
+window edge over the skew sweep (win_margin_ps, at the decision point, head side) is 59.4 ps at
+tt, 28.2 ps at ss and 80.9 ps at ff (first cut on the same bench: -18.0, -9.5, -27.3). At tt
+that leaves about 20 ps after the ±0.4 % residual (16 ps) and the latch's 22 ps; at ss it does
+not cover both, so a restart at ss with a 0.4 % count residual can still miss the first window
+at N = 16 (the fractional count of design review R3 leaves about 0.05 %, 2 ps a cycle). The
+head gate's load on o<k> slows the ripple: fmax_ghz (/8, /16, /31 in 0.5 GHz steps) reads 6.0
+at tt, 4.5 at ss and 7.5 at ff against 6.5, 5.0 and 8.0 for the first cut on the same bench;
+/16 is needed only at 4 GHz, /19 at 4.75 GHz.
+
+R1 loop runs (`SIGNOFF_CORNER=tt SIB_RATIO=16 SIB_JOBS=2 python3 benches/sib_bench.py r1`, tt,
+commit 1555c5a): 36 of 36 runs (12 start phases x residuals -0.4 %, 0, +0.4 %) give the first
+pulse one cycle after injection is enabled, and every reference edge after it one pulse.
 
 Ports: vdd vss clk clkb r0 r1 r2 r3 r4 ref sync win div
 
