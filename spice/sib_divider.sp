@@ -49,8 +49,8 @@ Nep2 extb clkb e1 vdd pmos_rvt nfin=1 l=21n     $ clkb next to extb: rises at th
 Nen1 extb clk en1 vss nmos_rvt nfin=1 l=21n     $ falls while clk and wr are high; a pull-down while wr closes only repeats it
 Nen2 en1 wr vss vss nmos_rvt nfin=1 l=21n
 
-* ---- output window: wn = h or wr or the tail in one gate, then two inverters to win, h = the state holds N (static: h = nor over k of
-*      r_k and o<k>), so wn = not((r0.o0 + r1.o1 + r2.o2 + r3.o3 + r4.o4) . wrb . extb).
+* ---- output window: wn = h or wr or the tail in one gate, then two inverters to win;
+*      h = the state holds N (static: h = nor over k of r_k and o<k>), so wn = not((r0.o0 + r1.o1 + r2.o2 + r3.o3 + r4.o4) . wrb . extb).
 *      The head: wn rises as the count reaches N, a period before the due edge; an increment's ripple
 *      only clears bits below the one it sets, so no state on the way to N holds N and the head has no
 *      runt. The tail: the first clkb fall after the next clk edge. ----
