@@ -134,6 +134,22 @@ with its row in `signoff/pending`). Newest last within each block.
   Fix: ref is sampled at the window's centre by a clocked stage behind a slow chain from clk;
   the reference falls inside the window at every skew at tt, ss and ff (margin 4.7 ps at ss).
 - ÷8 gave ÷9 at 8 GHz. Cause: ripple too slow. Fix: lvt in stages 2-3 of each counter cell.
+- **Three of 36 R1 runs gave no injection pulse** (`make r1` at tt, commit 36c0ec0: phase 90 and
+  120° at residual -0.4 %, 150° at 0). Cause: in the loop the window was about 215 ps wide
+  against a 251 ps ring period. The taps overlap (tp0 rises about 25 ps before tp4 falls), the
+  window opened on ck1 = not clk, about 66 ps after clkb instead of 29 ps, and the pulse
+  generator's latch reads win about 22 ps before the reference edge; the residual then moves
+  the edge 16 ps a cycle. The divider's bench hid it with ideal complementary clocks (on
+  tap-driven clocks the old divider's margin is -18.0 / -9.5 / -27.3 ps at tt / ss / ff). Fix:
+  the counter restarts on its own window `wr`; a static "state holds N" gate opens the output
+  window when the count reaches N, a period before the due edge, and a clocked latch holds it
+  to the first clkb fall after the next clk edge (445 ps wide at N = 16, tt; one reference
+  edge a window); the bench takes its clocks from two sib_outbuf taps. Margin 59.4 / 28.2 /
+  80.9 ps; all 36 R1 runs at tt give the first pulse after one cycle (commit 1555c5a).
+- **A 0.21 V runt on win at N = 19** (the 15 -> 16 count step) with bit 4's pair next to the
+  output of the head gate. Cause: shared charge. Fix: pairs ordered 3, 2, 1, 0, 4 from vdd.
+- **The head gate's slow edge missed the latch** (r1_04_m40 lost its second pulse with the
+  window open 38 ps). Fix: two inverters after the gate, the first skewed.
 
 ## sib_counter
 
