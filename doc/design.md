@@ -276,11 +276,14 @@ edge), clkb is tp4; the counter's clk is tp4 and its phase input p_k is tp_{k+4}
 
 (design review R1), the division ratio, the top speed, the supply power.
 
-clk/clkb: ideal full-swing complementary clocks, 10 ps edges, clk rising (the p0-timed edge)
-at tc0 + k/fclk. ref: 250 MHz, 20 ps edges, first rising edge at 1 ns + skew. sync follows the
-control logic's sequence: high from reset, falling 30 ps after the first rising ref edge (while
-ref is high); the logic enables injection at the next falling edge, so the first pulse is due
-at the rising edge at 5 ns + skew, the window checked first, and the one at 9 ns + skew next.
+clk/clkb: the taps of two sib_outbuf copies fed with 0.41 V, 40 ps trapezoids in antiphase (the
+ring's swing and edge as the tt loop shows them), so clk and clkb overlap as the taps do in the
+loop (ideal complementary clocks hid a window narrower than a period: doc/failures.md).
+clk rising (the p0-timed edge) at tc0 + k/fclk. ref: 250 MHz, 20 ps edges, first rising edge at
+1 ns + skew. sync follows the control logic's sequence: high from reset, falling 30 ps after
+the first rising ref edge (while ref is high); the logic enables injection at the next falling
+edge, so the first pulse is due at the rising edge at 5 ns + skew, the window checked first,
+and the one at 9 ns + skew next.
 Skew is taken from the clk edge at 1 ns (tc0 = 250 ps at 4 GHz): the restart edge is the one
 nearest the reference up to the retime's decision point, which sits on the window's centre.
 Power is the divider's own supply (the clock inputs' gate charge is drawn from the clock
@@ -289,8 +292,7 @@ sources, the ring's taps in the loop).
 Figures:
 win_margin_ps      worst distance from a reference edge to the nearer edge of its window,
 over the skew sweep plus a bisection onto the decision point (the worst
-skew); the window is one period plus its fall-rise skew wide, so this is
-about half that skew when the decision point sits on the window's centre
+skew); the window opens a period before the due edge and closes after the next clkb fall
 ref_in_win         1 when every reference edge checked fell inside its window
 win_clean          1 when win stayed below 0.3 vdd from the restart to the window due (no runt)
 win_centre_err_ps  worst |window centre - due p0 edge| (the window's own delay)
@@ -300,7 +302,7 @@ ratio_13_19_ok     N = 13 at 3.25 GHz and N = 19 at 4.75 GHz, the reference eith
 decision point: window around it and ratio right (their margins count above)
 fmax_ghz           highest clock frequency stepped (0.5 GHz steps) at which /8, /16 and /31 divide right
 power_uw           supply power at N = 16, 4 GHz
-release_slack_ps   worst time from win's fall after the restart to the next clk edge (parts 1
+release_slack_ps   worst time from the counter window wr's fall after the restart to the next clk edge (parts 1
 and 2; the bisection's runs beside the decision point release latest)
 
 ### Counter bench (`benches/counter.cir`)
