@@ -408,15 +408,28 @@ for d_cosim. Registers: `doc/registers.md`.
   (`SIB_STEP_COMPARE=1`, tt, pulse width line of 14 fins) agree within 0.27 ps on every e[k]
   (lock 4 and 4 cycles, hold 1.87 and 1.76 ps, DJ over cycles 16-40 4.10 and 4.15 ps); at 5 ps the
   first cut's run held 13 ps off (its start code came from 1.25 ps runs), so 2.5 ps is the step.
-- **Pre-roll.** The ring restarted from its saved state strays a few ps late over the first edges
-  (+3.4 ps at tt, +5 ps at ff), which the pre-roll gear (1/4 LSB a cycle) reads as a slow ring:
-  it left the DAC 2 LSB high and the edge held 2.0 ps (tt) and 2.9 ps (ff) early until the tracking
-  gain walked it back; the zero-step run reads 1.9 ps (tt) and 2.7 ps (ff) for it, against R10's
-  1 ps. Open: a smaller pre-roll gear, or the pre-roll started after the stray.
+- **Pre-roll.** The gear is 1/16 LSB a cycle, at most half an LSB over the 8 cycles. With the
+  zero-pull point and the start phase right (above), 1/4 LSB still walked the DAC 2 LSB below
+  the start code (its steps outran the phase's answer, 1/β = 2 cycles): hold 1.96 ps at ss,
+  lock 10 cycles and zero-step 1.59 ps at ff (commit bd3be7a). With 1/16 (commit 9ab83ce, ss):
+  the DAC stays at the start code through the pre-roll, lock 3 cycles, hold 0.86 ps, zero-step
+  |e| 0.675 ps (R10's 1 ps met; 1.454 ps at cb72ff6), and in lock the DAC toggles 518/519 around
+  the fractional code (518.6) every 5-11 cycles, so the edge wanders about 1.1 ps: `dj_pp_ps`
+  4.375 ps (zero-step run; 4.29 over cycles 16-40 of the step run), against 4.01 with the
+  strong gear, whose DAC sat 1.6 LSB low with the edge held 1.96 ps late and did not toggle in
+  the window. The toggle is the fine DAC's LSB (182 ppm, 1.35 ps of hold point at β 0.54).
+  tt and ff were not rerun with this gear.
 - **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time
-  (three jobs; the machine shared). ss: 2164 s CPU, 1400 s wall with two jobs; ff: 2308 s CPU,
-  1769 s wall with one job (two in the last phase); tt with the 1.25 ps comparison run: 3751 s
-  CPU, 1977 s wall; tt with one job (two in the last phase): 2447 s CPU, 1769 s wall.
+  (two jobs). ss, commit cb72ff6, machine shared by up to four benches: 1827 s CPU, 1273 s
+  wall; of it the step run 560 s, the zero-step run 439 s, the three calibration runs 459 s,
+  the two settling runs 200 s, nine short band and end runs 135 s, and a failed operating point
+  at d = 512 78 s (ngspice's transient operating point after gmin and source stepping failed;
+  switched off now, the failure costs 13 s). The runs now end 0.5 ns after their last edge (5 ns
+  before), 5 % of the zero-step run. ss at 9ab83ce: 1917 s CPU, 1269 s wall; tt at e4e459e with
+  the four R1 runs (180 s): 2249 s, 1566 s; ff at bd3be7a: 2131 s, 1415 s. The same bench under
+  the sign-off run of 446488d, seven benches on 8 cores, read 1.55-1.6 times as much CPU (2910 s
+  at ss), so 40 core-minutes there needs about 1500 s here: not met yet. Left: the threshold
+  sweeps (coarse 17 probes, fine 11; about 330 s), the zero-step run at 1.25 ps.
 
 ## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
 
