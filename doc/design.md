@@ -49,9 +49,10 @@ Blocks bench at 1264fdc (`SIGNOFF_CORNER=<corner> python3 benches/sib_bench.py b
 seeds 1..30 at 4.75 GHz: ck0..ck7 0.891 / 0.825 / 0.909 ps at tt / ss / ff (first cut 5.47 /
 6.13 / 5.71), the ring's own crossings 0.471 / 0.387 / 0.482 ps, no mismatch 0.009-0.013 ps.
 Band ends within 0.17 / 0.27 / 0.15 % of the committed model parameters over all 16 bands,
-beta check 0.533 / 0.547 / 0.495. Open: with the mirrors, the finedac bench's DC operating point
-(bias, DAC and ring in one deck, swept from vr = 0.35 V) fails at ff, so the blocks bench fails
-there. It passed without them. With the fixed capacitance back at l=42n it still fails.
+beta check 0.533 / 0.547 / 0.495. With the mirrors the fine DAC bench's DC operating point (bias,
+DAC and ring in one deck, swept from vr = 0.35 V) failed at ff from start guesses fixed for
+0.7 V; with the guesses written against vdd (commit c1a24d4) it solves there
+(`python3 benches/ngrun.py finedac --corner ff` on the merged tree).
 
 The outputs `ck0..ck7` come from `sib_outbuf` (non-inverting). Each buffer's `tap` is an
 identical small inverter, so a tap is the inverted phase: the divider's `clk` is tap(p0)

@@ -72,6 +72,18 @@ with its row in `signoff/pending`). Newest last within each block.
 - **A 2.5 ps loop run needs its own start code**: at tt a run at 2.5 ps reads 0.044 % slower than
   one at 1.25 ps (2.4 LSB), 0.05 % at ss. Fix: the start code is measured at 2.5 ps, and two short
   runs from the settled state give the code for the 1.25 ps runs.
+- **The loop bench misread beta and the zero-pull point**: its injection fit took in the two
+  free-running cycles before the first pulse, read beta 0.27 where the pulsed cycles give 0.53,
+  placed the zero-pull point 1.8-1.9 ps late, and the loop locked 1.6-2 DAC steps below the
+  start code (this is the 0.287 of review L1). Fix: the fit starts at the first pulse.
+- **The first pulsed edge read about -4 ps at ss** (zero-step run, R10): the free ring was
+  started at the zero-pull point, but a pulse moves the crossing that e[k] sees by 4.06 ps at
+  ss. Fix: the shift is measured one ring period after a pulse and the ring starts that far
+  late: zero-step |e| 0.675 ps at ss (commit 9ab83ce).
+- **The 1/4-LSB pre-roll gear walked the DAC 2 codes off the start code** (hold 1.96 ps at ss;
+  lock 10 cycles at ff). Cause: its steps outran the phase's response. Fix: 1/16 LSB a cycle.
+- **A failed operating-point solve cost 78 s**: ngspice's transient-solve fallback ran after
+  gmin and source stepping had failed. Fix: the fallback is off (13 s).
 
 ## sib_ring
 
@@ -83,6 +95,20 @@ with its row in `signoff/pending`). Newest last within each block.
 - The never-on injection branch (qualifier on p_{s+2}) was dropped to stay at 80 transistors;
   p2..p5 carry a 1.5 fF stand-in instead. Still open: the systematic phase spacing error is
   0.78 to 0.98 ps against its 0.5 ps budget (row `phase_spacing`).
+- **The eight outputs missed their spacing by 5.5-6.1 ps** under mismatch (blocks bench, 30
+  seeds, commit be5a310), the ring's own crossings by 1.2-1.5 ps. Cause: the buffers' 2-fin
+  input devices (one sigma of threshold moved ck's edge 1.4 ps) and the 1.5 fF stand-ins for
+  the never-on qualifier on p2..p5, whose real gate is about 5.6 fF. Fix: each stage carries a
+  never-on mirror of its injection branch, so all eight nodes carry the same load; the
+  buffer's first stage 12/36 fins (0.2 ps a sigma) with an lvt driver; the fixed gate
+  capacitance 4 x 89 fins at l = 56n, which holds each node's total and its spread over corners
+  (band ends within 0.27 % of the committed fit). Spacing 0.89 / 0.83 / 0.91 ps at tt / ss / ff
+  (commit 1264fdc). Cost: +83 µW at tt.
+- **Buffer sizes on the way sent an internal node to about 1e16 V at one to three seeds** in
+  the spacing deck's operating point (N2 at 40 or 44 fins, N1 at 14, an rvt 20/16 driver);
+  ngspice accepted it after gmin stepping and stopped later with "timestep too small". The
+  committed sizes start cleanly at every seed 1..30 at tt, ss and ff; the spacing bench does
+  not itself catch a diverged operating point (it fails later, on the time step).
 
 ## sib_finedac and sib_bias
 
@@ -122,6 +148,13 @@ with its row in `signoff/pending`). Newest last within each block.
 - **The narrow pulse moved the zero-pull point ~16 ps earlier**, past the strobe trim's low end.
   Fix: the pulse path takes its own two-stage delay from the reference buffer (about 21 ps at tt);
   the strobe path is unchanged.
+- **DJ of 5.79 ps at ss with the 12-fin width line** (signoff run of 446488d). Fix: the width
+  line's second stage at 10 fins: 32 / 23 / 18 ps wide at ss / tt / ff (peak 98 / 97 / 95 % of
+  vdd; narrower would lose the peak at ff); DJ 4.01-4.92 ps at ss over the loop runs of
+  commits cb72ff6 to 9ab83ce. What is left at ss is the injection shape within a reference
+  cycle (about 3.25 ps on ck4's fall) and the DAC toggling between two codes (one fine-DAC
+  step moves the hold point about 1.35 ps at beta 0.54): the aim of 3.8 ps needs a finer DAC
+  step or a dither, not a narrower pulse.
 
 ## sib_divider
 
