@@ -500,7 +500,7 @@ class Seq:
             "sc_cal": int(self.st == S_CAL),
             "sc_bg": int(self.st == S_LOCKED and r["bg"] and not self.manual_k),
             "narrow": int(self.st == S_LOCKED and not self.manual_k and r["slope"]),
-            "dith_on": int(r["dither"] and tracking),
+            "dith_on": int(r["dither"] and tracking and self.st != S_CAL),  # cal: undithered
             "ld_run": int(self.st in (S_LOCKCHK, S_LOCKED)),
             "ld_dec": int(self.act_d and not sc_dec_cmp),
             "trk_load": int(not self.trk_act),
@@ -654,9 +654,9 @@ class Seq:
 class Ctrl:
     """sib_ctrl: the controller, one reference cycle a call (the contract's mirror)."""
 
-    PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "slope": 0,
+    PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "slope": 1,
                   "start_req": 0,
-                  "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 12,
+                  "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 132,
                   "gainpre": 256, "gear": 32, "sync": 8, "settle": 8}
     OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
                  "strobe": 32, "dac": 512}

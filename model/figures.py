@@ -23,12 +23,17 @@ BW_PERIODS = 16                  # modulation periods read, at least
 BW_MIN_CYCLES = 24000              # the lock-in reads the decisions' noise down to a few per cent
 
 
+def start_word():
+    """CTRL with enable and start, every other field at its reset value."""
+    from model import regs as regs_mod   # noqa: PLC0415
+    fields = {f: v[2] for f, v in regs_mod.REGS["CTRL"][1].items()}
+    return regs_mod.word("CTRL", **dict(fields, enable=1, start=1))
+
+
 def default_ctrl(ratio):
     """The controller mirror (model/ctrl.py) started at a ratio: CTRL enable, start, auto-relock."""
     from model import ctrl as ctrl_mod   # noqa: PLC0415 (the mirror lands from the logic bench)
-    from model import regs as regs_mod   # noqa: PLC0415
-    ctl = regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1)
-    return ctrl_mod.Ctrl({"RATIO": ratio, "CTRL": ctl})
+    return ctrl_mod.Ctrl({"RATIO": ratio, "CTRL": start_word()})
 
 
 def slips(e_s, period, start):
@@ -101,9 +106,8 @@ def cold_start_us(params, **kw):
 
 def ratio_change(ctrl, ratio):
     """The driver's ratio change: RATIO, then CTRL with start (the mirror's registers)."""
-    from model import regs as regs_mod   # noqa: PLC0415
     ctrl.write("RATIO", ratio)
-    ctrl.write("CTRL", regs_mod.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1))
+    ctrl.write("CTRL", start_word())
 
 
 def relock(params, make_ctrl=default_ctrl, seed=1, sigma_e=None, phases=8,

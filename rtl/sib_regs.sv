@@ -101,13 +101,13 @@ module sib_regs #(
       manual    <= 1'b0;
       dither    <= 1'b1;
       bg        <= 1'b1;
-      slope     <= 1'b0;
+      slope     <= 1'b1;
       start_req <= 1'b0;
       c_ratio   <= 5'd16;
       c_band    <= 4'd8;
       c_dac     <= 10'd512;
       c_strobe  <= 6'd16;
-      c_gain    <= 14'd12;
+      c_gain    <= 14'd132;
       c_gainpre <= 14'd256;
       c_gear    <= 8'd32;
       c_sync    <= 4'd8;

@@ -476,7 +476,7 @@ module sib_seq #(
   assign srch     = (st == S_SEARCH);
   assign sc_cal   = (st == S_CAL);
   assign sc_bg    = (st == S_LOCKED) && r_bg && !manual_k;
-  assign dith_on  = r_dither && tracking;
+  assign dith_on  = r_dither && tracking && (st != S_CAL);  // the calibration reads undithered edges
   assign narrow   = (st == S_LOCKED) && !manual_k && r_slope;
   assign ld_run   = (st == S_LOCKCHK) || (st == S_LOCKED);
   assign ld_dec   = act_d && !sc_dec_cmp;

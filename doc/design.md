@@ -344,7 +344,31 @@ for d_cosim. Registers: `doc/registers.md`.
   reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
   is 16: the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is
   skipped and four net votes of the compared decisions move the trim. Dither: antithetic
-  pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero.
+  pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero; on in acquisition
+  but not in the calibration, whose edges are all undithered (next item).
+- **Trim error at lock.** The trim at lock against the model's zero (the code whose threshold
+  is c(0) at the locked frequency; code 24 at tt now), over 140 model starts a corner (N =
+  13-19, 20 starts each at random phases, σ_e 1 ps, GAIN 132 and CTRL.slope, the mirror): with
+  the pairs on the calibration's ordinary edges its spread was 1.6-1.8 codes (−5.0 to +4.4),
+  over 2 codes in 19-28 % of the starts. The decision noise is the smaller part (σ_e 0.1 ps
+  still left 0.8-1.0 codes at tt), and so is the length: calibrations of 350-396 cycles gave
+  0.9-1.5.
+  The ordinary edges drive the integrator, whose wander is the drift the compared edge reads,
+  and the dither on them widens that wander: with them undithered the spread is 1.1-1.3
+  codes, the mean −0.2 to −0.5, over 2 codes in 7-16 %. Measured and not taken: four skips in
+  seven (more drift a compared edge, 280 cycles), spread 1.0-1.1 but a bias growing with N
+  (−1.8 codes at N = 19, ss, GAIN 12, where 32 % of the holds failed); the fine gear in the
+  calibration (the DAC lags the trim: biases up to 3 codes); the first plan after an update
+  left out (biases of −0.7 to −1.7); the ordinary edges' count replaced by its mean (+2.4 to
+  +4.5: the DAC following the trim moves it); a random third ordinary edge a plan, against a
+  limit cycle beating with the plan, and the last four updates' trims averaged (no gain). The
+  logic bench's hold (|e| over the last 64 of 256 cycles after lock, limit 3 ps) then fails in
+  4.3 / 9.3 / 3.6 % of those starts at tt / ss / ff (3.6 / 5.0 / 3.6 % at GAIN 12 without
+  CTRL.slope), against 16.4 / 13.6 / 12.9 % with the dithered calibration, and 12.1 / 9.3 /
+  7.9 % with it at GAIN 12 without CTRL.slope (the former reset), on the same starts. The
+  aim of 1 % is not met: a spread of about one code remains that neither more updates nor less
+  decision noise removes, and it leaves the hold point 1-2 ps to one side in a few per cent of
+  starts.
 - **Tracking bandwidth.** The integral path is a first-order loop of a = g·S·T_ref·κ·(1+c')/P'
   a cycle, bandwidth a·f_ref/2π: g the step in DAC LSB (GAIN·scale/2^18), S the slope of the
   mean decision (±1) per ps of edge, κ the DAC's relative LSB (181 ppm), P' and c' the slopes
@@ -353,11 +377,11 @@ for d_cosim. Registers: `doc/registers.md`.
   it is 0.37/0.32/0.40 per ps at σ_e = 0.5 ps (tt/ss/ff) and 0.23/0.22/0.24 at 3 ps. That 0.6,
   times the corners' 1.5 (the strobe's 0.43-0.57 ps a code and the pull), spans more than the
   row's 2:1: GAIN 117 reads 1.01-2.07 MHz over σ_e 0.5-3 ps and the corners (model at ab4969d,
-  seed 7, GAIN written) and 1.04-2.17 MHz with the sequencer of 72c371f (at 8edc856). GAIN's
-  reset value, 12, reads under 0.25 MHz at every corner (|H| 0.26-0.37 at 0.25 MHz), and a
+  seed 7, GAIN written) and 1.04-2.17 MHz with the sequencer of 72c371f (at 8edc856). GAIN 12
+  (the reset value until CTRL.slope) reads under 0.25 MHz at every corner (|H| 0.26-0.37 at 0.25 MHz), and a
   frequency wander of 2 LSB at 0.25-1.4 MHz unlocks the loop at some σ_e (the decisions stay
   one-sided too long for the lock detector); the plan's 1.4 MHz at GAIN 12 needs S of about 2
-  per ps, a detector without the dither. The model's figure uses the reset value. An in-lock
+  per ps, a detector without the dither. The model's figure uses the reset values. An in-lock
   dither of pairs (+(m+1), -m) and (+m, -(m+1)) in turn, m from (0 2 3 4 7 8 8 8) by three LFSR
   bits (commit aded7e2, reverted at bb3ef6a), keeps S within 9 % over a Gaussian σ_e of 0.5-3
   ps (0.15-0.20 per ps), so the bandwidth follows the corners only: GAIN 190 (0.19 LSB a cycle
@@ -407,10 +431,17 @@ for d_cosim. Registers: `doc/registers.md`.
   the trim set to the model's zero at lock they fall to 0 / 0 / 1.2 % (84 starts a corner,
   GAIN 124). 3000 cycles after lock, 0 / 7.1 / 0 % with CTRL.slope against 1.8 / 14.3 / 1.8 %
   without (56 starts a corner). A VOTE of 1 for the first eight compared decisions in lock
-  raised them to 17-23 %. So CTRL.slope stays 0 at reset, and GAIN 12, until the trim's error
-  at lock is cut: with CTRL.slope at reset and GAIN 124 (three fresh LFSR bits a quad then) the
+  raised them to 17-23 %. With the dithered calibration CTRL.slope stayed 0 at reset, and
+  GAIN 12: with CTRL.slope at reset and GAIN 124 (three fresh LFSR bits a quad then) the
   logic bench's cold start held 3.37 ps at ff, N = 15 (as GAIN 117 alone held 3.7 ps at
-  N = 16), and tb_ctrl_auto's cold start 3.17 ps at N = 13.
+  N = 16), and tb_ctrl_auto's cold start 3.17 ps at N = 13. With the calibration undithered
+  (trim error at lock, above) CTRL.slope is 1 and GAIN 132 at reset: the logic bench and
+  tb_ctrl_auto pass; cold start 2.70 µs and relock 1.19 µs at tt, ss and ff, no failure,
+  no slip; bandwidth 1.11-1.86 MHz over σ_e 0.5-3 ps (tt 1.43-1.52, ss 1.11-1.19, ff
+  1.79-1.86; `figures`, the default controller with the reset values, the
+  model as committed with this note). Its hold failures over random starts (4-9 %, above)
+  are fewer than the former reset's, not yet the 1 % aimed at; the logic bench's seven starts
+  a corner pass, but at those rates a set of 21 starts fails now and then.
 - **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 8000 cycles (the
   background trim settled and CTRL.slope's scale in its last gear; 3000 before), the
   free-running frequency is modulated by 2 DAC LSB at 0.25 to

@@ -14,9 +14,9 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | | | 1 | start | 0 | w1 | start (or restart with a new ratio): configuration is read now |
 | | | 2 | autorelock | 1 | rw | a loss of lock starts a bounded relock; 0: injection off, state HALT |
 | | | 3 | manual | 0 | rw | BAND, DAC and STROBE used as given: sync, then injection and tracking; no search, no calibration |
-| | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) on the samples not compared; in lock with `slope`, ±8 codes in quads (below) |
+| | | 4 | dither | 1 | rw | strobe dither (±6 codes, zero mean) in acquisition, not in the strobe calibration, and on the samples not compared; in lock with `slope`, ±8 codes in quads (below) |
 | | | 5 | bgtrim | 1 | rw | background strobe re-trim in lock (one pulse in 32 skipped) |
-| | | 6 | slope | 0 | rw | automatic path, in lock: the lock dither, and GAIN scaled by SLOPE/256 |
+| | | 6 | slope | 1 | rw | automatic path, in lock: the lock dither, and GAIN scaled by SLOPE/256 |
 | 0x08 | RATIO | 4:0 | ratio | 16 | rw | N; writes below 8 read 8 |
 | 0x0C | STATUS | 0 | locked | 0 | ro | in lock; 0 at once when the watchdog sees the reference lost, and 0 from then until a relock |
 | | | 1 | cal_done | 0 | ro | the last automatic start reached lock |
@@ -29,7 +29,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | 0x10 | BAND | 3:0 | band | 8 | rw | manual band code |
 | | | 11:8 | band_now | 8 | ro | band code in use |
 | 0x14 | DAC | 9:0 | dac | 512 | rw | manual fine-DAC code |
-| 0x18 | GAIN | 13:0 | gain | 12 | rw | tracking step, accumulator LSBs (1024 = one DAC LSB); writes above 4096 read 4096 |
+| 0x18 | GAIN | 13:0 | gain | 132 | rw | tracking step, accumulator LSBs (1024 = one DAC LSB); writes above 4096 read 4096 |
 | 0x1C | STROBE | 5:0 | strobe | 16 | rw | manual strobe code; the automatic calibration's first code |
 | | | 13:8 | trim_now | 32 | ro | strobe trim in use (without dither) |
 | 0x20 | COUNT | 12:0 | count | 0 | ro | last counter window: ring periods in eighths (16-cycle windows: target 128·N; 64-cycle: 512·N mod 8192) |
@@ -54,7 +54,8 @@ at +8, late at −8), which is 8 times the decisions' slope per strobe code. SLO
 each 64), and GAIN in lock is multiplied by SLOPE/256, so the loop's gain does not follow the
 detector's noise. SLOPE is 256 after a start that loads the strobe preset (cold start, manual),
 is kept over a relock, and holds while CTRL.slope or the dither is off; with CTRL.slope 0 the
-step is GAIN as written. Set GAIN with CTRL.slope: 132 (doc/design.md, tracking bandwidth).
+step is GAIN as written. GAIN's reset, 132, is set for CTRL.slope (doc/design.md, slope-scaled
+gain); with CTRL.slope 0 choose GAIN again (doc/design.md, tracking bandwidth).
 
 STATUS.state: 0 IDLE, 1 BIAS, 2 MSYNC (manual sync), 3 SEARCH, 4 OPEN (injection with the
 window held open), 5 GEAR, 6 CAL (strobe calibration), 7 LOCKCHK, 8 LOCKED, 9 HALT, 10 FAIL,
