@@ -313,6 +313,20 @@ with its row in `signoff/pending`). Newest last within each block.
   open until the calibration's trim error is mended. Narrower lock dithers (±4, ±6 codes)
   lost lock under the bandwidth run's modulation; independent random draws read 10-15 % low;
   a faster background trim raised hold failures to 17-23 %.
+- **The dithered strobe calibration left the trim -5 to +4 codes from its zero at lock** (sd
+  1.6-1.8 codes over 140 model starts a corner; hold over 3 ps after lock in 8-16 % of them).
+  Cause: the dither on the calibration's ordinary edges drives the integrator and widens the
+  drift wander that the compared edge reads; decision noise and the calibration's length are
+  the smaller parts. Fix: the calibration runs undithered (sd 1.1-1.3 codes, hold failures
+  3.6-9.3 % of model starts a corner with the slope-scaled gain; tb_ctrl_auto's phases_N16
+  passes). With it CTRL.slope = 1 and GAIN = 132 are the reset values. Not taken: four skips
+  in seven (a bias growing with N, -1.8 codes at N = 19 at ss; the logic bench's ss cold start
+  at N = 19 held 3.24 ps), the undithered calibration with the former reset values (logic bench
+  holds 4.10 ps at tt N = 16), the fine gear in the calibration (biases up to 3 codes), the
+  ordinary count replaced by its mean (+2.4 to +4.5 codes). A floor of about one code remains.
+- **The model's figures started the controller with CTRL.slope = 0** whatever its reset value
+  (figures.default_ctrl and ratio_change wrote the whole of CTRL). Fix: they take CTRL's reset
+  fields plus enable and start.
 
 ## Range over corners
 
