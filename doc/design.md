@@ -110,7 +110,9 @@ Measured here: an ASAP7 BSIM-CMG transistor costs about 20 µs per time step in 
 bypass=1` saves under 10%). At 1.25 ps steps, 40 reference cycles are 128,000 steps, so
 every 100 transistors of the loop cost about 4.3 minutes. Block budgets (transistors) for the
 loop deck: ring 80, eight buffers with taps 48, DAC and bias 30, pulse generator 40, BBPD 20
-plus dummies, divider 60, counter 110: about 400.
+plus dummies, divider 60, counter 110: about 400. The loop deck now holds 572 (ring 88 with its
+never-on mirror branches, divider 125 with its window head and tail; loop bench at ss and ff,
+commit f907dbe).
 
 ## Divider (`sib_divider`)
 
@@ -434,7 +436,9 @@ for d_cosim. Registers: `doc/registers.md`.
   of its own (the attempt's timer and the lock check catch a bad trim). Skipped and compared
   decisions feed neither the integrator nor the lock detector. A weight halved at each sign
   reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
-  is 16: the model's zero sits at code 11 (tt), 26 (ss), 9 (ff). In lock one pulse in 32 is
+  is 16: the model's zero sits near code 24 at tt with the parameters fitted at fef813b, and the
+transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) and 26 (ff)
+(loop bench, commit f907dbe). In lock one pulse in 32 is
   skipped and four net votes of the compared decisions move the trim. Dither: antithetic
   pairs +-m, m from a 16-bit LFSR (0..6 codes), so its applied mean is zero; on in acquisition
   but not in the calibration, whose edges are all undithered (next item).
