@@ -29,7 +29,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - divider bench ``benches/divider.cir`` (ref-to-clk skew swept over a period); loop
        bench four-phase runs at tt (``first_pulse_cycles_worst``); twelve phases × three
        residuals as a make target outside CI
-     - open: divider bench met (reference inside the window at every skew, blocks bench); the loop bench's four-phase runs give the first pulse within 1 cycle at tt (commit c6255a4); ``make r1`` (twelve × three) is built and not run
+     - open at ss and ff: the divider bench now takes its clocks from sib_outbuf taps and keeps the reference inside the window at every skew, margin 59.4 / 28.2 / 80.9 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); ``make r1`` at tt gave the first pulse after 1 cycle in all 36 runs (divider of commit 1555c5a; before its mend 3 of 36 gave no pulse, commit 36c0ec0); not run at ss and ff, where 28.2 ps is less than a 0.4 % residual's 16 ps a cycle plus the pulse latch's 22 ps read-ahead (listed)
    * - R2 ``early`` captured by its own launching edge
      - ss, ``early`` moving 60-150 ps after the reference, inside the routed clock's
        insertion delay: some integrator bits take the new sign, some the old
@@ -46,27 +46,27 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        T_ref·\|δ\| ≤ ½·P_max(β_min); P(e) over the whole period; lock needs 64·N edges
      - blocks bench P(e), P_max; model cold start and relock over ≥ 200 phases with the
        worst residual: zero slips
-     - open: P(e) over the whole period is fitted on transistors by ``make model`` with the real pulse generator; the model's hand-off check found 42-49 slips of 448 starts from more than about 40 ps late on the previous ring (L9); cold start over 200 phases has no passing value yet (see S2)
+     - open: P(e) over the whole period fitted by ``make model`` (runs at fef813b); the model's cold start over N = 13-19 and 200 phases has no slip and no failure at tt, ss and ff (sign-off run on a clean clone of 38b4fbd); the model's own hand-off check, codes frozen at the worst residual plus one LSB with no pull-in, still counts 56 / 49 / 67 slips (L9)
    * - R4 tracking gain cannot slew out the hand-off error
      - 8.7 LSB of hand-off error at 0.012 LSB a cycle: 710 cycles, cold start 3.9 µs
      - high
      - hand off within about 1 LSB (fractional count); gears ¼ → 1/16 → tracking gain
      - model ``cold_start_us`` and ``relock_us`` at every corner, N = 13 to 19
-     - open: gears ¼ → 1/16 → tracking gain and fractional counts are in the RTL; ``cold_start_us`` and ``relock_us`` have no passing value yet (see S2)
+     - met: the pull-in before the hand-off, gears ¼ → 1/16 → tracking gain, fractional counts; ``cold_start_us`` 2.700 and ``relock_us`` 1.188 at tt, ss and ff (sign-off run on a clean clone of 38b4fbd)
    * - R5 bandwidth not held by DAC-gain scaling alone
      - detector gain ∝ 1/σ_e and loop ∝ 1/β: 0.84 to 2.27 MHz over corners
      - medium
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
      - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
-     - open: dither and gain scaling by the counted DAC gain are in the RTL; ``track_bw_mhz`` has no passing value yet (see S2)
+     - open: the gain is scaled by the detector's measured decision slope (CTRL.slope, GAIN 132 at reset), which removes the spread over σ_e; ``track_bw_mhz`` 1.645 / 1.109 / 2.149 at tt / ss / ff, over 2 at ff (sign-off run on a clean clone of 38b4fbd); scaling by the counted DAC gain and β as well is the next step (listed)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high
      - strobe trim in ≈ 0.5 ps steps calibrated after lock (skipped pulses); DAC LSB ≤ 0.025 %
      - loop bench: zero-pull point and threshold on transistors set the strobe code, then
        ``hold_*``; a run trimmed 2 ps wrong recovers (logic bench, model)
-     - open: the loop bench sets the strobe code on transistors (code 31 at tt, threshold to 0.40 ps, commit c6255a4); ``sib_strobecal`` built, but its skipped-pulse rule does not converge on the measured plant (S2)
+     - open: the loop bench sets the strobe code on transistors (24 / 25 / 26, threshold to 0.39 / 0.19 / 0.40 ps, sign-off run on a clean clone of 38b4fbd); ``sib_strobecal`` calibrates undithered after lock; its trim lands 1.1-1.3 codes sd from the zero over model starts, and the logic bench's cold start at tt, N = 18, holds 3.76 ps (listed)
    * - R7 no tracking headroom, no rail handling
      - nearest band leaves 0.1 step of headroom: 10 °C of warming uses it; a wrapping
        integrator steps 14 %
@@ -83,7 +83,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        ``ref_lost``; APB on its own ``pclk``; full relock on return
      - logic bench: reference stopped 1 and 10 µs, restart at a random phase with a 100 ps
        runt
-     - open: watchdog on ``div`` built; injection off within 2.03-2.06 div periods, STATUS readable, relock 1.28-1.29 µs on the logic bench with synthetic parameters (commit 7f26caf); not yet with the committed parameters
+     - met on the logic bench with the committed parameters: injection off 2.05-2.08 div periods after the lost edge, STATUS readable, relock 1.28-1.29 µs after stops of 1 and 10 µs (sign-off run on a clean clone of 38b4fbd)
    * - R9 bank budget ignores the ±20 % capacitor spread
      - bank sized to 2.0:1 reaches 3.40 GHz at ff with cap_scale 0.8
      - high
@@ -96,14 +96,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: the 20.8 ps step locks in 3 cycles and holds within 0.851 / 0.268 / 1.583 ps at tt / ss / ff; the zero-step run holds 0.983 / 1.344 / 0.955 ps, over 1 ps at ss from the pre-roll's start stray (listed) (sign-off run on a clean clone of 4b10127)
+     - open: the 20.8 ps step locks in 3 / 2 / 3 cycles and holds within 1.704 / 1.628 / 1.000 ps at tt / ss / ff; the zero-step run holds 1.222 / 1.266 / 1.208 ps against 1 ps (sign-off run on a clean clone of 38b4fbd); a loop run at ss on commit 9ab83ce held 0.675 ps before the buffer and divider changes (listed)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
      - loop bench measures only what the loop needs; larger steps where checked; budgets
        with the device count
      - every run prints transistors, time points and CPU; README records CI's wall time
-     - open: every run prints transistors, time points and CPU; the loop bench took 3130 / 2657 / 2952 s of CPU at tt / ss / ff with nine benches sharing 8 cores (budget 2400 s), the blocks bench about 26 CPU minutes a corner; the whole CI about 40 minutes of wall (sign-off run on a clean clone of 4b10127)
+     - open: every run prints transistors, time points and CPU; the loop bench took 3288 / 2841 / 3072 s of CPU at tt / ss / ff with seven benches sharing 8 cores (budget 2400 s), the model's figures 160-173 s a corner; the whole CI wall time is in the README (sign-off run on a clean clone of 38b4fbd)
    * - S1 start-up outside the window
      - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
        pulls it in; the detector then compares against the wrong edge
@@ -111,14 +111,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - keep ``win`` open from ``sync`` until injection has settled, then restart the divider
        on the settled edge; cold start run over a whole period of starting phases
      - model ``cold_start_us`` over ≥ 200 phases; logic bench cold start
-     - open: the sequencer keeps ``win`` open from ``sync`` while injection settles, then restarts the divider (``sib_seq``); the model's 200-phase cold start has no passing value yet (S2)
+     - met: the sequencer keeps ``win`` open from ``sync`` while injection settles and pulls the edge in from the late side before the hand-off (PULL); the model's 200-phase cold start 2.700 µs at every corner, no slip (sign-off run on a clean clone of 38b4fbd)
    * - S2 strobe calibration gets too few decisions
      - one skipped pulse in 32 over 64 cycles: two decisions, each barely better than a coin
      - high
      - at start-up skip every second pulse, no dither on the compared samples; lock only once
        the trim has converged to 0.8 ps, inside 3 µs
      - logic bench cold start; model cold start
-     - open: the model found that a pulse moves the crossing the detector sees by 6.6-9.7 ps, so the first rule (skipped against pulsed decisions) ran the trim to a rail; ``sib_strobecal`` now nulls the drift (three pulses in six skipped, the first pulsed decision after them against the ordinary ones): trim within about 2 codes on the RTL benches; the model's cold start still misses on 8-11 of 1400 starts a corner (listed)
+     - open: ``sib_strobecal`` nulls the drift (three pulses in six skipped), undithered; the model's cold start meets its row, but the trim's error at lock (sd 1.1-1.3 codes) leaves 3.6-9.3 % of model starts holding over 3 ps and one logic bench case (listed as logic_bench)
    * - S3 count and captured phases disagree by one period
      - a p0 edge close to the reference edge: the gate and the capture decide differently,
        0.39 % at N = 16
@@ -133,7 +133,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - an injection that pulls both halves alike, or buffers that follow the pair's crossing;
        DJ budget ≤ 3.8 ps at ss
      - loop bench prints ``dj_pp_ps`` and names the worst edge at each corner
-     - open: a narrow pulse (27 ps at tt) cut the injected edge's complement from 8.3 ps; DJ 4.513 / 5.794 / 3.000 ps at tt / ss / ff, worst edge ck4 falling, over the row's 5 ps at ss (sign-off run on a clean clone of 4b10127; listed)
+     - met: a 23 ps pulse at tt (10-fin width line) and the loop bench's fit from the first pulse: DJ 3.569 / 4.463 / 3.005 ps at tt / ss / ff, worst edge ck4 falling (sign-off run on a clean clone of 38b4fbd); the plan's aim of 3.8 ps at ss is not reached (the DAC toggling between two codes adds about 1.1 ps)
    * - L2 range misses at both ends
      - fmax 4.574 GHz at ss, fmin 3.541 GHz at ff
      - high
@@ -146,13 +146,13 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - re-centre the strobe's fixed delay: code 24-40 at tt, ≥ 8 from either end at ss, ff
      - loop bench prints ``strobe_code`` at each corner
-     - met: strobe code 31 / 33 / 32 of 63 at tt / ss / ff (sign-off run on a clean clone of 4b10127)
+     - met: strobe code 24 / 25 / 26 of 63 at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); tt sits at the low end of its 24-40 aim
    * - L4 threshold found to ±2 ps
      - the sweep walks 2.1 ps a cycle: ±2 codes of strobe uncertainty
      - medium
      - finer walk near the threshold, or bisection
      - ``threshold_resolution_ps`` ≤ 0.5 at each corner
-     - met: threshold found to 0.40 / 0.40 / 0.38 ps at tt / ss / ff (sign-off run on a clean clone of 4b10127)
+     - met: threshold found to 0.39 / 0.19 / 0.40 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd)
    * - L5 benches tuned to tt
      - ring_inj at ff reads β = 0.015; finedac finds no operating point at ff; loop refuses
        ss and ff
@@ -160,7 +160,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - every bench finds its own operating point at the corner; block benches driven by real
        neighbours
      - ``blocks`` and ``loop`` exit 0 at tt, ss and ff
-     - open: ``blocks`` and ``loop`` ran to their end at tt, ss and ff (sign-off run on a clean clone of 4b10127); ``benches/ring_inj.cir`` still uses an ideal current source and pulse, the divider and counter benches ideal clocks (listed)
+     - open: ``blocks`` and ``loop`` ran to their end at tt, ss and ff (sign-off run on a clean clone of 38b4fbd); the divider bench takes its clocks from sib_outbuf taps; ``benches/ring_inj.cir`` still uses an ideal current source and pulse (it reads β 0.004 at ff) and the counter bench ideal clocks (listed)
    * - L6 loop bench does not fit CI at three corners
      - 35 min wall at tt; 12 ngspice processes on 8 cores pass 120 min
      - high
@@ -168,7 +168,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open: lock and hold at 2.5 ps (e[k] within 0.27 ps of the 1.25 ps run, recorded in ``doc/design.md``), DJ at 1.25 ps, band by bisection; the loop bench's CPU is over its 40 core-minute budget at every corner (see R11)
+     - open: lock and hold at 2.5 ps, DJ at 1.25 ps, band by bisection; the loop bench's CPU is over its 40 core-minute budget at every corner (see R11)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high
@@ -181,13 +181,13 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - measure the kick on transistors and budget it in hold and DJ
      - blocks bench prints the worst carry's phase kick at each corner
-     - open: the blocks bench prints the worst carry kick, 1.68 / 1.85 / 1.31 ps at tt / ss / ff (commit be5a310); not yet in the hold and DJ budgets (listed)
+     - open: the worst carry kicks 1.66 / 1.85 / 1.31 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); carried in the budget table of ``doc/design.md``, where hold's worst-case sum (4.4 ps) is over the row's 3 ps (listed)
    * - L9 injection pulls a late edge four times less
      - P_max 23.7 ps early, 5.6 ps late (ring alone, tt)
      - high
      - hand-off budget uses the late side
      - model hand-off at −0.14 % and at the count's worst residual: no slip, each corner
-     - open: ``make model``'s hand-off check (codes frozen at the count's worst residual plus one LSB) found slips from starts more than about 40 ps late on the previous ring
+     - open: the sequencer's pull-in enters the pull from the late side before every hand-off (model cold start: no slip); ``make model``'s own hand-off check without the pull-in still counts 56 / 49 / 67 slips at tt / ss / ff (runs at fef813b)
    * - L10 house style and standing alone
      - long block headers, two document folders, README citing shared files
      - low

@@ -30,38 +30,44 @@ and the rationale are in `doc/design.md`; the registers in `doc/registers.md`.
 ## Results
 
 Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the phase-domain
-model with the corner's committed parameters (`model/params/<corner>.json`); **RTL** = the
-controller in Icarus. Limits are the specification's. Every figure comes from one `signoff run
-signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 446488d (SIGNOFF OPEN:
-every failing row stands in `signoff/pending`), unless its row names another run.
+model with the corner's committed parameters (`model/params/<corner>.json`, fitted by `make
+model` on the circuits of commit fef813b); **RTL** = the controller in Icarus. Limits are the
+specification's. Every figure comes from one `signoff run signoff/siblingphase.toml` through
+`.ci/run` on a clean clone of commit 38b4fbd (SIGNOFF OPEN: every failing row stands in
+`signoff/pending`), unless its row names another run.
 
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
-| range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.515 | 2.521 | 2.430 | met |
-| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.058 | 5.649 | 6.151 | met |
-| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.85 | 66.60 | 62.65 | met |
-| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 5.466 | 6.130 | 5.711 | unmet (the ring's own crossings: 1.385 / 1.224 / 1.454) |
-| lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 3 | 3 | met |
-| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.851 | 0.268 | 1.583 | met |
-| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 4.513 | 5.794 | 3.000 | unmet at ss (worst edge ck4 falling) |
-| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.420 | 1.962 | 2.953 | met |
-| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 4.25 | 4.56 | 3.46 | met |
-| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | inf (10 of 1400 no lock, 4 slips) | inf (11, 2 slips) | inf (8) | unmet |
-| relock 16 → 18 (µs) | ≤ 1.5 | model | inf (one phase of eight does not relock; the others within 1.72) | 1.164 | 3.408 | unmet at tt, ff |
-| tracking_bandwidth (MHz) | 1-2 | model | nan | nan | nan | unmet (no lock at σ_e 3 ps) |
-| logic_bench (failed cases) | 0 | RTL + model | 4 (cold start at N = 13 holds 3.64 / 4.19 ps at tt / ss, relock 16 → 18, relock after a 1 µs reference stop) | | | unmet |
+| range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.517 | 2.523 | 2.430 | met |
+| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.060 | 5.658 | 6.142 | met |
+| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.67 | 66.42 | 62.48 | met |
+| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.891 | 0.825 | 0.909 | met (the ring's own crossings: 0.471 / 0.387 / 0.482) |
+| lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 2 | 3 | met |
+| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 1.704 | 1.628 | 1.000 | met |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.569 | 4.463 | 3.005 | met (worst edge ck4 falling at each corner) |
+| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.504 | 2.031 | 3.106 | met |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.86 | 6.73 | 5.13 | met |
+| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.700 | 2.700 | 2.700 | met (no slip, no failure of 1400 starts) |
+| relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
+| tracking_bandwidth, worst over σ_e 0.5-3 ps (MHz) | 1-2 | model | 1.645 | 1.109 | 2.149 | unmet at ff |
+| logic_bench (failed cases) | 0 | RTL + model | 1 (cold start at tt, N = 18, holds 3.76 ps in lock) | | | unmet |
 | random_jitter, flow, gate-level and bring-up rows | | | | | | not built |
 
-Other figures of the same run: strobe code 31 / 33 / 32 of 63 and the detector's threshold
-found to 0.40 / 0.40 / 0.38 ps at tt / ss / ff; zero-step run |e| ≤ 0.983 / 1.344 / 0.955 ps;
-first injection pulse within 1 cycle from four starting phases (tt); the DAC's LSB 181-190 ppm;
-largest band step 6.70 / 6.24 / 7.15 %, DAC span over the largest step 2.65 / 2.61 / 2.52;
-worst DAC major-carry kick 1.68 / 1.85 / 1.31 ps; injection beta 0.508 / 0.522 / 0.484 (the
-model's fit). Cost: the loop bench 3455 / 2910 / 3222 s of CPU and 2090 / 2071 / 2053 s of
-wall at tt / ss / ff, the blocks bench about 23 CPU minutes of simulation and 3 of model at
-each corner, all seven benches at once on 8 cores, then the three planted faults (791 s); the
-whole `.ci/run` took 2892 s of wall (CI wall time line of the same run). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are in
-`doc/crossings.md`.
+Other figures of the same run: strobe code 24 / 25 / 26 of 63 and the detector's threshold
+found to 0.39 / 0.19 / 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.266 / 1.208 ps
+(design review R10's 1 ps, unmet); first injection pulse within 1 cycle from four starting
+phases (tt); largest band step 6.72 / 6.26 / 7.16 %, DAC span 17.6 / 16.2 / 17.8 % against the
+8.7 / 8.1 / 9.3 % that 1.3 × the largest step needs; worst DAC major-carry kick 1.66 / 1.85 / 1.31 ps; the
+blocks bench's fresh fit against the committed parameters at 1.3 / 1.7 / 1.4 % of its
+tolerance (model_fit_worst_ratio).
+Cost: the loop bench 3288 / 2841 / 3072 s of CPU and 2025 / 2002 / 2099 s of wall at tt / ss /
+ff (over its 40 core-minute budget), the model's figures 160-173 s of CPU a corner in the blocks
+bench, the spec stage 2099 s with all seven benches at once on 8 cores, then the three planted
+faults; the whole `.ci/run` took 2813 s of wall
+and 267 minutes of CPU (CI wall time line and `time` of the same run). Design review R1 (`make r1`, twelve phases ×
+three residuals) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit
+1555c5a). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
+in `doc/crossings.md`.
 
 ![band curves at tt, ss and ff](doc/bands.png)
 

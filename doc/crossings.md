@@ -6,7 +6,10 @@ The shortest bench of each of these blocks at the specification's crossings, run
 Crossings: slow and cold (ss models, 0 °C, 0.665 V); fast and hot at 0.665 V (ff models,
 105 °C); resistors and capacitors against the transistors (ss at 105 °C and 0.665 V with
 cap_scale = res_scale = 0.8; ff at 0 °C and 0.735 V with 1.2). Nominal corners for comparison
-come from the blocks bench at be5a310.
+come from the blocks bench at be5a310. The ring's never-on mirror branches, the wide-input
+output buffers, the 10-fin pulse line and the wide-window divider came later (merged in commit
+38b4fbd); the crossings have not been run again with them, except the fine DAC at ff with R and C
+at 1.2 (below).
 
 ## Ring (benches/ring_band.cir: bias, DAC, ring and the phases' loads)
 
