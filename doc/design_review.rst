@@ -29,7 +29,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - divider bench ``benches/divider.cir`` (ref-to-clk skew swept over a period); loop
        bench four-phase runs at tt (``first_pulse_cycles_worst``); twelve phases × three
        residuals as a make target outside CI
-     - open at ss and ff: the divider bench now takes its clocks from sib_outbuf taps and keeps the reference inside the window at every skew, margin 59.4 / 28.2 / 80.9 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); ``make r1`` at tt gave the first pulse after 1 cycle in all 36 runs (divider of commit 1555c5a; before its mend 3 of 36 gave no pulse, commit 36c0ec0); not run at ss and ff, where 28.2 ps is less than a 0.4 % residual's 16 ps a cycle plus the pulse latch's 22 ps read-ahead (listed)
+     - open at ff: the divider bench now takes its clocks from sib_outbuf taps and keeps the reference inside the window at every skew, margin 59.4 / 28.2 / 80.9 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); ``make r1`` gives the first pulse after 1 cycle in all 36 runs at tt (commit 1555c5a; 3 of 36 failed before the divider's mend, commit 36c0ec0) and at ss (clean clone of 38b4fbd), and at ff no pulse in 5 of 36 runs (210-300° at residuals 0 and +0.4 %, same tree): not yet traced (listed)
    * - R2 ``early`` captured by its own launching edge
      - ss, ``early`` moving 60-150 ps after the reference, inside the routed clock's
        insertion delay: some integrator bits take the new sign, some the old

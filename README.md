@@ -65,8 +65,9 @@ ff (over its 40 core-minute budget), the model's figures 160-173 s of CPU a corn
 bench, the spec stage 2099 s with all seven benches at once on 8 cores, then the three planted
 faults; the whole `.ci/run` took 2813 s of wall
 and 267 minutes of CPU (CI wall time line and `time` of the same run). Design review R1 (`make r1`, twelve phases ×
-three residuals) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit
-1555c5a). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
+three residuals, outside CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of
+commit 1555c5a) and at ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd;
+listed). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
 in `doc/crossings.md`.
 
 ![band curves at tt, ss and ff](doc/bands.png)

@@ -183,6 +183,9 @@ with its row in `signoff/pending`). Newest last within each block.
   output of the head gate. Cause: shared charge. Fix: pairs ordered 3, 2, 1, 0, 4 from vdd.
 - **The head gate's slow edge missed the latch** (r1_04_m40 lost its second pulse with the
   window open 38 ps). Fix: two inverters after the gate, the first skewed.
+- **At ff, 5 of 36 R1 runs give no pulse** with the wide window (210 and 240° at residual 0;
+  240, 270 and 300° at +0.4 %; `make r1` at ff on a clean clone of 38b4fbd), while tt and ss give
+  the first pulse after one cycle in all 36. Cause not yet traced; open (review-R1-full).
 
 ## sib_counter
 
