@@ -42,7 +42,8 @@ PREROLL = 8           # reference cycles before the step: sync at edge 0, inject
 AFTER = 40            # reference cycles after the step (e[0] .. e[40])
 GAIN_PRE = 64         # pre-roll gear: 1/16 DAC LSB a cycle, half an LSB over the pre-roll (1/4 LSB
                       # outran the phase's answer, 1/beta = 2 cycles: 2 LSB off the start code at ss)
-GAIN_TRK = 12         # tracking gain: about 0.012 LSB a cycle (the plan's 1.4 MHz figure)
+GAIN_TRK = 12         # tracking gain of the manual path: about 0.012 LSB a cycle (the automatic
+                      # path's reset GAIN 132 is scaled by the measured decision slope)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
 ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll
@@ -393,8 +394,6 @@ def calibrate(sc, vvp, n):
         pul = measure.pulsed(t, w["v(xtop.inj)"], edges, vdd() / 2, decks.T_REF / 2)
         rise = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
         nxt = measure.phase_errors(rise, np.array(edges) + e + t_ring, 0.0, t_ring)
-        nxt3 = measure.phase_errors(rise, np.array(edges) + e + 3 * t_ring, 0.0, t_ring)
-        note("cal_inj three periods - 3 t_ring (ps): " + " ".join(f"{x*1e12:.2f}" for x in nxt3))
         return e, pul, nxt
     (e_a, pul_a, nxt_a), (e_c, early_c) = pmap(
         go, [("cal_inj", ref_edges(t_ring, zp0, -15e-12, ncal), None),
