@@ -43,7 +43,7 @@ AFTER = 40            # reference cycles after the step (e[0] .. e[40])
 GAIN_PRE = 64         # pre-roll gear: 1/16 DAC LSB a cycle, half an LSB over the pre-roll (1/4 LSB
                       # outran the phase's answer, 1/beta = 2 cycles: 2 LSB off the start code at ss)
 GAIN_TRK = 12         # tracking gain of the manual path: about 0.012 LSB a cycle (the automatic
-                      # path's reset GAIN 132 is scaled by the measured decision slope)
+                      # path's reset GAIN 121 is scaled by the measured decision slope)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
 ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll

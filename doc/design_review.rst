@@ -59,7 +59,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
      - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
-     - open: the gain is scaled by the detector's measured decision slope (CTRL.slope, GAIN 132 at reset), which removes the spread over σ_e; ``track_bw_mhz`` 1.645 / 1.109 / 2.149 at tt / ss / ff, over 2 at ff (sign-off run on a clean clone of 38b4fbd); scaling by the counted DAC gain and β as well is the next step (listed)
+     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread: ``track_bw_mhz`` tt 1.40-1.50, ss 1.026-1.059, ff 1.863-1.932 MHz (``figures.track_bw``, seed 7, model as committed), inside the row's 1-2 MHz but not R5's 1.15-1.75, and the margins are inside the lock-in's spread over noise seeds (ss 0.961 at seed 3); the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: review-R5-band)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high

@@ -460,7 +460,7 @@ class Seq:
     def reset(self):
         self.st, self.sync, self.bias_r, self.inj_r, self.manual_k = S_IDLE, 1, 0, 0, 0
         self.gear_k, self.sync_k, self.settle_k, self.ratio_k, self.band_k = 32, 8, 8, 16, 8
-        self.dac_k, self.gain_k, self.gainpre_k, self.scale_k = 512, 132, 256, 256
+        self.dac_k, self.gain_k, self.gainpre_k, self.scale_k = 512, 121, 256, 256
         self.trim_ok, self.bias_ok, self.cyc, self.gcnt, self.tries = 0, 0, 0, 0, 0
         self.lchk, self.atime, self.hold, self.cal_done, self.bs_start = 0, 0, 0, 0, 0
         self.ack, self.lol_cnt, self.locktime, self.act_d, self.trk_act = 0, 0, 0, 0, 0
@@ -656,7 +656,7 @@ class Ctrl:
 
     PCLK_RESET = {"enable": 0, "autor": 1, "manual": 0, "dither": 1, "bg": 1, "slope": 1,
                   "start_req": 0,
-                  "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 132,
+                  "ratio": 16, "band": 8, "dac": 512, "strobe": 16, "gain": 121,
                   "gainpre": 256, "gear": 32, "sync": 8, "settle": 8}
     OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
                  "strobe": 32, "dac": 512}

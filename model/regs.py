@@ -24,7 +24,7 @@ REGS = {
     "BAND":     (0x10, {"band":        (0, 4, 8, "rw"),
                         "band_now":    (8, 4, 8, "ro")}),
     "DAC":      (0x14, {"dac":         (0, 10, 512, "rw")}),
-    "GAIN":     (0x18, {"gain":        (0, 14, 132, "rw")}),      # clamped to GAIN_MAX on write
+    "GAIN":     (0x18, {"gain":        (0, 14, 121, "rw")}),      # clamped to GAIN_MAX on write
     "STROBE":   (0x1C, {"strobe":      (0, 6, 16, "rw"),
                         "trim_now":    (8, 6, 32, "ro")}),
     "COUNT":    (0x20, {"count":       (0, 13, 0, "ro")}),

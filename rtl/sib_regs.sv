@@ -107,7 +107,7 @@ module sib_regs #(
       c_band    <= 4'd8;
       c_dac     <= 10'd512;
       c_strobe  <= 6'd16;
-      c_gain    <= 14'd132;
+      c_gain    <= 14'd121;
       c_gainpre <= 14'd256;
       c_gear    <= 8'd32;
       c_sync    <= 4'd8;

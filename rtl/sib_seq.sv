@@ -420,7 +420,7 @@ module sib_seq #(
       ratio_k   <= 5'd16;
       band_k    <= 4'd8;
       dac_k     <= 10'd512;
-      gain_k    <= 14'd132;  // GAIN's reset value (sib_regs)
+      gain_k    <= 14'd121;  // GAIN's reset value (sib_regs)
       gainpre_k <= 14'd256;
       scale_k   <= 16'd256;
       trim_ok   <= 1'b0;

@@ -538,6 +538,21 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   model as committed with this note). Its hold failures over random starts (4-9 %, above)
   are fewer than the former reset's, not yet the 1 % aimed at; the logic bench's seven starts
   a corner pass, but at those rates a set of 21 starts fails now and then.
+- **GAIN 121 at reset (the bandwidth centred).** With GAIN 132 the figure read 1.11-1.22 MHz at
+  ss and 2.03-2.15 at ff (sign-off run of 38b4fbd), the corners' spread 1.94:1 inside the row's
+  2:1 but off its centre. GAIN 121 puts the geometric centre of ss's lowest and ff's highest on
+  √2 MHz (`figures.track_bw`, the default controller with the reset values, seed 7, the model as
+  committed with this note): tt 1.40 / 1.43 / 1.50 / 1.44 MHz at σ_e 0.5 / 1 / 2 / 3 ps, ss
+  1.026 / 1.043 / 1.052 / 1.059, ff 1.893 / 1.927 / 1.932 / 1.863. The margins, 2.6 % at ss and
+  3.4 % at ff, are inside the lock-in's spread over noise seeds: seeds 1-3 read ss 0.961-1.088
+  and ff 1.833-1.944 (GAIN 121 written, the same runs), so no single GAIN holds every seed, and
+  GAIN 122 read ff 1.989 at seed 7. Cold start 2.70 µs and relock 1.19 µs at each corner, no
+  failure or slip; the hold over random starts is unchanged (140 starts a corner, the last 64 of
+  256 cycles after lock over 3 ps: 9 / 13 / 11 at tt / ss / ff against 8 / 13 / 12 with GAIN 132).
+  What is left of the spread is the strobe's step, 0.57 ps a code at ss against 0.43 at ff: with
+  ff's step in ss's parameters, ss reads 1.60-1.62 MHz at GAIN 132 against 1.13-1.19. A strobe
+  step that follows the ring's own delay, or a measured DAC shift per strobe code scaling the
+  gain as the decision slope does, would remove it (design review R5).
 - **Bandwidth measurement** (`model/figures.py` track_bw). After lock and 8000 cycles (the
   background trim settled and CTRL.slope's scale in its last gear; 3000 before), the
   free-running frequency is modulated by 2 DAC LSB at 0.25 to

@@ -330,6 +330,13 @@ with its row in `signoff/pending`). Newest last within each block.
 - **The model's figures started the controller with CTRL.slope = 0** whatever its reset value
   (figures.default_ctrl and ratio_change wrote the whole of CTRL). Fix: they take CTRL's reset
   fields plus enable and start.
+- **The tracking bandwidth read 2.149 MHz at ff** (sign-off run of 38b4fbd, GAIN 132 with the
+  parameters refitted at fef813b; ss 1.109). Cause: with the slope-scaled gain the corners still
+  spread 1.94:1, mostly the strobe's step (0.57 ps a code at ss, 0.43 at ff), and GAIN 132 sat
+  above the spread's centre. Fix: GAIN 121 at reset, the spread centred on √2 MHz: 1.026-1.932
+  MHz at seed 7. The margins (2.6 % and 3.4 %) are inside the lock-in's spread over noise seeds
+  (ss 0.961 at seed 3), so the row stays thin until the strobe's step is taken out (design.md,
+  GAIN 121 at reset).
 
 ## Range over corners
 

@@ -29,7 +29,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | 0x10 | BAND | 3:0 | band | 8 | rw | manual band code |
 | | | 11:8 | band_now | 8 | ro | band code in use |
 | 0x14 | DAC | 9:0 | dac | 512 | rw | manual fine-DAC code |
-| 0x18 | GAIN | 13:0 | gain | 132 | rw | tracking step, accumulator LSBs (1024 = one DAC LSB); writes above 4096 read 4096 |
+| 0x18 | GAIN | 13:0 | gain | 121 | rw | tracking step, accumulator LSBs (1024 = one DAC LSB); writes above 4096 read 4096 |
 | 0x1C | STROBE | 5:0 | strobe | 16 | rw | manual strobe code; the automatic calibration's first code |
 | | | 13:8 | trim_now | 32 | ro | strobe trim in use (without dither) |
 | 0x20 | COUNT | 12:0 | count | 0 | ro | last counter window: ring periods in eighths (16-cycle windows: target 128·N; 64-cycle: 512·N mod 8192) |
@@ -54,7 +54,7 @@ at +8, late at −8), which is 8 times the decisions' slope per strobe code. SLO
 each 64), and GAIN in lock is multiplied by SLOPE/256, so the loop's gain does not follow the
 detector's noise. SLOPE is 256 after a start that loads the strobe preset (cold start, manual),
 is kept over a relock, and holds while CTRL.slope or the dither is off; with CTRL.slope 0 the
-step is GAIN as written. GAIN's reset, 132, is set for CTRL.slope (doc/design.md, slope-scaled
+step is GAIN as written. GAIN's reset, 121, is set for CTRL.slope (doc/design.md, slope-scaled
 gain); with CTRL.slope 0 choose GAIN again (doc/design.md, tracking bandwidth).
 
 STATUS.state: 0 IDLE, 1 BIAS, 2 MSYNC (manual sync), 3 SEARCH, 4 OPEN (injection with the
