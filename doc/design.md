@@ -745,3 +745,63 @@ codes.
 The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
 sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
 do not cross it, but it is budgeted (design review L8).
+
+## Noise estimate
+
+`model/isf.py` holds the arithmetic of the impulse-sensitivity estimate; the kicks themselves
+come from the ngspice side. It follows Noise Power Optimization of Monolithic CMOS VCOs (Vora
+and Larson), Section IV: a small charge q into one generator's node at twenty instants across a
+period in steady state, the phase shift of each run against the unperturbed run, the Fourier
+coefficients of each response, the generators summed in power. Section V item 3 gives the flag
+(a large DC value upconverts flicker noise to 1/f^3) and Section III the linear budget beside it.
+
+Conventions. θ is the kick's phase from a rising crossing of the observed node (0 ≤ θ < 2π,
+strictly increasing); dφ is positive when the kicked run's crossings come early;
+Γ(θ) = dφ·q_max/q with q_max = C_node·V_swing; Γ = c_0/2 + Σ_{n≥1} c_n cos(nθ + θ_n), so
+c_0 = 2·mean Γ. The coefficients come by least squares, which on a uniform grid is the discrete
+Fourier series; 20 kicks resolve n ≤ 9, and a grid whose design matrix has a condition number
+over 10^3 is refused.
+
+Phase noise of one generator, S_i(f) = white·(1 + f_c/f) single-sided:
+L(Δf) = [c_0² S_i(Δf) + Σ_{n≥1} c_n² (S_i(nf_0 − Δf) + S_i(nf_0 + Δf))] / (8 q_max² Δω²).
+This is the specification's (i_n²/Δf)·Σc_n²/(8 q_max² Δω²) with the sum over n = −∞..∞
+(c_−n = c_n): each harmonic folds the noise of both its sidebands, DC folds once. It equals
+S_w Γ_rms²/(2 q_max² Δω²) for white noise, and the flicker adds S_w f_c c_0²/(8 q_max² Δω² Δf),
+the 1/f^3 region, with its corner at f_c·(c_0/c_rms)², c_rms = √(c_0² + 2Σc_n²) = 2Γ_rms.
+Read with the sum over n ≥ 0 only (the reference's Eq. (5) writes it so, without fixing the
+coefficients' scale), the same expression gives 3 dB less than the phase diffusion that the
+test simulates in an ideal tank; the code takes the reading that agrees with the simulation.
+The flag is c_0/c_rms > 0.25 (Γ_dc/Γ_rms: the 1/f^3 corner passes 1/16 of the generator's
+flicker corner). The linear budget is transfer·S_i/(2 q_max² Δω²): the reference's Eqs. (1)-(3)
+with the tank's closed-loop impedance 1/(2CΔω) and V_rms² = (q_max/C)²/2, i.e. the ISF result
+with Γ_rms = 1, so the two differ by −10·log Γ_rms² generator by generator. It shows no 1/f^3.
+
+Injection. Before each injection the edge error follows e[k+1] = e[k] − P(e[k]) + (the free
+run's phase increment), P'(0) = β; between injections the ring runs free, so the output is
+e(t) = φ(t) − d[k] with the correction d[k] = βφ(kT) + (1 − β)d[k−1] held over the cycle.
+With G(z) = β/(1 − (1 − β)z⁻¹) and the hold Z(f) = sinc(fT)·e^(−jπfT):
+S_e(f) = |1 − GZ|² S_φ(f) + |GZ|² Σ_{m≠0} S_φ(f − m f_ref).
+At low offsets |1 − GZ|² → (f/f_hp)² with f_hp = β f_ref/(2π(1 − β/2)), and the images of the
+free-running noise near multiples of f_ref add (π²/3)(f/f_ref)² to a 1/f² spectrum; well above
+f_hp the output follows the free-running noise. The samples e[k] alone, as the detector sees
+them, follow (z − 1)/(z − 1 + β): for β = 0.6 that reads 2.8 dB over the output's noise at
+2 and 25 MHz and 2.5 dB at 110 MHz. The loop's σ_e (the decision noise of the model's
+figures) is that sampled quantity; random_jitter is the output's. Jitter:
+σ_t = √(2∫10^(L/10) df)/(2πf_0) over 1 to 125 MHz, L taken as a power law between grid points
+and each piece integrated in closed form (exact for power laws; 20 points a decade read 0.02 %
+under 2000 on a shaped spectrum with knees).
+
+Known answers (`python3 -m pytest -q tests/test_isf.py`, commit dd0b52a, no corner: synthetic
+oscillators). A lossless LC tank at 4 GHz (scipy DOP853), kicked by 0.5 % of its charge swing at
+20 instants from a measured rising crossing: |Γ − cos θ| ≤ 0.0024, c_1 = 1.00003, c_2 = 0.0025
+(the kick's square term), the others ≤ 2·10^-5, L within 0.001 dB of S_i/(4 q_max² Δω²). The
+same tank under white charge, 20000 paths (seed 11) over 8 periods: phase diffusion 1.5 % over
+the closed form, so L from the ISF and from the simulated diffusion agree within 0.1 dB. A known
+Γ = 0.4 + cos θ: flagged, 1/f^3 at −30 dB a decade on the closed form. The injection loop
+simulated at 64 points a cycle (β 0.6, seed 5, 2^16 cycles): Welch's spectrum over shaped()
+1.02, 0.99 and 1.00 at 1-4, 20-30 and 100-124 MHz. A wrong sign, θ from a falling crossing,
+a factor 2 in L, one sideband per harmonic, or the samples-only transfer each fail the tests.
+
+Open for the measurement: 20 kicks carry harmonics up to 9; a ring's sharp ISF has more, so the
+sum over the fitted c_n should be checked against the mean square of the 20 samples
+(Parseval) before the estimate is trusted.
