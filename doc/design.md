@@ -794,7 +794,7 @@ under 2000 on a shaped spectrum with knees).
 Known answers (`python3 -m pytest -q tests/test_isf.py`, commit dd0b52a, no corner: synthetic
 oscillators). A lossless LC tank at 4 GHz (scipy DOP853), kicked by 0.5 % of its charge swing at
 20 instants from a measured rising crossing: |Γ − cos θ| ≤ 0.0024, c_1 = 1.00003, c_2 = 0.0025
-(the kick's square term), the others ≤ 2·10^-5, L within 0.001 dB of S_i/(4 q_max² Δω²). The
+(the kick's square term), the others ≤ 3·10^-5, L within 0.001 dB of S_i/(4 q_max² Δω²). The
 same tank under white charge, 20000 paths (seed 11) over 8 periods: phase diffusion 1.5 % over
 the closed form, so L from the ISF and from the simulated diffusion agree within 0.1 dB. A known
 Γ = 0.4 + cos θ: flagged, 1/f^3 at −30 dB a decade on the closed form. The injection loop
