@@ -737,10 +737,10 @@ codes.
 | item | hold (ps) | DJ at ss (ps pp) | source |
 |---|---|---|---|
 | strobe offset after calibration (threshold to 0.4 ps, 0.48 ps a code) | 0.5 | 0.3 | loop bench, threshold_resolution_ps |
-| half-LSB drift over beta (184 ppm a code, beta 0.29 at tt) | 1.3 | | loop bench |
+| half-LSB drift over beta (184 ppm a code, 0.37 ps a cycle; beta 0.48 at tt, model fit at fef813b) | 0.8 | | loop bench, model/params |
 | DAC major carry (511/512) | 1.9 | 1.9 | blocks bench, carry_kick_ps (worst, ss) |
 | dither ripple and injection shape | 0.7 | 2.6 | loop bench, DJ of the in-lock run |
-| sum | 4.4 (worst case, not yet met by margin: the carry is rare) | 4.8 | |
+| sum | 3.9 (worst case, not met by margin: the carry is rare) | 4.8 | |
 
 The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
 sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
