@@ -1,0 +1,613 @@
+#!/usr/bin/env python3
+"""The ring's impulse sensitivity, generator by generator, and its phase noise (make isf).
+
+    SIGNOFF_CORNER=ss python3 benches/isf.py           full: every kick, the copy check and
+                                                       the linearity check; writes doc/isf.md
+                                                       and doc/noise_by_source.png
+    SIGNOFF_CORNER=ss python3 benches/isf.py --quick   the blocks bench's subset
+
+The free-running ring of benches/ring_band.cir (bias, fine DAC, ring and its phases' loads) at
+the band and DAC code of model/params/<corner>.json (fit_band, fit_dac: 4 GHz, N = 16) runs
+once unperturbed and once for each kicked generator: a small fixed charge moved through the
+generator's own branch (drain to source) at twenty instants across a period, each kick
+followed by a few periods for the amplitude to settle; each phase shift is read from the
+p0 - p4 crossings against the unperturbed run. The devices' drain-current noise comes from
+.noise, each device alone at the terminal voltages it sees at those twenty instants; the fine
+DAC's and the bias's devices from .noise of the bias and the DAC with vring held at its mean,
+as current into vring (their kick is the vring kick). Figures are printed as `name = number`;
+a failed run, a missing crossing or a NaN ends the script with a non-zero exit.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+ROOT = ngrun.ROOT
+sys.path.insert(0, str(ROOT))
+from model import params as model_params  # noqa: E402
+
+RING_DECK = ROOT / "benches" / "ring_band.cir"
+JOBS = 2                      # ngspice runs at once, one thread each
+N_KICKS = 20                  # instants across a period
+KICK_W = 2e-12                # triangular current pulse, base width
+Q_KICK = 1e-15                # charge of one kick (C): about 2 % of a ring node's q_max
+SETTLE_PERIODS = 6            # periods between kicks (amplitude and vring settle)
+READ_PERIODS = 2              # the phase is read over the last periods before the next kick
+T_START = 16e-9               # from the operating point: the bias and vring settle (tau ~8 ns)
+TMAX = 1e-12                  # time step: 250 a period at 4 GHz
+NOISE_F = (1e6, 1e9)          # .noise band read for the white floor and flicker corner
+NOISE_PTS = 10                # points a decade
+OFFSETS = np.logspace(3, math.log10(2e9), 200)
+LIN_TOL = 0.05                # the doubled kick's shift within 5 % of twice the shift
+C0_FLAG = 0.5                 # flag_c0 threshold
+CPU = {"s": 0.0}
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def fig(name, value, fmt="{:.6g}"):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"{name} is not a number ({value})")
+    print(f"{name} = " + fmt.format(value), flush=True)
+
+
+def vdd():
+    return ngrun.corner_value("vdd")
+
+
+# ---------------------------------------------------------------- kicks
+
+# A kicked generator: charge q moved into node `into` from node `frm` through the generator's
+# own branch (a current source beside its channel); the ring's nodes by symmetry: stage 1's
+# copy (p1), with p3 as the copy checked by a real kick.
+KICKS = {
+    "ring_n":   ("0", "p1"),        # nmos: source (vss) to drain (p1); inverter and cross pair
+    "ring_p":   ("vring", "p1"),    # pmos: source (vring) to drain (p1); inverter and cross pair
+    "copy_n3":  ("0", "p3"),        # copy check: ring_n on p3, against p1's shifted by 2/8
+    "bank":     ("xring.x1{bit}", "p1"),   # an on band switch: bank capacitor to its node
+    "inj_q":    ("xring.mi0", "p4"),       # injection qualifier: mi0 to p4
+    "inj_s":    ("xring.mi0", "p0"),       # injection pulse switch (off while free running)
+    "vring":    ("vdd", "vring"),   # the DAC's output current into the ring's supply
+}
+
+
+def on_bits(band):
+    """Band elements that are switched in: bit i of the band low turns element i on."""
+    return [i for i in range(4) if not (band >> i) & 1]
+
+
+def ring_circuit(band, dac):
+    """benches/ring_band.cir's circuit at one band and DAC code (its .control dropped)."""
+    lines = RING_DECK.read_text().split("\n.control")[0].splitlines()
+    out = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and re.fullmatch(r"Vd\d", tok[0]):
+            ln = f"{tok[0]} {tok[1]} 0 {vdd() if (dac >> int(tok[0][2])) & 1 else 0}"
+        elif tok and re.fullmatch(r"Vb\d", tok[0]):
+            ln = f"{tok[0]} {tok[1]} 0 {vdd() if (band >> int(tok[0][2])) & 1 else 0}"
+        out.append(ln)
+    return out
+
+
+def kick_times(period):
+    """Kick instants: every SETTLE_PERIODS + 1/N_KICKS periods, so that they walk once across
+    the period."""
+    step = (SETTLE_PERIODS + 1.0 / N_KICKS) * period
+    return T_START + step * np.arange(N_KICKS), step
+
+
+def kick_source(frm, into, times, q):
+    """A current source moving charge q from frm into `into` at each time: triangles of base
+    KICK_W."""
+    ipk = 2 * q / KICK_W
+    pts = [(0.0, 0.0)]
+    for t in times:
+        pts += [(t, 0.0), (t + KICK_W / 2, ipk), (t + KICK_W, 0.0)]
+    body = " ".join(f"{t:.6e} {i:.6e}" for t, i in pts)
+    return f"Ikick {frm} {into} PWL({body})"
+
+
+def tran_body(name, band, dac, tstop, save, kick=None):
+    L = ring_circuit(band, dac)
+    if kick:
+        L.append(kick)
+    L += [f".tran 1p {tstop:.6e} 0 {TMAX:.4g}", ".control", "set filetype=binary",
+          "save " + " ".join(save), "run", f"write {name}.raw",
+          "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    return "\n".join(L) + "\n"
+
+
+def run_tran(name, band, dac, tstop, save, kick=None):
+    _, info = ngrun.run(name, tran_body(name, band, dac, tstop, save, kick), quiet=True)
+    CPU["s"] += info["cpu_s"]
+    note(f"{name}: {info['transistors']} transistors, {info['timepoints']} time points, "
+         f"{info['cpu_s']:.1f} s CPU")
+    return measure.read_raw(info["folder"] / f"{name}.raw"), info
+
+
+def pmap(fn, items, jobs=JOBS):
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(fn, items))
+
+
+def both_crossings(w):
+    """Rising and falling crossings of p0 - p4, in time order."""
+    t, v = w["time"], w["v(p0)"] - w["v(p4)"]
+    return np.sort(np.concatenate([measure.crossings(t, v, 0.0, True),
+                                   measure.crossings(t, v, 0.0, False)]))
+
+
+def phase_of(t_rise, times):
+    """Phase (rad, 0 at p0 - p4's rising crossing) of each time, from the rising crossings
+    around it."""
+    out = []
+    for t in times:
+        j = np.searchsorted(t_rise, t) - 1
+        if j < 0 or j + 1 >= t_rise.size:
+            raise BenchError(f"no ring crossing around {t*1e9:.3f} ns")
+        out.append(2 * np.pi * (t - t_rise[j]) / (t_rise[j + 1] - t_rise[j]))
+    return np.array(out)
+
+
+def kick_jumps(cu, ck, centres, period, fit_from=3.0, fit_to=SETTLE_PERIODS):
+    """Time shift of the crossings at each kick (s, positive: later). The difference of the
+    kicked run's crossings and the unperturbed run's is fitted by a line over the settled
+    window of each interval (fit_from .. fit_to periods after the kick); each kick's shift is
+    the step between the line after it and the line before it, both taken at its instant
+    (the lines take out the slow drift of the difference between kicks). Returns the shifts
+    and the largest residual of the line fits."""
+    if cu.size != ck.size or cu.size < 8:
+        raise BenchError(f"the kicked run has {ck.size} crossings, the unperturbed {cu.size}")
+    d = ck - cu
+    if np.max(np.abs(d)) > period / 4:
+        raise BenchError("a crossing moved by more than a quarter period: the kick is not small")
+    lines, resid = [], 0.0
+    starts = [centres[0] - (fit_to - fit_from) * period - 0.3 * period] + list(centres)
+    for k, t0 in enumerate(starts):
+        a, b = (t0, centres[0] - 0.3 * period) if k == 0 else \
+            (t0 + fit_from * period, t0 + fit_to * period - 0.3 * period)
+        sel = (cu >= a) & (cu < b)
+        if np.count_nonzero(sel) < 4:
+            raise BenchError(f"too few crossings to read kick {k}'s shift")
+        p = np.polyfit(cu[sel] - t0, d[sel], 1)
+        resid = max(resid, float(np.max(np.abs(np.polyval(p, cu[sel] - t0) - d[sel]))))
+        lines.append((t0, p))
+    jumps = []
+    for j, tc in enumerate(centres):
+        (ta, pa), (tb, pb) = lines[j], lines[j + 1]
+        jumps.append(np.polyval(pb, tc - tb) - np.polyval(pa, tc - ta))
+    return np.array(jumps), resid
+
+
+def node_qmax(wu, wk, node, centres, q, supply=False):
+    """q_max of a node: its effective capacitance from the kick (q over the largest voltage
+    step the kicks leave at the end of their pulse against the unperturbed run) times its
+    swing (its mean for a supply node)."""
+    key = f"v({node})"
+    dv = [abs(np.interp(tc + KICK_W / 2, wk["time"], wk[key]) -
+              np.interp(tc + KICK_W / 2, wu["time"], wu[key])) for tc in centres]
+    c_eff = q / max(dv)
+    v = wu[key][wu["time"] > centres[0]]
+    swing = float(np.mean(v)) if supply else float(np.max(v) - np.min(v))
+    return c_eff * swing, c_eff, swing
+
+
+# ---------------------------------------------------------------- .noise
+
+def cell_text(name):
+    """One leaf cell's .subckt ... .ends text, from the netlist that the decks include."""
+    src = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if ngrun.under_signoff()
+           else (ROOT / "spice" / f"{name}.sp").read_text())
+    m = re.search(r"^\.subckt\s+" + name + r"\b.*?^\.ends\b[^\n]*", src, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"cell {name} is not in the netlist")
+    return m.group(0)
+
+
+def device(cell, inst):
+    """(d, g, s, b, model and parameters) of one transistor of a cell."""
+    for ln in ngrun.joined_lines(cell_text(cell)):
+        tok = ln.split("$")[0].split()
+        if tok and tok[0].lower() == inst.lower():
+            return tok[1:5], " ".join(tok[5:])
+    raise BenchError(f"{inst} is not in {cell}")
+
+
+def fit_white_flicker(f, s):
+    """S(f) = W + K/f over the band, least squares in relative error, W and K >= 0.
+    Returns (W, K, largest relative misfit)."""
+    from scipy.optimize import nnls  # noqa: PLC0415
+    A = np.vstack([1 / s, 1 / (f * s)]).T
+    (w, k), _ = nnls(A, np.ones_like(f))
+    mis = float(np.max(np.abs((w + k / f) / s - 1)))
+    return w, k, mis
+
+
+RING_PORTS = {"vdd", "vss", "vring", "inj", "injb", "b0", "b1", "b2", "b3"} | {f"p{k}" for k in range(8)}
+
+
+def ring_node_key(n):
+    """The unperturbed run's vector of a sib_ring node (None for the rails)."""
+    n = n.lower()
+    if n in ("vss", "0", "vdd"):
+        return None
+    return f"v({n})" if n in RING_PORTS else f"v(xring.{n})"
+
+
+def noise_lines_ring(devices, wu, times):
+    """Each ring device alone at the terminal voltages it sees at each time, its drain held
+    through a sense source whose current a unit-gain CCVS adds to a chain: .noise's
+    contribution of each device is its drain-current noise. Returns (deck lines, names)."""
+    v = vdd()
+    L = ["Vin nin 0 dc 0 ac 1", "Rin nin 0 1k"]
+    names, prev = {}, "0"
+    for inst in devices:
+        (d, g, s, b), model = device("sib_ring", inst)
+        for j, t in enumerate(times):
+            volt = {}
+            for role, n in zip("dgsb", (d, g, s, b)):
+                key = ring_node_key(n)
+                volt[role] = (0.0 if n.lower() in ("vss", "0") else v) if key is None \
+                    else float(np.interp(t, wu["time"], wu[key]))
+            tag = f"{inst.lower()}_j{j:02d}"
+            out = f"o_{tag}"
+            L += [f"Vd_{tag} dd_{tag} 0 {volt['d']:.6f}", f"Vm_{tag} d_{tag} dd_{tag} 0",
+                  f"Vg_{tag} g_{tag} 0 {volt['g']:.6f}", f"Vs_{tag} s_{tag} 0 {volt['s']:.6f}",
+                  f"Vb_{tag} b_{tag} 0 {volt['b']:.6f}",
+                  f"N{tag} d_{tag} g_{tag} s_{tag} b_{tag} {model}",
+                  f"H_{tag} {out} {prev} Vm_{tag} 1"]
+            names[(inst, j)] = f"onoise_n{tag}"
+            prev = out
+    return L, names, prev
+
+
+def noise_lines_dac(dac, vring):
+    """The bias and the fine DAC at the code, vring held at its mean through a sense source:
+    .noise's contribution of each of their devices is its share of the current noise into
+    vring (the codes and the enable from ideal sources: the logic's drivers are not counted)."""
+    v = vdd()
+    L = ["Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+         "Xbias vdd 0 en ibias sib_bias",
+         "Xdac vdd 0 ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vr sib_finedac",
+         "Cwi ibias 0 {0.5f*wire_scale}",
+         "Vm vr vh 0", f"Vr vh 0 dc {vring:.6f} ac 1", "Hout o 0 Vm 1",
+         ".nodeset v(ibias)=0.4 v(xbias.gn)=0.3 v(xdac.gn)=0.3 v(xdac.vcas)=0.39 v(xdac.k)=0.63"]
+    L += [f"Vd{i} d{i} 0 {v if (dac >> i) & 1 else 0}" for i in range(10)]
+    return L
+
+
+def run_noise(name, lines, out_node, src, band=NOISE_F):
+    """One .noise analysis (Sparse 1.3, not KLU: KLU breaks .noise) with each device's
+    contribution; returns (frequencies, {vector: A^2/Hz})."""
+    f1, f2 = band
+    body = "\n".join(lines + [".options sparse",
+                              f".noise v({out_node}) {src} dec {NOISE_PTS} {f1:.3e} {f2:.3e} 1",
+                              ".control", "set filetype=binary", "run", "setplot noise1",
+                              f"write {name}.raw", "rusage time accept",
+                              'echo "RESULT done = 1"', ".endc"]) + "\n"
+    _, info = ngrun.run(name, body, quiet=True)
+    CPU["s"] += info["cpu_s"]
+    log = (info["folder"] / f"{name}.log").read_text()
+    if "KLU" in log and "Sparse" not in log and "SPARSE" not in log:
+        raise BenchError(f"{name}: .noise ran on KLU")
+    w = measure.read_raw(info["folder"] / f"{name}.raw")
+    f = w.pop("frequency")
+    return f, {k: v ** 2 for k, v in w.items()}
+
+
+# ---------------------------------------------------------------- the measurement
+
+# Ring generators: (name, kick, sib_ring device, copies). The copies are the device's shifted
+# twins (one a phase, or one a stage's branch), counted by symmetry.
+RING_GENS = [
+    ("ring_inv_n", "ring_n", "Nmn1", 8),
+    ("ring_cross_n", "ring_n", "Nxn1", 8),
+    ("ring_inv_p", "ring_p", "Nmp1", 8),
+    ("ring_cross_p", "ring_p", "Nxp1", 8),
+    ("inj_qualifier", "inj_q", "Niq0", 8),
+    ("inj_switch", "inj_s", "Nip0", 8),
+]
+FULL_ONLY = ("inj_s", "copy_n3")
+HARMONICS = 9                 # c_0..c_9 from twenty kicks
+
+
+def isfmath():
+    from model import isf  # noqa: PLC0415
+    return isf
+
+
+def pn_lin(c, q_max, white, fc, f0, offs):
+    return 10 ** (isfmath().phase_noise(c, q_max, white, fc, f0, offs) / 10)
+
+
+def db(x):
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(x)
+
+
+def measure_kicks(band, dac, quick):
+    """The unperturbed run and one run a kick; returns the kicks' analysis and the
+    unperturbed waveforms."""
+    period = 1.0 / model_params.load(ngrun.corner_name())["fit_f_hz"]
+    kt, step = kick_times(period)
+    tstop = float(kt[-1] + step)
+    bits = on_bits(band)
+    cap = {0: 17, 1: 35, 2: 73, 3: 150}          # bank element sizes (units): the largest on
+    bit = max(bits, key=lambda i: cap[i]) if bits else None
+    plan = {}
+    for k, (frm, into) in KICKS.items():
+        if (quick and k in FULL_ONLY) or (k == "bank" and bit is None):
+            continue
+        plan[k] = (frm.format(bit=bit), into, Q_KICK)
+    if not quick:
+        plan["ring_n_2q"] = (KICKS["ring_n"][0], KICKS["ring_n"][1], 2 * Q_KICK)
+    watch = sorted({into for _, into, _ in plan.values()} | {"p0", "p4"})
+    save_u = sorted(set(f"v({n})" for n in [f"p{k}" for k in range(8)] + ["vring", "inj"])
+                    | {f"v(xring.mi{k})" for k in range(8)}
+                    | {f"v(xring.x{k}{b})" for k in range(8) for b in range(4)}
+                    | {f"v(xring.bb{b})" for b in range(4)} | {f"v({n})" for n in watch})
+    jobs = [("isf_u", None, save_u)] + [
+        (f"isf_{k}", kick_source(frm, into, kt, q), [f"v({n})" for n in sorted({"p0", "p4", into})])
+        for k, (frm, into, q) in plan.items()]
+    res = dict(zip([j[0] for j in jobs],
+                   pmap(lambda j: run_tran(j[0], band, dac, tstop, j[2], j[1])[0], jobs)))
+    wu = res["isf_u"]
+    cu = both_crossings(wu)
+    t_rise = measure.crossings(wu["time"], wu["v(p0)"] - wu["v(p4)"])
+    sel = t_rise > kt[0]
+    period = float((t_rise[sel][-1] - t_rise[sel][0]) / (np.count_nonzero(sel) - 1))
+    centres = kt + KICK_W / 2
+    theta = phase_of(t_rise, centres)
+    out = {}
+    for k, (frm, into, q) in plan.items():
+        wk = res[f"isf_{k}"]
+        jumps, resid = kick_jumps(cu, both_crossings(wk), centres, period)
+        dphi = -2 * np.pi * jumps / period          # early crossings: advance, dphi > 0
+        qmax, c_eff, swing = node_qmax(wu, wk, into, centres, q, supply=(into == "vring"))
+        order = np.argsort(theta)
+        out[k] = {"theta": theta[order], "dphi": dphi[order], "q": q, "q_max": qmax,
+                  "c_eff": c_eff, "swing": swing, "resid": resid, "frm": frm, "into": into,
+                  "gamma": isfmath().gamma_from_kicks(theta[order], dphi[order], q, qmax)}
+        note(f"kick {k}: {frm} -> {into}, {q*1e15:.1f} fC; q_max {qmax*1e15:.2f} fC "
+             f"(C {c_eff*1e15:.1f} fF x {swing*1e3:.0f} mV); shifts {np.min(dphi)*1e3:+.3f} .. "
+             f"{np.max(dphi)*1e3:+.3f} mrad; line fits within {resid*1e15:.2f} fs")
+    return out, wu, centres, np.sort(theta), np.argsort(theta), period, bit
+
+
+def ring_noise(devices, wu, centres, order):
+    """White floor W_j and flicker coefficient K_j (S = W + K/f) of each device at each kick
+    instant (sorted by phase); and the spectra."""
+    lines, names, out = noise_lines_ring(devices, wu, centres)
+    f, S = run_noise("isf_noise_ring", lines, out, "Vin")
+    res = {}
+    for inst in devices:
+        W, K, mis = [], [], 0.0
+        for j in order:
+            s = S[names[(inst, j)]]
+            if not np.all(np.isfinite(s)):
+                raise BenchError(f".noise of {inst} at instant {j} is not a number")
+            w, k, m = fit_white_flicker(f, s)
+            W.append(w)
+            K.append(k)
+            mis = max(mis, m)
+        res[inst] = {"W": np.array(W), "K": np.array(K), "misfit": mis}
+        if max(W) <= 0:
+            raise BenchError(f".noise gives no drain noise for {inst}")
+    return res
+
+
+def dac_noise(dac, vring):
+    """Each bias and DAC device's current noise into vring (A^2/Hz on 1 MHz .. 10 GHz)."""
+    f, S = run_noise("isf_noise_dac", noise_lines_dac(dac, vring), "o", "Vr", band=(1e6, 1e10))
+    dev = {}
+    for k, v in S.items():
+        m = re.fullmatch(r"onoise_([a-z]\.x(?:dac|bias)\.[a-z0-9]+)", k)
+        if m:
+            dev[m.group(1)] = v
+    if not dev or not np.all(np.isfinite(S["onoise_spectrum"])):
+        raise BenchError(".noise of the bias and the DAC gave no device contributions")
+    return f, dev, S["onoise_spectrum"]
+
+
+def at(offs, lin, f):
+    return float(np.interp(np.log10(f), np.log10(offs), db(lin)))
+
+
+def ring_generators(kicks, rn, bits, f0, offs):
+    """Each ring generator's L (linear, one copy) from its kick's sensitivity and its device's
+    noise over the cycle: the cycle enters as an effective sensitivity Gamma * alpha, alpha^2
+    the device's density at each instant over its largest (white and flicker apart)."""
+    M = isfmath()
+    gens = [g for g in RING_GENS if g[1] in kicks]
+    gens += [(f"bank_switch_{b}", "bank", f"Ns1{b}", 8) for b in bits]
+    out = []
+    for name, k, dev, copies in gens:
+        kk = kicks[k]
+        th, g, q = kk["theta"], kk["gamma"], kk["q_max"]
+        W, K = rn[dev]["W"], rn[dev]["K"]
+        wm, km = float(W.max()), float(K.max())
+        c = M.coefficients(th, g, HARMONICS)
+        c_w = M.coefficients(th, g * np.sqrt(W / wm), HARMONICS)
+        lin = pn_lin(c_w, q, wm, 0.0, f0, offs)
+        c_f = c_w
+        if km > 0:
+            c_f = M.coefficients(th, g * np.sqrt(K / km), HARMONICS)
+            lin = lin + pn_lin(c_f, q, wm, km / wm, f0, offs) - pn_lin(c_f, q, wm, 0.0, f0, offs)
+        out.append({"name": name, "kick": k, "device": dev, "copies": copies, "q_max": q, "c": c,
+                    "flag": M.flag_c0(c), "c0_f": abs(c_f[0]) / M.c_rms(c_f),
+                    "white": float(W.mean()), "fc": float(K.mean() / W.mean()),
+                    "misfit": rn[dev]["misfit"], "lin": lin,
+                    "leeson": 10 ** (M.leeson(float(W.mean()), q, offs) / 10), "how": "cyclo"})
+    return out
+
+
+def dac_generators(kick, f, dev, f0, offs, n_each=6):
+    """The bias's and the DAC's devices as current noise into vring, with the vring kick's
+    sensitivity: c_0 takes the density at the offset, c_n (n >= 1) the density at f0 (their
+    noise is stationary: vring's ripple is not taken into their bias)."""
+    M = isfmath()
+    th, g, q = kick["theta"], kick["gamma"], kick["q_max"]
+    c = M.coefficients(th, g, HARMONICS)
+    c_hi = c.copy()
+    c_hi[0] = 0.0
+    base = pn_lin(c[:1], q, 1.0, 0.0, f0, offs)
+    lee = 10 ** (M.leeson(1.0, q, offs) / 10)
+    lf = np.log10(f)
+    rows = []
+    for name, s in dev.items():
+        s_bb = 10 ** np.interp(np.log10(offs), lf, np.log10(np.maximum(s, 1e-60)))
+        s_f0 = float(10 ** np.interp(np.log10(f0), lf, np.log10(np.maximum(s, 1e-60))))
+        lin = base * s_bb + pn_lin(c_hi, q, s_f0, 0.0, f0, offs)
+        band = (f >= NOISE_F[0]) & (f <= NOISE_F[1])
+        w, k, mis = fit_white_flicker(f[band], s[band])
+        rows.append({"name": name.split(".", 1)[1].replace("x", "", 1).replace(".", "_"),
+                     "kick": "vring", "device": name, "copies": 1, "q_max": q, "c": c,
+                     "flag": M.flag_c0(c), "c0_f": abs(c[0]) / M.c_rms(c),
+                     "white": w, "fc": k / w if w > 0 else float("inf"), "misfit": mis,
+                     "lin": lin, "leeson": lee * s_bb, "how": "stationary"})
+    rows.sort(key=lambda r: -at(offs, r["lin"], 1e6))
+    keep, rest = rows[:n_each], rows[n_each:]
+    if rest:
+        lin = sum(r["lin"] for r in rest)
+        keep.append({"name": f"dac_bias_rest({len(rest)})", "kick": "vring", "device": "rest",
+                     "copies": 1, "q_max": q, "c": c, "flag": M.flag_c0(c),
+                     "c0_f": abs(c[0]) / M.c_rms(c), "white": sum(r["white"] for r in rest),
+                     "fc": float("nan"), "misfit": max(r["misfit"] for r in rest), "lin": lin,
+                     "leeson": sum(r["leeson"] for r in rest), "how": "stationary"})
+    return keep
+
+
+def gen_line(r, offs):
+    c = r["c"]
+    fc = "-" if not np.isfinite(r["fc"]) else f"{r['fc']:.3g}"
+    return (f"{r['name']:<18} {r['copies']:>2} {r['q_max']*1e15:8.2f} "
+            + " ".join(f"{x:+.4f}" for x in c[:5])
+            + f" {'FLAG' if r['flag'] else '-':>4} {r['c0_f']:.3f} {r['white']:.3e} {fc:>8} "
+            + f"{at(offs, r['lin'] * r['copies'], 1e6):7.1f} {at(offs, r['lin'] * r['copies'], 1e7):7.1f}"
+            + f" | {at(offs, r['leeson'] * r['copies'], 1e6):7.1f} {at(offs, r['leeson'] * r['copies'], 1e7):7.1f}")
+
+
+GEN_HEAD = ("generator          cp q_max_fC c_0     c_1     c_2     c_3     c_4     c0fl c0f   "
+            "white_A2Hz flick_Hz L1M_dBc L10M    | Leeson1M L10M")
+
+
+def git_commit():
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, timeout=10)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=10).stdout.strip()
+        return r.stdout.strip() + (" with uncommitted changes" if dirty else "") if r.returncode == 0 else "unknown"
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+
+
+def measure_all(quick):
+    corner = ngrun.corner_name()
+    p = model_params.load(corner)
+    band, dac, beta, f_ref = p["fit_band"], p["fit_dac"], float(p["beta"]), float(p["f_ref_hz"])
+    M = isfmath()
+    note(f"isf at {corner} ({'quick' if quick else 'full'}): band {band}, DAC code {dac} "
+         f"(model/params/{corner}.json, fit_f {p['fit_f_hz']/1e9:.4f} GHz), {N_KICKS} kicks of "
+         f"{Q_KICK*1e15:.1f} fC, {SETTLE_PERIODS} periods apart, step {TMAX*1e12:.2f} ps")
+    kicks, wu, centres, theta, order, period, bit = measure_kicks(band, dac, quick)
+    f0 = 1.0 / period
+    fig("f_ring_ghz", f0 / 1e9, "{:.5f}")
+    offs = M.log_grid(1e3, f_ref / 2, 50)
+    bits = on_bits(band)
+    devices = [d for _, k, d, _ in RING_GENS if k in kicks] + [f"Ns1{b}" for b in bits]
+    rn = ring_noise(devices, wu, centres, order)
+    vmean = float(np.mean(wu["v(vring)"][wu["time"] > centres[0]]))
+    fd, dev, s_tot = dac_noise(dac, vmean)
+    rows = ring_generators(kicks, rn, bits, f0, offs) + dac_generators(kicks["vring"], fd, dev, f0, offs)
+    note(GEN_HEAD)
+    for r in rows:
+        note("gen " + gen_line(r, offs))
+    total = sum(r["lin"] * r["copies"] for r in rows)
+    lee = sum(r["leeson"] * r["copies"] for r in rows)
+    L = db(total)
+    Ls = M.shaped(L, offs, beta, f_ref)
+    for f in (1e6, 1e7, 1e8):
+        fig(f"L_free_{int(f/1e6)}mhz_dbc", at(offs, total, f), "{:.2f}")
+    for f in (1e6, 1e7):
+        fig(f"L_leeson_{int(f/1e6)}mhz_dbc", at(offs, lee, f), "{:.2f}")
+    fig("beta", beta, "{:.4f}")
+    for f in (1e6, 1e7, 1e8):
+        fig(f"L_shaped_{int(f/1e6)}mhz_dbc", float(np.interp(np.log10(f), np.log10(offs), Ls)), "{:.2f}")
+    fig("rj_free_ps", M.rms_jitter_s(offs, L, f0) * 1e12, "{:.4f}")
+    rj = M.rms_jitter_s(offs, Ls, f0) * 1e12
+    sig = M.rms_jitter_s(offs, Ls, f0, f_lo=offs[0], f_hi=f_ref / 2) * 1e12
+    fig("rj_ps", rj, "{:.4f}")
+    fig("sigma_e_ps", sig, "{:.4f}")
+    note("rj_ps and sigma_e_ps are an estimate from simulated sensitivities (kicks on the "
+         "transistor ring) and simulated device noise (.noise), not a measured jitter")
+    checks = {}
+    if "ring_n_2q" in kicks:
+        a, b = kicks["ring_n"]["dphi"], kicks["ring_n_2q"]["dphi"]
+        big = np.abs(a) >= 0.5 * np.max(np.abs(a))
+        ratio = float(np.sum(np.abs(b[big])) / (2 * np.sum(np.abs(a[big]))))
+        worst = float(np.max(np.abs(b[big] / (2 * a[big]) - 1)))
+        fig("kick_linearity_ratio", ratio, "{:.4f}")
+        fig("kick_linearity_worst_pct", worst * 100, "{:.2f}")
+        checks["linearity"] = (ratio, worst)
+    if "copy_n3" in kicks:
+        a1, b1 = M.fourier(kicks["ring_n"]["theta"], kicks["ring_n"]["dphi"], HARMONICS)
+        th3 = kicks["copy_n3"]["theta"]
+        n = np.arange(HARMONICS + 1)[:, None]
+        x = th3[None, :] - np.pi / 2               # p3 runs 2/8 of a period after p1
+        pred = a1[0] / 2 + np.sum(a1[1:, None] * np.cos(n[1:] * x) + b1[1:, None] * np.sin(n[1:] * x), axis=0)
+        d3 = kicks["copy_n3"]["dphi"]
+        rel = float(np.sqrt(np.mean((d3 - pred) ** 2)) / np.sqrt(np.mean(pred ** 2)))
+        fig("copy_check_rel_pct", rel * 100, "{:.2f}")
+        checks["copy"] = rel
+    return {"corner": corner, "band": band, "dac": dac, "beta": beta, "f_ref": f_ref, "f0": f0,
+            "kicks": kicks, "rows": rows, "offs": offs, "total": total, "Ls": Ls, "lee": lee,
+            "rj": rj, "sigma_e": sig, "checks": checks, "vring": vmean, "s_dac": (fd, s_tot),
+            "rn": rn, "period": period, "bit": bit}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--quick", action="store_true", help="the blocks bench's subset")
+    a = ap.parse_args(argv)
+    t0, w0 = time.process_time(), time.time()
+    try:
+        res = measure_all(a.quick)
+        cpu = CPU["s"] + time.process_time() - t0
+        fig("isf_cpu_s", cpu, "{:.0f}")
+        fig("isf_wall_s", time.time() - w0, "{:.0f}")
+        if not a.quick:
+            write_doc(res, cpu, time.time() - w0)
+        bad = []
+        if "linearity" in res["checks"] and abs(res["checks"]["linearity"][0] - 1) > LIN_TOL:
+            bad.append(f"the doubled kick's shift is {res['checks']['linearity'][0]:.3f} x twice the shift")
+        if bad:
+            raise BenchError("; ".join(bad))
+    except (BenchError, ValueError, OSError, ImportError) as exc:
+        print(f"# FAILED: {exc}", flush=True)
+        return 1
+    return 0
+
+
+def write_doc(res, cpu, wall):
+    pass
+
+
+if __name__ == "__main__":
+    sys.exit(main())
