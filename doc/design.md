@@ -745,3 +745,49 @@ codes.
 The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
 sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
 do not cross it, but it is budgeted (design review L8).
+
+## Noise measurement (`benches/isf.py`, `make isf`)
+
+Random jitter is an estimate from simulated sensitivities and simulated device noise (the
+specification's Noise section); `benches/isf.py` makes both on transistors, and the arithmetic
+(Fourier coefficients, phase noise, injection's shaping, integration) is `model/isf.py`'s.
+The figures and tables of the last full run are in `doc/isf.md`, the plot in
+`doc/noise_by_source.png`, both written by the script.
+
+- Circuit: the band bench's own (bias, fine DAC, ring, the phases' loads), free-running at
+  `fit_band`, `fit_dac` of `model/params/<corner>.json` (4.002 GHz at ss in this circuit).
+  The kicks start 16 ns after the operating point: from it the ring's frequency still falls
+  0.6 % with a time constant of about 8 ns (vring and the DAC settle), which spread the kick
+  instants unevenly when they began at 4 ns.
+- Kicks: 1 fC triangles of 2 ps through the generator's own branch (a current source beside
+  the channel), twenty in one transient, 6.05 periods apart so that they walk once across the
+  period. The shift is read from p0 - p4's crossings against the unperturbed run: a line over
+  3-6 periods after each kick, stepped at the kick's instant. The difference of the two runs
+  drifts by under 1 fs a period between kicks; the lines take it out (fits within 0.5 fs).
+- Kicked node pairs: p1-vss (each stage's nmos, inverter and cross pair share it), vring-p1
+  (the pmos), the largest on band element's capacitor to p1, mi0-p4 (qualifier), mi0-p0 (pulse
+  switch) and vdd-vring (every bias and DAC device, as current into vring). The eight copies
+  of each ring generator are taken by shift; p3's real kick matches p1's moved by 2/8 period
+  within 5.7 % rms, and the doubled kick (2 fC) gives 0.987 x twice the shift (worst instant
+  6.7 %), full run at ss on 8bcc48a.
+- Device noise: each ring device alone in .noise at its terminal voltages at the twenty kick
+  instants, S = W + K/f fitted on 1 MHz..1 GHz; the cycle enters as the effective sensitivity
+  Gamma x alpha (alpha^2 the density over its largest in the cycle), for W and K apart. The
+  bias and the DAC: one .noise with vring held at its mean, each device's share of the current
+  into vring, used at each offset (their spectrum falls above about 20 MHz: no W + K/f fit
+  holds). .noise on Sparse 1.3. The model cards' noise section is empty, so BSIM-CMG's default
+  noise parameters set thermal and flicker noise; checked first on one nmos_slvt of 192 fins at
+  ss (Vgs 0.4 V, Vds 0.3 V): 2.2e-22 A^2/Hz white, corner about 1.4 MHz.
+- Check of the vring kick: its c_0 gives 1.263 MHz/uA into vring, i.e. 0.564 uA a DAC LSB at
+  the band's slope in `model/params/ss.json` (0.625 uA by design).
+- Result at ss (full run, 8bcc48a): the free-running ring is set by the bias's and the DAC's
+  thermal noise through vring: the DAC's diode NPD and the bias's triode resistor NNR, each
+  about -73.5 dBc/Hz at 1 MHz, copied into vring by the 4223:32 mirror; the ring's own devices
+  are 25 dB lower. Injection (beta 0.507) leaves a flat -98.5 dBc/Hz up to about 20 MHz:
+  rj_ps = 2.83 against the row's 3 ps and the plan's 1.5 ps budget; sigma_e_ps = 2.91. The
+  vring generators' sensitivity is all c_0 (flagged), as the plan expected of the DAC's mirror;
+  the ring's generators are flagged too (c_0/c_rms 0.3-0.4: a charge into a node also reaches
+  vring).
+- Budget: `--quick` (the blocks bench's part) kicks ring_n, ring_p, bank, inj_q and vring, no
+  pulse switch, copy or linearity kick: 797 s CPU at ss with two ngspice runs at once, under
+  the 16 core-minutes a corner; the full mode 1330 s CPU, 739 s wall.
