@@ -784,10 +784,16 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
   thermal noise through vring: the DAC's diode NPD and the bias's triode resistor NNR, each
   about -73.5 dBc/Hz at 1 MHz, copied into vring by the 4223:32 mirror; the ring's own devices
   are 25 dB lower. Injection (beta 0.507) leaves a flat -98.5 dBc/Hz up to about 20 MHz:
-  rj_ps = 2.83 against the row's 3 ps and the plan's 1.5 ps budget; sigma_e_ps = 2.91. The
+  rj_ps = 2.83 against the row's 3 ps and the plan's 1.5 ps budget; sigma_e_ps = 2.91.
+  (tt and ff are worse: below.) The
   vring generators' sensitivity is all c_0 (flagged), as the plan expected of the DAC's mirror;
   the ring's generators are flagged too (c_0/c_rms 0.3-0.4: a charge into a node also reaches
   vring).
+- Over corners (`--quick`, benches/isf.py as at 82b88f4): rj_ps 3.54 at tt (beta 0.481),
+  3.85 at ff (beta 0.449), 2.83 at ss; sigma_e_ps 3.63 / 3.94 / 2.91. The slow corner is not
+  the worst: the bias's noise into vring is higher at tt and ff and their beta lower. The
+  vring kick reads 0.631 uA a DAC LSB at tt (0.625 by design), 1.167 and 1.022 MHz/uA at tt
+  and ff.
 - Budget: `--quick` (the blocks bench's part) kicks ring_n, ring_p, bank, inj_q and vring, no
   pulse switch, copy or linearity kick: 797 s CPU at ss with two ngspice runs at once, under
   the 16 core-minutes a corner; the full mode 1330 s CPU, 739 s wall.

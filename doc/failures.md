@@ -129,13 +129,14 @@ with its row in `signoff/pending`). Newest last within each block.
   wrong. Cause: the DAC's slow tail above. Fix: the DAC above; the benches also measure the
   start code on runs long enough to settle (40 ns, then 24 ns from the first's end).
 
-- **Random jitter over the plan's budget, near the row** (make isf, full run at ss on
+- **Random jitter over the row at tt and ff, over the plan's budget at ss** (make isf, full run at ss on
   8bcc48a): rj_ps 2.83 against 1.5 ps budgeted and the row's 3 ps. Cause: the thermal noise
   of the DAC's diode NPD and of the bias's triode resistor NNR reaches vring through the
   4223:32 mirror (power x 17,400) up to the bias's pole near 20 MHz, and vring's sensitivity is
   all c_0: free-running -73.5 dBc/Hz at 1 MHz from each, the ring's own devices 25 dB below.
   Injection's high-pass (about 20 MHz at beta 0.51) leaves it flat at -98.5 dBc/Hz over most
-  of 1-125 MHz. Open: a lower pole on the mirror's gate (ibias) or a lower mirror ratio would
+  of 1-125 MHz. At tt and ff (quick mode, 82b88f4) the row itself is missed: rj_ps 3.54 and
+  3.85 (beta 0.481 and 0.449). Open: a lower pole on the mirror's gate (ibias) or a lower mirror ratio would
   take it out; not changed here.
 
 ## sib_pulsegen
