@@ -4,6 +4,7 @@
 #   make model [CORNER=ss]     fit the phase-domain model on transistors (tt, ss and ff when no
 #                              CORNER is given), write model/params/<corner>.json, compare a step
 #   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
+#   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -34,6 +35,9 @@ r1: $(STAMP)
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
+isf: $(STAMP)
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/isf.py
+
 model: $(STAMP)
 	$(PY) model/fit.py $(MODEL_CORNERS)
 
@@ -46,7 +50,7 @@ signoff: $(STAMP)
 test: pytest logic signoff
 
 # Targets of the specification that are not built yet; each stands in signoff/pending.
-isf bringup wireload datasheet:
+bringup wireload datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:

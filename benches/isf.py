@@ -571,7 +571,8 @@ def measure_all(quick):
         fig(f"L_shaped_{int(f/1e6)}mhz_dbc", float(np.interp(np.log10(f), np.log10(offs), Ls)), "{:.2f}")
     fig("rj_free_ps", M.rms_jitter_s(offs, L, f0) * 1e12, "{:.4f}")
     rj = M.rms_jitter_s(offs, Ls, f0) * 1e12
-    sig = M.rms_jitter_s(offs, Ls, f0, f_lo=offs[0], f_hi=f_ref / 2) * 1e12
+    # the detector's samples e[k]: the per-cycle transfer, not the output's (model/isf.py sampled)
+    sig = M.rms_jitter_s(offs, M.sampled(L, offs, beta, f_ref), f0, f_lo=offs[0], f_hi=f_ref / 2) * 1e12
     fig("rj_ps", rj, "{:.4f}")
     fig("sigma_e_ps", sig, "{:.4f}")
     note("rj_ps and sigma_e_ps are an estimate from simulated sensitivities (kicks on the "
@@ -707,7 +708,7 @@ def write_doc(res, cpu, wall):
           f"- Injection's shaping with beta = {res['beta']:.4f} (model/params/{res['corner']}.json), "
           f"f_ref = {res['f_ref']/1e6:.0f} MHz: {sh(1e6):.1f} / {sh(1e7):.1f} / {sh(1e8):.1f} dBc/Hz.",
           f"- rj_ps = {res['rj']:.4f} (shaped, integrated 1..125 MHz at {res['f0']/1e9:.3f} GHz); "
-          f"sigma_e_ps = {res['sigma_e']:.4f} (shaped, {offs[0]:.0f} Hz..f_ref/2).",
+          f"sigma_e_ps = {res['sigma_e']:.4f} (the detector's samples, {offs[0]:.0f} Hz..f_ref/2).",
           "- These are an estimate from simulated sensitivities and simulated device noise, not a "
           "measured jitter."]
     ch = res["checks"]

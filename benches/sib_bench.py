@@ -849,6 +849,10 @@ def bench_blocks():
             return ngrun.run(b, (ROOT / "benches" / f"{b}.cir").read_text(), quiet=True)
         except BenchError as exc:
             return exc
+    # the noise estimate (benches/isf.py --quick) beside the block runs
+    isf_box = {}
+    isf_thread = threading.Thread(target=lambda: isf_box.update(isf_quick()))
+    isf_thread.start()
     # the band curves first (the spacing and carry runs need them), the other blocks beside it
     names = ["ring_band"] + BLOCK_BODIES
     outs = dict(zip(names, pmap(one, names)))
@@ -921,13 +925,38 @@ def bench_blocks():
         fig(f"carry_kick_{a}_{b}_ps", ck["kick"] * 1e12, "{:.3f}")
         fig(f"carry_step_{a}_{b}_ppm", ck["ppm"], "{:.1f}")
     fig("carry_kick_ps", max(abs(v) for v in kicks.values()) * 1e12, "{:.3f}")
+    isf_thread.join()
+    if isf_box.get("failed"):
+        note(f"isf: FAILED: {isf_box['failed']}")
+        failed.append("isf")
+    cpu += isf_box.get("cpu_s", 0.0)
     note(f"blocks: {cpu/60:.1f} CPU minutes in the simulations, {(time.time()-t_start)/60:.1f} min wall")
-    model_figures(lo, hi)
+    model_figures(lo, hi, isf_box.get("sigma_e_s"))
     if failed:
         raise BenchError("block benches that failed at this corner: " + ", ".join(failed))
 
 
-def model_figures(lo, hi):
+def isf_quick():
+    """benches/isf.py --quick in its own process: its lines pass through (rj_ps, sigma_e_ps and
+    the rest are this bench's figures); returns {'sigma_e_s', 'cpu_s'} or {'failed': why}."""
+    p = subprocess.run([sys.executable, str(ROOT / "benches" / "isf.py"), "--quick"],
+                       capture_output=True, text=True, cwd=ROOT)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        print(ln, flush=True)
+        m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", ln)
+        if m:
+            figs[m.group(1)] = m.group(2)
+    if p.returncode != 0:
+        tail = (p.stderr.strip().splitlines() or ["no message"])[-1]
+        return {"failed": f"benches/isf.py --quick exited {p.returncode} ({tail[:200]})"}
+    try:
+        return {"sigma_e_s": float(figs["sigma_e_ps"]) * 1e-12, "cpu_s": float(figs["isf_cpu_s"])}
+    except (KeyError, ValueError) as exc:
+        return {"failed": f"benches/isf.py --quick printed no sigma_e_ps or isf_cpu_s ({exc})"}
+
+
+def model_figures(lo, hi, sigma_e=None):
     """The phase-domain model: this run's fresh fit against model/params/<corner>.json (fails
     beyond model/fit.py's TOL), then the model's figures with the committed parameters. The
     injection check starts from the analog top settled at band 8, d = 512."""
@@ -936,7 +965,7 @@ def model_figures(lo, hi):
     seed_op()
     base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
                full=True)
-    check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"))
+    check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"), sigma_e)
 
 
 def main():

@@ -27,9 +27,11 @@ def compare(committed, fresh):
     return rows
 
 
-def blocks(base, lo, hi, figs, out):
+def blocks(base, lo, hi, figs, out, sigma_e=None):
     """base: the settled band 8, d = 512 run; lo, hi: every band at d = 0 and 1023 (8 ns runs from
-    it); figs: the blocks bench's figures so far; out(name, value) prints a figure."""
+    it); figs: the blocks bench's figures so far; out(name, value) prints a figure; sigma_e: the
+    detector's random error (s) from the same run's noise estimate (benches/isf.py), which sets
+    the tracking bandwidth's decision noise (None: no estimate, the bandwidth is not told)."""
     corner = fit.ngrun.corner_name()
     committed = params.load(corner)
     fresh = {"band_lo_hz": lo, "band_hi_hz": hi}
@@ -51,7 +53,7 @@ def blocks(base, lo, hi, figs, out):
     try:
         cs = figures.cold_start(committed)
         rl = figures.relock(committed)
-        bw = figures.track_bw(committed)
+        bw = figures.track_bw(committed, sigmas=(sigma_e,)) if sigma_e else {}
     except ImportError as exc:
         raise BenchError(f"the model's figures need the controller mirror model/ctrl.py: {exc}") from exc
     for f in cs["failures"][:10]:
@@ -62,10 +64,10 @@ def blocks(base, lo, hi, figs, out):
     out("cold_start_slips", cs["slips"])
     out("relock_us", float("inf") if rl["failures"] else rl["worst_s"] * 1e6)
     for s, v in bw.items():
-        print(f"# model track_bw at sigma_e {s*1e12:.1f} ps: {v/1e6:.3f} MHz", flush=True)
-    vals = [v / 1e6 for v in bw.values()]
-    out("track_bw_min_mhz", min(vals))
-    out("track_bw_max_mhz", max(vals))
+        print(f"# model track_bw at sigma_e {s*1e12:.2f} ps (the noise estimate's): {v/1e6:.3f} MHz",
+              flush=True)
+    if not bw:
+        print("# model track_bw: not told, no noise estimate of sigma_e in this run", flush=True)
     out("track_bw_mhz", figures.track_bw_mhz_of(bw))
     ho = figures.handoff_slips(committed)
     out("handoff_slips", ho["slips"])

@@ -13,7 +13,8 @@ PHASES = 200                     # starting phases across a ring period (S1, R3)
 COLD_MAX_CYCLES = 1500           # 6 us: twice the cold-start row
 HOLD_CHECK = 64                  # cycles locked at the end of a run
 RELOCK_FROM, RELOCK_TO = 16, 18
-BW_SIGMAS = (0.5e-12, 1e-12, 2e-12, 3e-12)   # decision noise until the ISF estimate exists (W3)
+BW_SIGMAS = (0.5e-12, 1e-12, 2e-12, 3e-12)   # decision noise swept in studies; the blocks bench
+                                             # takes the noise estimate's sigma_e (benches/isf.py)
 BW_FREQS = (0.25e6, 0.35e6, 0.5e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6)
 BW_AMP_LSB = 2.0                 # modulation of the free-running frequency, in DAC LSB
 BW_HOLD = 8000                   # cycles locked before the modulation: the background trim settles,

@@ -262,6 +262,43 @@ def _level_at(f_grid, level, f):
     return np.where(lf < lg[0], level[0] - 20.0 * (lf - lg[0]), out)
 
 
+def _images(f, level, f_ref):
+    """sum over m >= 1 of S_phi(m f_ref - f) + S_phi(m f_ref + f), linear, from L (dBc/Hz) on
+    the offsets f; past the explicit sum the -20 dB/decade tail in closed form (trigamma)."""
+    m_top = int(math.ceil(f[-1] / f_ref)) + 2
+    images = np.zeros_like(f)
+    for m in range(1, m_top + 1):
+        images += 10.0 ** (_level_at(f, level, m * f_ref - f) / 10.0)
+        images += 10.0 ** (_level_at(f, level, m * f_ref + f) / 10.0)
+    a = f / f_ref
+    s_top = 10.0 ** (level[-1] / 10.0) * (f[-1] / f_ref) ** 2
+    images += s_top * (polygamma(1, m_top + 1 - a) + polygamma(1, m_top + 1 + a))
+    return images
+
+
+def sampled(L_dbc, offsets_hz, beta, f_ref):
+    """The detector's samples e[k] (the edge error just before each injection), dBc/Hz on
+    offsets 0 < f <= f_ref/2. From e[k] = (1 - beta) e[k-1] + (phi(kT) - phi((k-1)T)):
+
+        S_e(f) = |(1 - z^-1) / (1 - (1 - beta) z^-1)|^2 (S_phi(f) + images),  z = exp(j 2 pi f T),
+
+    the images of the sampled free-running phase as in shaped(). For white FM (L = A/f^2) the
+    phase increment a cycle has variance 4 pi^2 A T and var(e) = 4 pi^2 A T / (beta (2 - beta))."""
+    f = _offsets(offsets_hz)
+    level = _array("L_dbc", L_dbc)
+    if level.shape != f.shape:
+        raise ValueError("L_dbc: one level per offset")
+    beta = _positive("beta", beta)
+    if beta >= 2.0:
+        raise ValueError("beta: the sampled loop is stable for 0 < beta < 2")
+    f_ref = _positive("f_ref", f_ref)
+    if f[-1] > f_ref / 2 * (1 + 1e-12):
+        raise ValueError("offsets_hz: the samples hold up to f_ref/2")
+    zinv = np.exp(-1j * TWO_PI * f / f_ref)
+    t = np.abs((1.0 - zinv) / (1.0 - (1.0 - beta) * zinv)) ** 2
+    return 10.0 * np.log10(t * (10.0 ** (level / 10.0) + _images(f, level, f_ref)))
+
+
 def shaped(L_dbc, offsets_hz, beta, f_ref):
     """The output's phase noise under injection, dBc/Hz, from the free-running L (dBc/Hz) on
     offsets 0 < f <= f_ref/2:
@@ -281,14 +318,7 @@ def shaped(L_dbc, offsets_hz, beta, f_ref):
         raise ValueError("offsets_hz: the shaping holds up to f_ref/2")
     h = h_inject(f, beta, f_ref)
     gz = 1.0 - h
-    m_top = int(math.ceil(f[-1] / f_ref)) + 2
-    images = np.zeros_like(f)
-    for m in range(1, m_top + 1):
-        images += 10.0 ** (_level_at(f, level, m * f_ref - f) / 10.0)
-        images += 10.0 ** (_level_at(f, level, m * f_ref + f) / 10.0)
-    a = f / f_ref
-    s_top = 10.0 ** (level[-1] / 10.0) * (f[-1] / f_ref) ** 2
-    images += s_top * (polygamma(1, m_top + 1 - a) + polygamma(1, m_top + 1 + a))
+    images = _images(f, level, f_ref)
     s_e = np.abs(h) ** 2 * 10.0 ** (level / 10.0) + np.abs(gz) ** 2 * images
     return 10.0 * np.log10(s_e)
 

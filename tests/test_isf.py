@@ -373,3 +373,28 @@ GOOD_C = np.array([0.1, 1.0, 0.2])
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_sampled_white_fm_closed_form():
+    """The detector's samples under white FM, L = A/f^2: var(e) = 4 pi^2 A T / (beta (2 - beta))."""
+    f0, f_ref, beta, a = 4e9, 250e6, 0.5, 1e4          # L(1 MHz) = -80 dBc/Hz
+    offs = isf.log_grid(1e2, f_ref / 2, 50)
+    level = 10 * np.log10(a / offs ** 2)
+    s_e = isf.sampled(level, offs, beta, f_ref)
+    sig = isf.rms_jitter_s(offs, s_e, f0, f_lo=offs[0], f_hi=f_ref / 2)
+    want = math.sqrt(4 * math.pi ** 2 * a / f_ref / (beta * (2 - beta))) / (2 * math.pi * f0)
+    assert sig == pytest.approx(want, rel=0.01)
+    # a factor 2 in beta or the output's transfer in its place is caught
+    wrong = isf.rms_jitter_s(offs, isf.shaped(level, offs, beta, f_ref), f0, f_lo=offs[0],
+                             f_hi=f_ref / 2)
+    assert abs(wrong / want - 1) > 0.05
+
+
+def test_sampled_rejects_bad_input():
+    offs = isf.log_grid(1e6, 125e6, 10)
+    with pytest.raises(ValueError):
+        isf.sampled(np.zeros(offs.size - 1), offs, 0.5, 250e6)
+    with pytest.raises(ValueError):
+        isf.sampled(np.zeros(offs.size), offs, 2.5, 250e6)
+    with pytest.raises(ValueError):
+        isf.sampled(np.zeros(offs.size), isf.log_grid(1e6, 200e6, 10), 0.5, 250e6)
