@@ -180,10 +180,41 @@ def osc(band, dac, state=None, tstop=4.5e-9, window=3e-9, tmax=2e-12, tag="", fu
     return {"f": f, "f_before": f_before, "snap": snap, "i_vdd": i_vdd}
 
 
-def band_search(target):
-    """The band near target by bisection at the probe code (short runs from the operating
-    point): the highest band at or below target, then the nearer of it and the next.  Up to
-    three bands a round, so 16 bands take two rounds."""
+def committed_params():
+    """This corner's committed model parameters (model/params/<corner>.json), or None with a
+    note when they cannot be read: they give the start code's and the threshold's first
+    guesses only, and without them the bench searches blind."""
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import params  # noqa: PLC0415
+        return params.load(corner())
+    except (ImportError, ValueError, OSError) as exc:
+        note(f"committed model parameters not read ({exc}): blind search")
+        return None
+
+
+def model_curve(p, band, d):
+    """The committed parameters' settled frequency at a band and code: the band bench's line
+    between d = 0 and 1023, scaled by the settled run's gain."""
+    lo, hi = p["band_lo_hz"][band], p["band_hi_hz"][band]
+    return p.get("settle_gain", 1.0) * (lo + (hi - lo) * d / 1023)
+
+
+def model_band(p, target, d_probe):
+    """The committed parameters' guess of the band that band_search's rule picks: the highest
+    band at or below target at the probe code."""
+    below = [b for b in range(16) if model_curve(p, b, d_probe) <= target]
+    return max(below, default=0)
+
+
+def band_search(target, guess=None):
+    """The band near target by short runs at the probe code (from the operating point): the
+    highest band at or below target, then the nearer of it and the next.
+
+    With a guess (the committed parameters' band) the guess and the next band are run first
+    and the search walks one band at a time from there until the two bracket target; without
+    one it bisects, up to three bands a round (two rounds for 16 bands). On bands that rise
+    with the band code both find the same band."""
     d_probe = min(_OP_CACHE, key=lambda k: abs(k[0] - 512))[0]
     f = {}
 
@@ -192,17 +223,32 @@ def band_search(target):
         for b, r in zip(bands, pmap(lambda b: osc(b, d_probe)["f"], bands)):
             f[b] = r
             note(f"band {b:2d} at d={d_probe}: {r/1e9:.4f} GHz (short run)")
-    lo, hi = 0, 15
-    while hi > lo:
-        pts = sorted({lo + math.ceil((hi - lo) * i / 4) for i in (1, 2, 3)})
-        probe(pts)
-        below = [b for b in pts if f[b] <= target]
-        above = [b for b in pts if f[b] > target]
-        lo = max(below + [lo])
-        hi = min([b - 1 for b in above] + [hi])
+    if guess is None:
+        lo, hi = 0, 15
+        while hi > lo:
+            pts = sorted({lo + math.ceil((hi - lo) * i / 4) for i in (1, 2, 3)})
+            probe(pts)
+            below = [b for b in pts if f[b] <= target]
+            above = [b for b in pts if f[b] > target]
+            lo = max(below + [lo])
+            hi = min([b - 1 for b in above] + [hi])
+    else:
+        lo = min(15, max(0, guess))
+        probe([lo, lo + 1])
+        while lo > 0 and f[lo] > target:               # the guess reads above target: down
+            lo -= 1
+            probe([lo])
+        while lo < 15 and f[lo + 1] <= target:         # the next reads at or below: up
+            lo += 1
+            probe([lo + 1])
+        if lo != guess:
+            note(f"band {lo} brackets target, not the committed parameters' band {guess}")
     probe([lo, lo + 1])
     cands = [b for b in (lo, lo + 1) if b in f]
     return min(cands, key=lambda b: abs(f[b] - target)), f
+
+
+SLOPE_SPAN = 8        # LSB between the two settled runs when the first code is the model's guess
 
 
 def start_code(n, tmax):
@@ -210,23 +256,43 @@ def start_code(n, tmax):
     the loop's own loads, at the time step of the runs that use it (a run at 2.5 ps reads
     slower than one at 1.25 ps: the code is measured at each step).
 
-    The band comes from short runs at the probe code (band_search), the first code from the
-    chosen band's ends; short runs from the operating point read a few % high, since the bias
-    and the ring's supply move for tens of ns. The code itself comes from two settled runs
-    at `tmax`: the first from the operating point, long enough for the supply to settle; the
-    second at the secant code, from the first's end. From the second's end two short runs
-    at the same code, at `tmax` and at FINE_TMAX, give the code at the fine step."""
+    The band comes from short runs at the probe code (band_search), started at the committed
+    parameters' band. The first code is the committed parameters' code for target in that
+    band, SLOPE_SPAN LSB below it, so that the two settled runs lie that far apart and give
+    the local slope; without the parameters it comes from short runs at the band's ends
+    (which read a few % high: the bias and the ring's supply move for tens of ns). The code
+    itself comes from two settled runs at `tmax`: the first from the operating point, long
+    enough for the supply to settle; the second at the secant code, from the first's end.
+    From the second's end two short runs at the same code, at `tmax` and at FINE_TMAX, give
+    the code at the fine step."""
     target = n / decks.T_REF
     seed_op()
-    band, mid = band_search(target)
-    # operating points used below, solved one at a time (parallel solves of one code would
-    # share a run folder)
-    for d in (0, 1023):
-        op_state(d)
-    f0, f1 = [r["f"] for r in pmap(lambda d: osc(band, d), [0, 1023])]
-    note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023 (short runs)")
-    slope = (f1 - f0) / 1023
-    d1 = int(min(1023, max(0, round((target - f0) / slope))))
+    p = committed_params()
+    d_probe = min(_OP_CACHE, key=lambda k: abs(k[0] - 512))[0]
+    guess = model_band(p, target, d_probe) if p else None
+    if p:
+        note(f"committed parameters: band {guess} at d={d_probe} is the highest at or below "
+             f"{target/1e9:.4f} GHz ({model_curve(p, guess, d_probe)/1e9:.4f} GHz settled)")
+    band, mid = band_search(target, guess)
+    if p:
+        f0, f1 = model_curve(p, band, 0), model_curve(p, band, 1023)
+        slope = (f1 - f0) / 1023
+        d_m = (target - f0) / slope
+        d1 = int(round(d_m)) - SLOPE_SPAN
+        if d1 < 0:
+            d1 = int(round(d_m)) + SLOPE_SPAN
+        d1 = int(min(1023, max(0, d1)))
+        note(f"band {band}: committed parameters give code {d_m:.1f} ({f0/1e9:.4f} GHz at d=0, "
+             f"{f1/1e9:.4f} GHz at d=1023, settled); first settled run at d={d1}")
+    else:
+        # operating points used below, solved one at a time (parallel solves of one code
+        # would share a run folder)
+        for d in (0, 1023):
+            op_state(d)
+        f0, f1 = [r["f"] for r in pmap(lambda d: osc(band, d), [0, 1023])]
+        note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023 (short runs)")
+        slope = (f1 - f0) / 1023
+        d1 = int(min(1023, max(0, round((target - f0) / slope))))
     op_state(d1)
     a = osc(band, d1, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=tmax, tag="_settle",
             full=True)
@@ -254,7 +320,7 @@ def start_code(n, tmax):
     return {"band": band, "d_star": d_star, "dac": d_int, "f_dac": f_int, "hz_per_lsb": kf,
             "d_star_fine": d_fine, "dac_fine": int(round(min(1023, max(0, d_fine)))),
             "snap": b["snap"], "snap_dac": d2, "mid": mid, "f0": f0, "f1": f1,
-            "drift_ppm": (b["f"] / b["f_before"] - 1) * 1e6}
+            "drift_ppm": (b["f"] / b["f_before"] - 1) * 1e6, "params": p}
 
 
 # ---------------------------------------------------------------- loop runs
@@ -359,6 +425,13 @@ def threshold(e, early):
     return float((e_early + e_late) / 2), float(e_late - e_early)
 
 
+THR_WIDE = np.arange(24, -40.1, -4) * 1e-12   # blind coarse sweep: 24 ps after to 40 ps before
+                                              # the pulse's centre, 4 ps a probe
+THR_NEAR = np.arange(5, -5.1, -2) * 1e-12     # centred coarse sweep: 5 ps either side of the
+                                              # committed threshold, 2 ps a probe
+THR_FINE_STEP = 0.4e-12                       # fine sweep: 0.4 ps a probe across the coarse gap
+
+
 def calibrate(sc, vvp, n):
     """Zero-pull point, injection strength and the strobe code, on transistors.
 
@@ -369,17 +442,28 @@ def calibrate(sc, vvp, n):
     that e[k] sees lies inside the pulse, which moves it: the ring's own phase is read one
     ring period later, and their difference over the settled cycles, less D, is the
     crossing's shift at a pulse (the loop runs start the free ring that far after zp, where
-    it sits in lock).  THR: injection and tracking off, the ring free-running at the start code, each
-    reference edge placed so that the ring's crossing falls a chosen time after it: a coarse
-    sweep (4 ps steps from 24 ps after to 40 ps before the pulse's centre), then a fine one
-    (0.4 ps steps over 2 ps either side of the coarse threshold), at strobe code 32.  The strobe
-    code then moves the threshold onto the zero-pull point by the strobe's step per code."""
+    it sits in lock).  THR: injection and tracking off, the ring free-running at the start
+    code, each reference edge placed so that the ring's crossing falls a chosen time after
+    it, at strobe code 32: a coarse sweep brackets the detector's threshold, then a fine one
+    (0.4 ps steps across the coarse sweep's step, centred on the coarse threshold) resolves
+    it. The coarse sweep is centred on the committed parameters' threshold (2 ps steps, 5 ps
+    either side); where its decisions do not change (the flip outside it) or without the
+    parameters, the wide sweep (4 ps steps from 24 ps after to 40 ps before the pulse's
+    centre) is run.  The strobe code then moves the threshold onto the zero-pull point by
+    the strobe's step per code."""
     t_ring = 1.0 / sc["f_dac"]
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
     ncal = 12
-    coarse = np.arange(24, -40.1, -4) * 1e-12
+    p = sc.get("params")
+    if p and "threshold_code32_s" in p:
+        thr_p = float(p["threshold_code32_s"])
+        coarse = thr_p - zp0 + THR_NEAR
+        note(f"cal_thr: coarse sweep centred on the committed threshold {thr_p*1e12:.2f} ps "
+             f"({len(coarse)} probes, {abs(THR_NEAR[1]-THR_NEAR[0])*1e12:.0f} ps apart)")
+    else:
+        coarse = THR_WIDE
 
     def go(j):
         name, edges, ovr = j
@@ -409,13 +493,23 @@ def calibrate(sc, vvp, n):
                          f"({''.join(str(int(x)) for x in pul_a)})")
     note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
     note("cal_thr early:      " + " ".join(str(int(x)) for x in early_c))
+    seen = early_c[~np.isnan(e_c)]
+    if coarse is not THR_WIDE and (seen.all() or not seen.any()):
+        note("cal_thr: the decisions do not change across the centred sweep (the flip lies "
+             "outside it): the wide sweep follows")
+        coarse = THR_WIDE
+        e_c, early_c = go(("cal_thr_wide", probe_edges(t_ring, zp0, coarse), 0))
+        note("cal_thr_wide e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
+        note("cal_thr_wide early:      " + " ".join(str(int(x)) for x in early_c))
     thr_c, res_c = threshold(e_c, early_c)
     # The free-running ring's crossings stray from the plan (a start transient of ~15 ps over
     # the first edges, then the start code's residual drift: tt run of the first cut of this
     # sweep); the stray of each crossing is the same in every probe run from the same start,
     # so the fine probes are placed against the coarse run's measured crossings.
+    step_c = abs(coarse[0] - coarse[1])
+    nf = int(round(step_c / THR_FINE_STEP)) + 1
     stray = np.nan_to_num(e_c - (zp0 + coarse))
-    fine = thr_c - zp0 + np.linspace(2.0, -2.0, 11) * 1e-12 - stray[:11]
+    fine = thr_c - zp0 + np.linspace(step_c / 2, -step_c / 2, nf) - stray[:nf]
     e_f, early_f = go(("cal_thr_fine", probe_edges(t_ring, zp0, fine), 0))
     note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
     note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
