@@ -621,14 +621,31 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   2.4 LSB). Two short free-running runs from the settled state at 2.5 and 1.25 ps give the code
   at 1.25 ps. The zero-step run (design review R10) runs at 1.25 ps and, in lock from its start,
   gives DJ over 12 reference cycles (192 output cycles), with the worst edge named.
-- **Band.** By bisection at mid-code, three bands a round (two rounds for 16 bands), then the
-  nearer of the band found and the next.
+- **Band and first code.** Short runs at the probe code (mid-code, or the nearest code whose
+  operating point converged) pick the highest band at or below target, then the nearer of it
+  and the next. The search starts at the band that the committed model parameters (band
+  curves times their settle gain) put there and runs it and the next; where the two do not
+  bracket target it walks one band at a time, and without the parameters it bisects (three
+  bands a round). The first settled run is at the parameters' code for target less 8 LSB, so
+  that the secant's second run lands on the start code and the two lie far enough apart for
+  the local slope (`dac_lsb_ppm`); the short runs at the band's ends, which read a few % high,
+  are run only without the parameters. The parameters are a first guess: band, code and
+  slope are the transistor runs'. The slope is a secant, so it follows the pair of codes:
+  184.6 / 178.0 / 191.6 ppm at tt / ss / ff over 607-616, 501-510, 441-450 (commit 3bec352)
+  against 183.1 / 174.1 / 188.3 over 601-616, 513-510 (across the 511/512 carry), 439-450 in
+  the sign-off run of 38b4fbd; the first settled run's last two windows still differ by
+  23-25 ppm at tt and ff, 1.5 % of a 9-LSB step.
 - **Threshold.** Injection and tracking off, the ring free-running at the start code; each
   reference edge is placed so that the ring's crossing falls a chosen time after it. A coarse
-  sweep (4 ps steps) brackets the detector's threshold, then a fine one (0.4 ps steps) places
-  its probes against the coarse run's measured crossings: the free-running ring strays from its
-  plan by a start transient (about 15 ps over the first edges at tt) and the code's residual
-  drift, and that stray is the same in every probe run from the same start.
+  sweep brackets the detector's threshold, then a fine one (0.4 ps steps across the coarse
+  step, centred on the coarse threshold) places its probes against the coarse run's measured
+  crossings: the free-running ring strays from its plan by a start transient (about 15 ps over
+  the first edges at tt in the first cut, under 1 ps at commit 3bec352) and the code's residual drift, and
+  that stray is the same in every probe run from the same start. The coarse sweep is six
+  probes 2 ps apart centred on the committed parameters' threshold at code 32 (0.4-0.7 ps
+  above the bench's at the three corners), so the fine one needs six probes; where the
+  centred sweep's decisions do not change, the bench says so and runs the wide sweep (17
+  probes 4 ps apart, then 11 fine ones), as it does without the parameters.
 - **Injection fit and start phase.** The injection run's first-order fit starts at the first
   pulse (edge 2): with the two free-running cycles before it in the fit, beta read 0.27 where
   the injected cycles give 0.53 (tt) and the zero-pull point lay 1.8-1.9 ps late (ss, tt), and
@@ -668,8 +685,20 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   before), 5 % of the zero-step run. ss at 9ab83ce: 1917 s CPU, 1269 s wall; tt at e4e459e with
   the four R1 runs (180 s): 2249 s, 1566 s; ff at bd3be7a: 2131 s, 1415 s. The same bench under
   the sign-off run of 446488d, seven benches on 8 cores, read 1.55-1.6 times as much CPU (2910 s
-  at ss), so 40 core-minutes there needs about 1500 s here: not met yet. Left: the threshold
-  sweeps (coarse 17 probes, fine 11; about 330 s), the zero-step run at 1.25 ps.
+  at ss), so 40 core-minutes there needs about 1500 s here: not met yet. The sign-off run of
+  38b4fbd read 3288 / 2841 / 3072 s at tt / ss / ff. With the band search and first code from
+  the committed parameters and the centred threshold sweep (commit 3bec352, `signoff sim
+  signoff/siblingphase.toml loop --corner C`, two jobs, one corner at a time on a machine
+  shared with other benches, load 4-9): 2270 / 1806 / 2308 s CPU (1362 / 1215 / 1568 s wall),
+  against that run's lock, power and strobe code equal, hold, DJ and zero-step error within
+  0.01 ps, model agreement within 0.13 points (ss: 6.60 against 6.73 %, through the DAC slope
+  it uses). Of tt's: the step run 822 s, the
+  zero-step run 555 s, the four R1 runs 239 s, the calibration about 345 s (injection 170,
+  coarse sweep 86, fine 83, strobe 7), the start code about 312 s (settled runs 138 and 89,
+  two band runs 43, two step-offset runs 35, operating points 7). The step, zero-step and R1
+  runs, which the bench does not shorten, are 1616 s of it; at ff the step run read 926 s
+  under a load of 9 (845 s in the sign-off run), so under the sign-off run's load tt can
+  still pass 2400 s.
 
 ## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
 

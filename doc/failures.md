@@ -411,3 +411,13 @@ with its row in `signoff/pending`). Newest last within each block.
 - **A planted fault's own check printed its catch phrase on a clean copy too** ("injection
   strength" in both the pass and the fail line). Fix: the pass line no longer carries it; the
   fault is told by the failure line ("differs from model/params").
+- **The loop bench ran over its budget of 40 core-minutes a corner** (3288 / 2841 / 3072 s CPU
+  at tt / ss / ff in the sign-off run of 38b4fbd). Cause: besides the step, zero-step and R1
+  runs (1672 s at tt), the start code bisected the bands blind (six short runs) and ran two
+  more at the band's ends, and the threshold's coarse sweep covered 64 ps in 17 probes
+  (446 s at tt) where the flip came at the sixth. Fix: the band search starts at the
+  committed parameters' band and runs it and the next, the first settled code is theirs, and
+  the coarse sweep is six probes 2 ps apart around their threshold (six fine ones follow),
+  with the wide sweep as a printed fallback: 2270 / 1806 / 2308 s at commit 3bec352 on a
+  shared machine. Under the sign-off run's load tt may still exceed the budget: the step,
+  zero-step and R1 runs alone were 1616 s of tt's 2270.
