@@ -886,3 +886,17 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
 - Budget: `--quick` (the blocks bench's part) kicks ring_n, ring_p, bank, inj_q and vring, no
   pulse switch, copy or linearity kick: 797 s CPU at ss with two ngspice runs at once, under
   the 16 core-minutes a corner; the full mode 1330 s CPU, 739 s wall.
+- sigma_e for the loop. The detector sees the edge's samples e[k] just before each injection,
+  not the output: their transfer is (1 - z^-1)/(1 - (1 - beta) z^-1) on the sampled
+  free-running phase (model/isf.py `sampled`; white FM gives var(e) = 4 pi^2 A T /
+  (beta (2 - beta)), its test). With it sigma_e_ps is 4.80 at tt (blocks bench, `signoff sim
+  ... blocks --corner tt` on the tree of commit d25e5ff), against 3.63 from the output's
+  transfer; the blocks bench hands it to the model's `track_bw_mhz` (1.514 MHz at tt in the
+  same run). The model at ss and ff with about 1.32 times their output-transfer sigma_e reads
+  1.061 MHz at 3.85 ps (ss) and 1.881 at 5.21 ps (ff); 1.152 at 4.5 and 1.852 at 6.0
+  (`figures.track_bw`, seed 7, GAIN 121), so the slope-scaled gain holds the row over the
+  estimate's range. The detector's own noise (the StrongARM and the strobe path) is not in
+  sigma_e yet.
+- Jitter FoM, 10 log10((rj / 1 s)^2 (P / 1 mW)): -225.0 / -227.9 / -223.4 dB at tt / ss / ff,
+  with rj_ps 3.54 / 2.83 / 3.85 (the runs above) and the loop's power 2.504 / 2.031 / 3.106 mW
+  (sign-off run of 38b4fbd; the circuits are unchanged since).
