@@ -62,11 +62,16 @@ EXTRA = [
     ("blocks", "divider_release_slack_ps", None, "divider release slack"),
     ("blocks", "bbpd_offset_ps", None, "detector offset against its strobe"),
     ("blocks", "bbpd_hysteresis_ps", None, "detector hysteresis"),
+    ("blocks", "bbpd_clk_q_ps_max", None, "detector's slowest decision"),
     ("blocks", "pulsegen_pulse_width_ps", None, "injection pulse width"),
+    ("blocks", "pulsegen_pulse_centre_ps", None, "injection pulse centre after the reference"),
     ("blocks", "pulsegen_strobe_step_ps", None, "strobe trim step"),
     ("blocks", "pulsegen_strobe32_minus_centre_ps", None, "strobe at code 32 against the pulse centre"),
     ("blocks", "outbuf_dcd_pct_475", None, "output duty-cycle distortion at 4.75 GHz"),
-    ("blocks", "counter_frac_err_top", None, "counter at top speed: count error"),
+    ("blocks", "counter_count_top", None, "counter at its top-speed case: edges counted"),
+    ("blocks", "counter_count_top_expected", None, "counter at its top-speed case: edges expected"),
+    ("blocks", "counter_frac_err_top", None, "counter at its top-speed cases: worst count error"),
+    ("blocks", "counter_capture_delay_ps", None, "counter's capture delay"),
     ("blocks", "finedac_dnl_worst_lsb", None, "fine DAC's worst DNL"),
     ("blocks", "bias_settle_ns", None, "bias settling"),
     ("loop", "start_band", None, "start band at N = 16"),
@@ -101,6 +106,8 @@ class Log:
     fit_notes: list = field(default_factory=list)   # "# model: X differs from ..." lines
     problems: list = field(default_factory=list)    # what this script could not read
     rc: object = None                               # signoff sim's exit code, when known
+    rejected: dict = field(default_factory=dict)    # block -> figures of a deck the bench rejected
+    console: list = field(default_factory=list)     # signoff sim's reasons for its exit code
 
 
 def parse_log(text, where="log"):
@@ -134,6 +141,31 @@ def parse_log(text, where="log"):
 
 def missing_log(where, why):
     return Log(where, found=False, problems=[f"{where}: {why}"])
+
+
+REJECTED_RE = re.compile(r"^(\w+): FAILED: .*\bsee (\S+\.log)\b")
+RESULT_RE = re.compile(r"^RESULT\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def rejected_figures(log):
+    """The RESULT lines of each block deck that the blocks bench rejected ("# NAME: FAILED: ...
+    see PATH.log"): the deck ran to its end, but an ngspice message in its log failed it."""
+    for f in log.failures:
+        m = REJECTED_RE.match(f)
+        if not m:
+            continue
+        path = Path(m.group(2))
+        path = path if path.is_absolute() else ROOT / path
+        if path.exists():
+            log.rejected[m.group(1)] = {k: (float(v), v) for k, v in
+                                        RESULT_RE.findall(path.read_text(errors="replace"))
+                                        if NUMBER_RE.match(v) and k != "done"}
+
+
+def rel(text):
+    """A text with the machine's paths cut down to the project's own (build/..., spice/...)."""
+    text = text.replace(str(ROOT) + "/", "")
+    return re.sub(r"(?<![\w.])/[^\s;:]*?/(build|spice|benches)/", r"\1/", text)
 
 
 def find_log(spec_dir, bench, corner):
@@ -255,7 +287,9 @@ def judge(rows, base, logs):
                 continue
             if v2 is None:
                 why = "not run" if not log.found else "not printed by the 2x run"
-                out.append(Line(r, c, v1, None, f"no 2x figure ({why})", True))
+                if log.failures:
+                    why += "; the bench " + log.failures[-1].replace("FAILED: ", "failed: ", 1)
+                out.append(Line(r, c, v1, None, f"no 2x figure ({rel(why)})", True))
                 continue
             if math.isnan(v2[0]):
                 out.append(Line(r, c, v1, v2, "2x figure is nan (not measured)", True))
@@ -370,9 +404,11 @@ def run_benches(jobs, out, corners, wire=True):
     """Each bench at each corner through signoff sim, at most `jobs` ngspice runs at once,
     loops first (they are the longest). Beside each run folder: <folder>.console (signoff's
     own output) and <folder>.json (command, commit, exit code, times)."""
+    if jobs < max(WIDTH.values()):
+        raise SystemExit(f"wireload: --jobs {jobs}: the loop bench runs {WIDTH['loop']} ngspice at once")
     head, dirty = git_state()
     queue = [(b, c) for b in ("loop", "blocks") for c in corners]
-    width = {b: min(WIDTH[b], jobs) for b in WIDTH}
+    width = WIDTH
     free = [jobs]
     cv = threading.Condition()
 
@@ -384,8 +420,12 @@ def run_benches(jobs, out, corners, wire=True):
         print(f"wireload: start {meta['command']}", flush=True)
         t0 = time.time()
         with open(f"{folder}.console", "w") as con:
-            rc = subprocess.run(cmd, cwd=ROOT, env=dict(os.environ, SIB_JOBS="1"), stdout=con,
-                                stderr=subprocess.STDOUT).returncode
+            try:
+                rc = subprocess.run(cmd, cwd=ROOT, env=dict(os.environ, SIB_JOBS="1"), stdout=con,
+                                    stderr=subprocess.STDOUT).returncode
+            except OSError as exc:                  # signoff not on PATH: the run stands as failed
+                con.write(f"wireload: {exc}\n")
+                rc = 127
         meta.update(rc=rc, wall_s=round(time.time() - t0))
         Path(f"{folder}.json").write_text(json.dumps(meta, indent=1) + "\n")
         print(f"wireload: {bench} at {corner} ended with exit {rc} after {meta['wall_s']} s",
@@ -424,6 +464,12 @@ def read_runs(out, corners, wire=True):
                 log.rc = meta[(b, c)].get("rc")
             else:
                 log.problems.append(f"{where}: no run record ({mp.name}: command, commit, exit code)")
+            con = Path(f"{folder}.console")
+            if con.exists():
+                log.console = [rel(ln.strip()) for ln in con.read_text(errors="replace").splitlines()
+                               if (ln.startswith("row ") and ", missed" in ln)
+                               or (not ln.startswith("row ") and "exited with" in ln)]
+            rejected_figures(log)
             logs[(b, c)] = log
     return logs, meta
 
@@ -455,7 +501,7 @@ def extra_cell(v1, v2):
     return f"{num(v1)} → {num(v2)} ({fmt(v2[0] - v1[0])})"
 
 
-def render(lines, logs2, meta, extras, audit, base_label, base_note, corners):
+def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corners):
     failed = [ln for ln in lines if ln.fails]
     missed = [ln for ln in lines if ln.missed]
     problems = [p for lg in logs2.values() for p in lg.problems]
@@ -527,17 +573,36 @@ def render(lines, logs2, meta, extras, audit, base_label, base_note, corners):
                  + " | ".join(extra_cell(*cells[c]) if c in cells else "" for c in corners)
                  + f" | {what} |")
     L += ["", "## How each 2x run ended", ""]
+    L.append("signoff sim's exit code is 1 where the bench exited non-zero (signoff then counts "
+             "every row of that run as not measured) or where a row missed; the figures above "
+             "are the lines the bench printed.")
+    L.append("")
     for (b, c) in sorted(logs2, key=lambda k: (k[0], CORNERS.index(k[1]))):
         lg = logs2[(b, c)]
-        L.append(f"- {b} at {c}: exit {lg.rc if lg.rc is not None else 'unknown'}, "
-                 f"{len(lg.figures)} figures")
+        L.append(f"- {b} at {c}: signoff sim exit {lg.rc if lg.rc is not None else 'unknown'}, "
+                 f"{len(lg.figures)} figures printed")
         for f in lg.failures:
-            L.append(f"  - bench: `{f}`")
+            L.append(f"  - bench: `{rel(f)}`")
         if lg.fit_notes:
-            L.append(f"  - fresh fit against the committed parameters, beyond tolerance: "
+            L.append("  - fresh fit against the committed parameters, beyond tolerance: "
                      + "; ".join(lg.fit_notes))
+        for ln in lg.console:
+            L.append(f"  - signoff: {ln[:240]}")
         for p in lg.problems:
-            L.append(f"  - not read: {p}")
+            L.append(f"  - not read: {rel(p)}")
+    rej = [(c, blk, name, v) for (b, c), lg in sorted(logs2.items(), key=lambda kv: CORNERS.index(kv[0][1]))
+           for blk, figs in lg.rejected.items() for name, v in figs.items()]
+    if rej:
+        L += ["", "## Figures of block decks the bench rejected at 2x", "",
+              "These decks ran to their end but their logs held an ngspice error message, so the "
+              "blocks bench failed them and printed none of their figures; the figures below are "
+              "the decks' own RESULT lines, for reading only (1x: the base's printed BLOCK_NAME).",
+              "", "| Corner | Block | Figure | 1x | 2x | Moved |", "|---|---|---|---|---|---|"]
+        for c, blk, name, v in rej:
+            lg1 = logs1.get(("blocks", c))
+            v1 = lg1.figures.get(f"{blk}_{name}") if lg1 else None
+            L.append(f"| {c} | {blk} | {name} | {num(v1) or 'none'} | {num(v)} | "
+                     f"{fmt(v[0] - v1[0]) if v1 else ''} |")
     L += ["", "## Wire loads of the netlists", ""]
     nets = sum(v["nets"] for v in audit.values())
     L.append(f"{len(audit)} subcircuits of spice/, {nets} nets checked (every internal net, "
@@ -598,7 +663,7 @@ def main():
     lines = judge(rows, base, logs2)
     extras = extras_lines(logs2, logs1, corners)
     audit = audit_tree()
-    doc = render(lines, logs2, meta, extras, audit, label, a.base_note, corners)
+    doc = render(lines, logs2, logs1, meta, extras, audit, label, a.base_note, corners)
     if problems:
         doc += "\n## Not read in the 1x base\n\n" + "".join(f"- {p}\n" for p in problems)
     Path(a.doc).write_text(doc)

@@ -274,3 +274,16 @@ def test_every_net_of_the_design_carries_its_wire_load():
     assert {"sib_ilcm", "sib_ring", "sib_divider", "sib_pulsegen", "sib_outbuf"} <= set(audit)
     bad = {k: (v["unloaded"], v["wrong"]) for k, v in audit.items() if v["unloaded"] or v["wrong"]}
     assert bad == {}
+
+
+def test_a_row_whose_bench_failed_names_the_failure():
+    log = "start_band = 10\n# FAILED: the injection run's pulses are not on every edge from edge 2 on\n"
+    ln = judge(two_x(BLOCKS_LOG, "", log), {("hold_tt", "tt"): (1.7, "1.7")})[("hold_tt", "tt")]
+    assert ln.fails and ln.v2 is None
+    assert "the bench failed: the injection run's pulses are not on every edge" in ln.status
+
+
+def test_paths_of_the_machine_are_cut_to_the_project():
+    p = str(wireload.ROOT) + "/build/wireload/blocks_tt/spec/divider.log"
+    assert wireload.rel(f"see {p}") == "see build/wireload/blocks_tt/spec/divider.log"
+    assert wireload.rel("see /elsewhere/clone/build/x.log") == "see build/x.log"
