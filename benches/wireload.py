@@ -59,6 +59,9 @@ EXTRA = [
     ("blocks", "band_step_max_pct", None, "largest step between bands"),
     ("blocks", "dac_span_over_step", None, "DAC span over the largest band step"),
     ("blocks", "divider_win_margin_ps", None, "divider window margin"),
+    ("blocks", "divider_ref_in_win", None, "reference inside the window at every skew (1)"),
+    ("blocks", "divider_div_ratio", None, "divider's ratio at N = 16"),
+    ("blocks", "divider_fmax_ghz", None, "divider's top speed (0: the sweep's first step failed)"),
     ("blocks", "divider_release_slack_ps", None, "divider release slack"),
     ("blocks", "bbpd_offset_ps", None, "detector offset against its strobe"),
     ("blocks", "bbpd_hysteresis_ps", None, "detector hysteresis"),
@@ -258,6 +261,11 @@ class Line:
     missed: bool = False
 
 
+def code(text):
+    """Markdown inline code, fenced with two backticks where the text holds one."""
+    return f"`` {text} ``" if "`" in text else f"`{text}`"
+
+
 def num(v):
     return "" if v is None else v[1]
 
@@ -391,12 +399,12 @@ def run_folder(out, bench, corner, wire=True):
     return Path(out) / (f"{bench}_{corner}" if wire else f"x1_{bench}_{corner}")
 
 
-def git_state():
+def git_state(with_self=False):
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "model",
                             "rtl", "signoff"], cwd=ROOT, capture_output=True, text=True).stdout
-    dirty = [ln[3:] for ln in dirty.splitlines() if ln[3:] != "benches/wireload.py"]
+    dirty = [ln[3:] for ln in dirty.splitlines() if with_self or ln[3:] != "benches/wireload.py"]
     return head or "unknown", dirty
 
 
@@ -501,7 +509,7 @@ def extra_cell(v1, v2):
     return f"{num(v1)} → {num(v2)} ({fmt(v2[0] - v1[0])})"
 
 
-def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corners):
+def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corners, made_by=""):
     failed = [ln for ln in lines if ln.fails]
     missed = [ln for ln in lines if ln.missed]
     problems = [p for lg in logs2.values() for p in lg.problems]
@@ -520,7 +528,9 @@ def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corn
          + "; each bench at each corner with SIB_JOBS=1, at most three ngspice runs at once:", ""]
     for (b, c), m in sorted(meta.items(), key=lambda kv: (kv[0][0], CORNERS.index(kv[0][1]))):
         L.append(f"  - `{m.get('command', '?')}`: exit {m.get('rc', '?')}, "
-                 f"{m.get('wall_s', '?')} s wall")
+                 f"{m.get('wall_s', '?')} s wall" + (f"; {m['record']}" if m.get("record") else ""))
+    if made_by:
+        L += ["", f"- Table: {made_by}."]
     L += ["", "## Verdict", ""]
     if not failed and not problems and not unloaded:
         L.append("Every row measured at 2x and met.")
@@ -531,6 +541,8 @@ def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corn
                  + (f", {sum(len(v['unloaded']) + len(v['wrong']) for v in unloaded.values())} "
                     "net(s) without their stated wire load" if unloaded else "") + ". The script "
                  "ends with exit 1.")
+    L.append("Causes traced by hand stand in the design failures notes (section \"Doubled wire "
+             "loads\").")
     L += ["", "### Missed at 2x", ""]
     if missed:
         for ln in missed:
@@ -582,12 +594,15 @@ def render(lines, logs2, logs1, meta, extras, audit, base_label, base_note, corn
         L.append(f"- {b} at {c}: signoff sim exit {lg.rc if lg.rc is not None else 'unknown'}, "
                  f"{len(lg.figures)} figures printed")
         for f in lg.failures:
-            L.append(f"  - bench: `{rel(f)}`")
+            L.append(f"  - bench: {code(rel(f))}")
         if lg.fit_notes:
-            L.append("  - fresh fit against the committed parameters, beyond tolerance: "
-                     + "; ".join(lg.fit_notes))
+            short = [re.sub(r" differs from \S+ by ([-0-9.]+%) \(tolerance ([0-9.]+%)\)",
+                            r" \1 (\2)", n) for n in lg.fit_notes]
+            L.append("  - fresh fit against the committed parameters, beyond its tolerance: "
+                     + ", ".join(short))
         for ln in lg.console:
-            L.append(f"  - signoff: {ln[:240]}")
+            if ln.startswith("row ") or not lg.failures:
+                L.append(f"  - signoff: {ln[:240]}")
         for p in lg.problems:
             L.append(f"  - not read: {rel(p)}")
     rej = [(c, blk, name, v) for (b, c), lg in sorted(logs2.items(), key=lambda kv: CORNERS.index(kv[0][1]))
@@ -663,7 +678,13 @@ def main():
     lines = judge(rows, base, logs2)
     extras = extras_lines(logs2, logs1, corners)
     audit = audit_tree()
-    doc = render(lines, logs2, logs1, meta, extras, audit, label, a.base_note, corners)
+    head, dirty = git_state(with_self=True)
+    args = sys.argv[1:]
+    shown = ["..." if i and args[i - 1] in ("--base-label", "--base-note") else x
+             for i, x in enumerate(args)]
+    made_by = (f"written by {code(' '.join(['python3', 'benches/wireload.py'] + shown))} at commit "
+               f"{head[:7]}" + (f" with {', '.join(dirty)} modified" if dirty else ""))
+    doc = render(lines, logs2, logs1, meta, extras, audit, label, a.base_note, corners, made_by)
     if problems:
         doc += "\n## Not read in the 1x base\n\n" + "".join(f"- {p}\n" for p in problems)
     Path(a.doc).write_text(doc)
