@@ -418,3 +418,40 @@ with its row in `signoff/pending`). Newest last within each block.
 - **A planted fault's own check printed its catch phrase on a clean copy too** ("injection
   strength" in both the pass and the fail line). Fix: the pass line no longer carries it; the
   fault is told by the failure line ("differs from model/params").
+
+## Doubled wire loads
+
+Runs of `make wireload` (`python3 benches/wireload.py`: blocks and loop at wire_scale = 2 at tt,
+ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
+
+- **At ss the divider counts 17 where 16 is set.** The loop bench at ss stopped in its
+  calibration: the injection run gave one pulse, then none ("pulses are not on every edge from
+  edge 2 on"). In that run the window opens every 4.25 ns, 17 periods of the 4.0 GHz ring,
+  against 4.00 ns in the same run of the sign-off run of 38b4fbd. The divider's own deck at ss
+  gives the reference outside the window (margin -282.6 ps against 28.2 ps at 1x), ratio 0
+  at N = 16, and 17 periods for /16 at 4.5 GHz; at tt /16 at 6 GHz counts 17 and the window
+  margin falls from 59.4 to 20.9 ps, the release slack from 28.0 to 12.7 ps. No row of the
+  loop at ss (lock, hold, DJ, model agreement) is measured at 2x. Cause not yet traced; open.
+- **The divider's deck is rejected whole at 2x** (tt and ss): its top-speed sweep starts at
+  the corner's top (6 / 4.5 / 7 GHz) and stops at the first step that fails; the deck takes its
+  own branch for the missing edge, but the measure after it leaves ngspice's "Error: measure
+  d2 ... out of interval" in the log, and the bench fails any deck whose log holds an "Error"
+  line, so none of the divider's figures is printed (the window margin among them). At ff the
+  first step fails without the message: fmax_ghz = 0 against 7.5 at 1x. Not fixed (the
+  divider's deck and the bench runner are outside the wire-load change); the wire-load table
+  shows the deck's own RESULT lines as rejected figures.
+- **model_agreement misses at 2x: 77.25 % at tt, 49.45 % at ff** (5.86 and 5.13 % at 1x).
+  The comparison runs the model with the committed 1x parameters against the 2x transistor
+  loop. The pulse generator's delay grew with its loads (pulse centre 61.7 to 69.6 ps at tt),
+  so the loop's zero-pull point (70.68 ps at tt) lies 5.8 ps from the model's (64.87 ps): the
+  transistor edge settles near +0.9 ps of its own zero-pull point while the model, started
+  from the same crossing, settles near -1.8 ps of its own; the 8.5 ps between them over the
+  11.8 ps start is the 77 %. The loop itself locks in 3 cycles and holds 0.973 ps at tt, 1.467
+  ps at ff. A model fitted at wire_scale = 2 would be needed to judge the row at 2x; not done.
+- **The counter's top-speed case counts 4 at tt and 0 at ss where 10 are expected** at 2x
+  (10 at tt and ff at 1x, 9 at ss); at ff it stays exact. Not yet traced (the case lies
+  above the ring's range; see counter-top-ss).
+- **The blocks bench's model guard trips at tt and ss**: the fresh fit's band edges move 0.5-0.6 %
+  at tt and 0.5-0.7 % at ss (tolerance 0.5 %), its beta 11.9 % at ss (tolerance 10 %); at ff
+  they stay inside (worst 0.96 of the tolerance). Its transistor figures stand; its model rows
+  are the committed 1x parameters' at every corner and are not 2x figures.
