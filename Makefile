@@ -4,6 +4,7 @@
 #   make model [CORNER=ss]     fit the phase-domain model on transistors (tt, ss and ff when no
 #                              CORNER is given), write model/params/<corner>.json, compare a step
 #   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
+#   make wireload              blocks and loop at doubled wire loads, tt ss ff: doc/wireload.md
 #   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
@@ -35,6 +36,9 @@ r1: $(STAMP)
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
+wireload: $(STAMP)
+	$(PY) benches/wireload.py
+
 isf: $(STAMP)
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/isf.py
 
@@ -50,7 +54,7 @@ signoff: $(STAMP)
 test: pytest logic signoff
 
 # Targets of the specification that are not built yet; each stands in signoff/pending.
-bringup wireload datasheet:
+bringup datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:
