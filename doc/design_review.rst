@@ -58,8 +58,8 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
-     - model ``track_bw_mhz`` at tt, ss, ff, worst over σ_e 0.5-3 ps
-     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread: ``track_bw_mhz`` tt 1.40-1.50, ss 1.026-1.059, ff 1.863-1.932 MHz (``figures.track_bw``, seed 7, model as committed), inside the row's 1-2 MHz but not R5's 1.15-1.75, and the margins are inside the lock-in's spread over noise seeds (ss 0.961 at seed 3); the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: review-R5-band)
+     - model ``track_bw_mhz`` at tt, ss, ff at the same run's noise estimate of σ_e (blocks bench); studies over σ_e 0.5-6 ps in doc/design.md
+     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread; at the noise estimate's σ_e (4.80 / 3.91 / 5.11 ps) ``track_bw_mhz`` reads 1.514 / 1.068 / 1.896 MHz at tt / ss / ff (sign-off run on a clean clone of 3bdc809): the row's 1-2 MHz met, not R5's 1.15-1.75; the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: review-R5-band)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high
@@ -103,7 +103,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - loop bench measures only what the loop needs; larger steps where checked; budgets
        with the device count
      - every run prints transistors, time points and CPU; README records CI's wall time
-     - open: every run prints transistors, time points and CPU; the loop bench took 3288 / 2841 / 3072 s of CPU at tt / ss / ff with seven benches sharing 8 cores (budget 2400 s), the model's figures 160-173 s a corner; the whole CI wall time is in the README (sign-off run on a clean clone of 38b4fbd)
+     - open: every run prints transistors, time points and CPU; under the sign-off run's load (clean clone of 3bdc809) the loop bench took 3220 / 2827 / 2903 s of CPU at tt / ss / ff (budget 2400; 2270 / 1806 / 2308 alone, commit 3bec352) and the blocks bench 53.8-55.3 CPU minutes a corner with the noise estimate (budget 30); the whole CI 274 CPU minutes and 2771 s of wall (listed: review-L6-budget)
    * - S1 start-up outside the window
      - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
        pulls it in; the detector then compares against the wrong edge
@@ -168,7 +168,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open: lock and hold at 2.5 ps, DJ at 1.25 ps, band by bisection; the loop bench's CPU is over its 40 core-minute budget at every corner (see R11)
+     - open: lock and hold at 2.5 ps, DJ at 1.25 ps; the band search and the threshold's coarse sweep start from the committed parameters (commit 3bec352); the loop bench's CPU is still over its 40 core-minute budget under the sign-off run's load (see R11; listed: review-L6-budget)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high

@@ -33,8 +33,10 @@ Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the
 model with the corner's committed parameters (`model/params/<corner>.json`, fitted by `make
 model` on the circuits of commit fef813b); **RTL** = the controller in Icarus. Limits are the
 specification's. Every figure comes from one `signoff run signoff/siblingphase.toml` through
-`.ci/run` on a clean clone of commit 38b4fbd (SIGNOFF OPEN: every failing row stands in
-`signoff/pending`), unless its row names another run.
+`.ci/run` on a clean clone of commit 3bdc809 (SIGNOFF OPEN: 16 of 23 spec items passed, every
+failing row stands in `signoff/pending`), unless its row names another run. **estimate** = the
+impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
+on transistors, not a measured jitter.
 
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
@@ -43,31 +45,39 @@ specification's. Every figure comes from one `signoff run signoff/siblingphase.t
 | band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.67 | 66.42 | 62.48 | met |
 | phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.891 | 0.825 | 0.909 | met (the ring's own crossings: 0.471 / 0.387 / 0.482) |
 | lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 2 | 3 | met |
-| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 1.704 | 1.628 | 1.000 | met |
-| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.569 | 4.463 | 3.005 | met (worst edge ck4 falling at each corner) |
+| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 1.704 | 1.625 | 1.000 | met |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.569 | 4.456 | 3.005 | met (worst edge ck4 falling at each corner) |
 | power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.504 | 2.031 | 3.106 | met |
-| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.86 | 6.73 | 5.13 | met |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.87 | 6.60 | 5.13 | met |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.700 | 2.700 | 2.700 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
-| tracking_bandwidth, worst over σ_e 0.5-3 ps (MHz) | 1-2 | model | 1.645 | 1.109 | 2.149 | unmet at ff |
+| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.514 | 1.068 | 1.896 | met (GAIN 121) |
+| random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 3.542 | 2.831 | 3.848 | unmet at tt and ff |
 | logic_bench (failed cases) | 0 | RTL + model | 1 (cold start at tt, N = 18, holds 3.76 ps in lock) | | | unmet |
-| random_jitter, flow, gate-level and bring-up rows | | | | | | not built |
+| flow, gate-level and bring-up rows | | | | | | not built |
 
 Other figures of the same run: strobe code 24 / 25 / 26 of 63 and the detector's threshold
-found to 0.39 / 0.19 / 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.266 / 1.208 ps
+found to 0.22 / 0.24 / 0.20 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.273 / 1.208 ps
 (design review R10's 1 ps, unmet); first injection pulse within 1 cycle from four starting
 phases (tt); largest band step 6.72 / 6.26 / 7.16 %, DAC span 17.6 / 16.2 / 17.8 % against the
 8.7 / 8.1 / 9.3 % that 1.3 × the largest step needs; worst DAC major-carry kick 1.66 / 1.85 / 1.31 ps; the
 blocks bench's fresh fit against the committed parameters at 1.3 / 1.7 / 1.4 % of its
-tolerance (model_fit_worst_ratio).
-Cost: the loop bench 3288 / 2841 / 3072 s of CPU and 2025 / 2002 / 2099 s of wall at tt / ss /
-ff (over its 40 core-minute budget), the model's figures 160-173 s of CPU a corner in the blocks
-bench, the spec stage 2099 s with all seven benches at once on 8 cores, then the three planted
-faults; the whole `.ci/run` took 2813 s of wall
-and 267 minutes of CPU (CI wall time line and `time` of the same run). Design review R1 (`make r1`, twelve phases ×
-three residuals, outside CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of
-commit 1555c5a) and at ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd;
-listed). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
+tolerance (model_fit_worst_ratio). Noise (the same run's estimate): free-running L at 1 MHz
+−68.8 / −69.8 / −69.0 dBc/Hz, −96.8 / −98.5 / −96.2 dBc/Hz with injection; the fine DAC's diode
+and the bias's resistor, through the DAC's mirror into vring, lead (`doc/isf.md`, full run at
+ss; plot `doc/noise_by_source.png`); jitter FoM −225.0 / −227.9 / −223.4 dB.
+Cost: the loop bench 3220 / 2827 / 2903 s of CPU and 2015 / 1943 / 2090 s of wall at tt / ss /
+ff (over its 40 core-minute budget under the sign-off run's load; 2270 / 1806 / 2308 s alone on
+a shared machine), the blocks bench 53.8-55.3 CPU minutes a corner with the noise estimate's
+1716-1725 s (over its 30 and 16 core-minute budgets under the same load; 797-958 s alone), the
+spec stage 2090 s with all seven benches at once on 8 cores, then the three planted faults
+(654 s); the whole `.ci/run` took 2771 s of wall and 274 minutes of CPU (CI wall time line and
+`time` of the same run). Design review R1 (`make r1`, twelve phases × three residuals, outside
+CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
+ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every
+wire load doubled (`make wireload`, `doc/wireload.md`, 2x runs on c4e04ff) the transistor rows
+hold at tt and ff, but at ss the divider counts 17 and the loop bench stops in its calibration
+(listed). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
 in `doc/crossings.md`.
 
 ![band curves at tt, ss and ff](doc/bands.png)
@@ -90,7 +100,12 @@ commands:
 Both install the Python packages of `requirements.txt` first. `make blocks CORNER=tt` runs the
 blocks bench at one corner; `make model CORNER=ss` fits the phase-domain model on transistors
 and writes `model/params/ss.json`; `make r1` runs the divider-window check of design review R1
-(twelve phases × three count residuals, outside CI); a single block's bench runs as
+(twelve phases × three count residuals, outside CI); `make isf CORNER=ss` measures the ring's
+impulse sensitivities and noise generator by generator and writes `doc/isf.md` (its quick
+subset runs inside the blocks bench); `make wireload` runs blocks and loop with every wire
+load doubled at tt, ss and ff and writes `doc/wireload.md` (outside CI; the 1x figures come
+from `build/signoff/siblingphase/spec/values.csv` when a sign-off run left one, else it runs
+them too); a single block's bench runs as
 `python3 benches/ngrun.py ring_band --corner ss`. `.ci/run` checks the tools, installs the
 Python packages and calls `make test`.
 
@@ -100,8 +115,8 @@ Python packages and calls `make test`.
 |---|---|
 | `spice/` | one block a file: `sib_bias`, `sib_finedac`, `sib_ring`, `sib_pulsegen`, `sib_divider`, `sib_counter`, `sib_bbpd`, `sib_outbuf`, and the analog top `sib_ilcm` |
 | `rtl/` | `sib_ctrl` and its modules (`sib_seq`, `sib_bandsearch`, `sib_count`, `sib_track`, `sib_strobecal`, `sib_lockdet`, `sib_refwatch`, `sib_regs`, `sib_sync`); `sib_cosim`, its d_cosim wrapper for the transistor loop |
-| `model/` | the phase-domain model: plant, controller mirror, loop, figures, fit to transistors, committed parameters |
-| `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`) and `logic_bench.py` (`logic`), deck writers and measurements |
+| `model/` | the phase-domain model: plant, controller mirror, loop, figures, fit to transistors, committed parameters; `isf.py`, the noise estimate's arithmetic |
+| `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`) and `logic_bench.py` (`logic`), the noise measurement `isf.py`, the doubled-wire-load run `wireload.py`, deck writers and measurements |
 | `tests/` | unit tests (pytest), the RTL benches (`tests/logic`), the logic bench's cases (`tests/cases`), short circuit checks (`tests/circuits`), planted faults (`tests/faults`) |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `doc/` | design notes, registers, review table, failures, crossings, plots |
