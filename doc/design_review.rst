@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-Every finding of the three reviews: the plan's review (R1-R11), the project's second reading
-of the plan (S1-S3) and the review of the first loop (L1-L10). Each row gives the failing
+Every finding of the four reviews: the plan's review (R1-R11), the project's second reading
+of the plan (S1-S3), the review of the first loop (L1-L10) and the review of the corners
+(C1-C8, read on main at 13491a5). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its
 state. Severity: **high** loses lock or a binding row; **medium** costs margin on a row or
 hides a fault; **low** costs time or clarity. State: **met** (the test ran in full and
@@ -194,3 +195,69 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - reasons beside devices; rationale in ``doc/design.md``; one ``doc/`` folder
      - none by script; read at the next review
      - open: SPICE blocks and benches keep no header block, reasons beside devices, rationale in ``doc/design.md``; one ``doc/`` folder; the README stands alone
+   * - C1 random jitter set by the reference current, not by the ring
+     - rj_ps 3.54 / 2.83 / 3.85 ps at tt / ss / ff (limit 3 at the worst corner); at ss the
+       bias's and the DAC's devices reach vring 23 dB above the ring's own devices
+     - high
+     - a larger reference current, or a filtered mirror gate with a start-up bypass, so that
+       the vring path lies at least 10 dB under the ring's own devices (owed by the supply-noise
+       issue)
+     - blocks bench prints ``rj_ps`` at every corner; ``make isf`` at the worst corner shows the
+       split
+     - open: 3.542 / 2.831 / 3.848 ps (sign-off run on a clean clone of 3bdc809); not yet mended
+       (listed: ``siblingphase:spec:random_jitter``)
+   * - C2 the divider's decode has no slack at ss
+     - sib_divider alone at ss, N = 16, 4 GHz: the 15→16 ripple ends 0.2 ps before the window
+       flop evaluates; with 2× wires the divider counts 17
+     - high
+     - a decode that does not wait for a whole ripple (preset to 32 − N and an all-ones
+       detect, or another structure); at least a quarter period at ss with 2× wires (owed by
+       the divider issue)
+     - divider bench prints ``divider_slack_ps`` for N = 13 to 19 at every corner, 1× and 2×
+     - not built: the divider bench prints no decode slack yet (listed: ``review-C2-divider``)
+   * - C3 no injection pulse from 5 of 36 starting phases at ff
+     - ``make r1`` at ff, 210-300° at residuals 0 and +0.4 %
+     - high
+     - trace one run at ff, 240°, residual 0, with the divider's and pulse generator's nodes;
+       mend at the cause (owed by the divider issue)
+     - ``make r1`` at tt, ss and ff; the divider bench's skew sweep on a 10 ps grid
+     - open: listed as ``review-R1-full`` (5 of 36 at ff, clean clone of 38b4fbd)
+   * - C4 the DAC's major carry at the slow corner's lock code
+     - at ss the loop locks at d = 510.4, 1.6 LSB under the 511/512 carry, which kicks the
+       phase by 1.85 ps; the hold budget's worst-case sum is 3.9 ps
+     - medium
+     - segment the DAC's upper bits (thermometer) so that no code step kicks more than 0.5 ps
+       (owed by the supply-noise issue)
+     - blocks bench ``carry_kick_ps`` over every carry and segment boundary, both directions,
+       lowest and highest band, each corner; the hold budget in ``doc/design.md``
+     - open: listed as ``review-L8-carry`` (1.66 / 1.85 / 1.31 ps, clean clone of 38b4fbd)
+   * - C5 the strobe trim's error at lock sets the logic bench's miss
+     - logic bench cold start at tt, N = 18, holds 3.76 ps; 6-9 % of 140 model starts a
+       corner hold over 3 ps
+     - high
+     - more decisions per trim step near the end of the calibration, inside the 3 µs cold
+       start (owed by the supply-noise issue)
+     - logic bench; the share of model starts holding over 3 ps at each corner
+     - open: listed as ``siblingphase:spec:logic_bench`` (failures = 1)
+   * - C6 the counter's top-speed case runs faster than the ring can
+     - counter-top-ss counts 9 and 8 where 10 and 9 are due at a 105 ps clock, above the
+       ring's top at every corner
+     - low
+     - run the case at each corner's own ring top plus 10 % (owed by the divider issue)
+     - counter bench at 1× and 2×
+     - open: listed as ``counter-top-ss``
+   * - C7 the model imports the benches
+     - model/fit.py and model/check.py put benches/ on ``sys.path`` and import sib_bench
+     - low
+     - benches/ a package above the model; fit and check beside the benches; sib_bench.py
+       split by bench family (owed by the divider issue)
+     - none by script; read at the next review
+     - open: not yet moved (listed: ``review-C7-imports``)
+   * - C8 DJ is the injected cycle's edges
+     - zero-step runs at N = 16: the injected cycle carries ck4 falling 2.96 / 1.97 / 1.35 ps
+       early at ss / tt / ff; every other cycle lies within 0.9-1.0 ps pp
+     - medium
+     - an injection that moves the pair's crossing without skewing its halves, or outputs
+       that follow the pair's crossing (owed by a later issue; the row is met)
+     - loop bench prints the injected cycle's worst edge error beside ``dj_pp_ps``
+     - not built: the loop bench does not print it yet (listed: ``review-C8-dj-edge``)
