@@ -3,9 +3,11 @@
 # Each module has comb() for its always_comb/assign signals and posedge() (or negedge()) that
 # computes every flop's next value from the current ones and then commits them all, as the
 # RTL's non-blocking assignments do. Ctrl.cycle() runs one rising and one falling reference
-# edge. The watchdog (sib_refwatch, clocked by `div`) is not mirrored: the mirror's reference
-# never stops, so `lost` is 0. The status snapshot into pclk is not mirrored either: `status`
-# shows the reference domain's values directly.
+# edge. The watchdog (sib_refwatch, clocked by `div`) is not mirrored here: `lost` is an input
+# (0 unless the caller sets it; model/soc.py mirrors the watchdog), synchronised into the
+# reference domain as in sib_ctrl. The status snapshot into pclk is not mirrored either:
+# `status` shows the reference domain's values directly (model/soc.py mirrors sib_regs' pclk
+# side and passes its registers in as `pclk`).
 
 IDLE_IN = {"early": 0, "q": 1023, "f": 0, "g": 0}
 
@@ -661,11 +663,16 @@ class Ctrl:
     OUT_RESET = {"bias_en": 0, "inj_q": 0, "cnt_en": 0, "cnt_clr": 1, "ratio": 16, "band": 8,
                  "strobe": 32, "dac": 512}
 
-    def __init__(self, regs: dict | None = None):
+    def __init__(self, regs: dict | None = None, pclk: dict | None = None):
         """regs: register writes before the first reference edge after reset, {NAME: word}
         in model/regs.py's names (CTRL, RATIO, GAIN, ...), applied in order; a CTRL word
-        with start set requests the start as the RTL's register block does."""
-        self.p = dict(self.PCLK_RESET)       # sib_regs' pclk-domain registers
+        with start set requests the start as the RTL's register block does.
+        pclk: sib_regs' pclk-domain registers (PCLK_RESET's keys) kept by the caller, who
+        then also clears start_req as sib_regs does; without it the mirror keeps its own and
+        clears start_req at the reference edge that acknowledges it."""
+        self.own_pclk = pclk is None
+        self.p = dict(self.PCLK_RESET) if pclk is None else pclk  # sib_regs' pclk registers
+        self.u_lost = Sync()                 # sib_ctrl's u_lost: the watchdog's flag into refclk
         self.rst_ref_n = 0
         self.u_rst = Sync(neg=True)
         self.u_ctl = Sync(neg=True)          # {enable, autor, manual, dither, bg, slope, start_req}
@@ -731,7 +738,7 @@ class Ctrl:
             bs.comb(seq.ratio_k, cnt.busy)
             ld.comb(so["ld_run"], cnt.busy)
             cs_start = bs.cstart | ld.cstart
-            lost_r = 0
+            lost_r = self.u_lost.q
             nx, sc_load = seq.comb(r, self.p, bs, sc, ld, trk_rail, lost_r, so["trk_en"])
             start_s = self.u_ctl.q & 1
             # every flop of the rising edge, from the values before it
@@ -751,8 +758,9 @@ class Ctrl:
             sl.posedge(*sl_args)
             seq.posedge(nx)
             self.start_ack = start_s
-            if self.start_ack and self.p["start_req"]:
+            if self.own_pclk and self.start_ack and self.p["start_req"]:
                 self.p["start_req"] = 0  # the request handshake has completed
+            self.u_lost.q, self.u_lost.s1 = self.u_lost.s1, self.lost
             if seq.lol_cnt != self.lol_seen:
                 self.lol_sticky = 1
             self.lol_seen = seq.lol_cnt
