@@ -6,6 +6,8 @@
 #   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
 #   make wireload              blocks and loop at doubled wire loads, tt ss ff: doc/wireload.md
 #   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
+#   make bringup               build the C bring-up driver (build/sib_bringup) and run it on the
+#                              model at N = 16, then 18 (logs in build/bringup/)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -53,8 +55,18 @@ signoff: $(STAMP)
 
 test: pytest logic signoff
 
+# The bring-up driver: C99, warnings on, no machine-specific code generation
+BRINGUP_CFLAGS := -std=c99 -O2 -Wall -Wextra -pedantic
+build/sib_bringup: driver/sib_bringup.c driver/sib_shim.c driver/sib_shim.h
+	@mkdir -p build
+	cc $(BRINGUP_CFLAGS) -o $@ driver/sib_bringup.c driver/sib_shim.c
+
+bringup: build/sib_bringup $(STAMP)
+	./build/sib_bringup --ratio 16
+	./build/sib_bringup --ratio 18
+
 # Targets of the specification that are not built yet; each stands in signoff/pending.
-bringup datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:
