@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TOP = "sib_ctrl"
 TX = re.compile(r"(\d+) ([RW]) 0x([0-9a-f]{2}) 0x([0-9a-f]{4})")
-HEADER = re.compile(r"# sib_bringup( [^;]*)?; model: sib-model((?: [a-z0-9_]+=[^ ]+)+)")
+HEADER = re.compile(r"# (\S+(?: [^;]*)?); model: sib-model((?: [a-z0-9_]+=[^ ]+)+)")
 KEYS = ("corner", "params_sha", "params_commit", "seed", "phase0_ps", "band_scale",
         "ref_stop_ps", "t_ps")
 T_PCLK = 10000
@@ -45,12 +45,12 @@ def parse_log(text, name="log"):
         raise LogError(f"{name}: empty")
     m = HEADER.fullmatch(lines[0])
     if not m:
-        raise LogError(f"{name}:1: not a sib_bringup header: {lines[0]!r}")
+        raise LogError(f"{name}:1: not a log header: {lines[0]!r}")
     head = dict(kv.split("=", 1) for kv in m.group(2).split())
     missing = [k for k in KEYS if k not in head]
     if missing:
         raise LogError(f"{name}:1: the header lacks {', '.join(missing)}")
-    head["command"] = "sib_bringup" + (m.group(1) or "")
+    head["command"] = m.group(1)
     txs = []
     t_last = None
     for i, ln in enumerate(lines[1:], start=2):

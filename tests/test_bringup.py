@@ -164,6 +164,7 @@ GOOD = ("# sib_bringup --ratio 16; model: sib-model corner=tt params_sha=abc par
     GOOD[:-1],                                          # cut short
     GOOD.replace(" seed=1", ""),                        # a header field missing
     "61300 R 0x00 0x51b1\n",                            # no header
+    GOOD.replace("; model: sib-model", " model: sib-model"),
 ])
 def test_garbled_log_is_refused(bad):
     r = load_replay()
@@ -200,3 +201,50 @@ def test_replay_counts_a_changed_read_and_fails_a_garbled_line(driver, tmp_path)
     p = replay(garbled)
     assert p.returncode != 0
     assert "garbled line" in p.stdout and "read_mismatches = nan" in p.stdout.splitlines()
+
+
+def test_bus_model_against_the_rtl_at_random_times(tmp_path):
+    """Random transfers at random pclk phases, with restarts, ratio changes, sticky clears and
+    unmapped addresses: every read of the bus model replayed on the RTL."""
+    import random
+    from model import serve
+    rng = random.Random(5)
+    m = soc.Soc()
+    sha, commit = soc.params_id("tt")
+    lines = ["# tests/test_bringup.py random transfers, seed 5; model: "
+             + serve.hello(m, sha, commit)]
+    addrs = [a for a, _ in regs.REGS.values()] + [0x3C, 0xFF]
+
+    def tx(write, a, d=0):
+        t, v = m.transfer(write, a, d)
+        lines.append(f"{t} {'W' if write else 'R'} 0x{a:02x} 0x{v:04x}")
+
+    tx(True, regs.addr("RATIO"), 15)
+    tx(True, regs.addr("CTRL"), 0x77)
+    for _ in range(400):
+        m.idle(rng.choice([0, 1, 3, 7, 20, 50, 100]))
+        r = rng.random()
+        if r < 0.05:
+            tx(True, regs.addr("STATUS"), rng.choice([0x08, 0x10, 0x18]))
+        elif r < 0.07:
+            tx(True, regs.addr("CTRL"), 0x77)
+        elif r < 0.08:
+            tx(True, regs.addr("RATIO"), rng.choice([13, 16, 19]))
+        else:
+            tx(False, rng.choice(addrs))
+    log = tmp_path / "random.log"
+    log.write_text("\n".join(lines) + "\n")
+    p = replay(log)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "read_mismatches = 0" in p.stdout.splitlines(), p.stdout
+
+
+def test_replay_refuses_other_models():
+    r = load_replay()
+    sha, _ = soc.params_id("tt")
+    head, _ = r.parse_log(GOOD.replace("params_sha=abc", f"params_sha={sha}"))
+    assert r.check_model(head, "log")["seed"] == 1
+    for k, v in (("params_sha", "abc"), ("band_scale", "0.5"), ("ref_stop_ps", "4000000"),
+                 ("corner", "ss"), ("t_ps", "46300")):
+        with pytest.raises(r.LogError):
+            r.check_model(dict(head, **{k: v}), "log")
