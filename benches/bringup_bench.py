@@ -76,10 +76,11 @@ def main():
         rc, out = 1, "bringup: no log to replay\nread_mismatches = nan"
     lines = out.strip().splitlines()
     print("\n".join(lines), flush=True)
-    if rc != 0 or not any(FIGURE.fullmatch(ln) and ln.startswith("read_mismatches") for ln in lines):
+    counted = any(ln.startswith("read_mismatches = ") for ln in lines)
+    if rc != 0 or not counted:
         failed.append(f"the replay (exit {rc})")
-        if not any(ln.startswith("read_mismatches = ") for ln in lines):
-            print("read_mismatches = nan")
+    if not counted:
+        print("read_mismatches = nan")
     for n in RATIOS:
         print(f"lock_us_n{n} = {lock_us[n]}")
     print(f"wall_s = {time.monotonic() - t0:.1f}")

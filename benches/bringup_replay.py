@@ -94,7 +94,7 @@ def sys_path_model():
     try:
         import model  # noqa: F401
     except ImportError as exc:
-        raise LogError("model/ is not importable: run with PYTHONPATH=.:tests/cases:benches") from exc
+        raise LogError("model/ is not importable: set PYTHONPATH (see the usage)") from exc
 
 
 def replay(log, work, runner, build):

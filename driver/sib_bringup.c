@@ -1,4 +1,4 @@
-/* Bring-up driver of siblingphase: enable, ratio, start, poll for lock, report band, DAC and lock time. */
+/* Bring-up driver of siblingphase: enable, ratio, start, poll for lock, report the result. */
 #include <inttypes.h>
 #include <stdio.h>
 #include <stdlib.h>

@@ -31,10 +31,6 @@ RESET_CYCLES = 4        # rising edges with both resets low
 SEED = 1                # the plant's noise
 PHASE0_PS = 800         # the ring's starting phase against the first reference edge
 
-SW = 83                 # sib_regs' snapshot bits
-SNAP_FIELDS = (("locked", 1), ("cal_done", 1), ("cal_fail", 1), ("rail", 1), ("state", 4),
-               ("lol_cnt", 2), ("band", 4), ("trim", 6), ("dac", 10), ("count", 13),
-               ("locktime", 16), ("kdac", 13), ("slope", 11))
 SNAP_RST = {"locked": 0, "cal_done": 0, "cal_fail": 0, "rail": 0, "state": 0, "lol_cnt": 0,
             "band": 8, "trim": 32, "dac": 512, "count": 0, "locktime": 0, "kdac": 0,
             "slope": 256}
