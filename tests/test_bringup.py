@@ -248,3 +248,15 @@ def test_replay_refuses_other_models():
                  ("corner", "ss"), ("t_ps", "46300")):
         with pytest.raises(r.LogError):
             r.check_model(dict(head, **{k: v}), "log")
+
+
+def test_driver_addresses_match_the_register_table():
+    import re
+    src = (ROOT / "driver" / "sib_bringup.c").read_text()
+    defs = {m.group(1): int(m.group(2), 16)
+            for m in re.finditer(r"#define A_([A-Z]+)\s+0x([0-9a-f]+)", src)}
+    dump = {m.group(2): int(m.group(1), 16)
+            for m in re.finditer(r'\{0x([0-9a-f]{2}), "([A-Z]+)"\}', src)}
+    assert defs and all(regs.addr(n) == a for n, a in defs.items())
+    assert dump == {n: regs.addr(n) for n in regs.REGS}
+    assert int(re.search(r"#define SIB_ID\s+0x([0-9a-f]+)", src).group(1), 16) == regs.reset("ID")
