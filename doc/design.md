@@ -900,3 +900,28 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
 - Jitter FoM, 10 log10((rj / 1 s)^2 (P / 1 mW)): -225.0 / -227.9 / -223.4 dB at tt / ss / ff,
   with rj_ps 3.54 / 2.83 / 3.85 (the runs above) and the loop's power 2.504 / 2.031 / 3.106 mW
   (sign-off run of 38b4fbd; the circuits are unchanged since).
+
+## Bring-up (`driver/`, `model/soc.py`, `benches/bringup_bench.py`)
+
+`build/sib_bringup --ratio N` (N = 13 to 19; anything else, or a missing value, is a usage
+error, exit 2) reads ID, writes CTRL.enable and RATIO, reads RATIO back, writes CTRL.start, then
+polls STATUS every 100 ns for at most 500 polls. It stops with an error on ref_lost (exit 5),
+cal_fail (3) or the poll limit (4). After lock it reads BAND, DACNOW (the code in use; DAC holds
+only the manual code), LOCKTIME and STROBE, checks after 2 µs that lock holds (6 if not), and
+reads every register once, so that the replay covers every address.
+
+The driver reaches the model through a register shim (`driver/sib_shim.c`) that logs every
+transfer with the time of the pclk edge that commits it: `time_ps R|W 0xAA 0xDDDD`, after a
+header naming the command, the corner, a hash of the parameters' file, the seed and the model's
+options. The model side is `python3 -m model.serve`, a line server around `model/soc.py`: the
+reference domain is `model/ctrl.py`'s mirror; sib_regs' pclk side (every register, the start
+handshake, the status snapshot's request/acknowledge, the sticky flags, `lk_hold`) and the
+watchdog are mirrored bit for bit; the plant (tt's committed parameters, seed 1) is stepped on
+the logic bench's schedule, reset cycles included, so that its random draws line up with the
+harness's. A log therefore replays on `sib_ctrl` in Icarus with the same plant and seed, each
+transfer placed to complete at its logged time, and every read must read back identically
+(`bringup.read_mismatches`). The replay refuses a log with a garbled line, a transfer that is not
+on a rising pclk edge or comes too soon after the last, a log made on other parameters, and a
+log made with one of the server's test options (`--band-scale`, a ring that no band can tune to
+the ratio, and `--ref-stop-ns`, a reference that stops for good), which exist for the driver's
+error tests in `tests/test_bringup.py`.

@@ -33,7 +33,7 @@ domain has taken the request); w1c sticky, write 1 to clear (an event in the sam
 | 0x1C | STROBE | 5:0 | strobe | 16 | rw | manual strobe code; the automatic calibration's first code |
 | | | 13:8 | trim_now | 32 | ro | strobe trim in use (without dither) |
 | 0x20 | COUNT | 12:0 | count | 0 | ro | last counter window: ring periods in eighths (16-cycle windows: target 128·N; 64-cycle: 512·N mod 8192) |
-| 0x24 | LOCKTIME | 15:0 | locktime | 0 | ro | reference cycles from the start to lock (saturates) |
+| 0x24 | LOCKTIME | 15:0 | locktime | 0 | ro | reference cycles from the start to lock (saturates); it also counts from the reset's release before any start (the first read after power-on in the bring-up log reads 0x38) |
 | 0x28 | GAINPRE | 13:0 | gainpre | 256 | rw | first gear's step (the second is a quarter of it); clamped as GAIN |
 | 0x2C | TIMING | 7:0 | gear | 32 | rw | integrator steps in the coarse gear before calibration and again at the start of the lock check (manual: before GAIN) |
 | | | 11:8 | sync | 8 | rw | manual: rising edges with sync high before injection; automatic: injected edges with the window held open (0 acts as 1) |
@@ -71,3 +71,6 @@ through its own synchroniser, so `locked` and `ref_lost` answer with the referen
 After a lost reference, `locked` reads 0 until a snapshot with `locked` 0 has arrived after
 the watchdog released: the snapshot frozen at the stop, and those taken on the reference's
 first edges back (before the sequencer has seen the loss), still hold the old `locked`.
+
+The C bring-up driver (`driver/sib_bringup.c`) keeps its own copy of the addresses; a test
+(`tests/test_bringup.py`) checks them against `model/regs.py`.
