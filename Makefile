@@ -6,6 +6,7 @@
 #   make r1 CORNER=tt          design review R1: 12 start phases x 3 count residuals (outside CI)
 #   make wireload              blocks and loop at doubled wire loads, tt ss ff: doc/wireload.md
 #   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
+#   make datasheet             doc/datasheet.md from the record of a sign-off run (doc/records/signoff)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -53,8 +54,11 @@ signoff: $(STAMP)
 
 test: pytest logic signoff
 
+datasheet:
+	$(PY) benches/datasheet.py
+
 # Targets of the specification that are not built yet; each stands in signoff/pending.
-bringup datasheet:
+bringup:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:
