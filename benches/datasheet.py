@@ -61,6 +61,7 @@ SOURCES = [
 
 # Figures that are no row: (bench, name, what, unit, source)
 EXTRA = [
+    ("loop", "dj_pp_ps", "deterministic jitter, eight outputs, pp (the row judges ss)", "ps", "schematic"),
     ("loop", "strobe_code", "strobe code at lock (0..63)", "", "schematic"),
     ("loop", "beta", "injection strength in the loop", "", "schematic"),
     ("loop", "zero_pull_ps", "zero-pull point after the reference", "ps", "schematic"),
@@ -107,8 +108,8 @@ PLOTS = [
      "python3 benches/plot_lock.py RUN/loop_result/loop_main.npz doc/lock_tt.png \"tt, N = 16, commit 13491a5\"",
      "signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic)"),
     ("doc/noise_by_source.png", "phase noise by generator, free-running and with injection, ss",
-     "SIGNOFF_CORNER=ss python3 benches/isf.py (make isf CORNER=ss)",
-     "the full noise run at ss on commit 8bcc48a (estimate)"),
+     "SIGNOFF_CORNER=ss python3 benches/isf.py",
+     "make isf CORNER=ss, the full noise run at ss on commit 8bcc48a (estimate; doc/isf.md)"),
     ("doc/wireload_margins.png", "margins at 1x and with every wire load doubled",
      "python3 benches/plot_wireload.py doc/wireload.md doc/wireload_margins.png",
      "the runs that doc/wireload.md names (schematic)"),
@@ -219,7 +220,11 @@ def spec_section(rec, corners, rows, pend):
                 states.append(None)
                 continue
             v, txt, _, where = min(vs, key=lambda x: margin(s, x[0]) if x[0] == x[0] else -1e99)
-            m = margin(s, v) if v == v else float("nan")
+            if v != v:
+                cells.append(f"{txt} (not measured)")
+                states.append(None)
+                continue
+            m = margin(s, v)
             more = f", worst of {len(vs)}" if len(vs) > 1 else ""
             cells.append(f"{txt} ({m:+.4g}{more})")
             states.append(m >= 0)
@@ -232,7 +237,7 @@ def spec_section(rec, corners, rows, pend):
             miss = [c for c, x in zip([c for c in corners if c in s["corners"]], states) if x is False]
             gone = [c for c, x in zip([c for c in corners if c in s["corners"]], states) if x is None]
             state = ("missed at " + ", ".join(miss) if miss else "met") + (
-                "; not in the record at " + ", ".join(gone) if gone else "")
+                "; no figure at " + ", ".join(gone) if gone else "")
         if s.get("stretch"):
             state += " (stretch: gates nothing)"
         if key in keys:
@@ -454,19 +459,23 @@ def build(rec, record_dir):
          *per_corner(rec, corners, POWER, ["block", "unit", "how"]), "",
          "### Controller (logic flow)", "",
          *per_corner(rec, corners, FLOW, ["figure", "unit"]), "",
-         "## Doubled wire loads", "", *wireload_section(), "",
-         "![margins with doubled wire loads](wireload_margins.png)", "",
-         "## Noise by source", "", *noise_section(rec, corners), "",
-         "![phase noise by source](noise_by_source.png)", "",
-         "## Plots", "",
-         *table(["plot", "shows", "generator", "run"], [[f"`{f}`", w, f"`{g}`", r] for f, w, g, r in PLOTS]), "",
-         "![tuning curves at tt, ss and ff](bands.png)", "",
-         "![lock transient at tt](lock_tt.png)", "",
+         "## Doubled wire loads", "", *wireload_section(), "", *plot("doc/wireload_margins.png"),
+         "## Noise by source", "", *noise_section(rec, corners), "", *plot("doc/noise_by_source.png"),
+         "## Tuning curves and lock transient", "", *plot("doc/bands.png"), *plot("doc/lock_tt.png"),
          "## Pending", "",
          "What is not met or not built yet (signoff/pending as committed with this file):", ""]
     for sec in dict.fromkeys(s for s, _, _ in pend):
         o += [f"**{sec}**", "", *table(["key", "reason"], [[f"`{k}`", w] for s, k, w in pend if s == sec]), ""]
     return "\n".join(o).rstrip("\n") + "\n"
+
+
+def plot(path):
+    """A committed plot with its generator and its run beside it."""
+    for f, what, gen, run in PLOTS:
+        if f == path:
+            return [f"![{what}]({Path(f).name})", "",
+                    f"*{f}: {what}. Generator: `{gen}`; run: {run}.*", ""]
+    raise SourceError(f"{path}: not among the plots of benches/datasheet.py")
 
 
 def logic_cases(rec):
