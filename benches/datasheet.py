@@ -422,8 +422,8 @@ def build(rec, record_dir):
          f"# {NAME} datasheet", "",
          "Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the "
          "ASAP7 predictive FinFET models. Pre-layout product IP.", "",
-         f"**Run.** Every figure of the tables below comes from the record `{record_dir}` of one run, "
-         "unless its section names another: " + run_line(rec), "",
+         f"**Run.** Every figure of the tables below comes from the record `{record_dir}`, unless its "
+         "section names another run. The record: " + run_line(rec), "",
          "## Features", "",
          "As specified (the specification's limits, `signoff/siblingphase.limits.toml`); the measured "
          "figures are in the tables below.", "",

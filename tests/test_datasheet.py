@@ -75,6 +75,7 @@ def test_record_and_datasheet(tmp_path):
     assert p.returncode == 0, p.stderr
     text = out.read_text()
     assert "SIGNOFF OPEN: 2 of 3 spec items passed; CI wall time 2771 s" in text
+    assert "The record: `signoff run signoff/siblingphase.toml` on commit abc1234" in text
     assert "commit abc1234" in text
     # each corner with its margin, the worst of a row judged at one corner only
     assert "| 2.5166 (+0.7334) | 2.523 (+0.727) | 2.4295 (+0.8205) | met |" in text
