@@ -246,7 +246,7 @@ def spec_section(rec, corners, rows, pend):
                      SOURCE[s["figure"]], *cells, state])
     out += table(["row", "limit", "unit", "source", *corners, "state"], body)
     out += ["", "Sources: " + "; ".join(f"**{a}** = {b}" for a, b in SOURCES) + "."]
-    out += ["", "### Signoff's table of the same run", "",
+    out += ["", "### Signoff's table of the recorded run", "",
             "As signoff printed it (spec/table.md; the worst over corners).", "",
             dsrecord.TABLE_HEAD, "|---|---|---|---|---|---|---|---|"]
     out += rec.table

@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `signoff sim signoff/siblingphase.toml logic; signoff sim signoff/siblingphase.toml loop --corner tt` on commit 13491a5, 2026-12-23 02:33 UTC: no verdict (signoff sim is not a sign-off). Benches in the record: logic (tt), loop (tt_ratio_16). Interim record of the datasheet's own signoff sim runs, not of a sign-off: signoff sim judges every row of a bench at the corner it runs (lock_ss, hold_ss and det_jitter at tt here), and the datasheet shows a row only at its own corners. To be replaced by the record of the final CI run.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `signoff sim signoff/siblingphase.toml logic; signoff sim signoff/siblingphase.toml blocks --corner tt; signoff sim signoff/siblingphase.toml loop --corner tt` on commit 13491a5, 2026-12-23 02:54 UTC: no verdict (signoff sim is not a sign-off). Benches in the record: blocks (tt), logic (tt), loop (tt_ratio_16). Interim record of the datasheet's own signoff sim runs (circuits, benches, model and RTL of 13491a5), not of a sign-off: signoff sim judges every row of a bench at the corner it runs (lock_ss, hold_ss and det_jitter at tt here), and the datasheet shows a row only at its own corners; ss and ff were not run. To be replaced by the record of the final CI run.
 
 ## Features
 
@@ -140,16 +140,16 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 
 | row | limit | unit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | not in the record | not in the record | not in the record | no figure in the record |
-| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | not in the record | not in the record | not in the record | no figure in the record |
-| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | not in the record | not in the record | not in the record | no figure in the record |
-| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | not in the record | not in the record | not in the record | no figure in the record |
-| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | not in the record | not in the record | not in the record | no figure in the record; pending: unmet |
-| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | not in the record | not in the record | not in the record | no figure in the record (stretch: gates nothing) |
-| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | not in the record | not in the record | not in the record | no figure in the record |
-| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | not in the record | not in the record | not in the record | no figure in the record |
-| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | not in the record | not in the record | not in the record | no figure in the record |
-| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | not in the record | not in the record | not in the record | no figure in the record (stretch: gates nothing) |
+| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5166 (+0.7334) | not in the record | not in the record | met; no figure at ss, ff |
+| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.0598 (+1.31) | not in the record | not in the record | met; no figure at ss, ff |
+| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.67 (+54.67) | not in the record | not in the record | met; no figure at ss, ff |
+| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.891 (+1.109) | not in the record | not in the record | met; no figure at ss, ff |
+| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 3.542 (-0.542) | not in the record | not in the record | missed at tt; no figure at ss, ff; pending: unmet |
+| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 3.542 (-1.342) | not in the record | not in the record | missed at tt; no figure at ss, ff (stretch: gates nothing) |
+| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.514 (+0.486) | not in the record | not in the record | met; no figure at ss, ff |
+| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.7 (+0.3) | not in the record | not in the record | met; no figure at ss, ff |
+| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | not in the record | not in the record | met; no figure at ss, ff |
+| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | not in the record | not in the record | missed at tt; no figure at ss, ff (stretch: gates nothing) |
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
 | lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | not in the record |  | no figure in the record |
 | lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | not in the record | no figure in the record |
@@ -168,13 +168,23 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 
 Sources: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG), the blocks or loop bench; **model** = the phase-domain model (model/) with the corner's committed parameters (model/params/<corner>.json), run by the blocks bench; **estimate** = the impulse-sensitivity noise estimate (benches/isf.py --quick inside the blocks bench): simulated sensitivities and device noise on transistors, shaped by the model; **model vs schematic** = the transistor loop against the model on the same phase step; **RTL + model** = the controller's SystemVerilog in Icarus around the model; **gate level** = the routed netlist with the kit's cell models; **flow** = the logic flow's own reports (synthesis, place and route).
 
-### Signoff's table of the same run
+### Signoff's table of the recorded run
 
 As signoff printed it (spec/table.md; the worst over corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
+| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5166 | GHz | tt | 2.5166 | 2.5166 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 6.0598 | GHz | tt | 6.0598 | 6.0598 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 64.67 | % | tt | 64.67 | 64.67 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.891 | ps | tt | 0.891 | 0.891 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.542 | ps | tt | 3.542 | 3.542 | missed on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 3.542 | ps | tt | 3.542 | 3.542 | missed on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.514 | MHz | tt | 1.514 | 1.514 | met on the schematic |
+| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.7 | us | tt | 2.7 | 2.7 | met on the schematic |
+| Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
+| Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
@@ -196,14 +206,14 @@ As signoff printed it (spec/table.md; the worst over corners).
 | detector threshold found to | ps | schematic | 0.22 | not in the record | not in the record | loop.threshold_resolution_ps |
 | zero-step hold error (design review R10: 1 ps) | ps | schematic | 1.222 | not in the record | not in the record | loop.zero_step_err_ps |
 | cycles to the first pulse, four phases | cycles | schematic | 1 | not in the record | not in the record | loop.first_pulse_cycles_worst |
-| the ring's own phase spacing error, worst seed | ps | schematic | not in the record | not in the record | not in the record | blocks.spacing_ring_err_ps |
-| largest step between bands | % | schematic | not in the record | not in the record | not in the record | blocks.band_step_max_pct |
-| least fine-DAC span | % | schematic | not in the record | not in the record | not in the record | blocks.dac_span_min_pct |
-| phase kick of the DAC's major carry | ps | schematic | not in the record | not in the record | not in the record | blocks.carry_kick_ps |
-| output duty-cycle distortion at 4.75 GHz | % | schematic | not in the record | not in the record | not in the record | blocks.outbuf_dcd_pct_475 |
-| fine DAC's worst DNL | LSB | schematic | not in the record | not in the record | not in the record | blocks.finedac_dnl_worst_lsb |
-| bias settling | ns | schematic | not in the record | not in the record | not in the record | blocks.bias_settle_ns |
-| fresh fit against the committed parameters (1 = tolerance) |  | schematic | not in the record | not in the record | not in the record | blocks.model_fit_worst_ratio |
+| the ring's own phase spacing error, worst seed | ps | schematic | 0.471 | not in the record | not in the record | blocks.spacing_ring_err_ps |
+| largest step between bands | % | schematic | 6.72 | not in the record | not in the record | blocks.band_step_max_pct |
+| least fine-DAC span | % | schematic | 17.60 | not in the record | not in the record | blocks.dac_span_min_pct |
+| phase kick of the DAC's major carry | ps | schematic | 1.661 | not in the record | not in the record | blocks.carry_kick_ps |
+| output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | not in the record | not in the record | blocks.outbuf_dcd_pct_475 |
+| fine DAC's worst DNL | LSB | schematic | 0.255874 | not in the record | not in the record | blocks.finedac_dnl_worst_lsb |
+| bias settling | ns | schematic | 54.1114 | not in the record | not in the record | blocks.bias_settle_ns |
+| fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | not in the record | not in the record | blocks.model_fit_worst_ratio |
 | CPU of the loop bench | s | run | 1998 | not in the record | not in the record | loop.loop_cpu_s |
 | wall time of the loop bench | s | run | 1219 | not in the record | not in the record | loop.loop_wall_s |
 
@@ -232,14 +242,14 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 
 | block | unit | how | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | not in the record | not in the record | not in the record | blocks.ring_band_power_core_mw |
-| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | not in the record | not in the record | not in the record | blocks.ring_band_power_loads_mw |
-| one output buffer, 8 fF | µW | its deck, 4 GHz | not in the record | not in the record | not in the record | blocks.outbuf_power_uw |
-| pulse generator | µW | its deck, two pulsing cycles | not in the record | not in the record | not in the record | blocks.pulsegen_power_uw |
-| divider | µW | its deck, one reference period with one window | not in the record | not in the record | not in the record | blocks.divider_power_uw |
-| counter, counting | µW | its deck | not in the record | not in the record | not in the record | blocks.counter_power_uw_count |
-| counter, idle | µW | its deck | not in the record | not in the record | not in the record | blocks.counter_power_uw_idle |
-| bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | not in the record | not in the record | not in the record | blocks.bbpd_power_uw |
+| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.40409 | not in the record | not in the record | blocks.ring_band_power_core_mw |
+| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.254263 | not in the record | not in the record | blocks.ring_band_power_loads_mw |
+| one output buffer, 8 fF | µW | its deck, 4 GHz | 37.7079 | not in the record | not in the record | blocks.outbuf_power_uw |
+| pulse generator | µW | its deck, two pulsing cycles | 2.69695 | not in the record | not in the record | blocks.pulsegen_power_uw |
+| divider | µW | its deck, one reference period with one window | 10.428 | not in the record | not in the record | blocks.divider_power_uw |
+| counter, counting | µW | its deck | 8.70171 | not in the record | not in the record | blocks.counter_power_uw_count |
+| counter, idle | µW | its deck | 0.832093 | not in the record | not in the record | blocks.counter_power_uw_idle |
+| bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | not in the record | not in the record | blocks.bbpd_power_uw |
 | the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.504 | not in the record | not in the record | loop.power_mw |
 | the controller sib_ctrl | mW | the flow's power report | not in the record |  |  | flow.power_mw |
 
@@ -336,11 +346,11 @@ At each corner, from the record's blocks bench (its quick estimate beside the bl
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| random jitter, 1-125 MHz at 4 GHz, with injection | ps | not in the record | not in the record | not in the record | blocks.rj_ps |
-| sigma_e, the detector's input noise | ps | not in the record | not in the record | not in the record | blocks.sigma_e_ps |
-| random jitter, free-running | ps | not in the record | not in the record | not in the record | blocks.rj_free_ps |
-| L at 1 MHz, free-running | dBc/Hz | not in the record | not in the record | not in the record | blocks.L_free_1mhz_dbc |
-| L at 1 MHz, with injection | dBc/Hz | not in the record | not in the record | not in the record | blocks.L_shaped_1mhz_dbc |
+| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 3.5420 | not in the record | not in the record | blocks.rj_ps |
+| sigma_e, the detector's input noise | ps | 4.8020 | not in the record | not in the record | blocks.sigma_e_ps |
+| random jitter, free-running | ps | 19.2476 | not in the record | not in the record | blocks.rj_free_ps |
+| L at 1 MHz, free-running | dBc/Hz | -68.80 | not in the record | not in the record | blocks.L_free_1mhz_dbc |
+| L at 1 MHz, with injection | dBc/Hz | -96.83 | not in the record | not in the record | blocks.L_shaped_1mhz_dbc |
 
 ![phase noise by generator, free-running and with injection, ss](noise_by_source.png)
 
