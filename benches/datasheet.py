@@ -103,7 +103,8 @@ FLOW = [("flow", "area_um2", "area", "µm²"), ("flow", "cells", "standard cells
 PLOTS = [
     ("doc/bands.png", "tuning curves: every band at the fine DAC's two ends, tt, ss and ff",
      "python3 benches/plot_bands.py doc/bands.png \"commit be5a310\" tt:LOG ss:LOG ff:LOG",
-     "blocks bench logs at tt, ss and ff, commit be5a310 (schematic)"),
+     "blocks bench logs at tt, ss and ff, commit be5a310 (schematic; sib_ring, sib_outbuf and "
+     "the band bench have changed since: the range rows above are the record's figures)"),
     ("doc/lock_tt.png", "lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16",
      "python3 benches/plot_lock.py RUN/loop_result/loop_main.npz doc/lock_tt.png \"tt, N = 16, commit 13491a5\"",
      "signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic)"),

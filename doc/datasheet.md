@@ -360,7 +360,7 @@ At each corner, from the record's blocks bench (its quick estimate beside the bl
 
 ![tuning curves: every band at the fine DAC's two ends, tt, ss and ff](bands.png)
 
-*doc/bands.png: tuning curves: every band at the fine DAC's two ends, tt, ss and ff. Generator: `python3 benches/plot_bands.py doc/bands.png "commit be5a310" tt:LOG ss:LOG ff:LOG`; run: blocks bench logs at tt, ss and ff, commit be5a310 (schematic).*
+*doc/bands.png: tuning curves: every band at the fine DAC's two ends, tt, ss and ff. Generator: `python3 benches/plot_bands.py doc/bands.png "commit be5a310" tt:LOG ss:LOG ff:LOG`; run: blocks bench logs at tt, ss and ff, commit be5a310 (schematic; sib_ring, sib_outbuf and the band bench have changed since: the range rows above are the record's figures).*
 
 ![lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16](lock_tt.png)
 
