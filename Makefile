@@ -8,6 +8,7 @@
 #   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
 #   make bringup               build the C bring-up driver (build/sib_bringup) and run it on the
 #                              model at N = 16, then 18 (logs in build/bringup/)
+#   make datasheet             doc/datasheet.md from the record of a sign-off run (doc/records/signoff)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
 CORNER ?= tt
@@ -65,9 +66,8 @@ bringup: build/sib_bringup $(STAMP)
 	./build/sib_bringup --ratio 16
 	./build/sib_bringup --ratio 18
 
-# Targets of the specification that are not built yet; each stands in signoff/pending.
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 2
+	$(PY) benches/datasheet.py
 
 clean:
 	rm -rf build
