@@ -925,3 +925,15 @@ on a rising pclk edge or comes too soon after the last, a log made on other para
 log made with one of the server's test options (`--band-scale`, a ring that no band can tune to
 the ratio, and `--ref-stop-ns`, a reference that stops for good), which exist for the driver's
 error tests in `tests/test_bringup.py`.
+
+## Datasheet (`benches/datasheet.py`, `make datasheet`)
+
+The datasheet is generated from a record, not from `build/`: a clean clone has no sign-off run.
+The record (`doc/records/signoff`, written by `python3 benches/datasheet.py --record
+build/signoff/siblingphase --commit SHA --command ... --console CI_LOG`) keeps signoff's table and
+values and every figure of the benches' command logs, so the rows and the figures that are not rows
+(power by block, strobe code, noise at each corner, the flow's area) are there from a clean clone.
+Each row's source (schematic, model, estimate, model vs schematic, RTL + model, gate level, flow)
+is fixed by its figure in `benches/datasheet.py`, and an unknown figure stops the generator.
+Power by block comes from each block's own deck in the blocks bench; the loop bench prints only
+the analog top's total, and the two do not add up (different operating points).
