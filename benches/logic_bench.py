@@ -4,6 +4,8 @@ import argparse
 import ast
 import json
 import os
+import re
+import resource
 import sys
 import tempfile
 import time
@@ -41,6 +43,71 @@ def discover():
     return found
 
 
+CASE_RE = re.compile(r"^case (\S+): (pass|FAIL)\b(.*?)(?: \[(\d+) s\])?$")
+
+
+def case_line(name, verdict, reason, dt_s):
+    """The bench's line for one case: `case NAME: pass (note) [T s]` or `case NAME: FAIL why [T s]`."""
+    if verdict == "pass":
+        return f"case {name}: pass{' (' + reason + ')' if reason else ''} [{dt_s:.0f} s]"
+    return f"case {name}: FAIL {reason} [{dt_s:.0f} s]"
+
+
+def parse_case_line(line):
+    """(name, passed, reason) of a `case NAME: pass|FAIL ...` line, None for any other line."""
+    m = CASE_RE.match(line.rstrip())
+    if not m:
+        return None
+    reason = m.group(3).strip()
+    if m.group(2) == "pass" and reason.startswith("(") and reason.endswith(")"):
+        reason = reason[1:-1]
+    return m.group(1), m.group(2) == "pass", reason
+
+
+def run_cases(runner, toplevel, build, cases, work, suffix=""):
+    """Each (module, function) of `cases` in its own simulator run of the built `toplevel`:
+    prints one case line each and yields (name, verdict, reason, wall seconds, CPU seconds of
+    the simulator), verdict one of pass, fail, error (crashed, timed out or no result)."""
+    for p in (str(ROOT), str(CASES)):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    for mod, func in cases:
+        name = func[len("case_"):] + suffix
+        case_dir = work / name
+        case_dir.mkdir(exist_ok=True)
+        result = case_dir / "result.json"
+        result.unlink(missing_ok=True)
+        os.environ["SIB_CASE"] = f"{mod}:{func}"
+        os.environ["SIB_RESULT"] = str(result)
+        tc = time.monotonic()
+        cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            runner.test(test_module="run_case", hdl_toplevel=toplevel, build_dir=build,
+                        test_dir=case_dir, log_file=case_dir / "sim.log",
+                        results_xml=str(case_dir / "results.xml"), seed=1)
+        except (SystemExit, Exception) as exc:
+            print(f"logic: {name}: simulator stopped ({type(exc).__name__}: {exc})")
+        dt = time.monotonic() - tc
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime
+        if not result.is_file():
+            log = (case_dir / "sim.log")
+            tail = log.read_text().strip().splitlines()[-12:] if log.is_file() else []
+            print(f"case {name}: FAIL no result (the simulation crashed or timed out)")
+            print("\n".join("    " + ln for ln in tail))
+            yield name, "error", "no result", dt, cpu
+            continue
+        r = json.loads(result.read_text())
+        if r["verdict"] == "pass":
+            print(case_line(name, "pass", r["reason"], dt), flush=True)
+        elif r["verdict"] == "fail":
+            print(case_line(name, "fail", r["reason"], dt), flush=True)
+        else:
+            print(case_line(name, "error", f"error: {r['reason']}", dt), flush=True)
+            print("\n".join("    " + ln for ln in r.get("trace", "").strip().splitlines()[-8:]))
+        yield name, r["verdict"], r["reason"], dt, cpu
+
+
 def main():
     ap = argparse.ArgumentParser(
         description="sib_ctrl in Icarus around the phase-domain plant: one line a case, then "
@@ -52,7 +119,6 @@ def main():
     ap.add_argument("--keep", default="", help="folder to keep the build and the logs in")
     a = ap.parse_args()
 
-    broken = []
     missing = [f for f in needed_files(a.synthetic_params) if not f.is_file()]
     for f in missing:
         print(f"logic: missing {f.relative_to(ROOT)}")
@@ -66,9 +132,6 @@ def main():
 
     from cocotb_tools.runner import get_runner
 
-    for p in (str(ROOT), str(CASES)):
-        if p not in sys.path:
-            sys.path.insert(0, p)
     work_ctx = tempfile.TemporaryDirectory(prefix="sib_logic_") if not a.keep else None
     work = Path(a.keep) if a.keep else Path(work_ctx.name)
     work.mkdir(parents=True, exist_ok=True)
@@ -87,45 +150,13 @@ def main():
     if a.synthetic_params:
         os.environ["SIB_PARAMS"] = "synthetic"
         print("logic: synthetic parameters (tests/standin_ctrl.py): a development run, not a result")
-    failures = []
     t0 = time.monotonic()
-    for mod, func in cases:
-        name = func[len("case_"):]
-        if a.k and a.k not in name:
-            continue
-        case_dir = work / name
-        case_dir.mkdir(exist_ok=True)
-        result = case_dir / "result.json"
-        result.unlink(missing_ok=True)
-        os.environ["SIB_CASE"] = f"{mod}:{func}"
-        os.environ["SIB_RESULT"] = str(result)
-        tc = time.monotonic()
-        try:
-            runner.test(test_module="run_case", hdl_toplevel=TOP, build_dir=build,
-                        test_dir=case_dir, log_file=case_dir / "sim.log",
-                        results_xml=str(case_dir / "results.xml"), seed=1)
-        except (SystemExit, Exception) as exc:
-            print(f"logic: {name}: simulator stopped ({type(exc).__name__}: {exc})")
-        dt = time.monotonic() - tc
-        if not result.is_file():
-            log = (case_dir / "sim.log")
-            tail = log.read_text().strip().splitlines()[-12:] if log.is_file() else []
-            print(f"case {name}: FAIL no result (the simulation crashed or timed out)")
-            print("\n".join("    " + ln for ln in tail))
+    chosen = [(m, f) for m, f in cases if a.k in f[len("case_"):]]
+    failures, broken = [], []
+    for name, verdict, *_ in run_cases(runner, TOP, build, chosen, work):
+        if verdict != "pass":
             failures.append(name)
-            broken.append(name)
-            continue
-        r = json.loads(result.read_text())
-        if r["verdict"] == "pass":
-            print(f"case {name}: pass{' (' + r['reason'] + ')' if r['reason'] else ''}"
-                  f" [{dt:.0f} s]", flush=True)
-        elif r["verdict"] == "fail":
-            print(f"case {name}: FAIL {r['reason']} [{dt:.0f} s]", flush=True)
-            failures.append(name)
-        else:
-            print(f"case {name}: FAIL error: {r['reason']} [{dt:.0f} s]", flush=True)
-            print("\n".join("    " + ln for ln in r.get("trace", "").strip().splitlines()[-8:]))
-            failures.append(name)
+        if verdict == "error":
             broken.append(name)
     print(f"logic: {len(failures)} failed: {', '.join(failures) or 'none'}; "
           f"{time.monotonic() - t0:.0f} s")
