@@ -4,7 +4,7 @@ arrival time, the DAC stepping by exactly +-g on the decisions, no X."""
 import numpy as np
 
 import cocotb
-from cocotb.triggers import Edge
+from cocotb.triggers import Edge, RisingEdge
 
 from harness import check, load_plant
 from model import regs
@@ -45,6 +45,9 @@ async def tracking_step(b, ratio):
 
 
 async def watch_x(d, seen):
+    # from the first reference edge in reset: a netlist's flops are X at power-on until the
+    # asynchronous reset has passed its buffer tree (a few hundred ps)
+    await RisingEdge(d.refclk)
     while True:
         await Edge(d.dac)
         if not d.dac.value.is_resolvable and not seen:
