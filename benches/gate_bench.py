@@ -396,7 +396,7 @@ def gate_pass(runner, label, netlist, sdf, worst, cells, rtl, net, cases, work):
     failed, broken, probes = [], [], []
     t0, cpu0 = time.monotonic(), 0.0
     for name, verdict, _reason, _dt, cpu in run_cases(runner, WRAPPER, build, cases, pdir,
-                                                       suffix=f"@{label}"):
+                                                       suffix=f"@{label}", plusargs=["-sdf-warn"]):
         cpu0 += cpu
         if verdict != "pass":
             failed.append(name)
@@ -404,9 +404,10 @@ def gate_pass(runner, label, netlist, sdf, worst, cells, rtl, net, cases, work):
             broken.append(name)
         slog = (pdir / name / "sim.log")
         slog = slog.read_text() if slog.is_file() else ""
-        errs = [ln for ln in slog.splitlines() if "SDF ERROR" in ln]
+        errs = [ln for ln in slog.splitlines() if "SDF ERROR" in ln or "SDF WARNING" in ln]
         if errs:
-            print(f"gate: {name}: {len(errs)} SDF errors, first: {errs[0].strip()}")
+            print(f"gate: {name}: {len(errs)} SDF errors or warnings (delays not applied), "
+                  f"first: {errs[0].strip()}")
             broken.append(name)
         m = PROBE_RE.search(slog)
         if m and int(m.group(1)):

@@ -64,7 +64,7 @@ def parse_case_line(line):
     return m.group(1), m.group(2) == "pass", reason
 
 
-def run_cases(runner, toplevel, build, cases, work, suffix=""):
+def run_cases(runner, toplevel, build, cases, work, suffix="", plusargs=()):
     """Each (module, function) of `cases` in its own simulator run of the built `toplevel`:
     prints one case line each and yields (name, verdict, reason, wall seconds, CPU seconds of
     the simulator), verdict one of pass, fail, error (crashed, timed out or no result)."""
@@ -84,7 +84,8 @@ def run_cases(runner, toplevel, build, cases, work, suffix=""):
         try:
             runner.test(test_module="run_case", hdl_toplevel=toplevel, build_dir=build,
                         test_dir=case_dir, log_file=case_dir / "sim.log",
-                        results_xml=str(case_dir / "results.xml"), seed=1)
+                        results_xml=str(case_dir / "results.xml"), seed=1,
+                        plusargs=list(plusargs))
         except (SystemExit, Exception) as exc:
             print(f"logic: {name}: simulator stopped ({type(exc).__name__}: {exc})")
         dt = time.monotonic() - tc
