@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import tempfile
 import time
@@ -12,8 +13,8 @@ from logic_bench import CASES, ROOT, discover, needed_files, run_cases
 
 TOP = "sib_ctrl"
 WRAPPER = "sib_ctrl_gate"
-# the cases also run at the fast SDF: design review R2 (early's arrival) and R8 (reference loss)
-FAST_CASES = ("early_arrival_sweep", "ref_stop_1us", "ref_stop_10us")
+# design review R2 (early's arrival) and R8 (reference loss): the least set for the fast SDF
+R2_R8 = ("early_arrival_sweep", "ref_stop_1us", "ref_stop_10us")
 CELL_FILES = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_OA_RVT_TT_201020.v",
               "asap7sc7p5t_INVBUF_RVT_TT_201020.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v",
               "asap7sc7p5t_SEQ_RVT_TT_220101.v", "empty.v")
@@ -425,9 +426,10 @@ def main():
     ap.add_argument("--netlist", required=True, help="the routed netlist (module sib_ctrl)")
     ap.add_argument("--sdf", required=True, help="the slow corner's SDF: every case")
     ap.add_argument("--sdf-fast", default="", help="the fast corner's SDF: the cases of "
-                    "--fast-cases (default: R2's arrival sweep and R8's reference loss)")
-    ap.add_argument("--fast-cases", default=",".join(FAST_CASES),
-                    help="comma-separated case names for the fast SDF, or `all`")
+                    "--fast-cases")
+    ap.add_argument("--fast-cases", default="all",
+                    help="`all` (default) or comma-separated case names for the fast SDF, "
+                         f"such as {','.join(R2_R8)} (R2 and R8 only)")
     ap.add_argument("-k", default="", help="run only the cases whose names hold this")
     ap.add_argument("--keep", default="", help="folder to keep the builds and the logs in")
     a = ap.parse_args()
@@ -486,7 +488,7 @@ def main():
                                                if f[len("case_"):] in fast_names]))
         left = [n for n in names if n not in fast_names]
         if left:
-            print(f"gate: not run at the fast SDF (CI time; run with --fast-cases all): "
+            print(f"gate: not run at the fast SDF (left out by --fast-cases): "
                   f"{', '.join(left)}")
     else:
         print("gate: no fast SDF given: every case at the slow SDF only")
@@ -518,7 +520,8 @@ def main():
                 print(f"gate: {label}: an output changed at the refclk edge itself: the SDF's "
                       f"delays are not applied")
                 broken.append(f"probe@{label}")
-    print(f"gate_cpu_s = {cpu_all:.0f}")
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"gate_cpu_s = {cpu_all + me.ru_utime + me.ru_stime:.0f}")
     print(f"gate: {time.monotonic() - t0:.0f} s wall in all")
     if broken:
         print(f"gate: could not run: {', '.join(broken)}")
