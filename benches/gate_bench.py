@@ -229,8 +229,9 @@ def sdf_for_icarus(text, worst, rename=None):
     compiled at 1ps), one number a delay (the max or min field of min:typ:max), COND paths
     merged into plain ones (Icarus ignores COND), timing checks dropped (Icarus does not run
     them), and each INTERCONNECT delay added to the paths from the pin it ends at (Icarus's
-    own interconnect annotation took a minute a run); a wire ending at a pin with no path
-    (a flop's D) or at an output port whose driver has other loads is dropped and counted.
+    own interconnect annotation took a minute a run), or, at a pin with no path (a flop's D,
+    an output port), to its driver's paths when that is the driver's only load; any other
+    wire is dropped and counted.
     `rename` maps an instance's name, SDF escapes removed, to its name in the netlist given to
     Icarus. Returns (text, stats)."""
     tree = sdf_parse(text)
@@ -289,11 +290,12 @@ def sdf_for_icarus(text, worst, rename=None):
         loads[src] = loads.get(src, 0) + 1
     for src, dst, d in wires:
         inst, pin = split_pin(dst, divider)
-        target, match = (inst, lambda k: pin_of(k[0]) == pin)
-        if inst is None:  # an output port: onto its driver's paths when it drives nothing else
-            s_inst, s_pin = split_pin(src, divider)
-            target, match = (s_inst, lambda k: pin_of(k[1]) == s_pin) if loads[src] == 1 else (None, None)
-        keys = [k for k in paths.get(target, {}) if match(k)] if target is not None else []
+        s_inst, s_pin = split_pin(src, divider)
+        # onto the paths from the pin it ends at; else (an output port, a flop's D) onto its
+        # driver's paths when the driver has no other load
+        target, keys = inst, [k for k in paths.get(inst, {}) if pin_of(k[0]) == pin]
+        if not keys and loads[src] == 1:
+            target, keys = s_inst, [k for k in paths.get(s_inst, {}) if pin_of(k[1]) == s_pin]
         if not keys:
             if d > 0:
                 stats["wire_dropped"] += 1
@@ -373,8 +375,9 @@ def gate_pass(runner, label, netlist, sdf, worst, cells, rtl, net, cases, work):
     sdf_out.write_text(text)
     print(f"gate: {label} SDF {sdf.name}: {st['cell']} cells, {st['iopath']} paths "
           f"({st['cond']} COND entries merged, the {'max' if worst is max else 'min'} taken), "
-          f"{st['interconnect']} wires ({st['folded']} added to the paths from their pin, "
-          f"{st['wire_dropped']} dropped, up to {st['wire_dropped_max_ps']:.1f} ps), "
+          f"{st['interconnect']} wires ({st['folded']} added to the paths of the cell they enter "
+          f"or of their only driver, {st['wire_dropped']} dropped, up to "
+          f"{st['wire_dropped_max_ps']:.1f} ps), "
           f"{st['timingcheck']} timing checks dropped"
           f"{', %d other entries dropped' % st['other'] if st['other'] else ''}; "
           f"{len(rename)} escaped instance names made plain")
@@ -510,7 +513,8 @@ def main():
         print(f"gate: {label}: {len(todo)} cases, {len(f)} failed: {', '.join(f) or 'none'}; "
               f"{wall:.0f} s wall, {cpu:.0f} s CPU")
         if probe is None:
-            print(f"gate: {label}: the delay probe saw no output change")
+            print(f"gate: {label}: the delay probe saw no output change within 2 ns after a "
+                  f"reference edge (no delays applied?)")
             broken.append(f"probe@{label}")
             print(f"gate_out_delay_min_ps_{label} = nan")
         else:

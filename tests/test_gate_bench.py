@@ -35,6 +35,8 @@ SDF = """(DELAYFILE
    (ABSOLUTE
     (INTERCONNECT refclk u1.A (0.002::0.003))
     (INTERCONNECT u1.Y u2.D (0.004::0.005))
+    (INTERCONNECT u1.Y u3.A (0.001::0.001))
+    (INTERCONNECT u3.Y u5.D (0.006::0.007))
     (INTERCONNECT u2.QN dac\\[0\\] (0.001::0.001))
    )
   )
@@ -49,6 +51,15 @@ SDF = """(DELAYFILE
     (COND ~B
      (IOPATH A Y (0.030::0.042) (0.045::0.053)))
     (IOPATH B Y (0.020::0.021) ())
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "INVx1_ASAP7_75t_R")
+  (INSTANCE u3)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Y (0.010::0.011) (0.012::0.013))
    )
   )
  )
@@ -107,10 +118,13 @@ def test_sdf_slow_merges_cond_scales_and_folds_wires():
     # A->Y: the worst of both COND arcs (max field) in ps, plus the wire refclk->u1.A (3 ps)
     assert p[("u1", "A", "Y")] == pytest.approx([58 + 3, 53 + 3])
     assert p[("u1", "B", "Y")] == pytest.approx([21, None])
-    # the output port's wire goes onto its only driver's path; the wire into D has no path
+    # u3: its input wire, and the wire to a D pin it alone drives
+    assert p[("u3", "A", "Y")] == pytest.approx([11 + 1 + 7, 13 + 1 + 7])
+    # the output port's wire goes onto its only driver's path
     assert p[("u2", "posedge CLK", "QN")] == pytest.approx([101, 111])
+    # u1.Y -> u2.D: a D pin on a net with two loads is dropped
     assert st["cond"] == 2 and st["timingcheck"] == 1
-    assert st["folded"] == 2 and st["wire_dropped"] == 1
+    assert st["folded"] == 4 and st["wire_dropped"] == 1
     assert st["wire_dropped_max_ps"] == pytest.approx(5)
     assert "(TIMESCALE 1ps)" in text and "(VOLTAGE 0.630)" in text
     assert "COND" not in text and "TIMINGCHECK" not in text and "INTERCONNECT" not in text
@@ -119,6 +133,7 @@ def test_sdf_slow_merges_cond_scales_and_folds_wires():
 def test_sdf_fast_takes_the_min():
     p = iopaths(gate_bench.sdf_for_icarus(SDF, min)[0])
     assert p[("u1", "A", "Y")] == pytest.approx([30 + 2, 40 + 2])
+    assert p[("u3", "A", "Y")] == pytest.approx([10 + 1 + 6, 12 + 1 + 6])
     assert p[("u2", "posedge CLK", "QN")] == pytest.approx([91, 96])
 
 
@@ -146,7 +161,8 @@ def test_ports_bus_and_bit_blasted():
     rtl = gate_bench.rtl_ports((ROOT / "rtl" / "sib_ctrl.sv").read_text())
     assert rtl["q"] == ("input", 10) and rtl["prdata"] == ("output", 16) and rtl["refclk"] == ("input", 1)
     bus = "module sib_ctrl (refclk, q);\n input refclk;\n input [9:0] q;\nendmodule\n"
-    blasted = "module sib_ctrl (refclk, \\q[0] , \\q[1] );\n input refclk;\n input \\q[0] ;\n input \\q[1] ;\nendmodule\n"
+    blasted = ("module sib_ctrl (refclk, \\q[0] , \\q[1] );\n input refclk;\n"
+               " input \\q[0] ;\n input \\q[1] ;\nendmodule\n")
     assert gate_bench.netlist_ports(bus) == {"refclk": ("input", 1, None), "q": ("input", 10, None)}
     net = gate_bench.netlist_ports(blasted)
     assert net["q"] == ("input", 2, {0: "\\q[0]", 1: "\\q[1]"})
