@@ -514,7 +514,7 @@ def main():
               f"{wall:.0f} s wall, {cpu:.0f} s CPU")
         if probe is None:
             print(f"gate: {label}: the delay probe saw no output change within 2 ns after a "
-                  f"reference edge (no delays applied?)")
+                  f"reference edge (delays not applied, or longer than half a period)")
             broken.append(f"probe@{label}")
             print(f"gate_out_delay_min_ps_{label} = nan")
         else:
