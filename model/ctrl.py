@@ -384,19 +384,37 @@ class Track:
 
     def reset(self):
         self.acc = 1 << (self.AW - 1)
+        self.pipe = (0, 0, 0, 0)  # registered trk_s, step_pre, step_pre4, step_trk
+
+    def scaled(self, g, scale):
+        prod = g * scale
+        return (1 << self.GW) - 1 if prod >> (self.GW + 8) else (prod >> 8) & ((1 << self.GW) - 1)
+
+    def trk_s(self, gain_trk, slope):
+        return min((gain_trk * slope) >> 8, (1 << self.GW) - 1)
 
     def step(self, gear, gain_pre, gain_trk, scale, slope=256):
-        GW = self.GW
-        trk_s = min((gain_trk * slope) >> 8, (1 << GW) - 1)
+        """The step that steady inputs give (the registered products once settled)."""
+        trk_s = self.trk_s(gain_trk, slope)
         g_sel = gain_pre if gear == 0 else (gain_pre >> 2 if gear == 1 else trk_s)
-        prod = g_sel * scale
-        return (1 << GW) - 1 if prod >> (GW + 8) else (prod >> 8) & ((1 << GW) - 1)
+        return self.scaled(g_sel, scale)
 
-    def posedge(self, load, preset, en, early, step):
+    def products(self, gain_pre, gain_trk, scale, slope=256):
+        """The product registers' next values: slope reaches step_trk two edges later."""
+        return (self.trk_s(gain_trk, slope), self.scaled(gain_pre, scale),
+                self.scaled(gain_pre >> 2, scale), self.scaled(self.pipe[0], scale))
+
+    def step_now(self, gear):
+        """The step at this edge: the gear selects among the registered products."""
+        return self.pipe[1] if gear == 0 else (self.pipe[2] if gear == 1 else self.pipe[3])
+
+    def posedge(self, load, preset, en, early, step, pipe=None):
         if load:
             self.acc = (preset << self.FW) | (1 << (self.FW - 1))
         elif en:
             self.acc = max(self.acc - step, 0) if early else min(self.acc + step, self.full)
+        if pipe is not None:
+            self.pipe = pipe
 
     @property
     def dac(self):
@@ -725,8 +743,9 @@ class Ctrl:
             r = self.r()
             so = seq.outputs(r, sc.dec_cmp | sc.dec_skip)
             sl = self.sl
-            step = trk.step(so["gear"], seq.gainpre_k, seq.gain_k, seq.scale_k,
-                            sl.g if r["slope"] else 256)
+            step = trk.step_now(so["gear"])
+            pipe = trk.products(seq.gainpre_k, seq.gain_k, seq.scale_k,
+                                sl.g if r["slope"] else 256)
             trk_rail = trk.rail_lo | trk.rail_hi
             bs.comb(seq.ratio_k, cnt.busy)
             ld.comb(so["ld_run"], cnt.busy)
@@ -742,7 +761,7 @@ class Ctrl:
             sc_args = (sc_load, self.p["strobe"], so["sc_cal"], so["sc_bg"], so["dith_on"],
                        self.early_n, so["narrow"])
             sl_args = (sc_load, so["narrow"] and so["trk_en"], sc.dec_ext, self.early_n)
-            trk_args = (so["trk_load"], seq.dac_k, so["trk_en"], self.early_n, step)
+            trk_args = (so["trk_load"], seq.dac_k, so["trk_en"], self.early_n, step, pipe)
             cnt.posedge(*cnt_args)
             bs.posedge(*bs_args)
             ld.posedge(*ld_args)

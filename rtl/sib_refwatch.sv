@@ -27,26 +27,31 @@ module sib_refwatch (
 
   // div domain
   logic       rst_div_n;
-  logic [2:0] gs;       // synchronised Gray code
-  logic [2:0] gp;       // its value one rising div edge earlier
+  logic [2:0] g1;       // the Gray code's first flop, on the rising div edge
+  logic [2:0] gp;       // its value one div period earlier, taken on the falling div edge
   logic       arm_s, ack_s;
   logic       change;
 
   sib_sync #(.W(1)) u_rst (.clk(div), .rst_n(rst_n), .d(1'b1), .q(rst_div_n));
-  // the Gray code's second flop on the falling div edge: div is high for N-1 of its N ring
-  // periods, so the first flop still has most of a period to resolve, and a lost reference
-  // is flagged a rising edge sooner (within 2.5 div periods of the first missing edge)
-  sib_sync #(.W(3), .NEG(1'b1)) u_gray (.clk(div), .rst_n(rst_div_n), .d({a, b}), .q(gs));
   sib_sync #(.W(2)) u_ctl (.clk(div), .rst_n(rst_div_n), .d({arm, ack}), .q({arm_s, ack_s}));
 
-  assign change = (gs != gp);
-
   always_ff @(posedge div or negedge rst_div_n) begin
+    if (!rst_div_n) g1 <= 3'b000;
+    else            g1 <= {a, b};
+  end
+
+  // the falling div edge compares and decides: div is high for all but one or two of its N
+  // ring periods, so g1 has most of a period to resolve before the flops below read it (a
+  // second stage before the compare would flag a loss a div period later; a compare after a
+  // falling-edge stage, on the rising edge, has only div's low phase, a ring period or two)
+  assign change = (g1 != gp);
+
+  always_ff @(negedge div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       gp   <= 3'b000;
       lost <= 1'b0;
     end else begin
-      gp <= gs;
+      gp <= g1;
       // a div period (about a reference period while injecting) holds two reference edges
       if (arm_s && !change)     lost <= 1'b1;  // a div period without a reference edge
       else if (ack_s && change) lost <= 1'b0;  // the reference runs again and was seen lost

@@ -31,29 +31,47 @@ module sib_track #(
     $error("sib_track: FW must be at least 2");
   end
 
-  // gear and scale
-  logic [GW-1:0]    g_sel;
+  // gear and scale: the products are registered, one rising edge ahead of the step (a chain
+  // of two multipliers and the accumulator is over a reference period at the slow library);
+  // GAIN, GAINPRE and the scale are set at a start and after the band search, long before
+  // tracking, and slope changes in lock reach the step two edges later; the gear selects
+  // among the registered products at once
   logic [GW-1:0]    trk_s;  // gain_trk x slope, saturated
+  logic [GW-1:0]    trk_s_r;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [GW+10:0]   tprod;  // the fraction bits are dropped
+  logic [GW+15:0]   prod_pre, prod_pre4, prod_trk;  // the fraction bits below the step are dropped
   /* verilator lint_on UNUSEDSIGNAL */
+  logic [GW-1:0]    step_pre, step_pre4, step_trk;
 
   assign tprod = {11'd0, gain_trk} * {{GW{1'b0}}, slope};
   assign trk_s = (|tprod[GW+10:GW+8]) ? {GW{1'b1}} : tprod[GW+7:8];
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [GW+15:0]   prod;  // the fraction bits below the step are dropped
-  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign prod_pre  = {16'd0, gain_pre} * {{GW{1'b0}}, scale};
+  assign prod_pre4 = {16'd0, gain_pre >> 2} * {{GW{1'b0}}, scale};
+  assign prod_trk  = {16'd0, trk_s_r} * {{GW{1'b0}}, scale};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trk_s_r   <= '0;
+      step_pre  <= '0;
+      step_pre4 <= '0;
+      step_trk  <= '0;
+    end else begin
+      trk_s_r   <= trk_s;
+      step_pre  <= (|prod_pre[GW+15:GW+8])  ? {GW{1'b1}} : prod_pre[GW+7:8];
+      step_pre4 <= (|prod_pre4[GW+15:GW+8]) ? {GW{1'b1}} : prod_pre4[GW+7:8];
+      step_trk  <= (|prod_trk[GW+15:GW+8])  ? {GW{1'b1}} : prod_trk[GW+7:8];
+    end
+  end
 
   always_comb begin
     case (gear)
-      2'd0:    g_sel = gain_pre;
-      2'd1:    g_sel = gain_pre >> 2;
-      default: g_sel = trk_s;
+      2'd0:    step = step_pre;
+      2'd1:    step = step_pre4;
+      default: step = step_trk;
     endcase
   end
-
-  assign prod = {16'd0, g_sel} * {{GW{1'b0}}, scale};
-  assign step = (|prod[GW+15:GW+8]) ? {GW{1'b1}} : prod[GW+7:8];
 
   // accumulator
   logic [AW-1:0] acc;

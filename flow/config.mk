@@ -1,0 +1,30 @@
+# sib_ctrl with sib_regs on asap7 through the kit's stock flow (flow/run.sh sets WORK_HOME)
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM    = asap7
+export DESIGN_NAME = sib_ctrl
+
+# every block of the controller; sib_cosim.sv is the d_cosim wrapper
+export VERILOG_FILES      = $(filter-out %/sib_cosim.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/sib_ctrl.sdc
+
+# synthesis at the slow library; repair and timing at both
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# half a reference period: the falling-edge stage after the rising-edge logic
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 20
+
+export OR_SEED = 1

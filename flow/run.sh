@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# flow/run.sh OUT_DIR: sib_ctrl through the kit's stock flow to a routed block, then the
+# routed netlist, one SDF per corner, each corner's timing and the DRC reports under OUT_DIR
+set -euo pipefail
+
+if [ $# -ne 1 ]; then
+  echo "usage: flow/run.sh OUT_DIR" >&2
+  exit 2
+fi
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$1"
+out=$(cd "$1" && pwd)
+
+export TMPDIR=/tmp                # yosys-abc hangs under a long TMPDIR
+export NUM_CORES=${NUM_CORES:-2}
+export WORK_HOME=$out/work
+mkdir -p "$WORK_HOME"
+orfs=(make -C "$WORK_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk"
+      WORK_HOME="$WORK_HOME")
+var() { "${orfs[@]}" --no-print-directory "print-$1" | sed -n "s/^$1: //p"; }
+
+# RTL to routed block, GDS
+"${orfs[@]}" finish
+
+# the platform's KLayout deck, its rules as they are, in a run-time copy that runs on NUM_CORES
+# threads (the deck asks for 8) and tiled (its hierarchical mode had not passed one rule of
+# the gate layers after 12 minutes on this block)
+deck=$(var KLAYOUT_DRC_FILE)
+sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
+  > "$WORK_HOME/asap7_drc.lydrc"
+grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.lydrc"
+"${orfs[@]}" drc KLAYOUT_DRC_FILE="$WORK_HOME/asap7_drc.lydrc"
+
+res=$(var RESULTS_DIR)
+rep=$(var REPORTS_DIR)
+cp "$res/6_final.v" "$out/sib_ctrl.v"
+cp "$rep/5_route_drc.rpt" "$out/route_drc.rpt"
+cp "$rep/6_drc.lyrdb" "$out/klayout_drc.lyrdb"
+cp "$rep/6_drc_count.rpt" "$out/klayout_drc_count.rpt"
+
+# each corner alone in its own session: the slow for setup, the fast for hold, the typical
+# for power; the routed database, the flow's extraction and the committed SDC
+sta_at() {
+  SIB_ODB="$res/6_final.odb" SIB_SPEF="$res/6_final.spef" SIB_SDC="$here/sib_ctrl.sdc" \
+  SIB_LIBS="$(var "$2")" SIB_SDF="$3" \
+    openroad -no_splash -no_init -exit "$here/sta.tcl" > "$out/timing_$1.rpt" 2>&1
+}
+sta_at slow WC_NLDM_LIB_FILES "$out/sib_ctrl_slow.sdf"
+sta_at fast BC_NLDM_LIB_FILES "$out/sib_ctrl_fast.sdf"
+sta_at typical TC_NLDM_LIB_FILES ""
