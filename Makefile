@@ -14,7 +14,7 @@ PY     ?= python3
 CONFIG := signoff/siblingphase.toml
 STAMP  := build/.deps
 
-.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet clean
+.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet flow clean
 
 MODEL_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 
@@ -47,6 +47,9 @@ model: $(STAMP)
 
 logic: $(STAMP)
 	$(PY) tests/logic/run_logic.py
+
+flow: $(STAMP)
+	signoff sim $(CONFIG) flow
 
 signoff: $(STAMP)
 	signoff run $(CONFIG)

@@ -19,10 +19,10 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 # half a reference period: the falling-edge stage after the rising-edge logic
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.50
 
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
