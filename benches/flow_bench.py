@@ -56,7 +56,14 @@ def klayout_markers(path):
     if items is None:
         print(f"flow: {path.name} has no items section")
         return math.nan
-    return len(re.findall(r"<item>", items.group(1) or ""))
+    body = items.group(1) or ""
+    rules = {}
+    for rule in re.findall(r"<item>\s*(?:<tags/>\s*)?<category>'?([^<']*)'?</category>", body):
+        rule = rule.strip().split(" ")[0] or "(unnamed)"
+        rules[rule] = rules.get(rule, 0) + 1
+    for rule, n in sorted(rules.items(), key=lambda kv: -kv[1]):
+        print(f"flow: klayout {rule}: {n}")
+    return len(re.findall(r"<item>", body))
 
 
 def show(name, value, fmt="{:.4f}"):
@@ -111,6 +118,9 @@ def main():
     deck = klayout_markers(out / "klayout_drc.lyrdb") if ok else math.nan
 
     def ns(table, key):
+        """ps from flow/sta.tcl, whose libraries' time unit must be 1 ps."""
+        if abs(table.get("time_unit", 0.0) - 1e-12) > 1e-15:
+            return math.nan
         return table[key] / 1000.0 if key in table else math.nan
 
     measured = [

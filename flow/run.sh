@@ -28,8 +28,11 @@ var() { "${orfs[@]}" --no-print-directory "print-$1" | sed -n "s/^$1: //p"; }
 # the gate layers after 12 minutes on this block)
 deck=$(var KLAYOUT_DRC_FILE)
 sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
-  > "$WORK_HOME/asap7_drc.lydrc"
-grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.lydrc"
+  > "$WORK_HOME/asap7_drc.new"
+grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.new"
+# replaced only when it differs, so that a run on a finished folder does not run the deck again
+cmp -s "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc" \
+  || mv "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc"
 "${orfs[@]}" drc KLAYOUT_DRC_FILE="$WORK_HOME/asap7_drc.lydrc"
 
 res=$(var RESULTS_DIR)
