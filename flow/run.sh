@@ -23,9 +23,9 @@ var() { "${orfs[@]}" --no-print-directory "print-$1" | sed -n "s/^$1: //p"; }
 # RTL to routed block, GDS
 "${orfs[@]}" finish
 
-# the platform's KLayout deck, its rules as they are, in a run-time copy that runs on NUM_CORES
-# threads (the deck asks for 8) and tiled (its hierarchical mode had not passed one rule of
-# the gate layers after 12 minutes on this block)
+# the platform's KLayout deck, its rules as they are, in a run-time copy: NUM_CORES threads
+# (the deck asks for 8; this block is one 1 mm tile, so one thread works) and tiled (its
+# hierarchical mode had not passed one rule of the gate layers after 12 minutes here)
 deck=$(var KLAYOUT_DRC_FILE)
 sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
   > "$WORK_HOME/asap7_drc.new"
