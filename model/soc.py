@@ -196,9 +196,9 @@ class RefWatch:
     def __init__(self):
         self.a = self.b = 0                     # reference domain (rst_ref_n)
         self.rst_s1 = self.rst_div_n = 0        # div domain's reset synchroniser (rst_n)
-        self.g_s1 = self.gs = 0                 # u_gray: {a, b}, second flop on falling div
+        self.g1 = 0                             # {a, b} on the rising div edge
         self.c_s1 = self.c_q = 0                # u_ctl: {arm, ack}
-        self.gp = 0
+        self.gp = 0                             # g1 one div period earlier, on the falling edge
         self.lost = 0
 
     def ref_rise(self):
@@ -209,29 +209,28 @@ class RefWatch:
 
     def div_rise(self, rst_n, arm, ack):
         if not rst_n:
-            self.rst_s1 = self.rst_div_n = 0
+            self.reset_div()
             return
         if self.rst_div_n:
-            arm_s, ack_s = self.c_q >> 1 & 1, self.c_q & 1
-            change = self.gs != self.gp
-            lost = self.lost
-            if arm_s and not change:
-                lost = 1
-            elif ack_s and change:
-                lost = 0
-            self.g_s1 = (self.a << 1) | self.b
+            self.g1 = (self.a << 1) | self.b
             self.c_q, self.c_s1 = self.c_s1, (arm << 1) | ack
-            self.gp, self.lost = self.gs, lost
         self.rst_div_n, self.rst_s1 = self.rst_s1, 1
 
     def div_fall(self):
+        """The compare and the flag, on the falling div edge."""
         if self.rst_div_n:
-            self.gs = self.g_s1
+            arm_s, ack_s = self.c_q >> 1 & 1, self.c_q & 1
+            change = self.g1 != self.gp
+            if arm_s and not change:
+                self.lost = 1
+            elif ack_s and change:
+                self.lost = 0
+            self.gp = self.g1
 
     def reset_div(self):
         """rst_n low: everything in the div domain is cleared at once."""
         self.rst_s1 = self.rst_div_n = 0
-        self.g_s1 = self.gs = self.c_s1 = self.c_q = self.gp = self.lost = 0
+        self.g1 = self.c_s1 = self.c_q = self.gp = self.lost = 0
 
 
 class Soc:
