@@ -8,6 +8,8 @@
 #   make isf CORNER=ss         the ring's impulse sensitivities and noise, every generator: doc/isf.md
 #   make bringup               build the C bring-up driver (build/sib_bringup) and run it on the
 #                              model at N = 16, then 18 (logs in build/bringup/)
+#   make flow                  the controller through the kit's flow with the KLayout DRC deck,
+#                              its timing and the gate-level cases (outside CI; build/flow)
 #   make datasheet             doc/datasheet.md from the record of a sign-off run (doc/records/signoff)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
@@ -52,7 +54,7 @@ logic: $(STAMP)
 	$(PY) tests/logic/run_logic.py
 
 flow: $(STAMP)
-	signoff sim $(CONFIG) flow
+	$(PY) benches/flow_bench.py --deck
 
 signoff: $(STAMP)
 	signoff run $(CONFIG)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import math
 import os
 import re
@@ -95,13 +96,20 @@ def gate_sims(out):
 
 
 def main():
+    ap = argparse.ArgumentParser(
+        description="command bench flow: the controller through the kit's stock flow, its "
+                    "timing one corner at a time, DRC, and the logic bench's cases on gates")
+    ap.add_argument("--deck", action="store_true",
+                    help="also run the kit's KLayout DRC deck (about 45 minutes on one core; "
+                         "make flow). Without it drc_violations is not measured (nan)")
+    a = ap.parse_args()
     out = out_dir()
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
     t0 = time.monotonic()
+    cmd = ["bash", str(ROOT / "flow" / "run.sh"), str(out)] + (["--deck"] if a.deck else [])
     with open(out / "run.log", "w") as log:
-        flow = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(out)], cwd=ROOT,
-                              env=env, stdout=log, stderr=subprocess.STDOUT)
+        flow = subprocess.run(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
     wall = time.monotonic() - t0
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     ok = flow.returncode == 0
@@ -115,7 +123,13 @@ def main():
     fast = figures(out / "timing_fast.rpt") if ok else {}
     typ = figures(out / "timing_typical.rpt") if ok else {}
     route = route_markers(out / "route_drc.rpt") if ok else math.nan
-    deck = klayout_markers(out / "klayout_drc.lyrdb") if ok else math.nan
+    if a.deck:
+        deck = klayout_markers(out / "klayout_drc.lyrdb") if ok else math.nan
+    else:
+        deck = math.nan
+        print("flow: the kit's KLayout DRC deck was not run (no --deck): it takes about 45 "
+              "minutes on one core for this block, over this bench's share of CI; "
+              "drc_violations is therefore not measured here (`make flow` runs it)")
 
     def ns(table, key):
         """ps from flow/sta.tcl, whose libraries' time unit must be 1 ps."""
@@ -126,8 +140,10 @@ def main():
     measured = [
         show("setup_slack_ns", ns(slow, "setup_slack_ps")),
         show("hold_slack_ns", ns(fast, "hold_slack_ps")),
-        show("drc_violations", route + deck, "{:.0f}"),
     ]
+    drc = show("drc_violations", route + deck, "{:.0f}")
+    if a.deck:
+        measured.append(drc)
     # beside the rows
     show("setup_slack_fast_ns", ns(fast, "setup_slack_ps"))
     show("hold_slack_slow_ns", ns(slow, "hold_slack_ps"))

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# flow/run.sh OUT_DIR: sib_ctrl through the kit's stock flow to a routed block, then the
-# routed netlist, one SDF per corner, each corner's timing and the DRC reports under OUT_DIR
+# flow/run.sh OUT_DIR [--deck]: sib_ctrl through the kit's stock flow to a routed block, then
+# the routed netlist, one SDF per corner, each corner's timing and the router's DRC report under
+# OUT_DIR; with --deck, then the kit's KLayout DRC deck (45 minutes on one core for this block)
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-  echo "usage: flow/run.sh OUT_DIR" >&2
+if [ $# -lt 1 ] || [ $# -gt 2 ] || { [ $# -eq 2 ] && [ "$2" != "--deck" ]; }; then
+  echo "usage: flow/run.sh OUT_DIR [--deck]" >&2
   exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
@@ -23,24 +24,10 @@ var() { "${orfs[@]}" --no-print-directory "print-$1" | sed -n "s/^$1: //p"; }
 # RTL to routed block, GDS
 "${orfs[@]}" finish
 
-# the platform's KLayout deck, its rules as they are, in a run-time copy: NUM_CORES threads
-# (the deck asks for 8; this block is one 1 mm tile, so one thread works) and tiled (its
-# hierarchical mode had not passed one rule of the gate layers after 12 minutes here)
-deck=$(var KLAYOUT_DRC_FILE)
-sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
-  > "$WORK_HOME/asap7_drc.new"
-grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.new"
-# replaced only when it differs, so that a run on a finished folder does not run the deck again
-cmp -s "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc" \
-  || mv "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc"
-"${orfs[@]}" drc KLAYOUT_DRC_FILE="$WORK_HOME/asap7_drc.lydrc"
-
 res=$(var RESULTS_DIR)
 rep=$(var REPORTS_DIR)
 cp "$res/6_final.v" "$out/sib_ctrl.v"
 cp "$rep/5_route_drc.rpt" "$out/route_drc.rpt"
-cp "$rep/6_drc.lyrdb" "$out/klayout_drc.lyrdb"
-cp "$rep/6_drc_count.rpt" "$out/klayout_drc_count.rpt"
 
 # each corner alone in its own session: the slow for setup, the fast for hold, the typical
 # for power; the routed database, the flow's extraction and the committed SDC
@@ -52,3 +39,19 @@ sta_at() {
 sta_at slow WC_NLDM_LIB_FILES "$out/sib_ctrl_slow.sdf"
 sta_at fast BC_NLDM_LIB_FILES "$out/sib_ctrl_fast.sdf"
 sta_at typical TC_NLDM_LIB_FILES ""
+
+[ "${2:-}" = "--deck" ] || exit 0
+
+# the platform's KLayout deck, its rules as they are, in a run-time copy: NUM_CORES threads
+# (the deck asks for 8; this block is one 1 mm tile, so one thread works) and tiled (its
+# hierarchical mode had not passed one rule of the gate layers after 12 minutes here)
+deck=$(var KLAYOUT_DRC_FILE)
+sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
+  > "$WORK_HOME/asap7_drc.new"
+grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.new"
+# replaced only when it differs, so that a run on a finished folder does not run the deck again
+cmp -s "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc" \
+  || mv "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc"
+"${orfs[@]}" drc KLAYOUT_DRC_FILE="$WORK_HOME/asap7_drc.lydrc"
+cp "$rep/6_drc.lyrdb" "$out/klayout_drc.lyrdb"
+cp "$rep/6_drc_count.rpt" "$out/klayout_drc_count.rpt"
