@@ -937,3 +937,67 @@ Each row's source (schematic, model, estimate, model vs schematic, RTL + model, 
 is fixed by its figure in `benches/datasheet.py`, and an unknown figure stops the generator.
 Power by block comes from each block's own deck in the blocks bench; the loop bench prints only
 the analog top's total, and the two do not add up (different operating points).
+
+## Logic flow (`flow/`, `benches/flow_bench.py`)
+
+The controller (`sib_ctrl` with `sib_regs`, every file of `rtl/` but the d_cosim wrapper) goes
+through the kit's stock flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` and
+`flow/sib_ctrl.sdc`. Synthesis uses the slow library (`CORNER = WC`); repair uses the slow and
+fast libraries together (`CORNERS = slow fast`, setup and hold margins 20 ps). Timing is judged
+one corner at a time on the routed database with the flow's extraction (`flow/sta.tcl`): setup
+at the slow library, hold at the fast, power at the typical. Core utilisation is 30 %
+(placement density 0.5).
+
+Three clocks, asynchronous to each other:
+- `ref` (the port `refclk`): 4 ns, 50 % duty. The falling-edge stages of design review R2 are
+  timed as they are: `early` arrives 0-400 ps after the rising edge and is captured on the
+  falling edge; DAC, band, strobe, ratio, bias and counter bits launch on the falling edge and
+  must settle within 1 ns of it (output delay 1 ns against the next rising edge); `sync` falls
+  at least 20 ps after the rising edge and within 1.5 ns of it; `q`, `f` and `g` arrive within
+  500 ps of a reference edge and have no hold check, since `sib_count` reads them an edge or
+  more after they settle.
+- `pclk`: 10 ns (the benches' 100 MHz), 40 % of the period given to the outside on each APB port.
+- `div`: 1.3 ns, high for 1.06 ns: the ring's top, 6.142 GHz at ff, over the least ratio the
+  register allows (8) gives 769 MHz; the low phase is taken as 1.5 ring periods at that speed.
+
+Each crossing is synchronised and keeps a bound on its data path in place of a clock group
+(`set_max_delay -ignore_clock_latency`, no hold check): ref → div 1 ns, inside the 2 ns
+between Gray-code steps; div → ref 2 ns (`lost`, `inj_en`); pclk ↔ ref and div → pclk 4 ns
+(the status snapshot and the control levels). `rst_n` is bounded at 2 ns. A 5 % early and late
+derate covers on-chip variation; setup and hold uncertainty are 20 ps and 10 ps.
+
+The command bench `flow` runs `flow/run.sh`, reads the three corners' reports and the router's
+check, then the gate-level cases (below). The kit's KLayout DRC deck takes about 45 minutes on
+one core for this block, so it runs only in `make flow` (`flow/run.sh OUT --deck`), outside CI;
+in CI `drc_violations` is printed as not measured. The deck runs from a run-time copy, tiled on
+NUM_CORES threads (its hierarchical mode had not passed one rule of the gate layers after 12
+minutes); its rules are unchanged.
+
+### Gate-level bench (`benches/gate_bench.py`)
+
+The logic bench's cases (the same discovery and case lines) run on the routed netlist with the
+kit's cell models and the routed design's SDF in Icarus, once at the slow SDF and once at the
+fast, each case counted at each. What Icarus 13 does with the SDF, and how the bench meets it (all
+in its temporary folder; nothing is copied into the repository):
+1. Icarus ignores the SDF's TIMESCALE and reads numbers in the cell modules' unit: the cell
+   models are compiled at 1ps/1ps (their own 1ns/10ps would round every delay to 10 ps) and the
+   SDF is rewritten in ps.
+2. Icarus skips conditional delays (COND), and OpenSTA writes most XOR and AO/OA arcs and the
+   flops' set and reset arcs as conditional: each pin pair's arcs are merged into one plain
+   delay, the worst one (the max field at slow, the min at fast).
+3. The copied cell models get plain paths too; otherwise Icarus drops the flops' `ifnone` reset
+   paths, and a flop whose clock is still X holds X in reset.
+4. Wire delays: Icarus's own interconnect annotation cost about 57 s of CPU a simulation
+   against 0.85 s without SDF; instead each wire's delay is added to the cell arcs it enters,
+   or, into a flop's D or an output port, to its driver where that is the driver's only load.
+   The wires left out are counted and printed (33 of 22,664, up to 8.2 ps, on the routed
+   netlist of the flow's development run).
+5. Escaped instance names with a dot are renamed in a copy of the netlist (Icarus reads the dot
+   as hierarchy); the header's min::max VOLTAGE and TEMPERATURE become one number; timing checks
+   are dropped, since Icarus does not run them: setup and hold stay with the STA.
+6. Icarus runs with `-sdf-warn`, and any SDF message stops the bench; a probe in the wrapper
+   measures a refclk-to-output delay and fails the bench if none is applied.
+Setup and hold are not simulated here; a static-register path (the tracking products) missed
+setup by 2.58 ns in the first routed run and the gate-level cases still passed, so the cases do
+not stand in for the STA rows. Cost measured on the routed netlist: 14 cases × 2 SDFs in 15.1
+CPU-minutes, `early_stuck_high` and `early_stuck_low` the longest at 103-117 s each.

@@ -475,3 +475,29 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   at tt and 0.5-0.7 % at ss (tolerance 0.5 %), its beta 11.9 % at ss (tolerance 10 %); at ff
   they stay inside (worst 0.96 of the tolerance). Its transistor figures stand; its model rows
   are the committed 1x parameters' at every corner and are not 2x figures.
+
+## Logic flow and gate level
+
+- **Setup missed by 2.58 ns at the slow library in the first routed run** (RTL of 13491a5,
+  `flow/run.sh`). Cause: GAIN × slope, then × the DAC-gain scale, then the accumulator, all in
+  one reference period (about 4.5 ns of logic in 4 ns, of which about 2 ns is left after the
+  falling-edge CTRL.slope level). Fix: `sib_track` registers the products one rising edge ahead
+  of the step and the gear selects among the registered products (commit 69bb8c2);
+  `model/ctrl.py`'s `Track` mirrors it; a slope update in lock reaches the step two edges later.
+  After it: setup +0.140 ns at the slow library (run build/f2 of the flow's development).
+- **Setup missed by 94 ps in the div domain** (the same run). Cause: sib_refwatch compared the
+  Gray code after its falling-edge stage, on the rising div edge: only div's low phase, one or
+  two ring periods at 769 MHz. Fix: the first flop stays on the rising div edge, the compare and
+  the `lost` flag move to the falling edge (commit 69bb8c2); the worst latency stays inside the
+  three div periods of the reference-loss cases (2.48 div periods, `tests/logic/run_logic.py`).
+  `model/soc.py`'s watchdog mirror follows the RTL.
+- **The kit's KLayout DRC deck reports 17,575 markers and takes 45 minutes on one core**
+  (routed block build/f2, RTL of 69bb8c2; the router's own check: 0). By rule: V4.M5.AUX.2
+  5,544, LIG.LISD.S.7 3,756, V2.M3.AUX.2 2,772, V1.S.4 1,894, V0.S.1 1,873, LIG.SDT.S.8 934,
+  V5.M6.AUX.2 582, 106 with no rule name, M1.S.6 50, M4.S.5 50, GATE.ACTIVE.S.4 8, M4.S.3 6.
+  Cause, as read from the rules: the kit's own cells (LIG, LISD, SDT, V0, gate and active
+  layers), the stock power grid's via arrays, which the AUX.2 rules want as wide as the metal,
+  and vias and wires the router places under its own rules. Not fixed: a grid of
+  minimum-width stripes might clear the AUX.2 markers (not tried). The bench with the deck
+  timed out at its 60 minutes under `signoff sim`; the deck now runs only in `make flow`,
+  outside CI, and CI's flow bench prints drc_violations as not measured (listed).
