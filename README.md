@@ -91,8 +91,9 @@ failures and their fixes in `doc/failures.md`.
 The project needs `signoff`, the sign-off command of these machines (on PATH). Only a run whose
 last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`. It also needs ngspice 45 with its d_cosim Icarus interface,
-Icarus Verilog 13, Verilator 5, Python 3.11 with numpy, and `$PDK_ROOT` holding asap7. The two
-commands:
+Icarus Verilog 13, Verilator 5, Python 3.11 with numpy, a C compiler (`cc`), `$PDK_ROOT`
+holding asap7, and OpenROAD-flow-scripts in `$FLOW_HOME` with its asap7 platform (the flow
+bench). The two commands:
 
     make loop        # the whole transistor loop at tt, N = 16 (CORNER=ss N=18 for others)
     make test        # unit tests, the logic benches, then signoff run signoff/siblingphase.toml
@@ -105,7 +106,13 @@ impulse sensitivities and noise generator by generator and writes `doc/isf.md` (
 subset runs inside the blocks bench); `make wireload` runs blocks and loop with every wire
 load doubled at tt, ss and ff and writes `doc/wireload.md` (outside CI; the 1x figures come
 from `build/signoff/siblingphase/spec/values.csv` when a sign-off run left one, else it runs
-them too); a single block's bench runs as
+them too); `make flow` takes the controller through the kit's flow with the KLayout DRC deck, its timing
+and the gate-level cases (outside CI: the deck alone takes about 45 minutes; CI's flow bench runs
+the rest); `make bringup` builds the C driver `build/sib_bringup` and runs it on the model at
+N = 16, then 18 (logs in `build/bringup/`); `make datasheet` writes `doc/datasheet.md` from the
+committed record of a sign-off run (`doc/records/signoff`, written by `python3
+benches/datasheet.py --record build/signoff/siblingphase --commit SHA --command ... --console
+CI_LOG`): it runs no simulation and works from a clean clone. A single block's bench runs as
 `python3 benches/ngrun.py ring_band --corner ss`. `.ci/run` checks the tools, installs the
 Python packages and calls `make test`.
 
@@ -115,8 +122,10 @@ Python packages and calls `make test`.
 |---|---|
 | `spice/` | one block a file: `sib_bias`, `sib_finedac`, `sib_ring`, `sib_pulsegen`, `sib_divider`, `sib_counter`, `sib_bbpd`, `sib_outbuf`, and the analog top `sib_ilcm` |
 | `rtl/` | `sib_ctrl` and its modules (`sib_seq`, `sib_bandsearch`, `sib_count`, `sib_track`, `sib_strobecal`, `sib_lockdet`, `sib_refwatch`, `sib_regs`, `sib_sync`); `sib_cosim`, its d_cosim wrapper for the transistor loop |
-| `model/` | the phase-domain model: plant, controller mirror, loop, figures, fit to transistors, committed parameters; `isf.py`, the noise estimate's arithmetic |
-| `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`) and `logic_bench.py` (`logic`), the noise measurement `isf.py`, the doubled-wire-load run `wireload.py`, deck writers and measurements |
+| `model/` | the phase-domain model: plant, controller mirror, loop, figures, fit to transistors, committed parameters; `isf.py`, the noise estimate's arithmetic; `soc.py`, the controller as a bus sees it, and `serve.py`, its line server for the driver |
+| `flow/` | the controller through the kit's OpenROAD flow: `run.sh`, `config.mk`, the SDC, `sta.tcl` |
+| `driver/` | the C bring-up driver `sib_bringup.c` and its logged register shim `sib_shim.c` |
+| `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`) and `logic_bench.py` (`logic`), the noise measurement `isf.py`, the doubled-wire-load run `wireload.py`, the command benches `flow_bench.py` (`flow`, with `gate_bench.py` on the routed netlist) and `bringup_bench.py` (`bringup`, with the replay `bringup_replay.py`), the datasheet's generator `datasheet.py`, plots, deck writers and measurements |
 | `tests/` | unit tests (pytest), the RTL benches (`tests/logic`), the logic bench's cases (`tests/cases`), short circuit checks (`tests/circuits`), planted faults (`tests/faults`) |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
-| `doc/` | design notes, registers, review table, failures, crossings, plots |
+| `doc/` | the datasheet, design notes, registers, review table, failures, crossings, plots; `doc/records/signoff`, the record of a sign-off run that the datasheet reads |
