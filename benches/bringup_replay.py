@@ -132,6 +132,7 @@ def main(argv):
         print("read_mismatches = nan")
         return 2
     from cocotb_tools.runner import get_runner
+    from logic_bench import build_rtl  # a sibling script: benches/ is this script's path
     logs = [Path(a) for a in argv]
     reads = writes = 0
     mism = []
@@ -141,14 +142,7 @@ def main(argv):
         build = work / "build"
         runner = get_runner("icarus")
         sources = sorted(p for p in RTL.glob("*.sv") if p.name != "sib_cosim.sv")
-        try:
-            runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"],
-                         build_dir=build, always=True, log_file=work / "build.log")
-        except (SystemExit, Exception) as exc:
-            log = (work / "build.log").read_text() if (work / "build.log").is_file() else ""
-            print(f"replay: the RTL did not build ({type(exc).__name__}: {exc})")
-            print("\n".join(log.strip().splitlines()[-20:]))
-            print("read_mismatches = nan")
+        if not build_rtl(runner, sources, work, "replay", "read_mismatches"):
             return 1
         for log in logs:
             try:

@@ -109,6 +109,21 @@ def run_cases(runner, toplevel, build, cases, work, suffix="", plusargs=()):
         yield name, r["verdict"], r["reason"], dt, cpu
 
 
+def build_rtl(runner, sources, work, label, figure):
+    """sib_ctrl's sources built by cocotb's runner in work/build; on a failure the log's tail
+    and `figure = nan` are printed and False is returned."""
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"],
+                     build_dir=work / "build", always=True, log_file=work / "build.log")
+    except (SystemExit, Exception) as exc:
+        log = (work / "build.log").read_text() if (work / "build.log").is_file() else ""
+        print(f"{label}: build failed ({type(exc).__name__}: {exc})")
+        print("\n".join(log.strip().splitlines()[-20:]))
+        print(f"{figure} = nan")
+        return False
+    return True
+
+
 def main():
     ap = argparse.ArgumentParser(
         description="sib_ctrl in Icarus around the phase-domain plant: one line a case, then "
@@ -138,14 +153,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     build = work / "build"
     runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_args=["-g2012"],
-                     build_dir=build, always=True, log_file=work / "build.log")
-    except (SystemExit, Exception) as exc:
-        log = (work / "build.log").read_text() if (work / "build.log").is_file() else ""
-        print(f"logic: build failed ({type(exc).__name__}: {exc})")
-        print("\n".join(log.strip().splitlines()[-20:]))
-        print("failures = nan")
+    if not build_rtl(runner, sources, work, "logic", "failures"):
         return 1
 
     if a.synthetic_params:
