@@ -73,26 +73,39 @@ def show(name, value, fmt="{:.4f}"):
 
 
 def gate_sims(out):
-    """The gate-level logic bench on the routed netlist: its `gate_failures = N`, or nan."""
+    """The gate-level logic bench on the routed netlist, its slow and fast passes in two
+    processes at once: the sum of their `gate_failures = N`, or nan."""
     script = ROOT / "benches" / "gate_bench.py"
     if not script.is_file():
-        print("flow: benches/gate_bench.py does not exist yet: gate-level cases not run")
+        print("flow: benches/gate_bench.py does not exist: gate-level cases not run")
         return math.nan
-    cmd = [sys.executable, str(script), "--netlist", str(out / "sib_ctrl.v"),
-           "--sdf", str(out / "sib_ctrl_slow.sdf"), "--sdf-fast", str(out / "sib_ctrl_fast.sdf")]
-    run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    (out / "gate_bench.log").write_text(run.stdout + run.stderr)
-    value = math.nan
-    for line in run.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m and m.group(1) == "gate_failures":
-            value = float(m.group(2))
-        elif line.startswith("case "):
-            print(f"gate: {line}")
-    if run.returncode != 0:
-        print(f"flow: gate_bench.py exited {run.returncode} (log: gate_bench.log)")
-        return math.nan
-    return value
+    base = [sys.executable, str(script), "--netlist", str(out / "sib_ctrl.v"),
+            "--sdf", str(out / "sib_ctrl_slow.sdf"), "--sdf-fast", str(out / "sib_ctrl_fast.sdf")]
+    runs = {}
+    for label in ("slow", "fast"):
+        log = open(out / f"gate_bench_{label}.log", "w")
+        runs[label] = (subprocess.Popen(base + ["--pass", label], cwd=ROOT, stdout=log,
+                                        stderr=subprocess.STDOUT, text=True), log)
+    total = 0.0
+    for label, (proc, log) in runs.items():
+        rc = proc.wait()
+        log.close()
+        value = math.nan
+        for line in (out / f"gate_bench_{label}.log").read_text(errors="replace").splitlines():
+            m = FIGURE.match(line)
+            if m and m.group(1) == "gate_failures":
+                value = float(m.group(2))
+            elif line.startswith("case "):
+                print(f"gate: {line}")
+            elif m and m.group(1) == "gate_cpu_s":
+                print(f"gate_cpu_s_{label} = {m.group(2)}")
+            elif m and m.group(1).startswith("gate_"):
+                print(line)
+        if rc != 0:
+            print(f"flow: gate_bench.py --pass {label} exited {rc} (log: gate_bench_{label}.log)")
+            value = math.nan
+        total += value
+    return total
 
 
 def main():

@@ -433,9 +433,16 @@ def main():
     ap.add_argument("--fast-cases", default="all",
                     help="`all` (default) or comma-separated case names for the fast SDF, "
                          f"such as {','.join(R2_R8)} (R2 and R8 only)")
+    ap.add_argument("--pass", dest="only", choices=("both", "slow", "fast"), default="both",
+                    help="run both passes (default), or one of them: two processes at once "
+                         "(the flow bench), each printing its own gate_failures")
     ap.add_argument("-k", default="", help="run only the cases whose names hold this")
     ap.add_argument("--keep", default="", help="folder to keep the builds and the logs in")
     a = ap.parse_args()
+    if a.only == "fast" and not a.sdf_fast:
+        print("gate: --pass fast needs --sdf-fast")
+        print("gate_failures = nan")
+        return 1
 
     missing = [f for f in needed_files(False) if not f.is_file()]
     netlist, sdf = Path(a.netlist), Path(a.sdf)
@@ -495,6 +502,10 @@ def main():
                   f"{', '.join(left)}")
     else:
         print("gate: no fast SDF given: every case at the slow SDF only")
+    if a.only != "both":
+        other = "fast" if a.only == "slow" else "slow"
+        print(f"gate: the {other} pass is not run here (--pass {a.only}): another run takes it")
+        passes = [x for x in passes if x[0] == a.only]
     print(f"gate: netlist {netlist.name}, cells {', '.join(CELL_FILES)} of the asap7 platform, "
           f"iverilog -gspecify; timing checks not simulated")
 
