@@ -39,7 +39,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        the ports in the flow; the model carries the latency
      - logic bench (RTL): ``early``'s arrival swept 0 to 400 ps, DAC steps exactly ±g, no X;
        gate-level run with the routed delays comes with the flow
-     - open: RTL met (``tests/logic/tb_track_early.sv`` and the logic bench's arrival sweep, identical outputs for arrivals 0-400 ps, commit 7f26caf); no gate-level run (no flow)
+     - met on RTL and gates: the logic bench's arrival sweep gives identical outputs for arrivals 0-400 ps on the RTL (commit 7f26caf) and on the routed netlist at the slow and the fast SDF (gate bench, routed block of ``signoff sim signoff/siblingphase.toml flow`` on ea58faf); ``early`` is constrained at 0-400 ps after the rising edge and captured on the falling edge in ``flow/sib_ctrl.sdc``, setup slack +0.140 ns at the slow library and hold +0.019 ns at the fast (same run)
    * - R3 hold-in after a 16-cycle count
      - N = 19, β = 0.3: a 0.33 % count error drifts 13 ps a cycle against P_max ≈ 10 ps
      - high
@@ -84,7 +84,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        ``ref_lost``; APB on its own ``pclk``; full relock on return
      - logic bench: reference stopped 1 and 10 µs, restart at a random phase with a 100 ps
        runt
-     - met on the logic bench with the committed parameters: injection off 2.05-2.08 div periods after the lost edge, STATUS readable, relock 1.28-1.29 µs after stops of 1 and 10 µs (sign-off run on a clean clone of 38b4fbd)
+     - met on the logic bench with the committed parameters: injection off 2.05-2.08 div periods after the lost edge, STATUS readable, relock 1.28-1.29 µs after stops of 1 and 10 µs (sign-off run on a clean clone of 38b4fbd); on the routed netlist at the slow and fast SDF (gate bench, development run build/f2 on 69bb8c2): injection off 1.58-1.64 div periods after the lost edge, relock 1.28-1.29 µs; the watchdog's compare moved to the falling div edge for timing (commit 69bb8c2), worst latency 2.48 div periods (``tests/logic/run_logic.py``)
    * - R9 bank budget ignores the ±20 % capacitor spread
      - bank sized to 2.0:1 reaches 3.40 GHz at ff with cap_scale 0.8
      - high
