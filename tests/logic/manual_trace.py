@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 TB = ROOT / "tests" / "logic" / "tb_manual_trace.sv"
-RECORD = ROOT / "tests" / "logic" / "manual_7f26caf.trace"
+RECORD = ROOT / "tests" / "logic" / "manual_69bb8c2.trace"
 MODULES = ["sync", "count", "track", "lockdet", "strobecal", "bandsearch", "seq", "refwatch",
            "regs", "ctrl"]
 LATER = ["slope"]   # modules added after 7f26caf: built when the folder has them
@@ -37,7 +37,7 @@ def trace(rtl: Path) -> list[str]:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--rtl", type=Path, default=ROOT / "rtl")
-    ap.add_argument("--commit", default="7f26caf", help="the commit --rtl was checked out at")
+    ap.add_argument("--commit", default="69bb8c2", help="the commit --rtl was checked out at")
     ap.add_argument("--record", action="store_true", help=f"write {RECORD.relative_to(ROOT)}")
     a = ap.parse_args()
     lines = trace(a.rtl)

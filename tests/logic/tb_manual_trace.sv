@@ -8,7 +8,7 @@
 // N = 16, for most of each 1400 cycles, then biased, a wrong count and a stuck stretch; the
 // reference stops for 1 us in the middle of each run. Every rising and falling reference
 // edge prints one line of every output; tests/test_ctrl_manual_trace.py compares the lines
-// with the recorded trace of commit 7f26caf.
+// with the recorded trace of commit 69bb8c2.
 
 module tb_manual_trace;
 

@@ -501,3 +501,10 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   minimum-width stripes might clear the AUX.2 markers (not tried). The bench with the deck
   timed out at its 60 minutes under `signoff sim`; the deck now runs only in `make flow`,
   outside CI, and CI's flow bench prints drc_violations as not measured (listed).
+- **The manual path's recorded trace no longer matched** (`tests/test_ctrl_manual_trace.py`
+  against the record of 7f26caf, after the watchdog's change of 69bb8c2). Cause: the deliberate
+  change above: the falling-edge compare clears `lost` sooner after the reference returns, so
+  STATUS.ref_lost_now reads 0 from line 10141 of the trace (the second run's reference stop)
+  and the relock after it starts earlier; with 7f26caf's sib_refwatch the present RTL gives the
+  old record line for line (checked). Fix: the record made again at 69bb8c2 by its generator
+  (`tests/logic/manual_trace.py --record --commit 69bb8c2`, `tests/logic/manual_69bb8c2.trace`).
