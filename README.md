@@ -31,10 +31,13 @@ and the rationale are in `doc/design.md`; the registers in `doc/registers.md`.
 
 Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the phase-domain
 model with the corner's committed parameters (`model/params/<corner>.json`, fitted by `make
-model` on the circuits of commit fef813b); **RTL** = the controller in Icarus. Limits are the
-specification's. Every figure comes from one `signoff run signoff/siblingphase.toml` through
-`.ci/run` on a clean clone of commit 3bdc809 (SIGNOFF OPEN: 16 of 23 spec items passed, every
-failing row stands in `signoff/pending`), unless its row names another run. **estimate** = the
+model` on the circuits of commit fef813b); **RTL** = the controller in Icarus; **flow** = the controller
+through the kit's OpenROAD flow, timed one corner at a time on the routed block; **gates** = the
+logic bench's cases on the routed netlist with the kit's cell models and its SDF in Icarus.
+Limits are the specification's. Every figure comes from one `signoff run
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 7843bed with an empty
+HOME (SIGNOFF OPEN: 19 of 23 spec items passed, every failing row stands in
+`signoff/pending`), unless its row names another run. **estimate** = the
 impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
 on transistors, not a measured jitter.
 
@@ -51,10 +54,20 @@ on transistors, not a measured jitter.
 | model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.87 | 6.60 | 5.13 | met |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.700 | 2.700 | 2.700 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
-| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.514 | 1.068 | 1.896 | met (GAIN 121) |
+| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.484 | 1.125 | 1.887 | met (GAIN 121; the tracking products registered an edge ahead since 69bb8c2) |
 | random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 3.542 | 2.831 | 3.848 | unmet at tt and ff |
 | logic_bench (failed cases) | 0 | RTL + model | 1 (cold start at tt, N = 18, holds 3.76 ps in lock) | | | unmet |
-| flow, gate-level and bring-up rows | | | | | | not built |
+| flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.140 | | | met |
+| flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
+| flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (45 min); 17,575 outside CI (development run build/f2, RTL of 69bb8c2) | | | unmet |
+| gate_bench (failed cases) | 0 | gates, slow and fast SDF | 2 (cold_start_tt at each SDF, the RTL's miss) | | | unmet |
+| bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 88 reads (6 writes) | | | met (lock 2.692 µs at both ratios) |
+
+The controller from the flow (same run): 10,522 cells, 1,250.8 µm² of cells on a 4,420.7 µm²
+die, 0.689 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
+`div` at its fastest, 769 MHz, which overstates the watchdog), beside the analog top's 2.504 mW
+at tt; setup slack 0.784 ns at the fast library, hold slack 0.055 ns at the slow; the
+gate-level cases' refclk-to-output delays 311-378 ps at the slow SDF and 148-176 ps at the fast.
 
 Other figures of the same run: strobe code 24 / 25 / 26 of 63 and the detector's threshold
 found to 0.22 / 0.24 / 0.20 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.273 / 1.208 ps
@@ -66,13 +79,13 @@ tolerance (model_fit_worst_ratio). Noise (the same run's estimate): free-running
 −68.8 / −69.8 / −69.0 dBc/Hz, −96.8 / −98.5 / −96.2 dBc/Hz with injection; the fine DAC's diode
 and the bias's resistor, through the DAC's mirror into vring, lead (`doc/isf.md`, full run at
 ss; plot `doc/noise_by_source.png`); jitter FoM −225.0 / −227.9 / −223.4 dB.
-Cost: the loop bench 3220 / 2827 / 2903 s of CPU and 2015 / 1943 / 2090 s of wall at tt / ss /
-ff (over its 40 core-minute budget under the sign-off run's load; 2270 / 1806 / 2308 s alone on
-a shared machine), the blocks bench 53.8-55.3 CPU minutes a corner with the noise estimate's
-1716-1725 s (over its 30 and 16 core-minute budgets under the same load; 797-958 s alone), the
-spec stage 2090 s with all seven benches at once on 8 cores, then the three planted faults
-(654 s); the whole `.ci/run` took 2771 s of wall and 274 minutes of CPU (CI wall time line and
-`time` of the same run). Design review R1 (`make r1`, twelve phases × three residuals, outside
+Cost: the loop bench 3836 / 3382 / 3462 s of CPU at tt / ss / ff (over its 40 core-minute
+budget under the sign-off run's load; 2270 / 1806 / 2308 s alone on a shared machine at
+3bec352), the noise estimate 1958 / 1927 / 1932 s of CPU inside the blocks bench (797-958 s
+alone), the flow bench 1995 s of wall for the flow with 1872 s of its CPU and about 530 s of CPU
+for each gate-level pass (the flow alone: 1074 s of wall), the spec stage 2567 s with all nine
+benches at once on 8 cores, then the three planted faults (697 s); the whole `.ci/run` took
+3300 s of wall and 338 minutes of CPU (CI wall time line and `time` of the same run). Design review R1 (`make r1`, twelve phases × three residuals, outside
 CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
 ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every
 wire load doubled (`make wireload`, `doc/wireload.md`, 2x runs on c4e04ff) the transistor rows

@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `signoff sim signoff/siblingphase.toml logic; signoff sim signoff/siblingphase.toml blocks --corner tt; signoff sim signoff/siblingphase.toml loop --corner tt` on commit 13491a5, 2026-12-23 02:54 UTC: no verdict (signoff sim is not a sign-off). Benches in the record: blocks (tt), logic (tt), loop (tt_ratio_16). Interim record of the datasheet's own signoff sim runs (circuits, benches, model and RTL of 13491a5), not of a sign-off: signoff sim judges every row of a bench at the corner it runs (lock_ss, hold_ss and det_jitter at tt here), and the datasheet shows a row only at its own corners; ss and ff were not run. To be replaced by the record of the final CI run.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 7843bed, 2026-12-23 06:00 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 3300 s, 338 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The sign-off run of the CI rehearsal on 7843bed; the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
 
 ## Features
 
@@ -140,31 +140,31 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 
 | row | limit | unit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5166 (+0.7334) | not in the record | not in the record | met; no figure at ss, ff |
-| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.0598 (+1.31) | not in the record | not in the record | met; no figure at ss, ff |
-| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.67 (+54.67) | not in the record | not in the record | met; no figure at ss, ff |
-| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.891 (+1.109) | not in the record | not in the record | met; no figure at ss, ff |
-| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 3.542 (-0.542) | not in the record | not in the record | missed at tt; no figure at ss, ff; pending: unmet |
-| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 3.542 (-1.342) | not in the record | not in the record | missed at tt; no figure at ss, ff (stretch: gates nothing) |
-| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.514 (+0.486) | not in the record | not in the record | met; no figure at ss, ff |
-| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.7 (+0.3) | not in the record | not in the record | met; no figure at ss, ff |
-| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | not in the record | not in the record | met; no figure at ss, ff |
-| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | not in the record | not in the record | missed at tt; no figure at ss, ff (stretch: gates nothing) |
+| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5166 (+0.7334) | 2.523 (+0.727) | 2.4295 (+0.8205) | met |
+| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.0598 (+1.31) | 5.658 (+0.908) | 6.1416 (+1.392) | met |
+| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.67 (+54.67) | 66.42 (+56.42) | 62.48 (+52.48) | met |
+| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.891 (+1.109) | 0.825 (+1.175) | 0.909 (+1.091) | met |
+| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 3.542 (-0.542) | 2.8307 (+0.1693) | 3.8475 (-0.8475) | missed at tt, ff; pending: unmet |
+| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 3.542 (-1.342) | 2.8307 (-0.6307) | 3.8475 (-1.647) | missed at tt, ss, ff (stretch: gates nothing) |
+| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.484 (+0.484) | 1.125 (+0.125) | 1.887 (+0.113) | met |
+| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.7 (+0.3) | 2.7 (+0.3) | 2.7 (+0.3) | met |
+| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met |
+| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing) |
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
-| lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | not in the record |  | no figure in the record |
-| lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | not in the record | no figure in the record |
+| lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | 2.0 (+14) |  | met |
+| lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | 3.0 (+13) | met |
 | hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 1.704 (+1.296) |  |  | met |
-| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | not in the record |  | no figure in the record |
-| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | not in the record | no figure in the record |
-| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | not in the record |  | no figure in the record |
+| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.625 (+1.375) |  | met |
+| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 1.0 (+2) | met |
+| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.456 (+0.544) |  | met |
 | power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.504 (+8.496) |  |  | met |
-| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 5.87 (+14.13) | not in the record | not in the record | met; no figure at ss, ff |
+| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 5.87 (+14.13) | 6.6 (+13.4) | 5.13 (+14.87) | met |
 | logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 1.0 (-1) |  |  | missed at tt; pending: unmet |
-| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | not in the record |  |  | no figure in the record; pending: not built |
-| bringup_replay: Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | ≤ 0 | reads | RTL + model | not in the record |  |  | no figure in the record |
-| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | not in the record |  |  | no figure in the record; pending: not built |
-| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | not in the record |  |  | no figure in the record; pending: not built |
-| flow_drc: DRC markers of the routed logic: router check and the flow's KLayout deck | ≤ 0 | markers | flow | not in the record |  |  | no figure in the record; pending: not built |
+| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 2.0 (-2) |  |  | missed at tt; pending: unmet |
+| bringup_replay: Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | ≤ 0 | reads | RTL + model | 0.0 (+0) |  |  | met |
+| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1399 (+0.1399) |  |  | met |
+| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0192 (+0.0192) |  |  | met |
+| flow_drc: DRC markers of the routed logic: router check and the flow's KLayout deck | ≤ 0 | markers | flow | not in the record |  |  | no figure in the record; pending: unmet |
 
 Sources: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG), the blocks or loop bench; **model** = the phase-domain model (model/) with the corner's committed parameters (model/params/<corner>.json), run by the blocks bench; **estimate** = the impulse-sensitivity noise estimate (benches/isf.py --quick inside the blocks bench): simulated sensitivities and device noise on transistors, shaped by the model; **model vs schematic** = the transistor loop against the model on the same phase step; **RTL + model** = the controller's SystemVerilog in Icarus around the model; **gate level** = the routed netlist with the kit's cell models; **flow** = the logic flow's own reports (synthesis, place and route).
 
@@ -174,67 +174,72 @@ As signoff printed it (spec/table.md; the worst over corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
-| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5166 | GHz | tt | 2.5166 | 2.5166 | met on the schematic |
-| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 6.0598 | GHz | tt | 6.0598 | 6.0598 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 64.67 | % | tt | 64.67 | 64.67 | met on the schematic |
-| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.891 | ps | tt | 0.891 | 0.891 | met on the schematic |
-| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.542 | ps | tt | 3.542 | 3.542 | missed on the schematic |
-| Stretch: integrated random jitter | at most 2.2 | 3.542 | ps | tt | 3.542 | 3.542 | missed on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.514 | MHz | tt | 1.514 | 1.514 | met on the schematic |
+| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.523 | GHz | ss | 2.4295 | 2.523 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.658 | GHz | ss | 5.658 | 6.1416 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.48 | % | ff | 62.48 | 66.42 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.909 | ps | ff | 0.825 | 0.909 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.887 | MHz | ff | 1.125 | 1.887 | met on the schematic |
 | Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.7 | us | tt | 2.7 | 2.7 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
-| Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
-| Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
+| Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 2 | cycles | ss ratio=16 | 2 | 2 | met on the schematic |
+| Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | ff ratio=16 | 3 | 3 | met on the schematic |
 | Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 1.704 | ps | tt ratio=16 | 1.704 | 1.704 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.704 | ps | tt ratio=16 | 1.704 | 1.704 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1.704 | ps | tt ratio=16 | 1.704 | 1.704 | met on the schematic |
-| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 3.569 | ps | tt ratio=16 | 3.569 | 3.569 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.625 | ps | ss ratio=16 | 1.625 | 1.625 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1 | ps | ff ratio=16 | 1 | 1 | met on the schematic |
+| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.456 | ps | ss ratio=16 | 4.456 | 4.456 | met on the schematic |
 | Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.504 | mW | tt ratio=16 | 2.504 | 2.504 | met on the schematic |
-| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 5.87 | % | tt ratio=16 | 5.87 | 5.87 | met on the schematic |
+| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 6.6 | % | ss ratio=16 | 5.13 | 6.6 | met on the schematic |
+| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
+| Failed cases of the logic bench on the routed netlist | at most 0 | 2 | cases | tt | 2 | 2 | missed |
+| Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1399 | ns | tt | 0.1399 | 0.1399 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0192 | ns | tt | 0.0192 | 0.0192 | met |
+| DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
 
 ## Other figures of the run
 
 | figure | unit | source | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.569 | not in the record | not in the record | loop.dj_pp_ps |
-| strobe code at lock (0..63) |  | schematic | 24 | not in the record | not in the record | loop.strobe_code |
-| injection strength in the loop |  | schematic | 0.529 | not in the record | not in the record | loop.beta |
-| zero-pull point after the reference | ps | schematic | 62.56 | not in the record | not in the record | loop.zero_pull_ps |
-| detector threshold found to | ps | schematic | 0.22 | not in the record | not in the record | loop.threshold_resolution_ps |
-| zero-step hold error (design review R10: 1 ps) | ps | schematic | 1.222 | not in the record | not in the record | loop.zero_step_err_ps |
+| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.569 | 4.456 | 3.005 | loop.dj_pp_ps |
+| strobe code at lock (0..63) |  | schematic | 24 | 25 | 26 | loop.strobe_code |
+| injection strength in the loop |  | schematic | 0.529 | 0.544 | 0.510 | loop.beta |
+| zero-pull point after the reference | ps | schematic | 62.56 | 83.84 | 49.96 | loop.zero_pull_ps |
+| detector threshold found to | ps | schematic | 0.22 | 0.24 | 0.20 | loop.threshold_resolution_ps |
+| zero-step hold error (design review R10: 1 ps) | ps | schematic | 1.222 | 1.273 | 1.208 | loop.zero_step_err_ps |
 | cycles to the first pulse, four phases | cycles | schematic | 1 | not in the record | not in the record | loop.first_pulse_cycles_worst |
-| the ring's own phase spacing error, worst seed | ps | schematic | 0.471 | not in the record | not in the record | blocks.spacing_ring_err_ps |
-| largest step between bands | % | schematic | 6.72 | not in the record | not in the record | blocks.band_step_max_pct |
-| least fine-DAC span | % | schematic | 17.60 | not in the record | not in the record | blocks.dac_span_min_pct |
-| phase kick of the DAC's major carry | ps | schematic | 1.661 | not in the record | not in the record | blocks.carry_kick_ps |
-| output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | not in the record | not in the record | blocks.outbuf_dcd_pct_475 |
-| fine DAC's worst DNL | LSB | schematic | 0.255874 | not in the record | not in the record | blocks.finedac_dnl_worst_lsb |
-| bias settling | ns | schematic | 54.1114 | not in the record | not in the record | blocks.bias_settle_ns |
-| fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | not in the record | not in the record | blocks.model_fit_worst_ratio |
-| CPU of the loop bench | s | run | 1998 | not in the record | not in the record | loop.loop_cpu_s |
-| wall time of the loop bench | s | run | 1219 | not in the record | not in the record | loop.loop_wall_s |
+| the ring's own phase spacing error, worst seed | ps | schematic | 0.471 | 0.387 | 0.482 | blocks.spacing_ring_err_ps |
+| largest step between bands | % | schematic | 6.72 | 6.26 | 7.16 | blocks.band_step_max_pct |
+| least fine-DAC span | % | schematic | 17.60 | 16.17 | 17.82 | blocks.dac_span_min_pct |
+| phase kick of the DAC's major carry | ps | schematic | 1.661 | 1.849 | 1.305 | blocks.carry_kick_ps |
+| output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | 5.79928 | 4.22228 | blocks.outbuf_dcd_pct_475 |
+| fine DAC's worst DNL | LSB | schematic | 0.255874 | 0.272388 | 0.228546 | blocks.finedac_dnl_worst_lsb |
+| bias settling | ns | schematic | 54.1114 | 59.8911 | 46.2676 | blocks.bias_settle_ns |
+| fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | 0.01663 | 0.01383 | blocks.model_fit_worst_ratio |
+| CPU of the loop bench | s | run | 3836 | 3382 | 3462 | loop.loop_cpu_s |
+| wall time of the loop bench | s | run | 2379 | 2320 | 2468 | loop.loop_wall_s |
 
 ### Cases of the command benches (RTL + model)
 
 | bench | case | result | detail |
 |---|---|---|---|
-| logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [1 s] |
-| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [4 s] |
-| logic | cold_start_tt | FAIL | tt: N=18 \|e\| 3.76 ps in lock [2 s] |
-| logic | cold_start_ss | pass | (worst lock 2.79 us) [2 s] |
-| logic | cold_start_ff | pass | (worst lock 2.79 us) [2 s] |
-| logic | relock_16_18 | pass | (relock 1.43 us) [1 s] |
-| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [13 s] |
-| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [15 s] |
-| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [16 s] |
-| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [1 s] |
-| logic | gain_extremes | pass | [1 s] |
-| logic | ref_stop_1us | pass | (inj_en off 2.08 div periods after the lost edge, relock 1.28 us) [1 s] |
-| logic | ref_stop_10us | pass | (inj_en off 2.05 div periods after the lost edge, relock 1.29 us) [1 s] |
-| logic | reset_no_x | pass | (lock after 2.79 us, 3738 ns checked) [1 s] |
+| logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [2 s] |
+| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [12 s] |
+| logic | cold_start_tt | FAIL | tt: N=18 \|e\| 3.76 ps in lock [6 s] |
+| logic | cold_start_ss | pass | (worst lock 2.79 us) [6 s] |
+| logic | cold_start_ff | pass | (worst lock 2.79 us) [6 s] |
+| logic | relock_16_18 | pass | (relock 1.43 us) [3 s] |
+| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [43 s] |
+| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [40 s] |
+| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [42 s] |
+| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [4 s] |
+| logic | gain_extremes | pass | [3 s] |
+| logic | ref_stop_1us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.28 us) [3 s] |
+| logic | ref_stop_10us | pass | (inj_en off 1.55 div periods after the lost edge, relock 1.29 us) [4 s] |
+| logic | reset_no_x | pass | (lock after 2.79 us, 3738 ns checked) [3 s] |
 
 ## Power by block
 
@@ -242,24 +247,24 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 
 | block | unit | how | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.40409 | not in the record | not in the record | blocks.ring_band_power_core_mw |
-| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.254263 | not in the record | not in the record | blocks.ring_band_power_loads_mw |
-| one output buffer, 8 fF | µW | its deck, 4 GHz | 37.7079 | not in the record | not in the record | blocks.outbuf_power_uw |
-| pulse generator | µW | its deck, two pulsing cycles | 2.69695 | not in the record | not in the record | blocks.pulsegen_power_uw |
-| divider | µW | its deck, one reference period with one window | 10.428 | not in the record | not in the record | blocks.divider_power_uw |
-| counter, counting | µW | its deck | 8.70171 | not in the record | not in the record | blocks.counter_power_uw_count |
-| counter, idle | µW | its deck | 0.832093 | not in the record | not in the record | blocks.counter_power_uw_idle |
-| bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | not in the record | not in the record | blocks.bbpd_power_uw |
-| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.504 | not in the record | not in the record | loop.power_mw |
-| the controller sib_ctrl | mW | the flow's power report | not in the record |  |  | flow.power_mw |
+| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.40409 | 1.6261 | 3.03595 | blocks.ring_band_power_core_mw |
+| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.254263 | 0.230442 | 0.335615 | blocks.ring_band_power_loads_mw |
+| one output buffer, 8 fF | µW | its deck, 4 GHz | 37.7079 | 33.5054 | 46.2141 | blocks.outbuf_power_uw |
+| pulse generator | µW | its deck, two pulsing cycles | 2.69695 | 2.3531 | 3.29396 | blocks.pulsegen_power_uw |
+| divider | µW | its deck, one reference period with one window | 10.428 | 8.9354 | 12.7309 | blocks.divider_power_uw |
+| counter, counting | µW | its deck | 8.70171 | 7.39093 | 10.4679 | blocks.counter_power_uw_count |
+| counter, idle | µW | its deck | 0.832093 | 0.830618 | 0.915483 | blocks.counter_power_uw_idle |
+| bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | 0.240206 | 0.352869 | blocks.bbpd_power_uw |
+| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.504 | 2.031 | 3.106 | loop.power_mw |
+| the controller sib_ctrl | mW | the flow's power report | 0.6887 |  |  | flow.power_mw |
 
 ### Controller (logic flow)
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| area | µm² | not in the record |  |  | flow.area_um2 |
-| standard cells |  | not in the record |  |  | flow.cells |
-| power | mW | not in the record |  |  | flow.power_mw |
+| area | µm² | 1250.76 |  |  | flow.area_um2 |
+| standard cells |  | 10522 |  |  | flow.cells |
+| power | mW | 0.6887 |  |  | flow.power_mw |
 
 ## Doubled wire loads
 
@@ -346,11 +351,11 @@ At each corner, from the record's blocks bench (its quick estimate beside the bl
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 3.5420 | not in the record | not in the record | blocks.rj_ps |
-| sigma_e, the detector's input noise | ps | 4.8020 | not in the record | not in the record | blocks.sigma_e_ps |
-| random jitter, free-running | ps | 19.2476 | not in the record | not in the record | blocks.rj_free_ps |
-| L at 1 MHz, free-running | dBc/Hz | -68.80 | not in the record | not in the record | blocks.L_free_1mhz_dbc |
-| L at 1 MHz, with injection | dBc/Hz | -96.83 | not in the record | not in the record | blocks.L_shaped_1mhz_dbc |
+| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 3.5420 | 2.8307 | 3.8475 | blocks.rj_ps |
+| sigma_e, the detector's input noise | ps | 4.8020 | 3.9099 | 5.1088 | blocks.sigma_e_ps |
+| random jitter, free-running | ps | 19.2476 | 16.9430 | 19.0491 | blocks.rj_free_ps |
+| L at 1 MHz, free-running | dBc/Hz | -68.80 | -69.84 | -68.97 | blocks.L_free_1mhz_dbc |
+| L at 1 MHz, with injection | dBc/Hz | -96.83 | -98.47 | -96.22 | blocks.L_shaped_1mhz_dbc |
 
 ![phase noise by generator, free-running and with injection, ss](noise_by_source.png)
 
@@ -375,18 +380,15 @@ What is not met or not built yet (signoff/pending as committed with this file):
 | key | reason |
 |---|---|
 | `siblingphase:spec:random_jitter` | unmet: the impulse-sensitivity estimate gives 3.542 / 2.831 / 3.848 ps at tt / ss / ff (blocks bench, sign-off run on a clean clone of 3bdc809), limit 3 at the worst corner (ff); stretch 2.2 missed at every corner. Cause: the thermal noise of the fine DAC's diode and the bias's triode resistor reaches vring through the DAC's 4223:32 mirror below about 20 MHz (each about -73.5 dBc/Hz at 1 MHz free-running at ss, the ring's own devices about 25 dB lower), and injection leaves a floor near -97 dBc/Hz to about 20 MHz (doc/isf.md, doc/failures.md). Attempt 1: the design as measured. Next: a low-pass in the mirror's gate line (the bias noise filtered below 1 MHz) or a lower mirror ratio |
-| `siblingphase:spec:logic_bench` | unmet: failures = 1 (python3 benches/logic_bench.py on commit 6f742cc with GAIN 121 at reset, parameters refitted at fef813b): cold_start_tt holds \|e\| 3.76 ps in lock at N = 18 (limit 3); every other case passes. Cause: after lock the edge wanders over 3 ps in 6-9 % of model starts (140 a corner: 9 / 13 / 11 at tt / ss / ff): the strobe calibration's trim at lock is 1.1-1.3 codes sd from its zero, the DAC's LSB moves the hold point about 1.6 ps, and the decisions' noise adds. Attempts (doc/failures.md, Controller): (1) convergence from the fourth block with the trim the mean of the last two; (2) the calibration undithered (sd 1.6-1.8 to 1.1-1.3 codes); (3) the shorter gear phase before calibration; (4) GAIN 121 against 132 (no change in the hold over random starts). Next: a finer DAC step near lock or a longer calibration |
-| `siblingphase:spec:gate_bench` | not built: no routed netlist yet (the logic flow is not built) |
-| `siblingphase:spec:flow_setup` | not built: the logic flow (synthesis, place and route on the kit's cells) is not built yet |
-| `siblingphase:spec:flow_hold` | not built: the logic flow is not built yet |
-| `siblingphase:spec:flow_drc` | not built: the logic flow is not built yet |
+| `siblingphase:spec:logic_bench` | unmet: failures = 1 (logic bench in the sign-off run on a clean clone of 7843bed, as on 6f742cc with GAIN 121 at reset, parameters refitted at fef813b): cold_start_tt holds \|e\| 3.76 ps in lock at N = 18 (limit 3); every other case passes. Cause: after lock the edge wanders over 3 ps in 6-9 % of model starts (140 a corner: 9 / 13 / 11 at tt / ss / ff): the strobe calibration's trim at lock is 1.1-1.3 codes sd from its zero, the DAC's LSB moves the hold point about 1.6 ps, and the decisions' noise adds. Attempts (doc/failures.md, Controller): (1) convergence from the fourth block with the trim the mean of the last two; (2) the calibration undithered (sd 1.6-1.8 to 1.1-1.3 codes); (3) the shorter gear phase before calibration; (4) GAIN 121 against 132 (no change in the hold over random starts). Next: a finer DAC step near lock or a longer calibration |
+| `siblingphase:spec:gate_bench` | unmet: gate_failures = 2 (flow bench in the sign-off run on a clean clone of 7843bed: benches/gate_bench.py on its routed netlist at the slow and the fast SDF): cold_start_tt fails at both SDFs, holding \|e\| 3.76 ps in lock at N = 18 as on the RTL (siblingphase:spec:logic_bench, the same cause: the strobe trim's error at lock, design review C5); every other case passes at both, the R2 arrival sweep 0-400 ps (identical outputs) and the R8 reference stops (injection off 1.58-1.64 div periods after the lost edge, relock 1.28-1.29 us) among them |
+| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 45 minutes on one core for this block (the bench with the deck timed out at its 60 minutes under signoff sim) and runs only in `make flow`. Best figure: 17,575 markers from the deck (routed block of the flow's development run build/f2, RTL of 69bb8c2), the router's own check 0 (also 0 in the sign-off run on a clean clone of 7843bed). By rule: V4.M5.AUX.2 5,544, LIG.LISD.S.7 3,756, V2.M3.AUX.2 2,772, V1.S.4 1,894, V0.S.1 1,873, LIG.SDT.S.8 934, V5.M6.AUX.2 582, 106 unnamed, M1.S.6 50, M4.S.5 50, GATE.ACTIVE.S.4 8, M4.S.3 6. Cause as read from the rules: 6,571 lie in the kit's own cell layers (LIG, LISD, SDT, V0, gate), which the deck flags in every cell; 8,898 are the stock power grid's via arrays (AUX.2 wants them as wide as the metal); the rest are router vias and wires. Attempt 1: the stock flow as configured (doc/failures.md). Next: a power grid of minimum-width stripes; the cells' markers are the kit's |
 
 **Cells, benches, targets and faults of the specification not built yet**
 
 | key | reason |
 |---|---|
-| `bench-flow` | not built: the command bench `flow` (gate-level bench, setup and hold slack, DRC) |
-| `fault-layout` | not built: the specification's planted fault in the layout; nothing analog is drawn on ASAP7 and the layout step is the doubled-wire-load run (make wireload, doc/wireload.md), which has no drawn layout to plant a fault in |
+| `fault-layout` | not built: a planted fault in the layout (this row stands since the first pending list). Nothing analog is drawn on ASAP7 (the analog layout step is the doubled-wire-load run, make wireload); the one drawn layout is the routed controller of the flow bench, and a fault planted there would rerun the whole flow (about 15 minutes of wall and 27 CPU-minutes on 2 cores) in CI's fault stage, which runs after the spec stage, over CI's 60 minutes; not yet planted |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
 
@@ -402,8 +404,8 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; at the noise estimate's sigma_e (4.80 / 3.91 / 5.11 ps) the model reads 1.514 / 1.068 / 1.896 MHz at tt / ss / ff (sign-off run of 3bdc809, GAIN 121): the row's 1-2 MHz met, R5's band not, with 6.8 % and 5.2 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
-| `review-L6-budget` | open: under the sign-off run's load (seven benches on 8 cores, clean clone of 3bdc809) the loop bench took 3220 / 2827 / 2903 s of CPU at tt / ss / ff against 2400 (2270 / 1806 / 2308 alone on a shared machine, commit 3bec352) and the blocks bench 53.8-55.3 CPU minutes a corner against 30, its noise estimate 1716-1725 s against 16 minutes (797-958 s alone); the whole CI 274 CPU minutes and 2771 s of wall, inside 400 and 60. CPU time grows about 1.4-1.8 times under the full load |
+| `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; at the noise estimate's sigma_e (4.80 / 3.91 / 5.11 ps) the model reads 1.484 / 1.125 / 1.887 MHz at tt / ss / ff (sign-off run on a clean clone of 7843bed, GAIN 121, the tracking products registered an edge ahead since 69bb8c2; 1.514 / 1.068 / 1.896 at 3bdc809): the row's 1-2 MHz met, R5's band not, with 12.5 % and 5.7 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
+| `review-L6-budget` | open: under the sign-off run's load (nine benches on 8 cores, clean clone of 7843bed with an empty HOME) the loop bench took 3836 / 3382 / 3462 s of CPU at tt / ss / ff against 2400 (2270 / 1806 / 2308 alone on a shared machine, commit 3bec352), the noise estimate inside the blocks bench 1958 / 1927 / 1932 s against 16 minutes (797-958 s alone); the new flow bench took 1995 s of wall for the flow (1074 s alone) and about 530 s of CPU for each gate-level pass; the whole CI 3300 s of wall (55 min, limit 60) and 338 CPU-minutes (limit 400): spec stage 2567 s, planted faults 697 s. CPU time grows about 1.7-1.9 times under the full load |
 | `review-R10-zero-step` | unmet: the zero-step run holds \|e\| within 1.222 / 1.266 / 1.208 ps at tt / ss / ff against 1 ps (loop bench under signoff run, clean clone of 38b4fbd; 1.222 / 1.273 / 1.208 in the run of 3bdc809); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
 | `review-L1-beta` | open: the model's fit gives beta 0.449 / 0.507 / 0.481 at tt / ss / ff (make model, runs at fef813b, 10-fin pulse), under the plan's 0.5 at tt and ff; the loop bench's first-order fit had read 0.27-0.29 because it took in the free-running cycles before the first pulse (fixed in bd3be7a: 0.543 at ss) |
 | `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.66 / 1.85 / 1.31 ps at tt / ss / ff (blocks bench under signoff run, clean clone of 38b4fbd); it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
