@@ -999,5 +999,7 @@ in its temporary folder; nothing is copied into the repository):
    measures a refclk-to-output delay and fails the bench if none is applied.
 Setup and hold are not simulated here; a static-register path (the tracking products) missed
 setup by 2.58 ns in the first routed run and the gate-level cases still passed, so the cases do
-not stand in for the STA rows. Cost measured on the routed netlist: 14 cases × 2 SDFs in 15.1
-CPU-minutes, `early_stuck_high` and `early_stuck_low` the longest at 103-117 s each.
+not stand in for the STA rows. Cost measured on the routed netlist of the flow's development run (build/f2, RTL of 69bb8c2,
+both passes in one process): 14 cases × 2 SDFs in 15.1 CPU-minutes, `early_stuck_high` and
+`early_stuck_low` the longest at 103-117 s each; in the sign-off run on a clean clone of 7843bed
+the two passes ran as two processes, about 530 s of CPU each.
