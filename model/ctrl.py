@@ -246,7 +246,7 @@ class StrobeCal:
     """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR: pairs +-m in
     acquisition, quads +(m+1) -m +m -(m+1) in lock (narrow), whose extremes +-DM are tagged."""
 
-    SUB, NUPD, VOTE = 6, 8, 4
+    SUB, NUPD, VOTE = 6, 9, 4
     NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
     DM = 8              # lock dither: m in 0..DM-1 (LFSR bits), extremes +-DM
 
@@ -288,10 +288,10 @@ class StrobeCal:
         clip = s_sum >> 6 & 1
         extr = dith and not cmp_nx and narrow and not clip and mag_x == self.DM
         # update: the compared decisions' early count against the ordinary pulsed ones',
-        # weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
+        # weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 code a count
         upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
         diff = (self.PER - self.NSKIP - 1) * (self.nearly + early_n) - self.nei
-        wsh = (3, 3, 3, 2, 2, 1, 1, 0)[min(self.nupd, 7)]
+        wsh = (3, 3, 2, 2, 1, 1, 0, 0, 0)[min(self.nupd, self.NUPD - 1)]
         tacc_nx = min(max(self.tacc + (diff << wsh), 0), (63 << 3) + 3)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,

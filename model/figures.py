@@ -146,6 +146,72 @@ def relock_us(params, **kw):
     return math.inf if r["failures"] else r["worst_s"] * 1e6
 
 
+# ---------------------------------------------------------------- the hold after lock
+
+HOLD_AFTER = 256                 # cycles run after the first locked cycle (the logic bench's hold)
+HOLD_LAST = 64                   # the hold is the worst |e| of the last of them
+HOLD_LIMIT_S = 3e-12             # the specification's hold
+HOLD_STARTS = 20                 # starts a ratio: 140 a corner over N = 13-19
+
+
+def zero_code(params, f_hz):
+    """The strobe code (fractional) whose threshold is the seen crossing c(0) at f_hz: the
+    trim at which tracking holds the edge on the zero-pull point."""
+    pl = Plant(params, sigma_e=0.0)
+    codes = np.asarray(params["strobe_codes"], float)
+    delays = np.asarray(params["strobe_delay_s"], float)
+    d = pl.seen(0.0, f_hz) - pl.thr32 + pl.zp + np.interp(32, codes, delays)
+    return float(np.interp(d, delays, codes))
+
+
+def hold_after_lock(params, make_ctrl=default_ctrl, ratios=RATIOS, starts=HOLD_STARTS, seed=1,
+                    sigma_e=None, trim_set=None):
+    """Cold starts at random phases (fixed seed), each run HOLD_AFTER cycles past its first
+    locked cycle: the worst |e| of the last HOLD_LAST (e the injection's error against the
+    zero-pull point before the pull, as the logic bench's hold reads it), the trim at lock
+    and the model's zero code. trim_set(ctrl, code): development only, sets the trim at lock.
+    Returns one dict a start: n, phase_s, lock_cycles (None: no lock), hold_s (NaN: no lock
+    or lock lost), trim, zero."""
+    t_ref = 1.0 / params["f_ref_hz"]
+    rng = np.random.default_rng(seed)
+    out = []
+    for n in ratios:
+        for i in range(starts):
+            ph = float(rng.uniform(0.0, t_ref))
+            pl = Plant(params, seed=int(rng.integers(1 << 30)), phase0=ph, sigma_e=sigma_e)
+            c = make_ctrl(n)
+            res = dict(loop.IDLE)
+            k_lock, errs, trim, zero, lost = None, [], None, None, False
+            for k in range(COLD_MAX_CYCLES + HOLD_AFTER):
+                o = c.cycle(res)
+                if k_lock is not None:
+                    errs.append(abs(pl.error(pl.freq(o))))
+                res = pl.cycle(o)
+                locked = c.status["locked"]
+                if k_lock is None and locked:
+                    k_lock, trim, zero = k, c.sc.trim, zero_code(params, res["f_hz"])
+                    if trim_set is not None:
+                        trim_set(c, round(zero))
+                elif k_lock is not None and not locked:
+                    lost = True
+                    break
+                if k_lock is not None and len(errs) >= HOLD_AFTER:
+                    break
+                if k_lock is None and k >= COLD_MAX_CYCLES:
+                    break
+            hold = (max(errs[-HOLD_LAST:]) if not lost and len(errs) >= HOLD_AFTER
+                    else float("nan"))
+            out.append({"n": n, "phase_s": ph, "lock_cycles": k_lock, "hold_s": hold,
+                        "trim": trim, "zero": zero})
+    return out
+
+
+def hold_share_over(starts, limit_s=HOLD_LIMIT_S):
+    """The share of starts whose hold is over the limit or that did not hold lock at all."""
+    bad = sum(1 for s in starts if not s["hold_s"] <= limit_s)
+    return bad / len(starts) if starts else float("nan")
+
+
 # ---------------------------------------------------------------- tracking bandwidth
 
 def lockin(x, fm, t_ref):

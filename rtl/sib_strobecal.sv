@@ -4,7 +4,7 @@ module sib_strobecal #(
     parameter int unsigned NSKIP = 3,  // cal: pulses skipped in a row
     parameter int unsigned PER   = 6,  // cal: edges in the plan (skips, the compared edge, two ordinary)
     parameter int unsigned SUB   = 6,  // compared decisions in an update
-    parameter int unsigned NUPD  = 8,  // updates in a calibration
+    parameter int unsigned NUPD  = 9,  // updates in a calibration: the last three at 1/8 code a count
     parameter int unsigned VOTE  = 4,  // background: net votes for one trim step
     parameter int unsigned DM    = 8   // lock dither's extremes +-DM: 2, 4 or 8
 ) (
@@ -92,7 +92,7 @@ module sib_strobecal #(
   assign xn_nx = dith && !cmp_nx && narrow && !clip && neg && (mag_x == 4'(DM));
 
   // update: the compared decisions' early count against the ordinary ones' (two a plan),
-  // weighted 1, 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8 code a count
+  // weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 code a count
   logic              upd;
   logic signed [7:0] diff;
   logic signed [10:0] dsh, tsum;
@@ -101,8 +101,8 @@ module sib_strobecal #(
 
   assign upd  = dec_cmp && cal && (nblk == 3'(SUB - 1)) && !converged;
   assign diff = $signed({3'd0, nearly + {2'd0, early_n}, 1'b0}) - $signed({2'd0, nei});
-  assign dsh     = (nupd < 4'd3) ? 11'(diff) <<< 3 : (nupd < 4'd5) ? 11'(diff) <<< 2
-                 : (nupd < 4'd7) ? 11'(diff) <<< 1 : 11'(diff);
+  assign dsh     = (nupd < 4'd2) ? 11'(diff) <<< 3 : (nupd < 4'd4) ? 11'(diff) <<< 2
+                 : (nupd < 4'd6) ? 11'(diff) <<< 1 : 11'(diff);
   assign tsum    = $signed({2'd0, tacc}) + dsh;
   assign tacc_nx = (tsum < 11'sd0) ? 9'd0 : (tsum > 11'sd507) ? 9'd507 : tsum[8:0];  // 0 .. 63 + 3/8
 
