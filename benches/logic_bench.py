@@ -6,6 +6,7 @@ import json
 import os
 import re
 import resource
+import subprocess
 import sys
 import tempfile
 import time
@@ -17,6 +18,8 @@ CASES = ROOT / "tests" / "cases"
 TOP = "sib_ctrl"
 CORNERS = ("tt", "ss", "ff")
 NOT_CASES = {"harness", "apb", "run_case"}  # modules of the harness
+HOLD_SHARE = ROOT / "benches" / "hold_share.py"
+HOLD_TIMEOUT_S = 600
 
 
 def needed_files(synthetic):
@@ -127,7 +130,9 @@ def build_rtl(runner, sources, work, label, figure):
 def main():
     ap = argparse.ArgumentParser(
         description="sib_ctrl in Icarus around the phase-domain plant: one line a case, then "
-                    "`failures = N`; exit non-zero only when the bench cannot run",
+                    "`failures = N`, then hold_share_over3ps_<corner> from the controller "
+                    "mirror's random cold starts (benches/hold_share.py); exit non-zero only "
+                    "when the bench cannot run",
         epilog="-k and --synthetic-params make partial or development runs, which exit non-zero")
     ap.add_argument("-k", default="", help="run only the cases whose names hold this")
     ap.add_argument("--synthetic-params", action="store_true",
@@ -174,7 +179,31 @@ def main():
     print(f"failures = {len(failures)}")
     if work_ctx is not None:
         work_ctx.cleanup()
-    return 1 if (broken or a.synthetic_params or a.k) else 0
+    hold_ok = True if (a.synthetic_params or a.k) else hold_share()
+    return 1 if (broken or not hold_ok or a.synthetic_params or a.k) else 0
+
+
+def hold_share():
+    """benches/hold_share.py in a subprocess (model/ on its PYTHONPATH): its lines relayed;
+    False, with `hold_share_over3ps_<corner> = nan` for each corner it did not print, when it
+    could not run."""
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join([str(ROOT)] + [p for p in [env.get("PYTHONPATH")] if p])
+    try:
+        r = subprocess.run([sys.executable, str(HOLD_SHARE)], cwd=ROOT, env=env, text=True,
+                           capture_output=True, timeout=HOLD_TIMEOUT_S)
+        out, rc, why = r.stdout, r.returncode, r.stderr.strip().splitlines()[-1:] or [""]
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        out, rc, why = "", None, [f"{type(exc).__name__}: {exc}"]
+    print(out, end="")
+    printed = {ln.split(" = ")[0] for ln in out.splitlines() if " = " in ln}
+    missing = [c for c in CORNERS if f"hold_share_over3ps_{c}" not in printed]
+    if rc != 0 or missing:
+        print(f"logic: the hold over random starts did not run (exit {rc}; {why[0]})")
+        for c in missing:
+            print(f"hold_share_over3ps_{c} = nan")
+        return False
+    return True
 
 
 if __name__ == "__main__":

@@ -204,3 +204,31 @@ def test_step_err_of_the_model_against_itself_is_zero():
     e = pl.free_settle(-20.8e-12, 8, 512, 16, 12)
     err, em, et = figures.step_err_pct(p, e, 8, 512, 16)
     assert err < 1e-9
+
+
+def test_zero_code_puts_the_threshold_on_the_seen_crossing():
+    from model import params  # noqa: PLC0415
+    p = params.load("tt")
+    pl = Plant(p, sigma_e=0.0)
+    f = 16 / T_REF
+    z = figures.zero_code(p, f)
+    assert 0 < z < 63
+    assert abs(pl.e_thr(z) - pl.seen(0.0, f)) < 1e-15
+
+
+def test_hold_share_counts_lost_and_unlocked_starts_as_over():
+    starts = [{"hold_s": float("nan")}, {"hold_s": 1e-12}, {"hold_s": 4e-12}, {"hold_s": 3e-12}]
+    assert figures.hold_share_over(starts) == 0.5
+    assert math.isnan(figures.hold_share_over([]))
+
+
+def test_hold_after_lock_with_the_trim_at_its_zero_holds():
+    from model import params  # noqa: PLC0415
+
+    def at_zero(c, code):
+        c.sc.trim = code
+    r = figures.hold_after_lock(params.load("tt"), ratios=(16,), starts=2, seed=5, trim_set=at_zero)
+    assert len(r) == 2
+    for s in r:
+        assert s["lock_cycles"] is not None and s["trim"] is not None
+        assert s["hold_s"] < figures.HOLD_LIMIT_S, s
