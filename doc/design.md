@@ -414,12 +414,13 @@ for d_cosim. Registers: `doc/registers.md`.
   OPEN goes straight to the lock check. The manual path keeps the coarse gear for
   TIMING.gear steps, then GAIN.
 - **Start and relock times.** Cold start: bias 64 + search about 152 + pull-in 64 + OPEN 8 +
-  coarse gear about 29 + calibration 288 + lock check about 70 = 675 cycles, 2.70 µs, at
-  every ratio, phase and corner; relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
+  coarse gear about 29 + calibration 324 + lock check about 70 = 711 cycles, 2.84 µs, at
+  every ratio, phase and corner (2.844 µs at tt, ss and ff, `figures.cold_start`, commit
+  063ed11; 675 cycles, 2.70 µs, with the eight-update calibration of c835bd3); relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
   lock check about 70 = 297 cycles, 1.19 µs (model, `figures.cold_start` over N = 13-19 and
   200 phases and `figures.relock` over eight phases, committed parameters at tt, ss and ff,
   commit c835bd3; no failure, no slip; the same with decision noise 3 ps at ff and another
-  seed at tt). The calibration's 288 cycles are the largest item; the plan's 64 predate the
+  seed at tt). The calibration's 324 cycles are the largest item; the plan's 64 predate the
   drift-nulling rule.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
@@ -430,9 +431,11 @@ for d_cosim. Registers: `doc/registers.md`.
   cycles of drift, seen with the same shift as every pulse. Its early count over six plans
   is set against the two ordinary pulsed edges' (one skip in four, the first cut, gave 0.55
   counts a code against a spread of 3.3 an update; three skips give 1.1-1.4 against 3.5).
-  The trim has three fraction bits and moves by the difference, weighted 1, 1, 1, 1/2, 1/2,
-  1/4, 1/4, 1/8 code a count (it travels up to 28 codes from its preset, then averages);
-  calibration ends after the eighth update, 288 cycles, with no block test and no timeout
+  The trim has three fraction bits and moves by the difference, weighted 1, 1, 1/2, 1/2,
+  1/4, 1/4, 1/8, 1/8, 1/8 code a count (it travels up to 28 codes from its preset, then
+  averages: the last three updates, 18 compared decisions, share the finest weight; design
+  review C5, commit 1d7dc74; the eight updates before it were 1, 1, 1, 1/2, 1/2, 1/4, 1/4,
+  1/8); calibration ends after the ninth update, 324 cycles, with no block test and no timeout
   of its own (the attempt's timer and the lock check catch a bad trim). Skipped and compared
   decisions feed neither the integrator nor the lock detector. A weight halved at each sign
   reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
@@ -465,6 +468,19 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   aim of 1 % is not met: a spread of about one code remains that neither more updates nor less
   decision noise removes, and it leaves the hold point 1-2 ps to one side in a few per cent of
   starts.
+  The logic bench prints the share of starts holding over 3 ps at each corner
+  (`hold_share_over3ps_<corner>`, `benches/hold_share.py`: `model.figures.hold_after_lock`
+  over 420 fixed-seed starts a corner, N = 13-19, 60 each, random phases, σ_e 1 ps, the
+  hold the worst |e| of the last 64 of 256 cycles after lock, a lost lock counted as over;
+  about 18 s of CPU a corner). With the nine-update calibration (design review C5, commit
+  063ed11): 4.5 / 4.3 / 5.2 % at tt / ss / ff, trim error sd 1.18 / 0.97 / 1.36 codes,
+  against 7.9 / 11.0 / 10.2 % and 1.38 / 1.26 / 1.68 codes with the eight updates of 207c6ad
+  on the same script; the issue's 1 % is not met. With the trim set at round(zero) + δ the
+  share is 0 / 0 / 0.7 % at δ = 0, 1.4 / 1.4 / 0 % at δ = -1 and 0.7 / 6.4 / 2.9 % at δ = +1
+  (140 starts a corner): the hold needs the trim within about one code. The same
+  calibration at σ_e 0.5 ps fails 3 / 3 / 2 of 420 starts; 10, 11 and 14 updates (746, 782
+  and 890 cycles) fail 12-26, 8-17 and 10-11 of 420 at σ_e 1 ps, so more updates alone do
+  not reach 1 % inside the 3 µs cold start.
 - **Tracking bandwidth.** The integral path is a first-order loop of a = g·S·T_ref·κ·(1+c')/P'
   a cycle, bandwidth a·f_ref/2π: g the step in DAC LSB (GAIN·scale/2^18), S the slope of the
   mean decision (±1) per ps of edge, κ the DAC's relative LSB (181 ppm), P' and c' the slopes

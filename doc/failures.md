@@ -337,6 +337,24 @@ with its row in `signoff/pending`). Newest last within each block.
   at N = 19 held 3.24 ps), the undithered calibration with the former reset values (logic bench
   holds 4.10 ps at tt N = 16), the fine gear in the calibration (biases up to 3 codes), the
   ordinary count replaced by its mean (+2.4 to +4.5 codes). A floor of about one code remains.
+- **The hold after lock failed in 8-11 % of random cold starts** (hold share 0.079 / 0.110 /
+  0.102 at tt / ss / ff, 420 fixed-seed model starts a corner, `benches/hold_share.py` with the
+  controller of 207c6ad). Cause: the trim at lock lay 1.26-1.68 codes sd from the model's zero
+  where the hold needs about one code; the third weight-1 update (gain about 1.25 on a spread of
+  3.5 counts) left noise that the later 1/4 and 1/8 updates could not average out. Fix, partial
+  (attempt 5 on the logic_bench row, commit 1d7dc74): nine updates weighted 1, 1, 1/2, 1/2, 1/4,
+  1/4, 1/8, 1/8, 1/8: sd 0.97-1.36 codes, share 0.045 / 0.043 / 0.052, cold start 2.70 -> 2.84
+  µs. The logic bench's fixed starts went from 1 failure to 2 (tt N = 18 3.76 ps and N = 19
+  3.29 ps, ss N = 19 4.94 ps; 063ed11): its 21 starts are draws from a 4-5 % distribution. Not
+  taken (the mirror, 420 starts unless stated): no coarse gear before the calibration with 10
+  updates (2.2 / 4.4 / 5.1 % over 1400, but tb_ctrl_auto fails: without GEAR the first updates
+  read diff 0 and the trim stops at 26-31 against the bench's zero at 36); 1, 1, 1/2, 1/4, 1/4
+  and four at 1/8 (tb_ctrl_auto cold_N16 ends at trim 33 against 36); three weight-1 updates
+  kept (5-8 %); a first update at weight 2 (+1 to +2 codes of bias); four or five skips, late
+  or throughout (the noise grows with the skips as the signal does); the fine gear in the last
+  updates, the compared count against half its number, |diff| clipped to 2-6 counts and a
+  continuous DAC in the calibration (no gain). Open: a quieter detector (σ_e 0.5 ps gives under
+  1 %), a finer strobe bit, or calibration time from a shorter bias wait.
 - **The model's figures started the controller with CTRL.slope = 0** whatever its reset value
   (figures.default_ctrl and ratio_change wrote the whole of CTRL). Fix: they take CTRL's reset
   fields plus enable and start.
