@@ -238,7 +238,11 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - more decisions per trim step near the end of the calibration, inside the 3 µs cold
        start (owed by the supply-noise issue)
      - logic bench; the share of model starts holding over 3 ps at each corner
-     - open: listed as ``siblingphase:spec:logic_bench`` (failures = 1)
+     - open, partly mended: nine calibration updates, the last three at 1/8 code a count
+       (commit 1d7dc74): the logic bench prints ``hold_share_over3ps_<corner>``, 4.5 / 4.3 /
+       5.2 % of 420 model starts a corner at tt / ss / ff (7.9 / 11.0 / 10.2 % before, same
+       script), over the 1 % aim; its fixed cases fail 2 (listed:
+       ``siblingphase:spec:logic_bench``; ``python3 benches/logic_bench.py`` on 063ed11)
    * - C6 the counter's top-speed case runs faster than the ring can
      - counter-top-ss counts 9 and 8 where 10 and 9 are due at a 105 ps clock, above the
        ring's top at every corner
