@@ -7,42 +7,128 @@ RV    vcas  vss   {10k*res_scale}                       $ 39 uA: 1/gm ~ 0.7 kohm
 CVC   vcas  vdd   {3p*cap_scale}                        $ holds vcas against vring's steps through NPK's Cgd
 NPC   gn    ibias vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ 4 Iref to the legs' line (121: its Vds is higher than NPD's)
 NNC   gn    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ legs' diode, 128 units: line gain <= 8, tau ~ 0.2 ns
-NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
+NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ binary legs, bits 0-6: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
 NNL1  y1    gn    vss vss nmos_rvt  nfin=4 m=2    l=84n
 NNL2  y2    gn    vss vss nmos_rvt  nfin=4 m=4    l=84n
 NNL3  y3    gn    vss vss nmos_rvt  nfin=4 m=8    l=84n
 NNL4  y4    gn    vss vss nmos_rvt  nfin=4 m=16   l=84n
 NNL5  y5    gn    vss vss nmos_rvt  nfin=4 m=32   l=84n
 NNL6  y6    gn    vss vss nmos_rvt  nfin=4 m=64   l=84n
-NNL7  y7    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
-NNL8  y8    gn    vss vss nmos_rvt  nfin=4 m=256  l=84n
-NNL9  y9    gn    vss vss nmos_rvt  nfin=4 m=512  l=84n
-NPS0  y0    g0    vring vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at d_k = 0 (subtractive: I = 3200 + d units); a fin per 4 units, small Cgd
+NNT1  yt1   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ segments 1-7 (d9..d7 >= j): 128 units each, the same device as bit 7 was
+NNT2  yt2   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNT3  yt3   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNT4  yt4   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNT5  yt5   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNT6  yt6   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NNT7  yt7   gn    vss vss nmos_rvt  nfin=4 m=128  l=84n
+NPS0  y0    g0    vring vdd pmos_slvt nfin=1 m=1   l=21n $ switches: on at a low line (subtractive: I = 3200 + d units); a fin per 4 units, small Cgd
 NPS1  y1    g1    vring vdd pmos_slvt nfin=1 m=1   l=21n
 NPS2  y2    g2    vring vdd pmos_slvt nfin=1 m=1   l=21n
 NPS3  y3    g3    vring vdd pmos_slvt nfin=1 m=2   l=21n
 NPS4  y4    g4    vring vdd pmos_slvt nfin=1 m=4   l=21n
 NPS5  y5    g5    vring vdd pmos_slvt nfin=1 m=8   l=21n
 NPS6  y6    g6    vring vdd pmos_slvt nfin=1 m=16  l=21n
-NPS7  y7    g7    vring vdd pmos_slvt nfin=1 m=32  l=21n
-NPS8  y8    g8    vring vdd pmos_slvt nfin=1 m=64  l=21n
-NPS9  y9    g9    vring vdd pmos_slvt nfin=1 m=128 l=21n
-NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n $ dumps: on at d_k = 1, hold y_k near vring: a carry does not recharge the drains
+NPT1  yt1   gt1   vring vdd pmos_slvt nfin=1 m=32  l=21n $ 32 fins: 4 units a fin, as the binary bits
+NPT2  yt2   gt2   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPT3  yt3   gt3   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPT4  yt4   gt4   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPT5  yt5   gt5   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPT6  yt6   gt6   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NPT7  yt7   gt7   vring vdd pmos_slvt nfin=1 m=32  l=21n
+NND0  vdd   g0    y0    vss nmos_lvt  nfin=1 m=1   l=21n $ dumps: on at a high line, hold y near vring: a switch does not recharge its drain (every leg, bits 0-3 too)
+NND1  vdd   g1    y1    vss nmos_lvt  nfin=1 m=1   l=21n
+NND2  vdd   g2    y2    vss nmos_lvt  nfin=1 m=1   l=21n
+NND3  vdd   g3    y3    vss nmos_lvt  nfin=1 m=2   l=21n
+NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n
 NND5  vdd   g5    y5    vss nmos_lvt  nfin=1 m=8   l=21n
 NND6  vdd   g6    y6    vss nmos_lvt  nfin=1 m=16  l=21n
-NND7  vdd   g7    y7    vss nmos_lvt  nfin=1 m=32  l=21n
-NND8  vdd   g8    y8    vss nmos_lvt  nfin=1 m=64  l=21n
-NND9  vdd   g9    y9    vss nmos_lvt  nfin=1 m=128 l=21n
-RG0   d0    g0    {64k*res_scale}                       $ 64 kohm / 2^k: every bit turns in 10-20 ps, a carry's charges cancel
-RG1   d1    g1    {32k*res_scale}
-RG2   d2    g2    {16k*res_scale}
-RG3   d3    g3    {8k*res_scale}
-RG4   d4    g4    {4k*res_scale}
-RG5   d5    g5    {2k*res_scale}
-RG6   d6    g6    {1k*res_scale}
-RG7   d7    g7    {500*res_scale}
-RG8   d8    g8    {250*res_scale}
-RG9   d9    g9    {125*res_scale}
+NDT1  vdd   gt1   yt1   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT2  vdd   gt2   yt2   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT3  vdd   gt3   yt3   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT4  vdd   gt4   yt4   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT5  vdd   gt5   yt5   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT6  vdd   gt6   yt6   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT7  vdd   gt7   yt7   vss nmos_lvt  nfin=1 m=32  l=21n
+NPA0  hb0   d0    vdd   vdd pmos_rvt  nfin=1  l=21n $ bits 0-6: two inverters, the decoder's two gate delays (rvt: leakage)
+NNA0  hb0   d0    vss   vss nmos_rvt  nfin=1  l=21n
+NPA1  hb1   d1    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA1  hb1   d1    vss   vss nmos_rvt  nfin=1  l=21n
+NPA2  hb2   d2    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA2  hb2   d2    vss   vss nmos_rvt  nfin=1  l=21n
+NPA3  hb3   d3    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA3  hb3   d3    vss   vss nmos_rvt  nfin=1  l=21n
+NPA4  hb4   d4    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA4  hb4   d4    vss   vss nmos_rvt  nfin=1  l=21n
+NPA5  hb5   d5    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA5  hb5   d5    vss   vss nmos_rvt  nfin=1  l=21n
+NPA6  hb6   d6    vdd   vdd pmos_rvt  nfin=1  l=21n
+NNA6  hb6   d6    vss   vss nmos_rvt  nfin=1  l=21n
+NPB0  r0    hb0   vdd   vdd pmos_rvt  nfin=1  l=21n $ 1 fin: bit 6's 32 load fins at 16 units a fin; bits 0-5 slowed to its edge by RG
+NNB0  r0    hb0   vss   vss nmos_rvt  nfin=1  l=21n
+NPB1  r1    hb1   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB1  r1    hb1   vss   vss nmos_rvt  nfin=1  l=21n
+NPB2  r2    hb2   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB2  r2    hb2   vss   vss nmos_rvt  nfin=1  l=21n
+NPB3  r3    hb3   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB3  r3    hb3   vss   vss nmos_rvt  nfin=1  l=21n
+NPB4  r4    hb4   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB4  r4    hb4   vss   vss nmos_rvt  nfin=1  l=21n
+NPB5  r5    hb5   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB5  r5    hb5   vss   vss nmos_rvt  nfin=1  l=21n
+NPB6  g6    hb6   vdd   vdd pmos_rvt  nfin=1  l=21n
+NNB6  g6    hb6   vss   vss nmos_rvt  nfin=1  l=21n
+NPN1a n1a   d9    vdd   vdd pmos_rvt  nfin=6  l=21n $ ht1 = nor3(d7, d8, d9): three in series at 6 fins, the drive of a 2-fin inverter
+NPN1b n1b   d8    n1a   vdd pmos_rvt  nfin=6  l=21n
+NPN1c ht1   d7    n1b   vdd pmos_rvt  nfin=6  l=21n
+NNN1a ht1   d9    vss   vss nmos_rvt  nfin=2  l=21n
+NNN1b ht1   d8    vss   vss nmos_rvt  nfin=2  l=21n
+NNN1c ht1   d7    vss   vss nmos_rvt  nfin=2  l=21n
+NPN2a n2a   d9    vdd   vdd pmos_rvt  nfin=4  l=21n $ ht2 = nor2(d8, d9)
+NPN2b ht2   d8    n2a   vdd pmos_rvt  nfin=4  l=21n
+NNN2a ht2   d9    vss   vss nmos_rvt  nfin=2  l=21n
+NNN2b ht2   d8    vss   vss nmos_rvt  nfin=2  l=21n
+NPN3a n3a   d9    vdd   vdd pmos_rvt  nfin=4  l=21n $ ht3 = aoi21(d9; d8, d7): not (d9 or d8 and d7)
+NPN3b ht3   d8    n3a   vdd pmos_rvt  nfin=4  l=21n
+NPN3c ht3   d7    n3a   vdd pmos_rvt  nfin=4  l=21n
+NNN3a ht3   d9    vss   vss nmos_rvt  nfin=2  l=21n
+NNN3b ht3   d8    n3b   vss nmos_rvt  nfin=4  l=21n
+NNN3c n3b   d7    vss   vss nmos_rvt  nfin=4  l=21n
+NPN4  ht4   d9    vdd   vdd pmos_rvt  nfin=2  l=21n $ ht4 = not d9
+NNN4  ht4   d9    vss   vss nmos_rvt  nfin=2  l=21n
+NPN5a ht5   d9    vdd   vdd pmos_rvt  nfin=2  l=21n $ ht5 = oai21(d9; d8, d7): not (d9 and (d8 or d7))
+NPN5b n5a   d8    vdd   vdd pmos_rvt  nfin=4  l=21n
+NPN5c ht5   d7    n5a   vdd pmos_rvt  nfin=4  l=21n
+NNN5a ht5   d9    n5b   vss nmos_rvt  nfin=4  l=21n
+NNN5b n5b   d8    vss   vss nmos_rvt  nfin=4  l=21n
+NNN5c n5b   d7    vss   vss nmos_rvt  nfin=4  l=21n
+NPN6a ht6   d9    vdd   vdd pmos_rvt  nfin=4  l=21n $ ht6 = nand2(d9, d8); it also drives gt7's nor2: drive 4
+NPN6b ht6   d8    vdd   vdd pmos_rvt  nfin=4  l=21n
+NNN6a ht6   d9    n6a   vss nmos_rvt  nfin=8  l=21n
+NNN6b n6a   d8    vss   vss nmos_rvt  nfin=8  l=21n
+NPN7  hd7   d7    vdd   vdd pmos_rvt  nfin=3  l=21n $ hd7 = not d7, for gt7 = nor2(hd7, ht6): a 3-stack nand3 stops ngspice (timestep too small)
+NNN7  hd7   d7    vss   vss nmos_rvt  nfin=3  l=21n
+NPO1  gt1   ht1   vdd   vdd pmos_rvt  nfin=2  l=21n $ segment lines: 2 fins for 64 load fins, the edge of bit 6's line
+NNO1  gt1   ht1   vss   vss nmos_rvt  nfin=2  l=21n
+NPO2  gt2   ht2   vdd   vdd pmos_rvt  nfin=2  l=21n
+NNO2  gt2   ht2   vss   vss nmos_rvt  nfin=2  l=21n
+NPO3  gt3   ht3   vdd   vdd pmos_rvt  nfin=2  l=21n
+NNO3  gt3   ht3   vss   vss nmos_rvt  nfin=2  l=21n
+NPO4  gt4   ht4   vdd   vdd pmos_rvt  nfin=2  l=21n
+NNO4  gt4   ht4   vss   vss nmos_rvt  nfin=2  l=21n
+NPO5  gt5   ht5   vdd   vdd pmos_rvt  nfin=2  l=21n
+NNO5  gt5   ht5   vss   vss nmos_rvt  nfin=2  l=21n
+NPO6  gt6   ht6   vdd   vdd pmos_rvt  nfin=2  l=21n
+NNO6  gt6   ht6   vss   vss nmos_rvt  nfin=2  l=21n
+NPO7a n7o   hd7   vdd   vdd pmos_rvt  nfin=4  l=21n $ gt7 = nor2(hd7, ht6) = d9 d8 d7: two gates from every input, as the other lines
+NPO7b gt7   ht6   n7o   vdd pmos_rvt  nfin=4  l=21n
+NNO7a gt7   hd7   vss   vss nmos_rvt  nfin=2  l=21n
+NNO7b gt7   ht6   vss   vss nmos_rvt  nfin=2  l=21n
+RG0   r0    g0    {80k*res_scale}                       $ bits 0-5 slowed to bit 6's edge: their charges cancel at a carry
+RG1   r1    g1    {80k*res_scale}
+RG2   r2    g2    {80k*res_scale}
+RG3   r3    g3    {50k*res_scale}
+RG4   r4    g4    {25k*res_scale}
+RG5   r5    g5    {10k*res_scale}
 Cg0   g0    vss {0.15f*wire_scale}
 Cg1   g1    vss {0.15f*wire_scale}
 Cg2   g2    vss {0.15f*wire_scale}
@@ -50,9 +136,13 @@ Cg3   g3    vss {0.15f*wire_scale}
 Cg4   g4    vss {0.15f*wire_scale}
 Cg5   g5    vss {0.15f*wire_scale}
 Cg6   g6    vss {0.15f*wire_scale}
-Cg7   g7    vss {0.15f*wire_scale}
-Cg8   g8    vss {0.15f*wire_scale}
-Cg9   g9    vss {0.15f*wire_scale}
+Cgt1  gt1   vss {0.15f*wire_scale}
+Cgt2  gt2   vss {0.15f*wire_scale}
+Cgt3  gt3   vss {0.15f*wire_scale}
+Cgt4  gt4   vss {0.15f*wire_scale}
+Cgt5  gt5   vss {0.15f*wire_scale}
+Cgt6  gt6   vss {0.15f*wire_scale}
+Cgt7  gt7   vss {0.15f*wire_scale}
 Cy0   y0    vss {0.15f*wire_scale}
 Cy1   y1    vss {0.15f*wire_scale}
 Cy2   y2    vss {0.15f*wire_scale}
@@ -60,9 +150,42 @@ Cy3   y3    vss {0.15f*wire_scale}
 Cy4   y4    vss {0.15f*wire_scale}
 Cy5   y5    vss {0.15f*wire_scale}
 Cy6   y6    vss {0.15f*wire_scale}
-Cy7   y7    vss {0.15f*wire_scale}
-Cy8   y8    vss {0.15f*wire_scale}
-Cy9   y9    vss {0.15f*wire_scale}
+Cyt1  yt1   vss {0.15f*wire_scale}
+Cyt2  yt2   vss {0.15f*wire_scale}
+Cyt3  yt3   vss {0.15f*wire_scale}
+Cyt4  yt4   vss {0.15f*wire_scale}
+Cyt5  yt5   vss {0.15f*wire_scale}
+Cyt6  yt6   vss {0.15f*wire_scale}
+Cyt7  yt7   vss {0.15f*wire_scale}
+Chb0  hb0   vss {0.1f*wire_scale}                     $ the decoder's short wires, inside the cell
+Chb1  hb1   vss {0.1f*wire_scale}
+Chb2  hb2   vss {0.1f*wire_scale}
+Chb3  hb3   vss {0.1f*wire_scale}
+Chb4  hb4   vss {0.1f*wire_scale}
+Chb5  hb5   vss {0.1f*wire_scale}
+Chb6  hb6   vss {0.1f*wire_scale}
+Cr0   r0    vss {0.1f*wire_scale}
+Cr1   r1    vss {0.1f*wire_scale}
+Cr2   r2    vss {0.1f*wire_scale}
+Cr3   r3    vss {0.1f*wire_scale}
+Cr4   r4    vss {0.1f*wire_scale}
+Cr5   r5    vss {0.1f*wire_scale}
+Cht1  ht1   vss {0.1f*wire_scale}
+Cht2  ht2   vss {0.1f*wire_scale}
+Cht3  ht3   vss {0.1f*wire_scale}
+Cht4  ht4   vss {0.1f*wire_scale}
+Cht5  ht5   vss {0.1f*wire_scale}
+Cht6  ht6   vss {0.1f*wire_scale}
+Chd7  hd7   vss {0.1f*wire_scale}
+Cn1a  n1a   vss {0.05f*wire_scale}
+Cn1b  n1b   vss {0.05f*wire_scale}
+Cn2a  n2a   vss {0.05f*wire_scale}
+Cn3a  n3a   vss {0.05f*wire_scale}
+Cn3b  n3b   vss {0.05f*wire_scale}
+Cn5a  n5a   vss {0.05f*wire_scale}
+Cn5b  n5b   vss {0.05f*wire_scale}
+Cn6a  n6a   vss {0.05f*wire_scale}
+Cn7o  n7o   vss {0.05f*wire_scale}
 Ck    k     vss {0.15f*wire_scale}
 Cvcas vcas  vss {0.15f*wire_scale}
 Cgn   gn    vss {0.15f*wire_scale}
