@@ -35,20 +35,20 @@ NPT4  yt4   gt4   vring vdd pmos_slvt nfin=1 m=32  l=21n
 NPT5  yt5   gt5   vring vdd pmos_slvt nfin=1 m=32  l=21n
 NPT6  yt6   gt6   vring vdd pmos_slvt nfin=1 m=32  l=21n
 NPT7  yt7   gt7   vring vdd pmos_slvt nfin=1 m=32  l=21n
-NND0  vdd   g0    y0    vss nmos_lvt  nfin=1 m=1   l=21n $ dumps: on at a high line, hold y near vring: a switch does not recharge its drain (every leg, bits 0-3 too)
-NND1  vdd   g1    y1    vss nmos_lvt  nfin=1 m=1   l=21n
-NND2  vdd   g2    y2    vss nmos_lvt  nfin=1 m=1   l=21n
-NND3  vdd   g3    y3    vss nmos_lvt  nfin=1 m=2   l=21n
-NND4  vdd   g4    y4    vss nmos_lvt  nfin=1 m=4   l=21n
-NND5  vdd   g5    y5    vss nmos_lvt  nfin=1 m=8   l=21n
-NND6  vdd   g6    y6    vss nmos_lvt  nfin=1 m=16  l=21n
-NDT1  vdd   gt1   yt1   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT2  vdd   gt2   yt2   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT3  vdd   gt3   yt3   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT4  vdd   gt4   yt4   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT5  vdd   gt5   yt5   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT6  vdd   gt6   yt6   vss nmos_lvt  nfin=1 m=32  l=21n
-NDT7  vdd   gt7   yt7   vss nmos_lvt  nfin=1 m=32  l=21n
+NND0  vdd   dg0    y0    vss nmos_lvt  nfin=1 m=1   l=21n $ dumps: on at a high line, hold y near vring: a switch does not recharge its drain (every leg, bits 0-3 too)
+NND1  vdd   dg1    y1    vss nmos_lvt  nfin=1 m=1   l=21n
+NND2  vdd   dg2    y2    vss nmos_lvt  nfin=1 m=1   l=21n
+NND3  vdd   dg3    y3    vss nmos_lvt  nfin=1 m=2   l=21n
+NND4  vdd   dg4    y4    vss nmos_lvt  nfin=1 m=4   l=21n
+NND5  vdd   dg5    y5    vss nmos_lvt  nfin=1 m=8   l=21n
+NND6  vdd   dg6    y6    vss nmos_lvt  nfin=1 m=16  l=21n
+NDT1  vdd   dgt1   yt1   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT2  vdd   dgt2   yt2   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT3  vdd   dgt3   yt3   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT4  vdd   dgt4   yt4   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT5  vdd   dgt5   yt5   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT6  vdd   dgt6   yt6   vss nmos_lvt  nfin=1 m=32  l=21n
+NDT7  vdd   dgt7   yt7   vss nmos_lvt  nfin=1 m=32  l=21n
 NPA0  hb0   d0    vdd   vdd pmos_rvt  nfin=1  l=21n $ bits 0-6: two inverters, the decoder's two gate delays (rvt: leakage)
 NNA0  hb0   d0    vss   vss nmos_rvt  nfin=1  l=21n
 NPA1  hb1   d1    vdd   vdd pmos_rvt  nfin=1  l=21n
@@ -63,7 +63,7 @@ NPA5  hb5   d5    vdd   vdd pmos_rvt  nfin=1  l=21n
 NNA5  hb5   d5    vss   vss nmos_rvt  nfin=1  l=21n
 NPA6  hb6   d6    vdd   vdd pmos_rvt  nfin=1  l=21n
 NNA6  hb6   d6    vss   vss nmos_rvt  nfin=1  l=21n
-NPB0  r0    hb0   vdd   vdd pmos_rvt  nfin=1  l=21n $ 1 fin: bit 6's 32 load fins at 16 units a fin; bits 0-5 slowed to its edge by RG
+NPB0  r0    hb0   vdd   vdd pmos_rvt  nfin=1  l=21n $ output inverters: bits 0-5 at 1 fin, slowed to bit 6's edge by RG
 NNB0  r0    hb0   vss   vss nmos_rvt  nfin=1  l=21n
 NPB1  r1    hb1   vdd   vdd pmos_rvt  nfin=1  l=21n
 NNB1  r1    hb1   vss   vss nmos_rvt  nfin=1  l=21n
@@ -75,7 +75,7 @@ NPB4  r4    hb4   vdd   vdd pmos_rvt  nfin=1  l=21n
 NNB4  r4    hb4   vss   vss nmos_rvt  nfin=1  l=21n
 NPB5  r5    hb5   vdd   vdd pmos_rvt  nfin=1  l=21n
 NNB5  r5    hb5   vss   vss nmos_rvt  nfin=1  l=21n
-NPB6  g6    hb6   vdd   vdd pmos_rvt  nfin=1  l=21n
+NPB6  g6    hb6   vdd   vdd pmos_rvt  nfin=2  l=21n $ bit 6: 32 load fins; 2 p fins to 1 n: its rise as fast as its fall
 NNB6  g6    hb6   vss   vss nmos_rvt  nfin=1  l=21n
 NPN1a n1a   d9    vdd   vdd pmos_rvt  nfin=6  l=21n $ ht1 = nor3(d7, d8, d9): three in series at 6 fins, the drive of a 2-fin inverter
 NPN1b n1b   d8    n1a   vdd pmos_rvt  nfin=6  l=21n
@@ -105,30 +105,58 @@ NPN6a ht6   d9    vdd   vdd pmos_rvt  nfin=4  l=21n $ ht6 = nand2(d9, d8); it al
 NPN6b ht6   d8    vdd   vdd pmos_rvt  nfin=4  l=21n
 NNN6a ht6   d9    n6a   vss nmos_rvt  nfin=8  l=21n
 NNN6b n6a   d8    vss   vss nmos_rvt  nfin=8  l=21n
-NPN7  hd7   d7    vdd   vdd pmos_rvt  nfin=3  l=21n $ hd7 = not d7, for gt7 = nor2(hd7, ht6): a 3-stack nand3 stops ngspice (timestep too small)
+NPN7  hd7   d7    vdd   vdd pmos_rvt  nfin=3  l=21n $ hd7 = not d7, for gt7 = nor2(hd7, ht6): a nand3's 3-high stack fell 4-7 ps late
 NNN7  hd7   d7    vss   vss nmos_rvt  nfin=3  l=21n
-NPO1  gt1   ht1   vdd   vdd pmos_rvt  nfin=2  l=21n $ segment lines: 2 fins for 64 load fins, the edge of bit 6's line
+NPO1  gt1   ht1   vdd   vdd pmos_rvt  nfin=4  l=21n $ segment lines: 64 load fins, twice bit 6's inverter (4 p, 2 n): the same edges
 NNO1  gt1   ht1   vss   vss nmos_rvt  nfin=2  l=21n
-NPO2  gt2   ht2   vdd   vdd pmos_rvt  nfin=2  l=21n
+NPO2  gt2   ht2   vdd   vdd pmos_rvt  nfin=4  l=21n
 NNO2  gt2   ht2   vss   vss nmos_rvt  nfin=2  l=21n
-NPO3  gt3   ht3   vdd   vdd pmos_rvt  nfin=2  l=21n
+NPO3  gt3   ht3   vdd   vdd pmos_rvt  nfin=4  l=21n
 NNO3  gt3   ht3   vss   vss nmos_rvt  nfin=2  l=21n
-NPO4  gt4   ht4   vdd   vdd pmos_rvt  nfin=2  l=21n
+NPO4  gt4   ht4   vdd   vdd pmos_rvt  nfin=4  l=21n
 NNO4  gt4   ht4   vss   vss nmos_rvt  nfin=2  l=21n
-NPO5  gt5   ht5   vdd   vdd pmos_rvt  nfin=2  l=21n
+NPO5  gt5   ht5   vdd   vdd pmos_rvt  nfin=4  l=21n
 NNO5  gt5   ht5   vss   vss nmos_rvt  nfin=2  l=21n
-NPO6  gt6   ht6   vdd   vdd pmos_rvt  nfin=2  l=21n
+NPO6  gt6   ht6   vdd   vdd pmos_rvt  nfin=4  l=21n
 NNO6  gt6   ht6   vss   vss nmos_rvt  nfin=2  l=21n
-NPO7a n7o   hd7   vdd   vdd pmos_rvt  nfin=4  l=21n $ gt7 = nor2(hd7, ht6) = d9 d8 d7: two gates from every input, as the other lines
-NPO7b gt7   ht6   n7o   vdd pmos_rvt  nfin=4  l=21n
+NPO7a n7o   hd7   vdd   vdd pmos_rvt  nfin=8  l=21n $ gt7 = nor2(hd7, ht6) = d9 d8 d7: two gates from every input, as the other lines
+NPO7b gt7   ht6   n7o   vdd pmos_rvt  nfin=8  l=21n
 NNO7a gt7   hd7   vss   vss nmos_rvt  nfin=2  l=21n
 NNO7b gt7   ht6   vss   vss nmos_rvt  nfin=2  l=21n
-RG0   r0    g0    {80k*res_scale}                       $ bits 0-5 slowed to bit 6's edge: their charges cancel at a carry
-RG1   r1    g1    {80k*res_scale}
-RG2   r2    g2    {80k*res_scale}
-RG3   r3    g3    {50k*res_scale}
-RG4   r4    g4    {25k*res_scale}
+RG0   r0    g0    {50k*res_scale}                       $ bits 0-5 slowed to bit 6's edge (measured at tt): a carry's charges cancel
+RG1   r1    g1    {50k*res_scale}
+RG2   r2    g2    {50k*res_scale}
+RG3   r3    g3    {35k*res_scale}
+RG4   r4    g4    {20k*res_scale}
 RG5   r5    g5    {10k*res_scale}
+RD0   g0    dg0   {320k*res_scale}                      $ dump gates lag their line, 320k/m (~15 ps): a dump lets go after its switch closed, y is not refilled from vring
+Cdg0  dg0   vss {0.1f*wire_scale}
+RD1   g1    dg1   {320k*res_scale}
+Cdg1  dg1   vss {0.1f*wire_scale}
+RD2   g2    dg2   {320k*res_scale}
+Cdg2  dg2   vss {0.1f*wire_scale}
+RD3   g3    dg3   {160k*res_scale}
+Cdg3  dg3   vss {0.1f*wire_scale}
+RD4   g4    dg4   {80k*res_scale}
+Cdg4  dg4   vss {0.1f*wire_scale}
+RD5   g5    dg5   {40k*res_scale}
+Cdg5  dg5   vss {0.1f*wire_scale}
+RD6   g6    dg6   {20k*res_scale}
+Cdg6  dg6   vss {0.1f*wire_scale}
+RDt1  gt1   dgt1  {10k*res_scale}
+Cdgt1 dgt1  vss {0.1f*wire_scale}
+RDt2  gt2   dgt2  {10k*res_scale}
+Cdgt2 dgt2  vss {0.1f*wire_scale}
+RDt3  gt3   dgt3  {10k*res_scale}
+Cdgt3 dgt3  vss {0.1f*wire_scale}
+RDt4  gt4   dgt4  {10k*res_scale}
+Cdgt4 dgt4  vss {0.1f*wire_scale}
+RDt5  gt5   dgt5  {10k*res_scale}
+Cdgt5 dgt5  vss {0.1f*wire_scale}
+RDt6  gt6   dgt6  {10k*res_scale}
+Cdgt6 dgt6  vss {0.1f*wire_scale}
+RDt7  gt7   dgt7  {10k*res_scale}
+Cdgt7 dgt7  vss {0.1f*wire_scale}
 Cg0   g0    vss {0.15f*wire_scale}
 Cg1   g1    vss {0.15f*wire_scale}
 Cg2   g2    vss {0.15f*wire_scale}
