@@ -4,8 +4,11 @@ A step's kick on the running ring is the time its edges move beyond the frequenc
 frequency follows the current into vring through vring's own node (linear for a small step), so the
 time integral of the frequency's excess is G times the excess charge, whatever the pulse's shape:
 kick = -G * Q, with G = d ln f / dI of the ring at the code (positive kick: later edges). G comes
-from the band bench's ring runs at the band's two ends (f ~ I^b between them); Q from one DAC-only
-deck per band that walks every listed step in turn, vring held at the ring's level by a source.
+from the band bench's ring runs at the band's two ends (f ~ I^b between them, the currents from the
+deck's own holds at codes 0 and 1023); Q from one DAC-only deck per band that walks every listed step
+in turn, vring held by a source at the level that the band bench read for that band (the lowest band
+at code 0, the highest at 1023: a step's charge falls by about 0.4 fC from vring = 392 to 436 mV at
+tt, so the two bands bracket the codes between). The blocks bench checks the method against the ring's own edges at 511/512 (CARRY_TOL there).
 """
 
 import math
@@ -19,7 +22,7 @@ from ngrun import BenchError
 T_HOLD = 1.6e-9       # every code is held this long (a step's charge is in by 1 ns at tt)
 T_FIT = 1.2e-9        # the final level: the mean over the hold's last (T_HOLD - T_FIT)
 T_FIRST = 1.0e-9      # the first step comes this long after the operating point
-T_MAX = 2e-12         # as the ring runs: at 5 ps the decoder's edges stopped ngspice (timestep too small)
+T_MAX = 2e-12         # as the ring runs; at 5 ps ngspice stopped in some steps (timestep too small)
 EDGE = 20e-12         # the controller's bit edges, through 1 kohm (as in the ring runs)
 
 
@@ -80,12 +83,11 @@ def dac_body(name, seq, vring, vdd, nbits=10):
     return "\n".join(lines) + "\n"
 
 
-def step_charges(t, i_out, seq, meas):
-    """{(from, to): (Q, dI, drift)} from the DAC's output current (into vring: minus i(vm)'s
-    sign convention is taken care of here). Q: the excess charge over the hold's first T_FIT
-    against the final level; dI: the final level less the previous one; drift: the change of
-    the current over the final window (settling left), as current."""
-    i_in = i_out  # i(vm): from vout through the meter into the held node, the ring's current
+def step_charges(t, i_in, seq, meas):
+    """{(from, to): (Q, dI, drift)} from the current into vring (i(vm)), and every hold's level.
+    Q: the excess charge over the hold's first T_FIT against its final level (the mean over the
+    rest); dI: that level less the previous hold's; drift: the change of the current between the
+    final window's two halves (settling left)."""
     levels, out = [], {}
     for n in range(len(seq)):
         t0 = T_FIRST + (n - 1) * T_HOLD if n else 0.0
@@ -130,12 +132,12 @@ def band_kicks(name, band, steps, vring, vdd, f_lo, f_hi):
     q, lev, info = run_steps(name, steps, vring, vdd)
     i_lo, i_hi = lev[0], lev[1023]
     if not 0 < i_lo < i_hi:
-        raise BenchError(f"{name}: the DAC's current does not rise from code 0 to 1023")
+        raise BenchError(f"{name}: at band {band} the DAC's current does not rise from code 0 to 1023")
     lsb = (i_hi - i_lo) / 1023
     out = {}
     for (a, b), (charge, di, drift) in q.items():
         if abs(drift) > 0.05 * lsb:
-            raise BenchError(f"{name}: step {a} -> {b} still settling ({drift / lsb:.3f} LSB over its last window)")
+            raise BenchError(f"{name}: step {a} -> {b} still settling ({drift / lsb:.3f} LSB in its final window)")
         g = ring_gain(f_lo, f_hi, i_lo, i_hi, i_lo + lsb * (a + b) / 2)
         out[(a, b)] = (-g * charge, charge, di / lsb)
     return out, info
