@@ -7,7 +7,7 @@ RV    vcas  vss   {10k*res_scale}                       $ 39 uA: 1/gm ~ 0.7 kohm
 CVC   vcas  vdd   {3p*cap_scale}                        $ holds vcas against vring's steps through NPK's Cgd
 NPC   gn    ibias vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ 4 Iref to the legs' line (121: its Vds is higher than NPD's)
 NNC   gn    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ legs' diode, 128 units: line gain <= 8, tau ~ 0.2 ns
-NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ binary legs, bits 0-6: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
+NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
 NNL1  y1    gn    vss vss nmos_rvt  nfin=4 m=2    l=84n
 NNL2  y2    gn    vss vss nmos_rvt  nfin=4 m=4    l=84n
 NNL3  y3    gn    vss vss nmos_rvt  nfin=4 m=8    l=84n
