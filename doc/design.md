@@ -783,13 +783,43 @@ codes.
 |---|---|---|---|
 | strobe offset after calibration (threshold to 0.4 ps, 0.48 ps a code) | 0.5 | 0.3 | loop bench, threshold_resolution_ps |
 | half-LSB drift over beta (184 ppm a code, 0.37 ps a cycle; beta 0.48 at tt, model fit at fef813b) | 0.8 | | loop bench, model/params |
-| DAC major carry (511/512) | 1.9 | 1.9 | blocks bench, carry_kick_ps (worst, ss) |
+| DAC code steps, worst (segment boundaries and binary top carries) | 0.2 | 0.2 | blocks bench, carry_kick_ps (ss: 0.161; commit 73a4a13) |
 | dither ripple and injection shape | 0.7 | 2.6 | loop bench, DJ of the in-lock run |
-| sum | 3.9 (worst case, not met by margin: the carry is rare) | 4.8 | |
+| sum | 2.2 (row 3 ps) | 3.1 | |
 
-The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
-sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
-do not cross it, but it is budgeted (design review L8).
+With the binary DAC of 207c6ad the major carry (511/512) kicked 1.66 / 1.85 / 1.31 ps at tt /
+ss / ff and the hold's sum was 3.9 ps; ss locks 1.6 LSB from it (design review C4, L8).
+
+## Fine DAC segments and the code-step kick (`sib_finedac`, `benches/carry.py`)
+
+Bits 0-6 are binary legs; bits 7-9 are decoded inside `sib_finedac` to seven thermometer
+segments of 128 units each (the old bit 7's leg), so the worst step switches 255 units where
+the major carry switched 1023, and the block's ports and weights are those of the binary DAC.
+Every line passes two gates from its input (bits 0-6 two inverters; segment lines nor3, nor2,
+aoi21, inv, oai21 or nand2, then an output inverter; line 7 is nor2 of not d7 and d9·d8's
+nand2, a nand3 being 4-7 ps late), the output stages with twice the p fins so that lines rise
+as fast as they fall, and RG0-5 slow bits 0-5 to bit 6's edge: a boundary's lines switch within
+1.7-4.9 ps of each other, 27-33 ps after the input edge (11-20 ps through the old gate
+resistors). Every leg has a dump, and each dump's gate lags its line through RD (320 kΩ/m,
+about 15 ps), so a dump lets go only after its switch has closed and a leg's drain is not
+refilled from vring; that took the worst step's charge from 1.11 to 0.41 fC (tt, band 15's
+vring). Decoder: +92 transistors (the analog top 570 → 662), static 0.56-0.78 µA, 1.9-4.6 fC
+a step; the finedac bench's DNL 0.222 / 0.239 / 0.199 LSB at tt / ss / ff (0.256 / 0.272 /
+0.229 before).
+
+`carry_kick_ps` is the worst phase kick over every binary top carry (x·128 + 63/64) and every
+segment boundary, both directions, at band 0 and band 15: 30 steps a band. One DAC-only deck a
+band (bias and DAC, vring held at that band's level: band 0 at its code-0 vring, band 15 at its
+code-1023 vring, which bracket the codes between) walks the steps in turn; a step's kick is its
+excess charge times −G, G = d ln f / dI of the ring from the band bench's frequencies at codes
+0 and 1023 and the deck's own currents there. About 40 s of CPU a band. The ring method (two
+ring runs, the carry against the held code) at 511/512 in both directions, at the band nearest
+4 GHz, checks it: the bench fails when the two differ by more than 0.15 ps
+(`carry_method_err_ps`). Figures (commit 73a4a13): 0.115 / 0.161 / 0.160 ps at tt / ss / ff
+(band 15 127→128, band 15 127→128, band 0 384→383), method error 0.061 / 0.077 / 0.049 ps; ss
+from `SIGNOFF_CORNER=ss SIB_JOBS=1 python3 benches/sib_bench.py blocks`, tt and ff from the
+carry measurement alone (`carry.band_kicks` and `sib_bench.carry_kick`, band ends from the
+committed parameters, vring levels from the record of 7843bed).
 
 ## Noise estimate
 

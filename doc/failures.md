@@ -124,6 +124,15 @@ with its row in `signoff/pending`). Newest last within each block.
   decoupled node), the legs moved to NMOS on their own gate line, the upper six bits steered
   into dumps; a one-LSB step settles in 0.21 ns with no wrong-way excursion at tt. Still open:
   a major carry leaves ~5 fC of glitch charge and settles in 3.6 ns (tt).
+- **The DAC's major carry kicked the ring's phase by 1.66 / 1.85 / 1.31 ps** at tt / ss / ff
+  (blocks bench, clean clone of 38b4fbd), and ss locks 1.6 LSB from it (design review C4, L8).
+  Cause: for each leg that turns on, the switch closed after its dump had let go, so the leg's
+  drain sagged and was refilled from vring, a charge that scales with the units switched (about
+  −4.2 fC at 511/512); bits 0-3 had no dumps and their drains recharged from 0 V (about −3 fC
+  more at every carry into bit 4 or above). Fix (commits ce1087c, 73a4a13): bits 7-9 as seven
+  thermometer segments (the worst step switches 255 units, not 1023), dumps on every leg, the
+  dump gates lagging through RD: worst step 0.115 / 0.161 / 0.160 ps over 60 steps a corner
+  (0.312 ps at tt before RD, ce1087c).
 - The free-running frequency read up to 6% high for tens of ns after the ring started from the
   operating point (the bias and the ring's supply moving), so the first start codes were
   wrong. Cause: the DAC's slow tail above. Fix: the DAC above; the benches also measure the
