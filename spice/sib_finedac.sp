@@ -135,33 +135,33 @@ RG3   r3    g3    {35k*res_scale}
 RG4   r4    g4    {20k*res_scale}
 RG5   r5    g5    {10k*res_scale}
 RD0   g0    dg0   {320k*res_scale}                      $ dump gates lag their line, 320k/m (~15 ps): a dump lets go after its switch closed, y is not refilled from vring
-Cdg0  dg0   vss {0.1f*wire_scale}
+Cdg0  dg0   vss {0.15f*wire_scale}
 RD1   g1    dg1   {320k*res_scale}
-Cdg1  dg1   vss {0.1f*wire_scale}
+Cdg1  dg1   vss {0.15f*wire_scale}
 RD2   g2    dg2   {320k*res_scale}
-Cdg2  dg2   vss {0.1f*wire_scale}
+Cdg2  dg2   vss {0.15f*wire_scale}
 RD3   g3    dg3   {160k*res_scale}
-Cdg3  dg3   vss {0.1f*wire_scale}
+Cdg3  dg3   vss {0.15f*wire_scale}
 RD4   g4    dg4   {80k*res_scale}
-Cdg4  dg4   vss {0.1f*wire_scale}
+Cdg4  dg4   vss {0.15f*wire_scale}
 RD5   g5    dg5   {40k*res_scale}
-Cdg5  dg5   vss {0.1f*wire_scale}
+Cdg5  dg5   vss {0.15f*wire_scale}
 RD6   g6    dg6   {20k*res_scale}
-Cdg6  dg6   vss {0.1f*wire_scale}
+Cdg6  dg6   vss {0.15f*wire_scale}
 RDt1  gt1   dgt1  {10k*res_scale}
-Cdgt1 dgt1  vss {0.1f*wire_scale}
+Cdgt1 dgt1  vss {0.15f*wire_scale}
 RDt2  gt2   dgt2  {10k*res_scale}
-Cdgt2 dgt2  vss {0.1f*wire_scale}
+Cdgt2 dgt2  vss {0.15f*wire_scale}
 RDt3  gt3   dgt3  {10k*res_scale}
-Cdgt3 dgt3  vss {0.1f*wire_scale}
+Cdgt3 dgt3  vss {0.15f*wire_scale}
 RDt4  gt4   dgt4  {10k*res_scale}
-Cdgt4 dgt4  vss {0.1f*wire_scale}
+Cdgt4 dgt4  vss {0.15f*wire_scale}
 RDt5  gt5   dgt5  {10k*res_scale}
-Cdgt5 dgt5  vss {0.1f*wire_scale}
+Cdgt5 dgt5  vss {0.15f*wire_scale}
 RDt6  gt6   dgt6  {10k*res_scale}
-Cdgt6 dgt6  vss {0.1f*wire_scale}
+Cdgt6 dgt6  vss {0.15f*wire_scale}
 RDt7  gt7   dgt7  {10k*res_scale}
-Cdgt7 dgt7  vss {0.1f*wire_scale}
+Cdgt7 dgt7  vss {0.15f*wire_scale}
 Cg0   g0    vss {0.15f*wire_scale}
 Cg1   g1    vss {0.15f*wire_scale}
 Cg2   g2    vss {0.15f*wire_scale}
@@ -190,36 +190,38 @@ Cyt4  yt4   vss {0.15f*wire_scale}
 Cyt5  yt5   vss {0.15f*wire_scale}
 Cyt6  yt6   vss {0.15f*wire_scale}
 Cyt7  yt7   vss {0.15f*wire_scale}
-Chb0  hb0   vss {0.1f*wire_scale}                     $ the decoder's short wires, inside the cell
-Chb1  hb1   vss {0.1f*wire_scale}
-Chb2  hb2   vss {0.1f*wire_scale}
-Chb3  hb3   vss {0.1f*wire_scale}
-Chb4  hb4   vss {0.1f*wire_scale}
-Chb5  hb5   vss {0.1f*wire_scale}
-Chb6  hb6   vss {0.1f*wire_scale}
-Cr0   r0    vss {0.1f*wire_scale}
-Cr1   r1    vss {0.1f*wire_scale}
-Cr2   r2    vss {0.1f*wire_scale}
-Cr3   r3    vss {0.1f*wire_scale}
-Cr4   r4    vss {0.1f*wire_scale}
-Cr5   r5    vss {0.1f*wire_scale}
-Cht1  ht1   vss {0.1f*wire_scale}
-Cht2  ht2   vss {0.1f*wire_scale}
-Cht3  ht3   vss {0.1f*wire_scale}
-Cht4  ht4   vss {0.1f*wire_scale}
-Cht5  ht5   vss {0.1f*wire_scale}
-Cht6  ht6   vss {0.1f*wire_scale}
-Chd7  hd7   vss {0.1f*wire_scale}
-Cn1a  n1a   vss {0.05f*wire_scale}
-Cn1b  n1b   vss {0.05f*wire_scale}
-Cn2a  n2a   vss {0.05f*wire_scale}
-Cn3a  n3a   vss {0.05f*wire_scale}
-Cn3b  n3b   vss {0.05f*wire_scale}
-Cn5a  n5a   vss {0.05f*wire_scale}
-Cn5b  n5b   vss {0.05f*wire_scale}
-Cn6a  n6a   vss {0.05f*wire_scale}
-Cn7o  n7o   vss {0.05f*wire_scale}
+Chb0  hb0   vss {0.15f*wire_scale}                     $ the decoder's nets: the local wire load
+Chb1  hb1   vss {0.15f*wire_scale}
+Chb2  hb2   vss {0.15f*wire_scale}
+Chb3  hb3   vss {0.15f*wire_scale}
+Chb4  hb4   vss {0.15f*wire_scale}
+Chb5  hb5   vss {0.15f*wire_scale}
+Chb6  hb6   vss {0.15f*wire_scale}
+Cr0   r0    vss {0.15f*wire_scale}
+Cr1   r1    vss {0.15f*wire_scale}
+Cr2   r2    vss {0.15f*wire_scale}
+Cr3   r3    vss {0.15f*wire_scale}
+Cr4   r4    vss {0.15f*wire_scale}
+Cr5   r5    vss {0.15f*wire_scale}
+Cht1  ht1   vss {0.15f*wire_scale}
+Cht2  ht2   vss {0.15f*wire_scale}
+Cht3  ht3   vss {0.15f*wire_scale}
+Cht4  ht4   vss {0.15f*wire_scale}
+Cht5  ht5   vss {0.15f*wire_scale}
+Cht6  ht6   vss {0.15f*wire_scale}
+Chd7  hd7   vss {0.15f*wire_scale}
+Cn1a  n1a   vss {0.15f*wire_scale}
+Cn1b  n1b   vss {0.15f*wire_scale}
+Cn2a  n2a   vss {0.15f*wire_scale}
+Cn3a  n3a   vss {0.15f*wire_scale}
+Cn3b  n3b   vss {0.15f*wire_scale}
+Cn5a  n5a   vss {0.15f*wire_scale}
+Cn5b  n5b   vss {0.15f*wire_scale}
+Cn6a  n6a   vss {0.15f*wire_scale}
+Cn7o  n7o   vss {0.15f*wire_scale}
 Ck    k     vss {0.15f*wire_scale}
 Cvcas vcas  vss {0.15f*wire_scale}
 Cgn   gn    vss {0.15f*wire_scale}
+Cgp   gp    vss {0.15f*wire_scale}
+Ctb   tb    vss {0.15f*wire_scale}
 .ends
