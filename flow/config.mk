@@ -19,6 +19,11 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 # half a reference period: the falling-edge stage after the rising-edge logic
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 
+# power grid: the cells' M1 rails (flow/pdn.tcl), then M5 straps of the least width and
+# their via stacks (flow/pdn_straps.tcl), drawn to the kit's DRC deck
+export PDN_TCL      = $(FLOW_DIR)/pdn.tcl
+export POST_PDN_TCL = $(FLOW_DIR)/pdn_straps.tcl
+
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
