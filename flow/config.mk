@@ -24,6 +24,15 @@ export ABC_CLOCK_PERIOD_IN_PS = 2000
 export PDN_TCL      = $(FLOW_DIR)/pdn.tcl
 export POST_PDN_TCL = $(FLOW_DIR)/pdn_straps.tcl
 
+# the kit's cells that carry the deck's markers in their own layout (on their own, each drawn
+# once): TIEHIx1 and TIELOx1 (4 LIG.LISD.S.7, 1 V0.S.1), AO211x2 (1 GATE.ACTIVE.S.4) and
+# DFFASRHQNx1 (LIG.SDT.S.8, V0.S.1, 2 V1.S.4), the kit's only flop with an asynchronous reset.
+# One tie cell of each, as synthesis leaves them, not one per tied pin: the set pins of the
+# flops share one tie-high net, which repair buffers
+export SKIP_REPAIR_TIE_FANOUT = 1
+# the platform's list (set after this file, hence override) and AO211x2
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* AO211x2_ASAP7*
+
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
