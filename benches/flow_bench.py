@@ -113,7 +113,7 @@ def main():
         description="command bench flow: the controller through the kit's stock flow, its "
                     "timing one corner at a time, DRC, and the logic bench's cases on gates")
     ap.add_argument("--deck", action="store_true",
-                    help="also run the kit's KLayout DRC deck (about 45 minutes on one core; "
+                    help="also run the kit's KLayout DRC deck (about 21 minutes on one core; "
                          "make flow). Without it drc_violations is not measured (nan)")
     a = ap.parse_args()
     out = out_dir()
@@ -140,7 +140,7 @@ def main():
         deck = klayout_markers(out / "klayout_drc.lyrdb") if ok else math.nan
     else:
         deck = math.nan
-        print("flow: the kit's KLayout DRC deck was not run (no --deck): it takes about 45 "
+        print("flow: the kit's KLayout DRC deck was not run (no --deck): it takes about 21 "
               "minutes on one core for this block, over this bench's share of CI; "
               "drc_violations is therefore not measured here (`make flow` runs it)")
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # flow/run.sh OUT_DIR [--deck]: sib_ctrl through the kit's stock flow to a routed block, then
 # the routed netlist, one SDF per corner, each corner's timing and the router's DRC report under
-# OUT_DIR; with --deck, then the kit's KLayout DRC deck (45 minutes on one core for this block)
+# OUT_DIR; with --deck, then the kit's KLayout DRC deck (about 21 minutes on one core here)
 set -euo pipefail
 
 if [ $# -lt 1 ] || [ $# -gt 2 ] || { [ $# -eq 2 ] && [ "$2" != "--deck" ]; }; then
@@ -44,7 +44,9 @@ sta_at typical TC_NLDM_LIB_FILES ""
 
 # the platform's KLayout deck, its rules as they are, in a run-time copy: NUM_CORES threads
 # (the deck asks for 8; this block is one 1 mm tile, so one thread works) and tiled (its
-# hierarchical mode had not passed one rule of the gate layers after 12 minutes here)
+# hierarchical mode had not passed one rule of the gate layers after 12 minutes here). The
+# tile stays the deck's 1 mm: GATE.AUX.2 sizes the gate layer by 1 mm, which a smaller tile
+# takes in whole again (two tiles had not passed that rule after 14 minutes; one tile, 13 s)
 deck=$(var KLAYOUT_DRC_FILE)
 sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
   > "$WORK_HOME/asap7_drc.new"
