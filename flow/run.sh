@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# flow/run.sh OUT_DIR [--deck]: sib_ctrl through the kit's stock flow to a routed block, then
-# the routed netlist, one SDF per corner, each corner's timing and the router's DRC report under
-# OUT_DIR; with --deck, then the kit's KLayout DRC deck (about 21 minutes on one core here)
+# flow/run.sh OUT_DIR [--deck]: sib_ctrl through the kit's flow, with the power grid of
+# flow/pdn.tcl and flow/pdn_straps.tcl, to a routed block, then the routed netlist, one SDF per
+# corner, each corner's timing and the router's DRC report under OUT_DIR; with --deck, then the
+# kit's KLayout DRC deck (about 21 minutes on one core here)
 set -euo pipefail
 
 if [ $# -lt 1 ] || [ $# -gt 2 ] || { [ $# -eq 2 ] && [ "$2" != "--deck" ]; }; then
