@@ -1,4 +1,4 @@
-# sib_ctrl with sib_regs on asap7 through the kit's stock flow (flow/run.sh sets WORK_HOME)
+# sib_ctrl with sib_regs on asap7 through the kit's flow (flow/run.sh sets WORK_HOME)
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 
