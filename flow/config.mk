@@ -27,9 +27,9 @@ export POST_PDN_TCL = $(FLOW_DIR)/pdn_straps.tcl
 # the kit's cells that carry the deck's markers in their own layout (on their own, each drawn
 # once): TIEHIx1 and TIELOx1 (4 LIG.LISD.S.7, 1 V0.S.1), AO211x2 (1 GATE.ACTIVE.S.4) and
 # DFFASRHQNx1 (LIG.SDT.S.8, V0.S.1, 2 V1.S.4), the kit's only flop with an asynchronous reset.
-# One tie cell of each, as synthesis leaves them, not one per tied pin: the set pins of the
-# flops share one tie-high net, which repair buffers
-export SKIP_REPAIR_TIE_FANOUT = 1
+# Tie cells stay one per tied pin: with one shared tie-high net (SKIP_REPAIR_TIE_FANOUT) the
+# reset synchroniser's first flop has D and SETN on one net, whose SETN -> QN delay Icarus does
+# not annotate, so the gate-level cases cannot run
 # the platform's list (set after this file, hence override) and AO211x2
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* AO211x2_ASAP7*
 
