@@ -1,4 +1,4 @@
-# sib_ctrl with sib_regs on asap7 through the kit's stock flow (flow/run.sh sets WORK_HOME)
+# sib_ctrl with sib_regs on asap7 through the kit's flow (flow/run.sh sets WORK_HOME)
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 
@@ -18,6 +18,20 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
 # half a reference period: the falling-edge stage after the rising-edge logic
 export ABC_CLOCK_PERIOD_IN_PS = 2000
+
+# power grid: the cells' M1 rails (flow/pdn.tcl), then M5 straps of the least width and
+# their via stacks (flow/pdn_straps.tcl), drawn to the kit's DRC deck
+export PDN_TCL      = $(FLOW_DIR)/pdn.tcl
+export POST_PDN_TCL = $(FLOW_DIR)/pdn_straps.tcl
+
+# the kit's cells that carry the deck's markers in their own layout (on their own, each drawn
+# once): TIEHIx1 and TIELOx1 (4 LIG.LISD.S.7, 1 V0.S.1), AO211x2 (1 GATE.ACTIVE.S.4) and
+# DFFASRHQNx1 (LIG.SDT.S.8, V0.S.1, 2 V1.S.4), the kit's only flop with an asynchronous reset.
+# Tie cells stay one per tied pin: with one shared tie-high net (SKIP_REPAIR_TIE_FANOUT) the
+# reset synchroniser's first flop has D and SETN on one net, whose SETN -> QN delay Icarus does
+# not annotate, so the gate-level cases cannot run
+# the platform's list (set after this file, hence override) and AO211x2
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* AO211x2_ASAP7*
 
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
