@@ -11,6 +11,6 @@ RKG  kg    vss   {200k*res_scale}                     $ holds the kick off
 NK   ibias kg    vss vss nmos_rvt  nfin=2 m=6   l=21n $ kick: a few Iref pull ibias and the DAC's 20 pF gate filter down; NPD's diode bounds the overshoot
 Cgn  gn    vss   {0.15f*wire_scale}
 Cs   s     vss   {0.15f*wire_scale}
-Ckg  kg    vss   {0.15f*wire_scale}
-Ctk  tk    vss   {0.15f*wire_scale}
+Cwkg kg    vss   {0.15f*wire_scale}
+Cwtk tk    vss   {0.15f*wire_scale}
 .ends

@@ -222,6 +222,6 @@ Cn7o  n7o   vss {0.15f*wire_scale}
 Ck    k     vss {0.15f*wire_scale}
 Cvcas vcas  vss {0.15f*wire_scale}
 Cgn   gn    vss {0.15f*wire_scale}
-Cgp   gp    vss {0.15f*wire_scale}
-Ctb   tb    vss {0.15f*wire_scale}
+Cwgp  gp    vss {0.15f*wire_scale}
+Cwtb  tb    vss {0.15f*wire_scale}
 .ends
