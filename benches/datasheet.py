@@ -71,7 +71,7 @@ EXTRA = [
     ("blocks", "spacing_ring_err_ps", "the ring's own phase spacing error, worst seed", "ps", "schematic"),
     ("blocks", "band_step_max_pct", "largest step between bands", "%", "schematic"),
     ("blocks", "dac_span_min_pct", "least fine-DAC span", "%", "schematic"),
-    ("blocks", "carry_kick_ps", "worst phase kick of the DAC's code steps (segment boundaries, binary top carries)", "ps", "schematic"),
+    ("blocks", "carry_kick_ps", "phase kick of the DAC's major carry", "ps", "schematic"),
     ("blocks", "outbuf_dcd_pct_475", "output duty-cycle distortion at 4.75 GHz", "%", "schematic"),
     ("blocks", "finedac_dnl_worst_lsb", "fine DAC's worst DNL", "LSB", "schematic"),
     ("blocks", "bias_settle_ns", "bias settling", "ns", "schematic"),

@@ -25,7 +25,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import carry  # noqa: E402
 import decks  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
@@ -767,16 +766,12 @@ def bench_r1():
 
 # ---------------------------------------------------------------- blocks
 
-BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac",
-                "finedac_step"]
+BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac"]
 RING_DECK = ROOT / "benches" / "ring_band.cir"
 MISMATCH_CELLS = ("sib_ring", "sib_outbuf", "sib_bbpd")   # the ring and what loads its phases
 SPACING_F = 4.75e9
 CARRY_T1, CARRY_STOP = 5e-9, 17e-9                   # the carry at T1
 CARRY_SETTLE = 6e-9                                   # fit windows start this long after a carry
-CARRY_NBIN = 7                                        # sib_finedac: bits 0-6 binary, 7 segments of 128
-CARRY_CHECK = [(511, 512), (512, 511)]                # the middle boundary, on the ring and DAC-only
-CARRY_TOL = 0.15e-12                                  # their agreement (ring runs of 2 ps steps)
 
 
 def cell_text(name):
@@ -1011,46 +1006,19 @@ def bench_blocks():
     fig("spacing_err_ps", max(r[1] for r in res[1:]) * 1e12, "{:.3f}")
     fig("spacing_seed_worst", worst_out, "{:d}")
 
-    # the DAC's steps (design review C4): every step where the binary part carries into its top
-    # bit or the code crosses a segment boundary, both ways, at the lowest and the highest band,
-    # from DAC-only decks (benches/carry.py); the ring method at the middle boundary, both ways,
-    # at the band nearest 4 GHz, checks them
+    # the DAC's major carry on the running ring, both ways, at the band nearest 4 GHz
     cband, _ = code_for(bands, 4.0e9)
-    steps = carry.carry_steps(CARRY_NBIN)
-    jobs = [(0, steps, rb["vring_b0_lo_mv"]), (15, steps, rb["vring_b15_hi_mv"]),
-            (cband, CARRY_CHECK, rb["vring_mv"])]
-    dac = pmap(lambda j: carry.band_kicks(f"carry_dac_{j[0]}_{len(j[1])}", j[0], j[1], j[2] / 1e3,
-                                          vdd(), *bands[j[0]]), jobs)
-    for (b, st, vr), (_, info) in zip(jobs, dac):
-        cpu += info["cpu_s"]
-        note(f"carry: band {b}, {len(st)} steps in one DAC-only deck at vring = {vr:.1f} mV, "
-             f"{info['timepoints']} time points, {info['cpu_s']:.0f} s CPU")
-    errs = []
-    for a, b in CARRY_CHECK:
+    kicks = {}
+    for a, b in ((511, 512), (512, 511)):
         ck = carry_kick(cband, a, b)
         cpu += ck["cpu"]
-        kd, qd, _ = dac[2][0][(a, b)]
-        errs.append(abs(ck["kick"] - kd))
-        note(f"carry {a} -> {b} at band {cband} ({ck['f']/1e9:.4f} GHz): ring {ck['kick']*1e12:+.3f} ps, "
-             f"DAC-only {kd*1e12:+.3f} ps ({qd*1e15:+.3f} fC), step {ck['ppm']:+.1f} ppm, runs identical "
-             f"before it to {ck['before']*1e15:.1f} fs ({ck['points']} time points a run)")
-        fig(f"carry_ring_{a}_{b}_ps", ck["kick"] * 1e12, "{:.3f}")
-        fig(f"carry_dac_{a}_{b}_ps", kd * 1e12, "{:.3f}")
+        kicks[(a, b)] = ck["kick"]
+        note(f"carry {a} -> {b} at band {cband} ({ck['f']/1e9:.4f} GHz): kick {ck['kick']*1e12:+.3f} ps, "
+             f"step {ck['ppm']:+.1f} ppm, runs identical before it to {ck['before']*1e15:.1f} fs "
+             f"({ck['points']} time points a run)")
+        fig(f"carry_kick_{a}_{b}_ps", ck["kick"] * 1e12, "{:.3f}")
         fig(f"carry_step_{a}_{b}_ppm", ck["ppm"], "{:.1f}")
-    fig("carry_method_err_ps", max(errs) * 1e12, "{:.3f}")
-    every = {(b, a, t): v for (b, _, _), (k, _) in zip(jobs[:2], dac[:2]) for (a, t), v in k.items()}
-    for (b, a, t), (kick, q, di) in sorted(every.items()):
-        note(f"carry band {b:2d} {a:4d} -> {t:4d}: {kick*1e12:+.3f} ps ({q*1e15:+.3f} fC, step {di:.3f} LSB)")
-    wb, wa, wt = max(every, key=lambda x: abs(every[x][0]))
-    fig("carry_steps", len(every))
-    fig("carry_kick_ps", abs(every[(wb, wa, wt)][0]) * 1e12, "{:.3f}")
-    fig("carry_kick_band", wb)
-    fig("carry_kick_from", wa)
-    fig("carry_kick_to", wt)
-    if max(errs) > CARRY_TOL:
-        note(f"carry: the DAC-only method is {max(errs)*1e12:.3f} ps off the ring method "
-             f"(tolerance {CARRY_TOL*1e12:.2f} ps)")
-        failed.append("carry")
+    fig("carry_kick_ps", max(abs(v) for v in kicks.values()) * 1e12, "{:.3f}")
     isf_thread.join()
     if isf_box.get("failed"):
         note(f"isf: FAILED: {isf_box['failed']}")

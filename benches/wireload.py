@@ -54,7 +54,7 @@ EXTRA = [
     ("blocks", "handoff_slips", None, "model, committed 1x parameters: not re-measured"),
     ("blocks", "model_fit_worst_ratio", None, "fresh fit against the committed parameters, over its tolerance (> 1 trips the guard)"),
     ("blocks", "model_beta_check", None, "injection strength of the fresh fit"),
-    ("blocks", "carry_kick_ps", None, "worst phase kick of the DAC's code steps (review L8, C4)"),
+    ("blocks", "carry_kick_ps", None, "phase kick of the DAC's major carry (review L8)"),
     ("blocks", "spacing_ring_err_ps", None, "ring's own spacing error, worst seed"),
     ("blocks", "band_step_max_pct", None, "largest step between bands"),
     ("blocks", "dac_span_over_step", None, "DAC span over the largest band step"),

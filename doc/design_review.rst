@@ -182,10 +182,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - measure the kick on transistors and budget it in hold and DJ
      - blocks bench prints the worst carry's phase kick at each corner
-     - met by C4's segments: the worst code step kicks 0.115 / 0.161 / 0.160 ps at tt / ss / ff
-       (commit 73a4a13: ss from the blocks bench, tt and ff from the carry measurement
-       alone); hold's sum in ``doc/design.md`` 2.2 ps against 3 (1.66 / 1.85 / 1.31 ps and 3.9
-       ps with the binary DAC, clean clone of 38b4fbd)
+     - open: the worst carry kicks 1.66 / 1.85 / 1.31 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); carried in the budget table of ``doc/design.md``, where hold's worst-case sum (4.4 ps) is over the row's 3 ps (listed)
    * - L9 injection pulls a late edge four times less
      - P_max 23.7 ps early, 5.6 ps late (ring alone, tt)
      - high
@@ -233,11 +230,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        (owed by the supply-noise issue)
      - blocks bench ``carry_kick_ps`` over every carry and segment boundary, both directions,
        lowest and highest band, each corner; the hold budget in ``doc/design.md``
-     - met: bits 7-9 as seven thermometer segments, dumps on every leg lagging their
-       switches (commits ce1087c, 73a4a13): ``carry_kick_ps`` 0.115 / 0.161 / 0.160 ps at tt /
-       ss / ff over 60 steps a corner, checked against the ring method at 511/512 within
-       0.077 ps (ss: ``SIGNOFF_CORNER=ss python3 benches/sib_bench.py blocks``; tt and ff from
-       the measurement alone); 1.66 / 1.85 / 1.31 ps before
+     - open: listed as ``review-L8-carry`` (1.66 / 1.85 / 1.31 ps, clean clone of 38b4fbd)
    * - C5 the strobe trim's error at lock sets the logic bench's miss
      - logic bench cold start at tt, N = 18, holds 3.76 ps; 6-9 % of 140 model starts a
        corner hold over 3 ps

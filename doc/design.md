@@ -783,43 +783,13 @@ codes.
 |---|---|---|---|
 | strobe offset after calibration (threshold to 0.4 ps, 0.48 ps a code) | 0.5 | 0.3 | loop bench, threshold_resolution_ps |
 | half-LSB drift over beta (184 ppm a code, 0.37 ps a cycle; beta 0.48 at tt, model fit at fef813b) | 0.8 | | loop bench, model/params |
-| DAC code steps, worst (segment boundaries and binary top carries) | 0.2 | 0.2 | blocks bench, carry_kick_ps (ss: 0.161; commit 73a4a13) |
+| DAC major carry (511/512) | 1.9 | 1.9 | blocks bench, carry_kick_ps (worst, ss) |
 | dither ripple and injection shape | 0.7 | 2.6 | loop bench, DJ of the in-lock run |
-| sum | 2.2 (row 3 ps) | 3.1 | |
+| sum | 3.9 (worst case, not met by margin: the carry is rare) | 4.8 | |
 
-With the binary DAC of 207c6ad the major carry (511/512) kicked 1.66 / 1.85 / 1.31 ps at tt /
-ss / ff and the hold's sum was 3.9 ps; ss locks 1.6 LSB from it (design review C4, L8).
-
-## Fine DAC segments and the code-step kick (`sib_finedac`, `benches/carry.py`)
-
-Bits 0-6 are binary legs; bits 7-9 are decoded inside `sib_finedac` to seven thermometer
-segments of 128 units each (the old bit 7's leg), so the worst step switches 255 units where
-the major carry switched 1023, and the block's ports and weights are those of the binary DAC.
-Every line passes two gates from its input (bits 0-6 two inverters; segment lines nor3, nor2,
-aoi21, inv, oai21 or nand2, then an output inverter; line 7 is nor2 of not d7 and d9·d8's
-nand2, a nand3 being 4-7 ps late), the output stages with twice the p fins so that lines rise
-as fast as they fall, and RG0-5 slow bits 0-5 to bit 6's edge: a boundary's lines switch within
-1.7-4.9 ps of each other, 27-33 ps after the input edge (11-20 ps through the old gate
-resistors). Every leg has a dump, and each dump's gate lags its line through RD (320 kΩ/m,
-about 15 ps), so a dump lets go only after its switch has closed and a leg's drain is not
-refilled from vring; that took the worst step's charge from 1.11 to 0.41 fC (tt, band 15's
-vring). Decoder: +92 transistors (the analog top 570 → 662), static 0.56-0.78 µA, 1.9-4.6 fC
-a step; the finedac bench's DNL 0.222 / 0.239 / 0.199 LSB at tt / ss / ff (0.256 / 0.272 /
-0.229 before).
-
-`carry_kick_ps` is the worst phase kick over every binary top carry (x·128 + 63/64) and every
-segment boundary, both directions, at band 0 and band 15: 30 steps a band. One DAC-only deck a
-band (bias and DAC, vring held at that band's level: band 0 at its code-0 vring, band 15 at its
-code-1023 vring, which bracket the codes between) walks the steps in turn; a step's kick is its
-excess charge times −G, G = d ln f / dI of the ring from the band bench's frequencies at codes
-0 and 1023 and the deck's own currents there. About 40 s of CPU a band. The ring method (two
-ring runs, the carry against the held code) at 511/512 in both directions, at the band nearest
-4 GHz, checks it: the bench fails when the two differ by more than 0.15 ps
-(`carry_method_err_ps`). Figures (commit 73a4a13): 0.115 / 0.161 / 0.160 ps at tt / ss / ff
-(band 15 127→128, band 15 127→128, band 0 384→383), method error 0.061 / 0.077 / 0.049 ps; ss
-from `SIGNOFF_CORNER=ss SIB_JOBS=1 python3 benches/sib_bench.py blocks`, tt and ff from the
-carry measurement alone (`carry.band_kicks` and `sib_bench.carry_kick`, band ends from the
-committed parameters, vring levels from the record of 7843bed).
+The carry kick only comes when tracking crosses d = 511/512; the 4 GHz codes of this ring
+sit at d = 608-621 at tt and 439 at ff (model fits, this commit's circuits), so the loop runs
+do not cross it, but it is budgeted (design review L8).
 
 ## Noise estimate
 
@@ -987,8 +957,8 @@ the analog top's total, and the two do not add up (different operating points).
 ## Logic flow (`flow/`, `benches/flow_bench.py`)
 
 The controller (`sib_ctrl` with `sib_regs`, every file of `rtl/` but the d_cosim wrapper) goes
-through the kit's flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` and
-`flow/sib_ctrl.sdc`; the power grid is the project's own and AO211x2 is not used (below). Synthesis uses the slow library (`CORNER = WC`); repair uses the slow and
+through the kit's stock flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` and
+`flow/sib_ctrl.sdc`. Synthesis uses the slow library (`CORNER = WC`); repair uses the slow and
 fast libraries together (`CORNERS = slow fast`, setup and hold margins 20 ps). Timing is judged
 one corner at a time on the routed database with the flow's extraction (`flow/sta.tcl`): setup
 at the slow library, hold at the fast, power at the typical. Core utilisation is 30 %
@@ -1013,24 +983,11 @@ between Gray-code steps; div → ref 2 ns (`lost`, `inj_en`); pclk ↔ ref and d
 derate covers on-chip variation; setup and hold uncertainty are 20 ps and 10 ps.
 
 The command bench `flow` runs `flow/run.sh`, reads the three corners' reports and the router's
-check, then the gate-level cases (below). The kit's KLayout DRC deck takes about 21 minutes on
+check, then the gate-level cases (below). The kit's KLayout DRC deck takes about 45 minutes on
 one core for this block, so it runs only in `make flow` (`flow/run.sh OUT --deck`), outside CI;
-in CI `drc_violations` is printed as not measured. The deck runs from a run-time copy as one
-1 mm tile (its hierarchical mode had not passed one rule of the gate layers after 12 minutes;
-its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower); its
-rules are unchanged.
-
-The power grid is drawn to the deck (`flow/pdn.tcl`, `flow/pdn_straps.tcl`, the flow's
-PDN_TCL and POST_PDN_TCL): the cells' M1 rails alone from pdngen; M5 straps 24 nm wide on M5
-tracks in VDD/VSS pairs 96 nm apart every 2.688 µm; one V1-V4 stack at each crossing of a rail
-and a strap of its net, each cut as wide as the metal across it (the deck's AUX.2 rules, which
-the stock grid's via arrays broke 8,898 times); the block's supply pins on M5, no M6. AO211x2
-is not used (its own layout carries a GATE.ACTIVE.S.4 marker); tie cells stay one per tied pin
-(a shared tie net put a flop's D and SETN on one net, which Icarus could not annotate). The
-deck's markers left, 8,771 at 0c728de: 8,449 inside the kit's tie cells and its only flop
-with an asynchronous reset (each cell checked alone gives them), about 98 between the grid's
-stacks and a cell's own V1 or M1, and about 224 from the router's pin access and M4 wires
-(`doc/failures.md`, Logic flow).
+in CI `drc_violations` is printed as not measured. The deck runs from a run-time copy, tiled on
+NUM_CORES threads (its hierarchical mode had not passed one rule of the gate layers after 12
+minutes); its rules are unchanged.
 
 ### Gate-level bench (`benches/gate_bench.py`)
 
