@@ -519,6 +519,50 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   minimum-width stripes might clear the AUX.2 markers (not tried). The bench with the deck
   timed out at its 60 minutes under `signoff sim`; the deck now runs only in `make flow`,
   outside CI, and CI's flow bench prints drc_violations as not measured (listed).
+- **Attempt 2 on the deck's markers: a power grid drawn to the deck** (`flow/run.sh build/a2`,
+  commit 31c24ac, the deck as one tile on one thread). The stock grid's via arrays were
+  narrower than their metal (3 V2 cuts in a 90 nm M3 patch, 2 V4 cuts in a 0.12 µm M5 stripe,
+  V5 inside a 0.288 µm M6 stripe), and its M1/M2 rails were joined by a row of 1,734 V1 cuts a
+  rail. Fix: `flow/pdn.tcl` draws only the cells' M1 rails; `flow/pdn_straps.tcl` (the flow's
+  POST_PDN_TCL step) draws M5 straps of the least width (24 nm, VDD/VSS pairs 96 nm apart every
+  2.688 µm) and one V1-V4 stack at each crossing of a rail and a strap of its net, each cut as
+  wide as the metal across it; the supply pins on M5, no M6 (pdngen has no via for a 24 nm M5
+  strap, and its vias are narrower than its stripes). The floorplan alone: 0 markers in 28 s.
+  Routed block: 8,727 markers, every AUX.2 marker gone (LIG.LISD.S.7 3,756, V1.S.4 1,887,
+  V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 125, M1.S.6 83, M4.S.5 34, V1.S.2 19, GATE.ACTIVE.S.4
+  8, M4.S.3 7, M4.S.4 1); the deck took 1,286 s on one core (45 minutes with the stock grid);
+  setup at slow +145 ps, hold at fast +19 ps, router check 0.
+- **The markers in the kit's cells come from the cells.** Each of the 212 cells of the kit's R
+  library drawn alone, 2 µm apart, and checked: 68 markers, all in a few cells. The 55 cells
+  this design uses, laid in rows so that every ordered pair abuts once (rows alternately
+  flipped): 1,674 markers, 110 times the count of those cells alone plus 22 GATE.S.1 from
+  abutment. The routed block's counts match the instance counts exactly: TIEHIx1 and TIELOx1
+  carry 4 LIG.LISD.S.7 and 1 V0.S.1 each, DFFASRHQNx1 LIG.SDT.S.8, V0.S.1 and 2 V1.S.4, AO211x2
+  one GATE.ACTIVE.S.4. DFFASRHQNx1 is the kit's only flop with an asynchronous reset.
+- **Attempt 3: one tie cell of each kind and no AO211x2** (commit 21ea4f5): 4,058 markers
+  (V1.S.4 1,887, V0.S.1 936, LIG.SDT.S.8 934, M1.S.2 117, M1.S.6 96, M4.S.5 46, V1.S.2 19,
+  LIG.LISD.S.7 8, M4.S.3 8, V5.M6.AUX.2 4, M4.S.4 2, V1.M1.EN.1 1), timing met, router check 0;
+  but the gate-level cases could not run: with one shared tie-high net (SKIP_REPAIR_TIE_FANOUT)
+  that net became the output port pready's, the reset synchroniser's first flop had D and SETN
+  on it, and Icarus could not match that instance's SETN -> QN path, so every case was
+  reported not run. Reverted (0c728de): tie cells one per tied pin again, AO211x2 kept unused.
+  Result: 8,771 markers (`NUM_CORES=2 python3 benches/flow_bench.py --deck` on 0c728de:
+  LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2
+  32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2), of which 8,449 lie inside the kit's cells
+  (937 TIEHIx1 and 2 TIELOx1: 4,695; 934 DFFASRHQNx1: 3,736; 18 V0.S.1 unassigned), about 98 at
+  the strap stacks next to a cell's own V1 or M1, and about 224 the router's (pin-access VIA12:
+  M1.S.2 110, M1.S.6 65, V1.S.4 24; M4 wires and VIA34/45: 32; V5.M6.AUX.2 10 and M5.S.5 2).
+  Setup at slow +142 ps, hold at fast +19 ps, router check 0, gate_failures 2 (the RTL's own
+  cold_start_tt), the deck 1,295 s on one core. Not tried: a tie fan-out limit that keeps a
+  flop's D and SETN apart, stacks kept off placed cells' V1 and M1 (drawn after placement), a
+  flow setting for the router's pin access (the kit's technology file is looser than the deck
+  for M1 corner spacing and M4 parallel run and tip-to-tip).
+- **The deck's tiles** (block build/a2, the deck's tile_borders(1.um) kept): one 1 mm tile runs
+  GATE.AUX.2's 1 mm sizing of the gate layer in 13 s; with 34 µm tiles on 2 threads that rule
+  had not finished after 8 minutes, with 34 × 68 µm tiles on 1 thread not after 13.9 minutes
+  (both stopped: no count to compare). GATE.AUX.2 and ACTIVE.AUX.3 work at 1 mm, so no border
+  covers the largest rule distance; the deck stays one tile, about 21 minutes on one core, which
+  does not fit beside the gate-level passes in CI.
 - **The manual path's recorded trace no longer matched** (`tests/test_ctrl_manual_trace.py`
   against the record of 7f26caf, after the watchdog's change of 69bb8c2). Cause: the deliberate
   change above: the falling-edge compare clears `lost` sooner after the reference returns, so
