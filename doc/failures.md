@@ -538,7 +538,7 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   flipped): 1,674 markers, 110 times the count of those cells alone plus 22 GATE.S.1 from
   abutment. The routed block's counts match the instance counts exactly: TIEHIx1 and TIELOx1
   carry 4 LIG.LISD.S.7 and 1 V0.S.1 each, DFFASRHQNx1 LIG.SDT.S.8, V0.S.1 and 2 V1.S.4, AO211x2
-  one GATE.ACTIVE.S.4. DFFASRHQNx1 is the kit's only flop with an asynchronous reset.
+  one GATE.ACTIVE.S.4. Every flop of the kit carries markers alone; DFFASRHQNx1 is its only flop with an asynchronous reset.
 - **Attempt 3: one tie cell of each kind and no AO211x2** (commit 21ea4f5): 4,058 markers
   (V1.S.4 1,887, V0.S.1 936, LIG.SDT.S.8 934, M1.S.2 117, M1.S.6 96, M4.S.5 46, V1.S.2 19,
   LIG.LISD.S.7 8, M4.S.3 8, V5.M6.AUX.2 4, M4.S.4 2, V1.M1.EN.1 1), timing met, router check 0;
