@@ -59,7 +59,7 @@ on transistors, not a measured jitter.
 | logic_bench (failed cases) | 0 | RTL + model | 1 (cold start at tt, N = 18, holds 3.76 ps in lock) | | | unmet |
 | flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.140 | | | met |
 | flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
-| flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (45 min); 17,575 outside CI (development run build/f2, RTL of 69bb8c2) | | | unmet |
+| flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (21 min); 8,771 outside CI (`make flow` on 0c728de; 8,449 inside the kit's cells) | | | unmet |
 | gate_bench (failed cases) | 0 | gates, slow and fast SDF | 2 (cold_start_tt at each SDF, the RTL's miss) | | | unmet |
 | bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 88 reads (6 writes) | | | met (lock 2.692 µs at both ratios) |
 
@@ -120,7 +120,7 @@ subset runs inside the blocks bench); `make wireload` runs blocks and loop with 
 load doubled at tt, ss and ff and writes `doc/wireload.md` (outside CI; the 1x figures come
 from `build/signoff/siblingphase/spec/values.csv` when a sign-off run left one, else it runs
 them too); `make flow` takes the controller through the kit's flow with the KLayout DRC deck, its timing
-and the gate-level cases (outside CI: the deck alone takes about 45 minutes; CI's flow bench runs
+and the gate-level cases (outside CI: the deck alone takes about 21 minutes; CI's flow bench runs
 the rest); `make bringup` builds the C driver `build/sib_bringup` and runs it on the model at
 N = 16, then 18 (logs in `build/bringup/`); `make datasheet` writes `doc/datasheet.md` from the
 committed record of a sign-off run (`doc/records/signoff`, written by `python3

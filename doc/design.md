@@ -957,8 +957,8 @@ the analog top's total, and the two do not add up (different operating points).
 ## Logic flow (`flow/`, `benches/flow_bench.py`)
 
 The controller (`sib_ctrl` with `sib_regs`, every file of `rtl/` but the d_cosim wrapper) goes
-through the kit's stock flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` and
-`flow/sib_ctrl.sdc`. Synthesis uses the slow library (`CORNER = WC`); repair uses the slow and
+through the kit's flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` and
+`flow/sib_ctrl.sdc`; the power grid is the project's own and AO211x2 is not used (below). Synthesis uses the slow library (`CORNER = WC`); repair uses the slow and
 fast libraries together (`CORNERS = slow fast`, setup and hold margins 20 ps). Timing is judged
 one corner at a time on the routed database with the flow's extraction (`flow/sta.tcl`): setup
 at the slow library, hold at the fast, power at the typical. Core utilisation is 30 %
@@ -983,11 +983,24 @@ between Gray-code steps; div → ref 2 ns (`lost`, `inj_en`); pclk ↔ ref and d
 derate covers on-chip variation; setup and hold uncertainty are 20 ps and 10 ps.
 
 The command bench `flow` runs `flow/run.sh`, reads the three corners' reports and the router's
-check, then the gate-level cases (below). The kit's KLayout DRC deck takes about 45 minutes on
+check, then the gate-level cases (below). The kit's KLayout DRC deck takes about 21 minutes on
 one core for this block, so it runs only in `make flow` (`flow/run.sh OUT --deck`), outside CI;
-in CI `drc_violations` is printed as not measured. The deck runs from a run-time copy, tiled on
-NUM_CORES threads (its hierarchical mode had not passed one rule of the gate layers after 12
-minutes); its rules are unchanged.
+in CI `drc_violations` is printed as not measured. The deck runs from a run-time copy as one
+1 mm tile (its hierarchical mode had not passed one rule of the gate layers after 12 minutes;
+its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower); its
+rules are unchanged.
+
+The power grid is drawn to the deck (`flow/pdn.tcl`, `flow/pdn_straps.tcl`, the flow's
+PDN_TCL and POST_PDN_TCL): the cells' M1 rails alone from pdngen; M5 straps 24 nm wide on M5
+tracks in VDD/VSS pairs 96 nm apart every 2.688 µm; one V1-V4 stack at each crossing of a rail
+and a strap of its net, each cut as wide as the metal across it (the deck's AUX.2 rules, which
+the stock grid's via arrays broke 8,898 times); the block's supply pins on M5, no M6. AO211x2
+is not used (its own layout carries a GATE.ACTIVE.S.4 marker); tie cells stay one per tied pin
+(a shared tie net put a flop's D and SETN on one net, which Icarus could not annotate). The
+deck's markers left, 8,771 at 0c728de: 8,449 inside the kit's tie cells and its only flop
+with an asynchronous reset (each cell checked alone gives them), about 98 between the grid's
+stacks and a cell's own V1 or M1, and about 224 from the router's pin access and M4 wires
+(`doc/failures.md`, Logic flow).
 
 ### Gate-level bench (`benches/gate_bench.py`)
 
