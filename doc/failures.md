@@ -365,6 +365,15 @@ with its row in `signoff/pending`). Newest last within each block.
   MHz at seed 7. The margins (2.6 % and 3.4 %) are inside the lock-in's spread over noise seeds
   (ss 0.961 at seed 3), so the row stays thin until the strobe's step is taken out (design.md,
   GAIN 121 at reset).
+- **The tracking bandwidth read 2.133 MHz at ff** (sign-off run on a clean clone of 39591ce;
+  ss 1.101; tt 1.671 from `figures.track_bw_at` on the same commit). Cause: the same 1.9:1
+  spread over corners; the strobe calibration's ninth update moved ff's seed-7 run from 1.93 to
+  2.13. On the x4 bias's parameters (branch analog-c1c4) the quieter detector moves ss to 0.992
+  at its noise estimate's σ_e of 1.159 ps, and GAIN 123 / 124 / 125 read ss 1.000 / 0.999 /
+  0.999 and ff 1.952 / 1.964 / 2.032: no GAIN holds both ends. With the strobe's step set to
+  0.5 ps a code at every corner (the parameters otherwise as committed) the same runs read
+  1.421 / 1.194 / 1.597 at tt / ss / ff: the step is the spread. Not mended: the row is listed
+  unmet (attempt 5); next, a strobe step that follows the ring's own delay.
 
 ## Range over corners
 
