@@ -10,6 +10,9 @@
 #                              model at N = 16, then 18 (logs in build/bringup/)
 #   make flow                  the controller through the kit's flow with the KLayout DRC deck,
 #                              its timing and the gate-level cases (outside CI; build/flow)
+#   make pdncheck              the power grid alone: the flow to its floorplan and the kit's DRC
+#                              deck on the grid and tap cells (build/pdn_check; the layout
+#                              fault's own check)
 #   make datasheet             doc/datasheet.md from the record of a sign-off run (doc/records/signoff)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
@@ -19,7 +22,7 @@ PY     ?= python3
 CONFIG := signoff/siblingphase.toml
 STAMP  := build/.deps
 
-.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet flow clean
+.PHONY: deps loop blocks r1 test pytest logic signoff isf model bringup wireload datasheet flow pdncheck clean
 
 MODEL_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 
@@ -55,6 +58,9 @@ logic: $(STAMP)
 
 flow: $(STAMP)
 	$(PY) benches/flow_bench.py --deck
+
+pdncheck:
+	bash flow/pdn_check.sh build/pdn_check
 
 signoff: $(STAMP)
 	signoff run $(CONFIG)

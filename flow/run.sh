@@ -48,13 +48,7 @@ sta_at typical TC_NLDM_LIB_FILES ""
 # hierarchical mode had not passed one rule of the gate layers after 12 minutes here). The
 # tile stays the deck's 1 mm: GATE.AUX.2 sizes the gate layer by 1 mm, which a smaller tile
 # takes in whole again (two tiles had not passed that rule after 14 minutes; one tile, 13 s)
-deck=$(var KLAYOUT_DRC_FILE)
-sed -e "s/^threads([0-9]*)/threads($NUM_CORES)/" -e "s/^deep\r\?$/# deep: tiled/" "$deck" \
-  > "$WORK_HOME/asap7_drc.new"
-grep -q "^# deep: tiled" "$WORK_HOME/asap7_drc.new"
-# replaced only when it differs, so that a run on a finished folder does not run the deck again
-cmp -s "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc" \
-  || mv "$WORK_HOME/asap7_drc.new" "$WORK_HOME/asap7_drc.lydrc"
+"$here/deck_copy.sh" "$(var KLAYOUT_DRC_FILE)" "$WORK_HOME/asap7_drc.lydrc" "$NUM_CORES"
 "${orfs[@]}" drc KLAYOUT_DRC_FILE="$WORK_HOME/asap7_drc.lydrc"
 cp "$rep/6_drc.lyrdb" "$out/klayout_drc.lyrdb"
 cp "$rep/6_drc_count.rpt" "$out/klayout_drc_count.rpt"

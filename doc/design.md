@@ -1002,6 +1002,16 @@ with an asynchronous reset (each cell checked alone gives them), about 98 betwee
 stacks and a cell's own V1 or M1, and about 224 from the router's pin access and M4 wires
 (`doc/failures.md`, Logic flow).
 
+The grid has its own check, `make pdncheck` (`flow/pdn_check.sh`): the flow to its floorplan
+(synthesis, rows, tap cells and the grid), a copy of the floorplan with only the tap cells
+streamed with the kit's cell GDS, and the kit's deck on it. It gives 0 markers (about two
+minutes on one core from a clean folder). It is the own check of the layout fault,
+`tests/faults/pdn_strap_narrow.patch` (straps 16 nm wide, under M5's least width), which the
+sign-off's fault stage plants in a copy: 50,160 markers there (both runs on this machine,
+`bash flow/pdn_check.sh build/pdn_check` on a clean copy and on a patched one). The floorplan's
+tie cells are left out of the copy: the flow adds them before placement, where they stand on
+top of one another, and the deck then ran past 25 minutes.
+
 ### Gate-level bench (`benches/gate_bench.py`)
 
 The logic bench's cases (the same discovery and case lines) run on the routed netlist with the
