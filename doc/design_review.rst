@@ -60,7 +60,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
      - model ``track_bw_mhz`` at tt, ss, ff at the same run's noise estimate of σ_e (blocks bench); studies over σ_e 0.5-6 ps in doc/design.md
-     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread; at the noise estimate's σ_e (4.80 / 3.91 / 5.11 ps) ``track_bw_mhz`` reads 1.514 / 1.068 / 1.896 MHz at tt / ss / ff (sign-off run on a clean clone of 3bdc809): the row's 1-2 MHz met, not R5's 1.15-1.75; the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: review-R5-band)
+     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread; at the noise estimate's σ_e (4.80 / 3.91 / 5.11 ps) ``track_bw_mhz`` reads 1.658 / 1.101 / 2.133 MHz at tt / ss / ff (sign-off run on a clean clone of 281912e; 1.514 / 1.068 / 1.896 at 3bdc809, before the strobe calibration's ninth update): neither the row's 1-2 MHz at ff nor R5's 1.15-1.75; the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: ``siblingphase:spec:tracking_bandwidth``, review-R5-band)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high

@@ -35,9 +35,9 @@ model` on the circuits of commit fef813b); **RTL** = the controller in Icarus; *
 through the kit's OpenROAD flow, timed one corner at a time on the routed block; **gates** = the
 logic bench's cases on the routed netlist with the kit's cell models and its SDF in Icarus.
 Limits are the specification's. Every figure comes from one `signoff run
-signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 7843bed with an empty
-HOME (SIGNOFF OPEN: 19 of 23 spec items passed, every failing row stands in
-`signoff/pending`), unless its row names another run. **estimate** = the
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 281912e with an empty
+HOME (SIGNOFF OPEN: 18 of 23 spec items passed, every failing row stands in
+`signoff/pending`; record in `doc/records/signoff`), unless its row names another run. **estimate** = the
 impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
 on transistors, not a measured jitter.
 
@@ -52,22 +52,22 @@ on transistors, not a measured jitter.
 | det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.569 | 4.456 | 3.005 | met (worst edge ck4 falling at each corner) |
 | power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.504 | 2.031 | 3.106 | met |
 | model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.87 | 6.60 | 5.13 | met |
-| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.700 | 2.700 | 2.700 | met (no slip, no failure of 1400 starts) |
+| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.844 | 2.844 | 2.844 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
-| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.484 | 1.125 | 1.887 | met (GAIN 121; the tracking products registered an edge ahead since 69bb8c2) |
+| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.658 | 1.101 | 2.133 | unmet at ff (GAIN 121; the strobe's step spreads the corners 1.9:1) |
 | random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 3.542 | 2.831 | 3.848 | unmet at tt and ff |
-| logic_bench (failed cases) | 0 | RTL + model | 1 (cold start at tt, N = 18, holds 3.76 ps in lock) | | | unmet |
-| flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.140 | | | met |
-| flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
+| logic_bench (failed cases) | 0 | RTL + model | 2 (cold starts at tt and ss, N = 19, hold 4.02 and 4.04 ps in lock); hold over 3 ps in 4.5 / 4.3 / 5.2 % of 420 model starts at tt / ss / ff | | | unmet |
+| flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.166 | | | met |
+| flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.018 | | | met |
 | flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (21 min); 8,771 outside CI (`make flow` on 0c728de; 8,449 inside the kit's cells) | | | unmet |
-| gate_bench (failed cases) | 0 | gates, slow and fast SDF | 2 (cold_start_tt at each SDF, the RTL's miss) | | | unmet |
-| bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 88 reads (6 writes) | | | met (lock 2.692 µs at both ratios) |
+| gate_bench (failed cases) | 0 | gates, slow and fast SDF | 4 (cold_start_tt and cold_start_ss at each SDF, the RTL's misses) | | | unmet |
+| bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 90 reads (6 writes) | | | met (lock 2.836 µs at both ratios) |
 
-The controller from the flow (same run): 10,522 cells, 1,250.8 µm² of cells on a 4,420.7 µm²
-die, 0.689 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
+The controller from the flow (same run): 10,535 cells, 1,256.3 µm² of cells on a 4,438.6 µm²
+die, 0.701 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
 `div` at its fastest, 769 MHz, which overstates the watchdog), beside the analog top's 2.504 mW
-at tt; setup slack 0.784 ns at the fast library, hold slack 0.055 ns at the slow; the
-gate-level cases' refclk-to-output delays 311-378 ps at the slow SDF and 148-176 ps at the fast.
+at tt; setup slack 0.781 ns at the fast library, hold slack 0.052 ns at the slow; the
+gate-level cases' refclk-to-output delays 316-388 ps at the slow SDF and 149-179 ps at the fast.
 
 Other figures of the same run: strobe code 24 / 25 / 26 of 63 and the detector's threshold
 found to 0.22 / 0.24 / 0.20 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.273 / 1.208 ps
@@ -79,13 +79,16 @@ tolerance (model_fit_worst_ratio). Noise (the same run's estimate): free-running
 −68.8 / −69.8 / −69.0 dBc/Hz, −96.8 / −98.5 / −96.2 dBc/Hz with injection; the fine DAC's diode
 and the bias's resistor, through the DAC's mirror into vring, lead (`doc/isf.md`, full run at
 ss; plot `doc/noise_by_source.png`); jitter FoM −225.0 / −227.9 / −223.4 dB.
-Cost: the loop bench 3836 / 3382 / 3462 s of CPU at tt / ss / ff (over its 40 core-minute
-budget under the sign-off run's load; 2270 / 1806 / 2308 s alone on a shared machine at
-3bec352), the noise estimate 1958 / 1927 / 1932 s of CPU inside the blocks bench (797-958 s
-alone), the flow bench 1995 s of wall for the flow with 1872 s of its CPU and about 530 s of CPU
-for each gate-level pass (the flow alone: 1074 s of wall), the spec stage 2567 s with all nine
-benches at once on 8 cores, then the three planted faults (697 s); the whole `.ci/run` took
-3300 s of wall and 338 minutes of CPU (CI wall time line and `time` of the same run). Design review R1 (`make r1`, twelve phases × three residuals, outside
+Cost (the same run, on a machine that ran other simulations beside it): the loop bench 4696 /
+4111 / 4375 s of CPU and 2975 / 2890 / 3168 s of wall at tt / ss / ff (over its 40 core-minute
+budget; 2270 / 1806 / 2308 s alone on a shared machine at 3bec352), the noise estimate 2585 /
+2512 / 2502 s of CPU inside the blocks bench, the flow bench 2445 s of wall with 1884 s of CPU
+for the flow and 834 / 827 s for the gate-level passes, the spec stage 3457 s with all nine
+benches at once on 8 cores, then the three planted faults of that commit (818 s); the whole
+`.ci/run` took 4310 s of wall and 357 minutes of CPU (CI wall time line and `time`). The
+project's CI on 39591ce took 2967 s. The fourth planted fault, in the layout (the power grid's
+straps under M5's least width, caught by `make pdncheck`), came after that run: its check took
+98 s on a clean copy and 118 s on the patched one, alone. Design review R1 (`make r1`, twelve phases × three residuals, outside
 CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
 ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every
 wire load doubled (`make wireload`, `doc/wireload.md`, 2x runs on c4e04ff) the transistor rows

@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 7843bed, 2026-12-23 06:00 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 3300 s, 338 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The sign-off run of the CI rehearsal on 7843bed; the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 281912e, 2026-12-23 18:00 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 4310 s, 357 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The sign-off run of the CI rehearsal on 281912e, on a machine shared with other simulations during the run (the project's own CI on 39591ce took 2967 s); the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
 
 ## Features
 
@@ -146,8 +146,8 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.891 (+1.109) | 0.825 (+1.175) | 0.909 (+1.091) | met |
 | random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 3.542 (-0.542) | 2.8307 (+0.1693) | 3.8475 (-0.8475) | missed at tt, ff; pending: unmet |
 | random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 3.542 (-1.342) | 2.8307 (-0.6307) | 3.8475 (-1.647) | missed at tt, ss, ff (stretch: gates nothing) |
-| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.484 (+0.484) | 1.125 (+0.125) | 1.887 (+0.113) | met |
-| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.7 (+0.3) | 2.7 (+0.3) | 2.7 (+0.3) | met |
+| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.658 (+0.342) | 1.101 (+0.101) | 2.133 (-0.133) | missed at ff; pending: unmet |
+| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.844 (+0.156) | 2.844 (+0.156) | 2.844 (+0.156) | met |
 | relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met |
 | relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing) |
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
@@ -159,11 +159,11 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.456 (+0.544) |  | met |
 | power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.504 (+8.496) |  |  | met |
 | model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 5.87 (+14.13) | 6.6 (+13.4) | 5.13 (+14.87) | met |
-| logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 1.0 (-1) |  |  | missed at tt; pending: unmet |
-| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 2.0 (-2) |  |  | missed at tt; pending: unmet |
+| logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 2.0 (-2) |  |  | missed at tt; pending: unmet |
+| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 4.0 (-4) |  |  | missed at tt; pending: unmet |
 | bringup_replay: Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | ≤ 0 | reads | RTL + model | 0.0 (+0) |  |  | met |
-| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1399 (+0.1399) |  |  | met |
-| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0192 (+0.0192) |  |  | met |
+| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1657 (+0.1657) |  |  | met |
+| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0183 (+0.0183) |  |  | met |
 | flow_drc: DRC markers of the routed logic: router check and the flow's KLayout deck | ≤ 0 | markers | flow | not in the record |  |  | no figure in the record; pending: unmet |
 
 Sources: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG), the blocks or loop bench; **model** = the phase-domain model (model/) with the corner's committed parameters (model/params/<corner>.json), run by the blocks bench; **estimate** = the impulse-sensitivity noise estimate (benches/isf.py --quick inside the blocks bench): simulated sensitivities and device noise on transistors, shaped by the model; **model vs schematic** = the transistor loop against the model on the same phase step; **RTL + model** = the controller's SystemVerilog in Icarus around the model; **gate level** = the routed netlist with the kit's cell models; **flow** = the logic flow's own reports (synthesis, place and route).
@@ -180,8 +180,8 @@ As signoff printed it (spec/table.md; the worst over corners).
 | Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.909 | ps | ff | 0.825 | 0.909 | met on the schematic |
 | Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic |
 | Stretch: integrated random jitter | at most 2.2 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.887 | MHz | ff | 1.125 | 1.887 | met on the schematic |
-| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.7 | us | tt | 2.7 | 2.7 | met on the schematic |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 2.133 | MHz | ff | 1.101 | 2.133 | missed on the schematic |
+| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.844 | us | tt | 2.844 | 2.844 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
@@ -193,11 +193,11 @@ As signoff printed it (spec/table.md; the worst over corners).
 | Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.456 | ps | ss ratio=16 | 4.456 | 4.456 | met on the schematic |
 | Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.504 | mW | tt ratio=16 | 2.504 | 2.504 | met on the schematic |
 | Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 6.6 | % | ss ratio=16 | 5.13 | 6.6 | met on the schematic |
-| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
-| Failed cases of the logic bench on the routed netlist | at most 0 | 2 | cases | tt | 2 | 2 | missed |
+| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 2 | cases | tt | 2 | 2 | missed |
+| Failed cases of the logic bench on the routed netlist | at most 0 | 4 | cases | tt | 4 | 4 | missed |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1399 | ns | tt | 0.1399 | 0.1399 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0192 | ns | tt | 0.0192 | 0.0192 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1657 | ns | tt | 0.1657 | 0.1657 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0183 | ns | tt | 0.0183 | 0.0183 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
 
 ## Other figures of the run
@@ -219,27 +219,27 @@ As signoff printed it (spec/table.md; the worst over corners).
 | fine DAC's worst DNL | LSB | schematic | 0.255874 | 0.272388 | 0.228546 | blocks.finedac_dnl_worst_lsb |
 | bias settling | ns | schematic | 54.1114 | 59.8911 | 46.2676 | blocks.bias_settle_ns |
 | fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | 0.01663 | 0.01383 | blocks.model_fit_worst_ratio |
-| CPU of the loop bench | s | run | 3836 | 3382 | 3462 | loop.loop_cpu_s |
-| wall time of the loop bench | s | run | 2379 | 2320 | 2468 | loop.loop_wall_s |
+| CPU of the loop bench | s | run | 4696 | 4111 | 4375 | loop.loop_cpu_s |
+| wall time of the loop bench | s | run | 2975 | 2890 | 3168 | loop.loop_wall_s |
 
 ### Cases of the command benches (RTL + model)
 
 | bench | case | result | detail |
 |---|---|---|---|
 | logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [2 s] |
-| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [12 s] |
-| logic | cold_start_tt | FAIL | tt: N=18 \|e\| 3.76 ps in lock [6 s] |
-| logic | cold_start_ss | pass | (worst lock 2.79 us) [6 s] |
-| logic | cold_start_ff | pass | (worst lock 2.79 us) [6 s] |
-| logic | relock_16_18 | pass | (relock 1.43 us) [3 s] |
-| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [43 s] |
-| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [40 s] |
-| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [42 s] |
-| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [4 s] |
-| logic | gain_extremes | pass | [3 s] |
-| logic | ref_stop_1us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.28 us) [3 s] |
-| logic | ref_stop_10us | pass | (inj_en off 1.55 div periods after the lost edge, relock 1.29 us) [4 s] |
-| logic | reset_no_x | pass | (lock after 2.79 us, 3738 ns checked) [3 s] |
+| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [13 s] |
+| logic | cold_start_tt | FAIL | tt: N=18 \|e\| 3.76 ps in lock; N=19 \|e\| 3.29 ps in lock [7 s] |
+| logic | cold_start_ss | FAIL | ss: N=19 \|e\| 4.94 ps in lock [6 s] |
+| logic | cold_start_ff | pass | (worst lock 2.91 us) [6 s] |
+| logic | relock_16_18 | pass | (relock 1.46 us) [3 s] |
+| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [42 s] |
+| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [44 s] |
+| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [53 s] |
+| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [5 s] |
+| logic | gain_extremes | pass | [2 s] |
+| logic | ref_stop_1us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.32 us) [3 s] |
+| logic | ref_stop_10us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.32 us) [3 s] |
+| logic | reset_no_x | pass | (lock after 2.91 us, 3858 ns checked) [3 s] |
 
 ## Power by block
 
@@ -256,15 +256,15 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 | counter, idle | µW | its deck | 0.832093 | 0.830618 | 0.915483 | blocks.counter_power_uw_idle |
 | bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | 0.240206 | 0.352869 | blocks.bbpd_power_uw |
 | the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.504 | 2.031 | 3.106 | loop.power_mw |
-| the controller sib_ctrl | mW | the flow's power report | 0.6887 |  |  | flow.power_mw |
+| the controller sib_ctrl | mW | the flow's power report | 0.7006 |  |  | flow.power_mw |
 
 ### Controller (logic flow)
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| area | µm² | 1250.76 |  |  | flow.area_um2 |
-| standard cells |  | 10522 |  |  | flow.cells |
-| power | mW | 0.6887 |  |  | flow.power_mw |
+| area | µm² | 1256.27 |  |  | flow.area_um2 |
+| standard cells |  | 10535 |  |  | flow.cells |
+| power | mW | 0.7006 |  |  | flow.power_mw |
 
 ## Doubled wire loads
 
@@ -380,15 +380,10 @@ What is not met or not built yet (signoff/pending as committed with this file):
 | key | reason |
 |---|---|
 | `siblingphase:spec:random_jitter` | unmet: the impulse-sensitivity estimate gives 3.542 / 2.831 / 3.848 ps at tt / ss / ff (blocks bench, sign-off run on a clean clone of 3bdc809), limit 3 at the worst corner (ff); stretch 2.2 missed at every corner. Cause: the thermal noise of the fine DAC's diode and the bias's triode resistor reaches vring through the DAC's 4223:32 mirror below about 20 MHz (each about -73.5 dBc/Hz at 1 MHz free-running at ss, the ring's own devices about 25 dB lower), and injection leaves a floor near -97 dBc/Hz to about 20 MHz (doc/isf.md, doc/failures.md). Attempt 1: the design as measured. Next: a low-pass in the mirror's gate line (the bias noise filtered below 1 MHz) or a lower mirror ratio |
-| `siblingphase:spec:logic_bench` | unmet: failures = 1 (logic bench in the sign-off run on a clean clone of 7843bed, as on 6f742cc with GAIN 121 at reset, parameters refitted at fef813b): cold_start_tt holds \|e\| 3.76 ps in lock at N = 18 (limit 3); every other case passes. Cause: after lock the edge wanders over 3 ps in 6-9 % of model starts (140 a corner: 9 / 13 / 11 at tt / ss / ff): the strobe calibration's trim at lock is 1.1-1.3 codes sd from its zero, the DAC's LSB moves the hold point about 1.6 ps, and the decisions' noise adds. Attempts (doc/failures.md, Controller): (1) convergence from the fourth block with the trim the mean of the last two; (2) the calibration undithered (sd 1.6-1.8 to 1.1-1.3 codes); (3) the shorter gear phase before calibration; (4) GAIN 121 against 132 (no change in the hold over random starts). Next: a finer DAC step near lock or a longer calibration |
-| `siblingphase:spec:gate_bench` | unmet: gate_failures = 2 (flow bench in the sign-off run on a clean clone of 7843bed: benches/gate_bench.py on its routed netlist at the slow and the fast SDF): cold_start_tt fails at both SDFs, holding \|e\| 3.76 ps in lock at N = 18 as on the RTL (siblingphase:spec:logic_bench, the same cause: the strobe trim's error at lock, design review C5); every other case passes at both, the R2 arrival sweep 0-400 ps (identical outputs) and the R8 reference stops (injection off 1.58-1.64 div periods after the lost edge, relock 1.28-1.29 us) among them |
-| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 45 minutes on one core for this block (the bench with the deck timed out at its 60 minutes under signoff sim) and runs only in `make flow`. Best figure: 17,575 markers from the deck (routed block of the flow's development run build/f2, RTL of 69bb8c2), the router's own check 0 (also 0 in the sign-off run on a clean clone of 7843bed). By rule: V4.M5.AUX.2 5,544, LIG.LISD.S.7 3,756, V2.M3.AUX.2 2,772, V1.S.4 1,894, V0.S.1 1,873, LIG.SDT.S.8 934, V5.M6.AUX.2 582, 106 unnamed, M1.S.6 50, M4.S.5 50, GATE.ACTIVE.S.4 8, M4.S.3 6. Cause as read from the rules: 6,571 lie in the kit's own cell layers (LIG, LISD, SDT, V0, gate), which the deck flags in every cell; 8,898 are the stock power grid's via arrays (AUX.2 wants them as wide as the metal); the rest are router vias and wires. Attempt 1: the stock flow as configured (doc/failures.md). Next: a power grid of minimum-width stripes; the cells' markers are the kit's |
-
-**Cells, benches, targets and faults of the specification not built yet**
-
-| key | reason |
-|---|---|
-| `fault-layout` | not built: a planted fault in the layout (this row stands since the first pending list). Nothing analog is drawn on ASAP7 (the analog layout step is the doubled-wire-load run, make wireload); the one drawn layout is the routed controller of the flow bench, and a fault planted there would rerun the whole flow (about 15 minutes of wall and 27 CPU-minutes on 2 cores) in CI's fault stage, which runs after the spec stage, over CI's 60 minutes; not yet planted |
+| `siblingphase:spec:logic_bench` | unmet: failures = 2 (python3 benches/logic_bench.py on 063ed11, merged at 865aff7: cold_start_tt holds \|e\| 3.76 ps in lock at N = 18 and 3.29 ps at N = 19, cold_start_ss 4.94 ps at N = 19; limit 3); every other case passes; was 1 failure before attempt 5 (sign-off run on a clean clone of 7843bed). The bench's 21 fixed starts sample a distribution: over 420 fixed-seed model starts a corner (benches/hold_share.py, printed by the logic bench as hold_share_over3ps_<corner>) the hold exceeds 3 ps in 4.5 / 4.3 / 5.2 % at tt / ss / ff (7.9 / 11.0 / 10.2 % with 207c6ad's calibration), against the issue's 1 %. Cause: the strobe calibration's trim at lock lies 1.18 / 0.97 / 1.36 codes sd from its zero (the hold needs it within about one code), set by the noise of the detector's decisions (sigma_e 1 ps in the model; at 0.5 ps the share falls under 1 %). Attempts (doc/failures.md, Controller): (1) convergence from the fourth block with the trim the mean of the last two; (2) the calibration undithered; (3) the shorter gear phase before calibration; (4) GAIN 121 against 132; (5) nine updates weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 (cold start 2.70 -> 2.84 us; 10, 11 and 14 updates measured and not better). Next: a quieter detector, a finer strobe bit, or calibration time from a shorter bias wait |
+| `siblingphase:spec:tracking_bandwidth` | unmet: 1.658 / 1.101 / 2.133 MHz at tt / ss / ff (the blocks bench's model figure at its own noise estimate's sigma_e 4.80 / 3.91 / 5.11 ps, seed 7, GAIN 121; sign-off run on a clean clone of 281912e, as on 39591ce), limit 1-2 at every corner; 1.514 / 1.068 / 1.896 before the strobe calibration's ninth update (sign-off run on a clean clone of 7843bed), which moved ff's seed-7 run. The corners spread 1.9:1 against the row's 2:1, so no GAIN holds both ends. Cause: the strobe's step, 0.571 ps a code at ss against 0.433 at ff (the loop's gain is normalised to the dither's extremes, a fixed count of strobe codes); with a step of 0.5 ps a code at every corner the model reads 1.421 / 1.194 / 1.597 MHz (the x4 bias's parameters of 1777985, branch analog-c1c4). Attempts (doc/failures.md, Controller; review-R5-band): (1) fixed GAIN 117; (2) an in-lock dither at GAIN 190; (3) the gain scaled by the decision slope, GAIN 132; (4) GAIN 121, centred; (5) GAIN 121-125 on the x4 bias's parameters (ss 0.992-1.000, ff 1.872-2.032). Next: a strobe step that follows the ring's own delay |
+| `siblingphase:spec:gate_bench` | unmet: gate_failures = 4 (python3 benches/flow_bench.py on 063ed11: benches/gate_bench.py on its routed netlist at the slow and the fast SDF): cold_start_tt and cold_start_ss fail at both SDFs with the RTL's own holds (siblingphase:spec:logic_bench, the same cause: the strobe trim's error at lock, design review C5); every other case passes at both, the R2 arrival sweep 0-400 ps and the R8 reference stops among them; 2 failures before the calibration's attempt 5 (sign-off run on a clean clone of 7843bed) |
+| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). The cells' markers stay unless the kit's cells change (every flop of the kit carries markers alone); next: a tie fan-out limit, stacks kept off placed cells, the router's pin access |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
 

@@ -365,8 +365,8 @@ with its row in `signoff/pending`). Newest last within each block.
   MHz at seed 7. The margins (2.6 % and 3.4 %) are inside the lock-in's spread over noise seeds
   (ss 0.961 at seed 3), so the row stays thin until the strobe's step is taken out (design.md,
   GAIN 121 at reset).
-- **The tracking bandwidth read 2.133 MHz at ff** (sign-off run on a clean clone of 39591ce;
-  ss 1.101; tt 1.671 from `figures.track_bw_at` on the same commit). Cause: the same 1.9:1
+- **The tracking bandwidth read 2.133 MHz at ff** (sign-off runs on clean clones of 39591ce
+  and 281912e; ss 1.101, tt 1.658). Cause: the same 1.9:1
   spread over corners; the strobe calibration's ninth update moved ff's seed-7 run from 1.93 to
   2.13. On the x4 bias's parameters (branch analog-c1c4) the quieter detector moves ss to 0.992
   at its noise estimate's σ_e of 1.159 ps, and GAIN 123 / 124 / 125 read ss 1.000 / 0.999 /

@@ -1,4 +1,4 @@
-<!-- Generated 2026-12-23 06:00 UTC by benches/datasheet.py --record from signoff's output of commit 7843bed; do not edit by hand. -->
+<!-- Generated 2026-12-23 18:00 UTC by benches/datasheet.py --record from signoff's output of commit 281912e; do not edit by hand. -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.523 | GHz | ss | 2.4295 | 2.523 | met on the schematic |
@@ -7,8 +7,8 @@
 | Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.909 | ps | ff | 0.825 | 0.909 | met on the schematic |
 | Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic |
 | Stretch: integrated random jitter | at most 2.2 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.887 | MHz | ff | 1.125 | 1.887 | met on the schematic |
-| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.7 | us | tt | 2.7 | 2.7 | met on the schematic |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 2.133 | MHz | ff | 1.101 | 2.133 | missed on the schematic |
+| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.844 | us | tt | 2.844 | 2.844 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
@@ -20,9 +20,9 @@
 | Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.456 | ps | ss ratio=16 | 4.456 | 4.456 | met on the schematic |
 | Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.504 | mW | tt ratio=16 | 2.504 | 2.504 | met on the schematic |
 | Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 6.6 | % | ss ratio=16 | 5.13 | 6.6 | met on the schematic |
-| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 1 | cases | tt | 1 | 1 | missed |
-| Failed cases of the logic bench on the routed netlist | at most 0 | 2 | cases | tt | 2 | 2 | missed |
+| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 2 | cases | tt | 2 | 2 | missed |
+| Failed cases of the logic bench on the routed netlist | at most 0 | 4 | cases | tt | 4 | 4 | missed |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1399 | ns | tt | 0.1399 | 0.1399 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0192 | ns | tt | 0.0192 | 0.0192 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1657 | ns | tt | 0.1657 | 0.1657 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0183 | ns | tt | 0.0183 | 0.0183 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
