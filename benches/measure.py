@@ -90,6 +90,30 @@ def tie_pp(edge_times, t_from, t_to, period):
     return float(resid.max() - resid.min())
 
 
+def tie_by_cycle(edge_times, t_from, t_to, period, centres):
+    """The time-interval error of the edges in [t_from, t_to] (as tie_pp) split by output
+    cycle: cycle 0 is the one centred on each of `centres` (the injections), cycle j the j-th
+    after it. Returns the mean error of cycle 0's edges and the peak-to-peak of the other
+    cycles' mean errors (design review C8)."""
+    e = np.asarray(edge_times)
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < 3:
+        raise ValueError("fewer than three edges in the window")
+    n = np.round((e - e[0]) / period)
+    resid = e - n * period
+    resid -= resid.mean()
+    c = np.sort(np.asarray(centres))
+    i = np.searchsorted(c, e + period / 2, side="right") - 1
+    if np.any(i < 0):
+        raise ValueError("an edge in the window comes before the first injection")
+    cyc = np.floor((e - c[i]) / period + 0.5).astype(int)
+    means = {j: resid[cyc == j].mean() for j in np.unique(cyc)}
+    rest = [m for j, m in means.items() if j != 0]
+    if 0 not in means or len(rest) < 2:
+        raise ValueError("no edge of the injected cycle, or too few other cycles, in the window")
+    return float(means[0]), float(max(rest) - min(rest))
+
+
 def fit_first_order(e):
     """Fit e[k+1] = a·e[k] + b (least squares); returns beta = 1 - a and e_ss = b / (1 - a)."""
     e = np.asarray(e, float)

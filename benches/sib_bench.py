@@ -544,6 +544,25 @@ def dj_worst(w, t_from, t_to):
     return worst
 
 
+def dj_by_cycle(w, t_from, t_to, centres):
+    """Design review C8: over [t_from, t_to], each of the 16 output edges' mean error in the
+    output cycle centred on the injection (`centres`: the reference edges plus the zero-pull
+    point), and the peak-to-peak of its mean errors over every other cycle. Returns the edge
+    whose injected-cycle error is largest in size, that error, and the worst other-cycle
+    peak-to-peak."""
+    t = w["time"]
+    per = decks.T_REF / ratio()
+    worst_inj, worst_rest = (0.0, ""), 0.0
+    for k in range(8):
+        for rising in (True, False):
+            inj, rest = measure.tie_by_cycle(measure.crossings(t, w[f"v(ck{k})"], vdd() / 2, rising),
+                                             t_from, t_to, per, centres)
+            if abs(inj) > abs(worst_inj[0]):
+                worst_inj = (inj, f"ck{k} {'rising' if rising else 'falling'}")
+            worst_rest = max(worst_rest, rest)
+    return worst_inj[1], worst_inj[0], worst_rest
+
+
 def first_pulse_cycles(w, edges):
     """Reference cycles from injection enable to the first injection pulse (design review R1)."""
     t = w["time"]
@@ -710,6 +729,13 @@ def bench_loop():
     fig("zero_step_err_ps", float(np.nanmax(np.abs(ez))) * 1e12 if not np.isnan(ez).any()
         else float("nan"), "{:.3f}")
     dj, edge = dj_worst(w, zero_edges[k], zero_edges[k + ZERO_CYCLES])
+    c8_edge, c8_inj, c8_rest = dj_by_cycle(w, zero_edges[k], zero_edges[k + ZERO_CYCLES],
+                                           np.array(zero_edges) + zp)
+    note(f"DJ by output cycle (zero-step run, design review C8): the injected cycle's worst edge "
+         f"{c8_edge} {c8_inj*1e12:+.3f} ps from its mean (negative: early); every other cycle's "
+         f"mean within {c8_rest*1e12:.3f} ps peak-to-peak")
+    fig("dj_inj_cycle_err_ps", abs(c8_inj) * 1e12, "{:.3f}")
+    fig("dj_other_cycles_pp_ps", c8_rest * 1e12, "{:.3f}")
     note(f"DJ of the zero-step run at {FINE_TMAX*1e12:.2f} ps, reference cycles {k}-{k + ZERO_CYCLES} "
          f"({ZERO_CYCLES * n} output cycles, in lock from its start): {dj*1e12:.3f} ps ({edge})")
     # The short in-lock run misses the slow wander of the edge while the DAC toggles between two

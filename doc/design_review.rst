@@ -264,4 +264,9 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - an injection that moves the pair's crossing without skewing its halves, or outputs
        that follow the pair's crossing (owed by a later issue; the row is met)
      - loop bench prints the injected cycle's worst edge error beside ``dj_pp_ps``
-     - not built: the loop bench does not print it yet (listed: ``review-C8-dj-edge``)
+       (``dj_inj_cycle_err_ps``, and ``dj_other_cycles_pp_ps`` for every other cycle)
+     - open, the test built: at ss the injected cycle's ck4 falling lies 2.960 ps early and
+       the other cycles' means within 1.115 ps pp, beside dj_pp_ps 4.456 ps
+       (``SIGNOFF_CORNER=ss python3 benches/sib_bench.py loop`` on 406f079 with the print; the
+       pp over the other cycles' means computed from the same run's zero-step waveform); tt
+       and ff come with the next sign-off run; the fix is owed by a later issue

@@ -57,6 +57,19 @@ def test_tie_pp_uses_the_ideal_period_not_a_fitted_one():
     assert measure.tie_pp(edges, 0, 1, T) == pytest.approx(39 * T * 1e-4, rel=1e-6)
 
 
+def test_tie_by_cycle_splits_the_injected_cycle_from_the_others():
+    n = 16                                            # output cycles a reference cycle
+    edges = 1e-9 + np.arange(10 * n) * T
+    centres = 1e-9 + np.arange(10) * n * T + 0.3 * T  # injections just after every 16th edge
+    moved = edges.copy()
+    moved[::n] -= 2e-12                               # the injected cycle's edges 2 ps early
+    moved[5::n] += 0.5e-12                            # and one other cycle's 0.5 ps late
+    inj, rest = measure.tie_by_cycle(moved, 0, 1, T, centres)
+    shift = (-2e-12 + 0.5e-12) / n                    # the mean that tie_by_cycle removes
+    assert inj == pytest.approx(-2e-12 - shift, abs=1e-18)
+    assert rest == pytest.approx(0.5e-12, rel=1e-9)
+
+
 def test_first_order_fit_returns_beta_and_settled_value():
     beta, ess = 0.6, 4e-12
     e = [20e-12]
