@@ -34,35 +34,36 @@ let r = i(vmi) * 1e9
 echo "RESULT iref_off_na = $&r"
 let r = i(vr) * 1e6
 echo "RESULT iring_off_ua = $&r"
-* cold start: en rises at 10 ns, the ring starts by itself
-tran 2p 160n 0 2p
+* cold start: en rises at 10 ns, the ring starts by itself; 600 ns: the kick, the DAC's gate-filter
+* bypass (off ~150 ns after en at tt) and what follows it settle inside the run
+tran 2p 600n 0 2p
 let iref = i(vmi)
-meas tran ifin avg iref from=150n to=160n
-meas tran ipb avg i(vddb) from=150n to=160n
-meas tran idd avg i(vdd) from=150n to=160n
+meas tran ifin avg iref from=590n to=600n
+meas tran ipb avg i(vddb) from=590n to=600n
+meas tran idd avg i(vdd) from=590n to=600n
 let r = ifin * 1e6
 echo "RESULT iref_ua = $&r"
 * settling: last time Iref is more than 1% from its final value, after en
 let dev = abs(iref - ifin)
 let thr = 0.01 * ifin
-meas tran t1 when dev=thr cross=last from=10n to=160n
+meas tran t1 when dev=thr cross=last from=10n to=600n
 let r = (t1 - 10e-9) * 1e9
 echo "RESULT settle_ns = $&r"
 * the ring: its period at the end, then its current averaged over whole periods, every 2 ns
-meas tran pa when v(p0)=v(p4) rise=1 td=150n
-meas tran pb when v(p0)=v(p4) rise=9 td=150n
+meas tran pa when v(p0)=v(p4) rise=1 td=590n
+meas tran pb when v(p0)=v(p4) rise=9 td=590n
 let tper = (pb - pa) / 8
 let r = 1e-9 / tper
 echo "RESULT fring_ghz = $&r"
 let iri = i(vr)
 let tw = 4 * tper
-let a = 160e-9 - tw
-meas tran ir avg iri from=$&a to=160n
+let a = 600e-9 - tw
+meas tran ir avg iri from=$&a to=600n
 let r = ir * 1e3
 echo "RESULT iring_d512_ma = $&r"
 let ts = 10e-9
 let k = 0
-while k < 70
+while k < 290
   let a = 10e-9 + k * 2e-9
   let b = a + tw
   meas tran iw avg iri from=$&a to=$&b

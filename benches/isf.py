@@ -575,6 +575,17 @@ def measure_all(quick):
     sig = M.rms_jitter_s(offs, M.sampled(L, offs, beta, f_ref), f0, f_lo=offs[0], f_hi=f_ref / 2) * 1e12
     fig("rj_ps", rj, "{:.4f}")
     fig("sigma_e_ps", sig, "{:.4f}")
+    # the split: the ring's own devices against the bias's and the DAC's through vring
+    split = {}
+    for part, sel in (("ring", lambda r: r["kick"] != "vring"), ("vring", lambda r: r["kick"] == "vring")):
+        lin = sum(r["lin"] * r["copies"] for r in rows if sel(r))
+        split[part] = {"lin": lin, "rj": M.rms_jitter_s(offs, M.shaped(db(lin), offs, beta, f_ref), f0) * 1e12}
+        for f in (1e6, 1e7, 3e7):
+            fig(f"L_{part}_{int(f/1e6)}mhz_dbc", at(offs, lin, f), "{:.2f}")
+        fig(f"rj_{part}_ps", split[part]["rj"], "{:.4f}")
+    for f in (1e6, 1e7, 3e7):
+        fig(f"vring_over_ring_{int(f/1e6)}mhz_db",
+            at(offs, split["vring"]["lin"], f) - at(offs, split["ring"]["lin"], f), "{:.2f}")
     note("rj_ps and sigma_e_ps are an estimate from simulated sensitivities (kicks on the "
          "transistor ring) and simulated device noise (.noise), not a measured jitter")
     checks = {}
@@ -598,7 +609,7 @@ def measure_all(quick):
         checks["copy"] = rel
     return {"corner": corner, "band": band, "dac": dac, "beta": beta, "f_ref": f_ref, "f0": f0,
             "kicks": kicks, "rows": rows, "offs": offs, "total": total, "Ls": Ls, "lee": lee,
-            "rj": rj, "sigma_e": sig, "checks": checks, "vring": vmean, "s_dac": (fd, s_tot),
+            "rj": rj, "sigma_e": sig, "checks": checks, "split": split, "vring": vmean, "s_dac": (fd, s_tot),
             "rn": rn, "period": period, "bit": bit}
 
 
@@ -709,6 +720,15 @@ def write_doc(res, cpu, wall):
           f"f_ref = {res['f_ref']/1e6:.0f} MHz: {sh(1e6):.1f} / {sh(1e7):.1f} / {sh(1e8):.1f} dBc/Hz.",
           f"- rj_ps = {res['rj']:.4f} (shaped, integrated 1..125 MHz at {res['f0']/1e9:.3f} GHz); "
           f"sigma_e_ps = {res['sigma_e']:.4f} (the detector's samples, {offs[0]:.0f} Hz..f_ref/2).",
+          "- Split, free-running L at 1 / 10 / 30 MHz (dBc/Hz): the ring's own devices "
+          + " / ".join(f"{at(offs, res['split']['ring']['lin'], f):.1f}" for f in (1e6, 1e7, 3e7))
+          + "; the bias's and the DAC's devices through vring "
+          + " / ".join(f"{at(offs, res['split']['vring']['lin'], f):.1f}" for f in (1e6, 1e7, 3e7))
+          + "; vring over the ring "
+          + " / ".join(f"{at(offs, res['split']['vring']['lin'], f) - at(offs, res['split']['ring']['lin'], f):+.1f}"
+                       for f in (1e6, 1e7, 3e7))
+          + f" dB. Each part alone, shaped and integrated as rj_ps: ring {res['split']['ring']['rj']:.4f} ps, "
+          f"vring {res['split']['vring']['rj']:.4f} ps.",
           "- These are an estimate from simulated sensitivities and simulated device noise, not a "
           "measured jitter."]
     ch = res["checks"]

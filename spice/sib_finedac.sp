@@ -1,11 +1,16 @@
 .subckt sib_finedac vdd vss ibias en d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vring
-NPD   ibias ibias vdd vdd pmos_rvt  nfin=4 m=32   l=84n $ diode, 32 units carry Iref: closes sib_bias's loop
-NPTOP k     ibias vdd vdd pmos_rvt  nfin=4 m=4930 l=84n $ 4223 units; its Vds is ~75 mV, so 17% more fins than units
+NPD   ibias ibias vdd vdd pmos_rvt  nfin=4 m=128  l=84n $ diode, 128 units carry Iref: closes sib_bias's loop
+NPTOP k     gp    vdd vdd pmos_rvt  nfin=4 m=4930 l=84n $ 4223 units; its Vds is ~75 mV, so 17% more fins than units
 NPK   vring vcas  k   vdd pmos_slvt nfin=4 m=625  l=42n $ cascode, ~1 uA/fin: small gate-drain capacitance, gain ~40
 NPV   vcas  vcas  vdd vdd pmos_slvt nfin=12 m=1   l=42n $ 39 uA at ~3x NPK's density: NPTOP's Vds = 75 mV (~3 VT, tracks VT)
 RV    vcas  vss   {10k*res_scale}                       $ 39 uA: 1/gm ~ 0.7 kohm; its spread moves vcas by ~5 mV
 CVC   vcas  vdd   {3p*cap_scale}                        $ holds vcas against vring's steps through NPK's Cgd
-NPC   gn    ibias vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ 4 Iref to the legs' line (121: its Vds is higher than NPD's)
+RF    ibias gp    {10k*res_scale}                       $ gate filter: the mirrors' gate leakage (~8 nA at ss) drops < 0.1 mV, 0.2 % of the current
+CF    gp    vdd   {20p*cap_scale}                       $ pole ~0.7 MHz: the bias's noise 30 dB down at 20 MHz; metal, not MOS (its leakage would cross RF)
+NPB   ibias tb    gp    vdd pmos_slvt nfin=4 m=32  l=21n $ start-up bypass of RF: on until tb passes ibias - |Vt|, ~150 ns after en
+RTB   en    tb    {800k*res_scale}                      $ bypass timer: 320 ns
+CTB   tb    vss   {0.4p*cap_scale}
+NPC   gn    gp    vdd vdd pmos_rvt  nfin=4 m=121  l=84n $ Iref to the legs' line (121 of 128: its Vds is higher than NPD's)
 NNC   gn    gn    vss vss nmos_rvt  nfin=4 m=128  l=84n $ legs' diode, 128 units: line gain <= 8, tau ~ 0.2 ns
 NNL0  y0    gn    vss vss nmos_rvt  nfin=4 m=1    l=84n $ bit legs: 2^k units of 0.625 uA, weak inversion; l=84n for matching and flicker
 NNL1  y1    gn    vss vss nmos_rvt  nfin=4 m=2    l=84n
@@ -66,4 +71,6 @@ Cy9   y9    vss {0.15f*wire_scale}
 Ck    k     vss {0.15f*wire_scale}
 Cvcas vcas  vss {0.15f*wire_scale}
 Cgn   gn    vss {0.15f*wire_scale}
+Cwgp  gp    vss {0.15f*wire_scale}
+Cwtb  tb    vss {0.15f*wire_scale}
 .ends
