@@ -792,7 +792,8 @@ def bench_r1():
 
 # ---------------------------------------------------------------- blocks
 
-BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac"]
+BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac",
+                "finedac_step"]
 RING_DECK = ROOT / "benches" / "ring_band.cir"
 MISMATCH_CELLS = ("sib_ring", "sib_outbuf", "sib_bbpd")   # the ring and what loads its phases
 SPACING_F = 4.75e9

@@ -204,8 +204,12 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        issue)
      - blocks bench prints ``rj_ps`` at every corner; ``make isf`` at the worst corner shows the
        split
-     - open: 3.542 / 2.831 / 3.848 ps (sign-off run on a clean clone of 3bdc809); not yet mended
-       (listed: ``siblingphase:spec:random_jitter``)
+     - mended: Iref ×4 and NPTOP's and NPC's gate on a 10 kΩ / 20 pF low-pass with a timed
+       start-up bypass (commits 1e8b91c, 3a4d05c; ``doc/design.md``, Bias and the DAC's mirror
+       noise): rj_ps 1.31 ps at ff, the ring's own devices 0.23 ps and the vring path 1.29 ps
+       (``SIGNOFF_CORNER=ff python3 benches/isf.py`` on 1777985); 3.542 / 2.831 / 3.848 ps before
+       (sign-off run on a clean clone of 3bdc809). The aim of 10 dB under the ring is not met:
+       vring +27.9 / +12.6 / +8.2 dB over it at 1 / 10 / 30 MHz (listed: ``review-C1-vring``)
    * - C2 the divider's decode has no slack at ss
      - sib_divider alone at ss, N = 16, 4 GHz: the 15→16 ripple ends 0.2 ps before the window
        flop evaluates; with 2× wires the divider counts 17

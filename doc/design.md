@@ -758,6 +758,36 @@ capacitors, and the design relies on the models' gate-capacitance spread (checke
 crossings, `doc/crossings.md`). The bank's weights stay graded 1 : 2.06 : 4.26 : 8.79 so
 that each bit's worst step is about 6 % of the node.
 
+## Bias and the DAC's mirror noise (`sib_bias`, `sib_finedac`; design review C1)
+
+The ring's 2 mA is a copy of the reference diode NPD through NPTOP. With NPD at 32 units
+(about 18 µA) and NPTOP's gate on NPD's, the diode's and the bias's thermal noise reached vring
+with a power gain of (4223/32)² ≈ 17,400 up to the bias's own pole near 20 MHz; vring's
+sensitivity is all c_0, so at ss the bias's and the DAC's devices lay 23 dB over the ring's own
+devices and rj_ps read 3.54 / 2.83 / 3.85 ps at tt / ss / ff.
+
+- Iref ×4: NPD 128 units, NP2 m=128, NN2 m=160 and NN1 m=800 scaled with it, NNR m=4 (about
+  0.8 kΩ): about 80 µA, a mirror of 4223:128 (power gain about 1,090, 12 dB less) for about
+  0.1 mW more (NN1's and NP2's branches each up by about 60 µA; NPC's line to the legs stays
+  near 75 µA).
+- NPTOP's and NPC's gate on a low-pass, RF 10 kΩ and CF 20 pF (pole about 0.8 MHz), so the
+  bias's noise over the band that injection passes (above a few MHz) falls 20 dB a decade.
+  CF is a metal capacitor: a MOS gate's leakage would flow through RF and shift the current.
+  The mirrors' gate leakage (about 8 nA at ss) drops under 0.1 mV on RF.
+- Start-up: RF would take 20 pF·10 kΩ times the slewing from off; NPB (slvt) shorts RF until
+  its timer tb (RTB 800 kΩ, CTB 0.4 pF) passes, about 150 ns after en, and NK in sib_bias pulls
+  ibias and CF down for the first 40-70 ns (NPD's diode bounds the overshoot). The bias settles
+  to 1 % in 115 / 147 / 79 ns at tt / ss / ff (bias bench, parameters of 1777985), inside the
+  cold-start budget's bias wait.
+
+Result: at ff, the worst corner, rj_ps 1.31 ps (3.85 before), the ring's own devices alone
+0.23 ps and the vring path 1.29 ps (`SIGNOFF_CORNER=ff python3 benches/isf.py` on 1777985,
+`doc/isf.md`). The review's aim, the vring path 10 dB under the ring's own devices, is not met:
+vring lies +27.9 / +12.6 / +8.2 dB over the ring at 1 / 10 / 30 MHz (listed, review-C1-vring).
+What is left there is mostly RF's own thermal noise (−68.3 dBc/Hz at 1 MHz free-running), then
+NPD's and NNR's; below the pole RF's noise voltage sits on the gate, so a smaller RF with a
+larger CF (same pole) lowers it by their ratio, at the cost of CF's area.
+
 ## Phase-domain model (`model/`)
 
 Per reference cycle the plant tracks the ring edge against the reference plus the zero-pull

@@ -138,6 +138,17 @@ with its row in `signoff/pending`). Newest last within each block.
   of 1-125 MHz. At tt and ff (quick mode, 82b88f4) the row itself is missed: rj_ps 3.54 and
   3.85 (beta 0.481 and 0.449). Open: a lower pole on the mirror's gate (ibias) or a lower mirror ratio would
   take it out; not changed here.
+  Fix (design review C1; commits 1e8b91c and 3a4d05c, parameters 1777985, noise estimate
+  d735b5e; taken out of main by c42e768, brought back by branch wt-c1r): Iref ×4 (NPD 128
+  units) and NPTOP's and NPC's gate on a 10 kΩ / 20 pF low-pass with a timed start-up bypass
+  (NPB) and a timed kick (NK): rj_ps 1.31 ps at ff (`SIGNOFF_CORNER=ff python3 benches/isf.py`
+  on 1777985), the ring's own devices 0.23 ps alone. Still open: the vring path lies +27.9 dB
+  over the ring at 1 MHz (the review aims at 10 dB under), mostly RF's own thermal noise.
+- **The fine DAC's deck found no operating point at ff with the ×4 bias** (static codes and
+  the step into the running ring in one deck: "Timestep too small" in the DC sweep at vr =
+  0.35 V). Cause not traced further than that: each half alone solves. Fix (as 2c3f19d had it): two decks, `benches/finedac.cir` (static) and
+  `benches/finedac_step.cir` (the step into the ring, its LSB from its level at code 512 over
+  the nominal 3712 units); the static deck runs at ff in 2 s.
 
 ## sib_pulsegen
 
