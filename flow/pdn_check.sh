@@ -9,18 +9,9 @@ if [ $# -ne 1 ]; then
   echo "usage: flow/pdn_check.sh OUT_DIR" >&2
   exit 2
 fi
-: "${FLOW_HOME:?FLOW_HOME is not set}"
-here=$(cd "$(dirname "$0")" && pwd)
-mkdir -p "$1"
-out=$(cd "$1" && pwd)
-
-export TMPDIR=/tmp                # yosys-abc hangs under a long TMPDIR
 export NUM_CORES=1
-export WORK_HOME=$out/work
-mkdir -p "$WORK_HOME"
-orfs=(make -C "$WORK_HOME" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk"
-      WORK_HOME="$WORK_HOME")
-var() { "${orfs[@]}" --no-print-directory "print-$1" | sed -n "s/^$1: //p"; }
+# shellcheck source=flow/orfs_env.sh
+. "$(dirname "$0")/orfs_env.sh" "$1"
 
 "${orfs[@]}" floorplan > "$out/floorplan.log" 2>&1 \
   || { tail -n 20 "$out/floorplan.log"; echo "pdn_check: the flow stopped before its floorplan"; exit 1; }
