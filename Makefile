@@ -16,6 +16,8 @@
 #   make datasheet             doc/datasheet.md from the record of a sign-off run (doc/records/signoff)
 #   make test                  unit tests, the logic bench, then signoff run (minutes: start it
 #                              in the background)
+# The Python benches and checks run as modules from this folder (python3 -m benches.sib_bench
+# loop); pytest finds the root through pytest.ini.
 CORNER ?= tt
 N      ?= 16
 PY     ?= python3
@@ -39,25 +41,25 @@ blocks: $(STAMP)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 r1: $(STAMP)
-	SIGNOFF_CORNER=$(CORNER) SIB_RATIO=$(N) SIB_JOBS=3 $(PY) benches/sib_bench.py r1
+	SIGNOFF_CORNER=$(CORNER) SIB_RATIO=$(N) SIB_JOBS=3 $(PY) -m benches.sib_bench r1
 
 pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
 wireload: $(STAMP)
-	$(PY) benches/wireload.py
+	$(PY) -m benches.wireload
 
 isf: $(STAMP)
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/isf.py
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m benches.isf
 
 model: $(STAMP)
-	$(PY) model/fit.py $(MODEL_CORNERS)
+	$(PY) -m benches.fit $(MODEL_CORNERS)
 
 logic: $(STAMP)
-	$(PY) tests/logic/run_logic.py
+	$(PY) -m tests.logic.run_logic
 
 flow: $(STAMP)
-	$(PY) benches/flow_bench.py --deck
+	$(PY) -m benches.flow_bench --deck
 
 pdncheck:
 	bash flow/pdn_check.sh build/pdn_check
@@ -78,7 +80,7 @@ bringup: build/sib_bringup $(STAMP)
 	./build/sib_bringup --ratio 18
 
 datasheet:
-	$(PY) benches/datasheet.py
+	$(PY) -m benches.datasheet
 
 clean:
 	rm -rf build

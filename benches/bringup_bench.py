@@ -2,7 +2,7 @@
 """siblingphase's command bench `bringup` (no corners): the C driver on the model, its logs on
 the RTL.
 
-    python3 benches/bringup_bench.py
+    python3 -m benches.bringup_bench
 
 Builds build/sib_bringup (make), runs it at N = 16 and then 18 against the model server
 (model/serve.py, tt's committed parameters), each from power-on with its own log in
@@ -13,7 +13,6 @@ driver that does not lock, or a log that cannot be replayed ends it non-zero wit
 read_mismatches = nan where no count was made.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -28,10 +27,10 @@ RUN_LIMIT_S = 600     # one driver run or the replay; a run past it has failed
 FIGURE = re.compile(r"([a-z_0-9]+) = (\S+)")
 
 
-def run(cmd, env=None):
+def run(cmd):
     """(exit code, stdout + stderr); a run past RUN_LIMIT_S or that cannot start is -1."""
     try:
-        p = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True,
+        p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True,
                            timeout=RUN_LIMIT_S)
     except subprocess.TimeoutExpired:
         return -1, f"{' '.join(cmd)}: no end within {RUN_LIMIT_S} s"
@@ -67,11 +66,8 @@ def main():
             logs.append(log)
         else:
             failed.append(f"N = {n}: no log")
-    env = dict(os.environ)
-    paths = [str(ROOT), str(ROOT / "tests" / "cases"), str(ROOT / "benches")]
-    env["PYTHONPATH"] = os.pathsep.join(paths + [p for p in [env.get("PYTHONPATH")] if p])
     if logs:
-        rc, out = run([sys.executable, "benches/bringup_replay.py", *logs], env=env)
+        rc, out = run([sys.executable, "-m", "benches.bringup_replay", *logs])
     else:
         rc, out = 1, "bringup: no log to replay\nread_mismatches = nan"
     lines = out.strip().splitlines()

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The bring-up logs replayed on rtl/sib_ctrl.sv in Icarus (cocotb), around the plant.
 
-    PYTHONPATH=.:tests/cases:benches python3 benches/bringup_replay.py LOG [LOG ...]
+    python3 -m benches.bringup_replay LOG [LOG ...]
 
 Each log (build/bringup/ratioN.log, written by build/sib_bringup's register shim) is read
 whole first: its header names the model it was made on, every other line is a transaction
@@ -71,7 +71,7 @@ def parse_log(text, name="log"):
 
 def check_model(head, name):
     """The log's model must be the committed one, without test options."""
-    sys_path_model()
+    model_importable()
     from model import soc
     if head["corner"] != "tt":
         raise LogError(f"{name}: made on corner {head['corner']}; the replay reads tt's parameters")
@@ -89,12 +89,12 @@ def check_model(head, name):
             "phase0_ps": int(head["phase0_ps"])}
 
 
-def sys_path_model():
-    """model/ must be importable: the caller sets PYTHONPATH (see the usage)."""
+def model_importable():
+    """model/ must be importable: the replay runs from the project's root (see the usage)."""
     try:
         import model  # noqa: F401
     except ImportError as exc:
-        raise LogError("model/ is not importable: set PYTHONPATH (see the usage)") from exc
+        raise LogError("model/ is not importable: run from the project's root (see the usage)") from exc
 
 
 def replay(log, work, runner, build):
@@ -108,7 +108,7 @@ def replay(log, work, runner, build):
     result.unlink(missing_ok=True)
     t_end_ms = max(1, math.ceil((txs[-1][0] if txs else 0) * 1e-9 + 0.1))
     try:
-        runner.test(test_module="bringup_tb", hdl_toplevel=TOP, build_dir=build, test_dir=case,
+        runner.test(test_module="benches.bringup_tb", hdl_toplevel=TOP, build_dir=build, test_dir=case,
                     log_file=case / "sim.log", results_xml=str(case / "results.xml"), seed=1,
                     extra_env={"SIB_REPLAY_IN": str(spec), "SIB_REPLAY_OUT": str(result),
                                "SIB_REPLAY_MS": str(t_end_ms)})
@@ -132,7 +132,7 @@ def main(argv):
         print("read_mismatches = nan")
         return 2
     from cocotb_tools.runner import get_runner
-    from logic_bench import build_rtl  # a sibling script: benches/ is this script's path
+    from benches.logic_bench import build_rtl
     logs = [Path(a) for a in argv]
     reads = writes = 0
     mism = []

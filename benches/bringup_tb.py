@@ -7,7 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from harness import Bench
+from tests.cases.harness import Bench
 from model import params, plant
 
 LEAD = 15000        # setup edge to commit edge (ps): apb.py's setup, access, then the rising edge

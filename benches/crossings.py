@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Run block bench bodies at the specification's crossings (outside CI, once; doc/crossings.md).
 
-    python3 benches/crossings.py ring_band finedac bias
-    SIB_CROSSINGS=ss_cold,ff_rc12 SIB_JOBS=1 python3 benches/crossings.py ring_band
+    python3 -m benches.crossings ring_band finedac bias
+    SIB_CROSSINGS=ss_cold,ff_rc12 SIB_JOBS=1 python3 -m benches.crossings ring_band
 
 Crossings: slow and cold (ss models, 0 C, 0.665 V); fast and hot at 0.665 V (ff models,
 105 C); capacitors and resistors against the transistors (ss with cap_scale = res_scale =
@@ -15,8 +15,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngrun  # noqa: E402
+from benches import ngrun
 
 CROSSINGS = {
     "ss_cold": ("ss", {"temp": 0, "vdd": 0.665}, {}),
@@ -71,7 +70,8 @@ def main(bodies):
 
     def run_x(x):
         env = dict(os.environ, SIB_CROSSING=x, SIGNOFF_CORNER=CROSSINGS[x][0])
-        r = subprocess.run([sys.executable, __file__] + bodies, env=env, capture_output=True, text=True)
+        r = subprocess.run([sys.executable, "-m", "benches.crossings"] + bodies, cwd=ngrun.ROOT, env=env,
+                           capture_output=True, text=True)
         return r.stdout + r.stderr
     with ThreadPoolExecutor(max_workers=int(os.environ.get("SIB_JOBS", "2"))) as ex:
         names = os.environ.get("SIB_CROSSINGS", ",".join(CROSSINGS)).split(",")

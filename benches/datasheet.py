@@ -2,9 +2,9 @@
 """make datasheet: doc/datasheet.md from the committed record of a sign-off run and the other
 recorded results (doc/wireload.md, doc/isf.md, the plots), with no run of its own.
 
-    python3 benches/datasheet.py                      doc/records/signoff -> doc/datasheet.md
-    python3 benches/datasheet.py --from DIR --out F   another record, another file
-    python3 benches/datasheet.py --record build/signoff/siblingphase --commit SHA \\
+    python3 -m benches.datasheet                      doc/records/signoff -> doc/datasheet.md
+    python3 -m benches.datasheet --from DIR --out F   another record, another file
+    python3 -m benches.datasheet --record build/signoff/siblingphase --commit SHA \\
         --command "..." [--console LOG] [--verdict LINE] [--ci-wall-s N] [--date D] [--to DIR]
                                                       write a record from signoff's output
                                                       (several folders: signoff sim runs)
@@ -22,9 +22,8 @@ import time
 import tomllib
 from pathlib import Path
 
-import dsrecord
-import plot_wireload
-from dsrecord import RecordError
+from benches import dsrecord, plot_wireload
+from benches.dsrecord import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "siblingphase.limits.toml"
@@ -102,17 +101,17 @@ FLOW = [("flow", "area_um2", "area", "µm²"), ("flow", "cells", "standard cells
 # The committed plots: (file, what, generator command, run)
 PLOTS = [
     ("doc/bands.png", "tuning curves: every band at the fine DAC's two ends, tt, ss and ff",
-     "python3 benches/plot_bands.py doc/bands.png \"commit be5a310\" tt:LOG ss:LOG ff:LOG",
+     "python3 -m benches.plot_bands doc/bands.png \"commit be5a310\" tt:LOG ss:LOG ff:LOG",
      "blocks bench logs at tt, ss and ff, commit be5a310 (schematic; sib_ring, sib_outbuf and "
      "the band bench have changed since: the range rows above are the record's figures)"),
     ("doc/lock_tt.png", "lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16",
-     "python3 benches/plot_lock.py RUN/loop_result/loop_main.npz doc/lock_tt.png \"tt, N = 16, commit 13491a5\"",
+     "python3 -m benches.plot_lock RUN/loop_result/loop_main.npz doc/lock_tt.png \"tt, N = 16, commit 13491a5\"",
      "signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic)"),
     ("doc/noise_by_source.png", "phase noise by generator, free-running and with injection, ss",
-     "SIGNOFF_CORNER=ss python3 benches/isf.py",
+     "SIGNOFF_CORNER=ss python3 -m benches.isf",
      "make isf CORNER=ss, the full noise run at ss on commit 8bcc48a (estimate; doc/isf.md)"),
     ("doc/wireload_margins.png", "margins at 1x and with every wire load doubled",
-     "python3 benches/plot_wireload.py doc/wireload.md doc/wireload_margins.png",
+     "python3 -m benches.plot_wireload doc/wireload.md doc/wireload_margins.png",
      "the runs that doc/wireload.md names (schematic)"),
 ]
 

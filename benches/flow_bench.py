@@ -79,7 +79,7 @@ def gate_sims(out):
     if not script.is_file():
         print("flow: benches/gate_bench.py does not exist: gate-level cases not run")
         return math.nan
-    base = [sys.executable, str(script), "--netlist", str(out / "sib_ctrl.v"),
+    base = [sys.executable, "-m", "benches.gate_bench", "--netlist", str(out / "sib_ctrl.v"),
             "--sdf", str(out / "sib_ctrl_slow.sdf"), "--sdf-fast", str(out / "sib_ctrl_fast.sdf")]
     runs = {}
     for label in ("slow", "fast"):

@@ -9,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from logic_bench import CASES, ROOT, discover, needed_files, run_cases
+from benches.logic_bench import CASES, ROOT, discover, needed_files, run_cases
 
 TOP = "sib_ctrl"
 WRAPPER = "sib_ctrl_gate"

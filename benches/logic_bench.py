@@ -71,9 +71,6 @@ def run_cases(runner, toplevel, build, cases, work, suffix="", plusargs=()):
     """Each (module, function) of `cases` in its own simulator run of the built `toplevel`:
     prints one case line each and yields (name, verdict, reason, wall seconds, CPU seconds of
     the simulator), verdict one of pass, fail, error (crashed, timed out or no result)."""
-    for p in (str(ROOT), str(CASES)):
-        if p not in sys.path:
-            sys.path.insert(0, p)
     for mod, func in cases:
         name = func[len("case_"):] + suffix
         case_dir = work / name
@@ -85,7 +82,7 @@ def run_cases(runner, toplevel, build, cases, work, suffix="", plusargs=()):
         tc = time.monotonic()
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            runner.test(test_module="run_case", hdl_toplevel=toplevel, build_dir=build,
+            runner.test(test_module="tests.cases.run_case", hdl_toplevel=toplevel, build_dir=build,
                         test_dir=case_dir, log_file=case_dir / "sim.log",
                         results_xml=str(case_dir / "results.xml"), seed=1,
                         plusargs=list(plusargs))

@@ -224,7 +224,7 @@ def tail_control(lines):
 
 
 if __name__ == "__main__":
-    # By hand: python3 benches/ngrun.py BODY [--corner tt] runs benches/BODY.cir once.
+    # By hand: python3 -m benches.ngrun BODY [--corner tt] runs benches/BODY.cir once.
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("body", help="a bench body under benches/, without .cir")

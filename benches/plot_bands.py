@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plot the band curves from blocks bench logs: each band's range from d = 0 to d = 1023.
 
-    python3 benches/plot_bands.py doc/bands.png "commit d730691" tt:LOG ss:LOG ff:LOG
+    python3 -m benches.plot_bands doc/bands.png "commit d730691" tt:LOG ss:LOG ff:LOG
 
-LOG is the output of `SIGNOFF_CORNER=<corner> python3 benches/sib_bench.py blocks`, whose
+LOG is the output of `SIGNOFF_CORNER=<corner> python3 -m benches.sib_bench blocks`, whose
 lines `# band  b: lo .. hi GHz` this reads."""
 
 import re

@@ -2,9 +2,9 @@
 """Plot the lock transient of a loop run: e[k] over the reference cycles (pre-roll, the
 20.8 ps reference step, the 40 cycles after it).
 
-    python3 benches/plot_lock.py RUN_FOLDER/loop_main.npz doc/lock_tt.png "tt, N = 16, commit abc1234"
+    python3 -m benches.plot_lock RUN_FOLDER/loop_main.npz doc/lock_tt.png "tt, N = 16, commit abc1234"
 
-The .npz is written by `benches/sib_bench.py loop` into its run folder (loop_result/)."""
+The .npz is written by `python3 -m benches.sib_bench loop` into its run folder (loop_result/)."""
 
 import sys
 

@@ -2,7 +2,7 @@
 """Plot the doubled-wire-load margins of doc/wireload.md's table "Rows": each transistor row's
 margin at 1x and 2x, as a share of its limit.
 
-    python3 benches/plot_wireload.py doc/wireload.md doc/wireload_margins.png
+    python3 -m benches.plot_wireload doc/wireload.md doc/wireload_margins.png
 
 The table is the one benches/wireload.py writes (make wireload); the plot's title names its
 runs from the same file. Rows the 2x run does not re-measure (the model rows) are left out

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """make wireload: the doubled-wire-load run, the layout step of siblingphase (nothing analog is drawn).
 
-    python3 benches/wireload.py               blocks and loop at wire_scale = 2 at tt, ss and ff
+    python3 -m benches.wireload               blocks and loop at wire_scale = 2 at tt, ss and ff
                                               through signoff sim, then doc/wireload.md
-    python3 benches/wireload.py --no-run      doc/wireload.md from the runs already in --out
+    python3 -m benches.wireload --no-run      doc/wireload.md from the runs already in --out
 
 The 2x figures are the `name = value` lines of each signoff sim run's command log. The 1x
 figures come from a sign-off run: its spec/values.csv (--base, default
@@ -682,7 +682,7 @@ def main():
     args = sys.argv[1:]
     shown = ["..." if i and args[i - 1] in ("--base-label", "--base-note") else x
              for i, x in enumerate(args)]
-    made_by = (f"written by {code(' '.join(['python3', 'benches/wireload.py'] + shown))} at commit "
+    made_by = (f"written by {code(' '.join(['python3', '-m', 'benches.wireload'] + shown))} at commit "
                f"{head[:7]}" + (f" with {', '.join(dirty)} modified" if dirty else ""))
     doc = render(lines, logs2, logs1, meta, extras, audit, label, a.base_note, corners, made_by)
     if problems:

@@ -1,7 +1,5 @@
 """The bring-up driver's exits, the bus model's register reads, and the replay's refusals."""
 
-import importlib.util
-import os
 import shutil
 import subprocess
 import sys
@@ -9,19 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from benches import bringup_replay
 from model import regs, soc
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "build" / "sib_bringup"
 MODEL = f"{sys.executable} -m model.serve"
-
-
-def load_replay():
-    spec = importlib.util.spec_from_file_location("bringup_replay",
-                                                  ROOT / "benches" / "bringup_replay.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 @pytest.fixture(scope="module")
@@ -167,21 +158,19 @@ GOOD = ("# sib_bringup --ratio 16; model: sib-model corner=tt params_sha=abc par
     GOOD.replace("; model: sib-model", " model: sib-model"),
 ])
 def test_garbled_log_is_refused(bad):
-    r = load_replay()
+    r = bringup_replay
     with pytest.raises(r.LogError):
         r.parse_log(bad)
 
 
 def test_good_log_parses():
-    head, txs = load_replay().parse_log(GOOD)
+    head, txs = bringup_replay.parse_log(GOOD)
     assert head["seed"] == "1" and txs == [(61300, "R", 0, 0x51B1), (91300, "W", 4, 0x75)]
 
 
 def replay(*logs):
-    env = dict(os.environ, PYTHONPATH=os.pathsep.join(
-        [str(ROOT), str(ROOT / "tests" / "cases"), str(ROOT / "benches")]))
-    return subprocess.run([sys.executable, "benches/bringup_replay.py", *map(str, logs)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    return subprocess.run([sys.executable, "-m", "benches.bringup_replay", *map(str, logs)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
 def test_replay_counts_a_changed_read_and_fails_a_garbled_line(driver, tmp_path):
@@ -240,7 +229,7 @@ def test_bus_model_against_the_rtl_at_random_times(tmp_path):
 
 
 def test_replay_refuses_other_models():
-    r = load_replay()
+    r = bringup_replay
     sha, _ = soc.params_id("tt")
     head, _ = r.parse_log(GOOD.replace("params_sha=abc", f"params_sha={sha}"))
     assert r.check_model(head, "log")["seed"] == 1

@@ -1,12 +1,8 @@
 """model/ctrl.py: the integrator and the counter rule on cases whose answers are known."""
 
-import sys
-from pathlib import Path
+import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import numpy as np  # noqa: E402
-
-from model import ctrl  # noqa: E402
+from model import ctrl
 
 
 def code(x):

@@ -1,13 +1,7 @@
 """model/ctrl.py closed around the model's plant (synthetic parameters): what the sequencer must reach."""
 
-import sys
-from pathlib import Path
-
-
-HERE = Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent), str(HERE)]
-from model import ctrl, loop, plant, regs  # noqa: E402
-from standin_ctrl import synthetic_params  # noqa: E402
+from model import ctrl, loop, plant, regs
+from tests.standin_ctrl import synthetic_params
 
 START = regs.word("CTRL", enable=1, start=1, autorelock=1, dither=1, bgtrim=1)
 

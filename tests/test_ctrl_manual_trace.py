@@ -5,14 +5,11 @@ div edge: with 7f26caf's sib_refwatch the RTL of 69bb8c2 gives 7f26caf's record 
 with its own, the lines part at the reference stop of the second run (line 10141), where
 ref_lost_now clears sooner, and the relock after it starts earlier (doc/failures.md)."""
 
-import importlib.util
 from pathlib import Path
 
+from tests.logic import manual_trace
+
 ROOT = Path(__file__).resolve().parent.parent
-_spec = importlib.util.spec_from_file_location("manual_trace",
-                                               ROOT / "tests" / "logic" / "manual_trace.py")
-manual_trace = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(manual_trace)
 
 
 def test_manual_path_matches_69bb8c2():

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-GEN = ROOT / "benches" / "datasheet.py"
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +48,7 @@ def signoff_output(tmp, logs):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(GEN), *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "benches.datasheet", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
 
 

@@ -1,6 +1,5 @@
 """benches/gate_bench.py: its case lines, SDF rewriting, cell-model paths, ports, and a missing netlist."""
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -8,19 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from benches import gate_bench, logic_bench
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
-
-
-logic_bench = load("logic_bench")
-gate_bench = load("gate_bench")
 
 SDF = """(DELAYFILE
  (SDFVERSION "3.0")
@@ -172,9 +161,9 @@ def test_ports_bus_and_bit_blasted():
 
 def test_missing_netlist_gives_nan(tmp_path):
     env = dict(os.environ)
-    r = subprocess.run([sys.executable, str(ROOT / "benches" / "gate_bench.py"),
+    r = subprocess.run([sys.executable, "-m", "benches.gate_bench",
                         "--netlist", str(tmp_path / "none.v"), "--sdf", str(tmp_path / "none.sdf")],
-                       capture_output=True, text=True, env=env, timeout=60)
+                       cwd=ROOT, capture_output=True, text=True, env=env, timeout=60)
     assert r.returncode != 0
     assert r.stdout.strip().splitlines()[-1] == "gate_failures = nan"
     assert "none.v" in r.stdout

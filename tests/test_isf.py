@@ -1,18 +1,13 @@
 """Known answers of the impulse-sensitivity arithmetic on synthetic oscillators (model/isf.py)."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 from scipy.signal import lfilter, welch
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from model import isf  # noqa: E402
+from model import isf
 
 # Ideal LC tank: C dv/dt = -i_L + i_kick, L di_L/dt = v; v = A sin(w0 t), theta from v's rising crossing.
 # A charge dq moves v by dq/C and the phasor (sin, cos) to (sin + dq/(C A), cos):

@@ -1,14 +1,10 @@
 """benches/isf.py: its reading of kicks, crossings and .noise spectra, on data whose answers are known."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import isf  # noqa: E402
-from ngrun import BenchError  # noqa: E402
+from benches import isf
+from benches.ngrun import BenchError
 
 T = 250e-12
 

@@ -1,16 +1,11 @@
 """The loop bench's measurement definitions, on waveforms whose answers are known."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
+from benches import measure
 
 T = 250e-12
-
 
 
 def test_crossings_interpolate_between_points():
@@ -93,7 +88,7 @@ def test_bits_to_code():
 
 
 def test_transistor_count_follows_continuation_lines():
-    import ngrun
+    from benches import ngrun
     cells = """.subckt inv a y vdd vss
 Np y a vdd vdd pmos_rvt nfin=1 l=21n
 Nn y a vss vss nmos_rvt nfin=1 l=21n

@@ -1,16 +1,10 @@
 """The blocks bench's model check: a fresh fit within tolerance passes, beyond it fails."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-from model import check, figures, fit, params  # noqa: E402
-from ngrun import BenchError  # noqa: E402
+from benches import check, fit
+from benches.ngrun import BenchError
+from model import figures, params
 
 
 @pytest.fixture

@@ -2,19 +2,13 @@
 run against the stand-in controller (tests/standin_ctrl.py) until model/ctrl.py lands."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests"))
-
-from model import figures, loop  # noqa: E402
-from model.plant import Plant  # noqa: E402
-from standin_ctrl import StandinCtrl, preset, synthetic_params  # noqa: E402
+from model import figures, loop
+from model.plant import Plant
+from tests.standin_ctrl import StandinCtrl, preset, synthetic_params
 
 T_REF = 4e-9
 

@@ -1,15 +1,10 @@
 """Known answers of the fit: a synthetic ring with a known phase response, walked as the fit walks."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from model import fit  # noqa: E402
+from benches import fit
 
 T = 250e-12
 ZP = 60e-12

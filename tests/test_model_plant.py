@@ -1,18 +1,12 @@
 """Known answers of the phase-domain plant: counter encoding, P(e), injection settling."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests"))
-
-from model.plant import Plant, counter_bits, counter_eighths, counter_late, counter_periods, wrap  # noqa: E402
-from standin_ctrl import synthetic_params  # noqa: E402
+from model.plant import Plant, counter_bits, counter_eighths, counter_late, counter_periods, wrap
+from tests.standin_ctrl import synthetic_params
 
 CODES = dict(bias_en=1, inj_en=0, sync=0, cnt_en=0, cnt_clr=0, ratio=16, band=8, strobe=32, dac=512)
 

@@ -1,11 +1,10 @@
 """model/regs.py against rtl/sib_regs.sv: the same addresses and reset values."""
 import re
-import sys
 from pathlib import Path
 
+from model import regs
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import regs  # noqa: E402
 
 RTL = (ROOT / "rtl" / "sib_regs.sv").read_text()
 

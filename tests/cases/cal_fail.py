@@ -1,6 +1,6 @@
 """A ratio that no band reaches: the search ends in cal_fail, no lock, injection off."""
 
-from harness import T_REF_PS, check, load_plant
+from tests.cases.harness import T_REF_PS, check, load_plant
 
 SEARCH_US = 6.0     # the search and its bounded retries end well inside this
 

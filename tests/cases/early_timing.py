@@ -6,8 +6,8 @@ import numpy as np
 import cocotb
 from cocotb.triggers import Edge, RisingEdge
 
-from harness import check, load_plant
 from model import regs
+from tests.cases.harness import check, load_plant
 
 ARRIVALS_PS = range(0, 401, 50)
 RUN_CYCLES = 1600    # from the start write: cold start (about 560 cycles) and tracking in lock

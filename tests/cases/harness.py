@@ -2,20 +2,13 @@
 
 import math
 import os
-import sys
-from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, Timer
 
-from apb import Apb
-
-ROOT = Path(__file__).resolve().parent.parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from model import regs  # noqa: E402
+from model import regs
+from tests.cases.apb import Apb
 
 T_REF_PS = 4000       # 250 MHz
 T_PCLK_PS = 10000     # 100 MHz APB clock, asynchronous to the reference
@@ -40,8 +33,7 @@ def load_plant(corner, **kw):
     with SIB_PARAMS=synthetic, the model tests' synthetic parameters instead (development)."""
     from model import params, plant
     if os.environ.get("SIB_PARAMS") == "synthetic":
-        sys.path.insert(0, str(ROOT / "tests"))
-        from standin_ctrl import synthetic_params
+        from tests.standin_ctrl import synthetic_params
         return plant.Plant(synthetic_params(), **kw)
     return plant.Plant(params.load(corner), **kw)
 

@@ -1,6 +1,6 @@
 """Cold start at every ratio and corner, and the relock from 16 to 18."""
 
-from harness import T_REF_PS, check, load_plant
+from tests.cases.harness import T_REF_PS, check, load_plant
 
 COLD_START_US = 3.0   # specification row
 RELOCK_US = 1.5       # specification row

@@ -1,7 +1,7 @@
 """The RTL and model/ctrl.py side by side on the same plant and seed: every output, every cycle."""
 
-from harness import OUTS, T_REF_PS, check, load_plant
 from model import ctrl, regs
+from tests.cases.harness import OUTS, T_REF_PS, check, load_plant
 
 CYCLES = 6000       # from reset: start, search, gears, calibration, lock, and hold
 RUNS = ((16, "tt", 61, None), (13, "ss", 62, None), (19, "ff", 63, None), (8, "tt", 64, None),

@@ -2,8 +2,8 @@
 wraps (manual path, where it keeps tracking), and the automatic path gives up bounded;
 GAIN written at its extremes is clamped."""
 
-from harness import check, load_plant
 from model import regs
+from tests.cases.harness import check, load_plant
 
 STUCK_CYCLES = 1 << 16
 POLL = 4096   # cycles between STATUS reads
@@ -62,8 +62,8 @@ async def case_early_stuck_low(b):
 async def case_early_stuck_auto(b):
     """Automatic path: lock, then `early` stuck high: loss of lock, bounded relocks, then
     cal_fail with injection off; the DAC never steps the wrong way."""
-    from lock import COLD_START_US, until_locked
-    from harness import T_REF_PS
+    from tests.cases.harness import T_REF_PS
+    from tests.cases.lock import COLD_START_US, until_locked
     await b.power_on(load_plant("tt", seed=43, phase0=0.4e-9))
     await b.start(16)
     k, st = await until_locked(b, round(COLD_START_US * 1e6 / T_REF_PS))

@@ -5,9 +5,9 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge, First, Timer
 
-from harness import T_REF_PS, check, load_plant
-from lock import COLD_START_US, RELOCK_US, until_locked
 from model import regs
+from tests.cases.harness import T_REF_PS, check, load_plant
+from tests.cases.lock import COLD_START_US, RELOCK_US, until_locked
 
 DIV_PERIODS = 3   # injection off within this many div periods of the lost edge
 

@@ -4,9 +4,9 @@ in tracking, and every register read."""
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import T_REF_PS, check, load_plant
-from lock import COLD_START_US, until_locked
 from model import regs
+from tests.cases.harness import T_REF_PS, check, load_plant
+from tests.cases.lock import COLD_START_US, until_locked
 
 
 async def case_reset_no_x(b):

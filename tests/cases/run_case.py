@@ -7,7 +7,7 @@ import traceback
 
 import cocotb
 
-from harness import Bench, CheckFailed
+from tests.cases.harness import Bench, CheckFailed
 
 SIM_LIMIT_MS = 3  # no case runs longer in simulated time (750 000 reference cycles)
 
@@ -17,7 +17,7 @@ async def run_case(dut):
     mod_name, func_name = os.environ["SIB_CASE"].split(":")
     result = {"case": os.environ["SIB_CASE"]}
     try:
-        func = getattr(importlib.import_module(mod_name), func_name)
+        func = getattr(importlib.import_module(f"tests.cases.{mod_name}"), func_name)
         note = await func(Bench(dut))
         result.update(verdict="pass", reason=note or "")
     except (CheckFailed, AssertionError) as exc:

@@ -2,21 +2,20 @@
 """Injection strength on transistors at one corner against the committed model parameters."""
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
-import sib_bench as sb  # noqa: E402
-from model import fit, params  # noqa: E402
-from ngrun import BenchError  # noqa: E402
+from benches import fit, ngrun
+from benches.common import SETTLE_FIRST, SETTLE_WINDOW
+from benches.ngrun import BenchError
+from benches.startcode import osc, seed_op
+from model import params
 
 
 def main():
-    corner = sb.corner()
+    corner = ngrun.corner_name()
     committed = params.load(corner)
-    sb.seed_op()
-    base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
-                  tag="_settle", full=True)
+    seed_op()
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+               full=True)
     beta, x_ss, info = fit.beta_check(base, committed["beta_check_xc_s"])
     ref = committed["beta_check"]
     rel = abs(beta / ref - 1)

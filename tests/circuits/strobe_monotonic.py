@@ -2,16 +2,13 @@
 """The strobe trim's delay rises with every code, 0 to 63, on transistors at one corner."""
 
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path[:0] = [str(ROOT / "benches")]
-import sib_bench as sb  # noqa: E402
-from ngrun import BenchError  # noqa: E402
+from benches.calibrate import strobe_delays
+from benches.ngrun import BenchError
 
 
 def main():
-    d = sb.strobe_delays(list(range(64)))
+    d = strobe_delays(list(range(64)))
     delays = [d[c]["strobe_delay"] for c in range(64)]
     steps = [b - a for a, b in zip(delays, delays[1:])]
     print(f"strobe_delay_code0_ps = {delays[0]*1e12:.3f}")

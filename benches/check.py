@@ -2,9 +2,9 @@
 
 import time
 
-from ngrun import BenchError
-
-from model import figures, fit, params
+from benches import fit
+from benches.ngrun import BenchError
+from model import figures, params
 
 
 def compare(committed, fresh):

@@ -10,20 +10,15 @@ import resource
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))
-import decks  # noqa: E402
-import measure  # noqa: E402
-import ngrun  # noqa: E402
-import sib_bench as sb  # noqa: E402
-from ngrun import BenchError  # noqa: E402
-
-from model import figures  # noqa: E402
+from benches import decks, measure, ngrun
+from benches.calibrate import ref_edges, strobe_delays
+from benches.common import ROOT, SETTLE_FIRST, SETTLE_WINDOW, TOP, pmap, vdd
+from benches.ngrun import BenchError
+from benches.startcode import osc, seed_op
+from model import figures
 
 N_FIT = 16                 # the ratio of the fit: 4 GHz
 SETTLE_RUN = dict(tstop=24e-9, window=4e-9, tmax=2e-12)
@@ -111,8 +106,8 @@ def walk_body(vdd, band, dac, state, edges, inj_en):
 
 def walk(sc, name, edges, inj_en):
     state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}
-    body = walk_body(sb.vdd(), sc["band"], sc["dac"], state, edges, inj_en)
-    _, info = ngrun.run(name, body, extra_includes=sb.TOP, quiet=False)
+    body = walk_body(vdd(), sc["band"], sc["dac"], state, edges, inj_en)
+    _, info = ngrun.run(name, body, extra_includes=TOP, quiet=False)
     w = measure.read_raw(info["folder"] / "walk.raw")
     return w, info
 
@@ -195,13 +190,13 @@ def fourier_eval(c, x, period, deriv=False):
 
 
 def pulse_centre():
-    figs, _ = ngrun.run("model_strobe_t32", decks.strobe_body(sb.vdd(), 32),
+    figs, _ = ngrun.run("model_strobe_t32", decks.strobe_body(vdd(), 32),
                         want=("strobe_delay", "inj_delay", "inj_width"), quiet=True)
     return figs["inj_delay"] + figs["inj_width"] / 2
 
 
 def strobe_table():
-    out = sb.strobe_delays(list(STROBE_CODES))
+    out = strobe_delays(list(STROBE_CODES))
     return [out[c]["strobe_delay"] for c in STROBE_CODES], out[32]
 
 
@@ -233,14 +228,14 @@ def step_run(sc, zp, t_ring):
     """The transistor phase step: e[k] from the step edge on (e_tran[0] is the first edge after it)."""
     n = STEP_PRE + STEP_AFTER + 1
     step = decks.T_REF / N_FIT / 12.0
-    edges = sb.ref_edges(t_ring, zp, 0.0, n, STEP_PRE, step)
+    edges = ref_edges(t_ring, zp, 0.0, n, STEP_PRE, step)
     state = {k: v for k, v in sc["snap"].items() if k.startswith("xtop.")}
-    _, info = ngrun.run("model_step", step_body(sb.vdd(), sc, state, edges, STEP_PRE),
-                        extra_includes=sb.TOP, quiet=False)
+    _, info = ngrun.run("model_step", step_body(vdd(), sc, state, edges, STEP_PRE),
+                        extra_includes=TOP, quiet=False)
     w = measure.read_raw(info["folder"] / "step.raw")
     tc = measure.crossings(w["time"], w["v(xtop.p0)"] - w["v(xtop.p4)"])
     e = measure.phase_errors(tc, np.array(edges), zp, t_ring)
-    pulses = measure.crossings(w["time"], w["v(xtop.inj)"], sb.vdd() / 2)
+    pulses = measure.crossings(w["time"], w["v(xtop.inj)"], vdd() / 2)
     return e, edges, pulses.size, info
 
 
@@ -256,12 +251,12 @@ def settled_code(lo, hi, base):
     band = min(ok, key=lambda b: abs((target - lo[b]) / (hi[b] - lo[b]) - 0.5))
     slope = (hi[band] - lo[band]) / 1023
     d = int(round((target - lo[band]) / slope))
-    a = sb.osc(band, d, state=base["snap"], tag="_model_settle", full=True, **SETTLE_RUN)
+    a = osc(band, d, state=base["snap"], tag="_model_settle", full=True, **SETTLE_RUN)
     note(f"band {band} d={d}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
     k = a["f"] / (lo[band] + slope * d)
     d2 = int(min(1023, max(0, round((target / k - lo[band]) / slope))))
     if d2 != d:                # the short runs' curve, scaled onto the settled point: one more step
-        a = sb.osc(band, d2, state=a["snap"], tag="_model_settle2", full=True,
+        a = osc(band, d2, state=a["snap"], tag="_model_settle2", full=True,
                    **dict(SETTLE_RUN, tstop=SETTLE2_NS * 1e-9))
         note(f"band {band} d={d2}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
         d = d2
@@ -308,9 +303,9 @@ def measure_corner(corner, with_step=True):
     t0 = time.time()
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     commit, circuits = git_commit(), circuits_commit()      # the code and circuits the runs use
-    note(f"model fit at {corner}, vdd = {sb.vdd()} V")
-    sb.seed_op()
-    base = sb.osc(8, 512, tstop=sb.SETTLE_FIRST, window=sb.SETTLE_WINDOW, tmax=1.25e-12,
+    note(f"model fit at {corner}, vdd = {vdd()} V")
+    seed_op()
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12,
                   tag="_settle", full=True)
     note(f"band 8 d=512: {base['f']/1e9:.5f} GHz settled")
     lo, hi = band_curves(base)
@@ -318,13 +313,13 @@ def measure_corner(corner, with_step=True):
         note(f"band {b:2d}: {lo[b]/1e9:.4f} .. {hi[b]/1e9:.4f} GHz")
     sdel, s32 = strobe_table()
     x_c = s32["inj_delay"] + s32["inj_width"] / 2             # the pulse's centre
-    sc, (bchk, x_ss, _) = sb.pmap(lambda j: j(), [lambda: settled_code(lo, hi, base),
+    sc, (bchk, x_ss, _) = pmap(lambda j: j(), [lambda: settled_code(lo, hi, base),
                                                   lambda: beta_check(base, x_c)])
     note(f"beta check at band 8, d=512: {bchk:.3f} (settles {x_ss*1e12:.2f} ps after the reference)")
     t_ring = 1.0 / sc["f"]
     on_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_ON[0], WALK_ON[1])
     off_edges = walk_edges(t_ring, x_c - 0.5 * t_ring, WALK_OFF[0], WALK_OFF[1])
-    (w_on, i_on), (w_off, i_off) = sb.pmap(lambda a: walk(sc, *a),
+    (w_on, i_on), (w_off, i_off) = pmap(lambda a: walk(sc, *a),
                                            [("model_walk_on", on_edges, 1), ("model_walk_off", off_edges, 0)])
     x_on, s_on, per_on, o_on = walk_shifts(w_on, on_edges, t_ring, x_c)
     x_off, s_off, per_off, _ = walk_shifts(w_off, off_edges, t_ring, x_c)
@@ -351,7 +346,7 @@ def measure_corner(corner, with_step=True):
     jobs = [lambda: walk(sc, "model_thr_fine", fine_edges, 0)]
     if with_step:
         jobs.append(lambda: step_run(sc, fitw["zp"], t_ring))
-    outs = sb.pmap(lambda j: j(), jobs)
+    outs = pmap(lambda j: j(), jobs)
     w_thr, _ = outs[0]
     x_thr, _, _, _ = walk_shifts(w_thr, fine_edges, t_ring, x_c)
     early_thr = decisions(w_thr, fine_edges)
@@ -377,7 +372,7 @@ def measure_corner(corner, with_step=True):
 def decisions(w, edges):
     """The detector's output held before each next reference edge (it holds to the next strobe)."""
     t_read = np.array(list(edges[1:]) + [edges[-1] + 1.0e-9]) - 0.05e-9
-    return (measure.sample_at(w["time"], w["v(early)"], t_read) > sb.vdd() / 2).astype(int)
+    return (measure.sample_at(w["time"], w["v(early)"], t_read) > vdd() / 2).astype(int)
 
 
 def threshold(x_off, early, x_c, period):
@@ -418,7 +413,7 @@ def params_from(meas, command, note_text=None):
                                  list(meas["early_off"]) + list(meas["thr_fine"][1]), thr,
                                  meas["period_walk"])
     return {
-        "generated": "model/fit.py: do not edit by hand",
+        "generated": "benches/fit.py: do not edit by hand",
         "command": command,
         "commit": git_commit(),
         "runs_commit": meas.get("commit", "not recorded"),
@@ -478,7 +473,7 @@ def main():
                 meas = measure_corner(c)
                 saved.parent.mkdir(parents=True, exist_ok=True)
                 saved.write_text(json.dumps(meas, indent=1, default=to_json))
-            cmd = f"python3 model/fit.py {c} --refit" if a.refit else f"make model CORNER={c}"
+            cmd = f"python3 -m benches.fit {c} --refit" if a.refit else f"make model CORNER={c}"
             if "failed" in meas["fit"]:
                 raise BenchError(meas["fit"]["failed"])
             p = params_from(meas, cmd, a.note)

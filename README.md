@@ -126,11 +126,13 @@ them too); `make flow` takes the controller through the kit's flow with the KLay
 and the gate-level cases (outside CI: the deck alone takes about 21 minutes; CI's flow bench runs
 the rest); `make bringup` builds the C driver `build/sib_bringup` and runs it on the model at
 N = 16, then 18 (logs in `build/bringup/`); `make datasheet` writes `doc/datasheet.md` from the
-committed record of a sign-off run (`doc/records/signoff`, written by `python3
-benches/datasheet.py --record build/signoff/siblingphase --commit SHA --command ... --console
+committed record of a sign-off run (`doc/records/signoff`, written by `python3 -m
+benches.datasheet --record build/signoff/siblingphase --commit SHA --command ... --console
 CI_LOG`): it runs no simulation and works from a clean clone. A single block's bench runs as
-`python3 benches/ngrun.py ring_band --corner ss`. `.ci/run` checks the tools, installs the
-Python packages and calls `make test`.
+`python3 -m benches.ngrun ring_band --corner ss`. The Python benches and checks are modules,
+run from the project's root (`python3 -m benches.sib_bench loop`, `python3 -m
+tests.circuits.beta_check`); pytest finds the root through `pytest.ini`. `.ci/run` checks the
+tools, installs the Python packages and calls `make test`.
 
 ## Layout of the repository
 
@@ -138,10 +140,10 @@ Python packages and calls `make test`.
 |---|---|
 | `spice/` | one block a file: `sib_bias`, `sib_finedac`, `sib_ring`, `sib_pulsegen`, `sib_divider`, `sib_counter`, `sib_bbpd`, `sib_outbuf`, and the analog top `sib_ilcm` |
 | `rtl/` | `sib_ctrl` and its modules (`sib_seq`, `sib_bandsearch`, `sib_count`, `sib_track`, `sib_strobecal`, `sib_lockdet`, `sib_refwatch`, `sib_regs`, `sib_sync`); `sib_cosim`, its d_cosim wrapper for the transistor loop |
-| `model/` | the phase-domain model: plant, controller mirror, loop, figures, fit to transistors, committed parameters; `isf.py`, the noise estimate's arithmetic; `soc.py`, the controller as a bus sees it, and `serve.py`, its line server for the driver |
+| `model/` | the phase-domain model: plant, controller mirror, loop, figures, committed parameters (fitted by `benches/fit.py`); `isf.py`, the noise estimate's arithmetic; `soc.py`, the controller as a bus sees it, and `serve.py`, its line server for the driver |
 | `flow/` | the controller through the kit's OpenROAD flow: `run.sh`, `config.mk`, the SDC, `sta.tcl` |
 | `driver/` | the C bring-up driver `sib_bringup.c` and its logged register shim `sib_shim.c` |
-| `benches/` | block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`) and `logic_bench.py` (`logic`), the noise measurement `isf.py`, the doubled-wire-load run `wireload.py`, the command benches `flow_bench.py` (`flow`, with `gate_bench.py` on the routed netlist) and `bringup_bench.py` (`bringup`, with the replay `bringup_replay.py`), the datasheet's generator `datasheet.py`, plots, deck writers and measurements |
+| `benches/` | a Python package above the model (it imports `model`, never the reverse): block bench bodies (`*.cir`), the runner `ngrun.py`, the command benches `sib_bench.py` (`blocks`, `loop`, `r1`; the entry of `startcode.py`, `calibrate.py`, `loop_runs.py`, `r1.py`, `blocks.py`, `mismatch.py`, `carry.py` and `common.py`) and `logic_bench.py` (`logic`), the model's fit to transistors `fit.py` and the blocks bench's check of it `check.py`, the noise measurement `isf.py`, the doubled-wire-load run `wireload.py`, the command benches `flow_bench.py` (`flow`, with `gate_bench.py` on the routed netlist) and `bringup_bench.py` (`bringup`, with the replay `bringup_replay.py`), the datasheet's generator `datasheet.py`, plots, deck writers and measurements |
 | `tests/` | unit tests (pytest), the RTL benches (`tests/logic`), the logic bench's cases (`tests/cases`), short circuit checks (`tests/circuits`), planted faults (`tests/faults`) |
 | `signoff/` | the configuration, the locked limits' copy, the pending list |
 | `doc/` | the datasheet, design notes, registers, review table, failures, crossings, plots; `doc/records/signoff`, the record of a sign-off run that the datasheet reads |

@@ -353,6 +353,22 @@ and CPU time (design review R11).
 Measurements (`benches/measure.py`): All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
 between simulated points (the loop runs at 1.25 ps steps, trap integration).
 
+Layout (design review C7): `benches/` is a Python package above the model. The benches import
+`model`; nothing under `model/` imports the benches, and no file edits `sys.path`. Scripts run
+as modules from the project's root (`python3 -m benches.sib_bench loop`, `python3 -m benches.fit
+tt`, `python3 -m tests.circuits.beta_check`); pytest finds the root through `pytest.ini`; the
+logic bench's cocotb cases are the modules `tests.cases.*` (cocotb's runner hands the bench's
+own `sys.path` to the simulator's Python as its PYTHONPATH). The model's fit to transistors
+(`benches/fit.py`, `make model`) and the blocks bench's check against it (`benches/check.py`)
+stand beside the benches whose runs they use. `benches/sib_bench.py` is the entry of `blocks`,
+`loop` and `r1`; each family is a module: `common.py` (the figures' print, the corner, the
+pool, the loop run's constants, the CPU count), `startcode.py` (operating point, free-running
+ring, band search, start code), `calibrate.py` (the loop runs' deck, reference edges, the
+calibration), `loop_runs.py` (the loop bench), `r1.py` (design review R1), `blocks.py` (the
+blocks bench) with `mismatch.py` (the band deck with mismatch, the phase spacing) and
+`carry.py` (the DAC's carry). Commands recorded here before this layout name the scripts by
+path (`python3 benches/sib_bench.py loop`); the module form runs the same code.
+
 ## Controller (`rtl/`)
 
 One module a file: `sib_ctrl` (top, the contract's ports), `sib_seq` (sequencer),
@@ -645,7 +661,7 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   The pulse generator's bench loads inj with the ring's 72-fin pulse switch, injb with its wire
   only (the ring does not use injb): a 4 fF stand-in on both made the narrow pulses read as runts.
 
-## The loop bench (`benches/sib_bench.py loop`)
+## The loop bench (`python3 -m benches.sib_bench loop`, `benches/loop_runs.py`)
 
 - **Time step.** Lock, hold and power come from the phase-step run at 2.5 ps; the start code is
   measured at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt,
@@ -802,7 +818,7 @@ threshold table over the strobe code, seeded decision noise, bias settling and a
 ramp complete it. `model/ctrl.py` is the controller's cycle-exact mirror (checked against the
 RTL every cycle by the logic bench). The parameters are committed per corner with the command
 and commits that made them; the blocks bench fits the band curves and an injection check again
-and fails beyond `model/fit.py`'s tolerances (band frequencies 0.5 %, beta 10 %, strobe step
+and fails beyond `benches/fit.py`'s tolerances (band frequencies 0.5 %, beta 10 %, strobe step
 10 %, bias settling 25 %). The loop bench's `step_err_pct` starts the model from the
 transistor e at the step and gives it the ring's frequency cycle by cycle from the run's DAC
 codes.
