@@ -20,23 +20,21 @@ a failed run, a missing crossing or a NaN ends the script with a non-zero exit.
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from benches import measure, ngrun
+from benches.mismatch import cell_text, ring_lines, static_bits
 from benches.ngrun import BenchError
 from model import params as model_params
 
 ROOT = ngrun.ROOT
 
-RING_DECK = ROOT / "benches" / "ring_band.cir"
 JOBS = 2                      # ngspice runs at once, one thread each
 N_KICKS = 20                  # instants across a period
 KICK_W = 2e-12                # triangular current pulse, base width
@@ -90,16 +88,7 @@ def on_bits(band):
 
 def ring_circuit(band, dac):
     """benches/ring_band.cir's circuit at one band and DAC code (its .control dropped)."""
-    lines = RING_DECK.read_text().split("\n.control")[0].splitlines()
-    out = []
-    for ln in lines:
-        tok = ln.split()
-        if tok and re.fullmatch(r"Vd\d", tok[0]):
-            ln = f"{tok[0]} {tok[1]} 0 {vdd() if (dac >> int(tok[0][2])) & 1 else 0}"
-        elif tok and re.fullmatch(r"Vb\d", tok[0]):
-            ln = f"{tok[0]} {tok[1]} 0 {vdd() if (band >> int(tok[0][2])) & 1 else 0}"
-        out.append(ln)
-    return out
+    return ring_lines(band, static_bits(dac))
 
 
 def kick_times(period):
@@ -206,16 +195,6 @@ def node_qmax(wu, wk, node, centres, q, supply=False):
 
 
 # ---------------------------------------------------------------- .noise
-
-def cell_text(name):
-    """One leaf cell's .subckt ... .ends text, from the netlist that the decks include."""
-    src = (Path(os.environ["SIGNOFF_NETLIST"]).read_text() if ngrun.under_signoff()
-           else (ROOT / "spice" / f"{name}.sp").read_text())
-    m = re.search(r"^\.subckt\s+" + name + r"\b.*?^\.ends\b[^\n]*", src, re.M | re.S | re.I)
-    if not m:
-        raise BenchError(f"cell {name} is not in the netlist")
-    return m.group(0)
-
 
 def device(cell, inst):
     """(d, g, s, b, model and parameters) of one transistor of a cell."""

@@ -60,10 +60,9 @@ def mismatched_cells(seed, sigma1, deck_lines):
     return cells, out
 
 
-def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12):
-    """ring_band.cir's circuit (bias, DAC, ring and the phases' loads) at one band, the DAC's
-    bits driven by dac_src[i] (a source's value text), run for tstop; seed > 0 gives the ring
-    and its loads that seed's mismatch."""
+def ring_lines(band, dac_src):
+    """ring_band.cir's circuit (bias, DAC, ring and the phases' loads), its .control dropped, at
+    one band, the DAC's bits driven by dac_src[i] (a source's value text)."""
     lines = RING_DECK.read_text().split("\n.control")[0].splitlines()
     out = []
     for ln in lines:
@@ -73,6 +72,13 @@ def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12):
         elif tok and re.fullmatch(r"Vb\d", tok[0]):
             ln = f"{tok[0]} {tok[1]} 0 {vdd() if (band >> int(tok[0][2])) & 1 else 0}"
         out.append(ln)
+    return out
+
+
+def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12):
+    """ring_lines' circuit run for tstop; seed > 0 gives the ring and its loads that seed's
+    mismatch."""
+    out = ring_lines(band, dac_src)
     cells = []
     if seed:
         cells, out = mismatched_cells(seed, ngrun.corner_value("vt_sigma"), out)
