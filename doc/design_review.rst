@@ -259,8 +259,15 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - low
      - benches/ a package above the model; fit and check beside the benches; sib_bench.py
        split by bench family (owed by the divider issue)
-     - none by script; read at the next review
-     - open: not yet moved (listed: ``review-C7-imports``)
+     - ``tests/test_imports.py``: no module of model/ imports benches, no Python file touches
+       ``sys.path``
+     - closed (commits 6d9b58f, b0a54d1): benches/ a package (``benches/__init__.py``) that
+       imports the model; fit and check are ``benches/fit.py`` and ``benches/check.py``;
+       sib_bench.py the entry of ``blocks``, ``loop`` and ``r1`` over common, startcode,
+       calibrate, loop_runs, r1, blocks, mismatch and carry (code moved, not rewritten); every
+       script runs as a module from the root (``python3 -m benches.sib_bench loop``), pytest
+       finds the root through ``pytest.ini``; the logic bench prints the same failures and
+       shares as before (``python3 -m benches.logic_bench`` on 6d9b58f against 0f61635)
    * - C8 DJ is the injected cycle's edges
      - zero-step runs at N = 16: the injected cycle carries ck4 falling 2.96 / 1.97 / 1.35 ps
        early at ss / tt / ff; every other cycle lies within 0.9-1.0 ps pp
