@@ -1,4 +1,4 @@
-"""The package layout of design review C7: the model imports no bench, and no file edits sys.path."""
+"""Design review C7's layout: the model imports no bench, and no file edits the import path."""
 
 import ast
 import subprocess
@@ -32,7 +32,7 @@ def test_the_model_imports_no_bench():
     assert not bad, bad
 
 
-def test_no_file_edits_sys_path():
+def test_no_file_edits_the_import_path():
     bad = []
     for f in python_files():
         tree = ast.parse(f.read_text(), filename=str(f))
