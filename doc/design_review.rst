@@ -264,10 +264,12 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - closed (commits 6d9b58f, b0a54d1): benches/ a package (``benches/__init__.py``) that
        imports the model; fit and check are ``benches/fit.py`` and ``benches/check.py``;
        sib_bench.py the entry of ``blocks``, ``loop`` and ``r1`` over common, startcode,
-       calibrate, loop_runs, r1, blocks, mismatch and carry (code moved, not rewritten); every
-       script runs as a module from the root (``python3 -m benches.sib_bench loop``), pytest
-       finds the root through ``pytest.ini``; the logic bench prints the same failures and
-       shares as before (``python3 -m benches.logic_bench`` on 6d9b58f against 0f61635)
+       calibrate, loop_runs, r1, blocks, mismatch and carry (code moved; the band deck's lines
+       one function that isf.py shares); every script runs as a module from the root
+       (``python3 -m benches.sib_bench loop``), pytest finds the root through ``pytest.ini``;
+       the logic bench prints the same cases, failures (2: cold_start_tt, cold_start_ss) and
+       shares (hold_share_over3ps 0.0333 / 0.0452 / 0.0214 at tt / ss / ff) as before (``python3 -m benches.logic_bench`` on f7df7ac,
+       ``python3 benches/logic_bench.py`` on 0f61635)
    * - C8 DJ is the injected cycle's edges
      - zero-step runs at N = 16: the injected cycle carries ck4 falling 2.96 / 1.97 / 1.35 ps
        early at ss / tt / ff; every other cycle lies within 0.9-1.0 ps pp
