@@ -18,6 +18,11 @@ RING_NODES = [f"p{k}" for k in range(8)] + ["vring"]
 # abstol 0.1 nA (default 1 pA): a 4-cycle loop run at tt stopped with "timestep too small" at a
 # reference edge (5.41 ns) with the default; 0.1 nA is 0.02% of a DAC LSB.
 OPTIONS = ".options rshunt=1e8 abstol=1e-10"
+# the operating point's second try: with the x4 bias's filtered mirror gate the top's DC solve
+# at tt ran to NaN with rshunt 1e8 at d = 531, 538, 564 and 617 from a neighbouring code's
+# solution (531 and 700 from the core's too); with 1e9 it converged at d = 0, 300, 400, 512,
+# 617, 700, 800 and 1023 in turn; vring moves 0.2 mV (d = 512)
+OP_RETRY_OPTIONS = ".options rshunt=1e9 abstol=1e-10"
 
 # sib_ctrl's output vector, most significant bit first (rtl/sib_cosim.sv)
 CTRL_OUT = (["bias_en", "inj_en", "sync", "cnt_en", "cnt_clr"]
@@ -57,10 +62,11 @@ def kick(vr):
     return {f"xtop.{n}": v for n, v in vals.items()}
 
 
-def op_body(vdd, band, dac, ratio, strobe, guess=None):
+def op_body(vdd, band, dac, ratio, strobe, guess=None, options=OPTIONS):
     """The analog top's operating point at static codes (injection off, counter cleared),
     written to op.raw: the state every transient starts from. guess: node voltages of an
-    operating point at other codes, given as .nodeset (a starting guess, not a constraint)."""
+    operating point at other codes, given as .nodeset (a starting guess, not a constraint);
+    options: the .options card (OP_RETRY_OPTIONS for op_state's second try)."""
     L = [f"Vdd vdd 0 {vdd}", "Vref ref 0 0"]
     L += top_instance()
     L += static_codes(vdd, band, dac, ratio, strobe)
@@ -71,7 +77,7 @@ def op_body(vdd, band, dac, ratio, strobe, guess=None):
     # not settled, and where the top has no DC solution (d = 512 at tt and ss) it ran 78 s of
     # the ss loop bench before failing, 13 s without it; op_state approaches such a code by
     # continuation instead.
-    L += [OPTIONS, ".op", ".control", "set filetype=binary", "optran 1 1 1 0 10u 0", "run",
+    L += [options, ".op", ".control", "set filetype=binary", "optran 1 1 1 0 10u 0", "run",
           "write op.raw", "rusage time", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
 

@@ -106,13 +106,20 @@ def op_state(dac, strobe=32, band=8, depth=0):
     name = f"op_b{band}_d{dac}_t{strobe}"
     near = min(_OP_CACHE, key=lambda k: (abs(k[0] - dac), abs(k[1] - strobe)), default=None)
     guess = _OP_CACHE[near] if near else core_state(band, dac)
-    try:
-        _, info = ngrun.run(name, decks.op_body(vdd(), band, dac, ratio(), strobe, guess),
-                            extra_includes=TOP, quiet=True)
+    def solve(options, tag):
+        _, info = ngrun.run(name + tag, decks.op_body(vdd(), band, dac, ratio(), strobe, guess,
+                                                      options), extra_includes=TOP, quiet=True)
         w = measure.read_raw(info["folder"] / "op.raw")
         st = {k[2:-1]: float(v[0]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
         if not st or any(np.isnan(v) for v in st.values()):
-            raise BenchError(f"{name}: no operating point")
+            raise BenchError(f"{name}{tag}: no operating point")
+        return st
+    try:
+        try:
+            st = solve(decks.OPTIONS, "")
+        except BenchError:
+            note(f"{name}: no convergence with rshunt 1e8; tried again with 1e9 ({name}_r9)")
+            st = solve(decks.OP_RETRY_OPTIONS, "_r9")
     except BenchError:
         if near is None or depth >= 4 or abs(near[0] - dac) < 2:
             raise
