@@ -207,7 +207,9 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - mended: Iref ×4 and NPTOP's and NPC's gate on a 10 kΩ / 20 pF low-pass with a timed
        start-up bypass (commits 1e8b91c, 3a4d05c; ``doc/design.md``, Bias and the DAC's mirror
        noise): rj_ps 1.31 ps at ff, the ring's own devices 0.23 ps and the vring path 1.29 ps
-       (``SIGNOFF_CORNER=ff python3 benches/isf.py`` on 1777985); 3.542 / 2.831 / 3.848 ps before
+       (``SIGNOFF_CORNER=ff python3 benches/isf.py`` on 1777985); the blocks bench's estimate
+       0.943 / 0.732 / 1.312 ps at tt / ss / ff (CI rehearsal on a clean clone of d4c7b61), the
+       row and its stretch met; 3.542 / 2.831 / 3.848 ps before
        (sign-off run on a clean clone of 3bdc809). The aim of 10 dB under the ring is not met:
        vring +27.9 / +12.6 / +8.2 dB over it at 1 / 10 / 30 MHz (listed: ``review-C1-vring``)
    * - C2 the divider's decode has no slack at ss
