@@ -85,6 +85,16 @@ with its row in `signoff/pending`). Newest last within each block.
 - **A failed operating-point solve cost 78 s**: ngspice's transient-solve fallback ran after
   gmin and source stepping had failed. Fix: the fallback is off (13 s).
 
+- **The loop bench at tt stopped at its operating point with the x4 bias** (CI rehearsal on a
+  clean clone of d4c7b61: "The operating point could not be simulated successfully" at
+  d = 531, every node NaN, after 617, 564 and 538 had failed from d = 512's solution; ss and ff
+  passed). Cause: not traced beyond the solver: with rshunt 1e8 the top's DC solve at tt
+  diverges from a neighbouring code's solution (and from the core's own at d = 531 and 700)
+  since the filtered mirror gate and its timers came in. Fix (0ac2a46): a second try with
+  rshunt 1e9 before the approach in halves; with it d = 0, 300, 400, 512, 617, 700, 800 and
+  1023 converged in turn at tt (1e9 had failed before the x4 bias, the entry above), vring
+  0.2 mV from the 1e8 solution at d = 512.
+
 ## sib_ring
 
 - vring reached 0.63 V at ss with 96-fin inverters, leaving the DAC 30 mV. Cause: devices too
