@@ -78,6 +78,11 @@ def seed_op():
     raise BenchError("no operating point of the analog top converged")
 
 
+# three whole periods: the step-offset runs' 1.5 ns window holds four rising crossings at
+# 3.25 GHz (N = 13); six, as before, stopped the bench below 4 GHz
+MIN_CROSSINGS = 4
+
+
 def osc(band, dac, state=None, tstop=4.5e-9, window=3e-9, tmax=2e-12, tag="", full=False):
     """Free-running frequency of the ring in the analog top at one code, injection off,
     measured over the last `window` of the run (and over the window before it, to show how
@@ -101,11 +106,11 @@ def osc(band, dac, state=None, tstop=4.5e-9, window=3e-9, tmax=2e-12, tag="", fu
     tc = measure.crossings(t, w["v(xtop.p0)"] - w["v(xtop.p4)"])
     last = tc[tc > tstop - window]
     prev = tc[(tc > tstop - 2 * window) & (tc <= tstop - window)]
-    if last.size < 6:
+    if last.size < MIN_CROSSINGS:
         raise BenchError(f"{name}: the ring did not oscillate ({last.size} crossings in the last "
                          f"{window*1e9:.1f} ns)")
     f = (last.size - 1) / (last[-1] - last[0])
-    f_before = (prev.size - 1) / (prev[-1] - prev[0]) if prev.size > 5 else float("nan")
+    f_before = (prev.size - 1) / (prev[-1] - prev[0]) if prev.size >= MIN_CROSSINGS else float("nan")
     keys = [k for k in w if k.startswith("v(") and "#" not in k] if full else [f"v({n})" for n in ring]
     snap = dict(st)
     snap.update({k[2:-1]: float(np.interp(last[-1], t, w[k])) for k in keys})
