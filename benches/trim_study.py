@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""The strobe trim's error at lock: the studies behind design review C5 (doc/failures.md,
+Controller). Each study runs model.figures.hold_after_lock (fixed-seed cold starts of the
+controller mirror on the plant, N = 13-19) with the mirror modified as the study says, and
+prints one line a variant: hold over 3 ps (or lost) in so many starts, the trim's error
+against the model's zero (mean/sd, codes), at lock and where stated 256 cycles later.
+
+    PYTHONPATH=. python3 benches/trim_study.py STUDY [--corner tt] [--starts 20]
+
+noise     sigma_e split between the calibration's compared and ordinary edges
+schedule  the calibration's update weights (float trim), 9 against 20 updates
+lockcmp   compared decisions in lock after S skipped pulses: P(early) against the trim error,
+          with the skipped edges dithered or not
+refine    an in-lock trim by those decisions (sign-LMS, w codes a decision) for L cycles
+dacmean   a correction in lock by the DAC's mean in lock against its mean in the calibration
+"""
+
+import argparse
+import math
+import sys
+import time
+
+import numpy as np
+
+from model import ctrl as C
+from model import figures, loop, params
+from model.plant import Plant
+
+W9 = (1, 1, .5, .5, .25, .25, .125, .125, .125)   # the calibration's weights, code a count
+
+
+class FloatCal(C.StrobeCal):
+    """The calibration with weights W (any length) on a float trim; the plan as the mirror's."""
+
+    W = W9
+
+    def reset(self):
+        super().reset()
+        self.tf, self.nu = 32.0, 0
+
+    def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
+        upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
+        diff = (self.PER - self.NSKIP - 1) * (self.nearly + early_n) - self.nei
+        self.nupd = min(self.nupd, self.NUPD - 1)
+        super().posedge(load, preset, cal, bg, dith_on, early_n, narrow)
+        if load:
+            self.tf = float(preset)
+        if upd and not load:
+            self.tf = min(max(self.tf + diff * self.W[min(self.nu, len(self.W) - 1)], 0.0), 63.4)
+            self.trim = int(math.floor(self.tf + 0.5))
+            self.tacc = self.trim << 3
+            self.nu += 1
+        self.converged = int(cal and self.nu >= len(self.W))
+        if not cal:
+            self.tf, self.nu = float(self.trim), 0
+
+
+class LockCal(C.StrobeCal):
+    """In LOCKED after a calibration, for L cycles: plans of S skipped pulses, one compared
+    edge and O ordinary ones; compared decisions counted (ne of nd) and, with w > 0, moving a
+    float trim by +w (early) or -w. dith_skip: the skipped edges take dither positions."""
+
+    L, S, O, w, dith_skip = 0, 1, 3, 0.0, False
+
+    def reset(self):
+        super().reset()
+        self.refine, self.rf, self.tf, self.rph, self.rst, self.ne, self.nd = 0, 0, 0.0, 0, 0, 0, 0
+
+    def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
+        if not self.refine:
+            self.rf = 0
+            return super().posedge(load, preset, cal, bg, dith_on, early_n, narrow)
+        if not self.rf:
+            self.rf, self.tf, self.rph, self.rst, self.ne, self.nd = 1, float(self.trim), 0, 0, 0, 0
+        skip_nx = int(self.rph < self.S)
+        cmp_nx = int(self.rph == self.S and self.rst)
+        dec_cmp = self.dec_cmp
+        dith = dith_on and not cmp_nx and (self.dith_skip or not skip_nx)
+        super().posedge(load, preset, 0, 0, dith, early_n, narrow)
+        self.skip, self.cmp = skip_nx, cmp_nx
+        self.rst = self.rst or int(self.rph == 0)
+        self.rph = 0 if self.rph == self.S + self.O else self.rph + 1
+        if dec_cmp:
+            self.ne += early_n
+            self.nd += 1
+            if self.w:
+                self.tf = min(max(self.tf + (self.w if early_n else -self.w), 0.0), 63.0)
+                self.trim = int(math.floor(self.tf + 0.5))
+
+
+def ctrl_with(cal_cls, ratio, **attrs):
+    c = figures.default_ctrl(ratio)
+    c.sc = type("Cal", (cal_cls,), attrs)()
+    return c
+
+
+def summary(tag, r, ctrls=None):
+    err = np.array([s["trim"] - s["zero"] for s in r if s["trim"] is not None])
+    over = sum(1 for s in r if not s["hold_s"] <= figures.HOLD_LIMIT_S)
+    lock = max((s["lock_cycles"] + 1 for s in r if s["lock_cycles"] is not None), default=0)
+    line = (f"{tag}: over 3 ps {over} of {len(r)}; trim error at lock {err.mean():+.2f} / "
+            f"{err.std():.2f} codes; latest lock {lock} cycles")
+    if ctrls is not None:
+        end = np.array([c.sc.trim - s["zero"] for s, c in zip(r, ctrls) if s["trim"] is not None])
+        line += f"; 256 cycles later {end.mean():+.2f} / {end.std():.2f}"
+    print(line, flush=True)
+
+
+def hold(p, a, make, **kw):
+    ctrls = []
+
+    def mk(n):
+        c = make(n)
+        ctrls.append(c)
+        return c
+    return figures.hold_after_lock(p, make_ctrl=mk, starts=a.starts, seed=a.seed, **kw), ctrls
+
+
+def hold_split(p, a, s_cmp, s_ord):
+    """hold_after_lock's starts with sigma_e s_cmp on the calibration's compared edges and
+    s_ord on its other edges (the corner's sigma_e elsewhere)."""
+    t_ref = 1.0 / p["f_ref_hz"]
+    rng = np.random.default_rng(a.seed)
+    out = []
+    for n in figures.RATIOS:
+        for _ in range(a.starts):
+            pl = Plant(p, seed=0, phase0=float(rng.uniform(0.0, t_ref)))
+            pl.rng = np.random.default_rng(int(rng.integers(1 << 30)))
+            c = figures.default_ctrl(n)
+            res, k_lock, errs, trim, zero = dict(loop.IDLE), None, [], None, None
+            for k in range(figures.COLD_MAX_CYCLES + figures.HOLD_AFTER):
+                o = c.cycle(res)
+                if k_lock is not None:
+                    errs.append(abs(pl.error(pl.freq(o))))
+                cal = c.seq.st == C.S_CAL
+                pl.sigma_e = (s_cmp if c.sc.cmp else s_ord) if cal else float(p["sigma_e_s"])
+                res = pl.cycle(o)
+                if k_lock is None and c.status["locked"]:
+                    k_lock, trim, zero = k, c.sc.trim, figures.zero_code(p, res["f_hz"])
+                elif k_lock is not None and not c.status["locked"]:
+                    errs = []
+                    break
+                if len(errs) >= figures.HOLD_AFTER or (k_lock is None and k >= figures.COLD_MAX_CYCLES):
+                    break
+            hold_s = max(errs[-figures.HOLD_LAST:]) if len(errs) >= figures.HOLD_AFTER else math.nan
+            out.append({"n": n, "lock_cycles": k_lock, "hold_s": hold_s, "trim": trim, "zero": zero})
+    return out
+
+
+def study_noise(p, a):
+    """sigma_e on the calibration's compared and ordinary edges."""
+    for s_cmp, s_ord in ((1e-12, 1e-12), (0.0, 1e-12), (1e-12, 0.0), (0.0, 0.0)):
+        summary(f"noise in the calibration: compared {s_cmp * 1e12:g} ps, ordinary "
+                f"{s_ord * 1e12:g} ps", hold_split(p, a, s_cmp, s_ord))
+
+
+def study_schedule(p, a):
+    for w, tag in ((W9, "9 updates"), (W9[:6] + (.125,) * 14, "20 updates, 14 at 1/8"),
+                   (W9[:8] + (1 / 16,) * 12, "20 updates, 12 at 1/16")):
+        r, _ = hold(p, a, lambda n, w=w: ctrl_with(FloatCal, n, W=w))
+        summary(f"schedule {tag}", r)
+
+
+def with_refine(cal_attrs):
+    def make(n):
+        c = ctrl_with(LockCal, n, **cal_attrs)
+        cycle = c.cycle
+
+        def cyc(inp):
+            c.sc.refine = int(c.seq.st == C.S_LOCKED and c.seq.cal_done and c.seq.hold < c.sc.L)
+            return cycle(inp)
+        c.cycle = cyc
+        return c
+    return make
+
+
+def study_lockcmp(p, a):
+    for s, dith_skip in ((1, True), (1, False), (3, False), (0, False)):
+        r, ctrls = hold(p, a, with_refine(dict(L=4096, S=s, O=3, dith_skip=dith_skip)))
+        x = np.array([q["trim"] - q["zero"] for q in r])
+        y = np.array([c.sc.ne / max(c.sc.nd, 1) for c in ctrls])
+        k = np.polyfit(x, y, 1)
+        print(f"lockcmp {s} skipped, {'dithered' if dith_skip else 'undithered'}: P(early) "
+              f"{k[1]:.3f} {k[0]:+.3f} a code of trim error, residual {np.std(y - np.polyval(k, x)):.3f} "
+              f"over {ctrls[0].sc.nd} decisions", flush=True)
+
+
+def study_refine(p, a):
+    for kw in (dict(L=0), dict(L=128, S=3, O=3, w=1 / 16), dict(L=128, S=3, O=3, w=1 / 8),
+               dict(L=160, S=1, O=3, w=1 / 8)):
+        r, ctrls = hold(p, a, with_refine(kw))
+        summary(f"refine {kw}", r, ctrls)
+
+
+def study_dacmean(p, a, L=128, cu=6):
+    for g in (0, 2, 3):
+        def make(n, g=g):
+            c = figures.default_ctrl(n)
+            cycle = c.cycle
+            st = {"cs": 0.0, "cn": 0, "ls": 0.0, "ln": 0, "done": 0}
+
+            def cyc(inp):
+                o = cycle(inp)
+                s = c.seq
+                if s.st == C.S_CAL:
+                    if c.sc.nupd >= cu:
+                        st["cs"] += c.trk.acc / 1024
+                        st["cn"] += 1
+                    st.update(done=0, ls=0.0, ln=0)
+                elif s.st == C.S_LOCKED and s.cal_done and not st["done"]:
+                    st["ls"] += c.trk.acc / 1024
+                    st["ln"] += 1
+                    if st["ln"] == L:
+                        dd = st["ls"] / L - st["cs"] / max(st["cn"], 1)
+                        c.sc.trim = min(max(c.sc.trim + int(math.floor(g * dd + 0.5)), 0), 63)
+                        st.update(done=1, cs=0.0, cn=0)
+                return o
+            c.cycle = cyc
+            return c
+        r, ctrls = hold(p, a, make)
+        summary(f"dacmean {g} codes a LSB of (lock - calibration), after {L} locked cycles", r, ctrls)
+
+
+def main():
+    studies = {"noise": study_noise, "schedule": study_schedule, "lockcmp": study_lockcmp,
+               "refine": study_refine, "dacmean": study_dacmean}
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("study", choices=sorted(studies))
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--starts", type=int, default=20, help="cold starts a ratio")
+    ap.add_argument("--seed", type=int, default=1)
+    a = ap.parse_args()
+    t0 = time.process_time()
+    studies[a.study](params.load(a.corner), a)
+    print(f"trim_study {a.study} {a.corner}: {time.process_time() - t0:.0f} s of CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
