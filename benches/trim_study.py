@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """The strobe trim's error at lock: the studies behind design review C5 (doc/failures.md,
-Controller). Each study runs model.figures.hold_after_lock (fixed-seed cold starts of the
-controller mirror on the plant, N = 13-19) with the mirror modified as the study says, and
-prints one line a variant: hold over 3 ps (or lost) in so many starts, the trim's error
-against the model's zero (mean/sd, codes), at lock and where stated 256 cycles later.
+Controller). Each study runs the cold starts of model.figures.hold_after_lock (the same
+fixed-seed draws, N = 13-19, the controller mirror on the plant) with the mirror modified as
+the study says, and prints one line a variant: starts whose hold (the last 64 of 256 cycles
+after lock) is over 3 ps or lost, starts over 3 ps in the cycles before that window, and the
+trim's error against the model's zero (mean / sd, codes), at lock and where stated 256
+cycles later. Development studies: the controller is not changed by them.
 
     PYTHONPATH=. python3 benches/trim_study.py STUDY [--corner tt] [--starts 20]
 
@@ -94,46 +96,39 @@ def ctrl_with(cal_cls, ratio, **attrs):
     return c
 
 
-def summary(tag, r, ctrls=None):
+def summary(tag, r, end=False):
     err = np.array([s["trim"] - s["zero"] for s in r if s["trim"] is not None])
     over = sum(1 for s in r if not s["hold_s"] <= figures.HOLD_LIMIT_S)
+    before = sum(1 for s in r if not s["before_s"] <= figures.HOLD_LIMIT_S)
     lock = max((s["lock_cycles"] + 1 for s in r if s["lock_cycles"] is not None), default=0)
-    line = (f"{tag}: over 3 ps {over} of {len(r)}; trim error at lock {err.mean():+.2f} / "
-            f"{err.std():.2f} codes; latest lock {lock} cycles")
-    if ctrls is not None:
-        end = np.array([c.sc.trim - s["zero"] for s, c in zip(r, ctrls) if s["trim"] is not None])
-        line += f"; 256 cycles later {end.mean():+.2f} / {end.std():.2f}"
-    print(line, flush=True)
+    line = (f"{tag}: hold over 3 ps {over} of {len(r)} (before the hold's window {before}); "
+            f"trim error at lock {err.mean():+.2f} / {err.std():.2f} codes")
+    if end:
+        e = np.array([s["trim_end"] - s["zero"] for s in r if s["trim"] is not None])
+        line += f", {figures.HOLD_AFTER} cycles later {e.mean():+.2f} / {e.std():.2f}"
+    print(line + f"; latest lock {lock} cycles", flush=True)
 
 
-def hold(p, a, make, **kw):
-    ctrls = []
-
-    def mk(n):
-        c = make(n)
-        ctrls.append(c)
-        return c
-    return figures.hold_after_lock(p, make_ctrl=mk, starts=a.starts, seed=a.seed, **kw), ctrls
-
-
-def hold_split(p, a, s_cmp, s_ord):
-    """hold_after_lock's starts with sigma_e s_cmp on the calibration's compared edges and
-    s_ord on its other edges (the corner's sigma_e elsewhere)."""
+def starts(p, a, make, s_cal=None):
+    """hold_after_lock's starts (the same draws): one dict a start with the hold (worst |e| of
+    the last HOLD_LAST of HOLD_AFTER cycles after lock, NaN when lost or never locked), the
+    worst |e| over the cycles before that window, the trim at lock and HOLD_AFTER cycles
+    later, and the model's zero. s_cal(ctrl): sigma_e for the edge now, in the calibration."""
     t_ref = 1.0 / p["f_ref_hz"]
     rng = np.random.default_rng(a.seed)
     out = []
     for n in figures.RATIOS:
         for _ in range(a.starts):
-            pl = Plant(p, seed=0, phase0=float(rng.uniform(0.0, t_ref)))
-            pl.rng = np.random.default_rng(int(rng.integers(1 << 30)))
-            c = figures.default_ctrl(n)
+            ph = float(rng.uniform(0.0, t_ref))
+            pl = Plant(p, seed=int(rng.integers(1 << 30)), phase0=ph)
+            c = make(n)
             res, k_lock, errs, trim, zero = dict(loop.IDLE), None, [], None, None
             for k in range(figures.COLD_MAX_CYCLES + figures.HOLD_AFTER):
                 o = c.cycle(res)
                 if k_lock is not None:
                     errs.append(abs(pl.error(pl.freq(o))))
-                cal = c.seq.st == C.S_CAL
-                pl.sigma_e = (s_cmp if c.sc.cmp else s_ord) if cal else float(p["sigma_e_s"])
+                if s_cal is not None:
+                    pl.sigma_e = s_cal(c) if c.seq.st == C.S_CAL else float(p["sigma_e_s"])
                 res = pl.cycle(o)
                 if k_lock is None and c.status["locked"]:
                     k_lock, trim, zero = k, c.sc.trim, figures.zero_code(p, res["f_hz"])
@@ -142,22 +137,29 @@ def hold_split(p, a, s_cmp, s_ord):
                     break
                 if len(errs) >= figures.HOLD_AFTER or (k_lock is None and k >= figures.COLD_MAX_CYCLES):
                     break
-            hold_s = max(errs[-figures.HOLD_LAST:]) if len(errs) >= figures.HOLD_AFTER else math.nan
-            out.append({"n": n, "lock_cycles": k_lock, "hold_s": hold_s, "trim": trim, "zero": zero})
+            done = len(errs) >= figures.HOLD_AFTER
+            first = figures.HOLD_AFTER - figures.HOLD_LAST
+            out.append({"n": n, "lock_cycles": k_lock, "trim": trim, "zero": zero,
+                        "hold_s": max(errs[first:]) if done else math.nan,
+                        "before_s": max(errs[:first]) if done else math.nan,
+                        "trim_end": c.sc.trim, "ne": getattr(c.sc, "ne", 0),
+                        "nd": getattr(c.sc, "nd", 0)})
     return out
 
 
 def study_noise(p, a):
     """sigma_e on the calibration's compared and ordinary edges."""
     for s_cmp, s_ord in ((1e-12, 1e-12), (0.0, 1e-12), (1e-12, 0.0), (0.0, 0.0)):
+        r = starts(p, a, figures.default_ctrl,
+                   lambda c, s_cmp=s_cmp, s_ord=s_ord: s_cmp if c.sc.cmp else s_ord)
         summary(f"noise in the calibration: compared {s_cmp * 1e12:g} ps, ordinary "
-                f"{s_ord * 1e12:g} ps", hold_split(p, a, s_cmp, s_ord))
+                f"{s_ord * 1e12:g} ps", r)
 
 
 def study_schedule(p, a):
     for w, tag in ((W9, "9 updates"), (W9[:6] + (.125,) * 14, "20 updates, 14 at 1/8"),
                    (W9[:8] + (1 / 16,) * 12, "20 updates, 12 at 1/16")):
-        r, _ = hold(p, a, lambda n, w=w: ctrl_with(FloatCal, n, W=w))
+        r = starts(p, a, lambda n, w=w: ctrl_with(FloatCal, n, W=w))
         summary(f"schedule {tag}", r)
 
 
@@ -176,20 +178,20 @@ def with_refine(cal_attrs):
 
 def study_lockcmp(p, a):
     for s, dith_skip in ((1, True), (1, False), (3, False), (0, False)):
-        r, ctrls = hold(p, a, with_refine(dict(L=4096, S=s, O=3, dith_skip=dith_skip)))
+        r = [q for q in starts(p, a, with_refine(dict(L=4096, S=s, O=3, dith_skip=dith_skip)))
+             if q["trim"] is not None and q["nd"]]
         x = np.array([q["trim"] - q["zero"] for q in r])
-        y = np.array([c.sc.ne / max(c.sc.nd, 1) for c in ctrls])
+        y = np.array([q["ne"] / q["nd"] for q in r])
         k = np.polyfit(x, y, 1)
         print(f"lockcmp {s} skipped, {'dithered' if dith_skip else 'undithered'}: P(early) "
               f"{k[1]:.3f} {k[0]:+.3f} a code of trim error, residual {np.std(y - np.polyval(k, x)):.3f} "
-              f"over {ctrls[0].sc.nd} decisions", flush=True)
+              f"over {r[0]['nd']} decisions", flush=True)
 
 
 def study_refine(p, a):
     for kw in (dict(L=0), dict(L=128, S=3, O=3, w=1 / 16), dict(L=128, S=3, O=3, w=1 / 8),
-               dict(L=160, S=1, O=3, w=1 / 8)):
-        r, ctrls = hold(p, a, with_refine(kw))
-        summary(f"refine {kw}", r, ctrls)
+               dict(L=128, S=3, O=2, w=1 / 8), dict(L=160, S=1, O=3, w=1 / 8)):
+        summary(f"refine {kw}", starts(p, a, with_refine(kw)), end=True)
 
 
 def study_dacmean(p, a, L=128, cu=6):
@@ -217,8 +219,8 @@ def study_dacmean(p, a, L=128, cu=6):
                 return o
             c.cycle = cyc
             return c
-        r, ctrls = hold(p, a, make)
-        summary(f"dacmean {g} codes a LSB of (lock - calibration), after {L} locked cycles", r, ctrls)
+        summary(f"dacmean {g} codes a LSB of (lock - calibration), after {L} locked cycles",
+                starts(p, a, make), end=True)
 
 
 def main():
