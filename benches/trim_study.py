@@ -10,7 +10,11 @@ cycles later. Development studies: the controller is not changed by them.
     PYTHONPATH=. python3 benches/trim_study.py STUDY [--corner tt] [--starts 20]
 
 noise     sigma_e split between the calibration's compared and ordinary edges
-schedule  the calibration's update weights (float trim), 9 against 20 updates
+schedule  the calibration's update weights (float trim): 9, 10 (a fourth at 1/8) and 20 updates
+average   the trim at the end the mean of the float trim after each of the last updates
+gear      the tracking's gear 1 or 2 in the calibration from a given update on
+halfref   the ordinary early count replaced by half the ordinary decisions
+dacpwm    the DAC's fraction spread over the four free cycles before a compared edge
 lockcmp   compared decisions in lock after S skipped pulses: P(early) against the trim error,
           with the skipped edges dithered or not
 refine    an in-lock trim by those decisions (sign-LMS, w codes a decision) for L cycles
@@ -157,10 +161,96 @@ def study_noise(p, a):
 
 
 def study_schedule(p, a):
-    for w, tag in ((W9, "9 updates"), (W9[:6] + (.125,) * 14, "20 updates, 14 at 1/8"),
+    for w, tag in ((W9, "9 updates"), (W9 + (.125,), "10 updates, 4 at 1/8"),
+                   (W9[:6] + (.125,) * 14, "20 updates, 14 at 1/8"),
                    (W9[:8] + (1 / 16,) * 12, "20 updates, 12 at 1/16")):
         r = starts(p, a, lambda n, w=w: ctrl_with(FloatCal, n, W=w))
         summary(f"schedule {tag}", r)
+
+
+class AvgCal(FloatCal):
+    """FloatCal whose trim at the end is the mean of the float trim after the updates past K."""
+
+    K = 6
+
+    def reset(self):
+        super().reset()
+        self.asum, self.an = 0.0, 0
+
+    def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
+        nu = self.nu
+        super().posedge(load, preset, cal, bg, dith_on, early_n, narrow)
+        if cal and self.nu > nu:
+            if self.nu > self.K:
+                self.asum, self.an = self.asum + self.tf, self.an + 1
+            if self.nu >= len(self.W) and self.an:
+                self.trim = int(math.floor(self.asum / self.an + 0.5))
+                self.tacc = self.trim << 3
+        if not cal:
+            self.asum, self.an = 0.0, 0
+
+
+def study_average(p, a):
+    for k in (9, 6, 5):
+        summary(f"average of the float trim after updates {k + 1}-9",
+                starts(p, a, lambda n, k=k: ctrl_with(AvgCal, n, K=k)))
+
+
+def study_gear(p, a):
+    for g, k in ((1, 6), (1, 4), (2, 6), (2, 4)):
+        def make(n, g=g, k=k):
+            c = figures.default_ctrl(n)
+            sc = c.sc
+
+            class Seq(C.Seq):
+                @property
+                def gear(self):
+                    if self.st == C.S_CAL:
+                        return g if sc.nupd >= k else 0
+                    return C.Seq.gear.fget(self)
+            c.seq.__class__ = Seq
+            return c
+        summary(f"gear {g} in the calibration from update {k + 1}", starts(p, a, make))
+
+
+class HalfCal(FloatCal):
+    """FloatCal with the ordinary early count taken as half the ordinary decisions."""
+
+    def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
+        if self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged:
+            self.nei = self.ni >> 1
+        super().posedge(load, preset, cal, bg, dith_on, early_n, narrow)
+
+
+def study_halfref(p, a):
+    summary("ordinary early count as half the ordinary decisions",
+            starts(p, a, lambda n: ctrl_with(HalfCal, n)))
+
+
+def study_dacpwm(p, a):
+    """In the calibration the DAC takes floor(acc + u) with u = 1/8, 3/8, 5/8, 7/8 over the
+    four cycles that end on the skipped and the compared edges (their mean is the integrator
+    to 1/8 LSB) and u = 1/2 on the others: the free cycles' drift without the DAC's rounding."""
+    for on in (0, 1):
+        def make(n, on=on):
+            c = figures.default_ctrl(n)
+            neg, st = c.negedge, {"k": 0}
+
+            def negedge(inp):
+                neg(inp)
+                s, sc, trk = c.seq, c.sc, c.trk
+                if on and c.rst_ref_n and s.st == C.S_CAL and s.trk_act:
+                    if sc.skip or sc.cmp:
+                        u, st["k"] = 2 * (st["k"] % 4) + 1, st["k"] + 1
+                    else:
+                        u, st["k"] = 4, 0
+                    c.o["dac"] = min((trk.acc + (u << (trk.FW - 3))) >> trk.FW, 1023)
+                else:
+                    st["k"] = 0
+            c.negedge = negedge
+            return c
+        summary(f"DAC fraction spread over the free cycles {'on' if on else 'off'}",
+                starts(p, a, make))
 
 
 def with_refine(cal_attrs):
@@ -225,7 +315,8 @@ def study_dacmean(p, a, L=128, cu=6):
 
 def main():
     studies = {"noise": study_noise, "schedule": study_schedule, "lockcmp": study_lockcmp,
-               "refine": study_refine, "dacmean": study_dacmean}
+               "refine": study_refine, "dacmean": study_dacmean, "average": study_average,
+               "gear": study_gear, "halfref": study_halfref, "dacpwm": study_dacpwm}
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("study", choices=sorted(studies))
     ap.add_argument("--corner", default="tt")
