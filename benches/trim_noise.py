@@ -7,9 +7,10 @@ draws, the controller mirror unchanged unless stated).
 
 ideal   the trim set at lock to the model's zero rounded, and one code either side: the hold's
         share over 3 ps (model.figures.hold_after_lock)
-slope   each update's count difference (2 compared early - ordinary early) against the trim's
-        error before it: slope (counts a code) and residual sd by stage, and the trim's sd that
-        nine updates of that slope and noise allow at best (weights 1/(k slope))
+slope   each update's count difference (O compared early - ordinary early, O ordinary edges a
+        plan) against the trim's error before it: slope (counts a code) and residual sd by
+        stage, and the trim's sd that the calibration's count of updates of that slope and
+        noise allows at best (weights 1/(k slope))
 wander  the edge against its threshold without the decision noise (e - thr, ps) at compared,
         ordinary and skipped edges of the last three updates, and the compared edge's
         correlation with the ordinary edges around it
@@ -41,7 +42,7 @@ def study_ideal(p, a):
 
 
 class LogCal(C.StrobeCal):
-    """The mirror's calibration, logging (update, trim with fraction, 2 compared early,
+    """The mirror's calibration, logging (update, trim with fraction, O compared early,
     ordinary early) at each update."""
 
     def reset(self):
@@ -50,7 +51,9 @@ class LogCal(C.StrobeCal):
 
     def posedge(self, load, preset, cal, bg, dith_on, early_n, narrow=0):
         if self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged and not load:
-            self.log.append((self.nupd, self.tacc / 8, 2 * (self.nearly + early_n), self.nei))
+            o = self.PER - self.NSKIP - 1
+            self.log.append((self.nupd, self.tacc / (1 << self.FB), o * (self.nearly + early_n),
+                             self.nei))
         super().posedge(load, preset, cal, bg, dith_on, early_n, narrow)
 
 
@@ -66,18 +69,22 @@ def study_slope(p, a):
     rows = [(u, t - s["zero"], cm - ne, cm, ne) for c, s in zip(ctrls, r) if s["trim"] is not None
             for u, t, cm, ne in c.sc.log]
     u, x, y, cm, ne = (np.array(v, float) for v in zip(*rows))
-    for lo, hi in ((0, 3), (3, 6), (6, 9)):
+    sc = C.StrobeCal
+    o, nu = sc.PER - sc.NSKIP - 1, sc.NUPD
+    third = -(-nu // 3)
+    for lo, hi in ((0, third), (third, 2 * third), (2 * third, nu)):
         m = (u >= lo) & (u < hi)
         k = np.polyfit(x[m], y[m], 1)
         res = np.std(y[m] - np.polyval(k, x[m]))
         print(f"slope: updates {lo + 1}-{hi}: diff {k[1]:+.2f} {k[0]:+.2f} counts a code of trim "
-              f"error, residual sd {res:.2f} counts (2 x compared sd {cm[m].std():.2f}, "
-              f"binomial {2 * math.sqrt(1.5):.2f}; ordinary sd {ne[m].std():.2f}, binomial "
-              f"{math.sqrt(3):.2f}); {int(m.sum())} updates", flush=True)
-        if lo == 6:
-            print(f"slope: nine updates at this slope and noise, weights 1/(k slope): trim sd "
-                  f"{res / abs(k[0]) / 3:.2f} codes at best; sd 0.5 needs "
-                  f"{(res / abs(k[0]) / 0.5) ** 2:.0f} such updates ({36 * (res / abs(k[0]) / 0.5) ** 2:.0f} cycles)")
+              f"error, residual sd {res:.2f} counts ({o} x compared sd {cm[m].std():.2f}, "
+              f"binomial {o * math.sqrt(sc.SUB / 4):.2f}; ordinary sd {ne[m].std():.2f}, "
+              f"binomial {math.sqrt(o * sc.SUB / 4):.2f}); {int(m.sum())} updates", flush=True)
+        if hi == nu:
+            per = abs(res / k[0])
+            print(f"slope: {nu} updates at this slope and noise, weights 1/(k slope): trim sd "
+                  f"{per / math.sqrt(nu):.2f} codes at best; sd 0.5 needs {(per / 0.5) ** 2:.0f} "
+                  f"such updates ({sc.PER * sc.SUB * (per / 0.5) ** 2:.0f} cycles)")
 
 
 def study_wander(p, a):

@@ -11,6 +11,8 @@ cycles later. Development studies: the controller is not changed by them.
 
 noise     sigma_e split between the calibration's compared and ordinary edges
 schedule  the calibration's update weights (float trim): 9, 10 (a fourth at 1/8) and 20 updates
+plan      the plan's shape: skipped pulses, ordinary edges after the compared one, compared
+          decisions an update, updates, weights about 1/(k g) (float trim, no coarse update)
 average   the trim at the end the mean of the float trim after each of the last updates
 gear      the tracking's gear 1 or 2 in the calibration from a given update on
 halfref   the ordinary early count replaced by half the ordinary decisions
@@ -32,13 +34,17 @@ from model import ctrl as C
 from model import figures, loop, params
 from model.plant import Plant
 
-W9 = (1, 1, .5, .5, .25, .25, .125, .125, .125)   # the calibration's weights, code a count
+W9 = (1, 1, .5, .5, .25, .25, .125, .125, .125)   # attempt 5's weights, code a count
+PLAN5 = {"NSKIP": 3, "PER": 6, "SUB": 6, "NUPD": 9}   # attempt 5's plan: 2 ordinary edges
 
 
 class FloatCal(C.StrobeCal):
-    """The calibration with weights W (any length) on a float trim; the plan as the mirror's."""
+    """The calibration with weights W (any length) on a float trim, no coarse update; the
+    plan attempt 5's (three skipped, the compared edge, two ordinary; six compared decisions
+    an update) unless the study sets NSKIP, PER, SUB."""
 
     W = W9
+    NSKIP, PER, SUB, NUPD = PLAN5["NSKIP"], PLAN5["PER"], PLAN5["SUB"], PLAN5["NUPD"]
 
     def reset(self):
         super().reset()
@@ -54,7 +60,7 @@ class FloatCal(C.StrobeCal):
         if upd and not load:
             self.tf = min(max(self.tf + diff * self.W[min(self.nu, len(self.W) - 1)], 0.0), 63.4)
             self.trim = int(math.floor(self.tf + 0.5))
-            self.tacc = self.trim << 3
+            self.tacc = self.trim << self.FB
             self.nu += 1
         self.converged = int(cal and self.nu >= len(self.W))
         if not cal:
@@ -185,7 +191,7 @@ class AvgCal(FloatCal):
                 self.asum, self.an = self.asum + self.tf, self.an + 1
             if self.nu >= len(self.W) and self.an:
                 self.trim = int(math.floor(self.asum / self.an + 0.5))
-                self.tacc = self.trim << 3
+                self.tacc = self.trim << self.FB
         if not cal:
             self.asum, self.an = 0.0, 0
 
@@ -253,6 +259,38 @@ def study_dacpwm(p, a):
                 starts(p, a, make))
 
 
+def plan_signal(nskip, nord, beta=0.47, seen=0.76, thr=0.63):
+    """The compared edge's seen crossing less the ordinary edges' mean, ps a code of trim error,
+    in the periodic plan of a linear pull (beta) at a drift that holds the ordinary edges' mean
+    on the threshold (thr ps of edge a code, the seen crossing's slope seen): tt's figures."""
+    def run(x):
+        e, ords = x * (1 - beta) + 1, []
+        for _ in range(nord):
+            ords.append(e)
+            e = e * (1 - beta) + 1
+        return e + nskip, ords
+    f0, f1 = run(0.0)[0], run(1.0)[0]
+    x = f0 / (1 - (f1 - f0))
+    m = float(np.mean(run(x)[1]))
+    return seen * (x - m) * thr / m
+
+
+def study_plan(p, a):
+    q5 = 0.078 / plan_signal(3, 2)    # attempt 5's compared slope, P(early) a code, measured
+    for ns, no, sub, nupd in ((3, 2, 6, 9), (3, 4, 5, 8), (3, 6, 4, 8), (3, 8, 4, 7), (4, 4, 5, 7)):
+        g = no * sub * q5 * plan_signal(ns, no)
+        w = tuple(1 / (k * g) for k in range(1, nupd + 1))
+        cyc = (ns + 1 + no) * sub * nupd
+        summary(f"plan {ns} skipped, {no} ordinary, {sub} compared an update, {nupd} updates "
+                f"({cyc} cycles), signal {plan_signal(ns, no):.3f} ps a code, g {g:.2f}, "
+                f"weights 1/(k g)",
+                starts(p, a, lambda n, ns=ns, no=no, sub=sub, w=w: ctrl_with(
+                    FloatCal, n, W=w, NSKIP=ns, PER=ns + 1 + no, SUB=sub)))
+    w = tuple(k / 64 for k in C.StrobeCal.WGT)
+    summary(f"plan 3 skipped, 8 ordinary, 4 compared, 7 updates, weights {C.StrobeCal.WGT} / 64",
+            starts(p, a, lambda n: ctrl_with(FloatCal, n, W=w, NSKIP=3, PER=12, SUB=4)))
+
+
 def with_refine(cal_attrs):
     def make(n):
         c = ctrl_with(LockCal, n, **cal_attrs)
@@ -316,6 +354,7 @@ def study_dacmean(p, a, L=128, cu=6):
 def main():
     studies = {"noise": study_noise, "schedule": study_schedule, "lockcmp": study_lockcmp,
                "refine": study_refine, "dacmean": study_dacmean, "average": study_average,
+               "plan": study_plan,
                "gear": study_gear, "halfref": study_halfref, "dacpwm": study_dacpwm}
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("study", choices=sorted(studies))

@@ -246,8 +246,11 @@ class StrobeCal:
     """sib_strobecal: skip plan, compared decisions, trim, dither from the LFSR: pairs +-m in
     acquisition, quads +(m+1) -m +m -(m+1) in lock (narrow), whose extremes +-DM are tagged."""
 
-    SUB, NUPD, VOTE = 6, 9, 4
-    NSKIP, PER = 3, 6   # cal: skipped pulses in a row, edges in the plan's period
+    SUB, NUPD, VOTE = 4, 7, 4
+    NSKIP, PER = 3, 12  # cal: skipped pulses in a row, edges in the plan's period
+    FB = 6              # cal: the trim's fraction bits
+    CSTEP = 4           # cal: codes a coarse update moves (its compared decisions all agree)
+    WGT = (15, 7, 5, 4, 3, 2, 2)  # cal: fine update k's weight, 1/64 code a count: about 1/(k g)
     DM = 8              # lock dither: m in 0..DM-1 (LFSR bits), extremes +-DM
 
     def __init__(self):
@@ -255,7 +258,8 @@ class StrobeCal:
 
     def reset(self):
         self.ph, self.started, self.n32, self.nblk, self.nearly = 0, 0, 0, 0, 0
-        self.ni, self.nei, self.nupd, self.tacc = 0, 0, 0, 32 << 3
+        self.ni, self.nei, self.nupd, self.tacc = 0, 0, 0, 32 << self.FB
+        self.kw, self.nrun, self.pdir = 0, 0, 0
         self.vote, self.lfsr = 0, 0xACE1
         self.dpos, self.mag, self.skip, self.cmp, self.strobe = 0, 0, 0, 0, 32
         self.ext, self.dec_ext = 0, 0
@@ -288,11 +292,22 @@ class StrobeCal:
         clip = s_sum >> 6 & 1
         extr = dith and not cmp_nx and narrow and not clip and mag_x == self.DM
         # update: the compared decisions' early count against the ordinary pulsed ones',
-        # weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 code a count
+        # weighted WGT[k] / 64 code a count at the k-th fine update since the last coarse one;
+        # coarse (CSTEP codes) when they all agree the same way as in the two updates before
+        # and two updates are left after it
         upd = self.dec_cmp and cal and self.nblk == self.SUB - 1 and not self.converged
-        diff = (self.PER - self.NSKIP - 1) * (self.nearly + early_n) - self.nei
-        wsh = (3, 3, 2, 2, 1, 1, 0, 0, 0)[min(self.nupd, self.NUPD - 1)]
-        tacc_nx = min(max(self.tacc + (diff << wsh), 0), (63 << 3) + 3)
+        ncmp = self.nearly + early_n
+        diff = (self.PER - self.NSKIP - 1) * ncmp - self.nei
+        dirn = int(ncmp != 0)
+        unan = int(ncmp in (0, self.SUB))
+        same = unan and self.nrun and dirn == self.pdir
+        coarse = same and self.nrun >= 2 and self.nupd <= self.NUPD - 3
+        if coarse:
+            dw = (self.CSTEP << self.FB) * (1 if dirn else -1)
+        else:
+            dw = diff * self.WGT[min(self.kw, len(self.WGT) - 1)]
+        half = 1 << (self.FB - 1)
+        tacc_nx = min(max(self.tacc + dw, 0), (63 << self.FB) + half - 1)
 
         nx = {"skip": skip_nx, "cmp": cmp_nx, "dec_cmp": self.cmp, "dec_skip": self.skip,
               "strobe": (0 if neg else 63) if clip else s_sum & 63,
@@ -316,9 +331,11 @@ class StrobeCal:
         else:
             nx.update(ph=0, n32=0, started=0)
         if load:
-            nx.update(trim=preset, tacc=(preset << 3))
+            nx.update(trim=preset, tacc=(preset << self.FB))
         elif upd:
-            nx.update(tacc=tacc_nx, trim=(tacc_nx + 4) >> 3)
+            nx.update(tacc=tacc_nx, trim=(tacc_nx + half) >> self.FB, pdir=dirn,
+                      nrun=min(self.nrun + 1, 3) if same else unan,
+                      kw=0 if coarse else min(self.kw + 1, 7))
         elif self.dec_cmp and bg:
             if vote_nx == -self.VOTE:
                 nx.update(vote=0, trim=max(self.trim - 1, 0))
@@ -327,8 +344,8 @@ class StrobeCal:
             else:
                 nx["vote"] = vote_nx
         if not cal:
-            nx.update(nblk=0, nearly=0, ni=0, nei=0, nupd=0, converged=0, timeout=0,
-                      tacc=(nx.get("trim", self.trim) << 3))
+            nx.update(nblk=0, nearly=0, ni=0, nei=0, nupd=0, converged=0, timeout=0, kw=0, nrun=0,
+                      tacc=(nx.get("trim", self.trim) << self.FB))
         elif self.dec_cmp:
             if upd:
                 nx.update(nblk=0, nearly=0, ni=0, nei=0, nupd=self.nupd + 1)

@@ -2,9 +2,10 @@
 // Strobe calibration: trim that nulls the ring's free-running drift seen after skipped pulses, and a zero-mean LFSR dither.
 module sib_strobecal #(
     parameter int unsigned NSKIP = 3,  // cal: pulses skipped in a row
-    parameter int unsigned PER   = 6,  // cal: edges in the plan (skips, the compared edge, two ordinary)
-    parameter int unsigned SUB   = 6,  // compared decisions in an update
-    parameter int unsigned NUPD  = 9,  // updates in a calibration: the last three at 1/8 code a count
+    parameter int unsigned PER   = 12, // cal: edges in the plan (skips, the compared edge, eight ordinary)
+    parameter int unsigned SUB   = 4,  // compared decisions in an update
+    parameter int unsigned NUPD  = 7,  // updates in a calibration, weighted about 1/(k g)
+    parameter int unsigned CSTEP = 4,  // codes a coarse update moves (its compared decisions all agree)
     parameter int unsigned VOTE  = 4,  // background: net votes for one trim step
     parameter int unsigned DM    = 8   // lock dither's extremes +-DM: 2, 4 or 8
 ) (
@@ -31,7 +32,7 @@ module sib_strobecal #(
     output logic       timeout     // unused: the calibration ends after NUPD updates
 );
 
-  logic [2:0]  ph;         // cal: 0..NSKIP-1 skipped, NSKIP compared, then ordinary pulses
+  logic [3:0]  ph;         // cal: 0..NSKIP-1 skipped, NSKIP compared, then ordinary pulses
   logic        started;    // a skip has been planned
   logic [4:0]  n32;        // background: edges since the last skip
   logic [2:0]  nblk;       // compared decisions in the update
@@ -39,7 +40,7 @@ module sib_strobecal #(
   logic [5:0]  ni;         // ordinary pulsed decisions in the update
   logic [5:0]  nei;        // early ones among them
   logic [3:0]  nupd;
-  logic [8:0]  tacc;       // trim with three fraction bits
+  logic [11:0] tacc;       // trim with six fraction bits
   logic signed [3:0] vote;
   logic [15:0] lfsr;
   logic [1:0]  dpos;       // place in the pair (bit 0: the sign) or in the quad
@@ -59,8 +60,8 @@ module sib_strobecal #(
     skip_nx = 1'b0;
     cmp_nx  = 1'b0;
     if (cal) begin
-      skip_nx = (ph < 3'(NSKIP));
-      cmp_nx  = (ph == 3'(NSKIP)) && started;
+      skip_nx = (ph < 4'(NSKIP));
+      cmp_nx  = (ph == 4'(NSKIP)) && started;
     end else if (bg) begin
       skip_nx = (n32 == 5'd31);
       cmp_nx  = (n32 == 5'd0) && started;
@@ -91,20 +92,49 @@ module sib_strobecal #(
   assign xp_nx = dith && !cmp_nx && narrow && !clip && !neg && (mag_x == 4'(DM));
   assign xn_nx = dith && !cmp_nx && narrow && !clip && neg && (mag_x == 4'(DM));
 
-  // update: the compared decisions' early count against the ordinary ones' (two a plan),
-  // weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 code a count
+  // update: the compared decisions' early count against the ordinary ones' (eight a plan),
+  // weighted 15, 7, 5, 4, 3, 2, 2 / 64 code a count at the k-th fine update since the last
+  // coarse one (about 1/(k g), g = 4.3 counts a code); coarse, CSTEP codes, when they all
+  // agree the same way as in the two updates before (the trim still far off) and two updates
+  // are left after it
   logic              upd;
+  logic [2:0]        ncmp;     // early compared decisions in the update
+  logic              dirn;     // the update's sign: early
+  logic              unan;     // its compared decisions all agree
+  logic              same;     // and as in the update before
+  logic              agree;    // coarse
+  logic [2:0]        kw;       // fine updates since the last coarse one
+  logic [1:0]        nrun;     // updates in a row whose decisions all agreed the same way
+  logic              pdir;     // the update before: dirn
   logic signed [7:0] diff;
-  logic signed [10:0] dsh, tsum;
-  logic [8:0]        tacc_nx;
+  logic [3:0]        w;
+  logic signed [13:0] dw, tsum;
+  logic [11:0]       tacc_nx;
   logic [5:0]        trim_nx;
 
-  assign upd  = dec_cmp && cal && (nblk == 3'(SUB - 1)) && !converged;
-  assign diff = $signed({3'd0, nearly + {2'd0, early_n}, 1'b0}) - $signed({2'd0, nei});
-  assign dsh     = (nupd < 4'd2) ? 11'(diff) <<< 3 : (nupd < 4'd4) ? 11'(diff) <<< 2
-                 : (nupd < 4'd6) ? 11'(diff) <<< 1 : 11'(diff);
-  assign tsum    = $signed({2'd0, tacc}) + dsh;
-  assign tacc_nx = (tsum < 11'sd0) ? 9'd0 : (tsum > 11'sd507) ? 9'd507 : tsum[8:0];  // 0 .. 63 + 3/8
+  assign upd   = dec_cmp && cal && (nblk == 3'(SUB - 1)) && !converged;
+  assign ncmp  = nearly + {2'd0, early_n};
+  assign dirn  = (ncmp != 3'd0);
+  assign unan  = (ncmp == 3'd0 || ncmp == 3'(SUB));
+  assign same  = unan && (nrun != 2'd0) && (dirn == pdir);
+  assign agree = same && (nrun >= 2'd2) && (nupd <= 4'(NUPD - 3));
+  assign diff  = $signed({2'd0, ncmp, 3'd0}) - $signed({2'd0, nei});
+
+  always_comb begin
+    case (kw)
+      3'd0:    w = 4'd15;
+      3'd1:    w = 4'd7;
+      3'd2:    w = 4'd5;
+      3'd3:    w = 4'd4;
+      3'd4:    w = 4'd3;
+      default: w = 4'd2;
+    endcase
+  end
+
+  assign dw      = !agree ? 14'(diff) * $signed({10'd0, w})
+                 : dirn ? 14'(CSTEP << 6) : -14'(CSTEP << 6);
+  assign tsum    = $signed({2'd0, tacc}) + dw;
+  assign tacc_nx = (tsum < 14'sd0) ? 12'd0 : (tsum > 14'sd4063) ? 12'd4063 : tsum[11:0];  // 0 .. 63 + 31/64
 
   always_comb begin
     trim_nx = trim;
@@ -112,7 +142,7 @@ module sib_strobecal #(
       trim_nx = preset;
     end else if (upd) begin
       /* verilator lint_off WIDTHTRUNC */
-      trim_nx = 6'((10'(tacc_nx) + 10'd4) >> 3);
+      trim_nx = 6'((13'(tacc_nx) + 13'd32) >> 6);
       /* verilator lint_on WIDTHTRUNC */
     end else if (dec_cmp && bg) begin
       if (vote_nx == -$signed(4'(VOTE)))     trim_nx = (trim == 6'd0) ? 6'd0 : trim - 6'd1;
@@ -130,7 +160,10 @@ module sib_strobecal #(
       ni        <= '0;
       nei       <= '0;
       nupd      <= '0;
-      tacc      <= 9'd256;
+      kw        <= '0;
+      nrun      <= '0;
+      pdir      <= 1'b0;
+      tacc      <= 12'd2048;
       vote      <= '0;
       lfsr      <= 16'hace1;
       dpos      <= '0;
@@ -171,8 +204,8 @@ module sib_strobecal #(
 
       // edge counters of the plan
       if (cal) begin
-        ph <= (ph == 3'(PER - 1)) ? 3'd0 : ph + 3'd1;
-        if (ph == 3'd0) started <= 1'b1;
+        ph <= (ph == 4'(PER - 1)) ? 4'd0 : ph + 4'd1;
+        if (ph == 4'd0) started <= 1'b1;
       end else if (bg) begin
         n32 <= n32 + 5'd1;
         if (n32 == 5'd31) started <= 1'b1;
@@ -190,7 +223,19 @@ module sib_strobecal #(
 
       // trim with fraction: follows the trim outside the calibration
       if (upd && !load)       tacc <= tacc_nx;
-      else if (!cal || load)  tacc <= {trim_nx, 3'd0};
+      else if (!cal || load)  tacc <= {trim_nx, 6'd0};
+
+      // coarse or fine: the weight's index and the coarse run
+      if (!cal) begin
+        kw   <= '0;
+        nrun <= '0;
+      end else if (upd && !load) begin
+        pdir <= dirn;
+        if (same)      nrun <= (nrun == 2'd3) ? 2'd3 : nrun + 2'd1;
+        else           nrun <= {1'b0, unan};
+        if (agree)           kw <= '0;
+        else if (kw != 3'd7) kw <= kw + 3'd1;
+      end
 
       // update counters
       if (!cal) begin
