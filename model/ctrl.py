@@ -250,7 +250,7 @@ class StrobeCal:
     NSKIP, PER = 3, 12  # cal: skipped pulses in a row, edges in the plan's period
     FB = 6              # cal: the trim's fraction bits
     CSTEP = 4           # cal: codes a coarse update moves (its compared decisions all agree)
-    WGT = (15, 7, 5, 4, 3, 2, 2)  # cal: fine update k's weight, 1/64 code a count: about 1/(k g)
+    WGT = (18, 9, 6, 5, 4, 3, 2)  # cal: fine update k's weight, 1/64 code a count: about 1/(k g)
     DM = 8              # lock dither: m in 0..DM-1 (LFSR bits), extremes +-DM
 
     def __init__(self):

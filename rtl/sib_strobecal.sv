@@ -93,8 +93,8 @@ module sib_strobecal #(
   assign xn_nx = dith && !cmp_nx && narrow && !clip && neg && (mag_x == 4'(DM));
 
   // update: the compared decisions' early count against the ordinary ones' (eight a plan),
-  // weighted 15, 7, 5, 4, 3, 2, 2 / 64 code a count at the k-th fine update since the last
-  // coarse one (about 1/(k g), g = 4.3 counts a code); coarse, CSTEP codes, when they all
+  // weighted 18, 9, 6, 5, 4, 3, 2 / 64 code a count at the k-th fine update since the last
+  // coarse one (about 1/(k g), g = 3.6 counts a code); coarse, CSTEP codes, when they all
   // agree the same way as in the two updates before (the trim still far off) and two updates
   // are left after it
   logic              upd;
@@ -107,7 +107,7 @@ module sib_strobecal #(
   logic [1:0]        nrun;     // updates in a row whose decisions all agreed the same way
   logic              pdir;     // the update before: dirn
   logic signed [7:0] diff;
-  logic [3:0]        w;
+  logic [4:0]        w;
   logic signed [13:0] dw, tsum;
   logic [11:0]       tacc_nx;
   logic [5:0]        trim_nx;
@@ -122,16 +122,17 @@ module sib_strobecal #(
 
   always_comb begin
     case (kw)
-      3'd0:    w = 4'd15;
-      3'd1:    w = 4'd7;
-      3'd2:    w = 4'd5;
-      3'd3:    w = 4'd4;
-      3'd4:    w = 4'd3;
-      default: w = 4'd2;
+      3'd0:    w = 5'd18;
+      3'd1:    w = 5'd9;
+      3'd2:    w = 5'd6;
+      3'd3:    w = 5'd5;
+      3'd4:    w = 5'd4;
+      3'd5:    w = 5'd3;
+      default: w = 5'd2;
     endcase
   end
 
-  assign dw      = !agree ? 14'(diff) * $signed({10'd0, w})
+  assign dw      = !agree ? 14'(diff) * $signed({9'd0, w})
                  : dirn ? 14'(CSTEP << 6) : -14'(CSTEP << 6);
   assign tsum    = $signed({2'd0, tacc}) + dw;
   assign tacc_nx = (tsum < 14'sd0) ? 12'd0 : (tsum > 14'sd4063) ? 12'd4063 : tsum[11:0];  // 0 .. 63 + 31/64
