@@ -235,8 +235,10 @@ def study_halfref(p, a):
 
 def study_dacpwm(p, a):
     """In the calibration the DAC takes floor(acc + u) with u = 1/8, 3/8, 5/8, 7/8 over the
-    four cycles that end on the skipped and the compared edges (their mean is the integrator
-    to 1/8 LSB) and u = 1/2 on the others: the free cycles' drift without the DAC's rounding."""
+    four cycles whose drift reaches the compared edge (the cycle from the last ordinary edge
+    and the three ending on skipped edges: the plan's phase 0 to NSKIP after the rising edge)
+    and u = 1/4, 3/4 in turn on the others, so that the free cycles' mean is the integrator to
+    1/8 LSB: the free cycles' drift without the DAC's rounding."""
     for on in (0, 1):
         def make(n, on=on):
             c = figures.default_ctrl(n)
@@ -246,13 +248,11 @@ def study_dacpwm(p, a):
                 neg(inp)
                 s, sc, trk = c.seq, c.sc, c.trk
                 if on and c.rst_ref_n and s.st == C.S_CAL and s.trk_act:
-                    if sc.skip or sc.cmp:
-                        u, st["k"] = 2 * (st["k"] % 4) + 1, st["k"] + 1
+                    if sc.ph <= sc.NSKIP:
+                        u = 2 * sc.ph + 1
                     else:
-                        u, st["k"] = 4, 0
+                        u, st["k"] = (2, 6)[st["k"] & 1], st["k"] + 1
                     c.o["dac"] = min((trk.acc + (u << (trk.FW - 3))) >> trk.FW, 1023)
-                else:
-                    st["k"] = 0
             c.negedge = negedge
             return c
         summary(f"DAC fraction spread over the free cycles {'on' if on else 'off'}",

@@ -242,11 +242,15 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - more decisions per trim step near the end of the calibration, inside the 3 µs cold
        start (owed by the supply-noise issue)
      - logic bench; the share of model starts holding over 3 ps at each corner
-     - open, partly mended: nine calibration updates, the last three at 1/8 code a count
-       (commit 1d7dc74): the logic bench prints ``hold_share_over3ps_<corner>``, 4.5 / 4.3 /
-       5.2 % of 420 model starts a corner at tt / ss / ff (7.9 / 11.0 / 10.2 % before, same
-       script), over the 1 % aim; its fixed cases fail 2 (listed:
-       ``siblingphase:spec:logic_bench``; ``python3 benches/logic_bench.py`` on 063ed11)
+     - mended in the RTL and the model (commits 4cf700e, e28577b): the calibration's plan
+       has eight ordinary edges after the compared one (two before), so the compared edge
+       reads 0.49 ps a code against 0.28; four compared decisions an update, seven updates
+       weighted about 1/(k g), coarse 4-code steps while three updates in a row agree;
+       336 cycles. ``python3 benches/logic_bench.py`` on e28577b (wt-c1r's parameters):
+       failures 0, ``hold_share_over3ps_<corner>`` 0.24 / 0.95 / 0.48 % at tt / ss / ff
+       (0.24 / 0.71 / 0.24 % at seed 2; 4.5 / 4.3 / 5.2 % at 063ed11), trim error sd 0.76 /
+       0.71 / 0.75 codes, cold start 2.868 µs (model), 2.94 µs (logic bench). The gate
+       bench's cold starts are not yet re-run on a routed netlist of it
    * - C6 the counter's top-speed case runs faster than the ring can
      - counter-top-ss counts 9 and 8 where 10 and 9 are due at a 105 ps clock, above the
        ring's top at every corner

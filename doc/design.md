@@ -414,31 +414,44 @@ for d_cosim. Registers: `doc/registers.md`.
   OPEN goes straight to the lock check. The manual path keeps the coarse gear for
   TIMING.gear steps, then GAIN.
 - **Start and relock times.** Cold start: bias 64 + search about 152 + pull-in 64 + OPEN 8 +
-  coarse gear about 29 + calibration 324 + lock check about 70 = 711 cycles, 2.84 µs, at
-  every ratio, phase and corner (2.844 µs at tt, ss and ff, `figures.cold_start`, commit
-  063ed11; 675 cycles, 2.70 µs, with the eight-update calibration of c835bd3); relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
+  coarse gear about 29 + calibration 336 + lock check about 70 = 717 cycles, 2.87 µs, at
+  every ratio, phase and corner (2.868 µs at tt, ss and ff, the latest of 420 starts a corner
+  in `benches/hold_share.py`, commit e28577b; the logic bench's cold starts, which poll
+  STATUS, 2.94 µs; 711 cycles, 2.844 µs, with the nine updates of 063ed11 and 675 cycles,
+  2.70 µs, with the eight of c835bd3); relock 16 to 18: search about 154 + pull-in 64 + OPEN 8 +
   lock check about 70 = 297 cycles, 1.19 µs (model, `figures.cold_start` over N = 13-19 and
   200 phases and `figures.relock` over eight phases, committed parameters at tt, ss and ff,
   commit c835bd3; no failure, no slip; the same with decision noise 3 ps at ff and another
-  seed at tt). The calibration's 324 cycles are the largest item; the plan's 64 predate the
+  seed at tt). The calibration's 336 cycles are the largest item; the plan's 64 predate the
   drift-nulling rule.
 - **Strobe calibration (second review, case 2).** A pulse moves the crossing the detector
   sees (c(0) about -8 ps, model/plant.py's table), so tracking holds the seen crossing on the
   threshold and the right trim puts the threshold at zp + c(0); a skipped edge shows the
   free-running crossing with no such shift, so the trim cannot balance the skipped edges'
-  decisions. The trim nulls the drift instead: three pulses in six are skipped, and the
+  decisions. The trim nulls the drift instead: three pulses in twelve are skipped, and the
   first pulsed edge after them (the compared edge, undithered) arrives displaced by four
-  cycles of drift, seen with the same shift as every pulse. Its early count over six plans
-  is set against the two ordinary pulsed edges' (one skip in four, the first cut, gave 0.55
-  counts a code against a spread of 3.3 an update; three skips give 1.1-1.4 against 3.5).
-  The trim has three fraction bits and moves by the difference, weighted 1, 1, 1/2, 1/2,
-  1/4, 1/4, 1/8, 1/8, 1/8 code a count (it travels up to 28 codes from its preset, then
-  averages: the last three updates, 18 compared decisions, share the finest weight; design
-  review C5, commit 1d7dc74; the eight updates before it were 1, 1, 1, 1/2, 1/2, 1/4, 1/4,
-  1/8); calibration ends after the ninth update, 324 cycles, with no block test and no timeout
-  of its own (the attempt's timer and the lock check catch a bad trim). Skipped and compared
-  decisions feed neither the integrator nor the lock detector. A weight halved at each sign
-  reversal instead overshot in tb_ctrl_auto (trim 41-45 against its zero 36). STROBE's preset
+  cycles of drift, seen with the same shift as every pulse; eight ordinary pulsed edges
+  follow. Tracking holds the ordinary edges' mean on the threshold, and the edges just after
+  the compared one still carry its displacement, so the compared edge stands out from that
+  mean by less than its drift: in a linear plan (β 0.47, tt) 0.28 ps a code of trim error
+  with two ordinary edges, 0.38 with four, 0.44 with six and 0.49 with eight
+  (`trim_study.plan_signal`); the longer run also averages the edge's own wander out of the
+  compared decisions, which are then binomial. An update sets the early count of four
+  compared decisions, times eight, against the ordinary edges' (4.36 counts a code against a
+  residual of 7.96 an update at tt, `benches/trim_noise.py slope`; the plan of two ordinary
+  edges and six compared decisions gave 0.94 against 3.0). The trim has six fraction bits and
+  moves by the difference weighted 18, 9, 6, 5, 4, 3, 2 / 64 code a count at the k-th fine
+  update, about 1/(k g) for g 3.6 (a running mean of the updates; the weights of g 4.3 left the
+  trim short of its zero, which it approaches from the preset); an update whose four compared
+  decisions all agree the same way as in the two updates before moves it 4 codes instead and
+  starts the weights again (the trim far off: tb_ctrl_auto's zero lies 20 codes from the
+  preset, and the fine weights travel about 12). Calibration ends after the seventh update,
+  336 cycles, with no block test and no timeout of its own (the attempt's timer and the lock
+  check catch a bad trim); design review C5, commits 4cf700e and e28577b (doc/failures.md,
+  Controller, for the plans and weights measured). Skipped and compared decisions feed
+  neither the integrator nor the lock detector. A weight halved at each sign reversal
+  overshot in tb_ctrl_auto (trim 41-45 against its zero 36), and a coarse step on the first
+  or second agreeing update overshot in the model's starts. STROBE's preset
   is 16: the model's zero sits near code 24 at tt with the parameters fitted at fef813b, and the
 transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) and 26 (ff)
 (loop bench, commit f907dbe). In lock one pulse in 32 is
@@ -464,16 +477,21 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   logic bench's hold (|e| over the last 64 of 256 cycles after lock, limit 3 ps) then fails in
   4.3 / 9.3 / 3.6 % of those starts at tt / ss / ff (3.6 / 5.0 / 3.6 % at GAIN 12 without
   CTRL.slope), against 16.4 / 13.6 / 12.9 % with the dithered calibration, and 12.1 / 9.3 /
-  7.9 % with it at GAIN 12 without CTRL.slope (the former reset), on the same starts. The
-  aim of 1 % is not met: a spread of about one code remains that neither more updates nor less
-  decision noise removes, and it leaves the hold point 1-2 ps to one side in a few per cent of
-  starts.
+  7.9 % with it at GAIN 12 without CTRL.slope (the former reset), on the same starts. With
+  two ordinary edges a plan a spread of about one code remained that more updates inside 3 µs
+  could not remove (the compared edge read 0.28 ps a code and carried the edge's wander),
+  leaving the hold point 1-2 ps to one side in a few per cent of starts; eight ordinary edges
+  a plan (next paragraph's figures) take it to about 0.7 codes.
   The logic bench prints the share of starts holding over 3 ps at each corner
   (`hold_share_over3ps_<corner>`, `benches/hold_share.py`: `model.figures.hold_after_lock`
   over 420 fixed-seed starts a corner, N = 13-19, 60 each, random phases, σ_e 1 ps, the
   hold the worst |e| of the last 64 of 256 cycles after lock, a lost lock counted as over;
-  about 18 s of CPU a corner). With the nine-update calibration (design review C5, commit
-  063ed11): 4.5 / 4.3 / 5.2 % at tt / ss / ff, trim error sd 1.18 / 0.97 / 1.36 codes,
+  about 18 s of CPU a corner). With the calibration of eight ordinary edges and seven updates
+  (design review C5, commit e28577b, on wt-c1r's parameters): 0.24 / 0.95 / 0.48 % at tt /
+  ss / ff, trim error sd 0.76 / 0.71 / 0.75 codes, mean -0.01 / -0.04 / -0.45 (0.24 / 0.71 /
+  0.24 % at seed 2); the logic bench's fixed starts all hold. With the nine-update
+  calibration (commit 063ed11): 4.5 / 4.3 / 5.2 % at tt / ss / ff, trim error sd 1.18 / 0.97
+  / 1.36 codes,
   against 7.9 / 11.0 / 10.2 % and 1.38 / 1.26 / 1.68 codes with the eight updates of 207c6ad
   on the same script; the issue's 1 % is not met. With the trim set at round(zero) + δ the
   share is 0 / 0 / 0.7 % at δ = 0, 1.4 / 1.4 / 0 % at δ = -1 and 0.7 / 6.4 / 2.9 % at δ = +1

@@ -366,6 +366,45 @@ with its row in `signoff/pending`). Newest last within each block.
   updates, the compared count against half its number, |diff| clipped to 2-6 counts and a
   continuous DAC in the calibration (no gain). Open: a quieter detector (σ_e 0.5 ps gives under
   1 %), a finer strobe bit, or calibration time from a shorter bias wait.
+- **Nine updates were near the limit of their plan** (design review C5, attempt 6 on the
+  logic_bench row). Cause: in the plan of three skipped pulses, the compared edge and two
+  ordinary edges, the ordinary edges follow the compared one before the pull has settled, and
+  tracking holds their mean on the threshold, so the compared edge reads only 0.28 ps a code
+  of trim error (a linear plan at β 0.47, `trim_study.plan_signal`); its decisions also carry
+  the edge's wander (2 x compared sd 3.13 counts an update against 2.45 binomial). Each update
+  then gave 0.94 counts a code against a residual of 3.0 counts, and nine updates at their best
+  weights allow 1.08 codes sd, where the attempt reached 1.18 (`PYTHONPATH=.
+  python3 benches/trim_noise.py slope`, tt, on a6e624a). Measured and not taken there
+  (`benches/trim_study.py` on a6e624a, 420 starts a corner unless stated): a tenth update
+  (schedule: 2.9 / 4.3 / 6.2 % at tt / ss / ff, 747 cycles, and the logic bench's ff start
+  at 2.91 µs would exceed 3 µs), the mean of the last three or four trims (average: 4.3-5.7 % at
+  tt and ss), the gear 1 or 2 in the late updates (gear, 140 starts: no gain), half the
+  ordinary decisions as the reference (halfref: +0.7 / +0.8 codes of bias), the DAC's fraction
+  spread over the four free cycles (dacpwm: no gain, also on the new plan), an in-lock trim
+  skipping three pulses in five for 128 locked cycles (refine, 140 starts: 1 of 140 over 3 ps
+  in the hold's window at tt, but 62 of 140 over 3 ps in the locked cycles before it). With
+  the trim set at round(zero) the share is 0 at tt and ss, at +-1 code 0.7-4.3 %
+  (`trim_noise.py ideal --starts 40`). Fix (commit 4cf700e and its weights, e28577b, after
+  the merge of wt-c1r): eight ordinary edges a plan (12 edges),
+  four compared decisions an update, seven updates, 336 cycles; the difference 8 x compared
+  early - ordinary early moves a trim with six fraction bits by 18, 9, 6, 5, 4, 3, 2 / 64 code
+  a count at the k-th fine update (about 1/(k g), g 3.6-4.3 counts a code); an update whose
+  compared decisions all agree the same way as in the two before moves 4 codes and restarts
+  the weights. The compared edge reads 0.49 ps a code and its decisions are binomial (7.95
+  against 8.00): 4.36 counts a code against 7.96, 0.69 codes at best (trim_noise slope on
+  4cf700e). Plans measured on the way (`trim_study.py plan`, tt, 4cf700e, weights 1/(k g)):
+  two ordinary edges 3.6 % (1.10 sd), four 1.0 % (0.80), six 1.0 % (0.72), eight 0.7 % (0.70),
+  four skips and four ordinary 0.7 % (0.73, mean -0.53). The weights 15, 7, 5, 4, 3, 2, 2 / 64
+  left the trim short of its zero from the preset side (mean -0.16 / -0.22 / -0.76 codes) and
+  1.43 / 1.67 % at ss / ff on wt-c1r's parameters; 18, 9, 6, 5, 4, 3, 2 read 0.24 / 0.95 /
+  0.48 % at seed 1 and 0.24 / 0.71 / 0.24 % at seed 2. Without the coarse step the fine
+  weights travel 12 codes where tb_ctrl_auto's zero is 20 from the preset (trim 27-31 against
+  36); a coarse step on an agreeing update after one agreeing update fired in most of the
+  model's starts and cost its overshoot (ss 1.43 % with 6 codes, 1.67 % with 4), after two
+  agreeing updates ss read 1.19 % with 6 codes and 0.71 % with 4 (benches/hold_share.py on
+  the working tree between 4cf700e and e28577b, the parameters before wt-c1r). On e28577b: `python3 benches/logic_bench.py` failures 0, hold_share_over3ps 0.0024
+  / 0.0095 / 0.0048 at tt / ss / ff, cold start 2.868 µs (model), worst lock 2.94 µs (logic
+  bench), relock 1.49 µs. The issue's 1 % is met, at ss with one start to spare.
 - **The model's figures started the controller with CTRL.slope = 0** whatever its reset value
   (figures.default_ctrl and ratio_change wrote the whole of CTRL). Fix: they take CTRL's reset
   fields plus enable and start.
