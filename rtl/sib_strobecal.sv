@@ -96,9 +96,9 @@ module sib_strobecal #(
   // weighted 18, 9, 6, 5, 4, 3, 2 / 64 code a count at the k-th fine update since the last
   // coarse one (about 1/(k g), g = 3.6 counts a code); coarse, CSTEP codes, when they all
   // agree the same way as in the two updates before (the trim still far off) and two updates
-  // are left after it
+  // are left after it. The candidates come from the rising edge's registers; early_n, half a
+  // cycle old, only selects among them.
   logic              upd;
-  logic [2:0]        ncmp;     // early compared decisions in the update
   logic              dirn;     // the update's sign: early
   logic              unan;     // its compared decisions all agree
   logic              same;     // and as in the update before
@@ -106,19 +106,33 @@ module sib_strobecal #(
   logic [2:0]        kw;       // fine updates since the last coarse one
   logic [1:0]        nrun;     // updates in a row whose decisions all agreed the same way
   logic              pdir;     // the update before: dirn
-  logic signed [7:0] diff;
+  logic signed [7:0] dbase;    // 8 nearly - nei: the difference if early_n is 0
   logic [4:0]        w;
-  logic signed [13:0] dw, tsum;
+  logic signed [13:0] t0, t1, tu, td;  // tacc + the fine step (early_n 0, 1), coarse up, down
+  logic [11:0]       a0, a1, au, ad;
+  logic [5:0]        r0, r1, ru, rd;
   logic [11:0]       tacc_nx;
+  logic [5:0]        trim_upd;
   logic [5:0]        trim_nx;
 
+  function automatic logic [11:0] clamp_t(input logic signed [13:0] t);  // 0 .. 63 + 31/64
+    if (t < 14'sd0)         clamp_t = 12'd0;
+    else if (t > 14'sd4063) clamp_t = 12'd4063;
+    else                    clamp_t = t[11:0];
+  endfunction
+
+  function automatic logic [5:0] round_t(input logic [11:0] a);
+    /* verilator lint_off WIDTHTRUNC */
+    round_t = 6'((13'(a) + 13'd32) >> 6);
+    /* verilator lint_on WIDTHTRUNC */
+  endfunction
+
   assign upd   = dec_cmp && cal && (nblk == 3'(SUB - 1)) && !converged;
-  assign ncmp  = nearly + {2'd0, early_n};
-  assign dirn  = (ncmp != 3'd0);
-  assign unan  = (ncmp == 3'd0 || ncmp == 3'(SUB));
+  assign dirn  = early_n || (nearly != 3'd0);
+  assign unan  = early_n ? (nearly == 3'(SUB - 1)) : (nearly == 3'd0);
   assign same  = unan && (nrun != 2'd0) && (dirn == pdir);
   assign agree = same && (nrun >= 2'd2) && (nupd <= 4'(NUPD - 3));
-  assign diff  = $signed({2'd0, ncmp, 3'd0}) - $signed({2'd0, nei});
+  assign dbase = $signed({2'd0, nearly, 3'd0}) - $signed({2'd0, nei});
 
   always_comb begin
     case (kw)
@@ -132,19 +146,28 @@ module sib_strobecal #(
     endcase
   end
 
-  assign dw      = !agree ? 14'(diff) * $signed({9'd0, w})
-                 : dirn ? 14'(CSTEP << 6) : -14'(CSTEP << 6);
-  assign tsum    = $signed({2'd0, tacc}) + dw;
-  assign tacc_nx = (tsum < 14'sd0) ? 12'd0 : (tsum > 14'sd4063) ? 12'd4063 : tsum[11:0];  // 0 .. 63 + 31/64
+  assign t0 = $signed({2'd0, tacc}) + 14'(dbase) * $signed({9'd0, w});
+  assign t1 = t0 + $signed({6'd0, w, 3'd0});
+  assign tu = $signed({2'd0, tacc}) + 14'(CSTEP << 6);
+  assign td = $signed({2'd0, tacc}) - 14'(CSTEP << 6);
+  assign a0 = clamp_t(t0);
+  assign a1 = clamp_t(t1);
+  assign au = clamp_t(tu);
+  assign ad = clamp_t(td);
+  assign r0 = round_t(a0);
+  assign r1 = round_t(a1);
+  assign ru = round_t(au);
+  assign rd = round_t(ad);
+
+  assign tacc_nx  = agree ? (dirn ? au : ad) : (early_n ? a1 : a0);
+  assign trim_upd = agree ? (dirn ? ru : rd) : (early_n ? r1 : r0);
 
   always_comb begin
     trim_nx = trim;
     if (load) begin
       trim_nx = preset;
     end else if (upd) begin
-      /* verilator lint_off WIDTHTRUNC */
-      trim_nx = 6'((13'(tacc_nx) + 13'd32) >> 6);
-      /* verilator lint_on WIDTHTRUNC */
+      trim_nx = trim_upd;
     end else if (dec_cmp && bg) begin
       if (vote_nx == -$signed(4'(VOTE)))     trim_nx = (trim == 6'd0) ? 6'd0 : trim - 6'd1;
       else if (vote_nx == $signed(4'(VOTE))) trim_nx = (trim == 6'd63) ? 6'd63 : trim + 6'd1;
