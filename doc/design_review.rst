@@ -249,8 +249,9 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        336 cycles. ``python3 benches/logic_bench.py`` on e28577b (wt-c1r's parameters):
        failures 0, ``hold_share_over3ps_<corner>`` 0.24 / 0.95 / 0.48 % at tt / ss / ff
        (0.24 / 0.71 / 0.24 % at seed 2; 4.5 / 4.3 / 5.2 % at 063ed11), trim error sd 0.76 /
-       0.71 / 0.75 codes, cold start 2.868 µs (model), 2.94 µs (logic bench). The gate
-       bench's cold starts are not yet re-run on a routed netlist of it
+       0.71 / 0.75 codes, cold start 2.868 µs (model), 2.94 µs (logic bench);
+       ``NUM_CORES=2 python3 benches/flow_bench.py`` on e512e5c: gate_failures 0 at the slow
+       and the fast SDF, setup slack +0.145 ns
    * - C6 the counter's top-speed case runs faster than the ring can
      - counter-top-ss counts 9 and 8 where 10 and 9 are due at a 105 ps clock, above the
        ring's top at every corner

@@ -629,3 +629,13 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   and the relock after it starts earlier; with 7f26caf's sib_refwatch the present RTL gives the
   old record line for line (checked). Fix: the record made again at 69bb8c2 by its generator
   (`tests/logic/manual_trace.py --record --commit 69bb8c2`, `tests/logic/manual_69bb8c2.trace`).
+- **Setup missed by 15 ps at the slow library after the calibration's weighted update**
+  (`NUM_CORES=2 python3 benches/flow_bench.py` on e28577b: setup slack -0.0151 ns, TNS -0.298
+  ns; +0.166 ns in the sign-off record of 281912e). Cause: `early_n`, captured on the falling
+  edge, reached `u_sc.tacc` through the update's product (the difference times a weight of up
+  to 18), the sum, the clamp and the rounding in half a period (-14.9 ps), and the buffer tree
+  of its larger fan-out took `u_slope.gacc`'s half-period path to -15.1 ps. Fix (commit
+  e512e5c): the sums for `early_n` 0 and 1 and the coarse step's up and down are each clamped
+  and rounded from the rising edge's registers, and `early_n` only selects one; the same
+  arithmetic, the mirror unchanged. After it: setup +0.1447 ns, TNS 0, hold +0.0193 ns, area
+  1283.64 µm² against 1256.27, 10,837 cells against 10,535 (the same bench on e512e5c).
