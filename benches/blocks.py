@@ -133,9 +133,10 @@ def bench_blocks():
 
 
 def isf_quick():
-    """benches/isf.py --quick in its own process: its lines pass through (rj_ps, sigma_e_ps and
-    the rest are this bench's figures); returns {'sigma_e_s', 'cpu_s'} or {'failed': why}."""
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / "isf.py"), "--quick"],
+    """benches/isf.py --quick in its own process (python3 -m benches.isf --quick): its lines
+    pass through (rj_ps, sigma_e_ps and the rest are this bench's figures); returns
+    {'sigma_e_s', 'cpu_s'} or {'failed': why}."""
+    p = subprocess.run([sys.executable, "-m", "benches.isf", "--quick"],
                        capture_output=True, text=True, cwd=ROOT)
     figs = {}
     for ln in p.stdout.splitlines():
