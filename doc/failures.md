@@ -95,6 +95,18 @@ with its row in `signoff/pending`). Newest last within each block.
   1023 converged in turn at tt (1e9 had failed before the x4 bias, the entry above), vring
   0.2 mV from the 1e8 solution at d = 512.
 
+- **`make loop` below 4 GHz ended with "the ring did not oscillate"** while the ring ran (N =
+  13, 14, 15; issue 15). Cause: a free-running run needed six rising crossings in its window,
+  and the start code's step-offset runs have 1.5 ns windows, which hold four or five at 3.25
+  GHz. Fix (28550d7): four crossings (three whole periods). At N = 13, tt (`SIGNOFF_CORNER=tt
+  SIB_RATIO=13 SIB_JOBS=1 python3 -m benches.sib_bench loop` on 28550d7): lock in 3 cycles,
+  phase error 0.806 ps, zero-step |e| 0.866 ps, DJ 2.859 ps, step error 8.29 %, power
+  2.507 mW; N = 14 and 15 and the other corners not yet run.
+- **The blocks bench's noise estimate failed at every corner once the benches were a
+  package** (CI rehearsal of 8f3477e: "No module named 'benches'"). Cause: the blocks bench
+  started `benches/isf.py --quick` by its path, which puts benches/ and not the project's
+  root on the import path. Fix (66af18a): `python3 -m benches.isf --quick` from the root.
+
 ## sib_ring
 
 - vring reached 0.63 V at ss with 96-fin inverters, leaving the DAC 30 mV. Cause: devices too
