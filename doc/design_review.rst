@@ -60,14 +60,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - zero-mean strobe dither ±3 ps sets the detector gain; β held 0.5-0.75; gain scaled by
        the counted DAC gain
      - model ``track_bw_mhz`` at tt, ss, ff at the same run's noise estimate of σ_e (blocks bench); studies over σ_e 0.5-6 ps in doc/design.md
-     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread; at the noise estimate's σ_e (4.80 / 3.91 / 5.11 ps) ``track_bw_mhz`` reads 1.658 / 1.101 / 2.133 MHz at tt / ss / ff (sign-off run on a clean clone of 281912e; 1.514 / 1.068 / 1.896 at 3bdc809, before the strobe calibration's ninth update): neither the row's 1-2 MHz at ff nor R5's 1.15-1.75; the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: ``siblingphase:spec:tracking_bandwidth``, review-R5-band)
+     - open: the gain is scaled by the counted DAC gain and by the detector's measured decision slope (CTRL.slope), which removes the spread over σ_e; GAIN 121 at reset centres the corners' spread; with the x4 bias (C1) the estimate's σ_e is 1.57 / 1.16 / 2.13 ps and ``track_bw_mhz`` reads 1.465 / 1.018 / 1.850 MHz at tt / ss / ff with C5's calibration (CI rehearsal on a clean clone of 66af18a): the row's 1-2 MHz met, R5's 1.15-1.75 missed at ss and ff (listed: review-R5-band); before C1, at the noise estimate's σ_e (4.80 / 3.91 / 5.11 ps) ``track_bw_mhz`` reads 1.658 / 1.101 / 2.133 MHz at tt / ss / ff (sign-off run on a clean clone of 281912e; 1.514 / 1.068 / 1.896 at 3bdc809, before the strobe calibration's ninth update): neither the row's 1-2 MHz at ff nor R5's 1.15-1.75; the strobe's step, 0.57 ps a code at ss against 0.43 at ff, is the spread left (listed: ``siblingphase:spec:tracking_bandwidth``, review-R5-band)
    * - R6 edge held at the strobe threshold, not the zero-pull point
      - ss, strobe offset 2 ps and one LSB of dither: \|e\| reaches 3.8 ps
      - high
      - strobe trim in ≈ 0.5 ps steps calibrated after lock (skipped pulses); DAC LSB ≤ 0.025 %
      - loop bench: zero-pull point and threshold on transistors set the strobe code, then
        ``hold_*``; a run trimmed 2 ps wrong recovers (logic bench, model)
-     - open: the loop bench sets the strobe code on transistors (24 / 25 / 26, threshold to 0.39 / 0.19 / 0.40 ps, sign-off run on a clean clone of 38b4fbd); ``sib_strobecal`` calibrates undithered after lock; its trim lands 1.1-1.3 codes sd from the zero over model starts, and the logic bench's cold start at tt, N = 18, holds 3.76 ps (listed)
+     - met: the loop bench sets the strobe code on transistors (21 / 24 / 25, threshold to 0.40 ps at each corner, CI rehearsal on a clean clone of 66af18a); ``sib_strobecal`` calibrates undithered after lock with eight ordinary edges a plan (C5): its trim lands 0.76 / 0.71 / 0.75 codes sd from the zero over model starts (``python3 benches/logic_bench.py`` on e512e5c), the logic bench 0 failures and the gate bench 0 (same CI rehearsal); 1.1-1.3 codes sd and 2 failures before
    * - R7 no tracking headroom, no rail handling
      - nearest band leaves 0.1 step of headroom: 10 °C of warming uses it; a wrapping
        integrator steps 14 %
@@ -97,7 +97,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: the 20.8 ps step locks in 3 / 2 / 3 cycles and holds within 1.704 / 1.628 / 1.000 ps at tt / ss / ff; the zero-step run holds 1.222 / 1.266 / 1.208 ps against 1 ps (sign-off run on a clean clone of 38b4fbd); a loop run at ss on commit 9ab83ce held 0.675 ps before the buffer and divider changes (listed)
+     - open: with the x4 bias (C1) the 20.8 ps step locks in 3 / 2 / 3 cycles and holds within 0.629 / 1.205 / 2.019 ps at tt / ss / ff, and the zero-step run holds 0.630 / 1.413 / 1.692 ps against 1 ps (CI rehearsal on a clean clone of 66af18a); before it 1.704 / 1.628 / 1.000 ps and 1.222 / 1.266 / 1.208 ps (sign-off run on a clean clone of 38b4fbd); a loop run at ss on commit 9ab83ce held 0.675 ps before the buffer and divider changes (listed)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
@@ -182,7 +182,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - medium
      - measure the kick on transistors and budget it in hold and DJ
      - blocks bench prints the worst carry's phase kick at each corner
-     - open: the worst carry kicks 1.66 / 1.85 / 1.31 ps at tt / ss / ff (sign-off run on a clean clone of 38b4fbd); carried in the budget table of ``doc/design.md``, where hold's worst-case sum (4.4 ps) is over the row's 3 ps (listed)
+     - open: the worst carry kicks 1.649 / 1.862 / 1.290 ps at tt / ss / ff with the x4 bias (CI rehearsal on a clean clone of 66af18a; 1.66 / 1.85 / 1.31 ps on 38b4fbd); carried in the budget table of ``doc/design.md``, where hold's worst-case sum (4.4 ps) is over the row's 3 ps (listed)
    * - L9 injection pulls a late edge four times less
      - P_max 23.7 ps early, 5.6 ps late (ring alone, tt)
      - high

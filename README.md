@@ -31,54 +31,56 @@ and the rationale are in `doc/design.md`; the registers in `doc/registers.md`.
 
 Source: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG); **model** = the phase-domain
 model with the corner's committed parameters (`model/params/<corner>.json`, fitted by `make
-model` on the circuits of commit fef813b); **RTL** = the controller in Icarus; **flow** = the controller
+model` on the circuits of commit 1e8b91c, the x4 bias and the filtered DAC mirror: runs at 3a4d05c, parameters committed at 1777985); **RTL** = the controller in Icarus; **flow** = the controller
 through the kit's OpenROAD flow, timed one corner at a time on the routed block; **gates** = the
 logic bench's cases on the routed netlist with the kit's cell models and its SDF in Icarus.
 Limits are the specification's. Every figure comes from one `signoff run
-signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 281912e with an empty
-HOME (SIGNOFF OPEN: 18 of 23 spec items passed, every failing row stands in
-`signoff/pending`; record in `doc/records/signoff`), unless its row names another run. **estimate** = the
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 3dc7f89 with an empty
+HOME (record in `doc/records/signoff`, verdict there), unless its row names another run. **estimate** = the
 impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
 on transistors, not a measured jitter.
 
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
-| range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.517 | 2.523 | 2.430 | met |
-| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.060 | 5.658 | 6.142 | met |
-| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.67 | 66.42 | 62.48 | met |
-| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.891 | 0.825 | 0.909 | met (the ring's own crossings: 0.471 / 0.387 / 0.482) |
+| range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.506 | 2.505 | 2.420 | met |
+| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.043 | 5.638 | 6.123 | met |
+| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.75 | 66.40 | 62.46 | met |
+| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.940 | 0.901 | 0.935 | met (the ring's own crossings: 0.520 / 0.457 / 0.531) |
 | lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 2 | 3 | met |
-| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 1.704 | 1.625 | 1.000 | met |
-| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.569 | 4.456 | 3.005 | met (worst edge ck4 falling at each corner) |
-| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.504 | 2.031 | 3.106 | met |
-| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 5.87 | 6.60 | 5.13 | met |
-| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.844 | 2.844 | 2.844 | met (no slip, no failure of 1400 starts) |
+| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.629 | 1.205 | 2.019 | met |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.187 | 4.439 | 3.185 | met (worst edge ck4 falling at each corner) |
+| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.589 | 2.103 | 3.203 | met |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 10.04 | 3.54 | 9.62 | met |
+| cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.868 | 2.868 | 2.868 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
-| tracking_bandwidth at the estimate's σ_e 4.80 / 3.91 / 5.11 ps (MHz) | 1-2 | model | 1.658 | 1.101 | 2.133 | unmet at ff (GAIN 121; the strobe's step spreads the corners 1.9:1) |
-| random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 3.542 | 2.831 | 3.848 | unmet at tt and ff |
-| logic_bench (failed cases) | 0 | RTL + model | 2 (cold starts at tt and ss, N = 19, hold 4.02 and 4.04 ps in lock); hold over 3 ps in 4.5 / 4.3 / 5.2 % of 420 model starts at tt / ss / ff | | | unmet |
-| flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.166 | | | met |
-| flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.018 | | | met |
+| tracking_bandwidth at the estimate's σ_e 1.57 / 1.16 / 2.13 ps (MHz) | 1-2 | model | 1.465 | 1.018 | 1.850 | met (GAIN 121; 1.8 % margin at ss; design review R5's 1.15-1.75 missed, listed) |
+| random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 0.943 | 0.732 | 1.312 | met, stretch met |
+| logic_bench (failed cases) | 0 | RTL + model | 0; hold over 3 ps in 0.24 / 0.95 / 0.48 % of 420 model starts at tt / ss / ff | | | met |
+| flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.145 | | | met |
+| flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
 | flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (21 min); 8,771 outside CI (`make flow` on 0c728de; 8,449 inside the kit's cells) | | | unmet |
-| gate_bench (failed cases) | 0 | gates, slow and fast SDF | 4 (cold_start_tt and cold_start_ss at each SDF, the RTL's misses) | | | unmet |
-| bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 90 reads (6 writes) | | | met (lock 2.836 µs at both ratios) |
+| gate_bench (failed cases) | 0 | gates, slow and fast SDF | 0 | | | met |
+| bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 90 reads (6 writes) | | | met (lock 2.860 µs at both ratios) |
 
-The controller from the flow (same run): 10,535 cells, 1,256.3 µm² of cells on a 4,438.6 µm²
-die, 0.701 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
-`div` at its fastest, 769 MHz, which overstates the watchdog), beside the analog top's 2.504 mW
-at tt; setup slack 0.781 ns at the fast library, hold slack 0.052 ns at the slow; the
-gate-level cases' refclk-to-output delays 316-388 ps at the slow SDF and 149-179 ps at the fast.
+The controller from the flow (same run): 10,837 cells, 1,283.6 µm² of cells on a 4,532.5 µm²
+die, 0.641 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
+`div` at its fastest, 769 MHz, which overstates the watchdog), beside the analog top's 2.589 mW
+at tt; setup slack 0.786 ns at the fast library, hold slack 0.054 ns at the slow; the
+gate-level cases' refclk-to-output delays 319-378 ps at the slow SDF and 155-175 ps at the fast.
 
-Other figures of the same run: strobe code 24 / 25 / 26 of 63 and the detector's threshold
-found to 0.22 / 0.24 / 0.20 ps at tt / ss / ff; zero-step run |e| ≤ 1.222 / 1.273 / 1.208 ps
-(design review R10's 1 ps, unmet); first injection pulse within 1 cycle from four starting
-phases (tt); largest band step 6.72 / 6.26 / 7.16 %, DAC span 17.6 / 16.2 / 17.8 % against the
-8.7 / 8.1 / 9.3 % that 1.3 × the largest step needs; worst DAC major-carry kick 1.66 / 1.85 / 1.31 ps; the
-blocks bench's fresh fit against the committed parameters at 1.3 / 1.7 / 1.4 % of its
-tolerance (model_fit_worst_ratio). Noise (the same run's estimate): free-running L at 1 MHz
-−68.8 / −69.8 / −69.0 dBc/Hz, −96.8 / −98.5 / −96.2 dBc/Hz with injection; the fine DAC's diode
-and the bias's resistor, through the DAC's mirror into vring, lead (`doc/isf.md`, full run at
-ss; plot `doc/noise_by_source.png`); jitter FoM −225.0 / −227.9 / −223.4 dB.
+Other figures of the same run: strobe code 21 / 24 / 25 of 63 and the detector's threshold
+found to 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 0.630 / 1.413 / 1.692 ps (design review
+R10's 1 ps, unmet at ss and ff); first injection pulse within 1 cycle from four starting
+phases (tt); largest band step 6.71 / 6.25 / 7.15 %, DAC span 17.7 / 16.4 / 17.9 % against the
+8.7 / 8.1 / 9.3 % that 1.3 × the largest step needs; worst DAC major-carry kick 1.649 / 1.862 /
+1.290 ps (design review L8, listed); the blocks bench's fresh fit against the committed
+parameters at 1.3 / 1.7 / 1.4 % of its tolerance (model_fit_worst_ratio). Noise (the same run's
+estimate, with the x4 bias and the filtered DAC mirror of design review C1): free-running L at
+1 MHz −69.9 / −73.5 / −67.8 dBc/Hz, −97.9 / −102.1 / −95.2 dBc/Hz with injection; the ring's own
+devices alone 0.241 / 0.293 / 0.226 ps and the bias's and DAC's path through vring 0.911 /
+0.671 / 1.292 ps, which still lies 24.9 / 19.2 / 27.9 dB over the ring's devices at 1 MHz
+(review C1 aims at 10 dB under; listed); `doc/isf.md` holds the full run at ff, plot
+`doc/noise_by_source.png`; jitter FoM −236.4 / −239.5 / −232.6 dB.
 Cost (the same run, on a machine that ran other simulations beside it): the loop bench 4696 /
 4111 / 4375 s of CPU and 2975 / 2890 / 3168 s of wall at tt / ss / ff (over its 40 core-minute
 budget; 2270 / 1806 / 2308 s alone on a shared machine at 3bec352), the noise estimate 2585 /

@@ -977,9 +977,11 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
   (`figures.track_bw`, seed 7, GAIN 121), so the slope-scaled gain holds the row over the
   estimate's range. The detector's own noise (the StrongARM and the strobe path) is not in
   sigma_e yet.
-- Jitter FoM, 10 log10((rj / 1 s)^2 (P / 1 mW)): -225.0 / -227.9 / -223.4 dB at tt / ss / ff,
-  with rj_ps 3.54 / 2.83 / 3.85 (the runs above) and the loop's power 2.504 / 2.031 / 3.106 mW
-  (sign-off run of 38b4fbd; the circuits are unchanged since).
+- Jitter FoM, 10 log10((rj / 1 s)^2 (P / 1 mW)): -236.4 / -239.5 / -232.6 dB at tt / ss / ff
+  with the x4 bias and the filtered mirror gate (design review C1): rj_ps 0.943 / 0.732 / 1.312
+  from the blocks bench's estimate and the loop's power 2.589 / 2.103 / 3.203 mW (CI rehearsal
+  on a clean clone of 66af18a); -225.0 / -227.9 / -223.4 dB before it (rj_ps 3.54 / 2.83 /
+  3.85, power 2.504 / 2.031 / 3.106 mW, sign-off run of 38b4fbd).
 
 ## Bring-up (`driver/`, `model/soc.py`, `benches/bringup_bench.py`)
 

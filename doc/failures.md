@@ -446,6 +446,11 @@ with its row in `signoff/pending`). Newest last within each block.
   0.5 ps a code at every corner (the parameters otherwise as committed) the same runs read
   1.421 / 1.194 / 1.597 at tt / ss / ff: the step is the spread. Not mended: the row is listed
   unmet (attempt 5); next, a strobe step that follows the ring's own delay.
+  Since: with the x4 bias on main and the strobe calibration of design review C5, the row
+  reads 1.465 / 1.018 / 1.850 MHz at the estimate's σ_e of 1.57 / 1.16 / 2.13 ps (CI
+  rehearsal on a clean clone of 66af18a; 0.993 at ss before C5, clean clone of d4c7b61): met,
+  with 1.8 % margin at ss; the spread over corners (the strobe's step) is unchanged, and
+  design review R5's 1.15-1.75 MHz is missed at ss and ff (listed).
 
 ## Range over corners
 
