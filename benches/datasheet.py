@@ -107,9 +107,10 @@ PLOTS = [
     ("doc/lock_tt.png", "lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16",
      "python3 -m benches.plot_lock RUN/loop_result/loop_main.npz doc/lock_tt.png \"tt, N = 16, commit 13491a5\"",
      "signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic)"),
-    ("doc/noise_by_source.png", "phase noise by generator, free-running and with injection, ss",
-     "SIGNOFF_CORNER=ss python3 -m benches.isf",
-     "make isf CORNER=ss, the full noise run at ss on commit 8bcc48a (estimate; doc/isf.md)"),
+    ("doc/noise_by_source.png", "phase noise by generator, free-running and with injection, ff",
+     "SIGNOFF_CORNER=ff python3 -m benches.isf",
+     "make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 1777985 (the x4 "
+     "bias and the filtered DAC mirror; estimate; doc/isf.md)"),
     ("doc/wireload_margins.png", "margins at 1x and with every wire load doubled",
      "python3 -m benches.plot_wireload doc/wireload.md doc/wireload_margins.png",
      "the runs that doc/wireload.md names (schematic)"),

@@ -949,6 +949,12 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
   ss (Vgs 0.4 V, Vds 0.3 V): 2.2e-22 A^2/Hz white, corner about 1.4 MHz.
 - Check of the vring kick: its c_0 gives 1.263 MHz/uA into vring, i.e. 0.564 uA a DAC LSB at
   the band's slope in `model/params/ss.json` (0.625 uA by design).
+- With the x4 bias and the filtered mirror gate (design review C1; Bias and the DAC's mirror
+  noise above), full run at ff, the worst corner, on 1777985 (`doc/isf.md`,
+  `doc/noise_by_source.png`): rj_ps 1.31 ps, the ring's own devices 0.23 ps alone, the vring
+  path 1.29 ps, led by the filter resistor RF's own thermal noise; the blocks bench's quick
+  estimate in CI gives 0.943 / 0.732 / 1.312 ps at tt / ss / ff (rehearsal on a clean clone of
+  66af18a). The rest of this list is the design before C1.
 - Result at ss (full run, 8bcc48a): the free-running ring is set by the bias's and the DAC's
   thermal noise through vring: the DAC's diode NPD and the bias's triode resistor NNR, each
   about -73.5 dBc/Hz at 1 MHz, copied into vring by the 4223:32 mirror; the ring's own devices
