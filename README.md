@@ -98,7 +98,7 @@ hold at tt and ff, but at ss the divider counts 17 and the loop bench stops in i
 (listed). The crossings (slow-cold, fast-hot at 0.665 V, R and C against the transistors) are
 in `doc/crossings.md`.
 
-![band curves at tt, ss and ff](doc/bands.png)
+![band curves at tt, ss and ff, from the blocks bench at commit be5a310; the ring and its buffers have changed since, so the range rows above are this run's figures](doc/bands.png)
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; the design
 review's findings, their failing cases, fixes and tests are in `doc/design_review.rst`; design
