@@ -81,16 +81,14 @@ devices alone 0.241 / 0.293 / 0.226 ps and the bias's and DAC's path through vri
 0.671 / 1.292 ps, which still lies 24.9 / 19.2 / 27.9 dB over the ring's devices at 1 MHz
 (review C1 aims at 10 dB under; listed); `doc/isf.md` holds the full run at ff, plot
 `doc/noise_by_source.png`; jitter FoM −236.4 / −239.5 / −232.6 dB.
-Cost (the same run, on a machine that ran other simulations beside it): the loop bench 4696 /
-4111 / 4375 s of CPU and 2975 / 2890 / 3168 s of wall at tt / ss / ff (over its 40 core-minute
-budget; 2270 / 1806 / 2308 s alone on a shared machine at 3bec352), the noise estimate 2585 /
-2512 / 2502 s of CPU inside the blocks bench, the flow bench 2445 s of wall with 1884 s of CPU
-for the flow and 834 / 827 s for the gate-level passes, the spec stage 3457 s with all nine
-benches at once on 8 cores, then the three planted faults of that commit (818 s); the whole
-`.ci/run` took 4310 s of wall and 357 minutes of CPU (CI wall time line and `time`). The
-project's CI on 39591ce took 2967 s. The fourth planted fault, in the layout (the power grid's
-straps under M5's least width, caught by `make pdncheck`), came after that run: its check took
-98 s on a clean copy and 118 s on the patched one, alone. Design review R1 (`make r1`, twelve phases × three residuals, outside
+Cost (the same run, on a machine with nothing else running): the loop bench 3600 / 3137 /
+3360 s of CPU and 2319 / 2146 / 2323 s of wall at tt / ss / ff (over its 40 core-minute
+budget; listed), the noise estimate 2069 / 2035 / 2067 s of CPU inside the blocks bench (the
+blocks bench 69.5 / 66.7 / 71.3 CPU minutes, 36.5 / 35.0 / 37.7 min of wall), the flow bench
+1872 s of wall with 1895 s of CPU for the flow and 549 / 552 s for the gate-level passes, the
+spec stage 2680 s with all nine benches at once on 8 cores, then the four planted faults
+(721 s); the whole `.ci/run` took 3438 s of wall and 352 minutes of CPU (CI wall time line and
+`time`). Design review R1 (`make r1`, twelve phases × three residuals, outside
 CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
 ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every
 wire load doubled (`make wireload`, `doc/wireload.md`, 2x runs on c4e04ff) the transistor rows

@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 281912e, 2026-12-23 18:00 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 4310 s, 357 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The sign-off run of the CI rehearsal on 281912e, on a machine shared with other simulations during the run (the project's own CI on 39591ce took 2967 s); the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 3dc7f89, 2026-12-24 02:27 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 3438 s, 352 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The CI rehearsal on 3dc7f89 on an otherwise quiet machine; the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
 
 ## Features
 
@@ -140,30 +140,30 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 
 | row | limit | unit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
-| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5166 (+0.7334) | 2.523 (+0.727) | 2.4295 (+0.8205) | met |
-| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.0598 (+1.31) | 5.658 (+0.908) | 6.1416 (+1.392) | met |
-| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.67 (+54.67) | 66.42 (+56.42) | 62.48 (+52.48) | met |
-| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.891 (+1.109) | 0.825 (+1.175) | 0.909 (+1.091) | met |
-| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 3.542 (-0.542) | 2.8307 (+0.1693) | 3.8475 (-0.8475) | missed at tt, ff; pending: unmet |
-| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 3.542 (-1.342) | 2.8307 (-0.6307) | 3.8475 (-1.647) | missed at tt, ss, ff (stretch: gates nothing) |
-| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.658 (+0.342) | 1.101 (+0.101) | 2.133 (-0.133) | missed at ff; pending: unmet |
-| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.844 (+0.156) | 2.844 (+0.156) | 2.844 (+0.156) | met |
+| range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5061 (+0.7439) | 2.5053 (+0.7447) | 2.4201 (+0.8299) | met |
+| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.043 (+1.293) | 5.6382 (+0.8882) | 6.1233 (+1.373) | met |
+| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.75 (+54.75) | 66.4 (+56.4) | 62.46 (+52.46) | met |
+| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.94 (+1.06) | 0.901 (+1.099) | 0.935 (+1.065) | met |
+| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 0.9427 (+2.057) | 0.732 (+2.268) | 1.3116 (+1.688) | met |
+| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 0.9427 (+1.257) | 0.732 (+1.468) | 1.3116 (+0.8884) | met (stretch: gates nothing) |
+| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.465 (+0.465) | 1.018 (+0.018) | 1.85 (+0.15) | met |
+| cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.868 (+0.132) | 2.868 (+0.132) | 2.868 (+0.132) | met |
 | relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met |
 | relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing) |
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
 | lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | 2.0 (+14) |  | met |
 | lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | 3.0 (+13) | met |
-| hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 1.704 (+1.296) |  |  | met |
-| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.625 (+1.375) |  | met |
-| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 1.0 (+2) | met |
-| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.456 (+0.544) |  | met |
-| power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.504 (+8.496) |  |  | met |
-| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 5.87 (+14.13) | 6.6 (+13.4) | 5.13 (+14.87) | met |
-| logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 2.0 (-2) |  |  | missed at tt; pending: unmet |
-| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 4.0 (-4) |  |  | missed at tt; pending: unmet |
+| hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 0.629 (+2.371) |  |  | met |
+| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.205 (+1.795) |  | met |
+| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 2.019 (+0.981) | met |
+| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.439 (+0.561) |  | met |
+| power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.589 (+8.411) |  |  | met |
+| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 10.04 (+9.96) | 3.54 (+16.46) | 9.62 (+10.38) | met |
+| logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 0.0 (+0) |  |  | met |
+| gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 0.0 (+0) |  |  | met |
 | bringup_replay: Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | ≤ 0 | reads | RTL + model | 0.0 (+0) |  |  | met |
-| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1657 (+0.1657) |  |  | met |
-| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0183 (+0.0183) |  |  | met |
+| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1447 (+0.1447) |  |  | met |
+| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0193 (+0.0193) |  |  | met |
 | flow_drc: DRC markers of the routed logic: router check and the flow's KLayout deck | ≤ 0 | markers | flow | not in the record |  |  | no figure in the record; pending: unmet |
 
 Sources: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG), the blocks or loop bench; **model** = the phase-domain model (model/) with the corner's committed parameters (model/params/<corner>.json), run by the blocks bench; **estimate** = the impulse-sensitivity noise estimate (benches/isf.py --quick inside the blocks bench): simulated sensitivities and device noise on transistors, shaped by the model; **model vs schematic** = the transistor loop against the model on the same phase step; **RTL + model** = the controller's SystemVerilog in Icarus around the model; **gate level** = the routed netlist with the kit's cell models; **flow** = the logic flow's own reports (synthesis, place and route).
@@ -174,72 +174,72 @@ As signoff printed it (spec/table.md; the worst over corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.523 | GHz | ss | 2.4295 | 2.523 | met on the schematic |
-| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.658 | GHz | ss | 5.658 | 6.1416 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.48 | % | ff | 62.48 | 66.42 | met on the schematic |
-| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.909 | ps | ff | 0.825 | 0.909 | met on the schematic |
-| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic |
-| Stretch: integrated random jitter | at most 2.2 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 2.133 | MHz | ff | 1.101 | 2.133 | missed on the schematic |
-| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.844 | us | tt | 2.844 | 2.844 | met on the schematic |
+| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5061 | GHz | tt | 2.4201 | 2.5061 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6382 | GHz | ss | 5.6382 | 6.1233 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.46 | % | ff | 62.46 | 66.4 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.94 | ps | tt | 0.901 | 0.94 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.85 | met on the schematic |
+| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.868 | us | tt | 2.868 | 2.868 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 2 | cycles | ss ratio=16 | 2 | 2 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | ff ratio=16 | 3 | 3 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 1.704 | ps | tt ratio=16 | 1.704 | 1.704 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.625 | ps | ss ratio=16 | 1.625 | 1.625 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1 | ps | ff ratio=16 | 1 | 1 | met on the schematic |
-| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.456 | ps | ss ratio=16 | 4.456 | 4.456 | met on the schematic |
-| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.504 | mW | tt ratio=16 | 2.504 | 2.504 | met on the schematic |
-| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 6.6 | % | ss ratio=16 | 5.13 | 6.6 | met on the schematic |
-| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 2 | cases | tt | 2 | 2 | missed |
-| Failed cases of the logic bench on the routed netlist | at most 0 | 4 | cases | tt | 4 | 4 | missed |
+| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
+| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.439 | ps | ss ratio=16 | 4.439 | 4.439 | met on the schematic |
+| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
+| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
+| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
+| Failed cases of the logic bench on the routed netlist | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1657 | ns | tt | 0.1657 | 0.1657 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0183 | ns | tt | 0.0183 | 0.0183 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1447 | ns | tt | 0.1447 | 0.1447 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
 
 ## Other figures of the run
 
 | figure | unit | source | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.569 | 4.456 | 3.005 | loop.dj_pp_ps |
-| strobe code at lock (0..63) |  | schematic | 24 | 25 | 26 | loop.strobe_code |
-| injection strength in the loop |  | schematic | 0.529 | 0.544 | 0.510 | loop.beta |
-| zero-pull point after the reference | ps | schematic | 62.56 | 83.84 | 49.96 | loop.zero_pull_ps |
-| detector threshold found to | ps | schematic | 0.22 | 0.24 | 0.20 | loop.threshold_resolution_ps |
-| zero-step hold error (design review R10: 1 ps) | ps | schematic | 1.222 | 1.273 | 1.208 | loop.zero_step_err_ps |
+| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.187 | 4.439 | 3.185 | loop.dj_pp_ps |
+| strobe code at lock (0..63) |  | schematic | 21 | 24 | 25 | loop.strobe_code |
+| injection strength in the loop |  | schematic | 0.545 | 0.547 | 0.497 | loop.beta |
+| zero-pull point after the reference | ps | schematic | 61.43 | 83.26 | 49.59 | loop.zero_pull_ps |
+| detector threshold found to | ps | schematic | 0.40 | 0.40 | 0.40 | loop.threshold_resolution_ps |
+| zero-step hold error (design review R10: 1 ps) | ps | schematic | 0.630 | 1.413 | 1.692 | loop.zero_step_err_ps |
 | cycles to the first pulse, four phases | cycles | schematic | 1 | not in the record | not in the record | loop.first_pulse_cycles_worst |
-| the ring's own phase spacing error, worst seed | ps | schematic | 0.471 | 0.387 | 0.482 | blocks.spacing_ring_err_ps |
-| largest step between bands | % | schematic | 6.72 | 6.26 | 7.16 | blocks.band_step_max_pct |
-| least fine-DAC span | % | schematic | 17.60 | 16.17 | 17.82 | blocks.dac_span_min_pct |
-| phase kick of the DAC's major carry | ps | schematic | 1.661 | 1.849 | 1.305 | blocks.carry_kick_ps |
+| the ring's own phase spacing error, worst seed | ps | schematic | 0.520 | 0.457 | 0.531 | blocks.spacing_ring_err_ps |
+| largest step between bands | % | schematic | 6.71 | 6.25 | 7.15 | blocks.band_step_max_pct |
+| least fine-DAC span | % | schematic | 17.69 | 16.40 | 17.88 | blocks.dac_span_min_pct |
+| phase kick of the DAC's major carry | ps | schematic | 1.649 | 1.862 | 1.290 | blocks.carry_kick_ps |
 | output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | 5.79928 | 4.22228 | blocks.outbuf_dcd_pct_475 |
-| fine DAC's worst DNL | LSB | schematic | 0.255874 | 0.272388 | 0.228546 | blocks.finedac_dnl_worst_lsb |
-| bias settling | ns | schematic | 54.1114 | 59.8911 | 46.2676 | blocks.bias_settle_ns |
+| fine DAC's worst DNL | LSB | schematic | 0.258351 | 0.27433 | 0.231957 | blocks.finedac_dnl_worst_lsb |
+| bias settling | ns | schematic | 89.421 | 113.689 | 61.4811 | blocks.bias_settle_ns |
 | fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | 0.01663 | 0.01383 | blocks.model_fit_worst_ratio |
-| CPU of the loop bench | s | run | 4696 | 4111 | 4375 | loop.loop_cpu_s |
-| wall time of the loop bench | s | run | 2975 | 2890 | 3168 | loop.loop_wall_s |
+| CPU of the loop bench | s | run | 3600 | 3137 | 3360 | loop.loop_cpu_s |
+| wall time of the loop bench | s | run | 2319 | 2146 | 2323 | loop.loop_wall_s |
 
 ### Cases of the command benches (RTL + model)
 
 | bench | case | result | detail |
 |---|---|---|---|
 | logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [2 s] |
-| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [13 s] |
-| logic | cold_start_tt | FAIL | tt: N=18 \|e\| 3.76 ps in lock; N=19 \|e\| 3.29 ps in lock [7 s] |
-| logic | cold_start_ss | FAIL | ss: N=19 \|e\| 4.94 ps in lock [6 s] |
-| logic | cold_start_ff | pass | (worst lock 2.91 us) [6 s] |
-| logic | relock_16_18 | pass | (relock 1.46 us) [3 s] |
+| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [12 s] |
+| logic | cold_start_tt | pass | (worst lock 2.94 us) [6 s] |
+| logic | cold_start_ss | pass | (worst lock 2.94 us) [8 s] |
+| logic | cold_start_ff | pass | (worst lock 2.94 us) [7 s] |
+| logic | relock_16_18 | pass | (relock 1.49 us) [3 s] |
 | logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [42 s] |
 | logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [44 s] |
-| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [53 s] |
-| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [5 s] |
+| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [38 s] |
+| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [3 s] |
 | logic | gain_extremes | pass | [2 s] |
-| logic | ref_stop_1us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.32 us) [3 s] |
-| logic | ref_stop_10us | pass | (inj_en off 1.58 div periods after the lost edge, relock 1.32 us) [3 s] |
-| logic | reset_no_x | pass | (lock after 2.91 us, 3858 ns checked) [3 s] |
+| logic | ref_stop_1us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.29 us) [2 s] |
+| logic | ref_stop_10us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.31 us) [3 s] |
+| logic | reset_no_x | pass | (lock after 2.94 us, 3890 ns checked) [2 s] |
 
 ## Power by block
 
@@ -247,24 +247,24 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 
 | block | unit | how | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.40409 | 1.6261 | 3.03595 | blocks.ring_band_power_core_mw |
-| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.254263 | 0.230442 | 0.335615 | blocks.ring_band_power_loads_mw |
+| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.47587 | 1.67893 | 3.12598 | blocks.ring_band_power_core_mw |
+| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.25396 | 0.229924 | 0.335151 | blocks.ring_band_power_loads_mw |
 | one output buffer, 8 fF | µW | its deck, 4 GHz | 37.7079 | 33.5054 | 46.2141 | blocks.outbuf_power_uw |
 | pulse generator | µW | its deck, two pulsing cycles | 2.69695 | 2.3531 | 3.29396 | blocks.pulsegen_power_uw |
 | divider | µW | its deck, one reference period with one window | 10.428 | 8.9354 | 12.7309 | blocks.divider_power_uw |
 | counter, counting | µW | its deck | 8.70171 | 7.39093 | 10.4679 | blocks.counter_power_uw_count |
 | counter, idle | µW | its deck | 0.832093 | 0.830618 | 0.915483 | blocks.counter_power_uw_idle |
 | bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | 0.240206 | 0.352869 | blocks.bbpd_power_uw |
-| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.504 | 2.031 | 3.106 | loop.power_mw |
-| the controller sib_ctrl | mW | the flow's power report | 0.7006 |  |  | flow.power_mw |
+| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.589 | 2.103 | 3.203 | loop.power_mw |
+| the controller sib_ctrl | mW | the flow's power report | 0.6406 |  |  | flow.power_mw |
 
 ### Controller (logic flow)
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| area | µm² | 1256.27 |  |  | flow.area_um2 |
-| standard cells |  | 10535 |  |  | flow.cells |
-| power | mW | 0.7006 |  |  | flow.power_mw |
+| area | µm² | 1283.64 |  |  | flow.area_um2 |
+| standard cells |  | 10837 |  |  | flow.cells |
+| power | mW | 0.6406 |  |  | flow.power_mw |
 
 ## Doubled wire loads
 
@@ -316,60 +316,61 @@ From doc/wireload.md (`make wireload`, benches/wireload.py): 2x runs on commit c
 
 ![margins at 1x and with every wire load doubled](wireload_margins.png)
 
-*doc/wireload_margins.png: margins at 1x and with every wire load doubled. Generator: `python3 benches/plot_wireload.py doc/wireload.md doc/wireload_margins.png`; run: the runs that doc/wireload.md names (schematic).*
+*doc/wireload_margins.png: margins at 1x and with every wire load doubled. Generator: `python3 -m benches.plot_wireload doc/wireload.md doc/wireload_margins.png`; run: the runs that doc/wireload.md names (schematic).*
 
 ## Noise by source
 
-Noise by source: benches/isf.py (`SIGNOFF_CORNER=ss python3 benches/isf.py`, the full mode of `make isf`) at corner ss on commit 8bcc48a, 2026-12-22 19:41 UTC; 1330 s CPU, 739 s wall (estimate). Free-running phase noise of each generator with its copies (dBc/Hz):
+Noise by source: benches/isf.py (`SIGNOFF_CORNER=ff python3 benches/isf.py`, the full mode of `make isf`) at corner ff on commit 1777985, 2026-12-23 09:03 UTC; 1225 s CPU, 677 s wall (estimate). Free-running phase noise of each generator with its copies (dBc/Hz):
 
 | generator | device | copies | L at 1 MHz | L at 10 MHz |
 |---|---|---|---|---|
-| ring_inv_n | Nmn1 | 8 | -100.2 | -120.4 |
-| ring_cross_n | Nxn1 | 8 | -98.1 | -118.1 |
-| ring_inv_p | Nmp1 | 8 | -98.6 | -118.8 |
-| ring_cross_p | Nxp1 | 8 | -100.2 | -120.2 |
-| inj_qualifier | Niq0 | 8 | -125.6 | -145.6 |
-| inj_switch | Nip0 | 8 | -119.9 | -139.9 |
-| bank_switch_1 | Ns11 | 8 | -108.7 | -128.9 |
-| bank_switch_2 | Ns12 | 8 | -105.4 | -125.6 |
-| dac_npd | n.xdac.npd | 1 | -73.3 | -93.9 |
-| bias_nnr | n.xbias.nnr | 1 | -73.8 | -96.1 |
-| bias_nn2 | n.xbias.nn2 | 1 | -83.7 | -104.3 |
-| bias_np2 | n.xbias.np2 | 1 | -84.0 | -104.6 |
-| bias_nn1 | n.xbias.nn1 | 1 | -84.5 | -105.1 |
-| dac_npv | n.xdac.npv | 1 | -89.1 | -110.7 |
-| dac_bias_rest(42) | rest | 1 | -88.8 | -109.0 |
+| ring_inv_n | Nmn1 | 8 | -104.1 | -124.3 |
+| ring_cross_n | Nxn1 | 8 | -100.0 | -120.0 |
+| ring_inv_p | Nmp1 | 8 | -102.9 | -123.1 |
+| ring_cross_p | Nxp1 | 8 | -102.4 | -122.4 |
+| inj_qualifier | Niq0 | 8 | -131.7 | -151.7 |
+| inj_switch | Nip0 | 8 | -127.4 | -147.4 |
+| bank_switch_1 | Ns11 | 8 | -111.6 | -131.7 |
+| bank_switch_2 | Ns12 | 8 | -108.2 | -128.4 |
+| dac_rf | r.xdac.rf | 1 | -68.3 | -105.2 |
+| dac_npd | n.xdac.npd | 1 | -80.9 | -117.8 |
+| bias_nnr | n.xbias.nnr | 1 | -82.0 | -120.3 |
+| bias_nn2 | n.xbias.nn2 | 1 | -90.8 | -127.7 |
+| bias_np2 | n.xbias.np2 | 1 | -90.9 | -127.8 |
+| bias_nn1 | n.xbias.nn1 | 1 | -91.9 | -128.8 |
+| dac_bias_rest(49) | rest | 1 | -87.7 | -108.2 |
 
 The sum, from the same run:
 
-- Free-running L: -69.8 / -91.1 / -121.6 dBc/Hz at 1 / 10 / 100 MHz; the Leeson budget's -75.4 / -95.6 at 1 / 10 MHz.
-- Injection's shaping with beta = 0.5071 (model/params/ss.json), f_ref = 250 MHz: -98.5 / -100.2 / -121.4 dBc/Hz.
-- rj_ps = 2.8307 (shaped, integrated 1..125 MHz at 4.002 GHz); sigma_e_ps = 2.9091 (shaped, 1000 Hz..f_ref/2).
+- Free-running L: -67.8 / -102.9 / -128.7 dBc/Hz at 1 / 10 / 100 MHz; the Leeson budget's -74.1 / -98.3 at 1 / 10 MHz.
+- Injection's shaping with beta = 0.4536 (model/params/ff.json), f_ref = 250 MHz: -95.2 / -110.9 / -128.5 dBc/Hz.
+- rj_ps = 1.3115 (shaped, integrated 1..125 MHz at 4.001 GHz); sigma_e_ps = 2.1268 (the detector's samples, 1000 Hz..f_ref/2).
+- Split, free-running L at 1 / 10 / 30 MHz (dBc/Hz): the ring's own devices -95.7 / -115.7 / -125.3; the bias's and the DAC's devices through vring -67.8 / -103.1 / -117.1; vring over the ring +27.9 / +12.6 / +8.2 dB. Each part alone, shaped and integrated as rj_ps: ring 0.2266 ps, vring 1.2918 ps.
 - These are an estimate from simulated sensitivities and simulated device noise, not a measured jitter.
 
 At each corner, from the record's blocks bench (its quick estimate beside the block runs; estimate):
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 3.5420 | 2.8307 | 3.8475 | blocks.rj_ps |
-| sigma_e, the detector's input noise | ps | 4.8020 | 3.9099 | 5.1088 | blocks.sigma_e_ps |
-| random jitter, free-running | ps | 19.2476 | 16.9430 | 19.0491 | blocks.rj_free_ps |
-| L at 1 MHz, free-running | dBc/Hz | -68.80 | -69.84 | -68.97 | blocks.L_free_1mhz_dbc |
-| L at 1 MHz, with injection | dBc/Hz | -96.83 | -98.47 | -96.22 | blocks.L_shaped_1mhz_dbc |
+| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 0.9427 | 0.7320 | 1.3116 | blocks.rj_ps |
+| sigma_e, the detector's input noise | ps | 1.5669 | 1.1583 | 2.1269 | blocks.sigma_e_ps |
+| random jitter, free-running | ps | 11.3546 | 7.4977 | 15.1808 | blocks.rj_free_ps |
+| L at 1 MHz, free-running | dBc/Hz | -69.89 | -73.53 | -67.80 | blocks.L_free_1mhz_dbc |
+| L at 1 MHz, with injection | dBc/Hz | -97.94 | -102.13 | -95.17 | blocks.L_shaped_1mhz_dbc |
 
-![phase noise by generator, free-running and with injection, ss](noise_by_source.png)
+![phase noise by generator, free-running and with injection, ff](noise_by_source.png)
 
-*doc/noise_by_source.png: phase noise by generator, free-running and with injection, ss. Generator: `SIGNOFF_CORNER=ss python3 benches/isf.py`; run: make isf CORNER=ss, the full noise run at ss on commit 8bcc48a (estimate; doc/isf.md).*
+*doc/noise_by_source.png: phase noise by generator, free-running and with injection, ff. Generator: `SIGNOFF_CORNER=ff python3 -m benches.isf`; run: make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 1777985 (the x4 bias and the filtered DAC mirror; estimate; doc/isf.md).*
 
 ## Tuning curves and lock transient
 
 ![tuning curves: every band at the fine DAC's two ends, tt, ss and ff](bands.png)
 
-*doc/bands.png: tuning curves: every band at the fine DAC's two ends, tt, ss and ff. Generator: `python3 benches/plot_bands.py doc/bands.png "commit be5a310" tt:LOG ss:LOG ff:LOG`; run: blocks bench logs at tt, ss and ff, commit be5a310 (schematic; sib_ring, sib_outbuf and the band bench have changed since: the range rows above are the record's figures).*
+*doc/bands.png: tuning curves: every band at the fine DAC's two ends, tt, ss and ff. Generator: `python3 -m benches.plot_bands doc/bands.png "commit be5a310" tt:LOG ss:LOG ff:LOG`; run: blocks bench logs at tt, ss and ff, commit be5a310 (schematic; sib_ring, sib_outbuf and the band bench have changed since: the range rows above are the record's figures).*
 
 ![lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16](lock_tt.png)
 
-*doc/lock_tt.png: lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16. Generator: `python3 benches/plot_lock.py RUN/loop_result/loop_main.npz doc/lock_tt.png "tt, N = 16, commit 13491a5"`; run: signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic).*
+*doc/lock_tt.png: lock transient: e[k] after a 30° (20.8 ps) reference step, tt, N = 16. Generator: `python3 -m benches.plot_lock RUN/loop_result/loop_main.npz doc/lock_tt.png "tt, N = 16, commit 13491a5"`; run: signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic).*
 
 ## Pending
 
@@ -379,10 +380,6 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `siblingphase:spec:random_jitter` | unmet: the impulse-sensitivity estimate gives 3.542 / 2.831 / 3.848 ps at tt / ss / ff (blocks bench, sign-off run on a clean clone of 3bdc809), limit 3 at the worst corner (ff); stretch 2.2 missed at every corner. Cause: the thermal noise of the fine DAC's diode and the bias's triode resistor reaches vring through the DAC's 4223:32 mirror below about 20 MHz (each about -73.5 dBc/Hz at 1 MHz free-running at ss, the ring's own devices about 25 dB lower), and injection leaves a floor near -97 dBc/Hz to about 20 MHz (doc/isf.md, doc/failures.md). Attempt 1: the design as measured. Next: a low-pass in the mirror's gate line (the bias noise filtered below 1 MHz) or a lower mirror ratio |
-| `siblingphase:spec:logic_bench` | unmet: failures = 2 (python3 benches/logic_bench.py on 063ed11, merged at 865aff7: cold_start_tt holds \|e\| 3.76 ps in lock at N = 18 and 3.29 ps at N = 19, cold_start_ss 4.94 ps at N = 19; limit 3); every other case passes; was 1 failure before attempt 5 (sign-off run on a clean clone of 7843bed). The bench's 21 fixed starts sample a distribution: over 420 fixed-seed model starts a corner (benches/hold_share.py, printed by the logic bench as hold_share_over3ps_<corner>) the hold exceeds 3 ps in 4.5 / 4.3 / 5.2 % at tt / ss / ff (7.9 / 11.0 / 10.2 % with 207c6ad's calibration), against the issue's 1 %. Cause: the strobe calibration's trim at lock lies 1.18 / 0.97 / 1.36 codes sd from its zero (the hold needs it within about one code), set by the noise of the detector's decisions (sigma_e 1 ps in the model; at 0.5 ps the share falls under 1 %). Attempts (doc/failures.md, Controller): (1) convergence from the fourth block with the trim the mean of the last two; (2) the calibration undithered; (3) the shorter gear phase before calibration; (4) GAIN 121 against 132; (5) nine updates weighted 1, 1, 1/2, 1/2, 1/4, 1/4, 1/8, 1/8, 1/8 (cold start 2.70 -> 2.84 us; 10, 11 and 14 updates measured and not better). Next: a quieter detector, a finer strobe bit, or calibration time from a shorter bias wait |
-| `siblingphase:spec:tracking_bandwidth` | unmet: 1.658 / 1.101 / 2.133 MHz at tt / ss / ff (the blocks bench's model figure at its own noise estimate's sigma_e 4.80 / 3.91 / 5.11 ps, seed 7, GAIN 121; sign-off run on a clean clone of 281912e, as on 39591ce), limit 1-2 at every corner; 1.514 / 1.068 / 1.896 before the strobe calibration's ninth update (sign-off run on a clean clone of 7843bed), which moved ff's seed-7 run. The corners spread 1.9:1 against the row's 2:1, so no GAIN holds both ends. Cause: the strobe's step, 0.571 ps a code at ss against 0.433 at ff (the loop's gain is normalised to the dither's extremes, a fixed count of strobe codes); with a step of 0.5 ps a code at every corner the model reads 1.421 / 1.194 / 1.597 MHz (the x4 bias's parameters of 1777985, branch analog-c1c4). Attempts (doc/failures.md, Controller; review-R5-band): (1) fixed GAIN 117; (2) an in-lock dither at GAIN 190; (3) the gain scaled by the decision slope, GAIN 132; (4) GAIN 121, centred; (5) GAIN 121-125 on the x4 bias's parameters (ss 0.992-1.000, ff 1.872-2.032). Next: a strobe step that follows the ring's own delay |
-| `siblingphase:spec:gate_bench` | unmet: gate_failures = 4 (python3 benches/flow_bench.py on 063ed11: benches/gate_bench.py on its routed netlist at the slow and the fast SDF): cold_start_tt and cold_start_ss fail at both SDFs with the RTL's own holds (siblingphase:spec:logic_bench, the same cause: the strobe trim's error at lock, design review C5); every other case passes at both, the R2 arrival sweep 0-400 ps and the R8 reference stops among them; 2 failures before the calibration's attempt 5 (sign-off run on a clean clone of 7843bed) |
 | `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). The cells' markers stay unless the kit's cells change (every flop of the kit carries markers alone); next: a tie fan-out limit, stacks kept off placed cells, the router's pin access |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
@@ -399,17 +396,16 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; at the noise estimate's sigma_e (4.80 / 3.91 / 5.11 ps) the model reads 1.484 / 1.125 / 1.887 MHz at tt / ss / ff (sign-off run on a clean clone of 7843bed, GAIN 121, the tracking products registered an edge ahead since 69bb8c2; 1.514 / 1.068 / 1.896 at 3bdc809): the row's 1-2 MHz met, R5's band not, with 12.5 % and 5.7 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
+| `review-C1-vring` | open: design review C1 aims the bias's and the DAC's noise through vring at least 10 dB under the ring's own devices; with the x4 bias and the filtered mirror gate it lies +27.9 / +12.6 / +8.2 dB over them at 1 / 10 / 30 MHz at ff (SIGNOFF_CORNER=ff python3 benches/isf.py on 1777985; rj_ps 1.31, the ring alone 0.23 ps, the vring path 1.29 ps). Most of it is the filter resistor RF's own thermal noise (-68.3 dBc/Hz at 1 MHz free-running), then NPD's and NNR's. Next: a smaller RF with a larger CF (same pole) |
+| `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; with the x4 bias (design review C1) the estimate's sigma_e is 1.57 / 1.16 / 2.13 ps and the model reads 1.465 / 1.018 / 1.850 MHz at tt / ss / ff with the strobe calibration of design review C5 (CI rehearsal on a clean clone of 66af18a: the row's 1-2 MHz met with 1.8 % margin at ss, R5's band missed at ss and ff), 1.495 / 0.993 / 1.866 before C5 (clean clone of d4c7b61); before C1, at sigma_e 4.80 / 3.91 / 5.11 ps, the model read 1.484 / 1.125 / 1.887 MHz at tt / ss / ff (sign-off run on a clean clone of 7843bed, GAIN 121, the tracking products registered an edge ahead since 69bb8c2; 1.514 / 1.068 / 1.896 at 3bdc809): the row's 1-2 MHz met, R5's band not, with 12.5 % and 5.7 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
 | `review-L6-budget` | open: under the sign-off run's load (nine benches on 8 cores, clean clone of 7843bed with an empty HOME) the loop bench took 3836 / 3382 / 3462 s of CPU at tt / ss / ff against 2400 (2270 / 1806 / 2308 alone on a shared machine, commit 3bec352), the noise estimate inside the blocks bench 1958 / 1927 / 1932 s against 16 minutes (797-958 s alone); the new flow bench took 1995 s of wall for the flow (1074 s alone) and about 530 s of CPU for each gate-level pass; the whole CI 3300 s of wall (55 min, limit 60) and 338 CPU-minutes (limit 400): spec stage 2567 s, planted faults 697 s. CPU time grows about 1.7-1.9 times under the full load |
-| `review-R10-zero-step` | unmet: the zero-step run holds \|e\| within 1.222 / 1.266 / 1.208 ps at tt / ss / ff against 1 ps (loop bench under signoff run, clean clone of 38b4fbd; 1.222 / 1.273 / 1.208 in the run of 3bdc809); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
+| `review-R10-zero-step` | unmet at ss and ff: the zero-step run holds \|e\| within 0.630 / 1.413 / 1.692 ps at tt / ss / ff against 1 ps with the x4 bias (loop bench, CI rehearsal on a clean clone of 66af18a); 1.222 / 1.266 / 1.208 ps before it (loop bench under signoff run, clean clone of 38b4fbd; 1.222 / 1.273 / 1.208 in the run of 3bdc809); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
 | `review-L1-beta` | open: the model's fit gives beta 0.449 / 0.507 / 0.481 at tt / ss / ff (make model, runs at fef813b, 10-fin pulse), under the plan's 0.5 at tt and ff; the loop bench's first-order fit had read 0.27-0.29 because it took in the free-running cycles before the first pulse (fixed in bd3be7a: 0.543 at ss) |
-| `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.66 / 1.85 / 1.31 ps at tt / ss / ff (blocks bench under signoff run, clean clone of 38b4fbd); it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
+| `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.649 / 1.862 / 1.290 ps at tt / ss / ff (blocks bench, CI rehearsal on a clean clone of d4c7b61, the x4 bias; 1.66 / 1.85 / 1.31 on 38b4fbd). Attempt 1 (4f6de3b: bits 7-9 as seven thermometer segments decoded by 92 transistors inside sib_finedac, 0.115 / 0.161 / 0.160 ps) was taken out of main with C1 by c42e768 and is not back: the plan is the decode in the controller's RTL, so that the decks carry no decoder; it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
 | `review-R1-full` | unmet at ff: make r1 (twelve phases x residuals -0.4 %, 0, +0.4 %; SIGNOFF_CORNER=<c> SIB_RATIO=16 SIB_JOBS=4 python3 benches/sib_bench.py r1 on a clean clone of 38b4fbd) gives the first pulse after 1 cycle in all 36 runs at ss, and at ff no pulse within the run in 5 of 36 (210 and 240 deg at residual 0; 240, 270 and 300 deg at +0.4 %) and 2 cycles in one (180 deg at -0.4 %); at tt all 36 after 1 cycle (divider of commit 1555c5a; 3 of 36 failed before the divider's mend, commit 36c0ec0). Not yet traced at ff |
 | `review-L5-ideal` | open: benches/ring_inj.cir still feeds the ring from an ideal current source and an ideal 27 ps pulse (the model's fit measures P(e) with the real pulse generator in the analog top); benches/counter.cir drives its block from ideal clocks with 10 ps edges. benches/divider.cir now takes its clocks from two sib_outbuf taps |
 | `counter-top-ss` | unmet: the counter bench's top-speed cases (clock period 105 ps) count 9 and 8 edges where 10 and 9 are expected at ss (count_top, frac_err_top = 1; exact at tt and ff; blocks bench under signoff run, clean clone of 38b4fbd). Either the count is one short at that speed at ss or the bench's expected count does not hold there (its capture delay is 35.6 ps at ss against 27.3 at tt, and the bench takes the expected count from the crossing instant); not yet traced |
 | `review-C2-divider` | not built: design review C2 (the divider's decode waits for a whole ripple: 0.2 ps of slack at ss, N = 16, and a count of 17 with doubled wires) owes the divider bench's decode slack, divider_slack_ps, at N = 13 to 19 at every corner at 1x and 2x; the bench does not print it yet and the decode is not redesigned |
-| `review-C7-imports` | open: design review C7: model/fit.py and model/check.py put benches/ on sys.path and import benches/sib_bench.py, which imports model.check; benches/ is not yet a package and sib_bench.py (1079 lines) is not yet split |
-| `review-C8-dj-edge` | not built: design review C8 owes the loop bench's print of the injected cycle's worst output-edge error beside dj_pp_ps at each corner; not printed yet (the det_jitter row itself is met: 4.456 ps at ss, sign-off run of 3bdc809) |
 
 **Findings in files the project does not edit**
 

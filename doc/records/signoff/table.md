@@ -1,28 +1,28 @@
-<!-- Generated 2026-12-23 18:00 UTC by benches/datasheet.py --record from signoff's output of commit 281912e; do not edit by hand. -->
+<!-- Generated 2026-12-24 02:27 UTC by benches/datasheet.py --record from signoff's output of commit 3dc7f89; do not edit by hand. -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.523 | GHz | ss | 2.4295 | 2.523 | met on the schematic |
-| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.658 | GHz | ss | 5.658 | 6.1416 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.48 | % | ff | 62.48 | 66.42 | met on the schematic |
-| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.909 | ps | ff | 0.825 | 0.909 | met on the schematic |
-| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic |
-| Stretch: integrated random jitter | at most 2.2 | 3.8475 | ps | ff | 2.8307 | 3.8475 | missed on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 2.133 | MHz | ff | 1.101 | 2.133 | missed on the schematic |
-| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.844 | us | tt | 2.844 | 2.844 | met on the schematic |
+| Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5061 | GHz | tt | 2.4201 | 2.5061 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6382 | GHz | ss | 5.6382 | 6.1233 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.46 | % | ff | 62.46 | 66.4 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.94 | ps | tt | 0.901 | 0.94 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.85 | met on the schematic |
+| Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.868 | us | tt | 2.868 | 2.868 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 2 | cycles | ss ratio=16 | 2 | 2 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | ff ratio=16 | 3 | 3 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 1.704 | ps | tt ratio=16 | 1.704 | 1.704 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.625 | ps | ss ratio=16 | 1.625 | 1.625 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1 | ps | ff ratio=16 | 1 | 1 | met on the schematic |
-| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.456 | ps | ss ratio=16 | 4.456 | 4.456 | met on the schematic |
-| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.504 | mW | tt ratio=16 | 2.504 | 2.504 | met on the schematic |
-| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 6.6 | % | ss ratio=16 | 5.13 | 6.6 | met on the schematic |
-| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 2 | cases | tt | 2 | 2 | missed |
-| Failed cases of the logic bench on the routed netlist | at most 0 | 4 | cases | tt | 4 | 4 | missed |
+| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
+| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.439 | ps | ss ratio=16 | 4.439 | 4.439 | met on the schematic |
+| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
+| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
+| Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
+| Failed cases of the logic bench on the routed netlist | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1657 | ns | tt | 0.1657 | 0.1657 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0183 | ns | tt | 0.0183 | 0.0183 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1447 | ns | tt | 0.1447 | 0.1447 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
