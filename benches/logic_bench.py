@@ -18,7 +18,6 @@ CASES = ROOT / "tests" / "cases"
 TOP = "sib_ctrl"
 CORNERS = ("tt", "ss", "ff")
 NOT_CASES = {"harness", "apb", "run_case"}  # modules of the harness
-HOLD_SHARE = ROOT / "benches" / "hold_share.py"
 HOLD_TIMEOUT_S = 600
 
 
@@ -181,13 +180,11 @@ def main():
 
 
 def hold_share():
-    """benches/hold_share.py in a subprocess (model/ on its PYTHONPATH): its lines relayed;
-    False, with `hold_share_over3ps_<corner> = nan` for each corner it did not print, when it
-    could not run."""
-    env = dict(os.environ)
-    env["PYTHONPATH"] = os.pathsep.join([str(ROOT)] + [p for p in [env.get("PYTHONPATH")] if p])
+    """benches/hold_share.py in a subprocess (python3 -m benches.hold_share from the root):
+    its lines relayed; False, with `hold_share_over3ps_<corner> = nan` for each corner it did
+    not print, when it could not run."""
     try:
-        r = subprocess.run([sys.executable, str(HOLD_SHARE)], cwd=ROOT, env=env, text=True,
+        r = subprocess.run([sys.executable, "-m", "benches.hold_share"], cwd=ROOT, text=True,
                            capture_output=True, timeout=HOLD_TIMEOUT_S)
         out, rc, why = r.stdout, r.returncode, r.stderr.strip().splitlines()[-1:] or [""]
     except (OSError, subprocess.TimeoutExpired) as exc:
