@@ -4,14 +4,13 @@ import os
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from benches import ngrun
+from benches import cores, ngrun
 
 ROOT = ngrun.ROOT
 TOP = [ROOT / "spice" / "sib_ilcm.sp"]
 RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_regs.sv", "rtl/sib_refwatch.sv",
        "rtl/sib_seq.sv", "rtl/sib_count.sv", "rtl/sib_bandsearch.sv", "rtl/sib_strobecal.sv",
        "rtl/sib_track.sv", "rtl/sib_lockdet.sv", "rtl/sib_sync.sv", "rtl/sib_slope.sv"]
-JOBS = max(1, int(os.environ.get("SIB_JOBS", "2")))
 
 # The loop run (the plan's measurement definitions and design review R10, R11)
 PREROLL = 8           # reference cycles before the step: sync at edge 0, injection from edge 1
@@ -52,8 +51,18 @@ def ratio():
     return int(float(r))
 
 
-def pmap(fn, items, jobs=JOBS):
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
+def jobs():
+    """Runs at once in this bench's pool: SIB_JOBS where set, else its share of the machine's
+    cores among the benches running now (benches/cores.py), read when the pool starts."""
+    env = os.environ.get("SIB_JOBS")
+    return max(1, int(env)) if env else cores.share()
+
+
+def pmap(fn, items, n=None):
+    """fn over items in a pool of n threads (jobs() when n is None), results in order; each
+    ngspice run also waits for one of the machine's slots (benches/ngrun.py)."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, min(len(items), n or jobs()))) as ex:
         return list(ex.map(fn, items))
 
 

@@ -8,7 +8,10 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from benches import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
@@ -81,15 +84,14 @@ def gate_sims(out):
         return math.nan
     base = [sys.executable, "-m", "benches.gate_bench", "--netlist", str(out / "sib_ctrl.v"),
             "--sdf", str(out / "sib_ctrl_slow.sdf"), "--sdf-fast", str(out / "sib_ctrl_fast.sdf")]
-    runs = {}
-    for label in ("slow", "fast"):
-        log = open(out / f"gate_bench_{label}.log", "w")
-        runs[label] = (subprocess.Popen(base + ["--pass", label], cwd=ROOT, stdout=log,
-                                        stderr=subprocess.STDOUT, text=True), log)
+    def one(label):
+        with open(out / f"gate_bench_{label}.log", "w") as log, cores.slot():
+            return subprocess.run(base + ["--pass", label], cwd=ROOT, stdout=log,
+                                  stderr=subprocess.STDOUT, text=True).returncode
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        codes = dict(zip(("slow", "fast"), ex.map(one, ("slow", "fast"))))
     total = 0.0
-    for label, (proc, log) in runs.items():
-        rc = proc.wait()
-        log.close()
+    for label, rc in codes.items():
         value = math.nan
         for line in (out / f"gate_bench_{label}.log").read_text(errors="replace").splitlines():
             m = FIGURE.match(line)
@@ -116,12 +118,13 @@ def main():
                     help="also run the kit's KLayout DRC deck (about 21 minutes on one core; "
                          "make flow). Without it drc_violations is not measured (nan)")
     a = ap.parse_args()
+    cores.register()
     out = out_dir()
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
     t0 = time.monotonic()
     cmd = ["bash", str(ROOT / "flow" / "run.sh"), str(out)] + (["--deck"] if a.deck else [])
-    with open(out / "run.log", "w") as log:
+    with open(out / "run.log", "w") as log, cores.slot():
         flow = subprocess.run(cmd, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
     wall = time.monotonic() - t0
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

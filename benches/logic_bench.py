@@ -12,6 +12,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from benches import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
@@ -135,6 +137,7 @@ def main():
                     help="development run: the model's synthetic parameters (tests/standin_ctrl.py)")
     ap.add_argument("--keep", default="", help="folder to keep the build and the logs in")
     a = ap.parse_args()
+    cores.register()
 
     missing = [f for f in needed_files(a.synthetic_params) if not f.is_file()]
     for f in missing:

@@ -7,8 +7,8 @@ import numpy as np
 
 from benches import decks, measure, ngrun
 from benches.calibrate import VVP, calibrate, compile_rtl, dac_codes, edge_errors, loop_run, ref_edges
-from benches.common import (AFTER, CPU, FINE_TMAX, JOBS, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
-                            ZERO_CYCLES, corner, fig, note, pmap, ratio, vdd)
+from benches.common import (AFTER, CPU, FINE_TMAX, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
+                            ZERO_CYCLES, corner, fig, jobs, note, pmap, ratio, vdd)
 from benches.ngrun import BenchError
 from benches.r1 import r1_go, r1_jobs
 from benches.startcode import start_code
@@ -116,7 +116,7 @@ def bench_loop():
         w, info = loop_run(name, sc, VVP[0], edges, edges[-1] + RUN_TAIL, cal["strobe"], tmax=h,
                            dac=dac)
         return name, w, info
-    out = pmap(go, runs + r1, jobs=max(JOBS, len(runs)))
+    out = pmap(go, runs + r1, max(jobs(), len(runs)))
     res = {name: (w, info) for name, w, info in out if info is not None}
     r1_res = [w for name, w, info in out if info is None]
 

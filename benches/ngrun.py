@@ -8,6 +8,8 @@ import time
 import tomllib
 from pathlib import Path
 
+from benches import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "siblingphase.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -182,22 +184,20 @@ def run(name, body, want=(), timeout_s=3600, extra_includes=(), quiet=False, pre
     deck_path = folder / f"{name}.sp"
     deck_path.write_text("\n".join(deck))
     ntr = count_transistors([Path(p).read_text() for p in inc], body)
-    env = dict(os.environ)
-    t0 = time.time()
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{name}: ngspice did not finish in {timeout_s} s") from exc
-    wall = time.time() - t0
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with cores.slot():
+        t0 = time.time()
+        rc, cpu = simulate(["ngspice", "-b", deck_path.name], folder, log_path, timeout_s)
+        wall = time.time() - t0
+    if rc is None:
+        raise BenchError(f"{name}: ngspice did not finish in {timeout_s} s")
+    log = log_path.read_text(errors="replace")
     errs = [l for l in log.splitlines()
             if re.search(r"^\s*(Error|ERROR)\b|Simulation interrupted|Timestep too small|doAnalyses: TRAN"
                          r"|Unable to open|mismatched XSPICE|co-simulator", l)
             and "no such vector" not in l]
-    if proc.returncode != 0 or errs:
-        raise BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "
+    if rc != 0 or errs:
+        raise BenchError(f"{name}: ngspice failed (exit {rc}): "
                          + "; ".join(errs[:4]) + f" - see {folder / (name + '.log')}")
     if "RESULT done = 1" not in log:
         raise BenchError(f"{name}: the run did not reach its end (no 'RESULT done = 1'); see {folder / (name + '.log')}")
@@ -207,15 +207,31 @@ def run(name, body, want=(), timeout_s=3600, extra_includes=(), quiet=False, pre
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing)}; see {folder / (name + '.log')}")
     m_pts = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
-    m_cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     info = {"transistors": ntr,
             "timepoints": int(m_pts.group(1)) if m_pts else 0,
-            "cpu_s": float(m_cpu.group(1)) if m_cpu else wall,
-            "wall_s": wall, "folder": folder}
+            "cpu_s": cpu, "wall_s": wall, "folder": folder}
     if not quiet:
         print(f"# {name}: {ntr} transistors, {info['timepoints']} time points, "
               f"{info['cpu_s']:.1f} s CPU ({wall:.1f} s wall)", flush=True)
     return figs, info
+
+
+def simulate(cmd, folder, log_path, timeout_s):
+    """Run cmd in folder, its output into log_path: (exit code, or None past timeout_s; the
+    process's own CPU seconds, user and system, from its rusage)."""
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(cmd, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        t_end = time.time() + timeout_s
+        while True:
+            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                return proc.returncode, ru.ru_utime + ru.ru_stime
+            if time.time() > t_end:
+                proc.kill()
+                proc.wait()
+                return None, float("nan")
+            time.sleep(0.05)
 
 
 def tail_control(lines):

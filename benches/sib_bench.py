@@ -17,6 +17,7 @@ loop_runs.py (`loop`), r1.py (`r1`), blocks.py (`blocks`) with mismatch.py and c
 
 import sys
 
+from benches import cores
 from benches.blocks import bench_blocks
 from benches.loop_runs import bench_loop
 from benches.ngrun import BenchError
@@ -28,6 +29,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         print(__doc__)
         return 2
+    cores.register()
     try:
         modes[sys.argv[1]]()
     except (BenchError, ValueError, OSError) as exc:

@@ -1,0 +1,78 @@
+"""The machine's cores, shared by every bench that runs at once: one slot a simulator process, and each bench's share of the pool."""
+
+import fcntl
+import os
+import random
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = Path(os.environ.get("SIB_CORES_DIR", ROOT / "build" / "cores"))
+POLL_S = 0.3
+_HELD = []            # this process's registration, held open while it lives
+
+
+def count():
+    """Cores this process may run on, as nproc counts them (taskset's pinning included)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def _folder():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    return FOLDER
+
+
+def register():
+    """Count this process as a bench running beside the others until it ends."""
+    if _HELD:
+        return
+    fh = open(_folder() / f"bench-{os.getpid()}", "w")
+    fcntl.flock(fh, fcntl.LOCK_EX)
+    _HELD.append(fh)
+
+
+def benches():
+    """Benches registered and alive now (a file whose lock nobody holds is stale: removed)."""
+    alive = 0
+    for p in _folder().glob("bench-*"):
+        try:
+            with open(p) as fh:
+                try:
+                    fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except OSError:
+                    alive += 1
+                    continue
+                p.unlink(missing_ok=True)
+        except FileNotFoundError:
+            continue
+    return alive
+
+
+def share():
+    """This bench's pool: the cores over the benches running now, at least one."""
+    return max(1, count() // max(1, benches()))
+
+
+@contextmanager
+def slot():
+    """Hold one of the machine's count() slots (one a simulator process) while the block runs."""
+    while True:
+        order = list(range(count()))
+        random.shuffle(order)
+        for k in order:
+            fh = open(_folder() / f"slot-{k}", "w")
+            try:
+                fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except OSError:
+                fh.close()
+                continue
+            try:
+                yield
+            finally:
+                fh.close()
+            return
+        time.sleep(POLL_S)
