@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-Every finding of the four reviews: the plan's review (R1-R11), the project's second reading
-of the plan (S1-S3), the review of the first loop (L1-L10) and the review of the corners
-(C1-C8, read on main at 13491a5). Each row gives the failing
+Every finding of the five reviews: the plan's review (R1-R11), the project's second reading
+of the plan (S1-S3), the review of the first loop (L1-L10), the review of the corners
+(C1-C8, read on main at 13491a5) and the review of the margins (M1-M9, read on main at
+f213cb5). Each row gives the failing
 case, its severity, the fix (or the reason for none), the test or run that covers it, and its
 state. Severity: **high** loses lock or a binding row; **medium** costs margin on a row or
 hides a fault; **low** costs time or clarity. State: **met** (the test ran in full and
@@ -200,8 +201,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        bias's and the DAC's devices reach vring 23 dB above the ring's own devices
      - high
      - a larger reference current, or a filtered mirror gate with a start-up bypass, so that
-       the vring path lies at least 10 dB under the ring's own devices (owed by the supply-noise
-       issue)
+       the vring path lies at least 10 dB under the ring's own devices
      - blocks bench prints ``rj_ps`` at every corner; ``make isf`` at the worst corner shows the
        split
      - mended: Iref ×4 and NPTOP's and NPC's gate on a 10 kΩ / 20 pF low-pass with a timed
@@ -217,15 +217,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        flop evaluates; with 2× wires the divider counts 17
      - high
      - a decode that does not wait for a whole ripple (preset to 32 − N and an all-ones
-       detect, or another structure); at least a quarter period at ss with 2× wires (owed by
-       the divider issue)
+       detect, or another structure); at least a quarter period at ss with 2× wires
      - divider bench prints ``divider_slack_ps`` for N = 13 to 19 at every corner, 1× and 2×
      - not built: the divider bench prints no decode slack yet (listed: ``review-C2-divider``)
    * - C3 no injection pulse from 5 of 36 starting phases at ff
      - ``make r1`` at ff, 210-300° at residuals 0 and +0.4 %
      - high
      - trace one run at ff, 240°, residual 0, with the divider's and pulse generator's nodes;
-       mend at the cause (owed by the divider issue)
+       mend at the cause
      - ``make r1`` at tt, ss and ff; the divider bench's skew sweep on a 10 ps grid
      - open: listed as ``review-R1-full`` (5 of 36 at ff, clean clone of 38b4fbd)
    * - C4 the DAC's major carry at the slow corner's lock code
@@ -233,7 +232,6 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        phase by 1.85 ps; the hold budget's worst-case sum is 3.9 ps
      - medium
      - segment the DAC's upper bits (thermometer) so that no code step kicks more than 0.5 ps
-       (owed by the supply-noise issue)
      - blocks bench ``carry_kick_ps`` over every carry and segment boundary, both directions,
        lowest and highest band, each corner; the hold budget in ``doc/design.md``
      - open: listed as ``review-L8-carry`` (1.66 / 1.85 / 1.31 ps, clean clone of 38b4fbd)
@@ -242,7 +240,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        corner hold over 3 ps
      - high
      - more decisions per trim step near the end of the calibration, inside the 3 µs cold
-       start (owed by the supply-noise issue)
+       start
      - logic bench; the share of model starts holding over 3 ps at each corner
      - mended in the RTL and the model (commits 4cf700e, e28577b): the calibration's plan
        has eight ordinary edges after the compared one (two before), so the compared edge
@@ -258,14 +256,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - counter-top-ss counts 9 and 8 where 10 and 9 are due at a 105 ps clock, above the
        ring's top at every corner
      - low
-     - run the case at each corner's own ring top plus 10 % (owed by the divider issue)
+     - run the case at each corner's own ring top plus 10 %
      - counter bench at 1× and 2×
      - open: listed as ``counter-top-ss``
    * - C7 the model imports the benches
      - model/fit.py and model/check.py put benches/ on ``sys.path`` and import sib_bench
      - low
      - benches/ a package above the model; fit and check beside the benches; sib_bench.py
-       split by bench family (owed by the divider issue)
+       split by bench family
      - ``tests/test_imports.py``: no module of model/ imports benches, no Python file touches
        ``sys.path``
      - closed (commits 6d9b58f, b0a54d1): benches/ a package (``benches/__init__.py``) that
@@ -282,11 +280,100 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        early at ss / tt / ff; every other cycle lies within 0.9-1.0 ps pp
      - medium
      - an injection that moves the pair's crossing without skewing its halves, or outputs
-       that follow the pair's crossing (owed by a later issue; the row is met)
+       that follow the pair's crossing (not built; the row is met)
      - loop bench prints the injected cycle's worst edge error beside ``dj_pp_ps``
        (``dj_inj_cycle_err_ps``, and ``dj_other_cycles_pp_ps`` for every other cycle)
      - open, the test built: at ss the injected cycle's ck4 falling lies 2.960 ps early and
        the other cycles' means within 1.115 ps pp, beside dj_pp_ps 4.456 ps
        (``SIGNOFF_CORNER=ss python3 benches/sib_bench.py loop`` on 406f079 with the print; the
        pp over the other cycles' means computed from the same run's zero-step waveform); tt
-       and ff come with the next sign-off run; the fix is owed by a later issue
+       and ff come with the next sign-off run; the fix is not built
+   * - M1 a re-enable leaves the ring current 12-28 % off through the band search
+     - ss, d = 512, bias and DAC alone, ``bias_en`` low for 100 / 200 / 500 / 1000 ns: at the
+       end of the 64-cycle bias wait the current is −653 / −1000 / +142 / +9 LSB off (ff,
+       100 ns off: −471); the timers tb and tk discharge only through RTB and RTK, so after a
+       short off the bypass never conducts and the mirror gate returns through RF·CF alone
+     - high
+     - the timer nodes cleared while ``en`` is low, or a sequencer that keeps ``bias_en`` low
+       long enough after a disable; the model's plant settling as the circuit does
+     - the bias deck's re-enable after 100, 200 and 500 ns off at ss and ff, judged at 0.5 LSB
+       by the end of the bias wait; a logic-bench case of disable and enable within 1 µs that
+       locks within the cold-start row
+     - not built (listed: ``review-M1-reenable``)
+   * - M2 the relock figure is the best case of its sequence
+     - ``figures.relock`` writes the new ratio at a boundary of the lock detector's window; a
+       start elsewhere waits for the window in flight: 1.19 to 1.42 µs over the write's place
+       in the model, 1.49 µs in the RTL's case, against the row's 1.5 µs; the row reports
+       1.188 µs
+     - high
+     - a start aborts the lock detector's count window; the figure is the worst over every
+       place of the write in the window
+     - ``relock_us`` swept over the window's places at each corner; the RTL's relock case at
+       the worst place
+     - not built (listed: ``review-M2-relock``)
+   * - M3 the slow corner's tracking bandwidth lies inside its own seed spread
+     - ``track_bw_mhz`` 1.018 MHz at ss against 1 MHz, from one noise seed whose spread is
+       about 4 %; the dither is set in strobe codes, whose step differs by corner
+     - medium
+     - the dither set in time from the calibrated strobe step; the gain centred geometrically
+       in 1-2 MHz
+     - the figure as the worst of at least five seeds at each corner, within design review
+       R5's 1.15-1.75 MHz, the row's 1-2 MHz met
+     - not built (listed: ``review-M3-seeds``)
+   * - M4 the slow corner locks 5 LSB from the DAC's major carry
+     - the ss loop of 3dc7f89 settles at d = 516.7; the 511/512 carry kicks 1.862 ps; the hold
+       budget puts a crossing at hold 3.07 ps and DJ 6.3 ps
+     - medium
+     - the DAC's upper bits segmented, decoded in the RTL (design review C4); until then a band
+       choice that keeps the settled code away from every major carry
+     - ``carry_kick_ps`` ≤ 0.5 at every corner; a loop run at ss whose settled code crosses
+       the carry
+     - not built (listed: ``review-L8-carry`` and ``review-M4-carry-loop``)
+   * - M5 the filter's rescale cannot reach C1's aim
+     - the vring path lies 27.9 dB over the ring's own devices at 1 MHz at ff; RF's noise
+       relative to the ring current is 4kT·RF·(gm/I)² of NPTOP whatever Iref
+     - medium
+     - a lever that needs no headroom: capacitance on vring that puts the path's noise pole
+       under injection's corner, or a quieter current reference
+     - ``make isf`` at the worst corner prints the split
+     - open (listed: ``review-C1-vring``)
+   * - M6 the DRC row is not out of reach
+     - the routed block's 8,449 markers inside cells are its 934 DFFASRHQNx1 and 939 tie
+       cells, which the asynchronous reset brings; the kit's DFFLQN*, DFFLQx4 and DLL* carry
+       no marker alone besides ACTIVE.LUP.1, which tap cells clear
+     - high
+     - registers on the clean flops (the inverted clock at the tree's root, or the falling
+       edge), a synchronous reset, no constant output; the grid's stacks off the cells' V1 and
+       M1; the router's pin access held to the deck's spacing through a run-time copy of the
+       platform
+     - the kit's deck on the routed block in CI
+     - not built (listed: ``siblingphase:spec:flow_drc``)
+   * - M7 CI cannot land on a two-core machine
+     - ``.ci/run`` on a clean clone of f213cb5: 3,682 s of wall and 371 CPU-minutes; pinned to
+       two cores it had finished 4 of its 9 benches after 115 minutes, against CI's 120
+     - high
+     - the cost cut where it lies: the noise estimate's transients, the loop bench's
+       start-code, calibration and in-lock runs, the blocks bench's runs; every pool of
+       ngspice runs sized from the machine's cores and the benches beside it
+       (``benches/cores.py``: one slot a simulator process, each bench's pool its share)
+     - ``.ci/run`` on a clean clone within 180 CPU-minutes and 45 minutes of wall on 8 cores
+       (200 and 50 with the DRC deck); the README's table of CPU and wall by bench
+     - open: the cuts are being built
+   * - M8 files name the work orders
+     - ``doc/design.md``, ``doc/failures.md`` and this table named the work orders that owed
+       a fix
+     - low
+     - the files speak of the design and its review
+     - none by script; read at the next review
+     - mended: the three files name no work order
+   * - M9 a millivolt on the supply moves the locked phase by 4 ps
+     - tt, band 8, d = 512, injection off (the band bench's circuit): +1.91 MHz/mV settled;
+       after a 10 mV step −1.31 MHz/mV at 2 ns, +0.97 at about 200 ns; at β 0.48 about
+       4.05 ps of phase a millivolt, so 0.74 mV uses the whole 3 ps hold
+     - high
+     - a source for vring whose output resistance is some twenty times higher within ss's
+       headroom (a regulated cascode, a replica-biased or regulated ring supply), a larger
+       β, or a mix; the loads at vdd counted
+     - the blocks bench prints the static and the 2 ns and 200 ns pushing at each corner; a
+       loop run in lock with a 10 mV supply step holds \|e\| within 3 ps
+     - not built (listed: ``review-M9-supply``)

@@ -509,7 +509,7 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   calibration (commit 063ed11): 4.5 / 4.3 / 5.2 % at tt / ss / ff, trim error sd 1.18 / 0.97
   / 1.36 codes,
   against 7.9 / 11.0 / 10.2 % and 1.38 / 1.26 / 1.68 codes with the eight updates of 207c6ad
-  on the same script; the issue's 1 % is not met. With the trim set at round(zero) + δ the
+  on the same script; the aim of at most 1 % of starts is not met. With the trim set at round(zero) + δ the
   share is 0 / 0 / 0.7 % at δ = 0, 1.4 / 1.4 / 0 % at δ = -1 and 0.7 / 6.4 / 2.9 % at δ = +1
   (140 starts a corner): the hold needs the trim within about one code. The same
   calibration at σ_e 0.5 ps fails 3 / 3 / 2 of 420 starts; 10, 11 and 14 updates (746, 782

@@ -96,7 +96,7 @@ with its row in `signoff/pending`). Newest last within each block.
   0.2 mV from the 1e8 solution at d = 512.
 
 - **`make loop` below 4 GHz ended with "the ring did not oscillate"** while the ring ran (N =
-  13, 14, 15; issue 15). Cause: a free-running run needed six rising crossings in its window,
+  13, 14, 15). Cause: a free-running run needed six rising crossings in its window,
   and the start code's step-offset runs have 1.5 ns windows, which hold four or five at 3.25
   GHz. Fix (28550d7): four crossings (three whole periods). At N = 13, tt (`SIGNOFF_CORNER=tt
   SIB_RATIO=13 SIB_JOBS=1 python3 -m benches.sib_bench loop` on 28550d7): lock in 3 cycles,
@@ -426,7 +426,7 @@ with its row in `signoff/pending`). Newest last within each block.
   agreeing updates ss read 1.19 % with 6 codes and 0.71 % with 4 (benches/hold_share.py on
   the working tree between 4cf700e and e28577b, the parameters before wt-c1r). On e28577b: `python3 benches/logic_bench.py` failures 0, hold_share_over3ps 0.0024
   / 0.0095 / 0.0048 at tt / ss / ff, cold start 2.868 µs (model), worst lock 2.94 µs (logic
-  bench), relock 1.49 µs. The issue's 1 % is met, at ss with one start to spare.
+  bench), relock 1.49 µs. The aim of at most 1 % of starts is met, at ss with one start to spare.
 - **The model's figures started the controller with CTRL.slope = 0** whatever its reset value
   (figures.default_ctrl and ratio_change wrote the whole of CTRL). Fix: they take CTRL's reset
   fields plus enable and start.
