@@ -3,12 +3,14 @@
 import fcntl
 import os
 import random
+import tempfile
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-FOLDER = Path(os.environ.get("SIB_CORES_DIR", ROOT / "build" / "cores"))
+# one folder for the machine: the benches of every copy of the project (signoff's planted
+# faults run in copies of their own) share its cores
+FOLDER = Path(os.environ.get("SIB_CORES_DIR", Path(tempfile.gettempdir()) / "siblingphase-cores"))
 POLL_S = 0.3
 _HELD = []            # this process's registration, held open while it lives
 
