@@ -3,6 +3,7 @@
 import fcntl
 import os
 import random
+import resource
 import tempfile
 import time
 from contextlib import contextmanager
@@ -78,3 +79,11 @@ def slot():
                 fh.close()
             return
         time.sleep(POLL_S)
+
+
+def spent():
+    """CPU seconds of this process and of every child it has waited for (ngspice, Icarus, the
+    flow's tools), user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime

@@ -178,6 +178,8 @@ def main():
 
     gate = gate_sims(out) if ok else math.nan
     measured.append(show("gate_failures", gate, "{:.0f}"))
+    show("bench_cpu_s", cores.spent(), "{:.0f}")
+    show("bench_wall_s", time.monotonic() - t0, "{:.0f}")
     return 0 if ok and all(measured) else 1
 
 

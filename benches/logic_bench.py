@@ -179,6 +179,7 @@ def main():
     if work_ctx is not None:
         work_ctx.cleanup()
     hold_ok = True if (a.synthetic_params or a.k) else hold_share()
+    print(f"bench_cpu_s = {cores.spent():.0f}")
     return 1 if (broken or not hold_ok or a.synthetic_params or a.k) else 0
 
 

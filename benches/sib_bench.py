@@ -16,6 +16,7 @@ loop_runs.py (`loop`), r1.py (`r1`), blocks.py (`blocks`) with mismatch.py and c
 """
 
 import sys
+import time
 
 from benches import cores
 from benches.blocks import bench_blocks
@@ -30,11 +31,15 @@ def main():
         print(__doc__)
         return 2
     cores.register()
+    t0 = time.time()
     try:
         modes[sys.argv[1]]()
     except (BenchError, ValueError, OSError) as exc:
         print(f"# FAILED: {exc}", flush=True)
         return 1
+    finally:
+        print(f"bench_cpu_s = {cores.spent():.0f}", flush=True)
+        print(f"bench_wall_s = {time.time() - t0:.0f}", flush=True)
     return 0
 
 
