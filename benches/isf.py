@@ -8,19 +8,21 @@
 
 The free-running ring of benches/ring_band.cir (bias, fine DAC, ring and its phases' loads) at
 the band and DAC code of model/params/<corner>.json (fit_band, fit_dac: 4 GHz, N = 16) runs
-once unperturbed and once for each kicked generator: a small fixed charge moved through the
-generator's own branch (drain to source) at twenty instants across a period, each kick
-followed by a few periods for the amplitude to settle; each phase shift is read from the
-p0 - p4 crossings against the unperturbed run. The devices' drain-current noise comes from
-.noise, each device alone at the terminal voltages it sees at those twenty instants; the fine
-DAC's and the bias's devices from .noise of the bias and the DAC with vring held at its mean,
-as current into vring (their kick is the vring kick). Figures are printed as `name = number`;
+once from its operating point to the shared start; from that state it runs once unperturbed
+and once for each kicked generator: a small fixed charge moved through the generator's own
+branch (drain to source) at twenty instants across a period, each kick followed by a few
+periods for the amplitude and vring to settle; each phase shift is read from the crossings of
+the four differential phases against the unperturbed run. The devices' drain-current noise
+comes from .noise, each device alone at the terminal voltages it sees at those twenty
+instants; the fine DAC's and the bias's devices from .noise of the bias and the DAC with vring
+held at its mean, as current into vring (their kick is the vring kick). Figures are printed as `name = number`;
 a failed run, a missing crossing or a NaN ends the script with a non-zero exit.
 """
 
 import argparse
 import math
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -39,16 +41,17 @@ JOBS = 2                      # ngspice runs at once, one thread each
 N_KICKS = 20                  # instants across a period
 KICK_W = 2e-12                # triangular current pulse, base width
 Q_KICK = 1e-15                # charge of one kick (C): about 2 % of a ring node's q_max
-SETTLE_PERIODS = 6            # periods between kicks (amplitude and vring settle)
-READ_PERIODS = 2              # the phase is read over the last periods before the next kick
-T_START = 16e-9               # from the operating point: the bias and vring settle (tau ~8 ns)
-TMAX = 1e-12                  # time step: 250 a period at 4 GHz
+SETTLE_PERIODS = 5            # periods between kicks (4 biased the vring kick's line: -0.4 %)
+FIT_FROM = 3.0                # each line is fitted from 3 periods after its kick to the next
+T_START = 16e-9               # the shared start, from the operating point: bias and vring settle (tau ~8 ns)
+T_LEAD = 1e-9                 # from the shared start to the first kick
+START_READ = 2e-9             # the start run's last 2 ns give the period that spaces the kicks
+TMAX = 2e-12                  # time step: 125 a period at 4 GHz (2.5 ps moved sigma_e +0.4 %)
 NOISE_F = (1e6, 1e9)          # .noise band read for the white floor and flicker corner
 NOISE_PTS = 10                # points a decade
 OFFSETS = np.logspace(3, math.log10(2e9), 200)
 LIN_TOL = 0.05                # the doubled kick's shift within 5 % of twice the shift
 C0_FLAG = 0.5                 # flag_c0 threshold
-CPU = {"s": 0.0}
 
 
 def note(text):
@@ -92,10 +95,10 @@ def ring_circuit(band, dac):
 
 
 def kick_times(period):
-    """Kick instants: every SETTLE_PERIODS + 1/N_KICKS periods, so that they walk once across
-    the period."""
+    """Kick instants after the shared start: every SETTLE_PERIODS + 1/N_KICKS periods, so that
+    they walk once across the period."""
     step = (SETTLE_PERIODS + 1.0 / N_KICKS) * period
-    return T_START + step * np.arange(N_KICKS), step
+    return T_LEAD + step * np.arange(N_KICKS), step
 
 
 def kick_source(frm, into, times, q):
@@ -109,8 +112,12 @@ def kick_source(frm, into, times, q):
     return f"Ikick {frm} {into} PWL({body})"
 
 
-def tran_body(name, band, dac, tstop, save, kick=None):
+def tran_body(name, band, dac, tstop, save, kick=None, start=None):
+    """A transient of the ring; from `start` ({node: volts}, the shared start) when given,
+    else from the operating point."""
     L = ring_circuit(band, dac)
+    if start:                   # the shared start replaces the circuit's own kick-off .ic
+        L = [ln for ln in L if not ln.lower().startswith(".ic")] + ic_lines(start)
     if kick:
         L.append(kick)
     L += [f".tran 1p {tstop:.6e} 0 {TMAX:.4g}", ".control", "set filetype=binary",
@@ -119,12 +126,47 @@ def tran_body(name, band, dac, tstop, save, kick=None):
     return "\n".join(L) + "\n"
 
 
-def run_tran(name, band, dac, tstop, save, kick=None):
-    _, info = ngrun.run(name, tran_body(name, band, dac, tstop, save, kick), quiet=True)
-    CPU["s"] += info["cpu_s"]
+def ic_lines(start, per_line=6):
+    items = [f"v({n})={v:.9e}" for n, v in sorted(start.items())]
+    return [".ic " + " ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
+
+
+def run_tran(name, band, dac, tstop, save, kick=None, start=None):
+    _, info = ngrun.run(name, tran_body(name, band, dac, tstop, save, kick, start), quiet=True)
     note(f"{name}: {info['transistors']} transistors, {info['timepoints']} time points, "
-         f"{info['cpu_s']:.1f} s CPU")
+         f"{info['cpu_s']:.1f} s analysis")
     return measure.read_raw(info["folder"] / f"{name}.raw"), info
+
+
+def start_state(band, dac):
+    """The shared start: every node's voltage T_START after the operating point of the
+    unperturbed ring, and its period over the last START_READ. The unperturbed run and every
+    kicked run start from it (.ic, the operating point solved with every node held there), so
+    that their difference is the kicks' alone."""
+    name = "isf_start"
+    L = ring_circuit(band, dac) + [
+        f".tran 1p {T_START:.6e} {T_START - START_READ:.6e} {TMAX:.4g}", ".control",
+        "set filetype=binary", "save all", "run", f"write {name}.raw",
+        "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    _, info = ngrun.run(name, "\n".join(L) + "\n", quiet=True)
+    w = measure.read_raw(info["folder"] / f"{name}.raw")
+    if abs(w["time"][-1] - T_START) > 1e-15:
+        raise BenchError(f"{name} ended at {w['time'][-1]*1e9:.4f} ns, not {T_START*1e9:.4f}")
+    state = {}
+    for k, v in w.items():
+        node = k[2:-1] if k.startswith("v(") and k.endswith(")") else k
+        if k != "time" and "#" not in node and "(" not in node:   # not a branch current
+            state[node] = float(v[-1])
+    for n in ("p0", "p4", "vring"):
+        if n not in state:
+            raise BenchError(f"{name}: no voltage of {n} in the start state")
+    rise = measure.crossings(w["time"], w["v(p0)"] - w["v(p4)"])
+    if rise.size < 4:
+        raise BenchError(f"{name}: the ring does not oscillate at the start")
+    period = float((rise[-1] - rise[0]) / (rise.size - 1))
+    note(f"{name}: {info['timepoints']} time points to {T_START*1e9:.0f} ns, "
+         f"{info['cpu_s']:.1f} s analysis; {len(state)} node voltages; period {period*1e12:.3f} ps")
+    return state, period
 
 
 def pmap(fn, items, jobs=JOBS):
@@ -132,11 +174,39 @@ def pmap(fn, items, jobs=JOBS):
         return list(ex.map(fn, items))
 
 
-def both_crossings(w):
-    """Rising and falling crossings of p0 - p4, in time order."""
-    t, v = w["time"], w["v(p0)"] - w["v(p4)"]
-    return np.sort(np.concatenate([measure.crossings(t, v, 0.0, True),
-                                   measure.crossings(t, v, 0.0, False)]))
+def zero_crossings(t, v):
+    """Times where v crosses zero (either way): the root of the cubic through the two points
+    around each crossing and their neighbours (a line through two points errs by the
+    waveform's curvature, which differs between two runs on different time steps)."""
+    i = np.nonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)[0]
+    i = i[(i >= 1) & (i + 2 < t.size)]
+    tt = np.stack([t[i + k] for k in (-1, 0, 1, 2)], axis=1)
+    vv = np.stack([v[i + k] for k in (-1, 0, 1, 2)], axis=1)
+    x = tt[:, 1] - vv[:, 1] * (tt[:, 2] - tt[:, 1]) / (vv[:, 2] - vv[:, 1])
+    for _ in range(6):                           # Newton on the Lagrange cubic
+        p = np.zeros_like(x)
+        dp = np.zeros_like(x)
+        for a in range(4):
+            num, dnum, den = np.ones_like(x), np.zeros_like(x), np.ones_like(x)
+            for b in range(4):
+                if b != a:
+                    dnum = dnum * (x - tt[:, b]) + num
+                    num = num * (x - tt[:, b])
+                    den = den * (tt[:, a] - tt[:, b])
+            p += vv[:, a] * num / den
+            dp += vv[:, a] * dnum / den
+        x = x - p / dp
+    return np.clip(x, tt[:, 1], tt[:, 2])
+
+
+def both_crossings(w, until=None):
+    """Rising and falling crossings of the four differential phases p_k - p_(k+4), in time
+    order (eight a period); those after `until` are left out."""
+    t, out = w["time"], []
+    for k in range(4):
+        out.append(zero_crossings(t, w[f"v(p{k})"] - w[f"v(p{k + 4})"]))
+    c = np.sort(np.concatenate(out))
+    return c if until is None else c[c < until]
 
 
 def phase_of(t_rise, times):
@@ -151,14 +221,16 @@ def phase_of(t_rise, times):
     return np.array(out)
 
 
-def kick_jumps(cu, ck, centres, period, fit_from=3.0, fit_to=SETTLE_PERIODS):
+def kick_jumps(cu, ck, centres, period, fit_from=None, fit_to=None):
     """Time shift of the crossings at each kick (s, positive: later). The difference of the
     kicked run's crossings and the unperturbed run's is fitted by a line over the settled
     window of each interval (fit_from .. fit_to periods after the kick); each kick's shift is
     the step between the line after it and the line before it, both taken at its instant
     (the lines take out the slow drift of the difference between kicks). Returns the shifts
     and the largest residual of the line fits."""
-    if cu.size != ck.size or cu.size < 8:
+    fit_from = FIT_FROM if fit_from is None else fit_from
+    fit_to = SETTLE_PERIODS if fit_to is None else fit_to
+    if cu.size != ck.size or cu.size < 16:
         raise BenchError(f"the kicked run has {ck.size} crossings, the unperturbed {cu.size}")
     d = ck - cu
     if np.max(np.abs(d)) > period / 4:
@@ -278,7 +350,6 @@ def run_noise(name, lines, out_node, src, band=NOISE_F):
                               f"write {name}.raw", "rusage time accept",
                               'echo "RESULT done = 1"', ".endc"]) + "\n"
     _, info = ngrun.run(name, body, quiet=True)
-    CPU["s"] += info["cpu_s"]
     log = (info["folder"] / f"{name}.log").read_text()
     if "KLU" in log and "Sparse" not in log and "SPARSE" not in log:
         raise BenchError(f"{name}: .noise ran on KLU")
@@ -320,7 +391,7 @@ def db(x):
 def measure_kicks(band, dac, quick):
     """The unperturbed run and one run a kick; returns the kicks' analysis and the
     unperturbed waveforms."""
-    period = 1.0 / model_params.load(ngrun.corner_name())["fit_f_hz"]
+    start, period = start_state(band, dac)
     kt, step = kick_times(period)
     tstop = float(kt[-1] + step)
     bits = on_bits(band)
@@ -338,13 +409,14 @@ def measure_kicks(band, dac, quick):
                     | {f"v(xring.mi{k})" for k in range(8)}
                     | {f"v(xring.x{k}{b})" for k in range(8) for b in range(4)}
                     | {f"v(xring.bb{b})" for b in range(4)} | {f"v({n})" for n in watch})
+    phases = {f"p{k}" for k in range(8)}
     jobs = [("isf_u", None, save_u)] + [
-        (f"isf_{k}", kick_source(frm, into, kt, q), [f"v({n})" for n in sorted({"p0", "p4", into})])
+        (f"isf_{k}", kick_source(frm, into, kt, q), [f"v({n})" for n in sorted(phases | {into})])
         for k, (frm, into, q) in plan.items()]
     res = dict(zip([j[0] for j in jobs],
-                   pmap(lambda j: run_tran(j[0], band, dac, tstop, j[2], j[1])[0], jobs)))
+                   pmap(lambda j: run_tran(j[0], band, dac, tstop, j[2], j[1], start)[0], jobs)))
     wu = res["isf_u"]
-    cu = both_crossings(wu)
+    cu = both_crossings(wu, until=tstop - period / 2)
     t_rise = measure.crossings(wu["time"], wu["v(p0)"] - wu["v(p4)"])
     sel = t_rise > kt[0]
     period = float((t_rise[sel][-1] - t_rise[sel][0]) / (np.count_nonzero(sel) - 1))
@@ -353,7 +425,8 @@ def measure_kicks(band, dac, quick):
     out = {}
     for k, (frm, into, q) in plan.items():
         wk = res[f"isf_{k}"]
-        jumps, resid = kick_jumps(cu, both_crossings(wk), centres, period)
+        ck = both_crossings(wk)[:cu.size]       # the same crossings, counted from the shared start
+        jumps, resid = kick_jumps(cu, ck, centres, period)
         dphi = -2 * np.pi * jumps / period          # early crossings: advance, dphi > 0
         qmax, c_eff, swing = node_qmax(wu, wk, into, centres, q, supply=(into == "vring"))
         order = np.argsort(theta)
@@ -589,14 +662,22 @@ def measure_all(quick):
             "rn": rn, "period": period, "bit": bit}
 
 
+def cpu_s():
+    """CPU time (user and system) of this process and of its finished children (the ngspice
+    runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--quick", action="store_true", help="the blocks bench's subset")
     a = ap.parse_args(argv)
-    t0, w0 = time.process_time(), time.time()
+    c0, w0 = cpu_s(), time.time()
     try:
         res = measure_all(a.quick)
-        cpu = CPU["s"] + time.process_time() - t0
+        cpu = cpu_s() - c0
         fig("isf_cpu_s", cpu, "{:.0f}")
         fig("isf_wall_s", time.time() - w0, "{:.0f}")
         if not a.quick:
@@ -628,12 +709,16 @@ def write_doc(res, cpu, wall):
          f"- The free-running ring of the band bench's circuit (bias, fine DAC, ring and its phases' "
          f"loads) at band {res['band']}, DAC code {res['dac']} (model/params/{res['corner']}.json, "
          f"fit_band and fit_dac), {res['f0']/1e9:.5f} GHz in this circuit; vring {res['vring']*1e3:.1f} mV.",
+         f"- A shared start: one run of the unperturbed ring from its operating point to "
+         f"{T_START*1e9:.0f} ns; every node's voltage there starts (.ic) the unperturbed run and each "
+         f"kicked run, and its last {START_READ*1e9:.0f} ns give the period that spaces the kicks.",
          f"- {N_KICKS} kicks a generator in one transient, {SETTLE_PERIODS + 1/N_KICKS:.2f} periods apart "
-         f"(so they walk once across the period), the first {T_START*1e9:.0f} ns after the start; "
+         f"(so they walk once across the period), the first {T_LEAD*1e9:.0f} ns after the shared start; "
          f"each a triangle of {KICK_W*1e12:.0f} ps carrying {Q_KICK*1e15:.1f} fC through the generator's "
          f"own branch; time step {TMAX*1e12:.2f} ps.",
-         "- Each shift: the kicked run's p0 - p4 crossings (rising and falling) against the unperturbed "
-         f"run's, a line fitted over {3}..{SETTLE_PERIODS} periods after each kick; the step between the lines "
+         "- Each shift: the kicked run's crossings of p_k - p_(k+4), k = 0..3 (rising and falling, each "
+         "the root of the cubic through four points), against the unperturbed run's, a line fitted "
+         f"over {FIT_FROM:g}..{SETTLE_PERIODS} periods after each kick; the step between the lines "
          "after and before a kick, taken at its instant, is its shift (the lines take out a slow "
          "drift of the difference, below 1 fs a period). The phase theta is counted from p0 - p4's "
          "rising crossing. A positive shift is an advance.",

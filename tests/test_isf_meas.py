@@ -9,19 +9,48 @@ from benches.ngrun import BenchError
 T = 250e-12
 
 
+STEP = (isf.SETTLE_PERIODS + 1 / isf.N_KICKS) * T
+
+
 def sine_run(shifts_at=(), t_end=40e-9, dt=0.5e-12):
-    """p0 - p4 of a 4 GHz oscillator whose phase steps by dt_k (s, positive: later) at t_k."""
+    """The eight phases of a 4 GHz oscillator whose phase steps by dt_k (s, positive: later)
+    at t_k."""
     t = np.arange(0.0, t_end, dt)
     lag = np.zeros_like(t)
     for tk, d in shifts_at:
         lag += np.where(t >= tk, d, 0.0)
-    v = np.sin(2 * np.pi * (t - lag) / T)
-    return {"time": t, "v(p0)": v / 2, "v(p4)": -v / 2}
+    return {"time": t} | {f"v(p{k})": 0.5 * np.sin(2 * np.pi * ((t - lag) / T - k / 8))
+                          for k in range(8)}
 
 
-def test_both_crossings_alternate_half_a_period_apart():
+def test_both_crossings_are_an_eighth_of_a_period_apart():
     c = isf.both_crossings(sine_run(t_end=5e-9))
-    assert np.allclose(np.diff(c), T / 2, atol=1e-15)
+    assert np.allclose(np.diff(c), T / 8, atol=1e-15)
+
+
+def test_both_crossings_need_every_phase():
+    w = sine_run(t_end=2e-9)
+    del w["v(p6)"]
+    with pytest.raises(KeyError):
+        isf.both_crossings(w)
+
+
+def test_zero_crossings_on_a_coarse_step_hold_to_a_hundredth_of_a_femtosecond():
+    rng = np.random.default_rng(1)
+    wave = lambda t: np.sin(2 * np.pi * t / T) + 0.3 * np.sin(4 * np.pi * t / T + 0.4)  # noqa: E731
+    t = np.sort(np.concatenate([np.arange(0, 2e-9, 2e-12), rng.uniform(0, 2e-9, 300)]))
+    tf = np.linspace(0, 2e-9, 2_000_001)
+    ref = isf.zero_crossings(tf, wave(tf))
+    got = isf.zero_crossings(t, wave(t))
+    ref = ref[(ref > got[0] - T / 8) & (ref < got[-1] + T / 8)]
+    assert got.size == ref.size
+    assert np.max(np.abs(got - ref)) < 1e-17
+
+
+def test_ic_lines_set_every_node_of_the_start():
+    lines = isf.ic_lines({"p0": 0.1, "xring.mi0": 0.25, "vring": 0.4}, per_line=2)
+    assert lines == [".ic v(p0)=1.000000000e-01 v(vring)=4.000000000e-01",
+                     ".ic v(xring.mi0)=2.500000000e-01"]
 
 
 def test_phase_of_reads_the_fraction_of_the_period():
@@ -36,22 +65,22 @@ def test_phase_of_fails_outside_the_crossings():
 
 
 def test_kick_jumps_reads_each_step_of_the_phase():
-    centres = 4e-9 + np.arange(5) * 6.05 * T
+    centres = 1e-9 + np.arange(5) * STEP
     steps = np.array([300e-15, -120e-15, 0.0, 55e-15, 410e-15])
-    wu = sine_run(t_end=centres[-1] + 7 * T)
-    wk = sine_run(list(zip(centres, steps)), t_end=centres[-1] + 7 * T)
+    wu = sine_run(t_end=centres[-1] + STEP)
+    wk = sine_run(list(zip(centres, steps)), t_end=centres[-1] + STEP)
     jumps, resid = isf.kick_jumps(isf.both_crossings(wu), isf.both_crossings(wk), centres, T)
     assert np.allclose(jumps, steps, atol=2e-15)
     assert resid < 2e-15
 
 
 def test_kick_jumps_takes_out_a_slow_drift_between_the_runs():
-    centres = 4e-9 + np.arange(4) * 6.05 * T
+    centres = 1e-9 + np.arange(4) * STEP
     steps = np.array([200e-15, 100e-15, -50e-15, 25e-15])
-    t_end = centres[-1] + 7 * T
+    t_end = centres[-1] + STEP
     wu = sine_run(t_end=t_end)
     wk = sine_run(list(zip(centres, steps)), t_end=t_end)
-    # a drift of 0.4 fs a half period in the kicked run only (a tiny frequency offset)
+    # a drift of 0.8 fs a period in the kicked run only (a tiny frequency offset)
     tk = isf.both_crossings(wk)
     tk = tk + 0.8e-15 * (tk - tk[0]) / T
     jumps, _ = isf.kick_jumps(isf.both_crossings(wu), tk, centres, T)
