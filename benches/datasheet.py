@@ -109,8 +109,8 @@ PLOTS = [
      "signoff sim signoff/siblingphase.toml loop --corner tt on commit 13491a5 (schematic)"),
     ("doc/noise_by_source.png", "phase noise by generator, free-running and with injection, ff",
      "SIGNOFF_CORNER=ff python3 -m benches.isf",
-     "make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 1777985 (the x4 "
-     "bias and the filtered DAC mirror; estimate; doc/isf.md)"),
+     "make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 2f8929c (the x4 "
+     "bias and the filtered DAC mirror, the noise run's shared start; estimate; doc/isf.md)"),
     ("doc/wireload_margins.png", "margins at 1x and with every wire load doubled",
      "python3 -m benches.plot_wireload doc/wireload.md doc/wireload_margins.png",
      "the runs that doc/wireload.md names (schematic)"),

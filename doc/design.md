@@ -815,8 +815,9 @@ devices and rj_ps read 3.54 / 2.83 / 3.85 ps at tt / ss / ff.
   cold-start budget's bias wait.
 
 Result: at ff, the worst corner, rj_ps 1.31 ps (3.85 before), the ring's own devices alone
-0.23 ps and the vring path 1.29 ps (`SIGNOFF_CORNER=ff python3 benches/isf.py` on 1777985,
-`doc/isf.md`). The review's aim, the vring path 10 dB under the ring's own devices, is not met:
+0.23 ps and the vring path 1.29 ps (`SIGNOFF_CORNER=ff python3 benches/isf.py` on 1777985;
+`doc/isf.md` holds the same run with the noise run's shared start, on 2f8929c, within 0.01 ps
+and 0.1 dB of these). The review's aim, the vring path 10 dB under the ring's own devices, is not met:
 vring lies +27.9 / +12.6 / +8.2 dB over the ring at 1 / 10 / 30 MHz (listed, review-C1-vring).
 What is left there is mostly RF's own thermal noise (−68.3 dBc/Hz at 1 MHz free-running), then
 NPD's and NNR's; below the pole RF's noise voltage sits on the gate, so a smaller RF with a
@@ -925,14 +926,24 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
 
 - Circuit: the band bench's own (bias, fine DAC, ring, the phases' loads), free-running at
   `fit_band`, `fit_dac` of `model/params/<corner>.json` (4.002 GHz at ss in this circuit).
-  The kicks start 16 ns after the operating point: from it the ring's frequency still falls
-  0.6 % with a time constant of about 8 ns (vring and the DAC settle), which spread the kick
-  instants unevenly when they began at 4 ns.
+- Shared start: one run from the operating point to 16 ns (from the operating point the
+  ring's frequency still falls 0.6 % with a time constant of about 8 ns as vring and the DAC
+  settle, which spread the kick instants unevenly when they began at 4 ns). Every node's
+  voltage at 16 ns starts the unperturbed run and each kicked run (`.ic` without `uic`: the
+  initial solve holds them and solves the devices' internal nodes), so the runs agree up to
+  the first kick and their difference is the kicks' alone. Restarted so, the unperturbed
+  run's p0 - p4 crossings followed the uninterrupted run's within 0.3 fs over 20 ns (ss, 1 ps
+  step; a run of the shared start while it was written, before 2f8929c). The start's last
+  2 ns give the period that spaces the kicks: spaced by `fit_f_hz` (3.9999 GHz at ss, this
+  circuit 4.0025) the twenty instants lay 0.025 to 0.054 period apart instead of 0.05.
 - Kicks: 1 fC triangles of 2 ps through the generator's own branch (a current source beside
-  the channel), twenty in one transient, 6.05 periods apart so that they walk once across the
-  period. The shift is read from p0 - p4's crossings against the unperturbed run: a line over
-  3-6 periods after each kick, stepped at the kick's instant. The difference of the two runs
-  drifts by under 1 fs a period between kicks; the lines take it out (fits within 0.5 fs).
+  the channel), twenty in one transient, 5.05 periods apart so that they walk once across the
+  period, the first 1 ns after the shared start; time step 2 ps. The shift is read from the
+  crossings of the four differential phases p_k - p_(k+4) (eight a period, each the root of
+  the cubic through the four points around it) against the unperturbed run: a line over
+  3-4.7 periods after each kick, stepped at the kick's instant. The difference of the two
+  runs drifts by under 1 fs a period between kicks; the lines take it out (fits within
+  1 fs at the 2 ps step, 0.2 fs at 1 ps).
 - Kicked node pairs: p1-vss (each stage's nmos, inverter and cross pair share it), vring-p1
   (the pmos), the largest on band element's capacitor to p1, mi0-p4 (qualifier), mi0-p0 (pulse
   switch) and vdd-vring (every bias and DAC device, as current into vring). The eight copies
@@ -950,10 +961,11 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
 - Check of the vring kick: its c_0 gives 1.263 MHz/uA into vring, i.e. 0.564 uA a DAC LSB at
   the band's slope in `model/params/ss.json` (0.625 uA by design).
 - With the x4 bias and the filtered mirror gate (design review C1; Bias and the DAC's mirror
-  noise above), full run at ff, the worst corner, on 1777985 (`doc/isf.md`,
-  `doc/noise_by_source.png`): rj_ps 1.31 ps, the ring's own devices 0.23 ps alone, the vring
-  path 1.29 ps, led by the filter resistor RF's own thermal noise; the blocks bench's quick
-  estimate in CI gives 0.943 / 0.732 / 1.312 ps at tt / ss / ff (rehearsal on a clean clone of
+  noise above), full run at ff, the worst corner, on 1777985 (`doc/isf.md` and
+  `doc/noise_by_source.png` now hold the same run with the shared start, on 2f8929c, within
+  0.01 ps and 0.1 dB of these): rj_ps 1.31 ps, the ring's own devices 0.23 ps alone, the
+  vring path 1.29 ps, led by the filter resistor RF's own thermal noise; the blocks bench's
+  quick estimate in CI gives 0.943 / 0.732 / 1.312 ps at tt / ss / ff (rehearsal on a clean clone of
   66af18a). The rest of this list is the design before C1.
 - Result at ss (full run, 8bcc48a): the free-running ring is set by the bias's and the DAC's
   thermal noise through vring: the DAC's diode NPD and the bias's triode resistor NNR, each
@@ -969,9 +981,48 @@ The figures and tables of the last full run are in `doc/isf.md`, the plot in
   the worst: the bias's noise into vring is higher at tt and ff and their beta lower. The
   vring kick reads 0.631 uA a DAC LSB at tt (0.625 by design), 1.167 and 1.022 MHz/uA at tt
   and ff.
+- Uncertainty, measured on the method before the shared start (each run from its own
+  operating point, kicks 6.05 periods apart, p0 - p4 only, 1 ps step; `SIGNOFF_CORNER=ss
+  python3 -m benches.isf --quick` on f213cb5): the twenty instants moved by 1/40 period
+  (T_START 16.00625 ns) move sigma_e_ps 1.1583 to 1.1587, rj_ps 0.7320 to 0.7323, rj_ring_ps
+  0.2933 to 0.2937, vring_kick_mhz_per_ua 1.2945 to 1.2947 and every L by at most 0.01 dB;
+  the lines' start moved from 3 to 2.5 and 3.5 periods after each kick (the same runs read
+  again) moves sigma_e_ps by -0.30 % and +0.16 %, rj_ps by -0.29 % and +0.15 %, rj_vring_ps by
+  -0.34 % and +0.18 %, vring_kick by -0.36 % and +0.18 %, rj_ring_ps by under 0.1 % and L by at
+  most 0.03 dB: the vring kick's shift is still settling 3 periods after the kick (a tail of
+  about 0.55 period). With the shared start (2f8929c, ss) the instants moved by 1/40 period
+  (T_LEAD 1.00625 ns) move sigma_e_ps 1.1595 to 1.1590, rj_ps 0.7329 to 0.7325, vring_kick
+  1.2945 to 1.2950, rj_ring_ps 0.2952 to 0.2934 (-0.6 %) and L_ring 1 MHz -92.73 to -92.78
+  dB: evenly spread, the twenty instants sample the ring kicks' steep edges differently. The
+  estimate's uncertainty is taken from these: ±0.3 % on sigma_e_ps, rj_ps, rj_vring_ps and
+  vring_kick, ±0.6 % on rj_ring_ps, ±0.05 dB on L_ring and ±0.03 dB on the other L. Not in
+  it: the finite kick (the 2 fC kick reads 0.987 x twice the 1 fC one) and the time step.
+- The shared start against the method before, `--quick` (before: f213cb5; now: 2f8929c; each run
+  here; their loads in the budget below), ss / tt: sigma_e_ps 1.1583 -> 1.1595 (+0.10 %) /
+  1.5669 -> 1.5706 (+0.24 %); rj_ps 0.7320 -> 0.7329 / 0.9427 -> 0.9449; rj_vring_ps 0.6707 ->
+  0.6709 / 0.9114 -> 0.9137; vring_kick_mhz_per_ua 1.2945 -> 1.2945 / 1.1799 -> 1.1826; L_free 1
+  MHz -73.53 -> -73.53 / -69.89 -> -69.87 and 10 MHz -105.19 -> -105.18 / -104.67 -> -104.65;
+  L_shaped 1 MHz -102.13 -> -102.13 / -97.94 -> -97.92; L_vring 1 MHz -73.58 -> -73.58 / -69.90
+  -> -69.88; rj_ring_ps 0.2933 -> 0.2952 / 0.2410 -> 0.2408 and L_ring 1 MHz -92.78 -> -92.73 /
+  -94.77 -> -94.77 (the ring's part, 19 dB under the vring part at 1 MHz at ss): all within the
+  uncertainty. The same method at a 1 ps step (2f8929c with TMAX 1 ps, ss: 16,008 + 6 x 26,400
+  points, 510 s CPU) reads sigma_e_ps 1.1568, rj_ps 0.7311, vring_kick 1.2922, rj_ring_ps
+  0.2938, L_ring 1 MHz -92.77: the 2 ps step moves sigma_e_ps by +0.23 %, inside the
+  uncertainty, for half the points. The model's tracking bandwidth at ss
+  (`figures.track_bw(params.load("ss"), sigmas=(s,))`, seed 7, the model and parameters of
+  2f8929c) reads 1.018 MHz at sigma_e 1.1583 ps and at 1.1595 ps; it reads 1.006 at 1.150 and
+  1.004 at 1.165, so a move of sigma_e by 0.6 % either way would cost most of the row's 1.8 %
+  margin.
 - Budget: `--quick` (the blocks bench's part) kicks ring_n, ring_p, bank, inj_q and vring, no
-  pulse switch, copy or linearity kick: 797 s CPU at ss with two ngspice runs at once, under
-  the 16 core-minutes a corner; the full mode 1330 s CPU, 739 s wall.
+  pulse switch, copy or linearity kick. Before (f213cb5): six transients of about 46,400
+  points each from the operating point, 278,500 points; 988 s CPU at ss (load 3-7), 889 s at
+  tt (load 6-7). Now (2f8929c): the start's 8,009 points and six transients of about 13,300,
+  87,900 points (3.2 times fewer); 332 s CPU at ss (load 7-8), 280 s at tt (load 6-7), 3.0
+  and 3.2 times less (CPU: `/usr/bin/time`, the same as isf_cpu_s, now the rusage of the script
+  and its ngspice runs). The full mode at ff (`SIGNOFF_CORNER=ff python3 -m benches.isf` on
+  2f8929c, load 5-7): 430 s CPU, 250 s wall, against 1225 s and 677 s on 1777985 (load not
+  recorded); rj_ps 1.3144 against 1.3115, sigma_e_ps 2.1316 against 2.1268, the doubled kick
+  0.9997 x twice the shift (1.0023), the copy check 4.10 % rms (4.93 %).
 - sigma_e for the loop. The detector sees the edge's samples e[k] just before each injection,
   not the output: their transfer is (1 - z^-1)/(1 - (1 - beta) z^-1) on the sampled
   free-running phase (model/isf.py `sampled`; white FM gives var(e) = 4 pi^2 A T /

@@ -106,6 +106,19 @@ with its row in `signoff/pending`). Newest last within each block.
   package** (CI rehearsal of 8f3477e: "No module named 'benches'"). Cause: the blocks bench
   started `benches/isf.py --quick` by its path, which puts benches/ and not the project's
   root on the import path. Fix (66af18a): `python3 -m benches.isf --quick` from the root.
+- **The noise estimate's cheaper variants moved sigma_e.** With the shared start, kicks 4.05
+  periods apart (lines over 3-3.7 periods) read sigma_e_ps 1.1538 against 1.1583 at ss (1 ps
+  step) and the vring kick 0.5 % low. Cause: the vring kick's shift still settles 3 periods
+  after the kick (a tail of about 0.55 period); a line over 0.7 period takes the tail for
+  drift and carries its slope back to the kick. A 2.5 ps step (5.05 periods) read sigma_e_ps
+  1.1631 (+0.4 %); the model's tracking bandwidth at ss reads 1.004 MHz at 1.165 ps. Crossings
+  interpolated by a line at a 2 ps step left line fits of 1.5 fs, and a kicked run lost its
+  last crossing against the unperturbed one. Fix (2f8929c): 5.05 periods, a 2 ps step, each
+  crossing the root of a cubic, those of all four differential phases, counted from the
+  shared start.
+  The pmos kick (vring to p1) taken as the nmos kick (ground to p1) less the vring kick, to
+  save a run, differs from its own kick by 12 % rms over the twenty instants (ss, the runs of
+  2f8929c): not used.
 
 ## sib_ring
 
