@@ -22,22 +22,20 @@ a failed run, a missing crossing or a NaN ends the script with a non-zero exit.
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import measure, ngrun
+from benches import cores, measure, ngrun
+from benches.common import pmap
 from benches.mismatch import cell_text, ring_lines, static_bits
 from benches.ngrun import BenchError
 from model import params as model_params
 
 ROOT = ngrun.ROOT
 
-JOBS = 2                      # ngspice runs at once, one thread each
 N_KICKS = 20                  # instants across a period
 KICK_W = 2e-12                # triangular current pulse, base width
 Q_KICK = 1e-15                # charge of one kick (C): about 2 % of a ring node's q_max
@@ -167,11 +165,6 @@ def start_state(band, dac):
     note(f"{name}: {info['timepoints']} time points to {T_START*1e9:.0f} ns, "
          f"{info['cpu_s']:.1f} s analysis; {len(state)} node voltages; period {period*1e12:.3f} ps")
     return state, period
-
-
-def pmap(fn, items, jobs=JOBS):
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        return list(ex.map(fn, items))
 
 
 def zero_crossings(t, v):
@@ -662,22 +655,14 @@ def measure_all(quick):
             "rn": rn, "period": period, "bit": bit}
 
 
-def cpu_s():
-    """CPU time (user and system) of this process and of its finished children (the ngspice
-    runs)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--quick", action="store_true", help="the blocks bench's subset")
     a = ap.parse_args(argv)
-    c0, w0 = cpu_s(), time.time()
+    c0, w0 = cores.spent(), time.time()
     try:
         res = measure_all(a.quick)
-        cpu = cpu_s() - c0
+        cpu = cores.spent() - c0
         fig("isf_cpu_s", cpu, "{:.0f}")
         fig("isf_wall_s", time.time() - w0, "{:.0f}")
         if not a.quick:
