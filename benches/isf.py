@@ -132,7 +132,7 @@ def ic_lines(start, per_line=6):
 def run_tran(name, band, dac, tstop, save, kick=None, start=None):
     _, info = ngrun.run(name, tran_body(name, band, dac, tstop, save, kick, start), quiet=True)
     note(f"{name}: {info['transistors']} transistors, {info['timepoints']} time points, "
-         f"{info['cpu_s']:.1f} s analysis")
+         f"{info['cpu_s']:.1f} s CPU")
     return measure.read_raw(info["folder"] / f"{name}.raw"), info
 
 
@@ -163,7 +163,7 @@ def start_state(band, dac):
         raise BenchError(f"{name}: the ring does not oscillate at the start")
     period = float((rise[-1] - rise[0]) / (rise.size - 1))
     note(f"{name}: {info['timepoints']} time points to {T_START*1e9:.0f} ns, "
-         f"{info['cpu_s']:.1f} s analysis; {len(state)} node voltages; period {period*1e12:.3f} ps")
+         f"{info['cpu_s']:.1f} s CPU; {len(state)} node voltages; period {period*1e12:.3f} ps")
     return state, period
 
 
