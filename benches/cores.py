@@ -12,8 +12,9 @@ from pathlib import Path
 # one folder for the machine: the benches of every copy of the project (signoff's planted
 # faults run in copies of their own) share its cores
 FOLDER = Path(os.environ.get("SIB_CORES_DIR", Path(tempfile.gettempdir()) / "siblingphase-cores"))
-POLL_S = 0.3
+POLL_S = {True: 0.1, False: 1.0}   # a free slot goes first to the bench on the long chain
 _HELD = []            # this process's registration, held open while it lives
+_URGENT = [False]
 
 
 def count():
@@ -29,8 +30,11 @@ def _folder():
     return FOLDER
 
 
-def register():
-    """Count this process as a bench running beside the others until it ends."""
+def register(urgent=False):
+    """Count this process as a bench running beside the others until it ends; an urgent bench
+    (the longest chain of runs: the loop, the flow) polls for a free slot more often and keeps
+    two runs at once where the machine has two cores."""
+    _URGENT[0] = urgent
     if _HELD:
         return
     fh = open(_folder() / f"bench-{os.getpid()}", "w")
@@ -56,8 +60,9 @@ def benches():
 
 
 def share():
-    """This bench's pool: the cores over the benches running now, at least one."""
-    return max(1, count() // max(1, benches()))
+    """This bench's pool: the cores over the benches running now, at least one (two for an
+    urgent bench)."""
+    return min(count(), max(2 if _URGENT[0] else 1, count() // max(1, benches())))
 
 
 @contextmanager
@@ -78,7 +83,7 @@ def slot():
             finally:
                 fh.close()
             return
-        time.sleep(POLL_S)
+        time.sleep(POLL_S[_URGENT[0]])
 
 
 def spent():

@@ -118,7 +118,7 @@ def main():
                     help="also run the kit's KLayout DRC deck (about 21 minutes on one core; "
                          "make flow). Without it drc_violations is not measured (nan)")
     a = ap.parse_args()
-    cores.register()
+    cores.register(urgent=True)
     out = out_dir()
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))

@@ -30,7 +30,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         print(__doc__)
         return 2
-    cores.register()
+    cores.register(urgent=sys.argv[1] == "loop")
     t0 = time.time()
     try:
         modes[sys.argv[1]]()
