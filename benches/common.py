@@ -57,8 +57,8 @@ def pmap(fn, items, jobs=JOBS):
         return list(ex.map(fn, items))
 
 
-LOOP_TMAX = float(os.environ.get("SIB_LOOP_TMAX", "2.5e-12"))   # lock and hold runs
-FINE_TMAX = 1.25e-12                                            # DJ run and the comparison
+LOOP_TMAX = float(os.environ.get("SIB_LOOP_TMAX", "2.5e-12"))   # every loop run and its start code
+FINE_TMAX = 1.25e-12                                            # the step check (SIB_STEP_COMPARE)
 CPU = {"s": 0.0}
 CPU_LOCK = threading.Lock()
 _ngrun_run = ngrun.run

@@ -10,7 +10,7 @@ from benches.calibrate import VVP, calibrate, compile_rtl, dac_codes, edge_error
 from benches.common import (AFTER, CPU, FINE_TMAX, JOBS, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
                             ZERO_CYCLES, corner, fig, note, pmap, ratio, vdd)
 from benches.ngrun import BenchError
-from benches.r1 import r1_go, r1_jobs
+from benches.r1 import R1_LIMIT, r1_go, r1_jobs
 from benches.startcode import start_code
 
 
@@ -67,19 +67,21 @@ def model_step(e, codes, sc, zp):
 
 
 def bench_loop():
-    """Start code, calibration, then the loop runs: the phase step at LOOP_TMAX (lock, hold,
-    power), the zero-step run at FINE_TMAX (zero-step error and DJ, in lock from its start),
-    and at tt the four-phase R1 runs. SIB_STEP_COMPARE=1 adds the phase-step run at
-    FINE_TMAX and prints how far its e[k] lies from the LOOP_TMAX run's (design review L6)."""
+    """Start code, calibration, then the loop runs: the phase step (lock, hold, power, DJ over
+    cycles 16-40), the zero-step run (zero-step error and DJ, in lock from its start), both at
+    LOOP_TMAX from the same start code, and at tt the four-phase R1 runs. SIB_STEP_COMPARE=1
+    adds the code at FINE_TMAX and the phase-step run there, and prints how far its e[k] lies
+    from the LOOP_TMAX run's (design review L6)."""
     n = ratio()
     c = corner()
-    note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V, lock and hold at {LOOP_TMAX*1e12:.2f} ps, "
-         f"DJ at {FINE_TMAX*1e12:.2f} ps")
+    compare = os.environ.get("SIB_STEP_COMPARE") == "1"
+    note(f"loop bench at {c}, N = {n}, vdd = {vdd()} V, loop runs at {LOOP_TMAX*1e12:.2f} ps")
     t_start = time.time()
-    sc = start_code(n, LOOP_TMAX)
+    sc = start_code(n, LOOP_TMAX, fine=compare)
     fig("start_band", sc["band"])
     fig("start_dac", sc["d_star"], "{:.2f}")
-    fig("start_dac_fine", sc["d_star_fine"], "{:.2f}")
+    if compare:
+        fig("start_dac_fine", sc["d_star_fine"], "{:.2f}")
     fig("dac_lsb_ppm", sc["hz_per_lsb"] / (n / decks.T_REF) * 1e6, "{:.1f}")
     fig("start_settle_ppm", sc["drift_ppm"], "{:.0f}")
     VVP[0] = compile_rtl(ngrun.run_folder("rtl"))
@@ -102,12 +104,13 @@ def bench_loop():
     main_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + AFTER + 1, PREROLL, step)
     zero_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + ZERO_CYCLES + 1)
     runs = [("loop_main", main_edges, LOOP_TMAX, sc["dac"]),
-            ("loop_zero", zero_edges, FINE_TMAX, sc["dac_fine"])]
-    if os.environ.get("SIB_STEP_COMPARE") == "1":
+            ("loop_zero", zero_edges, LOOP_TMAX, sc["dac"])]
+    if compare:
         runs.append(("loop_main_fine", main_edges, FINE_TMAX, sc["dac_fine"]))
 
     # the R1 four-phase runs (tt) share the pool with the long runs
-    r1 = r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
+    r1 = (r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,), R1_LIMIT + 1) if c == "tt"
+          else [])
 
     def go(r):
         if len(r) == 6:                       # an R1 job
@@ -148,6 +151,8 @@ def bench_loop():
     fig("loop_transistors", info["transistors"])
     fig("loop_timepoints", info["timepoints"])
     fig("loop_main_cpu_s", info["cpu_s"], "{:.0f}")
+    note(f"loop_main: {info['cpu_s']:.0f} s CPU; every other run: {CPU['s'] - info['cpu_s']:.0f} s "
+         "CPU so far")
     np.savez(ngrun.run_folder("loop_result") / "loop_main.npz", t=w["time"][::4],
              p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
              edges=np.array(main_edges), k_step=k, zp=zp)
@@ -165,16 +170,17 @@ def bench_loop():
          f"mean within {c8_rest*1e12:.3f} ps peak-to-peak")
     fig("dj_inj_cycle_err_ps", abs(c8_inj) * 1e12, "{:.3f}")
     fig("dj_other_cycles_pp_ps", c8_rest * 1e12, "{:.3f}")
-    note(f"DJ of the zero-step run at {FINE_TMAX*1e12:.2f} ps, reference cycles {k}-{k + ZERO_CYCLES} "
+    note(f"loop_zero: {info['timepoints']} time points, {info['cpu_s']:.0f} s CPU")
+    note(f"DJ of the zero-step run at {LOOP_TMAX*1e12:.2f} ps, reference cycles {k}-{k + ZERO_CYCLES} "
          f"({ZERO_CYCLES * n} output cycles, in lock from its start): {dj*1e12:.3f} ps ({edge})")
     # The short in-lock run misses the slow wander of the edge while the DAC toggles between two
     # codes (ss, commit d238bf4: 3.93 ps there against 5.18 ps over cycles 16-40 of the step
     # run), so the figure is the larger of the two; the step run at 2.5 ps read within 0.05 ps
-    # of the same run at 1.25 ps at tt.
+    # of the same run at 1.25 ps at tt (design review L6).
     if dj_main > dj:
         dj, edge = dj_main, edge_main + f" (phase-step run at {LOOP_TMAX*1e12:.2f} ps, cycles 16-40)"
     else:
-        edge += f" (zero-step run at {FINE_TMAX*1e12:.2f} ps)"
+        edge += f" (zero-step run at {LOOP_TMAX*1e12:.2f} ps)"
     fig("dj_pp_ps", dj * 1e12, "{:.3f}")
     note(f"dj_worst_edge: {edge}")
 

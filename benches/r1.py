@@ -5,9 +5,11 @@ import time
 
 from benches import decks, measure, ngrun
 from benches.calibrate import VVP, compile_rtl, loop_run, ref_edges, strobe_delays
-from benches.common import CPU, LOOP_TMAX, fig, note, pmap, ratio, vdd
+from benches.common import CPU, LOOP_TMAX, RUN_TAIL, fig, note, pmap, ratio, vdd
 from benches.ngrun import BenchError
 from benches.startcode import start_code
+
+R1_LIMIT = 2          # the first pulse within 2 reference cycles of injection enable
 
 
 def first_pulse_cycles(w, edges):
@@ -24,25 +26,26 @@ def first_pulse_cycles(w, edges):
     return float(math.ceil((after[0] - en[0]) / decks.T_REF))
 
 
-def r1_jobs(sc, t_ring, zp, phases, residuals):
-    """Design review R1: runs of four reference cycles from each starting ring phase (a share
-    of the ring period against ref_1 + zp) at each count residual (the ring's frequency off
-    by that share: the DAC code moved by residual·f/(Hz per LSB)); injection and tracking
-    as in the loop."""
+def r1_jobs(sc, t_ring, zp, phases, residuals, nedges=4):
+    """Design review R1: runs of `nedges` reference edges from each starting ring phase (a
+    share of the ring period against ref_1 + zp) at each count residual (the ring's frequency
+    off by that share: the DAC code moved by residual·f/(Hz per LSB)); injection and tracking
+    as in the loop. A run ends RUN_TAIL after its last edge, past that edge's pulse: a first
+    pulse later than that reads inf (no pulse in the run)."""
     jobs = []
     for r in residuals:
         dac = int(round(min(1023, max(0, sc["dac"] + r * sc["f_dac"] / sc["hz_per_lsb"]))))
         for i, ph in enumerate(phases):
             e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring
             jobs.append((f"r1_{i:02d}_{'m' if r < 0 else 'p'}{abs(r)*1e4:.0f}", ph, r, dac,
-                         ref_edges(t_ring, zp, e0, 4), sc))
+                         ref_edges(t_ring, zp, e0, nedges), sc))
     return jobs
 
 
 def r1_go(job):
     """One R1 run: (phase, residual, cycles from injection enable to the first pulse)."""
     name, ph, r, dac, edges, sc = job
-    w, _ = loop_run(name, sc, VVP[0], edges, edges[-1] + 1e-9, 32, dac=dac)
+    w, _ = loop_run(name, sc, VVP[0], edges, edges[-1] + RUN_TAIL, 32, dac=dac)
     return ph, r, first_pulse_cycles(w, edges)
 
 
@@ -64,6 +67,6 @@ def bench_r1():
     fig("r1_runs", len(res))
     fig("r1_cpu_s", CPU["s"], "{:.0f}")
     fig("r1_wall_s", time.time() - t_start, "{:.0f}")
-    if not worst <= 2:
-        raise BenchError(f"the first pulse came after {worst:g} cycles (limit 2)")
+    if not worst <= R1_LIMIT:
+        raise BenchError(f"the first pulse came after {worst:g} cycles (limit {R1_LIMIT})")
 

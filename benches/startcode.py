@@ -188,7 +188,7 @@ def band_search(target, guess=None):
 SLOPE_SPAN = 8        # LSB between the two settled runs when the first code is the model's guess
 
 
-def start_code(n, tmax):
+def start_code(n, tmax, fine=False):
     """The band and fine-DAC code whose free-running frequency is n·f_ref, on transistors with
     the loop's own loads, at the time step of the runs that use it (a run at 2.5 ps reads
     slower than one at 1.25 ps: the code is measured at each step).
@@ -200,8 +200,8 @@ def start_code(n, tmax):
     (which read a few % high: the bias and the ring's supply move for tens of ns). The code
     itself comes from two settled runs at `tmax`: the first from the operating point, long
     enough for the supply to settle; the second at the secant code, from the first's end.
-    From the second's end two short runs at the same code, at `tmax` and at FINE_TMAX, give
-    the code at the fine step."""
+    With fine=True (the step check, SIB_STEP_COMPARE) two short runs from the second's end at
+    the same code, at `tmax` and at FINE_TMAX, give the code at the fine step."""
     target = n / decks.T_REF
     seed_op()
     p = committed_params()
@@ -247,15 +247,18 @@ def start_code(n, tmax):
     if not 0 <= d_star <= 1023:
         raise BenchError(f"{n} x f_ref = {target/1e9:.3f} GHz is outside band {band}'s DAC range "
                          f"(code {d_star:.1f})")
-    fc, ff = pmap(lambda h: osc(band, d2, state=b["snap"], tstop=3.5e-9, window=1.5e-9, tmax=h,
-                                tag=f"_step{h*1e12:.2f}")["f"], [tmax, FINE_TMAX])
-    d_fine = d_star - (ff - fc) / kf
-    note(f"step offset at d={d2}: {fc/1e9:.5f} GHz at {tmax*1e12:.2f} ps, {ff/1e9:.5f} GHz at "
-         f"{FINE_TMAX*1e12:.2f} ps: code {d_fine:.2f} at the fine step")
+    d_fine = float("nan")
+    if fine:
+        fc, ff = pmap(lambda h: osc(band, d2, state=b["snap"], tstop=3.5e-9, window=1.5e-9,
+                                    tmax=h, tag=f"_step{h*1e12:.2f}")["f"], [tmax, FINE_TMAX])
+        d_fine = d_star - (ff - fc) / kf
+        note(f"step offset at d={d2}: {fc/1e9:.5f} GHz at {tmax*1e12:.2f} ps, {ff/1e9:.5f} GHz at "
+             f"{FINE_TMAX*1e12:.2f} ps: code {d_fine:.2f} at the fine step")
     d_int = int(round(d_star))
     f_int = b["f"] + (d_int - d2) * kf
     return {"band": band, "d_star": d_star, "dac": d_int, "f_dac": f_int, "hz_per_lsb": kf,
-            "d_star_fine": d_fine, "dac_fine": int(round(min(1023, max(0, d_fine)))),
+            "d_star_fine": d_fine,
+            "dac_fine": int(round(min(1023, max(0, d_fine)))) if fine else None,
             "snap": b["snap"], "snap_dac": d2, "mid": mid, "f0": f0, "f1": f1,
             "drift_ppm": (b["f"] / b["f_before"] - 1) * 1e6, "params": p}
 
