@@ -10,7 +10,7 @@ from benches.calibrate import VVP, calibrate, compile_rtl, dac_codes, edge_error
 from benches.common import (AFTER, CPU, FINE_TMAX, JOBS, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
                             ZERO_CYCLES, corner, fig, note, pmap, ratio, vdd)
 from benches.ngrun import BenchError
-from benches.r1 import R1_LIMIT, r1_go, r1_jobs
+from benches.r1 import r1_go, r1_jobs
 from benches.startcode import start_code
 
 
@@ -109,8 +109,7 @@ def bench_loop():
         runs.append(("loop_main_fine", main_edges, FINE_TMAX, sc["dac_fine"]))
 
     # the R1 four-phase runs (tt) share the pool with the long runs
-    r1 = (r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,), R1_LIMIT + 1) if c == "tt"
-          else [])
+    r1 = r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
 
     def go(r):
         if len(r) == 6:                       # an R1 job

@@ -26,19 +26,20 @@ def first_pulse_cycles(w, edges):
     return float(math.ceil((after[0] - en[0]) / decks.T_REF))
 
 
-def r1_jobs(sc, t_ring, zp, phases, residuals, nedges=4):
-    """Design review R1: runs of `nedges` reference edges from each starting ring phase (a
+def r1_jobs(sc, t_ring, zp, phases, residuals):
+    """Design review R1: runs of R1_LIMIT + 2 reference edges from each starting ring phase (a
     share of the ring period against ref_1 + zp) at each count residual (the ring's frequency
     off by that share: the DAC code moved by residual·f/(Hz per LSB)); injection and tracking
-    as in the loop. A run ends RUN_TAIL after its last edge, past that edge's pulse: a first
-    pulse later than that reads inf (no pulse in the run)."""
+    as in the loop. Injection is enabled half a cycle after edge 1, so the last edge's pulse
+    is R1_LIMIT cycles after it; a run ends RUN_TAIL after that edge, past its pulse, and a
+    later first pulse reads inf (none in the run)."""
     jobs = []
     for r in residuals:
         dac = int(round(min(1023, max(0, sc["dac"] + r * sc["f_dac"] / sc["hz_per_lsb"]))))
         for i, ph in enumerate(phases):
             e0 = ((ph + 0.5) % 1.0 - 0.5) * t_ring
             jobs.append((f"r1_{i:02d}_{'m' if r < 0 else 'p'}{abs(r)*1e4:.0f}", ph, r, dac,
-                         ref_edges(t_ring, zp, e0, nedges), sc))
+                         ref_edges(t_ring, zp, e0, R1_LIMIT + 2), sc))
     return jobs
 
 
