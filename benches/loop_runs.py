@@ -10,7 +10,7 @@ from benches.calibrate import VVP, calibrate, compile_rtl, dac_codes, edge_error
 from benches.common import (AFTER, CPU, FINE_TMAX, JOBS, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
                             ZERO_CYCLES, corner, fig, note, pmap, ratio, vdd)
 from benches.ngrun import BenchError
-from benches.r1 import r1_go, r1_jobs
+from benches.r1 import first_pulse_cycles, r1_go, r1_jobs
 from benches.startcode import start_code
 
 
@@ -108,8 +108,10 @@ def bench_loop():
     if compare:
         runs.append(("loop_main_fine", main_edges, FINE_TMAX, sc["dac_fine"]))
 
-    # the R1 four-phase runs (tt) share the pool with the long runs
-    r1 = r1_jobs(sc, t_ring, zp, (0.0, 0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
+    # design review R1 at tt, four starting phases: the zero-step run's own start (the ring
+    # crossing_shift, 3-5 ps, after ref_1 + zp: R1's phase 0 within a few degrees) is one;
+    # the other three are short runs that share the pool with the long ones
+    r1 = r1_jobs(sc, t_ring, zp, (0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
 
     def go(r):
         if len(r) == 6:                       # an R1 job
@@ -196,7 +198,11 @@ def bench_loop():
         note(f"DJ of the phase-step run at {FINE_TMAX*1e12:.2f} ps over cycles 16-40: "
              f"{djf*1e12:.3f} ps ({edgef})")
 
-    if r1_res:
+    if c == "tt":
+        w, _ = res["loop_zero"]
+        r1_res.append((cal["shift"] / t_ring, 0.0, first_pulse_cycles(w, zero_edges)))
+        note("R1 first pulse (cycles after injection enable): " + ", ".join(
+            f"{ph*360:.0f} deg {cyc:g}" for ph, _, cyc in sorted(r1_res)))
         fig("first_pulse_cycles_worst", max(x[2] for x in r1_res))
     fig("loop_cpu_s", CPU["s"], "{:.0f}")
     fig("loop_wall_s", time.time() - t_start, "{:.0f}")
