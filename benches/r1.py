@@ -44,10 +44,16 @@ def r1_jobs(sc, t_ring, zp, phases, residuals):
 
 
 def r1_go(job):
-    """One R1 run: (phase, residual, cycles from injection enable to the first pulse)."""
+    """One R1 run: (phase, residual, cycles from injection enable to the first pulse). The run
+    ends after the edge one before the last (a first pulse there is one cycle after enable);
+    only where none came does the whole run follow."""
     name, ph, r, dac, edges, sc = job
-    w, _ = loop_run(name, sc, VVP[0], edges, edges[-1] + RUN_TAIL, 32, dac=dac)
-    return ph, r, first_pulse_cycles(w, edges)
+    w, _ = loop_run(name, sc, VVP[0], edges[:-1], edges[-2] + RUN_TAIL, 32, dac=dac)
+    cyc = first_pulse_cycles(w, edges[:-1])
+    if cyc == float("inf"):
+        w, _ = loop_run(name + "_whole", sc, VVP[0], edges, edges[-1] + RUN_TAIL, 32, dac=dac)
+        cyc = first_pulse_cycles(w, edges)
+    return ph, r, cyc
 
 
 def bench_r1():
