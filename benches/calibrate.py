@@ -128,11 +128,9 @@ def calibrate(sc, vvp, n):
     the preset code, e_ss = zp - D/beta; the first-order fit of the settling, from the first
     pulse on (the cycles before it are the free ring's), gives beta and e_ss. The crossing
     that e[k] sees lies inside the pulse, which moves it: the ring's own phase is read one
-    ring period later, and the settled value of their difference (a first-order fit over the
-    pulsed cycles, as e's), less D, is the crossing's shift at a pulse (the loop runs start
-    the free ring that far after zp, where it sits in lock). Nine reference edges: the first
-    pulse at edge 2 leaves seven pulsed cycles, and both fits read what twelve gave within
-    0.03 ps (tt).  THR: injection and tracking off, the ring free-running at the start
+    ring period later, and their difference over the settled cycles, less D, is the
+    crossing's shift at a pulse (the loop runs start the free ring that far after zp, where
+    it sits in lock).  THR: injection and tracking off, the ring free-running at the start
     code, each reference edge placed so that the ring's crossing falls a chosen time after
     it, at strobe code 32: a coarse sweep brackets the detector's threshold, then a fine one
     (0.4 ps steps across the coarse sweep's step, centred on the coarse threshold) resolves
@@ -145,7 +143,7 @@ def calibrate(sc, vvp, n):
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
-    ncal = 9                  # at least six pulsed cycles with the first pulse at edge 3
+    ncal = 12
     p = sc.get("params")
     if p and "threshold_code32_s" in p:
         thr_p = float(p["threshold_code32_s"])
@@ -206,7 +204,7 @@ def calibrate(sc, vvp, n):
     thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
     beta, e_ss = measure.fit_first_order(e_a[i0:])
     zp = e_ss + drift / beta
-    shift = measure.fit_first_order(nxt_a[i0:])[1] - drift
+    shift = float(np.mean(nxt_a[-4:])) - drift
     step = (sd[48]["strobe_delay"] - sd[16]["strobe_delay"]) / 32
     if not step > 0:
         raise BenchError(f"strobe delay does not rise with the code (step {step*1e12:.3f} ps)")

@@ -25,8 +25,7 @@ LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
 ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll
 RUN_TAIL = 0.5e-9     # a loop run ends this long after its last reference edge (its crossing, zp + T/2)
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
-SETTLE_NEXT = 16e-9   # the second, from the first's end at a nearby code (16 ns of the 24 ns run read
-                      # its code within 0.04 LSB at tt and ss: it settles in about 12 ns)
+SETTLE_NEXT = 24e-9   # the second, from the first's end at a nearby code
 SETTLE_WINDOW = 4e-9  # frequency measured over the last 4 ns
 FIG = {}
 
