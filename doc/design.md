@@ -351,7 +351,7 @@ printed raises BenchError.  Every run reports its transistor count, accepted tim
 and CPU time (design review R11).
 
 Measurements (`benches/measure.py`): All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
-between simulated points (the loop runs at 1.25 ps steps, trap integration).
+between simulated points (the loop runs at 2.5 ps steps, trap integration).
 
 Layout (design review C7): `benches/` is a Python package above the model. The benches import
 `model`; nothing under `model/` imports the benches, and no file edits `sys.path`. Scripts run
@@ -681,11 +681,15 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
 
 ## The loop bench (`python3 -m benches.sib_bench loop`, `benches/loop_runs.py`)
 
-- **Time step.** Lock, hold and power come from the phase-step run at 2.5 ps; the start code is
-  measured at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt,
-  2.4 LSB). Two short free-running runs from the settled state at 2.5 and 1.25 ps give the code
-  at 1.25 ps. The zero-step run (design review R10) runs at 1.25 ps and, in lock from its start,
-  gives DJ over 12 reference cycles (192 output cycles), with the worst edge named.
+- **Time step.** Every loop run is at 2.5 ps: lock, hold and power come from the phase-step run;
+  the zero-step run (design review R10), from the same start code and the same first eight
+  cycles, gives in lock from its start the zero-step error, C8's per-cycle figures and DJ over
+  12 reference cycles (192 output cycles), with the worst edge named. The start code is measured
+  at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt, 2.4 LSB).
+  The zero-step run was at 1.25 ps from a code of its own (two short free-running runs from the
+  settled state at 2.5 and 1.25 ps), as design review L6 asked; it moved to 2.5 ps on the step
+  check below and on its own comparison (Cost): at twice the step it takes half the points and
+  drops the two runs of the fine code, which now run only with `SIB_STEP_COMPARE=1`.
 - **Band and first code.** Short runs at the probe code (mid-code, or the nearest code whose
   operating point converged) pick the highest band at or below target, then the nearer of it
   and the next. The search starts at the band that the committed model parameters (band
@@ -730,6 +734,12 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   (`SIB_STEP_COMPARE=1`, tt, pulse width line of 14 fins) agree within 0.27 ps on every e[k]
   (lock 4 and 4 cycles, hold 1.87 and 1.76 ps, DJ over cycles 16-40 4.10 and 4.15 ps); at 5 ps the
   first cut's run held 13 ps off (its start code came from 1.25 ps runs), so 2.5 ps is the step.
+  The zero-step run at both steps (tt, main at f213cb5 at 1.25 ps from code 629, commit 1884bbf
+  at 2.5 ps from code 631): zero-step error 0.630 and 0.504 ps, DJ 3.187 and 3.158 ps (ck4
+  falling in both), C8's injected cycle 1.940 and 1.941 ps, its other cycles 0.587 and 0.611 ps;
+  the e trace keeps its shape 0.13-0.17 ps lower. At 2.5 ps the run repeats the step run's first
+  eight cycles point for point (the same pre-roll e), so R10's test now watches the main run's
+  own start rather than a sibling's at another step and code.
 - **Pre-roll.** The gear is 1/16 LSB a cycle, at most half an LSB over the 8 cycles. With the
   zero-pull point and the start phase right (above), 1/4 LSB still walked the DAC 2 LSB below
   the start code (its steps outran the phase's answer, 1/β = 2 cycles): hold 1.96 ps at ss,
@@ -741,6 +751,14 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   strong gear, whose DAC sat 1.6 LSB low with the edge held 1.96 ps late and did not toggle in
   the window. The toggle is the fine DAC's LSB (182 ppm, 1.35 ps of hold point at β 0.54).
   tt and ff were not rerun with this gear.
+- **R1 runs (tt).** Four starting phases at residual 0 (design review R1; `make r1` runs twelve
+  phases × three residuals outside CI). The zero-step run's own start (the ring
+  `crossing_shift_ps`, 3-5 ps, after ref_1 + zp: R1's phase 0 within a few degrees) is the
+  first; 90, 180 and 270° are short runs at strobe code 32. Injection is enabled half a
+  reference cycle after edge 1 (tt run of f213cb5: `inj_en` at 7.47 ns, edge 1 at 5.44 ns), so
+  a first pulse at edge 2 is one cycle after it and one at edge 3 two cycles; each run ends
+  0.5 ns after edge 2 and runs whole to edge 3 only where no pulse came. A first pulse after
+  edge 3 reads inf, as before (design review R1 allows 2 cycles).
 - **Cost.** Every run's CPU adds up to `loop_cpu_s`; `loop_wall_s` is the bench's wall time
   (two jobs). ss, commit cb72ff6, machine shared by up to four benches: 1827 s CPU, 1273 s
   wall; of it the step run 560 s, the zero-step run 439 s, the three calibration runs 459 s,
@@ -764,6 +782,33 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   runs, which the bench does not shorten, are 1616 s of it; at ff the step run read 926 s
   under a load of 9 (845 s in the sign-off run), so under the sign-off run's load tt can
   still pass 2400 s.
+  With every loop run at 2.5 ps and R1's phase 0 taken from the zero-step run (commit 1884bbf,
+  `SIGNOFF_CORNER=C python3 -m benches.sib_bench loop`, one corner at a time on a machine
+  shared with three other benches, load 5-8): tt 1984 s CPU (1444 s wall), of it loop_main
+  778 s and every other run 1206 s: the zero-step run 327 s (33,070 points), three R1 runs
+  120 s (about 4,000 points each), the calibration 425 s (injection 203, coarse sweep 101,
+  fine 113, strobe 8), the start code about 360 s (settled runs 289, two band runs 43,
+  operating points 29). Main at f213cb5 at the same hour (`signoff sim`, load 4-11): 2694 s,
+  loop_main 1009 s, every other run 1685 s: the zero-step run at 1.25 ps 647 s (65,838
+  points), four R1 runs 303 s (about 5,800 points each), two step-offset runs 39 s, the
+  calibration 397 s, the start code about 330 s. Counted in time points, which the load does
+  not move, the runs besides loop_main went from 161,200 to 112,900 at tt (70 %); their CPU
+  moves with the load by as much as the change (loop_main itself read 778 against 1009 s).
+  loop_main's figures equal main's to the last digit (the same 78,214 points and e[k]): lock
+  3, hold 0.629 ps, power 2.589 mW, model agreement 10.04 %; R1's first pulse after 1 cycle at
+  all four phases; the zero-step run's figures are under Step check.
+  SS_PARAGRAPH
+  Not taken, by measurement: the injection fit over nine edges (commit 08298e2, ss: the
+  zero-pull point 0.07 ps earlier, the step run's hold 1.326 against 1.205 ps and model
+  agreement 3.82 against 3.54 %; `doc/failures.md`); the second settled run at 16 ns, whose
+  first 16 ns read the code within 0.04 LSB of the 24 ns run's at tt and ss (4 ns windows of
+  the same runs) but would start every loop run from another state; the first settled run's
+  40 ns is shared with the blocks bench and the model's fit (`SETTLE_FIRST`). What is left
+  besides loop_main is about 70 reference cycles of the whole top at tt (the zero-step run 20,
+  eight of them loop_main's own pre-roll again; the calibration 24; the settled runs 16; R1
+  about 7), so a quarter needs a change of what is measured, not shorter runs: the zero-step
+  window inside the step run's pre-roll (8 + 12 cycles, then the step) would save the eight
+  repeated cycles and change the main run.
 
 ## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
 

@@ -542,6 +542,21 @@ with its row in `signoff/pending`). Newest last within each block.
   with the wide sweep as a printed fallback: 2270 / 1806 / 2308 s at commit 3bec352 on a
   shared machine. Under the sign-off run's load tt may still exceed the budget: the step,
   zero-step and R1 runs alone were 1616 s of tt's 2270.
+- **The loop bench's runs besides the step run did not come down to a quarter** (the aim for
+  CI on two cores, design review M7). Cause: at 2.5 ps one reference cycle of the whole top is
+  about 1,600 time points, and what the bench measures besides the step run takes about 70
+  such cycles at tt: the zero-step run 20 (eight of them the step run's own pre-roll, run
+  again), the calibration 24, the settled runs 16, R1 about 7. Trimmed, the calibration moved
+  the loop's figures: with the injection fit over nine edges (ss, commit 08298e2) the
+  zero-pull point read 0.07 ps earlier, the step run's hold 1.326 against 1.205 ps and model
+  agreement 3.82 against 3.54 %. Fix so far: the zero-step run at 2.5 ps, R1's phase 0 from
+  it and its other three runs ended after edge 2 where the pulse came: 70 % of the points at
+  tt (design notes, The loop bench, Cost); the calibration and start runs as on main. Still
+  open.
+- **R1 runs cut to three reference edges would have missed a first pulse two cycles after
+  enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
+  f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a
+  run. Fix: four edges; a run ends after edge 2 and runs whole only where no pulse came.
 
 ## Doubled wire loads
 
