@@ -737,9 +737,12 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   The zero-step run at both steps (tt, main at f213cb5 at 1.25 ps from code 629, commit 1884bbf
   at 2.5 ps from code 631): zero-step error 0.630 and 0.504 ps, DJ 3.187 and 3.158 ps (ck4
   falling in both), C8's injected cycle 1.940 and 1.941 ps, its other cycles 0.587 and 0.611 ps;
-  the e trace keeps its shape 0.13-0.17 ps lower. At 2.5 ps the run repeats the step run's first
-  eight cycles point for point (the same pre-roll e), so R10's test now watches the main run's
-  own start rather than a sibling's at another step and code.
+  the e trace keeps its shape 0.13-0.17 ps lower. At ss (the CI rehearsal of 3dc7f89 at
+  1.25 ps, commit 1884bbf at 2.5 ps): zero-step error 1.413 and 1.488 ps, DJ 4.439 and 4.427 ps
+  (`dj_pp_ps`, the row judged at ss), C8 2.968 and 2.958 ps, 0.939 and 0.930 ps. At 2.5 ps
+  the run repeats the step run point for point up to the step's edge (its first 13,500 of
+  33,070 points at tt and ss, the same times and voltages), so R10's test now watches the main
+  run's own start rather than a sibling's at another step and code.
 - **Pre-roll.** The gear is 1/16 LSB a cycle, at most half an LSB over the 8 cycles. With the
   zero-pull point and the start phase right (above), 1/4 LSB still walked the DAC 2 LSB below
   the start code (its steps outran the phase's answer, 1/β = 2 cycles): hold 1.96 ps at ss,
@@ -797,7 +800,13 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   loop_main's figures equal main's to the last digit (the same 78,214 points and e[k]): lock
   3, hold 0.629 ps, power 2.589 mW, model agreement 10.04 %; R1's first pulse after 1 cycle at
   all four phases; the zero-step run's figures are under Step check.
-  SS_PARAGRAPH
+  ss (commit 1884bbf, the same command, load 1-6, one job until the loop runs): 1618 s CPU
+  (1320 s wall), of it loop_main 713 s and every other run 905 s: the zero-step run 306 s
+  (33,067 points), the calibration 342 s (injection 173, coarse sweep 78, fine 82, strobe 10),
+  the start code about 260 s (settled runs 219, two band runs 33, operating points 9); 101,000
+  points besides loop_main. The start code, beta, zero-pull point, strobe code and loop_main's
+  figures equal those of the CI rehearsal of 3dc7f89 (the same circuits): lock 2, hold
+  1.205 ps, power 2.103 mW, model agreement 3.54 %, 78,211 points.
   Not taken, by measurement: the injection fit over nine edges (commit 08298e2, ss: the
   zero-pull point 0.07 ps earlier, the step run's hold 1.326 against 1.205 ps and model
   agreement 3.82 against 3.54 %; `doc/failures.md`); the second settled run at 16 ns, whose
