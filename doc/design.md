@@ -794,7 +794,7 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   operating points 29). Main at f213cb5 at the same hour (`signoff sim`, load 4-11): 2694 s,
   loop_main 1009 s, every other run 1685 s: the zero-step run at 1.25 ps 647 s (65,838
   points), four R1 runs 303 s (about 5,800 points each), two step-offset runs 39 s, the
-  calibration 397 s, the start code about 330 s. Counted in time points, which the load does
+  calibration 396 s, the start code about 325 s. Counted in time points, which the load does
   not move, the runs besides loop_main went from 161,200 to 112,900 at tt (70 %); their CPU
   moves with the load by as much as the change (loop_main itself read 778 against 1009 s).
   loop_main's figures equal main's to the last digit (the same 78,214 points and e[k]): lock
