@@ -152,8 +152,8 @@ def bench_loop():
     fig("loop_transistors", info["transistors"])
     fig("loop_timepoints", info["timepoints"])
     fig("loop_main_cpu_s", info["cpu_s"], "{:.0f}")
-    note(f"loop_main: {info['cpu_s']:.0f} s CPU; every other run: {CPU['s'] - info['cpu_s']:.0f} s "
-         "CPU so far")
+    note(f"loop_main: {info['cpu_s']:.0f} s CPU; every other run of the bench: "
+         f"{CPU['s'] - info['cpu_s']:.0f} s CPU")
     np.savez(ngrun.run_folder("loop_result") / "loop_main.npz", t=w["time"][::4],
              p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
              edges=np.array(main_edges), k_step=k, zp=zp)
