@@ -739,7 +739,13 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   falling in both), C8's injected cycle 1.940 and 1.941 ps, its other cycles 0.587 and 0.611 ps;
   the e trace keeps its shape 0.13-0.17 ps lower. At ss (the CI rehearsal of 3dc7f89 at
   1.25 ps, commit 1884bbf at 2.5 ps): zero-step error 1.413 and 1.488 ps, DJ 4.439 and 4.427 ps
-  (`dj_pp_ps`, the row judged at ss), C8 2.968 and 2.958 ps, 0.939 and 0.930 ps. At 2.5 ps
+  (`dj_pp_ps`, the row judged at ss), C8 2.968 and 2.958 ps, 0.939 and 0.930 ps. At ff (the
+  same pair; codes 458 and 461): zero-step error 1.692 and 1.482 ps, C8 1.319 and 1.326 ps,
+  1.019 and 0.902 ps, and the run's DJ at 2.5 ps, 3.666 ps, now lies over the step run's
+  3.185 ps, which was `dj_pp_ps` at 1.25 ps: `dj_pp_ps` at ff reads 3.666 against 3.185 ps.
+  The run at its 2.5 ps code (0.42 LSB over the start code 460.58, where the 1.25 ps run's lay
+  0.19 LSB under its own) drifts 2 ps over the 12 watched cycles (e from -0.57 to 1.48 ps)
+  before tracking moves the DAC, the same code and wander as the step run's. At 2.5 ps
   the run repeats the step run point for point up to the step's edge (its first 13,500 of
   33,070 points at tt and ss, the same times and voltages), so R10's test now watches the main
   run's own start rather than a sibling's at another step and code.
@@ -806,7 +812,12 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   the start code about 260 s (settled runs 219, two band runs 33, operating points 9); 101,000
   points besides loop_main. The start code, beta, zero-pull point, strobe code and loop_main's
   figures equal those of the CI rehearsal of 3dc7f89 (the same circuits): lock 2, hold
-  1.205 ps, power 2.103 mW, model agreement 3.54 %, 78,211 points.
+  1.205 ps, power 2.103 mW, model agreement 3.54 %, 78,211 points. ff (commit 1884bbf, load
+  0-4, one job until the loop runs): 2026 s CPU (1671 s wall), loop_main 896 s, every other
+  run 1130 s: the zero-step run 368 s (33,048 points), the calibration 432 s, the start code
+  about 340 s; 100,900 points besides loop_main; the start code, calibration and loop_main's
+  figures equal the CI rehearsal's (lock 3, hold 2.019 ps, power 3.203 mW, model agreement
+  9.62 %, 78,199 points).
   Not taken, by measurement: the injection fit over nine edges (commit 08298e2, ss: the
   zero-pull point 0.07 ps earlier, the step run's hold 1.326 against 1.205 ps and model
   agreement 3.82 against 3.54 %; `doc/failures.md`); the second settled run at 16 ns, whose
