@@ -169,7 +169,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open: lock, hold and DJ at 2.5 ps: the in-lock (zero-step) run moved from 1.25 ps on the step check (e[k] within 0.27 ps, DJ 4.10 against 4.15 ps at tt) and on the zero-step run at both steps (tt: DJ 3.158 against 3.187 ps, zero-step error 0.504 against 0.630 ps; commit 1884bbf against main at f213cb5, ``doc/design.md``, The loop bench); the band search and the threshold's coarse sweep start from the committed parameters (commit 3bec352); the loop bench's CPU is still over its 40 core-minute budget under the sign-off run's load (see R11; listed: review-L6-budget)
+     - open: lock, hold and DJ at 2.5 ps: the in-lock (zero-step) run moved from 1.25 ps on the step check (e[k] within 0.27 ps, DJ 4.10 against 4.15 ps at tt) and on the zero-step run at both steps (tt: DJ 3.158 against 3.187 ps, zero-step error 0.504 against 0.630 ps, commit 1884bbf against main at f213cb5; ss: DJ 4.427 against 4.439 ps; ff: the run at the step run's own code reads DJ 3.666 ps, over the step run's 3.185 ps, and sets ``dj_pp_ps`` there; ``doc/design.md``, The loop bench); the band search and the threshold's coarse sweep start from the committed parameters (commit 3bec352); the loop bench's CPU is still over its 40 core-minute budget under the sign-off run's load (see R11; listed: review-L6-budget)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high
