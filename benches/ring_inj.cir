@@ -78,11 +78,14 @@ let beta = 0
 let pmax = 0
 let found = 0
 let pfall = 0
-* ---- the band nearest 4 GHz at 2.3 mA: a short free run per band
-let bbest = 0
-let fbest = 0
-let band = 0
-while band < 16
+* ---- the band nearest 4 GHz at 2.3 mA: a short free run per band, by bisection (the
+* frequency rises with the band): blo the highest band known under 4 GHz, bhi the lowest at
+* or over it; five runs instead of sixteen, the same band
+let fbv = vector(16)
+let blo = -1
+let bhi = 16
+while bhi - blo > 1
+  let band = floor((blo + bhi) / 2)
   let v0 = band - 2*floor(band/2)
   let v1 = floor(band/2) - 2*floor(band/4)
   let v2 = floor(band/4) - 2*floor(band/8)
@@ -97,14 +100,27 @@ while band < 16
   let tb = 0
   meas tran ta when v(p0)=v(p4) rise=1 td=1.2n
   meas tran tb when v(p0)=v(p4) rise=3 td=1.2n
+  let fb = 0
   if (ta > 0) & (tb > ta)
     let fb = 2 / (tb - ta)
-    if abs(fb - 4e9) < abs(fbest - 4e9)
-      let fbest = fb
-      let bbest = band
-    end
+  else
+    let ibad = ibad + 1
   end
-  let band = band + 1
+  let fbv[band] = fb
+  if fb >= 4e9
+    let bhi = band
+  else
+    let blo = band
+  end
+end
+let bbest = bhi
+if bhi > 15
+  let bbest = blo
+end
+if (blo >= 0) & (bhi <= 15)
+  if abs(fbv[blo] - 4e9) <= abs(fbv[bhi] - 4e9)
+    let bbest = blo
+  end
 end
 let v0 = bbest - 2*floor(bbest/2)
 let v1 = floor(bbest/2) - 2*floor(bbest/4)
