@@ -118,6 +118,8 @@ let v4 = 0
 let p4w = 0
 let pl4w = 0
 let ibad = 0
+* one transient for each end of the DAC: band 0 from the operating point, every later band
+* switched in the running ring (the run paused, the band bits altered, the run resumed)
 let ic = 0
 while ic < 2
   let dv = ic * vsup
@@ -132,7 +134,16 @@ while ic < 2
   alter vd8 dc = $&dv
   alter vd9 dc = $&dv
   let band = 0
+  let tsw = 0
+  * band 0: 1 ns from the operating point (the bias and DAC solve their own), then six
+  * periods; the run pauses 6.8 periods of 1.5 GHz (d = 0) or of d = 0's band 0 (d = 1023) after
+  let tset = 1.0e-9
+  let np = 6
+  let npw = 6.8
   let fprev = 1.5e9
+  if fband[0] > 0
+    let fprev = fband[0]
+  end
   while band < 16
     let x0 = (band % 2) * vsup
     let x1 = (floor(band / 2) % 2) * vsup
@@ -142,33 +153,41 @@ while ic < 2
     alter vb1 dc = $&x1
     alter vb2 dc = $&x2
     alter vb3 dc = $&x3
-    * 1 ns to settle (the bias and DAC start from their operating point), then 6.8 periods
-    * of the previous (slower) band
-    let tstop = 1.0e-9 + 6.8 / fprev
-    tran 2p $&tstop 0 2p
+    let t0 = tsw + tset
+    let tstop = t0 + npw / fprev
+    delete all
+    stop when time > $&tstop
+    if band = 0
+      tran 2p 200n 0 2p
+    else
+      resume
+    end
     let ta = 0
     let tm = 0
     let tb = 0
-    meas tran ta when v(p0)=v(p4) rise=1 td=1.0n
-    meas tran tm when v(p0)=v(p4) rise=4 td=1.0n
-    meas tran tb when v(p0)=v(p4) rise=7 td=1.0n
+    let rm = 1 + np / 2
+    let rb = 1 + np
+    meas tran ta when v(p0)=v(p4) rise=1 td=$&t0
+    meas tran tm when v(p0)=v(p4) rise=$&rm td=$&t0
+    meas tran tb when v(p0)=v(p4) rise=$&rb td=$&t0
+    let vr = 0
+    let iv = 0
+    let il = 0
     if (ta > 0) & (tm > ta) & (tb > tm)
-      let tper = (tb - ta) / 6
+      let tper = (tb - ta) / np
       let fr = 1 / tper
       let dr = abs((tb - tm) / (tm - ta) - 1) * 100
       if dr > drift
         let drift = dr
       end
+      * supply currents and vring over whole periods
+      meas tran vr avg v(vring) from=$&ta to=$&tb
+      meas tran iv avg i(vdd) from=$&ta to=$&tb
+      meas tran il avg i(vddl) from=$&ta to=$&tb
     else
       let fr = 0
       let ibad = ibad + 1
     end
-    let vr = 0
-    meas tran vr avg v(vring) from=1.0n to=$&tstop
-    let iv = 0
-    meas tran iv avg i(vdd) from=1.0n to=$&tstop
-    let il = 0
-    meas tran il avg i(vddl) from=1.0n to=$&tstop
     let n = ic * 16 + band
     let fband[n] = fr
     let vband[n] = vr
@@ -180,25 +199,25 @@ while ic < 2
       let tk = vector(8)
       let tk[0] = ta
       let tx = 0
-      meas tran tx when v(p1)=v(p5) rise=1 td=1.0n
+      meas tran tx when v(p1)=v(p5) rise=1 td=$&t0
       let tk[1] = tx
       let tx = 0
-      meas tran tx when v(p2)=v(p6) rise=1 td=1.0n
+      meas tran tx when v(p2)=v(p6) rise=1 td=$&t0
       let tk[2] = tx
       let tx = 0
-      meas tran tx when v(p3)=v(p7) rise=1 td=1.0n
+      meas tran tx when v(p3)=v(p7) rise=1 td=$&t0
       let tk[3] = tx
       let tx = 0
-      meas tran tx when v(p4)=v(p0) rise=1 td=1.0n
+      meas tran tx when v(p4)=v(p0) rise=1 td=$&t0
       let tk[4] = tx
       let tx = 0
-      meas tran tx when v(p5)=v(p1) rise=1 td=1.0n
+      meas tran tx when v(p5)=v(p1) rise=1 td=$&t0
       let tk[5] = tx
       let tx = 0
-      meas tran tx when v(p6)=v(p2) rise=1 td=1.0n
+      meas tran tx when v(p6)=v(p2) rise=1 td=$&t0
       let tk[6] = tx
       let tx = 0
-      meas tran tx when v(p7)=v(p3) rise=1 td=1.0n
+      meas tran tx when v(p7)=v(p3) rise=1 td=$&t0
       let tk[7] = tx
       let sp = 0
       let k = 0
@@ -227,9 +246,16 @@ while ic < 2
         let pl4w = -il * vsup
       end
     end
-    destroy all
+    * every later band is switched in the running ring: 0.5 ns to settle (its frequency then
+    * within 0.01 % of the same run 2 ns on), two periods, the pause 3.2 periods of the
+    * previous (slower) band after
+    let tsw = time[length(time) - 1]
+    let tset = 0.5e-9
+    let np = 2
+    let npw = 3.2
     let band = band + 1
   end
+  destroy all
   let ic = ic + 1
 end
 * band curves and the figures drawn from them
