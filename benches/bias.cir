@@ -35,8 +35,9 @@ echo "RESULT iref_off_na = $&r"
 let r = i(vr) * 1e6
 echo "RESULT iring_off_ua = $&r"
 * cold start: en rises at 10 ns, the ring starts by itself; 600 ns: the kick, the DAC's gate-filter
-* bypass (off ~150 ns after en at tt) and what follows it settle inside the run
-tran 2p 600n 0 2p
+* bypass (off ~150 ns after en at tt) and what follows it settle inside the run; 5 ps steps, 50 a
+* ring period (2 ps: the same currents and settling times, the ring 0.15 % faster)
+tran 5p 600n 0 5p
 let iref = i(vmi)
 meas tran ifin avg iref from=590n to=600n
 meas tran ipb avg i(vddb) from=590n to=600n
