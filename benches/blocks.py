@@ -1,6 +1,7 @@
 """The blocks bench: every block on transistors at the corner, the spacing and carry runs, the noise estimate and the model's check."""
 
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -13,8 +14,9 @@ from benches.mismatch import spacing_one
 from benches.ngrun import BenchError
 from benches.startcode import osc, seed_op
 
-BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac",
-                "finedac_step"]
+# the longest decks first, so that the pool's two runs end together
+BLOCK_BODIES = ["bias", "divider", "counter", "ring_inj", "finedac_step", "bbpd", "pulsegen", "outbuf",
+                "finedac"]
 SPACING_F = 4.75e9
 
 
@@ -36,6 +38,7 @@ def bench_blocks():
     c = corner()
     note(f"blocks bench at {c}, vdd = {vdd()} V")
     t_start = time.time()
+    cpu_start = child_cpu()
     for body in ["ring_band"] + BLOCK_BODIES:
         if not (ROOT / "benches" / f"{body}.cir").exists():
             raise BenchError(f"benches/{body}.cir is missing")
@@ -126,10 +129,20 @@ def bench_blocks():
         note(f"isf: FAILED: {isf_box['failed']}")
         failed.append("isf")
     cpu += isf_box.get("cpu_s", 0.0)
-    note(f"blocks: {cpu/60:.1f} CPU minutes in the simulations, {(time.time()-t_start)/60:.1f} min wall")
+    note(f"blocks: {cpu/60:.1f} CPU minutes in the simulations' own count, {(time.time()-t_start)/60:.1f} min wall")
     model_figures(lo, hi, isf_box.get("sigma_e_s"))
+    note(f"blocks: {(child_cpu() - cpu_start)/60:.1f} CPU minutes of the finished child processes (ngspice, "
+         f"the noise estimate), {(time.time()-t_start)/60:.1f} min wall")
     if failed:
         raise BenchError("block benches that failed at this corner: " + ", ".join(failed))
+
+
+def child_cpu():
+    """User and system CPU time of this process's finished children and theirs (s): the true cost
+    of the ngspice runs, whose own "Total analysis time" counts only the last analysis after a
+    reset."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def isf_quick():
