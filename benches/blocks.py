@@ -7,7 +7,7 @@ import sys
 import threading
 import time
 
-from benches import check, ngrun
+from benches import check, fit, ngrun
 from benches.carry import carry_kick
 from benches.common import FIG, ROOT, SETTLE_FIRST, SETTLE_WINDOW, corner, fig, note, pmap, vdd
 from benches.mismatch import spacing_one
@@ -169,8 +169,9 @@ def isf_quick():
 def model_figures(lo, hi, sigma_e=None):
     """The phase-domain model: this run's fresh fit against model/params/<corner>.json (fails
     beyond benches/fit.py's TOL), then the model's figures with the committed parameters. The
-    injection check starts from the analog top settled at band 8, d = 512."""
+    injection check starts from the analog top settled at band 8, d = 512, at the step of the
+    check's own run (fit.TMAX: a ring's frequency holds at its step)."""
     seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=fit.TMAX, tag="_settle",
                full=True)
     check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"), sigma_e)
