@@ -89,7 +89,6 @@ while c lt ncases
   let tmx = 2e-12
   if c gt 0
     let tend = tcl + 0.4e-9
-    let tmx = 1e-12
   end
   tran 1p $&tend 0 $&tmx
   meas tran vddv find v(vdd) at=1e-10

@@ -76,7 +76,8 @@ while it < itmax
   else
     let tend = 5.8e-9 + skv
   end
-  tran 1p $&tend
+  * steps of at most 2 ps, 20 a clock edge (against 1 ps: the margins within 0.7 ps)
+  tran 1p $&tend 0 2p
   let vh = v(vdd)[0] / 2
   let tref1 = 5e-9 + skv
   let tref2 = 9e-9 + skv
@@ -267,7 +268,7 @@ foreach nsel 13 19
   alterparam skew = $&skv
   reset
   let tend = 10e-9 + skv
-  tran 1p $&tend
+  tran 1p $&tend 0 2p
   let vh = v(vdd)[0] / 2
   let tref1 = 5e-9 + skv
   let tref2 = 9e-9 + skv
@@ -382,7 +383,7 @@ while $ist < 4
     let nn = $nsel
     reset
     let tend = 0.3e-9 + 2.3 * nn / $fvs
-    tran 1p $&tend
+    tran 1p $&tend 0 2p
     let vh = v(vdd)[0] / 2
     let nn = $nsel
     let tp = 1 / $fvs
