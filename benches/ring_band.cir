@@ -247,7 +247,7 @@ while ic < 2
       end
     end
     * every later band is switched in the running ring: 0.5 ns to settle (its frequency then
-    * within 0.01 % of the same run 2 ns on), two periods, the pause 3.2 periods of the
+    * within 0.01 % of its value 1-2 ns on), two periods, the pause 3.2 periods of the
     * previous (slower) band after
     let tsw = time[length(time) - 1]
     let tset = 0.5e-9

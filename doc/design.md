@@ -369,6 +369,73 @@ blocks bench) with `mismatch.py` (the band deck with mismatch, the phase spacing
 `carry.py` (the DAC's carry). Commands recorded here before this layout name the scripts by
 path (`python3 benches/sib_bench.py loop`); the module form runs the same code.
 
+### The blocks bench's cost (design review M7)
+
+The runs' own count ("Total analysis time", which `ngrun.py` reads) covers only a deck's
+analyses after its last `reset`: in the blocks bench of f213cb5 at tt, ring_inj reported 7.9 s
+for a process of 187 s, the divider 20.3 s for 289 s, the counter 7.7 s for 245 s. The bench now
+also prints the CPU of its finished child processes (getrusage). The parts at tt, before:
+`signoff sim signoff/siblingphase.toml blocks --corner tt` on main at f213cb5, 3,643 s of CPU
+(user and system, 60.7 CPU minutes) and 32.8 minutes of wall at load 4-8 on the 8 cores, each
+part the wall time of its processes in the run folders (one thread each, so about their CPU).
+After: the bench at 7cfa14b at tt, by a script that calls `blocks.bench_blocks` with
+the noise estimate left out (its sigma_e_ps from the CI record, 1.5669), every ngspice process
+timed by /usr/bin/time, load 6-8: 1,792 s of CPU, 17.6 minutes of wall.
+
+| part | before (s) | after (s) | time points before / after | what changed |
+|---|---|---|---|---|
+| noise estimate (`benches/isf.py --quick`, 8 runs) | 947 | not run | 278,496 | (its own work) |
+| bias cold start, 600 ns (`bias.cir`) | 829 | 360 | 300,014 / 120,014 | 5 ps steps |
+| phase spacing, seeds 0-30, 4 ns each | 302 | 248 | 62,279 / 62,279 | none (the load) |
+| divider (`divider.cir`) | 289 | 162 | | steps ≤ 2 ps |
+| model check: the top settled 40 ns at band 8, d = 512 | 265 | 171 | 32,130 / 20,129 | at the walk's 2 ps |
+| counter (`counter.cir`, 15 cases) | 245 | 197 | | steps ≤ 2 ps |
+| band sweep (`ring_band.cir`) | 207 | 94 | 48,754 / 25,401 | one run a DAC end |
+| injection response (`ring_inj.cir`) | 187 | 144 | | band by bisection |
+| DAC carry, 4 runs of 17 ns | 139 | 133 | 34,048 / 34,048 | none |
+| model check: injection walk | 68 | 57 | 7,086 / 7,086 | none |
+| finedac_step, bbpd, pulsegen, outbuf, finedac, operating points | 144 | 155 | | none |
+| the model's Python (model_cpu_s less the walk) | 62 | 66 | | none |
+
+Without the noise estimate the bench fell from 2,696 s to 1,792 s at tt (44.9 to 29.9 CPU
+minutes, -34 %); its part of CI's three corners from about 135 to 90 CPU minutes. By /usr/bin/time
+on the decks alone (`python3 -m benches.ngrun BODY --corner tt`): the band sweep 235.4 s user at
+f213cb5 (load 4-8; 39 s of it the 32 operating points: the same deck with 4 ps transients) and
+95.7 s after (load 7); ring_inj 195.6 and 156.9 s (load 4-8, 7-8).
+
+The band sweep ran 32 transients, each from the operating point. The ring's start pulls vring
+about 55 mV below its operating-point value, NPK's Cgd kicks vcas, and vcas recovers through RV
+and CVC (10 kΩ, 3 pF, 30 ns): the ring's current and frequency fall for tens of nanoseconds. Band
+8 at d = 0 held 60 ns from the operating point (tt) reads 3.54026 GHz at 1 ns, the old deck's
+figure, 3.53643 at 12 ns and 3.53575 at 50 ns. The sweep now runs one transient for each end of
+the DAC: band 0 from the operating point as before (1 ns, six periods: f_b0 and fmin
+unchanged), then every later band switched in the running ring (the run paused with `stop when
+time >`, the band bits altered, `resume`), 0.5 ns to settle (the frequency is then within 0.01
+% of the same band's 1-2 ns on) and two periods; vring and the supply currents are averaged over
+whole periods. Bands 1-15 read 0.01-0.13 % lower than before at tt and ss, band 8 at d = 0
+3.53594 GHz, within 0.006 % of the settled ring; bands 1-3 at d = 0 still carry an estimated
+0.02-0.05 % of the recovery (band 8's offset taken for theirs) and band 0 about 0.1 %, so
+band_step_min_pct (band 0 to 1) reads 3.49 against 3.53.
+The rows: fmax_ghz 6.0430 -> 6.0401 (tt), 5.6382 -> 5.6362 (ss); overlap_pct 64.75 -> 64.86,
+66.40 -> 66.53; fmin_ghz unchanged. The committed model parameters hold the old readings, so
+the fit check's band term reads 0.26 of its 0.5 % tolerance at tt (model_fit_worst_ratio 0.0126
+-> 0.257) and 0.24 at ss, until `make model` fits them again (not run here). The spacing run's
+code for 4.75 GHz comes from these curves: band 12, d = 462 against 457 at tt, 4.7625 GHz
+against 4.7582, spacing_err_ps 0.940 -> 0.953 (worst seed 3 both times), spacing_ring_err_ps
+0.520 both times.
+
+Other figures that moved: bias_fring_ghz 4.01485 -> 4.00882 (tt), 3.93681 -> 3.93082 (ss), the
+ring 0.15 % slow at 5 ps steps, as the top at 5 ps (0.14 %); bias_settle_ns 89.421 -> 89.453,
+113.689 -> 113.803; the divider's margins by the crossings' interpolation at 2 ps steps
+(win_margin_ps 59.42 -> 59.17 at tt, 80.91 -> 80.59 at ff; release_slack_ps 28.04 -> 27.99,
+24.99 -> 25.60); model_beta_check 0.4905 -> 0.4902. The counter's and ring_inj's figures are
+unchanged, and so are the carry's (the same band 8 and codes).
+
+Not cut: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
+point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
+worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
+The bias deck's 600 ns remains its largest part.
+
 ## Controller (`rtl/`)
 
 One module a file: `sib_ctrl` (top, the contract's ports), `sib_seq` (sequencer),

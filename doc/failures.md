@@ -106,6 +106,12 @@ with its row in `signoff/pending`). Newest last within each block.
   package** (CI rehearsal of 8f3477e: "No module named 'benches'"). Cause: the blocks bench
   started `benches/isf.py --quick` by its path, which puts benches/ and not the project's
   root on the import path. Fix (66af18a): `python3 -m benches.isf --quick` from the root.
+- **The band deck read bands 1-15 up to 0.13 % fast** (every band at d = 0 and 1023 from the
+  operating point, read 1-3 ns after it). Cause: the ring's start pulls vring about 55 mV down,
+  NPK's Cgd kicks vcas, and vcas recovers through RV·CVC (30 ns): band 8 at d = 0 reads
+  3.54026 GHz at 1 ns and 3.53575 at 50 ns (tt). Fix (d341c2a): one run for each end of the DAC,
+  every band after band 0 switched in the running ring; band 8 then reads 3.53594. Band 0 (fmin)
+  is still read 1 ns after the operating point, about 0.1 % fast (the safe side of range_bottom).
 
 ## sib_ring
 
