@@ -398,7 +398,9 @@ timed by /usr/bin/time, load 6-8: 1,792 s of CPU, 17.6 minutes of wall.
 | the model's Python (model_cpu_s less the walk) | 62 | 66 | | none |
 
 Without the noise estimate the bench fell from 2,696 s to 1,792 s at tt (44.9 to 29.9 CPU
-minutes, -34 %); its part of CI's three corners from about 135 to 90 CPU minutes. By /usr/bin/time
+minutes, -34 %). At ss the same script at 7cfa14b took 1,643 s (27.4 CPU minutes, 16.5 minutes
+of wall, load 6-8): bias 310, spacing 215, settled run 178, counter 175, divider 168, ring_inj
+131, carry 110, band sweep 87 s; ss before was not timed by part. By /usr/bin/time
 on the decks alone (`python3 -m benches.ngrun BODY --corner tt`): the band sweep 235.4 s user at
 f213cb5 (load 4-8; 39 s of it the 32 operating points: the same deck with 4 ps transients) and
 95.7 s after (load 7); ring_inj 195.6 and 156.9 s (load 4-8, 7-8).
@@ -419,22 +421,26 @@ band_step_min_pct (band 0 to 1) reads 3.49 against 3.53.
 The rows: fmax_ghz 6.0430 -> 6.0401 (tt), 5.6382 -> 5.6362 (ss); overlap_pct 64.75 -> 64.86,
 66.40 -> 66.53; fmin_ghz unchanged. The committed model parameters hold the old readings, so
 the fit check's band term reads 0.26 of its 0.5 % tolerance at tt (model_fit_worst_ratio 0.0126
--> 0.257) and 0.24 at ss, until `make model` fits them again (not run here). The spacing run's
+-> 0.257) and 0.24 at ss (0.0166 -> 0.2407), until `make model` fits them again (not run here). The spacing run's
 code for 4.75 GHz comes from these curves: band 12, d = 462 against 457 at tt, 4.7625 GHz
 against 4.7582, spacing_err_ps 0.940 -> 0.953 (worst seed 3 both times), spacing_ring_err_ps
-0.520 both times.
+0.520 both times; ss 4.7615 -> 4.7653 GHz, spacing_err_ps 0.901 -> 0.896, spacing_ring_err_ps
+0.457 -> 0.458.
 
 Other figures that moved: bias_fring_ghz 4.01485 -> 4.00882 (tt), 3.93681 -> 3.93082 (ss), the
 ring 0.15 % slow at 5 ps steps, as the top at 5 ps (0.14 %); bias_settle_ns 89.421 -> 89.453,
 113.689 -> 113.803; the divider's margins by the crossings' interpolation at 2 ps steps
-(win_margin_ps 59.42 -> 59.17 at tt, 80.91 -> 80.59 at ff; release_slack_ps 28.04 -> 27.99,
-24.99 -> 25.60); model_beta_check 0.4905 -> 0.4902. The counter's and ring_inj's figures are
-unchanged, and so are the carry's (the same band 8 and codes).
+(win_margin_ps 59.42 -> 59.17 at tt, 28.17 -> 28.01 at ss, 80.91 -> 80.59 at ff;
+release_slack_ps 28.04 -> 27.99, 11.12 -> 11.00, 24.99 -> 25.60); model_beta_check 0.4905 ->
+0.4902 (tt), 0.5158 -> 0.5148 (ss). The counter's, ring_inj's and the carry's
+figures are unchanged at tt and ss (the carry at the same band and codes).
 
 Not cut: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
 point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
 worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
-The bias deck's 600 ns remains its largest part.
+The bias deck's 600 ns remains its largest part: Iref still creeps 0.017 % from 350 to 600 ns
+(tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
+lower there; not taken, as ss and ff were not checked.
 
 ## Controller (`rtl/`)
 
