@@ -400,7 +400,9 @@ timed by /usr/bin/time, load 6-8: 1,792 s of CPU, 17.6 minutes of wall.
 Without the noise estimate the bench fell from 2,696 s to 1,792 s at tt (44.9 to 29.9 CPU
 minutes, -34 %). At ss the same script at 7cfa14b took 1,643 s (27.4 CPU minutes, 16.5 minutes
 of wall, load 6-8): bias 310, spacing 215, settled run 178, counter 175, divider 168, ring_inj
-131, carry 110, band sweep 87 s; ss before was not timed by part. By /usr/bin/time
+131, carry 110, band sweep 87 s; ss before was not timed by part. At ff, 1,954 s (32.6 CPU minutes, 19.5
+minutes of wall, load 1-3): bias 402, spacing 300, settled run 198, counter 191, divider 178,
+ring_inj 138, carry 129, band sweep 91 s; ff before was not timed by part either. By /usr/bin/time
 on the decks alone (`python3 -m benches.ngrun BODY --corner tt`): the band sweep 235.4 s user at
 f213cb5 (load 4-8; 39 s of it the 32 operating points: the same deck with 4 ps transients) and
 95.7 s after (load 7); ring_inj 195.6 and 156.9 s (load 4-8, 7-8).
@@ -425,15 +427,21 @@ the fit check's band term reads 0.26 of its 0.5 % tolerance at tt (model_fit_wor
 code for 4.75 GHz comes from these curves: band 12, d = 462 against 457 at tt, 4.7625 GHz
 against 4.7582, spacing_err_ps 0.940 -> 0.953 (worst seed 3 both times), spacing_ring_err_ps
 0.520 both times; ss 4.7615 -> 4.7653 GHz, spacing_err_ps 0.901 -> 0.896, spacing_ring_err_ps
-0.457 -> 0.458.
+0.457 -> 0.458. At ff: fmax_ghz 6.1233 -> 6.1200, overlap_pct 62.46 -> 62.53,
+model_fit_worst_ratio 0.0138 -> 0.2487, band 12 d = 475, 4.7574 -> 4.7617 GHz, spacing_err_ps
+0.935 -> 0.960, spacing_sys_ps 0.003 -> 0.035, spacing_ring_err_ps 0.531 -> 0.530. The band
+deck's figures at the code nearest 4 GHz changed code at ff (f_near4_ghz 3.93935 -> 4.0577 GHz, so
+vring_mv 413.96 -> 386.23, power_core_mw 3.126 -> 2.576, power_loads_mw 0.335 -> 0.369): the
+lower readings made another code the nearest.
 
 Other figures that moved: bias_fring_ghz 4.01485 -> 4.00882 (tt), 3.93681 -> 3.93082 (ss), the
 ring 0.15 % slow at 5 ps steps, as the top at 5 ps (0.14 %); bias_settle_ns 89.421 -> 89.453,
 113.689 -> 113.803; the divider's margins by the crossings' interpolation at 2 ps steps
 (win_margin_ps 59.42 -> 59.17 at tt, 28.17 -> 28.01 at ss, 80.91 -> 80.59 at ff;
 release_slack_ps 28.04 -> 27.99, 11.12 -> 11.00, 24.99 -> 25.60); model_beta_check 0.4905 ->
-0.4902 (tt), 0.5158 -> 0.5148 (ss). The counter's, ring_inj's and the carry's
-figures are unchanged at tt and ss (the carry at the same band and codes).
+0.4902 (tt), 0.5158 -> 0.5148 (ss), 0.4553 -> 0.4554 (ff); bias_settle_ns 61.481 -> 61.803
+and bias_fring_ghz 3.93449 -> 3.92947 at ff. The counter's, ring_inj's and the carry's
+figures are unchanged at tt, ss and ff (the carry at the same band and codes).
 
 Not cut: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
 point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
