@@ -6,15 +6,16 @@ import sys
 import threading
 import time
 
-from benches import check, ngrun
+from benches import check, fit, ngrun
 from benches.carry import carry_kick
 from benches.common import FIG, ROOT, SETTLE_FIRST, SETTLE_WINDOW, corner, fig, note, pmap, vdd
 from benches.mismatch import spacing_one
 from benches.ngrun import BenchError
 from benches.startcode import osc, seed_op
 
-BLOCK_BODIES = ["ring_inj", "pulsegen", "divider", "counter", "bbpd", "outbuf", "bias", "finedac",
-                "finedac_step"]
+# the longest decks first, so that the pool's two runs end together
+BLOCK_BODIES = ["bias", "divider", "counter", "ring_inj", "finedac_step", "bbpd", "pulsegen", "outbuf",
+                "finedac"]
 SPACING_F = 4.75e9
 
 
@@ -65,7 +66,7 @@ def bench_blocks():
         for k, v in figs.items():
             fig(f"{b}_{k}", v)
         note(f"{b}: {info['transistors']} transistors, {info['timepoints']} time points, "
-             f"{info['cpu_s']:.1f} s CPU (the last analysis of its deck)")
+             f"{info['cpu_s']:.1f} s CPU")
     if "ring_band" in failed:
         raise BenchError("the band bench failed: " + str(outs["ring_band"]))
     rb = outs["ring_band"][0]
@@ -156,8 +157,9 @@ def isf_quick():
 def model_figures(lo, hi, sigma_e=None):
     """The phase-domain model: this run's fresh fit against model/params/<corner>.json (fails
     beyond benches/fit.py's TOL), then the model's figures with the committed parameters. The
-    injection check starts from the analog top settled at band 8, d = 512."""
+    injection check starts from the analog top settled at band 8, d = 512, at the step of the
+    check's own run (fit.TMAX: a ring's frequency holds at its step)."""
     seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=fit.TMAX, tag="_settle",
                full=True)
     check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"), sigma_e)

@@ -14,8 +14,8 @@ def main():
     corner = ngrun.corner_name()
     committed = params.load(corner)
     seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=1.25e-12, tag="_settle",
-               full=True)
+    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=fit.TMAX, tag="_settle",
+               full=True)                        # as the blocks bench's check
     beta, x_ss, info = fit.beta_check(base, committed["beta_check_xc_s"])
     ref = committed["beta_check"]
     rel = abs(beta / ref - 1)

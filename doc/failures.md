@@ -119,6 +119,12 @@ with its row in `signoff/pending`). Newest last within each block.
   The pmos kick (vring to p1) taken as the nmos kick (ground to p1) less the vring kick, to
   save a run, differs from its own kick by 12 % rms over the twenty instants (ss, the runs of
   2f8929c): not used.
+- **The band deck read bands 1-15 up to 0.13 % fast** (every band at d = 0 and 1023 from the
+  operating point, read 1-3 ns after it). Cause: the ring's start pulls vring about 55 mV down,
+  NPK's Cgd kicks vcas, and vcas recovers through RV·CVC (30 ns): band 8 at d = 0 reads
+  3.54026 GHz at 1 ns and 3.53575 at 50 ns (tt). Fix (d341c2a): one run for each end of the DAC,
+  every band after band 0 switched in the running ring; band 8 then reads 3.53594. Band 0 (fmin)
+  is still read 1 ns after the operating point, about 0.1 % fast (the safe side of range_bottom).
 
 ## sib_ring
 
