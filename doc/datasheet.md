@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of main with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 3dc7f89, 2026-12-24 02:27 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 3438 s, 352 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The CI rehearsal on 3dc7f89 on an otherwise quiet machine; the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of 24255b6 with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 24255b6, 2026-12-24 10:20 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 2842 s, 298 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The CI rehearsal on 24255b6 on an otherwise quiet machine (8 cores); the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
 
 ## Features
 
@@ -141,12 +141,12 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | row | limit | unit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|---|
 | range_bottom: Lowest frequency reached: lowest band, fine DAC at its low end | ≤ 3.25 | GHz | schematic | 2.5061 (+0.7439) | 2.5053 (+0.7447) | 2.4201 (+0.8299) | met |
-| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.043 (+1.293) | 5.6382 (+0.8882) | 6.1233 (+1.373) | met |
-| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.75 (+54.75) | 66.4 (+56.4) | 62.46 (+52.46) | met |
-| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.94 (+1.06) | 0.901 (+1.099) | 0.935 (+1.065) | met |
-| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 0.9427 (+2.057) | 0.732 (+2.268) | 1.3116 (+1.688) | met |
-| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 0.9427 (+1.257) | 0.732 (+1.468) | 1.3116 (+0.8884) | met (stretch: gates nothing) |
-| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.465 (+0.465) | 1.018 (+0.018) | 1.85 (+0.15) | met |
+| range_top: Highest frequency reached: highest band, fine DAC at its high end | ≥ 4.75 | GHz | schematic | 6.0401 (+1.29) | 5.6362 (+0.8862) | 6.12 (+1.37) | met |
+| band_overlap: Least overlap of two adjacent bands, as a share of a band's width | ≥ 10 | % | schematic | 64.86 (+54.86) | 66.53 (+56.53) | 62.53 (+52.53) | met |
+| phase_spacing: Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | ≤ 2 | ps | schematic | 0.953 (+1.047) | 0.896 (+1.104) | 0.96 (+1.04) | met |
+| random_jitter: Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | ≤ 3 | ps | estimate | 0.9449 (+2.055) | 0.7329 (+2.267) | 1.3144 (+1.686) | met |
+| random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 0.9449 (+1.255) | 0.7329 (+1.467) | 1.3144 (+0.8856) | met (stretch: gates nothing) |
+| tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.465 (+0.465) | 1.018 (+0.018) | 1.859 (+0.141) | met |
 | cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.868 (+0.132) | 2.868 (+0.132) | 2.868 (+0.132) | met |
 | relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met |
 | relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing) |
@@ -156,7 +156,7 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 0.629 (+2.371) |  |  | met |
 | hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.205 (+1.795) |  | met |
 | hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 2.019 (+0.981) | met |
-| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.439 (+0.561) |  | met |
+| det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.427 (+0.573) |  | met |
 | power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.589 (+8.411) |  |  | met |
 | model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 10.04 (+9.96) | 3.54 (+16.46) | 9.62 (+10.38) | met |
 | logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 0.0 (+0) |  |  | met |
@@ -175,12 +175,12 @@ As signoff printed it (spec/table.md; the worst over corners).
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5061 | GHz | tt | 2.4201 | 2.5061 | met on the schematic |
-| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6382 | GHz | ss | 5.6382 | 6.1233 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.46 | % | ff | 62.46 | 66.4 | met on the schematic |
-| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.94 | ps | tt | 0.901 | 0.94 | met on the schematic |
-| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic |
-| Stretch: integrated random jitter | at most 2.2 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.85 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6362 | GHz | ss | 5.6362 | 6.12 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.53 | % | ff | 62.53 | 66.53 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.96 | ps | ff | 0.896 | 0.96 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3144 | ps | ff | 0.7329 | 1.3144 | met on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 1.3144 | ps | ff | 0.7329 | 1.3144 | met on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.859 | met on the schematic |
 | Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.868 | us | tt | 2.868 | 2.868 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
@@ -190,7 +190,7 @@ As signoff printed it (spec/table.md; the worst over corners).
 | Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
 | Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
 | Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
-| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.439 | ps | ss ratio=16 | 4.439 | 4.439 | met on the schematic |
+| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.427 | ps | ss ratio=16 | 4.427 | 4.427 | met on the schematic |
 | Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
 | Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
 | Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
@@ -204,41 +204,41 @@ As signoff printed it (spec/table.md; the worst over corners).
 
 | figure | unit | source | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.187 | 4.439 | 3.185 | loop.dj_pp_ps |
+| deterministic jitter, eight outputs, pp (the row judges ss) | ps | schematic | 3.158 | 4.427 | 3.666 | loop.dj_pp_ps |
 | strobe code at lock (0..63) |  | schematic | 21 | 24 | 25 | loop.strobe_code |
 | injection strength in the loop |  | schematic | 0.545 | 0.547 | 0.497 | loop.beta |
 | zero-pull point after the reference | ps | schematic | 61.43 | 83.26 | 49.59 | loop.zero_pull_ps |
 | detector threshold found to | ps | schematic | 0.40 | 0.40 | 0.40 | loop.threshold_resolution_ps |
-| zero-step hold error (design review R10: 1 ps) | ps | schematic | 0.630 | 1.413 | 1.692 | loop.zero_step_err_ps |
+| zero-step hold error (design review R10: 1 ps) | ps | schematic | 0.504 | 1.488 | 1.482 | loop.zero_step_err_ps |
 | cycles to the first pulse, four phases | cycles | schematic | 1 | not in the record | not in the record | loop.first_pulse_cycles_worst |
-| the ring's own phase spacing error, worst seed | ps | schematic | 0.520 | 0.457 | 0.531 | blocks.spacing_ring_err_ps |
-| largest step between bands | % | schematic | 6.71 | 6.25 | 7.15 | blocks.band_step_max_pct |
-| least fine-DAC span | % | schematic | 17.69 | 16.40 | 17.88 | blocks.dac_span_min_pct |
+| the ring's own phase spacing error, worst seed | ps | schematic | 0.520 | 0.458 | 0.530 | blocks.spacing_ring_err_ps |
+| largest step between bands | % | schematic | 6.70 | 6.24 | 7.14 | blocks.band_step_max_pct |
+| least fine-DAC span | % | schematic | 17.77 | 16.49 | 17.96 | blocks.dac_span_min_pct |
 | phase kick of the DAC's major carry | ps | schematic | 1.649 | 1.862 | 1.290 | blocks.carry_kick_ps |
 | output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | 5.79928 | 4.22228 | blocks.outbuf_dcd_pct_475 |
 | fine DAC's worst DNL | LSB | schematic | 0.258351 | 0.27433 | 0.231957 | blocks.finedac_dnl_worst_lsb |
-| bias settling | ns | schematic | 89.421 | 113.689 | 61.4811 | blocks.bias_settle_ns |
-| fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.01255 | 0.01663 | 0.01383 | blocks.model_fit_worst_ratio |
-| CPU of the loop bench | s | run | 3600 | 3137 | 3360 | loop.loop_cpu_s |
-| wall time of the loop bench | s | run | 2319 | 2146 | 2323 | loop.loop_wall_s |
+| bias settling | ns | schematic | 89.4526 | 113.803 | 61.8025 | blocks.bias_settle_ns |
+| fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.257 | 0.2407 | 0.2487 | blocks.model_fit_worst_ratio |
+| CPU of the loop bench | s | run | 2269 | 1929 | 2151 | loop.loop_cpu_s |
+| wall time of the loop bench | s | run | 2033 | 1911 | 1937 | loop.loop_wall_s |
 
 ### Cases of the command benches (RTL + model)
 
 | bench | case | result | detail |
 |---|---|---|---|
-| logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [2 s] |
-| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [12 s] |
-| logic | cold_start_tt | pass | (worst lock 2.94 us) [6 s] |
-| logic | cold_start_ss | pass | (worst lock 2.94 us) [8 s] |
-| logic | cold_start_ff | pass | (worst lock 2.94 us) [7 s] |
-| logic | relock_16_18 | pass | (relock 1.49 us) [3 s] |
-| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [42 s] |
-| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [44 s] |
-| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [38 s] |
+| logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [1 s] |
+| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [7 s] |
+| logic | cold_start_tt | pass | (worst lock 2.94 us) [3 s] |
+| logic | cold_start_ss | pass | (worst lock 2.94 us) [3 s] |
+| logic | cold_start_ff | pass | (worst lock 2.94 us) [3 s] |
+| logic | relock_16_18 | pass | (relock 1.49 us) [1 s] |
+| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [22 s] |
+| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [20 s] |
+| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [22 s] |
 | logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [3 s] |
-| logic | gain_extremes | pass | [2 s] |
-| logic | ref_stop_1us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.29 us) [2 s] |
-| logic | ref_stop_10us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.31 us) [3 s] |
+| logic | gain_extremes | pass | [1 s] |
+| logic | ref_stop_1us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.29 us) [1 s] |
+| logic | ref_stop_10us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.31 us) [1 s] |
 | logic | reset_no_x | pass | (lock after 2.94 us, 3890 ns checked) [2 s] |
 
 ## Power by block
@@ -247,11 +247,11 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 
 | block | unit | how | tt | ss | ff | printed as |
 |---|---|---|---|---|---|---|
-| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.47587 | 1.67893 | 3.12598 | blocks.ring_band_power_core_mw |
-| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.25396 | 0.229924 | 0.335151 | blocks.ring_band_power_loads_mw |
+| bias, fine DAC and ring | mW | band bench, the band point nearest 4 GHz | 2.47427 | 1.67728 | 2.57561 | blocks.ring_band_power_core_mw |
+| eight output buffers, 8 fF each | mW | band bench, the same point, buffers on their own supply | 0.253887 | 0.230075 | 0.369478 | blocks.ring_band_power_loads_mw |
 | one output buffer, 8 fF | µW | its deck, 4 GHz | 37.7079 | 33.5054 | 46.2141 | blocks.outbuf_power_uw |
 | pulse generator | µW | its deck, two pulsing cycles | 2.69695 | 2.3531 | 3.29396 | blocks.pulsegen_power_uw |
-| divider | µW | its deck, one reference period with one window | 10.428 | 8.9354 | 12.7309 | blocks.divider_power_uw |
+| divider | µW | its deck, one reference period with one window | 10.4302 | 8.937 | 12.7339 | blocks.divider_power_uw |
 | counter, counting | µW | its deck | 8.70171 | 7.39093 | 10.4679 | blocks.counter_power_uw_count |
 | counter, idle | µW | its deck | 0.832093 | 0.830618 | 0.915483 | blocks.counter_power_uw_idle |
 | bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | 0.240206 | 0.352869 | blocks.bbpd_power_uw |
@@ -320,47 +320,47 @@ From doc/wireload.md (`make wireload`, benches/wireload.py): 2x runs on commit c
 
 ## Noise by source
 
-Noise by source: benches/isf.py (`SIGNOFF_CORNER=ff python3 benches/isf.py`, the full mode of `make isf`) at corner ff on commit 1777985, 2026-12-23 09:03 UTC; 1225 s CPU, 677 s wall (estimate). Free-running phase noise of each generator with its copies (dBc/Hz):
+Noise by source: benches/isf.py (`SIGNOFF_CORNER=ff python3 -m benches.isf`, the full mode of `make isf`) at corner ff on commit 2f8929c, 2026-12-24 08:22 UTC; 430 s CPU, 250 s wall (estimate). Free-running phase noise of each generator with its copies (dBc/Hz):
 
 | generator | device | copies | L at 1 MHz | L at 10 MHz |
 |---|---|---|---|---|
-| ring_inv_n | Nmn1 | 8 | -104.1 | -124.3 |
-| ring_cross_n | Nxn1 | 8 | -100.0 | -120.0 |
-| ring_inv_p | Nmp1 | 8 | -102.9 | -123.1 |
+| ring_inv_n | Nmn1 | 8 | -103.9 | -124.1 |
+| ring_cross_n | Nxn1 | 8 | -100.1 | -120.2 |
+| ring_inv_p | Nmp1 | 8 | -102.8 | -123.0 |
 | ring_cross_p | Nxp1 | 8 | -102.4 | -122.4 |
-| inj_qualifier | Niq0 | 8 | -131.7 | -151.7 |
+| inj_qualifier | Niq0 | 8 | -130.9 | -150.9 |
 | inj_switch | Nip0 | 8 | -127.4 | -147.4 |
-| bank_switch_1 | Ns11 | 8 | -111.6 | -131.7 |
-| bank_switch_2 | Ns12 | 8 | -108.2 | -128.4 |
+| bank_switch_1 | Ns11 | 8 | -111.5 | -131.6 |
+| bank_switch_2 | Ns12 | 8 | -108.1 | -128.3 |
 | dac_rf | r.xdac.rf | 1 | -68.3 | -105.2 |
-| dac_npd | n.xdac.npd | 1 | -80.9 | -117.8 |
+| dac_npd | n.xdac.npd | 1 | -80.9 | -117.7 |
 | bias_nnr | n.xbias.nnr | 1 | -82.0 | -120.3 |
 | bias_nn2 | n.xbias.nn2 | 1 | -90.8 | -127.7 |
 | bias_np2 | n.xbias.np2 | 1 | -90.9 | -127.8 |
-| bias_nn1 | n.xbias.nn1 | 1 | -91.9 | -128.8 |
+| bias_nn1 | n.xbias.nn1 | 1 | -91.9 | -128.7 |
 | dac_bias_rest(49) | rest | 1 | -87.7 | -108.2 |
 
 The sum, from the same run:
 
-- Free-running L: -67.8 / -102.9 / -128.7 dBc/Hz at 1 / 10 / 100 MHz; the Leeson budget's -74.1 / -98.3 at 1 / 10 MHz.
+- Free-running L: -67.8 / -102.9 / -128.7 dBc/Hz at 1 / 10 / 100 MHz; the Leeson budget's -74.3 / -98.3 at 1 / 10 MHz.
 - Injection's shaping with beta = 0.4536 (model/params/ff.json), f_ref = 250 MHz: -95.2 / -110.9 / -128.5 dBc/Hz.
-- rj_ps = 1.3115 (shaped, integrated 1..125 MHz at 4.001 GHz); sigma_e_ps = 2.1268 (the detector's samples, 1000 Hz..f_ref/2).
-- Split, free-running L at 1 / 10 / 30 MHz (dBc/Hz): the ring's own devices -95.7 / -115.7 / -125.3; the bias's and the DAC's devices through vring -67.8 / -103.1 / -117.1; vring over the ring +27.9 / +12.6 / +8.2 dB. Each part alone, shaped and integrated as rj_ps: ring 0.2266 ps, vring 1.2918 ps.
+- rj_ps = 1.3144 (shaped, integrated 1..125 MHz at 4.001 GHz); sigma_e_ps = 2.1316 (the detector's samples, 1000 Hz..f_ref/2).
+- Split, free-running L at 1 / 10 / 30 MHz (dBc/Hz): the ring's own devices -95.7 / -115.8 / -125.3; the bias's and the DAC's devices through vring -67.8 / -103.1 / -117.1; vring over the ring +27.9 / +12.7 / +8.2 dB. Each part alone, shaped and integrated as rj_ps: ring 0.2262 ps, vring 1.2948 ps.
 - These are an estimate from simulated sensitivities and simulated device noise, not a measured jitter.
 
 At each corner, from the record's blocks bench (its quick estimate beside the block runs; estimate):
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 0.9427 | 0.7320 | 1.3116 | blocks.rj_ps |
-| sigma_e, the detector's input noise | ps | 1.5669 | 1.1583 | 2.1269 | blocks.sigma_e_ps |
-| random jitter, free-running | ps | 11.3546 | 7.4977 | 15.1808 | blocks.rj_free_ps |
-| L at 1 MHz, free-running | dBc/Hz | -69.89 | -73.53 | -67.80 | blocks.L_free_1mhz_dbc |
-| L at 1 MHz, with injection | dBc/Hz | -97.94 | -102.13 | -95.17 | blocks.L_shaped_1mhz_dbc |
+| random jitter, 1-125 MHz at 4 GHz, with injection | ps | 0.9449 | 0.7329 | 1.3144 | blocks.rj_ps |
+| sigma_e, the detector's input noise | ps | 1.5706 | 1.1595 | 2.1316 | blocks.sigma_e_ps |
+| random jitter, free-running | ps | 11.3827 | 7.5009 | 15.2149 | blocks.rj_free_ps |
+| L at 1 MHz, free-running | dBc/Hz | -69.87 | -73.53 | -67.78 | blocks.L_free_1mhz_dbc |
+| L at 1 MHz, with injection | dBc/Hz | -97.92 | -102.13 | -95.15 | blocks.L_shaped_1mhz_dbc |
 
 ![phase noise by generator, free-running and with injection, ff](noise_by_source.png)
 
-*doc/noise_by_source.png: phase noise by generator, free-running and with injection, ff. Generator: `SIGNOFF_CORNER=ff python3 -m benches.isf`; run: make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 1777985 (the x4 bias and the filtered DAC mirror; estimate; doc/isf.md).*
+*doc/noise_by_source.png: phase noise by generator, free-running and with injection, ff. Generator: `SIGNOFF_CORNER=ff python3 -m benches.isf`; run: make isf CORNER=ff, the full noise run at ff, the worst corner, on commit 2f8929c (the x4 bias and the filtered DAC mirror, the noise run's shared start; estimate; doc/isf.md).*
 
 ## Tuning curves and lock transient
 
@@ -380,7 +380,7 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). The cells' markers stay unless the kit's cells change (every flop of the kit carries markers alone); next: a tie fan-out limit, stacks kept off placed cells, the router's pin access |
+| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). Design review M6: that every flop of the kit carries markers alone is not so: DFFLQNx1-3, DFFLQx4 and DLLx1-3, each drawn alone and checked with the kit's deck, carry none besides ACTIVE.LUP.1 (which tap cells clear); DFFHQN*, DFFASRHQNx1, SDF*, ICG*, DHL* and the tie cells carry one to five. Next: registers on the clean flops with a synchronous reset and no tie cells, the grid's stacks kept off the cells' V1 and M1, the router's pin access |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
 
@@ -396,10 +396,15 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `review-C1-vring` | open: design review C1 aims the bias's and the DAC's noise through vring at least 10 dB under the ring's own devices; with the x4 bias and the filtered mirror gate it lies +27.9 / +12.6 / +8.2 dB over them at 1 / 10 / 30 MHz at ff (SIGNOFF_CORNER=ff python3 benches/isf.py on 1777985; rj_ps 1.31, the ring alone 0.23 ps, the vring path 1.29 ps). Most of it is the filter resistor RF's own thermal noise (-68.3 dBc/Hz at 1 MHz free-running), then NPD's and NNR's. Next: a smaller RF with a larger CF (same pole) |
+| `review-M1-reenable` | not built: design review M1 (ss, d = 512, bias and DAC alone: bias_en low for 100 / 200 / 500 / 1000 ns leaves the ring current -653 / -1000 / +142 / +9 LSB off at the end of the 64-cycle bias wait; the timers tb and tk discharge only through RTB and RTK) owes the bias deck's re-enables after 100, 200 and 500 ns off at ss and ff judged at 0.5 LSB, and a logic-bench case of disable and enable within 1 us that locks within the cold-start row; neither the mend nor the tests exist yet |
+| `review-M2-relock` | not built: design review M2 (relock_us is written at a boundary of the lock detector's window: 1.188 us reported, 1.19 to 1.42 us over the write's place in the model, 1.49 us in the RTL's case against 1.5) owes a start that aborts the count window and relock_us as the worst over every place of the write, with the RTL's case at the worst place |
+| `review-M3-seeds` | not built: design review M3 (track_bw_mhz 1.018 MHz at ss from one noise seed whose spread is about 4 %) owes the figure as the worst of at least five seeds at each corner, inside R5's 1.15-1.75 MHz |
+| `review-M4-carry-loop` | not built: design review M4 (the ss loop settles at d = 516.7, 5 LSB from the 511/512 carry that kicks 1.862 ps) owes a loop run at ss whose settled code crosses the carry, beside review-L8-carry's carry_kick_ps <= 0.5 |
+| `review-M9-supply` | not built: design review M9 (tt, band 8, d = 512, injection off: +1.91 MHz/mV settled, -1.31 MHz/mV 2 ns after a 10 mV step; about 4 ps of locked phase a millivolt at beta 0.48) owes the blocks bench's static, 2 ns and 200 ns supply pushing at each corner and a loop run in lock with a 10 mV supply step holding \|e\| within 3 ps; the source that feeds vring is not changed yet |
+| `review-C1-vring` | open: design review C1 aims the bias's and the DAC's noise through vring at least 10 dB under the ring's own devices; with the x4 bias and the filtered mirror gate it lies +27.9 / +12.7 / +8.2 dB over them at 1 / 10 / 30 MHz at ff (the blocks bench's estimate in the CI rehearsal of 24255b6: rj_ps 1.314, the ring alone 0.226 ps, the vring path 1.295 ps; the full run at ff on 2f8929c in doc/isf.md). Design review M5: the filter's rescale cannot reach the aim, RF's noise relative to the ring current being 4kT RF (gm/I)^2 of NPTOP whatever Iref. Most of it is the filter resistor RF's own thermal noise (-68.3 dBc/Hz at 1 MHz free-running), then NPD's and NNR's. Next: a smaller RF with a larger CF (same pole) |
 | `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; with the x4 bias (design review C1) the estimate's sigma_e is 1.57 / 1.16 / 2.13 ps and the model reads 1.465 / 1.018 / 1.850 MHz at tt / ss / ff with the strobe calibration of design review C5 (CI rehearsal on a clean clone of 66af18a: the row's 1-2 MHz met with 1.8 % margin at ss, R5's band missed at ss and ff), 1.495 / 0.993 / 1.866 before C5 (clean clone of d4c7b61); before C1, at sigma_e 4.80 / 3.91 / 5.11 ps, the model read 1.484 / 1.125 / 1.887 MHz at tt / ss / ff (sign-off run on a clean clone of 7843bed, GAIN 121, the tracking products registered an edge ahead since 69bb8c2; 1.514 / 1.068 / 1.896 at 3bdc809): the row's 1-2 MHz met, R5's band not, with 12.5 % and 5.7 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
-| `review-L6-budget` | open: under the sign-off run's load (nine benches on 8 cores, clean clone of 7843bed with an empty HOME) the loop bench took 3836 / 3382 / 3462 s of CPU at tt / ss / ff against 2400 (2270 / 1806 / 2308 alone on a shared machine, commit 3bec352), the noise estimate inside the blocks bench 1958 / 1927 / 1932 s against 16 minutes (797-958 s alone); the new flow bench took 1995 s of wall for the flow (1074 s alone) and about 530 s of CPU for each gate-level pass; the whole CI 3300 s of wall (55 min, limit 60) and 338 CPU-minutes (limit 400): spec stage 2567 s, planted faults 697 s. CPU time grows about 1.7-1.9 times under the full load |
-| `review-R10-zero-step` | unmet at ss and ff: the zero-step run holds \|e\| within 0.630 / 1.413 / 1.692 ps at tt / ss / ff against 1 ps with the x4 bias (loop bench, CI rehearsal on a clean clone of 66af18a); 1.222 / 1.266 / 1.208 ps before it (loop bench under signoff run, clean clone of 38b4fbd; 1.222 / 1.273 / 1.208 in the run of 3bdc809); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
+| `review-M7-budget` | open: design review M7 (and L6 before it) asks .ci/run on a clean clone within 180 CPU-minutes and 45 minutes of wall on 8 cores, so that it lands pinned to two cores inside CI's 120 minutes. The CI rehearsal on a clean clone of 24255b6 (empty HOME, 8 cores, nothing else running) took 2842 s of wall and 298 CPU-minutes (bash's times: 294.9 user, 3.6 system), against 3438 s and 352 for 3dc7f89 and 3682 s and 371 for f213cb5: the blocks bench 2200 / 2152 / 2322 s of CPU at tt / ss / ff (its noise estimate 324 / 308 / 330 s, 2069 / 2035 / 2067 before), the loop bench 2304 / 1938 / 2158 s (loop_main 985 / 910 / 998 s, every other run 1284 / 1019 / 1153 s, about 2,100-2,600 before), the flow bench 3457 s (the flow 2071 s, its detailed routing about three quarters of it, the gate-level passes 706 and 677 s), the logic bench 146 s, the four planted faults about 1180 s (541 s of wall, each command run on a clean and a patched copy), pytest and tests/logic about 50 s; spec stage 2261 s, set by the blocks bench's 2259 s of wall with the machine full. Two cores would take about 150 minutes (298 / 2): over CI's 120, not tried pinned. Attempts: (1) the noise estimate from one shared start, kicks 5.05 periods apart at 2 ps (about a third of its CPU; 4.05 periods or 2.5 ps moved sigma_e beyond its 0.3 % uncertainty); (2) the zero-step run at the loop's 2.5 ps and shorter R1 runs (70 % of the time points besides loop_main; the calibration trimmed to nine injection edges moved hold by 0.12 ps and was not taken); (3) the band sweep in one run a DAC end, the bias deck at 5 ps, the divider and counter at 2 ps, the check's settled run at 2 ps, ring_inj's band by bisection (the blocks bench without the noise estimate -34 % at tt); (4) every ngspice run takes one of nproc slots shared by every bench and copy on the machine (benches/cores.py). Next: the zero-step window inside the step run's pre-roll, the spacing seeds from a settled start, the bias deck's tail, the flow's routing effort (DRT's first pass finds about 2,300 violations), the planted injection fault on a shorter run |
+| `review-R10-zero-step` | unmet at ss and ff: the zero-step run, now at the loop's 2.5 ps from the step run's own code (identical to the step run up to the step's edge), holds \|e\| within 0.504 / 1.488 / 1.482 ps at tt / ss / ff against 1 ps (CI rehearsal on a clean clone of 24255b6); at 1.25 ps from a code of its own it read 0.630 / 1.413 / 1.692 (clean clone of 66af18a); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
 | `review-L1-beta` | open: the model's fit gives beta 0.449 / 0.507 / 0.481 at tt / ss / ff (make model, runs at fef813b, 10-fin pulse), under the plan's 0.5 at tt and ff; the loop bench's first-order fit had read 0.27-0.29 because it took in the free-running cycles before the first pulse (fixed in bd3be7a: 0.543 at ss) |
 | `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.649 / 1.862 / 1.290 ps at tt / ss / ff (blocks bench, CI rehearsal on a clean clone of d4c7b61, the x4 bias; 1.66 / 1.85 / 1.31 on 38b4fbd). Attempt 1 (4f6de3b: bits 7-9 as seven thermometer segments decoded by 92 transistors inside sib_finedac, 0.115 / 0.161 / 0.160 ps) was taken out of main with C1 by c42e768 and is not back: the plan is the decode in the controller's RTL, so that the decks carry no decoder; it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
 | `review-R1-full` | unmet at ff: make r1 (twelve phases x residuals -0.4 %, 0, +0.4 %; SIGNOFF_CORNER=<c> SIB_RATIO=16 SIB_JOBS=4 python3 benches/sib_bench.py r1 on a clean clone of 38b4fbd) gives the first pulse after 1 cycle in all 36 runs at ss, and at ff no pulse within the run in 5 of 36 (210 and 240 deg at residual 0; 240, 270 and 300 deg at +0.4 %) and 2 cycles in one (180 deg at -0.4 %); at tt all 36 after 1 cycle (divider of commit 1555c5a; 3 of 36 failed before the divider's mend, commit 36c0ec0). Not yet traced at ff |

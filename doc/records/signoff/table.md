@@ -1,13 +1,13 @@
-<!-- Generated 2026-12-24 02:27 UTC by benches/datasheet.py --record from signoff's output of commit 3dc7f89; do not edit by hand. -->
+<!-- Generated 2026-12-24 10:20 UTC by benches/datasheet.py --record from signoff's output of commit 24255b6; do not edit by hand. -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5061 | GHz | tt | 2.4201 | 2.5061 | met on the schematic |
-| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6382 | GHz | ss | 5.6382 | 6.1233 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.46 | % | ff | 62.46 | 66.4 | met on the schematic |
-| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.94 | ps | tt | 0.901 | 0.94 | met on the schematic |
-| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic |
-| Stretch: integrated random jitter | at most 2.2 | 1.3116 | ps | ff | 0.732 | 1.3116 | met on the schematic (stretch) |
-| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.85 | met on the schematic |
+| Highest frequency reached: highest band, fine DAC at its high end | at least 4.75 | 5.6362 | GHz | ss | 5.6362 | 6.12 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of a band's width | at least 10 | 62.53 | % | ff | 62.53 | 66.53 | met on the schematic |
+| Worst error of the eight untrimmed phases from ideal 45 degree spacing at 4.75 GHz, over the fixed mismatch seeds | at most 2 | 0.96 | ps | ff | 0.896 | 0.96 | met on the schematic |
+| Integrated random jitter, 1 to 125 MHz at 4 GHz, estimated from simulated sensitivities (worst corner is the worst row value) | at most 3 | 1.3144 | ps | ff | 0.7329 | 1.3144 | met on the schematic |
+| Stretch: integrated random jitter | at most 2.2 | 1.3144 | ps | ff | 0.7329 | 1.3144 | met on the schematic (stretch) |
+| Bandwidth of the frequency-tracking integral path at 4 GHz | at least 1, at most 2 | 1.018 | MHz | ss | 1.018 | 1.859 | met on the schematic |
 | Cold start to lock, worst over ratios 13 to 19 | at most 3 | 2.868 | us | tt | 2.868 | 2.868 | met on the schematic |
 | Relock after a ratio change from 16 to 18 | at most 1.5 | 1.188 | us | tt | 1.188 | 1.188 | met on the schematic |
 | Stretch: relock after a ratio change from 16 to 18 | at most 1 | 1.188 | us | tt | 1.188 | 1.188 | missed on the schematic (stretch) |
@@ -17,7 +17,7 @@
 | Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
 | Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
 | Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
-| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.439 | ps | ss ratio=16 | 4.439 | 4.439 | met on the schematic |
+| Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.427 | ps | ss ratio=16 | 4.427 | 4.427 | met on the schematic |
 | Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
 | Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
 | Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
