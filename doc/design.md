@@ -350,6 +350,18 @@ without the end-of-run line, an ngspice error, or a figure that was asked for an
 printed raises BenchError.  Every run reports its transistor count, accepted time points
 and CPU time (design review R11).
 
+Cores (design review M7, `benches/cores.py`): every ngspice run, the flow and each gate-level
+pass holds one of nproc slots (flock on files in the system's temporary folder, so that the
+benches of every copy of the project on the machine, signoff's planted-fault copies among
+them, share them), and each bench's pool is its share of nproc among the command benches
+alive (each registers itself: `signoff run` starts all nine at once on 8 cores, so each starts
+with one run at a time and grows as the others end); `SIB_JOBS` still sets a pool by hand. A
+run's CPU is the ngspice process's own rusage (the log's "Total analysis time" covers only the
+analyses after a deck's last reset: ring_inj's 7.9 s were a process of 187 s); each command
+bench prints its whole CPU and wall (`bench_cpu_s`, `bench_wall_s`), and `.ci/run` prints
+bash's `times` beside its wall time. The benches are listed in `signoff/siblingphase.toml`
+longest chain first (flow, loop, blocks).
+
 Measurements (`benches/measure.py`): All times are in seconds unless a name ends in _ps.  Crossings are linear interpolations
 between simulated points (the loop runs at 2.5 ps steps, trap integration).
 

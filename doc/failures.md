@@ -572,6 +572,16 @@ with its row in `signoff/pending`). Newest last within each block.
   it and its other three runs ended after edge 2 where the pulse came: 70 % of the points at
   tt (design notes, The loop bench, Cost); the calibration and start runs as on main. Still
   open.
+- **CI stayed over 180 CPU-minutes** (design review M7): the CI rehearsal on a clean clone of
+  24255b6 took 298 CPU-minutes and 2842 s of wall on 8 cores (371 and 3682 s for f213cb5), so
+  pinned to two cores it would need about 150 minutes against CI's 120. Cause: besides the
+  cuts' limits above and in the design notes (the noise estimate at a third, the loop bench's
+  other runs at 70 % of their points, the blocks bench without the estimate at two thirds),
+  the parts that were not cut are a third of the whole: the 40-cycle step runs (2893 s), the
+  flow bench (3457 s, its detailed routing about 1,500 s) and the planted faults (about
+  1,180 s, each command on a clean and a patched copy). With the machine full the spec stage
+  took 2261 s, the blocks bench's wall. Fix so far: the cuts and the shared core slots; still
+  open (`review-M7-budget`).
 - **R1 runs cut to three reference edges would have missed a first pulse two cycles after
   enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
   f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a
