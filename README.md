@@ -35,7 +35,7 @@ model` on the circuits of commit 1e8b91c, the x4 bias and the filtered DAC mirro
 through the kit's OpenROAD flow, timed one corner at a time on the routed block; **gates** = the
 logic bench's cases on the routed netlist with the kit's cell models and its SDF in Icarus.
 Limits are the specification's. Every figure comes from one `signoff run
-signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 3dc7f89 with an empty
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 24255b6 with an empty
 HOME (record in `doc/records/signoff`, verdict there), unless its row names another run. **estimate** = the
 impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
 on transistors, not a measured jitter.
@@ -43,18 +43,18 @@ on transistors, not a measured jitter.
 | row | limit | source | tt | ss | ff | state |
 |---|---|---|---|---|---|---|
 | range_bottom: lowest frequency (GHz) | ≤ 3.25 | schematic | 2.506 | 2.505 | 2.420 | met |
-| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.043 | 5.638 | 6.123 | met |
-| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.75 | 66.40 | 62.46 | met |
-| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.940 | 0.901 | 0.935 | met (the ring's own crossings: 0.520 / 0.457 / 0.531) |
+| range_top: highest frequency (GHz) | ≥ 4.75 | schematic | 6.040 | 5.636 | 6.120 | met |
+| band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.86 | 66.53 | 62.53 | met |
+| phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.953 | 0.896 | 0.960 | met (the ring's own crossings: 0.520 / 0.458 / 0.530) |
 | lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 2 | 3 | met |
 | hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.629 | 1.205 | 2.019 | met |
-| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.187 | 4.439 | 3.185 | met (worst edge ck4 falling at each corner) |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.158 | 4.427 | 3.666 | met (worst edge ck4 falling at each corner, in the zero-step run at 2.5 ps) |
 | power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.589 | 2.103 | 3.203 | met |
 | model_agreement: phase step (%) | ≤ 20 | model vs schematic | 10.04 | 3.54 | 9.62 | met |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.868 | 2.868 | 2.868 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
-| tracking_bandwidth at the estimate's σ_e 1.57 / 1.16 / 2.13 ps (MHz) | 1-2 | model | 1.465 | 1.018 | 1.850 | met (GAIN 121; 1.8 % margin at ss; design review R5's 1.15-1.75 missed, listed) |
-| random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 0.943 | 0.732 | 1.312 | met, stretch met |
+| tracking_bandwidth at the estimate's σ_e 1.57 / 1.16 / 2.13 ps (MHz) | 1-2 | model | 1.465 | 1.018 | 1.859 | met (GAIN 121; 1.8 % margin at ss; design review R5's 1.15-1.75 missed, listed) |
+| random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 0.945 | 0.733 | 1.314 | met, stretch met |
 | logic_bench (failed cases) | 0 | RTL + model | 0; hold over 3 ps in 0.24 / 0.95 / 0.48 % of 420 model starts at tt / ss / ff | | | met |
 | flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.145 | | | met |
 | flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
@@ -69,26 +69,52 @@ at tt; setup slack 0.786 ns at the fast library, hold slack 0.054 ns at the slow
 gate-level cases' refclk-to-output delays 319-378 ps at the slow SDF and 155-175 ps at the fast.
 
 Other figures of the same run: strobe code 21 / 24 / 25 of 63 and the detector's threshold
-found to 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 0.630 / 1.413 / 1.692 ps (design review
-R10's 1 ps, unmet at ss and ff); first injection pulse within 1 cycle from four starting
-phases (tt); largest band step 6.71 / 6.25 / 7.15 %, DAC span 17.7 / 16.4 / 17.9 % against the
-8.7 / 8.1 / 9.3 % that 1.3 × the largest step needs; worst DAC major-carry kick 1.649 / 1.862 /
-1.290 ps (design review L8, listed); the blocks bench's fresh fit against the committed
-parameters at 1.3 / 1.7 / 1.4 % of its tolerance (model_fit_worst_ratio). Noise (the same run's
-estimate, with the x4 bias and the filtered DAC mirror of design review C1): free-running L at
-1 MHz −69.9 / −73.5 / −67.8 dBc/Hz, −97.9 / −102.1 / −95.2 dBc/Hz with injection; the ring's own
-devices alone 0.241 / 0.293 / 0.226 ps and the bias's and DAC's path through vring 0.911 /
-0.671 / 1.292 ps, which still lies 24.9 / 19.2 / 27.9 dB over the ring's devices at 1 MHz
-(review C1 aims at 10 dB under; listed); `doc/isf.md` holds the full run at ff, plot
-`doc/noise_by_source.png`; jitter FoM −236.4 / −239.5 / −232.6 dB.
-Cost (the same run, on a machine with nothing else running): the loop bench 3600 / 3137 /
-3360 s of CPU and 2319 / 2146 / 2323 s of wall at tt / ss / ff (over its 40 core-minute
-budget; listed), the noise estimate 2069 / 2035 / 2067 s of CPU inside the blocks bench (the
-blocks bench 69.5 / 66.7 / 71.3 CPU minutes, 36.5 / 35.0 / 37.7 min of wall), the flow bench
-1872 s of wall with 1895 s of CPU for the flow and 549 / 552 s for the gate-level passes, the
-spec stage 2680 s with all nine benches at once on 8 cores, then the four planted faults
-(721 s); the whole `.ci/run` took 3438 s of wall and 352 minutes of CPU (CI wall time line and
-`time`). Design review R1 (`make r1`, twelve phases × three residuals, outside
+found to 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 0.504 / 1.488 / 1.482 ps (design review
+R10's 1 ps, unmet at ss and ff; the run is now at the loop's 2.5 ps from the step run's own
+code, where it read 0.630 / 1.413 / 1.692 at 1.25 ps from a code of its own, and at ff its DJ
+of 3.666 ps, against 3.185 before, sets `dj_pp_ps`: `doc/design.md`, The loop bench); first
+injection pulse within 1 cycle from four starting phases (tt); largest band step 6.70 / 6.24 /
+7.14 %, DAC span 17.8 / 16.5 / 18.0 % against the 8.7 / 8.1 / 9.3 % that 1.3 × the largest step
+needs; worst DAC major-carry kick 1.649 / 1.862 / 1.290 ps (design review L8, listed); the
+blocks bench's fresh fit against the committed parameters at 25.7 / 24.1 / 24.9 % of its
+tolerance (model_fit_worst_ratio; 1.3-1.7 % before: the band sweep now reads bands 1-15 in the
+running ring, 0.01-0.13 % lower than the committed parameters' readings, which `make model`
+has not been run again to take in). Noise (the same run's estimate, from one shared start with
+kicks 5.05 periods apart at 2 ps, within its measured 0.3 % of the method before:
+`doc/design.md`, Noise measurement): free-running L at 1 MHz −69.9 / −73.5 / −67.8 dBc/Hz,
+−97.9 / −102.1 / −95.2 dBc/Hz with injection; the ring's own devices alone 0.241 / 0.295 /
+0.226 ps and the bias's and DAC's path through vring 0.914 / 0.671 / 1.295 ps, which still lies
+24.9 / 19.2 / 27.9 dB over the ring's devices at 1 MHz (review C1 aims at 10 dB under; listed);
+`doc/isf.md` holds the full run at ff (commit 2f8929c), plot `doc/noise_by_source.png`; jitter
+FoM −236.4 / −239.5 / −232.6 dB.
+
+Cost (the same run, 8 cores, nothing else running; each bench's `bench_cpu_s` and
+`bench_wall_s`, its runs' own figures, signoff's stage times and `.ci/run`'s wall and CPU lines;
+CPU is user and system, and grows 1.5 to 1.9 times when every core is busy):
+
+| stage / bench | runs | CPU (s) | wall (s) |
+|---|---|---|---|
+| pytest and tests/logic | | about 50 | about 45 |
+| loop, tt / ss / ff | the step run (loop_main) | 985 / 910 / 998 | |
+| | every other run (start code, calibration, zero-step, R1 at tt) | 1284 / 1019 / 1153 | |
+| | the bench | 2304 / 1938 / 2158 | 2033 / 1911 / 1937 |
+| blocks, tt / ss / ff | the noise estimate | 324 / 308 / 330 | |
+| | the bench (block decks, band sweep, spacing, carry, model) | 2200 / 2152 / 2322 | 2261 / 2245 / 2259 |
+| flow | synthesis to routed block and timing | 2071 | 1340 |
+| | gate-level passes, slow / fast SDF | 706 / 677 | |
+| | the bench | 3457 | 2050 |
+| logic | RTL cases and hold share | 146 | |
+| bringup | driver, model, replay | | 5 |
+| spec stage | all nine benches at once | | 2261 (the blocks bench at tt, the longest with the machine full) |
+| planted faults | four, each on a clean and a patched copy | about 1180 (the rest) | 541 |
+| `.ci/run` | all | 17,909 (298 CPU-minutes) | 2842 |
+
+Against the rehearsal of 3dc7f89 (3438 s, 352 CPU-minutes) and the clean clone of f213cb5
+(3682 s, 371): the noise estimate's CPU is a third, the loop bench's other runs have 70 % of
+their time points, the blocks bench without the estimate two thirds. Design review M7's 180
+CPU-minutes and 45 minutes are not met: pinned to two cores the run would take about 150
+minutes against CI's 120 (listed: `review-M7-budget`).
+Design review R1 (`make r1`, twelve phases × three residuals, outside
 CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
 ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every
 wire load doubled (`make wireload`, `doc/wireload.md`, 2x runs on c4e04ff) the transistor rows
