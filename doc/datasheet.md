@@ -380,7 +380,7 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). Design review M6: that every flop of the kit carries markers alone is not so: DFFLQNx1-3, DFFLQx4 and DLLx1-3, each drawn alone and checked with the kit's deck, carry none besides ACTIVE.LUP.1 (which tap cells clear); DFFHQN*, DFFASRHQNx1, SDF*, ICG*, DHL* and the tie cells carry one to five. Next: registers on the clean flops with a synchronous reset and no tie cells, the grid's stacks kept off the cells' V1 and M1, the router's pin access |
+| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). Design review M6 (its runs of the kit's deck on each cell drawn alone; not rerun here): that every flop of the kit carries markers alone is not so: DFFLQNx1-3, DFFLQx4 and DLLx1-3, each drawn alone and checked with the kit's deck, carry none besides ACTIVE.LUP.1 (which tap cells clear); DFFHQN*, DFFASRHQNx1, SDF*, ICG*, DHL* and the tie cells carry one to five. Next: registers on the clean flops with a synchronous reset and no tie cells, the grid's stacks kept off the cells' V1 and M1, the router's pin access |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
 
