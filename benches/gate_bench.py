@@ -20,6 +20,7 @@ CELL_FILES = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_OA_RVT_TT_201020.v"
               "asap7sc7p5t_SEQ_RVT_TT_220101.v", "empty.v")
 OUTS = ("bias_en", "inj_en", "sync", "cnt_en", "cnt_clr", "ratio", "band", "strobe", "dac")
 PROBE_RE = re.compile(r"gate probe: (\d+) output changes, refclk to output (-?\d+)\.\.(-?\d+) ps")
+GROUP = 100  # cells a module in the netlist given to Icarus (grouped)
 UNITS_PS = {"s": 1e12, "ms": 1e9, "us": 1e6, "ns": 1e3, "ps": 1.0, "fs": 1e-3}
 
 
@@ -81,6 +82,76 @@ def plain_instances(text):
 
     text = re.sub(r"(?m)^(\s*\w+\s+)\\(\S+)\s+\(", sub, text)
     return text, names
+
+
+INSTANCE = re.compile(r"(?ms)^ (\w+) (\\\S+ |\w+) \((.*?)\);\n")
+PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+
+
+def cell_outputs(files):
+    """{cell: set of its output pins} from the cell models."""
+    outs = {}
+    for f in files:
+        for m in re.finditer(r"(?s)^module\s+(\w+)\b(.*?)^endmodule", f.read_text(), re.M):
+            outs[m.group(1)] = {n for d in re.findall(r"\boutput\s+([^;]*);", m.group(2))
+                                for n in re.findall(r"\w+", d)}
+    return outs
+
+
+def grouped(text, outputs, size=GROUP):
+    """The netlist's cells in modules of `size` cells (sib_grp_<k>, instances g<k>), in their
+    order, and {instance: `g<k>/instance`}: Icarus's SDF reader looks each CELL up by a scan
+    of every object in the instance's scope, which over the flat block's 10,000 cells took
+    about 6 s a run. A net stays a wire inside its group when no other group and no port of
+    the block touches it, else it becomes the group's port: an output where a pin of the
+    group's cells drives it, an input elsewhere."""
+    found = list(INSTANCE.finditer(text))
+    if not found:
+        raise ValueError("no cell instance in the netlist")
+    body_end = text.rindex("endmodule")
+    head = text[:found[0].start()]
+    if text[found[-1].end():body_end].strip() or any(
+            text[a.end():b.start()].strip() for a, b in zip(found, found[1:])):
+        raise ValueError("the netlist has statements between its cell instances")
+    top_ports = set(re.findall(r"\b(?:input|output)\s+(?:\[\d+:\d+\]\s*)?(\w+)\s*;", head))
+    groups, users = [], {}
+    for k in range(0, len(found), size):
+        cells = []
+        for m in found[k:k + size]:
+            ctype, name = m.group(1), m.group(2).strip()
+            if ctype not in outputs:
+                raise ValueError(f"no model of cell {ctype}")
+            pins = PIN.findall(m.group(3))
+            if PIN.sub("", m.group(3)).replace(",", "").strip():
+                raise ValueError(f"cell {name}: connections not understood")
+            cells.append((ctype, m.group(2), pins))
+            for _, net in pins:
+                if net.strip() and not re.fullmatch(r"\d+'[bh][0-9a-fA-FxXzZ]+", net.strip()):
+                    users.setdefault(net.strip(), set()).add(len(groups))
+        groups.append(cells)
+    where, mods, insts = {}, [], []
+    for g, cells in enumerate(groups):
+        local, driven = {}, set()
+        for ctype, _, pins in cells:
+            for pin, net in pins:
+                n = net.strip()
+                if n in users:
+                    local.setdefault(n, f"n{len(local)}")
+                    if pin in outputs[ctype]:
+                        driven.add(n)
+        ports = [n for n in local if len(users[n]) > 1 or re.sub(r"\[\d+\]$", "", n) in top_ports]
+        decl = [f"  {'output' if n in driven else 'input'} wire {local[n]}" for n in ports]
+        wires = [f"  wire {local[n]};" for n in local if n not in ports]
+        lines = []
+        for ctype, name, pins in cells:
+            conn = ", ".join(f".{pin}({local.get(net.strip(), net)})" for pin, net in pins)
+            lines.append(f"  {ctype} {name}({conn});")
+            where[name.strip().lstrip("\\")] = f"g{g}/{name.strip()}"
+        mods.append(f"module sib_grp_{g} (\n" + ",\n".join(decl) + "\n);\n"
+                    + "\n".join(wires + lines) + "\nendmodule\n")
+        insts.append(f" sib_grp_{g} g{g} (" + ", ".join(f".{local[n]}({n} )" for n in ports)
+                     + ");")
+    return head + "\n".join(insts) + "\n" + text[body_end:] + "\n" + "\n".join(mods), where
 
 
 def wrapper_text(rtl, net, sdf):
@@ -347,9 +418,45 @@ def plain_paths(block):
     return "\n" + "\n".join(out) + "\n\t"
 
 
+def no_checks(module):
+    """One cell model without its timing checks, which Icarus does not run: the checks go from
+    the specify block, the gates that only form their conditions (`Additional timing gates`)
+    go, and each check's delayed copy of a pin (`delayed_D`, 0 ps here) becomes the pin. In a
+    flop these gates were five of its evaluations at every clock edge."""
+    head = module[:module.index("\n") + 1]
+    if "endspecify" not in module:
+        return module
+    spec = re.search(r"(?s)\bspecify\b(.*?)\bendspecify\b", module)
+    body = module[:spec.start()] + "specify" + "".join(
+        s + ";" for s in spec.group(1).split(";")[:-1] if not s.strip().startswith("$")) \
+        + spec.group(1).split(";")[-1] + "endspecify" + module[spec.end():]
+    extra = re.search(r"(?s)// Additional timing wires\n(.*?)// Additional timing gates\n(.*?)"
+                      r"(?=\n\s*specify\b)", body)
+    gone = set()
+    if extra:
+        gone = set(re.findall(r"\w+", re.sub(r"\bwire\b", "", extra.group(1))))
+        kept = [ln for ln in extra.group(2).splitlines()
+                if not (m := re.match(r"\s*\w+\s*\(\s*(\w+)\s*,", ln)) or m.group(1) not in gone]
+        body = body[:extra.start()] + "\n".join(kept) + body[extra.end():]
+    ports = set(re.findall(r"\w+", head[head.index("("):]))
+    copies = re.search(r"(?m)^\s*wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;\n", body)
+    if copies:
+        names = re.findall(r"delayed_(\w+)", copies.group(1))
+        if not set(names) <= ports:
+            raise ValueError(f"cell model {head.strip()}: delayed copies of non-pins {names}")
+        body = body[:copies.start()] + body[copies.end():]
+        for n in names:
+            body = re.sub(rf"\bdelayed_{n}\b", n, body)
+    left = [n for n in gone if re.search(rf"\b{n}\b", body)]
+    if left or "$" in body[body.index("specify"):body.index("endspecify")]:
+        raise ValueError(f"cell model {head.strip()}: timing-check nets still used: {left}")
+    return body
+
+
 def prepare_cells(src, dst):
     """The kit's cell models copied for Icarus: `timescale 1ps/1ps (their own 1ns/10ps would
-    round every annotated delay to 10 ps) and plain specify paths (plain_paths)."""
+    round every annotated delay to 10 ps), plain specify paths (plain_paths) and no timing
+    checks (no_checks)."""
     dst.mkdir(parents=True, exist_ok=True)
     files = []
     for name in CELL_FILES:
@@ -357,6 +464,8 @@ def prepare_cells(src, dst):
         text = re.sub(r"`timescale\s+\S+\s*/\s*\S+", "`timescale 1ps/1ps", text)
         text = re.sub(r"(?s)(\bspecify\b)(.*?)(\bendspecify\b)",
                       lambda m: m.group(1) + plain_paths(m.group(2)) + m.group(3), text)
+        text = re.sub(r"(?s)^module\b.*?^endmodule\b", lambda m: no_checks(m.group(0)), text,
+                      flags=re.M)
         (dst / name).write_text(text)
         files.append(dst / name)
     return files
@@ -368,7 +477,9 @@ def gate_pass(runner, label, netlist, sdf, worst, cells, rtl, net, cases, work):
     pdir = work / label
     pdir.mkdir(parents=True, exist_ok=True)
     sdf_out = pdir / f"{TOP}_{label}.sdf"
-    net_text, rename = plain_instances(netlist.read_text())
+    net_text, plain = plain_instances(netlist.read_text())
+    net_text, where = grouped(net_text, cell_outputs(cells))
+    rename = {**where, **{old: where[new] for old, new in plain.items()}}
     netlist = pdir / f"{TOP}_plain.v"
     netlist.write_text(net_text)
     text, st = sdf_for_icarus(sdf.read_text(), worst, rename)
@@ -380,7 +491,8 @@ def gate_pass(runner, label, netlist, sdf, worst, cells, rtl, net, cases, work):
           f"{st['wire_dropped_max_ps']:.1f} ps), "
           f"{st['timingcheck']} timing checks dropped"
           f"{', %d other entries dropped' % st['other'] if st['other'] else ''}; "
-          f"{len(rename)} escaped instance names made plain")
+          f"{len(plain)} escaped instance names made plain; the cells in "
+          f"{-(-len(where) // GROUP)} modules of up to {GROUP}")
     wrapper = pdir / f"{WRAPPER}.v"
     wrapper.write_text(wrapper_text(rtl, net, sdf_out))
     build = pdir / "build"

@@ -1,4 +1,5 @@
-"""benches/gate_bench.py: its case lines, SDF rewriting, cell-model paths, ports, and a missing netlist."""
+"""benches/gate_bench.py: its case lines, SDF rewriting, cell-model paths and checks, grouping, ports,
+and a missing netlist."""
 
 import os
 import subprocess
@@ -144,6 +145,61 @@ def test_plain_paths():
     stmts = [s.strip() for s in out.split(";") if s.strip()]
     assert stmts == ["(negedge RESETN => (QN+:1'b1)) = 0", "(A => Y) = 0",
                      "$setuphold (posedge CLK, posedge D, 0, 0, notifier,,, delayed_CLK, delayed_D)"]
+
+
+FLOP = """module DFFx (QN, D, CLK);
+	output QN;
+	input D, CLK;
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+
+	// Function
+	wire delayed_D__bar, int_fwire_IQN;
+
+	not (delayed_D__bar, delayed_D);
+	udp_dff (int_fwire_IQN, notifier, delayed_CLK, delayed_D__bar);
+	buf (QN, int_fwire_IQN);
+
+	// Timing
+
+	// Additional timing wires
+	wire adacond0, D__bar;
+
+
+	// Additional timing gates
+	not (D__bar, D);
+	and (adacond0, D__bar, CLK);
+
+	specify
+		(posedge CLK => (QN+:!D)) = 0;
+		$setuphold (posedge CLK &&& adacond0, posedge D, 0, 0, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK &&& D__bar, 0, 0, notifier);
+	endspecify
+endmodule"""
+
+
+def test_no_checks():
+    out = gate_bench.no_checks(FLOP)
+    assert "$" not in out and "adacond0" not in out and "not (D__bar, D)" not in out
+    assert "not (delayed_D__bar, D);" in out and "udp_dff (int_fwire_IQN, notifier, CLK, delayed_D__bar);" in out
+    assert "(posedge CLK => (QN+:!D)) = 0;" in out and "wire delayed_D, delayed_CLK" not in out
+    with pytest.raises(ValueError):  # a condition net still used by a path
+        gate_bench.no_checks(FLOP.replace("(posedge CLK => (QN+:!D))", "(posedge CLK => (QN+:adacond0))"))
+
+
+def test_grouped():
+    net = ("module sib_ctrl (a, y);\n input a;\n output [1:0] y;\n\n wire n1;\n wire n2;\n"
+           " INVx1 u1 (.A(a),\n    .Y(n1));\n INVx1 \\u.b[0]  (.A(n1),\n    .Y(n2));\n"
+           " INVx1 u3 (.A(n2),\n    .Y(y[0]));\n TIEHI u4 (.H(y[1]));\nendmodule\n")
+    text, where = gate_bench.grouped(net, {"INVx1": {"Y"}, "TIEHI": {"H"}}, size=2)
+    assert where == {"u1": "g0/u1", "u.b[0]": "g0/\\u.b[0]", "u3": "g1/u3", "u4": "g1/u4"}
+    g0 = text[text.index("module sib_grp_0"):]
+    g0 = g0[:g0.index("endmodule")]
+    assert "input wire n0" in g0 and "output wire n2" in g0 and "wire n1;" in g0  # n1 stays inside
+    assert " sib_grp_0 g0 (.n0(a ), .n2(n2 ));" in text
+    assert " sib_grp_1 g1 (.n0(n2 ), .n1(y[0] ), .n2(y[1] ));" in text
+    with pytest.raises(ValueError):
+        gate_bench.grouped(net.replace(" TIEHI", " assign q = a;\n TIEHI"), {"INVx1": {"Y"}, "TIEHI": {"H"}})
 
 
 def test_ports_bus_and_bit_blasted():
