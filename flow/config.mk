@@ -38,6 +38,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
 
+# one site of padding beside each cell in detailed placement (two in global placement): the
+# router's pin access no longer works through rows of abutting cells
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# the platform's tracks without M2's track on the rails, where the straps' V1-V2 stacks stand
+# (flow/pdn_straps.tcl); the platform's file is set after this one, hence override
+override export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 

@@ -1243,7 +1243,9 @@ through the kit's flow on asap7 by `flow/run.sh OUT_DIR` with `flow/config.mk` a
 fast libraries together (`CORNERS = slow fast`, setup and hold margins 20 ps). Timing is judged
 one corner at a time on the routed database with the flow's extraction (`flow/sta.tcl`): setup
 at the slow library, hold at the fast, power at the typical. Core utilisation is 30 %
-(placement density 0.5).
+(placement density 0.5); each cell has one free site on either side in detailed placement
+and two in global placement, and M2 has no routing track on the cells' rails (below, The flow
+bench's cost).
 
 Three clocks, asynchronous to each other:
 - `ref` (the port `refclk`): 4 ns, 50 % duty. The falling-edge stages of design review R2 are
@@ -1293,6 +1295,58 @@ sign-off's fault stage plants in a copy: 50,160 markers there (both runs on this
 tie cells are left out of the copy: the flow adds them before placement, where they stand on
 top of one another, and the deck then ran past 25 minutes.
 
+### The flow bench's cost (design review M7)
+
+In the CI rehearsal of 24255b6 the flow took 2,043 s of CPU, 1,535 of them in the detailed
+router (its log and `5_route_drc.rpt` in the run's flow folder): pin access 134 s (and the
+same again, 142 s, inside global routing), two whole passes at about 500 s each (all nets
+routed, then all ripped up and routed again), a third at 240 s and smaller ones after; 2,299
+violations after the first pass. The router ends only when a pass leaves no violation, and its
+first two passes route every net whatever the count, so the count sets only the passes after
+them. What was found and changed (`flow/config.mk`, `flow/make_tracks.tcl`):
+- Pin access took 134 s because the cells abut: the router works out its access patterns over
+  each run of abutting cells (6,907 groups here). One free site beside each cell in detailed
+  placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1, and 2 in global placement) leaves every
+  cell alone: pin access 24 s of CPU in the router (134 s) and 11 s of wall in global routing
+  (82 s).
+  At 30 % utilisation the padding costs no area; the wire grows from 32.6 to 40.1 mm (global
+  placement spreads the padded cells) and the typical power by about 3 % (below).
+- The first pass's violations (the kinds in the router's log): M2 end-of-line keep-out 675,
+  M2 shorts 295, M1 spacing 247 (a pin's V1 beside a neighbour's M1), and the rechecks. After
+  the second pass (a routed block of the padded flow, `-drc_report_iter_step 1`) 41 of its 202
+  markers were M2 shorts with VDD or VSS, each exactly one of the straps' 38 × 18 nm M2 pads
+  (flow/pdn_straps.tcl), all on the M2 track that the platform lays on the rails (y = 0 of each
+  270 nm row). The stock grid covered that track with its M2 rails; the project's grid has
+  only M1 rails and leaves the track open but for the pads, where the router kept running
+  signal wires. `flow/make_tracks.tcl` lays the platform's tracks and then M2's six tracks
+  inside the row, without the rail's: M2 shorts 109 instead of 310 after the first pass, 1,832
+  violations instead of 2,106, each of the first two passes about 60 s shorter, 110 violations
+  after the second pass (202) and 35 after the third (62), which then takes 100 s, not 230.
+  Global routing has M2 26.8 % used (24.1 % with the rail's track, 19.4 % unpadded in CI),
+  no overflow.
+Together, with the gate-level bench's changes (below): `SIB_JOBS=2 signoff sim
+signoff/siblingphase.toml flow` on the commit that brought them (the flow on 217538b's RTL,
+the machine about half full): flow_cpu_s 1,565 (2,043 in the CI rehearsal of 24255b6, the
+machine full), of it the router 1,049 s (pin access 23 s, passes 445, 486, 105, 10 and 1 s;
+1,832, 110, 35, 4 and 0 violations); gate_cpu_s 310 and 304 (595 and 604); bench_cpu_s 2,183
+(3,244); bench_wall_s 1,242 (1,979). Design review M7's 2,000 s for this bench is not met.
+The same run's figures against the rehearsal's: setup +0.1465 ns at the slow library
+(+0.1447), hold +0.0192 ns at the fast (+0.0193), setup at the fast +0.7831 (+0.7856), hold at
+the slow +0.0541 (+0.0542), router check 0 (0), gate_failures 0 of 14 cases at each SDF (0),
+10,892 cells (10,837), 1,289.1 µm² of cells (1,283.6) on the same 4,532.5 µm² die, 0.6627 mW
+at the typical library (0.6406: the longer wire), refclk-to-output delays 316-375 ps at the
+slow SDF (319-378) and 153-176 ps at the fast (155-175).
+Tried and not taken (figures of the router's first pass on the padded flow: 8:40 of CPU, 2,106
+violations): the highest routing layer M5 instead of M7 (M6 and M7 carry no wire): 8:49 and
+2,138, no gain; 45 % utilisation (a die of two thirds): 7:46 and 1,858 with the rail track
+removed (7:44 and 1,832 at 30 %), 169 after the second pass and one left after the fifth
+(stopped there); padding in detailed placement only (no
+padding in global placement): shorter wire (33.6 mm) but 2,329 violations and 165 after the
+third pass, the router 1,687 s; the straps' stacks removed altogether (a probe only, not a
+design): 8:09 and 1,875, so the stacks are not what makes a pass cost 500 s. A pass's CPU is
+the router's maze search and its grid (a profile of the first pass, `perf`: search and
+expansion about 26 %, the grid's set-up and memory about 20 %), the same at every setting tried.
+
 ### Gate-level bench (`benches/gate_bench.py`)
 
 The logic bench's cases (the same discovery and case lines) run on the routed netlist with the
@@ -1317,9 +1371,26 @@ in its temporary folder; nothing is copied into the repository):
    are dropped, since Icarus does not run them: setup and hold stay with the STA.
 6. Icarus runs with `-sdf-warn`, and any SDF message stops the bench; a probe in the wrapper
    measures a refclk-to-output delay and fails the bench if none is applied.
+7. Icarus does not run timing checks, yet the kit's flop models keep them and the gates that
+   form their conditions (`Additional timing gates`: five evaluations a flop at every clock
+   edge besides the flop's own two primitives). The copied models drop the checks and those
+   gates, and each check's delayed copy of a pin (`delayed_D`, 0 ps in the models) becomes the
+   pin; a model where a dropped net is still used stops the bench. The flops' function and
+   paths are the kit's.
+8. Icarus's SDF reader finds each CELL's instance by a scan of every object in its scope: on
+   the flat block of 10,000 cells that took about 6 s of each run's 7 s start (against 1.5 s
+   with no SDF). The copied netlist holds the cells in modules of 100 (`sib_grp_<k>`, in the
+   netlist's order; a net another module or a port of the block touches becomes a port, an
+   output where a pin of the module's cells drives it) and the SDF names them `g<k>/<cell>`:
+   the start is about 2.5 s.
+Both were checked against the bench before them on the routed netlist of the sign-off run of
+24255b6: every change of every output of the wrapper, with its time in ps, is the same in
+cold_start_tt at the slow SDF (8,890 changes) and in ref_stop_1us at the fast (999), the case
+lines and the delay probe too; the two cases took 32 s and 15 s before, 13 s and 6 s after, on
+the machine half full.
 Setup and hold are not simulated here; a static-register path (the tracking products) missed
 setup by 2.58 ns in the first routed run and the gate-level cases still passed, so the cases do
-not stand in for the STA rows. Cost measured on the routed netlist of the flow's development run (build/f2, RTL of 69bb8c2,
-both passes in one process): 14 cases × 2 SDFs in 15.1 CPU-minutes, `early_stuck_high` and
-`early_stuck_low` the longest at 103-117 s each; in the sign-off run on a clean clone of 7843bed
-the two passes ran as two processes, about 530 s of CPU each.
+not stand in for the STA rows. Cost: in the CI rehearsal of 24255b6 the two passes (two
+processes) took 595 and 604 s of CPU, `early_stuck_high` and `early_stuck_low` the longest at
+135-155 s each; with items 7 and 8 (the run of The flow bench's cost above) 310 and 304 s,
+those two 71-78 s and `mirror_side_by_side` 58-61 s (113-117 s before).

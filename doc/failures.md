@@ -710,3 +710,16 @@ ss and ff through signoff sim, commit c4e04ff); the table is doc/wireload.md.
   and rounded from the rising edge's registers, and `early_n` only selects one; the same
   arithmetic, the mirror unchanged. After it: setup +0.1447 ns, TNS 0, hold +0.0193 ns, area
   1283.64 µm² against 1256.27, 10,837 cells against 10,535 (the same bench on e512e5c).
+- **The flow bench over design review M7's share: the router's passes did not get cheaper**
+  (the flow on 217538b's RTL, `flow/run.sh` in development folders beside one another, machine
+  about half full; each figure is the router's first pass, of about 500 s of CPU, which it runs
+  twice whatever its count). Cause: a pass's CPU is the maze search over the router's grid, the
+  same whatever the settings tried; only pin access (cells abutting) and the passes after the
+  second (M2 signal wires over the straps' pads on the rail's track) came from the layout. Tried
+  and dropped, against the padded flow (8:40, 2,106 violations): the highest routing layer M5
+  (8:49, 2,138); 45 % utilisation with the rail's track removed (7:46, 1,858; 169 violations
+  after the second pass, one left after the fifth when stopped); padding only in detailed
+  placement (9:10, 2,329; the router 1,687 s against 1,351); two sites of padding in detailed
+  placement (8:39, 1,949; the router 1,334 s). Taken: one site of padding in detailed
+  placement and two in global placement, and no M2 track on the rails (`doc/design.md`, The
+  flow bench's cost): the router 1,037 s. The first two passes stay at about 460 s each.
