@@ -1325,7 +1325,7 @@ them. What was found and changed (`flow/config.mk`, `flow/make_tracks.tcl`):
   Global routing has M2 26.8 % used (24.1 % with the rail's track, 19.4 % unpadded in CI),
   no overflow.
 Together, with the gate-level bench's changes (below): `SIB_JOBS=2 signoff sim
-signoff/siblingphase.toml flow` on the commit that brought them (the flow on 217538b's RTL,
+signoff/siblingphase.toml flow` on commit 5a3ec21 (the RTL of 217538b,
 the machine about half full): flow_cpu_s 1,565 (2,043 in the CI rehearsal of 24255b6, the
 machine full), of it the router 1,049 s (pin access 23 s, passes 445, 486, 105, 10 and 1 s;
 1,832, 110, 35, 4 and 0 violations); gate_cpu_s 310 and 304 (595 and 604); bench_cpu_s 2,183
@@ -1335,7 +1335,9 @@ The same run's figures against the rehearsal's: setup +0.1465 ns at the slow lib
 the slow +0.0541 (+0.0542), router check 0 (0), gate_failures 0 of 14 cases at each SDF (0),
 10,892 cells (10,837), 1,289.1 µm² of cells (1,283.6) on the same 4,532.5 µm² die, 0.6627 mW
 at the typical library (0.6406: the longer wire), refclk-to-output delays 316-375 ps at the
-slow SDF (319-378) and 153-176 ps at the fast (155-175).
+slow SDF (319-378) and 153-176 ps at the fast (155-175). The kit's KLayout deck has not
+been run on this layout (`make flow`, outside CI); cells no longer abut, so its count may
+move. `make pdncheck` on 5a3ec21: 0 markers; with the planted narrow straps, 50,592.
 Tried and not taken (figures of the router's first pass on the padded flow: 8:40 of CPU, 2,106
 violations): the highest routing layer M5 instead of M7 (M6 and M7 carry no wire): 8:49 and
 2,138, no gain; 45 % utilisation (a die of two thirds): 7:46 and 1,858 with the rail track
