@@ -110,11 +110,16 @@ def grouped(text, outputs, size=GROUP):
         raise ValueError("no cell instance in the netlist")
     body_end = text.rindex("endmodule")
     head = text[:found[0].start()]
-    if text[found[-1].end():body_end].strip() or any(
-            text[a.end():b.start()].strip() for a, b in zip(found, found[1:])):
-        raise ValueError("the netlist has statements between its cell instances")
+    rest = "".join(text[a.end():b] for a, b in zip(found, [f.start() for f in found[1:]]
+                                                    + [body_end]))
+    assigns = re.findall(r"(?m)^\s*assign\s+[^;]*;", rest)
+    if re.sub(r"(?m)^\s*assign\s+[^;]*;", "", rest).strip():
+        raise ValueError("the netlist has statements other than assign between its cells")
     top_ports = set(re.findall(r"\b(?:input|output)\s+(?:\[\d+:\d+\]\s*)?(\w+)\s*;", head))
     groups, users = [], {}
+    for a in assigns:  # the block's own assigns stay in it: their nets are ports of the groups
+        for n in re.findall(r"\\\S+|[A-Za-z_]\w*(?:\[\d+\])?", a.strip()[len("assign"):]):
+            users.setdefault(n, set()).add(-1)
     for k in range(0, len(found), size):
         cells = []
         for m in found[k:k + size]:
@@ -151,7 +156,8 @@ def grouped(text, outputs, size=GROUP):
                     + "\n".join(wires + lines) + "\nendmodule\n")
         insts.append(f" sib_grp_{g} g{g} (" + ", ".join(f".{local[n]}({n} )" for n in ports)
                      + ");")
-    return head + "\n".join(insts) + "\n" + text[body_end:] + "\n" + "\n".join(mods), where
+    return (head + "\n".join(insts + [a.rstrip() for a in assigns]) + "\n" + text[body_end:]
+            + "\n" + "\n".join(mods)), where
 
 
 def wrapper_text(rtl, net, sdf):

@@ -198,8 +198,12 @@ def test_grouped():
     assert "input wire n0" in g0 and "output wire n2" in g0 and "wire n1;" in g0  # n1 stays inside
     assert " sib_grp_0 g0 (.n0(a ), .n2(n2 ));" in text
     assert " sib_grp_1 g1 (.n0(n2 ), .n1(y[0] ), .n2(y[1] ));" in text
+    # an assign stays in the block, and its nets become ports of the groups
+    text, _ = gate_bench.grouped(net.replace(" TIEHI u4 (.H(y[1]));", " assign y[1] = n1;"),
+                                 {"INVx1": {"Y"}, "TIEHI": {"H"}}, size=2)
+    assert " sib_grp_0 g0 (.n0(a ), .n1(n1 ), .n2(n2 ));" in text and " assign y[1] = n1;" in text
     with pytest.raises(ValueError):
-        gate_bench.grouped(net.replace(" TIEHI", " assign q = a;\n TIEHI"), {"INVx1": {"Y"}, "TIEHI": {"H"}})
+        gate_bench.grouped(net.replace(" TIEHI", " buf b1 (q, a);\n TIEHI"), {"INVx1": {"Y"}, "TIEHI": {"H"}})
 
 
 def test_ports_bus_and_bit_blasted():
