@@ -7,11 +7,10 @@ import threading
 import time
 
 from benches import check, fit, ngrun
-from benches.carry import carry_kick
-from benches.common import FIG, ROOT, SETTLE_FIRST, SETTLE_WINDOW, corner, fig, note, pmap, vdd
+from benches.carry import carry_kicks
+from benches.common import FIG, ROOT, corner, fig, note, pmap, vdd
 from benches.mismatch import spacing_one
 from benches.ngrun import BenchError
-from benches.startcode import osc, seed_op
 
 # the longest decks first, so that the pool's two runs end together
 BLOCK_BODIES = ["bias", "divider", "counter", "ring_inj", "finedac_step", "bbpd", "pulsegen", "outbuf",
@@ -112,13 +111,12 @@ def bench_blocks():
     # the DAC's major carry on the running ring, both ways, at the band nearest 4 GHz
     cband, _ = code_for(bands, 4.0e9)
     kicks = {}
-    for a, b in ((511, 512), (512, 511)):
-        ck = carry_kick(cband, a, b)
+    for (a, b), ck in carry_kicks(cband, [(511, 512), (512, 511)]).items():
         cpu += ck["cpu"]
         kicks[(a, b)] = ck["kick"]
         note(f"carry {a} -> {b} at band {cband} ({ck['f']/1e9:.4f} GHz): kick {ck['kick']*1e12:+.3f} ps, "
              f"step {ck['ppm']:+.1f} ppm, runs identical before it to {ck['before']*1e15:.1f} fs "
-             f"({ck['points']} time points a run)")
+             f"({ck['points']} time points a run, {ck['start_points']} in their start)")
         fig(f"carry_kick_{a}_{b}_ps", ck["kick"] * 1e12, "{:.3f}")
         fig(f"carry_step_{a}_{b}_ppm", ck["ppm"], "{:.1f}")
     fig("carry_kick_ps", max(abs(v) for v in kicks.values()) * 1e12, "{:.3f}")
@@ -157,9 +155,9 @@ def isf_quick():
 def model_figures(lo, hi, sigma_e=None):
     """The phase-domain model: this run's fresh fit against model/params/<corner>.json (fails
     beyond benches/fit.py's TOL), then the model's figures with the committed parameters. The
-    injection check starts from the analog top settled at band 8, d = 512, at the step of the
-    check's own run (fit.TMAX: a ring's frequency holds at its step)."""
-    seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=fit.TMAX, tag="_settle",
-               full=True)
+    injection check starts from the analog top settled at band 8, d = 512 (check.settled_start),
+    at the step of the check's own run (fit.TMAX: a ring's frequency holds at its step)."""
+    base = check.settled_start()
+    note(f"check's settled start: band 8 d=512, {base['f']/1e9:.5f} GHz "
+         f"({base['f_before']/1e9:.5f} the window before), {base['cpu_s']:.1f} s CPU")
     check.blocks(base, lo, hi, FIG, lambda name, value: fig(name, value, "{:.4g}"), sigma_e)

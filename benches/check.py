@@ -2,9 +2,44 @@
 
 import time
 
-from benches import fit
+from benches import decks, fit, measure, ngrun
+from benches.common import CPU, SETTLE_WINDOW, TOP, ratio, vdd
 from benches.ngrun import BenchError
+from benches.startcode import op_state, osc, seed_op
 from model import figures, params
+
+# The check's settled start at band 8, d = 512: the top from its operating point for PRE_STOP at
+# the loop's 2.5 ps (the bias and the DAC's mirror filter settle; at 5 ps the run stopped at ff),
+# then FIN_STOP at fit.TMAX, the walk's own step, from its end (the ring's frequency and waveform
+# at that step, read over the last SETTLE_WINDOW)
+PRE_STOP, PRE_TMAX = 16e-9, 2.5e-12
+FIN_STOP = 6e-9
+
+
+def settled_start(band=8, dac=512):
+    """The analog top settled at one code, as startcode.osc returns it (f, snap, ...): the run
+    from the operating point (with a kick on the ring) at PRE_TMAX writes only its last 50 ps,
+    whose last point starts the run at fit.TMAX. Adds 'cpu_s', the CPU of both runs (and of
+    any operating point they needed) as common.CPU counts it."""
+    cpu0 = CPU["s"]
+    seed_op()
+    st = op_state(dac)
+    st.update(decks.kick(st["xtop.vring"]))
+    name = f"osc_b{band}_d{dac}_presettle"
+    body = decks.osc_body(vdd(), band, dac, ratio(), st, None, tstop=PRE_STOP, tmax=PRE_TMAX)
+    tran = f".tran 1p {PRE_STOP:.4g} 0 {PRE_TMAX:.4g}"
+    if tran not in body:
+        raise BenchError(f"{name}: the deck's transient line is not {tran!r}")
+    body = body.replace(tran, f".tran 1p {PRE_STOP:.4g} {PRE_STOP - 50e-12:.4g} {PRE_TMAX:.4g}")
+    _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
+    w = measure.read_raw(info["folder"] / "osc.raw")
+    pre = {k[2:-1]: float(v[-1]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+    if not pre:
+        raise BenchError(f"{name}: no state at its end")
+    base = osc(band, dac, state=pre, tstop=FIN_STOP, window=SETTLE_WINDOW, tmax=fit.TMAX,
+               tag="_settle", full=True)
+    base["cpu_s"] = CPU["s"] - cpu0
+    return base
 
 
 def compare(committed, fresh):

@@ -60,9 +60,11 @@ def mismatched_cells(seed, sigma1, deck_lines):
     return cells, out
 
 
-def ring_lines(band, dac_src):
+def ring_lines(band, dac_src, state=None):
     """ring_band.cir's circuit (bias, DAC, ring and the phases' loads), its .control dropped, at
-    one band, the DAC's bits driven by dac_src[i] (a source's value text)."""
+    one band, the DAC's bits driven by dac_src[i] (a source's value text); with a state (node
+    voltages of an earlier run of this circuit) the deck's own start (.ic, .nodeset) gives way
+    to that state's .ic."""
     lines = RING_DECK.read_text().split("\n.control")[0].splitlines()
     out = []
     for ln in lines:
@@ -71,20 +73,26 @@ def ring_lines(band, dac_src):
             ln = f"{tok[0]} {tok[1]} 0 {dac_src[int(tok[0][2])]}"
         elif tok and re.fullmatch(r"Vb\d", tok[0]):
             ln = f"{tok[0]} {tok[1]} 0 {vdd() if (band >> int(tok[0][2])) & 1 else 0}"
+        elif state is not None and tok and tok[0].lower() in (".ic", ".nodeset"):
+            continue
         out.append(ln)
+    if state is not None:
+        out.append(decks.ic_lines(state))
     return out
 
 
-def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12):
-    """ring_lines' circuit run for tstop; seed > 0 gives the ring and its loads that seed's
-    mismatch."""
-    out = ring_lines(band, dac_src)
+def ring_body(name, band, dac_src, tstop, save, seed=0, tmax=2e-12, state=None, tstart=0.0):
+    """ring_lines' circuit run for tstop (from `state` where given); seed > 0 gives the ring
+    and its loads that seed's mismatch; save None saves every node; points before tstart are
+    not written (the run is the same)."""
+    out = ring_lines(band, dac_src, state)
     cells = []
     if seed:
         cells, out = mismatched_cells(seed, ngrun.corner_value("vt_sigma"), out)
-    L = cells + out + [f".tran 1p {tstop:.6e} 0 {tmax:.4g}", ".control", "set filetype=binary",
-                       "save " + " ".join(save), "run", f"write {name}.raw",
-                       "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
+    start = f"{tstart:.6e}" if tstart else "0"
+    L = cells + out + [f".tran 1p {tstop:.6e} {start} {tmax:.4g}", ".control", "set filetype=binary",
+                       "save all" if save is None else "save " + " ".join(save), "run",
+                       f"write {name}.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
     return "\n".join(L) + "\n"
 
 
@@ -92,9 +100,15 @@ def static_bits(dac):
     return [vdd() if b else 0 for b in decks.bits(dac, 10)]
 
 
-def ring_run(name, band, dac_src, tstop, save, seed=0):
-    _, info = ngrun.run(name, ring_body(name, band, dac_src, tstop, save, seed), quiet=True)
+def ring_run(name, band, dac_src, tstop, save, seed=0, state=None, tstart=0.0):
+    _, info = ngrun.run(name, ring_body(name, band, dac_src, tstop, save, seed, state=state,
+                                        tstart=tstart), quiet=True)
     return measure.read_raw(info["folder"] / f"{name}.raw"), info
+
+
+def last_state(w):
+    """Every node's voltage at a run's last point (a start for later runs of the circuit)."""
+    return {k[2:-1]: float(v[-1]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
 
 
 def spacing_one(band, dac, seed):

@@ -3,19 +3,15 @@
 
 import sys
 
-from benches import fit, ngrun
-from benches.common import SETTLE_FIRST, SETTLE_WINDOW
+from benches import check, fit, ngrun
 from benches.ngrun import BenchError
-from benches.startcode import osc, seed_op
 from model import params
 
 
 def main():
     corner = ngrun.corner_name()
     committed = params.load(corner)
-    seed_op()
-    base = osc(8, 512, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=fit.TMAX, tag="_settle",
-               full=True)                        # as the blocks bench's check
+    base = check.settled_start()                 # as the blocks bench's check
     beta, x_ss, info = fit.beta_check(base, committed["beta_check_xc_s"])
     ref = committed["beta_check"]
     rel = abs(beta / ref - 1)
