@@ -455,9 +455,81 @@ release_slack_ps 28.04 -> 27.99, 11.12 -> 11.00, 24.99 -> 25.60); model_beta_che
 and bias_fring_ghz 3.93449 -> 3.92947 at ff. The counter's, ring_inj's and the carry's
 figures are unchanged at tt, ss and ff (the carry at the same band and codes).
 
-Not cut: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
+Not cut then: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
 point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
 worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
+
+The carry and the check's settled start, cut since (design review M7's CI cost). Figures against
+the CI run of 24255b6 (clean clone, `.ci/run`, machine full: `signoff sim` folders of the blocks
+bench at each corner); the new ones from the runs alone (a script calling `carry.carry_kicks`,
+`check.settled_start` and `fit.beta_check` at tt, ss and ff on the code of commit 44be370,
+SIB_JOBS 1-2, the machine at load 5-7 as in CI; one deck's CPU a time point varied by up to
+50 % between runs here, so the time points are the firmer figure):
+
+| part | CI tt / ss / ff (s) | now tt / ss / ff (s) | time points before / after |
+|---|---|---|---|
+| DAC carry, both pairs | 127 / 125 / 137 | 84 / 87 / 92 | 34,048 / 17,878 |
+| check's settled start (with its operating point) | 197 / 195 / 224 | 105 / 110 / 150 | 20,129 / 9,485 |
+| injection walk (`model_beta`, unchanged) | 65 / 61 / 64 | 67 / 80 / 70 | 7,086-7,216 |
+
+- The carry. Each pair (511 -> 512 with 511 held, 512 -> 511 with 512 held) ran twice from the
+  operating point for 17 ns, the two runs identical up to the carry at 5 ns, the kick fitted
+  over 6-11.7 ns after it. Now one run from the operating point to 3.8 ns (only its last 50 ps
+  written), and the carry run and the held run from its last point, 7 ns each with the carry 1.2
+  ns in (still 5 ns into the ring's life), the kick fitted over 2.5-5.5 ns after the carry. The
+  CI runs' own edges give the window's effect alone: fitted over 2.5-5.5 ns instead of 6-11.7 ns
+  the kick moves by at most 0.005 ps and the step by at most 1 ppm at every corner (the line's
+  residual is 0.2-1.1 fs rms in every window from 2 ns on). The restart from a state disturbs
+  the ring for a few ns (see the spacing runs below), but the carry run and the held run share
+  it and the kick is their difference: they stay identical to 0.0 fs before the carry. Kicks tt
+  / ss / ff, CI then now: 511 -> 512 1.649 / 1.862 / 1.290 -> 1.644 / 1.859 / 1.286 ps; 512 ->
+  511 0.278 / 0.533 / -0.056 -> 0.279 / 0.531 / -0.055 ps; steps 152.6 / 140.5 / 157.3 -> 151.8
+  / 140.2 / 156.4 ppm and -152.9 / -141.0 / -157.5 -> -152.8 / -141.7 / -157.2 ppm.
+  carry_kick_ps moves by -0.005 / -0.003 / -0.004 ps, within the fit window's 0.005 ps; the
+  frequency it prints reads 0.007-0.015 % higher (the fit window is earlier in the ring's slow
+  settling from the operating point).
+- The check's settled start (`check.settled_start`, also the planted injection fault's
+  `tests/circuits/beta_check.py`). The walk reads beta from a first-order fit of ten edges, and
+  the ring's frequency still drifting during the walk biases it: from one 40 ns run at 2 ps
+  (tt), starts taken at 8, 12, 16, 20, 28 and 40 ns gave beta 0.4766, 0.4838, 0.4871, 0.4887,
+  0.4898 and 0.4902 (the frequency 603, 311, 152, 104 and 27 ppm over the 40 ns one). What
+  settles slowly is the bias and the DAC's filtered mirror, not the ring's waveform, so the
+  start is now two runs: 16 ns at the loop's 2.5 ps from the operating point (only its last 50
+  ps written; the last point starts the next run), then 6 ns at the walk's 2 ps, over whose last
+  4 ns the frequency is read. beta_check tt / ss / ff: 0.4902 / 0.5148 / 0.4554 in CI, 0.4897 /
+  0.5148 / 0.4555 now (committed 0.4905 / 0.5150 / 0.4553). The measurement's own spread among
+  settled starts is 0.1-0.2 %: the check's 40 ns start at 1.25 ps (before 7cfa14b) and at 2 ps
+  read 0.4905 and 0.4902 at tt, 0.5158 and 0.5148 at ss, 0.4553 and 0.4554 at ff, the 28 and 40
+  ns starts at 2 ps 0.4898 and 0.4902 at tt; the moves (-0.10 / 0.00 / +0.02 %) lie within it.
+  model_fit_worst_ratio is set by the band term (0.257 / 0.2407 / 0.2487) and does not move;
+  beta's term is 0.016 / 0.004 / 0.004 of its 10 % tolerance. Tried: 20 ns at 5 ps then 6 ns at
+  2 ps gave 0.4902 at tt, but the 5 ps run stopped at ff with "timestep too small" 27 ps in
+  (`doc/failures.md`).
+- The planted injection fault (tt, `python3 -m tests.circuits.beta_check` in two copies of the
+  code of 44be370, the patch applied to one): beta_check 0.4157 on the patched copy (0.4163 in
+  CI; fails, 15.2 % against 10 %), 0.4897 on the clean copy (0.4902; passes). The check took 206
+  s of CPU on the patched copy and 186 s on the clean one (/usr/bin/time, load 5-7; their walks
+  86 and 76 s), against about 260 s before; design review M7's 120 s a copy is not reached: the
+  walk alone is 65 s in CI, and the settled start's 9,485 time points come to about 100 s at the
+  CI run's 9.6 ms a point (estimated, not run in CI).
+- The spacing runs are not cut (below, and `doc/failures.md`).
+
+The spacing seeds from seed 0's end (tried, not taken). Seed 0 ran 4 ns from the operating point
+with every node saved, and every seed then ran from its last point with its own mismatch, 2.5
+ns, its errors over the last 1.9 ns (tt, band 12, d = 462; 212 s of CPU at load 6 against about
+270 s). The worst seeds held (the ring's 0.520 -> 0.525 ps, seed 13; the outputs' seed 3 0.953
+-> 0.967 ps) but others moved far beyond their spread: seed 26's outputs 0.178 -> 1.148 ps,
+which became the worst, seed 1's ring 0.007 -> 0.173 ps. A seed restarted from its own state at
+4 ns reads the same: seed 1 gives 0.161 / 0.472 ps (ring / outputs) against 0.007 / 0.063 ps in
+the run it came from, and run on for 10 ns it returns to 0.011 / 0.08 ps after 3-4 ns, the same
+time that a run from the operating point takes (seed 1 from the operating point: 0.058 ps over
+0.7-2 ns, 0.027 over 1.7-3 ns, 0.007 over 2.7-4 ns). A restart from node voltages is not the
+run's own state (ngspice ignores `.ic` on the devices' internal nodes: "IC on non-existent
+node"; which node carries it was not traced), and with mismatch the ring settles from it over a
+few ns; a start shared by the seeds therefore saves nothing. The same runs show today's figure
+still carries part of that settling: the outputs' errors of some seeds move by 0.1-0.2 ps from
+one 1 ns window to the next within 2-4 ns (tt: seed 10 0.249 over 2-3 ns, 0.060 over 3-4 ns),
+while the worst seed's move by 0.017 ps.
 The bias deck's 600 ns remains its largest part: Iref still creeps 0.017 % from 350 to 600 ns
 (tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
 lower there; not taken, as ss and ff were not checked.

@@ -586,6 +586,18 @@ with its row in `signoff/pending`). Newest last within each block.
   enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
   f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a
   run. Fix: four edges; a run ends after edge 2 and runs whole only where no pulse came.
+- **The spacing seeds from seed 0's end moved seeds far beyond their spread** (tt, band 12,
+  d = 462: seed 26's outputs 0.178 -> 1.148 ps, above the worst seed's 0.953; seed 1's ring
+  0.007 -> 0.173 ps). Cause (not traced to the node): a restart from node voltages is not the
+  run's own state (ngspice ignores `.ic` on the devices' internal nodes and solves them anew),
+  and with mismatch the ring takes 3-4 ns to settle from it, as long as from the operating
+  point: seed 1 restarted from its own state at 4 ns read 0.161 ps and came back to 0.011 ps
+  only 3-4 ns later. Fix: not taken; every seed still
+  runs 4 ns from its own operating point (`doc/design.md`, The blocks bench's cost).
+- **The check's settled start at 5 ps stopped at ff** with "timestep too small" 27 ps into the
+  run from the operating point (trouble with node ref); 20 ns at 5 ps then 6 ns at 2 ps had given
+  beta_check 0.4902 at tt. Fix: the first run at the loop's 2.5 ps, which starts from the
+  operating point at every corner in the loop bench's settled runs (16 ns, then 6 ns at 2 ps).
 
 ## Doubled wire loads
 
