@@ -472,6 +472,13 @@ SIB_JOBS 1-2, the machine at load 5-7 as in CI; one deck's CPU a time point vari
 | check's settled start (with its operating point) | 197 / 195 / 224 | 105 / 110 / 150 | 20,129 / 9,485 |
 | injection walk (`model_beta`, unchanged) | 65 / 61 / 64 | 67 / 80 / 70 | 7,086-7,216 |
 
+The whole bench at tt on the same code (`SIB_JOBS=2 signoff sim signoff/siblingphase.toml blocks
+--corner tt` on commit 9aad927, the machine at load 5-8): every figure as in CI but the carry's
+and model_beta_check (below); bench_cpu_s 2242 against 2145 (isf_cpu_s 361 against 325, the
+unchanged block decks 0-70 % over CI's, the walk 88.5 against 65.4 s). By the runs' own
+"Total analysis time": the spacing runs 248.0 s against 251.5, the carry 68.1 against 127.2,
+the check's settled start with its operating point 122.0 against 197.2, bench_wall_s 1100.
+
 - The carry. Each pair (511 -> 512 with 511 held, 512 -> 511 with 512 held) ran twice from the
   operating point for 17 ns, the two runs identical up to the carry at 5 ns, the kick fitted
   over 6-11.7 ns after it. Now one run from the operating point to 3.8 ns (only its last 50 ps
