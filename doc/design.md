@@ -475,9 +475,9 @@ SIB_JOBS 1-2, the machine at load 5-7 as in CI; one deck's CPU a time point vari
 The whole bench at tt on the same code (`SIB_JOBS=2 signoff sim signoff/siblingphase.toml blocks
 --corner tt` on commit 9aad927, the machine at load 5-8): every figure as in CI but the carry's
 and model_beta_check (below); bench_cpu_s 2242 against 2145 (isf_cpu_s 361 against 325, the
-unchanged block decks from 16 % under to 70 % over CI's, the walk 88.5 against 65.4 s). By the runs' own
-"Total analysis time": the spacing runs 248.0 s against 251.5, the carry 68.1 against 127.2,
-the check's settled start with its operating point 122.0 against 197.2, bench_wall_s 1100.
+unchanged block decks from 16 % under to 70 % over CI's, the walk 88.5 against 65.4 s). By the
+runs' own "Total analysis time": the spacing runs 248.0 s against 251.5, the carry 68.1 against
+127.2, the check's settled start with its operating point 122.0 against 197.2, bench_wall_s 1100.
 
 - The carry. Each pair (511 -> 512 with 511 held, 512 -> 511 with 512 held) ran twice from the
   operating point for 17 ns, the two runs identical up to the carry at 5 ns, the kick fitted
