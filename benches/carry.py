@@ -7,10 +7,10 @@ from benches.common import pmap, vdd
 from benches.mismatch import last_state, ring_run, static_bits
 from benches.ngrun import BenchError
 
-CARRY_T1 = 5e-9            # the carry 5 ns after the ring's start from the operating point
-CARRY_PRE = 1.2e-9         # the carry and held runs start this long before it, from a shared start
-CARRY_SETTLE = 2.5e-9      # the fit window starts this long after the carry
-CARRY_AFTER = 5.8e-9       # and ends 0.3 ns before the runs' end, this long after it
+CARRY_T1 = 5e-9            # the carry, after the ring's start from the operating point
+CARRY_PRE = 1.2e-9         # the pair's runs start this long before it, from one shared start
+CARRY_SETTLE = 2.5e-9      # fit window: from this long after the carry
+CARRY_AFTER = 5.8e-9       # runs end this long after the carry, the fit window 0.3 ns before
 
 
 def carry_start(band, d_from):

@@ -8,12 +8,9 @@ from benches.ngrun import BenchError
 from benches.startcode import op_state, osc, seed_op
 from model import figures, params
 
-# The check's settled start at band 8, d = 512: the top from its operating point for PRE_STOP at
-# the loop's 2.5 ps (the bias and the DAC's mirror filter settle; at 5 ps the run stopped at ff),
-# then FIN_STOP at fit.TMAX, the walk's own step, from its end (the ring's frequency and waveform
-# at that step, read over the last SETTLE_WINDOW)
-PRE_STOP, PRE_TMAX = 16e-9, 2.5e-12
-FIN_STOP = 6e-9
+# the check's settled start: from the operating point, then at the walk's step from its end
+PRE_STOP, PRE_TMAX = 16e-9, 2.5e-12   # the bias and the DAC's filter settle; the loop's step
+FIN_STOP = 6e-9                       # at fit.TMAX: the frequency over its last SETTLE_WINDOW
 
 
 def settled_start(band=8, dac=512):
