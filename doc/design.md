@@ -478,6 +478,11 @@ and model_beta_check (below); bench_cpu_s 2242 against 2145 (isf_cpu_s 361 again
 unchanged block decks from 16 % under to 70 % over CI's, the walk 88.5 against 65.4 s). By the
 runs' own "Total analysis time": the spacing runs 248.0 s against 251.5, the carry 68.1 against
 127.2, the check's settled start with its operating point 122.0 against 197.2, bench_wall_s 1100.
+At ff the same (`--corner ff` on commit b87114b, whose code is 44be370's): every figure as in CI
+but the carry's and model_beta_check; bench_cpu_s 2332 against 2321 (isf_cpu_s 395 against 344);
+the spacing runs 316.8 s against 277.9 (the same runs: the machine's load), the carry 87.5
+against 136.6, the settled start 125.3 against 224.1, the walk 75.4 against 63.8; bench_wall_s
+1148.
 
 - The carry. Each pair (511 -> 512 with 511 held, 512 -> 511 with 512 held) ran twice from the
   operating point for 17 ns, the two runs identical up to the carry at 5 ns, the kick fitted
