@@ -458,6 +458,9 @@ figures are unchanged at tt, ss and ff (the carry at the same band and codes).
 Not cut then: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
 point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
 worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
+The bias deck's 600 ns remains its largest part: Iref still creeps 0.017 % from 350 to 600 ns
+(tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
+lower there; not taken, as ss and ff were not checked.
 
 The carry and the check's settled start, cut since (design review M7's CI cost). Figures against
 the CI run of 24255b6 (clean clone, `.ci/run`, machine full: `signoff sim` folders of the blocks
@@ -542,9 +545,6 @@ few ns; a start shared by the seeds therefore saves nothing. The same runs show 
 still carries part of that settling: the outputs' errors of some seeds move by 0.1-0.2 ps from
 one 1 ns window to the next within 2-4 ns (tt: seed 10 0.249 over 2-3 ns, 0.060 over 3-4 ns),
 while the worst seed's move by 0.017 ps.
-The bias deck's 600 ns remains its largest part: Iref still creeps 0.017 % from 350 to 600 ns
-(tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
-lower there; not taken, as ss and ff were not checked.
 
 ## Controller (`rtl/`)
 
