@@ -34,37 +34,40 @@ let r = i(vmi) * 1e9
 echo "RESULT iref_off_na = $&r"
 let r = i(vr) * 1e6
 echo "RESULT iring_off_ua = $&r"
-* cold start: en rises at 10 ns, the ring starts by itself; 600 ns: the kick, the DAC's gate-filter
-* bypass (off ~150 ns after en at tt) and what follows it settle inside the run; 5 ps steps, 50 a
-* ring period (2 ps: the same currents and settling times, the ring 0.15 % faster)
-tran 5p 600n 0 5p
+* cold start: en rises at 10 ns, the ring starts by itself; 400 ns: the kick, the DAC's gate-filter
+* bypass (off ~150 ns after en at tt) and the settles (115 ns at tt, 147 at ss) end inside the
+* run; final values over its last 10 ns; 5 ps steps, 50 a ring period (2 ps: the same currents
+* and settling times, the ring 0.15 % faster)
+tran 5p 400n 0 5p
+let tend = 400e-9
+let tfin = tend - 10e-9
 let iref = i(vmi)
-meas tran ifin avg iref from=590n to=600n
-meas tran ipb avg i(vddb) from=590n to=600n
-meas tran idd avg i(vdd) from=590n to=600n
+meas tran ifin avg iref from=$&tfin to=$&tend
+meas tran ipb avg i(vddb) from=$&tfin to=$&tend
+meas tran idd avg i(vdd) from=$&tfin to=$&tend
 let r = ifin * 1e6
 echo "RESULT iref_ua = $&r"
 * settling: last time Iref is more than 1% from its final value, after en
 let dev = abs(iref - ifin)
 let thr = 0.01 * ifin
-meas tran t1 when dev=thr cross=last from=10n to=600n
+meas tran t1 when dev=thr cross=last from=10n to=$&tend
 let r = (t1 - 10e-9) * 1e9
 echo "RESULT settle_ns = $&r"
 * the ring: its period at the end, then its current averaged over whole periods, every 2 ns
-meas tran pa when v(p0)=v(p4) rise=1 td=590n
-meas tran pb when v(p0)=v(p4) rise=9 td=590n
+meas tran pa when v(p0)=v(p4) rise=1 td=$&tfin
+meas tran pb when v(p0)=v(p4) rise=9 td=$&tfin
 let tper = (pb - pa) / 8
 let r = 1e-9 / tper
 echo "RESULT fring_ghz = $&r"
 let iri = i(vr)
 let tw = 4 * tper
-let a = 600e-9 - tw
-meas tran ir avg iri from=$&a to=600n
+let a = tend - tw
+meas tran ir avg iri from=$&a to=$&tend
 let r = ir * 1e3
 echo "RESULT iring_d512_ma = $&r"
 let ts = 10e-9
 let k = 0
-while k < 290
+while k < 190
   let a = 10e-9 + k * 2e-9
   let b = a + tw
   meas tran iw avg iri from=$&a to=$&b

@@ -50,14 +50,17 @@ let tc0v = 250e-12
 set tc0s = "$&tc0v"
 
 * ---------- part 1: N = 16 at 4 GHz; four skews over one ring period (two windows each), then
-* a bisection between the two neighbouring skews whose restart edges differ (first window only)
+* a bisection between the two neighbouring skews whose restart edges differ (first window only);
+* its first midpoint, -0.2 T, is the sweep's third skew: that run's restart edge halves the
+* interval, so the bisection's runs start at its second midpoint (six halvings, 1.56 ps)
 set xs = ( -0.4 0 -0.2 0.3 )
 set xlo = -0.4
 set xhi = 0
 set klo = 9
 set khi = 9
+set kmid = 9
 let it = 0
-let itmax = 10
+let itmax = 9
 while it < itmax
   let tp = 250e-12
   let nn = 16
@@ -163,6 +166,9 @@ while it < itmax
       if (it = 1)
         set khi = "$&kr"
       end
+      if (it = 2)
+        set kmid = "$&kr"
+      end
     else
       if kr = $klo
         set xlo = $xsk
@@ -220,6 +226,16 @@ while it < itmax
     if $klo = $khi
       echo "skews -0.4 T and 0 T restart on the same edge: no bisection"
       let itmax = 4
+    end
+  end
+  if (it = 3) & (itmax > 4)
+    * the first halving, from the sweep's run at -0.2 T
+    if $kmid = $klo
+      set xlo = -0.2
+    else
+      if $kmid < 9
+        set xhi = -0.2
+      end
     end
   end
   if it = 3
@@ -342,9 +358,10 @@ foreach nsel 13 19
   end
 end
 
-* ---------- part 3: top speed, /8, /16 (longest ripple) and /31, from a corner's start up in 0.5 GHz
+* ---------- part 3: top speed, /16 (longest ripple, the first to fail), /8 and /31, from a corner's start up in 0.5 GHz
 * steps until one fails (at most four steps: 6 GHz up at tt, 7 at ff, 4.5 at ss); the restart is the ref edge at 0.3 ns, sync falling
-* after it. Divides right: two div edges N periods apart after the restart.
+* after it. Divides right: two div edges N periods apart after the restart. A step ends at its
+* first ratio that fails.
 let fst = 6e9
 if v(vdd)[0] > 0.72
   let fst = 7e9
@@ -361,17 +378,17 @@ while $ist < 4
   let tp = 1 / fv
   alterparam fclk = $&fv
   set stepok = 1
-  foreach nsel 8 16 31
-    if $nsel = 8
+  foreach nsel 16 8 31
+    if $nsel = 16
       alterparam rb0 = 0
       alterparam rb1 = 0
       alterparam rb2 = 0
-      alterparam rb3 = 1
-      alterparam rb4 = 0
-    end
-    if $nsel = 16
       alterparam rb3 = 0
       alterparam rb4 = 1
+    end
+    if $nsel = 8
+      alterparam rb3 = 1
+      alterparam rb4 = 0
     end
     if $nsel = 31
       alterparam rb0 = 1
@@ -406,6 +423,9 @@ while $ist < 4
       if abs(q2 - nn) > 0.25
         set stepok = 0
       end
+    end
+    if $stepok = 0
+      break
     end
   end
   if $stepok = 0

@@ -1,6 +1,7 @@
 * sib_ring injection response P(e): one ideal 27 ps pulse (the pulse generator's width at tt,
 * 10 ps edges) into the free-running ring, band chosen near 4 GHz at this corner.
 * x = t_cross - t_pulse50; P = -(phase shift 6-8 periods later); beta = P'(x_zp); P_max = max |P|.
+* Runs from a uic snapshot at 2 ps steps; the pulse comes on the first crossing after 1.4 ns.
 
 .param cload=1.5f
 * tp: the pulse's start (10 ps before its 50% rising point); 1 s = no pulse
@@ -95,7 +96,7 @@ while bhi - blo > 1
   alterparam bv2 = $&v2
   alterparam bv3 = $&v3
   reset
-  tran 2p 3.2n 0 2p uic
+  tran 2p 2.6n 0 2p uic
   let ta = 0
   let tb = 0
   meas tran ta when v(p0)=v(p4) rise=1 td=1.2n
@@ -133,7 +134,7 @@ alterparam bv3 = $&v3
 reset
 echo "RESULT band = $&bbest"
 * ---- the unperturbed run
-tran 1p 4.9n 0 1p uic
+tran 1p 3.9n 0 2p uic
 let t1 = 0
 let t2 = 0
 meas tran t1 when v(p0)=v(p4) rise=1 td=1.5n
@@ -141,7 +142,7 @@ meas tran t2 when v(p0)=v(p4) rise=5 td=1.5n
 let tper = (t2 - t1) / 4
 let fr = 1 / tper
 let tc = 0
-meas tran tc when v(p0)=v(p4) rise=1 td=2.4n
+meas tran tc when v(p0)=v(p4) rise=1 td=1.4n
 * the three reference crossings 6-8 periods after tc, counted from half a period before
 let tw = tc + 5.5 * tper
 let ra = 0
@@ -155,14 +156,14 @@ if (t1 = 0) | (t2 = 0) | (tc = 0) | (ra = 0) | (rb = 0) | (rc = 0)
 end
 let tref = (ra + rb + rc) / 3
 let vr = 0
-meas tran vr avg v(vring) from=1.5n to=4.9n
+meas tran vr avg v(vring) from=1.5n to=3.9n
 * ---- one run per offset
 let i = 0
 while i < nx
   let tpv = tc - xs[i] - 5e-12
   alterparam tp = $&tpv
   reset
-  tran 1p 4.9n 0 1p uic
+  tran 1p 3.9n 0 2p uic
   let sa = 0
   let sb = 0
   let sc = 0
@@ -210,7 +211,7 @@ end
 let tpv = tc - (xzp - tper / 2) - 5e-12
 alterparam tp = $&tpv
 reset
-tran 1p 4.9n 0 1p uic
+tran 1p 3.9n 0 2p uic
 let sa = 0
 let sb = 0
 let sc = 0
