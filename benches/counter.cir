@@ -90,6 +90,10 @@ while c lt ncases
   if c gt 0
     let tend = tcl + 0.4e-9
   end
+  * cases 1-12 give the figures only their codes: 4 ps steps (the same codes as at 2 ps)
+  if (c gt 0) & (c lt 13)
+    let tmx = 4e-12
+  end
   tran 1p $&tend 0 $&tmx
   meas tran vddv find v(vdd) at=1e-10
   let vh = vddv/2

@@ -586,6 +586,20 @@ with its row in `signoff/pending`). Newest last within each block.
   enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
   f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a
   run. Fix: four edges; a run ends after edge 2 and runs whole only where no pulse came.
+- **`.options klu` did not cut the block decks' CPU.** A 60 ns cut of the bias deck at tt
+  read 27.7 s against 42.6 s on Sparse 1.3 once, then 42.6 s against 45.2 s with the order
+  swapped (the same 12,014 time points); ring_inj read 154 s and the counter 217 s on KLU
+  against 143 and 184 s in the CI rehearsal of 24255b6, with every figure unchanged. Cause: the
+  BSIM-CMG evaluation, not the matrix solve, takes the time (as on the analog top: Kit and tool
+  notes), and with the machine full one deck's CPU moves by a third from run to run. Fix: not
+  used; the decks' cost is compared by their time points.
+- **The counter deck at 4 ps steps moved its analog figures** (tt, the deck of 24255b6 with its
+  step at 4 ps): 56,199 time points against 91,148, every code of the 15 cases unchanged,
+  but capture_delay_ps 27.764 -> 27.943, capture_delay_close_ps 30.005 -> 30.175,
+  power_uw_idle 0.8321 -> 0.8356 (+0.4 %) and the cases' capture delays up to 0.3 ps. Cause:
+  the ideal taps' 10 ps edges at 2.5 points an edge. Fix: case 0 and the top-speed cases (which
+  carry the listed miss counter-top-ss) stay at 2 ps; only the skew sweep's cases 1-12, which
+  give the figures nothing but their codes, run at 4 ps (design notes, The blocks bench's cost).
 
 ## Doubled wire loads
 
