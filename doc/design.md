@@ -295,7 +295,8 @@ sources, the ring's taps in the loop).
 Figures:
 win_margin_ps      worst distance from a reference edge to the nearer edge of its window,
 over the skew sweep plus a bisection onto the decision point (the worst
-skew); the window opens a period before the due edge and closes after the next clkb fall
+skew; its first halving from the sweep's run at -0.2 T); the window opens a period before the
+due edge and closes after the next clkb fall
 ref_in_win         1 when every reference edge checked fell inside its window
 win_clean          1 when win stayed below 0.3 vdd from the restart to the window due (no runt)
 win_centre_err_ps  worst |window centre - due p0 edge| (the window's own delay)
@@ -303,7 +304,8 @@ ref_to_win_centre_ps  worst |ref - window centre|
 div_ratio          spacing of div's edges in ring periods (N = 16)
 ratio_13_19_ok     N = 13 at 3.25 GHz and N = 19 at 4.75 GHz, the reference either side of the
 decision point: window around it and ratio right (their margins count above)
-fmax_ghz           highest clock frequency stepped (0.5 GHz steps) at which /8, /16 and /31 divide right
+fmax_ghz           highest clock frequency stepped (0.5 GHz steps) at which /16, /8 and /31 divide right (a
+step ends at its first ratio that fails)
 power_uw           supply power at N = 16, 4 GHz
 release_slack_ps   worst time from the counter window wr's fall after the restart to the next clk edge (parts 1
 and 2; the bisection's runs beside the decision point release latest)
@@ -458,9 +460,96 @@ figures are unchanged at tt, ss and ff (the carry at the same band and codes).
 Not cut: the spacing runs, whose outputs' spacing settles over about 2 ns from the operating
 point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up to 0.29 ps, the
 worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
-The bias deck's 600 ns remains its largest part: Iref still creeps 0.017 % from 350 to 600 ns
+The bias deck's 600 ns remained its largest part: Iref still creeps 0.017 % from 350 to 600 ns
 (tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
-lower there; not taken, as ss and ff were not checked.
+lower there; taken in the second cut below, with ss and ff checked.
+
+#### Block decks, second cut
+
+Each deck alone by hand (`SIB_JOBS=2 SIGNOFF_CORNER=<c> python3 -m benches.ngrun <deck>
+--corner <c>`) on commit 381a84c (the counter on 5d228b0) at tt, ss and ff, against the same
+deck's figures in the CI rehearsal of 24255b6. The cost is compared by time points (the sum of
+each analysis's data rows in the deck's log), since with the machine full one deck's CPU moved
+by up to a third from run to run (Design failures, Analog top and benches); the CPU after is the
+rehearsal's CPU scaled by the points.
+
+| deck | time points tt / ss / ff, before -> after | CPU at tt, rehearsal -> scaled (s) | what changed |
+|---|---|---|---|
+| bias | 120,016 -> 80,016 at each corner | 354.1 -> 236.1 | the run ends at 400 ns, not 600 |
+| divider | 76,239 / 82,881 / 83,372 -> 64,809 / 69,318 / 73,198 | 173.4 -> 147.4 | the bisection's first halving from the sweep's run; a top-speed step ends at its first failing ratio, /16 first |
+| ring_inj | 85,264 / 85,265 / 85,280 -> 36,882 / 36,887 / 36,889 | 142.7 -> 61.7 | 2 ps steps; the pulse 1 ns earlier in each run; band runs of 2.6 ns |
+| counter | 91,148 -> 81,705 at each corner | 184.1 -> 165.0 | the skew sweep's cases 1-12 at 4 ps |
+| the ten decks | | 1,099.6 -> 855.5 (ss 1,054.6 -> 820.9, ff 1,186.8 -> 929.8) | |
+
+The divider: the bisection's first midpoint, -0.2 T, is the sweep's third skew, run again to
+5.8 ns with the same steps (tt: the same restart edge, margin 88.857 ps and release 201.614 ps
+in both runs); its restart edge now halves the interval and the bisection runs the other five
+halvings (1.56 ps at the end, as before). At top speed every step had run /8, /16 and /31
+whole; the failing step failed on /16 at each corner (6.5 GHz at tt, 5 at ss, 8 at ff: /16
+reads 17 T), so /16 runs first and a step ends at its first failing ratio (12-19 ns of the
+failing step's 17-26 ns saved at a corner). Every figure is the same to the printed
+digit at tt, ss and ff (the log's lines too, bar the ratios' order and the failing step's lines
+after /16).
+
+ring_inj: the offset runs were 4.9 ns at 1 ps, the pulse on the first crossing after 2.4 ns of
+a uic start. At 2 ps, with the pulse after 1.4 ns and 3.9 ns runs, the P(x) values moved by at
+most 0.025 ps (tt -0.023 at x = +15 ps, ss -0.025 at x = 0, ff +0.015 at x = +45 ps), of which
+the earlier pulse itself at most 0.002 ps (tt, both at 2 ps: the ring has settled from its
+snapshot by 1.4 ns); f_free_ghz -0.020 / -0.023 / -0.019 % and period_ps +0.05 / +0.06 / +0.05
+ps (the step's own bias on the ring: 0.14 % at 5 ps, about 0.02 % at 2 ps); vring_mv within
+0.003 %; p_max_ps +0.023 / +0.025 / +0.010 ps; beta +0.08 / -0.07 % and zp_offset_ps +0.044 /
++0.044 ps at tt / ss. The uncertainties these are read against: a crossing time's resolution is
+the step (1 ps before, 2 ps now), which the P values' moves are a fortieth of; zp_offset_ps and
+beta are a line between the two P values either side of the zero, 10 ps apart, and p_max_ps the
+largest of 14 points 25 ps apart about the peak. At ff the zero search takes the first rise
+through zero, which lies in the tail between x = -100 and -75 ps (P -0.082 and +0.014 ps in the
+rehearsal), so zp_offset_ps (-78.56 -> -78.88), beta (0.00384 -> 0.00352) and p_fall_ps (4.958
+-> 5.069, its pulse placed from zp) describe that tail at ff, before and after: a line through
+two values within 0.1 ps of zero moves its zero by about 0.4 ps for 0.01 ps of P, and P at
+x = -100 ps moved 0.008 ps (not changed here; the working zero lies near +20 ps). The band runs
+measure two periods after 1.2 ns: 2.6 ns holds them down to 2.2 GHz (the bisection never runs
+band 0). The band chosen is the same at each corner.
+
+The bias deck: after the settle figures (settle_iring_ns 115 / 147 / 79 ns at tt / ss / ff)
+the run held 450 ns more for its final values, the means over its last 10 ns (Iref, the
+supplies) and its last four periods (the ring's current and frequency). Those means still move:
+in a waveform of the 600 ns run at tt (the deck of 24255b6 with its waveform written, the same
+figures as the rehearsal's) Iref rises 5.5, 4.1, 3.2, 2.5, 2.1 and 1.7 nA over the 50 ns steps
+from 300 to 600 ns (a tail of about 200 ns, near the DAC's gate filter RF CF), so the 600 ns
+mean lies 4-11 nA under the settled Iref (its tail extrapolated from the last 200 ns: 80.519 to
+80.523 µA; the operating point with en held high, iref_op_ua: 80.5254 µA). That is the final
+values' uncertainty, and through the 1 % band settle_ns's: against the settled Iref the 600 ns
+settle_ns reads 0.1-0.24 ns late at tt. The operating point lies 10.6 / 19.8 / 4.2 nA over the
+600 ns mean at tt / ss / ff. Ended at 400 ns: iref_ua 80.5148 -> 80.5053 µA (-9.5 nA), 70.2168
+-> 70.2034 (-13.4 nA), 95.1275 -> 95.1209 (-6.6 nA); settle_ns 89.453 -> 89.643 ns (+0.19),
+113.803 -> 114.303 (+0.50; the 600 ns figure about 0.7 ns late at ss if the operating point is
+the settled Iref, as at tt), 61.803 -> 61.863 (+0.06); settle_iring_ns unchanged (114.998 /
+147.018 / 79.018, its 2 ns grid); fring_ghz +0.005 / -0.005 / +0.005 % (the 5 ps step's own
+0.15 %); iring_d512_ma +0.008 / -0.005 / +0.002 %; bias_supply_ua -0.012 / -0.020 / -0.007 %;
+dac_ring_supply_ma_d512 +0.013 / -0.006 / +0.001 %; the operating points' figures unchanged.
+At tt and ss the moves lie inside the tail's uncertainty. At ff they do not quite: the tail's
+remainder after 600 ns is about 4 nA (the operating point 4.2 nA over the mean; 6.6 nA from
+400 to 600 ns at a 200 ns decay leaves 3.8), and iref_ua moved 6.6 nA, settle_ns 0.06 ns
+against about 0.04; a run ended at 500 ns would keep ff at the edge of it for half the saving.
+Ended at 300 or 350 ns (from the tt waveform, not run as a deck): settle_ns +0.40 / +0.28 ns
+and iref_ua -0.024 / -0.017 % at tt, beyond the uncertainty; not taken.
+
+The counter: its skew sweep's twelve cases (1-12, 4.013 GHz, gate of two 2 GHz reference
+cycles) give the figures nothing but their codes (worst_frac_err); at 4 ps steps they read the
+same codes as at 2 ps at tt, ss and ff (their capture delays, printed in the log and no figure,
+moved by up to 0.3 ps at tt). Case 0 (count, capture delays, power) and the top-speed cases 13
+and 14 (count_top, frac_err_top: the listed miss counter-top-ss, 9 where 10 are expected at ss)
+keep 2 ps and read as before to the digit at each corner. At 4 ps throughout the deck took
+56,199 points, but case 0's analog figures moved (Design failures, Analog top and benches).
+
+Not cut: case 0 of the counter (59,881 of its points: 84 ns at 2 ps between ideal taps whose
+10 ps edges set the points), the band sweep, finedac_step (its final level 15 ns after the LSB
+step is the errors' reference), the BBPD (its early read 3.9 ns after the strobe is the hold it
+checks), the pulse generator (part 2's strobe steps of 0.48 ps at 0.5 ps steps). `.options klu`
+gave no gain (Design failures, Analog top and benches). The ten decks at tt come to about 855 s
+against the 550 s aimed at: not met. The largest parts left are the bias deck's 400 ns of a 4 GHz
+ring at 5 ps (about 236 s), the counter (165 s, its case 0 about two thirds) and the band sweep
+(104 s).
 
 ## Controller (`rtl/`)
 
