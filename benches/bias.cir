@@ -34,12 +34,12 @@ let r = i(vmi) * 1e9
 echo "RESULT iref_off_na = $&r"
 let r = i(vr) * 1e6
 echo "RESULT iring_off_ua = $&r"
-* cold start: en rises at 10 ns, the ring starts by itself; 400 ns: the kick, the DAC's gate-filter
+* cold start: en rises at 10 ns, the ring starts by itself; 500 ns: the kick, the DAC's gate-filter
 * bypass (off ~150 ns after en at tt) and the settles (115 ns at tt, 147 at ss) end inside the
 * run; final values over its last 10 ns; 5 ps steps, 50 a ring period (2 ps: the same currents
 * and settling times, the ring 0.15 % faster)
-tran 5p 400n 0 5p
-let tend = 400e-9
+tran 5p 500n 0 5p
+let tend = 500e-9
 let tfin = tend - 10e-9
 let iref = i(vmi)
 meas tran ifin avg iref from=$&tfin to=$&tend
@@ -67,7 +67,7 @@ let r = ir * 1e3
 echo "RESULT iring_d512_ma = $&r"
 let ts = 10e-9
 let k = 0
-while k < 190
+while k < 240
   let a = 10e-9 + k * 2e-9
   let b = a + tw
   meas tran iw avg iri from=$&a to=$&b
