@@ -462,12 +462,13 @@ point (from the runs of f213cb5 cut at 3 ns, a seed's output error moved by up t
 worst seed's by 0.007 ps), and the carry runs, whose fit window starts 6 ns after the carry.
 The bias deck's 600 ns remained its largest part: Iref still creeps 0.017 % from 350 to 600 ns
 (tt, 5 ps), so a run ended at 400 ns would read settle_ns 0.19 ns later and iref_ua 0.012 %
-lower there; taken in the second cut below, with ss and ff checked.
+lower there; in the second cut below it ends at 500 ns (400 ns moved iref_ua at ff beyond its
+uncertainty).
 
 #### Block decks, second cut
 
 Each deck alone by hand (`SIB_JOBS=2 SIGNOFF_CORNER=<c> python3 -m benches.ngrun <deck>
---corner <c>`) on commit 381a84c (the counter on 5d228b0) at tt, ss and ff, against the same
+--corner <c>`) on commit 381a84c (the counter on 5d228b0, the bias deck on 55d353b) at tt, ss and ff, against the same
 deck's figures in the CI rehearsal of 24255b6. The cost is compared by time points (the sum of
 each analysis's data rows in the deck's log), since with the machine full one deck's CPU moved
 by up to a third from run to run (Design failures, Analog top and benches); the CPU after is the
@@ -475,11 +476,11 @@ rehearsal's CPU scaled by the points.
 
 | deck | time points tt / ss / ff, before -> after | CPU at tt, rehearsal -> scaled (s) | what changed |
 |---|---|---|---|
-| bias | 120,016 -> 80,016 at each corner | 354.1 -> 236.1 | the run ends at 400 ns, not 600 |
+| bias | 120,016 -> 100,016 at each corner | 354.1 -> 295.1 | the run ends at 500 ns, not 600 |
 | divider | 76,239 / 82,881 / 83,372 -> 64,809 / 69,318 / 73,198 | 173.4 -> 147.4 | the bisection's first halving from the sweep's run; a top-speed step ends at its first failing ratio, /16 first |
 | ring_inj | 85,264 / 85,265 / 85,280 -> 36,882 / 36,887 / 36,889 | 142.7 -> 61.7 | 2 ps steps; the pulse 1 ns earlier in each run; band runs of 2.6 ns |
 | counter | 91,148 -> 81,705 at each corner | 184.1 -> 165.0 | the skew sweep's cases 1-12 at 4 ps |
-| the ten decks | | 1,099.6 -> 855.5 (ss 1,054.6 -> 820.9, ff 1,186.8 -> 929.8) | |
+| the ten decks | | 1,099.6 -> 914.5 (ss 1,054.6 -> 872.7, ff 1,186.8 -> 997.3) | |
 
 The divider: the bisection's first midpoint, -0.2 T, is the sweep's third skew, run again to
 5.8 ns with the same steps (tt: the same restart edge, margin 88.857 ps and release 201.614 ps
@@ -510,29 +511,28 @@ x = -100 ps moved 0.008 ps (not changed here; the working zero lies near +20 ps)
 measure two periods after 1.2 ns: 2.6 ns holds them down to 2.2 GHz (the bisection never runs
 band 0). The band chosen is the same at each corner.
 
-The bias deck: after the settle figures (settle_iring_ns 115 / 147 / 79 ns at tt / ss / ff)
-the run held 450 ns more for its final values, the means over its last 10 ns (Iref, the
-supplies) and its last four periods (the ring's current and frequency). Those means still move:
-in a waveform of the 600 ns run at tt (the deck of 24255b6 with its waveform written, the same
-figures as the rehearsal's) Iref rises 5.5, 4.1, 3.2, 2.5, 2.1 and 1.7 nA over the 50 ns steps
-from 300 to 600 ns (a tail of about 200 ns, near the DAC's gate filter RF CF), so the 600 ns
-mean lies 4-11 nA under the settled Iref (its tail extrapolated from the last 200 ns: 80.519 to
-80.523 µA; the operating point with en held high, iref_op_ua: 80.5254 µA). That is the final
-values' uncertainty, and through the 1 % band settle_ns's: against the settled Iref the 600 ns
-settle_ns reads 0.1-0.24 ns late at tt. The operating point lies 10.6 / 19.8 / 4.2 nA over the
-600 ns mean at tt / ss / ff. Ended at 400 ns: iref_ua 80.5148 -> 80.5053 µA (-9.5 nA), 70.2168
--> 70.2034 (-13.4 nA), 95.1275 -> 95.1209 (-6.6 nA); settle_ns 89.453 -> 89.643 ns (+0.19),
-113.803 -> 114.303 (+0.50; the 600 ns figure about 0.7 ns late at ss if the operating point is
-the settled Iref, as at tt), 61.803 -> 61.863 (+0.06); settle_iring_ns unchanged (114.998 /
-147.018 / 79.018, its 2 ns grid); fring_ghz +0.005 / -0.005 / +0.005 % (the 5 ps step's own
-0.15 %); iring_d512_ma +0.008 / -0.005 / +0.002 %; bias_supply_ua -0.012 / -0.020 / -0.007 %;
-dac_ring_supply_ma_d512 +0.013 / -0.006 / +0.001 %; the operating points' figures unchanged.
-At tt and ss the moves lie inside the tail's uncertainty. At ff they do not quite: the tail's
-remainder after 600 ns is about 4 nA (the operating point 4.2 nA over the mean; 6.6 nA from
-400 to 600 ns at a 200 ns decay leaves 3.8), and iref_ua moved 6.6 nA, settle_ns 0.06 ns
-against about 0.04; a run ended at 500 ns would keep ff at the edge of it for half the saving.
-Ended at 300 or 350 ns (from the tt waveform, not run as a deck): settle_ns +0.40 / +0.28 ns
-and iref_ua -0.024 / -0.017 % at tt, beyond the uncertainty; not taken.
+The bias deck: after the settle figures (settle_iring_ns 115 / 147 / 79 ns at tt / ss / ff) the
+run held 450 ns more for its final values, the means over its last 10 ns (Iref, the supplies) and
+its last four periods (the ring's current and frequency). Those means still move: in waveforms of
+the 600 ns run at tt and ff (the deck of 24255b6 with its waveform written, the rehearsal's
+figures to the digit) Iref rises 5.5, 4.1, 3.2, 2.5, 2.1 and 1.7 nA at tt and 3.8, 2.8, 2.2, 1.8,
+1.4 and 1.2 nA at ff over the 50 ns steps from 300 to 600 ns, a tail that keeps about 0.8 of
+itself a step (about 220 ns, near the DAC's gate filter RF CF). Summed on at that rate it leaves
+the 600 ns mean 7-8 nA under the settled Iref at tt and 5-6.5 at ff; the operating point with en
+held high (iref_op_ua) lies 10.6 / 19.8 / 4.2 nA over it at tt / ss / ff (at ss the 400, 500 and
+600 ns runs, 8.2 then 5.2 nA a 100 ns step, leave 9 nA to come). That distance, 7-11 nA at tt,
+9-20 at ss and 4-6.5 at ff, is the final values' uncertainty, and through the 1 % band
+settle_ns's: against the settled Iref the 600 ns settle_ns reads 0.15-0.24 ns late at tt,
+0.3-0.7 ns at ss and 0.06 ns at ff. Ended at 500 ns: iref_ua 80.5148 -> 80.5110 µA (-3.8 nA), 70.2168 -> 70.2116
+(-5.2 nA), 95.1275 -> 95.1249 (-2.6 nA); settle_ns 89.453 -> 89.523 ns (+0.07), 113.803
+-> 113.992 (+0.19), 61.803 -> 61.833 (+0.03); settle_iring_ns unchanged (114.998 / 147.018
+/ 79.018, its 2 ns grid); fring_ghz +0.005 / -0.005 / 0.000 % (the 5 ps step's own 0.15 %);
+iring_d512_ma +0.000 / -0.004 / 0.000 %; bias_supply_ua -0.005 / -0.008 / -0.003 %;
+dac_ring_supply_ma_d512 +0.003 / -0.006 / +0.001 %; the operating points' figures unchanged: each
+inside the uncertainty. Ended at 400 ns (381a84c, run at each corner): iref_ua -9.5 / -13.4
+/ -6.6 nA and settle_ns +0.19 / +0.50 / +0.06 ns, beyond it at ff (Design failures, Analog top
+and benches); at 450 ns (ff waveform) -4.3 nA there, at its edge; at 300 or 350 ns (tt waveform)
+settle_ns +0.40 / +0.28 ns and iref_ua -0.024 / -0.017 % at tt. Not taken.
 
 The counter: its skew sweep's twelve cases (1-12, 4.013 GHz, gate of two 2 GHz reference
 cycles) give the figures nothing but their codes (worst_frac_err); at 4 ps steps they read the
@@ -546,9 +546,9 @@ Not cut: case 0 of the counter (59,881 of its points: 84 ns at 2 ps between idea
 10 ps edges set the points), the band sweep, finedac_step (its final level 15 ns after the LSB
 step is the errors' reference), the BBPD (its early read 3.9 ns after the strobe is the hold it
 checks), the pulse generator (part 2's strobe steps of 0.48 ps at 0.5 ps steps). `.options klu`
-gave no gain (Design failures, Analog top and benches). The ten decks at tt come to about 855 s
-against the 550 s aimed at: not met. The largest parts left are the bias deck's 400 ns of a 4 GHz
-ring at 5 ps (about 236 s), the counter (165 s, its case 0 about two thirds) and the band sweep
+gave no gain (Design failures, Analog top and benches). The ten decks at tt come to about 915 s
+against the 550 s aimed at: not met. The largest parts left are the bias deck's 500 ns of a 4 GHz
+ring at 5 ps (about 295 s), the counter (165 s, its case 0 about two thirds) and the band sweep
 (104 s).
 
 ## Controller (`rtl/`)

@@ -600,6 +600,19 @@ with its row in `signoff/pending`). Newest last within each block.
   the ideal taps' 10 ps edges at 2.5 points an edge. Fix: case 0 and the top-speed cases (which
   carry the listed miss counter-top-ss) stay at 2 ps; only the skew sweep's cases 1-12, which
   give the figures nothing but their codes, run at 4 ps (design notes, The blocks bench's cost).
+- **The bias deck ended at 400 ns moved iref_ua at ff beyond its uncertainty** (commit
+  381a84c, each corner by hand): -9.5 / -13.4 / -6.6 nA at tt / ss / ff against the 600 ns
+  run, settle_ns +0.19 / +0.50 / +0.06 ns. Cause: Iref's tail (about 0.8 a 50 ns step after
+  300 ns) leaves the 600 ns mean only 4-6.5 nA under the settled Iref at ff (7-11 at tt, about
+  20 at ss), and that distance is the figure's uncertainty. Fix: the run ends at 500 ns (design
+  notes, The blocks bench's cost).
+- **ring_inj's zero-pull point at ff lies in the response's tail** (CI rehearsal of 24255b6 and
+  since): the search takes the first rise of P through zero, which at ff comes between x = -100
+  and -75 ps (P -0.082 and +0.014 ps), so zp_offset_ps reads -78.6 ps, beta 0.004 and
+  p_fall_ps is measured a half period from there; at tt and ss the first rise is the working
+  zero near +17 ps. Cause: P's tail wanders within 0.1 ps of zero and the search does not ask
+  for a slope. Open: not changed with the deck's cost (a search for the steepest rise would move
+  the three ff figures to the working zero).
 
 ## Doubled wire loads
 
