@@ -468,11 +468,11 @@ uncertainty).
 #### Block decks, second cut
 
 Each deck alone by hand (`SIB_JOBS=2 SIGNOFF_CORNER=<c> python3 -m benches.ngrun <deck>
---corner <c>`) on commit 381a84c (the counter on 5d228b0, the bias deck on 55d353b) at tt, ss and ff, against the same
-deck's figures in the CI rehearsal of 24255b6. The cost is compared by time points (the sum of
-each analysis's data rows in the deck's log), since with the machine full one deck's CPU moved
-by up to a third from run to run (Design failures, Analog top and benches); the CPU after is the
-rehearsal's CPU scaled by the points.
+--corner <c>`) at tt, ss and ff on commit 381a84c (the counter on 5d228b0, the bias deck on
+55d353b), against the same deck's figures in the CI rehearsal of 24255b6. The cost is compared
+by time points (the sum of each analysis's data rows in the deck's log), since with the machine
+full one deck's CPU moved by up to a third from run to run (Design failures, Analog top and
+benches); the CPU after is the rehearsal's CPU scaled by the points.
 
 | deck | time points tt / ss / ff, before -> after | CPU at tt, rehearsal -> scaled (s) | what changed |
 |---|---|---|---|
