@@ -523,8 +523,8 @@ held high (iref_op_ua) lies 10.6 / 19.8 / 4.2 nA over it at tt / ss / ff (at ss 
 600 ns runs, 8.2 then 5.2 nA a 100 ns step, leave 9 nA to come). That distance, 7-11 nA at tt,
 9-20 at ss and 4-6.5 at ff, is the final values' uncertainty, and through the 1 % band
 settle_ns's: against the settled Iref the 600 ns settle_ns reads 0.15-0.24 ns late at tt,
-0.3-0.7 ns at ss and 0.06 ns at ff. Ended at 500 ns: iref_ua 80.5148 -> 80.5110 µA (-3.8 nA), 70.2168 -> 70.2116
-(-5.2 nA), 95.1275 -> 95.1249 (-2.6 nA); settle_ns 89.453 -> 89.523 ns (+0.07), 113.803
+0.3-0.7 ns at ss and 0.06 ns at ff. Ended at 500 ns: iref_ua 80.5148 -> 80.5110 µA (-3.8 nA),
+70.2168 -> 70.2116 (-5.2 nA), 95.1275 -> 95.1249 (-2.6 nA); settle_ns 89.453 -> 89.523 ns (+0.07), 113.803
 -> 113.992 (+0.19), 61.803 -> 61.833 (+0.03); settle_iring_ns unchanged (114.998 / 147.018
 / 79.018, its 2 ns grid); fring_ghz +0.005 / -0.005 / 0.000 % (the 5 ps step's own 0.15 %);
 iring_d512_ma +0.000 / -0.004 / 0.000 %; bias_supply_ua -0.005 / -0.008 / -0.003 %;
