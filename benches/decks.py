@@ -207,21 +207,26 @@ def loop_body(vdd, t_edges, tstop, plusargs, state, save, tmax=1.25e-12, inj_ove
     return "\n".join(L) + "\n"
 
 
+STROBE_EDGE = 0.2e-9   # the reference's one edge; from the operating point (ref low) the first
+                       # edge's delays equal the second's of a whole cycle to 0.1 fs (tt, ss, ff,
+                       # codes 0, 21, 40, 63)
+
+
 def strobe_body(vdd, code):
     """The pulse generator alone: strobe delay after the reference at one trim code."""
-    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, [1e-9, 1e-9 + T_REF]),
+    L = [f"Vdd vdd 0 {vdd}", ref_pwl(vdd, [STROBE_EDGE]),
          "xpg vdd 0 ref win en t0 t1 t2 t3 t4 t5 inj injb strobe sib_pulsegen",
          f"Vwin win 0 {vdd}", f"Ven en 0 {vdd}",
          "Vmid mid 0 0.2", "Ng_inj mid inj mid 0 nmos_slvt nfin=72 l=21n",  # the ring's pulse switch
          "Cinj inj 0 0.5f", "Cinjb injb 0 0.5f", "Cstb strobe 0 3f"]
     L += [f"Vt{i} t{i} 0 {vdd if b else 0}" for i, b in enumerate(bits(code, 6))]
     L.append(OPTIONS)
-    L.append(f".tran 1p {1e-9 + T_REF + 1e-9:.4e} 0 1p")
+    L.append(f".tran 1p {STROBE_EDGE + 0.4e-9:.4e} 0 1p")
     half = vdd / 2
     L += [".control", "run",
-          f"meas tran dstb trig v(ref) val={half} rise=2 targ v(strobe) val={half} rise=2",
-          f"meas tran dinj trig v(ref) val={half} rise=2 targ v(inj) val={half} rise=2",
-          f"meas tran winj trig v(inj) val={half} rise=2 targ v(inj) val={half} fall=2",
+          f"meas tran dstb trig v(ref) val={half} rise=1 targ v(strobe) val={half} rise=1",
+          f"meas tran dinj trig v(ref) val={half} rise=1 targ v(inj) val={half} rise=1",
+          f"meas tran winj trig v(inj) val={half} rise=1 targ v(inj) val={half} fall=1",
           'echo "RESULT strobe_delay = $&dstb"', 'echo "RESULT inj_delay = $&dinj"',
           'echo "RESULT inj_width = $&winj"',
           "rusage time accept", 'echo "RESULT done = 1"', ".endc"]
