@@ -13,7 +13,10 @@ RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_regs.sv", "rtl/sib_refwat
        "rtl/sib_track.sv", "rtl/sib_lockdet.sv", "rtl/sib_sync.sv", "rtl/sib_slope.sv"]
 
 # The loop run (the plan's measurement definitions and design review R10, R11)
-PREROLL = 8           # reference cycles before the step: sync at edge 0, injection from edge 1
+PREROLL = 8           # pre-roll gear's cycles: sync at edge 0, injection from edge 1
+ZERO_CYCLES = 12      # the zero-step window (design review R10, and DJ): edges PREROLL .. PREROLL + 12
+STEP_EDGE = PREROLL + ZERO_CYCLES + 1   # the step's edge: the window's last edge (e[20], inside
+                                        # its own pulse) still at the zero-step phase
 AFTER = 40            # reference cycles after the step (e[0] .. e[40])
 GAIN_PRE = 64         # pre-roll gear: 1/16 DAC LSB a cycle, half an LSB over the pre-roll (1/4 LSB
                       # outran the phase's answer, 1/beta = 2 cycles: 2 LSB off the start code at ss)
@@ -21,7 +24,6 @@ GAIN_TRK = 12         # tracking gain of the manual path: about 0.012 LSB a cycl
                       # path's reset GAIN 121 is scaled by the measured decision slope)
 GEAR_CYCLES = 8
 LOCK_TOL = 3e-12      # |e| under 3 ps: the hold row's limit
-ZERO_CYCLES = 12      # the zero-step run (design review R10, and DJ): cycles watched after the pre-roll
 RUN_TAIL = 0.5e-9     # a loop run ends this long after its last reference edge (its crossing, zp + T/2)
 SETTLE_FIRST = 40e-9  # the first settled free-running run, from the operating point
 SETTLE_NEXT = 24e-9   # the second, from the first's end at a nearby code

@@ -1,4 +1,4 @@
-"""The loop bench: start code, calibration, then the phase-step and zero-step runs on transistors."""
+"""The loop bench: start code, calibration, then the loop run on transistors: its zero-step window, then the phase step."""
 
 import os
 import time
@@ -8,7 +8,7 @@ import numpy as np
 from benches import decks, measure, ngrun
 from benches.calibrate import VVP, calibrate, compile_rtl, dac_codes, edge_errors, loop_run, ref_edges
 from benches.common import (AFTER, CPU, FINE_TMAX, LOCK_TOL, LOOP_TMAX, PREROLL, RUN_TAIL,
-                            ZERO_CYCLES, corner, fig, jobs, note, pmap, ratio, vdd)
+                            STEP_EDGE, ZERO_CYCLES, corner, fig, jobs, note, pmap, ratio, vdd)
 from benches.ngrun import BenchError
 from benches.r1 import first_pulse_cycles, r1_go, r1_jobs
 from benches.startcode import start_code
@@ -67,11 +67,11 @@ def model_step(e, codes, sc, zp):
 
 
 def bench_loop():
-    """Start code, calibration, then the loop runs: the phase step (lock, hold, power, DJ over
-    cycles 16-40), the zero-step run (zero-step error and DJ, in lock from its start), both at
-    LOOP_TMAX from the same start code, and at tt the four-phase R1 runs. SIB_STEP_COMPARE=1
-    adds the code at FINE_TMAX and the phase-step run there, and prints how far its e[k] lies
-    from the LOOP_TMAX run's (design review L6)."""
+    """Start code, calibration, then the loop run at LOOP_TMAX: its zero-step window, edges
+    PREROLL .. PREROLL + ZERO_CYCLES in lock from the pre-roll (zero-step error, C8's figures
+    and DJ), then the phase step at STEP_EDGE (lock, hold, power, DJ over cycles 16-40), and at
+    tt the four-phase R1 runs. SIB_STEP_COMPARE=1 adds the code at FINE_TMAX and the loop run
+    there, and prints how far its e[k] lies from the LOOP_TMAX run's (design review L6)."""
     n = ratio()
     c = corner()
     compare = os.environ.get("SIB_STEP_COMPARE") == "1"
@@ -97,18 +97,16 @@ def bench_loop():
     t_ring = 1.0 / sc["f_dac"]
     zp = cal["zp"]
     step = decks.T_REF / n / 12.0                 # 30 degrees of the output period
-    # edges 0 .. PREROLL + AFTER (the last one is e[40]'s and closes the DJ window); the free
+    # edges 0 .. STEP_EDGE + AFTER (the last one is e[40]'s and closes the DJ window); the free
     # ring starts where it sits in lock, its own phase the crossing's shift after zp (started
     # at zp, its first pulsed crossing read the whole shift as an error and the pre-roll gear
     # moved the DAC: design review R10)
-    main_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + AFTER + 1, PREROLL, step)
-    zero_edges = ref_edges(t_ring, zp, cal["shift"], PREROLL + ZERO_CYCLES + 1)
-    runs = [("loop_main", main_edges, LOOP_TMAX, sc["dac"]),
-            ("loop_zero", zero_edges, LOOP_TMAX, sc["dac"])]
+    main_edges = ref_edges(t_ring, zp, cal["shift"], STEP_EDGE + AFTER + 1, STEP_EDGE, step)
+    runs = [("loop_main", main_edges, LOOP_TMAX, sc["dac"])]
     if compare:
         runs.append(("loop_main_fine", main_edges, FINE_TMAX, sc["dac_fine"]))
 
-    # design review R1 at tt, four starting phases: the zero-step run's own start (the ring
+    # design review R1 at tt, four starting phases: the loop run's own start (the ring
     # crossing_shift, 3-5 ps, after ref_1 + zp: R1's phase 0 within a few degrees) is one;
     # the other three are short runs that share the pool with the long ones
     r1 = r1_jobs(sc, t_ring, zp, (0.25, 0.5, 0.75), (0.0,)) if c == "tt" else []
@@ -125,14 +123,14 @@ def bench_loop():
     r1_res = [w for name, w, info in out if info is None]
 
     w, info = res["loop_main"]
-    k = PREROLL
+    k = STEP_EDGE
     e_all = edge_errors(w, main_edges, zp, t_ring)
     e = e_all[k:k + AFTER + 1]
     note("e[k] after the step (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
-    note("pre-roll e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_all[:k]))
+    note("pre-roll e (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_all[:PREROLL]))
     codes = dac_codes(w, np.array(main_edges[:k + AFTER]) + 3e-9)
     note("DAC codes: " + " ".join(str(x) for x in codes))
-    pre = codes[1:k]
+    pre = codes[1:PREROLL]
     fig("preroll_dac_reversals", int(np.sum(np.diff(np.sign(np.diff(pre[pre > 0]))) != 0))
         if pre.size > 2 else 0)
     fig("lock_cycles", measure.lock_cycles(e, LOCK_TOL))
@@ -158,30 +156,31 @@ def bench_loop():
              p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
              edges=np.array(main_edges), k_step=k, zp=zp)
 
-    w, info = res["loop_zero"]
-    ez = edge_errors(w, zero_edges, zp, t_ring)[k:k + ZERO_CYCLES + 1]
+    # the zero-step window: edges PREROLL .. PREROLL + ZERO_CYCLES of the same run, before the
+    # step's edge (the run is the one-time zero-step run's point for point up to there)
+    z0, z1 = PREROLL, PREROLL + ZERO_CYCLES
+    ez = e_all[z0:z1 + 1]
     note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in ez))
     fig("zero_step_err_ps", float(np.nanmax(np.abs(ez))) * 1e12 if not np.isnan(ez).any()
         else float("nan"), "{:.3f}")
-    dj, edge = dj_worst(w, zero_edges[k], zero_edges[k + ZERO_CYCLES])
-    c8_edge, c8_inj, c8_rest = dj_by_cycle(w, zero_edges[k], zero_edges[k + ZERO_CYCLES],
-                                           np.array(zero_edges) + zp)
-    note(f"DJ by output cycle (zero-step run, design review C8): the injected cycle's worst edge "
-         f"{c8_edge} {c8_inj*1e12:+.3f} ps from its mean (negative: early); every other cycle's "
-         f"mean within {c8_rest*1e12:.3f} ps peak-to-peak")
+    dj, edge = dj_worst(w, main_edges[z0], main_edges[z1])
+    c8_edge, c8_inj, c8_rest = dj_by_cycle(w, main_edges[z0], main_edges[z1],
+                                           np.array(main_edges[:k]) + zp)
+    note(f"DJ by output cycle (zero-step window, design review C8): the injected cycle's worst "
+         f"edge {c8_edge} {c8_inj*1e12:+.3f} ps from its mean (negative: early); every other "
+         f"cycle's mean within {c8_rest*1e12:.3f} ps peak-to-peak")
     fig("dj_inj_cycle_err_ps", abs(c8_inj) * 1e12, "{:.3f}")
     fig("dj_other_cycles_pp_ps", c8_rest * 1e12, "{:.3f}")
-    note(f"loop_zero: {info['timepoints']} time points, {info['cpu_s']:.0f} s CPU")
-    note(f"DJ of the zero-step run at {LOOP_TMAX*1e12:.2f} ps, reference cycles {k}-{k + ZERO_CYCLES} "
-         f"({ZERO_CYCLES * n} output cycles, in lock from its start): {dj*1e12:.3f} ps ({edge})")
-    # The short in-lock run misses the slow wander of the edge while the DAC toggles between two
-    # codes (ss, commit d238bf4: 3.93 ps there against 5.18 ps over cycles 16-40 of the step
+    note(f"DJ of the zero-step window at {LOOP_TMAX*1e12:.2f} ps, reference cycles {z0}-{z1} "
+         f"({ZERO_CYCLES * n} output cycles, in lock from the pre-roll): {dj*1e12:.3f} ps ({edge})")
+    # The short in-lock window misses the slow wander of the edge while the DAC toggles between
+    # two codes (ss, commit d238bf4: 3.93 ps there against 5.18 ps over cycles 16-40 of the step
     # run), so the figure is the larger of the two; the step run at 2.5 ps read within 0.05 ps
     # of the same run at 1.25 ps at tt (design review L6).
     if dj_main > dj:
-        dj, edge = dj_main, edge_main + f" (phase-step run at {LOOP_TMAX*1e12:.2f} ps, cycles 16-40)"
+        dj, edge = dj_main, edge_main + f" (after the step at {LOOP_TMAX*1e12:.2f} ps, cycles 16-40)"
     else:
-        edge += f" (zero-step run at {LOOP_TMAX*1e12:.2f} ps)"
+        edge += f" (zero-step window at {LOOP_TMAX*1e12:.2f} ps)"
     fig("dj_pp_ps", dj * 1e12, "{:.3f}")
     note(f"dj_worst_edge: {edge}")
 
@@ -199,8 +198,8 @@ def bench_loop():
              f"{djf*1e12:.3f} ps ({edgef})")
 
     if c == "tt":
-        w, _ = res["loop_zero"]
-        r1_res.append((cal["shift"] / t_ring, 0.0, first_pulse_cycles(w, zero_edges)))
+        w, _ = res["loop_main"]
+        r1_res.append((cal["shift"] / t_ring, 0.0, first_pulse_cycles(w, main_edges)))
         note("R1 first pulse (cycles after injection enable): " + ", ".join(
             f"{ph*360:.0f} deg {cyc:g}" for ph, _, cyc in sorted(r1_res)))
         fig("first_pulse_cycles_worst", max(x[2] for x in r1_res))
