@@ -118,6 +118,29 @@ THR_WIDE = np.arange(24, -40.1, -4) * 1e-12   # blind coarse sweep: 24 ps after 
 THR_NEAR = np.arange(5, -5.1, -2) * 1e-12     # centred coarse sweep: 5 ps either side of the
                                               # committed threshold, 2 ps a probe
 THR_FINE_STEP = 0.4e-12                       # fine sweep: 0.4 ps a probe across the coarse gap
+THR_ONE = np.arange(7, -7.1, -2) * 0.125e-12  # the one sweep: 8 probes 0.25 ps apart, 0.875 ps
+                                              # either side of the committed threshold (the probes
+                                              # land about 0.5 ps early and stray 0-0.3 ps a probe,
+                                              # the threshold lies 0.4-0.7 ps under the committed)
+
+
+def fine_threshold(go, t_ring, zp0, coarse, e_c, early_c):
+    """The coarse sweep's threshold, then the fine sweep across its gap: (threshold,
+    resolution) of both together and of the coarse sweep alone."""
+    thr_c, res_c = threshold(e_c, early_c)
+    # The free-running ring's crossings stray from the plan (a start transient of ~15 ps over
+    # the first edges, then the start code's residual drift: tt run of the first cut of this
+    # sweep); the stray of each crossing is the same in every probe run from the same start,
+    # so the fine probes are placed against the coarse run's measured crossings.
+    step_c = abs(coarse[0] - coarse[1])
+    nf = int(round(step_c / THR_FINE_STEP)) + 1
+    stray = np.nan_to_num(e_c - (zp0 + coarse))
+    fine = thr_c - zp0 + np.linspace(step_c / 2, -step_c / 2, nf) - stray[:nf]
+    e_f, early_f = go(("cal_thr_fine", probe_edges(t_ring, zp0, fine), 0))
+    note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
+    note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
+    thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
+    return thr, res, thr_c, res_c
 
 
 def calibrate(sc, vvp, n):
@@ -138,24 +161,31 @@ def calibrate(sc, vvp, n):
     either side); where its decisions do not change (the flip outside it) or without the
     parameters, the wide sweep (4 ps steps from 24 ps after to 40 ps before the pulse's
     centre) is run.  The strobe code then moves the threshold onto the zero-pull point by
-    the strobe's step per code."""
+    the strobe's step per code.
+
+    With the committed parameters the threshold comes from one sweep (THR_ONE) centred on
+    their threshold at code 32; only where its decisions do not change do the coarse and fine
+    sweeps above follow."""
     t_ring = 1.0 / sc["f_dac"]
     sd = strobe_delays([16, 32, 48])
     zp0 = sd[32]["inj_delay"] + sd[32]["inj_width"] / 2       # first guess: the pulse's centre
     drift = decks.T_REF * (sc["f_dac"] - n / decks.T_REF) / sc["f_dac"]
     ncal = 12
     p = sc.get("params")
-    if p and "threshold_code32_s" in p:
-        thr_p = float(p["threshold_code32_s"])
-        coarse = thr_p - zp0 + THR_NEAR
-        note(f"cal_thr: coarse sweep centred on the committed threshold {thr_p*1e12:.2f} ps "
-             f"({len(coarse)} probes, {abs(THR_NEAR[1]-THR_NEAR[0])*1e12:.0f} ps apart)")
+    thr_p = float(p["threshold_code32_s"]) if p and "threshold_code32_s" in p else None
+    if thr_p is not None:
+        first = thr_p - zp0 + THR_ONE
+        note(f"cal_thr: one sweep centred on the committed threshold {thr_p*1e12:.2f} ps "
+             f"({len(first)} probes, {abs(THR_ONE[1]-THR_ONE[0])*1e12:.2f} ps apart)")
     else:
-        coarse = THR_WIDE
+        first = THR_WIDE
 
     def go(j):
         name, edges, ovr = j
-        w, _ = loop_run(name, sc, vvp, edges, edges[-1] + 1.6e-9, 32, gains=(0, 0),
+        # a probe run ends after its last decision (read 1.5 ns after the edge); the injection
+        # run after its last edge's next ring crossing (about zp + T)
+        tail = 1.6e-9 if ovr is not None else 0.6e-9
+        w, _ = loop_run(name, sc, vvp, edges, edges[-1] + tail, 32, gains=(0, 0),
                         inj_override=ovr)
         e, early = decisions(w, edges, t_ring)
         if ovr is not None:
@@ -169,7 +199,7 @@ def calibrate(sc, vvp, n):
         return e, pul, nxt
     (e_a, pul_a, nxt_a), (e_c, early_c) = pmap(
         go, [("cal_inj", ref_edges(t_ring, zp0, -15e-12, ncal), None),
-             ("cal_thr", probe_edges(t_ring, zp0, coarse), 0)])
+             ("cal_thr", probe_edges(t_ring, zp0, first), 0)])
     note("cal_inj e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_a))
     note("cal_inj pulsed:     " + " ".join(str(int(x)) for x in pul_a))
     note("cal_inj next period - t_ring (ps): " + " ".join(f"{x*1e12:.2f}" for x in nxt_a))
@@ -181,27 +211,31 @@ def calibrate(sc, vvp, n):
                          f"({''.join(str(int(x)) for x in pul_a)})")
     note("cal_thr e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
     note("cal_thr early:      " + " ".join(str(int(x)) for x in early_c))
-    seen = early_c[~np.isnan(e_c)]
-    if coarse is not THR_WIDE and (seen.all() or not seen.any()):
-        note("cal_thr: the decisions do not change across the centred sweep (the flip lies "
-             "outside it): the wide sweep follows")
-        coarse = THR_WIDE
-        e_c, early_c = go(("cal_thr_wide", probe_edges(t_ring, zp0, coarse), 0))
-        note("cal_thr_wide e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
-        note("cal_thr_wide early:      " + " ".join(str(int(x)) for x in early_c))
-    thr_c, res_c = threshold(e_c, early_c)
-    # The free-running ring's crossings stray from the plan (a start transient of ~15 ps over
-    # the first edges, then the start code's residual drift: tt run of the first cut of this
-    # sweep); the stray of each crossing is the same in every probe run from the same start,
-    # so the fine probes are placed against the coarse run's measured crossings.
-    step_c = abs(coarse[0] - coarse[1])
-    nf = int(round(step_c / THR_FINE_STEP)) + 1
-    stray = np.nan_to_num(e_c - (zp0 + coarse))
-    fine = thr_c - zp0 + np.linspace(step_c / 2, -step_c / 2, nf) - stray[:nf]
-    e_f, early_f = go(("cal_thr_fine", probe_edges(t_ring, zp0, fine), 0))
-    note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
-    note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
-    thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
+
+    def flips(e, early):
+        seen = early[~np.isnan(e)]
+        return seen.any() and not seen.all()
+    if thr_p is not None and flips(e_c, early_c):
+        thr, res = threshold(e_c, early_c)
+        thr_c, res_c = thr, res
+    else:
+        if thr_p is not None:
+            note("cal_thr: the decisions do not change across the one sweep (the flip lies "
+                 "outside it): the coarse sweep centred on the committed threshold follows")
+            coarse = thr_p - zp0 + THR_NEAR
+            e_c, early_c = go(("cal_thr_near", probe_edges(t_ring, zp0, coarse), 0))
+            note("cal_thr_near e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
+            note("cal_thr_near early:      " + " ".join(str(int(x)) for x in early_c))
+        else:
+            coarse = first
+        if coarse is not THR_WIDE and not flips(e_c, early_c):
+            note("cal_thr: the decisions do not change across the centred sweep (the flip lies "
+                 "outside it): the wide sweep follows")
+            coarse = THR_WIDE
+            e_c, early_c = go(("cal_thr_wide", probe_edges(t_ring, zp0, coarse), 0))
+            note("cal_thr_wide e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
+            note("cal_thr_wide early:      " + " ".join(str(int(x)) for x in early_c))
+        thr, res, thr_c, res_c = fine_threshold(go, t_ring, zp0, coarse, e_c, early_c)
     beta, e_ss = measure.fit_first_order(e_a[i0:])
     zp = e_ss + drift / beta
     shift = float(np.mean(nxt_a[-4:])) - drift
