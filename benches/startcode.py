@@ -12,12 +12,7 @@ from benches.ngrun import BenchError
 _OP_CACHE = {}
 
 
-OP_ORDER = ((decks.OPTIONS, ""), (decks.OP_RETRY_OPTIONS, "_r9"))   # rshunt 1e8, then 1e9
-OP_ORDER_START = OP_ORDER[::-1]   # the start code's first settled run: 1e9 first (at tt 1e8 ran
-                                  # 53 s of CPU to fail at d = 617 and 1e9 then took 6 s)
-
-
-def op_state(dac, strobe=32, band=8, depth=0, order=OP_ORDER):
+def op_state(dac, strobe=32, band=8, depth=0):
     """Node voltages of the analog top's operating point at these codes (every transient of
     the benches starts from it: the bias is on from the operating point). The band does not
     move the DC solution (the bank is capacitors behind switches), so every band starts from
@@ -28,8 +23,7 @@ def op_state(dac, strobe=32, band=8, depth=0, order=OP_ORDER):
     code: gmin and source stepping fail at some. So the first solve starts from the
     solution of the bias, DAC and ring alone as a .nodeset guess, every later code from the
     cached solution of the nearest code, and where that fails the code is approached in
-    halves (continuation in the DAC code). `order` gives the .options cards tried in turn
-    (rshunt 1e8, then 1e9). ngspice's pseudo-transient operating
+    halves (continuation in the DAC code). ngspice's pseudo-transient operating
     point (optran) is not used: it converged at d = 1023 to a state whose bias had not
     settled (the ring ran slower than at d = 512)."""
     key = (dac, strobe, band)
@@ -46,25 +40,19 @@ def op_state(dac, strobe=32, band=8, depth=0, order=OP_ORDER):
         if not st or any(np.isnan(v) for v in st.values()):
             raise BenchError(f"{name}{tag}: no operating point")
         return st
-    def solve_any():
-        for i, (options, tag) in enumerate(order):
-            try:
-                return solve(options, tag)
-            except BenchError:
-                if i + 1 == len(order):
-                    raise
-                note(f"{name}{tag}: no convergence with {options.split()[1]}; tried again with "
-                     f"{order[i + 1][0].split()[1]} ({name}{order[i + 1][1]})")
-        raise BenchError(f"{name}: no operating-point options given")
     try:
-        st = solve_any()
+        try:
+            st = solve(decks.OPTIONS, "")
+        except BenchError:
+            note(f"{name}: no convergence with rshunt 1e8; tried again with 1e9 ({name}_r9)")
+            st = solve(decks.OP_RETRY_OPTIONS, "_r9")
     except BenchError:
         if near is None or depth >= 4 or abs(near[0] - dac) < 2:
             raise
         mid = (near[0] + dac) // 2
         note(f"{name}: no convergence from d={near[0]}; approaching through d={mid}")
-        op_state(mid, strobe, band, depth + 1, order)
-        return op_state(dac, strobe, band, depth + 1, order)
+        op_state(mid, strobe, band, depth + 1)
+        return op_state(dac, strobe, band, depth + 1)
     _OP_CACHE[key] = st
     return dict(st)
 
@@ -156,9 +144,9 @@ def model_band(p, target, d_probe):
     return max(below, default=0)
 
 
-# the band search's short runs from the operating point: 2 ns windows ending at 3 ns read
-# within 0.02 % of the 3 ns windows ending at 4.5 ns (tt, ss, ff, bands 8-10 at d = 512), and
-# the nearer of two bands lies 0.33 % or more off the midpoint between them
+# the band search's short runs from the operating point: a 2 ns window ending at 3 ns reads
+# within 0.02 % of the 3 ns window ending at 4.5 ns (tt, ss, ff, bands 8-10 at d = 512); the
+# band picked changes only with a shift of 0.33 % or more of both readings
 BAND_TSTOP = 3e-9
 BAND_WINDOW = 2e-9
 
@@ -250,7 +238,7 @@ def start_code(n, tmax, fine=False):
         note(f"band {band}: {f0/1e9:.4f} GHz at d=0, {f1/1e9:.4f} GHz at d=1023 (short runs)")
         slope = (f1 - f0) / 1023
         d1 = int(min(1023, max(0, round((target - f0) / slope))))
-    op_state(d1, order=OP_ORDER_START)
+    op_state(d1)
     a = osc(band, d1, tstop=SETTLE_FIRST, window=SETTLE_WINDOW, tmax=tmax, tag="_settle",
             full=True)
     note(f"band {band} d={d1}: {a['f']/1e9:.5f} GHz settled ({a['f_before']/1e9:.5f} the window before)")
