@@ -156,8 +156,8 @@ def bench_loop():
              p0=w["v(xtop.p0)"][::4], p4=w["v(xtop.p4)"][::4], e=e_all,
              edges=np.array(main_edges), k_step=k, zp=zp)
 
-    # the zero-step window: edges PREROLL .. PREROLL + ZERO_CYCLES of the same run, before the
-    # step's edge (the run is the one-time zero-step run's point for point up to there)
+    # the zero-step window: edges PREROLL .. PREROLL + ZERO_CYCLES of the same run, in lock
+    # from the pre-roll, all before the step's edge
     z0, z1 = PREROLL, PREROLL + ZERO_CYCLES
     ez = e_all[z0:z1 + 1]
     note("zero-step e (ps): " + " ".join(f"{x*1e12:.2f}" for x in ez))
