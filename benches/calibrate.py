@@ -120,8 +120,9 @@ THR_NEAR = np.arange(5, -5.1, -2) * 1e-12     # centred coarse sweep: 5 ps eithe
 THR_FINE_STEP = 0.4e-12                       # fine sweep: 0.4 ps a probe across the coarse gap
 THR_ONE = np.arange(7, -7.1, -2) * 0.125e-12  # the one sweep: 8 probes 0.25 ps apart, 0.875 ps
                                               # either side of the committed threshold (the probes
-                                              # land about 0.5 ps early and stray 0-0.3 ps a probe,
-                                              # the threshold lies 0.4-0.7 ps under the committed)
+                                              # land about 0.5 ps early and stray up to 0.35 ps
+                                              # more a probe; the threshold lies 0.4-0.7 ps under
+                                              # the committed)
 
 
 def fine_threshold(go, t_ring, zp0, coarse, e_c, early_c):

@@ -14,7 +14,7 @@ RTL = ["rtl/sib_cosim.sv", "rtl/sib_ctrl.sv", "rtl/sib_regs.sv", "rtl/sib_refwat
 
 # The loop run (the plan's measurement definitions and design review R10, R11)
 PREROLL = 8           # pre-roll gear's cycles: sync at edge 0, injection from edge 1
-ZERO_CYCLES = 12      # the zero-step window (design review R10, and DJ): edges PREROLL .. PREROLL + 12
+ZERO_CYCLES = 12      # the zero-step window (design review R10, DJ): edges PREROLL .. PREROLL + 12
 STEP_EDGE = PREROLL + ZERO_CYCLES + 1   # the step's edge: the window's last edge (e[20], inside
                                         # its own pulse) still at the zero-step phase
 AFTER = 40            # reference cycles after the step (e[0] .. e[40])

@@ -1,4 +1,4 @@
-"""The loop bench: start code, calibration, then the loop run on transistors: its zero-step window, then the phase step."""
+"""The loop bench: start code, calibration, then the loop run on transistors (zero step, then a phase step)."""
 
 import os
 import time
