@@ -774,11 +774,16 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
 
 ## The loop bench (`python3 -m benches.sib_bench loop`, `benches/loop_runs.py`)
 
-- **Time step.** Every loop run is at 2.5 ps: lock, hold and power come from the phase-step run;
-  the zero-step run (design review R10), from the same start code and the same first eight
-  cycles, gives in lock from its start the zero-step error, C8's per-cycle figures and DJ over
-  12 reference cycles (192 output cycles), with the worst edge named. The start code is measured
-  at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt, 2.4 LSB).
+- **One loop run.** The loop run (`loop_main`) holds both windows: edges 8-20 in lock from the
+  pre-roll, with no step, give the zero-step error (design review R10), C8's per-cycle figures
+  and DJ over 12 reference cycles (192 output cycles); the reference then steps by 30° at edge
+  21 (`STEP_EDGE`), and the 40 cycles after it give lock, hold, power, DJ over cycles 16-40 and
+  the model comparison. e[20], the window's last reading, is the crossing inside edge 20's own
+  pulse, so edge 20 stays unstepped and the step comes one edge later than the window's end.
+  Before this the zero-step run was a run of its own, the same deck, code and edges as the step
+  run up to the step's edge at 8, which repeated those eight cycles point for point (see Cost).
+- **Time step.** Every loop run is at 2.5 ps, the zero-step window and the step alike. The
+  start code is measured at the same step (a run at 2.5 ps reads 0.044 % slower than one at 1.25 ps at tt, 2.4 LSB).
   The zero-step run was at 1.25 ps from a code of its own (two short free-running runs from the
   settled state at 2.5 and 1.25 ps), as design review L6 asked; it moved to 2.5 ps on the step
   check below and on its own comparison (Cost): at twice the step it takes half the points and
@@ -791,7 +796,13 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   bands a round). The first settled run is at the parameters' code for target less 8 LSB, so
   that the secant's second run lands on the start code and the two lie far enough apart for
   the local slope (`dac_lsb_ppm`); the short runs at the band's ends, which read a few % high,
-  are run only without the parameters. The parameters are a first guess: band, code and
+  are run only without the parameters. The band runs end at 3 ns and read the last 2 ns (a
+  2 ns window at 3 ns reads within 0.02 % of the 3 ns window at 4.5 ns at tt, ss and ff, bands
+  8-10 at d = 512, from the CI rehearsal's waveforms of 24255b6; the band picked would change
+  only with a shift of 0.33 / 2.1 / 1.3 % of both readings at tt / ss / ff). The operating
+  points keep rshunt 1e8 first and 1e9 after: at tt 1e8 fails at d = 617 (53 s of CPU) where
+  1e9 converges in 6 s, but at ff 1e9 fails at d = 452 (27 s) where 1e8 converges
+  (`doc/failures.md`). The parameters are a first guess: band, code and
   slope are the transistor runs'. The slope is a secant, so it follows the pair of codes:
   184.6 / 178.0 / 191.6 ppm at tt / ss / ff over 607-616, 501-510, 441-450 (commit 3bec352)
   against 183.1 / 174.1 / 188.3 over 601-616, 513-510 (across the 511/512 carry), 439-450 in
@@ -808,6 +819,16 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   above the bench's at the three corners), so the fine one needs six probes; where the
   centred sweep's decisions do not change, the bench says so and runs the wide sweep (17
   probes 4 ps apart, then 11 fine ones), as it does without the parameters.
+  With the parameters one sweep now comes first: eight probes 0.25 ps apart, 0.875 ps either
+  side of the committed threshold (`THR_ONE`). The probes land about 0.5 ps early (the start
+  transient) and stray by up to 0.35 ps more from one probe to the next with the ring's
+  residual drift (tt: -0.47 to -2.22 ps over the eight, ff: -0.63 to -0.15 ps), and the
+  bench's threshold lies 0.4-0.7 ps under the committed one,
+  so the flip falls mid-sweep with at least 0.9 ps of probes beyond it on either side; only
+  where its decisions do not change do the centred coarse sweep and its fine one follow (each
+  named in the log), then the wide one. One run of eight probes takes 12,519 points where the
+  coarse and fine runs took 18,593 (tt). Its resolution is the gap at the flip: 0.47 / 0.23 ps
+  at tt / ff (the drift widens the gaps at tt), against the fine sweep's 0.40.
 - **Injection fit and start phase.** The injection run's first-order fit starts at the first
   pulse (edge 2): with the two free-running cycles before it in the fit, beta read 0.27 where
   the injected cycles give 0.53 (tt) and the zero-pull point lay 1.8-1.9 ps late (ss, tt), and
@@ -818,8 +839,8 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   ss / ff, about 2.4 at tt, 10-fin pulse). The loop runs start the free ring that far after zp,
   where it sits in lock: started at zp, its first pulsed crossing read the whole shift as an
   error (-4.1 ps at ss) and the pre-roll gear moved the DAC on it.
-- **DJ figure.** `dj_pp_ps` is the larger of the in-lock run's DJ and the phase-step run's over
-  cycles 16-40: the short in-lock run misses the edge's wander while the DAC toggles between two
+- **DJ figure.** `dj_pp_ps` is the larger of the zero-step window's DJ and the DJ over cycles
+  16-40 after the step, with the worst edge named: the short in-lock window misses the edge's wander while the DAC toggles between two
   codes (one LSB moves the hold point by LSB·T_ref/β, about 1.35 ps at ss with β 0.54). With the
   10-fin pulse ck4's falling edge spreads 3.25 ps within a reference cycle at ss in lock (the
   injection shape); the rest of `dj_pp_ps` is the edge's wander between cycles.
@@ -854,7 +875,7 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   the window. The toggle is the fine DAC's LSB (182 ppm, 1.35 ps of hold point at β 0.54).
   tt and ff were not rerun with this gear.
 - **R1 runs (tt).** Four starting phases at residual 0 (design review R1; `make r1` runs twelve
-  phases × three residuals outside CI). The zero-step run's own start (the ring
+  phases × three residuals outside CI). The loop run's own start (the ring
   `crossing_shift_ps`, 3-5 ps, after ref_1 + zp: R1's phase 0 within a few degrees) is the
   first; 90, 180 and 270° are short runs at strobe code 32. Injection is enabled half a
   reference cycle after edge 1 (tt run of f213cb5: `inj_en` at 7.47 ns, edge 1 at 5.44 ns), so
@@ -922,6 +943,56 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   about 7), so a quarter needs a change of what is measured, not shorter runs: the zero-step
   window inside the step run's pre-roll (8 + 12 cycles, then the step) would save the eight
   repeated cycles and change the main run.
+  With the zero-step window inside the loop run (One loop run, above), the threshold from one
+  sweep (Threshold), the band runs ended at 3 ns and the injection run ended 0.6 ns after its
+  last edge (1.6 ns before; it reads nothing later than the next ring crossing): tt on the
+  tree between 9b179da and 33ac088 (the window and the one sweep; band runs and injection tail
+  as before), ff on 33ac088, ss on da69df5, each `SIB_JOBS=2 signoff sim
+  signoff/siblingphase.toml loop --corner C` on a machine shared with other benches (load
+  5-9), compared with the CI rehearsal of 24255b6. The load raised each point's CPU (loop_main
+  13.8 / 10.5 / 12.4 ms a point at tt / ss / ff against 10.4 / 9.6 / 10.9 in the rehearsal),
+  so the cut is counted in time points of the whole top (the strobe runs, 18,078 points of the
+  pulse generator alone, aside): tt 191,139 to 172,951 (-9.5 %; the run had the band runs and
+  the injection tail as before, about 1,900 points more than now), ss 179,206 to 159,125
+  (-11.2 %), ff 179,094 to 159,006 (-11.2 %). loop_main grows from about 78,200 to about
+  99,160 points (13 more reference cycles) where the zero-step run's 33,048-33,070 go; the
+  threshold takes 12,510-12,524 points where the coarse and fine sweeps took 18,574-18,608;
+  the band runs 1,521 points each where they took 2,274; the injection run 18,480 / 18,594
+  (ff / ss) where it took 18,880 / 18,994. The bench read 2308 / 1762 / 2060 s of CPU (2093 /
+  1770 / 1995 in the rehearsal); at the rehearsal's CPU a point, run by run, that is about
+  1,880 / 1,580 / 1,780 s (-10 to -11 %): the bench's 1400 s a corner is not met. loop_main
+  alone is about 1,030 s there at tt, and the other runs about 850 s (the settled runs 286,
+  the injection run 215, the threshold 150, R1 143, the band runs 35, the strobe and
+  operating points about 20).
+  Figures against the rehearsal: the start code (band, code, slope, settling), beta,
+  zero-pull point, pulse centre, strobe code and step, and crossing shift equal at all three
+  corners; the zero-step window's figures equal to the last digit (zero-step error 0.504 /
+  1.488 / 1.482 ps at tt / ss / ff, C8 1.941 / 2.958 / 1.326 and 0.611 / 0.930 / 0.902 ps,
+  DJ 3.158 / 4.427 / 3.666 ps), and so does R1 at tt (1 cycle at all four phases). The
+  threshold at code 32 reads 66.46 / 87.92 / 52.68 ps against 66.61 / 87.96 / 52.43,
+  resolution 0.47 / 0.28 / 0.23 against 0.40 (the brackets overlap: 66.22-66.69 against
+  66.41-66.81, 87.78-88.06 against 87.75-88.16, 52.57-52.80 against 52.23-52.63). After the
+  step: lock 3 / 2 / 3 cycles and power 2.590 / 2.103 / 3.203 mW (2.589 / 2.103 / 3.203), hold
+  0.926 / 1.310 / 1.476 ps against 0.629 / 1.205 / 2.019, DJ over cycles 16-40 2.934 / 3.617 /
+  2.352 ps against 3.134 / 3.672 / 3.185 (`dj_pp_ps` stays the zero-step window's at every
+  corner), model agreement 11.78 / 4.14 / 11.35 % against 10.04 / 3.54 / 9.62. The step now
+  comes from a lock held 13 cycles longer, in which the DAC has already left the start code
+  (tt: 631 to 630 at edge 11, three cycles after the old step; ss: 519, 518 at edges 11-13,
+  519 from edge 14; ff: 461 to 460 at edge 11, back at the step's cycle 13): at tt the edge
+  drifts at the lower code toward its standing error (0.75 LSB × 188 ppm × 4 ns / β 0.545,
+  about 1.0 ps), -0.11 to -0.93 ps over the 40 cycles, where the old run read it earlier in
+  the same drift; at ss it rises 0.09 to 1.31 ps at 519; at ff the DAC's toggles fall at
+  other cycles of the window. Each move lies within the hold point's wander of one LSB
+  (1.38 / 1.27 / 1.47 ps). The model agreement is max |e_model - e| over |e[0]|, and e[0] is
+  smaller (17.74 / 15.43 / 16.55 ps against 18.46 / 15.80 / 19.34) with the ring at another
+  code or phase at the step.
+  Not taken, by the rehearsal's waveforms (no run): the second settled run at 16 ns reads its
+  last window 7 / 1 / 15 ppm off the 24 ns run's at tt / ss / ff, start_dac 0.04 / 0.006 /
+  0.08 LSB off, against start_settle_ppm over dac_lsb_ppm, 0.07 / 0.006 / 0.044 LSB: over at
+  ff, where start_dac (460.58) lies 0.08 LSB above the code's rounding edge; the first settled
+  run at 32 ns reads 25 / 4 / 12 ppm off its 40 ns (it still moves at tt); the injection fit
+  without its last edge moves e_ss by 0.012 / 0.021 / 0.059 ps and beta by up to 0.003. The
+  operating point with rshunt 1e9 first saves 53 s at tt and fails at ff (`doc/failures.md`).
 
 ## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
 

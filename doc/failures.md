@@ -586,6 +586,20 @@ with its row in `signoff/pending`). Newest last within each block.
   enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
   f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a
   run. Fix: four edges; a run ends after edge 2 and runs whole only where no pulse came.
+- **The operating point tried with rshunt 1e9 first failed at ff** (design review M7's cut of
+  the start code). At tt the first settled run's operating point (d = 617) fails with rshunt
+  1e8 after 53 s of CPU and converges with 1e9 in 6 s, so 1e9 was put first for that solve;
+  at ff (d = 452) 1e9 failed in 27 s of wall and 1e8 converged (`signoff sim
+  signoff/siblingphase.toml loop --corner ff` on 33ac088). Cause: neither shunt converges at
+  every code and corner. Fix: 1e8 first again (da69df5); no order holds at every corner.
+- **The loop bench stayed over 1400 s of CPU a corner** (design review M7's share for it).
+  With the zero-step window inside the loop run, one threshold sweep, shorter band runs and
+  the injection run's tail cut, the bench's runs take 9.5-11.2 % fewer time points (about
+  1,880 / 1,580 / 1,780 s at tt / ss / ff at the CI rehearsal's CPU a point, against 2,093 /
+  1,770 / 1,995; design notes, The loop bench, Cost). Cause: loop_main alone is about 99,000
+  points (1,030 s at tt), and the settled runs, the injection fit and R1 are lengths that their
+  figures need (shorter settled runs move start_dac beyond its uncertainty at ff, a shorter
+  injection fit moves the zero-pull point). Still open (`review-M7-budget`).
 
 ## Doubled wire loads
 
