@@ -144,6 +144,13 @@ def model_band(p, target, d_probe):
     return max(below, default=0)
 
 
+# the band search's short runs from the operating point: a 2 ns window ending at 3 ns reads
+# within 0.02 % of the 3 ns window ending at 4.5 ns (tt, ss, ff, bands 8-10 at d = 512); the
+# band picked changes only with a shift of 0.33 % or more of both readings
+BAND_TSTOP = 3e-9
+BAND_WINDOW = 2e-9
+
+
 def band_search(target, guess=None):
     """The band near target by short runs at the probe code (from the operating point): the
     highest band at or below target, then the nearer of it and the next.
@@ -157,7 +164,8 @@ def band_search(target, guess=None):
 
     def probe(bands):
         bands = [b for b in sorted(set(bands)) if b not in f and 0 <= b < 16]
-        for b, r in zip(bands, pmap(lambda b: osc(b, d_probe)["f"], bands)):
+        for b, r in zip(bands, pmap(lambda b: osc(b, d_probe, tstop=BAND_TSTOP,
+                                                  window=BAND_WINDOW)["f"], bands)):
             f[b] = r
             note(f"band {b:2d} at d={d_probe}: {r/1e9:.4f} GHz (short run)")
     if guess is None:

@@ -625,6 +625,20 @@ with its row in `signoff/pending`). Newest last within each block.
   zero near +17 ps. Cause: P's tail wanders within 0.1 ps of zero and the search does not ask
   for a slope. Open: not changed with the deck's cost (a search for the steepest rise would move
   the three ff figures to the working zero).
+- **The operating point tried with rshunt 1e9 first failed at ff** (design review M7's cut of
+  the start code). At tt the first settled run's operating point (d = 617) fails with rshunt
+  1e8 after 53 s of CPU and converges with 1e9 in 6 s, so 1e9 was put first for that solve;
+  at ff (d = 452) 1e9 failed in 27 s of wall and 1e8 converged (`signoff sim
+  signoff/siblingphase.toml loop --corner ff` on 33ac088). Cause: neither shunt converges at
+  every code and corner. Fix: 1e8 first again (da69df5); no order holds at every corner.
+- **The loop bench stayed over 1400 s of CPU a corner** (design review M7's share for it).
+  With the zero-step window inside the loop run, one threshold sweep, shorter band runs and
+  the injection run's tail cut, the bench's runs take 9.5-11.2 % fewer time points (about
+  1,880 / 1,580 / 1,780 s at tt / ss / ff at the CI rehearsal's CPU a point, against 2,093 /
+  1,770 / 1,995; design notes, The loop bench, Cost). Cause: loop_main alone is about 99,000
+  points (1,030 s at tt), and the settled runs, the injection fit and R1 are lengths that their
+  figures need (shorter settled runs move start_dac beyond its uncertainty at ff, a shorter
+  injection fit moves the zero-pull point). Still open (`review-M7-budget`).
 
 ## Doubled wire loads
 
