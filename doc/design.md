@@ -949,11 +949,12 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   tree between 9b179da and 33ac088 (the window and the one sweep; band runs and injection tail
   as before), ff on 33ac088, ss on da69df5, each `SIB_JOBS=2 signoff sim
   signoff/siblingphase.toml loop --corner C` on a machine shared with other benches (load
-  5-9), compared with the CI rehearsal of 24255b6. The load raised each point's CPU (loop_main
+  1-9), compared with the CI rehearsal of 24255b6. The load raised each point's CPU (loop_main
   13.8 / 10.5 / 12.4 ms a point at tt / ss / ff against 10.4 / 9.6 / 10.9 in the rehearsal),
   so the cut is counted in time points of the whole top (the strobe runs, 18,078 points of the
   pulse generator alone, aside): tt 191,139 to 172,951 (-9.5 %; the run had the band runs and
-  the injection tail as before, about 1,900 points more than now), ss 179,206 to 159,125
+  the injection tail as before) and 171,045 (-10.5 %) on af6172a, whose figures equal the
+  first tt run's to the last digit (bench_cpu_s 2135, loop_main 1138 s), ss 179,206 to 159,125
   (-11.2 %), ff 179,094 to 159,006 (-11.2 %). loop_main grows from about 78,200 to about
   99,160 points (13 more reference cycles) where the zero-step run's 33,048-33,070 go; the
   threshold takes 12,510-12,524 points where the coarse and fine sweeps took 18,574-18,608;
