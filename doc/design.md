@@ -1167,6 +1167,16 @@ transistor loop bench puts the threshold on the zero-pull point at code 25 (ss) 
   run at 32 ns reads 25 / 4 / 12 ppm off its 40 ns (it still moves at tt); the injection fit
   without its last edge moves e_ss by 0.012 / 0.021 / 0.059 ps and beta by up to 0.003. The
   operating point with rshunt 1e9 first saves 53 s at tt and fails at ff (`doc/failures.md`).
+- **Strobe deck.** The pulse generator alone (`decks.strobe_body`: the strobe runs here, the
+  fit's strobe codes and the strobe check `tests.circuits.strobe_monotonic`, the planted
+  fault strobe_msb_weight's command) takes one reference edge 0.2 ns after its operating point
+  and runs 0.6 ns at 1 ps. It took the second edge of a whole 4 ns cycle, 6 ns in all: from
+  the operating point (ref low) the first edge's strobe delay, injection delay and pulse width
+  equal the second's to 0.1 fs at tt, ss and ff (codes 0, 21, 40, 63, one run reading both),
+  and the 64 codes of the strobe check read the same three figures to the last printed digit
+  at each corner after the change (`SIGNOFF_CORNER=C python3 -m tests.circuits.strobe_monotonic`
+  on 24cd79d against 217538b). The check took 26-27 s of CPU a corner against 177-225 s; the
+  planted fault still reads the step at code 32 negative (-3.374 ps, tt).
 
 ## Ring range over corners (`sib_ring`, `sib_bias`, `sib_finedac`)
 
