@@ -98,14 +98,14 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
      - bias on from the operating point; pre-roll with injection and tracking; 20.8 ps
        reference delay; e[k] against the measured zero-pull point
      - loop bench ``zero_step_err_ps`` < 1 ps; the 20.8 ps step at tt, ss, ff
-     - open: with the x4 bias (C1) the 20.8 ps step locks in 3 / 2 / 3 cycles and holds within 0.629 / 1.205 / 2.019 ps at tt / ss / ff, and the zero-step run holds 0.504 / 1.488 / 1.482 ps against 1 ps at the loop's 2.5 ps from the step run's own code (CI rehearsal on a clean clone of 24255b6; 0.630 / 1.413 / 1.692 ps at 1.25 ps on 66af18a); before it 1.704 / 1.628 / 1.000 ps and 1.222 / 1.266 / 1.208 ps (sign-off run on a clean clone of 38b4fbd); a loop run at ss on commit 9ab83ce held 0.675 ps before the buffer and divider changes (listed)
+     - open: with the x4 bias (C1) the 20.8 ps step locks in 3 / 2 / 3 cycles and holds within 0.926 / 1.310 / 1.476 ps at tt / ss / ff (the step at edge 21 after the zero-step window, CI rehearsal on a clean clone of 47e3807; 0.629 / 1.205 / 2.019 ps with the step at edge 8 on 24255b6), and the zero-step window holds 0.504 / 1.488 / 1.482 ps against 1 ps at the loop's 2.5 ps from the step run's own code (both rehearsals; 0.630 / 1.413 / 1.692 ps at 1.25 ps on 66af18a); before it 1.704 / 1.628 / 1.000 ps and 1.222 / 1.266 / 1.208 ps (sign-off run on a clean clone of 38b4fbd); a loop run at ss on commit 9ab83ce held 0.675 ps before the buffer and divider changes (listed)
    * - R11 simulation budgets do not add up
      - 450 transistors × 160,000 steps ≥ 12 min; blocks 33-60 core-min a corner
      - medium
      - loop bench measures only what the loop needs; larger steps where checked; budgets
        with the device count
      - every run prints transistors, time points and CPU; README records CI's wall time
-     - open: every run prints transistors, time points and CPU; under the sign-off run's load (clean clone of 3bdc809) the loop bench took 3220 / 2827 / 2903 s of CPU at tt / ss / ff (budget 2400; 2270 / 1806 / 2308 alone, commit 3bec352) and the blocks bench 53.8-55.3 CPU minutes a corner with the noise estimate (budget 30); the whole CI 274 CPU minutes and 2771 s of wall. Now (CI rehearsal on a clean clone of 24255b6): every run's CPU is its process's own rusage (ngspice's analysis time covered only a deck's last analysis), each command bench prints ``bench_cpu_s`` and ``bench_wall_s``, and CI prints its CPU beside its wall: 298 CPU-minutes and 2842 s (listed: review-M7-budget)
+     - open: every run prints transistors, time points and CPU; under the sign-off run's load (clean clone of 3bdc809) the loop bench took 3220 / 2827 / 2903 s of CPU at tt / ss / ff (budget 2400; 2270 / 1806 / 2308 alone, commit 3bec352) and the blocks bench 53.8-55.3 CPU minutes a corner with the noise estimate (budget 30); the whole CI 274 CPU minutes and 2771 s of wall. Now (CI rehearsal on a clean clone of 24255b6): every run's CPU is its process's own rusage (ngspice's analysis time covered only a deck's last analysis), each command bench prints ``bench_cpu_s`` and ``bench_wall_s``, and CI prints its CPU beside its wall: 298 CPU-minutes and 2842 s; on 47e3807, 251 CPU-minutes and 2559 s (listed: review-M7-budget)
    * - S1 start-up outside the window
      - hand-off several LSB off: a ``sync`` at +110 ps drifts past +125 ps before injection
        pulls it in; the detector then compares against the wrong edge
@@ -170,7 +170,7 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        band by bisection
      - every bench prints its CPU; README records CI's wall time; one comparison run in
        ``doc/``
-     - open: lock, hold and DJ at 2.5 ps: the in-lock (zero-step) run moved from 1.25 ps on the step check (e[k] within 0.27 ps, DJ 4.10 against 4.15 ps at tt) and on the zero-step run at both steps (tt: DJ 3.158 against 3.187 ps, zero-step error 0.504 against 0.630 ps, commit 1884bbf against main at f213cb5; ss: DJ 4.427 against 4.439 ps; ff: the run at the step run's own code reads DJ 3.666 ps, over the step run's 3.185 ps, and sets ``dj_pp_ps`` there; ``doc/design.md``, The loop bench); the band search and the threshold's coarse sweep start from the committed parameters (commit 3bec352); the loop bench took 2304 / 1938 / 2158 s of CPU at tt / ss / ff in the CI rehearsal of 24255b6 (see R11 and M7; listed: review-M7-budget)
+     - open: lock, hold and DJ at 2.5 ps: the in-lock (zero-step) run moved from 1.25 ps on the step check (e[k] within 0.27 ps, DJ 4.10 against 4.15 ps at tt) and on the zero-step run at both steps (tt: DJ 3.158 against 3.187 ps, zero-step error 0.504 against 0.630 ps, commit 1884bbf against main at f213cb5; ss: DJ 4.427 against 4.439 ps; ff: the run at the step run's own code reads DJ 3.666 ps, over the step run's 3.185 ps, and sets ``dj_pp_ps`` there; ``doc/design.md``, The loop bench); the band search and the threshold's coarse sweep start from the committed parameters (commit 3bec352); the loop bench took 2304 / 1938 / 2158 s of CPU at tt / ss / ff in the CI rehearsal of 24255b6 and 2054 / 1800 / 1942 s in that of 47e3807, the zero-step window now inside the loop run (see R11 and M7; listed: review-M7-budget)
    * - L7 loop figures lost to numpy 2
      - the bench stopped on ``np.trapz`` after the loop run
      - high
@@ -362,8 +362,13 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        wall and 298 CPU-minutes against 3682 s and 371 for f213cb5: blocks 2200 / 2152 / 2322 s
        at tt / ss / ff (noise estimate 324 / 308 / 330 s, from 2069 / 2035 / 2067), loop 2304 /
        1938 / 2158 s (loop_main 985 / 910 / 998 s), flow 3457 s, logic 146 s, planted faults
-       about 1180 s (541 s of wall); on two cores about 150 minutes, over CI's 120 (listed:
-       ``review-M7-budget``, with the attempts and the next cuts)
+       about 1180 s (541 s of wall); on two cores about 150 minutes, over CI's 120. The CI
+       rehearsal on a clean clone of 47e3807 took 2559 s of wall (the 45 minutes met) and 251
+       CPU-minutes: blocks 1996 / 1953 / 2169 s, loop 2054 / 1800 / 1942 s (loop_main 1183 /
+       1076 / 1156 s, the zero-step window now inside it), flow 2238 s, logic 146 s, faults,
+       pytest and tests/logic about 750 s (faults 387 s of wall); on two cores about 125
+       minutes, still over CI's 120 (listed: ``review-M7-budget``, with the attempts and the
+       next cuts)
    * - M8 files name the work orders
      - ``doc/design.md``, ``doc/failures.md`` and this table named the work orders that owed
        a fix

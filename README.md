@@ -35,7 +35,7 @@ model` on the circuits of commit 1e8b91c, the x4 bias and the filtered DAC mirro
 through the kit's OpenROAD flow, timed one corner at a time on the routed block; **gates** = the
 logic bench's cases on the routed netlist with the kit's cell models and its SDF in Icarus.
 Limits are the specification's. Every figure comes from one `signoff run
-signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 24255b6 with an empty
+signoff/siblingphase.toml` through `.ci/run` on a clean clone of commit 47e3807 with an empty
 HOME (record in `doc/records/signoff`, verdict there), unless its row names another run. **estimate** = the
 impulse-sensitivity noise estimate (`benches/isf.py`): simulated sensitivities and device noise
 on transistors, not a measured jitter.
@@ -47,10 +47,10 @@ on transistors, not a measured jitter.
 | band_overlap: least adjacent overlap (%) | ≥ 10 | schematic | 64.86 | 66.53 | 62.53 | met |
 | phase_spacing: outputs ck0..ck7 at 4.75 GHz, worst of 30 seeds (ps) | ≤ 2 | schematic | 0.953 | 0.896 | 0.960 | met (the ring's own crossings: 0.520 / 0.458 / 0.530) |
 | lock: cycles from a 30° step | ≤ 16 | schematic | 3 | 2 | 3 | met |
-| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.629 | 1.205 | 2.019 | met |
-| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.158 | 4.427 | 3.666 | met (worst edge ck4 falling at each corner, in the zero-step run at 2.5 ps) |
-| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.589 | 2.103 | 3.203 | met |
-| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 10.04 | 3.54 | 9.62 | met |
+| hold: max \|e\| over cycles 16-40 (ps) | < 3 | schematic | 0.926 | 1.310 | 1.476 | met (the step at edge 21, after the zero-step window; 0.629 / 1.205 / 2.019 with the step at edge 8 on 24255b6) |
+| det_jitter: eight outputs, pp (ps), judged at ss | ≤ 5 | schematic | 3.158 | 4.427 | 3.666 | met (worst edge ck4 falling at each corner, in the zero-step window at 2.5 ps) |
+| power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.590 | 2.103 | 3.203 | met |
+| model_agreement: phase step (%) | ≤ 20 | model vs schematic | 11.78 | 4.14 | 11.35 | met (10.04 / 3.54 / 9.62 with the step at edge 8) |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.868 | 2.868 | 2.868 | met (no slip, no failure of 1400 starts) |
 | relock 16 → 18 (µs) | ≤ 1.5 (stretch 1.0) | model | 1.188 | 1.188 | 1.188 | met; stretch missed |
 | tracking_bandwidth at the estimate's σ_e 1.57 / 1.16 / 2.13 ps (MHz) | 1-2 | model | 1.465 | 1.018 | 1.859 | met (GAIN 121; 1.8 % margin at ss; design review R5's 1.15-1.75 missed, listed) |
@@ -58,24 +58,30 @@ on transistors, not a measured jitter.
 | logic_bench (failed cases) | 0 | RTL + model | 0; hold over 3 ps in 0.24 / 0.95 / 0.48 % of 420 model starts at tt / ss / ff | | | met |
 | flow_setup: worst setup slack at the slow library, 250 MHz (ns) | ≥ 0 | flow | 0.145 | | | met |
 | flow_hold: worst hold slack at the fast library (ns) | ≥ 0 | flow | 0.019 | | | met |
-| flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (21 min); 8,771 outside CI (`make flow` on 0c728de; 8,449 inside the kit's cells) | | | unmet |
+| flow_drc: DRC markers, router check and the kit's KLayout deck | 0 | flow | router 0; deck not run in CI (21 min); 8,771 outside CI (`make flow` on 0c728de; 8,449 inside the kit's cells), not run on the padded placement since 5a3ec21 | | | unmet |
 | gate_bench (failed cases) | 0 | gates, slow and fast SDF | 0 | | | met |
 | bringup_replay: reads of the bring-up logs, N = 16 then 18, read back differently by the RTL | 0 | C driver on the model, logs replayed on the RTL | 0 of 90 reads (6 writes) | | | met (lock 2.860 µs at both ratios) |
 
-The controller from the flow (same run): 10,837 cells, 1,283.6 µm² of cells on a 4,532.5 µm²
-die, 0.641 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
+The controller from the flow (same run): 10,892 cells, 1,289.1 µm² of cells on a 4,532.5 µm²
+die, 0.663 mW at the typical library (OpenSTA's default activity, each clock at its SDC rate,
 `div` at its fastest, 769 MHz, which overstates the watchdog), beside the analog top's 2.589 mW
-at tt; setup slack 0.786 ns at the fast library, hold slack 0.054 ns at the slow; the
-gate-level cases' refclk-to-output delays 319-378 ps at the slow SDF and 155-175 ps at the fast.
+at tt; setup slack 0.783 ns at the fast library, hold slack 0.054 ns at the slow; the
+gate-level cases' refclk-to-output delays 316-375 ps at the slow SDF and 153-176 ps at the fast.
 
 Other figures of the same run: strobe code 21 / 24 / 25 of 63 and the detector's threshold
-found to 0.40 ps at tt / ss / ff; zero-step run |e| ≤ 0.504 / 1.488 / 1.482 ps (design review
-R10's 1 ps, unmet at ss and ff; the run is now at the loop's 2.5 ps from the step run's own
-code, where it read 0.630 / 1.413 / 1.692 at 1.25 ps from a code of its own, and at ff its DJ
-of 3.666 ps, against 3.185 before, sets `dj_pp_ps`: `doc/design.md`, The loop bench); first
+found to 0.47 / 0.28 / 0.23 ps at tt / ss / ff (one sweep of eight probes 0.25 ps apart,
+centred on the committed threshold; 0.40 ps from the coarse and fine sweeps before); zero-step
+window |e| ≤ 0.504 / 1.488 / 1.482 ps (design review R10's 1 ps, unmet at ss and ff; edges
+8-20 of the loop run before its step at edge 21, which equal the separate zero-step run of
+24255b6 to the last digit; at 1.25 ps from a code of its own it read 0.630 / 1.413 / 1.692, and
+at ff its DJ of 3.666 ps sets `dj_pp_ps`: `doc/design.md`, The loop bench); with the step 13
+cycles later, from a lock held longer, hold, the DJ over cycles 16-40 (2.934 / 3.617 / 2.352
+ps against 3.134 / 3.672 / 3.185) and model agreement moved within the hold point's wander of
+one DAC LSB (1.38 / 1.27 / 1.47 ps; design review R10 asks the pre-roll to run until the DAC
+toggles, which it now does); first
 injection pulse within 1 cycle from four starting phases (tt); largest band step 6.70 / 6.24 /
 7.14 %, DAC span 17.8 / 16.5 / 18.0 % against the 8.7 / 8.1 / 9.3 % that 1.3 × the largest step
-needs; worst DAC major-carry kick 1.649 / 1.862 / 1.290 ps (design review L8, listed); the
+needs; worst DAC major-carry kick 1.644 / 1.859 / 1.286 ps (design review L8, listed; 1.649 / 1.862 / 1.290 with the carry 6 ns later in longer runs, within the fit window's 0.005 ps); the
 blocks bench's fresh fit against the committed parameters at 25.7 / 24.1 / 24.9 % of its
 tolerance (model_fit_worst_ratio; 1.3-1.7 % before: the band sweep now reads bands 1-15 in the
 running ring, 0.01-0.13 % lower than the committed parameters' readings, which `make model`
@@ -90,30 +96,35 @@ FoM −236.4 / −239.5 / −232.6 dB.
 
 Cost (the same run, 8 cores, nothing else running; each bench's `bench_cpu_s` and
 `bench_wall_s`, its runs' own figures, signoff's stage times and `.ci/run`'s wall and CPU lines;
-CPU is user and system, and grows 1.5 to 1.9 times when every core is busy):
+CPU is user and system; from run to run with the machine full one deck's CPU moves by up to a
+third, so the cuts were judged by time points):
 
 | stage / bench | runs | CPU (s) | wall (s) |
 |---|---|---|---|
 | pytest and tests/logic | | about 50 | about 45 |
-| loop, tt / ss / ff | the step run (loop_main) | 985 / 910 / 998 | |
-| | every other run (start code, calibration, zero-step, R1 at tt) | 1284 / 1019 / 1153 | |
-| | the bench | 2304 / 1938 / 2158 | 2033 / 1911 / 1937 |
-| blocks, tt / ss / ff | the noise estimate | 324 / 308 / 330 | |
-| | the bench (block decks, band sweep, spacing, carry, model) | 2200 / 2152 / 2322 | 2261 / 2245 / 2259 |
-| flow | synthesis to routed block and timing | 2071 | 1340 |
-| | gate-level passes, slow / fast SDF | 706 / 677 | |
-| | the bench | 3457 | 2050 |
+| loop, tt / ss / ff | the loop run (loop_main: the zero-step window, then the step) | 1183 / 1076 / 1156 | |
+| | every other run (start code, calibration, R1 at tt) | 871 / 724 / 786 | |
+| | the bench | 2054 / 1800 / 1942 | 2130 / 1959 / 2079 |
+| blocks, tt / ss / ff | the noise estimate | 328 / 333 / 390 | |
+| | the block decks (band sweep, bias, divider, counter, ring_inj and five more) | 1048 / 1043 / 1112 | |
+| | the bench (also spacing, carry, the model's check) | 1996 / 1953 / 2169 | 1873 / 1491 / 1969 |
+| flow | synthesis to routed block and timing | 1542 | 1053 |
+| | gate-level passes, slow / fast SDF | 350 / 342 | |
+| | the bench | 2238 | 1416 |
 | logic | RTL cases and hold share | 146 | |
 | bringup | driver, model, replay | | 5 |
-| spec stage | all nine benches at once | | 2261 (the blocks bench at tt, the longest with the machine full) |
-| planted faults | four, each on a clean and a patched copy | about 1180 (the rest) | 541 |
-| `.ci/run` | all | 17,909 (298 CPU-minutes) | 2842 |
+| spec stage | all nine benches at once | | 2130 (the loop bench at tt, the longest chain) |
+| planted faults | four, each on a clean and a patched copy | about 700 (the rest) | 387 |
+| `.ci/run` | all | 15,047 (251 CPU-minutes) | 2559 |
 
-Against the rehearsal of 3dc7f89 (3438 s, 352 CPU-minutes) and the clean clone of f213cb5
-(3682 s, 371): the noise estimate's CPU is a third, the loop bench's other runs have 70 % of
-their time points, the blocks bench without the estimate two thirds. Design review M7's 180
-CPU-minutes and 45 minutes are not met: pinned to two cores the run would take about 150
-minutes against CI's 120 (listed: `review-M7-budget`).
+Against the rehearsal of 24255b6 (2842 s, 298 CPU-minutes): the zero-step window is read inside
+the loop run (the separate zero-step run gone, the loop run 13 cycles longer), the threshold
+comes from one sweep, the block decks and the carry and check runs are shorter where their
+figures hold (`doc/design.md`, The blocks bench's cost), the strobe deck takes one edge, the
+flow pads its cells and leaves the rails' M2 track, and the gate-level passes take half their
+CPU. Design review M7's 45 minutes of wall are met, its 180 CPU-minutes are not: pinned to two
+cores the run would take about 125 minutes against CI's 120 (not run; listed:
+`review-M7-budget`).
 Design review R1 (`make r1`, twelve phases × three residuals, outside
 CI) gave the first pulse after 1 cycle in all 36 runs at tt (divider of commit 1555c5a) and at
 ss, and no pulse within the run in 5 of 36 at ff (clean clone of 38b4fbd; listed). With every

@@ -3,7 +3,7 @@
 
 Injection-locked ring clock multiplier for the clock and strobe path of a DRAM PHY, on the ASAP7 predictive FinFET models. Pre-layout product IP.
 
-**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of 24255b6 with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 24255b6, 2026-12-24 10:20 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 2842 s, 298 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The CI rehearsal on 24255b6 on an otherwise quiet machine (8 cores); the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
+**Run.** Every figure of the tables below comes from the record `doc/records/signoff`, unless its section names another run. The record: `.ci/run on a clean clone of 47e3807 with an empty HOME (make test: pytest, tests/logic, signoff run signoff/siblingphase.toml)` on commit 47e3807, 2026-12-24 18:54 UTC: SIGNOFF OPEN siblingphase (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals; CI wall time 2559 s, 251 CPU minutes. Benches in the record: blocks (ff, ss, tt), bringup (tt), flow (tt), logic (tt), loop (ff_ratio_16, ss_ratio_16, tt_ratio_16). The CI rehearsal on 47e3807 on an otherwise quiet machine (8 cores); the KLayout DRC deck is not run in CI (make flow), so flow_drc has no figure here.
 
 ## Features
 
@@ -153,17 +153,17 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
 | lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | 2.0 (+14) |  | met |
 | lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | 3.0 (+13) | met |
-| hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 0.629 (+2.371) |  |  | met |
-| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.205 (+1.795) |  | met |
-| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 2.019 (+0.981) | met |
+| hold_tt: Largest injection phase error over reference cycles 16 to 40, typical corner | ≤ 3 | ps | schematic | 0.926 (+2.074) |  |  | met |
+| hold_ss: Largest injection phase error over reference cycles 16 to 40, slow corner | ≤ 3 | ps | schematic |  | 1.31 (+1.69) |  | met |
+| hold_ff: Largest injection phase error over reference cycles 16 to 40, fast corner | ≤ 3 | ps | schematic |  |  | 1.476 (+1.524) | met |
 | det_jitter: Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | ≤ 5 | ps | schematic |  | 4.427 (+0.573) |  | met |
-| power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.589 (+8.411) |  |  | met |
-| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 10.04 (+9.96) | 3.54 (+16.46) | 9.62 (+10.38) | met |
+| power: Power of the analog blocks from the supply over reference cycles 16 to 40, locked | ≤ 11 | mW | schematic | 2.59 (+8.41) |  |  | met |
+| model_agreement: Largest difference of model and transistors on the phase-step response, as a share of the step | ≤ 20 | % | model vs schematic | 11.78 (+8.22) | 4.14 (+15.86) | 11.35 (+8.65) | met |
 | logic_bench: Failed cases of the logic bench on the RTL, the failing-calibration case among them | ≤ 0 | cases | RTL + model | 0.0 (+0) |  |  | met |
 | gate_bench: Failed cases of the logic bench on the routed netlist | ≤ 0 | cases | gate level | 0.0 (+0) |  |  | met |
 | bringup_replay: Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | ≤ 0 | reads | RTL + model | 0.0 (+0) |  |  | met |
-| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1447 (+0.1447) |  |  | met |
-| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0193 (+0.0193) |  |  | met |
+| flow_setup: Worst setup slack of the routed logic at the slow library, 250 MHz | ≥ 0 | ns | flow | 0.1465 (+0.1465) |  |  | met |
+| flow_hold: Worst hold slack of the routed logic at the fast library | ≥ 0 | ns | flow | 0.0192 (+0.0192) |  |  | met |
 | flow_drc: DRC markers of the routed logic: router check and the flow's KLayout deck | ≤ 0 | markers | flow | not in the record |  |  | no figure in the record; pending: unmet |
 
 Sources: **schematic** = transistors in ngspice (ASAP7 BSIM-CMG), the blocks or loop bench; **model** = the phase-domain model (model/) with the corner's committed parameters (model/params/<corner>.json), run by the blocks bench; **estimate** = the impulse-sensitivity noise estimate (benches/isf.py --quick inside the blocks bench): simulated sensitivities and device noise on transistors, shaped by the model; **model vs schematic** = the transistor loop against the model on the same phase step; **RTL + model** = the controller's SystemVerilog in Icarus around the model; **gate level** = the routed netlist with the kit's cell models; **flow** = the logic flow's own reports (synthesis, place and route).
@@ -187,17 +187,17 @@ As signoff printed it (spec/table.md; the worst over corners).
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 2 | cycles | ss ratio=16 | 2 | 2 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | ff ratio=16 | 3 | 3 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.926 | ps | tt ratio=16 | 0.926 | 0.926 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.31 | ps | ss ratio=16 | 1.31 | 1.31 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1.476 | ps | ff ratio=16 | 1.476 | 1.476 | met on the schematic |
 | Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.427 | ps | ss ratio=16 | 4.427 | 4.427 | met on the schematic |
-| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
-| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
+| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.59 | mW | tt ratio=16 | 2.59 | 2.59 | met on the schematic |
+| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 11.78 | % | tt ratio=16 | 4.14 | 11.78 | met on the schematic |
 | Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Failed cases of the logic bench on the routed netlist | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1447 | ns | tt | 0.1447 | 0.1447 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1465 | ns | tt | 0.1465 | 0.1465 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0192 | ns | tt | 0.0192 | 0.0192 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
 
 ## Other figures of the run
@@ -208,38 +208,38 @@ As signoff printed it (spec/table.md; the worst over corners).
 | strobe code at lock (0..63) |  | schematic | 21 | 24 | 25 | loop.strobe_code |
 | injection strength in the loop |  | schematic | 0.545 | 0.547 | 0.497 | loop.beta |
 | zero-pull point after the reference | ps | schematic | 61.43 | 83.26 | 49.59 | loop.zero_pull_ps |
-| detector threshold found to | ps | schematic | 0.40 | 0.40 | 0.40 | loop.threshold_resolution_ps |
+| detector threshold found to | ps | schematic | 0.47 | 0.28 | 0.23 | loop.threshold_resolution_ps |
 | zero-step hold error (design review R10: 1 ps) | ps | schematic | 0.504 | 1.488 | 1.482 | loop.zero_step_err_ps |
 | cycles to the first pulse, four phases | cycles | schematic | 1 | not in the record | not in the record | loop.first_pulse_cycles_worst |
 | the ring's own phase spacing error, worst seed | ps | schematic | 0.520 | 0.458 | 0.530 | blocks.spacing_ring_err_ps |
 | largest step between bands | % | schematic | 6.70 | 6.24 | 7.14 | blocks.band_step_max_pct |
 | least fine-DAC span | % | schematic | 17.77 | 16.49 | 17.96 | blocks.dac_span_min_pct |
-| phase kick of the DAC's major carry | ps | schematic | 1.649 | 1.862 | 1.290 | blocks.carry_kick_ps |
+| phase kick of the DAC's major carry | ps | schematic | 1.644 | 1.859 | 1.286 | blocks.carry_kick_ps |
 | output duty-cycle distortion at 4.75 GHz | % | schematic | 5.81659 | 5.79928 | 4.22228 | blocks.outbuf_dcd_pct_475 |
 | fine DAC's worst DNL | LSB | schematic | 0.258351 | 0.27433 | 0.231957 | blocks.finedac_dnl_worst_lsb |
-| bias settling | ns | schematic | 89.4526 | 113.803 | 61.8025 | blocks.bias_settle_ns |
+| bias settling | ns | schematic | 89.5228 | 113.992 | 61.8325 | blocks.bias_settle_ns |
 | fresh fit against the committed parameters (1 = tolerance) |  | schematic | 0.257 | 0.2407 | 0.2487 | blocks.model_fit_worst_ratio |
-| CPU of the loop bench | s | run | 2269 | 1929 | 2151 | loop.loop_cpu_s |
-| wall time of the loop bench | s | run | 2033 | 1911 | 1937 | loop.loop_wall_s |
+| CPU of the loop bench | s | run | 2017 | 1793 | 1935 | loop.loop_cpu_s |
+| wall time of the loop bench | s | run | 2130 | 1959 | 2079 | loop.loop_wall_s |
 
 ### Cases of the command benches (RTL + model)
 
 | bench | case | result | detail |
 |---|---|---|---|
 | logic | unreachable_ratio | pass | (N=31: cal_fail after 0.99 us) [1 s] |
-| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [7 s] |
+| logic | early_arrival_sweep | pass | (9 arrival times, identical outputs, steps of g = [118]) [6 s] |
 | logic | cold_start_tt | pass | (worst lock 2.94 us) [3 s] |
 | logic | cold_start_ss | pass | (worst lock 2.94 us) [3 s] |
-| logic | cold_start_ff | pass | (worst lock 2.94 us) [3 s] |
-| logic | relock_16_18 | pass | (relock 1.49 us) [1 s] |
-| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [22 s] |
-| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [20 s] |
-| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [22 s] |
-| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [3 s] |
+| logic | cold_start_ff | pass | (worst lock 2.94 us) [4 s] |
+| logic | relock_16_18 | pass | (relock 1.49 us) [2 s] |
+| logic | mirror_side_by_side | pass | (7 runs of 6000 cycles (two with a relock, two with CTRL.slope), outputs equal every cycle) [20 s] |
+| logic | early_stuck_high | pass | (rail flag read after 8205 cycles) [21 s] |
+| logic | early_stuck_low | pass | (rail flag read after 8205 cycles) [24 s] |
+| logic | early_stuck_auto | pass | (cal_fail after 2060 cycles) [2 s] |
 | logic | gain_extremes | pass | [1 s] |
 | logic | ref_stop_1us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.29 us) [1 s] |
 | logic | ref_stop_10us | pass | (inj_en off 1.01 div periods after the lost edge, relock 1.31 us) [1 s] |
-| logic | reset_no_x | pass | (lock after 2.94 us, 3890 ns checked) [2 s] |
+| logic | reset_no_x | pass | (lock after 2.94 us, 3890 ns checked) [1 s] |
 
 ## Power by block
 
@@ -255,16 +255,16 @@ Each block's figure comes from its own deck in the blocks bench (schematic), at 
 | counter, counting | µW | its deck | 8.70171 | 7.39093 | 10.4679 | blocks.counter_power_uw_count |
 | counter, idle | µW | its deck | 0.832093 | 0.830618 | 0.915483 | blocks.counter_power_uw_idle |
 | bang-bang detector | µW | its deck, a decision flipping every strobe, 250 MHz | 0.307901 | 0.240206 | 0.352869 | blocks.bbpd_power_uw |
-| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.589 | 2.103 | 3.203 | loop.power_mw |
-| the controller sib_ctrl | mW | the flow's power report | 0.6406 |  |  | flow.power_mw |
+| the analog top, locked (row power) | mW | loop bench, supply power over reference cycles 16-40, N = 16 | 2.590 | 2.103 | 3.203 | loop.power_mw |
+| the controller sib_ctrl | mW | the flow's power report | 0.6627 |  |  | flow.power_mw |
 
 ### Controller (logic flow)
 
 | figure | unit | tt | ss | ff | printed as |
 |---|---|---|---|---|---|
-| area | µm² | 1283.64 |  |  | flow.area_um2 |
-| standard cells |  | 10837 |  |  | flow.cells |
-| power | mW | 0.6406 |  |  | flow.power_mw |
+| area | µm² | 1289.06 |  |  | flow.area_um2 |
+| standard cells |  | 10892 |  |  | flow.cells |
+| power | mW | 0.6627 |  |  | flow.power_mw |
 
 ## Doubled wire loads
 
@@ -380,7 +380,7 @@ What is not met or not built yet (signoff/pending as committed with this file):
 
 | key | reason |
 |---|---|
-| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). Design review M6 (its runs of the kit's deck on each cell drawn alone; not rerun here): that every flop of the kit carries markers alone is not so: DFFLQNx1-3, DFFLQx4 and DLLx1-3, each drawn alone and checked with the kit's deck, carry none besides ACTIVE.LUP.1 (which tap cells clear); DFFHQN*, DFFASRHQNx1, SDF*, ICG*, DHL* and the tie cells carry one to five. Next: registers on the clean flops with a synchronous reset and no tie cells, the grid's stacks kept off the cells' V1 and M1, the router's pin access |
+| `siblingphase:spec:flow_drc` | unmet: not measured in CI: the flow bench prints drc_violations = nan there, since the kit's KLayout DRC deck takes about 21 minutes on one core for this block (one 1 mm tile: its GATE.AUX.2 and ACTIVE.AUX.3 rules size at 1 mm, and smaller tiles ran far slower) and runs only in `make flow`. The placement has one site of padding beside each cell since 5a3ec21 (design review M7's cut of the router's time); the deck has not been run on that layout. Best figure: 8,771 markers (NUM_CORES=2 python3 benches/flow_bench.py --deck on 0c728de, merged at 15031c7), the router's own check 0. By rule: LIG.LISD.S.7 3,756, V1.S.4 1,892, V0.S.1 1,873, LIG.SDT.S.8 934, M1.S.2 134, M1.S.6 104, V1.S.2 32, M4.S.5 30, V5.M6.AUX.2 10, M4.S.3 4, M5.S.5 2. Cause: 8,449 lie inside the kit's own cells, as each cell checked alone shows (TIEHIx1/TIELOx1 4 LIG.LISD.S.7 + 1 V0.S.1 each, 939 ties; DFFASRHQNx1, the kit's only flop with an asynchronous reset, LIG.SDT.S.8 + V0.S.1 + 2 V1.S.4 each, 934 flops); about 98 at the power grid's stacks beside a cell's own V1 or M1; about 224 the router's pin access and M4 wires. Attempts (doc/failures.md, Logic flow): (1) the stock flow, 17,575 markers; (2) a power grid drawn to the deck (least-width M5 straps, one stack a crossing with cuts as wide as their metal), 8,727, every AUX.2 marker gone; (3) one tie cell of each kind and no AO211x2, 4,058, but the shared tie net put a flop's D and SETN on one net and the gate-level cases could not run, so the ties are one a pin again (8,771). Design review M6 (its runs of the kit's deck on each cell drawn alone; not rerun here): that every flop of the kit carries markers alone is not so: DFFLQNx1-3, DFFLQx4 and DLLx1-3, each drawn alone and checked with the kit's deck, carry none besides ACTIVE.LUP.1 (which tap cells clear); DFFHQN*, DFFASRHQNx1, SDF*, ICG*, DHL* and the tie cells carry one to five. Next: registers on the clean flops with a synchronous reset and no tie cells, the grid's stacks kept off the cells' V1 and M1, the router's pin access |
 
 **Rows missed with every wire load doubled (make wireload, doc/wireload.md; 2x runs on c4e04ff, 1x from the sign-off run of 38b4fbd); not yet mended**
 
@@ -403,12 +403,13 @@ What is not met or not built yet (signoff/pending as committed with this file):
 | `review-M9-supply` | not built: design review M9 (tt, band 8, d = 512, injection off: +1.91 MHz/mV settled, -1.31 MHz/mV 2 ns after a 10 mV step; about 4 ps of locked phase a millivolt at beta 0.48) owes the blocks bench's static, 2 ns and 200 ns supply pushing at each corner and a loop run in lock with a 10 mV supply step holding \|e\| within 3 ps; the source that feeds vring is not changed yet |
 | `review-C1-vring` | open: design review C1 aims the bias's and the DAC's noise through vring at least 10 dB under the ring's own devices; with the x4 bias and the filtered mirror gate it lies +27.9 / +12.7 / +8.2 dB over them at 1 / 10 / 30 MHz at ff (the blocks bench's estimate in the CI rehearsal of 24255b6: rj_ps 1.314, the ring alone 0.226 ps, the vring path 1.295 ps; the full run at ff on 2f8929c in doc/isf.md). Design review M5: the filter's rescale cannot reach the aim, RF's noise relative to the ring current being 4kT RF (gm/I)^2 of NPTOP whatever Iref. Most of it is the filter resistor RF's own thermal noise (-68.3 dBc/Hz at 1 MHz free-running), then NPD's and NNR's. Next: a smaller RF with a larger CF (same pole) |
 | `review-R5-band` | open: design review R5 asks 1.15-1.75 MHz over corners and sigma_e; with the x4 bias (design review C1) the estimate's sigma_e is 1.57 / 1.16 / 2.13 ps and the model reads 1.465 / 1.018 / 1.850 MHz at tt / ss / ff with the strobe calibration of design review C5 (CI rehearsal on a clean clone of 66af18a: the row's 1-2 MHz met with 1.8 % margin at ss, R5's band missed at ss and ff), 1.495 / 0.993 / 1.866 before C5 (clean clone of d4c7b61); before C1, at sigma_e 4.80 / 3.91 / 5.11 ps, the model read 1.484 / 1.125 / 1.887 MHz at tt / ss / ff (sign-off run on a clean clone of 7843bed, GAIN 121, the tracking products registered an edge ahead since 69bb8c2; 1.514 / 1.068 / 1.896 at 3bdc809): the row's 1-2 MHz met, R5's band not, with 12.5 % and 5.7 % margin to the row at ss and ff, near the lock-in's spread over noise seeds (about 4 %). Attempts on the spread: (1) fixed GAIN 117: 1.04-2.17; (2) an in-lock dither, GAIN 190: met, hold 3.37-3.86 ps; (3) the gain scaled by the measured decision slope, GAIN 132: 1.109-2.149; (4) GAIN 121, centred. The corners' spread left is the strobe's step (0.57 ps a code at ss, 0.43 at ff) |
-| `review-M7-budget` | open: design review M7 (and L6 before it) asks .ci/run on a clean clone within 180 CPU-minutes and 45 minutes of wall on 8 cores, so that it lands pinned to two cores inside CI's 120 minutes. The CI rehearsal on a clean clone of 24255b6 (empty HOME, 8 cores, nothing else running) took 2842 s of wall and 298 CPU-minutes (bash's times: 294.9 user, 3.6 system), against 3438 s and 352 for 3dc7f89 and 3682 s and 371 for f213cb5: the blocks bench 2200 / 2152 / 2322 s of CPU at tt / ss / ff (its noise estimate 324 / 308 / 330 s, 2069 / 2035 / 2067 before), the loop bench 2304 / 1938 / 2158 s (loop_main 985 / 910 / 998 s, every other run 1284 / 1019 / 1153 s, about 2,100-2,600 before), the flow bench 3457 s (the flow 2071 s, its detailed routing about three quarters of it, the gate-level passes 706 and 677 s), the logic bench 146 s, the four planted faults about 1180 s (541 s of wall, each command run on a clean and a patched copy), pytest and tests/logic about 50 s; spec stage 2261 s, set by the blocks bench's 2259 s of wall with the machine full. Two cores would take about 150 minutes (298 / 2): over CI's 120, not tried pinned. Attempts: (1) the noise estimate from one shared start, kicks 5.05 periods apart at 2 ps (about a third of its CPU; 4.05 periods or 2.5 ps moved sigma_e beyond its 0.3 % uncertainty); (2) the zero-step run at the loop's 2.5 ps and shorter R1 runs (70 % of the time points besides loop_main; the calibration trimmed to nine injection edges moved hold by 0.12 ps and was not taken); (3) the band sweep in one run a DAC end, the bias deck at 5 ps, the divider and counter at 2 ps, the check's settled run at 2 ps, ring_inj's band by bisection (the blocks bench without the noise estimate -34 % at tt); (4) every ngspice run takes one of nproc slots shared by every bench and copy on the machine (benches/cores.py). Next: the zero-step window inside the step run's pre-roll, the spacing seeds from a settled start, the bias deck's tail, the flow's routing effort (DRT's first pass finds about 2,300 violations), the planted injection fault on a shorter run |
-| `review-R10-zero-step` | unmet at ss and ff: the zero-step run, now at the loop's 2.5 ps from the step run's own code (identical to the step run up to the step's edge), holds \|e\| within 0.504 / 1.488 / 1.482 ps at tt / ss / ff against 1 ps (CI rehearsal on a clean clone of 24255b6); at 1.25 ps from a code of its own it read 0.630 / 1.413 / 1.692 (clean clone of 66af18a); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
+| `review-M7-budget` | open: design review M7 (and L6 before it) asks .ci/run on a clean clone within 180 CPU-minutes and 45 minutes of wall on 8 cores, so that it lands pinned to two cores inside CI's 120 minutes. The CI rehearsal on a clean clone of 47e3807 (empty HOME, 8 cores, nothing else running) took 2559 s of wall (the 45 minutes met) and 251 CPU-minutes (bash's times: 247.5 user, 3.3 system): the blocks bench 1996 / 1953 / 2169 s of CPU at tt / ss / ff (its noise estimate 328 / 333 / 390 s), the loop bench 2054 / 1800 / 1942 s (loop_main 1183 / 1076 / 1156 s, now with the zero-step window inside it; every other run 871 / 724 / 786 s), the flow bench 2238 s (the flow 1542 s, the gate-level passes 350 and 342 s), the logic bench 146 s, the planted faults, pytest and tests/logic about 750 s together (faults 387 s of wall); spec stage 2130 s, set by the tt loop bench's chain. Before: 298 CPU-minutes and 2842 s (24255b6), 352 and 3438 s (3dc7f89), 371 and 3682 s (f213cb5). Two cores would take about 125 minutes (251 / 2): over CI's 120, not tried pinned. Attempts: (1) the noise estimate from one shared start, kicks 5.05 periods apart at 2 ps (about a third of its CPU); (2) the zero-step run at the loop's 2.5 ps and shorter R1 runs; (3) the band sweep in one run a DAC end, the bias deck at 5 ps, the divider and counter at 2 ps, the check's settled run at 2 ps, ring_inj's band by bisection; (4) every ngspice run takes one of nproc slots shared by every bench and copy on the machine (benches/cores.py); (5, 47e3807) the zero-step window inside the loop run (the separate run gone, loop_main 13 cycles longer), one threshold sweep, shorter band runs and injection tail; the bias deck to 500 ns, the divider's repeated runs, ring_inj at 2 ps, the counter's skew cases at 4 ps; the carry's runs from one start a pair, the check's settled start 16 + 6 ns; the strobe deck on one edge (the strobe check 27 s against 177-225 s); the flow with one site of cell padding and no M2 track on the rails (the router 1,049 s against 1,374 s), the gate-level passes without the cell models' timing checks (which Icarus does not run) and with the cells grouped for the SDF lookup (about half). Measured and not taken (doc/failures.md): the spacing seeds from a shared settled start (a seed moved 0.18 -> 1.15 ps), shorter settled runs in the start code (start_dac beyond its uncertainty at ff), the bias deck at 400 ns (iref_ua at ff), the counter at 4 ps throughout, a shorter injection fit, rshunt 1e9 first, .options klu, relaxed reltol/vntol (7 % fewer iterations). What is left is mostly runs whose length their figures need: loop_main 3,415 s, the other loop runs 2,381 s, the block decks 3,203 s (the bias deck 358 s at tt for its 100,014 points with the machine full), the flow 2,238 s, the noise estimate 1,051 s, the spacing seeds about 850 s (the bench less its other parts). Next: a measurement that needs fewer of them (the start code and the blocks bench's check from one settled start shared by the two benches of a corner, the bias deck's settle judged against its operating point, the flow's first two router passes) |
+| `review-R10-zero-step` | unmet at ss and ff: the zero-step run, now at the loop's 2.5 ps from the step run's own code (identical to the step run up to the step's edge), holds \|e\| within 0.504 / 1.488 / 1.482 ps at tt / ss / ff against 1 ps (CI rehearsals on clean clones of 24255b6 and of 47e3807, where it is the window of edges 8-20 inside the loop run, the step at edge 21: the same figures to the last digit); at 1.25 ps from a code of its own it read 0.630 / 1.413 / 1.692 (clean clone of 66af18a); a run at ss on commit 9ab83ce, before the wide-input buffers and the wide-window divider, held 0.675 ps; in lock the DAC toggles between two codes (one code moves the hold point about 1.35 ps at beta 0.54) |
 | `review-L1-beta` | open: the model's fit gives beta 0.449 / 0.507 / 0.481 at tt / ss / ff (make model, runs at fef813b, 10-fin pulse), under the plan's 0.5 at tt and ff; the loop bench's first-order fit had read 0.27-0.29 because it took in the free-running cycles before the first pulse (fixed in bd3be7a: 0.543 at ss) |
 | `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.649 / 1.862 / 1.290 ps at tt / ss / ff (blocks bench, CI rehearsal on a clean clone of d4c7b61, the x4 bias; 1.66 / 1.85 / 1.31 on 38b4fbd). Attempt 1 (4f6de3b: bits 7-9 as seven thermometer segments decoded by 92 transistors inside sib_finedac, 0.115 / 0.161 / 0.160 ps) was taken out of main with C1 by c42e768 and is not back: the plan is the decode in the controller's RTL, so that the decks carry no decoder; it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
 | `review-R1-full` | unmet at ff: make r1 (twelve phases x residuals -0.4 %, 0, +0.4 %; SIGNOFF_CORNER=<c> SIB_RATIO=16 SIB_JOBS=4 python3 benches/sib_bench.py r1 on a clean clone of 38b4fbd) gives the first pulse after 1 cycle in all 36 runs at ss, and at ff no pulse within the run in 5 of 36 (210 and 240 deg at residual 0; 240, 270 and 300 deg at +0.4 %) and 2 cycles in one (180 deg at -0.4 %); at tt all 36 after 1 cycle (divider of commit 1555c5a; 3 of 36 failed before the divider's mend, commit 36c0ec0). Not yet traced at ff |
 | `review-L5-ideal` | open: benches/ring_inj.cir still feeds the ring from an ideal current source and an ideal 27 ps pulse (the model's fit measures P(e) with the real pulse generator in the analog top); benches/counter.cir drives its block from ideal clocks with 10 ps edges. benches/divider.cir now takes its clocks from two sib_outbuf taps |
+| `ring_inj-zp-ff` | open: ring_inj's zero-pull search at ff takes the first rise of P(x) through zero, which lies in the response's tail (x about -79 ps, P -0.082 to +0.014 ps): zp_offset_ps -78.6 ps, beta 0.004 and p_fall_ps at ff describe that tail, not the working zero near +20 ps (CI rehearsals of 24255b6 and 47e3807; at tt and ss the first rise is the working zero near +17 ps). The figures feed no row; the search does not ask for a slope (doc/failures.md). Next: the steepest rise through zero |
 | `counter-top-ss` | unmet: the counter bench's top-speed cases (clock period 105 ps) count 9 and 8 edges where 10 and 9 are expected at ss (count_top, frac_err_top = 1; exact at tt and ff; blocks bench under signoff run, clean clone of 38b4fbd). Either the count is one short at that speed at ss or the bench's expected count does not hold there (its capture delay is 35.6 ps at ss against 27.3 at tt, and the bench takes the expected count from the crossing instant); not yet traced |
 | `review-C2-divider` | not built: design review C2 (the divider's decode waits for a whole ripple: 0.2 ps of slack at ss, N = 16, and a count of 17 with doubled wires) owes the divider bench's decode slack, divider_slack_ps, at N = 13 to 19 at every corner at 1x and 2x; the bench does not print it yet and the decode is not redesigned |
 

@@ -582,6 +582,16 @@ with its row in `signoff/pending`). Newest last within each block.
   1,180 s, each command on a clean and a patched copy). With the machine full the spec stage
   took 2261 s, the blocks bench's wall. Fix so far: the cuts and the shared core slots; still
   open (`review-M7-budget`).
+- **CI stayed over 180 CPU-minutes after the second round of cuts** (design review M7): the CI
+  rehearsal on a clean clone of 47e3807 took 251 CPU-minutes and 2559 s of wall on 8 cores, so
+  the 45 minutes hold but two cores would need about 125 minutes. Cause: the cuts of this round
+  (the zero-step window inside the loop run, one threshold sweep, the block decks, the carry and
+  the check's start, the strobe deck, the flow's padding and track, the gate-level passes) took
+  47 CPU-minutes; what is left is mostly runs whose length their figures need (loop_main
+  3,415 s, which grew by the 13 cycles of the zero-step window; the other loop runs 2,381 s;
+  the block decks 3,203 s; the flow 2,238 s; the noise estimate 1,051 s), and the cuts tried on
+  them moved figures beyond their uncertainty (the entries above). Fix: none yet; a cut that
+  large needs fewer runs, not shorter ones (`review-M7-budget`).
 - **R1 runs cut to three reference edges would have missed a first pulse two cycles after
   enable.** Cause: injection is enabled half a cycle after edge 1, not at edge 0 (tt run of
   f213cb5: `inj_en` at 7.47 ns), so that pulse comes at edge 3. Found in the waveform before a

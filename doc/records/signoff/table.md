@@ -1,4 +1,4 @@
-<!-- Generated 2026-12-24 10:20 UTC by benches/datasheet.py --record from signoff's output of commit 24255b6; do not edit by hand. -->
+<!-- Generated 2026-12-24 18:54 UTC by benches/datasheet.py --record from signoff's output of commit 47e3807; do not edit by hand. -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency reached: lowest band, fine DAC at its low end | at most 3.25 | 2.5061 | GHz | tt | 2.4201 | 2.5061 | met on the schematic |
@@ -14,15 +14,15 @@
 | Reference cycles to lock from a 30 degree phase step, typical corner | at most 16 | 3 | cycles | tt ratio=16 | 3 | 3 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, slow corner | at most 16 | 2 | cycles | ss ratio=16 | 2 | 2 | met on the schematic |
 | Reference cycles to lock from a 30 degree phase step, fast corner | at most 16 | 3 | cycles | ff ratio=16 | 3 | 3 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.629 | ps | tt ratio=16 | 0.629 | 0.629 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.205 | ps | ss ratio=16 | 1.205 | 1.205 | met on the schematic |
-| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 2.019 | ps | ff ratio=16 | 2.019 | 2.019 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, typical corner | at most 3 | 0.926 | ps | tt ratio=16 | 0.926 | 0.926 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, slow corner | at most 3 | 1.31 | ps | ss ratio=16 | 1.31 | 1.31 | met on the schematic |
+| Largest injection phase error over reference cycles 16 to 40, fast corner | at most 3 | 1.476 | ps | ff ratio=16 | 1.476 | 1.476 | met on the schematic |
 | Deterministic jitter from injection, peak to peak over reference cycles 16 to 40, eight outputs | at most 5 | 4.427 | ps | ss ratio=16 | 4.427 | 4.427 | met on the schematic |
-| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.589 | mW | tt ratio=16 | 2.589 | 2.589 | met on the schematic |
-| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 10.04 | % | tt ratio=16 | 3.54 | 10.04 | met on the schematic |
+| Power of the analog blocks from the supply over reference cycles 16 to 40, locked | at most 11 | 2.59 | mW | tt ratio=16 | 2.59 | 2.59 | met on the schematic |
+| Largest difference of model and transistors on the phase-step response, as a share of the step | at most 20 | 11.78 | % | tt ratio=16 | 4.14 | 11.78 | met on the schematic |
 | Failed cases of the logic bench on the RTL, the failing-calibration case among them | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Failed cases of the logic bench on the routed netlist | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Register reads of the bring-up log, ratios 16 then 18, that the RTL in Icarus does not read back identically | at most 0 | 0 | reads | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1447 | ns | tt | 0.1447 | 0.1447 | met |
-| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0193 | ns | tt | 0.0193 | 0.0193 | met |
+| Worst setup slack of the routed logic at the slow library, 250 MHz | at least 0 | 0.1465 | ns | tt | 0.1465 | 0.1465 | met |
+| Worst hold slack of the routed logic at the fast library | at least 0 | 0.0192 | ns | tt | 0.0192 | 0.0192 | met |
 | DRC markers of the routed logic: router check and the flow's KLayout deck | at most 0 |  | markers |  |  |  | not measured |
