@@ -125,6 +125,15 @@ THR_ONE = np.arange(7, -7.1, -2) * 0.125e-12  # the one sweep: 8 probes 0.25 ps 
                                               # the committed)
 
 
+def sweep(go, t_ring, zp0, name, offsets):
+    """One probe run of the threshold (crossings `offsets` after ref + zp0), its readings
+    noted: (crossings, early decisions)."""
+    e, early = go((name, probe_edges(t_ring, zp0, offsets), 0))
+    note(f"{name} e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e))
+    note(f"{name} early:      " + " ".join(str(int(x)) for x in early))
+    return e, early
+
+
 def fine_threshold(go, t_ring, zp0, coarse, e_c, early_c):
     """The coarse sweep's threshold, then the fine sweep across its gap: (threshold,
     resolution) of both together and of the coarse sweep alone."""
@@ -137,9 +146,7 @@ def fine_threshold(go, t_ring, zp0, coarse, e_c, early_c):
     nf = int(round(step_c / THR_FINE_STEP)) + 1
     stray = np.nan_to_num(e_c - (zp0 + coarse))
     fine = thr_c - zp0 + np.linspace(step_c / 2, -step_c / 2, nf) - stray[:nf]
-    e_f, early_f = go(("cal_thr_fine", probe_edges(t_ring, zp0, fine), 0))
-    note("cal_thr_fine e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_f))
-    note("cal_thr_fine early:      " + " ".join(str(int(x)) for x in early_f))
+    e_f, early_f = sweep(go, t_ring, zp0, "cal_thr_fine", fine)
     thr, res = threshold(np.concatenate([e_c, e_f]), np.concatenate([early_c, early_f]))
     return thr, res, thr_c, res_c
 
@@ -224,18 +231,14 @@ def calibrate(sc, vvp, n):
             note("cal_thr: the decisions do not change across the one sweep (the flip lies "
                  "outside it): the coarse sweep centred on the committed threshold follows")
             coarse = thr_p - zp0 + THR_NEAR
-            e_c, early_c = go(("cal_thr_near", probe_edges(t_ring, zp0, coarse), 0))
-            note("cal_thr_near e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
-            note("cal_thr_near early:      " + " ".join(str(int(x)) for x in early_c))
+            e_c, early_c = sweep(go, t_ring, zp0, "cal_thr_near", coarse)
         else:
             coarse = first
         if coarse is not THR_WIDE and not flips(e_c, early_c):
             note("cal_thr: the decisions do not change across the centred sweep (the flip lies "
                  "outside it): the wide sweep follows")
             coarse = THR_WIDE
-            e_c, early_c = go(("cal_thr_wide", probe_edges(t_ring, zp0, coarse), 0))
-            note("cal_thr_wide e_abs (ps): " + " ".join(f"{x*1e12:.2f}" for x in e_c))
-            note("cal_thr_wide early:      " + " ".join(str(int(x)) for x in early_c))
+            e_c, early_c = sweep(go, t_ring, zp0, "cal_thr_wide", coarse)
         thr, res, thr_c, res_c = fine_threshold(go, t_ring, zp0, coarse, e_c, early_c)
     beta, e_ss = measure.fit_first_order(e_a[i0:])
     zp = e_ss + drift / beta

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches import decks, measure
 from benches.common import pmap, vdd
-from benches.mismatch import last_state, ring_run, static_bits
+from benches.mismatch import ring_run, static_bits
 from benches.ngrun import BenchError
 
 CARRY_T1 = 5e-9            # the carry, after the ring's start from the operating point
@@ -19,7 +19,7 @@ def carry_start(band, d_from):
     t_end = CARRY_T1 - CARRY_PRE
     w, info = ring_run(f"carry_{d_from}", band, static_bits(d_from), t_end, None,
                        tstart=t_end - 0.05e-9)
-    return last_state(w), info
+    return measure.last_state(w), info
 
 
 def carry_run(band, d_from, d_to, state):

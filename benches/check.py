@@ -23,14 +23,10 @@ def settled_start(band=8, dac=512):
     st = op_state(dac)
     st.update(decks.kick(st["xtop.vring"]))
     name = f"osc_b{band}_d{dac}_presettle"
-    body = decks.osc_body(vdd(), band, dac, ratio(), st, None, tstop=PRE_STOP, tmax=PRE_TMAX)
-    tran = f".tran 1p {PRE_STOP:.4g} 0 {PRE_TMAX:.4g}"
-    if tran not in body:
-        raise BenchError(f"{name}: the deck's transient line is not {tran!r}")
-    body = body.replace(tran, f".tran 1p {PRE_STOP:.4g} {PRE_STOP - 50e-12:.4g} {PRE_TMAX:.4g}")
+    body = decks.osc_body(vdd(), band, dac, ratio(), st, None, tstop=PRE_STOP, tmax=PRE_TMAX,
+                          tstart=PRE_STOP - 50e-12)
     _, info = ngrun.run(name, body, extra_includes=TOP, quiet=True)
-    w = measure.read_raw(info["folder"] / "osc.raw")
-    pre = {k[2:-1]: float(v[-1]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+    pre = measure.last_state(measure.read_raw(info["folder"] / "osc.raw"))
     if not pre:
         raise BenchError(f"{name}: no state at its end")
     base = osc(band, dac, state=pre, tstop=FIN_STOP, window=SETTLE_WINDOW, tmax=fit.TMAX,

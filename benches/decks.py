@@ -107,13 +107,14 @@ def ic_lines(state):
     return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
-def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
+def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12, tstart=0.0):
     """Free-running ring in the analog top (injection off), codes held by sources, started
     from `state` (the operating point's node voltages, with the ring nodes set to a running
     ring's state or to a kick) given as .ic; `ring` names the ring's nodes to save (None:
     every node): the operating point is solved with those nodes
-    held and every other node starting from its own operating-point value. (`uic` is not
-    used: with it the BSIM-CMG devices' internal nodes start at zero and the bias is lost.)"""
+    held and every other node starting from its own operating-point value; points before
+    tstart are not written. (`uic` is not used: with it the BSIM-CMG devices' internal nodes
+    start at zero and the bias is lost.)"""
     # The reference runs (through its 50 ohm driver), as in the loop: the strobe, the BBPD,
     # the divider and their kicks on the ring's nodes move its frequency by ~0.04% (2 LSB),
     # which a start code measured with a quiet reference missed.
@@ -123,7 +124,8 @@ def osc_body(vdd, band, dac, ratio, state, ring, tstop=6e-9, tmax=2e-12):
     L += static_codes(vdd, band, dac, ratio, 32)
     L.append(ic_lines(state))
     L.append(OPTIONS)
-    L.append(f".tran 1p {tstop:.4g} 0 {tmax:.4g}")
+    start = f"{tstart:.4g}" if tstart else "0"
+    L.append(f".tran 1p {tstop:.4g} {start} {tmax:.4g}")
     L += [".control", "set filetype=binary",
           ("save all" if ring is None else "save " + " ".join(f"v({n})" for n in ring) + " i(vdd)"),
           "run", "write osc.raw", "rusage time accept", 'echo "RESULT done = 1"', ".endc"]

@@ -37,6 +37,11 @@ def read_raw(path):
     return {n: arr[:, k].copy() for k, n in enumerate(names)}
 
 
+def last_state(w):
+    """Every node's voltage at a run's last point (a start for later runs of the circuit)."""
+    return {k[2:-1]: float(v[-1]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
+
+
 def crossings(t, v, level=0.0, rising=True):
     """Times where v crosses level in the given direction (linear interpolation)."""
     s = v - level

@@ -106,11 +106,6 @@ def ring_run(name, band, dac_src, tstop, save, seed=0, state=None, tstart=0.0):
     return measure.read_raw(info["folder"] / f"{name}.raw"), info
 
 
-def last_state(w):
-    """Every node's voltage at a run's last point (a start for later runs of the circuit)."""
-    return {k[2:-1]: float(v[-1]) for k, v in w.items() if k.startswith("v(") and "#" not in k}
-
-
 def spacing_one(band, dac, seed):
     """Worst error of the eight differential crossings p_k - p_(k+4) (rising) against k*T/8,
     averaged over the last eight periods of a 4 ns run; and the same for the eight outputs'

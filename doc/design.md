@@ -1628,7 +1628,9 @@ in its temporary folder; nothing is copied into the repository):
    are dropped, since Icarus does not run them: setup and hold stay with the STA.
 6. Icarus runs with `-sdf-warn`, and any SDF message stops the bench; a probe in the wrapper
    measures a refclk-to-output delay and fails the bench if none is applied.
-7. Icarus does not run timing checks, yet the kit's flop models keep them and the gates that
+7. Icarus does not run timing checks (Icarus Verilog 13.0 here: `iverilog -gspecify` warns
+   "Timing checks are not supported" on a `$setup` and a `$hold`, and `vvp` then clocks a D that
+   moves 10 ps before the edge, against a 50 ps setup, without a word), yet the kit's flop models keep them and the gates that
    form their conditions (`Additional timing gates`: five evaluations a flop at every clock
    edge besides the flop's own two primitives). The copied models drop the checks and those
    gates, and each check's delayed copy of a pin (`delayed_D`, 0 ps in the models) becomes the
