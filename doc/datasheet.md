@@ -409,7 +409,7 @@ What is not met or not built yet (signoff/pending as committed with this file):
 | `review-L8-carry` | open: the DAC's major carry kicks the ring's phase by 1.649 / 1.862 / 1.290 ps at tt / ss / ff (blocks bench, CI rehearsal on a clean clone of d4c7b61, the x4 bias; 1.66 / 1.85 / 1.31 on 38b4fbd). Attempt 1 (4f6de3b: bits 7-9 as seven thermometer segments decoded by 92 transistors inside sib_finedac, 0.115 / 0.161 / 0.160 ps) was taken out of main with C1 by c42e768 and is not back: the plan is the decode in the controller's RTL, so that the decks carry no decoder; it is carried in the hold and DJ budget table of doc/design.md, where hold's worst-case sum, 3.9 ps (beta 0.48 at tt), is over the row's 3 ps (the carry comes only when tracking crosses 511/512); bits 0-3 have no dumps |
 | `review-R1-full` | unmet at ff: make r1 (twelve phases x residuals -0.4 %, 0, +0.4 %; SIGNOFF_CORNER=<c> SIB_RATIO=16 SIB_JOBS=4 python3 benches/sib_bench.py r1 on a clean clone of 38b4fbd) gives the first pulse after 1 cycle in all 36 runs at ss, and at ff no pulse within the run in 5 of 36 (210 and 240 deg at residual 0; 240, 270 and 300 deg at +0.4 %) and 2 cycles in one (180 deg at -0.4 %); at tt all 36 after 1 cycle (divider of commit 1555c5a; 3 of 36 failed before the divider's mend, commit 36c0ec0). Not yet traced at ff |
 | `review-L5-ideal` | open: benches/ring_inj.cir still feeds the ring from an ideal current source and an ideal 27 ps pulse (the model's fit measures P(e) with the real pulse generator in the analog top); benches/counter.cir drives its block from ideal clocks with 10 ps edges. benches/divider.cir now takes its clocks from two sib_outbuf taps |
-| `ring_inj-zp-ff` | open: ring_inj's zero-pull search at ff takes the first rise of P(x) through zero, which lies in the response's tail (x about -79 ps, P -0.082 to +0.014 ps): zp_offset_ps -78.6 ps, beta 0.004 and p_fall_ps at ff describe that tail, not the working zero near +20 ps (CI rehearsals of 24255b6 and 47e3807; at tt and ss the first rise is the working zero near +17 ps). The figures feed no row; the search does not ask for a slope (doc/failures.md). Next: the steepest rise through zero |
+| `ring_inj-zp-ff` | open: ring_inj's zero-pull search at ff takes the first rise of P(x) through zero, which lies in the response's tail (x about -79 ps, P -0.082 to +0.014 ps): zp_offset_ps -78.6 / -78.9 ps (24255b6 / 47e3807), beta 0.004 / 0.0035 and p_fall_ps at ff describe that tail, not the working zero near +20 ps (CI rehearsals of 24255b6 and 47e3807; at tt and ss the first rise is the working zero near +17 ps). The figures feed no row; the search does not ask for a slope (doc/failures.md). Next: the steepest rise through zero |
 | `counter-top-ss` | unmet: the counter bench's top-speed cases (clock period 105 ps) count 9 and 8 edges where 10 and 9 are expected at ss (count_top, frac_err_top = 1; exact at tt and ff; blocks bench under signoff run, clean clone of 38b4fbd). Either the count is one short at that speed at ss or the bench's expected count does not hold there (its capture delay is 35.6 ps at ss against 27.3 at tt, and the bench takes the expected count from the crossing instant); not yet traced |
 | `review-C2-divider` | not built: design review C2 (the divider's decode waits for a whole ripple: 0.2 ps of slack at ss, N = 16, and a count of 17 with doubled wires) owes the divider bench's decode slack, divider_slack_ps, at N = 13 to 19 at every corner at 1x and 2x; the bench does not print it yet and the decode is not redesigned |
 
