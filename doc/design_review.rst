@@ -310,7 +310,9 @@ passed), **open** (the test ran and misses, or runs only in part; listed in
        place of the write in the window
      - ``relock_us`` swept over the window's places at each corner; the RTL's relock case at
        the worst place
-     - not built (listed: ``review-M2-relock``)
+     - not built (listed: ``review-M2-relock``); the README and the datasheet give relock as
+       the worst of the project's runs, 1.49 µs in the RTL's case, beside the 1.188 µs of the
+       window's boundary
    * - M3 the slow corner's tracking bandwidth lies inside its own seed spread
      - ``track_bw_mhz`` 1.018 MHz at ss against 1 MHz, from one noise seed whose spread is
        about 4 %; the dither is set in strobe codes, whose step differs by corner

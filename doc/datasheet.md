@@ -148,8 +148,8 @@ Margin: distance to the limit in the row's unit, positive inside it, in brackets
 | random_jitter_stretch: Stretch: integrated random jitter | ≤ 2.2 | ps | estimate | 0.9449 (+1.255) | 0.7329 (+1.467) | 1.3144 (+0.8856) | met (stretch: gates nothing) |
 | tracking_bandwidth: Bandwidth of the frequency-tracking integral path at 4 GHz | 1 to 2 | MHz | model | 1.465 (+0.465) | 1.018 (+0.018) | 1.859 (+0.141) | met |
 | cold_start: Cold start to lock, worst over ratios 13 to 19 | ≤ 3 | us | model | 2.868 (+0.132) | 2.868 (+0.132) | 2.868 (+0.132) | met |
-| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met |
-| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing) |
+| relock: Relock after a ratio change from 16 to 18 | ≤ 1.5 | us | model | 1.188 (+0.312) | 1.188 (+0.312) | 1.188 (+0.312) | met; worst over the write's place in the project's runs: 1.49 at tt (the logic bench's RTL case relock_16_18, cases below); 1.19 to 1.42 in the model over eight places of the write (the design notes, Controller, Lock; commit c835bd3); the corner figures here have the write at the lock window's boundary, its best place |
+| relock_stretch: Stretch: relock after a ratio change from 16 to 18 | ≤ 1 | us | model | 1.188 (-0.188) | 1.188 (-0.188) | 1.188 (-0.188) | missed at tt, ss, ff (stretch: gates nothing); worst over the write's place: 1.49 at tt, as in relock |
 | lock_tt: Reference cycles to lock from a 30 degree phase step, typical corner | ≤ 16 | cycles | schematic | 3.0 (+13) |  |  | met |
 | lock_ss: Reference cycles to lock from a 30 degree phase step, slow corner | ≤ 16 | cycles | schematic |  | 2.0 (+14) |  | met |
 | lock_ff: Reference cycles to lock from a 30 degree phase step, fast corner | ≤ 16 | cycles | schematic |  |  | 3.0 (+13) | met |
