@@ -58,28 +58,19 @@ SOURCES = [
     ("flow", "the logic flow's own reports (synthesis, place and route)"),
 ]
 
-# relock_us writes the ratio at the lock detector's window boundary, its best place; the row's
-# worst over the write's place is the logic bench's RTL case (design review M2).
-RELOCK_CASE = ("logic", "relock_16_18")
-RELOCK_MODEL = ("1.19 to 1.42 in the model over eight places of the write "
-                "(the design notes, Controller, Lock; commit c835bd3)")
-
-
-def relock_rtl(rec):
-    found = [d for b, _, c, r, d in rec.cases if (b, c) == RELOCK_CASE and r == "pass"]
+def row_notes(rec):
+    """Notes on rows whose record is not their worst case: relock_us writes the ratio at the
+    lock window's boundary, its best place; the logic bench's RTL case (tt plant) reads more
+    (design review M2)."""
+    found = [d for b, _, c, r, d in rec.cases if (b, c) == ("logic", "relock_16_18") and r == "pass"]
     m = re.search(r"relock ([0-9.]+) us", found[0]) if found else None
-    return f"{m.group(1)} at tt" if m else NONE
+    rtl = f"{m.group(1)} at tt" if m else NONE
+    return {"relock": f"worst over the write's place in the project's runs: {rtl} (the logic bench's "
+                      "RTL case relock_16_18, cases below); 1.19 to 1.42 in the model over eight places "
+                      "of the write (the design notes, Controller, Lock; commit c835bd3); the corner "
+                      "figures here have the write at the lock window's boundary, its best place",
+            "relock_stretch": f"worst over the write's place: {rtl}, as in relock"}
 
-
-def relock_note(rec):
-    """The relock row's note: the RTL case's figure from the record, beside the model's sweep."""
-    return (f"worst over the write's place in the project's runs: {relock_rtl(rec)} (the logic "
-            f"bench's RTL case {RELOCK_CASE[1]}, cases below); {RELOCK_MODEL}; the corner figures "
-            "here have the write at the lock window's boundary, its best place")
-
-
-NOTES = {"relock": relock_note,
-         "relock_stretch": lambda rec: f"worst over the write's place: {relock_rtl(rec)}, as in relock"}
 
 # Figures that are no row: (bench, name, what, unit, source)
 EXTRA = [
@@ -228,6 +219,7 @@ def pending_rows():
 
 def spec_section(rec, corners, rows, pend):
     keys = {k: why for _, k, why in pend}
+    notes = row_notes(rec)
     out = [f"Margin: distance to the limit in the row's unit, positive inside it, in brackets. "
            f"A row not judged at a corner is left blank; {NONE!r}: the record holds no figure "
            "for it there.", ""]
@@ -264,8 +256,8 @@ def spec_section(rec, corners, rows, pend):
                 "; no figure at " + ", ".join(gone) if gone else "")
         if s.get("stretch"):
             state += " (stretch: gates nothing)"
-        if s["name"] in NOTES:
-            state += "; " + NOTES[s["name"]](rec)
+        if s["name"] in notes:
+            state += "; " + notes[s["name"]]
         if key in keys:
             state += "; pending: " + keys[key].split(":")[0]
         body.append([f"{s['name']}: {s.get('about', '')}", limit_text(s), s.get("unit", ""),

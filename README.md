@@ -52,7 +52,7 @@ on transistors, not a measured jitter.
 | power at 4 GHz (mW), judged at tt | ≤ 11 | schematic | 2.590 | 2.103 | 3.203 | met |
 | model_agreement: phase step (%) | ≤ 20 | model vs schematic | 11.78 | 4.14 | 11.35 | met (10.04 / 3.54 / 9.62 with the step at edge 8) |
 | cold_start: worst over N 13-19, 200 phases (µs) | ≤ 3 | model | 2.868 | 2.868 | 2.868 | met (no slip, no failure of 1400 starts) |
-| relock 16 → 18, worst over the write's place (µs) | ≤ 1.5 (stretch 1.0) | RTL + model at tt; model | 1.49 | 1.188 | 1.188 | met; stretch missed. tt: the logic bench's RTL case `relock_16_18`; the model reads 1.19 to 1.42 over eight places of the write (design notes, Controller, Lock; commit c835bd3) and 1.188 with the write at the lock window's boundary, its best place. ss and ff: the model at that boundary only, not swept over the write's place (`review-M2-relock`) |
+| relock 16 → 18, worst over the write's place (µs) | ≤ 1.5 (stretch 1.0) | RTL + model at tt; model | 1.49 | 1.188 (boundary only) | 1.188 (boundary only) | met; stretch missed. tt: the logic bench's RTL case `relock_16_18`; the model reads 1.19 to 1.42 over eight places of the write (design notes, Controller, Lock; commit c835bd3) and 1.188 with the write at the lock window's boundary, its best place. ss and ff: the model at that boundary only, not swept over the write's place (`review-M2-relock`) |
 | tracking_bandwidth at the estimate's σ_e 1.57 / 1.16 / 2.13 ps (MHz) | 1-2 | model | 1.465 | 1.018 | 1.859 | met (GAIN 121; 1.8 % margin at ss; design review R5's 1.15-1.75 missed, listed) |
 | random_jitter, 1-125 MHz at 4 GHz (ps rms) | ≤ 3 (stretch 2.2) | estimate | 0.945 | 0.733 | 1.314 | met, stretch met |
 | logic_bench (failed cases) | 0 | RTL + model | 0; hold over 3 ps in 0.24 / 0.95 / 0.48 % of 420 model starts at tt / ss / ff | | | met |
